@@ -1,0 +1,46 @@
+# Receive-clock DLL: build, tests and sign-off
+PYTHON ?= python3
+CORNER ?= tt
+BUILD := build
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all rtl test pytest logic loop line signoff plots clean
+
+all: rtl
+
+# RTL: compile in Icarus and synthesise in Yosys, which fails on a latch
+rtl: $(BUILD)/rtl/dll_ctrl.vvp $(BUILD)/rtl/dll_ctrl_synth.v
+
+$(BUILD)/rtl/dll_ctrl.vvp: $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL)
+
+$(BUILD)/rtl/dll_ctrl_synth.v: $(RTL)
+	mkdir -p $(@D)
+	yosys -q -p "read_slang $(RTL); synth -top dll_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; write_verilog -noattr $@"
+
+# Tests: measurement code and the logic
+test: pytest logic
+
+# pytest exits 5 when it collects nothing, which counts as a failure here
+pytest:
+	$(PYTHON) -m pytest -q tests; status=$$?; [ $$status -eq 0 ] || { [ $$status -eq 5 ] && echo "pytest collected no test" && exit 1; exit $$status; }
+
+logic: rtl
+	$(MAKE) -C tests/logic
+
+# The main job: the closed loop at one corner
+loop:
+	signoff sim signoff/dll.toml loop --corner $(CORNER)
+
+line:
+	signoff sim signoff/dll.toml line --corner $(CORNER)
+
+signoff:
+	signoff run signoff/dll.toml
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py
+
+clean:
+	rm -rf $(BUILD)

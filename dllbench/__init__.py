@@ -1,0 +1,1 @@
+"""Bench helpers for the receive-clock DLL: ngspice runs and edge measurements."""

@@ -1,0 +1,279 @@
+"""Edge, phase and band measurements on simulated waveforms (seconds in, ps only where a name says so)."""
+
+import math
+
+import numpy as np
+
+EDGES = ("rise", "fall")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# input checks
+
+def _vector(name, values, least=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be one-dimensional, not {array.shape}")
+    if array.size < least:
+        raise MeasureError(f"{name} needs at least {least} values, has {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds nan or inf")
+    return array
+
+
+def _finite(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+def _positive(name, value):
+    value = _finite(name, value)
+    if value <= 0:
+        raise MeasureError(f"{name} must be positive, is {value}")
+    return value
+
+
+def _increasing(name, times, strict=True):
+    steps = np.diff(times)
+    if np.any(steps <= 0) if strict else np.any(steps < 0):
+        raise MeasureError(f"{name} must increase")
+
+
+def _key(code):
+    return code.item() if isinstance(code, np.generic) else code
+
+
+# crossings
+
+def crossings(t, v, level, edge):
+    if edge not in EDGES:
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t = _vector("t", t, least=2)
+    v = _vector("v", v, least=2)
+    if t.shape != v.shape:
+        raise MeasureError(f"t has {t.size} samples and v has {v.size}")
+    _increasing("t", t)
+    level = _finite("level", level)
+
+    # A sample exactly on the level counts as above it, so a touch gives one rise and one fall.
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def diff_crossings(t, vp, vn, edge):
+    vp = _vector("vp", vp, least=2)
+    vn = _vector("vn", vn, least=2)
+    if vp.shape != vn.shape:
+        raise MeasureError(f"vp has {vp.size} samples and vn has {vn.size}")
+    return crossings(t, vp - vn, 0.0, edge)
+
+
+# delays and phase
+
+def edge_delays(ref_edges, edges, *, first, count=None):
+    """Delay of edges[j + k] after ref_edges[i + k], with first = (i, j) the known first pair."""
+    ref_edges = _vector("ref_edges", ref_edges)
+    edges = _vector("edges", edges)
+    _increasing("ref_edges", ref_edges)
+    _increasing("edges", edges)
+    try:
+        ref_first, edge_first = (int(index) for index in first)
+    except (TypeError, ValueError):
+        raise MeasureError(f"first must be a pair of indices (ref, edge), not {first!r}") from None
+    if ref_first < 0 or edge_first < 0:
+        raise MeasureError("first must hold indices from the start, not negative ones")
+
+    pairs = min(ref_edges.size - ref_first, edges.size - edge_first)
+    wanted = 1 if count is None else int(count)
+    if wanted < 1:
+        raise MeasureError(f"count must be at least 1, is {count}")
+    if pairs < wanted or pairs < 1:
+        raise MeasureError(f"too few edges: {max(pairs, 0)} pairs from {first}, {wanted} wanted")
+    if count is not None:
+        pairs = wanted
+
+    delays = edges[edge_first:edge_first + pairs] - ref_edges[ref_first:ref_first + pairs]
+
+    # An edge before its own reference edge means the first pair was wrong.
+    if np.any(delays < 0):
+        raise MeasureError(f"edge {int(np.argmax(delays < 0))} comes before its reference edge; check first")
+    return delays
+
+
+def phase_errors(tap0_edges, tap8_edges, period):
+    """Per tap 8 edge, its time minus the tap 0 edge one period earlier minus the period (positive: line long)."""
+    tap0 = _vector("tap0_edges", tap0_edges)
+    tap8 = _vector("tap8_edges", tap8_edges)
+    _increasing("tap0_edges", tap0)
+    _increasing("tap8_edges", tap8)
+    period = _positive("period", period)
+
+    # Tap 8 edges whose launch lies outside the tap 0 record are left out. Inside it,
+    # every one must find a tap 0 edge within half a period, or an edge is missing.
+    launch = tap8 - period
+    inside = (launch >= tap0[0] - period / 2) & (launch <= tap0[-1] + period / 2)
+    launch = launch[inside]
+    if launch.size == 0:
+        raise MeasureError("no tap 8 edge falls one period after a tap 0 edge")
+    after = np.clip(np.searchsorted(tap0, launch), 0, tap0.size - 1)
+    before = np.clip(after - 1, 0, tap0.size - 1)
+    nearest = np.where(np.abs(tap0[before] - launch) <= np.abs(tap0[after] - launch), before, after)
+    errors = launch - tap0[nearest]
+    if np.any(np.abs(errors) >= period / 2):
+        raise MeasureError(f"tap 8 edge {int(np.argmax(np.abs(errors) >= period / 2))} has no tap 0 edge within half a period")
+    return errors
+
+
+# codes over time
+
+def held_durations(times, codes, start, stop):
+    times = _vector("times", times)
+    codes = list(codes)
+    if len(codes) != times.size:
+        raise MeasureError(f"times has {times.size} entries and codes has {len(codes)}")
+    _increasing("times", times, strict=False)
+    start = _finite("start", start)
+    stop = _finite("stop", stop)
+    if stop <= start:
+        raise MeasureError(f"stop {stop} must come after start {start}")
+    if start < times[0]:
+        raise MeasureError(f"the trace starts at {times[0]}, after start {start}")
+
+    ends = np.append(times[1:], np.inf)
+    held = {}
+    for code, begin, end in zip(codes, times, ends):
+        length = min(end, stop) - max(begin, start)
+        if length > 0:
+            held[_key(code)] = held.get(_key(code), 0.0) + float(length)
+    return held
+
+
+def weighted_mean(values, weights):
+    total = 0.0
+    weighted = 0.0
+    for code, weight in weights.items():
+        weight = _finite(f"weight of code {code}", weight)
+        if weight < 0:
+            raise MeasureError(f"weight of code {code} is negative")
+        if weight == 0:
+            continue
+        if code not in values:
+            raise MeasureError(f"code {code} is weighted but has no value")
+        total += weight
+        weighted += weight * _finite(f"value of code {code}", values[code])
+    if total == 0:
+        raise MeasureError("every weight is zero")
+    return weighted / total
+
+
+def dither_span(codes):
+    codes = _vector("codes", codes)
+    return int(np.unique(codes).size)
+
+
+def settling_time(update_times, errors, lsb, mean):
+    """Time of the first update from which every later error lies within mean +- lsb."""
+    times = _vector("update_times", update_times)
+    errors = _vector("errors", errors)
+    if times.shape != errors.shape:
+        raise MeasureError(f"update_times has {times.size} entries and errors has {errors.size}")
+    _increasing("update_times", times)
+    lsb = _positive("lsb", lsb)
+    mean = _finite("mean", mean)
+
+    outside = np.flatnonzero(np.abs(errors - mean) > lsb)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        raise MeasureError("the error is outside mean +- lsb at the end of the record, so it never settles")
+    return float(times[outside[-1] + 1])
+
+
+# bands and fine steps
+
+def _bands(bands):
+    rows = []
+    for band in bands:
+        try:
+            coarse, short, long = band
+        except (TypeError, ValueError):
+            raise MeasureError(f"a band is (coarse, d_fine0, d_fine63), not {band!r}") from None
+        if _finite("coarse code", coarse) != int(coarse):
+            raise MeasureError(f"coarse code {coarse!r} is not an integer")
+        short = _positive(f"d_fine0 of band {coarse}", short)
+        long = _positive(f"d_fine63 of band {coarse}", long)
+        if long <= short:
+            raise MeasureError(f"band {coarse}: d_fine63 {long} is not longer than d_fine0 {short}")
+        rows.append((int(coarse), short, long))
+    if not rows:
+        raise MeasureError("no bands")
+    rows.sort()
+    codes = [row[0] for row in rows]
+    if len(set(codes)) != len(codes):
+        raise MeasureError("a coarse code appears twice")
+    return rows
+
+
+def band_overlap_pct(bands, lo, hi):
+    rows = _bands(bands)
+    lo = _positive("lo", lo)
+    hi = _positive("hi", hi)
+    if hi <= lo:
+        raise MeasureError(f"hi {hi} must exceed lo {lo}")
+
+    meeting = [row for row in rows if row[1] <= hi and row[2] >= lo]
+    if len(meeting) < 2:
+        raise MeasureError(f"{len(meeting)} band(s) meet [{lo}, {hi}], two at least are needed")
+
+    least = math.inf
+    for (code, short, long), (next_code, next_short, next_long) in zip(meeting, meeting[1:]):
+        if next_code != code + 1:
+            raise MeasureError(f"bands {code} and {next_code} meet the range but band {code + 1} is missing")
+        if next_short >= short:
+            raise MeasureError(f"band {next_code} is not shorter than band {code}")
+        overlap = next_long - short
+        width = min(long - short, next_long - next_short)
+        least = min(least, 100.0 * overlap / width)
+    return least
+
+
+def range_ghz(bands):
+    rows = _bands(bands)
+    longest = max(row[2] for row in rows)
+    shortest = min(row[1] for row in rows)
+    return 1e-9 / longest, 1e-9 / shortest
+
+
+def fine_step_ps(delays):
+    delays = _vector("delays", delays, least=2)
+    return float(np.max(np.abs(np.diff(delays)))) * 1e12
+
+
+def fine_steps_from_weights(d0, weights):
+    """Largest |delay(code + 1) - delay(code)| from the bit weights, and that code."""
+    d0 = _finite("d0", d0)
+    weights = _vector("weights", weights)
+    if weights.size > 16:
+        raise MeasureError(f"{weights.size} bit weights, at most 16 are expected")
+    codes = np.arange(2 ** weights.size)
+    bits = (codes[:, None] >> np.arange(weights.size)) & 1
+    delays = d0 + bits @ weights
+    steps = np.abs(np.diff(delays))
+    code = int(np.argmax(steps))
+    return float(steps[code]), code
