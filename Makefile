@@ -26,8 +26,16 @@ test: pytest logic
 pytest:
 	$(PYTHON) -m pytest -q tests; status=$$?; [ $$status -eq 0 ] || { [ $$status -eq 5 ] && echo "pytest collected no test" && exit 1; exit $$status; }
 
-logic: rtl
-	$(MAKE) -C tests/logic
+# Icarus reset test and the closed-loop logic bench; both end in $$fatal on a failure
+logic: $(BUILD)/logic/reset.vvp $(BUILD)/logic/loop.vvp
+	vvp -n $(BUILD)/logic/reset.vvp | tee $(BUILD)/logic/reset.log
+	grep -q "^unknown_outputs = 0$$" $(BUILD)/logic/reset.log
+	vvp -n $(BUILD)/logic/loop.vvp | tee $(BUILD)/logic/loop.log
+	grep -q "^failures = 0$$" $(BUILD)/logic/loop.log
+
+$(BUILD)/logic/%.vvp: tests/logic/%_tb.sv $(RTL)
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(RTL) $<
 
 # The main job: the closed loop at one corner
 loop:

@@ -1,0 +1,95 @@
+`timescale 1ps/1ps
+
+// Controller wrapper for d_cosim: the ports are plain scalars and buses in the
+// order the demo deck wires them, and a small APB sequencer starts the loop
+// warm from the preset codes once rst_n rises.
+module loop_harness #(
+    parameter int PRESET_COARSE = 16,
+    parameter int PRESET_FINE   = 32,
+    parameter int WAIT_CYCLES   = 4,
+    parameter int BAND_OFFSET   = 24
+) (
+    input  logic       lclk,
+    input  logic       pclk,
+    input  logic       rst_n,
+    input  logic       bbpd,
+    input  logic       fld2,
+    input  logic       fld3,
+    input  logic       fld5,
+    input  logic       act,
+    output logic [4:0] coarse,
+    output logic [5:0] fine,
+    output logic       ldo_en,
+    output logic       dac_en,
+    output logic       locked,
+    output logic       lol,
+    output logic       cal_fail,
+    output logic [2:0] state
+);
+
+    logic        psel, penable, pwrite;
+    logic [7:0]  paddr;
+    logic [31:0] pwdata, prdata;
+    logic        pready;
+
+    dll_ctrl ctrl (
+        .lclk(lclk), .pclk(pclk), .rst_n(rst_n),
+        .bbpd(bbpd), .fld({fld2, fld3, fld5}), .act(act),
+        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr),
+        .pwdata(pwdata), .prdata(prdata), .pready(pready),
+        .coarse(coarse), .fine(fine), .ldo_en(ldo_en), .dac_en(dac_en),
+        .locked(locked), .lol(lol), .cal_fail(cal_fail)
+    );
+
+    assign state = ctrl.state;
+
+    // warm start writes
+    localparam int WRITES = 4;
+
+    logic [7:0]  write_addr [WRITES];
+    logic [31:0] write_data [WRITES];
+
+    assign write_addr[0] = 8'h04;
+    assign write_data[0] = {18'd0, 6'(PRESET_FINE), 3'd0, 5'(PRESET_COARSE)};
+    assign write_addr[1] = 8'h08;
+    assign write_data[1] = 32'(WAIT_CYCLES);
+    assign write_addr[2] = 8'h0C;
+    assign write_data[2] = 32'(BAND_OFFSET);
+    assign write_addr[3] = 8'h00;
+    assign write_data[3] = 32'h3;
+
+    // The controller's own pclk reset synchroniser needs two edges, so the
+    // sequencer idles for three before the first write.
+    logic [1:0] idle;
+    logic [2:0] index;
+
+    always_ff @(posedge pclk or negedge rst_n) begin
+        if (!rst_n) begin
+            idle    <= '0;
+            index   <= '0;
+            psel    <= 1'b0;
+            penable <= 1'b0;
+            pwrite  <= 1'b0;
+            paddr   <= '0;
+            pwdata  <= '0;
+        end else if (idle != 2'd3) begin
+            idle <= idle + 2'd1;
+        end else if (!psel || penable) begin
+            // setup phase of the next write, back to back
+            penable <= 1'b0;
+            if (index != 3'(WRITES)) begin
+                psel   <= 1'b1;
+                pwrite <= 1'b1;
+                paddr  <= write_addr[index];
+                pwdata <= write_data[index];
+                index  <= index + 3'd1;
+            end else begin
+                psel   <= 1'b0;
+                pwrite <= 1'b0;
+            end
+        end else begin
+            penable <= 1'b1;
+        end
+    end
+
+endmodule
