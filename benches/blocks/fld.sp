@@ -44,7 +44,8 @@ vq2 tk2 t2 0
 
 * detector under test. Each output drives the D input stage of a retiming flip-flop, which in
 * DFFHQNx1 is an inverter of three fins a side, so a kit INVx1 stands in for the whole flip-flop.
-xdut clk t2 t3 t5 t8 q2 q3 q5 act vdd 0 dll_fld
+xdut clk t2 t3 t5 q2 q3 q5 vdd 0 dll_fld
+xact t8 act vdd 0 dll_act
 xr2 0 vdd q2 r2 INVx1_ASAP7_75t_L
 xr3 0 vdd q3 r3 INVx1_ASAP7_75t_L
 xr5 0 vdd q5 r5 INVx1_ASAP7_75t_L
@@ -53,11 +54,11 @@ xract 0 vdd act ract INVx1_ASAP7_75t_L
 * Start state of the activity toggles: every output low with its internal nodes consistent, so the
 * first tap-8 edge carries through all five. Without it the toggles start from all nodes at 0 and take
 * tens of cycles to settle at ss and -40 C.
-.ic v(xdut.c1)=0 v(xdut.a1n)={vdd} v(xdut.a1m)={vdd} v(xdut.a1s1)={vdd}
-.ic v(xdut.c2)=0 v(xdut.a2n)={vdd} v(xdut.a2m)={vdd} v(xdut.a2s1)={vdd}
-.ic v(xdut.c3)=0 v(xdut.a3n)={vdd} v(xdut.a3m)={vdd} v(xdut.a3s1)={vdd}
-.ic v(xdut.c4)=0 v(xdut.a4n)={vdd} v(xdut.a4m)={vdd} v(xdut.a4s1)={vdd}
-.ic v(xdut.c5)=0 v(xdut.a5n)={vdd} v(xdut.a5m)={vdd} v(xdut.a5s1)={vdd}
+.ic v(xact.c1)=0 v(xact.a1n)={vdd} v(xact.a1m)={vdd} v(xact.a1s1)={vdd}
+.ic v(xact.c2)=0 v(xact.a2n)={vdd} v(xact.a2m)={vdd} v(xact.a2s1)={vdd}
+.ic v(xact.c3)=0 v(xact.a3n)={vdd} v(xact.a3m)={vdd} v(xact.a3s1)={vdd}
+.ic v(xact.c4)=0 v(xact.a4n)={vdd} v(xact.a4m)={vdd} v(xact.a4s1)={vdd}
+.ic v(xact.c5)=0 v(xact.a5n)={vdd} v(xact.a5m)={vdd} v(xact.a5s1)={vdd}
 
 * The TSPC toggles leave nodes with no DC path, so the operating point does not converge at every
 * corner; every run starts from the state above with all other nodes at 0 (uic) and reads only after
