@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Line bench: range, band overlap and fine step of the delay line at one corner."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from dllbench import line, measure, ngspice  # noqa: E402
+from dllbench.ngspice import SimulationError  # noqa: E402
+
+LOCK_SHORTEST_PS = 1e12 / 4.8e9
+LOCK_LONGEST_PS = 1e12 / 3.2e9
+FINE_TOP = 63
+MARGIN_PS = 25.0
+RERUN_PCT = 3.0
+PASSES = 3
+FIRST_GUESS_PS = (330.0, 400.0)
+LAST_GUESS_PS = (135.0, 165.0)
+
+
+def main():
+    corner = ngspice.corner()
+    folder = corner.folder / "line"
+
+    # Both ends of the end bands and of every band that reaches the lock range, each with the
+    # clock period near its own delay as in lock. A band whose delay lands more than RERUN_PCT
+    # from the period it was run at, or whose edges disagree, is run again at the measured period.
+    runs = {}
+    table = {}
+
+    def estimate(coarse):
+        below = [code for code in table if code < coarse]
+        above = [code for code in table if code > coarse]
+        if below and above:
+            low, high = max(below), min(above)
+            share = (coarse - low) / (high - low)
+            return tuple(table[low][end] + share * (table[high][end] - table[low][end]) for end in (0, 1))
+        if below or above:
+            return LAST_GUESS_PS if coarse == 31 else (table[max(below)] if below else table[min(above)])
+        return FIRST_GUESS_PS
+
+    def evaluate(coarse):
+        guess = estimate(coarse)
+        for attempt in range(PASSES):
+            frequencies = [1e12 / delay for delay in guess]
+            result = line.line_delays([(coarse, 0), (coarse, FINE_TOP)], frequencies, folder / f"band_{coarse}_{attempt}",
+                                      longest_ps=max(guess) * 1.1 + MARGIN_PS, spread_limit_ps=None)
+            measured = tuple(result["delays_ps"])
+            near = all(abs(delay - period) <= RERUN_PCT / 100 * delay for delay, period in zip(measured, guess))
+            if near and max(result["spreads_ps"]) <= line.SPREAD_LIMIT_PS:
+                break
+            guess = measured
+        else:
+            raise SimulationError(f"band {coarse} did not settle in {PASSES} passes: {measured} ps, "
+                                  f"edges spread {max(result['spreads_ps']):.2f} ps")
+        table[coarse] = measured
+        runs[coarse] = dict(result["runs"][coarse], tail_a=result["bias"][coarse]["tail_a"])
+        return measured
+
+    found, lock = line.lock_bands(evaluate, LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
+    table = found
+    bands = [(coarse, *table[coarse]) for coarse in sorted(table)]
+    for coarse, short, long in bands:
+        supply = runs[coarse]
+        print(f"# band {coarse:2d}: {short:7.2f} to {long:7.2f} ps, tail {supply['tail_a'] * 1e6:.0f} uA at 0.3 V, "
+              f"{supply['supply']} {supply['supply_a'] * 1e3:.3f} mA at fine 63", file=sys.stderr)
+
+    seconds = [(coarse, short * 1e-12, long * 1e-12) for coarse, short, long in bands]
+    f_low, _ = measure.range_ghz(seconds[:1])
+    _, f_high = measure.range_ghz(seconds[-1:])
+    overlap = measure.band_overlap_pct([(coarse, *table[coarse]) for coarse in lock], LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
+
+    # Bit weights and carries of the slowest lock band, where the fine step is largest.
+    slowest = lock[0]
+    fines = [0] + [1 << bit for bit in range(line.FINE_BITS)] + [31, 32]
+    short, long = table[slowest]
+    frequencies = [1e12 / (short + fine / FINE_TOP * (long - short)) for fine in fines]
+    run = line.line_delays([(slowest, fine) for fine in fines], frequencies, folder / f"weights_{slowest}",
+                           longest_ps=long * 1.1 + MARGIN_PS)
+    measured = dict(zip(fines, run["delays_ps"]))
+    weights = [measured[1 << bit] - measured[0] for bit in range(line.FINE_BITS)]
+    largest, code = measure.fine_steps_from_weights(measured[0], weights)
+    carry = measured[32] - measured[31]
+    print(f"# band {slowest} bit weights ps: " + " ".join(f"{weight:.3f}" for weight in weights)
+          + f", largest step {largest:.3f} ps after fine {code}, carry 31 to 32 measured {carry:.3f} ps", file=sys.stderr)
+    steps = [largest, abs(carry)]
+
+    ngspice.print_figure("f_low_ghz", f_low)
+    ngspice.print_figure("f_high_ghz", f_high)
+    ngspice.print_figure("band_overlap_pct", overlap)
+    ngspice.print_figure("fine_step_ps", max(steps))
+
+    # vreg and the line supply current near lock at both ends of the range
+    listed = line.ldo_listed()
+    for label, frequency in (("3g2", 3.2e9), ("4g8", 4.8e9)):
+        target = 1e12 / frequency
+        coarse = min(lock, key=lambda code: abs(0.5 * sum(table[code]) - target))
+        run = line.line_delays([(coarse, 32)], frequency, folder / f"supply_{label}",
+                               longest_ps=max(table[coarse][1], target) * 1.1 + MARGIN_PS)
+        supply = run["runs"][coarse]
+        print(f"# {label}: coarse {coarse} fine 32, {run['delays_ps'][0]:.2f} ps, "
+              f"{supply['supply']} {supply['supply_a'] * 1e3:.3f} mA, vreg {supply['vreg_v']:.4f} V", file=sys.stderr)
+        if listed:
+            ngspice.print_figure(f"vreg_{label}_v", supply["vreg_v"])
+    if not listed:
+        print("# dll_ldo is not listed: vreg comes from a 0.60 V source, so vreg_3g2_v and vreg_4g8_v are not printed",
+              file=sys.stderr)
+
+    ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"line bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

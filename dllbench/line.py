@@ -1,0 +1,327 @@
+"""Delay of the eight-stage line at given coarse and fine codes, on transistors."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from dllbench import measure, ngspice
+from dllbench.ngspice import SimulationError
+
+SPICE = Path(__file__).resolve().parents[1] / "spice"
+LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf",
+              "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
+TAPS = 8
+FINE_BITS = 6
+COARSE_BITS = 5
+TAIL_FINS = 64
+
+# schedule of one run, seconds
+START = 200e-12
+FIRST_SETTLE = 300e-12
+EDGE = 10e-12
+SWITCH_SETTLE = 80e-12
+LONGEST = 650e-12
+SPREAD_LIMIT_PS = 5.0
+
+
+def _bits(code, count):
+    if not 0 <= int(code) < 2 ** count or int(code) != code:
+        raise SimulationError(f"code {code!r} is not a {count}-bit code")
+    return [(int(code) >> bit) & 1 for bit in range(count)]
+
+
+def hold_time(period, longest=LONGEST):
+    """Time a setting is held: the code switch, one pass through the line and room for three launches."""
+    return SWITCH_SETTLE + max(longest, 1.15 * period) + 1.6 * period
+
+
+def schedule(periods, longest=LONGEST):
+    """Start of each setting and the end of the run; the first setting also waits out the preset."""
+    times = [0.0]
+    for period in periods[:-1]:
+        times.append(times[-1] + (START + FIRST_SETTLE if len(times) == 1 else 0.0) + hold_time(period, longest))
+    stop = times[-1] + (START + FIRST_SETTLE if len(periods) == 1 else 0.0) + hold_time(periods[-1], longest)
+    return times, stop
+
+
+def clock_edges(times, stop, periods):
+    """Edge times of the clock source, toggling every half period of the setting it falls in."""
+    edges = []
+    edge = START
+    bounds = list(times[1:]) + [stop]
+    for end, period in zip(bounds, periods):
+        while edge < end:
+            edges.append(edge)
+            edge += 0.5 * period
+    return edges
+
+
+def _pwl(levels, times, vdd):
+    points = [f"0 {levels[0] * vdd}"]
+    for level, before, after in zip(levels[1:], levels, times[1:]):
+        if level != before:
+            points.append(f"{after:.4e} {before * vdd}")
+            points.append(f"{after + EDGE:.4e} {level * vdd}")
+    return " ".join(points)
+
+
+def _vbn_deck(codes):
+    lines = ["* DAC bias for the line runs", *ngspice.header_lines(),
+             "vdd vdd 0 {vdd}", "ven en 0 {vdd}", "ii iref 0 20u"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(COARSE_BITS)]
+    lines += ["xdac iref c0 c1 c2 c3 c4 en vbn vdd 0 dll_dac",
+              f"Ntail tail vbn 0 0 nmos_lvt l=20n nfin={TAIL_FINS}", "vtail tail 0 0.3",
+              ".control", "set noaskquit"]
+    for code in codes:
+        for bit, level in enumerate(_bits(code, COARSE_BITS)):
+            lines.append(f"alter vc{bit} dc = {level * float(_vdd())}")
+        lines += ["op", f"echo \"vbn_{code} = $&v(vbn)\"", f"echo \"vddf_{code} = $&v(xdac.vddf)\"",
+                  f"echo \"iref_{code} = $&v(iref)\"", f"echo \"tail_{code} = $&i(vtail)\""]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def dac_bias(codes, folder):
+    """vbn, the filtered DAC supply, the iref pin and one stage's tail current (at 0.3 V drain) for each coarse code."""
+    codes = sorted(set(int(code) for code in codes))
+    log = ngspice.run_deck(_vbn_deck(codes), "dac_bias", folder)
+    values = ngspice.read_measures(log, [f"vbn_{code}" for code in codes])
+    return {code: {"vbn": values[f"vbn_{code}"], "vddf": values[f"vddf_{code}"],
+                   "iref": values[f"iref_{code}"], "tail_a": -values[f"tail_{code}"]} for code in codes}
+
+
+def _vdd():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    if not text:
+        raise SimulationError("SIGNOFF_VDD not set")
+    return text
+
+
+def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST):
+    vdd = float(_vdd())
+    times, stop = schedule(periods, longest)
+    edges = clock_edges(times, stop, periods)
+    low = " ".join(f"{edge:.5e} {vdd if index % 2 else 0} {edge + EDGE:.5e} {0 if index % 2 else vdd}"
+                   for index, edge in enumerate(edges))
+    high = " ".join(f"{edge:.5e} {0 if index % 2 else vdd} {edge + EDGE:.5e} {vdd if index % 2 else 0}"
+                    for index, edge in enumerate(edges))
+
+    lines = [f"* line at coarse {coarse}, fine {' '.join(str(fine) for fine in fines)}", *ngspice.header_lines(),
+             f".include '{SPICE / 'dll_line.sp'}'",
+             "vdd vdd 0 {vdd}", "vss vss 0 0"]
+
+    # clock source through kit inverters
+    lines += [f"vsrc_p src_p 0 pwl(0 {vdd} {high})",
+              f"vsrc_n src_n 0 pwl(0 0 {low})",
+              "xdrv_p vss vdd src_p ckp INVx2_ASAP7_75t_L", "xdrv_n vss vdd src_n ckn INVx2_ASAP7_75t_L",
+              "xclk ckp ckn refp refn refc vdd vss dll_clkin"]
+
+    # bias and supply of the line
+    lines += ["ii iref vss 20u", "ven en vss {vdd}"]
+    for bit, level in enumerate(_bits(coarse, COARSE_BITS)):
+        lines.append(f"vc{bit} c{bit} vss {level * vdd}")
+    lines.append("xdac iref c0 c1 c2 c3 c4 en vbn vdd vss dll_dac")
+    if with_ldo:
+        lines += ["vref vref vss 0.6", "xldo vdd vref vbn refc fd0 fd1 fd2 fd3 fd4 fd5 en vreg vss dll_ldo"]
+    else:
+        lines.append("vreg vreg vss 0.6")
+
+    # fine code, stepped
+    codes = [_bits(fine, FINE_BITS) for fine in fines]
+    for bit in range(FINE_BITS):
+        lines.append(f"vf{bit} f{bit} vss pwl({_pwl([code[bit] for code in codes], times, vdd)})")
+    if with_ldo:
+        for bit in range(FINE_BITS):
+            lines.append(f"xldo_b{bit} vss vdd f{bit} fb{bit} INVx1_ASAP7_75t_L")
+            lines.append(f"xldo_d{bit} vss vdd fb{bit} fd{bit} INVx2_ASAP7_75t_L")
+
+    taps = " ".join(f"t{k}p t{k}n" for k in range(1, TAPS + 1))
+    lines.append(f"xline refp refn {taps} vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line")
+
+    # every tap carries one spine buffer and one detector input on p and n
+    for k in range(1, TAPS + 1):
+        lines += [f"xspine{k} t{k}p t{k}n sp{k}p sp{k}n vdd vss dll_spinebuf",
+                  f"xdet{k}p vss vdd refc t{k}p q{k}p DFFHQNx1_ASAP7_75t_L",
+                  f"xdet{k}n vss vdd refc t{k}n q{k}n DFFHQNx1_ASAP7_75t_L"]
+
+    # The kit flip-flops leave the operating point singular at ff, so the run starts from
+    # a preset state instead: line at rest with tap 0 low, bias from the DAC's own op.
+    preset = [f"v(vbn)={bias['vbn']:.5f}", f"v(xdac.vddf)={bias['vddf']:.5f}", f"v(iref)={bias['iref']:.5f}"]
+    preset += [f"v(t{k}p)=0 v(t{k}n)=0.6" for k in range(1, TAPS + 1)]
+    lines.append(".ic " + " ".join(preset))
+
+    lines += [".options abstol=1e-9",
+              f".tran 0.5p {stop:.4e} uic",
+              ".control", "run",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"wrdata line.dat v(refp) v(refn) v(t{TAPS}p) v(t{TAPS}n) v(vreg) {'i(vdd)' if with_ldo else 'i(vreg)'}",
+              ".endc", ".end"]
+    return "\n".join(lines), times, stop
+
+
+def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None):
+    t = data["time"]
+    # Edges of tap 0 before the clock starts are the clock input settling from the preset, and never reach the line.
+    ref = {edge: measure.diff_crossings(t, data["v(refp)"], data["v(refn)"], edge) for edge in ("rise", "fall")}
+    ref = {edge: times_[times_ >= START] for edge, times_ in ref.items()}
+    last = {edge: measure.diff_crossings(t, data[f"v(t{TAPS}p)"], data[f"v(t{TAPS}n)"], edge) for edge in ("rise", "fall")}
+
+    # The line starts at rest, so the n-th edge at tap 8 is the n-th edge at tap 0.
+    first_ref = min(ref["rise"].min(initial=np.inf), ref["fall"].min(initial=np.inf))
+    settings = []
+    bounds = list(times[1:]) + [stop]
+    for start, end in zip(times, bounds):
+        found = {}
+        for edge in ("rise", "fall"):
+            count = min(ref[edge].size, last[edge].size)
+            if count < 1:
+                raise SimulationError(f"no {edge} edges reached tap {TAPS}")
+            if np.any(last[edge][:1] < first_ref):
+                raise SimulationError(f"tap {TAPS} moved before the first clock edge")
+            delays = measure.edge_delays(ref[edge][:count], last[edge][:count], first=(0, 0))
+            launched = ref[edge][:count]
+            arrived = last[edge][:count]
+            threshold = START + FIRST_SETTLE if start == times[0] else start + SWITCH_SETTLE
+            keep = (launched >= threshold) & (arrived <= end)
+            keep[:1] = False
+            found[edge] = delays[keep]
+
+        # Rising and falling edges may differ by a steady amount (duty cycle), so each polarity is
+        # checked for settling on its own and the delay is the mean of the two.
+        if min(found["rise"].size, found["fall"].size) < 1 or found["rise"].size + found["fall"].size < 3:
+            raise SimulationError(f"too few edges for the setting from {start * 1e9:.2f} ns")
+        spread = max(float(np.ptp(values)) for values in found.values())
+        if spreads is not None:
+            spreads.append(spread * 1e12)
+        if spread_limit_ps is not None and spread > spread_limit_ps * 1e-12:
+            raise SimulationError(f"edge delays spread {spread * 1e12:.2f} ps in one setting, so the line had not settled")
+        settings.append(0.5 * float(np.mean(found["rise"]) + np.mean(found["fall"])) * 1e12)
+    return settings
+
+
+def _check_cells(environ=None):
+    environ = os.environ if environ is None else environ
+    netlist = environ.get("SIGNOFF_NETLIST", "")
+    if not netlist or not Path(netlist).is_file():
+        raise SimulationError("SIGNOFF_NETLIST not set or missing")
+    text = Path(netlist).read_text(errors="replace").lower()
+    missing = [cell for cell in LEAF_CELLS if f".subckt {cell.lower()} " not in text]
+    if missing:
+        raise SimulationError(f"the bench's cell list lacks {', '.join(missing)}")
+
+
+def ldo_listed(environ=None):
+    """True when the bench lists dll_ldo as a cell, so vreg comes from the regulator and not from a source."""
+    environ = os.environ if environ is None else environ
+    netlist = environ.get("SIGNOFF_NETLIST", "")
+    if not netlist or not Path(netlist).is_file():
+        raise SimulationError("SIGNOFF_NETLIST not set or missing")
+    return ".subckt dll_ldo " in Path(netlist).read_text(errors="replace").lower()
+
+
+def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPREAD_LIMIT_PS, longest_ps=None):
+    """Line delay (tap 8 minus tap 0, ps) at each (coarse, fine) pair, with vreg and the supply current per coarse run.
+
+    frequency_hz is one clock for every pair or one for each pair. spread_limit_ps None turns off
+    the check that the edges of one setting agree, for a first pass at a guessed clock. The delay depends a little on
+    the clock, because the detector flip-flops load the taps by their clock phase, so a band end
+    is best measured with the clock period near the delay, as in lock.
+
+    One transient per coarse code, the fine codes stepped inside it in the order given. Each setting
+    is held for longest_ps (default 650 ps) more than the code switch and two launches need, and a
+    setting whose edges arrive later than that fails for want of edges."""
+    folder = Path(folder)
+    if with_ldo is None:
+        with_ldo = ldo_listed()
+    if not codes:
+        raise SimulationError("no codes")
+    try:
+        frequencies = [float(frequency) for frequency in frequency_hz]
+    except TypeError:
+        frequencies = [float(frequency_hz)] * len(codes)
+    if len(frequencies) != len(codes):
+        raise SimulationError(f"{len(frequencies)} clock frequencies for {len(codes)} codes")
+    for frequency in frequencies:
+        if not 1e9 <= frequency <= 10e9:
+            raise SimulationError(f"clock of {frequency} Hz is outside 1 to 10 GHz")
+
+    _check_cells()
+    runs = {}
+    periods = {}
+    for (coarse, fine), frequency in zip(codes, frequencies):
+        _bits(fine, FINE_BITS)
+        runs.setdefault(int(coarse), []).append(int(fine))
+        periods.setdefault(int(coarse), []).append(1.0 / frequency)
+    bias = dac_bias(runs, folder)
+
+    delays = {}
+    spreads = {}
+    supply = {}
+    for coarse, fines in runs.items():
+        longest = LONGEST if longest_ps is None else float(longest_ps) * 1e-12
+        text, times, stop = line_deck(coarse, fines, periods[coarse], bias[coarse], with_ldo, longest)
+        name = f"line_c{coarse}"
+        log = ngspice.run_deck(text, name, folder)
+        current = "i(vdd)" if with_ldo else "i(vreg)"
+        data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", f"v(t{TAPS}p)", f"v(t{TAPS}n)", "v(vreg)", current])
+        (folder / "line.dat").rename(folder / f"{name}.dat")
+        found = []
+        for fine, delay in zip(fines, _delays(data, times, stop, spread_limit_ps, found)):
+            delays[(coarse, fine)] = delay
+        for fine, spread in zip(fines, found):
+            spreads[(coarse, fine)] = spread
+        late = data["time"] >= times[-1] + SWITCH_SETTLE
+        supply[coarse] = {"vreg_v": float(np.mean(data["v(vreg)"][late])),
+                          "supply_a": float(-np.mean(data[current][late])), "supply": "vdd" if with_ldo else "vreg",
+                          "log": str(log)}
+    return {"delays_ps": [delays[(int(coarse), int(fine))] for coarse, fine in codes],
+            "spreads_ps": [spreads[(int(coarse), int(fine))] for coarse, fine in codes],
+            "runs": supply, "bias": bias}
+
+
+def lock_bands(evaluate, lo_ps, hi_ps, count=32):
+    """Both ends of band 0, band count - 1 and every band that meets [lo_ps, hi_ps].
+
+    evaluate(coarse) gives (delay at fine 0, delay at fine 63). The delay falls as the coarse
+    code rises, so the first and last meeting bands are found by bisection."""
+    table = {}
+
+    def ends(coarse):
+        if coarse not in table:
+            short, long = evaluate(coarse)
+            if not long > short:
+                raise SimulationError(f"band {coarse}: fine 63 ({long:.2f} ps) is not longer than fine 0 ({short:.2f} ps)")
+            table[coarse] = (short, long)
+        return table[coarse]
+
+    top = count - 1
+    ends(0)
+    if ends(top)[0] > hi_ps:
+        raise SimulationError(f"the shortest band starts at {ends(top)[0]:.1f} ps, above {hi_ps:.1f} ps")
+    if ends(0)[1] < lo_ps:
+        raise SimulationError(f"the longest band ends at {ends(0)[1]:.1f} ps, below {lo_ps:.1f} ps")
+
+    # first band whose fine-0 end reaches below hi_ps
+    if ends(0)[0] <= hi_ps:
+        first = 0
+    else:
+        above, below = 0, top
+        while below - above > 1:
+            middle = (above + below) // 2
+            above, below = (middle, below) if ends(middle)[0] > hi_ps else (above, middle)
+        first = below
+
+    # last band whose fine-63 end reaches above lo_ps
+    if ends(top)[1] >= lo_ps:
+        last = top
+    else:
+        reaching, short_of = 0, top
+        while short_of - reaching > 1:
+            middle = (reaching + short_of) // 2
+            reaching, short_of = (middle, short_of) if ends(middle)[1] >= lo_ps else (reaching, middle)
+        last = reaching
+
+    for coarse in range(first, last + 1):
+        ends(coarse)
+    return table, list(range(first, last + 1))

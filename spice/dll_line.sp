@@ -1,0 +1,48 @@
+* eight-stage delay line with its fine banks and code drivers
+.subckt dll_line refp refn t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd vss
+
+* fine code drivers, one pair a bit for all eight banks
+xfb0 vss vdd f0 fb0 INVx1_ASAP7_75t_L
+xfd0 vss vdd fb0 fd0 INVx2_ASAP7_75t_L
+xfb1 vss vdd f1 fb1 INVx1_ASAP7_75t_L
+xfd1 vss vdd fb1 fd1 INVx2_ASAP7_75t_L
+xfb2 vss vdd f2 fb2 INVx1_ASAP7_75t_L
+xfd2 vss vdd fb2 fd2 INVx2_ASAP7_75t_L
+xfb3 vss vdd f3 fb3 INVx1_ASAP7_75t_L
+xfd3 vss vdd fb3 fd3 INVx2_ASAP7_75t_L
+xfb4 vss vdd f4 fb4 INVx1_ASAP7_75t_L
+xfd4 vss vdd fb4 fd4 INVx2_ASAP7_75t_L
+xfb5 vss vdd f5 fb5 INVx1_ASAP7_75t_L
+xfd5 vss vdd fb5 fd5 INVx2_ASAP7_75t_L
+
+Cw_fb0 fb0 vss {cwire}
+Cw_fd0 fd0 vss {cwire}
+Cw_fb1 fb1 vss {cwire}
+Cw_fd1 fd1 vss {cwire}
+Cw_fb2 fb2 vss {cwire}
+Cw_fd2 fd2 vss {cwire}
+Cw_fb3 fb3 vss {cwire}
+Cw_fd3 fd3 vss {cwire}
+Cw_fb4 fb4 vss {cwire}
+Cw_fd4 fd4 vss {cwire}
+Cw_fb5 fb5 vss {cwire}
+Cw_fd5 fd5 vss {cwire}
+
+* stages and banks
+xs1 refp refn t1p t1n vbn vreg vss dll_stage
+xf1 t1p t1n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xs2 t1p t1n t2p t2n vbn vreg vss dll_stage
+xf2 t2p t2n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xs3 t2p t2n t3p t3n vbn vreg vss dll_stage
+xf3 t3p t3n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xs4 t3p t3n t4p t4n vbn vreg vss dll_stage
+xf4 t4p t4n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xs5 t4p t4n t5p t5n vbn vreg vss dll_stage
+xf5 t5p t5n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xs6 t5p t5n t6p t6n vbn vreg vss dll_stage
+xf6 t6p t6n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xs7 t6p t6n t7p t7n vbn vreg vss dll_stage
+xf7 t7p t7n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xs8 t7p t7n t8p t8n vbn vreg vss dll_stage
+xf8 t8p t8n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+.ends dll_line
