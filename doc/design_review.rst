@@ -87,3 +87,53 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - serious
      - act is tap 8 divided by 64, so each level lasts four lclk cycles, and the line counts as dead only after 8 retimed samples with no change.
      - FLD block bench; logic bench dead-line case
+
+Found while building
+--------------------
+
+These cases came up while the first cut of each block was designed. Each has a note under doc/notes/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - The clock input drives tap 0 at vdd swing into a stage whose other inputs swing to vreg, so stage 1 is 3.2 ps faster than stage 2 at tt and 5.7 ps at ss. That alone breaks the 4 ps phase-spacing row.
+     - serious
+     - Open. A vreg pin for the tap-0 drivers of dll_clkin, or a fixed trim load on stage 1, both plan changes.
+     - pending: dll:spec:phase_spacing
+   * - B2
+     - Stage 8 has no next stage and tap 8 p also feeds the activity divider, so tap 8 carries less load than the others and its p and n sides differ.
+     - serious
+     - dll_analog adds a ninth stage with its tail off on tap 8 and a 1/1-fin kit inverter on t8n.
+     - pending: tap8-load (the phase-spacing effect is not measured yet)
+   * - B3
+     - A DAC base current mirrored from iref is the same at every corner, but the least tail current that overpowers the PMOS loads moves 2.2 times from ss to ff. A base that clears the ff stall leaves ss short of its longest delay.
+     - serious
+     - The base current comes from a PMOS pair on the filtered supply, so it tracks PMOS strength.
+     - line bench (pending: dll:spec:range_low)
+   * - B4
+     - A one-fin varactor on a 4 fF output gave a fine LSB of 3.6 ps of line delay.
+     - serious
+     - The stage was scaled up (input pair 64 fins) and the LSB is one fin on one output. At ff the step is still 1.34 ps and the 31 to 32 carry 1.88 ps.
+     - pending: dll:spec:fine_step
+   * - B5
+     - The StrongARM flipped at 12 ps of tap-8 skew because of its sampling aperture.
+     - serious
+     - Input inverters ahead of the pair cancel the aperture. The offset is now within 0.9 ps at every corner and crossing.
+     - bbpd block bench
+   * - B6
+     - The regulator passes 6.7 mV pp of the 20 mV supply ripple at ss, where the OTA gain is only about 20.
+     - serious
+     - Open. More OTA gain at ss.
+     - pending: dll:spec:supply_jitter
+   * - B7
+     - Decks with the kit's extracted cells cost about 75 CPU s a simulated ns for the line and 23 s for the settling run's blocks, seven times the plan's figure, so the line bench's sweep takes 60 to 90 minutes a corner.
+     - serious
+     - Open. KLU was dropped (it stalled on the kit flip-flops) and XSPICE's reduced trtol was restored, which bought a factor of 2 to 10 where they applied.
+     - pending: bench-cpu

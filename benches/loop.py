@@ -1,0 +1,161 @@
+#!/usr/bin/env python3
+"""Closed loop at one corner: the line fit, the settling run and the whole IP on transistors."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from dllbench import line, measure, ngspice, settling, wholeip  # noqa: E402
+from dllbench.behaviour import LineFit, line_netlist  # noqa: E402
+
+FREQUENCY = 4.8e9
+WARM_OFFSET = 6
+FIRST_GUESS = 8
+NOMINAL_SLOPE = 1.5e-4
+
+
+def _delay(coarse, fine, folder, name):
+    """Line delay at one code with the clock at 4.8 GHz; far from one period the edges wander, which is fine for a direction."""
+    return line.line_delays([(coarse, fine)], FREQUENCY, Path(folder) / name, with_ldo=False, spread_limit_ps=None,
+                            longest_ps=450)["delays_ps"][0]
+
+
+def fit_line(corner, folder):
+    """Lock band and fine bit weights of the transistor line at this corner, 4.8 GHz.
+
+    The fit runs hold vreg at 0.60 V from a source, because the regulator can't start from a preset
+    state within one setting. Only the behavioural line is fitted on them: the settling run has the
+    regulator on transistors, and the whole-IP runs check the fit at the transistor threshold."""
+    period_ps = 1e12 / FREQUENCY
+
+    # The reciprocal delay is near linear in the code, so a secant search finds the band whose
+    # middle lies nearest one period in two or three runs.
+    seen = {}
+    first = FIRST_GUESS
+    seen[first] = _delay(first, 32, folder, f"search_{first}")
+    slope = NOMINAL_SLOPE
+    coarse = first
+    for attempt in range(4):
+        target = coarse + (1 / period_ps - 1 / seen[coarse]) / slope
+        following = int(min(max(round(target), 0), 31))
+        if following in seen:
+            break
+        seen[following] = _delay(following, 32, folder, f"search_{following}")
+        slope = (1 / seen[following] - 1 / seen[coarse]) / (following - coarse)
+        coarse = following
+    coarse = min(seen, key=lambda code: abs(seen[code] - period_ps))
+
+    # fine slope and the neighbouring band, in lock; the bank is binary in fins, so the bit weights
+    # follow from the slope
+    neighbour = coarse + 1 if coarse < 31 else coarse - 1
+    codes = [(coarse, 0), (coarse, 63), (neighbour, 32)]
+    result = line.line_delays(codes, FREQUENCY, Path(folder) / "fit", with_ldo=False, longest_ps=450)
+    d0, d63, other = result["delays_ps"]
+    lsb = (d63 - d0) / 63
+    weights = [lsb * (1 << j) for j in range(6)]
+    middle = d0 + 32 * lsb
+    band_step = middle - other if neighbour > coarse else other - middle
+    run = result["runs"][coarse]
+    fit = LineFit(coarse0=coarse, d0_ps=d0, weights_ps=weights, band_step_ps=band_step, vreg0=run["vreg_v"],
+                  current_a=run["supply_a"])
+    return fit, seen
+
+
+def lock_fine(fit, period_ps):
+    """The fine code whose fitted delay lies nearest one period."""
+    return min(range(64), key=lambda fine: abs(fit.delay_ps(fit.coarse0, fine) - period_ps))
+
+
+def calibrate(fit, corner, folder, fine):
+    """Scale of the behavioural line against its own fit, at the lock code, with the settling run's step."""
+    vdd, period = corner.vdd, 1 / FREQUENCY
+    bits = [f"vc{j} cq{j} 0 {vdd * (fit.coarse0 >> j & 1):.6g}" for j in range(5)]
+    bits += [f"vf{j} fq{j} 0 {vdd * (fine >> j & 1):.6g}" for j in range(6)]
+    text = ["* behavioural line scale", *ngspice.header_lines(), "vreg vreg 0 {vreg}".replace("{vreg}", f"{fit.vreg0:.6g}"),
+            f"vrefp refp 0 pulse(0 {vdd:.6g} 0.1n 15p 15p {period / 2 - 15e-12:.6g} {period:.9g})",
+            f"vrefn refn 0 pulse({vdd:.6g} 0 0.1n 15p 15p {period / 2 - 15e-12:.6g} {period:.9g})", *bits,
+            line_netlist(fit, vdd, [f"cq{j}" for j in range(5)], [f"fq{j}" for j in range(6)]),
+            ".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+            "tran 0.5p 3n 0 1p", "wrdata scale.txt v(refp) v(refn) v(t8p) v(t8n)", "quit", ".endc", ".end"]
+    ngspice.run_deck("\n".join(text), "scale", folder)
+    data = ngspice.read_wrdata(Path(folder) / "scale.txt", ["v(refp)", "v(refn)", "v(t8p)", "v(t8n)"])
+    t = data["time"]
+    tap0 = measure.diff_crossings(t, data["v(refp)"], data["v(refn)"], "rise")
+    tap8 = measure.diff_crossings(t, data["v(t8p)"], data["v(t8n)"], "rise")
+    delays = measure.edge_delays(tap0, tap8, first=(0, 0))[3:]
+    return fit.delay_ps(fit.coarse0, fine) / (float(np.mean(delays)) * 1e12)
+
+
+def bracket(runs, fines):
+    """The outer dither codes must see opposite detector decisions: early below, late above."""
+    return runs[fines[0]].early_share > 0.5 and runs[fines[-1]].early_share < 0.5
+
+
+def main():
+    corner = ngspice.corner()
+    folder = corner.folder
+    period_ps = 1e12 / FREQUENCY
+
+    # line fit at this corner
+    fit, survey = fit_line(corner, folder)
+    centre = lock_fine(fit, period_ps)
+    fit.scale = calibrate(fit, corner, folder, centre)
+    bias = line.dac_bias([fit.coarse0], folder)[fit.coarse0]
+    print(f"lock_coarse = {fit.coarse0}")
+    print(f"fit_lock_fine = {centre}")
+    print(f"fit_lsb_ps = {fit.weights_ps[0]:.4g}")
+    print(f"fit_scale = {fit.scale:.6f}")
+
+    # settling run, warm start WARM_OFFSET codes long
+    presets = {"vbn": bias["vbn"], "xdac.vddf": bias["vddf"], "iref": bias["iref"], "vreg": 0.6, "xldo.vrep": 0.6}
+    presets |= {f"bl_x{k}": 0.0 for k in range(1, 9)}
+    setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=min(centre + WARM_OFFSET, 63),
+                           transistors={"clkin", "drivers", "dac", "ldo", "bbpd", "fld"}, presets=presets)
+    settle = settling.run(setup, fit, corner, folder)
+    print(f"settling_locked = {int(settle.locked)}")
+    print(f"settling_locked_ns = {settle.locked_at * 1e9 if settle.locked else 0:.4g}")
+    print(f"dither_span = {settle.dither_span}")
+
+    # whole IP at each dither code and with a preset error of each sign
+    held = {fine: duration for (coarse, fine), duration in settle.codes.items() if coarse == fit.coarse0}
+    fines = sorted(held) if held else [centre]
+    middle = fines[len(fines) // 2]
+    offsets = [max(middle - WARM_OFFSET, 0), min(middle + WARM_OFFSET, 63)]
+    start = wholeip.presets(settle.final, bias)
+    whole = wholeip.run(corner, FREQUENCY, fit.coarse0, fines + offsets, start, folder, "ip0")
+    runs = dict(whole.runs)
+
+    # Where the outer codes agree, the fit has put the dither off the transistors' threshold: shift until they bracket it.
+    shift = 0
+    for attempt in range(1, 4):
+        if bracket(runs, [fine + shift for fine in fines]):
+            break
+        shift += 1 if runs[fines[-1] + shift].early_share > 0.5 else -1
+        wanted = [fine + shift for fine in fines if 0 <= fine + shift <= 63 and fine + shift not in runs]
+        if wanted:
+            runs |= wholeip.run(corner, FREQUENCY, fit.coarse0, wanted, start, folder, f"ip{attempt}").runs
+    shifted = [fine + shift for fine in fines]
+    bracketed = all(fine in runs for fine in shifted) and bracket(runs, shifted)
+    static = measure.weighted_mean({fine + shift: runs[fine + shift].phase_error_ps for fine in fines if fine + shift in runs},
+                                   {fine + shift: held.get(fine, 1.0) for fine in fines if fine + shift in runs})
+    short, long = runs[offsets[0]], runs[offsets[1]]
+    signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
+
+    print(f"bracket_shift = {shift}")
+    print(f"bracketed = {int(bracketed)}")
+    print(f"short_early_share = {short.early_share:.3f}")
+    print(f"long_early_share = {long.early_share:.3f}")
+    print(f"divide_ratio = {whole.divide:.4g}")
+    print(f"static_phase_error_ps = {abs(static):.4g}")
+    print(f"static_phase_error_signed_ps = {static:.4g}")
+    print(f"power_mw = {whole.power_mw:.4g}")
+    print(f"vreg_v = {whole.vreg:.4g}")
+    print(f"locked = {int(settle.locked and bracketed and signs and abs(whole.divide - 8) < 1e-9)}")
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    main()

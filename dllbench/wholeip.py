@@ -1,0 +1,143 @@
+"""The whole IP on transistors, started in lock with fixed codes, for a few reference cycles."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+ASSEMBLIES = ["spice/dll_line.sp", "spice/dll_spine.sp", "spice/dll_analog.sp"]
+LANES = [f"l{lane}p{phase}{side}" for lane in range(4) for phase in range(1, 9) for side in "pn"]
+CELLS = ["dll_clkin", "dll_stage", "dll_fine", "dll_dac", "dll_ldo", "dll_bbpd", "dll_fld", "dll_act", "dll_div8",
+         "dll_spinebuf", "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
+         "DFFHQNx1_ASAP7_75t_L", "NOR2xp67_ASAP7_75t_L"]
+SAVED = ["v(xana.refp)", "v(xana.refn)", "v(xana.refc)", "v(xana.t8p)", "v(xana.t8n)", "v(early)", "v(lclk)",
+         "v(xana.vreg)", "i(vdd)"]
+
+
+def clock_inputs(vdd, period, start=0.2e-9, edge=15e-12):
+    """ck_p and ck_n from pulse sources through kit inverters, so the input buffer sees real edges."""
+    high = period / 2 - edge
+    return [f"vckp ckp_src 0 pulse(0 {vdd:.6g} {start:.6g} {edge:.3g} {edge:.3g} {high:.6g} {period:.9g})",
+            f"vckn ckn_src 0 pulse({vdd:.6g} 0 {start:.6g} {edge:.3g} {edge:.3g} {high:.6g} {period:.9g})",
+            "xckp1 0 vdd ckp_src ckp_mid INVx2_ASAP7_75t_L", "xckp2 0 vdd ckp_mid ckp INVx4_ASAP7_75t_L",
+            "xckn1 0 vdd ckn_src ckn_mid INVx2_ASAP7_75t_L", "xckn2 0 vdd ckn_mid ckn INVx4_ASAP7_75t_L"]
+
+
+def _code_sources(prefix, bits, codes, times, vdd, edge=10e-12):
+    """Register outputs stepping through the codes, one source a bit."""
+    lines = []
+    for j in range(bits):
+        levels = [vdd * (code >> j & 1) for code in codes]
+        points = [f"0 {levels[0]:.6g}"]
+        for before, after, time in zip(levels, levels[1:], times[1:]):
+            points += [f"{time:.6g} {before:.6g}", f"{time + edge:.6g} {after:.6g}"]
+        lines.append(f"v{prefix}{j} {prefix}{j} 0 pwl({' '.join(points)})")
+    return lines
+
+
+def schedule(count, first=3.5e-9, each=2.5e-9):
+    """Start time of each code segment and the end of the run."""
+    starts = [0.0] + [first + each * k for k in range(count - 1)]
+    return starts, first + each * (count - 1)
+
+
+def deck(vdd, frequency, coarse, fines, presets, step=1e-12):
+    period = 1 / frequency
+    starts, stop = schedule(len(fines))
+    text = ["* whole IP, started in lock, stepping the fine code", *ngspice.header_lines(),
+            *(f".include '{ROOT / name}'" for name in ASSEMBLIES),
+            "vdd vdd 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u", *clock_inputs(vdd, period)]
+
+    # codes and enables, as register outputs
+    text += _code_sources("c", 5, [coarse] * len(fines), starts, vdd)
+    text += _code_sources("f", 6, fines, starts, vdd)
+    text += ["ven_ldo ldo_en 0 {vdd}", "ven_dac dac_en 0 {vdd}"]
+    text.append("xana ckp ckn vref iref c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 ldo_en dac_en early q2 q3 q5 act lclk")
+    text.append("+ " + " ".join(LANES) + " vdd 0 dll_analog")
+
+    # lane loads: one kit inverter input and 2 fF on each phase net
+    for net in LANES:
+        text += [f"xlane_{net} 0 vdd {net} lane_{net} INVx2_ASAP7_75t_L", f"Clane_{net} {net} 0 {{2f*cfac}}"]
+    for net in ("early", "q2", "q3", "q5", "act", "lclk"):
+        text.append(f"Cload_{net} {net} 0 {{1f*cfac}}")
+
+    # The kit flip-flops and the switched capacitors leave the operating point singular, so the run
+    # starts from the bias and regulator state that the settling run ended in, with the taps at rest.
+    text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in presets.items()))
+    text += [".options method=trap abstol=1e-9", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+             f"tran {step / 2:.3g} {stop:.6g} 0 {step:.3g} uic", f"wrdata ip.txt {' '.join(SAVED)}", "quit", ".endc", ".end"]
+    return "\n".join(text), starts, stop
+
+
+@dataclass
+class Run:
+    coarse: int
+    fine: int
+    phase_error_ps: float
+    early_share: float
+    cycles: int
+
+
+@dataclass
+class Whole:
+    runs: dict
+    divide: float
+    power_mw: float
+    vreg: float
+
+
+SKIP = 0.4e-9
+
+
+def analyse(data, vdd, period, coarse, fines, starts, stop):
+    """Per code segment: the mean tap-8 error and the detector's decisions, skipping the code change."""
+    t = data["time"]
+    tap0 = measure.diff_crossings(t, data["v(xana.refp)"], data["v(xana.refn)"], "rise")
+    tap8 = measure.diff_crossings(t, data["v(xana.t8p)"], data["v(xana.t8n)"], "rise")
+    errors = np.asarray(measure.phase_errors(tap0, tap8, period))
+    arrivals = tap8[-len(errors):]
+    refc = measure.crossings(t, data["v(xana.refc)"], vdd / 2, "rise")
+    decision = np.interp(refc + period / 2, t, data["v(early)"]) > vdd / 2
+
+    runs = {}
+    bounds = list(starts[1:]) + [stop]
+    for fine, begin, end in zip(fines, starts, bounds):
+        begin = begin + (SKIP if begin > 0 else 1.2e-9)
+        kept = errors[(arrivals >= begin) & (arrivals <= end)]
+        sampled = decision[(refc >= begin) & (refc + period / 2 <= end)]
+        if kept.size < 5 or sampled.size < 5:
+            raise measure.MeasureError(f"fine {fine}: only {kept.size} tap-8 edges and {sampled.size} decisions")
+        runs[fine] = Run(coarse, fine, float(np.mean(kept)) * 1e12, float(np.mean(sampled)), int(kept.size))
+
+    # reference edges between logic clock edges, after start-up
+    lclk = measure.crossings(t, data["v(lclk)"], vdd / 2, "rise")
+    lclk = lclk[lclk >= 1.2e-9]
+    counts = [np.count_nonzero((refc > a) & (refc <= b)) for a, b in zip(lclk[:-1], lclk[1:])]
+    if not counts:
+        raise measure.MeasureError("no whole logic clock period after start-up")
+
+    # power over the first segment's measured part, in lock
+    inside = (t >= 1.2e-9) & (t <= bounds[0])
+    current = -np.trapezoid(data["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    return Whole(runs, float(np.mean(counts)), current * vdd * 1e3, float(np.mean(data["v(xana.vreg)"][inside])))
+
+
+def presets(final, bias):
+    """Start values: the settling run's last bias and regulator state, taps at rest."""
+    values = {"iref": bias["iref"], "xana.vbn": final["vbn"], "xana.vreg": final["vreg"]}
+    values |= {f"xana.{node}": value for node, value in final.items() if "." in node}
+    for k in range(1, 9):
+        values[f"xana.t{k}p"], values[f"xana.t{k}n"] = 0.0, 0.6
+    return values
+
+
+def run(corner, frequency, coarse, fines, start, folder, name="ip"):
+    target = Path(folder) / name
+    target.mkdir(parents=True, exist_ok=True)
+    text, starts, stop = deck(corner.vdd, frequency, coarse, fines, start)
+    ngspice.run_deck(text, "ip", target)
+    data = ngspice.read_wrdata(target / "ip.txt", SAVED)
+    return analyse(data, corner.vdd, 1 / frequency, coarse, fines, starts, stop)

@@ -1,0 +1,47 @@
+# geolanephase receive-clock DLL
+
+This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radiation-tolerant payload chip, designed at transistor level on the ASAP7 LVT models. An eight-stage line of SET-hardened DCVSL cells is locked to one period of the forwarded clock (3.2 to 4.8 GHz), so its taps give eight phases 45° apart, which a spine of cross-coupled buffers carries to the four lanes. The line runs from its own LDO at 0.60 V. A bang-bang detector, a false-lock detector and a divide-by-8 feed a SystemVerilog controller, which searches the coarse code (a 5-bit tail-current DAC) and then tracks with the fine code (a 6-bit switched-capacitor bank on every stage).
+
+```
+ ck_p/ck_n ─► dll_clkin ─┬─► stage1 ─► stage2 ─► … ─► stage8 ─┬─► dll_spine ─► lanes 0..3 (8 phases each)
+                         │     ▲ vbn (dll_dac)   ▲ fine[5:0]   │
+                         ├─► dll_bbpd clk ◄─────────────────────┘ tap 8  ─► early
+                         ├─► dll_fld clk  ◄── taps 2, 3, 5; tap 8 ÷ 64 ─► q2 q3 q5 act
+                         └─► dll_div8 ─► lclk ─► dll_ctrl (RTL) ─► coarse[4:0], fine[5:0], ldo_en, dac_en
+ vref, iref ─► dll_ldo (replica stage at the live fine code) ─► vreg 0.60 V for the stages
+```
+
+The delay cell is the SET-hardened cell of "A Single-Event-Hardened Scheme for Ring Oscillator Applied to Radiation-Resistant PLL Microsystems" (Section 3): a DCVSL pair with cross-coupled PMOS loads, two added cross-coupled NMOS latch devices and an NMOS tail on vbn.
+
+## Results
+
+RESULTS_TABLE
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one block a file, each a hand-written subcircuit with the reason for each size beside the device; dll_line, dll_spine and dll_analog are assemblies |
+| rtl/ | the controller dll_ctrl and its synchroniser |
+| benches/ | the line and loop benches (command benches), block benches in benches/blocks/, the d_cosim harness in benches/cosim/ |
+| dllbench/ | measurement and deck-building code shared by the benches, with pytest tests in tests/ |
+| tests/logic/ | the Icarus reset test, the closed-loop logic bench in SystemVerilog and its cocotb cases |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table, the controller's description and one note for each design failure met |
+
+## Use
+
+The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and the sign-off command `signoff`. `signoff` is the project's sign-off and only its last line SIGNOFF PASS counts as signed off. Python packages come from requirements.txt.
+
+| command | what it does |
+|---|---|
+| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others) |
+| `make test` | the pytest tests of the measurement code and the logic benches |
+| `make all` | compiles and synthesises the RTL |
+| `signoff run signoff/dll.toml` | the whole sign-off, every bench at every corner |
+
+CI (.ci/run) installs the Python packages, runs `make all` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+## Open items
+
+Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in signoff/pending.
