@@ -206,15 +206,20 @@ def analyse(data, vdd, period, stop):
     held = bool(rises.size) and bool(np.all(locked[rises[0]:]))
 
     # code trace at its changes
-    change = np.flatnonzero(np.diff(fine * 64 + coarse)) + 1
+    # codes as one number, coarse * 64 + fine, at each change
+    joined = coarse * 64 + fine
+    change = np.flatnonzero(np.diff(joined)) + 1
     update_times = t[change]
     trace_times = np.concatenate([[t[0]], update_times])
-    trace_codes = [(int(coarse[0]), int(fine[0]))] + [(int(coarse[i]), int(fine[i])) for i in change]
+    trace_codes = np.concatenate([[joined[0]], joined[change]])
 
     codes = {}
+    span = 0
     if held:
-        codes = measure.held_durations(trace_times, trace_codes, locked_at, stop)
-    span = measure.dither_span([code for time, code in zip(trace_times, trace_codes) if time >= locked_at]) if held else 0
+        durations = measure.held_durations(trace_times, trace_codes, locked_at, stop)
+        codes = {(int(code) // 64, int(code) % 64): duration for code, duration in durations.items() if duration > 0}
+        inside = trace_codes[(trace_times >= locked_at)]
+        span = measure.dither_span(np.concatenate([[trace_codes[trace_times <= locked_at][-1]], inside]))
 
     # tap 8 against tap 0 plus one period, per cycle
     tap0 = measure.diff_crossings(t, data["v(refp)"], data["v(refn)"], "rise")

@@ -1,0 +1,182 @@
+"""Measurement code of the loop bench: fitted line, settling trace and whole-IP segments."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import loop  # noqa: E402
+from dllbench import measure, settling, wholeip  # noqa: E402
+from dllbench.behaviour import LineFit  # noqa: E402
+
+VDD = 0.7
+PERIOD = 1 / 4.8e9
+
+
+def square(t, period, delay, high=VDD):
+    """A clock of the given period whose rising edges fall at delay + k * period, with 5 ps ramps."""
+    phase = np.mod(t - delay + period / 4, period) - period / 4
+    ramp = 5e-12
+    rising = np.clip(phase / ramp + 0.5, 0, 1)
+    falling = np.clip((phase - period / 2) / ramp + 0.5, 0, 1)
+    return high * (rising - falling)
+
+
+def bits(values, count, names, vdd=VDD):
+    """Code traces as the bridged bit voltages that the settling run records, MSB first in names."""
+    out = {}
+    for k, name in enumerate(reversed(names)):
+        out[f"v({name})"] = vdd * ((np.asarray(values) >> k) & 1).astype(float)
+    return out
+
+
+# fitted line
+
+def test_fit_delay_adds_bit_weights_and_band_steps():
+    fit = LineFit(coarse0=10, d0_ps=190.0, weights_ps=[0.8, 1.6, 3.2, 6.4, 12.8, 25.6], band_step_ps=9.0, vreg0=0.6)
+    assert fit.delay_ps(10, 0) == pytest.approx(190.0)
+    assert fit.delay_ps(10, 5) == pytest.approx(190.0 + 0.8 + 3.2)
+    assert fit.delay_ps(10, 63) == pytest.approx(190.0 + 50.4)
+    # a higher coarse code is a shorter line
+    assert fit.delay_ps(11, 0) == pytest.approx(181.0)
+    assert fit.delay_ps(9, 0) == pytest.approx(199.0)
+
+
+def test_fit_scale_and_supply_sensitivity():
+    fit = LineFit(coarse0=3, d0_ps=200.0, weights_ps=[1.0] * 6, band_step_ps=10.0, vreg0=0.6, kv_per_v=-1.0, scale=1.01)
+    assert fit.delay_ps(3, 0) == pytest.approx(202.0)
+    assert fit.delay_ps(3, 0, vreg=0.62) == pytest.approx(200.0 * (1 - 0.02) * 1.01)
+
+
+def test_lock_fine_picks_the_code_nearest_one_period():
+    fit = LineFit(coarse0=0, d0_ps=200.0, weights_ps=[0.5, 1.0, 2.0, 4.0, 8.0, 16.0], band_step_ps=10.0, vreg0=0.6)
+    # 200 + 0.5 * 17 = 208.5 is nearest 208.33
+    assert loop.lock_fine(fit, 208.33) == 17
+    assert loop.lock_fine(fit, 200.0) == 0
+
+
+# settling trace
+
+def settling_trace(tap_error_ps=2.0, lock_at=80e-9, stop=120e-9):
+    t = np.arange(0, stop, 1e-12)
+    fine = np.where(t < 40e-9, 38, np.where(t < 60e-9, 32, np.where((t // 6.67e-9) % 2 == 0, 32, 33)))
+    coarse = np.full(t.shape, 12)
+    state = np.where(t < lock_at, 3, 4)
+    data = {"time": t}
+    data |= bits(fine, 6, ["f5", "f4", "f3", "f2", "f1", "f0"])
+    data |= bits(coarse, 5, ["c4", "c3", "c2", "c1", "c0"])
+    data |= bits(state, 3, ["s2", "s1", "s0"])
+    data["v(locked)"] = np.where(t >= lock_at, VDD, 0.0)
+    data["v(refp)"] = square(t, PERIOD, 0.3e-9)
+    data["v(refn)"] = VDD - data["v(refp)"]
+    data["v(t8p)"] = square(t, PERIOD, 0.3e-9 + PERIOD + tap_error_ps * 1e-12, 0.6)
+    data["v(t8n)"] = 0.6 - data["v(t8p)"]
+    return data
+
+
+def test_settling_finds_lock_and_the_held_codes():
+    result = settling.analyse(settling_trace(), VDD, PERIOD, 120e-9)
+    assert result.locked
+    assert result.locked_at == pytest.approx(80e-9, abs=2e-12)
+    assert set(result.codes) == {(12, 32), (12, 33)}
+    assert sum(result.codes.values()) == pytest.approx(40e-9, rel=1e-3)
+    assert result.dither_span == 2
+    assert result.final_state == 4
+
+
+def test_settling_phase_error_has_its_sign_and_size():
+    late = settling.analyse(settling_trace(tap_error_ps=2.0), VDD, PERIOD, 120e-9)
+    early = settling.analyse(settling_trace(tap_error_ps=-3.0), VDD, PERIOD, 120e-9)
+    assert np.median(late.phase_errors) == pytest.approx(2e-12, abs=0.05e-12)
+    assert np.median(early.phase_errors) == pytest.approx(-3e-12, abs=0.05e-12)
+
+
+def test_settling_lock_lost_before_the_end_is_not_held():
+    data = settling_trace()
+    t = data["time"]
+    data["v(locked)"] = np.where((t >= 80e-9) & (t < 110e-9), VDD, 0.0)
+    result = settling.analyse(data, VDD, PERIOD, 120e-9)
+    assert not result.locked
+    assert result.codes == {}
+
+
+def test_settling_missing_trace_fails():
+    data = settling_trace()
+    del data["v(f3)"]
+    with pytest.raises(KeyError):
+        settling.analyse(data, VDD, PERIOD, 120e-9)
+
+
+def test_internal_nodes_leave_out_ports_and_supplies():
+    nodes = settling.internal_nodes("dll_ldo")
+    assert "gate" in nodes and "vrep" in nodes
+    assert not {"vdd", "vss", "vreg", "vref", "vbn", "clk", "en"} & set(nodes)
+
+
+# whole IP segments
+
+def whole_trace(errors_ps, early, current_a=5e-3):
+    starts, stop = wholeip.schedule(len(errors_ps))
+    t = np.arange(0, stop, 0.5e-12)
+    data = {"time": t}
+    data["v(xana.refp)"] = square(t, PERIOD, 0.2e-9)
+    data["v(xana.refn)"] = VDD - data["v(xana.refp)"]
+    data["v(xana.refc)"] = data["v(xana.refp)"]
+    shift = np.zeros_like(t)
+    decision = np.zeros_like(t)
+    bounds = list(starts[1:]) + [stop]
+    for error, flag, begin, end in zip(errors_ps, early, starts, bounds):
+        inside = (t >= begin) & (t < end)
+        shift[inside] = error * 1e-12
+        decision[inside] = VDD * flag
+    phase = np.mod(t - (0.2e-9 + PERIOD + shift) + PERIOD / 4, PERIOD) - PERIOD / 4
+    data["v(xana.t8p)"] = 0.6 * (np.clip(phase / 5e-12 + 0.5, 0, 1) - np.clip((phase - PERIOD / 2) / 5e-12 + 0.5, 0, 1))
+    data["v(xana.t8n)"] = 0.6 - data["v(xana.t8p)"]
+    data["v(early)"] = decision
+    data["v(lclk)"] = square(t, 8 * PERIOD, 0.25e-9)
+    data["v(xana.vreg)"] = np.full_like(t, 0.6)
+    data["i(vdd)"] = np.full_like(t, -current_a)
+    return data, starts, stop
+
+
+def test_whole_segments_give_each_code_its_error_and_decision():
+    data, starts, stop = whole_trace([1.5, -2.0, 4.0], [0, 1, 0])
+    whole = wholeip.analyse(data, VDD, PERIOD, 10, [30, 31, 40], starts, stop)
+    assert whole.runs[30].phase_error_ps == pytest.approx(1.5, abs=0.05)
+    assert whole.runs[31].phase_error_ps == pytest.approx(-2.0, abs=0.05)
+    assert whole.runs[40].phase_error_ps == pytest.approx(4.0, abs=0.05)
+    assert whole.runs[30].early_share == 0.0
+    assert whole.runs[31].early_share == 1.0
+    assert whole.runs[30].cycles >= 10
+
+
+def test_whole_divide_ratio_and_power():
+    data, starts, stop = whole_trace([0.0, 0.0], [1, 0], current_a=4e-3)
+    whole = wholeip.analyse(data, VDD, PERIOD, 10, [30, 31], starts, stop)
+    assert whole.divide == pytest.approx(8.0)
+    assert whole.power_mw == pytest.approx(4e-3 * VDD * 1e3, rel=1e-3)
+    assert whole.vreg == pytest.approx(0.6)
+
+
+def test_whole_missing_tap_edges_fail():
+    data, starts, stop = whole_trace([0.0, 0.0], [1, 0])
+    data["v(xana.t8p)"] = np.zeros_like(data["time"])
+    data["v(xana.t8n)"] = np.full_like(data["time"], 0.6)
+    with pytest.raises(measure.MeasureError):
+        wholeip.analyse(data, VDD, PERIOD, 10, [30, 31], starts, stop)
+
+
+# bracket of the detector threshold
+
+def test_bracket_needs_early_below_and_late_above():
+    runs = {30: wholeip.Run(10, 30, -0.5, 1.0, 10), 31: wholeip.Run(10, 31, 0.4, 0.0, 10)}
+    assert loop.bracket(runs, [30, 31])
+    # the same decisions in the other order do not bracket
+    swapped = {30: wholeip.Run(10, 30, -0.5, 0.0, 10), 31: wholeip.Run(10, 31, 0.4, 1.0, 10)}
+    assert not loop.bracket(swapped, [30, 31])
+    # agreeing decisions do not bracket
+    agree = {30: wholeip.Run(10, 30, -0.5, 1.0, 10), 31: wholeip.Run(10, 31, 0.4, 0.9, 10)}
+    assert not loop.bracket(agree, [30, 31])
