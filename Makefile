@@ -43,7 +43,7 @@ $(BUILD)/logic/%.vvp: tests/logic/%_tb.sv $(RTL)
 
 # The main job: the closed loop at one corner
 loop:
-	signoff sim signoff/dll.toml loop --corner $(CORNER)
+	signoff sim benches/loop.toml loop --corner $(CORNER)
 
 line:
 	signoff sim signoff/dll.toml line --corner $(CORNER)

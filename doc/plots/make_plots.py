@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Plots for the README: the line's tuning curve and the settling run's lock transient.
+
+Usage: make_plots.py SETTLING_FOLDER   (a loop bench run folder holding settling.txt)
+The tuning curve is drawn from bands.csv beside this script."""
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from dllbench import measure, ngspice, settling  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def tuning_curve():
+    rows = list(csv.DictReader((HERE / "bands.csv").open()))
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
+    for corner, colour in (("tt", "C0"), ("ss", "C3"), ("ff", "C2")):
+        mine = [row for row in rows if row["corner"] == corner]
+        codes = np.array([int(row["coarse"]) for row in mine])
+        short = np.array([float(row["fine0_ps"]) for row in mine])
+        long = np.array([float(row["fine63_ps"]) for row in mine])
+        axes.vlines(codes, short, long, colors=colour, linewidth=4, alpha=0.6)
+        axes.plot(codes, short, "o-", color=colour, markersize=3, label=corner)
+    for period in (1e12 / 3.2e9, 1e12 / 4.8e9):
+        axes.axhline(period, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("coarse code")
+    axes.set_ylabel("line delay (ps), fine 0 to 63")
+    axes.set_title("Delay line bands (schematic, design runs)")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(HERE / "tuning_curve.png")
+
+
+def lock_transient(folder):
+    saved = ["v(refp)", "v(refn)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)",
+             *(f"v({name})" for name in settling.COSIM_OUTPUTS)]
+    data = ngspice.read_wrdata(Path(folder) / "settling.txt", saved)
+    vdd = float(np.max(data["v(dac_en)"]))
+    result = settling.analyse(data, vdd, 1 / 4.8e9, float(data["time"][-1]))
+    t = result.trace["time"] * 1e9
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=110, sharex=True)
+    upper.plot(t, result.trace["fine"], color="C0")
+    upper.set_ylabel("fine code")
+    if result.locked:
+        upper.axvline(result.locked_at * 1e9, color="C2", linestyle="--", label="LOCKED")
+        upper.legend()
+    lower.plot(result.phase_times * 1e9, result.phase_errors * 1e12, ".", markersize=2, color="C3")
+    lower.set_ylabel("tap 8 error (ps)")
+    lower.set_xlabel("time (ns)")
+    upper.set_title("Settling run at tt, 4.8 GHz (behavioural line, RTL in d_cosim)")
+    figure.tight_layout()
+    figure.savefig(HERE / "lock_transient.png")
+
+
+if __name__ == "__main__":
+    tuning_curve()
+    if len(sys.argv) > 1:
+        lock_transient(sys.argv[1])

@@ -13,6 +13,16 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 The delay cell is the SET-hardened cell of "A Single-Event-Hardened Scheme for Ring Oscillator Applied to Radiation-Resistant PLL Microsystems" (Section 3): a DCVSL pair with cross-coupled PMOS loads, two added cross-coupled NMOS latch devices and an NMOS tail on vbn.
 
+## How the loop is checked
+
+The closed loop of the whole IP is about 1,100 devices with the extracted kit cells, and LOCKED comes about 100 ns after a warm start, so one transistor run through lock would take hours a corner. The loop bench (benches/loop.py) therefore makes three kinds of run at each corner, all at 4.8 GHz.
+
+1. Fit runs put the transistor line (with its clock input, DAC, tap loads and spine inputs) at a few codes: a secant search for the band whose middle lies nearest one period, then fine 0 and 63 of that band and fine 32 of the next. In these runs vreg comes from a 0.60 V source, because the regulator can't be started from a preset state within one setting (see doc/notes/line-regulator-start.md).
+2. The settling run has a behavioural line fitted to those runs and behavioural dividers, with the clock input, code drivers, DAC, regulator, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. It starts from reset, goes through START with a warm start 6 fine codes long, and runs 130 ns.
+3. The whole-IP run puts every analog block on transistors, with the spine and the lanes' loads, started from the regulator and DAC state that the settling run ended in. It holds each code that the settling run dithered on, and codes 6 below and 6 above, for at least ten reference cycles each. The outer dither codes must see opposite BBPD decisions. Where they don't, the codes are shifted until they do, and the static phase error is the time-weighted mean of tap 8 against tap 0 plus one period over the shifted codes.
+
+loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, the dither codes bracket the BBPD threshold on transistors, the preset errors of each sign give the right BBPD decision, and the divider counts 8 reference edges a logic clock.
+
 ## Results
 
 RESULTS_TABLE
