@@ -54,7 +54,9 @@ def lock_transient(folder):
     if result.locked:
         upper.axvline(result.locked_at * 1e9, color="C2", linestyle="--", label="LOCKED")
         upper.legend()
-    lower.plot(result.phase_times * 1e9, result.phase_errors * 1e12, ".", markersize=2, color="C3")
+    # before the warm start reaches the line the codes are still at reset, far off scale
+    shown = result.phase_times > 15e-9
+    lower.plot(result.phase_times[shown] * 1e9, result.phase_errors[shown] * 1e12, ".", markersize=2, color="C3")
     lower.set_ylabel("tap 8 error (ps)")
     lower.set_xlabel("time (ns)")
     upper.set_title("Settling run at tt, 4.8 GHz (behavioural line, RTL in d_cosim)")

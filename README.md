@@ -25,7 +25,35 @@ loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, t
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout exists). "CI" is the sign-off run of signoff/dll.toml in CI. "loop run" is the loop bench (`python3 benches/loop.py`, the command of `make loop`) run under `signoff run` at all three corners in a clean clone of the commit before the bench moved to benches/loop.toml, with the same command and cells. Its results are recorded here because it does not fit in CI. "block bench" is `signoff sim signoff/dll.toml NAME --corner C` run during design.
+
+| row of the specification | limit | figure | run | status |
+|---|---|---|---|---|
+| unknown outputs after reset (Icarus) | 0 | 0 | CI, logic bench | met |
+| lock at tt (settling run reaches and holds LOCKED) | 1 | LOCKED at 98.9 ns, held to 130 ns, dither over 2 codes | loop run, tt | LOOP_TT |
+| lock at every corner | 1 | ss: LOCKED at 92.2 ns, dither over 2 codes; ff: LOOP_FF | loop run | not in CI, pending |
+| static phase error | 4 ps | STATIC | loop run, whole-IP runs | not in CI, pending |
+| power at 4.8 GHz, tt | 20 mW | POWER | loop run, whole-IP run, tt | not in CI, pending |
+| range, band overlap, fine step | 3.2 and 4.8 GHz, 10 %, 1.5 ps | not measured: the line bench stops at its first band | CI, line bench | pending |
+| every other row | | not built yet | | pending |
+
+Block figures at tt, ss and ff (block benches):
+
+| block | figure | tt | ss | ff |
+|---|---|---|---|---|
+| dll_bbpd | offset at 4.8 GHz (ps) | -0.75 | -0.82 | -0.58 |
+| dll_bbpd | metastable window at 4.8 GHz (ps) | 0.62 | 0.69 | 0.41 |
+| dll_div8 | division ratio | 8.00000 | 8.00005 | 8.00001 |
+| dll_fld | decoded regions correct, D/T 0.5 to 1.9 at 3.2 and 4.8 GHz | 10 of 10 | 10 of 10 | 10 of 10 |
+| dll_clkin | refp to refn skew (ps) | 0.41 | 0.30 | 0.70 |
+| dll_clkin | stage 1 / stage 2 delay (ps) | 29.4 / 32.6 | 21.3 / 27.0 | 40.2 / 40.8 |
+| dll_ldo | vreg at 4.8 GHz under the line (V) | 0.604 | 0.608 | 0.600 |
+| dll_ldo | vreg ripple for 20 mV pp at 100 MHz (mV pp) | 0.70 | 6.74 | 1.99 |
+| dll_spinebuf | tap to lane delay (ps) | 68.6 | 95.8 | 50.8 |
+
+The settling run's lock transient at tt is in doc/plots/lock_transient.png, and the line's bands as measured during design (single runs, not the line bench) in doc/plots/tuning_curve.png. Both are made by doc/plots/make_plots.py. The stage 1 figure shows the open fault B1 of the design review: tap 0 is driven at vdd swing, so stage 1 is faster than the rest.
+
+CPU is far above the plan. Decks with the kit's extracted cells cost about 75 CPU s a simulated ns for the line bench and about 28 s a ns for the settling run's transistor blocks, so the loop bench takes about 100 CPU minutes a corner (plan: 27) and the line bench's full sweep 60 to 90 (plan: 15).
 
 ## Layout of the repository
 
@@ -48,7 +76,8 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and the sign-off
 | `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others) |
 | `make test` | the pytest tests of the measurement code and the logic benches |
 | `make all` | compiles and synthesises the RTL |
-| `signoff run signoff/dll.toml` | the whole sign-off, every bench at every corner |
+| `signoff run signoff/dll.toml` | the whole sign-off, every bench that a row needs at every corner |
+| `signoff sim signoff/dll.toml NAME --corner C` | one bench at one corner, including the block benches bbpd, fld, div8, clkin, spinebuf and ldo |
 
 CI (.ci/run) installs the Python packages, runs `make all` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
