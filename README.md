@@ -31,7 +31,7 @@ Every figure below is from the schematic (no layout exists). "CI" is the sign-of
 |---|---|---|---|---|
 | unknown outputs after reset (Icarus) | 0 | 0 | CI, logic bench | met |
 | lock at tt (settling run reaches and holds LOCKED) | 1 | LOCKED at 98.9 ns, held to 130 ns, dither over 2 codes | loop run, tt | LOOP_TT |
-| lock at every corner | 1 | ss: LOCKED at 92.2 ns, dither over 2 codes; ff: LOOP_FF | loop run | not in CI, pending |
+| lock at every corner | 1 | ss: LOCKED at 92.2 ns, dither over 2 codes; ff: LOCKED at 105.6 ns, dither over 2 codes | loop run | not in CI, pending |
 | static phase error | 4 ps | STATIC | loop run, whole-IP runs | not in CI, pending |
 | power at 4.8 GHz, tt | 20 mW | POWER | loop run, whole-IP run, tt | not in CI, pending |
 | range, band overlap, fine step | 3.2 and 4.8 GHz, 10 %, 1.5 ps | not measured: the line bench stops at its first band | CI, line bench | pending |
