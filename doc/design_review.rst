@@ -137,3 +137,8 @@ These cases came up while the first cut of each block was designed. Each has a n
      - serious
      - Open. KLU was dropped (it stalled on the kit flip-flops) and XSPICE's reduced trtol was restored, which bought a factor of 2 to 10 where they applied.
      - pending: bench-cpu
+   * - B8
+     - The whole-IP run started from the settling run's regulator state held vreg at 0.514 V at ss, so tap 8 was 13 to 38 ps late at every code and the dither codes did not bracket the detector.
+     - serious
+     - Open. The settling run's behavioural load does not match the real line, tap loads and spine inputs, and the first code is too short for the regulator to recover.
+     - pending: dll:spec:lock_corners (doc/notes/loop-whole-ip-vreg.md)
