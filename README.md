@@ -31,10 +31,10 @@ Every figure below is from the schematic (no layout exists). "CI" is the sign-of
 |---|---|---|---|---|
 | unknown outputs after reset (Icarus) | 0 | 0 | CI, logic bench | met |
 | lock at tt: settling run | 1 | LOCKED at 98.9 ns, held to 130 ns, dither over 2 codes | loop run, tt | settling part met, not in CI |
-| lock at tt: whole IP on transistors | 1 | still running when this was written | loop run, tt | pending |
+| lock at tt: whole IP on transistors | 1 | not finished: the run was stopped when the session ended | loop run, tt | pending |
 | lock at every corner | 1 | settling run: ss LOCKED at 92.2 ns, ff at 105.6 ns, each dithering over 2 codes. Whole IP at ss: vreg 0.514 V, tap 8 late by 13 to 38 ps at every code, no bracket, so loop.locked = 0 | loop run | not met, pending |
 | static phase error | 4 ps | not settled at ss (see doc/notes/loop-whole-ip-vreg.md) | loop run, whole-IP runs | pending |
-| power at 4.8 GHz | 20 mW | 3.49 mW at ss (whole IP, first code); tt still running | loop run, whole-IP run | pending |
+| power at 4.8 GHz | 20 mW | 3.49 mW at ss (whole IP, first code); tt not finished | loop run, whole-IP run | pending |
 | range, band overlap, fine step | 3.2 and 4.8 GHz, 10 %, 1.5 ps | not measured: the line bench stops at its first band | CI, line bench | pending |
 | every other row | | not built yet | | pending |
 
