@@ -100,7 +100,7 @@ def main():
     period_ps = 1e12 / FREQUENCY
 
     # line fit at this corner
-    fit, survey = fit_line(corner, folder)
+    fit, _ = fit_line(corner, folder)
     centre = lock_fine(fit, period_ps)
     fit.scale = calibrate(fit, corner, folder, centre)
     bias = line.dac_bias([fit.coarse0], folder)[fit.coarse0]

@@ -10,9 +10,6 @@ from . import measure, ngspice
 ROOT = Path(__file__).resolve().parent.parent
 ASSEMBLIES = ["spice/dll_line.sp", "spice/dll_spine.sp", "spice/dll_analog.sp"]
 LANES = [f"l{lane}p{phase}{side}" for lane in range(4) for phase in range(1, 9) for side in "pn"]
-CELLS = ["dll_clkin", "dll_stage", "dll_fine", "dll_dac", "dll_ldo", "dll_bbpd", "dll_fld", "dll_act", "dll_div8",
-         "dll_spinebuf", "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L",
-         "DFFHQNx1_ASAP7_75t_L", "NOR2xp67_ASAP7_75t_L"]
 SAVED = ["v(xana.refp)", "v(xana.refn)", "v(xana.refc)", "v(xana.t8p)", "v(xana.t8n)", "v(early)", "v(lclk)",
          "v(xana.vreg)", "i(vdd)"]
 
