@@ -4,9 +4,19 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all rtl test pytest logic logic-reset loop line signoff plots clean
+.PHONY: all rtl kitcells test pytest logic logic-reset loop line signoff plots clean
 
-all: rtl
+all: rtl kitcells
+
+# Kit cells with their resistor networks shorted, named by the cells' netlist key in signoff/dll.toml
+KIT_CELLS := INVxp33_ASAP7_75t_L INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L NAND2xp5_ASAP7_75t_L \
+	NOR2xp67_ASAP7_75t_L DFFHQNx1_ASAP7_75t_L
+
+kitcells: $(BUILD)/kitcells/.done
+
+$(BUILD)/kitcells/.done: dllbench/kitcells.py
+	$(PYTHON) -m dllbench.kitcells --out $(@D) $(KIT_CELLS)
+	touch $@
 
 # RTL: compile in Icarus and synthesise in Yosys, which fails on a latch
 rtl: $(BUILD)/rtl/dll_ctrl.vvp $(BUILD)/rtl/dll_ctrl_synth.v
