@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import line, measure, ngspice  # noqa: E402
+from dllbench import line, measure, ngspice, regulator  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
 
 LOCK_SHORTEST_PS = 1e12 / 4.8e9
@@ -16,6 +16,7 @@ MARGIN_PS = 25.0
 RERUN_PCT = 3.0
 PASSES = 3
 FIRST_GUESS_PS = (330.0, 400.0)
+LINE_CURRENT_GUESS_A = 0.75e-3
 LAST_GUESS_PS = (135.0, 165.0)
 
 
@@ -40,17 +41,35 @@ def main():
             return LAST_GUESS_PS if coarse == 31 else (table[max(below)] if below else table[min(above)])
         return FIRST_GUESS_PS
 
+    # The line's current at a code sets the regulator's operating point, so it is taken from the
+    # nearest band measured, scaled by the clock, and the run is made again when it was more than
+    # RERUN_PCT off.
+    currents = {}
+
+    def current_estimate(coarse, frequency):
+        if not currents:
+            return LINE_CURRENT_GUESS_A * frequency / 4.8e9
+        nearest = min(currents, key=lambda code: abs(code - coarse))
+        current, at = currents[nearest]
+        return current * frequency / at
+
     def evaluate(coarse):
         guess = estimate(coarse)
+        current = current_estimate(coarse, 1e12 / guess[1])
         for attempt in range(PASSES):
             frequencies = [1e12 / delay for delay in guess]
-            result = line.line_delays([(coarse, 0), (coarse, FINE_TOP)], frequencies, folder / f"band_{coarse}_{attempt}",
-                                      longest_ps=max(guess) * 1.1 + MARGIN_PS, spread_limit_ps=None)
+            band = folder / f"band_{coarse}_{attempt}"
+            start = regulator.operating_point(corner, coarse, 0, current, band)
+            result = line.line_delays([(coarse, 0), (coarse, FINE_TOP)], frequencies, band,
+                                      longest_ps=max(guess) * 1.1 + MARGIN_PS, spread_limit_ps=None, start={coarse: start})
             measured = tuple(result["delays_ps"])
+            drawn = result["runs"][coarse]["supply_a"]
             near = all(abs(delay - period) <= RERUN_PCT / 100 * delay for delay, period in zip(measured, guess))
+            near = near and abs(drawn - current) <= RERUN_PCT / 100 * drawn
+            currents[coarse] = (drawn, frequencies[-1])
             if near and max(result["spreads_ps"]) <= line.SPREAD_LIMIT_PS:
                 break
-            guess = measured
+            guess, current = measured, drawn
         else:
             raise SimulationError(f"band {coarse} did not settle in {PASSES} passes: {measured} ps, "
                                   f"edges spread {max(result['spreads_ps']):.2f} ps")
@@ -64,7 +83,7 @@ def main():
     for coarse, short, long in bands:
         supply = runs[coarse]
         print(f"# band {coarse:2d}: {short:7.2f} to {long:7.2f} ps, tail {supply['tail_a'] * 1e6:.0f} uA at 0.3 V, "
-              f"{supply['supply']} {supply['supply_a'] * 1e3:.3f} mA at fine 63", file=sys.stderr)
+              f"line {supply['supply_a'] * 1e3:.3f} mA and vreg {supply['vreg_v']:.4f} V at fine 63", file=sys.stderr)
 
     seconds = [(coarse, short * 1e-12, long * 1e-12) for coarse, short, long in bands]
     f_low, _ = measure.range_ghz(seconds[:1])
@@ -76,8 +95,9 @@ def main():
     fines = [0] + [1 << bit for bit in range(line.FINE_BITS)] + [31, 32]
     short, long = table[slowest]
     frequencies = [1e12 / (short + fine / FINE_TOP * (long - short)) for fine in fines]
+    start = regulator.operating_point(corner, slowest, 0, current_estimate(slowest, frequencies[0]), folder / f"weights_{slowest}")
     run = line.line_delays([(slowest, fine) for fine in fines], frequencies, folder / f"weights_{slowest}",
-                           longest_ps=long * 1.1 + MARGIN_PS)
+                           longest_ps=long * 1.1 + MARGIN_PS, start={slowest: start})
     measured = dict(zip(fines, run["delays_ps"]))
     weights = [measured[1 << bit] - measured[0] for bit in range(line.FINE_BITS)]
     largest, code = measure.fine_steps_from_weights(measured[0], weights)
@@ -91,21 +111,17 @@ def main():
     ngspice.print_figure("band_overlap_pct", overlap)
     ngspice.print_figure("fine_step_ps", max(steps))
 
-    # vreg and the line supply current near lock at both ends of the range
-    listed = line.ldo_listed()
+    # vreg and the line current near lock at both ends of the range
     for label, frequency in (("3g2", 3.2e9), ("4g8", 4.8e9)):
         target = 1e12 / frequency
         coarse = min(lock, key=lambda code: abs(0.5 * sum(table[code]) - target))
+        start = regulator.operating_point(corner, coarse, 32, current_estimate(coarse, frequency), folder / f"supply_{label}")
         run = line.line_delays([(coarse, 32)], frequency, folder / f"supply_{label}",
-                               longest_ps=max(table[coarse][1], target) * 1.1 + MARGIN_PS)
+                               longest_ps=max(table[coarse][1], target) * 1.1 + MARGIN_PS, start={coarse: start})
         supply = run["runs"][coarse]
-        print(f"# {label}: coarse {coarse} fine 32, {run['delays_ps'][0]:.2f} ps, "
-              f"{supply['supply']} {supply['supply_a'] * 1e3:.3f} mA, vreg {supply['vreg_v']:.4f} V", file=sys.stderr)
-        if listed:
-            ngspice.print_figure(f"vreg_{label}_v", supply["vreg_v"])
-    if not listed:
-        print("# dll_ldo is not listed: vreg comes from a 0.60 V source, so vreg_3g2_v and vreg_4g8_v are not printed",
-              file=sys.stderr)
+        print(f"# {label}: coarse {coarse} fine 32, {run['delays_ps'][0]:.2f} ps, line {supply['supply_a'] * 1e3:.3f} mA, "
+              f"vreg {supply['vreg_start_v']:.4f} V at the start and {supply['vreg_v']:.4f} V at the end", file=sys.stderr)
+        ngspice.print_figure(f"vreg_{label}_v", supply["vreg_v"])
 
     ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
 

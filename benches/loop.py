@@ -8,13 +8,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dllbench import line, measure, ngspice, settling, wholeip  # noqa: E402
+from dllbench import line, measure, ngspice, regulator, settling, wholeip  # noqa: E402
 from dllbench.behaviour import LineFit, line_netlist  # noqa: E402
 
 FREQUENCY = 4.8e9
 WARM_OFFSET = 6
 FIRST_GUESS = 8
 NOMINAL_SLOPE = 1.5e-4
+SOURCE_VREG = 0.6
+SLOPE_STEP = 0.03
 
 
 def _delay(coarse, fine, folder, name):
@@ -24,11 +26,11 @@ def _delay(coarse, fine, folder, name):
 
 
 def fit_line(corner, folder):
-    """Lock band and fine bit weights of the transistor line at this corner, 4.8 GHz.
+    """Lock band, fine bit weights, slope against vreg and supply current of the transistor line at 4.8 GHz.
 
-    The fit runs hold vreg at 0.60 V from a source, because the regulator can't start from a preset
-    state within one setting. Only the behavioural line is fitted on them: the settling run has the
-    regulator on transistors, and the whole-IP runs check the fit at the transistor threshold."""
+    The search and the current come from runs with vreg from a source. The delays are then measured
+    with the regulator in, started from its loaded operating point, so the behavioural line sits
+    where the transistors lock, at the vreg the regulator gives."""
     period_ps = 1e12 / FREQUENCY
 
     # The reciprocal delay is near linear in the code, so a secant search finds the band whose
@@ -48,20 +50,28 @@ def fit_line(corner, folder):
         coarse = following
     coarse = min(seen, key=lambda code: abs(seen[code] - period_ps))
 
-    # fine slope and the neighbouring band, in lock; the bank is binary in fins, so the bit weights
-    # follow from the slope
+    # band step, current and slope against vreg, with vreg from a source
     neighbour = coarse + 1 if coarse < 31 else coarse - 1
-    codes = [(coarse, 0), (coarse, 63), (neighbour, 32)]
-    result = line.line_delays(codes, FREQUENCY, Path(folder) / "fit", with_ldo=False, longest_ps=450)
-    d0, d63, other = result["delays_ps"]
+    source = line.line_delays([(coarse, 32), (neighbour, 32)], FREQUENCY, Path(folder) / "fit_source", with_ldo=False,
+                              longest_ps=450)
+    middle_source, other = source["delays_ps"]
+    band_step = middle_source - other if neighbour > coarse else other - middle_source
+    current = source["runs"][coarse]["supply_a"]
+    lowered = line.line_delays([(coarse, 32)], FREQUENCY, Path(folder) / "fit_slope", with_ldo=False, longest_ps=450,
+                               vreg_v=SOURCE_VREG - SLOPE_STEP)["delays_ps"][0]
+    kv = (lowered / middle_source - 1) / -SLOPE_STEP
+
+    # bit weights and delays with the regulator in
+    start = regulator.operating_point(corner, coarse, 32, current, Path(folder) / "fit_op")
+    regulated = line.line_delays([(coarse, 0), (coarse, 63)], FREQUENCY, Path(folder) / "fit", with_ldo=True,
+                                 longest_ps=450, start={coarse: start})
+    d0, d63 = regulated["delays_ps"]
+    vreg0 = regulated["runs"][coarse]["vreg_v"]
     lsb = (d63 - d0) / 63
     weights = [lsb * (1 << j) for j in range(6)]
-    middle = d0 + 32 * lsb
-    band_step = middle - other if neighbour > coarse else other - middle
-    run = result["runs"][coarse]
-    fit = LineFit(coarse0=coarse, d0_ps=d0, weights_ps=weights, band_step_ps=band_step, vreg0=run["vreg_v"],
-                  current_a=run["supply_a"])
-    return fit, seen
+    fit = LineFit(coarse0=coarse, d0_ps=d0, weights_ps=weights, band_step_ps=band_step, vreg0=vreg0, kv_per_v=kv,
+                  current_a=current * vreg0 / SOURCE_VREG)
+    return fit, seen, start
 
 
 def lock_fine(fit, period_ps):
@@ -100,23 +110,27 @@ def main():
     period_ps = 1e12 / FREQUENCY
 
     # line fit at this corner
-    fit, _ = fit_line(corner, folder)
+    fit, _, fit_start = fit_line(corner, folder)
     centre = lock_fine(fit, period_ps)
     fit.scale = calibrate(fit, corner, folder, centre)
-    bias = line.dac_bias([fit.coarse0], folder)[fit.coarse0]
     print(f"lock_coarse = {fit.coarse0}")
     print(f"fit_lock_fine = {centre}")
     print(f"fit_lsb_ps = {fit.weights_ps[0]:.4g}")
+    print(f"fit_vreg_v = {fit.vreg0:.4g}")
+    print(f"fit_kv_per_v = {fit.kv_per_v:.4g}")
+    print(f"fit_line_current_ma = {fit.current_a * 1e3:.4g}")
     print(f"fit_scale = {fit.scale:.6f}")
 
-    # settling run, warm start WARM_OFFSET codes long
-    presets = {"vbn": bias["vbn"], "xdac.vddf": bias["vddf"], "iref": bias["iref"], "vreg": 0.6, "xldo.vrep": 0.6}
-    presets |= {f"bl_x{k}": 0.0 for k in range(1, 9)}
-    setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=min(centre + WARM_OFFSET, 63),
+    # settling run, warm start WARM_OFFSET codes long, from the regulator's operating point at the preset code
+    preset_fine = min(centre + WARM_OFFSET, 63)
+    start = regulator.operating_point(corner, fit.coarse0, preset_fine, fit.current_a, Path(folder) / "settling_op")
+    presets = dict(start) | {f"bl_x{k}": 0.0 for k in range(1, 9)}
+    setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=preset_fine,
                            transistors={"clkin", "drivers", "dac", "ldo", "bbpd", "fld"}, presets=presets)
     settle = settling.run(setup, fit, corner, folder)
     print(f"settling_locked = {int(settle.locked)}")
     print(f"settling_locked_ns = {settle.locked_at * 1e9 if settle.locked else 0:.4g}")
+    print(f"settling_vreg_v = {settle.final['vreg']:.4g}")
     print(f"dither_span = {settle.dither_span}")
 
     # whole IP at each dither code and with a preset error of each sign
@@ -124,7 +138,8 @@ def main():
     fines = sorted(held) if held else [centre]
     middle = fines[len(fines) // 2]
     offsets = [max(middle - WARM_OFFSET, 0), min(middle + WARM_OFFSET, 63)]
-    start = wholeip.presets(settle.final, bias)
+    ip_start = regulator.operating_point(corner, fit.coarse0, middle, fit.current_a, Path(folder) / "ip_op")
+    start = wholeip.presets(ip_start)
     whole = wholeip.run(corner, FREQUENCY, fit.coarse0, fines + offsets, start, folder, "ip0")
     runs = dict(whole.runs)
 

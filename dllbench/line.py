@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dllbench import measure, ngspice
+from dllbench import measure, ngspice, regulator
 from dllbench.ngspice import SimulationError
 
 SPICE = Path(__file__).resolve().parents[1] / "spice"
@@ -98,7 +98,7 @@ def _vdd():
     return text
 
 
-def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST):
+def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vreg_v=0.6, start=None):
     vdd = float(_vdd())
     times, stop = schedule(periods, longest)
     edges = clock_edges(times, stop, periods)
@@ -123,9 +123,9 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST):
         lines.append(f"vc{bit} c{bit} vss {level * vdd}")
     lines.append("xdac iref c0 c1 c2 c3 c4 en vbn vdd vss dll_dac")
     if with_ldo:
-        lines += ["vref vref vss 0.6", "xldo vdd vref vbn refc fd0 fd1 fd2 fd3 fd4 fd5 en vreg vss dll_ldo"]
+        lines += ["vref vref vss 0.6", "xldo vdd vref vbn refp refn fd0 fd1 fd2 fd3 fd4 fd5 en vreg vss dll_ldo"]
     else:
-        lines.append("vreg vreg vss 0.6")
+        lines.append(f"vreg vreg vss {vreg_v:.6g}")
 
     # fine code, stepped
     codes = [_bits(fine, FINE_BITS) for fine in fines]
@@ -147,15 +147,22 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST):
 
     # The kit flip-flops leave the operating point singular at ff, so the run starts from
     # a preset state instead: line at rest with tap 0 low, bias from the DAC's own op.
+    # With the regulator in, the run starts from its loaded operating point for this code.
+    if with_ldo and start is None:
+        raise SimulationError("a run with the regulator needs its operating point")
     preset = [f"v(vbn)={bias['vbn']:.5f}", f"v(xdac.vddf)={bias['vddf']:.5f}", f"v(iref)={bias['iref']:.5f}"]
-    preset += [f"v(t{k}p)=0 v(t{k}n)=0.6" for k in range(1, TAPS + 1)]
+    if with_ldo:
+        preset = [f"v({node})={value:.5f}" for node, value in start.items()]
+    preset += [f"v(t{k}p)=0 v(t{k}n)={0.6 if with_ldo else vreg_v:.5g}" for k in range(1, TAPS + 1)]
     lines.append(".ic " + " ".join(preset))
 
-    lines += [".options abstol=1e-9",
-              f".tran 0.5p {stop:.4e} uic",
+    current = " ".join(regulator.line_current_vectors(ngspice.netlist_text())) if with_ldo else "i(vreg)"
+    saved = f"v(refp) v(refn) v(t{TAPS}p) v(t{TAPS}n) v(vreg) {current}"
+    lines += [".options abstol=1e-9 method=trap", f".save {saved}",
+              f".tran 0.5p {stop:.4e} 0 1p uic",
               ".control", "run",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-              f"wrdata line.dat v(refp) v(refn) v(t{TAPS}p) v(t{TAPS}n) v(vreg) {'i(vdd)' if with_ldo else 'i(vreg)'}",
+              f"wrdata line.dat {saved}",
               ".endc", ".end"]
     return "\n".join(lines), times, stop
 
@@ -201,11 +208,7 @@ def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None):
 
 
 def _check_cells(environ=None):
-    environ = os.environ if environ is None else environ
-    netlist = environ.get("SIGNOFF_NETLIST", "")
-    if not netlist or not Path(netlist).is_file():
-        raise SimulationError("SIGNOFF_NETLIST not set or missing")
-    text = Path(netlist).read_text(errors="replace").lower()
+    text = ngspice.netlist_text(environ)
     missing = [cell for cell in LEAF_CELLS if f".subckt {cell.lower()} " not in text]
     if missing:
         raise SimulationError(f"the bench's cell list lacks {', '.join(missing)}")
@@ -213,14 +216,11 @@ def _check_cells(environ=None):
 
 def ldo_listed(environ=None):
     """True when the bench lists dll_ldo as a cell, so vreg comes from the regulator and not from a source."""
-    environ = os.environ if environ is None else environ
-    netlist = environ.get("SIGNOFF_NETLIST", "")
-    if not netlist or not Path(netlist).is_file():
-        raise SimulationError("SIGNOFF_NETLIST not set or missing")
-    return ".subckt dll_ldo " in Path(netlist).read_text(errors="replace").lower()
+    return ".subckt dll_ldo " in ngspice.netlist_text(environ)
 
 
-def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPREAD_LIMIT_PS, longest_ps=None):
+def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPREAD_LIMIT_PS, longest_ps=None,
+                vreg_v=0.6, start=None):
     """Line delay (tap 8 minus tap 0, ps) at each (coarse, fine) pair, with vreg and the supply current per coarse run.
 
     frequency_hz is one clock for every pair or one for each pair. spread_limit_ps None turns off
@@ -230,7 +230,9 @@ def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPRE
 
     One transient per coarse code, the fine codes stepped inside it in the order given. Each setting
     is held for longest_ps (default 650 ps) more than the code switch and two launches need, and a
-    setting whose edges arrive later than that fails for want of edges."""
+    setting whose edges arrive later than that fails for want of edges. With the regulator in,
+    start maps each coarse code to the regulator's operating point (regulator.operating_point);
+    without it, vreg comes from a source at vreg_v."""
     folder = Path(folder)
     if with_ldo is None:
         with_ldo = ldo_listed()
@@ -260,20 +262,24 @@ def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPRE
     supply = {}
     for coarse, fines in runs.items():
         longest = LONGEST if longest_ps is None else float(longest_ps) * 1e-12
-        text, times, stop = line_deck(coarse, fines, periods[coarse], bias[coarse], with_ldo, longest)
+        text, times, stop = line_deck(coarse, fines, periods[coarse], bias[coarse], with_ldo, longest, vreg_v,
+                                      start.get(coarse) if start else None)
         name = f"line_c{coarse}"
         log = ngspice.run_deck(text, name, folder)
-        current = "i(vdd)" if with_ldo else "i(vreg)"
-        data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", f"v(t{TAPS}p)", f"v(t{TAPS}n)", "v(vreg)", current])
+        currents = regulator.line_current_vectors(ngspice.netlist_text()) if with_ldo else ["i(vreg)"]
+        data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", f"v(t{TAPS}p)", f"v(t{TAPS}n)", "v(vreg)", *currents])
         (folder / "line.dat").rename(folder / f"{name}.dat")
         found = []
         for fine, delay in zip(fines, _delays(data, times, stop, spread_limit_ps, found)):
             delays[(coarse, fine)] = delay
         for fine, spread in zip(fines, found):
             spreads[(coarse, fine)] = spread
+        # The line's current is what the source or the main pass devices put into vreg, late in the run.
         late = data["time"] >= times[-1] + SWITCH_SETTLE
-        supply[coarse] = {"vreg_v": float(np.mean(data["v(vreg)"][late])),
-                          "supply_a": float(-np.mean(data[current][late])), "supply": "vdd" if with_ldo else "vreg",
+        early = data["time"] <= START
+        flow = sum(data[name] for name in currents) * (1 if with_ldo else -1)
+        supply[coarse] = {"vreg_v": float(np.mean(data["v(vreg)"][late])), "vreg_start_v": float(np.mean(data["v(vreg)"][early])),
+                          "supply_a": float(np.mean(flow[late])), "supply": "regulator" if with_ldo else "source",
                           "log": str(log)}
     return {"delays_ps": [delays[(int(coarse), int(fine))] for coarse, fine in codes],
             "spreads_ps": [spreads[(int(coarse), int(fine))] for coarse, fine in codes],

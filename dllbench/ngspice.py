@@ -73,6 +73,25 @@ def corner(environ=None):
     )
 
 
+def netlist_text(environ=None):
+    """The bench's cell netlist with its .include lines read in, lower case."""
+    environ = os.environ if environ is None else environ
+    netlist = environ.get("SIGNOFF_NETLIST", "")
+    if not netlist or not Path(netlist).is_file():
+        raise SimulationError("SIGNOFF_NETLIST not set or missing")
+    parts = []
+    for line in Path(netlist).read_text(errors="replace").splitlines():
+        match = re.match(r"""\s*\.include\s+["']?([^"'\s]+)["']?\s*$""", line, re.IGNORECASE)
+        if match:
+            included = Path(match[1])
+            if not included.is_file():
+                raise SimulationError(f"{netlist} includes {included}, which is missing")
+            parts.append(included.read_text(errors="replace"))
+        else:
+            parts.append(line)
+    return "\n".join(parts).lower()
+
+
 def header_lines(environ=None):
     environ = os.environ if environ is None else environ
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):

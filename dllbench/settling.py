@@ -1,6 +1,5 @@
 """The settling run: the controller's RTL in d_cosim closing the loop at one corner."""
 
-import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -51,24 +50,6 @@ def _clock_source(name, node, vdd, period, delay, invert=False, edge=15e-12):
     return f"v{name} {node} 0 pulse({low} {high} {delay:.6g} {edge:.3g} {edge:.3g} {period / 2 - edge:.6g} {period:.6g})"
 
 
-def internal_nodes(name):
-    """Nets inside a block's subcircuit, its ports excluded, from its file in spice/."""
-    text = (ROOT / "spice" / f"{name}.sp").read_text()
-    text = re.sub(r"\n\+", " ", re.sub(r"\s;.*", "", text))
-    ports, nodes = [], []
-    for line in text.split("\n"):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            ports = [word.lower() for word in words[2:]]
-        elif words[0][0].lower() in "nc":
-            nodes += [word.lower() for word in words[1:3 if words[0][0].lower() == "c" else 5]]
-        elif words[0][0].lower() == "x":
-            nodes += [word.lower() for word in words[1:-1] if "=" not in word]
-    return sorted({node for node in nodes if node not in ports and node not in ("0", "vss", "vdd") and "{" not in node})
-
-
 def deck(setup, fit, corner, vvp):
     """The settling deck. Blocks named in setup.transistors are the project's subcircuits, the rest behavioural."""
     vdd, period = corner.vdd, 1 / setup.frequency
@@ -99,7 +80,7 @@ def deck(setup, fit, corner, vvp):
         text.append("xdac iref c0q c1q c2q c3q c4q dac_en vbn vdd 0 dll_dac")
     if "ldo" in on:
         text.append("vref vref 0 0.6")
-        text.append("xldo vdd vref vbn refc f0q f1q f2q f3q f4q f5q ldo_en vreg 0 dll_ldo")
+        text.append("xldo vdd vref vbn refp refn f0q f1q f2q f3q f4q f5q ldo_en vreg 0 dll_ldo")
     else:
         text.append("vvreg vreg 0 0.6")
 
@@ -131,7 +112,7 @@ def deck(setup, fit, corner, vvp):
         f".model tap_adc adc_bridge(in_low=0.3 in_high=0.3 rise_delay=1e-12 fall_delay=1e-12)",
         f".model clk_adc adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12)",
         f".model code_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=15p t_fall=15p)",
-        _clock_source("pclk", "pclk", vdd, 0.5e-9, 0.125e-9, edge=20e-12),
+        _clock_source("pclk", "pclk", vdd, 2.5e-9, 0.625e-9, edge=20e-12),
         f"vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd:.6g})",
         "actl [lclk pclk rst_n early q2 q3 q5 act] [d_lclk d_pclk d_rst d_early d_q2i d_q3i d_q5i d_act] clk_adc",
         f"actrl [d_lclk d_pclk d_rst d_early d_q2i d_q3i d_q5i d_act] [{' '.join('d_' + name for name in COSIM_OUTPUTS)}] harness",
@@ -144,16 +125,16 @@ def deck(setup, fit, corner, vvp):
         text.append("vvbn vbn 0 0")
 
     # The kit flip-flops and the switched capacitors leave the operating point singular, so the run
-    # starts from preset bias and supply nodes, and reset covers the rest settling.
+    # starts from the regulator's loaded operating point, and reset covers the rest settling.
     if setup.presets:
         text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in setup.presets.items()))
 
     # run and record
     saved = ["v(refp)", "v(refn)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)", *(f"v({name})" for name in COSIM_OUTPUTS)]
-    final = [f"v(x{block}.{node})" for block in ("ldo", "dac") if block in on for node in internal_nodes(f"dll_{block}")]
-    text += [".options method=trap abstol=1e-9 xtrtol=7", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+    text += [".options method=trap abstol=1e-9 xtrtol=7", f".save {' '.join(saved)}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
              f"tran {setup.step / 2:.3g} {setup.stop:.6g} 0 {setup.step:.3g} uic",
-             f"wrdata settling.txt {' '.join(saved)}", *([f"wrdata final.txt {' '.join(final)}"] * bool(final)),
+             f"wrdata settling.txt {' '.join(saved)}",
              "quit", ".endc", ".end"]
     return "\n".join(text), saved
 
@@ -186,10 +167,6 @@ def run(setup, fit, corner, folder):
     data = ngspice.read_wrdata(folder / "settling.txt", saved)
     result = analyse(data, corner.vdd, 1 / setup.frequency, setup.stop)
     result.final = {"vreg": float(data["v(vreg)"][-1]), "vbn": float(data["v(vbn)"][-1])}
-    if (folder / "final.txt").exists():
-        nodes = [f"v(x{block}.{node})" for block in ("ldo", "dac") if block in setup.transistors for node in internal_nodes(f"dll_{block}")]
-        last = ngspice.read_wrdata(folder / "final.txt", nodes)
-        result.final |= {name[2:-1]: float(last[name][-1]) for name in nodes}
     return result
 
 

@@ -62,9 +62,10 @@ def deck(vdd, frequency, coarse, fines, presets, step=1e-12):
         text.append(f"Cload_{net} {net} 0 {{1f*cfac}}")
 
     # The kit flip-flops and the switched capacitors leave the operating point singular, so the run
-    # starts from the bias and regulator state that the settling run ended in, with the taps at rest.
+    # starts from the regulator's loaded operating point, with the taps at rest.
     text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in presets.items()))
-    text += [".options method=trap abstol=1e-9", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+    text += [".options method=trap abstol=1e-9", f".save {' '.join(SAVED)}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
              f"tran {step / 2:.3g} {stop:.6g} 0 {step:.3g} uic", f"wrdata ip.txt {' '.join(SAVED)}", "quit", ".endc", ".end"]
     return "\n".join(text), starts, stop
 
@@ -122,12 +123,13 @@ def analyse(data, vdd, period, coarse, fines, starts, stop):
     return Whole(runs, float(np.mean(counts)), current * vdd * 1e3, float(np.mean(data["v(xana.vreg)"][inside])))
 
 
-def presets(final, bias):
-    """Start values: the settling run's last bias and regulator state, taps at rest."""
-    values = {"iref": bias["iref"], "xana.vbn": final["vbn"], "xana.vreg": final["vreg"]}
-    values |= {f"xana.{node}": value for node, value in final.items() if "." in node}
+def presets(start):
+    """Start values: the regulator's and the DAC's loaded operating point, taps at rest."""
+    top = ("iref", "vdd")
+    values = {net: start[net] for net in top}
+    values |= {f"xana.{node}": value for node, value in start.items() if node not in top}
     for k in range(1, 9):
-        values[f"xana.t{k}p"], values[f"xana.t{k}n"] = 0.0, 0.6
+        values[f"xana.t{k}p"], values[f"xana.t{k}n"] = 0.0, start["vreg"]
     return values
 
 

@@ -110,14 +110,6 @@ def test_settling_missing_trace_fails():
         settling.analyse(data, VDD, PERIOD, 120e-9)
 
 
-def test_internal_nodes_leave_out_ports_and_supplies():
-    nodes = settling.internal_nodes("dll_ldo")
-    assert "gate" in nodes and "vrep" in nodes
-    assert not {"vdd", "vss", "vreg", "vref", "vbn", "clk", "en"} & set(nodes)
-
-
-# whole IP segments
-
 def whole_trace(errors_ps, early, current_a=5e-3):
     starts, stop = wholeip.schedule(len(errors_ps))
     t = np.arange(0, stop, 0.5e-12)

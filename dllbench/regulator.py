@@ -1,0 +1,110 @@
+"""The regulator's loaded operating point, from which every run that holds it starts."""
+
+import re
+from pathlib import Path
+
+from . import ngspice
+from .ngspice import SimulationError
+
+VREF = 0.6
+IREF = 20e-6
+LINE_STAGES = "dll_line"
+
+
+def _pass_devices(netlist_text):
+    """PMOS devices of dll_ldo whose drain is vreg or vrep, as {drain: [(name, fins)]}."""
+    match = re.search(r"^\.subckt dll_ldo .*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise SimulationError("dll_ldo is not in the bench's netlist")
+    devices = {"vreg": [], "vrep": []}
+    for line in match[0].splitlines():
+        words = line.split(";")[0].split()
+        if len(words) < 6 or not words[0].lower().startswith("n") or "pmos" not in words[5].lower():
+            continue
+        drain = words[1].lower()
+        if drain in devices:
+            found = re.search(r"\bnfin=(\d+)", line, re.IGNORECASE)
+            if not found:
+                raise SimulationError(f"dll_ldo device {words[0]} has no nfin")
+            devices[drain].append((words[0].lower(), int(found[1])))
+    if not devices["vreg"] or not devices["vrep"]:
+        raise SimulationError(f"dll_ldo: no PMOS pass device on vreg or vrep ({devices})")
+    return devices
+
+
+def pass_ratio(netlist_text):
+    """Fins of the main pass device over those of the replica's, read from dll_ldo as simulated."""
+    devices = _pass_devices(netlist_text)
+    return sum(fins for _, fins in devices["vreg"]) / sum(fins for _, fins in devices["vrep"])
+
+
+def line_current_vectors(netlist_text, instance="xldo"):
+    """Drain-current vectors of the main pass devices, whose sum is the current into vreg."""
+    return [f"@n.{instance}.{name}[ideff]" for name, _ in _pass_devices(netlist_text)["vreg"]]
+
+
+def _code_drivers(prefix, source, bits, vss="0"):
+    """Kit inverter pairs from the register outputs, as dll_analog drives its codes."""
+    lines = []
+    for j in range(bits):
+        lines += [f"x{prefix}b{j} {vss} vdd {source}{j} {prefix}b{j} INVx1_ASAP7_75t_L",
+                  f"x{prefix}d{j} {vss} vdd {prefix}b{j} {prefix}{j} INVx2_ASAP7_75t_L"]
+    return lines
+
+
+def op_deck(vdd, coarse, fine, line_current, replica_current):
+    """dll_ldo and dll_dac at one code with the line and the replica branch as DC loads, clock held low."""
+    lines = ["* regulator operating point under the line's load", *ngspice.header_lines(),
+             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF}", f"iiref iref 0 {IREF}", "ven en 0 {vdd}",
+             "vckp ckp 0 0", "vckn ckn 0 {vdd}", "xclkin ckp ckn refp refn refc vdd 0 dll_clkin"]
+    lines += [f"vc{j} c{j} 0 {vdd * (coarse >> j & 1):.6g}" for j in range(5)]
+    lines += [f"vf{j} f{j} 0 {vdd * (fine >> j & 1):.6g}" for j in range(6)]
+    lines += _code_drivers("cd", "c", 5) + _code_drivers("fl", "f", 6)
+    lines += ["xdac iref cd0 cd1 cd2 cd3 cd4 en vbn vdd 0 dll_dac",
+              "xldo vdd vref vbn refp refn fl0 fl1 fl2 fl3 fl4 fl5 en vreg 0 dll_ldo",
+              f"iline vreg 0 {line_current:.6g}",
+              f"ireplica xldo.vrep 0 {replica_current:.6g}",
+              ".control", "op", "print all", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+_NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d\.?\d*[eE][-+]?\d+)\s*$")
+
+
+def read_op(log):
+    """Node voltages printed by 'print all', branch currents left out."""
+    text = Path(log).read_text(errors="replace")
+    nodes = {}
+    for line in text.splitlines():
+        match = _NODE.match(line)
+        if match and "#branch" not in match[1]:
+            nodes[match[1].lower()] = float(match[2])
+    for needed in ("vreg", "vbn", "vdd", "xldo.vrep"):
+        if needed not in nodes:
+            raise SimulationError(f"{log}: the operating point has no {needed}")
+    return nodes
+
+
+def operating_point(corner, coarse, fine, line_current, folder, name="regulator_op"):
+    """Start values for the regulator and the DAC at this code with the line drawing line_current (A).
+
+    The replica branch draws the line's current over the pass ratio, so vrep and vreg both sit
+    near vref as they will once the line runs. Returns the nodes of xldo and xdac and the nets
+    vreg, vbn and iref, with the op's vreg as 'vreg'."""
+    if not 0 < line_current < 0.1:
+        raise SimulationError(f"line current {line_current!r} A is not a running line's")
+    ratio = pass_ratio(ngspice.netlist_text())
+    log = ngspice.run_deck(op_deck(corner.vdd, coarse, fine, line_current, line_current / ratio), name, folder)
+    nodes = read_op(log)
+    if not 0.4 < nodes["vreg"] < 0.7:
+        raise SimulationError(f"{log}: the regulator's operating point has vreg at {nodes['vreg']:.3f} V")
+    kept = {node: value for node, value in nodes.items() if node.startswith(("xldo.", "xdac."))}
+    # Under uic a node left out starts at 0 V, so vdd is set too: a capacitor from the pass gate to
+    # vdd would otherwise start charged to the gate voltage and lift the gate above vdd.
+    kept |= {net: nodes[net] for net in ("vreg", "vbn", "iref", "vdd")}
+    return kept
+
+
+def presets(nodes, prefix=""):
+    """The operating point as .ic values under a prefix (xana. in the whole IP)."""
+    return {f"{prefix}{node}": value for node, value in nodes.items()}
