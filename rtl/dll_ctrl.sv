@@ -1,9 +1,11 @@
 // DLL controller. START powers the LDO and the DAC, then a cold start searches
 // the coarse code in five binary steps while a warm start keeps the preset codes.
 // TRACK steps the fine code from the bang-bang detector and carries into the
-// coarse code at the fine rails, and LOCKED follows after eight reversals inside
-// the false-lock window. A guard sends the loop back to SEARCH on a harmonic, a
-// frequency step or a rail at the end of the range.
+// coarse code at the fine rails. After eight reversals inside the false-lock
+// window a sign test steps the code 4 LSB either side of the dither and LOCKED
+// follows only if the detector points back each time. A guard sends the loop
+// back to SEARCH on a harmonic, a frequency step or a rail at the end of the
+// range, and a watchdog on pclk holds it in reset while lclk is stopped.
 module dll_ctrl (
     input  logic        lclk,
     input  logic        pclk,
@@ -61,9 +63,12 @@ module dll_ctrl (
     localparam int ONE_WAY_LIMIT  = 8;
     localparam int WINDOW_MISSES  = 4;
     localparam int DEAD_SAMPLES   = 8;
+    localparam int SIGN_STEP      = 4;
 
-    // lclk must toggle the heartbeat within this many pclk cycles
-    localparam int WATCHDOG_CYCLES = 128;
+    // A request through lclk must come back within this many pclk cycles,
+    // 320 ns at 50 MHz and 40 ns at 400 MHz, where the round trip takes at
+    // most 4 cycles with lclk at 400 MHz.
+    localparam int WATCHDOG_CYCLES = 16;
 
     localparam logic [4:0] COARSE_MID = 5'd16;
     localparam logic [4:0] COARSE_MAX = 5'd31;
@@ -97,11 +102,11 @@ module dll_ctrl (
     logic [2:0] state;
     logic [3:0] harmonic_count;
     logic       lol_toggle;
-    logic       beat;
+    logic       wd_ack;
 
     logic [19:0] status_l, status_p;
     logic        lol_toggle_p, lol_toggle_seen;
-    logic        beat_p, beat_seen;
+    logic        wd_ack_p;
 
     assign status_l = {harmonic_count, cal_fail, locked, state, fine, coarse};
 
@@ -118,8 +123,8 @@ module dll_ctrl (
     assign {harmonic_count_p, cal_fail_p, locked_p, state_p, fine_p, coarse_p} = status_p;
 
     dll_sync #(.WIDTH(2)) event_sync (
-        .clk(pclk), .rst_n(prst_n), .d({lol_toggle, beat}),
-        .q({lol_toggle_p, beat_p})
+        .clk(pclk), .rst_n(prst_n), .d({lol_toggle, wd_ack}),
+        .q({lol_toggle_p, wd_ack_p})
     );
 
     // APB writes
@@ -176,28 +181,32 @@ module dll_ctrl (
     end
 
     // lclk watchdog
-    logic [7:0] wd_count;
-    logic       beat_edge;
+    // The request toggles again as soon as its echo is back, so a stopped
+    // lclk leaves one request unanswered. It keeps running while the
+    // controller is held, and the first echo after lclk returns releases it.
+    logic       wd_request, wd_answered;
+    logic [4:0] wd_count;
 
-    assign beat_edge = beat_p ^ beat_seen;
-    assign wd_fire   = ctrl_enable && !wd_hold && !beat_edge
-                       && wd_count == 8'(WATCHDOG_CYCLES - 1);
+    assign wd_answered = wd_ack_p == wd_request;
+    assign wd_fire     = ctrl_enable && !wd_hold && !wd_answered
+                         && wd_count == 5'(WATCHDOG_CYCLES - 1);
 
     always_ff @(posedge pclk or negedge prst_n) begin
         if (!prst_n) begin
-            beat_seen <= 1'b0;
-            wd_count  <= '0;
-            wd_hold   <= 1'b0;
-        end else begin
-            beat_seen <= beat_p;
-            if (!ctrl_enable || beat_edge) begin
-                wd_count <= '0;
-                wd_hold  <= 1'b0;
-            end else if (wd_fire) begin
-                wd_hold <= 1'b1;
-            end else if (!wd_hold) begin
-                wd_count <= wd_count + 8'd1;
-            end
+            wd_request <= 1'b0;
+            wd_count   <= '0;
+            wd_hold    <= 1'b0;
+        end else if (wd_answered) begin
+            wd_request <= ~wd_request;
+            wd_count   <= '0;
+            wd_hold    <= 1'b0;
+        end else if (!ctrl_enable) begin
+            wd_count <= '0;
+            wd_hold  <= 1'b0;
+        end else if (wd_fire) begin
+            wd_hold <= 1'b1;
+        end else if (!wd_hold) begin
+            wd_count <= wd_count + 5'd1;
         end
     end
 
@@ -238,8 +247,8 @@ module dll_ctrl (
     // The watchdog holds the controller in reset without a running lclk,
     // so the reset is asserted asynchronously and released on lclk.
     logic       ctrl_arst_n;
-    logic [1:0] lrst_pipe, beat_rst_pipe;
-    logic       lrst_n, beat_rst_n;
+    logic [1:0] lrst_pipe, echo_rst_pipe;
+    logic       lrst_n, echo_rst_n;
 
     assign ctrl_arst_n = rst_n & ~wd_hold;
 
@@ -249,20 +258,16 @@ module dll_ctrl (
     end
     assign lrst_n = lrst_pipe[1];
 
-    // heartbeat keeps running while the watchdog holds the controller
+    // watchdog echo, outside the reset the watchdog drives
     always_ff @(posedge lclk or negedge rst_n) begin
-        if (!rst_n) beat_rst_pipe <= 2'b00;
-        else        beat_rst_pipe <= {beat_rst_pipe[0], 1'b1};
+        if (!rst_n) echo_rst_pipe <= 2'b00;
+        else        echo_rst_pipe <= {echo_rst_pipe[0], 1'b1};
     end
-    assign beat_rst_n = beat_rst_pipe[1];
+    assign echo_rst_n = echo_rst_pipe[1];
 
-    logic [4:0] beat_count;
-
-    always_ff @(posedge lclk or negedge beat_rst_n) begin
-        if (!beat_rst_n) beat_count <= '0;
-        else             beat_count <= beat_count + 5'd1;
-    end
-    assign beat = beat_count[4];
+    dll_sync echo_sync (
+        .clk(lclk), .rst_n(echo_rst_n), .d(wd_request), .q(wd_ack)
+    );
 
     // register values into lclk
     logic       enable_l, warm_l, hold_l;
@@ -326,6 +331,7 @@ module dll_ctrl (
     // controller registers
     logic       warm, enable_seen;
     logic [9:0] start_count;
+    logic [5:0] band;
     logic [3:0] phase_count;
     logic [2:0] search_step;
     logic       search_check;
@@ -336,6 +342,9 @@ module dll_ctrl (
     logic       last_up, have_dir;
     logic [3:0] reversals, one_way;
     logic [2:0] window_misses;
+    logic       testing;
+    logic [1:0] test_votes;
+    logic [5:0] centre;
 
     // search step decision, including the sample at hand
     logic [3:0] long_total, too_long_total, too_short_total;
@@ -350,7 +359,7 @@ module dll_ctrl (
 
     // tracking vote, including the sample at hand
     logic       counting, sample_up, sample_down, vote_up, vote_down;
-    logic       update_slot, update_now;
+    logic       update_slot, update_now, move_up, move_down;
     logic [2:0] up_total, down_total;
 
     assign counting    = update_count >= 2'(VOTE_LATENCY - 1);
@@ -362,17 +371,31 @@ module dll_ctrl (
     assign update_now  = update_slot && !hold_l;
     assign vote_up     = update_now && up_total > down_total;
     assign vote_down   = update_now && down_total > up_total;
+    assign move_up     = vote_up && !testing;
+    assign move_down   = vote_down && !testing;
 
     // moves and guard conditions
-    logic reversal, rail_stuck, guard_window, guard_one_way, guard;
+    logic reversal, carry, rail_stuck, guard_window, guard_one_way, guard;
 
-    assign reversal      = have_dir && ((vote_up && !last_up) || (vote_down && last_up));
-    assign rail_stuck    = (vote_up && fine == FINE_MAX && coarse == 5'd0)
-                        || (vote_down && fine == 6'd0 && coarse == COARSE_MAX);
+    assign reversal      = have_dir && ((move_up && !last_up) || (move_down && last_up));
+    assign carry         = (move_up && fine == FINE_MAX) || (move_down && fine == 6'd0);
+    assign rail_stuck    = (move_up && fine == FINE_MAX && coarse == 5'd0)
+                        || (move_down && fine == 6'd0 && coarse == COARSE_MAX);
     assign guard_window  = !in_window && window_misses == 3'(WINDOW_MISSES - 1);
-    assign guard_one_way = state == ST_LOCKED && (vote_up || vote_down) && !reversal
+    assign guard_one_way = state == ST_LOCKED && (move_up || move_down) && !reversal
                         && one_way >= 4'(ONE_WAY_LIMIT);
     assign guard         = guard_window || guard_one_way || rail_stuck;
+
+    // sign test codes, clamped at the fine rails
+    logic       test_start, test_pass;
+    logic [5:0] centre_next, test_high, test_low;
+
+    assign test_start  = state == ST_TRACK && in_window && reversal && !carry
+                      && reversals >= 4'(LOCK_REVERSALS - 1);
+    assign centre_next = move_up ? fine + 6'd1 : fine - 6'd1;
+    assign test_high   = centre_next > FINE_MAX - 6'(SIGN_STEP) ? FINE_MAX : centre_next + 6'(SIGN_STEP);
+    assign test_low    = centre < 6'(SIGN_STEP) ? 6'd0 : centre - 6'(SIGN_STEP);
+    assign test_pass   = test_votes[1] ? vote_up : vote_down;
 
     always_ff @(posedge lclk or negedge lrst_n) begin
         if (!lrst_n) begin
@@ -386,6 +409,7 @@ module dll_ctrl (
             warm            <= 1'b0;
             enable_seen     <= 1'b0;
             start_count     <= '0;
+            band            <= BAND_RESET;
             phase_count     <= '0;
             search_step     <= '0;
             search_check    <= 1'b0;
@@ -401,11 +425,15 @@ module dll_ctrl (
             reversals       <= '0;
             one_way         <= '0;
             window_misses   <= '0;
+            testing         <= 1'b0;
+            test_votes      <= '0;
+            centre          <= FINE_MID;
             harmonic_count  <= '0;
             lol_toggle      <= 1'b0;
         end else if (!enable_l) begin
             state       <= ST_RESET;
             enable_seen <= 1'b0;
+            testing     <= 1'b0;
             coarse   <= PRESET_COARSE_RESET;
             fine     <= FINE_MID;
             ldo_en   <= 1'b0;
@@ -423,7 +451,8 @@ module dll_ctrl (
                         ldo_en      <= 1'b1;
                         dac_en      <= 1'b1;
                         warm        <= warm_l;
-                        start_count <= '0;
+                        start_count <= wait_l;
+                        band        <= band_l;
                         if (warm_l) begin
                             coarse <= preset_coarse_l;
                             fine   <= preset_fine_l;
@@ -431,9 +460,10 @@ module dll_ctrl (
                     end
                 end
 
+                // a WAIT of 0 still spends one cycle here
                 ST_START: begin
-                    start_count <= start_count + 10'd1;
-                    if ({1'b0, start_count} + 11'd1 >= {1'b0, wait_l}) begin
+                    start_count <= start_count - 10'd1;
+                    if (start_count <= 10'd1) begin
                         if (warm) begin
                             state <= ST_TRACK;
                         end else begin
@@ -455,6 +485,7 @@ module dll_ctrl (
                         reversals       <= '0;
                         one_way         <= '0;
                         window_misses   <= '0;
+                        testing         <= 1'b0;
                     end
                 end
 
@@ -523,6 +554,7 @@ module dll_ctrl (
                         // back to a fresh search
                         state        <= ST_SEARCH;
                         locked       <= 1'b0;
+                        testing      <= 1'b0;
                         lol_toggle   <= ~lol_toggle;
                         coarse       <= COARSE_MID;
                         fine         <= FINE_MID;
@@ -534,26 +566,45 @@ module dll_ctrl (
                             cal_fail <= 1'b1;
                         if (guard_window && harmonic_count != 4'hF)
                             harmonic_count <= harmonic_count + 4'd1;
+                    end else if (testing) begin
+                        // Two votes above the centre must go down and two below
+                        // must go up. A tie, a wrong vote or a hold ends the test
+                        // at the centre, and the reversals are counted again.
+                        if (hold_l || (update_now && !test_pass)) begin
+                            testing   <= 1'b0;
+                            fine      <= centre;
+                            reversals <= '0;
+                        end else if (update_now) begin
+                            test_votes <= test_votes + 2'd1;
+                            if (test_votes == 2'd1) begin
+                                fine <= test_low;
+                            end else if (test_votes == 2'd3) begin
+                                testing <= 1'b0;
+                                fine    <= centre;
+                                state   <= ST_LOCKED;
+                                locked  <= 1'b1;
+                            end
+                        end
                     end else begin
-                        if (vote_up) begin
+                        if (move_up) begin
                             if (fine == FINE_MAX) begin
                                 coarse <= coarse - 5'd1;
-                                fine   <= FINE_MAX - band_l;
+                                fine   <= FINE_MAX - band;
                             end else begin
                                 fine <= fine + 6'd1;
                             end
-                        end else if (vote_down) begin
+                        end else if (move_down) begin
                             if (fine == 6'd0) begin
                                 coarse <= coarse + 5'd1;
-                                fine   <= band_l;
+                                fine   <= band;
                             end else begin
                                 fine <= fine - 6'd1;
                             end
                         end
 
-                        if (vote_up || vote_down) begin
+                        if (move_up || move_down) begin
                             have_dir <= 1'b1;
-                            last_up  <= vote_up;
+                            last_up  <= move_up;
                             if (reversal)
                                 one_way <= 4'd1;
                             else if (one_way != 4'hF)
@@ -566,10 +617,11 @@ module dll_ctrl (
                         else if (reversal && reversals != 4'hF)
                             reversals <= reversals + 4'd1;
 
-                        if (state == ST_TRACK && !hold_l && in_window
-                            && reversal && reversals == 4'(LOCK_REVERSALS - 1)) begin
-                            state  <= ST_LOCKED;
-                            locked <= 1'b1;
+                        if (test_start) begin
+                            testing    <= 1'b1;
+                            test_votes <= '0;
+                            centre     <= centre_next;
+                            fine       <= test_high;
                         end
                     end
                 end

@@ -40,6 +40,8 @@ module loop_tb;
     bit  clock_on    = 1'b1;
     bit  line_broken = 1'b0;
     real metastable_ps = 0.0;
+    real noise_ps    = 0.0;
+    bit  bbpd_random = 1'b0;
     int  seed = 1;
 
     function automatic real line_delay(input logic [4:0] c, input logic [5:0] f);
@@ -51,8 +53,9 @@ module loop_tb;
         return (period_ps - d0_ps + c * band_ps) / lsb_ps;
     endfunction
 
-    // pclk, 100 MHz
-    always #5000 pclk = ~pclk;
+    // pclk, 100 MHz unless a case sets it
+    real pclk_half_ps = 5000.0;
+    always #(pclk_half_ps) pclk = ~pclk;
 
     // reference edges: divider, line, detector, flip-flops
     real    ldo_rise_ps = 0.0;
@@ -92,9 +95,14 @@ module loop_tb;
             d_now = code_delay_line[CODE_DELAY];
 
             if (line_alive) begin
-                // tap 8 of the previous edge against this one
-                // a coin toss inside the metastable window, with a fixed seed
-                if (launched_ps - period_ps < metastable_ps && period_ps - launched_ps < metastable_ps)
+                // tap 8 of the previous edge against this one, with a coin toss
+                // inside the metastable window, Gaussian noise on the compared
+                // time, or a detector that only tosses coins (fixed seeds)
+                if (bbpd_random)
+                    bbpd <= #30 1'($urandom(seed) % 2);
+                else if (noise_ps > 0.0)
+                    bbpd <= #30 (launched_ps + noise_ps * $dist_normal(seed, 0, 1000) / 1000.0 < period_ps);
+                else if (launched_ps - period_ps < metastable_ps && period_ps - launched_ps < metastable_ps)
                     bbpd <= #30 1'($urandom(seed) % 2);
                 else
                     bbpd <= #30 (launched_ps < period_ps);
@@ -147,6 +155,8 @@ module loop_tb;
     int   first_move;
     int   coarse_at_fail = -1, last_coarse = -1;
     bit   last_cal_fail = 1'b0;
+    bit   last_testing = 1'b0;
+    int   sign_tests, sign_fails, test_fine_min, test_fine_max, centre_at_lock;
 
     task automatic clear_monitor();
         for (int s = 0; s < 5; s++) begin
@@ -164,12 +174,16 @@ module loop_tb;
         track_entry_ps = -1.0;
         first_move = 0;
         coarse_at_fail = -1;
+        sign_tests = 0; sign_fails = 0;
+        test_fine_min = 99; test_fine_max = -1; centre_at_lock = -1;
     endtask
 
     always @(posedge lclk) begin
         logic [2:0] state;
+        bit testing;
         real delay, change;
         state = dut.state;
+        testing = dut.testing;
         delay = line_delay(coarse, fine);
         change = delay - last_delay;
         cycle++;
@@ -191,9 +205,26 @@ module loop_tb;
             if (int'(coarse) > lock_coarse_max) lock_coarse_max = coarse;
         end
 
+        // sign test codes, and how each test ended
+        if (testing) begin
+            if (!last_testing) begin
+                sign_tests++;
+                test_fine_min = 99; test_fine_max = -1;
+            end
+            if (int'(fine) < test_fine_min) test_fine_min = fine;
+            if (int'(fine) > test_fine_max) test_fine_max = fine;
+        end
+        if (last_testing && !testing) begin
+            if (state == ST_LOCKED) centre_at_lock = fine;
+            else sign_fails++;
+        end
+
         // Moves are judged by the line delay, so a carry between bands counts
         // as one step the same way, and are credited to the state that made them.
-        if ((last_state == ST_TRACK || last_state == ST_LOCKED) && change != 0.0
+        // The update that starts a sign test counts as its vote's own move to
+        // the centre, and the test's steps are not tracking moves.
+        if (testing && !last_testing) change = line_delay(coarse, dut.centre) - last_delay;
+        if ((last_state == ST_TRACK || last_state == ST_LOCKED) && change != 0.0 && !last_testing
             && (state == ST_TRACK || state == ST_LOCKED)) begin
             int move;
             move = change > 0.0 ? 1 : -1;
@@ -215,9 +246,22 @@ module loop_tb;
         last_coarse = coarse;
         last_delay = delay;
         last_state = state;
+        last_testing = testing;
     end
 
     always @(posedge locked) if (locked_at_ps < 0.0) locked_at_ps = $realtime;
+
+    // watchdog events and the handshake's longest round trip in pclk cycles
+    real unlocked_at_ps = -1.0, lol_at_ps = -1.0;
+    int  watchdog_fires = 0;
+    int  round_trip_max = 0;
+
+    always @(negedge locked) unlocked_at_ps = $realtime;
+    always @(posedge lol) lol_at_ps = $realtime;
+    always @(posedge dut.wd_hold) watchdog_fires++;
+    always @(posedge pclk)
+        if (dut.wd_answered && int'(dut.wd_count) + 1 > round_trip_max)
+            round_trip_max = int'(dut.wd_count) + 1;
 
     // bookkeeping of cases
     int    failures = 0;
@@ -246,6 +290,8 @@ module loop_tb;
     endtask
 
     // reset the DUT and set up the model for a case
+    real reset_at_ps = 0.0;
+
     task automatic restart(input real period, input real d0);
         rst_n = 1'b0;
         clock_on = 1'b1;
@@ -255,9 +301,13 @@ module loop_tb;
         band_ps = 9.0;
         lsb_ps = 0.375;
         ldo_start_ps = 100000.0;
+        pclk_half_ps = 5000.0;
         metastable_ps = 0.0;
+        noise_ps = 0.0;
+        bbpd_random = 1'b0;
         #20000;
         rst_n = 1'b1;
+        reset_at_ps = $realtime;
         #20000;
         clear_monitor();
     endtask
@@ -282,6 +332,18 @@ module loop_tb;
         expect_true(lock_fine_min >= $floor(f_lock) - 0.01 && lock_fine_max <= $ceil(f_lock) + 0.01,
                     $sformatf("%s: dither %0d..%0d does not bracket the lock point %.2f",
                               label, lock_fine_min, lock_fine_max, f_lock));
+    endtask
+
+    // one sign test before LOCKED, 4 LSB either side of the code LOCKED starts from
+    task automatic expect_sign_test(input string label);
+        int high, low;
+        high = centre_at_lock + 4 > 63 ? 63 : centre_at_lock + 4;
+        low  = centre_at_lock - 4 < 0 ? 0 : centre_at_lock - 4;
+        expect_true(sign_tests == 1 && sign_fails == 0,
+                    $sformatf("%s: %0d sign tests, %0d failed", label, sign_tests, sign_fails));
+        expect_true(centre_at_lock >= 0 && test_fine_max == high && test_fine_min == low,
+                    $sformatf("%s: sign test on fine %0d..%0d, LOCKED from %0d", label,
+                              test_fine_min, test_fine_max, centre_at_lock));
     endtask
 
     // observe the locked loop for a while
@@ -314,18 +376,20 @@ module loop_tb;
         expect_true(first_move == (offset > 0 ? -1 : 1),
                     $sformatf("first fine move %0d for a preset %0d LSB off", first_move, offset));
 
-        // one update every four cycles deadline the lock point is reached
+        // six moves to the lock point, eight reversals, four sign test votes
+        // and two spare updates, each update four lclk cycles
         settle_ps = (locked_at_ps > 0.0) ? locked_at_ps - track_entry_ps : 1.0e9;
-        // six moves to the lock point, eight reversals, two spare updates
-        expect_true(settle_ps <= ((offset > 0 ? offset : -offset) + 10) * 4 * 8 * period,
+        expect_true(settle_ps <= ((offset > 0 ? offset : -offset) + 14) * 4 * 8 * period,
                     $sformatf("TRACK to LOCKED took %.1f ns", settle_ps / 1000.0));
         hold_lock(400000.0);
         expect_lock_at(c, "after warm start");
         expect_true(!lol && !cal_fail, "lol or cal_fail raised");
         expect_true(reversals_at_lock == 8, $sformatf("LOCKED after %0d reversals", reversals_at_lock));
         expect_true(jumps == 0, $sformatf("%0d steps of the line delay over one LSB", jumps));
-        $display("  %s: TRACK to LOCKED %.1f ns, dither %0d..%0d, lock point %.2f",
-                 name, settle_ps / 1000.0, lock_fine_min, lock_fine_max, lock_fine(c));
+        expect_sign_test(name);
+        $display("  %s: TRACK to LOCKED %.1f ns, sign test on fine %0d..%0d, dither %0d..%0d, lock point %.2f",
+                 name, settle_ps / 1000.0, test_fine_min, test_fine_max, lock_fine_min, lock_fine_max,
+                 lock_fine(c));
         end_case();
     endtask
 
@@ -357,8 +421,10 @@ module loop_tb;
         expect_true(status[2:0] == ST_LOCKED && status[3] && !status[4] && !status[5],
                     $sformatf("STATUS reads %h", status));
         expect_true(codes[4:0] == coarse, $sformatf("CODES coarse %0d, live %0d", codes[4:0], coarse));
-        $display("  %s: lock in %.1f ns, coarse %0d, dither %0d..%0d, lock point %.2f, one-way run %0d",
-                 name, lock_time_ps / 1000.0, lock_coarse_min, lock_fine_min, lock_fine_max,
+        expect_sign_test(name);
+        $display("  %s: lock in %.1f ns from enable (%.1f ns from reset), coarse %0d, sign test on fine %0d..%0d, dither %0d..%0d, lock point %.2f, one-way run %0d",
+                 name, lock_time_ps / 1000.0, (locked_at_ps - reset_at_ps) / 1000.0, lock_coarse_min,
+                 test_fine_min, test_fine_max, lock_fine_min, lock_fine_max,
                  lock_fine(expected_coarse), track_run_max);
         end_case();
     endtask
@@ -438,46 +504,156 @@ module loop_tb;
         end_case();
     endtask
 
-    // reference stops while locked and returns at another frequency
-    task automatic watchdog_case();
-        real stop_ps;
+    // Stop the reference for a while and check the watchdog. It must drop
+    // locked and raise lol within 500 ns, and no sooner than the request
+    // count allows, about 12 pclk cycles less the lclk half of a round trip.
+    real drop_min_ps, drop_max_ps;
+
+    task automatic stop_clock(input real stop_len_ps);
+        real stop_ps, drop_ps, lol_ps, early_ps, late_ps;
+        expect_true(locked && !lol, "not locked with lol low before the stop");
+        unlocked_at_ps = -1.0;
+        lol_at_ps = -1.0;
+        clock_on = 1'b0;
+        stop_ps = $realtime;
+        #(stop_len_ps);
+
+        drop_ps  = unlocked_at_ps < 0.0 ? 1.0e9 : unlocked_at_ps - stop_ps;
+        lol_ps   = lol_at_ps < 0.0 ? 1.0e9 : lol_at_ps - stop_ps;
+        early_ps = 12 * 2.0 * pclk_half_ps - 5000.0;
+        late_ps  = 21 * 2.0 * pclk_half_ps < 500000.0 ? 21 * 2.0 * pclk_half_ps : 500000.0;
+        expect_true(drop_ps >= early_ps && drop_ps <= late_ps,
+                    $sformatf("locked dropped %.1f ns after the stop, expected %.1f to %.1f",
+                              drop_ps / 1000.0, early_ps / 1000.0, late_ps / 1000.0));
+        expect_true(lol_ps >= early_ps && lol_ps <= late_ps,
+                    $sformatf("lol rose %.1f ns after the stop", lol_ps / 1000.0));
+        expect_true(!locked && lol && !ldo_en && !dac_en, "controller not held with the clock stopped");
+        if (drop_ps < drop_min_ps) drop_min_ps = drop_ps;
+        if (drop_ps > drop_max_ps) drop_max_ps = drop_ps;
+    endtask
+
+    // relock after the clock returns, through START and SEARCH
+    task automatic return_clock(input real period, input int c);
+        real return_ps;
+        int searches;
+        searches = visits[ST_SEARCH];
+        period_ps = period;
+        locked_at_ps = -1.0;
+        clock_on = 1'b1;
+        return_ps = $realtime;
+        wait_locked(4.0e6);
+        expect_true(visits[ST_SEARCH] == searches + 1,
+                    $sformatf("SEARCH entered %0d times after the return", visits[ST_SEARCH] - searches));
+        expect_true(locked_at_ps > 0.0 && locked_at_ps - return_ps <= 2.0e6,
+                    $sformatf("relock %.1f ns after the clock returned", (locked_at_ps - return_ps) / 1000.0));
+        hold_lock(200000.0);
+        expect_lock_at(c, "after the clock returned");
+    endtask
+
+    // warm start into lock, then stops of the reference at shifted instants
+    task automatic clock_stop_case(input string name, input real pclk_mhz, input real period, input int c,
+                                   input real stop_len_ps, input real return_period, input int return_c,
+                                   input int stops);
         logic [31:0] data;
-        begin_case("clock_stop_4g0_return_3g2");
-        restart(250.0, 438.0);
+        begin_case(name);
+        restart(period, 438.0);
+        pclk_half_ps = 0.5e6 / pclk_mhz;
         ldo_start_ps = 20000.0;
-        apb_write(ADDR_PRESET, {18'd0, 6'd27, 3'd0, 5'd22});
+        apb_write(ADDR_PRESET, {18'd0, 6'(int'($floor(lock_fine(c) + 0.5))), 3'd0, 5'(c)});
         apb_write(ADDR_WAIT, 32'd20);
         apb_write(ADDR_CTRL, 32'h3);
         wait_locked(2.0e6);
         expect_true(locked && visits[ST_SEARCH] == 0, "warm start did not lock");
+        drop_min_ps = 1.0e9;
+        drop_max_ps = 0.0;
 
-        clock_on = 1'b0;
-        stop_ps = $realtime;
-        while (locked && $realtime < stop_ps + 2.0e6) #1000;
-        // 128 pclk cycles after the last heartbeat edge, which came at most
-        // 16 lclk cycles before the stop, plus the synchroniser
-        expect_true(!locked && $realtime - stop_ps >= 1.25e6 && $realtime - stop_ps <= 1.40e6,
-                    $sformatf("locked dropped %.1f ns after the stop, expected 1280 to 1360",
-                              ($realtime - stop_ps) / 1000.0));
-        #50000;
-        expect_true(lol, "lol not raised");
-        expect_true(!ldo_en && !dac_en, "enables still high with the controller held");
-        apb_read(ADDR_CTRL, data);
-        expect_true(data == 32'h1, $sformatf("CTRL reads %h, warm_start should be cleared", data));
-        $display("  watchdog: locked low within %.1f ns after the stop", ($realtime - 50000.0 - stop_ps) / 1000.0);
-        #2.0e6;
+        for (int k = 0; k < stops; k++) begin
+            // a different handshake phase at every stop
+            #(100000.0 + k * 7130.0);
+            stop_clock(stop_len_ps);
+            if (k == 0) begin
+                apb_read(ADDR_CTRL, data);
+                expect_true(data == 32'h1, $sformatf("CTRL reads %h, warm_start should be cleared", data));
+            end
+            return_clock(k == stops - 1 ? return_period : period, k == stops - 1 ? return_c : c);
+            apb_write(ADDR_STATUS, 32'h10);
+        end
+        $display("  %s: pclk %.0f MHz, %0d stops of %.0f ns, locked low %.1f to %.1f ns after the stop",
+                 name, pclk_mhz, stops, stop_len_ps / 1000.0, drop_min_ps / 1000.0, drop_max_ps / 1000.0);
+        end_case();
+    endtask
 
-        period_ps = 312.5;
-        ldo_rise_ps = $realtime;
-        locked_at_ps = -1.0;
-        clock_on = 1'b1;
-        stop_ps = $realtime;
+    // locked for a long time, the watchdog must never fire
+    task automatic watchdog_quiet_case(input string name, input real pclk_period_ps, input real period,
+                                       input int c, input real span_ps);
+        begin_case(name);
+        restart(period, 438.0);
+        pclk_half_ps = pclk_period_ps / 2.0;
+        apb_write(ADDR_CTRL, 32'h1);
         wait_locked(4.0e6);
-        expect_true(visits[ST_SEARCH] == 1, $sformatf("SEARCH entered %0d times", visits[ST_SEARCH]));
-        expect_true(locked_at_ps > 0.0 && locked_at_ps - stop_ps <= 2.0e6,
-                    $sformatf("relock %.1f ns after the clock returned", (locked_at_ps - stop_ps) / 1000.0));
-        hold_lock(400000.0);
-        expect_lock_at(15, "after the clock returned");
+        expect_true(locked, "no lock");
+        watchdog_fires = 0;
+        round_trip_max = 0;
+        unlocked_at_ps = -1.0;
+        hold_lock(span_ps);
+        expect_true(watchdog_fires == 0 && !lol && locked && unlocked_at_ps < 0.0,
+                    $sformatf("watchdog fired %0d times, lol %b, locked %b", watchdog_fires, lol, locked));
+        expect_lock_at(c, "while the clock runs");
+        expect_true(round_trip_max >= 2 && round_trip_max < 16,
+                    $sformatf("handshake round trip %0d pclk cycles", round_trip_max));
+        $display("  %s: %.0f us locked, no watchdog event, round trip at most %0d pclk cycles of 16",
+                 name, span_ps / 1.0e6, round_trip_max);
+        end_case();
+    endtask
+
+    // A detector that decides at random must never reach LOCKED
+    task automatic random_detector_case(input string name, input real period, input int case_seed);
+        real enable_ps;
+        begin_case(name);
+        restart(period, 438.0);
+        bbpd_random = 1'b1;
+        seed = case_seed;
+        apb_write(ADDR_CTRL, 32'h1);
+        enable_ps = $realtime;
+        while (!locked && $realtime < enable_ps + 4.0e6) #1000;
+        expect_true(locked_at_ps < 0.0,
+                    $sformatf("LOCKED %.1f ns after enable, %.1f ps off one period", (locked_at_ps - enable_ps) / 1000.0,
+                              line_delay(coarse, fine) - period_ps));
+        expect_true(visits[ST_TRACK] > 0, "never reached TRACK");
+        $display("  %s: seed %0d, %0d sign tests, %0d failed, %0d searches, %s",
+                 name, case_seed, sign_tests, sign_fails, visits[ST_SEARCH],
+                 locked_at_ps < 0.0 ? "never LOCKED" : "LOCKED");
+        end_case();
+    endtask
+
+    // a real loop with Gaussian detector noise must still lock and hold
+    task automatic noise_case(input string name, input real period, input int c, input bit warm,
+                              input real rms_ps, input int case_seed);
+        real enable_ps;
+        begin_case(name);
+        restart(period, 438.0);
+        noise_ps = rms_ps;
+        seed = case_seed;
+        if (warm) begin
+            ldo_start_ps = 20000.0;
+            apb_write(ADDR_PRESET, {18'd0, 6'(int'($floor(lock_fine(c) + 0.5)) - 6), 3'd0, 5'(c)});
+            apb_write(ADDR_WAIT, 32'd20);
+            apb_write(ADDR_CTRL, 32'h3);
+        end else begin
+            apb_write(ADDR_CTRL, 32'h1);
+        end
+        enable_ps = $realtime;
+        wait_locked(2.0e6);
+        expect_true(locked_at_ps > 0.0, "no lock within 2 us");
+        hold_lock(2.0e6);
+        expect_true(lock_coarse_min == c && lock_coarse_max == c,
+                    $sformatf("coarse %0d..%0d", lock_coarse_min, lock_coarse_max));
+        expect_true(lock_fine_min >= $floor(lock_fine(c)) - 3 && lock_fine_max <= $ceil(lock_fine(c)) + 3,
+                    $sformatf("dither %0d..%0d", lock_fine_min, lock_fine_max));
+        expect_true(!lol && locked, "lock lost");
+        $display("  %s: lock in %.1f ns, %0d sign tests, %0d failed, dither %0d..%0d over 2 us, lock point %.2f",
+                 name, (locked_at_ps - enable_ps) / 1000.0, sign_tests, sign_fails,
+                 lock_fine_min, lock_fine_max, lock_fine(c));
         end_case();
     endtask
 
@@ -507,9 +683,19 @@ module loop_tb;
         end_case();
     endtask
 
+    // whether fine changes over 100 lclk cycles
+    task automatic watch_fine(output bit moved);
+        int held_fine;
+        held_fine = fine;
+        moved = 1'b0;
+        repeat (100) begin
+            @(posedge lclk);
+            if (int'(fine) != held_fine) moved = 1'b1;
+        end
+    endtask
+
     // hold freezes the codes, release resumes tracking
     task automatic hold_case();
-        int held_fine;
         bit moved;
         begin_case("hold_locked_4g0");
         restart(250.0, 438.0);
@@ -517,12 +703,7 @@ module loop_tb;
         wait_locked(4.0e6);
         apb_write(ADDR_CTRL, 32'h5);
         #100000;
-        held_fine = fine;
-        moved = 1'b0;
-        repeat (100) begin
-            @(posedge lclk);
-            if (int'(fine) != held_fine) moved = 1'b1;
-        end
+        watch_fine(moved);
         expect_true(!moved, "fine code moved in hold");
         apb_write(ADDR_CTRL, 32'h1);
         hold_lock(400000.0);
@@ -534,6 +715,34 @@ module loop_tb;
         #100000;
         expect_true(dut.state == ST_RESET && !ldo_en && !dac_en && !locked,
                     "disable did not return to RESET");
+        end_case();
+    endtask
+
+    // hold set during a sign test ends it at the centre code
+    task automatic hold_sign_test_case();
+        int centre;
+        bit moved;
+        begin_case("hold_during_sign_test_4g0");
+        restart(250.0, 438.0);
+        pclk_half_ps = 1250.0;
+        ldo_start_ps = 20000.0;
+        apb_write(ADDR_PRESET, {18'd0, 6'(int'($floor(lock_fine(22) + 0.5)) + 6), 3'd0, 5'd22});
+        apb_write(ADDR_WAIT, 32'd20);
+        apb_write(ADDR_CTRL, 32'h3);
+        wait (dut.testing);
+        centre = dut.centre;
+        apb_write(ADDR_CTRL, 32'h5);
+        #20000;
+        expect_true(!dut.testing && !locked && int'(fine) == centre,
+                    $sformatf("in hold: testing %b, locked %b, fine %0d, centre %0d", dut.testing, locked, fine, centre));
+        watch_fine(moved);
+        expect_true(!moved && !locked, "fine moved or LOCKED in hold");
+        apb_write(ADDR_CTRL, 32'h1);
+        wait_locked(2.0e6);
+        expect_true(sign_tests == 2 && sign_fails == 1,
+                    $sformatf("%0d sign tests, %0d ended without LOCKED", sign_tests, sign_fails));
+        hold_lock(200000.0);
+        expect_lock_at(22, "after hold");
         end_case();
     endtask
 
@@ -639,12 +848,33 @@ module loop_tb;
         carry_case("carry_up_4g0", 25, 50, 23);
         carry_case("carry_down_4g0", 19, 10, 21);
         step_case();
-        watchdog_case();
         harmonic_case();
         hold_case();
+        hold_sign_test_case();
         noisy_case("warm_4g8_metastable_0p2", 0.2, 35, 37);
         noisy_case("warm_4g8_metastable_0p4", 0.4, 34, 37);
         drift_case();
+
+        // watchdog: reference stops, and long runs with the clock on
+        clock_stop_case("clock_stop_4g0_return_3g2", 100.0, 250.0, 22, 2.0e6, 312.5, 15, 1);
+        clock_stop_case("clock_stop_1us_pclk100", 100.0, 250.0, 22, 1.0e6, 250.0, 22, 1);
+        clock_stop_case("clock_stop_500ns_pclk50", 50.0, 208.333, 26, 0.5e6, 208.333, 26, 6);
+        clock_stop_case("clock_stop_500ns_pclk100", 100.0, 250.0, 22, 0.5e6, 250.0, 22, 6);
+        clock_stop_case("clock_stop_500ns_pclk400", 400.0, 312.5, 15, 0.5e6, 312.5, 15, 6);
+        watchdog_quiet_case("quiet_pclk50_3g2", 19990.0, 312.5, 15, 20.0e6);
+        watchdog_quiet_case("quiet_pclk50_4g8", 19990.0, 208.333, 26, 20.0e6);
+        watchdog_quiet_case("quiet_pclk400_3g2", 2502.5, 312.5, 15, 20.0e6);
+        watchdog_quiet_case("quiet_pclk400_4g8", 2502.5, 208.333, 26, 20.0e6);
+
+        // sign test: a detector deciding at random never locks, a noisy one does
+        for (int s = 1; s <= 4; s++) begin
+            random_detector_case($sformatf("random_bbpd_3g2_seed%0d", s), 312.5, s);
+            random_detector_case($sformatf("random_bbpd_4g0_seed%0d", s), 250.0, s);
+            random_detector_case($sformatf("random_bbpd_4g8_seed%0d", s), 208.333, s);
+        end
+        noise_case("warm_4g8_noise_1lsb", 208.333, 27, 1'b1, 0.375, 11);
+        noise_case("cold_4g0_noise_1lsb", 250.0, 22, 1'b0, 0.375, 12);
+        noise_case("cold_3g2_noise_1lsb", 312.5, 15, 1'b0, 0.375, 13);
 
         $display("failures = %0d", failures);
         if (failures != 0) $fatal(1, "logic bench failed");

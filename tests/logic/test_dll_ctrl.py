@@ -55,6 +55,7 @@ class Loop:
         self.ldo_rise_ps = None
         self.lock_fine = []
         self.lock_coarse = []
+        self.test_fine = []
         self.states = []
 
     def now_ps(self):
@@ -109,6 +110,8 @@ class Loop:
             await RisingEdge(dut.lclk)
             state = int(dut.state.value)
             self.states.append(state)
+            if int(dut.testing.value):
+                self.test_fine.append(int(dut.fine.value))
             if state == LOCKED:
                 self.lock_fine.append(int(dut.fine.value))
                 self.lock_coarse.append(int(dut.coarse.value))
@@ -167,6 +170,14 @@ async def wait_for(signal, limit_ns):
     return False
 
 
+def check_sign_test(loop):
+    # one sign test, 4 LSB either side of the code that LOCKED starts from, within the rails
+    assert loop.test_fine, "no sign test before LOCKED"
+    centre = loop.lock_fine[0]
+    assert (min(loop.test_fine), max(loop.test_fine)) == (max(centre - 4, 0), min(centre + 4, 63)), \
+        f"sign test on fine {min(loop.test_fine)}..{max(loop.test_fine)}, LOCKED from {centre}"
+
+
 def check_dither(loop, coarse, period_ps):
     lock_point = loop.line.lock_fine(coarse, period_ps)
     fines = loop.lock_fine
@@ -189,6 +200,8 @@ async def warm_start(dut, period_ps, coarse, offset):
     # START for exactly WAIT cycles, then TRACK without a search
     assert loop.states.count(START) == 20, f"START held {loop.states.count(START)} cycles"
     assert SEARCH not in loop.states, "warm start went through SEARCH"
+    await RisingEdge(dut.lclk)
+    check_sign_test(loop)
     loop.lock_fine.clear()
     loop.lock_coarse.clear()
     await Timer(400, unit="ns")
@@ -201,6 +214,8 @@ async def cold_start(dut, period_ps, coarse, d0_ps=438.0):
     loop = await start_loop(dut, period_ps, line)
     await apb_write(dut, CTRL, 0x1)
     assert await wait_for(dut.locked, 2000), "no lock within 2 us of enable"
+    await RisingEdge(dut.lclk)
+    check_sign_test(loop)
     loop.lock_fine.clear()
     loop.lock_coarse.clear()
     await Timer(400, unit="ns")
@@ -257,7 +272,8 @@ def main():
     if here not in sys.path:
         sys.path.insert(0, here)
 
-    build = ROOT / "build" / "logic" / "cocotb"
+    # LOGIC_BUILD moves the build out of the checkout
+    build = Path(os.environ.get("LOGIC_BUILD", ROOT / "build" / "logic" / "cocotb"))
     runner = get_runner("icarus")
     runner.build(
         sources=[ROOT / "rtl" / "dll_sync.sv", ROOT / "rtl" / "dll_ctrl.sv"],
