@@ -4,9 +4,13 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all rtl kitcells test pytest logic logic-reset loop line signoff plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset loop line signoff plots clean
 
 all: rtl kitcells
+
+# Python packages, the same list that CI installs
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Kit cells with their resistor networks shorted, named by the cells' netlist key in signoff/dll.toml
 KIT_CELLS := INVxp33_ASAP7_75t_L INVx1_ASAP7_75t_L INVx2_ASAP7_75t_L INVx4_ASAP7_75t_L NAND2xp5_ASAP7_75t_L \
@@ -30,7 +34,7 @@ $(BUILD)/rtl/dll_ctrl_synth.v: $(RTL)
 	yosys -q -p "read_slang $(RTL); synth -top dll_ctrl; select -assert-none t:\$$dlatch t:\$$_DLATCH_*; write_verilog -noattr $@"
 
 # Tests: measurement code and the logic
-test: pytest logic
+test: deps kitcells pytest logic
 
 # pytest exits 5 when it collects nothing, which counts as a failure here
 pytest:
@@ -52,13 +56,13 @@ $(BUILD)/logic/%.vvp: tests/logic/%_tb.sv $(RTL)
 	iverilog -g2012 -o $@ $(RTL) $<
 
 # The main job: the closed loop at one corner
-loop:
-	signoff sim benches/loop.toml loop --corner $(CORNER)
+loop: deps all
+	signoff sim signoff/dll.toml loop --corner $(CORNER)
 
-line:
+line: deps all
 	signoff sim signoff/dll.toml line --corner $(CORNER)
 
-signoff:
+signoff: deps all
 	signoff run signoff/dll.toml
 
 plots:

@@ -19,6 +19,7 @@ TAIL_FINS = 64
 # schedule of one run, seconds
 START = 200e-12
 FIRST_SETTLE = 300e-12
+FIRST_SETTLE_REGULATED = 1.8e-9
 EDGE = 10e-12
 SWITCH_SETTLE = 80e-12
 LONGEST = 650e-12
@@ -36,12 +37,12 @@ def hold_time(period, longest=LONGEST):
     return SWITCH_SETTLE + max(longest, 1.15 * period) + 1.6 * period
 
 
-def schedule(periods, longest=LONGEST):
+def schedule(periods, longest=LONGEST, first_settle=FIRST_SETTLE):
     """Start of each setting and the end of the run; the first setting also waits out the preset."""
     times = [0.0]
     for period in periods[:-1]:
-        times.append(times[-1] + (START + FIRST_SETTLE if len(times) == 1 else 0.0) + hold_time(period, longest))
-    stop = times[-1] + (START + FIRST_SETTLE if len(periods) == 1 else 0.0) + hold_time(periods[-1], longest)
+        times.append(times[-1] + (START + first_settle if len(times) == 1 else 0.0) + hold_time(period, longest))
+    stop = times[-1] + (START + first_settle if len(periods) == 1 else 0.0) + hold_time(periods[-1], longest)
     return times, stop
 
 
@@ -100,7 +101,10 @@ def _vdd():
 
 def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vreg_v=0.6, start=None):
     vdd = float(_vdd())
-    times, stop = schedule(periods, longest)
+
+    # The regulator starts from its operating point with the line at rest, and the line's first
+    # wavefront kicks vreg by about 20 mV for 1.5 ns, so the first setting waits that out.
+    times, stop = schedule(periods, longest, FIRST_SETTLE_REGULATED if with_ldo else FIRST_SETTLE)
     edges = clock_edges(times, stop, periods)
     low = " ".join(f"{edge:.5e} {vdd if index % 2 else 0} {edge + EDGE:.5e} {0 if index % 2 else vdd}"
                    for index, edge in enumerate(edges))
@@ -167,7 +171,7 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     return "\n".join(lines), times, stop
 
 
-def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None):
+def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None, first_settle=FIRST_SETTLE):
     t = data["time"]
     # Edges of tap 0 before the clock starts are the clock input settling from the preset, and never reach the line.
     ref = {edge: measure.diff_crossings(t, data["v(refp)"], data["v(refn)"], edge) for edge in ("rise", "fall")}
@@ -189,7 +193,7 @@ def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None):
             delays = measure.edge_delays(ref[edge][:count], last[edge][:count], first=(0, 0))
             launched = ref[edge][:count]
             arrived = last[edge][:count]
-            threshold = START + FIRST_SETTLE if start == times[0] else start + SWITCH_SETTLE
+            threshold = START + first_settle if start == times[0] else start + SWITCH_SETTLE
             keep = (launched >= threshold) & (arrived <= end)
             keep[:1] = False
             found[edge] = delays[keep]
@@ -270,7 +274,8 @@ def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPRE
         data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", f"v(t{TAPS}p)", f"v(t{TAPS}n)", "v(vreg)", *currents])
         (folder / "line.dat").rename(folder / f"{name}.dat")
         found = []
-        for fine, delay in zip(fines, _delays(data, times, stop, spread_limit_ps, found)):
+        settle = FIRST_SETTLE_REGULATED if with_ldo else FIRST_SETTLE
+        for fine, delay in zip(fines, _delays(data, times, stop, spread_limit_ps, found, settle)):
             delays[(coarse, fine)] = delay
         for fine, spread in zip(fines, found):
             spreads[(coarse, fine)] = spread

@@ -25,7 +25,8 @@ class Setup:
     preset_fine: int
     wait_cycles: int = 4
     band_offset: int = 24
-    stop: float = 130e-9
+    stop: float = 220e-9
+    held_after_lock: float = 20e-9
     step: float = 1e-12
     transistors: set = field(default_factory=set)
     presets: dict = field(default_factory=dict)
@@ -118,6 +119,13 @@ def deck(setup, fit, corner, vvp):
         f"actrl [d_lclk d_pclk d_rst d_early d_q2i d_q3i d_q5i d_act] [{' '.join('d_' + name for name in COSIM_OUTPUTS)}] harness",
         f'.model harness d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
         f"aout [{' '.join('d_' + name for name in COSIM_OUTPUTS)}] [{' '.join(COSIM_OUTPUTS)}] code_dac",
+
+        # The run ends once locked has been high for held_after_lock, a dither period or more, so a
+        # corner that locks early costs no more than it needs. setup.stop bounds it.
+        "aheld d_locked d_held held_delay",
+        f".model held_delay d_buffer(rise_delay={setup.held_after_lock:.6g} fall_delay=1e-12)",
+        "aheld_out [d_held] [held] code_dac",
+        "Rheld_load held 0 1e6",
     ]
     for name in COSIM_OUTPUTS:
         text.append(f"R{name}_load {name} 0 1e6")
@@ -133,6 +141,7 @@ def deck(setup, fit, corner, vvp):
     saved = ["v(refp)", "v(refn)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)", *(f"v({name})" for name in COSIM_OUTPUTS)]
     text += [".options method=trap abstol=1e-9 xtrtol=7", f".save {' '.join(saved)}",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+             f"stop when v(held) > {vdd / 2:.6g}",
              f"tran {setup.step / 2:.3g} {setup.stop:.6g} 0 {setup.step:.3g} uic",
              f"wrdata settling.txt {' '.join(saved)}",
              "quit", ".endc", ".end"]
@@ -165,7 +174,7 @@ def run(setup, fit, corner, folder):
     if "mismatched XSPICE/co-simulator" in log.read_text(errors="replace"):
         raise ngspice.SimulationError("d_cosim port counts differ from the harness")
     data = ngspice.read_wrdata(folder / "settling.txt", saved)
-    result = analyse(data, corner.vdd, 1 / setup.frequency, setup.stop)
+    result = analyse(data, corner.vdd, 1 / setup.frequency, float(data["time"][-1]))
     result.final = {"vreg": float(data["v(vreg)"][-1]), "vbn": float(data["v(vbn)"][-1])}
     return result
 
