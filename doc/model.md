@@ -1,0 +1,78 @@
+# Loop model
+
+The model in model/ follows the DLL loop one reference edge at a time, so that the controller's RTL can be closed around it under cocotb and there is only one controller. It holds the reference, the delay line and its taps, the regulator, the bang-bang and false-lock detectors, the activity divider, the divide-by-8 and the path of a code from the controller to the line. Every number it uses sits in one dataclass (LoopParams), which a fit to the block benches fills in. Left alone it carries typical values close to the plan.
+
+## Equations
+
+The reference gives rising edges t(n+1) = t(n) + T, where T can step at a set time and the edges can stop for a while. In the model an edge enters the line at tap 0 at the time of the reference edge, because stage 0 and the detectors' buffers are common to both inputs of each detector.
+
+The delay of the whole line (tap 0 to tap 8) for coarse code c, fine code f and regulator voltage v is
+
+    D(c, f, v) = (D0[c] + sum over set bits j of f of w[c][j]) * (1 + kv[c] * (v - v0))
+
+with D0 the band's delay at fine 0, w its six bit weights and kv its relative slope against vreg. Tap k lies k * D / 8 after tap 0, plus the sum of the first k stage offsets. The offsets are made zero-mean first, so tap 8 stays at D. Each edge keeps the delay of the code in the line when it entered, and every tap is high for half the period that followed the edge.
+
+The BBPD samples tap 8 at t(m) + offset, and early = 1 (line short) when it reads high. Within half the metastable window of a tap-8 transition the decision is drawn from a seeded numpy generator instead. In steady state this is
+
+    early = frac((offset - D) / T) < 1/2
+
+which for D between T/2 and 3T/2 means D < T + offset, so the loop settles where tap 8 crosses offset after tap 0. Note that a line of 2T passes the same test, which is why the false-lock detector guards the loop.
+
+The FLD samples its taps (2, 3 and 5 today) at t(m) - delta, with delta = delta_ps + delta_stages * D / 8. In steady state tap k reads high when frac((k * D / 8 + delta) / T) lies in (1/2, 1), which gives the controller's table for taps 2, 3 and 5 with delta 0, and for taps 1, 2 and 4 with delta one stage delay:
+
+| D/T | q2 | q3 | q5 | decision |
+|---|---|---|---|---|
+| 0.7 | 0 | 0 | 0 | short |
+| 1.0 | 0 | 0 | 1 | window |
+| 1.5 | 0 | 1 | 0 | long |
+
+The activity output toggles once every 32 edges that enter the line, and a dead line never toggles. The line passes edges only while dac_en is high and vreg is above line_alive_v.
+
+The regulator is a first-order lag toward its target,
+
+    v_target = ldo_en * (v0 + dc_error + rejection * (vdd - vdd0))
+    v(t + dt) = v_target + (v(t) - v_target) * exp(-dt / tau)
+
+stepped exactly from one edge to the next. The divider raises lclk on every eighth reference edge and lowers it four edges later, and lclk pauses while the reference stops. A code written at an lclk edge reaches the line code_delay_ps later.
+
+## Parameters
+
+| parameter | default | meaning | from |
+|---|---|---|---|
+| bands | 430 to 150 ps at fine 32 over codes 0 to 31, LSB 1.0 to 0.4 ps | D0, bit weights and kv of each band | line bench, lock bands |
+| vreg0_v | 0.60 V | vreg at which the bands were measured | line bench |
+| stage_offsets_ps | 0 | deviation of each stage from D/8 | mismatch bench |
+| bbpd_offset_ps | -0.75 ps | tap 8 crossing after tap 0 at the decision threshold | BBPD bench |
+| bbpd_window_ps | 0.6 ps | full width of the metastable window | BBPD bench |
+| fld_taps | 2, 3, 5 | taps on fld[2:0], MSB first | design |
+| fld_delta_ps, fld_delta_stages | 0, 0 | lead of the FLD sampling instant over tap 0 | FLD bench |
+| ldo_tau_ns | 2.0 ns | regulator time constant | LDO step response |
+| ldo_dc_error_v | 0 | DC error of vreg | LDO bench |
+| ldo_rejection | 0.035 | vreg change per volt of vdd | LDO bench (0.70 mV pp of 20 mV pp at tt) |
+| line_alive_v | 0.45 V | vreg below which the line passes no edges | design |
+| code_delay_ps | 1000 ps | from an lclk edge to the new delay in the line | design |
+| divide, act_divide | 8, 64 | divider ratios | design |
+
+The default bands are even steps of 9.03 ps at fine 32, with an LSB that grows linearly with the delay from 0.4 ps at code 31 to 1.0 ps at code 0. The line then reaches 137 to 461 ps (2.2 to 7.3 GHz). kv is 0 by default because the line bench has not measured it yet.
+
+## Fit
+
+fit_params() builds LoopParams from a dict of block measurements: the two ends (or fine 0 and the bit weights) of at least two measured bands, the BBPD offset and window, and either the regulator's time constant or its step response. Bands that were not measured follow 1/D linear in the code, which is how a tail current rising with the code sets the delay, and take the bit shape of the nearest measured band scaled to their own fine range. The time constant of a step response is the time to 63% of its change, with the last sample taken as the final value, so a record shorter than 7 time constants is refused. A missing band entry, a band that is longer at a higher code, a negative window and the like raise ValueError. params_to_dict() and params_from_dict() carry a fit to the logic bench as JSON.
+
+## Logic bench
+
+benches/logic_bench.py builds rtl/ in Icarus and runs the cocotb cases of tests/logic/model_cases.py through the cocotb runner, on the typical parameters or on a fit given by `--params FILE`. For every reference edge the harness drives lclk 10 ps after the edge and the detector outputs (bbpd, fld, act) 30 ps after it. At each lclk rising edge it reads coarse, fine, ldo_en and dac_en back into the model. pclk runs at 100 MHz unless a case sets it. The bench prints each case with PASS or FAIL, then `failures`, `cases`, `lock_time_us` (the worst cold start over 3.2, 4.0 and 4.8 GHz, from the release of rst_n) and `cpu_s`. It exits non-zero only when the simulator could not run or left a case without a result. A cold start that never locks leaves lock_time_us out, so its limit fails. tests/logic/test_model_loop.py runs the same cases under pytest.
+
+| case | setup | passes when |
+|---|---|---|
+| warm_4g8_plus6, warm_4g8_minus6, warm_3g2_plus6, warm_3g2_minus6 | PRESET 6 fine codes above or below the lock point of the band nearest it, WAIT 20 | LOCKED within 2 µs without leaving the band, first move toward lock, dither straddles T + offset |
+| cold_3g2, cold_4g0, cold_4g8 | enable only, register defaults | LOCKED within 2 µs of reset, dither straddles T + offset, STATUS reads LOCKED |
+| cal_fail_2g0, cal_fail_8g0 | a clock outside the line's range | cal_fail within 4 µs and held, never LOCKED |
+| dead_line | 4.0 GHz, no edges through the line | cal_fail, never LOCKED, fine stays 32 |
+| step_4g8_to_4g0 | locked at 4.8 GHz, then T steps to 250 ps | lol within 1 µs, LOCKED again within 2 µs at the new period |
+| stop_pclk50, stop_pclk100, stop_pclk400 | locked at 4.0 GHz, reference stopped for 1 µs | locked falls and lol rises within 500 ns of the stop, LOCKED again within 2 µs of the return |
+| harmonic_warm_4g8 | PRESET at a line of 2T | lol raised, a harmonic event counted, LOCKED at 1T |
+| random_bbpd_seed1, random_bbpd_seed2 | BBPD decides at random (seeds 1 and 2), warm start at lock | never LOCKED in 4 µs |
+| reset_while_locked | rst_n pulled low for 100 ns while locked at 4.0 GHz | locked low at once, enables and flags low, LOCKED again within 2 µs |
+
+On the controller committed before this bench (737f557), 14 of the 18 cases pass. The misses are stop_pclk50 and stop_pclk100, whose watchdog needs 128 pclk cycles and so never sees a 1 µs stop, and both random_bbpd cases, which reach LOCKED 386 ns and 686 ns after reset because eight reversals come easily from a random detector. These four are listed as expected failures in tests/logic/test_model_loop.py. Cold starts on that controller lock in 0.598, 0.619 and 0.512 µs at 3.2, 4.0 and 4.8 GHz. The whole bench runs 29 µs of simulated time in about 25 CPU seconds.
