@@ -13,13 +13,8 @@ for path in (ROOT / "benches", Path(__file__).resolve().parent):
 import logic_bench  # noqa: E402
 from model_cases import CASE_NAMES  # noqa: E402
 
-# Cases that the RTL in this commit fails; each stays in and runs, and the bench counts it.
-LISTED_MISSES = {
-    "stop_pclk50": "the watchdog takes 128 pclk cycles (2.56 us at 50 MHz), so the 1 us stop goes unseen",
-    "stop_pclk100": "the watchdog takes 128 pclk cycles (1.28 us at 100 MHz), so the 1 us stop goes unseen",
-    "random_bbpd_seed1": "LOCKED needs only 8 reversals, which a random detector gives within a few hundred ns",
-    "random_bbpd_seed2": "LOCKED needs only 8 reversals, which a random detector gives within a few hundred ns",
-}
+# Cases that the RTL in this commit fails, by name with the reason; each still runs and the bench counts it.
+LISTED_MISSES = {}
 
 
 @pytest.fixture(scope="module")

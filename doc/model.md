@@ -75,4 +75,17 @@ benches/logic_bench.py builds rtl/ in Icarus and runs the cocotb cases of tests/
 | random_bbpd_seed1, random_bbpd_seed2 | BBPD decides at random (seeds 1 and 2), warm start at lock | never LOCKED in 4 µs |
 | reset_while_locked | rst_n pulled low for 100 ns while locked at 4.0 GHz | locked low at once, enables and flags low, LOCKED again within 2 µs |
 
-On the controller committed before this bench (737f557), 14 of the 18 cases pass. The misses are stop_pclk50 and stop_pclk100, whose watchdog needs 128 pclk cycles and so never sees a 1 µs stop, and both random_bbpd cases, which reach LOCKED 386 ns and 686 ns after reset because eight reversals come easily from a random detector. These four are listed as expected failures in tests/logic/test_model_loop.py. Cold starts on that controller lock in 0.598, 0.619 and 0.512 µs at 3.2, 4.0 and 4.8 GHz. The whole bench runs 29 µs of simulated time in about 25 CPU seconds.
+Results on the controller of 7f31589 (typical parameters, `python3 benches/logic_bench.py`):
+
+| case | result | figures |
+|---|---|---|
+| warm starts, four cases | PASS | LOCKED 226 to 288 ns after enable, dither over 3 or 4 codes around T + offset |
+| cold_3g2, cold_4g0, cold_4g8 | PASS | lock time from reset 0.638, 0.651 and 0.539 µs |
+| cal_fail_2g0, cal_fail_8g0, dead_line | PASS | cal_fail 1249, 332 and 379 ns after reset |
+| step_4g8_to_4g0 | PASS | lol 84 ns after the step, LOCKED again 496 ns after it |
+| stop_pclk50, stop_pclk100, stop_pclk400 | PASS | locked falls and lol rises 349, 159 and 44 ns after the stop, LOCKED again 444 to 484 ns after the return |
+| harmonic_warm_4g8 | PASS | LOCKED at coarse 24 from a preset at 415.8 ps |
+| random_bbpd_seed1, random_bbpd_seed2 | PASS | never LOCKED in 4 µs |
+| reset_while_locked | PASS | LOCKED again 571 ns after reset |
+
+The bench prints failures = 0, cases = 18 and lock_time_us = 0.651, and runs 30 µs of simulated time in about 26 CPU seconds. On the controller before it (737f557) the same cases gave 14 of 18. Its watchdog needed 128 pclk cycles, so stop_pclk50 and stop_pclk100 never saw the 1 µs stop, and both random_bbpd cases reached LOCKED (386 and 686 ns after reset) on eight reversals alone.
