@@ -3,7 +3,7 @@
 import dataclasses
 import math
 
-from .params import COARSE_CODES, FINE_BITS, FINE_CODES, BandTable, LoopParams
+from .params import COARSE_CODES, FINE_BITS, BandTable, LoopParams
 
 ONE_TAU = 1.0 - math.exp(-1.0)
 

@@ -362,6 +362,11 @@ async def random_detector(dut, name, seed):
     locked = harness.rose("locked")
     if not case.check(not locked, "LOCKED on a random detector"):
         case.note(f"LOCKED {(locked[0] - harness.reset_ps) / 1e3:.1f} ns after reset")
+
+    # the controller must have tracked the detector, or the case proves nothing
+    moves = len(harness.codes)
+    case.check(moves > 20, f"only {moves} code changes in 4 us")
+    case.note(f"{moves} code changes, never LOCKED" if not locked else f"{moves} code changes")
     case.finish()
 
 

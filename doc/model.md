@@ -72,7 +72,7 @@ benches/logic_bench.py builds rtl/ in Icarus and runs the cocotb cases of tests/
 | step_4g8_to_4g0 | locked at 4.8 GHz, then T steps to 250 ps | lol within 1 µs, LOCKED again within 2 µs at the new period |
 | stop_pclk50, stop_pclk100, stop_pclk400 | locked at 4.0 GHz, reference stopped for 1 µs | locked falls and lol rises within 500 ns of the stop, LOCKED again within 2 µs of the return |
 | harmonic_warm_4g8 | PRESET at a line of 2T | lol raised, a harmonic event counted, LOCKED at 1T |
-| random_bbpd_seed1, random_bbpd_seed2 | BBPD decides at random (seeds 1 and 2), warm start at lock | never LOCKED in 4 µs |
+| random_bbpd_seed1, random_bbpd_seed2 | BBPD decides at random (seeds 1 and 2), warm start at lock | never LOCKED in 4 µs, while the codes keep moving (more than 20 changes) |
 | reset_while_locked | rst_n pulled low for 100 ns while locked at 4.0 GHz | locked low at once, enables and flags low, LOCKED again within 2 µs |
 
 Results on the controller of 7f31589 (typical parameters, `python3 benches/logic_bench.py`):
@@ -85,7 +85,7 @@ Results on the controller of 7f31589 (typical parameters, `python3 benches/logic
 | step_4g8_to_4g0 | PASS | lol 84 ns after the step, LOCKED again 496 ns after it |
 | stop_pclk50, stop_pclk100, stop_pclk400 | PASS | locked falls and lol rises 349, 159 and 44 ns after the stop, LOCKED again 444 to 484 ns after the return |
 | harmonic_warm_4g8 | PASS | LOCKED at coarse 24 from a preset at 415.8 ps |
-| random_bbpd_seed1, random_bbpd_seed2 | PASS | never LOCKED in 4 µs |
+| random_bbpd_seed1, random_bbpd_seed2 | PASS | never LOCKED in 4 µs, 294 and 289 code changes |
 | reset_while_locked | PASS | LOCKED again 571 ns after reset |
 
 The bench prints failures = 0, cases = 18 and lock_time_us = 0.651, and runs 30 µs of simulated time in about 26 CPU seconds. On the controller before it (737f557) the same cases gave 14 of 18. Its watchdog needed 128 pclk cycles, so stop_pclk50 and stop_pclk100 never saw the 1 µs stop, and both random_bbpd cases reached LOCKED (386 and 686 ns after reset) on eight reversals alone.
