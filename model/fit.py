@@ -158,3 +158,33 @@ def fit_params(measurements, base=None):
         ldo_rejection=float(ldo.get("rejection", base.ldo_rejection)),
     )
 
+
+
+def params_from_lock_band(coarse0, d0_ps, weights_ps, band_step_ps, kv_per_v, vreg0_v, bbpd_offset_ps=None,
+                          bbpd_window_ps=None, ldo_tau_ns=None, base=None):
+    """LoopParams whose line is the settling run's behavioural line, fitted on its lock band.
+
+    Band coarse0 + k is band coarse0 shortened by k * band_step_ps, with the same bit weights and
+    the same relative slope against vreg, over every code. Fields not given come from base."""
+    base = base or LoopParams()
+    if not isinstance(coarse0, int) or not 0 <= coarse0 < COARSE_CODES:
+        raise ValueError(f"lock band {coarse0!r} is not 0 to {COARSE_CODES - 1}")
+    weights = tuple(float(w) for w in weights_ps)
+    if len(weights) != FINE_BITS:
+        raise ValueError(f"{len(weights)} bit weights, expected {FINE_BITS}")
+    if not band_step_ps > 0:
+        raise ValueError(f"band step {band_step_ps} ps must be positive, a higher code being a shorter line")
+
+    # The behavioural line is linear in the code, so a large step reaches zero at the short end.
+    fine0 = tuple(float(d0_ps) + band_step_ps * (coarse0 - code) for code in range(COARSE_CODES))
+    if fine0[-1] <= 0:
+        raise ValueError(f"band {COARSE_CODES - 1} at fine 0 comes to {fine0[-1]:.1f} ps with a band step of "
+                         f"{band_step_ps} ps from band {coarse0}")
+    bands = BandTable(fine0, (weights,) * COARSE_CODES, (float(kv_per_v),) * COARSE_CODES)
+
+    changes = {"bands": bands, "vreg0_v": float(vreg0_v)}
+    for name, value in (("bbpd_offset_ps", bbpd_offset_ps), ("bbpd_window_ps", bbpd_window_ps),
+                        ("ldo_tau_ns", ldo_tau_ns)):
+        if value is not None:
+            changes[name] = float(value)
+    return dataclasses.replace(base, **changes)

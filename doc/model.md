@@ -89,3 +89,31 @@ Results on the controller of 7f31589 (typical parameters, `python3 benches/logic
 | reset_while_locked | PASS | LOCKED again 571 ns after reset |
 
 The bench prints failures = 0, cases = 18 and lock_time_us = 0.651, and runs 30 µs of simulated time in about 26 CPU seconds. On the controller before it (737f557) the same cases gave 14 of 18. Its watchdog needed 128 pclk cycles, so stop_pclk50 and stop_pclk100 never saw the 1 µs stop, and both random_bbpd cases reached LOCKED (386 and 686 ns after reset) on eight reversals alone.
+
+## Comparison with the settling run
+
+The model is compared with the settling run on the same warm start. model/compare.py builds benches/cosim/loop_harness.sv, the settling run's wrapper with its APB sequencer, as the toplevel in Icarus and closes it around the model under cocotb (tests/logic/model_warm.py), so the register writes, the wait after reset and the preset codes are exactly those of the settling run. As in the settling deck, the reference starts at 0.5 ns, pclk at 0.125 ns and rst_n rises at 1.01 ns, and pclk runs at 400 MHz unless set. The settling run's behavioural line passes edges from reset with vreg preset at 0.6 V, so by default the model's line is alive and vreg sits at vreg0_v from reset as well.
+
+params_from_lock_band() turns the line fit of the settling run into LoopParams. Band c has the lock band's bit weights and vreg slope and its fine-0 delay shortened by band_step * (c - coarse0), which is the behavioural line's formula over every code. The fit's scale is left out because it only corrects the behavioural netlist, whose delay after that correction is the formula with a scale of 1. A band step that would take band 31 to zero delay is refused.
+
+| function | result |
+|---|---|
+| `trace_from_settling(trace)` | the fine code at TRACK entry and at every change after it, the end of the record, the TRACK time and the LOCKED time, from the arrays of a settling trace (time in s, fine, coarse, state, locked) |
+| `settling_time_ns(time_ns, fine, start_ns, locked_ns, end_ns=None)` | time from TRACK entry to the update after which the fine code stays within ±1 code of its dither mean to the end of the record |
+| `model_error_pct(model_ns, settling_ns)` | 100 * abs(model - settling) / settling |
+| `run_warm_start(params, period_ps, preset_coarse, preset_fine, wait_cycles=4, band_offset=24, pclk_mhz=400, stop_ns=600, build_dir, alive_from_reset=True)` | the model's trace in the settling run's form, one sample at each change and one at stop_ns |
+
+The dither mean is the mean fine code weighted by the time each code is held from LOCKED to the end of the record. A code exactly one away from the mean is inside the band. A code held at TRACK entry counts, so a trace already inside the band gives zero. A trace that never enters TRACK, never locks, leaves LOCKED, changes its coarse code after TRACK entry or ends outside the band raises ValueError, and run_warm_start raises CompareError when the harness does not build or the simulator leaves no trace.
+
+Results on the typical parameters at 4.8 GHz (band 25, lock code 39, WAIT 4, BAND 24, record cut 30 ns after LOCKED):
+
+| preset | TRACK | LOCKED after TRACK | settling time | CPU |
+|---|---|---|---|---|
+| fine 45 (+6) | 42.0 ns | 193.3 ns | 193.3 ns | 3.4 s |
+| fine 33 (-6) | 42.0 ns | 186.7 ns | 186.7 ns | 2.9 s |
+
+The code reaches the dither in six updates from +6 and five from -6 (40 and 33 ns), so most of the settling time is spent on the eight reversals and the sign test. The sign test steps the code 4 LSB either side of the dither centre, and the update that ends it also raises LOCKED, so the settling time equals the time from TRACK to LOCKED in both runs.
+
+Note that the model's dither wanders over four codes (37 to 40) within 100 ns of LOCKED, and no ±1 band holds four codes. With the record cut 100 ns after LOCKED, or left at 600 ns, the measurement raises. The model's record must therefore be cut (end_ns) as long after LOCKED as the settling run's record runs.
+
+With alive_from_reset=False the line stays dead until the controller's enables, as in the IP. The dead-line detector then reads too long until 32 edges have passed the line and act has been retimed, which takes longer than a WAIT of 4, so TRACK sees four samples outside the window and the guard sends the loop to SEARCH. On the typical parameters at 4.8 GHz, +6, TRACK came at 42.0 ns, SEARCH at 48.6 ns and LOCKED at 428.6 ns in band 24, and the detector cleared in the very cycle the guard fired. A WAIT of 5 kept the band with one lclk cycle to spare. The settling run's behavioural line does not show this.
