@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps rtl kitcells test pytest logic logic-reset loop line signoff plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop line signoff plots clean
 
 all: rtl kitcells
 
@@ -47,9 +47,12 @@ logic: $(BUILD)/logic/reset.vvp $(BUILD)/logic/loop.vvp
 	vvp -n $(BUILD)/logic/loop.vvp | tee $(BUILD)/logic/loop.log
 	grep -q "^failures = 0$$" $(BUILD)/logic/loop.log
 
-# the reset test alone, as the sign-off's logic bench
+# the sign-off's logic bench: the reset test and the cocotb cases closed around the model
 logic-reset: $(BUILD)/logic/reset.vvp
 	vvp -n $(BUILD)/logic/reset.vvp
+
+logic-model:
+	$(PYTHON) benches/logic_bench.py
 
 $(BUILD)/logic/%.vvp: tests/logic/%_tb.sv $(RTL)
 	mkdir -p $(@D)

@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dllbench import line, measure, ngspice, regulator, settling, wholeip  # noqa: E402
 from dllbench.behaviour import LineFit, line_netlist  # noqa: E402
+from model.compare import model_error_pct, run_warm_start, settling_time_ns, trace_from_settling  # noqa: E402
+from model.fit import params_from_lock_band  # noqa: E402
 
 FREQUENCY = 4.8e9
 WARM_OFFSET = 6
@@ -132,6 +134,21 @@ def main():
     print(f"settling_locked_ns = {settle.locked_at * 1e9 if settle.locked else 0:.4g}")
     print(f"settling_vreg_v = {settle.final['vreg']:.4g}")
     print(f"dither_span = {settle.dither_span}")
+
+    # The model on the same fit and the same warm start through the same harness. Its record is cut
+    # as long after LOCKED as the settling run's, because the dither mean is taken over that part.
+    if settle.locked:
+        times, fines, track_ns, locked_ns = trace_from_settling(settle.trace)
+        settling_ns = settling_time_ns(times, fines, track_ns, locked_ns)
+        params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v, fit.vreg0)
+        modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
+                                                      wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
+                                                      build_dir=Path(folder) / "model"))
+        held_ns = times[-1] - locked_ns
+        model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + held_ns)
+        print(f"settling_time_ns = {settling_ns:.4g}")
+        print(f"model_settling_time_ns = {model_ns:.4g}")
+        print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")
 
     # whole IP at each dither code and with a preset error of each sign
     held = {fine: duration for (coarse, fine), duration in settle.codes.items() if coarse == fit.coarse0}

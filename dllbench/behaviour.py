@@ -43,16 +43,18 @@ def line_netlist(fit, vdd, coarse_nodes, fine_nodes, ref=("refp", "refn"), vreg=
         f"*(1 + {fit.kv_per_v:.6g}*(v({vreg}) - {fit.vreg0:.6g}))*{fit.scale:.8g}}}",
         f"R{prefix}d {prefix}_d {vss} 1e6",
     ]
-    source = f"(0.5+0.5*tanh((v({ref[0]})-v({ref[1]}))/0.008))"
+    # Edges a few ps wide: sharper ones set the time step of the whole deck (1,850 points a ns
+    # against 1,070 with these widths, at the same delay after the scale calibration).
+    source = f"(0.5+0.5*tanh((v({ref[0]})-v({ref[1]}))/0.05))"
     for k in range(1, 9):
         node = f"{prefix}_x{k}"
         lines += [
-            f"B{prefix}x{k} {vss} {node} I={{(4e12/max(v({prefix}_d),1))*(tanh(({source} - v({node}))/0.02) + 0.001*({source} - v({node})))}}",
+            f"B{prefix}x{k} {vss} {node} I={{(4e12/max(v({prefix}_d),1))*(tanh(({source} - v({node}))/0.1) + 0.001*({source} - v({node})))}}",
             f"C{prefix}x{k} {node} {vss} 1",
             f"B{prefix}p{k} t{k}p {vss} V={{v({vreg})*(0.5+0.5*tanh((v({node})-0.5)/0.15))}}",
             f"B{prefix}n{k} t{k}n {vss} V={{v({vreg})*(0.5-0.5*tanh((v({node})-0.5)/0.15))}}",
         ]
-        source = f"(0.5+0.5*tanh((v({node})-0.5)/0.02))"
+        source = f"(0.5+0.5*tanh((v({node})-0.5)/0.1))"
     # The integrators have no DC path worth the name, so pin them at the state of a low reference.
     lines.append(".ic " + " ".join(f"v({prefix}_x{k})=0" for k in range(1, 9)))
     lines.append(f"B{prefix}load {vreg} {vss} I={{{fit.current_a:.6g}*min(max(v({vreg})/{fit.vreg0:.6g},0),1.2)}}")

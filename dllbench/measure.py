@@ -187,24 +187,6 @@ def dither_span(codes):
     return int(np.unique(codes).size)
 
 
-def settling_time(update_times, errors, lsb, mean):
-    """Time of the first update from which every later error lies within mean +- lsb."""
-    times = _vector("update_times", update_times)
-    errors = _vector("errors", errors)
-    if times.shape != errors.shape:
-        raise MeasureError(f"update_times has {times.size} entries and errors has {errors.size}")
-    _increasing("update_times", times)
-    lsb = _positive("lsb", lsb)
-    mean = _finite("mean", mean)
-
-    outside = np.flatnonzero(np.abs(errors - mean) > lsb)
-    if outside.size == 0:
-        return float(times[0])
-    if outside[-1] == times.size - 1:
-        raise MeasureError("the error is outside mean +- lsb at the end of the record, so it never settles")
-    return float(times[outside[-1] + 1])
-
-
 # bands and fine steps
 
 def _bands(bands):

@@ -160,12 +160,16 @@ def fit_params(measurements, base=None):
 
 
 
+LINEAR_BANDS = 2
+
+
 def params_from_lock_band(coarse0, d0_ps, weights_ps, band_step_ps, kv_per_v, vreg0_v, bbpd_offset_ps=None,
                           bbpd_window_ps=None, ldo_tau_ns=None, base=None):
     """LoopParams whose line is the settling run's behavioural line, fitted on its lock band.
 
     Band coarse0 + k is band coarse0 shortened by k * band_step_ps, with the same bit weights and
-    the same relative slope against vreg, over every code. Fields not given come from base."""
+    the same relative slope against vreg, for k up to LINEAR_BANDS either side, and geometric
+    beyond. Fields not given come from base."""
     base = base or LoopParams()
     if not isinstance(coarse0, int) or not 0 <= coarse0 < COARSE_CODES:
         raise ValueError(f"lock band {coarse0!r} is not 0 to {COARSE_CODES - 1}")
@@ -175,11 +179,22 @@ def params_from_lock_band(coarse0, d0_ps, weights_ps, band_step_ps, kv_per_v, vr
     if not band_step_ps > 0:
         raise ValueError(f"band step {band_step_ps} ps must be positive, a higher code being a shorter line")
 
-    # The behavioural line is linear in the code, so a large step reaches zero at the short end.
-    fine0 = tuple(float(d0_ps) + band_step_ps * (coarse0 - code) for code in range(COARSE_CODES))
-    if fine0[-1] <= 0:
-        raise ValueError(f"band {COARSE_CODES - 1} at fine 0 comes to {fine0[-1]:.1f} ps with a band step of "
-                         f"{band_step_ps} ps from band {coarse0}")
+    # The behavioural line is linear in the code, which is only a fit near the lock band and would
+    # reach zero a few bands up. Past LINEAR_BANDS either side the delay goes on geometrically with
+    # the same slope at the join, so the table stays positive and monotone.
+    def delay(code):
+        offset = code - coarse0
+        if abs(offset) <= LINEAR_BANDS:
+            return float(d0_ps) + band_step_ps * -offset
+        edge = coarse0 + LINEAR_BANDS * (1 if offset > 0 else -1)
+        edge_ps = float(d0_ps) + band_step_ps * (coarse0 - edge)
+        ratio = 1 + band_step_ps / edge_ps
+        return edge_ps * ratio ** (edge - code)
+
+    fine0 = tuple(delay(code) for code in range(COARSE_CODES))
+    if min(fine0) <= 0:
+        raise ValueError(f"band {fine0.index(min(fine0))} at fine 0 comes to {min(fine0):.1f} ps with a band step "
+                         f"of {band_step_ps} ps from band {coarse0}")
     bands = BandTable(fine0, (weights,) * COARSE_CODES, (float(kv_per_v),) * COARSE_CODES)
 
     changes = {"bands": bands, "vreg0_v": float(vreg0_v)}

@@ -185,29 +185,6 @@ def test_dither_span():
         measure.dither_span([1, np.nan])
 
 
-def test_settling_time_known():
-    times = np.arange(10) * NS
-    errors = np.array([8, 6, 4, 2.5, 1.4, 0.4, -0.4, 0.4, -0.4, 0.4]) * PS
-    assert measure.settling_time(times, errors, 1 * PS, 0.0) == pytest.approx(5 * NS)
-    assert measure.settling_time(times, -errors, 1 * PS, 0.0) == pytest.approx(5 * NS)
-    assert measure.settling_time(times, errors, 1 * PS, 0.5 * PS) == pytest.approx(4 * NS)
-    assert measure.settling_time(times, -errors, 1 * PS, 0.5 * PS) == pytest.approx(5 * NS)
-    assert measure.settling_time(times, errors, 3 * PS, 0.0) == pytest.approx(3 * NS)
-    assert measure.settling_time(times, np.zeros(10), 1 * PS, 0.0) == 0.0
-
-
-def test_settling_time_bad_input_raises():
-    times = np.arange(4) * NS
-    with pytest.raises(MeasureError, match="never settles"):
-        measure.settling_time(times, np.array([4, 0, 0, 3]) * PS, 1 * PS, 0.0)
-    with pytest.raises(MeasureError):
-        measure.settling_time(times, np.zeros(3), 1 * PS, 0.0)
-    with pytest.raises(MeasureError):
-        measure.settling_time(times, np.zeros(4), 0.0, 0.0)
-    with pytest.raises(MeasureError):
-        measure.settling_time(times[::-1], np.zeros(4), 1 * PS, 0.0)
-
-
 # bands and fine steps
 
 BANDS = [(0, 300 * PS, 340 * PS), (1, 270 * PS, 310 * PS), (2, 245 * PS, 280 * PS)]

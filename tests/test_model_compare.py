@@ -141,10 +141,21 @@ def test_lock_band_params_follow_the_behavioural_line():
     params = params_from_lock_band(24, 188.3, WEIGHTS, 8.7, -0.42, 0.598, bbpd_offset_ps=-0.9)
     line = Line(params)
     for coarse, fine, vreg in ((24, 0, None), (24, 63, None), (24, 37, 0.58), (23, 12, 0.61), (26, 50, 0.60),
-                               (0, 5, 0.62), (31, 60, 0.59)):
+                               (22, 5, 0.62)):
         assert line.delay_ps(coarse, fine, vreg) == pytest.approx(fit.delay_ps(coarse, fine, vreg), rel=1e-12)
+
+    # geometric past two bands, with the band step at the join
+    assert line.delay_ps(27, 0) == pytest.approx((188.3 - 2 * 8.7) * (188.3 - 2 * 8.7) / (188.3 - 8.7), rel=1e-12)
+    assert line.delay_ps(21, 0) == pytest.approx((188.3 + 2 * 8.7) * (1 + 8.7 / (188.3 + 2 * 8.7)), rel=1e-12)
     assert params.bbpd_offset_ps == -0.9
     assert params.bbpd_window_ps == LoopParams().bbpd_window_ps
+
+
+def test_lock_band_params_stay_positive_far_from_the_lock_band():
+    line = Line(params_from_lock_band(4, 188.3, WEIGHTS, 8.7, 0.0, 0.6))
+    delays = [line.delay_ps(coarse, 0) for coarse in range(32)]
+    assert min(delays) > 0
+    assert all(longer > shorter for longer, shorter in zip(delays, delays[1:]))
 
 
 def test_lock_band_params_refuse_bad_fits():
@@ -154,8 +165,8 @@ def test_lock_band_params_refuse_bad_fits():
         params_from_lock_band(24, 188.3, WEIGHTS[:5], 8.7, 0.0, 0.6)
     with pytest.raises(ValueError, match="positive"):
         params_from_lock_band(24, 188.3, WEIGHTS, -8.7, 0.0, 0.6)
-    with pytest.raises(ValueError, match="band 31"):
-        params_from_lock_band(4, 188.3, WEIGHTS, 8.7, 0.0, 0.6)
+    with pytest.raises(ValueError, match="at fine 0"):
+        params_from_lock_band(4, 10.0, WEIGHTS, 8.7, 0.0, 0.6)
 
 
 # the model's warm start
