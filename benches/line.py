@@ -45,6 +45,7 @@ def main():
     # nearest band measured, scaled by the clock, and the run is made again when it was more than
     # RERUN_PCT off.
     currents = {}
+    previous_op = {}
 
     def current_estimate(coarse, frequency):
         if not currents:
@@ -59,7 +60,8 @@ def main():
         for attempt in range(PASSES):
             frequencies = [1e12 / delay for delay in guess]
             band = folder / f"band_{coarse}_{attempt}"
-            start = regulator.operating_point(corner, coarse, 0, current, band)
+            start = regulator.operating_point(corner, coarse, 0, current, band, guess=previous_op.get("last"))
+            previous_op["last"] = start
             result = line.line_delays([(coarse, 0), (coarse, FINE_TOP)], frequencies, band,
                                       longest_ps=max(guess) * 1.1 + MARGIN_PS, spread_limit_ps=None, start={coarse: start})
             measured = tuple(result["delays_ps"])
@@ -95,7 +97,8 @@ def main():
     fines = [0] + [1 << bit for bit in range(line.FINE_BITS)] + [31, 32]
     short, long = table[slowest]
     frequencies = [1e12 / (short + fine / FINE_TOP * (long - short)) for fine in fines]
-    start = regulator.operating_point(corner, slowest, 0, current_estimate(slowest, frequencies[0]), folder / f"weights_{slowest}")
+    start = regulator.operating_point(corner, slowest, 0, current_estimate(slowest, frequencies[0]), folder / f"weights_{slowest}",
+                                      guess=previous_op.get("last"))
     run = line.line_delays([(slowest, fine) for fine in fines], frequencies, folder / f"weights_{slowest}",
                            longest_ps=long * 1.1 + MARGIN_PS, start={slowest: start})
     measured = dict(zip(fines, run["delays_ps"]))
@@ -115,13 +118,19 @@ def main():
     for label, frequency in (("3g2", 3.2e9), ("4g8", 4.8e9)):
         target = 1e12 / frequency
         coarse = min(lock, key=lambda code: abs(0.5 * sum(table[code]) - target))
-        start = regulator.operating_point(corner, coarse, 32, current_estimate(coarse, frequency), folder / f"supply_{label}")
+        start = regulator.operating_point(corner, coarse, 32, current_estimate(coarse, frequency), folder / f"supply_{label}",
+                                          guess=previous_op.get("last"))
         run = line.line_delays([(coarse, 32)], frequency, folder / f"supply_{label}",
                                longest_ps=max(table[coarse][1], target) * 1.1 + MARGIN_PS, start={coarse: start})
         supply = run["runs"][coarse]
         print(f"# {label}: coarse {coarse} fine 32, {run['delays_ps'][0]:.2f} ps, line {supply['supply_a'] * 1e3:.3f} mA, "
               f"vreg {supply['vreg_start_v']:.4f} V at the start and {supply['vreg_v']:.4f} V at the end", file=sys.stderr)
         ngspice.print_figure(f"vreg_{label}_v", supply["vreg_v"])
+        print(f"# {label}: stage delays ps " + " ".join(f"{delay:.2f}" for delay in supply["stage_delays_ps"]),
+              file=sys.stderr)
+        if label == "4g8":
+            for stage, delay in enumerate(supply["stage_delays_ps"], start=1):
+                ngspice.print_figure(f"stage{stage}_ps", delay)
 
     ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
 

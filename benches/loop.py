@@ -125,7 +125,8 @@ def main():
 
     # settling run, warm start WARM_OFFSET codes long, from the regulator's operating point at the preset code
     preset_fine = min(centre + WARM_OFFSET, 63)
-    start = regulator.operating_point(corner, fit.coarse0, preset_fine, fit.current_a, Path(folder) / "settling_op")
+    start = regulator.operating_point(corner, fit.coarse0, preset_fine, fit.current_a, Path(folder) / "settling_op",
+                                      guess=fit_start)
     presets = dict(start) | {f"bl_x{k}": 0.0 for k in range(1, 9)}
     setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=preset_fine,
                            transistors={"clkin", "drivers", "dac", "ldo", "bbpd", "fld"}, presets=presets)
@@ -155,7 +156,8 @@ def main():
     fines = sorted(held) if held else [centre]
     middle = fines[len(fines) // 2]
     offsets = [max(middle - WARM_OFFSET, 0), min(middle + WARM_OFFSET, 63)]
-    ip_start = regulator.operating_point(corner, fit.coarse0, middle, fit.current_a, Path(folder) / "ip_op")
+    ip_start = regulator.operating_point(corner, fit.coarse0, middle, fit.current_a, Path(folder) / "ip_op",
+                                         guess=fit_start)
     start = wholeip.presets(ip_start)
     whole = wholeip.run(corner, FREQUENCY, fit.coarse0, fines + offsets, start, folder, "ip0")
     runs = dict(whole.runs)

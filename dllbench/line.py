@@ -9,8 +9,10 @@ from dllbench import measure, ngspice, regulator
 from dllbench.ngspice import SimulationError
 
 SPICE = Path(__file__).resolve().parents[1] / "spice"
-LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf",
-              "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "DFFHQNx1_ASAP7_75t_L"]
+LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf", "dll_bbpd", "dll_fld", "dll_act",
+              "dll_tapload", "INVxp33_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "NOR2xp67_ASAP7_75t_L",
+              "DFFHQNx1_ASAP7_75t_L"]
+DUMMY_TAPS = ["t1p", "t1n", "t2n", "t3n", "t4p", "t4n", "t5n", "t6p", "t6n", "t7p", "t7n"]
 TAPS = 8
 FINE_BITS = 6
 COARSE_BITS = 5
@@ -143,11 +145,13 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     taps = " ".join(f"t{k}p t{k}n" for k in range(1, TAPS + 1))
     lines.append(f"xline refp refn {taps} vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line")
 
-    # every tap carries one spine buffer and one detector input on p and n
-    for k in range(1, TAPS + 1):
-        lines += [f"xspine{k} t{k}p t{k}n sp{k}p sp{k}n vdd vss dll_spinebuf",
-                  f"xdet{k}p vss vdd refc t{k}p q{k}p DFFHQNx1_ASAP7_75t_L",
-                  f"xdet{k}n vss vdd refc t{k}n q{k}n DFFHQNx1_ASAP7_75t_L"]
+    # Every tap carries one spine buffer and one detector input on p and n, as in dll_analog: the
+    # BBPD on tap 8, the FLD samplers on taps 2, 3 and 5, the activity divider on t8p and a dummy
+    # on every other net.
+    lines += [f"xspine{k} t{k}p t{k}n sp{k}p sp{k}n vdd vss dll_spinebuf" for k in range(1, TAPS + 1)]
+    lines += ["xbbpd refc t8p t8n early vdd vss dll_bbpd", "xfld refc t2p t3p t5p q2 q3 q5 vdd vss dll_fld",
+              "xact t8p act vdd vss dll_act", "xdummy_act vss vdd t8n dummy_act INVxp33_ASAP7_75t_L"]
+    lines += [f"xdummy_{net} {net} vdd vss dll_tapload" for net in DUMMY_TAPS]
 
     # The kit flip-flops leave the operating point singular at ff, so the run starts from
     # a preset state instead: line at rest with tap 0 low, bias from the DAC's own op.
@@ -161,7 +165,8 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     lines.append(".ic " + " ".join(preset))
 
     current = " ".join(regulator.line_current_vectors(ngspice.netlist_text())) if with_ldo else "i(vreg)"
-    saved = f"v(refp) v(refn) v(t{TAPS}p) v(t{TAPS}n) v(vreg) {current}"
+    taps = " ".join(f"v(t{k}p) v(t{k}n)" for k in range(1, TAPS + 1))
+    saved = f"v(refp) v(refn) {taps} v(vreg) {current}"
     lines += [".options abstol=1e-9 method=trap", f".save {saved}",
               f".tran 0.5p {stop:.4e} 0 1p uic",
               ".control", "run",
@@ -209,6 +214,25 @@ def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None, fi
             raise SimulationError(f"edge delays spread {spread * 1e12:.2f} ps in one setting, so the line had not settled")
         settings.append(0.5 * float(np.mean(found["rise"]) + np.mean(found["fall"])) * 1e12)
     return settings
+
+
+def stage_delays(data, since):
+    """Delay of each stage (tap k after tap k - 1, tap 0 being refp/refn), mean of the rising and
+    falling edges launched at tap 0 after since, in ps. The line starts at rest, so the n-th edge at
+    one tap is the n-th edge at the next."""
+    t = data["time"]
+    found = []
+    for edge in ("rise", "fall"):
+        taps = [measure.diff_crossings(t, data["v(refp)"], data["v(refn)"], edge)]
+        taps[0] = taps[0][taps[0] >= START]
+        taps += [measure.diff_crossings(t, data[f"v(t{k}p)"], data[f"v(t{k}n)"], edge) for k in range(1, TAPS + 1)]
+        count = min(times.size for times in taps)
+        launched = taps[0][:count] >= since
+        if count < 1 or not launched.any():
+            raise SimulationError(f"no {edge} edge launched after {since * 1e9:.2f} ns reached tap {TAPS}")
+        found.append([float(np.mean(measure.edge_delays(before[:count], after[:count], first=(0, 0))[launched]))
+                      for before, after in zip(taps, taps[1:])])
+    return [0.5 * (rise + fall) * 1e12 for rise, fall in zip(*found)]
 
 
 def _check_cells(environ=None):
@@ -271,7 +295,8 @@ def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPRE
         name = f"line_c{coarse}"
         log = ngspice.run_deck(text, name, folder)
         currents = regulator.line_current_vectors(ngspice.netlist_text()) if with_ldo else ["i(vreg)"]
-        data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", f"v(t{TAPS}p)", f"v(t{TAPS}n)", "v(vreg)", *currents])
+        taps = [f"v(t{k}{side})" for k in range(1, TAPS + 1) for side in "pn"]
+        data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", *taps, "v(vreg)", *currents])
         (folder / "line.dat").rename(folder / f"{name}.dat")
         found = []
         settle = FIRST_SETTLE_REGULATED if with_ldo else FIRST_SETTLE
@@ -285,7 +310,7 @@ def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPRE
         flow = sum(data[name] for name in currents) * (1 if with_ldo else -1)
         supply[coarse] = {"vreg_v": float(np.mean(data["v(vreg)"][late])), "vreg_start_v": float(np.mean(data["v(vreg)"][early])),
                           "supply_a": float(np.mean(flow[late])), "supply": "regulator" if with_ldo else "source",
-                          "log": str(log)}
+                          "stage_delays_ps": stage_delays(data, times[-1] + SWITCH_SETTLE), "log": str(log)}
     return {"delays_ps": [delays[(int(coarse), int(fine))] for coarse, fine in codes],
             "spreads_ps": [spreads[(int(coarse), int(fine))] for coarse, fine in codes],
             "runs": supply, "bias": bias}

@@ -52,7 +52,7 @@ def _code_drivers(prefix, source, bits, vss="0"):
     return lines
 
 
-def op_deck(vdd, coarse, fine, line_current, replica_current):
+def op_deck(vdd, coarse, fine, line_current, replica_current, shunt=False, guess=None):
     """dll_ldo and dll_dac at one code with the line and the replica branch as DC loads, clock held low."""
     lines = ["* regulator operating point under the line's load", *ngspice.header_lines(),
              "vdd vdd 0 {vdd}", f"vref vref 0 {VREF}", f"iiref iref 0 {IREF}", "ven en 0 {vdd}",
@@ -63,9 +63,24 @@ def op_deck(vdd, coarse, fine, line_current, replica_current):
     lines += ["xdac iref cd0 cd1 cd2 cd3 cd4 en vbn vdd 0 dll_dac",
               "xldo vdd vref vbn refp refn fl0 fl1 fl2 fl3 fl4 fl5 en vreg 0 dll_ldo",
               f"iline vreg 0 {line_current:.6g}",
-              f"ireplica xldo.vrep 0 {replica_current:.6g}",
-              ".control", "op", "print all", ".endc", ".end"]
+              f"ireplica xldo.vrep 0 {replica_current:.6g}"]
+    if shunt:
+        lines.append(".options rshunt=1e10")
+    if guess:
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.5g}" for node, value in guess.items()))
+    lines += [".control", "op", "print all", ".endc", ".end"]
     return "\n".join(lines)
+
+
+# Bistable stages and flip-flops at rest and the fine banks' MOS capacitors leave the matrix near
+# singular, so a plain operating point fails at some codes and corners (ff above all). These are
+# tried in turn until one converges: 10 Gohm from every node to ground (60 pA at 0.6 V), and a
+# first guess of the bias nodes near where they settle at every corner.
+def _typical_guess(vdd):
+    return {"vreg": VREF, "xldo.vrep": VREF, "xldo.gate": 0.46, "vbn": 0.35, "iref": 0.34, "xdac.vddf": vdd - 0.015}
+
+
+ATTEMPTS = ((False, "none"), (True, "none"), (True, "typical"), (False, "typical"))
 
 
 _NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d\.?\d*[eE][-+]?\d+)\s*$")
@@ -85,20 +100,34 @@ def read_op(log):
     return nodes
 
 
-def operating_point(corner, coarse, fine, line_current, folder, name="regulator_op"):
+def operating_point(corner, coarse, fine, line_current, folder, name="regulator_op", guess=None):
     """Start values for the regulator and the DAC at this code with the line drawing line_current (A).
 
     The replica branch draws the line's current over the pass ratio, so vrep and vreg both sit
-    near vref as they will once the line runs. Returns the nodes of xldo and xdac and the nets
-    vreg, vbn and iref, with the op's vreg as 'vreg'."""
+    near vref as they will once the line runs. guess, the nodes of an earlier operating point at
+    this corner, is tried first. Returns the nodes of xldo and xdac and the nets vreg, vbn, iref
+    and vdd."""
     if not 0 < line_current < 0.1:
         raise SimulationError(f"line current {line_current!r} A is not a running line's")
     ratio = pass_ratio(ngspice.netlist_text())
-    log = ngspice.run_deck(op_deck(corner.vdd, coarse, fine, line_current, line_current / ratio), name, folder)
-    nodes = read_op(log)
+    attempts = ([(True, "given")] if guess else []) + list(ATTEMPTS)
+    failures = []
+    for index, (shunt, start) in enumerate(attempts):
+        first = {"given": guess, "typical": _typical_guess(corner.vdd), "none": None}[start]
+        text = op_deck(corner.vdd, coarse, fine, line_current, line_current / ratio, shunt, first)
+        try:
+            log = ngspice.run_deck(text, f"{name}_{index}", folder)
+        except SimulationError as error:
+            failures.append(f"shunt {shunt}, guess {start}: {str(error)[-120:]}")
+            continue
+        nodes = read_op(log)
+        break
+    else:
+        raise SimulationError(f"no operating point of the regulator at coarse {coarse}, fine {fine}: " + "; ".join(failures))
     if not 0.4 < nodes["vreg"] < 0.7:
         raise SimulationError(f"{log}: the regulator's operating point has vreg at {nodes['vreg']:.3f} V")
     kept = {node: value for node, value in nodes.items() if node.startswith(("xldo.", "xdac."))}
+
     # Under uic a node left out starts at 0 V, so vdd is set too: a capacitor from the pass gate to
     # vdd would otherwise start charged to the gate voltage and lift the gate above vdd.
     kept |= {net: nodes[net] for net in ("vreg", "vbn", "iref", "vdd")}

@@ -142,3 +142,116 @@ These cases came up while the first cut of each block was designed. Each has a n
      - serious
      - Open. The settling run's behavioural load does not match the real line, tap loads and spine inputs, and the first code is too short for the regulator to recover.
      - pending: dll:spec:lock_corners (doc/notes/loop-whole-ip-vreg.md)
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut of every block and the loop bench were read as at a design review, with short runs of one block at one corner and a study of the simulation cost. Each case was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - V1
+     - Tap 0 comes from full-swing drivers, so stage 1 takes 21.0 ps against 28.3 to 29.8 ps for stages 2 to 5 (ss, code 8, fine 50, 4.8 GHz), a spacing error of 6.6 ps before any mismatch.
+     - serious
+     - Not built in this version. Stage 0 (a line stage on vreg with its fine bank) goes between the clock input and stage 1, which needs dll_refbuf (A2) and the FLD's taps 1, 2 and 4 (A4) with it.
+     - pending: stage0-refbuf, dll:spec:phase_spacing
+   * - V2
+     - The tail-off dummy on tap 8 has a floating source that bootstraps its input, so stage 8 takes 26.22 ps against 28.49 ps with a live next stage.
+     - serious
+     - Stage 9, a live line stage with its fine bank and a tap's load on its outputs, sits inside dll_line. The dummy is gone from dll_analog.
+     - ldo bench (line current per stage); line bench prints every stage's delay at 4.8 GHz
+   * - V3
+     - The replica stage is driven by kit inverters and loaded by a tail-off stage, so it draws 67.8 µA against 82 µA for a line stage (ss) and vreg settles at 0.586 V, 0.531 V in a loop run at tt.
+     - serious
+     - The replica branch copies the line on vrep: a copy of the first stage on refp and refn, the replica stage with its bank at the live code and a live next stage, each output loaded like a tap. The main device is the replica times the measured ratio of line to branch current.
+     - ldo bench prints both currents per stage and vreg under the IP's load; loop bench prints fit_vreg_v
+   * - V4
+     - Under uic the regulator starts from rest and needs 3.7 ns (tt) to 8.3 ns (ss), but the line bench waited 0.5 ns and the whole-IP run averaged its first code inside that transient.
+     - serious
+     - Every run with the regulator starts from its loaded operating point: a DC operating point of dll_ldo and dll_dac with the line's current on vreg and the branch's share on vrep (dllbench/regulator.py). vdd is preset too, because a capacitor from the pass gate to vdd would otherwise start charged and turn the pass device off.
+     - line bench prints vreg at the start and end of its supply runs; loop bench
+   * - V5
+     - The fit runs held vreg at 0.60 V from a source and the behavioural line had no vreg slope and a fixed load, so the settling run's codes sat 13 to 18 ps off the transistors' lock point.
+     - serious
+     - The fit's delays come from runs with the regulator in, started from its operating point. The behavioural line carries the fitted slope against vreg (from a second run at 0.57 V) and the line current scaled with vreg.
+     - loop bench prints fit_vreg_v, fit_kv_per_v and bracket_shift
+   * - V6
+     - The decks cost 0.11 s per device-ns: extracted kit cells, no maximum step on the line decks, every vector kept.
+     - serious
+     - Kit cells with resistors shorted and capacitances kept (dllbench/kitcells.py, built by make), an explicit 1 ps maximum step and a `.save` of the written vectors on every deck, a behavioural line whose edges no longer set the step, and a settling run that ends once lock has held 20 ns.
+     - every bench prints cpu_s; tests/test_kitcells.py compares clock-to-Q and an inverter pair with the kit's netlist
+   * - V7
+     - The watchdog fired after 128 pclk cycles, so at pclk 100 MHz a 1 µs reference stop was never seen.
+     - serious
+     - A request and echo through lclk. No echo within 16 pclk cycles clears locked, sets lol and holds the controller in reset. The echo side is outside that reset.
+     - logic bench cases stop_pclk50, stop_pclk100, stop_pclk400; SystemVerilog loop bench stop cases
+   * - V8
+     - With the BBPD deciding at random, LOCKED came 34 to 79 ps off one period.
+     - serious
+     - A sign test before LOCKED (A3).
+     - logic bench cases random_bbpd_seed1 and random_bbpd_seed2
+   * - V9
+     - Block benches drove their blocks unlike the IP (kit inverters with 10 ps edges on the BBPD and FLD taps, ideal vbn and vreg on clkin and spinebuf, a regulator bench lighter than the IP).
+     - minor
+     - The regulator bench now runs under the whole IP's load and the line bench starts from the regulator's operating point. The BBPD, FLD, clkin and spinebuf benches are not rebuilt yet.
+     - pending: block-bench-drive
+   * - V10
+     - An FLD stuck at "window" lets the BBPD steer the search to 2T at 5.2 GHz.
+     - minor
+     - None in this version.
+     - this table
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - A1
+     - With refc and the divider on tap 0, lclk needs vreg and vbn, which need enables that only lclk raises, so the loop never leaves RESET.
+     - fatal
+     - refc stays at the clock input in the vdd domain, and the watchdog's echo side is outside the reset that the watchdog drives.
+     - logic bench cold starts and stop cases; Icarus reset test
+   * - A2
+     - bbclk needs an inverter from a 0.6 V tap and nothing on tap 8's side matches it, so tap 8 would lock 12 to 23 ps late.
+     - serious
+     - Comes with stage 0 (V1): dll_refbuf with identical buffers for tap 0 and tap 8. Not built yet.
+     - pending: stage0-refbuf
+   * - A3
+     - A span rule still lets a random detector qualify, with a median of 125 updates.
+     - serious
+     - After 8 reversals, the code 4 LSB above the dither centre must vote down and 4 below must vote up, twice each, a tie failing. A coin-toss detector passes 1 attempt in 256.
+     - logic bench random-detector cases; doc/ctrl.md
+   * - A4
+     - The FLD table ignored its sampling delay, so refc 26 ps behind tap 0 at ss put the window's lower edge at T.
+     - serious
+     - In this version refc stays within 0.5 ps of tap 0, so the taps 2, 3 and 5 of the table for zero lead hold. The taps move to 1, 2 and 4 with stage 0.
+     - fld block bench, D/T 0.5 to 1.9 at 3.2 and 4.8 GHz
+   * - A5
+     - Two workers per bench oversubscribe the cores, the loop bench exceeded 30 minutes and CI's time was understated.
+     - serious
+     - One worker per bench, `minutes` on the line and loop benches, CI's time measured and stated in the README.
+     - README
+   * - A6
+     - End stages drawing half a loaded stage's current made the branch's current per stage 12% low.
+     - minor
+     - Each end stage of the branch is loaded like a tap (V3).
+     - ldo bench
+   * - A7
+     - The power split counted the stages at the old figure.
+     - minor
+     - The power figure is measured on the whole IP at tt in lock.
+     - loop bench prints power_mw

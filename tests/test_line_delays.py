@@ -170,3 +170,31 @@ def test_cell_list_is_checked(tmp_path):
         line._check_cells({"SIGNOFF_NETLIST": str(netlist)})
     netlist.write_text("".join(f".SUBCKT {cell} a b\n.ends\n" for cell in line.LEAF_CELLS))
     line._check_cells({"SIGNOFF_NETLIST": str(netlist)})
+
+
+def _line_taps(stage_ps, stop=3e-9):
+    """Every tap of a line whose stages take the given delays, launched every half period from START."""
+    t = np.arange(0.0, stop, 0.5e-12)
+    launches = np.arange(line.START + 5e-12, stop - 0.5e-9, HALF)
+    data = {"time": t}
+    data["v(refp)"], data["v(refn)"] = square(t, launches)
+    arrival = launches.copy()
+    for k, delay in enumerate(stage_ps, start=1):
+        arrival = arrival + delay * 1e-12
+        data[f"v(t{k}p)"], data[f"v(t{k}n)"] = square(t, arrival)
+    return data
+
+
+def test_stage_delays_known():
+    stages = [21.0, 28.5, 29.0, 28.0, 29.5, 28.7, 28.9, 26.2]
+    assert line.stage_delays(_line_taps(stages), 0.5e-9) == pytest.approx(stages, abs=0.05)
+    assert line.stage_delays(_line_taps(stages[::-1]), 0.5e-9) == pytest.approx(stages[::-1], abs=0.05)
+
+
+def test_stage_delays_fail_without_late_edges():
+    with pytest.raises(SimulationError, match="no rise edge"):
+        line.stage_delays(_line_taps([28.0] * 8), 5e-9)
+    data = _line_taps([28.0] * 8)
+    del data["v(t5n)"]
+    with pytest.raises(KeyError):
+        line.stage_delays(data, 0.5e-9)
