@@ -42,8 +42,8 @@ def main():
         return FIRST_GUESS_PS
 
     # The line's current at a code sets the regulator's operating point, so it is taken from the
-    # nearest band measured, scaled by the clock, and the run is made again when it was more than
-    # RERUN_PCT off.
+    # nearest band measured, scaled by the clock. An error in it only moves the start of the run,
+    # which the first setting waits out and the spread of the edges checks.
     currents = {}
     previous_op = {}
 
@@ -67,7 +67,6 @@ def main():
             measured = tuple(result["delays_ps"])
             drawn = result["runs"][coarse]["supply_a"]
             near = all(abs(delay - period) <= RERUN_PCT / 100 * delay for delay, period in zip(measured, guess))
-            near = near and abs(drawn - current) <= RERUN_PCT / 100 * drawn
             currents[coarse] = (drawn, frequencies[-1])
             if near and max(result["spreads_ps"]) <= line.SPREAD_LIMIT_PS:
                 break

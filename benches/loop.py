@@ -63,16 +63,19 @@ def fit_line(corner, folder):
                                vreg_v=SOURCE_VREG - SLOPE_STEP)["delays_ps"][0]
     kv = (lowered / middle_source - 1) / -SLOPE_STEP
 
-    # bit weights and delays with the regulator in
-    start = regulator.operating_point(corner, coarse, 32, current, Path(folder) / "fit_op")
-    regulated = line.line_delays([(coarse, 0), (coarse, 63)], FREQUENCY, Path(folder) / "fit", with_ldo=True,
-                                 longest_ps=450, start={coarse: start})
-    d0, d63 = regulated["delays_ps"]
-    vreg0 = regulated["runs"][coarse]["vreg_v"]
+    # Fine 0 and 63 of the lock band on the whole IP, regulator in, so the fit sees the taps, the
+    # spine and the regulator exactly as the transistor runs will, and gives the line's current.
+    start = regulator.operating_point(corner, coarse, 0, current, Path(folder) / "fit_op")
+    whole = wholeip.run(corner, FREQUENCY, coarse, [0, 63], wholeip.presets(start), folder, "fit_ip")
+    d0, d63 = (period_ps + whole.runs[fine].phase_error_ps for fine in (0, 63))
+    vreg0 = float(np.mean([whole.runs[fine].vreg_v for fine in (0, 63)]))
+    drawn = float(np.mean([whole.runs[fine].line_a for fine in (0, 63)]))
     lsb = (d63 - d0) / 63
     weights = [lsb * (1 << j) for j in range(6)]
     fit = LineFit(coarse0=coarse, d0_ps=d0, weights_ps=weights, band_step_ps=band_step, vreg0=vreg0, kv_per_v=kv,
-                  current_a=current * vreg0 / SOURCE_VREG)
+                  current_a=drawn)
+    print(f"fit_fine0_early_share = {whole.runs[0].early_share:.3f}")
+    print(f"fit_fine63_early_share = {whole.runs[63].early_share:.3f}")
     return fit, seen, start
 
 
@@ -155,20 +158,32 @@ def main():
     held = {fine: duration for (coarse, fine), duration in settle.codes.items() if coarse == fit.coarse0}
     fines = sorted(held) if held else [centre]
     middle = fines[len(fines) // 2]
-    offsets = [max(middle - WARM_OFFSET, 0), min(middle + WARM_OFFSET, 63)]
+
+    def around(shift):
+        return [max(middle + shift - WARM_OFFSET, 0), min(middle + shift + WARM_OFFSET, 63)]
+
+    offsets = around(0)
     ip_start = regulator.operating_point(corner, fit.coarse0, middle, fit.current_a, Path(folder) / "ip_op",
                                          guess=fit_start)
     start = wholeip.presets(ip_start)
     whole = wholeip.run(corner, FREQUENCY, fit.coarse0, fines + offsets, start, folder, "ip0")
     runs = dict(whole.runs)
 
-    # Where the outer codes agree, the fit has put the dither off the transistors' threshold: shift until they bracket it.
+    # Where the outer codes agree, the fit has put the dither off the transistors' threshold. The
+    # codes are then moved by the measured error over the LSB, and by one more code each time they
+    # still agree, until they bracket it.
     shift = 0
     for attempt in range(1, 4):
         if bracket(runs, [fine + shift for fine in fines]):
             break
-        shift += 1 if runs[fines[-1] + shift].early_share > 0.5 else -1
+        error = float(np.mean([runs[fine + shift].phase_error_ps for fine in fines]))
+        step = -round(error / fit.weights_ps[0])
+        if step == 0:
+            step = 1 if runs[fines[-1] + shift].early_share > 0.5 else -1
+        shift += step
+        offsets = around(shift)
         wanted = [fine + shift for fine in fines if 0 <= fine + shift <= 63 and fine + shift not in runs]
+        wanted += [fine for fine in offsets if fine not in runs and fine not in wanted]
         if wanted:
             runs |= wholeip.run(corner, FREQUENCY, fit.coarse0, wanted, start, folder, f"ip{attempt}").runs
     shifted = [fine + shift for fine in fines]

@@ -305,9 +305,10 @@ def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPRE
         for fine, spread in zip(fines, found):
             spreads[(coarse, fine)] = spread
         # The line's current is what the source or the main pass devices put into vreg, late in the run.
+        # Both read negative, a current out of the device.
         late = data["time"] >= times[-1] + SWITCH_SETTLE
         early = data["time"] <= START
-        flow = sum(data[name] for name in currents) * (1 if with_ldo else -1)
+        flow = -sum(data[name] for name in currents)
         supply[coarse] = {"vreg_v": float(np.mean(data["v(vreg)"][late])), "vreg_start_v": float(np.mean(data["v(vreg)"][early])),
                           "supply_a": float(np.mean(flow[late])), "supply": "regulator" if with_ldo else "source",
                           "stage_delays_ps": stage_delays(data, times[-1] + SWITCH_SETTLE), "log": str(log)}

@@ -130,26 +130,29 @@ def _bad_lines(text):
     return bad
 
 
-def log_problems(text):
-    problems = _bad_lines(text)
+def log_problems(text, stop_when=None):
+    """Problems in an ngspice log. With stop_when (the condition of a `stop when` line), a run that
+    paused on exactly that condition is a finished run, with its data up to the pause."""
+    paused = bool(stop_when) and re.search(r"condition met: stop\s+when\s+" + re.escape(stop_when), text) is not None
+    problems = [line for line in _bad_lines(text) if not (paused and "pause requested" in line)]
     rows = [int(count) for count in _DATA_ROWS.findall(text)]
-    if not rows:
+    if not rows and not paused:
         problems.append("no analysis finished")
     elif 0 in rows:
         problems.append("an analysis stopped with no data")
     return problems
 
 
-def check_log(log):
+def check_log(log, stop_when=None):
     log = Path(log)
     if not log.is_file():
         raise SimulationError(f"no log at {log}")
-    problems = log_problems(log.read_text(errors="replace"))
+    problems = log_problems(log.read_text(errors="replace"), stop_when)
     if problems:
         raise SimulationError(f"{log}: {problems[0]}" + (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
 
 
-def run_deck(text, name, folder, timeout=None):
+def run_deck(text, name, folder, timeout=None, stop_when=None):
     global _cpu_seconds
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -176,10 +179,10 @@ def run_deck(text, name, folder, timeout=None):
     if done.returncode != 0:
         found = log_problems(log.read_text(errors="replace")) if log.is_file() else [done.stdout.strip()[-200:]]
         raise SimulationError(f"{deck}: ngspice exited with {done.returncode}: {' | '.join(found[:2])}")
-    check_log(log)
+    check_log(log, stop_when)
 
     # Some messages go to the terminal and never reach the log.
-    found = _bad_lines(done.stdout)
+    found = [line for line in _bad_lines(done.stdout) if not (stop_when and "pause requested" in line)]
     if found:
         raise SimulationError(f"{deck}: {found[0]}")
     return log

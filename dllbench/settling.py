@@ -139,7 +139,8 @@ def deck(setup, fit, corner, vvp):
 
     # run and record
     saved = ["v(refp)", "v(refn)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)", *(f"v({name})" for name in COSIM_OUTPUTS)]
-    text += [".options method=trap abstol=1e-9 xtrtol=7", f".save {' '.join(saved)}",
+    # The stop condition reads held from the saved vectors, so it is saved too.
+    text += [".options method=trap abstol=1e-9 xtrtol=7", f".save {' '.join(saved)} v(held)",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
              f"stop when v(held) > {vdd / 2:.6g}",
              f"tran {setup.step / 2:.3g} {setup.stop:.6g} 0 {setup.step:.3g} uic",
@@ -170,7 +171,7 @@ def run(setup, fit, corner, folder):
     folder = Path(folder)
     vvp = build_harness(setup, folder)
     text, saved = deck(setup, fit, corner, vvp.name)
-    log = ngspice.run_deck(text, "settling", folder)
+    log = ngspice.run_deck(text, "settling", folder, stop_when=f"v(held) > {corner.vdd / 2:.6g}")
     if "mismatched XSPICE/co-simulator" in log.read_text(errors="replace"):
         raise ngspice.SimulationError("d_cosim port counts differ from the harness")
     data = ngspice.read_wrdata(folder / "settling.txt", saved)

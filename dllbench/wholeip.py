@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
+from . import measure, ngspice, regulator
 
 ROOT = Path(__file__).resolve().parent.parent
 ASSEMBLIES = ["spice/dll_line.sp", "spice/dll_spine.sp", "spice/dll_analog.sp"]
@@ -35,13 +35,13 @@ def _code_sources(prefix, bits, codes, times, vdd, edge=10e-12):
     return lines
 
 
-def schedule(count, first=3.5e-9, each=2.5e-9):
+def schedule(count, first=4.2e-9, each=2.5e-9):
     """Start time of each code segment and the end of the run."""
     starts = [0.0] + [first + each * k for k in range(count - 1)]
     return starts, first + each * (count - 1)
 
 
-def deck(vdd, frequency, coarse, fines, presets, step=1e-12):
+def deck(vdd, frequency, coarse, fines, presets, step=1e-12, saved=SAVED):
     period = 1 / frequency
     starts, stop = schedule(len(fines))
     text = ["* whole IP, started in lock, stepping the fine code", *ngspice.header_lines(),
@@ -64,9 +64,9 @@ def deck(vdd, frequency, coarse, fines, presets, step=1e-12):
     # The kit flip-flops and the switched capacitors leave the operating point singular, so the run
     # starts from the regulator's loaded operating point, with the taps at rest.
     text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in presets.items()))
-    text += [".options method=trap abstol=1e-9", f".save {' '.join(SAVED)}",
+    text += [".options method=trap abstol=1e-9", f".save {' '.join(saved)}",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-             f"tran {step / 2:.3g} {stop:.6g} 0 {step:.3g} uic", f"wrdata ip.txt {' '.join(SAVED)}", "quit", ".endc", ".end"]
+             f"tran {step / 2:.3g} {stop:.6g} 0 {step:.3g} uic", f"wrdata ip.txt {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(text), starts, stop
 
 
@@ -77,6 +77,8 @@ class Run:
     phase_error_ps: float
     early_share: float
     cycles: int
+    vreg_v: float = float("nan")
+    line_a: float = float("nan")
 
 
 @dataclass
@@ -88,9 +90,10 @@ class Whole:
 
 
 SKIP = 0.4e-9
+FIRST_SKIP = 2.0e-9
 
 
-def analyse(data, vdd, period, coarse, fines, starts, stop):
+def analyse(data, vdd, period, coarse, fines, starts, stop, currents=()):
     """Per code segment: the mean tap-8 error and the detector's decisions, skipping the code change."""
     t = data["time"]
     tap0 = measure.diff_crossings(t, data["v(xana.refp)"], data["v(xana.refn)"], "rise")
@@ -100,25 +103,29 @@ def analyse(data, vdd, period, coarse, fines, starts, stop):
     refc = measure.crossings(t, data["v(xana.refc)"], vdd / 2, "rise")
     decision = np.interp(refc + period / 2, t, data["v(early)"]) > vdd / 2
 
+    # The first code waits out the regulator's start from its operating point with the line at rest.
     runs = {}
     bounds = list(starts[1:]) + [stop]
+    flow = -sum(data[name] for name in currents) if currents else np.full_like(t, np.nan)
     for fine, begin, end in zip(fines, starts, bounds):
-        begin = begin + (SKIP if begin > 0 else 1.2e-9)
+        begin = begin + (SKIP if begin > 0 else FIRST_SKIP)
         kept = errors[(arrivals >= begin) & (arrivals <= end)]
         sampled = decision[(refc >= begin) & (refc + period / 2 <= end)]
         if kept.size < 5 or sampled.size < 5:
             raise measure.MeasureError(f"fine {fine}: only {kept.size} tap-8 edges and {sampled.size} decisions")
-        runs[fine] = Run(coarse, fine, float(np.mean(kept)) * 1e12, float(np.mean(sampled)), int(kept.size))
+        inside = (t >= begin) & (t <= end)
+        runs[fine] = Run(coarse, fine, float(np.mean(kept)) * 1e12, float(np.mean(sampled)), int(kept.size),
+                         float(np.mean(data["v(xana.vreg)"][inside])), float(np.mean(flow[inside])))
 
     # reference edges between logic clock edges, after start-up
     lclk = measure.crossings(t, data["v(lclk)"], vdd / 2, "rise")
-    lclk = lclk[lclk >= 1.2e-9]
+    lclk = lclk[lclk >= FIRST_SKIP]
     counts = [np.count_nonzero((refc > a) & (refc <= b)) for a, b in zip(lclk[:-1], lclk[1:])]
     if not counts:
         raise measure.MeasureError("no whole logic clock period after start-up")
 
     # power over the first segment's measured part, in lock
-    inside = (t >= 1.2e-9) & (t <= bounds[0])
+    inside = (t >= FIRST_SKIP) & (t <= bounds[0])
     current = -np.trapezoid(data["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
     return Whole(runs, float(np.mean(counts)), current * vdd * 1e3, float(np.mean(data["v(xana.vreg)"][inside])))
 
@@ -136,7 +143,9 @@ def presets(start):
 def run(corner, frequency, coarse, fines, start, folder, name="ip"):
     target = Path(folder) / name
     target.mkdir(parents=True, exist_ok=True)
-    text, starts, stop = deck(corner.vdd, frequency, coarse, fines, start)
+    currents = regulator.line_current_vectors(ngspice.netlist_text(), "xana.xldo")
+    saved = SAVED + currents
+    text, starts, stop = deck(corner.vdd, frequency, coarse, fines, start, saved=saved)
     ngspice.run_deck(text, "ip", target)
-    data = ngspice.read_wrdata(target / "ip.txt", SAVED)
-    return analyse(data, corner.vdd, 1 / frequency, coarse, fines, starts, stop)
+    data = ngspice.read_wrdata(target / "ip.txt", saved)
+    return analyse(data, corner.vdd, 1 / frequency, coarse, fines, starts, stop, currents)

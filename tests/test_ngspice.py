@@ -226,3 +226,14 @@ def test_run_deck_end_to_end(tmp_path):
 
     data = ngspice.read_wrdata(tmp_path / "rc.dat", ["in", "out"])
     assert data["time"][-1] == pytest.approx(1e-9)
+
+
+def test_a_run_paused_on_its_own_stop_condition_is_finished():
+    text = (CASES / "stop_when_paused.log").read_text()
+    assert ngspice.log_problems(text, "v(a) > 0.5") == []
+
+
+def test_a_pause_on_another_condition_is_not_finished():
+    text = (CASES / "stop_when_paused.log").read_text()
+    assert "no analysis finished" in ngspice.log_problems(text, "v(b) > 0.5")
+    assert ngspice.log_problems(text)

@@ -55,7 +55,7 @@ vdac_en dac_en 0 {vdd}
 xdac iref c0 c1 c2 c3 c4 dac_en vbn vdd 0 dll_dac
 .ic v(xdac.vddf)={vdd}
 
-xldo vdd vref vbn refc f0 f1 f2 f3 f4 f5 en vreg 0 dll_ldo
+xldo vdd vref vbn refp refn f0 f1 f2 f3 f4 f5 en vreg 0 dll_ldo
 .include spice/dll_line.sp
 xline refp refn t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd 0 dll_line
 
