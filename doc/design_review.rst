@@ -110,8 +110,8 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B2
      - Stage 8 has no next stage and tap 8 p also feeds the activity divider, so tap 8 carries less load than the others and its p and n sides differ.
      - serious
-     - dll_analog adds a ninth stage with its tail off on tap 8 and a 1/1-fin kit inverter on t8n.
-     - pending: tap8-load (the phase-spacing effect is not measured yet)
+     - A live stage 9 with its fine bank inside dll_line, and a 1/1-fin kit inverter on t8n (V2).
+     - line bench prints every stage's delay at 4.8 GHz
    * - B3
      - A DAC base current mirrored from iref is the same at every corner, but the least tail current that overpowers the PMOS loads moves 2.2 times from ss to ff. A base that clears the ff stall leaves ss short of its longest delay.
      - serious
@@ -135,13 +135,13 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B7
      - Decks with the kit's extracted cells cost about 75 CPU s a simulated ns for the line and 23 s for the settling run's blocks, seven times the plan's figure, so the line bench's sweep takes 60 to 90 minutes a corner.
      - serious
-     - Open. KLU was dropped (it stalled on the kit flip-flops) and XSPICE's reduced trtol was restored, which bought a factor of 2 to 10 where they applied.
-     - pending: bench-cpu
+     - KLU was dropped (it stalled on the kit flip-flops) and XSPICE's reduced trtol was restored. Then the repairs of V6: capacitance-only kit cells, a 1 ps maximum step, saved vectors only, a smoother behavioural line and a settling run that ends once lock has held.
+     - every bench prints cpu_s; pending: bench-cpu
    * - B8
      - The whole-IP run started from the settling run's regulator state held vreg at 0.514 V at ss, so tap 8 was 13 to 38 ps late at every code and the dither codes did not bracket the detector.
      - serious
-     - Open. The settling run's behavioural load does not match the real line, tap loads and spine inputs, and the first code is too short for the regulator to recover.
-     - pending: dll:spec:lock_corners (doc/notes/loop-whole-ip-vreg.md)
+     - The replica branch copies the line (V3), every regulated run starts from the regulator's loaded operating point (V4) and the fit comes from the whole IP with the regulator in (V5, doc/notes/loop-fit-on-line-deck.md).
+     - loop bench at every corner (doc/notes/loop-whole-ip-vreg.md)
 
 Review of the first transistor cut
 ----------------------------------

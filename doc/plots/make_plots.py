@@ -1,10 +1,14 @@
 #!/usr/bin/env python3
 """Plots for the README: the line's tuning curve and the settling run's lock transient.
 
-Usage: make_plots.py SETTLING_FOLDER   (a loop bench run folder holding settling.txt)
-The tuning curve is drawn from bands.csv beside this script."""
+Usage: make_plots.py [--bands LINE_FOLDER] [--settling LOOP_FOLDER]
+LINE_FOLDER holds the line bench's run folders by corner (build/signoff/dll/spec/line of a signoff
+run); their command logs are read into bands.csv beside this script, from which the tuning curve is
+drawn. LOOP_FOLDER is one loop bench run folder holding settling.txt."""
 
+import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -21,8 +25,29 @@ from dllbench import measure, ngspice, settling  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 
+BAND = re.compile(r"^# band\s+(\d+): +([\d.]+) to +([\d.]+) ps")
+
+
+def bands_from_logs(folder):
+    """bands.csv from the band lines that the line bench writes to its command log at each corner."""
+    rows = []
+    for corner in ("tt", "ss", "ff"):
+        log = Path(folder) / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"no line bench log at {log}")
+        found = [match.groups() for match in map(BAND.match, log.read_text(errors="replace").splitlines()) if match]
+        if not found:
+            raise SystemExit(f"{log} holds no band lines")
+        rows += [(corner, *values) for values in found]
+    with (HERE / "bands.csv").open("w") as out:
+        out.write(f"# made by doc/plots/make_plots.py from the line bench's command logs in {folder}\n")
+        out.write("corner,coarse,fine0_ps,fine63_ps\n")
+        out.writelines(",".join(row) + "\n" for row in rows)
+
+
 def tuning_curve():
-    rows = list(csv.DictReader((HERE / "bands.csv").open()))
+    lines = [line for line in (HERE / "bands.csv").open() if not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
     for corner, colour in (("tt", "C0"), ("ss", "C3"), ("ff", "C2")):
         mine = [row for row in rows if row["corner"] == corner]
@@ -35,7 +60,7 @@ def tuning_curve():
         axes.axhline(period, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("coarse code")
     axes.set_ylabel("line delay (ps), fine 0 to 63")
-    axes.set_title("Delay line bands (schematic, design runs)")
+    axes.set_title("Delay line bands (schematic, line bench)")
     axes.legend()
     figure.tight_layout()
     figure.savefig(HERE / "tuning_curve.png")
@@ -65,6 +90,12 @@ def lock_transient(folder):
 
 
 if __name__ == "__main__":
-    tuning_curve()
-    if len(sys.argv) > 1:
-        lock_transient(sys.argv[1])
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bands", type=Path)
+    parser.add_argument("--settling", type=Path)
+    args = parser.parse_args()
+    if args.bands:
+        bands_from_logs(args.bands)
+        tuning_curve()
+    if args.settling:
+        lock_transient(args.settling)
