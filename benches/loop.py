@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dllbench import line, measure, ngspice, regulator, settling, wholeip  # noqa: E402
 from dllbench.behaviour import LineFit, line_netlist  # noqa: E402
-from model.compare import CompareError, model_error_pct, run_warm_start, settling_time_ns, trace_from_settling  # noqa: E402
+from model.compare import model_error_pct, run_warm_start, settling_time_ns, trace_from_settling  # noqa: E402
 from model.fit import params_from_lock_band  # noqa: E402
 
 FREQUENCY = 4.8e9
@@ -65,7 +65,7 @@ def fit_line(corner, folder):
 
     # Fine 0 and 63 of the lock band on the whole IP, regulator in, so the fit sees the taps, the
     # spine and the regulator exactly as the transistor runs will, and gives the line's current.
-    start = regulator.operating_point(corner, coarse, current, Path(folder) / "fit_op")
+    start = regulator.operating_point(corner, coarse, 0, current, Path(folder) / "fit_op")
     whole = wholeip.run(corner, FREQUENCY, coarse, [0, 63], wholeip.presets(start), folder, "fit_ip")
     d0, d63 = (period_ps + whole.runs[fine].phase_error_ps for fine in (0, 63))
     vreg0 = float(np.mean([whole.runs[fine].vreg_v for fine in (0, 63)]))
@@ -128,7 +128,7 @@ def main():
 
     # settling run, warm start WARM_OFFSET codes long, from the regulator's operating point at the preset code
     preset_fine = min(centre + WARM_OFFSET, 63)
-    start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "settling_op",
+    start = regulator.operating_point(corner, fit.coarse0, preset_fine, fit.current_a, Path(folder) / "settling_op",
                                       guess=fit_start)
     presets = dict(start) | {f"bl_x{k}": 0.0 for k in range(1, 9)}
     setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=preset_fine,
@@ -141,70 +141,52 @@ def main():
 
     # The model on the same fit and the same warm start through the same harness. Its record is cut
     # as long after LOCKED as the settling run's, because the dither mean is taken over that part.
-    # A comparison that can't be made leaves model_error_pct out, which fails its row, and the
-    # transistor runs go on.
     if settle.locked:
-        try:
-            times, fines, track_ns, locked_ns = trace_from_settling(settle.trace)
-            settling_ns = settling_time_ns(times, fines, track_ns, locked_ns)
-            params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
-                                           fit.vreg0)
-            modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
-                                                          wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
-                                                          build_dir=Path(folder) / "model"))
-            model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + times[-1] - locked_ns)
-            print(f"settling_time_ns = {settling_ns:.4g}")
-            print(f"model_settling_time_ns = {model_ns:.4g}")
-            print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")
-        except (ValueError, CompareError) as error:
-            print(f"# no model comparison: {error}", file=sys.stderr)
+        times, fines, track_ns, locked_ns = trace_from_settling(settle.trace)
+        settling_ns = settling_time_ns(times, fines, track_ns, locked_ns)
+        params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v, fit.vreg0)
+        modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
+                                                      wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
+                                                      build_dir=Path(folder) / "model"))
+        held_ns = times[-1] - locked_ns
+        model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + held_ns)
+        print(f"settling_time_ns = {settling_ns:.4g}")
+        print(f"model_settling_time_ns = {model_ns:.4g}")
+        print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")
 
     # whole IP at each dither code and with a preset error of each sign
     held = {fine: duration for (coarse, fine), duration in settle.codes.items() if coarse == fit.coarse0}
     fines = sorted(held) if held else [centre]
     middle = fines[len(fines) // 2]
 
-    def around(shift):
-        return [max(middle + shift - WARM_OFFSET, 0), min(middle + shift + WARM_OFFSET, 63)]
-
-    offsets = around(0)
-    ip_start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "ip_op",
+    offsets = [max(middle - WARM_OFFSET, 0), min(middle + WARM_OFFSET, 63)]
+    ip_start = regulator.operating_point(corner, fit.coarse0, middle, fit.current_a, Path(folder) / "ip_op",
                                          guess=fit_start)
     start = wholeip.presets(ip_start)
     whole = wholeip.run(corner, FREQUENCY, fit.coarse0, fines + offsets, start, folder, "ip0")
     runs = dict(whole.runs)
 
-    # Where the outer codes agree, the fit has put the dither off the transistors' threshold. The
-    # codes are then moved by the measured error over the LSB, and by one more code each time they
-    # still agree, until they bracket it.
-    shift = 0
-    for attempt in range(1, 4):
-        if bracket(runs, [fine + shift for fine in fines]):
-            break
-        error = float(np.mean([runs[fine + shift].phase_error_ps for fine in fines]))
-        step = -round(error / fit.weights_ps[0])
-        if step == 0:
-            step = 1 if runs[fines[-1] + shift].early_share > 0.5 else -1
-        shift += step
-        offsets = around(shift)
-        wanted = [fine + shift for fine in fines if 0 <= fine + shift <= 63 and fine + shift not in runs]
-        wanted += [fine for fine in offsets if fine not in runs and fine not in wanted]
-        if wanted:
-            runs |= wholeip.run(corner, FREQUENCY, fit.coarse0, wanted, start, folder, f"ip{attempt}").runs
-    shifted = [fine + shift for fine in fines]
-    bracketed = all(fine in runs for fine in shifted) and bracket(runs, shifted)
-    static = measure.weighted_mean({fine + shift: runs[fine + shift].phase_error_ps for fine in fines if fine + shift in runs},
-                                   {fine + shift: held.get(fine, 1.0) for fine in fines if fine + shift in runs})
+    # The outer dither codes must see opposite decisions on transistors. Where they don't, the fit
+    # has put the dither off the transistors' threshold and no static phase error is given. The
+    # codes are not moved to find the threshold: each step costs a whole-IP run, and in the CI run
+    # that moved them toward zero error the threshold sat about 4 ps before it, out of reach in
+    # three steps (doc/notes/loop-bbpd-threshold.md).
+    bracketed = bracket(runs, fines)
     short, long = runs[offsets[0]], runs[offsets[1]]
     signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
+    for fine in sorted(runs):
+        print(f"# whole IP at fine {fine}: tap 8 {runs[fine].phase_error_ps:+.2f} ps from one period, "
+              f"early share {runs[fine].early_share:.2f}", file=sys.stderr)
 
-    print(f"bracket_shift = {shift}")
     print(f"bracketed = {int(bracketed)}")
     print(f"short_early_share = {short.early_share:.3f}")
     print(f"long_early_share = {long.early_share:.3f}")
     print(f"divide_ratio = {whole.divide:.4g}")
-    print(f"static_phase_error_ps = {abs(static):.4g}")
-    print(f"static_phase_error_signed_ps = {static:.4g}")
+    if bracketed:
+        static = measure.weighted_mean({fine: runs[fine].phase_error_ps for fine in fines},
+                                       {fine: held.get(fine, 1.0) for fine in fines})
+        print(f"static_phase_error_ps = {abs(static):.4g}")
+        print(f"static_phase_error_signed_ps = {static:.4g}")
     print(f"power_mw = {whole.power_mw:.4g}")
     print(f"vreg_v = {whole.vreg:.4g}")
     print(f"locked = {int(settle.locked and bracketed and signs and abs(whole.divide - 8) < 1e-9)}")

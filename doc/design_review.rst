@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - F5
      - The dither codes come from the settling run's fitted line. A fit 3 ps long against the transistors makes the transistor runs read 2 ps where the real loop would settle at 5 ps.
      - serious
-     - The transistor runs must see opposite BBPD decisions at the outer dither codes. Where they agree, the codes are shifted until they bracket the detector's threshold, and only then is the weighted mean taken.
-     - loop bench prints bracket_shift and fails lock when no bracket is found
+     - The transistor runs must see opposite BBPD decisions at the outer dither codes, and only then is the weighted mean taken. Where they agree, lock fails and no static phase error is given. A search that moved the codes was tried and dropped (B13).
+     - loop bench prints bracketed and fails lock when no bracket is found
    * - F6
      - act as tap 8 divided by 16 toggles once per lclk cycle at a fixed phase, so a retiming flip-flop with unequal setup for rising and falling data can alias it into a constant and call a live line dead.
      - serious
@@ -142,6 +142,41 @@ These cases came up while the first cut of each block was designed. Each has a n
      - serious
      - The replica branch copies the line (V3), every regulated run starts from the regulator's loaded operating point (V4) and the fit comes from the whole IP with the regulator in (V5, doc/notes/loop-fit-on-line-deck.md).
      - loop bench at every corner (doc/notes/loop-whole-ip-vreg.md)
+   * - B9
+     - Under uic a capacitor from the pass gate to vdd starts charged to the gate voltage, so the gate starts above vdd and vreg falls 120 mV in the first nanosecond of a regulated run.
+     - serious
+     - vdd goes into `.ic` with the regulator's operating point.
+     - line and loop benches (doc/notes/loop-ic-pass-gate.md)
+   * - B10
+     - The behavioural line's sharp edges set the settling run's step: 1,850 points and 36 CPU s a simulated ns.
+     - serious
+     - Edges a few picoseconds wide: 1,070 points and 22 CPU s a ns, the delay restored by the scale calibration.
+     - loop bench cpu_s (doc/notes/loop-behavioural-line-step.md)
+   * - B11
+     - A fit on the line deck put the dither 6.25 ps late on the whole IP at tt, beyond the bracket search.
+     - serious
+     - The fit's delays and current come from the whole IP with the regulator in.
+     - loop bench prints the fit (doc/notes/loop-fit-on-line-deck.md)
+   * - B12
+     - The regulator's operating point does not converge at ff with every fine bit low, so the ff loop and line benches stop.
+     - serious
+     - Open. Dummies without storage and a chain of attempts are in; the operating point at fine 32, which converges, is the next step.
+     - pending: ff-operating-point (doc/notes/loop-regulator-operating-point.md)
+   * - B13
+     - The whole IP's BBPD changes its vote near -4 ps at tt, while the settling run locks near -1.3 ps, so the dither codes never bracket the threshold on transistors.
+     - serious
+     - Open. Stage 0 and dll_refbuf (V1, A2) take the load on refp/refn out of the threshold; the bench should bisect on the detector's votes.
+     - pending: dll:spec:lock_typical, loop-bracket-search (doc/notes/loop-bbpd-threshold.md)
+   * - B14
+     - The line bench's bit weights are measured while vreg drifts 7 mV after its start, so the low bits come out -0.29 to 1.6 ps and the derived fine step reads 7.87 ps at tt.
+     - serious
+     - Open. The weights run must wait for vreg or measure each bit against a neighbouring setting.
+     - pending: dll:spec:fine_step
+   * - B15
+     - The settling run's stop condition read a vector that was not saved, and a run that paused on it looked aborted.
+     - minor
+     - The vector is saved and the log check accepts a pause on the deck's own condition.
+     - tests/test_ngspice.py (doc/notes/loop-stop-condition.md)
 
 Review of the first transistor cut
 ----------------------------------
@@ -181,7 +216,7 @@ The first cut of every block and the loop bench were read as at a design review,
      - The fit runs held vreg at 0.60 V from a source and the behavioural line had no vreg slope and a fixed load, so the settling run's codes sat 13 to 18 ps off the transistors' lock point.
      - serious
      - The fit's delays come from runs with the regulator in, started from its operating point. The behavioural line carries the fitted slope against vreg (from a second run at 0.57 V) and the line current scaled with vreg.
-     - loop bench prints fit_vreg_v, fit_kv_per_v and bracket_shift
+     - loop bench prints fit_vreg_v, fit_kv_per_v and bracketed
    * - V6
      - The decks cost 0.11 s per device-ns: extracted kit cells, no maximum step on the line decks, every vector kept.
      - serious

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the README: the line's tuning curve and the settling run's lock transient.
 
-Usage: make_plots.py [--bands LINE_FOLDER] [--settling LOOP_FOLDER]
+Usage: make_plots.py [--bands LINE_FOLDER [--corners tt ss ff]] [--settling LOOP_FOLDER]
 LINE_FOLDER holds the line bench's run folders by corner (build/signoff/dll/spec/line of a signoff
 run); their command logs are read into bands.csv beside this script, from which the tuning curve is
 drawn. LOOP_FOLDER is one loop bench run folder holding settling.txt."""
@@ -28,10 +28,10 @@ HERE = Path(__file__).resolve().parent
 BAND = re.compile(r"^# band\s+(\d+): +([\d.]+) to +([\d.]+) ps")
 
 
-def bands_from_logs(folder):
+def bands_from_logs(folder, corners):
     """bands.csv from the band lines that the line bench writes to its command log at each corner."""
     rows = []
-    for corner in ("tt", "ss", "ff"):
+    for corner in corners:
         log = Path(folder) / corner / "command.log"
         if not log.is_file():
             raise SystemExit(f"no line bench log at {log}")
@@ -40,7 +40,7 @@ def bands_from_logs(folder):
             raise SystemExit(f"{log} holds no band lines")
         rows += [(corner, *values) for values in found]
     with (HERE / "bands.csv").open("w") as out:
-        out.write(f"# made by doc/plots/make_plots.py from the line bench's command logs in {folder}\n")
+        out.write(f"# made by doc/plots/make_plots.py from the line bench's command logs ({', '.join(corners)}) of a signoff run\n")
         out.write("corner,coarse,fine0_ps,fine63_ps\n")
         out.writelines(",".join(row) + "\n" for row in rows)
 
@@ -92,10 +92,11 @@ def lock_transient(folder):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bands", type=Path)
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--settling", type=Path)
     args = parser.parse_args()
     if args.bands:
-        bands_from_logs(args.bands)
+        bands_from_logs(args.bands, args.corners)
         tuning_curve()
     if args.settling:
         lock_transient(args.settling)

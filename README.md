@@ -23,17 +23,59 @@ The closed loop of the whole IP is about 1,800 devices and reaches LOCKED about 
 
 1. Fit runs. A secant search on the line (with its clock input, DAC, tap loads and spine inputs, vreg from a source) finds the band whose middle lies nearest one period. Runs of the same deck give the band step, the line's current and its slope against vreg (a second run at 0.57 V). Fine 0 and 63 of that band are then measured on the whole IP, regulator in, so the fit sees the taps, the spine and the regulator exactly as the transistor runs will.
 2. The settling run has a behavioural line fitted to those runs (delay, slope against vreg and supply current) and behavioural dividers, with the clock input, code drivers, DAC, regulator, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. It starts from reset, goes through START with a warm start 6 fine codes long, and ends 20 ns after LOCKED (220 ns at most). The model then runs the same warm start through the same harness on the same fit, and loop.model_error_pct compares the two settling times.
-3. The whole-IP run puts every analog block on transistors, with the spine and the lanes' loads. It holds each code that the settling run dithered on, and codes 6 below and 6 above, for at least ten reference cycles each. The outer dither codes must see opposite BBPD decisions. Where they don't, the codes are moved by the measured error over the LSB until they do, and the static phase error is the time-weighted mean of tap 8 against tap 0 plus one period over those codes.
+3. The whole-IP run puts every analog block on transistors, with the spine and the lanes' loads. It holds each code that the settling run dithered on, and codes 6 below and 6 above, for at least ten reference cycles each. The outer dither codes must see opposite BBPD decisions, and only then is the static phase error given, as the time-weighted mean of tap 8 against tap 0 plus one period over the dither codes. Where they don't, lock fails.
 
 Every run with the regulator starts from its loaded operating point, a DC solution of dll_ldo and dll_dac with the line's current on vreg and the replica branch's share on vrep (dllbench/regulator.py). loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, the dither codes bracket the BBPD threshold on transistors, the preset errors of each sign give the right BBPD decision, and the divider counts 8 reference edges a logic clock.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run in a clean clone of the commit before this README was filled (the same circuits and benches, except that its loop bench still moved the whole-IP codes toward zero error, three moves at most, see doc/notes/loop-bbpd-threshold.md). It took 6,084 s. Its loop bench at tt ran out of its 100 minutes in the third move, so the tt loop figures below are read from that run's logs and the bench's own analysis code, not from the sign-off report. The loop figures at ss are the sign-off's.
+
+| row of the specification | limit | tt | ss | ff | run | status |
+|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 3.2 | 2.57 | 2.50 | failed | CI, line bench | open: ff stops at the regulator's operating point |
+| range_high (GHz) | at least 4.8 | 8.21 | 7.26 | failed | CI, line bench | open, as range_low |
+| band_overlap (%) | at least 10 | 52.5 | 36.1 | failed | CI, line bench | open, as range_low |
+| fine_step (ps) | at most 1.5 | 7.87 | 2.58 | failed | CI, line bench | not met; the figure is a measurement fault, see below |
+| lock_typical | 1 | 0 | | | CI logs, loop bench | not met: the dither codes do not bracket the whole IP's BBPD threshold |
+| lock_corners | 1 | 0 | 0 | failed | CI, loop bench | not met, as lock_typical; ff stops at the regulator's operating point |
+| static_phase_error (ps) | at most 4 | not valid | not valid | failed | CI, loop bench | open: no figure until the dither brackets the threshold, which sits near -4 ps at tt |
+| model_agreement (%) | at most 20 | 52.4 | 50.0 | failed | CI, loop bench | not met: the model settles in 213 and 220 ns against 140 and 147 ns |
+| power (mW) | at most 20 | 3.93 | (3.49) | | CI logs, loop bench (whole IP, first code) | met at tt |
+| logic_bench (failures) | 0 | 0 of 18 | | | CI, logic bench | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
+| lock_time (µs) | at most 2 | | | | | open: the model bench is not built; on typical parameters the logic bench's worst cold start is 0.651 µs (model) |
+| every other row | | | | | | not built yet, see signoff/pending |
+
+Other figures of the same CI run:
+
+| figure | tt | ss | run |
+|---|---|---|---|
+| settling run: LOCKED after reset (ns), dither span (codes) | 183.9, 2 | 190.6, 2 | CI, loop bench |
+| settling time of the 6-LSB step: settling run / model (ns) | 140 / 213 | 147 / 220 | CI, loop bench (model on the same fit) |
+| fit: lock band, fine code, LSB (ps) | 8, 24, 0.52 | 8, 18, 0.46 | CI, loop bench (whole IP at fine 0 and 63) |
+| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.606, 0.878, +0.38 | 0.607, 0.723, -0.38 | CI, loop bench |
+| whole IP at the dither codes: tap 8 from one period (ps), BBPD early share | -1.88 and -1.82, 0 and 0 | -1.29 and -0.45, 0 and 0 | CI, loop bench |
+| whole IP at the dither centre -6 and +6: tap 8 (ps), early share | -5.33 (1.0), +2.04 (0) | -3.50 (0), +2.61 (0) | CI, loop bench |
+| whole IP: divider count, vreg (V) | 8, 0.606 | 8, 0.610 | CI, loop bench |
+| vreg under the line at 3.2 / 4.8 GHz (V) | 0.608 / 0.605 | 0.602 / 0.599 | CI, line bench |
+| stage delays at 4.8 GHz, coarse 8, fine 32, stages 1 to 8 (ps) | 19.6, 26.4, 26.7, 27.8, 25.2, 26.7, 26.8, 28.2 | 19.5, 26.8, 27.2, 28.0, 26.3, 27.1, 27.3, 28.2 | CI, line bench |
+
+Stage 1 is still about 7 ps faster than the rest, because tap 0 comes from the clock input at vdd swing (V1 in doc/design_review.rst), so the phase-spacing row can't be met before stage 0 is built. The fine-step figure comes from the bit weights of the slowest lock band, measured in one run that steps the fine code every 0.9 ns while vreg still drifts by 7 mV from its operating point (0.601 to 0.608 V at tt), so the small weights come out wrong (-0.29, 0.09 and 1.63 ps for the three lowest bits at tt) and the largest step derived from them is not the line's. The measured 31 to 32 carry, 1.54 ps at tt and 0.91 ps at ss, is the better figure and still misses at tt.
+
+The settling run's lock transient at tt is in doc/plots/lock_transient.png, made by doc/plots/make_plots.py from that run's settling.txt. The tuning curve (doc/plots/tuning_curve.png) is drawn by the same script from the band lines of the CI run's line bench at tt and ss.
 
 ## CPU
 
-CPU_TABLE
+CPU seconds of each bench in the CI run, one core a bench-corner run, with the plan's figure. Block benches (bbpd, fld, div8, clkin, spinebuf, ldo) hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+
+| bench | tt | ss | ff | plan (CPU minutes a corner) |
+|---|---|---|---|---|
+| line | 3,997 | 3,018 | failed (no figure) | 20 to 40 |
+| loop | over 6,000 (stopped at 100 minutes) | 5,883 | failed (no figure) | 55 to 65 |
+| logic | 28 | | | 2 |
+
+The loop bench's CPU is now set by the settling run (about 20 CPU s and 1,070 points a simulated ns, for about 205 ns) and the whole-IP runs (about 90 CPU s a simulated ns, 11.7 ns each). Without the code moves, which this version leaves out, it ends after its first whole-IP run, which the CI run reached about 80 minutes after the bench started at tt. The line bench costs about 2 CPU minutes for each band run, most of it the 1.8 ns that a regulated run waits for vreg to settle after its start. CI took 6,084 s, set by the loop bench at tt.
 
 ## Layout of the repository
 
@@ -54,7 +96,7 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about LOOP_MINUTES minutes |
+| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 80 minutes at tt |
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |
 | `signoff run signoff/dll.toml` | the whole sign-off, every bench that a row needs at every corner |
