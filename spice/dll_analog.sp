@@ -20,7 +20,7 @@ xcd4 vss vdd cb4 cd4 INVx2_ASAP7_75t_L
 
 * bias and regulator
 xdac iref cd0 cd1 cd2 cd3 cd4 dac_en vbn vdd vss dll_dac
-xldo vdd vref vbn refc fl0 fl1 fl2 fl3 fl4 fl5 ldo_en vreg vss dll_ldo
+xldo vdd vref vbn refp refn fl0 fl1 fl2 fl3 fl4 fl5 ldo_en vreg vss dll_ldo
 
 * fine code drivers of the regulator's replica bank
 xflb0 vss vdd f0 flb0 INVx1_ASAP7_75t_L
@@ -60,9 +60,6 @@ xdummy_t6p vss vdd vss t6p dummy_t6p DFFHQNx1_ASAP7_75t_L
 xdummy_t6n vss vdd vss t6n dummy_t6n DFFHQNx1_ASAP7_75t_L
 xdummy_t7p vss vdd vss t7p dummy_t7p DFFHQNx1_ASAP7_75t_L
 xdummy_t7n vss vdd vss t7n dummy_t7n DFFHQNx1_ASAP7_75t_L
-
-* Stage 8 has no next stage, so a ninth stage with its tail off loads it like the others.
-xload8 t8p t8n load8p load8n vss vreg vss dll_stage
 
 * spine
 xspine t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n l0p1p l0p1n l0p2p l0p2n l0p3p l0p3n l0p4p l0p4n l0p5p l0p5n l0p6p l0p6n l0p7p l0p7n l0p8p l0p8n l1p1p l1p1n l1p2p l1p2n l1p3p l1p3n l1p4p l1p4n l1p5p l1p5n l1p6p l1p6n l1p7p l1p7n l1p8p l1p8n l2p1p l2p1n l2p2p l2p2n l2p3p l2p3n l2p4p l2p4n l2p5p l2p5n l2p6p l2p6n l2p7p l2p7n l2p8p l2p8n l3p1p l3p1n l3p2p l3p2n l3p3p l3p3n l3p4p l3p4n l3p5p l3p5n l3p6p l3p6n l3p7p l3p7n l3p8p l3p8n vdd vss dll_spine
@@ -111,6 +108,4 @@ Cw_flb4 flb4 vss {cwire}
 Cw_fl4 fl4 vss {cwire}
 Cw_flb5 flb5 vss {cwire}
 Cw_fl5 fl5 vss {cwire}
-Cw_load8p load8p vss {cwire}
-Cw_load8n load8n vss {cwire}
 .ends dll_analog

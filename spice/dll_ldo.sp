@@ -1,5 +1,5 @@
 * Replica-biased regulator for the delay line supply
-.subckt dll_ldo vdd vref vbn clk f0 f1 f2 f3 f4 f5 en vreg vss
+.subckt dll_ldo vdd vref vbn refp refn f0 f1 f2 f3 f4 f5 en vreg vss
 
 * OTA tail, off with en
 Nen tail_en en vss vss nmos_lvt l=20n nfin=8 ; wide, so the switch takes little of the tail headroom
@@ -25,27 +25,39 @@ Ndown gate nmir vss vss nmos_lvt l=20n nfin=8 ; can take the gate within 40 mV o
 Noff gate en vdd vdd pmos_lvt l=20n nfin=4 ; holds the pass gates at vdd while en is low
 
 * pass devices
-Nrep vrep gate vdd vdd pmos_lvt l=20n nfin=160 ; gate near 0.45 V at ss leaves room for twice the present line current
-Nmain vreg gate vdd vdd pmos_lvt l=20n nfin=1280 ; eight replicas for the eight line stages
+Nrep vrep gate vdd vdd pmos_lvt l=20n nfin=480 ; 160 fins a stage, gate near 0.45 V at ss leaves room for twice the present current
+Nmain vreg gate vdd vdd pmos_lvt l=20n nfin=1440 ; replica times 3.00, the measured line-to-branch current ratio (2.99 to 3.02 over corners and codes)
 
-* replica clock
-xclk1 vss vdd clk clkb INVx1_ASAP7_75t_L
-xclk2 vss vdd clkb rinp INVx2_ASAP7_75t_L
-xclk3 vss vdd clk rinn INVx2_ASAP7_75t_L
+* Replica branch: a copy of the line's first stage on refp/refn, the replica stage with its
+* bank at the live code, and a live next stage. Every output carries a tap's load.
+xcopy refp refn copyp copyn vbn vrep vss dll_stage
+xcopyfine copyp copyn f0 f1 f2 f3 f4 f5 vss dll_fine
+xcopyspine copyp copyn copyspinep copyspinen vdd vss dll_spinebuf
+xcopydp vss vdd vss copyp copydp DFFHQNx1_ASAP7_75t_L
+xcopydn vss vdd vss copyn copydn DFFHQNx1_ASAP7_75t_L
 
-* replica stage, loaded like a line stage
-xrep rinp rinn routp routn vbn vrep vss dll_stage
-xrepfine routp routn f0 f1 f2 f3 f4 f5 vss dll_fine
-xnext routp routn nextp nextn vss vrep vss dll_stage ; tail held off, so it loads the outputs like the next stage without drawing replica current
-xspine routp routn spinep spinen vdd vss dll_spinebuf
-xsamplep vss vdd vss routp sampleqp DFFHQNx1_ASAP7_75t_L
-xsamplen vss vdd vss routn sampleqn DFFHQNx1_ASAP7_75t_L
+xrep copyp copyn repp repn vbn vrep vss dll_stage
+xrepfine repp repn f0 f1 f2 f3 f4 f5 vss dll_fine
+xrepspine repp repn repspinep repspinen vdd vss dll_spinebuf
+xrepdp vss vdd vss repp repdp DFFHQNx1_ASAP7_75t_L
+xrepdn vss vdd vss repn repdn DFFHQNx1_ASAP7_75t_L
+
+xnext repp repn nextp nextn vbn vrep vss dll_stage
+xnextfine nextp nextn f0 f1 f2 f3 f4 f5 vss dll_fine
+xnextspine nextp nextn nextspinep nextspinen vdd vss dll_spinebuf
+xnextdp vss vdd vss nextp nextdp DFFHQNx1_ASAP7_75t_L
+xnextdn vss vdd vss nextn nextdn DFFHQNx1_ASAP7_75t_L
+
+* The last output needs a next-stage input without a stage that draws from vrep. An input pair
+* with every other pin on vss gives the inverted channel of a switched stage, where a tail-off
+* stage's floating source would bootstrap the gates.
+xend nextp nextn vss vss vss vss vss dll_stage
 
 * compensation and decoupling
 Cgate gate vdd {300f*cfac} ; to vdd, so Vgs of the pass devices holds under ripple
 Crep vrep_zero vss {1p*cfac} ; with Rzero, a zero near 300 MHz that holds 47 degrees of margin at ff
 Rzero vrep vrep_zero {500*rfac} ; as above
-Crep_hf vrep vss {200f*cfac} ; takes the replica switching current that Rzero would pass to the OTA
+Crep_hf vrep vss {600f*cfac} ; takes the branch's switching current that Rzero would pass to the OTA, 200 fF a stage
 Cvreg vreg vss {4p*cfac} ; line supply decap
 
 * wire loads
@@ -57,15 +69,22 @@ Cw_nmir nmir vss {cwire}
 Cw_gate gate vss {cwire}
 Cw_vrep vrep vss {cwire}
 Cw_vrep_zero vrep_zero vss {cwire}
-Cw_clkb clkb vss {cwire}
-Cw_rinp rinp vss {cwire}
-Cw_rinn rinn vss {cwire}
-Cw_routp routp vss {cwire}
-Cw_routn routn vss {cwire}
+Cw_copyp copyp vss {cwire}
+Cw_copyn copyn vss {cwire}
+Cw_copyspinep copyspinep vss {cwire}
+Cw_copyspinen copyspinen vss {cwire}
+Cw_copydp copydp vss {cwire}
+Cw_copydn copydn vss {cwire}
+Cw_repp repp vss {cwire}
+Cw_repn repn vss {cwire}
+Cw_repspinep repspinep vss {cwire}
+Cw_repspinen repspinen vss {cwire}
+Cw_repdp repdp vss {cwire}
+Cw_repdn repdn vss {cwire}
 Cw_nextp nextp vss {cwire}
 Cw_nextn nextn vss {cwire}
-Cw_spinep spinep vss {cwire}
-Cw_spinen spinen vss {cwire}
-Cw_sampleqp sampleqp vss {cwire}
-Cw_sampleqn sampleqn vss {cwire}
+Cw_nextspinep nextspinep vss {cwire}
+Cw_nextspinen nextspinen vss {cwire}
+Cw_nextdp nextdp vss {cwire}
+Cw_nextdn nextdn vss {cwire}
 .ends dll_ldo

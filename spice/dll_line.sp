@@ -1,4 +1,4 @@
-* eight-stage delay line with its fine banks and code drivers
+* eight-stage delay line with its fine banks, code drivers and the tap 8 load stage
 .subckt dll_line refp refn t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd vss
 
 * fine code drivers, one pair a bit for all eight banks
@@ -45,4 +45,20 @@ xs7 t6p t6n t7p t7n vbn vreg vss dll_stage
 xf7 t7p t7n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs8 t7p t7n t8p t8n vbn vreg vss dll_stage
 xf8 t8p t8n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+
+* Stage 9 is a live stage, so tap 8 sees the same input as every other tap. Its outputs
+* carry a tap's load, with a grounded input pair standing in for a tenth stage.
+xs9 t8p t8n t9p t9n vbn vreg vss dll_stage
+xf9 t9p t9n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xd9p vss vdd vss t9p d9p DFFHQNx1_ASAP7_75t_L
+xd9n vss vdd vss t9n d9n DFFHQNx1_ASAP7_75t_L
+xspine9 t9p t9n spine9p spine9n vdd vss dll_spinebuf
+xend9 t9p t9n vss vss vss vss vss dll_stage
+
+Cw_t9p t9p vss {cwire}
+Cw_t9n t9n vss {cwire}
+Cw_d9p d9p vss {cwire}
+Cw_d9n d9n vss {cwire}
+Cw_spine9p spine9p vss {cwire}
+Cw_spine9n spine9n vss {cwire}
 .ends dll_line
