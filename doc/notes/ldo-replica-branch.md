@@ -32,3 +32,5 @@ dll_ldo's clock port and its kit inverters are gone, and the block takes refp an
 The ratio stays within 0.8% of 3.00 at every corner and at both ends of the range, so the main device is the replica times 3.00. vreg sits 4 to 7 mV above vref, which is the OTA's own offset (the replica node sits within 2.4 mV of vreg). The codes are those nearest lock that the bench tries at each corner, and tap 8 lands within 25 ps of one period. The branch's three stages add three stage-equivalents to the power, as planned.
 
 Two things move with this branch and must be followed up in their own blocks. refp and refn now drive two 64-fin input pairs (stage 1 and the branch's copy), which slows their edges, and refc no longer drives the regulator's two kit inverters, so the clock input's refc alignment must be retuned. When stage 0 enters the line, the line holds ten stages, and the main device must grow to 480 × 10/3 fins or the branch must be measured again.
+
+The flip-flop D pins on the branch's outputs were then replaced by dll_tapload, whose charge matches a D pin at the crossing and over the swing, because the flip-flops' storage nodes kept the regulator's operating point from converging (loop-regulator-operating-point.md). The table above was measured with the flip-flops and has not been measured again with dll_tapload.
