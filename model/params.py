@@ -97,8 +97,8 @@ class LoopParams:
     bbpd_offset_ps: float = -0.75
     bbpd_window_ps: float = 0.6
 
-    # false-lock detector: taps in the order of the RTL's fld bus (MSB first), and the lead of
-    # the sampling instant over tap 0, fixed plus a number of stage delays
+    # false-lock detector: taps in the order of the RTL's fld bus (MSB first), and how far the
+    # sampling instant is ahead of tap 0, fixed plus a number of stage delays
     fld_taps: tuple = (2, 3, 5)
     fld_delta_ps: float = 0.0
     fld_delta_stages: float = 0.0
