@@ -16,9 +16,9 @@ The replica branch now copies the line on vrep:
 - a copy of the line's first stage, driven from refp and refn like stage 1;
 - the replica stage, driven by the copy, with its fine bank at the live code;
 - a live next stage with its tail on vbn;
-- on every output of the three, a tap's load: the next stage's input, a fine bank, a flip-flop D pin on each side and a spine buffer. The last output gets the grounded input pair that also ends the line (see the tap 8 note).
+- on every output of the three, a tap's load: the next stage's input, a fine bank, a detector dummy on each side and a spine buffer. The last output gets the grounded input pair that also ends the line (see the tap 8 note).
 
-dll_ldo's clock port and its kit inverters are gone, and the block takes refp and refn in their place. The replica device is 480 fins (160 a stage) and the main device 1440 fins for the nine stages of the line (stages 1 to 9), three times the replica. The regulator bench measures the current ratio of line to branch under the whole IP's load (signoff sim, one run a corner):
+dll_ldo's clock port and its kit inverters are gone, and the block takes refp and refn in their place. The replica device is 480 fins (160 a stage) and the main device 1440 fins for the nine stages of the line (stages 1 to 9), three times the replica. The regulator bench measures the current ratio of line to branch under the whole IP's load (signoff sim, one run a corner, with flip-flop D pins as the detector dummies; the matched dummy cell that replaced them gave +0.28% at ff and 4.8 GHz):
 
 | corner | GHz | coarse, fine | line (uA a stage) | branch (uA a stage) | difference | ratio | vreg (V) | tap 8 late (ps) |
 |---|---|---|---|---|---|---|---|---|
