@@ -61,6 +61,8 @@ Other figures of the same CI run:
 | vreg under the line at 3.2 / 4.8 GHz (V) | 0.608 / 0.605 | 0.602 / 0.599 | CI, line bench |
 | stage delays at 4.8 GHz, coarse 8, fine 32, stages 1 to 8 (ps) | 19.6, 26.4, 26.7, 27.8, 25.2, 26.7, 26.8, 28.2 | 19.5, 26.8, 27.2, 28.0, 26.3, 27.1, 27.3, 28.2 | CI, line bench |
 
+The regulator bench (`signoff sim signoff/dll.toml ldo --corner C`, run on the regulator's own branch before its flip-flop dummies became dll_tapload) puts the replica branch's current per stage within 0.8% of the line's at every corner at 3.2 and 4.8 GHz (+0.11%, -0.46% and +0.30% at 4.8 GHz at tt, ss and ff), with vreg at 0.604 to 0.607 V (doc/notes/ldo-replica-branch.md).
+
 Stage 1 is still about 7 ps faster than the rest, because tap 0 comes from the clock input at vdd swing (V1 in doc/design_review.rst), so the phase-spacing row can't be met before stage 0 is built. The fine-step figure comes from the bit weights of the slowest lock band, measured in one run that steps the fine code every 0.9 ns while vreg still drifts by 7 mV from its operating point (0.601 to 0.608 V at tt), so the small weights come out wrong (-0.29, 0.09 and 1.63 ps for the three lowest bits at tt) and the largest step derived from them is not the line's. The measured 31 to 32 carry, 1.54 ps at tt and 0.91 ps at ss, is the better figure and still misses at tt.
 
 The settling run's lock transient at tt is in doc/plots/lock_transient.png, made by doc/plots/make_plots.py from that run's settling.txt. The tuning curve (doc/plots/tuning_curve.png) is drawn by the same script from the band lines of the CI run's line bench at tt and ss.
