@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dllbench import measure, ngspice, settling  # noqa: E402
+from dllbench import ngspice, settling  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 
