@@ -60,7 +60,7 @@ def main():
         for attempt in range(PASSES):
             frequencies = [1e12 / delay for delay in guess]
             band = folder / f"band_{coarse}_{attempt}"
-            start = regulator.operating_point(corner, coarse, 0, current, band, guess=previous_op.get("last"))
+            start = regulator.operating_point(corner, coarse, current, band, guess=previous_op.get("last"))
             previous_op["last"] = start
             result = line.line_delays([(coarse, 0), (coarse, FINE_TOP)], frequencies, band,
                                       longest_ps=max(guess) * 1.1 + MARGIN_PS, spread_limit_ps=None, start={coarse: start})
@@ -96,7 +96,7 @@ def main():
     fines = [0] + [1 << bit for bit in range(line.FINE_BITS)] + [31, 32]
     short, long = table[slowest]
     frequencies = [1e12 / (short + fine / FINE_TOP * (long - short)) for fine in fines]
-    start = regulator.operating_point(corner, slowest, 0, current_estimate(slowest, frequencies[0]), folder / f"weights_{slowest}",
+    start = regulator.operating_point(corner, slowest, current_estimate(slowest, frequencies[0]), folder / f"weights_{slowest}",
                                       guess=previous_op.get("last"))
     run = line.line_delays([(slowest, fine) for fine in fines], frequencies, folder / f"weights_{slowest}",
                            longest_ps=long * 1.1 + MARGIN_PS, start={slowest: start})
@@ -117,7 +117,7 @@ def main():
     for label, frequency in (("3g2", 3.2e9), ("4g8", 4.8e9)):
         target = 1e12 / frequency
         coarse = min(lock, key=lambda code: abs(0.5 * sum(table[code]) - target))
-        start = regulator.operating_point(corner, coarse, 32, current_estimate(coarse, frequency), folder / f"supply_{label}",
+        start = regulator.operating_point(corner, coarse, current_estimate(coarse, frequency), folder / f"supply_{label}",
                                           guess=previous_op.get("last"))
         run = line.line_delays([(coarse, 32)], frequency, folder / f"supply_{label}",
                                longest_ps=max(table[coarse][1], target) * 1.1 + MARGIN_PS, start={coarse: start})
@@ -128,7 +128,7 @@ def main():
         print(f"# {label}: stage delays ps " + " ".join(f"{delay:.2f}" for delay in supply["stage_delays_ps"]),
               file=sys.stderr)
         if label == "4g8":
-            for stage, delay in enumerate(supply["stage_delays_ps"], start=1):
+            for stage, delay in enumerate(supply["stage_delays_ps"]):
                 ngspice.print_figure(f"stage{stage}_ps", delay)
 
     ngspice.print_figure("cpu_s", ngspice.cpu_seconds())

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from dllbench import line, measure, ngspice, regulator, settling, wholeip  # noqa: E402
 from dllbench.behaviour import LineFit, line_netlist  # noqa: E402
-from model.compare import model_error_pct, run_warm_start, settling_time_ns, trace_from_settling  # noqa: E402
+from model.compare import CompareError, model_error_pct, run_warm_start, settling_time_ns, trace_from_settling  # noqa: E402
 from model.fit import params_from_lock_band  # noqa: E402
 
 FREQUENCY = 4.8e9
@@ -65,7 +65,7 @@ def fit_line(corner, folder):
 
     # Fine 0 and 63 of the lock band on the whole IP, regulator in, so the fit sees the taps, the
     # spine and the regulator exactly as the transistor runs will, and gives the line's current.
-    start = regulator.operating_point(corner, coarse, 0, current, Path(folder) / "fit_op")
+    start = regulator.operating_point(corner, coarse, current, Path(folder) / "fit_op")
     whole = wholeip.run(corner, FREQUENCY, coarse, [0, 63], wholeip.presets(start), folder, "fit_ip")
     d0, d63 = (period_ps + whole.runs[fine].phase_error_ps for fine in (0, 63))
     vreg0 = float(np.mean([whole.runs[fine].vreg_v for fine in (0, 63)]))
@@ -76,7 +76,7 @@ def fit_line(corner, folder):
                   current_a=drawn)
     print(f"fit_fine0_early_share = {whole.runs[0].early_share:.3f}")
     print(f"fit_fine63_early_share = {whole.runs[63].early_share:.3f}")
-    return fit, seen, start
+    return fit, whole.runs, start
 
 
 def lock_fine(fit, period_ps):
@@ -109,13 +109,41 @@ def bracket(runs, fines):
     return runs[fines[0]].early_share > 0.5 and runs[fines[-1]].early_share < 0.5
 
 
+def threshold_pair(runs):
+    """The two adjacent codes between which the transistors' detector turns from early to late.
+
+    None unless every code below the pair votes early and every code above it late, so a
+    detector that votes the same way everywhere, or flips more than once, gives no pair."""
+    codes = sorted(runs)
+    votes = [runs[code].early_share > 0.5 for code in codes]
+    flips = [k for k in range(len(codes) - 1) if votes[k] != votes[k + 1]]
+    if len(flips) != 1:
+        return None
+    k = flips[0]
+    if not votes[k] or codes[k + 1] - codes[k] != 1:
+        return None
+    return codes[k], codes[k + 1]
+
+
+def further_codes(runs, count=2):
+    """Where every code run votes the same way, the next codes in the direction the loop would
+    move: up where all vote early (tap 8 early wants more delay), down where all vote late."""
+    codes = sorted(runs)
+    votes = {runs[code].early_share > 0.5 for code in codes}
+    if votes == {True}:
+        return [code for code in range(codes[-1] + 1, codes[-1] + 1 + count) if code <= 63]
+    if votes == {False}:
+        return [code for code in range(codes[0] - count, codes[0]) if code >= 0]
+    return []
+
+
 def main():
     corner = ngspice.corner()
     folder = corner.folder
     period_ps = 1e12 / FREQUENCY
 
     # line fit at this corner
-    fit, _, fit_start = fit_line(corner, folder)
+    fit, fit_runs, fit_start = fit_line(corner, folder)
     centre = lock_fine(fit, period_ps)
     fit.scale = calibrate(fit, corner, folder, centre)
     print(f"lock_coarse = {fit.coarse0}")
@@ -128,9 +156,10 @@ def main():
 
     # settling run, warm start WARM_OFFSET codes long, from the regulator's operating point at the preset code
     preset_fine = min(centre + WARM_OFFSET, 63)
-    start = regulator.operating_point(corner, fit.coarse0, preset_fine, fit.current_a, Path(folder) / "settling_op",
+    start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "settling_op",
                                       guess=fit_start)
     presets = dict(start) | {f"bl_x{k}": 0.0 for k in range(1, 9)}
+    presets |= {"t0p": 0.0, "t0n": start["vreg"], "s1p": 0.0, "s1n": start["vreg"]}
     setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=preset_fine,
                            transistors={"clkin", "drivers", "dac", "ldo", "bbpd", "fld"}, presets=presets)
     settle = settling.run(setup, fit, corner, folder)
@@ -141,55 +170,66 @@ def main():
 
     # The model on the same fit and the same warm start through the same harness. Its record is cut
     # as long after LOCKED as the settling run's, because the dither mean is taken over that part.
+    # A comparison that can't be made leaves model_error_pct out, which fails its row, and the
+    # transistor runs go on.
     if settle.locked:
-        times, fines, track_ns, locked_ns = trace_from_settling(settle.trace)
-        settling_ns = settling_time_ns(times, fines, track_ns, locked_ns)
-        params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v, fit.vreg0)
-        modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
-                                                      wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
-                                                      build_dir=Path(folder) / "model"))
-        held_ns = times[-1] - locked_ns
-        model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + held_ns)
-        print(f"settling_time_ns = {settling_ns:.4g}")
-        print(f"model_settling_time_ns = {model_ns:.4g}")
-        print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")
+        try:
+            times, fines, track_ns, locked_ns = trace_from_settling(settle.trace)
+            settling_ns = settling_time_ns(times, fines, track_ns, locked_ns)
+            params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
+                                           fit.vreg0)
+            modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
+                                                          wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
+                                                          build_dir=Path(folder) / "model"))
+            model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + times[-1] - locked_ns)
+            print(f"settling_time_ns = {settling_ns:.4g}")
+            print(f"model_settling_time_ns = {model_ns:.4g}")
+            print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")
+        except (ValueError, CompareError) as error:
+            print(f"# no model comparison: {error}", file=sys.stderr)
 
-    # whole IP at each dither code and with a preset error of each sign
+    # Whole IP at each dither code and at the codes either side. The fit's runs at fine 0 and 63 of
+    # the lock band are the preset errors of each sign: the detector must vote early at the one
+    # and late at the other. The LSB is near 0.6 ps, finer than the behavioural line's fit to the
+    # transistors, so the transistors' own threshold may lie a code or two beside the settling
+    # run's dither; the codes either side find it, and the static phase error is taken there.
     held = {fine: duration for (coarse, fine), duration in settle.codes.items() if coarse == fit.coarse0}
     fines = sorted(held) if held else [centre]
     middle = fines[len(fines) // 2]
+    neighbours = [code for code in (fines[0] - 1, fines[-1] + 1) if 0 <= code <= 63]
 
-    offsets = [max(middle - WARM_OFFSET, 0), min(middle + WARM_OFFSET, 63)]
-    ip_start = regulator.operating_point(corner, fit.coarse0, middle, fit.current_a, Path(folder) / "ip_op",
+    ip_start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "ip_op",
                                          guess=fit_start)
     start = wholeip.presets(ip_start)
-    whole = wholeip.run(corner, FREQUENCY, fit.coarse0, fines + offsets, start, folder, "ip0")
+    whole = wholeip.run(corner, FREQUENCY, fit.coarse0, [middle] + [f for f in fines if f != middle] + neighbours,
+                        start, folder, "ip0")
     runs = dict(whole.runs)
 
-    # The outer dither codes must see opposite decisions on transistors. Where they don't, the fit
-    # has put the dither off the transistors' threshold and no static phase error is given. The
-    # codes are not moved to find the threshold: each step costs a whole-IP run, and in the CI run
-    # that moved them toward zero error the threshold sat about 4 ps before it, out of reach in
-    # three steps (doc/notes/loop-bbpd-threshold.md).
-    bracketed = bracket(runs, fines)
-    short, long = runs[offsets[0]], runs[offsets[1]]
-    signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
+    # One more run where the threshold lies beyond the codes run, in the direction of the votes.
+    further = further_codes(runs) if threshold_pair(runs) is None else []
+    if further:
+        runs |= wholeip.run(corner, FREQUENCY, fit.coarse0, further, start, folder, "ip1").runs
     for fine in sorted(runs):
         print(f"# whole IP at fine {fine}: tap 8 {runs[fine].phase_error_ps:+.2f} ps from one period, "
               f"early share {runs[fine].early_share:.2f}", file=sys.stderr)
 
-    print(f"bracketed = {int(bracketed)}")
-    print(f"short_early_share = {short.early_share:.3f}")
-    print(f"long_early_share = {long.early_share:.3f}")
+    short, long = fit_runs[0], fit_runs[63]
+    signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
+    pair = threshold_pair(runs)
+    print(f"bracketed = {int(bracket(runs, fines))}")
+    print(f"threshold_found = {int(pair is not None)}")
     print(f"divide_ratio = {whole.divide:.4g}")
-    if bracketed:
-        static = measure.weighted_mean({fine: runs[fine].phase_error_ps for fine in fines},
-                                       {fine: held.get(fine, 1.0) for fine in fines})
+    if pair is not None:
+        shift = 0.5 * sum(pair) - 0.5 * (fines[0] + fines[-1])
+        print(f"bracket_shift_codes = {shift:.3g}")
+        # each code weighted by the time the settling run held it, where the pair is its dither
+        weights = {fine: held.get(fine, 1.0) if set(pair) <= set(held) else 1.0 for fine in pair}
+        static = measure.weighted_mean({fine: runs[fine].phase_error_ps for fine in pair}, weights)
         print(f"static_phase_error_ps = {abs(static):.4g}")
         print(f"static_phase_error_signed_ps = {static:.4g}")
     print(f"power_mw = {whole.power_mw:.4g}")
     print(f"vreg_v = {whole.vreg:.4g}")
-    print(f"locked = {int(settle.locked and bracketed and signs and abs(whole.divide - 8) < 1e-9)}")
+    print(f"locked = {int(settle.locked and pair is not None and signs and abs(whole.divide - 8) < 1e-9)}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

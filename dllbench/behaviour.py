@@ -32,9 +32,11 @@ def _bit(node, vdd):
     return f"(0.5+0.5*tanh((v({node})-{vdd / 2:.6g})/0.02))"
 
 
-def line_netlist(fit, vdd, coarse_nodes, fine_nodes, ref=("refp", "refn"), vreg="vreg", vss="0", prefix="bl"):
+def line_netlist(fit, vdd, coarse_nodes, fine_nodes, ref=("refp", "refn"), vreg="vreg", vss="0", prefix="bl",
+                 current_share=1.0):
     """Eight integrate-and-compare stages. Each stage ramps a 1 F node at 4/D per second once its input
-    has flipped, so it crosses half way D/8 after the input did. The taps swing to vreg like the real line."""
+    has flipped, so it crosses half way D/8 after the input did. The taps swing to vreg like the real line.
+    The line draws current_share of the fitted current from vreg: the part of the stages it stands for."""
     weights = " + ".join(f"{w:.6g}*{_bit(node, vdd)}" for w, node in zip(fit.weights_ps, fine_nodes))
     coarse = " + ".join(f"{1 << j}*{_bit(node, vdd)}" for j, node in enumerate(coarse_nodes))
     lines = [
@@ -57,7 +59,7 @@ def line_netlist(fit, vdd, coarse_nodes, fine_nodes, ref=("refp", "refn"), vreg=
         source = f"(0.5+0.5*tanh((v({node})-0.5)/0.1))"
     # The integrators have no DC path worth the name, so pin them at the state of a low reference.
     lines.append(".ic " + " ".join(f"v({prefix}_x{k})=0" for k in range(1, 9)))
-    lines.append(f"B{prefix}load {vreg} {vss} I={{{fit.current_a:.6g}*min(max(v({vreg})/{fit.vreg0:.6g},0),1.2)}}")
+    lines.append(f"B{prefix}load {vreg} {vss} I={{{fit.current_a * current_share:.6g}*min(max(v({vreg})/{fit.vreg0:.6g},0),1.2)}}")
     return "\n".join(lines)
 
 

@@ -9,10 +9,10 @@ from dllbench import measure, ngspice, regulator
 from dllbench.ngspice import SimulationError
 
 SPICE = Path(__file__).resolve().parents[1] / "spice"
-LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf", "dll_bbpd", "dll_fld", "dll_act",
+LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf", "dll_refbuf", "dll_bbpd", "dll_fld", "dll_act",
               "dll_tapload", "INVxp33_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "NOR2xp67_ASAP7_75t_L",
               "DFFHQNx1_ASAP7_75t_L"]
-DUMMY_TAPS = ["t1p", "t1n", "t2n", "t3n", "t4p", "t4n", "t5n", "t6p", "t6n", "t7p", "t7n"]
+DUMMY_TAPS = ["t1n", "t2n", "t3p", "t3n", "t4n", "t5p", "t5n", "t6p", "t6n", "t7p", "t7n"]
 TAPS = 8
 FINE_BITS = 6
 COARSE_BITS = 5
@@ -142,14 +142,15 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
             lines.append(f"xldo_b{bit} vss vdd f{bit} fb{bit} INVx1_ASAP7_75t_L")
             lines.append(f"xldo_d{bit} vss vdd fb{bit} fd{bit} INVx2_ASAP7_75t_L")
 
-    taps = " ".join(f"t{k}p t{k}n" for k in range(1, TAPS + 1))
+    taps = " ".join(f"t{k}p t{k}n" for k in range(0, TAPS + 1))
     lines.append(f"xline refp refn {taps} vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line")
 
     # Every tap carries one spine buffer and one detector input on p and n, as in dll_analog: the
-    # BBPD on tap 8, the FLD samplers on taps 2, 3 and 5, the activity divider on t8p and a dummy
-    # on every other net.
+    # detector buffers on taps 0 and 8 (tap 0's spine input is inside dll_line), the FLD samplers
+    # on taps 1, 2 and 4, the activity divider on t8p and a dummy on every other net.
     lines += [f"xspine{k} t{k}p t{k}n sp{k}p sp{k}n vdd vss dll_spinebuf" for k in range(1, TAPS + 1)]
-    lines += ["xbbpd refc t8p t8n early vdd vss dll_bbpd", "xfld refc t2p t3p t5p q2 q3 q5 vdd vss dll_fld",
+    lines += ["xrefbuf t0p t0n t8p t8n bbclk dp dn vdd vss dll_refbuf", "xbbpd bbclk dp dn early vdd vss dll_bbpd",
+              "xfld refc t1p t2p t4p q2 q3 q5 vdd vss dll_fld",
               "xact t8p act vdd vss dll_act", "xdummy_act vss vdd t8n dummy_act INVxp33_ASAP7_75t_L"]
     lines += [f"xdummy_{net} {net} vdd vss dll_tapload" for net in DUMMY_TAPS]
 
@@ -161,11 +162,11 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     preset = [f"v(vbn)={bias['vbn']:.5f}", f"v(xdac.vddf)={bias['vddf']:.5f}", f"v(iref)={bias['iref']:.5f}"]
     if with_ldo:
         preset = [f"v({node})={value:.5f}" for node, value in start.items()]
-    preset += [f"v(t{k}p)=0 v(t{k}n)={0.6 if with_ldo else vreg_v:.5g}" for k in range(1, TAPS + 1)]
+    preset += [f"v(t{k}p)=0 v(t{k}n)={0.6 if with_ldo else vreg_v:.5g}" for k in range(0, TAPS + 1)]
     lines.append(".ic " + " ".join(preset))
 
     current = " ".join(regulator.line_current_vectors(ngspice.netlist_text())) if with_ldo else "i(vreg)"
-    taps = " ".join(f"v(t{k}p) v(t{k}n)" for k in range(1, TAPS + 1))
+    taps = " ".join(f"v(t{k}p) v(t{k}n)" for k in range(0, TAPS + 1))
     saved = f"v(refp) v(refn) {taps} v(vreg) {current}"
     lines += [".options abstol=1e-9 method=trap", f".save {saved}",
               f".tran 0.5p {stop:.4e} 0 1p uic",
@@ -179,7 +180,7 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
 def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None, first_settle=FIRST_SETTLE):
     t = data["time"]
     # Edges of tap 0 before the clock starts are the clock input settling from the preset, and never reach the line.
-    ref = {edge: measure.diff_crossings(t, data["v(refp)"], data["v(refn)"], edge) for edge in ("rise", "fall")}
+    ref = {edge: measure.diff_crossings(t, data["v(t0p)"], data["v(t0n)"], edge) for edge in ("rise", "fall")}
     ref = {edge: times_[times_ >= START] for edge, times_ in ref.items()}
     last = {edge: measure.diff_crossings(t, data[f"v(t{TAPS}p)"], data[f"v(t{TAPS}n)"], edge) for edge in ("rise", "fall")}
 
@@ -217,7 +218,7 @@ def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None, fi
 
 
 def stage_delays(data, since):
-    """Delay of each stage (tap k after tap k - 1, tap 0 being refp/refn), mean of the rising and
+    """Delay of each stage from stage 0 (tap 0 after refp/refn) to stage 8 (tap 8 after tap 7), mean of the rising and
     falling edges launched at tap 0 after since, in ps. The line starts at rest, so the n-th edge at
     one tap is the n-th edge at the next."""
     t = data["time"]
@@ -225,7 +226,7 @@ def stage_delays(data, since):
     for edge in ("rise", "fall"):
         taps = [measure.diff_crossings(t, data["v(refp)"], data["v(refn)"], edge)]
         taps[0] = taps[0][taps[0] >= START]
-        taps += [measure.diff_crossings(t, data[f"v(t{k}p)"], data[f"v(t{k}n)"], edge) for k in range(1, TAPS + 1)]
+        taps += [measure.diff_crossings(t, data[f"v(t{k}p)"], data[f"v(t{k}n)"], edge) for k in range(0, TAPS + 1)]
         count = min(times.size for times in taps)
         launched = taps[0][:count] >= since
         if count < 1 or not launched.any():
@@ -295,7 +296,7 @@ def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPRE
         name = f"line_c{coarse}"
         log = ngspice.run_deck(text, name, folder)
         currents = regulator.line_current_vectors(ngspice.netlist_text()) if with_ldo else ["i(vreg)"]
-        taps = [f"v(t{k}{side})" for k in range(1, TAPS + 1) for side in "pn"]
+        taps = [f"v(t{k}{side})" for k in range(0, TAPS + 1) for side in "pn"]
         data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", *taps, "v(vreg)", *currents])
         (folder / "line.dat").rename(folder / f"{name}.dat")
         found = []

@@ -100,13 +100,20 @@ def read_op(log):
     return nodes
 
 
-def operating_point(corner, coarse, fine, line_current, folder, name="regulator_op", guess=None):
-    """Start values for the regulator and the DAC at this code with the line drawing line_current (A).
+# The replica's fine bank carries no DC current, so its code does not move the solution. At ff
+# with every bit low the banks' MOS capacitors leave the matrix singular, and at fine 32 they do
+# not, so the operating point is always taken at fine 32.
+OP_FINE = 32
+
+
+def operating_point(corner, coarse, line_current, folder, name="regulator_op", guess=None):
+    """Start values for the regulator and the DAC at this coarse code with the line drawing line_current (A).
 
     The replica branch draws the line's current over the pass ratio, so vrep and vreg both sit
     near vref as they will once the line runs. guess, the nodes of an earlier operating point at
     this corner, is tried first. Returns the nodes of xldo and xdac and the nets vreg, vbn, iref
     and vdd."""
+    fine = OP_FINE
     if not 0 < line_current < 0.1:
         raise SimulationError(f"line current {line_current!r} A is not a running line's")
     ratio = pass_ratio(ngspice.netlist_text())

@@ -15,6 +15,10 @@ COSIM_OUTPUTS = ["c4", "c3", "c2", "c1", "c0", "f5", "f4", "f3", "f2", "f1", "f0
                  "ldo_en", "dac_en", "locked", "lol", "cal_fail", "s2", "s1", "s0"]
 TRACK, LOCKED = 3, 4
 
+# The behavioural line stands for stages 2 to 9 of the ten stages on vreg (0 to 9), whose current the
+# fit measured on the whole IP; stage 0 and the stand-in for stage 1 are transistors here.
+LINE_SHARE = 8 / 10
+
 
 @dataclass
 class Setup:
@@ -85,20 +89,33 @@ def deck(setup, fit, corner, vvp):
     else:
         text.append("vvreg vreg 0 0.6")
 
-    # line, fitted at this corner
-    text.append(line_netlist(fit, vdd, [f"c{j}q" for j in range(5)], [f"f{j}q" for j in range(6)], vss="0"))
+    # Stage 0 on transistors with its fine bank and the line's own code drivers, loaded as in the
+    # line: a transistor stage 1 with its bank stands in for the behavioural stage 1's input, and a
+    # spine buffer input for tap 0's lane. The behavioural line takes tap 0 to tap 8.
+    text += ["xs0 refp refn t0p t0n vbn vreg 0 dll_stage", "xf0 t0p t0n s0fd0 s0fd1 s0fd2 s0fd3 s0fd4 s0fd5 0 dll_fine",
+             "xs0spine t0p t0n s0spinep s0spinen vdd 0 dll_spinebuf",
+             "xs1load t0p t0n s1p s1n vbn vreg 0 dll_stage", "xf1load s1p s1n s0fd0 s0fd1 s0fd2 s0fd3 s0fd4 s0fd5 0 dll_fine",
+             "xs1loadp s1p vdd 0 dll_tapload", "xs1loadn s1n vdd 0 dll_tapload",
+             "Cw_t0p t0p 0 {cwire}", "Cw_t0n t0n 0 {cwire}"]
+    for j in range(6):
+        text += [f"xs0fb{j} 0 vdd f{j} s0fb{j} INVx1_ASAP7_75t_L", f"xs0fd{j} 0 vdd s0fb{j} s0fd{j} INVx2_ASAP7_75t_L"]
+
+    # line, fitted at this corner; stage 0 and the stand-in for stage 1 draw their own current
+    text.append(line_netlist(fit, vdd, [f"c{j}q" for j in range(5)], [f"f{j}q" for j in range(6)], ref=("t0p", "t0n"),
+                             vss="0", current_share=LINE_SHARE))
 
     # detectors
+    text.append("xrefbuf t0p t0n t8p t8n bbclk dp dn vdd 0 dll_refbuf")
     if "bbpd" in on:
-        text.append("xbbpd refc t8p t8n early vdd 0 dll_bbpd")
+        text.append("xbbpd bbclk dp dn early vdd 0 dll_bbpd")
     else:
-        text += ["abb [t8p] [d_t8] tap_adc", "abbc [refc] [d_refc_bb] clk_adc",
+        text += ["abb [dp] [d_t8] clk_adc", "abbc [bbclk] [d_refc_bb] clk_adc",
                  "abbff d_t8 d_refc_bb NULL NULL d_early_b NULL bb_dff",
                  "abbo [d_early_b] [early] code_dac"]
     if "fld" in on:
-        text.append("xfld refc t2p t3p t5p q2 q3 q5 vdd 0 dll_fld")
+        text.append("xfld refc t1p t2p t4p q2 q3 q5 vdd 0 dll_fld")
     else:
-        text += ["afl [t2p t3p t5p] [d_t2 d_t3 d_t5] tap_adc", "aflc [refc] [d_refc_fl] clk_adc"]
+        text += ["afl [t1p t2p t4p] [d_t2 d_t3 d_t5] tap_adc", "aflc [refc] [d_refc_fl] clk_adc"]
         for k in (2, 3, 5):
             text.append(f"afl{k} d_t{k} d_refc_fl NULL NULL d_q{k} NULL bb_dff")
         text.append("aflo [d_q2 d_q3 d_q5] [q2 q3 q5] code_dac")
@@ -138,7 +155,7 @@ def deck(setup, fit, corner, vvp):
         text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in setup.presets.items()))
 
     # run and record
-    saved = ["v(refp)", "v(refn)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)", *(f"v({name})" for name in COSIM_OUTPUTS)]
+    saved = ["v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)", *(f"v({name})" for name in COSIM_OUTPUTS)]
     # The stop condition reads held from the saved vectors, so it is saved too.
     text += [".options method=trap abstol=1e-9 xtrtol=7", f".save {' '.join(saved)} v(held)",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
@@ -209,7 +226,7 @@ def analyse(data, vdd, period, stop):
         span = measure.dither_span(np.concatenate([[trace_codes[trace_times <= locked_at][-1]], inside]))
 
     # tap 8 against tap 0 plus one period, per cycle
-    tap0 = measure.diff_crossings(t, data["v(refp)"], data["v(refn)"], "rise")
+    tap0 = measure.diff_crossings(t, data["v(t0p)"], data["v(t0n)"], "rise")
     tap8 = measure.diff_crossings(t, data["v(t8p)"], data["v(t8n)"], "rise")
     errors = measure.phase_errors(tap0, tap8, period)
     phase_times = tap8[-len(errors):] if len(errors) else np.array([])

@@ -10,7 +10,7 @@ from . import measure, ngspice, regulator
 ROOT = Path(__file__).resolve().parent.parent
 ASSEMBLIES = ["spice/dll_line.sp", "spice/dll_spine.sp", "spice/dll_analog.sp"]
 LANES = [f"l{lane}p{phase}{side}" for lane in range(4) for phase in range(1, 9) for side in "pn"]
-SAVED = ["v(xana.refp)", "v(xana.refn)", "v(xana.refc)", "v(xana.t8p)", "v(xana.t8n)", "v(early)", "v(lclk)",
+SAVED = ["v(xana.t0p)", "v(xana.t0n)", "v(xana.refc)", "v(xana.t8p)", "v(xana.t8n)", "v(early)", "v(lclk)",
          "v(xana.vreg)", "i(vdd)"]
 
 
@@ -96,7 +96,7 @@ FIRST_SKIP = 2.0e-9
 def analyse(data, vdd, period, coarse, fines, starts, stop, currents=()):
     """Per code segment: the mean tap-8 error and the detector's decisions, skipping the code change."""
     t = data["time"]
-    tap0 = measure.diff_crossings(t, data["v(xana.refp)"], data["v(xana.refn)"], "rise")
+    tap0 = measure.diff_crossings(t, data["v(xana.t0p)"], data["v(xana.t0n)"], "rise")
     tap8 = measure.diff_crossings(t, data["v(xana.t8p)"], data["v(xana.t8n)"], "rise")
     errors = np.asarray(measure.phase_errors(tap0, tap8, period))
     arrivals = tap8[-len(errors):]
@@ -135,7 +135,7 @@ def presets(start):
     top = ("iref", "vdd")
     values = {net: start[net] for net in top}
     values |= {f"xana.{node}": value for node, value in start.items() if node not in top}
-    for k in range(1, 9):
+    for k in range(0, 9):
         values[f"xana.t{k}p"], values[f"xana.t{k}n"] = 0.0, start["vreg"]
     return values
 

@@ -98,10 +98,12 @@ class LoopParams:
     bbpd_window_ps: float = 0.6
 
     # false-lock detector: taps in the order of the RTL's fld bus (MSB first), and how far the
-    # sampling instant is ahead of tap 0, fixed plus a number of stage delays
-    fld_taps: tuple = (2, 3, 5)
+    # sampling instant is ahead of tap 0, fixed plus a number of stage delays. refc leaves the
+    # clock input with stage 0's input, so it leads tap 0 by stage 0's delay, and the FLD samples
+    # taps 1, 2 and 4 (the plan's table, worked for taps 2, 3 and 5 with no lead).
+    fld_taps: tuple = (1, 2, 4)
     fld_delta_ps: float = 0.0
-    fld_delta_stages: float = 0.0
+    fld_delta_stages: float = 1.0
 
     # regulator
     ldo_tau_ns: float = 2.0

@@ -37,24 +37,28 @@ xflb5 vss vdd f5 flb5 INVx1_ASAP7_75t_L
 xfld5 vss vdd flb5 fl5 INVx2_ASAP7_75t_L
 
 * line
-xline refp refn t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line
+xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line
 
 * detectors and divider
-xbbpd refc t8p t8n early vdd vss dll_bbpd
-xfld refc t2p t3p t5p q2 q3 q5 vdd vss dll_fld
+* The BBPD compares tap 8 with tap 0 through dll_refbuf's matched buffers. refc leads tap 0 by
+* about one stage delay, so the FLD samples taps 1, 2 and 4 where the plan's table was worked for
+* taps 2, 3 and 5 with no lead; its outputs keep the controller's names q2, q3 and q5.
+xrefbuf t0p t0n t8p t8n bbclk dp dn vdd vss dll_refbuf
+xbbpd bbclk dp dn early vdd vss dll_bbpd
+xfld refc t1p t2p t4p q2 q3 q5 vdd vss dll_fld
 xact t8p act vdd vss dll_act
 xdiv refc lclk vdd vss dll_div8
 
-* Every tap net carries one detector input. Nets with no detector get a flip-flop D pin with its clock
-* held low, so the tap loads match without loading refc. t8p also feeds the activity divider's 1/1-fin
+* Every tap net carries one detector input: dll_refbuf on taps 0 and 8, the FLD on t1p, t2p and
+* t4p, and a D-pin dummy on every other net. t8p also feeds the activity divider's 1/1-fin
 * inverter, so t8n gets the same inverter as a dummy.
 xdummy_act vss vdd t8n dummy_act INVxp33_ASAP7_75t_L
-xdummy_t1p t1p vdd vss dll_tapload
 xdummy_t1n t1n vdd vss dll_tapload
 xdummy_t2n t2n vdd vss dll_tapload
+xdummy_t3p t3p vdd vss dll_tapload
 xdummy_t3n t3n vdd vss dll_tapload
-xdummy_t4p t4p vdd vss dll_tapload
 xdummy_t4n t4n vdd vss dll_tapload
+xdummy_t5p t5p vdd vss dll_tapload
 xdummy_t5n t5n vdd vss dll_tapload
 xdummy_t6p t6p vdd vss dll_tapload
 xdummy_t6n t6n vdd vss dll_tapload
@@ -80,6 +84,11 @@ Cw_cd1 cd1 vss {cwire}
 Cw_cd2 cd2 vss {cwire}
 Cw_cd3 cd3 vss {cwire}
 Cw_cd4 cd4 vss {cwire}
+Cw_t0p t0p vss {cwire}
+Cw_t0n t0n vss {cwire}
+Cw_bbclk bbclk vss {cwire}
+Cw_dp dp vss {cwire}
+Cw_dn dn vss {cwire}
 Cw_t1p t1p vss {cwire}
 Cw_t1n t1n vss {cwire}
 Cw_t2p t2p vss {cwire}

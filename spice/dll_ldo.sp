@@ -26,9 +26,9 @@ Noff gate en vdd vdd pmos_lvt l=20n nfin=4 ; holds the pass gates at vdd while e
 
 * pass devices
 Nrep vrep gate vdd vdd pmos_lvt l=20n nfin=480 ; 160 fins a stage, gate near 0.45 V at ss leaves room for twice the present current
-Nmain vreg gate vdd vdd pmos_lvt l=20n nfin=1440 ; replica times 3.00, the measured line-to-branch current ratio (2.99 to 3.02 over corners and codes)
+Nmain vreg gate vdd vdd pmos_lvt l=20n nfin=1600 ; replica times 10/3: stages 0 to 9 of the line against the branch's three (the ratio measured 2.99 to 3.02 for nine stages)
 
-* Replica branch: a copy of the line's first stage on refp/refn, the replica stage with its
+* Replica branch: a copy of the line's stage 0 on refp/refn, the replica stage with its
 * bank at the live code, and a live next stage. Every output carries a tap's load.
 xcopy refp refn copyp copyn vbn vrep vss dll_stage
 xcopyfine copyp copyn f0 f1 f2 f3 f4 f5 vss dll_fine

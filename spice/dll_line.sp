@@ -1,7 +1,7 @@
-* eight-stage delay line with its fine banks, code drivers and the tap 8 load stage
-.subckt dll_line refp refn t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd vss
+* eight-stage delay line with stage 0, its fine banks, code drivers and the tap 8 load stage
+.subckt dll_line refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd vss
 
-* fine code drivers, one pair a bit for all eight banks
+* fine code drivers, one pair a bit for all ten banks
 xfb0 vss vdd f0 fb0 INVx1_ASAP7_75t_L
 xfd0 vss vdd fb0 fd0 INVx2_ASAP7_75t_L
 xfb1 vss vdd f1 fb1 INVx1_ASAP7_75t_L
@@ -28,8 +28,14 @@ Cw_fd4 fd4 vss {cwire}
 Cw_fb5 fb5 vss {cwire}
 Cw_fd5 fd5 vss {cwire}
 
+* Stage 0 turns the clock input's full-swing edges into vreg-swing DCVSL edges, so stage 1 sees
+* the same input as stages 2 to 8. Tap 0 has no lane, so a spine buffer input stands in for one.
+xs0 refp refn t0p t0n vbn vreg vss dll_stage
+xf0 t0p t0n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xspine0 t0p t0n spine0p spine0n vdd vss dll_spinebuf
+
 * stages and banks
-xs1 refp refn t1p t1n vbn vreg vss dll_stage
+xs1 t0p t0n t1p t1n vbn vreg vss dll_stage
 xf1 t1p t1n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs2 t1p t1n t2p t2n vbn vreg vss dll_stage
 xf2 t2p t2n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
@@ -55,6 +61,10 @@ xd9n t9n vdd vss dll_tapload
 xspine9 t9p t9n spine9p spine9n vdd vss dll_spinebuf
 xend9 t9p t9n vss vss vss vss vss dll_stage
 
+Cw_t0p t0p vss {cwire}
+Cw_t0n t0n vss {cwire}
+Cw_spine0p spine0p vss {cwire}
+Cw_spine0n spine0n vss {cwire}
 Cw_t9p t9p vss {cwire}
 Cw_t9n t9n vss {cwire}
 Cw_spine9p spine9p vss {cwire}

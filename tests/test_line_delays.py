@@ -31,7 +31,7 @@ def waveforms(delays_by_setting, times, stop):
             arrivals.append(arrival)
     refp, refn = square(t, launches)
     tap8p, tap8n = square(t, arrivals)
-    return {"time": t, "v(refp)": refp, "v(refn)": refn, "v(t8p)": tap8p, "v(t8n)": tap8n}, bounds
+    return {"time": t, "v(t0p)": refp, "v(t0n)": refn, "v(t8p)": tap8p, "v(t8n)": tap8n}, bounds
 
 
 def schedule(count):
@@ -56,8 +56,8 @@ def test_swapped_taps_fail():
     times, stop = schedule(2)
     data, _ = waveforms([180e-12, 260e-12], times, stop)
     swapped = dict(data)
-    swapped["v(refp)"], swapped["v(t8p)"] = data["v(t8p)"], data["v(refp)"]
-    swapped["v(refn)"], swapped["v(t8n)"] = data["v(t8n)"], data["v(refn)"]
+    swapped["v(t0p)"], swapped["v(t8p)"] = data["v(t8p)"], data["v(t0p)"]
+    swapped["v(t0n)"], swapped["v(t8n)"] = data["v(t8n)"], data["v(t0n)"]
     with pytest.raises(Exception):
         line._delays(swapped, times, stop)
 
@@ -69,7 +69,7 @@ def test_unsettled_setting_fails():
     arrivals = [launch + 200e-12 + 10e-12 * index for index, launch in enumerate(launches) if launch + 260e-12 < stop]
     refp, refn = square(t, launches)
     tap8p, tap8n = square(t, arrivals)
-    data = {"time": t, "v(refp)": refp, "v(refn)": refn, "v(t8p)": tap8p, "v(t8n)": tap8n}
+    data = {"time": t, "v(t0p)": refp, "v(t0n)": refn, "v(t8p)": tap8p, "v(t8n)": tap8n}
     with pytest.raises(SimulationError, match="spread"):
         line._delays(data, times, stop)
 
@@ -159,7 +159,7 @@ def test_steady_duty_cycle_is_averaged_not_failed():
                 if launch + 230e-12 < stop]
     refp, refn = square(t, launches)
     tap8p, tap8n = square(t, arrivals)
-    data = {"time": t, "v(refp)": refp, "v(refn)": refn, "v(t8p)": tap8p, "v(t8n)": tap8n}
+    data = {"time": t, "v(t0p)": refp, "v(t0n)": refn, "v(t8p)": tap8p, "v(t8n)": tap8n}
     assert line._delays(data, times, stop) == pytest.approx([200.0], abs=0.2)
 
 
@@ -173,28 +173,28 @@ def test_cell_list_is_checked(tmp_path):
 
 
 def _line_taps(stage_ps, stop=3e-9):
-    """Every tap of a line whose stages take the given delays, launched every half period from START."""
+    """Every tap of a line whose stages 0 to 8 take the given delays, launched at refp/refn every half period from START."""
     t = np.arange(0.0, stop, 0.5e-12)
     launches = np.arange(line.START + 5e-12, stop - 0.5e-9, HALF)
     data = {"time": t}
     data["v(refp)"], data["v(refn)"] = square(t, launches)
     arrival = launches.copy()
-    for k, delay in enumerate(stage_ps, start=1):
+    for k, delay in enumerate(stage_ps):
         arrival = arrival + delay * 1e-12
         data[f"v(t{k}p)"], data[f"v(t{k}n)"] = square(t, arrival)
     return data
 
 
 def test_stage_delays_known():
-    stages = [21.0, 28.5, 29.0, 28.0, 29.5, 28.7, 28.9, 26.2]
+    stages = [35.0, 21.0, 28.5, 29.0, 28.0, 29.5, 28.7, 28.9, 26.2]
     assert line.stage_delays(_line_taps(stages), 0.5e-9) == pytest.approx(stages, abs=0.05)
     assert line.stage_delays(_line_taps(stages[::-1]), 0.5e-9) == pytest.approx(stages[::-1], abs=0.05)
 
 
 def test_stage_delays_fail_without_late_edges():
     with pytest.raises(SimulationError, match="no rise edge"):
-        line.stage_delays(_line_taps([28.0] * 8), 5e-9)
-    data = _line_taps([28.0] * 8)
+        line.stage_delays(_line_taps([28.0] * 9), 5e-9)
+    data = _line_taps([28.0] * 9)
     del data["v(t5n)"]
     with pytest.raises(KeyError):
         line.stage_delays(data, 0.5e-9)

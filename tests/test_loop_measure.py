@@ -70,8 +70,8 @@ def settling_trace(tap_error_ps=2.0, lock_at=80e-9, stop=120e-9):
     data |= bits(coarse, 5, ["c4", "c3", "c2", "c1", "c0"])
     data |= bits(state, 3, ["s2", "s1", "s0"])
     data["v(locked)"] = np.where(t >= lock_at, VDD, 0.0)
-    data["v(refp)"] = square(t, PERIOD, 0.3e-9)
-    data["v(refn)"] = VDD - data["v(refp)"]
+    data["v(t0p)"] = square(t, PERIOD, 0.3e-9, 0.6)
+    data["v(t0n)"] = 0.6 - data["v(t0p)"]
     data["v(t8p)"] = square(t, PERIOD, 0.3e-9 + PERIOD + tap_error_ps * 1e-12, 0.6)
     data["v(t8n)"] = 0.6 - data["v(t8p)"]
     return data
@@ -114,9 +114,9 @@ def whole_trace(errors_ps, early, current_a=5e-3):
     starts, stop = wholeip.schedule(len(errors_ps))
     t = np.arange(0, stop, 0.5e-12)
     data = {"time": t}
-    data["v(xana.refp)"] = square(t, PERIOD, 0.2e-9)
-    data["v(xana.refn)"] = VDD - data["v(xana.refp)"]
-    data["v(xana.refc)"] = data["v(xana.refp)"]
+    data["v(xana.t0p)"] = square(t, PERIOD, 0.2e-9, 0.6)
+    data["v(xana.t0n)"] = 0.6 - data["v(xana.t0p)"]
+    data["v(xana.refc)"] = square(t, PERIOD, 0.2e-9)
     shift = np.zeros_like(t)
     decision = np.zeros_like(t)
     bounds = list(starts[1:]) + [stop]
@@ -172,3 +172,36 @@ def test_bracket_needs_early_below_and_late_above():
     # agreeing decisions do not bracket
     agree = {30: wholeip.Run(10, 30, -0.5, 1.0, 10), 31: wholeip.Run(10, 31, 0.4, 0.9, 10)}
     assert not loop.bracket(agree, [30, 31])
+
+
+def _votes(shares):
+    return {code: wholeip.Run(10, code, 0.6 * (code - 31), share, 10) for code, share in shares.items()}
+
+
+def test_threshold_pair_is_where_early_turns_late():
+    assert loop.threshold_pair(_votes({29: 1.0, 30: 1.0, 31: 0.9, 32: 0.0})) == (31, 32)
+    # the same votes given in another order give the same pair
+    assert loop.threshold_pair(_votes({32: 0.0, 29: 1.0, 31: 0.9, 30: 1.0})) == (31, 32)
+    assert loop.threshold_pair(_votes({29: 1.0, 30: 0.2, 31: 0.0, 32: 0.0})) == (29, 30)
+
+
+def test_threshold_pair_needs_one_flip_the_right_way_between_neighbours():
+    # late below and early above is a detector of the wrong sign
+    assert loop.threshold_pair(_votes({29: 0.0, 30: 0.0, 31: 1.0, 32: 1.0})) is None
+    # the same vote everywhere: the threshold lies outside the codes run
+    assert loop.threshold_pair(_votes({29: 1.0, 30: 1.0, 31: 0.8})) is None
+    # two flips
+    assert loop.threshold_pair(_votes({29: 1.0, 30: 0.0, 31: 1.0, 32: 0.0})) is None
+    # a gap between the codes of the flip
+    assert loop.threshold_pair(_votes({29: 1.0, 30: 1.0, 32: 0.0})) is None
+
+
+def test_further_codes_follow_the_votes():
+    # all early: tap 8 is early, the threshold lies at longer delays, above
+    assert loop.further_codes(_votes({30: 1.0, 31: 1.0, 32: 0.7})) == [33, 34]
+    # all late: below
+    assert loop.further_codes(_votes({30: 0.0, 31: 0.2, 32: 0.0})) == [28, 29]
+    # mixed votes need no further codes, and the ends of the range clip
+    assert loop.further_codes(_votes({30: 1.0, 31: 0.0})) == []
+    assert loop.further_codes(_votes({62: 1.0, 63: 1.0})) == []
+    assert loop.further_codes(_votes({1: 0.0, 2: 0.0})) == [0]

@@ -69,24 +69,25 @@ xflb5 0 vdd f5 flb5 INVx1_ASAP7_75t_L
 xfld5 0 vdd flb5 fl5 INVx2_ASAP7_75t_L
 
 * line
-xline refp refn t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd 0 dll_line
+xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd 0 dll_line
 
 * detectors and divider
-xbbpd refc t8p t8n early vdd 0 dll_bbpd
-xfld refc t2p t3p t5p q2 q3 q5 vdd 0 dll_fld
+xrefbuf t0p t0n t8p t8n bbclk dp dn vdd 0 dll_refbuf
+xbbpd bbclk dp dn early vdd 0 dll_bbpd
+xfld refc t1p t2p t4p q2 q3 q5 vdd 0 dll_fld
 xact t8p act vdd 0 dll_act
 xdiv refc lclk vdd 0 dll_div8
 
-* Every tap net carries one detector input. Nets with no detector get a flip-flop D pin with its clock
-* held low, so the tap loads match without loading refc. t8p also feeds the activity divider's 1/1-fin
+* Every tap net carries one detector input: dll_refbuf on taps 0 and 8, the FLD on t1p, t2p and
+* t4p, and a D-pin dummy on every other net. t8p also feeds the activity divider's 1/1-fin
 * inverter, so t8n gets the same inverter as a dummy.
 xdummy_act 0 vdd t8n dummy_act INVxp33_ASAP7_75t_L
-xdummy_t1p t1p vdd 0 dll_tapload
 xdummy_t1n t1n vdd 0 dll_tapload
 xdummy_t2n t2n vdd 0 dll_tapload
+xdummy_t3p t3p vdd 0 dll_tapload
 xdummy_t3n t3n vdd 0 dll_tapload
-xdummy_t4p t4p vdd 0 dll_tapload
 xdummy_t4n t4n vdd 0 dll_tapload
+xdummy_t5p t5p vdd 0 dll_tapload
 xdummy_t5n t5n vdd 0 dll_tapload
 xdummy_t6p t6p vdd 0 dll_tapload
 xdummy_t6n t6n vdd 0 dll_tapload
@@ -94,6 +95,11 @@ xdummy_t7p t7p vdd 0 dll_tapload
 xdummy_t7n t7n vdd 0 dll_tapload
 
 * wire loads
+Cw_t0p t0p 0 {cwire}
+Cw_t0n t0n 0 {cwire}
+Cw_bbclk bbclk 0 {cwire}
+Cw_dp dp 0 {cwire}
+Cw_dn dn 0 {cwire}
 Cw_refp refp 0 {cwire}
 Cw_refn refn 0 {cwire}
 Cw_refc refc 0 {cwire}
@@ -195,7 +201,7 @@ Ctrunk8n trunk8n 0 {24f*cfac+cwire}
 .ic v(iref)={ic_iref}
 
 * The clock starts with refp low, so every tap starts with its true side low.
-.ic v(t1p)=0 v(t1n)={ic_vreg} v(t2p)=0 v(t2n)={ic_vreg} v(t3p)=0 v(t3n)={ic_vreg} v(t4p)=0 v(t4n)={ic_vreg} v(t5p)=0 v(t5n)={ic_vreg} v(t6p)=0 v(t6n)={ic_vreg} v(t7p)=0 v(t7n)={ic_vreg} v(t8p)=0 v(t8n)={ic_vreg} v(xline.t9p)=0 v(xline.t9n)={ic_vreg}
+.ic v(t0p)=0 v(t0n)={ic_vreg} v(t1p)=0 v(t1n)={ic_vreg} v(t2p)=0 v(t2n)={ic_vreg} v(t3p)=0 v(t3n)={ic_vreg} v(t4p)=0 v(t4n)={ic_vreg} v(t5p)=0 v(t5n)={ic_vreg} v(t6p)=0 v(t6n)={ic_vreg} v(t7p)=0 v(t7n)={ic_vreg} v(t8p)=0 v(t8n)={ic_vreg} v(xline.t9p)=0 v(xline.t9n)={ic_vreg}
 .ic v(xldo.copyp)=0 v(xldo.copyn)={ic_ldo_vrep} v(xldo.repp)=0 v(xldo.repn)={ic_ldo_vrep} v(xldo.nextp)=0 v(xldo.nextn)={ic_ldo_vrep}
 
 .save v(refp) v(refn) v(t8p) v(t8n) v(vreg) v(xldo.vrep) @n.xldo.nmain[ids] @n.xldo.nrep[ids]

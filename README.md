@@ -3,15 +3,15 @@
 This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radiation-tolerant payload chip, designed at transistor level on the ASAP7 LVT models. An eight-stage line of SET-hardened DCVSL cells is locked to one period of the forwarded clock (3.2 to 4.8 GHz), so its taps give eight phases 45° apart, which a spine of cross-coupled buffers carries to the four lanes. The line runs from its own LDO at 0.60 V. A bang-bang detector, a false-lock detector and a divide-by-8 feed a SystemVerilog controller, which searches the coarse code (a 5-bit tail-current DAC) and then tracks with the fine code (a 6-bit switched-capacitor bank on every stage).
 
 ```
- ck_p/ck_n ─► dll_clkin ─┬─► stage1 ─► stage2 ─► … ─► stage8 ─┬─► stage9 (load only)
-                         │     ▲ vbn (dll_dac)   ▲ fine[5:0]   ├─► dll_spine ─► lanes 0..3 (8 phases each)
-                         ├─► dll_bbpd clk ◄─────────────────────┘ tap 8  ─► early
-                         ├─► dll_fld clk  ◄── taps 2, 3, 5; tap 8 ÷ 64 (dll_act) ─► q2 q3 q5 act
-                         └─► dll_div8 ─► lclk ─► dll_ctrl (RTL) ─► coarse[4:0], fine[5:0], ldo_en, dac_en
- vref, iref ─► dll_ldo (replica branch on refp/refn at the live fine code) ─► vreg 0.60 V for stages 1 to 9
+ ck_p/ck_n ─► dll_clkin ─┬─► stage0 ─► stage1 ─► … ─► stage8 ─┬─► stage9 (load only)
+                         │   │ tap 0   ▲ vbn (dll_dac) ▲ fine  ├─► dll_spine ─► lanes 0..3 (8 phases each)
+                         │   └─► dll_refbuf ◄──────────────────┘ tap 8
+                         │         └─► bbclk, dp/dn ─► dll_bbpd ─► early
+                         ├─► refc ─► dll_fld clk ◄── taps 1, 2, 4; tap 8 ÷ 64 (dll_act) ─► q2 q3 q5 act
+                         └─► refc ─► dll_div8 ─► lclk ─► dll_ctrl (RTL) ─► coarse[4:0], fine[5:0], ldo_en, dac_en
+ vref, iref ─► dll_ldo (replica branch on refp/refn at the live fine code) ─► vreg 0.60 V for stages 0 to 9
 ```
-
-The delay cell is the SET-hardened cell of "A Single-Event-Hardened Scheme for Ring Oscillator Applied to Radiation-Resistant PLL Microsystems" (Section 3): a DCVSL pair with cross-coupled PMOS loads, two added cross-coupled NMOS latch devices and an NMOS tail on vbn. Stage 9 is a live line stage that loads tap 8 as every stage loads the tap before it. The regulator's replica branch repeats the line on its own supply node: a copy of stage 1 on the clock input's outputs, a replica stage with its fine bank at the live code and a live next stage, each loaded like a tap, so the main pass device carries the line's current at the replica's voltage. Taps without a detector carry dll_tapload, two devices whose input charge matches a flip-flop's D pin at the crossing.
+The delay cell is the SET-hardened cell of "A Single-Event-Hardened Scheme for Ring Oscillator Applied to Radiation-Resistant PLL Microsystems" (Section 3): a DCVSL pair with cross-coupled PMOS loads, two added cross-coupled NMOS latch devices and an NMOS tail on vbn. Stage 0 turns the clock input's full-swing edges into the line's own edges, so stage 1 sees the same input as the stages after it, and tap 0 is its output. Stage 9 is a live line stage that loads tap 8 as every stage loads the tap before it. dll_refbuf takes tap 0 to the BBPD's clock and tap 8 to its data through identical buffers with identical loads, each a differential pull-down pair with cross-coupled loads, so the detector compares tap 8 with tap 0 at their crossings. refc, which clocks the FLD and the divider, stays at the clock input, so the logic clock runs from reset. The regulator's replica branch repeats the line on its own supply node: a copy of stage 0 on the clock input's outputs, a replica stage with its fine bank at the live code and a live next stage, each loaded like a tap, so the main pass device carries the line's current at the replica's voltage. Taps without a detector carry dll_tapload, two devices whose input charge matches a flip-flop's D pin at the crossing.
 
 ## Sign-off
 
