@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -284,3 +285,12 @@ def read_wrdata(path, names):
     for name, column in columns.items():
         found[name] = data[:, column]
     return found
+
+
+def run_bench(main, name, errors=(SimulationError,)):
+    """Run a bench's main; a failure it names prints one line and exits 1, so its figures are missing."""
+    try:
+        main()
+    except errors as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -52,11 +52,31 @@ def _code_drivers(prefix, source, bits, vss="0"):
     return lines
 
 
-def op_deck(vdd, coarse, fine, line_current, replica_current, shunt=False, guess=None):
-    """dll_ldo and dll_dac at one code with the line and the replica branch as DC loads, clock held low."""
+def bias_lines(vdd, coarse, fine, refs, missing_stages):
+    """Codes through the IP's drivers (fd* for the line's banks, fl* for the replica's), dll_dac and
+    dll_ldo, for a block bench that holds some line stages. Those stages take their supply from vst,
+    and a current-controlled source draws missing_stages times their current from vreg for the
+    stages of the line that the bench doesn't hold."""
+    lines = [f"vc{j} c{j} 0 {vdd * (coarse >> j & 1):.6g}" for j in range(5)]
+    lines += [f"vf{j} f{j} 0 {vdd * (fine >> j & 1):.6g}" for j in range(6)]
+    lines += _code_drivers("cd", "c", 5) + _code_drivers("fd", "f", 6) + _code_drivers("fl", "f", 6)
+    lines += ["xdac iref cd0 cd1 cd2 cd3 cd4 en vbn vdd 0 dll_dac",
+              f"xldo vdd vref vbn {refs} fl0 fl1 fl2 fl3 fl4 fl5 en vreg 0 dll_ldo",
+              "vsense vreg vst 0", f"Fmissing vreg 0 vsense {missing_stages:.6g}"]
+    return lines
+
+
+def op_deck(vdd, coarse, fine, line_current, replica_current, shunt=False, guess=None, rails=False):
+    """dll_ldo and dll_dac at one code with the line and the replica branch as DC loads, clock held low.
+
+    rails holds refp and refn at the levels the clock input gives them with its clock low, 0 and
+    vdd, in place of the clock input itself, whose alignment latches can leave the matrix singular."""
     lines = ["* regulator operating point under the line's load", *ngspice.header_lines(),
-             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF}", f"iiref iref 0 {IREF}", "ven en 0 {vdd}",
-             "vckp ckp 0 0", "vckn ckn 0 {vdd}", "xclkin ckp ckn refp refn refc vdd 0 dll_clkin"]
+             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF}", f"iiref iref 0 {IREF}", "ven en 0 {vdd}"]
+    if rails:
+        lines += ["vrefp refp 0 0", "vrefn refn 0 {vdd}"]
+    else:
+        lines += ["vckp ckp 0 0", "vckn ckn 0 {vdd}", "xclkin ckp ckn refp refn refc vdd 0 dll_clkin"]
     lines += [f"vc{j} c{j} 0 {vdd * (coarse >> j & 1):.6g}" for j in range(5)]
     lines += [f"vf{j} f{j} 0 {vdd * (fine >> j & 1):.6g}" for j in range(6)]
     lines += _code_drivers("cd", "c", 5) + _code_drivers("fl", "f", 6)
@@ -81,6 +101,12 @@ def _typical_guess(vdd):
 
 
 ATTEMPTS = ((False, "none"), (True, "none"), (True, "typical"), (False, "typical"))
+
+# At ff, coarse 0, the clock input's latches at rest left every attempt above singular ("trouble
+# with node refc"), while the same deck with refp and refn held at their rest levels converged at
+# once. refp and refn are all the regulator takes from the clock input, and no node of the clock
+# input is kept, so those attempts come last, where the clock input's own op has failed.
+RAIL_ATTEMPTS = ((False, "none"), (True, "typical"))
 
 
 _NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d\.?\d*[eE][-+]?\d+)\s*$")
@@ -117,15 +143,16 @@ def operating_point(corner, coarse, line_current, folder, name="regulator_op", g
     if not 0 < line_current < 0.1:
         raise SimulationError(f"line current {line_current!r} A is not a running line's")
     ratio = pass_ratio(ngspice.netlist_text())
-    attempts = ([(True, "given")] if guess else []) + list(ATTEMPTS)
+    attempts = [(shunt, start, False) for shunt, start in ([(True, "given")] if guess else []) + list(ATTEMPTS)]
+    attempts += [(shunt, start, True) for shunt, start in RAIL_ATTEMPTS]
     failures = []
-    for index, (shunt, start) in enumerate(attempts):
+    for index, (shunt, start, rails) in enumerate(attempts):
         first = {"given": guess, "typical": _typical_guess(corner.vdd), "none": None}[start]
-        text = op_deck(corner.vdd, coarse, fine, line_current, line_current / ratio, shunt, first)
+        text = op_deck(corner.vdd, coarse, fine, line_current, line_current / ratio, shunt, first, rails)
         try:
             log = ngspice.run_deck(text, f"{name}_{index}", folder)
         except SimulationError as error:
-            failures.append(f"shunt {shunt}, guess {start}: {str(error)[-120:]}")
+            failures.append(f"shunt {shunt}, guess {start}, rails {rails}: {str(error)[-120:]}")
             continue
         nodes = read_op(log)
         break

@@ -80,8 +80,8 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
    * - F5
      - The dither codes come from the settling run's fitted line. A fit 3 ps long against the transistors makes the transistor runs read 2 ps where the real loop would settle at 5 ps.
      - serious
-     - The transistor runs must see opposite BBPD decisions at the outer dither codes, and only then is the weighted mean taken. Where they agree, lock fails and no static phase error is given. A search that moved the codes was tried and dropped (B13).
-     - loop bench prints bracketed and fails lock when no bracket is found
+     - The transistor runs must find the pair of neighbouring codes where the BBPD's votes turn from early to late, among the dither codes, the codes either side and two more in the direction of the votes, and only there is the mean taken. Where no such pair is found, lock fails and no static phase error is given. An earlier search that moved the codes toward zero error was dropped (B13).
+     - loop bench prints bracketed, threshold_found and bracket_shift_codes, and fails lock when no pair is found
    * - F6
      - act as tap 8 divided by 16 toggles once per lclk cycle at a fixed phase, so a retiming flip-flop with unequal setup for rising and falling data can alias it into a constant and call a live line dead.
      - serious
@@ -105,8 +105,8 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B1
      - The clock input drives tap 0 at vdd swing into a stage whose other inputs swing to vreg, so stage 1 is 3.2 ps faster than stage 2 at tt and 5.7 ps at ss. That alone breaks the 4 ps phase-spacing row.
      - serious
-     - Open. A vreg pin for the tap-0 drivers of dll_clkin, or a fixed trim load on stage 1, both plan changes.
-     - pending: dll:spec:phase_spacing
+     - Stage 0, a line stage on vreg, between the clock input and stage 1 (V1). In a design run of the line deck (tt, coarse 8, fine 21, 4.8 GHz) stages 1 to 8 take 24.70 to 27.35 ps and stage 1 25.18 ps.
+     - line bench prints stage0_ps to stage8_ps; pending: dll:spec:phase_spacing (mismatch bench)
    * - B2
      - Stage 8 has no next stage and tap 8 p also feeds the activity divider, so tap 8 carries less load than the others and its p and n sides differ.
      - serious
@@ -160,13 +160,13 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B12
      - The regulator's operating point does not converge at ff with every fine bit low, so the ff loop and line benches stop.
      - serious
-     - Open. Dummies without storage and a chain of attempts are in; the operating point at fine 32, which converges, is the next step.
-     - pending: ff-operating-point (doc/notes/loop-regulator-operating-point.md)
+     - The operating point is taken at fine 32 for every run; the replica's bank carries no DC current, so its code does not move the solution.
+     - line and loop benches at ff (doc/notes/loop-regulator-operating-point.md)
    * - B13
      - The whole IP's BBPD changes its vote near -4 ps at tt, while the settling run locks near -1.3 ps, so the dither codes never bracket the threshold on transistors.
      - serious
-     - Open. Stage 0 and dll_refbuf (V1, A2) take the load on refp/refn out of the threshold; the bench should bisect on the detector's votes.
-     - pending: dll:spec:lock_typical, loop-bracket-search (doc/notes/loop-bbpd-threshold.md)
+     - Stage 0 and dll_refbuf (V1, A2): the BBPD compares tap 8 with tap 0 through matched buffers, in the settling run as on the whole IP. The whole-IP runs hold the codes either side of the dither too, and two more codes in the direction of the votes where all agree, and take the static phase error at the pair where the transistors' votes turn.
+     - loop bench prints threshold_found and bracket_shift_codes (doc/notes/loop-bbpd-threshold.md)
    * - B14
      - The line bench's bit weights are measured while vreg drifts 7 mV after its start, so the low bits come out -0.29 to 1.6 ps and the derived fine step reads 7.87 ps at tt.
      - serious
@@ -177,6 +177,11 @@ These cases came up while the first cut of each block was designed. Each has a n
      - minor
      - The vector is saved and the log check accepts a pause on the deck's own condition.
      - tests/test_ngspice.py (doc/notes/loop-stop-condition.md)
+   * - B16
+     - A plain inverter on each tap net in dll_refbuf switches on the falling side of a DCVSL edge about 20 ps before the rising side, so the BBPD's clock and data came from different sides of their edges and its threshold sat at +3 to +4 ps (threshold deck, tt; whole IP at coarse 8: early at +1.32 ps, late at +5.37 ps).
+     - serious
+     - Each buffer's input is a differential pull-down pair with cross-coupled PMOS loads, which switches at the crossing: +1 to +2 ps on the same deck.
+     - loop bench whole-IP runs (doc/notes/line-stage0-refbuf.md)
 
 Review of the first transistor cut
 ----------------------------------
@@ -195,8 +200,8 @@ The first cut of every block and the loop bench were read as at a design review,
    * - V1
      - Tap 0 comes from full-swing drivers, so stage 1 takes 21.0 ps against 28.3 to 29.8 ps for stages 2 to 5 (ss, code 8, fine 50, 4.8 GHz), a spacing error of 6.6 ps before any mismatch.
      - serious
-     - Not built in this version. Stage 0 (a line stage on vreg with its fine bank) goes between the clock input and stage 1, which needs dll_refbuf (A2) and the FLD's taps 1, 2 and 4 (A4) with it.
-     - pending: stage0-refbuf, dll:spec:phase_spacing
+     - Stage 0, a line stage on vreg with its fine bank, between the clock input and stage 1; tap 0 is its output and carries a spine buffer input for its missing lane. With it came dll_refbuf (A2), the FLD's taps 1, 2 and 4 (A4) and a pass device of 1600 fins for ten stages on vreg. Design run (tt, coarse 8, fine 21, 4.8 GHz): stage 1 25.18 ps among 24.70 to 27.35 ps.
+     - line bench prints stage0_ps to stage8_ps; pending: dll:spec:phase_spacing (mismatch bench) (doc/notes/line-stage0-refbuf.md)
    * - V2
      - The tail-off dummy on tap 8 has a floating source that bootstraps its input, so stage 8 takes 26.22 ps against 28.49 ps with a live next stage.
      - serious
@@ -263,8 +268,8 @@ Review of the changed plan
    * - A2
      - bbclk needs an inverter from a 0.6 V tap and nothing on tap 8's side matches it, so tap 8 would lock 12 to 23 ps late.
      - serious
-     - Comes with stage 0 (V1): dll_refbuf with identical buffers for tap 0 and tap 8. Not built yet.
-     - pending: stage0-refbuf
+     - dll_refbuf: identical buffers for tap 0 (to the BBPD's clock) and tap 8 (to its data), each output loaded to the BBPD clock's 12 N and 6 P gate fins, each input a differential pair that switches at the crossing (B16).
+     - loop bench whole-IP runs: threshold_found, static_phase_error_ps (doc/notes/line-stage0-refbuf.md)
    * - A3
      - A span rule still lets a random detector qualify, with a median of 125 updates.
      - serious
@@ -273,8 +278,8 @@ Review of the changed plan
    * - A4
      - The FLD table ignored its sampling delay, so refc 26 ps behind tap 0 at ss put the window's lower edge at T.
      - serious
-     - In this version refc stays within 0.5 ps of tap 0, so the taps 2, 3 and 5 of the table for zero lead hold. The taps move to 1, 2 and 4 with stage 0.
-     - fld block bench, D/T 0.5 to 1.9 at 3.2 and 4.8 GHz
+     - refc leads tap 0 by stage 0's delay (19.8 ps against a 26 ps stage in the design run at tt), so the FLD samples taps 1, 2 and 4, and the model uses those taps with a lead of one stage delay.
+     - logic bench (model with taps 1, 2 and 4); pending: fld-window-bench
    * - A5
      - Two workers per bench oversubscribe the cores, the loop bench exceeded 30 minutes and CI's time was understated.
      - serious

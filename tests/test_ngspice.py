@@ -237,3 +237,20 @@ def test_a_pause_on_another_condition_is_not_finished():
     text = (CASES / "stop_when_paused.log").read_text()
     assert "no analysis finished" in ngspice.log_problems(text, "v(b) > 0.5")
     assert ngspice.log_problems(text)
+
+
+def test_run_bench_exits_1_on_a_named_failure_and_passes_others(capsys):
+    def failing():
+        raise ngspice.SimulationError("no edges")
+
+    with pytest.raises(SystemExit) as stop:
+        ngspice.run_bench(failing, "demo")
+    assert stop.value.code == 1
+    assert "demo bench failed: no edges" in capsys.readouterr().err
+
+    def crashing():
+        raise ZeroDivisionError
+
+    with pytest.raises(ZeroDivisionError):
+        ngspice.run_bench(crashing, "demo")
+    ngspice.run_bench(lambda: None, "demo")

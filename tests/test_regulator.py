@@ -47,3 +47,24 @@ def test_presets_prefix():
 def test_line_current_vectors_name_the_main_devices():
     assert regulator.line_current_vectors(LDO) == ["@n.xldo.nmain[ideff]"]
     assert regulator.line_current_vectors(LDO, "xana.xldo") == ["@n.xana.xldo.nmain[ideff]"]
+
+
+def test_op_deck_holds_refp_refn_at_rest_levels_in_place_of_the_clock_input(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / key.lower()
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    plain = regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4)
+    rails = regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, rails=True)
+    assert "dll_clkin" in plain and "vrefp" not in plain
+    assert "dll_clkin" not in rails
+    assert "vrefp refp 0 0" in rails.splitlines() and "vrefn refn 0 {vdd}" in rails.splitlines()
+
+
+def test_bias_lines_drive_the_codes_and_draw_the_missing_stages():
+    lines = regulator.bias_lines(0.7, 9, 33, "rap ran", 1.5)
+    assert "vc0 c0 0 0.7" in lines and "vc1 c1 0 0" in lines and "vc3 c3 0 0.7" in lines
+    assert "vf0 f0 0 0.7" in lines and "vf5 f5 0 0.7" in lines and "vf1 f1 0 0" in lines
+    assert "xldo vdd vref vbn rap ran fl0 fl1 fl2 fl3 fl4 fl5 en vreg 0 dll_ldo" in lines
+    assert "Fmissing vreg 0 vsense 1.5" in lines
+    assert any(line.startswith("xfdd5 ") and line.split()[4] == "fd5" for line in lines)

@@ -23,9 +23,9 @@ The closed loop of the whole IP is about 1,800 devices and reaches LOCKED about 
 
 1. Fit runs. A secant search on the line (with its clock input, DAC, tap loads and spine inputs, vreg from a source) finds the band whose middle lies nearest one period. Runs of the same deck give the band step, the line's current and its slope against vreg (a second run at 0.57 V). Fine 0 and 63 of that band are then measured on the whole IP, regulator in, so the fit sees the taps, the spine and the regulator exactly as the transistor runs will.
 2. The settling run has a behavioural line fitted to those runs (delay, slope against vreg and supply current) and behavioural dividers, with the clock input, code drivers, DAC, regulator, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. It starts from reset, goes through START with a warm start 6 fine codes long, and ends 20 ns after LOCKED (220 ns at most). The model then runs the same warm start through the same harness on the same fit, and loop.model_error_pct compares the two settling times.
-3. The whole-IP run puts every analog block on transistors, with the spine and the lanes' loads. It holds each code that the settling run dithered on, and codes 6 below and 6 above, for at least ten reference cycles each. The outer dither codes must see opposite BBPD decisions, and only then is the static phase error given, as the time-weighted mean of tap 8 against tap 0 plus one period over the dither codes. Where they don't, lock fails.
+3. The whole-IP run puts every analog block on transistors, with the spine and the lanes' loads. It holds each code that the settling run dithered on and the codes either side, for at least ten reference cycles each; where all of them vote the same way, a second run holds two more codes in the direction of the votes. The transistors' threshold is the neighbouring pair of codes where the BBPD's votes turn from early to late, and the static phase error is the mean of tap 8 against tap 0 plus one period at that pair, weighted by the settling run's hold times when the pair is its dither. The fit's runs at fine 0 and 63 of the lock band are the preset errors of each sign.
 
-Every run with the regulator starts from its loaded operating point, a DC solution of dll_ldo and dll_dac with the line's current on vreg and the replica branch's share on vrep (dllbench/regulator.py). loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, the dither codes bracket the BBPD threshold on transistors, the preset errors of each sign give the right BBPD decision, and the divider counts 8 reference edges a logic clock.
+Every run with the regulator starts from its loaded operating point, a DC solution of dll_ldo and dll_dac with the line's current on vreg and the replica branch's share on vrep, taken at fine 32 (dllbench/regulator.py). loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, the whole IP shows a threshold pair, the preset errors of each sign give the right BBPD decision, and the divider counts 8 reference edges a logic clock.
 
 ## Results
 

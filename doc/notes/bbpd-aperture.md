@@ -31,3 +31,5 @@ The last row met the three locked corners with at most 0.32 ps (benches/blocks/b
 | ff, 0.665 V, 125 C | +0.87 | +0.56 |
 
 The remaining spread comes from the supply. At ff and 125 C the offset moves by about 1 ps between 0.735 V and 0.665 V, while the tap swing stays at 0.60 V.
+
+The deck benches/blocks/bbpd.sp was later replaced by benches/bbpd.py, which drives the detector as dll_analog does: tap 0 and tap 8 from line stages on the regulator, through dll_refbuf (doc/notes/line-stage0-refbuf.md). The figures above are from the old deck, with the clock from kit inverters and the taps from kit inverters on a 0.6 V source; they are not the IP's threshold.
