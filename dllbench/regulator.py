@@ -66,11 +66,12 @@ def bias_lines(vdd, coarse, fine, refs, missing_stages):
     return lines
 
 
-def op_deck(vdd, coarse, fine, line_current, replica_current, shunt=False, guess=None, rails=False):
+def op_deck(vdd, coarse, fine, line_current, replica_current, shunt=False, guess=None, rails=False, option=None):
     """dll_ldo and dll_dac at one code with the line and the replica branch as DC loads, clock held low.
 
     rails holds refp and refn at the levels the clock input gives them with its clock low, 0 and
-    vdd, in place of the clock input itself, whose alignment latches can leave the matrix singular."""
+    vdd, in place of the clock input itself, whose alignment latches can leave the matrix singular.
+    option is one more simulator option for the attempt (noopiter or klu)."""
     lines = ["* regulator operating point under the line's load", *ngspice.header_lines(),
              "vdd vdd 0 {vdd}", f"vref vref 0 {VREF}", f"iiref iref 0 {IREF}", "ven en 0 {vdd}"]
     if rails:
@@ -86,6 +87,8 @@ def op_deck(vdd, coarse, fine, line_current, replica_current, shunt=False, guess
               f"ireplica xldo.vrep 0 {replica_current:.6g}"]
     if shunt:
         lines.append(".options rshunt=1e10")
+    if option:
+        lines.append(f".options {option}")
     if guess:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.5g}" for node, value in guess.items()))
     lines += [".control", "op", "print all", ".endc", ".end"]
@@ -102,11 +105,15 @@ def _typical_guess(vdd):
 
 ATTEMPTS = ((False, "none"), (True, "none"), (True, "typical"), (False, "typical"))
 
-# At ff, coarse 0, the clock input's latches at rest left every attempt above singular ("trouble
-# with node refc"), while the same deck with refp and refn held at their rest levels converged at
-# once. refp and refn are all the regulator takes from the clock input, and no node of the clock
-# input is kept, so those attempts come last, where the clock input's own op has failed.
-RAIL_ATTEMPTS = ((False, "none"), (True, "typical"))
+# At ff, coarse 0, every attempt above failed ("trouble with node refc" or "iref"), and whether the
+# same deck converged turned on trifles such as two unconnected sources, so the matrix is near
+# singular there. Skipping the first Newton solve for gmin stepping (noopiter), or the KLU solver,
+# converged at once. Holding refp and refn at the levels the clock input gives them at rest, in
+# place of the clock input, is the last resort: they are all the regulator takes from it, and no
+# node of the clock input is kept. These come after the attempts above, so a corner that converged
+# before converges the same way.
+FALLBACK_ATTEMPTS = ((False, "none", False, "noopiter"), (False, "none", False, "klu"),
+                     (False, "none", True, None), (True, "typical", True, None))
 
 
 _NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d\.?\d*[eE][-+]?\d+)\s*$")
@@ -143,16 +150,16 @@ def operating_point(corner, coarse, line_current, folder, name="regulator_op", g
     if not 0 < line_current < 0.1:
         raise SimulationError(f"line current {line_current!r} A is not a running line's")
     ratio = pass_ratio(ngspice.netlist_text())
-    attempts = [(shunt, start, False) for shunt, start in ([(True, "given")] if guess else []) + list(ATTEMPTS)]
-    attempts += [(shunt, start, True) for shunt, start in RAIL_ATTEMPTS]
+    attempts = [(shunt, start, False, None) for shunt, start in ([(True, "given")] if guess else []) + list(ATTEMPTS)]
+    attempts += list(FALLBACK_ATTEMPTS)
     failures = []
-    for index, (shunt, start, rails) in enumerate(attempts):
+    for index, (shunt, start, rails, option) in enumerate(attempts):
         first = {"given": guess, "typical": _typical_guess(corner.vdd), "none": None}[start]
-        text = op_deck(corner.vdd, coarse, fine, line_current, line_current / ratio, shunt, first, rails)
+        text = op_deck(corner.vdd, coarse, fine, line_current, line_current / ratio, shunt, first, rails, option)
         try:
             log = ngspice.run_deck(text, f"{name}_{index}", folder)
         except SimulationError as error:
-            failures.append(f"shunt {shunt}, guess {start}, rails {rails}: {str(error)[-120:]}")
+            failures.append(f"shunt {shunt}, guess {start}, rails {rails}, option {option}: {str(error)[-120:]}")
             continue
         nodes = read_op(log)
         break

@@ -182,6 +182,11 @@ These cases came up while the first cut of each block was designed. Each has a n
      - serious
      - Each buffer's input is a differential pull-down pair with cross-coupled PMOS loads, which switches at the crossing: +1 to +2 ps on the same deck.
      - loop bench whole-IP runs (doc/notes/line-stage0-refbuf.md)
+   * - B17
+     - refc leads tap 0 by stage 0's delay, which is about three quarters of a line stage because stage 0 is driven at full swing, so the FLD's taps 1, 2 and 4 give a window of about 0.84 to 1.45 instead of 0.8 to 4/3. The FLD block bench at tt, 3.2 GHz, with the lead fixed at coarse 8's, read too short up to D/T 0.90 and the window up to 1.42.
+     - serious
+     - Open: a lead of a full stage, or a table worked for the lead stage 0 gives.
+     - FLD block bench; pending: fld-window-bench (doc/notes/fld-window-lead.md)
 
 Review of the first transistor cut
 ----------------------------------
@@ -278,8 +283,8 @@ Review of the changed plan
    * - A4
      - The FLD table ignored its sampling delay, so refc 26 ps behind tap 0 at ss put the window's lower edge at T.
      - serious
-     - refc leads tap 0 by stage 0's delay (19.8 ps against a 26 ps stage in the design run at tt), so the FLD samples taps 1, 2 and 4, and the model uses those taps with a lead of one stage delay.
-     - logic bench (model with taps 1, 2 and 4); pending: fld-window-bench
+     - refc leads tap 0 by stage 0's delay, so the FLD samples taps 1, 2 and 4, and the model uses those taps with a lead of one stage delay. Stage 0 takes 19.8 ps against 24.7 to 27.4 ps for a line stage at tt, so the lead is about three quarters of a stage and the window moves to about 0.84 to 1.45 (B17). Open.
+     - logic bench (model with taps 1, 2 and 4); FLD block bench; pending: fld-window-bench (doc/notes/fld-window-lead.md)
    * - A5
      - Two workers per bench oversubscribe the cores, the loop bench exceeded 30 minutes and CI's time was understated.
      - serious

@@ -68,3 +68,12 @@ def test_bias_lines_drive_the_codes_and_draw_the_missing_stages():
     assert "xldo vdd vref vbn rap ran fl0 fl1 fl2 fl3 fl4 fl5 en vreg 0 dll_ldo" in lines
     assert "Fmissing vreg 0 vsense 1.5" in lines
     assert any(line.startswith("xfdd5 ") and line.split()[4] == "fd5" for line in lines)
+
+
+def test_op_deck_adds_the_attempts_option(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / key.lower()
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    assert ".options noopiter" in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, option="noopiter").splitlines()
+    assert not any(line.startswith(".options") for line in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4).splitlines())

@@ -18,7 +18,7 @@ The BBPD samples tap 8 at t(m) + offset, and early = 1 (line short) when it read
 
 which for D between T/2 and 3T/2 means D < T + offset, so the loop settles where tap 8 crosses offset after tap 0. Note that a line of 2T passes the same test, which is why the false-lock detector guards the loop.
 
-The FLD samples its taps (1, 2 and 4, with delta one stage delay, the defaults) at t(m) - delta, with delta = delta_ps + delta_stages * D / 8. In steady state tap k reads high when frac((k * D / 8 + delta) / T) lies in (1/2, 1), which gives the controller's table for taps 2, 3 and 5 with delta 0, and for taps 1, 2 and 4 with delta one stage delay:
+The FLD samples its taps (1, 2 and 4 by default, with delta 0.76 of a stage delay, the lead stage 0 gives refc at tt) at t(m) - delta, with delta = delta_ps + delta_stages * D / 8. In steady state tap k reads high when frac((k * D / 8 + delta) / T) lies in (1/2, 1), which gives the controller's table for taps 2, 3 and 5 with delta 0, and for taps 1, 2 and 4 with delta one stage delay:
 
 | D/T | q2 | q3 | q5 | decision |
 |---|---|---|---|---|

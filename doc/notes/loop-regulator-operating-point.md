@@ -9,4 +9,4 @@ The deck holds the clock still, so every DCVSL stage, alignment latch and flip-f
 ## Fix
 The dummies are now dll_tapload, two devices with no storage. The operating point is tried in turn: from the operating point of an earlier run at the same corner given as `.nodeset`, then plain, with the shunt, with the shunt and a first guess of the bias nodes, and with that guess alone (dllbench/regulator.py). A code where none converges fails the bench.
 
-That is not enough at ff. The same ff deck at fine 32 converges at the first attempt, and the replica's fine bank carries no DC current, so its code does not move the solution: taking every operating point at fine 32 is the next fix. A loop run at ff made that way outside CI is recorded in the README. It is not in this version, so lock_corners and the line rows at ff stay on the pending list.
+That is not enough at ff. The same ff deck at fine 32 converges at the first attempt, and the replica's fine bank carries no DC current, so its code does not move the solution: every operating point is now taken at fine 32. In the CI run of that change the loop bench at ff got past its operating points, but the line bench at ff failed at coarse 0, fine 32, on every attempt ("trouble with node refc", then "iref"). The same deck converged or not depending on trifles: two unconnected voltage sources made it converge. The attempts now end with four fallbacks, tried only where the others fail, so a corner that converged before converges the same way: noopiter (gmin stepping without the first Newton solve) and the KLU solver, each of which converged the failing deck at once, and then refp and refn held at their rest levels in place of the clock input, which also converged it.
