@@ -105,7 +105,7 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B1
      - The clock input drives tap 0 at vdd swing into a stage whose other inputs swing to vreg, so stage 1 is 3.2 ps faster than stage 2 at tt and 5.7 ps at ss. That alone breaks the 4 ps phase-spacing row.
      - serious
-     - Stage 0, a line stage on vreg, between the clock input and stage 1 (V1). In a design run of the line deck (tt, coarse 8, fine 21, 4.8 GHz) stages 1 to 8 take 24.70 to 27.35 ps and stage 1 25.18 ps.
+     - Stage 0, a line stage on vreg, between the clock input and stage 1 (V1). In the line bench in CI (tt, coarse 8, fine 32, 4.8 GHz) stage 1 takes 25.74 ps among 25.50 to 28.19 ps for stages 1 to 8.
      - line bench prints stage0_ps to stage8_ps; pending: dll:spec:phase_spacing (mismatch bench)
    * - B2
      - Stage 8 has no next stage and tap 8 p also feeds the activity divider, so tap 8 carries less load than the others and its p and n sides differ.
@@ -187,6 +187,16 @@ These cases came up while the first cut of each block was designed. Each has a n
      - serious
      - Open: a lead of a full stage, or a table worked for the lead stage 0 gives.
      - FLD block bench; pending: fld-window-bench (doc/notes/fld-window-lead.md)
+   * - B18
+     - At ss the settling run locked on fine 35/36 (coarse 9) while the whole IP read tap 8 +6.2 to +8.0 ps late at fines 34 to 37 with every BBPD vote late, so the behavioural line fitted at ss sits about ten codes (5 ps) off the transistors, beyond the codes the whole-IP runs hold; the loop bench then ran out of its 120 minutes (CI, loop bench at ss).
+     - serious
+     - Open: the fit's delay at ss against the whole IP's at the settling run's codes is the first thing to compare.
+     - pending: dll:spec:lock_corners
+   * - B19
+     - The model's BBPD offset is its default -0.75 ps where the BBPD bench measures +1.25 ps at tt, so the model locks near the fit's centre and walks the whole 6-code warm start (220 ns) while the settling run starts within a code of its lock (86.7 ns): model_error_pct 153.8% (CI, loop bench at tt).
+     - serious
+     - Open: the model bench fits the offset and window at the corner.
+     - pending: dll:spec:model_agreement, model-bench
 
 Review of the first transistor cut
 ----------------------------------
@@ -205,7 +215,7 @@ The first cut of every block and the loop bench were read as at a design review,
    * - V1
      - Tap 0 comes from full-swing drivers, so stage 1 takes 21.0 ps against 28.3 to 29.8 ps for stages 2 to 5 (ss, code 8, fine 50, 4.8 GHz), a spacing error of 6.6 ps before any mismatch.
      - serious
-     - Stage 0, a line stage on vreg with its fine bank, between the clock input and stage 1; tap 0 is its output and carries a spine buffer input for its missing lane. With it came dll_refbuf (A2), the FLD's taps 1, 2 and 4 (A4) and a pass device of 1600 fins for ten stages on vreg. Design run (tt, coarse 8, fine 21, 4.8 GHz): stage 1 25.18 ps among 24.70 to 27.35 ps.
+     - Stage 0, a line stage on vreg with its fine bank, between the clock input and stage 1; tap 0 is its output and carries a spine buffer input for its missing lane. With it came dll_refbuf (A2), the FLD's taps 1, 2 and 4 (A4) and a pass device of 1600 fins for ten stages on vreg. Line bench in CI (coarse 8, fine 32, 4.8 GHz): stage 1 25.74 ps among 25.50 to 28.19 ps at tt, 25.63 ps among 25.61 to 26.99 ps at ss.
      - line bench prints stage0_ps to stage8_ps; pending: dll:spec:phase_spacing (mismatch bench) (doc/notes/line-stage0-refbuf.md)
    * - V2
      - The tail-off dummy on tap 8 has a floating source that bootstraps its input, so stage 8 takes 26.22 ps against 28.49 ps with a live next stage.

@@ -67,7 +67,7 @@ def tuning_curve():
 
 
 def lock_transient(folder):
-    saved = ["v(refp)", "v(refn)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)",
+    saved = ["v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)",
              *(f"v({name})" for name in settling.COSIM_OUTPUTS)]
     data = ngspice.read_wrdata(Path(folder) / "settling.txt", saved)
     vdd = float(np.max(data["v(dac_en)"]))

@@ -29,55 +29,61 @@ Every run with the regulator starts from its loaded operating point, a DC soluti
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run in a clean clone of the commit before this README was filled (the same circuits and benches, except that its loop bench still moved the whole-IP codes toward zero error, three moves at most, see doc/notes/loop-bbpd-threshold.md). It took 6,084 s. Its loop bench at tt ran out of its 100 minutes in the third move, so the tt loop figures below are read from that run's logs and the bench's own analysis code, not from the sign-off report. The loop figures at ss are the sign-off's.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run in a clean clone of commit e1d3d0b (stage 0 and dll_refbuf), which took 121 minutes and ended SIGNOFF OPEN with lock_typical, power and both logic rows met. The commits after it add the BBPD and FLD block benches, fallback attempts for the regulator's operating point (tried only where every earlier attempt fails, so tt and ss start the same way) and the model's FLD lead; "design run" names a `signoff sim` of one bench at one corner on the final commit.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.2 | 2.57 | 2.50 | failed | CI, line bench | open: ff stops at the regulator's operating point |
-| range_high (GHz) | at least 4.8 | 8.21 | 7.26 | failed | CI, line bench | open, as range_low |
-| band_overlap (%) | at least 10 | 52.5 | 36.1 | failed | CI, line bench | open, as range_low |
-| fine_step (ps) | at most 1.5 | 7.87 | 2.58 | failed | CI, line bench | not met; the figure is a measurement fault, see below |
-| lock_typical | 1 | 0 | | | CI logs, loop bench | not met: the dither codes do not bracket the whole IP's BBPD threshold |
-| lock_corners | 1 | 0 | 0 | failed | CI, loop bench | not met, as lock_typical; ff stops at the regulator's operating point |
-| static_phase_error (ps) | at most 4 | not valid | not valid | failed | CI, loop bench | open: no figure until the dither brackets the threshold, which sits near -4 ps at tt |
-| model_agreement (%) | at most 20 | 52.4 | 50.0 | failed | CI, loop bench | not met: the model settles in 213 and 220 ns against 140 and 147 ns |
-| power (mW) | at most 20 | 3.93 | (3.49) | | CI logs, loop bench (whole IP, first code) | met at tt |
+| range_low (GHz) | at most 3.2 | 2.55 | 2.47 | failed | CI, line bench | open: ff stops at the regulator's operating point |
+| range_high (GHz) | at least 4.8 | 7.88 | 6.98 | failed | CI, line bench | open, as range_low |
+| band_overlap (%) | at least 10 | 52.4 | 43.7 | failed | CI, line bench | open, as range_low |
+| fine_step (ps) | at most 1.5 | 8.15 | 2.15 | failed | CI, line bench | not met; the figure is a measurement fault (B14) |
+| lock_typical | 1 | 1 | | | CI, loop bench | met |
+| lock_corners | 1 | 1 | no figure | no figure | CI, loop bench | not met: at ss the fit sits about ten codes off the transistors; ss and ff ran out of the bench's 120 minutes |
+| static_phase_error (ps) | at most 4 | 1.31 | no figure | no figure | CI, loop bench (whole IP at the threshold pair) | met at tt; open at ss and ff, as lock_corners |
+| model_agreement (%) | at most 20 | 153.8 | no figure | no figure | CI, loop bench | not met: the model's BBPD offset is still its default |
+| power (mW) | at most 20 | 4.06 | | | CI, loop bench (whole IP, first code) | met |
 | logic_bench (failures) | 0 | 0 of 18 | | | CI, logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
 | lock_time (µs) | at most 2 | | | | | open: the model bench is not built; on typical parameters the logic bench's worst cold start is 0.651 µs (model) |
 | every other row | | | | | | not built yet, see signoff/pending |
 
-Other figures of the same CI run:
+Other figures of the same CI run (loop bench at 4.8 GHz):
 
-| figure | tt | ss | run |
-|---|---|---|---|
-| settling run: LOCKED after reset (ns), dither span (codes) | 183.9, 2 | 190.6, 2 | CI, loop bench |
-| settling time of the 6-LSB step: settling run / model (ns) | 140 / 213 | 147 / 220 | CI, loop bench (model on the same fit) |
-| fit: lock band, fine code, LSB (ps) | 8, 24, 0.52 | 8, 18, 0.46 | CI, loop bench (whole IP at fine 0 and 63) |
-| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.606, 0.878, +0.38 | 0.607, 0.723, -0.38 | CI, loop bench |
-| whole IP at the dither codes: tap 8 from one period (ps), BBPD early share | -1.88 and -1.82, 0 and 0 | -1.29 and -0.45, 0 and 0 | CI, loop bench |
-| whole IP at the dither centre -6 and +6: tap 8 (ps), early share | -5.33 (1.0), +2.04 (0) | -3.50 (0), +2.61 (0) | CI, loop bench |
-| whole IP: divider count, vreg (V) | 8, 0.606 | 8, 0.610 | CI, loop bench |
-| vreg under the line at 3.2 / 4.8 GHz (V) | 0.608 / 0.605 | 0.602 / 0.599 | CI, line bench |
-| stage delays at 4.8 GHz, coarse 8, fine 32, stages 1 to 8 (ps) | 19.6, 26.4, 26.7, 27.8, 25.2, 26.7, 26.8, 28.2 | 19.5, 26.8, 27.2, 28.0, 26.3, 27.1, 27.3, 28.2 | CI, line bench |
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| fit: lock band, fitted lock fine code, LSB (ps) | 8, 14, 0.538 | | | CI, loop bench |
+| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.606, 0.975, +0.29 | | | CI, loop bench |
+| settling run: LOCKED after reset (ns), dither codes | 130.6, fine 19/20 | 197.2, fine 35/36 (coarse 9) | 143.9, fine 18/19 (coarse 7) | CI, loop bench (ss and ff read from the run's settling.txt with the bench's analysis code) |
+| whole IP, tap 8 from one period (ps) and BBPD vote by fine code | 18: +0.87 early; 19: +1.75 late; 20: +2.45 late; 21: +3.04 late | 34: +6.19, 35: +6.90, 36: +6.79, 37: +7.95, all late | 17: -1.15, 18: -0.91, 19: +0.59 (0.8 early), 20: +0.63, all early | CI, loop bench (ss and ff read from ip0's ip.txt with the bench's analysis code) |
+| transistors' threshold pair, shift from the dither (codes) | 18/19, -1 | not found in ip0 | not found in ip0 | CI, loop bench |
+| settling time of the 6-LSB step: settling run / model (ns) | 86.7 / 220 | | | CI, loop bench |
+| whole IP: divider count, vreg (V), power (mW) | 8, 0.606, 4.06 | 8, 0.606, 3.62 | 8, 0.606, 4.82 | CI, loop bench |
+| vreg under the line at 3.2 / 4.8 GHz (V) | 0.609 / 0.605 | 0.602 / 0.598 | | CI, line bench |
+| stage delays at 4.8 GHz, coarse 8, fine 32, stages 0 to 8 (ps) | 19.94; 25.74, 26.85, 28.10, 25.50, 25.85, 27.09, 28.19, 25.74 | 18.81; 25.63, 26.27, 26.99, 25.61, 25.64, 26.31, 26.99, 25.68 | | CI, line bench |
+| BBPD threshold, tap 8 after tap 0 (ps), 3.2 / 4.8 GHz | +1.27 / +1.25 | +2.22 / +1.80 | +1.10 / +0.88 | design runs, bbpd bench |
 
-The regulator bench (`signoff sim signoff/dll.toml ldo --corner C`, run on the regulator's own branch before its flip-flop dummies became dll_tapload) puts the replica branch's current per stage within 0.8% of the line's at every corner at 3.2 and 4.8 GHz (+0.11%, -0.46% and +0.30% at 4.8 GHz at tt, ss and ff), with vreg at 0.604 to 0.607 V (doc/notes/ldo-replica-branch.md).
+Stage 1 now sits among stages 2 to 8 (V1); the spacing still repeats every four stages by up to 2.7 ps at tt, which the mismatch bench's seed 0 will measure against the row. At tt the settling run dithered on fine 19 and 20 and the whole IP's BBPD turned between 18 and 19, one code away, which the bench finds by holding the codes either side of the dither; the static phase error of 1.31 ps is the mean there and sits on the BBPD's own offset (+1.25 ps in the BBPD bench). At ss the settling run locked ten codes from where the transistors would, so the behavioural fit at ss is wrong by about 5 ps, and the loop bench ran out of its 120 minutes looking further; at ff the threshold lay just above the codes of ip0 and the further run was cut by the time limit.
 
-Stage 1 is still about 7 ps faster than the rest, because tap 0 comes from the clock input at vdd swing (V1 in doc/design_review.rst), so the phase-spacing row can't be met before stage 0 is built. The fine-step figure comes from the bit weights of the slowest lock band, measured in one run that steps the fine code every 0.9 ns while vreg still drifts by 7 mV from its operating point (0.601 to 0.608 V at tt), so the small weights come out wrong (-0.29, 0.09 and 1.63 ps for the three lowest bits at tt) and the largest step derived from them is not the line's. The measured 31 to 32 carry, 1.54 ps at tt and 0.91 ps at ss, is the better figure and still misses at tt.
+The BBPD bench (benches/bbpd.py, `signoff sim signoff/dll.toml bbpd --corner C`) drives the detector as dll_analog does: two copies of the clock input, each driving a line stage on the regulator and the DAC, one with its source edges moved by a skew swept from -4 to +6 ps and back in 0.25 ps steps, both through dll_refbuf into dll_bbpd. Its hysteresis was under 0.51 ps at every corner. The FLD bench (benches/fld.py) is built the same way, but its first run at tt read too short up to D/T 0.90 at 3.2 GHz and failed its own order check; refc leads tap 0 by stage 0's delay, about three quarters of a stage, so the window's edges move (doc/notes/fld-window-lead.md).
 
-The settling run's lock transient at tt is in doc/plots/lock_transient.png, made by doc/plots/make_plots.py from that run's settling.txt. The tuning curve (doc/plots/tuning_curve.png) is drawn by the same script from the band lines of the CI run's line bench at tt and ss.
+The fine-step figure comes from the bit weights of the slowest lock band, measured in one run that steps the fine code every 0.9 ns while vreg still drifts from its operating point, so the small weights come out wrong and the largest step derived from them is not the line's.
+
+The regulator bench (`signoff sim signoff/dll.toml ldo --corner C`, run before stage 0 was added and before its flip-flop dummies became dll_tapload) put the replica branch's current per stage within 0.8% of the line's at every corner at 3.2 and 4.8 GHz, with vreg at 0.604 to 0.607 V (doc/notes/ldo-replica-branch.md); it has not been run since stage 0 changed the pass ratio to 10/3.
+
+The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band at tt and ss, with the band ends in bands.csv) are made by doc/plots/make_plots.py from this CI run's settling.txt and line bench logs.
 
 ## CPU
 
-CPU seconds of each bench in the CI run, one core a bench-corner run, with the plan's figure. Block benches (bbpd, fld, div8, clkin, spinebuf, ldo) hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the CI run, one core a bench-corner run, with the plan's figure. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | plan (CPU minutes a corner) |
 |---|---|---|---|---|
-| line | 3,997 | 3,018 | failed (no figure) | 20 to 40 |
-| loop | over 6,000 (stopped at 100 minutes) | 5,883 | failed (no figure) | 55 to 65 |
-| logic | 28 | | | 2 |
+| line | 4,500 | 3,417 | failed (no figure) | 20 to 40 |
+| loop | 5,403 | over 7,000 (stopped at 120 minutes) | over 7,000 (stopped at 120 minutes) | 55 to 65 |
+| logic | about 30 | | | 2 |
+| bbpd (design runs) | 1,199 | 1,266 | 1,318 | |
 
-The loop bench's CPU is now set by the settling run (about 20 CPU s and 1,070 points a simulated ns, for about 205 ns) and the whole-IP runs (about 90 CPU s a simulated ns, 11.7 ns each). Without the code moves, which this version leaves out, it ends after its first whole-IP run, which the CI run reached about 80 minutes after the bench started at tt. The line bench costs about 2 CPU minutes for each band run, most of it the 1.8 ns that a regulated run waits for vreg to settle after its start. CI took 6,084 s, set by the loop bench at tt.
+The loop bench's CPU is set by the settling run (about 60 CPU minutes at tt for 150 ns, 85 at ss for 217 ns) and the whole-IP runs (about 17 CPU minutes for 11.7 ns at tt). At ss and ff the first whole-IP run found no threshold and the further run did not end within the bench's 120 minutes. The line bench costs about 2 CPU minutes for each band run. CI took 121 minutes (.ci/run, 8 cores), set by the loop bench's time limit at ss and ff.
 
 ## Layout of the repository
 
@@ -86,7 +92,7 @@ The loop bench's CPU is now set by the settling run (about 20 CPU s and 1,070 po
 | spice/ | one block a file, each a hand-written subcircuit with the reason for each size beside the device; dll_line, dll_spine and dll_analog are assemblies |
 | rtl/ | the controller dll_ctrl and its synchroniser |
 | model/ | the loop's time-domain model, edge by edge, with its fit and the comparison with the settling run (doc/model.md) |
-| benches/ | the line and loop benches and the logic bench (command benches), block benches in benches/blocks/, the d_cosim harness in benches/cosim/ |
+| benches/ | the line, loop, BBPD and FLD benches and the logic bench (command benches), the other block benches in benches/blocks/, the d_cosim harness in benches/cosim/ |
 | dllbench/ | measurement and deck-building code shared by the benches, and the script that makes the kit cells' capacitance-only netlists |
 | tests/ | pytest tests of the measurement code and the model; tests/logic/ holds the Icarus reset test, the SystemVerilog loop bench and the cocotb cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -98,11 +104,11 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 80 minutes at tt |
+| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 90 minutes at tt |
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |
 | `signoff run signoff/dll.toml` | the whole sign-off, every bench that a row needs at every corner |
-| `signoff sim signoff/dll.toml NAME --corner C` | one bench at one corner, including the block benches bbpd, fld, div8, clkin, spinebuf and ldo |
+| `signoff sim signoff/dll.toml NAME --corner C` | one bench at one corner, including the block benches bbpd, fld, div8, clkin, spinebuf and ldo (bbpd and fld are command benches in benches/, the others decks in benches/blocks/) |
 
 CI (.ci/run) installs the Python packages, runs `make all` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 

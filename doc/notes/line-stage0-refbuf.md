@@ -12,3 +12,7 @@ Run of one code with the regulator in (tt, coarse 8, fine 21, 4.8 GHz, design ru
 The first dll_refbuf had a plain inverter on each tap net. A DCVSL tap's falling side crosses an inverter's threshold about 20 ps before its rising side does, so the clock (from t0p's rising edge) and the data (bp from t8p's rise, bn from t8n's fall) were taken from different sides of the edge. A BBPD threshold deck (two line stages on 0.6 V driven by clock edges skewed cycle by cycle, loaded as taps, through dll_refbuf into dll_bbpd, tt) put the threshold between +3 and +4 ps, and the whole IP agreed: at coarse 8 it voted early at +1.32 ps and late at +5.37 ps. Changing the BBPD's input inverters from 4 to 1 fin did not move it at 1 ps resolution.
 
 Each buffer's input is now a pull-down pair on p and n with cross-coupled PMOS loads, which switches at the pair's crossing. The same deck puts the threshold between +1 and +2 ps at tt (the BBPD's own aperture), within the plan's 1.5 ps for the detector's offset and the buffers' mismatch at that resolution. The loop bench's whole-IP runs give the figure that counts.
+
+## In CI
+The line bench (coarse 8, fine 32, 4.8 GHz) gave stage 0 19.94 ps and stages 1 to 8 25.74, 26.85, 28.10, 25.50, 25.85, 27.09, 28.19, 25.74 ps at tt, and 18.81 ps then 25.61 to 26.99 ps at ss. On the whole IP at tt the BBPD voted early at fine 18 (tap 8 +0.87 ps) and late at 19 (+1.75 ps), so its threshold sits near +1.3 ps, where the BBPD bench (two line stages through dll_refbuf into dll_bbpd, driven and loaded as in dll_analog) puts it at +1.25 ps at 4.8 GHz; ss gives +1.80 ps and ff +0.88 ps. The settling run, with the same stage 0, buffers and BBPD on transistors and the fitted line behind them, dithered on 19 and 20, one code from the transistors' pair, and loop.locked was 1 at tt with a static phase error of 1.31 ps.
+
