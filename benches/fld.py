@@ -22,17 +22,27 @@ from dllbench import bbpd, fld, measure, ngspice, regulator  # noqa: E402
 COARSE = 8
 FINE = 32
 FREQUENCIES = (("3g2", 3.2e9), ("4g8", 4.8e9))
-LOWER = (0.70, 0.90, 0.01)
-UPPER = (1.23, 1.43, 0.01)
+LOWER = (0.75, 1.00, 0.01)
+UPPER = (1.30, 1.90, 0.02)
 MISSING_STAGES = 2 / 8
 LINE_CURRENT = 0.9e-3
 
 
+SETTLE_CYCLES = 3
+
+
 def schedule(period):
-    """D/T of every cycle: a warm start at 1, then the sweeps across the lower and the upper edge."""
+    """D/T of every cycle: a warm start at 1, then the sweeps across the lower and the upper edge,
+    each after SETTLE_CYCLES at its first D/T, because the first cycle after a jump of the taps'
+    delays reads out of order. Returns the D/T of every cycle and the first cycle and length of
+    each sweep."""
     warm = bbpd.warm_cycles(period)
     lower, upper = fld.sweep(*LOWER), fld.sweep(*UPPER)
-    return np.concatenate([np.ones(warm), lower, upper]), warm, lower.size, upper.size
+    cycles = np.concatenate([np.ones(warm), np.full(SETTLE_CYCLES, lower[0]), lower,
+                             np.full(SETTLE_CYCLES, upper[0]), upper])
+    first_lower = warm + SETTLE_CYCLES
+    first_upper = first_lower + lower.size + SETTLE_CYCLES
+    return cycles, (first_lower, lower.size), (first_upper, upper.size)
 
 
 def deck(corner, period, dts, start):
@@ -86,18 +96,19 @@ def main():
     for label, frequency in FREQUENCIES:
         period = 1 / frequency
         folder = Path(corner.folder) / label
-        dts, warm, lower, upper = schedule(period)
+        dts, lower, upper = schedule(period)
         text, saved = deck(corner, period, dts, start)
         ngspice.run_deck(text, "fld", folder)
         data = ngspice.read_wrdata(folder / "fld.txt", saved)
-        starts = bbpd.cycle_starts(period, lower + upper, warm)
-        read = fld.samples(data["time"], data["v(refc0)"], [data["v(q2)"], data["v(q3)"], data["v(q5)"]],
-                           corner.vdd, period, starts)
-        decisions = [fld.decision(*sample) for sample in read]
-        measured = fld.measured_dts(data["time"], data["v(t0p)"], data["v(t0n)"], data["v(t4p)"], data["v(t4n)"],
-                                    period, starts)
-        low_edge, low_hysteresis = fld.edge(measured[:lower], decisions[:lower], fld.SHORT, fld.WINDOW)
-        high_edge, high_hysteresis = fld.edge(measured[lower:], decisions[lower:], fld.WINDOW, fld.LONG)
+        edges = []
+        for (first, count), below, above in ((lower, fld.SHORT, fld.WINDOW), (upper, fld.WINDOW, fld.LONG)):
+            starts = bbpd.cycle_starts(period, count, first)
+            read = fld.samples(data["time"], data["v(refc0)"], [data["v(q2)"], data["v(q3)"], data["v(q5)"]],
+                               corner.vdd, period, starts)
+            measured = fld.measured_dts(data["time"], data["v(t0p)"], data["v(t0n)"], data["v(t4p)"], data["v(t4n)"],
+                                        period, starts)
+            edges.append(fld.edge(measured, [fld.decision(*sample) for sample in read], below, above))
+        (low_edge, low_hysteresis), (high_edge, high_hysteresis) = edges
         ngspice.print_figure(f"window_low_{label}", low_edge)
         ngspice.print_figure(f"window_high_{label}", high_edge)
         ngspice.print_figure(f"hysteresis_low_{label}", low_hysteresis)
