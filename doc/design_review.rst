@@ -255,8 +255,8 @@ The first cut of every block and the loop bench were read as at a design review,
    * - V9
      - Block benches drove their blocks unlike the IP (kit inverters with 10 ps edges on the BBPD and FLD taps, ideal vbn and vreg on clkin and spinebuf, a regulator bench lighter than the IP).
      - minor
-     - The regulator bench now runs under the whole IP's load and the line bench starts from the regulator's operating point. The BBPD, FLD, clkin and spinebuf benches are not rebuilt yet.
-     - pending: block-bench-drive
+     - The regulator bench now runs under the whole IP's load and the line bench starts from the regulator's operating point. The BBPD and FLD benches (benches/bbpd.py, benches/fld.py) now take their taps from line stages on the regulator and the DAC, and their clocks from the clock input; the clkin and spinebuf benches are not rebuilt yet.
+     - BBPD bench (threshold and hysteresis at 3.2 and 4.8 GHz); FLD bench; pending: block-bench-drive, fld-window-bench
    * - V10
      - An FLD stuck at "window" lets the BBPD steer the search to 2T at 5.2 GHz.
      - minor
