@@ -183,10 +183,10 @@ These cases came up while the first cut of each block was designed. Each has a n
      - Each buffer's input is a differential pull-down pair with cross-coupled PMOS loads, which switches at the crossing: +1 to +2 ps on the same deck.
      - loop bench whole-IP runs (doc/notes/line-stage0-refbuf.md)
    * - B17
-     - refc leads tap 0 by stage 0's delay, which is about three quarters of a line stage because stage 0 is driven at full swing, so the FLD's taps 1, 2 and 4 give a window of about 0.84 to 1.45 instead of 0.8 to 4/3. The FLD block bench at tt, 3.2 GHz, with the lead fixed at coarse 8's, read too short up to D/T 0.90 and the window up to 1.42.
+     - refc runs ahead of tap 0 by stage 0's delay, which is about three quarters of a line stage because stage 0 is driven at full swing, so the FLD's taps 1, 2 and 4 give a window of about 0.84 to 1.45 instead of 0.8 to 4/3. The FLD block bench at tt, 3.2 GHz, with the advance fixed at coarse 8's, read too short up to D/T 0.90 and the window up to 1.42.
      - serious
-     - Open: a lead of a full stage, or a table worked for the lead stage 0 gives.
-     - FLD block bench; pending: fld-window-bench (doc/notes/fld-window-lead.md)
+     - Open: an advance of a full stage, or a table worked for the advance stage 0 gives.
+     - FLD block bench; pending: fld-window-bench (doc/notes/fld-window-advance.md)
    * - B18
      - At ss the settling run locked on fine 35/36 (coarse 9) while the whole IP read tap 8 +6.2 to +8.0 ps late at fines 34 to 37 with every BBPD vote late, so the behavioural line fitted at ss sits about ten codes (5 ps) off the transistors, beyond the codes the whole-IP runs hold; the loop bench then ran out of its 120 minutes (CI, loop bench at ss).
      - serious
@@ -293,8 +293,8 @@ Review of the changed plan
    * - A4
      - The FLD table ignored its sampling delay, so refc 26 ps behind tap 0 at ss put the window's lower edge at T.
      - serious
-     - refc leads tap 0 by stage 0's delay, so the FLD samples taps 1, 2 and 4, and the model uses those taps with a lead of one stage delay. Stage 0 takes 19.8 ps against 24.7 to 27.4 ps for a line stage at tt, so the lead is about three quarters of a stage and the window moves to about 0.84 to 1.45 (B17). Open.
-     - logic bench (model with taps 1, 2 and 4); FLD block bench; pending: fld-window-bench (doc/notes/fld-window-lead.md)
+     - refc runs ahead of tap 0 by stage 0's delay, so the FLD samples taps 1, 2 and 4, and the model uses those taps with an advance of one stage delay. Stage 0 takes 19.8 ps against 24.7 to 27.4 ps for a line stage at tt, so the advance is about three quarters of a stage and the window moves to about 0.84 to 1.45 (B17). Open.
+     - logic bench (model with taps 1, 2 and 4); FLD block bench; pending: fld-window-bench (doc/notes/fld-window-advance.md)
    * - A5
      - Two workers per bench oversubscribe the cores, the loop bench exceeded 30 minutes and CI's time was understated.
      - serious

@@ -49,7 +49,7 @@ class Bbpd:
 
 
 class Fld:
-    """Samples the listed taps at the instant that leads tap 0 by delta."""
+    """Samples the listed taps at the instant that runs ahead of tap 0 by delta."""
 
     def __init__(self, params):
         self.taps = params.fld_taps

@@ -99,8 +99,8 @@ class LoopParams:
 
     # false-lock detector: taps in the order of the RTL's fld bus (MSB first), and how far the
     # sampling instant is ahead of tap 0, fixed plus a number of stage delays. refc leaves the
-    # clock input with stage 0's input, so it leads tap 0 by stage 0's delay, and the FLD samples
-    # taps 1, 2 and 4 (the plan's table, worked for taps 2, 3 and 5 with no lead). Stage 0 is
+    # clock input with stage 0's input, so it runs ahead of tap 0 by stage 0's delay, and the FLD samples
+    # taps 1, 2 and 4 (the plan's table, worked for taps 2, 3 and 5 with no advance). Stage 0 is
     # driven at full swing and took 0.76 of a line stage's delay (19.78 ps against a mean of
     # 25.88 ps for stages 1 to 8, line deck, tt, coarse 8, fine 21, 4.8 GHz); the flip-flop's
     # aperture offset is not in this figure.

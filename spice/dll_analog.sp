@@ -40,9 +40,9 @@ xfld5 vss vdd flb5 fl5 INVx2_ASAP7_75t_L
 xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line
 
 * detectors and divider
-* The BBPD compares tap 8 with tap 0 through dll_refbuf's matched buffers. refc leads tap 0 by
+* The BBPD compares tap 8 with tap 0 through dll_refbuf's matched buffers. refc runs ahead of tap 0 by
 * about one stage delay, so the FLD samples taps 1, 2 and 4 where the plan's table was worked for
-* taps 2, 3 and 5 with no lead; its outputs keep the controller's names q2, q3 and q5.
+* taps 2, 3 and 5 with no advance; its outputs keep the controller's names q2, q3 and q5.
 xrefbuf t0p t0n t8p t8n bbclk dp dn vdd vss dll_refbuf
 xbbpd bbclk dp dn early vdd vss dll_bbpd
 xfld refc t1p t2p t4p q2 q3 q5 vdd vss dll_fld

@@ -62,14 +62,14 @@ def _stepped_to_250(params):
 
 
 def test_frequency_step_reads_short_inside_the_window():
-    # the plan's table: a lead of one stage delay puts D/T = 0.83 inside the window (0.8 to 4/3)
+    # the plan's table: an advance of one stage delay puts D/T = 0.83 inside the window (0.8 to 4/3)
     edges = _stepped_to_250(dataclasses.replace(LoopParams(), fld_delta_stages=1.0))
     assert all(edge.bbpd == 1 for edge in edges)
     assert all(fld_decision(edge.fld) == "window" for edge in edges)
 
 
 def test_stage0_lead_moves_the_windows_lower_edge_above_the_same_step():
-    # refc leads tap 0 by 0.76 of a stage (the default), so the lower edge moves to about 0.84
+    # refc runs ahead of tap 0 by 0.76 of a stage (the default), so the lower edge moves to about 0.84
     # and the same step reads too short
     edges = _stepped_to_250(LoopParams())
     assert all(fld_decision(edge.fld) == "short" for edge in edges)

@@ -29,7 +29,7 @@ Every run with the regulator starts from its loaded operating point, a DC soluti
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run in a clean clone of commit e1d3d0b (stage 0 and dll_refbuf), which took 121 minutes and ended SIGNOFF OPEN with lock_typical, power and both logic rows met. The commits after it add the BBPD and FLD block benches, fallback attempts for the regulator's operating point (tried only where every earlier attempt fails, so tt and ss start the same way) and the model's FLD lead; "design run" names a `signoff sim` of one bench at one corner on the final commit.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run in a clean clone of commit e1d3d0b (stage 0 and dll_refbuf), which took 121 minutes and ended SIGNOFF OPEN with lock_typical, power and both logic rows met. The commits after it add the BBPD and FLD block benches, fallback attempts for the regulator's operating point (tried only where every earlier attempt fails, so tt and ss start the same way) and the model's FLD advance; "design run" names a `signoff sim` of one bench at one corner on the final commit.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Other figures of the same CI run (loop bench at 4.8 GHz):
 
 Stage 1 now sits among stages 2 to 8 (V1); the spacing still repeats every four stages by up to 2.7 ps at tt, which the mismatch bench's seed 0 will measure against the row. At tt the settling run dithered on fine 19 and 20 and the whole IP's BBPD turned between 18 and 19, one code away, which the bench finds by holding the codes either side of the dither; the static phase error of 1.31 ps is the mean there and sits on the BBPD's own offset (+1.25 ps in the BBPD bench). At ss the settling run locked ten codes from where the transistors would, so the behavioural fit at ss is wrong by about 5 ps, and the loop bench ran out of its 120 minutes looking further; at ff the threshold lay just above the codes of ip0 and the further run was cut by the time limit.
 
-The BBPD bench (benches/bbpd.py, `signoff sim signoff/dll.toml bbpd --corner C`) drives the detector as dll_analog does: two copies of the clock input, each driving a line stage on the regulator and the DAC, one with its source edges moved by a skew swept from -4 to +6 ps and back in 0.25 ps steps, both through dll_refbuf into dll_bbpd. Its hysteresis was under 0.51 ps at every corner. The FLD bench (benches/fld.py) is built the same way, with refc from the clock input and taps 1, 2 and 4 from line stages whose clocks are delayed by k D/8. Its design runs at 3.2 GHz (tt, ss and ff) turned from too short to the window near D/T 0.88 to 0.96 and read too short above 1.79 to 1.84, and the bench fails its own check there: it holds refc's lead at coarse 8's while D comes from the source delays, whereas in the IP the lead scales with the code. refc leads tap 0 by stage 0's delay, about three quarters of a stage, so the window's edges move (B17, doc/notes/fld-window-lead.md).
+The BBPD bench (benches/bbpd.py, `signoff sim signoff/dll.toml bbpd --corner C`) drives the detector as dll_analog does: two copies of the clock input, each driving a line stage on the regulator and the DAC, one with its source edges moved by a skew swept from -4 to +6 ps and back in 0.25 ps steps, both through dll_refbuf into dll_bbpd. Its hysteresis was under 0.51 ps at every corner. The FLD bench (benches/fld.py) is built the same way, with refc from the clock input and taps 1, 2 and 4 from line stages whose clocks are delayed by k D/8. Its design runs at 3.2 GHz (tt, ss and ff) turned from too short to the window near D/T 0.88 to 0.96 and read too short above 1.79 to 1.84, and the bench fails its own check there: it holds refc's advance at coarse 8's while D comes from the source delays, whereas in the IP the advance scales with the code. refc runs ahead of tap 0 by stage 0's delay, about three quarters of a stage, so the window's edges move (B17, doc/notes/fld-window-advance.md).
 
 The fine-step figure comes from the bit weights of the slowest lock band, measured in one run that steps the fine code every 0.9 ns while vreg still drifts from its operating point, so the small weights come out wrong and the largest step derived from them is not the line's.
 

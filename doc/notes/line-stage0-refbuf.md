@@ -4,7 +4,7 @@
 Stage 1 was driven by the clock input's full-swing drivers and took 19.6 ps against 25.2 to 28.2 ps for stages 2 to 8 (line bench, CI, tt, 4.8 GHz). The BBPD was clocked by refc and compared it with tap 8, so its threshold moved with the load on refp/refn: on the whole IP it sat near -4 ps, while the settling run, whose behavioural line loads refp/refn with nothing, held the line near -1.3 ps (see "Whole IP's detector threshold sits 4 ps before the settling run's").
 
 ## Fix
-dll_line now starts with stage 0, a line stage on vreg and vbn with its fine bank, driven by refp/refn; tap 0 is its output and carries a spine buffer input for the lane it doesn't have. dll_refbuf takes tap 0 to the BBPD's clock and tap 8 to its data through identical buffers with identical loads, and refc stays at the clock input for the FLD and the divider. refc now leads tap 0 by stage 0's delay, so the FLD samples taps 1, 2 and 4. The regulator's pass device went from 1440 to 1600 fins for ten stages on vreg against the replica branch's three.
+dll_line now starts with stage 0, a line stage on vreg and vbn with its fine bank, driven by refp/refn; tap 0 is its output and carries a spine buffer input for the lane it doesn't have. dll_refbuf takes tap 0 to the BBPD's clock and tap 8 to its data through identical buffers with identical loads, and refc stays at the clock input for the FLD and the divider. refc now runs ahead of tap 0 by stage 0's delay, so the FLD samples taps 1, 2 and 4. The regulator's pass device went from 1440 to 1600 fins for ten stages on vreg against the replica branch's three.
 
 Run of one code with the regulator in (tt, coarse 8, fine 21, 4.8 GHz, design run of the line deck): stage 0 19.78 ps, stages 1 to 8 25.18, 26.29, 27.35, 24.70, 25.07, 26.28, 27.30, 24.88 ps. Stage 1 now sits among the others. The remaining pattern (stages 3 and 7 slow, 4 and 8 fast) repeats every four stages, half a period at 4.8 GHz; it is not explained yet, and the mismatch bench's seed 0 is where it will be measured.
 
