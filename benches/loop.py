@@ -158,10 +158,8 @@ def main():
     preset_fine = min(centre + WARM_OFFSET, 63)
     start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "settling_op",
                                       guess=fit_start)
-    presets = dict(start) | {f"bl_x{k}": 0.0 for k in range(1, 9)}
-    presets |= {"t0p": 0.0, "t0n": start["vreg"], "s1p": 0.0, "s1n": start["vreg"]}
     setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=preset_fine,
-                           transistors={"clkin", "drivers", "dac", "ldo", "bbpd", "fld"}, presets=presets)
+                           transistors={"clkin", "drivers", "dac", "ldo", "bbpd", "fld"}, presets=dict(start))
     settle = settling.run(setup, fit, corner, folder)
     print(f"settling_locked = {int(settle.locked)}")
     print(f"settling_locked_ns = {settle.locked_at * 1e9 if settle.locked else 0:.4g}")

@@ -153,6 +153,9 @@ def deck(setup, fit, corner, vvp):
     # starts from the regulator's loaded operating point, and reset covers the rest settling.
     if setup.presets:
         text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in setup.presets.items()))
+    # stage 0 and the stand-in for stage 1 at rest, low on p, at the preset vreg on n
+    rest = setup.presets.get("vreg", 0.6)
+    text.append(".ic " + " ".join(f"v({node}p)=0 v({node}n)={rest:.5g}" for node in ("t0", "s1")))
 
     # run and record
     saved = ["v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)", *(f"v({name})" for name in COSIM_OUTPUTS)]

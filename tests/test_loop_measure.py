@@ -205,3 +205,26 @@ def test_further_codes_follow_the_votes():
     assert loop.further_codes(_votes({30: 1.0, 31: 0.0})) == []
     assert loop.further_codes(_votes({62: 1.0, 63: 1.0})) == []
     assert loop.further_codes(_votes({1: 0.0, 2: 0.0})) == [0]
+
+
+def test_settling_deck_starts_stage0_and_its_load_at_rest(tmp_path, monkeypatch):
+    import types
+    from dllbench.behaviour import LineFit
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / key.lower()
+        path.write_text("* empty\n")
+        monkeypatch.setenv(key, str(path))
+    fit = LineFit(coarse0=8, d0_ps=200.0, weights_ps=[0.5 * (1 << j) for j in range(6)], band_step_ps=8.0, vreg0=0.6)
+    setup = settling.Setup(frequency=4.8e9, preset_coarse=8, preset_fine=20, transistors={"clkin", "dac", "ldo"},
+                           presets={"vreg": 0.605, "vbn": 0.35})
+    text, _ = settling.deck(setup, fit, types.SimpleNamespace(vdd=0.7), "h.vvp")
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(".ic "):
+            for item in line.split()[1:]:
+                node, value = item.split("=")
+                assert node not in values, f"{node} preset twice"
+                values[node] = float(value)
+    assert values["v(t0p)"] == 0 and values["v(s1p)"] == 0
+    assert values["v(t0n)"] == pytest.approx(0.605) and values["v(s1n)"] == pytest.approx(0.605)
+    assert values["v(vbn)"] == pytest.approx(0.35) and values["v(bl_x8)"] == 0
