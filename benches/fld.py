@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""FLD block bench: both edges of the window, D/T 0.8 and 4/3, at 3.2 and 4.8 GHz, driven as in dll_analog.
-
-refc comes from the clock input, which also drives the stage that gives tap 0, and clocks the FLD
-and the divider as in the IP. Taps 1, 2 and 4 each come from a line stage driven by a copy of the
-clock input whose source edges are delayed by k D/8 (folded into one period) for the cycle's D/T,
-so each tap has a line stage's edge and a tap's load: a next stage with its bank, a spine buffer
-input, the FLD's D pin on p and a D-pin dummy on n. vbn comes from dll_dac and vreg from dll_ldo,
-started from its loaded operating point, and a current-controlled source draws the two line stages
-the bench doesn't hold. D/T is swept up and down across each edge, one cycle each, after 2 ns at
-D/T = 1; the edge is read against D/T measured from tap 4."""
+"""FLD block bench: both edges of the window at 3.2 and 4.8 GHz, driven as dll_analog drives the FLD."""
 
 import sys
 from pathlib import Path
@@ -17,41 +8,40 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dllbench import bbpd, fld, measure, ngspice, regulator  # noqa: E402
+from dllbench import bbpd, fld, line, measure, ngspice, regulator  # noqa: E402
 
-COARSE = 8
 FINE = 32
 FREQUENCIES = (("3g2", 3.2e9), ("4g8", 4.8e9))
-LOWER = (0.75, 1.00, 0.01)
-UPPER = (1.30, 1.90, 0.02)
-MISSING_STAGES = 2 / 8
+
+# Each edge is swept at the coarse code whose line delay at fine 32 is nearest the edge's D, so
+# refc's advance over tap 0 (stage 0's delay) scales with D as in the IP. The first code is
+# guessed from the line's 214 ps at coarse 8 (line bench, tt); every run then measures a line
+# stage at its code, and a run whose code is more than two codes from the nearest to the edge it
+# found is repeated once at that code. One code moves the lower edge by under 0.01 of D/T.
+# An edge is read against D/T from the tap whose sample turns there (tap 4 below, tap 2 above),
+# because the stages share vreg and each one's delay moves by a few ps with where the others switch.
+# The samplers keep their last decision over about 7 ps of tap time, which tap 2 turns into
+# 0.1 to 0.2 of D/T at the upper edge, so that sweep spans more.
+EDGES = (("low", (0.74, 1.00, 0.02), fld.SHORT, fld.WINDOW, 4, 0.88),
+         ("high", (1.30, 1.70, 0.02), fld.WINDOW, fld.LONG, 2, 1.50))
+GUESS_CODE, GUESS_DELAY = 8, 214e-12
 LINE_CURRENT = 0.9e-3
+CURRENT_FREQUENCY = 4.8e9
+
+# The bench holds stage 0, the three tap stages, the stage after each and one more after tap 0's
+# next stage (nine stages); the line's tenth is drawn from vreg by a current-controlled source.
+MISSING_STAGES = 1 / 9
 
 
-SETTLE_CYCLES = 3
-
-
-def schedule(period):
-    """D/T of every cycle: a warm start at 1, then the sweeps across the lower and the upper edge,
-    each after SETTLE_CYCLES at its first D/T, because the first cycle after a jump of the taps'
-    delays reads out of order. Returns the D/T of every cycle and the first cycle and length of
-    each sweep."""
-    warm = bbpd.warm_cycles(period)
-    lower, upper = fld.sweep(*LOWER), fld.sweep(*UPPER)
-    cycles = np.concatenate([np.ones(warm), np.full(SETTLE_CYCLES, lower[0]), lower,
-                             np.full(SETTLE_CYCLES, upper[0]), upper])
-    first_lower = warm + SETTLE_CYCLES
-    first_upper = first_lower + lower.size + SETTLE_CYCLES
-    return cycles, (first_lower, lower.size), (first_upper, upper.size)
-
-
-def deck(corner, period, dts, start):
+def deck(corner, coarse, period, dts, start):
     vdd = corner.vdd
-    stop = bbpd.START + (len(dts) + 1) * period
+    stop = bbpd.START + (len(dts) + 2) * period
     text = ["* FLD window", *ngspice.header_lines(),
             "vdd vdd 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u", "ven en 0 {vdd}"]
-    delays = [fld.tap_delays(dt, period) for dt in dts]
-    sources = {"0": [0.0] * len(dts)} | {str(k): [d[i] for d in delays] for i, k in enumerate(fld.TAPS)}
+
+    # clock input copies, the taps' clocks delayed by k D/8
+    delays = [fld.tap_delays(dt, period) for dt in [*dts, dts[-1], dts[-1]]]
+    sources = {"0": [0.0] * len(delays)} | {str(k): [d[i] for d in delays] for i, k in enumerate(fld.TAPS)}
     for tap, skews in sources.items():
         text += bbpd.clock_source(f"ck{tap}", (f"ck{tap}_src_p", f"ck{tap}_src_n"), vdd, period, skews)
         text += [f"xck{tap}p1 0 vdd ck{tap}_src_p ck{tap}_mid_p INVx2_ASAP7_75t_L",
@@ -62,7 +52,7 @@ def deck(corner, period, dts, start):
         if tap != "0":
             text.append(f"Crefc{tap} refc{tap} 0 {{4f*cfac}}")
 
-    text += regulator.bias_lines(vdd, COARSE, FINE, "ref0p ref0n", MISSING_STAGES)
+    text += regulator.bias_lines(vdd, coarse, FINE, "ref0p ref0n", MISSING_STAGES)
     banks = " ".join(f"fd{j}" for j in range(6))
 
     # taps 0, 1, 2 and 4, each a line stage loaded as a tap
@@ -75,6 +65,13 @@ def deck(corner, period, dts, start):
                  f"xsp{tap} t{tap}p t{tap}n sp{tap}p sp{tap}n vdd 0 dll_spinebuf",
                  f"xd{tap}n t{tap}n vdd 0 dll_tapload",
                  f"Cw_t{tap}p t{tap}p 0 {{cwire}}", f"Cw_t{tap}n t{tap}n 0 {{cwire}}"]
+
+    # Tap 0's next stage is loaded as a tap too, so its delay is a line stage's at this code.
+    text += ["xsn0 n0p n0n snp snn vdd 0 dll_spinebuf",
+             "xm0 n0p n0n m0p m0n vbn vst 0 dll_stage", f"xmf0 m0p m0n {banks} 0 dll_fine",
+             "xmd0p m0p vdd 0 dll_tapload", "xmd0n m0n vdd 0 dll_tapload",
+             "Cw_n0p n0p 0 {cwire}", "Cw_n0n n0n 0 {cwire}"]
+
     text += ["xd0p t0p vdd 0 dll_tapload",
              "xfld refc0 t1p t2p t4p q2 q3 q5 vdd 0 dll_fld", "xdiv refc0 lclk vdd 0 dll_div8",
              "Cw_refc refc0 0 {cwire}", "Cq2 q2 0 {1f*cfac}", "Cq3 q3 0 {1f*cfac}", "Cq5 q5 0 {1f*cfac}",
@@ -82,38 +79,91 @@ def deck(corner, period, dts, start):
 
     presets = dict(start) | {"vst": start["vreg"]}
     presets |= {f"t{tap}p": 0.0 for tap in sources} | {f"t{tap}n": start["vreg"] for tap in sources}
+    presets |= {"n0p": 0.0, "n0n": start["vreg"], "m0p": 0.0, "m0n": start["vreg"]}
     text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in presets.items()))
-    saved = ["v(t0p)", "v(t0n)", "v(t4p)", "v(t4n)", "v(refc0)", "v(q2)", "v(q3)", "v(q5)"]
-    text += [".options method=trap abstol=1e-9", f".save {' '.join(saved)}", ".control", "set wr_singlescale",
-             "set wr_vecnames", "set numdgt=12", f"tran 0.5p {stop:.6g} 0 1p uic", f"wrdata fld.txt {' '.join(saved)}",
-             "quit", ".endc", ".end"]
+    saved = ["v(t0p)", "v(t0n)", "v(t2p)", "v(t2n)", "v(t4p)", "v(t4n)", "v(n0p)", "v(n0n)", "v(refc0)", "v(q2)", "v(q3)", "v(q5)"]
+    text += [".options method=trap abstol=1e-9", f".save {' '.join(saved)}", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"tran 0.5p {stop:.6g} 0 1p uic",
+             f"wrdata fld.txt {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(text), saved
+
+
+def sweep_edge(corner, coarse, period, sweep, below, above, tap, folder, guess):
+    """One run across one edge. Returns its turns up and down (NaN where the edge can't be read,
+    with the reason), the mean line stage and advance (s) and the regulator's operating point."""
+    current = LINE_CURRENT * CURRENT_FREQUENCY * period
+    start = regulator.operating_point(corner, coarse, current, folder / "op", guess=guess)
+    dts = fld.sweep(*sweep)
+    warm = bbpd.warm_cycles(period)
+    text, saved = deck(corner, coarse, period, np.concatenate([np.full(warm, dts[0]), dts]), start)
+    ngspice.run_deck(text, "fld", folder)
+    data = ngspice.read_wrdata(folder / "fld.txt", saved)
+    t = data["time"]
+
+    starts = bbpd.cycle_starts(period, dts.size, warm)
+    tap0 = fld.tap_rises(t, data["v(t0p)"], data["v(t0n)"], period, starts)
+    read = fld.samples(t, data["v(refc0)"], [data["v(q2)"], data["v(q3)"], data["v(q5)"]], corner.vdd, period, tap0)
+    measured = fld.measured_dts(t, data[f"v(t{tap}p)"], data[f"v(t{tap}n)"], tap, period, tap0)
+    stage = float(np.mean(fld.stage_delays(t, data["v(n0p)"], data["v(n0n)"], period, tap0)))
+    advance = float(np.mean(fld.advances(t, data["v(refc0)"], corner.vdd, period, tap0)))
+    # A sweep at a code far from the edge can read a third decision, so the run still gives its stage.
+    try:
+        turns, error = fld.edge(measured, [fld.decision(*sample) for sample in read], below, above), ""
+    except measure.MeasureError as failed:
+        turns, error = (np.nan, np.nan), str(failed)
+    return turns, error, stage, advance, start
 
 
 def main():
     corner = ngspice.corner()
-    start = regulator.operating_point(corner, COARSE, LINE_CURRENT, Path(corner.folder) / "op")
+    root = Path(corner.folder)
+    tails = {code: bias["tail_a"] for code, bias in line.dac_bias(range(32), root / "bias").items()}
+    measured = {}
+
+    # The plain operating point fails at some codes after minutes of stepping, while a start
+    # from the bias nodes' usual values converges at once, so that start is tried first.
+    guess = regulator._typical_guess(corner.vdd)
+    faults = []
     for label, frequency in FREQUENCIES:
         period = 1 / frequency
-        folder = Path(corner.folder) / label
-        dts, lower, upper = schedule(period)
-        text, saved = deck(corner, period, dts, start)
-        ngspice.run_deck(text, "fld", folder)
-        data = ngspice.read_wrdata(folder / "fld.txt", saved)
-        edges = []
-        for (first, count), below, above in ((lower, fld.SHORT, fld.WINDOW), (upper, fld.WINDOW, fld.LONG)):
-            starts = bbpd.cycle_starts(period, count, first)
-            read = fld.samples(data["time"], data["v(refc0)"], [data["v(q2)"], data["v(q3)"], data["v(q5)"]],
-                               corner.vdd, period, starts)
-            measured = fld.measured_dts(data["time"], data["v(t0p)"], data["v(t0n)"], data["v(t4p)"], data["v(t4n)"],
-                                        period, starts)
-            edges.append(fld.edge(measured, [fld.decision(*sample) for sample in read], below, above))
-        (low_edge, low_hysteresis), (high_edge, high_hysteresis) = edges
-        ngspice.print_figure(f"window_low_{label}", low_edge)
-        ngspice.print_figure(f"window_high_{label}", high_edge)
-        ngspice.print_figure(f"hysteresis_low_{label}", low_hysteresis)
-        ngspice.print_figure(f"hysteresis_high_{label}", high_hysteresis)
+        edges = {}
+        for name, sweep, below, above, tap, expected in EDGES:
+            coarse = fld.nearest_code(expected * period, tails, measured or {GUESS_CODE: GUESS_DELAY})
+            runs = {}
+            try:
+                while True:
+                    folder = root / f"{label}_{name}_c{coarse}"
+                    runs[coarse] = sweep_edge(corner, coarse, period, sweep, below, above, tap, folder, guess)
+                    turns, error, stage, _, guess = runs[coarse]
+                    measured[coarse] = 8 * stage
+                    edge = np.mean(turns) if not error else expected
+                    nearest = fld.nearest_code(edge * period, tails, measured)
+                    if abs(nearest - coarse) <= 2 or len(runs) > 1:
+                        break
+                    coarse = nearest
+            except measure.MeasureError as failed:
+                error = str(failed)
+            if error:
+                faults.append(f"{label} {name} edge at coarse {coarse}: {error}")
+                edges[name] = (np.nan, np.nan)
+                continue
+            turns, _, stage, advance, _ = runs[coarse]
+            edges[name] = turns
+            found = np.mean(turns)
+            ngspice.print_figure(f"window_{name}_{label}", found)
+            ngspice.print_figure(f"window_{name}_up_{label}", turns[0])
+            ngspice.print_figure(f"window_{name}_down_{label}", turns[1])
+            ngspice.print_figure(f"coarse_{name}_{label}", coarse)
+            ngspice.print_figure(f"stage_ps_{name}_{label}", stage * 1e12)
+            ngspice.print_figure(f"advance_ps_{name}_{label}", advance * 1e12)
+            ngspice.print_figure(f"line_over_edge_{name}_{label}", 8 * stage / (found * period))
+
+            # how far the flip-flops sample after refc, from where the tap's falling edge met the sample
+            ngspice.print_figure(f"aperture_ps_{name}_{label}", (found * tap / 8 * period + advance - period / 2) * 1e12)
+        faults += fld.window_faults(label, edges["low"], edges["high"])
     ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
+    if faults:
+        raise measure.MeasureError("; ".join(faults))
 
 
 if __name__ == "__main__":

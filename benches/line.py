@@ -91,27 +91,25 @@ def main():
     _, f_high = measure.range_ghz(seconds[-1:])
     overlap = measure.band_overlap_pct([(coarse, *table[coarse]) for coarse in lock], LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
 
-    # Bit weights and carries of the slowest lock band, where the fine step is largest.
+    # Carries and bit weights of the slowest lock band, whose steps are the largest
     slowest = lock[0]
-    fines = [0] + [1 << bit for bit in range(line.FINE_BITS)] + [31, 32]
     short, long = table[slowest]
-    frequencies = [1e12 / (short + fine / FINE_TOP * (long - short)) for fine in fines]
-    start = regulator.operating_point(corner, slowest, current_estimate(slowest, frequencies[0]), folder / f"weights_{slowest}",
+    folder_weights = folder / f"weights_{slowest}"
+    start = regulator.operating_point(corner, slowest, current_estimate(slowest, 1e12 / short), folder_weights,
                                       guess=previous_op.get("last"))
-    run = line.line_delays([(slowest, fine) for fine in fines], frequencies, folder / f"weights_{slowest}",
-                           longest_ps=long * 1.1 + MARGIN_PS, start={slowest: start})
-    measured = dict(zip(fines, run["delays_ps"]))
-    weights = [measured[1 << bit] - measured[0] for bit in range(line.FINE_BITS)]
-    largest, code = measure.fine_steps_from_weights(measured[0], weights)
-    carry = measured[32] - measured[31]
-    print(f"# band {slowest} bit weights ps: " + " ".join(f"{weight:.3f}" for weight in weights)
-          + f", largest step {largest:.3f} ps after fine {code}, carry 31 to 32 measured {carry:.3f} ps", file=sys.stderr)
-    steps = [largest, abs(carry)]
+    weights = line.fine_weights(slowest, table[slowest], folder_weights, start, longest_ps=long * 1.1 + MARGIN_PS)
+    step, code = measure.largest_fine_step(weights["weights_ps"], weights["carries_ps"])
+    zeros = [delay for fine, delay in zip(weights["codes"], weights["delays_ps"]) if fine == 0]
+    print(f"# band {slowest} carries ps: " + " ".join(f"{top - 1}-{top} {carry:.3f}" for top, carry in weights["carries_ps"].items())
+          + ", bit weights ps: " + " ".join(f"{weight:.3f}" for weight in weights["weights_ps"])
+          + f", largest step {step:.3f} ps after fine {code}", file=sys.stderr)
+    print(f"# band {slowest} fine 0 from {zeros[0]:.2f} to {zeros[-1]:.2f} ps, vreg "
+          f"{min(weights['vreg_v']):.4f} to {max(weights['vreg_v']):.4f} V over the settings", file=sys.stderr)
 
     ngspice.print_figure("f_low_ghz", f_low)
     ngspice.print_figure("f_high_ghz", f_high)
     ngspice.print_figure("band_overlap_pct", overlap)
-    ngspice.print_figure("fine_step_ps", max(steps))
+    ngspice.print_figure("fine_step_ps", step)
 
     # vreg and the line current near lock at both ends of the range
     for label, frequency in (("3g2", 3.2e9), ("4g8", 4.8e9)):

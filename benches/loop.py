@@ -166,26 +166,6 @@ def main():
     print(f"settling_vreg_v = {settle.final['vreg']:.4g}")
     print(f"dither_span = {settle.dither_span}")
 
-    # The model on the same fit and the same warm start through the same harness. Its record is cut
-    # as long after LOCKED as the settling run's, because the dither mean is taken over that part.
-    # A comparison that can't be made leaves model_error_pct out, which fails its row, and the
-    # transistor runs go on.
-    if settle.locked:
-        try:
-            times, fines, track_ns, locked_ns = trace_from_settling(settle.trace)
-            settling_ns = settling_time_ns(times, fines, track_ns, locked_ns)
-            params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
-                                           fit.vreg0)
-            modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
-                                                          wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
-                                                          build_dir=Path(folder) / "model"))
-            model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + times[-1] - locked_ns)
-            print(f"settling_time_ns = {settling_ns:.4g}")
-            print(f"model_settling_time_ns = {model_ns:.4g}")
-            print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")
-        except (ValueError, CompareError) as error:
-            print(f"# no model comparison: {error}", file=sys.stderr)
-
     # Whole IP at each dither code and at the codes either side. The fit's runs at fine 0 and 63 of
     # the lock band are the preset errors of each sign: the detector must vote early at the one
     # and late at the other. The LSB is near 0.6 ps, finer than the behavioural line's fit to the
@@ -214,6 +194,7 @@ def main():
     short, long = fit_runs[0], fit_runs[63]
     signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
     pair = threshold_pair(runs)
+    static = None
     print(f"bracketed = {int(bracket(runs, fines))}")
     print(f"threshold_found = {int(pair is not None)}")
     print(f"divide_ratio = {whole.divide:.4g}")
@@ -225,6 +206,28 @@ def main():
         static = measure.weighted_mean({fine: runs[fine].phase_error_ps for fine in pair}, weights)
         print(f"static_phase_error_ps = {abs(static):.4g}")
         print(f"static_phase_error_signed_ps = {static:.4g}")
+
+    # The model on the same fit and the same warm start through the same harness, with the BBPD's
+    # offset where the whole IP's detector turns. Its record is cut as long after LOCKED as the
+    # settling run's, because the dither mean is taken over that part. A comparison that can't be
+    # made leaves model_error_pct out, which fails its row.
+    if settle.locked:
+        try:
+            times, codes, track_ns, locked_ns = trace_from_settling(settle.trace)
+            settling_ns = settling_time_ns(times, codes, track_ns, locked_ns)
+            params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
+                                           fit.vreg0, bbpd_offset_ps=static)
+            modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
+                                                          wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
+                                                          build_dir=Path(folder) / "model"))
+            model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + times[-1] - locked_ns)
+            print(f"model_bbpd_offset_ps = {params.bbpd_offset_ps:.4g}")
+            print(f"settling_time_ns = {settling_ns:.4g}")
+            print(f"model_settling_time_ns = {model_ns:.4g}")
+            print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")
+        except (ValueError, CompareError) as error:
+            print(f"# no model comparison: {error}", file=sys.stderr)
+
     print(f"power_mw = {whole.power_mw:.4g}")
     print(f"vreg_v = {whole.vreg:.4g}")
     print(f"locked = {int(settle.locked and pair is not None and signs and abs(whole.divide - 8) < 1e-9)}")

@@ -6,6 +6,7 @@ from . import measure
 
 SHORT, WINDOW, LONG = "short", "window", "long"
 TAPS = (1, 2, 4)
+BBPD_RANGE = (0.5, 1.5)
 
 
 def decision(q2, q3, q5):
@@ -26,19 +27,74 @@ def sweep(low, high, step):
     return np.concatenate([up, up[::-1]])
 
 
-def samples(t, refc, q, vdd, period, starts):
-    """Per cycle from each start: the three samples (q2, q3, q5) read half a period after refc rises."""
-    rises = measure.crossings(t, refc, vdd / 2, "rise")
+def tap_rises(t, p, n, period, starts):
+    """Per cycle: the tap's first rising crossing within half a period of the cycle's start."""
+    rises = measure.diff_crossings(t, p, n, "rise")
     found = []
     for start in starts:
-        c = rises[(rises > start) & (rises < start + period)]
+        a = rises[(rises > start) & (rises < start + period / 2)]
+        if not a.size:
+            raise measure.MeasureError(f"cycle from {start * 1e9:.3f} ns: no tap edge")
+        found.append(a[0])
+    return np.asarray(found)
+
+
+def samples(t, refc, q, vdd, period, tap0):
+    """Per cycle: the three samples (q2, q3, q5) taken by the first refc edge after the cycle's tap 0 edge.
+
+    refc runs ahead of tap 0, so the refc edge of the cycle itself samples the taps of the cycle
+    before. The next one sees this cycle's taps wherever a tap lags its refc edge by under a
+    period, which holds at both edges of the window. The flip-flops are read half a period later."""
+    rises = measure.crossings(t, refc, vdd / 2, "rise")
+    found = []
+    for edge in tap0:
+        c = rises[(rises > edge) & (rises < edge + period)]
         if not c.size:
-            raise measure.MeasureError(f"cycle from {start * 1e9:.3f} ns: no refc edge")
+            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no refc edge in the next period")
         when = c[0] + period / 2
         if when > t[-1]:
-            raise measure.MeasureError(f"cycle from {start * 1e9:.3f} ns: the run ends before the samples")
+            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: the run ends before the samples")
         found.append(tuple(bool(np.interp(when, t, wave) > vdd / 2) for wave in q))
     return found
+
+
+def measured_dts(t, tp, tn, tap, period, tap0):
+    """Per cycle: D/T from the rising crossing of tap number tap after tap 0's, as tap k lies k D/8
+    after tap 0 (the tap within a period of tap 0)."""
+    if tap not in TAPS:
+        raise measure.MeasureError(f"tap {tap!r} is not one the FLD samples")
+    rises = measure.diff_crossings(t, tp, tn, "rise")
+    found = []
+    for edge in tap0:
+        b = rises[(rises > edge) & (rises < edge + period)]
+        if not b.size:
+            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no tap {tap} edge within a period")
+        found.append(8 * (b[0] - edge) / (tap * period))
+    return np.asarray(found)
+
+
+def advances(t, refc, vdd, period, tap0):
+    """Per cycle: how far refc's rising edge runs ahead of tap 0's (s)."""
+    rises = measure.crossings(t, refc, vdd / 2, "rise")
+    found = []
+    for edge in tap0:
+        c = rises[(rises < edge) & (rises > edge - period)]
+        if not c.size:
+            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no refc edge in the period before")
+        found.append(edge - c[-1])
+    return np.asarray(found)
+
+
+def stage_delays(t, np_, nn, period, tap0):
+    """Per cycle: delay of the line stage that tap 0 drives, from tap 0's rising crossing to its output's (s)."""
+    rises = measure.diff_crossings(t, np_, nn, "rise")
+    found = []
+    for edge in tap0:
+        b = rises[(rises > edge) & (rises < edge + period / 2)]
+        if not b.size:
+            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: the next stage has no edge")
+        found.append(b[0] - edge)
+    return np.asarray(found)
 
 
 def edge(dts, decisions, below, above):
@@ -46,7 +102,7 @@ def edge(dts, decisions, below, above):
 
     The first half of dts must rise and the second fall. In each half every cycle must read below
     under one point and above over it; the edge of a half is the midpoint of the two D/T either
-    side. Returns (mean of the halves, up half less down half)."""
+    side. Returns the turn on the sweep up and the turn on the sweep down."""
     dts = np.asarray(dts, dtype=float)
     if dts.size != len(decisions) or dts.size < 4 or dts.size % 2:
         raise measure.MeasureError(f"{dts.size} D/T values and {len(decisions)} decisions")
@@ -64,20 +120,56 @@ def edge(dts, decisions, below, above):
             raise measure.MeasureError(f"the decision does not turn once from {below} to {above} ({len(flips)} changes)")
         k = flips[0]
         found.append(0.5 * (values[k] + values[k + 1]))
-    return 0.5 * (found[0] + found[1]), found[0] - found[1]
+    return found[0], found[1]
 
 
-def measured_dts(t, t0p, t0n, t4p, t4n, period, starts):
-    """Per cycle: D/T from tap 4's rising crossing after tap 0's (tap 4 is D/2 after tap 0, D/T under 2)."""
-    tap0 = measure.diff_crossings(t, t0p, t0n, "rise")
-    tap4 = measure.diff_crossings(t, t4p, t4n, "rise")
-    found = []
-    for start in starts:
-        a = tap0[(tap0 > start) & (tap0 < start + period / 2)]
-        if not a.size:
-            raise measure.MeasureError(f"cycle from {start * 1e9:.3f} ns: no tap 0 edge")
-        b = tap4[(tap4 > a[0]) & (tap4 < a[0] + period)]
-        if not b.size:
-            raise measure.MeasureError(f"cycle from {start * 1e9:.3f} ns: no tap 4 edge within a period of tap 0")
-        found.append(2 * (b[0] - a[0]) / period)
-    return np.asarray(found)
+def nearest_code(target, tails, measured):
+    """Coarse code whose line delay is nearest target.
+
+    tails maps each coarse code to its tail current (a higher code draws more and runs shorter),
+    and measured maps the codes run so far to their line delays. One measured code scales the
+    delay inversely with the current; two or more fit a delay of a + b / current, since the
+    longest codes run slower than that scaling gives."""
+    if not tails:
+        raise measure.MeasureError("no tail currents")
+    codes = sorted(tails)
+    currents = np.array([tails[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise measure.MeasureError(f"a tail current is not positive: {currents}")
+    if np.any(np.diff(currents) <= 0):
+        raise measure.MeasureError("the tail current does not rise with the coarse code")
+    if not measured:
+        raise measure.MeasureError("no measured code")
+    for code, delay in measured.items():
+        if code not in tails:
+            raise measure.MeasureError(f"no tail current at the measured code {code}")
+        if not np.isfinite(delay) or delay <= 0:
+            raise measure.MeasureError(f"measured delay {delay!r} at code {code} is not positive")
+    if not np.isfinite(target) or target <= 0:
+        raise measure.MeasureError(f"target {target!r} is not a positive delay")
+    inverse = np.array([1 / tails[code] for code in measured])
+    delays = np.array(list(measured.values()), dtype=float)
+    if len(measured) == 1:
+        predicted = delays[0] * tails[next(iter(measured))] / currents
+    else:
+        slope, offset = np.polyfit(inverse, delays, 1)
+        predicted = offset + slope / currents
+    return codes[int(np.argmin(np.abs(predicted - target)))]
+
+
+def window_faults(label, lows, highs, bounds=BBPD_RANGE):
+    """What keeps a window from lying inside the BBPD's range and holding D/T = 1 (empty when it does).
+
+    lows and highs hold each edge's turns on the sweep up and on the sweep down, and the worse
+    turn of each counts."""
+    faults = []
+    for name, turns in (("lower", lows), ("upper", highs)):
+        if len(turns) != 2 or not np.all(np.isfinite(turns)):
+            faults.append(f"{label}: the {name} edge's turns are not two numbers ({turns})")
+    if faults:
+        return faults
+    if min(lows) <= bounds[0] or max(lows) >= 1:
+        faults.append(f"{label}: lower edge turns at D/T {lows[0]:.3f} up and {lows[1]:.3f} down, outside {bounds[0]} to 1")
+    if min(highs) <= 1 or max(highs) >= bounds[1]:
+        faults.append(f"{label}: upper edge turns at D/T {highs[0]:.3f} up and {highs[1]:.3f} down, outside 1 to {bounds[1]}")
+    return faults

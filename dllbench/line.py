@@ -363,3 +363,76 @@ def lock_bands(evaluate, lo_ps, hi_ps, count=32):
     for coarse in range(first, last + 1):
         ends(coarse)
     return table, list(range(first, last + 1))
+
+
+# bit weights of one band
+
+WEIGHT_LEAD = 1
+CARRIES = tuple(1 << bit for bit in range(FINE_BITS))
+HELD_TWICE_FROM = 8
+
+
+def weight_codes(lead=WEIGHT_LEAD, carries=CARRIES, bits=FINE_BITS, twice_from=HELD_TWICE_FROM):
+    """Fine codes of the weights run: lead settings of fine 0 while vreg settles, then for each
+    carry the code below it twice, the carry and the code below it again. From twice_from up the
+    carry and the code after it are held twice."""
+    codes = [0] * lead
+
+    # A jump of many codes moves the line's delay for part of the next setting, so the first
+    # setting of the code below each carry only absorbs the jump. At tt the first edge after the
+    # 31 to 32 carry, where all six code lines switch, came 2.5 ps late, so carries that switch
+    # four lines or more get a whole setting to settle too.
+    for top in carries:
+        if not 0 < top < 2 ** bits:
+            raise SimulationError(f"carry to {top} is outside a {bits}-bit code")
+        hold = 2 if top >= twice_from else 1
+        codes += [top - 1] * 2 + [top] * hold + [top - 1] * hold
+    return codes
+
+
+def setting_means(data, name, times, stop, first_settle=FIRST_SETTLE_REGULATED):
+    """Time average of one vector over the part of each setting whose edges count."""
+    t = data["time"]
+    means = []
+    for start, end in zip(times, list(times[1:]) + [stop]):
+        begin = START + first_settle if start == times[0] else start + SWITCH_SETTLE
+        inside = (t >= begin) & (t < end)
+        if np.count_nonzero(inside) < 2:
+            raise SimulationError(f"{name}: no samples in the setting from {start * 1e9:.2f} ns")
+        span, values = t[inside], data[name][inside]
+        means.append(float(np.sum(np.diff(span) * (values[1:] + values[:-1])) / 2 / (span[-1] - span[0])))
+    return means
+
+
+def fine_weights(coarse, band_ps, folder, start, longest_ps, fine_top=2 ** FINE_BITS - 1):
+    """Bit weights (ps) and carries of one band in one regulated run, with the clock of each
+    setting interpolated between the band ends band_ps (fine 0, fine_top).
+
+    The regulator drifts for some nanoseconds after its operating point, so fine 0 is held for
+    WEIGHT_LEAD settings first. Each carry (0 to 1, 1 to 2, 3 to 4 and so on up to 31 to 32) is
+    its last setting less the mean of the last settings of the code below on either side, and
+    the weights follow from the carries. Returns the codes in run order with their delays and
+    mean vreg, the carries as {code: step from code - 1} and the weights from bit 0 up."""
+    short, long = (float(end) for end in band_ps)
+    if not 0 < short < long:
+        raise SimulationError(f"band {coarse}: ends {band_ps} are not a short and a longer delay")
+    codes = weight_codes()
+    frequencies = [1e12 / (short + fine / fine_top * (long - short)) for fine in codes]
+    run = line_delays([(coarse, fine) for fine in codes], frequencies, folder, longest_ps=longest_ps,
+                      start={coarse: start})
+
+    # line_delays keeps one delay a code, the last setting's, so every setting is measured again
+    # from the run's record on the same schedule. The last setting of each code must agree.
+    settle = FIRST_SETTLE_REGULATED if ldo_listed() else FIRST_SETTLE
+    times, stop = schedule([1.0 / frequency for frequency in frequencies], float(longest_ps) * 1e-12, settle)
+    names = ["v(t0p)", "v(t0n)", f"v(t{TAPS}p)", f"v(t{TAPS}n)", "v(vreg)"]
+    data = ngspice.read_wrdata(Path(folder) / f"line_c{coarse}.dat", names)
+    delays = _delays(data, times, stop, SPREAD_LIMIT_PS, None, settle)
+    last = dict(zip(codes, delays))
+    for fine, delay in zip(codes, run["delays_ps"]):
+        if abs(delay - last[fine]) > 1e-6:
+            raise SimulationError(f"fine {fine}: the record gives {last[fine]:.3f} ps where the run gave {delay:.3f} ps")
+
+    steps = dict(zip(CARRIES, measure.bracketed_steps(codes, delays, [(top - 1, top) for top in CARRIES])))
+    return {"codes": codes, "delays_ps": delays, "vreg_v": setting_means(data, "v(vreg)", times, stop, settle),
+            "weights_ps": measure.weights_from_carries(steps), "carries_ps": steps, "supply": run["runs"][coarse]}

@@ -259,3 +259,71 @@ def fine_steps_from_weights(d0, weights):
     steps = np.abs(np.diff(delays))
     code = int(np.argmax(steps))
     return float(steps[code]), code
+
+
+def bracketed_steps(codes, delays, pairs):
+    """Step from base to code for each (base, code) pair, measured where a run of settings of code
+    lies between two runs of base, the run after as long as the code's own. The step is the last
+    setting of code less the mean of the last setting of each base run, which lie equally far
+    before and after it, so a drift linear in time cancels. Every pair must be found exactly once."""
+    codes = list(codes)
+    delays = _vector("delays", delays, least=3)
+    if len(codes) != delays.size:
+        raise MeasureError(f"{len(codes)} codes and {delays.size} delays")
+    for code in codes:
+        if isinstance(code, bool) or _finite("code", code) != int(code):
+            raise MeasureError(f"code {code!r} is not an integer")
+    codes = [int(code) for code in codes]
+    pairs = list(pairs)
+    if not pairs:
+        raise MeasureError("no pairs")
+
+    # runs of one code as (code, index of its last setting, length)
+    runs = []
+    for index, code in enumerate(codes):
+        if runs and runs[-1][0] == code:
+            runs[-1] = (code, index, runs[-1][2] + 1)
+        else:
+            runs.append((code, index, 1))
+
+    steps = []
+    for base, code in pairs:
+        if base == code:
+            raise MeasureError(f"pair ({base}, {code}) steps nowhere")
+        found = [(before[1], held[1], after[1]) for before, held, after in zip(runs, runs[1:], runs[2:])
+                 if held[0] == code and before[0] == after[0] == base and after[2] == held[2]]
+        if len(found) != 1:
+            raise MeasureError(f"code {code} is held between two runs of {base} {len(found)} times, once is needed")
+        before, held, after = found[0]
+        steps.append(float(delays[held] - 0.5 * (delays[before] + delays[after])))
+    return steps
+
+
+def weights_from_carries(carries):
+    """Bit weights of a binary bank from its carries {2**k: step from 2**k - 1}, each carry being
+    bit k's weight less the weights below it."""
+    if not carries:
+        raise MeasureError("no carries")
+    weights = []
+    for bit in range(len(carries)):
+        if (1 << bit) not in carries:
+            raise MeasureError(f"no carry to {1 << bit}")
+        weights.append(_finite(f"carry to {1 << bit}", carries[1 << bit]) + sum(weights))
+    return weights
+
+
+def largest_fine_step(weights, carries):
+    """The largest step, derived from the bit weights or measured at a carry ({code: step from
+    code - 1}), whichever is larger, and the code it starts from."""
+    weights = _vector("weights", weights)
+    derived, code = fine_steps_from_weights(0.0, weights)
+    if not carries:
+        raise MeasureError("no measured carry")
+    worst, start = derived, code
+    for top, step in carries.items():
+        if _finite("carry code", top) != int(top) or not 0 < int(top) < 2 ** weights.size:
+            raise MeasureError(f"carry to code {top!r} is outside the {weights.size}-bit range")
+        step = abs(_finite(f"carry to code {top}", step))
+        if step > worst:
+            worst, start = step, int(top) - 1
+    return worst, start

@@ -170,8 +170,8 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B14
      - The line bench's bit weights are measured while vreg drifts 7 mV after its start, so the low bits come out -0.29 to 1.6 ps and the derived fine step reads 7.87 ps at tt.
      - serious
-     - Open. The weights run must wait for vreg or measure each bit against a neighbouring setting.
-     - pending: dll:spec:fine_step
+     - The weights run measures the six carries of the slowest lock band, each against the code below on either side, so drift that is linear in time cancels; design runs of the weights run give 1.19 ps at tt and 0.79 ps at ss (doc/notes/line-fine-lsb.md).
+     - tests/test_fine_weights.py; line bench (fine_step_ps)
    * - B15
      - The settling run's stop condition read a vector that was not saved, and a run that paused on it looked aborted.
      - minor
@@ -185,18 +185,28 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B17
      - refc runs ahead of tap 0 by stage 0's delay, which is about three quarters of a line stage because stage 0 is driven at full swing, so the FLD's taps 1, 2 and 4 give a window of about 0.84 to 1.45 instead of 0.8 to 4/3. The FLD block bench at tt, 3.2 GHz, with the advance fixed at coarse 8's, read too short up to D/T 0.90 and the window up to 1.42.
      - serious
-     - Open: an advance of a full stage, or a table worked for the advance stage 0 gives.
-     - FLD block bench; pending: fld-window-bench (doc/notes/fld-window-advance.md)
+     - Open. The rebuilt clkin and FLD benches put refc about one stage ahead of tap 0 (0.97 to 1.06), but the samplers read single-ended taps and sample 14 to 18 ps after refc, so at 4.8 GHz the upper edge lies at 1.49 (tt) and 1.61 (ss) with q5 dropping first, against the plan's 1.5. Proposed: clock the FLD from tap 0 through buffers matched like dll_refbuf's and sample taps 2, 3 and 5.
+     - FLD block bench (design runs at tt and ss); pending: fld-window-bench, model-fld-advance (doc/notes/fld-window-advance.md)
    * - B18
-     - At ss the settling run locked on fine 35/36 (coarse 9) while the whole IP read tap 8 +6.2 to +8.0 ps late at fines 34 to 37 with every BBPD vote late, so the behavioural line fitted at ss sits about ten codes (5 ps) off the transistors, beyond the codes the whole-IP runs hold; the loop bench then ran out of its 120 minutes (CI, loop bench at ss).
+     - At ss the settling run locked on fine 35/36 (coarse 9) while the whole IP read tap 8 +6.2 to +8.0 ps late at fines 34 to 37 with every BBPD vote late, and the loop bench ran out of its 120 minutes (CI, loop bench at ss). Read against the whole IP at the same codes, the behavioural line put tap 8 within about 1 ps of the transistors; the settling deck's BBPD turned near +6.2 ps at ss and +2.3 ps at tt, against +1.80 and +1.25 ps in the BBPD bench, because tap 8 came from the behavioural line with edges unlike a DCVSL tap's.
      - serious
-     - Open: the fit's delay at ss against the whole IP's at the settling run's codes is the first thing to compare.
+     - Open. Attempt 1 (stage 8 of the settling deck on transistors, the behavioural line's scale set in the deck's own front end) ran out of the loop bench's 98 minutes at tt and ss in design runs and was taken back (doc/notes/loop-settling-tap8-edges.md).
      - pending: dll:spec:lock_corners
    * - B19
      - The model's BBPD offset is its default -0.75 ps where the BBPD bench measures +1.25 ps at tt, so the model locks near the fit's centre and walks the whole 6-code warm start (220 ns) while the settling run starts within a code of its lock (86.7 ns): model_error_pct 153.8% (CI, loop bench at tt).
      - serious
      - Open: the model bench fits the offset and window at the corner.
      - pending: dll:spec:model_agreement, model-bench
+   * - B20
+     - The one-fin LSB of the fine bank sits on one output side, so each edge steps about twice as far as the line's mean delay: 2.36 ps on the falling edge at 31 to 32 (tt) against 1.19 ps for the mean (weights design runs).
+     - moderate
+     - Open: a decision on which delay the fine-step row judges, and an LSB split across both sides.
+     - pending: fine-lsb-one-side
+   * - B21
+     - After the 31 to 32 switch at tt the first edge launched more than 80 ps after the switch still arrived 2.5 ps late (weights design run), so a code change settles slower than the line bench's 80 ps allows.
+     - moderate
+     - Open: the weights run holds the major carries for two settings; the controller's update and the jitter benches must allow for the settling.
+     - pending: code-switch-settle
 
 Review of the first transistor cut
 ----------------------------------
@@ -255,8 +265,8 @@ The first cut of every block and the loop bench were read as at a design review,
    * - V9
      - Block benches drove their blocks unlike the IP (kit inverters with 10 ps edges on the BBPD and FLD taps, ideal vbn and vreg on clkin and spinebuf, a regulator bench lighter than the IP).
      - minor
-     - The regulator bench now runs under the whole IP's load and the line bench starts from the regulator's operating point. The BBPD and FLD benches (benches/bbpd.py, benches/fld.py) now take their taps from line stages on the regulator and the DAC, and their clocks from the clock input; the clkin and spinebuf benches are not rebuilt yet.
-     - BBPD bench (threshold and hysteresis at 3.2 and 4.8 GHz); FLD bench; pending: block-bench-drive, fld-window-bench
+     - The regulator bench runs under the whole IP's load and the line bench starts from the regulator's operating point. The BBPD, FLD, clkin and spinebuf benches (benches/bbpd.py, fld.py, clkin.py, spinebuf.py) take their taps from line stages on the regulator and the DAC, and their clocks from the clock input through the source inverters; the spine buffer carries its trunk and the lanes' loads.
+     - BBPD, clkin and spinebuf benches (design runs at tt, ss and ff); tests/test_blocks_drive.py; pending: fld-window-bench
    * - V10
      - An FLD stuck at "window" lets the BBPD steer the search to 2T at 5.2 GHz.
      - minor

@@ -1,4 +1,4 @@
-"""The FLD bench's measurement: the table, the samples per cycle and the window's edges."""
+"""The FLD bench's measurement: the table, the samples per cycle, the window's edges and the code choice."""
 
 import numpy as np
 import pytest
@@ -7,6 +7,7 @@ from dllbench import fld, measure
 
 VDD = 0.7
 PERIOD = 1 / 4.8e9
+STEP = 0.25e-12
 
 
 def test_decision_follows_the_table():
@@ -29,12 +30,13 @@ def _reads(dts, edge_up, edge_down, below, above):
 
 def test_edge_known_both_ways():
     dts = fld.sweep(0.70, 0.90, 0.01)
-    found, hysteresis = fld.edge(dts, _reads(dts, 0.803, 0.797, fld.SHORT, fld.WINDOW), fld.SHORT, fld.WINDOW)
-    assert found == pytest.approx(0.80)
-    assert hysteresis == pytest.approx(0.01)
+    up, down = fld.edge(dts, _reads(dts, 0.803, 0.797, fld.SHORT, fld.WINDOW), fld.SHORT, fld.WINDOW)
+    assert (up, down) == pytest.approx((0.805, 0.795))
+    up, down = fld.edge(dts, _reads(dts, 0.797, 0.813, fld.SHORT, fld.WINDOW), fld.SHORT, fld.WINDOW)
+    assert (up, down) == pytest.approx((0.795, 0.815))
     dts = fld.sweep(1.23, 1.43, 0.01)
-    found, _ = fld.edge(dts, _reads(dts, 4 / 3, 4 / 3, fld.WINDOW, fld.LONG), fld.WINDOW, fld.LONG)
-    assert found == pytest.approx(1.335)
+    up, down = fld.edge(dts, _reads(dts, 4 / 3, 4 / 3, fld.WINDOW, fld.LONG), fld.WINDOW, fld.LONG)
+    assert (up, down) == pytest.approx((1.335, 1.335))
 
 
 def test_edge_fails_on_wrong_turns_and_garbled_input():
@@ -63,30 +65,131 @@ def _square(t, rises, high):
     return high * v
 
 
-def test_samples_and_measured_dts():
-    starts = [0.2e-9 + k * PERIOD for k in range(3)]
-    t = np.arange(0, 0.2e-9 + 4.5 * PERIOD, 0.5e-12)
-    refc = _square(t, [s + 20e-12 for s in starts], VDD)
+def _clocks(cycles, refc_at, tap0_at):
+    starts = [0.2e-9 + k * PERIOD for k in range(cycles)]
+    t = np.arange(0, 0.2e-9 + (cycles + 2) * PERIOD, STEP)
+    refc = _square(t, [0.2e-9 + k * PERIOD + refc_at for k in range(cycles + 1)], VDD)
+    tap0 = _square(t, [s + tap0_at for s in starts], 0.6)
+    return t, starts, refc, tap0
+
+
+def test_samples_come_from_the_next_refc_edge():
+    t, starts, refc, tap0p = _clocks(3, 20e-12, 42e-12)
+    edges = fld.tap_rises(t, tap0p, 0.6 - tap0p, PERIOD, starts)
+    assert edges == pytest.approx([s + 42e-12 for s in starts], abs=0.1e-12)
+
+    # Each flip-flop output changes just after a refc edge: q5 high after edges 1 and 3, q2 after edge 2.
     q = [np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)]
-    # cycle 1 reads q5 high, cycle 2 reads q2 high
-    q[2][(t > starts[1] + 40e-12) & (t < starts[2])] = VDD
-    q[0][(t > starts[2] + 40e-12)] = VDD
-    assert fld.samples(t, refc, q, VDD, PERIOD, starts) == [(False, False, False), (False, False, True),
-                                                           (True, False, False)]
-    tap0 = [s + 40e-12 for s in starts]
-    dts = [0.8, 1.0, 1.3]
-    tap4 = [a + dt / 2 * PERIOD for a, dt in zip(tap0, dts)]
-    t0p, t4p = _square(t, tap0, 0.6), _square(t, tap4, 0.6)
-    found = fld.measured_dts(t, t0p, 0.6 - t0p, t4p, 0.6 - t4p, PERIOD, starts)
-    assert found == pytest.approx(dts, abs=0.002)
-    # taps swapped: tap 4 is not where tap 0 must be, so the cycle fails
-    with pytest.raises(measure.MeasureError):
-        fld.measured_dts(t, t4p, 0.6 - t4p, t0p, 0.6 - t0p, PERIOD, starts)
+    q[2][(t > starts[1] + 40e-12) & (t < starts[2] + 40e-12)] = VDD
+    q[2][t > 0.2e-9 + 3 * PERIOD + 40e-12] = VDD
+    q[0][(t > starts[2] + 40e-12) & (t < 0.2e-9 + 3 * PERIOD + 40e-12)] = VDD
+    assert fld.samples(t, refc, q, VDD, PERIOD, edges) == [(False, False, True), (True, False, False),
+                                                          (False, False, True)]
 
 
-def test_samples_fail_without_refc():
-    starts = [0.2e-9]
-    t = np.arange(0, 0.2e-9 + 2 * PERIOD, 0.5e-12)
+def test_samples_fail_without_a_later_refc_edge():
+    t, starts, refc, tap0p = _clocks(2, 20e-12, 42e-12)
+    edges = fld.tap_rises(t, tap0p, 0.6 - tap0p, PERIOD, starts)
     q = [np.zeros_like(t)] * 3
     with pytest.raises(measure.MeasureError):
-        fld.samples(t, np.zeros_like(t), q, VDD, PERIOD, starts)
+        fld.samples(t, np.zeros_like(t), q, VDD, PERIOD, edges)
+    # the run ends before the last sample is read
+    end = t < edges[-1] + PERIOD
+    with pytest.raises(measure.MeasureError):
+        fld.samples(t[end], refc[end], [wave[end] for wave in q], VDD, PERIOD, edges)
+
+
+def test_measured_dts_and_swapped_taps():
+    t, starts, _, t0p = _clocks(3, 20e-12, 40e-12)
+    tap0 = [s + 40e-12 for s in starts]
+    dts = [0.8, 1.0, 1.3]
+    t4p = _square(t, [a + dt / 2 * PERIOD for a, dt in zip(tap0, dts)], 0.6)
+    edges = fld.tap_rises(t, t0p, 0.6 - t0p, PERIOD, starts)
+    assert fld.measured_dts(t, t4p, 0.6 - t4p, 4, PERIOD, edges) == pytest.approx(dts, abs=0.002)
+    # tap 4's complement rises half a period off, which must not pass for tap 4
+    try:
+        swapped = fld.measured_dts(t, 0.6 - t4p, t4p, 4, PERIOD, edges)
+    except measure.MeasureError:
+        swapped = None
+    assert swapped is None or swapped != pytest.approx(dts, abs=0.05)
+    # tap 2 lies D/4 after tap 0; read as tap 4 it would give half the D/T
+    t2p = _square(t, [a + dt / 4 * PERIOD for a, dt in zip(tap0, dts)], 0.6)
+    assert fld.measured_dts(t, t2p, 0.6 - t2p, 2, PERIOD, edges) == pytest.approx(dts, abs=0.004)
+    assert fld.measured_dts(t, t2p, 0.6 - t2p, 4, PERIOD, edges) == pytest.approx([dt / 2 for dt in dts], abs=0.004)
+    with pytest.raises(measure.MeasureError):
+        fld.measured_dts(t, t2p, 0.6 - t2p, 3, PERIOD, edges)
+    # tap 4 given as tap 0: no tap 0 edge within half a period of a late cycle's start
+    with pytest.raises(measure.MeasureError):
+        fld.tap_rises(t, t4p, 0.6 - t4p, PERIOD, starts[1:])
+
+
+def test_advance_and_stage_delay_known():
+    t, starts, refc, t0p = _clocks(3, 20e-12, 42e-12)
+    edges = fld.tap_rises(t, t0p, 0.6 - t0p, PERIOD, starts)
+    assert fld.advances(t, refc, VDD, PERIOD, edges) == pytest.approx([22e-12] * 3, abs=0.1e-12)
+    n0p = _square(t, [s + 42e-12 + 26e-12 for s in starts], 0.6)
+    assert fld.stage_delays(t, n0p, 0.6 - n0p, PERIOD, edges) == pytest.approx([26e-12] * 3, abs=0.1e-12)
+    # refc behind tap 0 gives the period less the lag, not the lag
+    late = _square(t, [s + 50e-12 for s in starts], VDD)
+    assert fld.advances(t, late, VDD, PERIOD, edges[1:]) == pytest.approx([PERIOD - 8e-12] * 2, abs=0.1e-12)
+    with pytest.raises(measure.MeasureError):
+        fld.advances(t, np.zeros_like(t), VDD, PERIOD, edges)
+    with pytest.raises(measure.MeasureError):
+        fld.stage_delays(t, np.zeros_like(t), np.zeros_like(t), PERIOD, edges)
+
+
+def test_nearest_code_scales_with_the_tail_current():
+    tails = {code: 250e-6 + 18e-6 * code for code in range(32)}
+    # 214 ps at code 8 (394 uA): 300 ps needs 281 uA, nearest code 2 (286 uA)
+    assert fld.nearest_code(300e-12, tails, {8: 214e-12}) == 2
+    assert fld.nearest_code(150e-12, tails, {8: 214e-12}) == 17
+    # the same from a dictionary in the other order
+    assert fld.nearest_code(300e-12, dict(reversed(list(tails.items()))), {8: 214e-12}) == 2
+    # past the ends the rail is nearest
+    assert fld.nearest_code(600e-12, tails, {8: 214e-12}) == 0
+    assert fld.nearest_code(50e-12, tails, {8: 214e-12}) == 31
+
+
+def test_nearest_code_fits_two_measured_codes():
+    tails = {code: 250e-6 + 18e-6 * code for code in range(32)}
+    # delay = 100 ps + 40 ps mA / current: 260 ps at code 0, 201.5 ps at code 8
+    truth = {code: 100e-12 + 40e-15 / current for code, current in tails.items()}
+    found = fld.nearest_code(230e-12, tails, {0: truth[0], 8: truth[8]})
+    assert found == min(tails, key=lambda code: abs(truth[code] - 230e-12)) == 3
+    # in the other order, and scaling from code 8 alone misses by two codes
+    assert fld.nearest_code(230e-12, tails, {8: truth[8], 0: truth[0]}) == 3
+    assert fld.nearest_code(230e-12, tails, {8: truth[8]}) == 5
+
+
+def test_nearest_code_fails_on_garbled_input():
+    tails = {code: 250e-6 + 18e-6 * code for code in range(32)}
+    with pytest.raises(measure.MeasureError):
+        fld.nearest_code(300e-12, tails | {5: tails[4]}, {8: 214e-12})
+    with pytest.raises(measure.MeasureError):
+        fld.nearest_code(300e-12, tails | {3: -1e-6}, {8: 214e-12})
+    with pytest.raises(measure.MeasureError):
+        fld.nearest_code(300e-12, {code: tails[code] for code in range(8)}, {8: 214e-12})
+    with pytest.raises(measure.MeasureError):
+        fld.nearest_code(float("nan"), tails, {8: 214e-12})
+    with pytest.raises(measure.MeasureError):
+        fld.nearest_code(300e-12, tails, {8: 0.0})
+    with pytest.raises(measure.MeasureError):
+        fld.nearest_code(300e-12, tails, {})
+    with pytest.raises(measure.MeasureError):
+        fld.nearest_code(300e-12, {}, {8: 214e-12})
+
+
+def test_window_faults():
+    assert fld.window_faults("tt", (0.8, 0.82), (4 / 3, 1.30)) == []
+    # the worse turn counts, whichever sweep gives it
+    assert len(fld.window_faults("tt", (0.95, 1.02), (1.4, 1.4))) == 1
+    assert len(fld.window_faults("tt", (1.02, 0.95), (1.4, 1.4))) == 1
+    assert len(fld.window_faults("tt", (0.9, 0.9), (1.45, 1.53))) == 1
+    assert len(fld.window_faults("tt", (0.9, 0.9), (1.53, 1.45))) == 1
+    assert len(fld.window_faults("tt", (0.55, 0.45), (1.4, 1.4))) == 1
+    assert len(fld.window_faults("tt", (0.9, 0.9), (0.98, 1.2))) == 1
+    # edges swapped: neither lies on its side of 1
+    assert len(fld.window_faults("tt", (4 / 3, 4 / 3), (0.8, 0.8))) == 2
+    # a missing or garbled turn
+    assert fld.window_faults("tt", (float("nan"), 0.9), (1.4, 1.4))
+    assert fld.window_faults("tt", (0.9,), (1.4, 1.4))

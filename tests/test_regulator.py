@@ -1,6 +1,6 @@
 import pytest
 
-from dllbench import regulator
+from dllbench import ngspice, regulator
 from dllbench.ngspice import SimulationError
 from tests.test_ngspice import CASES
 
@@ -77,3 +77,197 @@ def test_op_deck_adds_the_attempts_option(tmp_path, monkeypatch):
         monkeypatch.setenv(key, str(path))
     assert ".options noopiter" in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, option="noopiter").splitlines()
     assert not any(line.startswith(".options") for line in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4).splitlines())
+
+
+def _environment(tmp_path, monkeypatch, netlist="* empty\n"):
+    for key, text in (("SIGNOFF_HEADER", "* header\n"), ("SIGNOFF_NETLIST", netlist)):
+        path = tmp_path / key.lower()
+        path.write_text(text)
+        monkeypatch.setenv(key, str(path))
+
+
+def test_held_levels_are_those_of_voltage_sources_to_ground():
+    deck = "vdd vdd 0 {vdd}\nVC0 C0 0 0.7\nvsense vreg vst 0\niline vreg 0 1e-3\nrx a 0 1k\nvb b gnd dc 0.1"
+    assert regulator.held_levels(deck, 0.735) == {"vdd": 0.735, "c0": 0.7, "b": 0.1}
+    with pytest.raises(SimulationError, match="not a DC level"):
+        regulator.held_levels(deck + "\nvck ck 0 pulse(0 0.7 1n)", 0.735)
+
+
+def test_quick_op_deselects_only_the_transient_operating_point(tmp_path, monkeypatch):
+    _environment(tmp_path, monkeypatch)
+    lines = regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, quick=True).splitlines()
+    assert lines.index(".control") < lines.index(regulator.QUICK_OP) < lines.index("op")
+    assert regulator.QUICK_OP.split()[1:5] == ["1", "1", "1", "0"]
+    assert regulator.QUICK_OP not in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4).splitlines()
+
+
+def test_op_deck_shunt_is_the_given_resistance(tmp_path, monkeypatch):
+    _environment(tmp_path, monkeypatch)
+    assert ".options rshunt=1e+10" in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, shunt=regulator.LIGHT_SHUNT).splitlines()
+    assert ".options rshunt=1e+06" in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, shunt=1e6).splitlines()
+
+
+def test_startup_deck_ramps_the_loads_and_starts_from_the_state(tmp_path, monkeypatch):
+    _environment(tmp_path, monkeypatch)
+    state = ({"vreg": 0.61, "xldo.gate": 0.47, "c0": 0.0, "vdd": 0.7, "cd0": 0.0}, 0.4e-3, 0.12e-3)
+    lines = regulator.startup_deck(0.735, 9, 32, 1.6e-3, 0.48e-3, state, "up.raw").splitlines()
+    assert "iline vreg 0 pwl(0 0.0004 1n 0.0016)" in lines
+    assert "ireplica xldo.vrep 0 pwl(0 0.00012 1n 0.00048)" in lines
+    start = next(line for line in lines if line.startswith(".ic ")).split()[1:]
+    assert "v(vreg)=0.61" in start and "v(xldo.gate)=0.47" in start and "v(cd0)=0" in start
+    assert "v(vdd)=0.735" in start and "v(vdd)=0.7" not in start
+    assert "v(c0)=0.735" in start and "v(c1)=0" in start and "v(en)=0.735" in start and "v(vref)=0.6" in start
+    assert "vc0 c0 0 0.735" in lines
+    control, end = lines.index(".control"), lines.index(".endc")
+    assert lines[control + 1] == "tran 100p 10n 9.9n 100p uic"
+    assert lines[control + 2:end] == ["set filetype=ascii", "write up.raw"]
+    assert "op" not in lines and lines.index(".ic " + " ".join(start)) < control
+
+
+RAW = """Title: * regulator operating point under the line's load
+Date: today
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(vreg)\tvoltage
+\t3\tv(xldo.vrep)\tvoltage
+\t4\tv(n.xldo.xrepfine.nc1n#di)\tvoltage
+\t5\tv(vbn)\tvoltage
+Values:
+ 0\t9.900000000000000e-09
+\t7.350000000000000e-01
+\t6.200000000000000e-01
+\t6.100000000000000e-01
+\t1.000000000000000e-03
+\t3.400000000000000e-01
+ 1\t1.000000000000000e-08
+\t7.350000000000000e-01
+\t6.030000000000000e-01
+\t6.020000000000000e-01
+\t2.000000000000000e-03
+\t3.500000000000000e-01
+"""
+
+
+def _raw(tmp_path, text):
+    raw = tmp_path / "up.raw"
+    raw.write_text(text)
+    return raw
+
+
+def test_read_raw_end_takes_the_last_point_and_no_internal_node(tmp_path):
+    nodes = regulator.read_raw_end(_raw(tmp_path, RAW), 10e-9)
+    assert nodes == {"vdd": 0.735, "vreg": 0.603, "xldo.vrep": 0.602, "vbn": 0.35}
+
+
+def test_read_raw_end_fails_on_short_garbled_or_missing_runs(tmp_path):
+    with pytest.raises(SimulationError, match="short of"):
+        regulator.read_raw_end(_raw(tmp_path, RAW), 20e-9)
+    with pytest.raises(SimulationError, match="not an ASCII raw"):
+        regulator.read_raw_end(_raw(tmp_path, RAW.replace("Values:", "Binary:")), 10e-9)
+    with pytest.raises(SimulationError, match="values for"):
+        regulator.read_raw_end(_raw(tmp_path, RAW.rsplit("\t3.5", 1)[0]), 10e-9)
+    with pytest.raises(SimulationError, match="not numbers"):
+        regulator.read_raw_end(_raw(tmp_path, RAW.replace("\t6.030000000000000e-01", "\tnan?")), 10e-9)
+    with pytest.raises(SimulationError, match="no vreg"):
+        regulator.read_raw_end(_raw(tmp_path, RAW.replace("v(vreg)", "v(vout)")), 10e-9)
+    with pytest.raises(SimulationError, match="no raw file"):
+        regulator.read_raw_end(tmp_path / "missing.raw", 10e-9)
+
+
+def _op_log(vreg, vbn=0.35):
+    return "\n".join(f"{node} = {value:.6e}" for node, value in
+                     (("vdd", 0.735), ("vreg", vreg), ("vbn", vbn), ("iref", 0.36), ("xldo.vrep", vreg), ("c0", 0.0))) + "\n"
+
+
+class FakeSpice:
+    """Stands in for ngspice: ops whose name is in converge get an answer, the rest fail."""
+
+    def __init__(self, converge):
+        self.converge, self.names, self.decks = converge, [], {}
+
+    def __call__(self, text, name, folder):
+        self.names.append(name)
+        self.decks[name] = text
+        if name not in self.converge:
+            raise SimulationError(f"{name}: no convergence")
+        log = folder / f"{name}.log"
+        log.write_text(_op_log(self.converge[name]))
+        if "write " in text:
+            (folder / text.split("write ")[1].split()[0]).write_text(RAW.replace("\t6.030000000000000e-01", f"\t{self.converge[name]:.6e}"))
+        return log
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    _environment(tmp_path, monkeypatch, LDO)
+    monkeypatch.setattr(regulator, "_states", {})
+    corner = ngspice.Corner(name="ff", vdd=0.735, temp=-40.0, header=tmp_path / "signoff_header", netlist=tmp_path / "signoff_netlist")
+
+    def install(converge):
+        spice = FakeSpice(converge)
+        monkeypatch.setattr(ngspice, "run_deck", spice)
+        return spice
+    return corner, install
+
+
+def test_quick_op_is_taken_where_it_converges(fake, tmp_path):
+    corner, install = fake
+    spice = install({"op_quick": 0.603})
+    assert regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")["vreg"] == pytest.approx(0.603)
+    assert spice.names == ["op_quick"]
+
+
+def test_start_up_from_a_seed_at_another_code_and_then_from_the_kept_state(fake, tmp_path):
+    corner, install = fake
+    spice = install({"op_seed_31_plain": 0.601, "op_startup": 0.6025, "op_settled": 0.604})
+    assert regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")["vreg"] == pytest.approx(0.604)
+    assert spice.names == ["op_quick", "op_seed_9_klu", "op_seed_31_plain", "op_startup", "op_settled"]
+    assert "vc0 c0 0 0.735" in spice.decks["op_seed_31_plain"] and "vc0 c0 0 0.735" in spice.decks["op_startup"]
+    assert "vc1 c1 0 0.735" in spice.decks["op_seed_31_plain"] and "vc1 c1 0 0" in spice.decks["op_startup"]
+    assert "v(vreg)=0.6025" in spice.decks["op_settled"] and "v(vreg)=0.601" in spice.decks["op_startup"]
+
+    # The next code starts from the state just found, with no seed.
+    spice = install({"next_startup": 0.6025, "next_settled": 0.6031})
+    assert regulator.operating_point(corner, 10, 1.2e-3, tmp_path, "next")["vreg"] == pytest.approx(0.6031)
+    assert spice.names == ["next_quick", "next_startup", "next_settled"]
+    assert "v(vreg)=0.604" in spice.decks["next_startup"]
+    assert "iline vreg 0 pwl(0 0.001 1n 0.0012)" in spice.decks["next_startup"].splitlines()
+
+
+def test_no_operating_point_anywhere_fails(fake, tmp_path):
+    corner, install = fake
+    spice = install({})
+    with pytest.raises(SimulationError, match="no operating point of the regulator at coarse 9"):
+        regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+    assert spice.names[:3] == ["op_quick", "op_seed_9_klu", "op_seed_31_plain"]
+    assert spice.names[-1] == f"op_{len(regulator.ATTEMPTS) + len(regulator.FALLBACK_ATTEMPTS) - 1}"
+
+
+def test_an_operating_point_off_the_regulated_level_fails(fake, tmp_path):
+    corner, install = fake
+    install({"op_quick": 0.721})
+    with pytest.raises(SimulationError, match="vreg at 0.721"):
+        regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+    assert regulator._states == {}
+
+
+def test_a_garbled_start_up_falls_back_to_the_earlier_attempts(fake, tmp_path, monkeypatch):
+    corner, install = fake
+    install({"op_quick": 0.603})
+    first = regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+    spice = install({"next_startup": 0.6025, "next_settled": 0.6031, "next_0": 0.6029})
+
+    def garble(text, name, folder):
+        log = spice(text, name, folder)
+        if name == "next_startup":
+            (folder / "next_startup.raw").write_text(RAW.replace("Values:", "Binary:"))
+        return log
+    monkeypatch.setattr(ngspice, "run_deck", garble)
+    assert regulator.operating_point(corner, 10, 1.2e-3, tmp_path, "next", guess=first)["vreg"] == pytest.approx(0.6029)
+    assert spice.names == ["next_quick", "next_startup", "next_0"]
+    assert "v(xldo.vrep)=0.603" in spice.decks["next_0"] and ".options rshunt=1e+10" in spice.decks["next_0"]

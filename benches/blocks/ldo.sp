@@ -378,8 +378,8 @@ foreach ghz 4.8 3.2
   meas tran m_x0 when v(refp)=v(refn) rise=1 td=4.25n
   meas tran m_next when v(t8p)=v(t8n) rise=1 td=$&m_x0
 
-  * per stage: nine line stages, three in the replica branch
-  let line_stage = -m_main/9*1e6
+  * per stage: ten line stages (0 to 9), three in the replica branch
+  let line_stage = -m_main/10*1e6
   let replica_stage = -m_rep/3*1e6
   let difference = (replica_stage/line_stage - 1)*100
   let late = (m_next - m_x0)*1e12

@@ -92,7 +92,7 @@ The loop bench's CPU is set by the settling run (about 60 CPU minutes at tt for 
 | spice/ | one block a file, each a hand-written subcircuit with the reason for each size beside the device; dll_line, dll_spine and dll_analog are assemblies |
 | rtl/ | the controller dll_ctrl and its synchroniser |
 | model/ | the loop's time-domain model, edge by edge, with its fit and the comparison with the settling run (doc/model.md) |
-| benches/ | the line, loop, BBPD and FLD benches and the logic bench (command benches), the other block benches in benches/blocks/, the d_cosim harness in benches/cosim/ |
+| benches/ | the line, loop and model benches, the logic bench, and the BBPD, FLD, clkin and spinebuf block benches (command benches); the div8 and regulator decks in benches/blocks/; the d_cosim harness in benches/cosim/ |
 | dllbench/ | measurement and deck-building code shared by the benches, and the script that makes the kit cells' capacitance-only netlists |
 | tests/ | pytest tests of the measurement code and the model; tests/logic/ holds the Icarus reset test, the SystemVerilog loop bench and the cocotb cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -108,7 +108,7 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |
 | `signoff run signoff/dll.toml` | the whole sign-off, every bench that a row needs at every corner |
-| `signoff sim signoff/dll.toml NAME --corner C` | one bench at one corner, including the block benches bbpd, fld, div8, clkin, spinebuf and ldo (bbpd and fld are command benches in benches/, the others decks in benches/blocks/) |
+| `signoff sim signoff/dll.toml NAME --corner C` | one bench at one corner, including the block benches bbpd, fld, clkin, spinebuf (command benches in benches/), div8 and ldo (decks in benches/blocks/) |
 
 CI (.ci/run) installs the Python packages, runs `make all` and `make test`, then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
