@@ -195,8 +195,8 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B19
      - The model's BBPD offset is its default -0.75 ps where the BBPD bench measures +1.25 ps at tt, so the model locks near the fit's centre and walks the whole 6-code warm start (220 ns) while the settling run starts within a code of its lock (86.7 ns): model_error_pct 153.8% (CI, loop bench at tt).
      - serious
-     - Open: the model bench fits the offset and window at the corner.
-     - pending: dll:spec:model_agreement, model-bench
+     - Open. The model bench now fits the offset and window at the corner for the lock time, and the loop's model comparison takes the offset where the whole IP's detector turns; CI of eb9df88 then gave 123.1% at tt, 30.4% at ss and 93.3% at ff, because the settling deck's detector turns later than the whole IP's (B18).
+     - model bench (CI); pending: dll:spec:model_agreement, model-bench
    * - B20
      - The one-fin LSB of the fine bank sits on one output side, so each edge steps about twice as far as the line's mean delay: 2.36 ps on the falling edge at 31 to 32 (tt) against 1.19 ps for the mean (weights design runs).
      - moderate
