@@ -79,7 +79,7 @@ The regulator bench (`signoff sim signoff/dll.toml ldo --corner C`, design runs)
 
 The model bench (benches/model_bench.py) measures the band ends for 3.2, 4.0 and 4.8 GHz on the regulator, the vreg slope, the regulator's response to a step of vref and the BBPD's offset and window at 4.8 GHz, fits the model to them and runs the controller's cold starts on it. In CI the worst cold start took 0.928 µs at tt, 1.108 µs at ss and 0.688 µs at ff, each at 3.2 GHz (model with the RTL). It does not measure the bit weights yet, so the fit takes them binary.
 
-The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band at tt and ss, with the band ends in bands.csv) are made by doc/plots/make_plots.py from the settling.txt and line bench logs of the CI run of 28b769b, whose tt and ss figures the CI run of eb9df88 repeats.
+The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band measured at tt, ss and ff, with the band ends in bands.csv) are made by doc/plots/make_plots.py from the settling.txt and line bench logs of the CI run of eb9df88.
 
 ## CPU
 
