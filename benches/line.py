@@ -11,7 +11,6 @@ from dllbench.ngspice import SimulationError  # noqa: E402
 
 LOCK_SHORTEST_PS = 1e12 / 4.8e9
 LOCK_LONGEST_PS = 1e12 / 3.2e9
-FINE_TOP = 63
 MARGIN_PS = 25.0
 RERUN_PCT = 3.0
 PASSES = 3
@@ -54,28 +53,19 @@ def main():
         current, at = currents[nearest]
         return current * frequency / at
 
+    def operating_point(coarse, current, band):
+        start = regulator.operating_point(corner, coarse, current, band, guess=previous_op.get("last"))
+        previous_op["last"] = start
+        return start
+
     def evaluate(coarse):
         guess = estimate(coarse)
         current = current_estimate(coarse, 1e12 / guess[1])
-        for attempt in range(PASSES):
-            frequencies = [1e12 / delay for delay in guess]
-            band = folder / f"band_{coarse}_{attempt}"
-            start = regulator.operating_point(corner, coarse, current, band, guess=previous_op.get("last"))
-            previous_op["last"] = start
-            result = line.line_delays([(coarse, 0), (coarse, FINE_TOP)], frequencies, band,
-                                      longest_ps=max(guess) * 1.1 + MARGIN_PS, spread_limit_ps=None, start={coarse: start})
-            measured = tuple(result["delays_ps"])
-            drawn = result["runs"][coarse]["supply_a"]
-            near = all(abs(delay - period) <= RERUN_PCT / 100 * delay for delay, period in zip(measured, guess))
-            currents[coarse] = (drawn, frequencies[-1])
-            if near and max(result["spreads_ps"]) <= line.SPREAD_LIMIT_PS:
-                break
-            guess, current = measured, drawn
-        else:
-            raise SimulationError(f"band {coarse} did not settle in {PASSES} passes: {measured} ps, "
-                                  f"edges spread {max(result['spreads_ps']):.2f} ps")
+        measured, run, frequency = line.band_ends(coarse, guess, current, folder, operating_point, PASSES, RERUN_PCT,
+                                                  MARGIN_PS)
+        currents[coarse] = (run["supply_a"], frequency)
         table[coarse] = measured
-        runs[coarse] = dict(result["runs"][coarse], tail_a=result["bias"][coarse]["tail_a"])
+        runs[coarse] = run
         return measured
 
     found, lock = line.lock_bands(evaluate, LOCK_SHORTEST_PS, LOCK_LONGEST_PS)

@@ -92,26 +92,12 @@ class Bands:
 
     def measure(self, coarse, guess):
         current = self.current(coarse, 1e12 / guess[1])
-        for attempt in range(PASSES):
-            frequencies = [1e12 / delay for delay in guess]
-            folder = self.folder / f"band_{coarse}_{attempt}"
-            start = self.operating_point(coarse, current, folder)
-            result = line.line_delays([(coarse, 0), (coarse, modelfit.TOP)], frequencies, folder,
-                                      longest_ps=max(guess) * 1.1 + MARGIN_PS, spread_limit_ps=None,
-                                      start={coarse: start})
-            measured = tuple(result["delays_ps"])
-            drawn = result["runs"][coarse]["supply_a"]
-            near = all(abs(delay - period) <= RERUN_PCT / 100 * delay for delay, period in zip(measured, guess))
-            if near and max(result["spreads_ps"]) <= line.SPREAD_LIMIT_PS:
-                break
-            guess, current = measured, drawn
-        else:
-            raise SimulationError(f"band {coarse} did not settle in {PASSES} passes: {measured} ps, "
-                                  f"edges spread {max(result['spreads_ps']):.2f} ps")
+        measured, run, frequency = line.band_ends(coarse, guess, current, self.folder, self.operating_point, PASSES,
+                                                  RERUN_PCT, MARGIN_PS)
         self.table[coarse] = measured
-        self.runs[coarse] = dict(result["runs"][coarse], frequency=frequencies[-1])
-        print(f"# band {coarse:2d}: {measured[0]:.2f} to {measured[1]:.2f} ps, vreg {self.runs[coarse]['vreg_v']:.4f} V, "
-              f"line {drawn * 1e3:.3f} mA", file=sys.stderr)
+        self.runs[coarse] = dict(run, frequency=frequency)
+        print(f"# band {coarse:2d}: {measured[0]:.2f} to {measured[1]:.2f} ps, vreg {run['vreg_v']:.4f} V, "
+              f"line {run['supply_a'] * 1e3:.3f} mA", file=sys.stderr)
 
     def search(self):
         """Each frequency's search band and the next shorter one, found from 1/D linear in the code."""

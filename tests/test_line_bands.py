@@ -60,3 +60,40 @@ def test_swapped_band_ends_fail():
     evaluate, _ = counted(table)
     with pytest.raises(SimulationError, match="not longer"):
         line.lock_bands(evaluate, LO, HI)
+
+
+def fake_passes(monkeypatch, delays_of_pass, spread=1.0):
+    """line_delays replaced: pass k measures delays_of_pass[k]; records each pass's clocks."""
+    clocks = []
+
+    def line_delays(codes, frequencies, folder, **options):
+        k = len(clocks)
+        clocks.append(list(frequencies))
+        return {"delays_ps": list(delays_of_pass[k]), "spreads_ps": [spread, spread],
+                "runs": {codes[0][0]: {"supply_a": 1e-3 * (k + 1), "vreg_v": 0.6}},
+                "bias": {codes[0][0]: {"tail_a": 5e-4}}}
+
+    monkeypatch.setattr(line, "line_delays", line_delays)
+    return clocks
+
+
+def test_band_ends_runs_again_at_the_measured_delays(tmp_path, monkeypatch):
+    clocks = fake_passes(monkeypatch, [(200.0, 260.0), (201.0, 259.0)])
+    currents = []
+    measured, run, frequency = line.band_ends(8, (150.0, 330.0), 0.5e-3, tmp_path,
+                                              lambda coarse, current, folder: currents.append(current) or {})
+    assert measured == (201.0, 259.0)
+    # the second pass clocks each end at the first pass's delay and starts from its current
+    assert clocks[1] == pytest.approx([1e12 / 200.0, 1e12 / 260.0])
+    assert currents == pytest.approx([0.5e-3, 1e-3])
+    assert frequency == pytest.approx(1e12 / 260.0) and run["tail_a"] == 5e-4
+
+
+def test_band_ends_fails_when_the_band_never_settles(tmp_path, monkeypatch):
+    fake_passes(monkeypatch, [(200.0, 260.0), (220.0, 280.0), (240.0, 300.0)])
+    with pytest.raises(SimulationError):
+        line.band_ends(8, (150.0, 330.0), 0.5e-3, tmp_path, lambda *args: {})
+    # delays on their clocks but with edges spread too far also fail
+    fake_passes(monkeypatch, [(200.0, 260.0)] * 3, spread=line.SPREAD_LIMIT_PS + 1)
+    with pytest.raises(SimulationError):
+        line.band_ends(8, (200.0, 260.0), 0.5e-3, tmp_path, lambda *args: {})
