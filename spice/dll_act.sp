@@ -1,19 +1,15 @@
-* Line activity: tap 8 divided by 64
-.subckt dll_act t8 act vdd vss
-
-* tap 8 to vdd levels
-Nt8_n c0 t8 vss vss nmos_lvt l=20n nfin=1 ; smallest gate, so tap 8 gains little load
-Nt8_p c0 t8 vdd vdd pmos_lvt l=20n nfin=1 ; leaks a little while t8 sits at 0.60 V
+* Line activity: buffered tap 8 divided by 64
+.subckt dll_act clk act vdd vss
 
 * activity divider, five TSPC toggles then a static flip-flop
 Na1p1 a1s1 c1 vdd vdd pmos_lvt l=20n nfin=1 ; toggle 1 runs at the tap rate, 4.8 GHz
-Na1p2 a1n c0 a1s1 vdd pmos_lvt l=20n nfin=1 ; in series with Na1p1
+Na1p2 a1n clk a1s1 vdd pmos_lvt l=20n nfin=1 ; in series with Na1p1
 Na1n1 a1n c1 vss vss nmos_lvt l=20n nfin=1 ; pulls a1n low while c1 is high
-Na1p3 a1m c0 vdd vdd pmos_lvt l=20n nfin=1 ; precharge
+Na1p3 a1m clk vdd vdd pmos_lvt l=20n nfin=1 ; precharge
 Na1n2 a1m a1n a1s2 vss nmos_lvt l=20n nfin=1 ; evaluate
-Na1n3 a1s2 c0 vss vss nmos_lvt l=20n nfin=1 ; clocked foot
+Na1n3 a1s2 clk vss vss nmos_lvt l=20n nfin=1 ; clocked foot
 Na1p4 c1 a1m vdd vdd pmos_lvt l=20n nfin=1 ; output pull-up
-Na1n4 c1 c0 a1s3 vss nmos_lvt l=20n nfin=1 ; clocked output pull-down
+Na1n4 c1 clk a1s3 vss nmos_lvt l=20n nfin=1 ; clocked output pull-down
 Na1n5 a1s3 a1m vss vss nmos_lvt l=20n nfin=1 ; in series with Na1n4
 Na2p1 a2s1 c2 vdd vdd pmos_lvt l=20n nfin=1 ; toggle 2, as toggle 1
 Na2p2 a2n c1 a2s1 vdd pmos_lvt l=20n nfin=1 ; as toggle 1
@@ -58,7 +54,7 @@ Nact_n act a6n vss vss nmos_lvt l=20n nfin=2 ; drives one retiming flip-flop
 Nact_p act a6n vdd vdd pmos_lvt l=20n nfin=2 ; matches Nact_n
 
 * wire load
-Cw_c0 c0 vss {cwire}
+Cw_clk clk vss {cwire}
 Cw_a1s1 a1s1 vss {cwire}
 Cw_a1n a1n vss {cwire}
 Cw_a1m a1m vss {cwire}

@@ -1,4 +1,6 @@
 * Analog part of the receive-clock DLL: clock input, bias, regulator, line, detectors, divider and spine
+.include dll_detect.sp
+
 .subckt dll_analog ckp ckn vref iref c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 ldo_en dac_en early q2 q3 q5 act lclk
 + l0p1p l0p1n l0p2p l0p2n l0p3p l0p3n l0p4p l0p4n l0p5p l0p5n l0p6p l0p6n l0p7p l0p7n l0p8p l0p8n l1p1p l1p1n l1p2p l1p2n l1p3p l1p3n l1p4p l1p4n l1p5p l1p5n l1p6p l1p6n l1p7p l1p7n l1p8p l1p8n l2p1p l2p1n l2p2p l2p2n l2p3p l2p3n l2p4p l2p4n l2p5p l2p5n l2p6p l2p6n l2p7p l2p7n l2p8p l2p8n l3p1p l3p1n l3p2p l3p2n l3p3p l3p3n l3p4p l3p4n l3p5p l3p5n l3p6p l3p6n l3p7p l3p7n l3p8p l3p8n
 + vdd vss
@@ -40,30 +42,9 @@ xfld5 vss vdd flb5 fl5 INVx2_ASAP7_75t_L
 xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line
 
 * detectors and divider
-* The BBPD compares tap 8 with tap 0 through dll_refbuf's matched buffers. refc runs ahead of tap 0 by
-* about one stage delay, so the FLD samples taps 1, 2 and 4 where the plan's table was worked for
-* taps 2, 3 and 5 with no advance; its outputs keep the controller's names q2, q3 and q5.
-xrefbuf t0p t0n t8p t8n bbclk dp dn vdd vss dll_refbuf
-xbbpd bbclk dp dn early vdd vss dll_bbpd
-xfld refc t1p t2p t4p q2 q3 q5 vdd vss dll_fld
-xact t8p act vdd vss dll_act
+* refc clocks only the divider, so lclk runs from reset whatever vreg and vbn do.
+xdetect t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n early q2 q3 q5 act vdd vss dll_detect
 xdiv refc lclk vdd vss dll_div8
-
-* Every tap net carries one detector input: dll_refbuf on taps 0 and 8, the FLD on t1p, t2p and
-* t4p, and a D-pin dummy on every other net. t8p also feeds the activity divider's 1/1-fin
-* inverter, so t8n gets the same inverter as a dummy.
-xdummy_act vss vdd t8n dummy_act INVxp33_ASAP7_75t_L
-xdummy_t1n t1n vdd vss dll_tapload
-xdummy_t2n t2n vdd vss dll_tapload
-xdummy_t3p t3p vdd vss dll_tapload
-xdummy_t3n t3n vdd vss dll_tapload
-xdummy_t4n t4n vdd vss dll_tapload
-xdummy_t5p t5p vdd vss dll_tapload
-xdummy_t5n t5n vdd vss dll_tapload
-xdummy_t6p t6p vdd vss dll_tapload
-xdummy_t6n t6n vdd vss dll_tapload
-xdummy_t7p t7p vdd vss dll_tapload
-xdummy_t7n t7n vdd vss dll_tapload
 
 * spine
 xspine t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n l0p1p l0p1n l0p2p l0p2n l0p3p l0p3n l0p4p l0p4n l0p5p l0p5n l0p6p l0p6n l0p7p l0p7n l0p8p l0p8n l1p1p l1p1n l1p2p l1p2n l1p3p l1p3n l1p4p l1p4n l1p5p l1p5n l1p6p l1p6n l1p7p l1p7n l1p8p l1p8n l2p1p l2p1n l2p2p l2p2n l2p3p l2p3n l2p4p l2p4n l2p5p l2p5n l2p6p l2p6n l2p7p l2p7n l2p8p l2p8n l3p1p l3p1n l3p2p l3p2n l3p3p l3p3n l3p4p l3p4n l3p5p l3p5n l3p6p l3p6n l3p7p l3p7n l3p8p l3p8n vdd vss dll_spine
@@ -86,9 +67,6 @@ Cw_cd3 cd3 vss {cwire}
 Cw_cd4 cd4 vss {cwire}
 Cw_t0p t0p vss {cwire}
 Cw_t0n t0n vss {cwire}
-Cw_bbclk bbclk vss {cwire}
-Cw_dp dp vss {cwire}
-Cw_dn dn vss {cwire}
 Cw_t1p t1p vss {cwire}
 Cw_t1n t1n vss {cwire}
 Cw_t2p t2p vss {cwire}
