@@ -7,11 +7,11 @@ def frac(x):
     return x - math.floor(x)
 
 
-def tap_reads_high(tap_ps, delta_ps, period_ps):
-    """A flip-flop clocked delta_ps ahead of tap 0 reads tap k (tap_ps after tap 0) high."""
+def tap_reads_high(tap_ps, period_ps):
+    """A flip-flop clocked by tap 0 reads tap k (tap_ps after tap 0) high."""
     if period_ps <= 0:
         raise ValueError(f"period {period_ps} ps is not positive")
-    return 0.5 < frac((tap_ps + delta_ps) / period_ps) < 1.0
+    return 0.5 < frac(tap_ps / period_ps) < 1.0
 
 
 def bbpd_early(delay_ps, period_ps, offset_ps):
@@ -49,19 +49,14 @@ class Bbpd:
 
 
 class Fld:
-    """Samples the listed taps at the instant that runs ahead of tap 0 by delta."""
+    """Samples the listed taps at tap 0's edge: clock and data pass through one kind of buffer,
+    so the plan's table holds with no advance term."""
 
     def __init__(self, params):
         self.taps = params.fld_taps
-        self.delta_ps = params.fld_delta_ps
-        self.delta_stages = params.fld_delta_stages
 
-    def delta(self, delay_ps):
-        return self.delta_ps + self.delta_stages * delay_ps / 8
-
-    def sample(self, taps, t_ps, delay_ps):
-        instant = t_ps - self.delta(delay_ps)
-        return tuple(taps.sample(k, instant)[0] for k in self.taps)
+    def sample(self, taps, t_ps):
+        return tuple(taps.sample(k, t_ps)[0] for k in self.taps)
 
 
 class Activity:

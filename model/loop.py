@@ -67,7 +67,7 @@ class Loop:
 
         # both detectors sample before this edge enters the line
         early = self.bbpd.decide(self.taps, t)
-        fld = self.fld.sample(self.taps, t, delay)
+        fld = self.fld.sample(self.taps, t)
 
         alive = bool(self.dac_en) and vreg >= self.params.line_alive_v and not self.dead
         if alive:

@@ -97,16 +97,9 @@ class LoopParams:
     bbpd_offset_ps: float = -0.75
     bbpd_window_ps: float = 0.6
 
-    # false-lock detector: taps in the order of the RTL's fld bus (MSB first), and how far the
-    # sampling instant is ahead of tap 0, fixed plus a number of stage delays. refc leaves the
-    # clock input with stage 0's input, so it runs ahead of tap 0 by stage 0's delay, and the FLD samples
-    # taps 1, 2 and 4 (the plan's table, worked for taps 2, 3 and 5 with no advance). Stage 0 is
-    # driven at full swing and took 0.76 of a line stage's delay (19.78 ps against a mean of
-    # 25.88 ps for stages 1 to 8, line deck, tt, coarse 8, fine 21, 4.8 GHz); the flip-flop's
-    # aperture offset is not in this figure.
-    fld_taps: tuple = (1, 2, 4)
-    fld_delta_ps: float = 0.0
-    fld_delta_stages: float = 0.76
+    # false-lock detector: taps in the order of the RTL's fld bus (MSB first), sampled at tap 0's
+    # edge (the plan's table with no advance term)
+    fld_taps: tuple = (2, 3, 5)
 
     # regulator
     ldo_tau_ns: float = 2.0
@@ -123,7 +116,7 @@ class LoopParams:
     def __post_init__(self):
         if not isinstance(self.bands, BandTable):
             raise ValueError("bands must be a BandTable")
-        _finite([self.vreg0_v, self.bbpd_offset_ps, self.bbpd_window_ps, self.fld_delta_ps, self.fld_delta_stages,
+        _finite([self.vreg0_v, self.bbpd_offset_ps, self.bbpd_window_ps,
                  self.ldo_tau_ns, self.ldo_dc_error_v, self.ldo_rejection, self.vdd0_v, self.line_alive_v,
                  self.code_delay_ps], "loop parameter")
         if len(self.stage_offsets_ps) != STAGES:

@@ -18,53 +18,53 @@ def steady_taps(params, delay_ps, period_ps=PERIOD, edges=12):
     return taps, edges * period_ps
 
 
-def fld_equation(ratio, taps, delta_stages=0.0, delta_ps=0.0):
+def fld_equation(ratio, taps=(2, 3, 5)):
     delay = ratio * PERIOD
-    delta = delta_ps + delta_stages * delay / 8
-    return fld_decision([int(tap_reads_high(k * delay / 8, delta, PERIOD)) for k in taps])
+    return fld_decision([int(tap_reads_high(k * delay / 8, PERIOD)) for k in taps])
 
 
-def fld_model(ratio, taps, delta_stages=0.0, delta_ps=0.0):
-    params = dataclasses.replace(LoopParams(), fld_taps=taps, fld_delta_stages=delta_stages, fld_delta_ps=delta_ps)
+def fld_model(ratio, taps=(2, 3, 5)):
+    params = dataclasses.replace(LoopParams(), fld_taps=taps)
     delay = ratio * PERIOD
     line, now = steady_taps(params, delay)
-    return fld_decision(Fld(params).sample(line, now, delay))
+    return fld_decision(Fld(params).sample(line, now))
 
 
 # false-lock detector
 
-@pytest.mark.parametrize("ratio, decision", [(0.7, "short"), (1.0, "window"), (1.5, "long")])
-@pytest.mark.parametrize("taps, delta_stages", [((2, 3, 5), 0.0), ((1, 2, 4), 1.0)])
-def test_fld_regions(ratio, decision, taps, delta_stages):
-    assert fld_equation(ratio, taps, delta_stages) == decision
-    assert fld_model(ratio, taps, delta_stages) == decision
+@pytest.mark.parametrize("ratio, decision", [(0.7, "short"), (1.0, "window"), (1.5, "long"), (2.5, "long"),
+                                             (3.9, "long")])
+def test_fld_regions(ratio, decision):
+    assert fld_equation(ratio) == decision
+    assert fld_model(ratio) == decision
 
 
-def test_fld_window_edges_for_the_current_taps():
-    # window from 0.8 to 4/3 of a period
-    for ratio, decision in [(0.79, "short"), (0.81, "window"), (1.32, "window"), (1.34, "long"), (3.9, "long")]:
-        assert fld_model(ratio, (2, 3, 5)) == decision
+def test_fld_window_edges_are_the_tables():
+    # window from 0.8 to 4/3 of a period, with no advance term
+    for ratio, decision in [(0.79, "short"), (0.81, "window"), (1.32, "window"), (1.34, "long")]:
+        assert fld_equation(ratio) == decision
+        assert fld_model(ratio) == decision
+    assert LoopParams().fld_taps == (2, 3, 5)
 
 
-def test_fld_without_its_lead_reads_lock_as_short_on_the_new_taps():
-    # taps 1, 2 and 4 sampled at tap 0 put the window at 1.0 to 1.67 periods, so lock sits on its edge
-    assert fld_equation(1.0, (1, 2, 4)) == "short"
-    assert fld_model(1.0, (1, 2, 4)) == "short"
+def test_fld_on_the_first_cut_taps_moves_the_window():
+    # taps 1, 2 and 4 at tap 0 put the window at 1 to 2 periods, so lock sits on its lower edge
+    assert fld_model(0.99, (1, 2, 4)) == "short"
     assert fld_model(1.1, (1, 2, 4)) == "window"
-    assert fld_model(1.0, (1, 2, 4), delta_ps=PERIOD / 8) == "window"
+    assert fld_model(1.1) == "window"
 
 
 def test_fld_reads_taps_in_bus_order():
     params = dataclasses.replace(LoopParams(), fld_taps=(5, 3, 2))
     line, now = steady_taps(params, PERIOD)
-    assert Fld(params).sample(line, now, PERIOD) == (1, 0, 0)
+    assert Fld(params).sample(line, now) == (1, 0, 0)
 
 
 def test_fld_garbled_inputs_raise():
     with pytest.raises(ValueError):
         fld_decision((1, 0))
     with pytest.raises(ValueError):
-        tap_reads_high(50.0, 0.0, -PERIOD)
+        tap_reads_high(50.0, -PERIOD)
     with pytest.raises(ValueError):
         dataclasses.replace(LoopParams(), fld_taps=(2, 3, 9))
 

@@ -61,18 +61,12 @@ def _stepped_to_250(params):
     return [loop.step() for _ in range(40)][5:]
 
 
-def test_frequency_step_reads_short_inside_the_window():
-    # the plan's table: an advance of one stage delay puts D/T = 0.83 inside the window (0.8 to 4/3)
-    edges = _stepped_to_250(dataclasses.replace(LoopParams(), fld_delta_stages=1.0))
+def test_frequency_step_inside_the_window_reads_window():
+    # locked at 4.8 GHz and stepped to 4.0 GHz: D/T = 0.83 lies inside the window (0.8 to 4/3), so
+    # only the BBPD sees it
+    edges = _stepped_to_250(LoopParams())
     assert all(edge.bbpd == 1 for edge in edges)
     assert all(fld_decision(edge.fld) == "window" for edge in edges)
-
-
-def test_stage0_lead_moves_the_windows_lower_edge_above_the_same_step():
-    # refc runs ahead of tap 0 by 0.76 of a stage (the default), so the lower edge moves to about 0.84
-    # and the same step reads too short
-    edges = _stepped_to_250(LoopParams())
-    assert all(fld_decision(edge.fld) == "short" for edge in edges)
 
 
 def test_long_line_reads_long_and_short_line_reads_short():

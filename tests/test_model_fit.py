@@ -129,10 +129,10 @@ def test_fit_params_takes_every_measurement():
 def test_fit_params_takes_a_step_response_and_keeps_the_base():
     t = list(np.arange(0, 10, 0.01))
     v = list(0.6 * (1 - np.exp(-np.array(t) / 0.8)))
-    base = dataclasses.replace(LoopParams(), fld_taps=(1, 2, 4), fld_delta_stages=1.0)
+    base = dataclasses.replace(LoopParams(), fld_taps=(1, 2, 4), act_divide=32)
     params = fit_params(measurements(ldo={"time_ns": t, "vreg_v": v}), base=base)
     assert params.ldo_tau_ns == pytest.approx(0.8, abs=0.005)
-    assert params.fld_taps == (1, 2, 4) and params.fld_delta_stages == 1.0
+    assert params.fld_taps == (1, 2, 4) and params.act_divide == 32
 
 
 @pytest.mark.parametrize("changes, message", [
