@@ -3,8 +3,9 @@
 
 Two copies of the clock input take the forwarded clock, the second with each rising edge moved by
 the cycle's skew. Each drives a line stage on vreg and vbn with its fine bank, loaded as a tap is in
-the IP (a next stage with its bank, a spine buffer input, a detector buffer input; tap 8 also the
-activity divider and its dummy). Tap 0 and tap 8 go through dll_refbuf into dll_bbpd. vbn comes from
+the IP (a next stage with its bank, a spine buffer input and two tap buffer inputs: on tap 0 the
+FLD's clock buffer, on tap 8 the activity divider's buffer). Tap 0 and tap 8 go through dll_refbuf
+into dll_bbpd. vbn comes from
 dll_dac and vreg from dll_ldo, started from its loaded operating point; the six line stages the bench
 doesn't hold are drawn from vreg by a current-controlled source at 1.5 times the four stages' own
 current. The skew is swept up and down again, one cycle each, after 2 ns at zero skew."""
@@ -49,10 +50,12 @@ def deck(corner, period, skews, start):
                  f"xf{tap} t{tap}p t{tap}n {banks} 0 dll_fine",
                  f"xn{tap} t{tap}p t{tap}n n{tap}p n{tap}n vbn vst 0 dll_stage",
                  f"xnf{tap} n{tap}p n{tap}n {banks} 0 dll_fine",
-                 f"xnd{tap}p n{tap}p vdd 0 dll_tapload", f"xnd{tap}n n{tap}n vdd 0 dll_tapload",
+                 *bbpd.buffer_dummies(f"n{tap}p", f"n{tap}n", f"n{tap}"),
                  f"xsp{tap} t{tap}p t{tap}n sp{tap}p sp{tap}n vdd 0 dll_spinebuf",
                  f"Cw_t{tap}p t{tap}p 0 {{cwire}}", f"Cw_t{tap}n t{tap}n 0 {{cwire}}"]
-    text += ["xact t8p act vdd 0 dll_act", "xdummy_act 0 vdd t8n dummy_act INVxp33_ASAP7_75t_L",
+    text += [*bbpd.buffer_dummies("t0p", "t0n", "fldclk", 1),
+             "xactbuf t8p t8n actclk actclkb vdd 0 dll_tapbuf", "xact actclk act vdd 0 dll_act",
+             "Cw_actclk actclk 0 {cwire}", "Cw_actclkb actclkb 0 {cwire}",
              "xrefbuf t0p t0n t8p t8n bbclk dp dn vdd 0 dll_refbuf", "xbbpd bbclk dp dn early vdd 0 dll_bbpd",
              "Cw_bbclk bbclk 0 {cwire}", "Cw_dp dp 0 {cwire}", "Cw_dn dn 0 {cwire}", "Cearly early 0 {1f*cfac}"]
 

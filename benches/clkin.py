@@ -17,8 +17,8 @@ LINE_CURRENT = 0.9e-3
 CYCLES = 4
 TRUNK_CAPS = 3
 LINE = Path(__file__).resolve().parent.parent / "spice" / "dll_line.sp"
+DETECT = LINE.with_name("dll_detect.sp")
 TAPS = [f"t{k}{side}" for k in range(9) for side in "pn"]
-DUMMY_TAPS = ["t1n", "t2n", "t3p", "t3n", "t4n", "t5p", "t5n", "t6p", "t6n", "t7p", "t7n"]
 SAVED = ["v(ckp)", "v(ckn)", "v(refp)", "v(refn)", "v(refc)", "v(t0p)", "v(t0n)", "v(t1p)", "v(t1n)", "v(vreg)",
          "i(vclk)"]
 
@@ -37,7 +37,7 @@ def surroundings(vdd, period, spine_phases):
 
     Taps in spine_phases get a trunk buffer with its wire. The lanes hang on the trunk two
     inverters behind the tap, so they are left to the spinebuf bench."""
-    lines = [f".include '{LINE}'", "vdd vdd 0 {vdd}", "vclk vclk 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u",
+    lines = [f".include '{LINE}'", f".include '{DETECT}'", "vdd vdd 0 {vdd}", "vclk vclk 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u",
              "ven en 0 {vdd}", *wholeip.clock_inputs(vdd, period),
              "xclkin ckp ckn refp refn refc vclk 0 dll_clkin"]
 
@@ -46,16 +46,13 @@ def surroundings(vdd, period, spine_phases):
     lines += regulator.bias_lines(vdd, COARSE, FINE, "refp refn", 0)
     lines.append("xline refp refn " + " ".join(TAPS) + " vbn vst f0 f1 f2 f3 f4 f5 vdd 0 dll_line")
 
-    # detectors, divider and tap dummies
-    lines += ["xrefbuf t0p t0n t8p t8n bbclk dp dn vdd 0 dll_refbuf", "xbbpd bbclk dp dn early vdd 0 dll_bbpd",
-              "xfld refc t1p t2p t4p q2 q3 q5 vdd 0 dll_fld", "xact t8p act vdd 0 dll_act",
-              "xdiv refc lclk vdd 0 dll_div8", "xdummy_act 0 vdd t8n dummy_act INVxp33_ASAP7_75t_L"]
-    lines += [f"xdummy_{net} {net} vdd 0 dll_tapload" for net in DUMMY_TAPS]
+    # detectors with their tap dummies, and the divider
+    lines += ["xdetect " + " ".join(TAPS) + " early q2 q3 q5 act vdd 0 dll_detect", "xdiv refc lclk vdd 0 dll_div8"]
     for phase in spine_phases:
         lines += trunk(phase)
 
     # wire and output loads
-    wired = ["refp", "refn", "refc", "vbn", "vreg", "bbclk", "dp", "dn", *TAPS]
+    wired = ["refp", "refn", "refc", "vbn", "vreg", *TAPS]
     lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in wired]
     lines += [f"Cload_{net} {net} 0 {{1f*cfac}}" for net in ("early", "q2", "q3", "q5", "act", "lclk")]
     return lines

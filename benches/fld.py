@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""FLD block bench: both edges of the window at 3.2 and 4.8 GHz, driven as dll_analog drives the FLD."""
+"""FLD block bench: both edges of the window at 3.2 and 4.8 GHz, driven and loaded as in dll_analog."""
 
 import sys
 from pathlib import Path
@@ -14,16 +14,17 @@ FINE = 32
 FREQUENCIES = (("3g2", 3.2e9), ("4g8", 4.8e9))
 
 # Each edge is swept at the coarse code whose line delay at fine 32 is nearest the edge's D, so
-# refc's advance over tap 0 (stage 0's delay) scales with D as in the IP. The first code is
-# guessed from the line's 214 ps at coarse 8 (line bench, tt); every run then measures a line
-# stage at its code, and a run whose code is more than two codes from the nearest to the edge it
-# found is repeated once at that code. One code moves the lower edge by under 0.01 of D/T.
-# An edge is read against D/T from the tap whose sample turns there (tap 4 below, tap 2 above),
-# because the stages share vreg and each one's delay moves by a few ps with where the others switch.
-# The samplers keep their last decision over about 7 ps of tap time, which tap 2 turns into
-# 0.1 to 0.2 of D/T at the upper edge, so that sweep spans more.
-EDGES = (("low", (0.74, 1.00, 0.02), fld.SHORT, fld.WINDOW, 4, 0.88),
-         ("high", (1.30, 1.70, 0.02), fld.WINDOW, fld.LONG, 2, 1.50))
+# the taps' edges are shaped as the line's are there. The first code is guessed from the line's
+# 214 ps at coarse 8 (line bench, tt); every run then measures a line stage at its code, and a run
+# whose code is more than two codes from the nearest to the edge it found is repeated once at that
+# code. The tap delays come from the sources, so D/T does not hang on the code, and the upper edge
+# at 3.2 GHz (417 ps, past the line's longest code) is run from the longest code's edges.
+# Each sweep covers its edge in steps of 0.02 and runs on into the window in steps of 0.04, and the
+# two sweeps overlap, so every point of the window from 0.66 to 1.44 is read once up and once down.
+LOW_POINTS = np.round(np.r_[np.arange(0.66, 0.945, 0.02), 0.98, 1.02, 1.06], 3)
+HIGH_POINTS = np.round(np.r_[1.02, 1.06, 1.10, 1.14, 1.18, np.arange(1.22, 1.445, 0.02)], 3)
+SWEEPS = (("low", LOW_POINTS, fld.SHORT, fld.WINDOW, 5),
+          ("high", HIGH_POINTS, fld.WINDOW, fld.LONG, 3))
 GUESS_CODE, GUESS_DELAY = 8, 214e-12
 LINE_CURRENT = 0.9e-3
 CURRENT_FREQUENCY = 4.8e9
@@ -55,25 +56,25 @@ def deck(corner, coarse, period, dts, start):
     text += regulator.bias_lines(vdd, coarse, FINE, "ref0p ref0n", MISSING_STAGES)
     banks = " ".join(f"fd{j}" for j in range(6))
 
-    # taps 0, 1, 2 and 4, each a line stage loaded as a tap
+    # Taps 0, 2, 3 and 5, each a line stage loaded as a tap: the next stage, the fine bank, a spine
+    # buffer and two buffer inputs (the FLD's and a dummy for the BBPD's or for none).
     for tap in sources:
         text += [f"xs{tap} ref{tap}p ref{tap}n t{tap}p t{tap}n vbn vst 0 dll_stage",
                  f"xf{tap} t{tap}p t{tap}n {banks} 0 dll_fine",
                  f"xn{tap} t{tap}p t{tap}n n{tap}p n{tap}n vbn vst 0 dll_stage",
                  f"xnf{tap} n{tap}p n{tap}n {banks} 0 dll_fine",
-                 f"xnd{tap}p n{tap}p vdd 0 dll_tapload", f"xnd{tap}n n{tap}n vdd 0 dll_tapload",
+                 *bbpd.buffer_dummies(f"n{tap}p", f"n{tap}n", f"n{tap}"),
                  f"xsp{tap} t{tap}p t{tap}n sp{tap}p sp{tap}n vdd 0 dll_spinebuf",
-                 f"xd{tap}n t{tap}n vdd 0 dll_tapload",
+                 *bbpd.buffer_dummies(f"t{tap}p", f"t{tap}n", f"t{tap}", 1),
                  f"Cw_t{tap}p t{tap}p 0 {{cwire}}", f"Cw_t{tap}n t{tap}n 0 {{cwire}}"]
 
     # Tap 0's next stage is loaded as a tap too, so its delay is a line stage's at this code.
     text += ["xsn0 n0p n0n snp snn vdd 0 dll_spinebuf",
              "xm0 n0p n0n m0p m0n vbn vst 0 dll_stage", f"xmf0 m0p m0n {banks} 0 dll_fine",
-             "xmd0p m0p vdd 0 dll_tapload", "xmd0n m0n vdd 0 dll_tapload",
+             *bbpd.buffer_dummies("m0p", "m0n", "m0"),
              "Cw_n0p n0p 0 {cwire}", "Cw_n0n n0n 0 {cwire}"]
 
-    text += ["xd0p t0p vdd 0 dll_tapload",
-             "xfld refc0 t1p t2p t4p q2 q3 q5 vdd 0 dll_fld", "xdiv refc0 lclk vdd 0 dll_div8",
+    text += ["xfld t0p t0n t2p t2n t3p t3n t5p t5n q2 q3 q5 vdd 0 dll_fld", "xdiv refc0 lclk vdd 0 dll_div8",
              "Cw_refc refc0 0 {cwire}", "Cq2 q2 0 {1f*cfac}", "Cq3 q3 0 {1f*cfac}", "Cq5 q5 0 {1f*cfac}",
              "Clclk lclk 0 {1f*cfac}"]
 
@@ -81,19 +82,20 @@ def deck(corner, coarse, period, dts, start):
     presets |= {f"t{tap}p": 0.0 for tap in sources} | {f"t{tap}n": start["vreg"] for tap in sources}
     presets |= {"n0p": 0.0, "n0n": start["vreg"], "m0p": 0.0, "m0n": start["vreg"]}
     text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in presets.items()))
-    saved = ["v(t0p)", "v(t0n)", "v(t2p)", "v(t2n)", "v(t4p)", "v(t4n)", "v(n0p)", "v(n0n)", "v(refc0)", "v(q2)", "v(q3)", "v(q5)"]
+    saved = ["v(t0p)", "v(t0n)", "v(t3p)", "v(t3n)", "v(t5p)", "v(t5n)", "v(n0p)", "v(n0n)", "v(xfld.clk)",
+             "v(q2)", "v(q3)", "v(q5)"]
     text += [".options method=trap abstol=1e-9", f".save {' '.join(saved)}", ".control", "set num_threads=1",
              "set wr_singlescale", "set wr_vecnames", "set numdgt=12", f"tran 0.5p {stop:.6g} 0 1p uic",
              f"wrdata fld.txt {' '.join(saved)}", "quit", ".endc", ".end"]
     return "\n".join(text), saved
 
 
-def sweep_edge(corner, coarse, period, sweep, below, above, tap, folder, guess):
+def sweep_edge(corner, coarse, period, points, below, above, tap, folder, guess):
     """One run across one edge. Returns its turns up and down (NaN where the edge can't be read,
-    with the reason), the mean line stage and advance (s) and the regulator's operating point."""
+    with the reason), the mean line stage and clock buffer delay (s) and the regulator's operating point."""
     current = LINE_CURRENT * CURRENT_FREQUENCY * period
     start = regulator.operating_point(corner, coarse, current, folder / "op", guess=guess)
-    dts = fld.sweep(*sweep)
+    dts = fld.sweep(points)
     warm = bbpd.warm_cycles(period)
     text, saved = deck(corner, coarse, period, np.concatenate([np.full(warm, dts[0]), dts]), start)
     ngspice.run_deck(text, "fld", folder)
@@ -102,16 +104,17 @@ def sweep_edge(corner, coarse, period, sweep, below, above, tap, folder, guess):
 
     starts = bbpd.cycle_starts(period, dts.size, warm)
     tap0 = fld.tap_rises(t, data["v(t0p)"], data["v(t0n)"], period, starts)
-    read = fld.samples(t, data["v(refc0)"], [data["v(q2)"], data["v(q3)"], data["v(q5)"]], corner.vdd, period, tap0)
+    clock = data["v(xfld.clk)"]
+    read = fld.samples(t, clock, [data["v(q2)"], data["v(q3)"], data["v(q5)"]], corner.vdd, period, tap0)
     measured = fld.measured_dts(t, data[f"v(t{tap}p)"], data[f"v(t{tap}n)"], tap, period, tap0)
     stage = float(np.mean(fld.stage_delays(t, data["v(n0p)"], data["v(n0n)"], period, tap0)))
-    advance = float(np.mean(fld.advances(t, data["v(refc0)"], corner.vdd, period, tap0)))
-    # A sweep at a code far from the edge can read a third decision, so the run still gives its stage.
+    lag = float(np.mean(fld.clock_delays(t, clock, corner.vdd, period, tap0)))
+    # A wrong decision inside the window fails the edge, and the run still gives its stage.
     try:
         turns, error = fld.edge(measured, [fld.decision(*sample) for sample in read], below, above), ""
     except measure.MeasureError as failed:
         turns, error = (np.nan, np.nan), str(failed)
-    return turns, error, stage, advance, start
+    return turns, error, stage, lag, start
 
 
 def main():
@@ -127,13 +130,14 @@ def main():
     for label, frequency in FREQUENCIES:
         period = 1 / frequency
         edges = {}
-        for name, sweep, below, above, tap, expected in EDGES:
+        for name, points, below, above, tap in SWEEPS:
+            expected = fld.EDGES[name]
             coarse = fld.nearest_code(expected * period, tails, measured or {GUESS_CODE: GUESS_DELAY})
             runs = {}
             try:
                 while True:
                     folder = root / f"{label}_{name}_c{coarse}"
-                    runs[coarse] = sweep_edge(corner, coarse, period, sweep, below, above, tap, folder, guess)
+                    runs[coarse] = sweep_edge(corner, coarse, period, points, below, above, tap, folder, guess)
                     turns, error, stage, _, guess = runs[coarse]
                     measured[coarse] = 8 * stage
                     edge = np.mean(turns) if not error else expected
@@ -147,7 +151,7 @@ def main():
                 faults.append(f"{label} {name} edge at coarse {coarse}: {error}")
                 edges[name] = (np.nan, np.nan)
                 continue
-            turns, _, stage, advance, _ = runs[coarse]
+            turns, _, stage, lag, _ = runs[coarse]
             edges[name] = turns
             found = np.mean(turns)
             ngspice.print_figure(f"window_{name}_{label}", found)
@@ -155,11 +159,9 @@ def main():
             ngspice.print_figure(f"window_{name}_down_{label}", turns[1])
             ngspice.print_figure(f"coarse_{name}_{label}", coarse)
             ngspice.print_figure(f"stage_ps_{name}_{label}", stage * 1e12)
-            ngspice.print_figure(f"advance_ps_{name}_{label}", advance * 1e12)
+            ngspice.print_figure(f"clock_ps_{name}_{label}", lag * 1e12)
             ngspice.print_figure(f"line_over_edge_{name}_{label}", 8 * stage / (found * period))
-
-            # how far the flip-flops sample after refc, from where the tap's falling edge met the sample
-            ngspice.print_figure(f"aperture_ps_{name}_{label}", (found * tap / 8 * period + advance - period / 2) * 1e12)
+            ngspice.print_figure(f"aperture_ps_{name}_{label}", fld.aperture(found, tap, period) * 1e12)
         faults += fld.window_faults(label, edges["low"], edges["high"])
     ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
     if faults:

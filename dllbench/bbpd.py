@@ -92,3 +92,8 @@ def cycle_starts(period, count, first, start=START):
 
 def read(folder, names):
     return ngspice.read_wrdata(Path(folder) / "bbpd.txt", names)
+
+
+def buffer_dummies(p, n, name, count=2, vss="0"):
+    """count tap buffers on a tap with their outputs left open, so the tap carries the IP's buffer inputs."""
+    return [f"xdummy_{name}_{j} {p} {n} dummy_{name}_{j}p dummy_{name}_{j}n vdd {vss} dll_tapbuf" for j in range(count)]

@@ -1,12 +1,13 @@
-"""The FLD's window: its decision against D/T, with the taps from line stages and refc from the clock input."""
+"""The FLD's window: its decision against D/T, with tap 0 and the sampled taps from line stages."""
 
 import numpy as np
 
 from . import measure
 
 SHORT, WINDOW, LONG = "short", "window", "long"
-TAPS = (1, 2, 4)
-BBPD_RANGE = (0.5, 1.5)
+TAPS = (2, 3, 5)
+EDGES = {"low": 0.8, "high": 4 / 3}
+TOLERANCE = 0.1
 
 
 def decision(q2, q3, q5):
@@ -17,13 +18,15 @@ def decision(q2, q3, q5):
 
 
 def tap_delays(dt, period):
-    """Delay of taps 1, 2 and 4 after tap 0 for a line delay of dt periods, folded into one period."""
+    """Delay of taps 2, 3 and 5 after tap 0 for a line delay of dt periods, folded into one period."""
     return [(k * dt / 8 % 1.0) * period for k in TAPS]
 
 
-def sweep(low, high, step):
-    """D/T up from low to high and down again, one cycle each."""
-    up = np.arange(low, high + step / 2, step)
+def sweep(points):
+    """D/T up through points and down again, one cycle each."""
+    up = np.asarray(points, dtype=float)
+    if up.size < 2 or not np.all(np.isfinite(up)) or np.any(np.diff(up) <= 0):
+        raise measure.MeasureError(f"sweep points must rise: {points}")
     return np.concatenate([up, up[::-1]])
 
 
@@ -39,23 +42,35 @@ def tap_rises(t, p, n, period, starts):
     return np.asarray(found)
 
 
-def samples(t, refc, q, vdd, period, tap0):
-    """Per cycle: the three samples (q2, q3, q5) taken by the first refc edge after the cycle's tap 0 edge.
+def samples(t, clock, q, vdd, period, tap0):
+    """Per cycle: the three samples (q2, q3, q5) of the cycle's taps.
 
-    refc runs ahead of tap 0, so the refc edge of the cycle itself samples the taps of the cycle
-    before. The next one sees this cycle's taps wherever a tap lags its refc edge by under a
-    period, which holds at both edges of the window. The flip-flops are read half a period later."""
-    rises = measure.crossings(t, refc, vdd / 2, "rise")
+    clock is the FLD's buffered tap 0, a buffer delay behind tap 0. A cycle's taps are sampled by
+    the clock edge of the next cycle, the first one from half a period to one and a half periods
+    after the cycle's tap 0 edge. The flip-flops are read half a period after it."""
+    rises = measure.crossings(t, clock, vdd / 2, "rise")
     found = []
     for edge in tap0:
-        c = rises[(rises > edge) & (rises < edge + period)]
+        c = rises[(rises > edge + period / 2) & (rises < edge + 1.5 * period)]
         if not c.size:
-            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no refc edge in the next period")
+            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no clock edge in the next cycle")
         when = c[0] + period / 2
         if when > t[-1]:
             raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: the run ends before the samples")
         found.append(tuple(bool(np.interp(when, t, wave) > vdd / 2) for wave in q))
     return found
+
+
+def clock_delays(t, clock, vdd, period, tap0):
+    """Per cycle: how far the FLD's buffered clock lags tap 0's crossing (s)."""
+    rises = measure.crossings(t, clock, vdd / 2, "rise")
+    found = []
+    for edge in tap0:
+        c = rises[(rises > edge) & (rises < edge + period / 2)]
+        if not c.size:
+            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no clock edge within half a period")
+        found.append(c[0] - edge)
+    return np.asarray(found)
 
 
 def measured_dts(t, tp, tn, tap, period, tap0):
@@ -70,18 +85,6 @@ def measured_dts(t, tp, tn, tap, period, tap0):
         if not b.size:
             raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no tap {tap} edge within a period")
         found.append(8 * (b[0] - edge) / (tap * period))
-    return np.asarray(found)
-
-
-def advances(t, refc, vdd, period, tap0):
-    """Per cycle: how far refc's rising edge runs ahead of tap 0's (s)."""
-    rises = measure.crossings(t, refc, vdd / 2, "rise")
-    found = []
-    for edge in tap0:
-        c = rises[(rises < edge) & (rises > edge - period)]
-        if not c.size:
-            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no refc edge in the period before")
-        found.append(edge - c[-1])
     return np.asarray(found)
 
 
@@ -157,19 +160,23 @@ def nearest_code(target, tails, measured):
     return codes[int(np.argmin(np.abs(predicted - target)))]
 
 
-def window_faults(label, lows, highs, bounds=BBPD_RANGE):
-    """What keeps a window from lying inside the BBPD's range and holding D/T = 1 (empty when it does).
+def aperture(turn, tap, period):
+    """Where the sampled tap's falling crossing lies after tap 0's rising one at the turn (s).
+    The table's edge has it at 0, and a positive figure means the flip-flop samples after tap 0."""
+    return (turn * tap / 8 - 0.5) * period
 
-    lows and highs hold each edge's turns on the sweep up and on the sweep down, and the worse
-    turn of each counts."""
+
+def window_faults(label, lows, highs, edges=EDGES, tolerance=TOLERANCE):
+    """What keeps either window edge from lying within tolerance of the table's D/T (empty when both do).
+
+    lows and highs hold each edge's turns on the sweep up and on the sweep down, and both turns count."""
     faults = []
-    for name, turns in (("lower", lows), ("upper", highs)):
+    for name, turns in (("low", lows), ("high", highs)):
         if len(turns) != 2 or not np.all(np.isfinite(turns)):
             faults.append(f"{label}: the {name} edge's turns are not two numbers ({turns})")
-    if faults:
-        return faults
-    if min(lows) <= bounds[0] or max(lows) >= 1:
-        faults.append(f"{label}: lower edge turns at D/T {lows[0]:.3f} up and {lows[1]:.3f} down, outside {bounds[0]} to 1")
-    if min(highs) <= 1 or max(highs) >= bounds[1]:
-        faults.append(f"{label}: upper edge turns at D/T {highs[0]:.3f} up and {highs[1]:.3f} down, outside 1 to {bounds[1]}")
+            continue
+        worst = max(turns, key=lambda turn: abs(turn - edges[name]))
+        if abs(worst - edges[name]) >= tolerance:
+            faults.append(f"{label}: {name} edge turns at D/T {turns[0]:.3f} up and {turns[1]:.3f} down, "
+                          f"more than {tolerance} from {edges[name]:.3f}")
     return faults

@@ -12,7 +12,6 @@ SPICE = Path(__file__).resolve().parents[1] / "spice"
 LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf", "dll_refbuf", "dll_bbpd", "dll_fld", "dll_act",
               "dll_tapload", "INVxp33_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "NOR2xp67_ASAP7_75t_L",
               "DFFHQNx1_ASAP7_75t_L"]
-DUMMY_TAPS = ["t1n", "t2n", "t3p", "t3n", "t4n", "t5p", "t5n", "t6p", "t6n", "t7p", "t7n"]
 TAPS = 8
 FINE_BITS = 6
 COARSE_BITS = 5
@@ -145,14 +144,11 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     taps = " ".join(f"t{k}p t{k}n" for k in range(0, TAPS + 1))
     lines.append(f"xline refp refn {taps} vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line")
 
-    # Every tap carries one spine buffer and one detector input on p and n, as in dll_analog: the
-    # detector buffers on taps 0 and 8 (tap 0's spine input is inside dll_line), the FLD samplers
-    # on taps 1, 2 and 4, the activity divider on t8p and a dummy on every other net.
+    # Every tap carries one spine buffer and two tap buffer inputs, as in dll_analog (tap 0's spine
+    # input is inside dll_line); dll_detect holds the detectors and the dummies.
     lines += [f"xspine{k} t{k}p t{k}n sp{k}p sp{k}n vdd vss dll_spinebuf" for k in range(1, TAPS + 1)]
-    lines += ["xrefbuf t0p t0n t8p t8n bbclk dp dn vdd vss dll_refbuf", "xbbpd bbclk dp dn early vdd vss dll_bbpd",
-              "xfld refc t1p t2p t4p q2 q3 q5 vdd vss dll_fld",
-              "xact t8p act vdd vss dll_act", "xdummy_act vss vdd t8n dummy_act INVxp33_ASAP7_75t_L"]
-    lines += [f"xdummy_{net} {net} vdd vss dll_tapload" for net in DUMMY_TAPS]
+    lines += [f".include '{SPICE / 'dll_detect.sp'}'",
+              "xdetect " + " ".join(f"t{k}p t{k}n" for k in range(TAPS + 1)) + " early q2 q3 q5 act vdd vss dll_detect"]
 
     # The kit flip-flops leave the operating point singular at ff, so the run starts from
     # a preset state instead: line at rest with tap 0 low, bias from the DAC's own op.

@@ -105,6 +105,8 @@ def deck(setup, fit, corner, vvp):
                              vss="0", current_share=LINE_SHARE))
 
     # detectors
+    # Tap 0 and tap 8 carry two tap buffers each, as in dll_analog: the BBPD's, and the FLD's clock
+    # or the activity divider's. A behavioural FLD leaves a dummy buffer on tap 0.
     text.append("xrefbuf t0p t0n t8p t8n bbclk dp dn vdd 0 dll_refbuf")
     if "bbpd" in on:
         text.append("xbbpd bbclk dp dn early vdd 0 dll_bbpd")
@@ -113,13 +115,14 @@ def deck(setup, fit, corner, vvp):
                  "abbff d_t8 d_refc_bb NULL NULL d_early_b NULL bb_dff",
                  "abbo [d_early_b] [early] code_dac"]
     if "fld" in on:
-        text.append("xfld refc t1p t2p t4p q2 q3 q5 vdd 0 dll_fld")
+        text.append("xfld t0p t0n t2p t2n t3p t3n t5p t5n q2 q3 q5 vdd 0 dll_fld")
     else:
-        text += ["afl [t1p t2p t4p] [d_t2 d_t3 d_t5] tap_adc", "aflc [refc] [d_refc_fl] clk_adc"]
+        text += ["xfldclk t0p t0n fldclk fldclkb vdd 0 dll_tapbuf",
+                 "afl [t2p t3p t5p] [d_t2 d_t3 d_t5] tap_adc", "aflc [fldclk] [d_clk_fl] clk_adc"]
         for k in (2, 3, 5):
-            text.append(f"afl{k} d_t{k} d_refc_fl NULL NULL d_q{k} NULL bb_dff")
+            text.append(f"afl{k} d_t{k} d_clk_fl NULL NULL d_q{k} NULL bb_dff")
         text.append("aflo [d_q2 d_q3 d_q5] [q2 q3 q5] code_dac")
-    text.append(divider_netlist("act", "t8p", "act", 64, vdd))
+    text += ["xactbuf t8p t8n actclk actclkb vdd 0 dll_tapbuf", divider_netlist("act", "actclk", "act", 64, vdd)]
     if "div8" in on:
         text.append("xdiv refc lclk vdd 0 dll_div8")
     else:

@@ -191,7 +191,7 @@ def test_decks_name_the_ip_loads(monkeypatch, tmp_path):
     corner = type("Corner", (), {"vdd": VDD})()
     start = {"vreg": 0.6, "vbn": 0.35, "iref": 0.34, "vdd": VDD, "xldo.gate": 0.4}
     text = clkin.deck(corner, PERIOD, start)
-    for needed in ("dll_line", "xfld refc t1p t2p t4p", "xdiv refc lclk", "xrefbuf t0p t0n t8p t8n",
+    for needed in ("dll_line", "dll_detect.sp", "t7p t7n t8p t8n early q2 q3 q5 act vdd 0 dll_detect", "xdiv refc lclk",
                    "xldo vdd vref vbn refp refn", "INVx4_ASAP7_75t_L", "xclkin ckp ckn refp refn refc vclk"):
         assert needed in text
     assert "Fmissing vreg 0 vsense 0" in text

@@ -1,6 +1,7 @@
 * dll_ldo bench: regulator under the whole IP's load at 4.8 and 3.2 GHz
 .options method=trap
 .include spice/dll_line.sp
+.include spice/dll_detect.sp
 
 .param per=208.333p edge=15p
 .param coarse=8 fine=50
@@ -71,35 +72,13 @@ xfld5 0 vdd flb5 fl5 INVx2_ASAP7_75t_L
 * line
 xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd 0 dll_line
 
-* detectors and divider
-xrefbuf t0p t0n t8p t8n bbclk dp dn vdd 0 dll_refbuf
-xbbpd bbclk dp dn early vdd 0 dll_bbpd
-xfld refc t1p t2p t4p q2 q3 q5 vdd 0 dll_fld
-xact t8p act vdd 0 dll_act
+* detectors with their tap dummies, and the divider
+xdetect t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n early q2 q3 q5 act vdd 0 dll_detect
 xdiv refc lclk vdd 0 dll_div8
-
-* Every tap net carries one detector input: dll_refbuf on taps 0 and 8, the FLD on t1p, t2p and
-* t4p, and a D-pin dummy on every other net. t8p also feeds the activity divider's 1/1-fin
-* inverter, so t8n gets the same inverter as a dummy.
-xdummy_act 0 vdd t8n dummy_act INVxp33_ASAP7_75t_L
-xdummy_t1n t1n vdd 0 dll_tapload
-xdummy_t2n t2n vdd 0 dll_tapload
-xdummy_t3p t3p vdd 0 dll_tapload
-xdummy_t3n t3n vdd 0 dll_tapload
-xdummy_t4n t4n vdd 0 dll_tapload
-xdummy_t5p t5p vdd 0 dll_tapload
-xdummy_t5n t5n vdd 0 dll_tapload
-xdummy_t6p t6p vdd 0 dll_tapload
-xdummy_t6n t6n vdd 0 dll_tapload
-xdummy_t7p t7p vdd 0 dll_tapload
-xdummy_t7n t7n vdd 0 dll_tapload
 
 * wire loads
 Cw_t0p t0p 0 {cwire}
 Cw_t0n t0n 0 {cwire}
-Cw_bbclk bbclk 0 {cwire}
-Cw_dp dp 0 {cwire}
-Cw_dn dn 0 {cwire}
 Cw_refp refp 0 {cwire}
 Cw_refn refn 0 {cwire}
 Cw_refc refc 0 {cwire}
