@@ -6,7 +6,7 @@
 * own threshold, about 20 ps apart on the rising and the falling side of a DCVSL edge, so the
 * clock and the data would be taken from different sides. Each buffer's input is a pull-down pair
 * on p and n with cross-coupled PMOS loads, which switches at the pair's crossing.
-Nc0a x0a t0p vss vss nmos_lvt l=20n nfin=6 ; gate near a D pin's inverter (3 N and 3 P fins), so taps 0 and 8 carry one detector input as the other taps do
+Nc0a x0a t0p vss vss nmos_lvt l=20n nfin=6 ; near a D pin's inverter (3 N and 3 P fins); dll_tapbuf copies this input for every other tap buffer
 Nc0b x0b t0n vss vss nmos_lvt l=20n nfin=6 ; as Nc0a, so t0n is loaded as t0p
 Npc0a x0a x0b vdd vdd pmos_lvt l=20n nfin=3 ; half the pull-down, so a 0.6 V tap overpowers it
 Npc0b x0b x0a vdd vdd pmos_lvt l=20n nfin=3 ; as Npc0a
@@ -14,7 +14,7 @@ Nc8a x8a t8p vss vss nmos_lvt l=20n nfin=6 ; as Nc0a
 Nc8b x8b t8n vss vss nmos_lvt l=20n nfin=6 ; as Nc0b
 Npc8a x8a x8b vdd vdd pmos_lvt l=20n nfin=3 ; as Npc0a
 Npc8b x8b x8a vdd vdd pmos_lvt l=20n nfin=3 ; as Npc0b
-Cin0p t0p vss {0.18f*cfac} ; as in dll_tapload, brings the input's charge to a D pin's
+Cin0p t0p vss {0.18f*cfac} ; the tap's wire to the buffer, as in dll_tapbuf
 Cin0n t0n vss {0.18f*cfac} ; as above
 Cin8p t8p vss {0.18f*cfac} ; as above
 Cin8n t8n vss {0.18f*cfac} ; as above

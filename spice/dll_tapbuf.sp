@@ -6,7 +6,7 @@ Nina xa tp vss vss nmos_lvt l=20n nfin=6 ; dll_refbuf's input device, so every b
 Ninb xb tn vss vss nmos_lvt l=20n nfin=6 ; as Nina, so tn is loaded as tp
 Nloada xa xb vdd vdd pmos_lvt l=20n nfin=3 ; half the pull-down, so a 0.6 V tap overpowers it
 Nloadb xb xa vdd vdd pmos_lvt l=20n nfin=3 ; as Nloada
-Cinp tp vss {0.18f*cfac} ; as dll_refbuf's input
+Cinp tp vss {0.18f*cfac} ; the tap's wire to the buffer, as in dll_refbuf
 Cinn tn vss {0.18f*cfac} ; as above
 
 * output inverters, full swing on vdd

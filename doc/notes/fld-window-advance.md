@@ -52,3 +52,5 @@ The window holds D/T = 1 and its lower edge lies inside the BBPD's range at both
 Clock the FLD from tap 0 and sample taps 2, 3 and 5 (the plan's table as worked for δ = 0), each through a buffer that switches at the pair's crossing, matched as dll_refbuf's two buffers are. The sampling instant and the taps then share one kind of edge and load, δ is zero by construction, and only the flip-flops' own offset and memory on full-swing edges remain. refc keeps clocking the divider, so lclk still runs from reset, and a dead line is caught by act as now. This is not run yet, and it needs three more buffers and a change of dll_analog, dll_fld's taps and the BBPD-side load of tap 0.
 
 A smaller change is to clock the samplers about 11 ps earlier than refc, for example from an earlier node of the clock input. By the measured lags this puts the upper edge near 1.29 to 1.38 at 4.8 GHz and the lower edge near 0.77 to 0.83, but q5 would then drop out near D/T 1.44, so the order of q3 and q5 is kept by only about 0.06. These are predictions from the measured lags, not runs.
+
+The change proposed above was made, and its runs are in "FLD clocked by tap 0 through tap buffers".
