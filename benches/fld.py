@@ -15,14 +15,14 @@ FREQUENCIES = (("3g2", 3.2e9), ("4g8", 4.8e9))
 
 # Each edge is swept at the coarse code whose line delay at fine 32 is nearest the edge's D, so
 # the taps' edges are shaped as the line's are there. The first code is guessed from the line's
-# 214 ps at coarse 8 (line bench, tt); every run then measures a line stage at its code, and a run
-# whose code is more than two codes from the nearest to the edge it found is repeated once at that
-# code. The tap delays come from the sources, so D/T does not hang on the code, and the upper edge
-# at 3.2 GHz (417 ps, past the line's longest code) is run from the longest code's edges.
-# Each sweep covers its edge in steps of 0.02 and runs on into the window in steps of 0.04, and the
-# two sweeps overlap, so every point of the window from 0.66 to 1.44 is read once up and once down.
-LOW_POINTS = np.round(np.r_[np.arange(0.66, 0.945, 0.02), 0.98, 1.02, 1.06], 3)
-HIGH_POINTS = np.round(np.r_[1.02, 1.06, 1.10, 1.14, 1.18, np.arange(1.22, 1.445, 0.02)], 3)
+# 214 ps at coarse 8 (line bench, tt), and later ones from the line stages measured so far at the
+# corner. The tap delays come from the sources, so D/T does not hang on the code (a run two to five
+# codes off moved the edge by under 0.002), and the upper edge at 3.2 GHz (417 ps, past the line's
+# longest code) is run from the longest code's edges.
+# Each sweep covers the 0.1 either side of its table edge in steps of 0.02 and runs on into the
+# window in larger steps, and the two sweeps overlap, so the window is read up and down from 0.66 to 1.44.
+LOW_POINTS = np.round(np.r_[0.66, np.arange(0.70, 0.905, 0.02), 0.96, 1.02, 1.08], 3)
+HIGH_POINTS = np.round(np.r_[1.02, 1.10, 1.18, np.arange(1.24, 1.445, 0.02)], 3)
 SWEEPS = (("low", LOW_POINTS, fld.SHORT, fld.WINDOW, 5),
           ("high", HIGH_POINTS, fld.WINDOW, fld.LONG, 3))
 GUESS_CODE, GUESS_DELAY = 8, 214e-12
@@ -133,25 +133,17 @@ def main():
         for name, points, below, above, tap in SWEEPS:
             expected = fld.EDGES[name]
             coarse = fld.nearest_code(expected * period, tails, measured or {GUESS_CODE: GUESS_DELAY})
-            runs = {}
+            folder = root / f"{label}_{name}_c{coarse}"
             try:
-                while True:
-                    folder = root / f"{label}_{name}_c{coarse}"
-                    runs[coarse] = sweep_edge(corner, coarse, period, points, below, above, tap, folder, guess)
-                    turns, error, stage, _, guess = runs[coarse]
-                    measured[coarse] = 8 * stage
-                    edge = np.mean(turns) if not error else expected
-                    nearest = fld.nearest_code(edge * period, tails, measured)
-                    if abs(nearest - coarse) <= 2 or len(runs) > 1:
-                        break
-                    coarse = nearest
+                turns, error, stage, lag, guess = sweep_edge(corner, coarse, period, points, below, above, tap, folder,
+                                                             guess)
+                measured[coarse] = 8 * stage
             except measure.MeasureError as failed:
                 error = str(failed)
             if error:
                 faults.append(f"{label} {name} edge at coarse {coarse}: {error}")
                 edges[name] = (np.nan, np.nan)
                 continue
-            turns, _, stage, lag, _ = runs[coarse]
             edges[name] = turns
             found = np.mean(turns)
             ngspice.print_figure(f"window_{name}_{label}", found)
