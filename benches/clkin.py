@@ -37,8 +37,8 @@ def surroundings(vdd, period, spine_phases):
 
     Taps in spine_phases get a trunk buffer with its wire. The lanes hang on the trunk two
     inverters behind the tap, so they are left to the spinebuf bench."""
-    lines = [f".include '{LINE}'", f".include '{DETECT}'", "vdd vdd 0 {vdd}", "vclk vclk 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u",
-             "ven en 0 {vdd}", *wholeip.clock_inputs(vdd, period),
+    lines = [f".include '{LINE}'", f".include '{DETECT}'", "vdd vdd 0 {vdd}", "vclk vclk 0 {vdd}", "vref vref 0 0.6",
+             "iref iref 0 20u", "ven en 0 {vdd}", *wholeip.clock_inputs(vdd, period),
              "xclkin ckp ckn refp refn refc vclk 0 dll_clkin"]
 
     # The bench holds the whole line, so nothing is drawn for missing stages. bias_lines also

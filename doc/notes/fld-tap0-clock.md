@@ -48,7 +48,7 @@ Design runs of the FLD bench (signoff sim, schematic). The aperture is where the
 | ss | 4.8 GHz | lower | 18 | 22.5 | 0.765 | 0.746 | −5.8 |
 | ss | 4.8 GHz | upper | 5 | 34.4 | 1.271 | 1.235 | −6.3 |
 FFROWS
-Every sweep read "window" at every point between its edges, and nothing but "too short" below the lower edge and "too long" above the upper one. The runs cost CPU_TT s at tt and 2,857 s at ss, each with one run repeated at a nearer code for the 4.8 GHz lower edge. The repeats moved that edge by under 0.002 (tt: 0.7766 and 0.7600 at code 11, 0.7764 and 0.7600 at code 14), since the sources set D/T whatever the code.
+Every sweep read "window" at every point between its edges, and nothing but "too short" below the lower edge and "too long" above the upper one. The runs cost 2,817 s of CPU at tt and 2,857 s at ss, each with one run repeated at a nearer code for the 4.8 GHz lower edge. The repeats moved that edge by under 0.002 (tt: 0.7766 and 0.7600 at code 11, 0.7764 and 0.7600 at code 14), since the sources set D/T whatever the code.
 
 Both edges sit below the table's D/T, and the upper edge at 4.8 GHz comes closest to the limit: at ss its turn down lies 0.0985 under 4/3. The cause is the kit flip-flop's own setup for a rising D. A characterisation deck (dll_fld alone, its taps from 0.6 V sources with 15 ps edges, tap 3 stepped by 1 ps a cycle against tap 0, schematic) gives the clock buffer 14.16 ps and a data buffer 14.01 ps at tt (15.67 and 15.48 ps at ss), so the buffers and their dummy loads match within 0.2 ps. The sampler still reads the tap high when it falls up to 3 ps ahead of tap 0 on the way up and 4 ps on the way down at tt (4 and 6 ps at ss). That is a setup of 3 to 5 ps with 2 to 3 ps of memory, against the 5 to 18 ps that the first cut's samplers leaned on the bare taps. Tap 3 at 4.8 GHz turns 1 ps into 0.0128 of D/T, which is why that edge has the least margin.
 
