@@ -40,16 +40,20 @@ Design runs of the FLD bench (signoff sim, schematic). The aperture is where the
 | corner | frequency | edge | code | line stage (ps) | turn up | turn down | aperture (ps) |
 |---|---|---|---|---|---|---|---|
 | tt | 3.2 GHz | lower | 5 | 32.4 | 0.782 | 0.784 | −3.3 |
-| tt | 3.2 GHz | upper | 0 | 51.0 | 1.298 | 1.316 | −3.1 |
-| tt | 4.8 GHz | lower | 14 | 22.6 | 0.776 | 0.760 | −4.1 |
-| tt | 4.8 GHz | upper | 5 | 34.2 | 1.277 | 1.264 | −4.9 |
+| tt | 3.2 GHz | upper | 0 | 51.3 | 1.298 | 1.316 | −3.1 |
+| tt | 4.8 GHz | lower | 11 | 24.8 | 0.777 | 0.761 | −4.1 |
+| tt | 4.8 GHz | upper | 5 | 34.3 | 1.277 | 1.264 | −4.9 |
 | ss | 3.2 GHz | lower | 6 | 31.0 | 0.778 | 0.761 | −6.0 |
 | ss | 3.2 GHz | upper | 0 | 53.4 | 1.301 | 1.285 | −4.7 |
 | ss | 4.8 GHz | lower | 18 | 22.5 | 0.765 | 0.746 | −5.8 |
 | ss | 4.8 GHz | upper | 5 | 34.4 | 1.271 | 1.235 | −6.3 |
-FFROWS
-Every sweep read "window" at every point between its edges, and nothing but "too short" below the lower edge and "too long" above the upper one. The runs cost 2,817 s of CPU at tt and 2,857 s at ss, each with one run repeated at a nearer code for the 4.8 GHz lower edge. The repeats moved that edge by under 0.002 (tt: 0.7766 and 0.7600 at code 11, 0.7764 and 0.7600 at code 14), since the sources set D/T whatever the code.
+| ff | 3.2 GHz | lower | 4 | 31.9 | 0.785 | 0.790 | −2.4 |
+| ff | 3.2 GHz | upper | 0 | 44.3 | 1.304 | 1.326 | −2.2 |
+| ff | 4.8 GHz | lower | 12 | 23.0 | 0.785 | 0.769 | −3.0 |
+| ff | 4.8 GHz | upper | 4 | 34.0 | 1.283 | 1.300 | −3.3 |
 
-Both edges sit below the table's D/T, and the upper edge at 4.8 GHz comes closest to the limit: at ss its turn down lies 0.0985 under 4/3. The cause is the kit flip-flop's own setup for a rising D. A characterisation deck (dll_fld alone, its taps from 0.6 V sources with 15 ps edges, tap 3 stepped by 1 ps a cycle against tap 0, schematic) gives the clock buffer 14.16 ps and a data buffer 14.01 ps at tt (15.67 and 15.48 ps at ss), so the buffers and their dummy loads match within 0.2 ps. The sampler still reads the tap high when it falls up to 3 ps ahead of tap 0 on the way up and 4 ps on the way down at tt (4 and 6 ps at ss). That is a setup of 3 to 5 ps with 2 to 3 ps of memory, against the 5 to 18 ps that the first cut's samplers leaned on the bare taps. Tap 3 at 4.8 GHz turns 1 ps into 0.0128 of D/T, which is why that edge has the least margin.
+Every sweep read "window" at every point between its edges, and nothing but "too short" below the lower edge and "too long" above the upper one. The ss and ff runs and a first tt run (2,817 s of CPU) used finer sweeps (0.02 from 0.66 to 0.94 and from 1.22 to 1.44) and repeated the 4.8 GHz lower edge at a code nearer its D, costing 2,857 s at ss and 3,344 s at ff. The repeats moved that edge by under 0.002 of D/T (tt: 0.7766 and 0.7600 at code 11, 0.7764 and 0.7600 at code 14; ss: 0.7650 and 0.7493 at code 13, 0.7645 and 0.7462 at code 18), because the sources set D/T whatever the code. The bench now runs each edge once with the sweeps above, and its tt run gave the same turns to within 0.0002 in 2,261 s of CPU; the table's tt rows come from it.
+
+Both edges sit below the table's D/T, and the upper edge at 4.8 GHz comes closest to the limit: at ss its turn down lies 0.0985 under 4/3. The cause is the kit flip-flop's own setup for a rising D. A characterisation deck (dll_fld alone, its taps from 0.6 V sources with 15 ps edges, tap 3 stepped by 1 ps a cycle against tap 0, schematic) gives the clock buffer 14.16 ps and a data buffer 14.01 ps at tt (15.67 and 15.48 ps at ss), so the buffers and their dummy loads match within 0.2 ps. The sampler still reads the tap high when it falls up to 2 ps ahead of tap 0 on the way up and 4 ps on the way down at tt (3 and 6 ps at ss). That is a setup of about 3 ps at tt and 5 ps at ss with 2 to 3 ps of memory, against the 5 to 18 ps that the first cut's samplers leaned on the bare taps. Tap 3 at 4.8 GHz turns 1 ps into 0.0128 of D/T, which is why that edge has the least margin.
 
 The setup could be cancelled by a trim load on the FLD's clock. In the same deck at ss, 2 fF on the clock net delays it by 5.5 ps and moves the turns to +2.5 and −0.5 ps, so about 1.6 fF would centre the upper edge at 4.8 GHz. That breaks the equal loads that the plan asks of the clock and data buffers, and it is not in the design or run in the bench.
