@@ -33,10 +33,13 @@ def _bit(node, vdd):
 
 
 def line_netlist(fit, vdd, coarse_nodes, fine_nodes, ref=("refp", "refn"), vreg="vreg", vss="0", prefix="bl",
-                 current_share=1.0):
-    """Eight integrate-and-compare stages. Each stage ramps a 1 F node at 4/D per second once its input
-    has flipped, so it crosses half way D/8 after the input did. The taps swing to vreg like the real line.
-    The line draws current_share of the fitted current from vreg: the part of the stages it stands for."""
+                 current_share=1.0, stages=8):
+    """Integrate-and-compare stages for taps 1 to stages. Each stage ramps a 1 F node at 4/D per second
+    once its input has flipped, so it crosses half way D/8 after the input did. The taps swing to vreg
+    like the real line. The line draws current_share of the fitted current from vreg: the part of the
+    stages it stands for."""
+    if not 1 <= stages <= 8:
+        raise ValueError(f"behavioural line of {stages} stages: 1 to 8 only")
     weights = " + ".join(f"{w:.6g}*{_bit(node, vdd)}" for w, node in zip(fit.weights_ps, fine_nodes))
     coarse = " + ".join(f"{1 << j}*{_bit(node, vdd)}" for j, node in enumerate(coarse_nodes))
     lines = [
@@ -48,7 +51,7 @@ def line_netlist(fit, vdd, coarse_nodes, fine_nodes, ref=("refp", "refn"), vreg=
     # Edges a few ps wide: sharper ones set the time step of the whole deck (1,850 points a ns
     # against 1,070 with these widths, at the same delay after the scale calibration).
     source = f"(0.5+0.5*tanh((v({ref[0]})-v({ref[1]}))/0.05))"
-    for k in range(1, 9):
+    for k in range(1, stages + 1):
         node = f"{prefix}_x{k}"
         lines += [
             f"B{prefix}x{k} {vss} {node} I={{(4e12/max(v({prefix}_d),1))*(tanh(({source} - v({node}))/0.1) + 0.001*({source} - v({node})))}}",
@@ -58,7 +61,7 @@ def line_netlist(fit, vdd, coarse_nodes, fine_nodes, ref=("refp", "refn"), vreg=
         ]
         source = f"(0.5+0.5*tanh((v({node})-0.5)/0.1))"
     # The integrators have no DC path worth the name, so pin them at the state of a low reference.
-    lines.append(".ic " + " ".join(f"v({prefix}_x{k})=0" for k in range(1, 9)))
+    lines.append(".ic " + " ".join(f"v({prefix}_x{k})=0" for k in range(1, stages + 1)))
     lines.append(f"B{prefix}load {vreg} {vss} I={{{fit.current_a * current_share:.6g}*min(max(v({vreg})/{fit.vreg0:.6g},0),1.2)}}")
     return "\n".join(lines)
 

@@ -1,7 +1,7 @@
 """The settling run: the controller's RTL in d_cosim closing the loop at one corner."""
 
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,10 +14,15 @@ HARNESS = [ROOT / "benches/cosim/loop_harness.sv", ROOT / "rtl/dll_sync.sv", ROO
 COSIM_OUTPUTS = ["c4", "c3", "c2", "c1", "c0", "f5", "f4", "f3", "f2", "f1", "f0",
                  "ldo_en", "dac_en", "locked", "lol", "cal_fail", "s2", "s1", "s0"]
 TRACK, LOCKED = 3, 4
+TRACE_FILE = "loop_trace.txt"
+TRACE_COLUMNS = ["time_ps", "state", "coarse", "fine", "locked", "early"]
 
-# The behavioural line stands for stages 2 to 9 of the ten stages on vreg (0 to 9), whose current the
-# fit measured on the whole IP; stage 0 and the stand-in for stage 1 are transistors here.
-LINE_SHARE = 8 / 10
+# The behavioural line stands for stages 2 to 7 of the ten stages on vreg (0 to 9), whose current the
+# fit measured on the whole IP. Stage 0, the stand-in for stage 1, stage 8 and stage 9 are transistors.
+LINE_SHARE = 6 / 10
+BEHAVIOURAL_STAGES = 7
+
+WARM_OFFSET = 6
 
 
 @dataclass
@@ -38,8 +43,10 @@ class Setup:
 
 def build_harness(setup, folder):
     """Compile the RTL with the warm-start codes, in the run folder, so no build is shared."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
     target = Path(folder) / "loop_harness.vvp"
-    parameters = [f"-Ploop_harness.PRESET_COARSE={setup.preset_coarse}",
+    parameters = [f'-Ploop_harness.TRACE_FILE="{TRACE_FILE}"',
+                  f"-Ploop_harness.PRESET_COARSE={setup.preset_coarse}",
                   f"-Ploop_harness.PRESET_FINE={setup.preset_fine}",
                   f"-Ploop_harness.WAIT_CYCLES={setup.wait_cycles}",
                   f"-Ploop_harness.BAND_OFFSET={setup.band_offset}"]
@@ -55,11 +62,13 @@ def _clock_source(name, node, vdd, period, delay, invert=False, edge=15e-12):
     return f"v{name} {node} 0 pulse({low} {high} {delay:.6g} {edge:.3g} {edge:.3g} {period / 2 - edge:.6g} {period:.6g})"
 
 
-def deck(setup, fit, corner, vvp):
-    """The settling deck. Blocks named in setup.transistors are the project's subcircuits, the rest behavioural."""
+def _front_end(setup, fit, corner):
+    """Everything but the controller: clock input, code drivers, bias and regulator, stage 0, the line
+    with stage 8 on transistors, detectors and dividers. The codes and enables come in on c0..c4,
+    f0..f5, ldo_en and dac_en at full swing."""
     vdd, period = corner.vdd, 1 / setup.frequency
     on = setup.transistors
-    text = ["* settling run", *ngspice.header_lines(), f".param period={period:.9g}", "vdd vdd 0 {vdd}"]
+    text = []
 
     # forwarded clock and clock input
     if "clkin" in on:
@@ -88,10 +97,12 @@ def deck(setup, fit, corner, vvp):
         text.append("xldo vdd vref vbn refp refn f0q f1q f2q f3q f4q f5q ldo_en vreg 0 dll_ldo")
     else:
         text.append("vvreg vreg 0 0.6")
+    if "ldo" not in on and "dac" not in on:
+        text.append("vvbn vbn 0 0")
 
     # Stage 0 on transistors with its fine bank and the line's own code drivers, loaded as in the
     # line: a transistor stage 1 with its bank stands in for the behavioural stage 1's input, and a
-    # spine buffer input for tap 0's lane. The behavioural line takes tap 0 to tap 8.
+    # spine buffer input for tap 0's lane.
     text += ["xs0 refp refn t0p t0n vbn vreg 0 dll_stage", "xf0 t0p t0n s0fd0 s0fd1 s0fd2 s0fd3 s0fd4 s0fd5 0 dll_fine",
              "xs0spine t0p t0n s0spinep s0spinen vdd 0 dll_spinebuf",
              "xs1load t0p t0n s1p s1n vbn vreg 0 dll_stage", "xf1load s1p s1n s0fd0 s0fd1 s0fd2 s0fd3 s0fd4 s0fd5 0 dll_fine",
@@ -100,9 +111,21 @@ def deck(setup, fit, corner, vvp):
     for j in range(6):
         text += [f"xs0fb{j} 0 vdd f{j} s0fb{j} INVx1_ASAP7_75t_L", f"xs0fd{j} 0 vdd s0fb{j} s0fd{j} INVx2_ASAP7_75t_L"]
 
-    # line, fitted at this corner; stage 0 and the stand-in for stage 1 draw their own current
+    # line from tap 0 to tap 7, fitted at this corner and scaled with stage 8 in
     text.append(line_netlist(fit, vdd, [f"c{j}q" for j in range(5)], [f"f{j}q" for j in range(6)], ref=("t0p", "t0n"),
-                             vss="0", current_share=LINE_SHARE))
+                             vss="0", current_share=LINE_SHARE, stages=BEHAVIOURAL_STAGES))
+
+    # Stage 8 on transistors, so the BBPD sees a line stage's edges on tap 8 as it does on tap 0. Tap 8
+    # is loaded as in dll_analog: live stage 9 with its bank, the spine's trunk buffer, dll_refbuf,
+    # the activity divider's input inverter and its dummy on t8n.
+    text += ["xs8 t7p t7n t8p t8n vbn vreg 0 dll_stage", "xf8 t8p t8n s0fd0 s0fd1 s0fd2 s0fd3 s0fd4 s0fd5 0 dll_fine",
+             "xs8spine t8p t8n s8spinep s8spinen vdd 0 dll_spinebuf",
+             "xs8act 0 vdd t8p s8act INVxp33_ASAP7_75t_L", "xs8actdummy 0 vdd t8n s8actdummy INVxp33_ASAP7_75t_L",
+             "xs9 t8p t8n t9p t9n vbn vreg 0 dll_stage", "xf9 t9p t9n s0fd0 s0fd1 s0fd2 s0fd3 s0fd4 s0fd5 0 dll_fine",
+             "xs9loadp t9p vdd 0 dll_tapload", "xs9loadn t9n vdd 0 dll_tapload",
+             "xs9spine t9p t9n s9spinep s9spinen vdd 0 dll_spinebuf", "xs9end t9p t9n 0 0 0 0 0 dll_stage",
+             "Cw_t8p t8p 0 {cwire}", "Cw_t8n t8n 0 {cwire}", "Cw_t9p t9p 0 {cwire}", "Cw_t9n t9n 0 {cwire}",
+             "Cw_s9spinep s9spinep 0 {cwire}", "Cw_s9spinen s9spinen 0 {cwire}"]
 
     # detectors
     text.append("xrefbuf t0p t0n t8p t8n bbclk dp dn vdd 0 dll_refbuf")
@@ -124,12 +147,33 @@ def deck(setup, fit, corner, vvp):
         text.append("xdiv refc lclk vdd 0 dll_div8")
     else:
         text.append(divider_netlist("lclk", "refc", "lclk", 8, vdd))
+    text += [".model bb_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p)",
+             ".model tap_adc adc_bridge(in_low=0.3 in_high=0.3 rise_delay=1e-12 fall_delay=1e-12)",
+             f".model clk_adc adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12)",
+             f".model code_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=15p t_fall=15p)"]
+    return text
+
+
+def _start_lines(setup):
+    """The kit flip-flops and the switched capacitors leave the operating point singular, so a run
+    starts from the regulator's loaded operating point, with the transistor stages at rest (low on p,
+    at the preset vreg on n) as the behavioural taps are."""
+    text = []
+    if setup.presets:
+        text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in setup.presets.items()))
+    rest = setup.presets.get("vreg", 0.6)
+    text.append(".ic " + " ".join(f"v({node}p)=0 v({node}n)={rest:.5g}" for node in ("t0", "s1", "t8", "t9")))
+    return text
+
+
+def deck(setup, fit, corner, vvp):
+    """The settling deck. Blocks named in setup.transistors are the project's subcircuits, the rest behavioural."""
+    vdd, period = corner.vdd, 1 / setup.frequency
+    text = ["* settling run", *ngspice.header_lines(), f".param period={period:.9g}", "vdd vdd 0 {vdd}",
+            *_front_end(setup, fit, corner)]
 
     # controller
-    text += [".model bb_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p)",
-        f".model tap_adc adc_bridge(in_low=0.3 in_high=0.3 rise_delay=1e-12 fall_delay=1e-12)",
-        f".model clk_adc adc_bridge(in_low={vdd / 2:.6g} in_high={vdd / 2:.6g} rise_delay=1e-12 fall_delay=1e-12)",
-        f".model code_dac dac_bridge(out_low=0 out_high={vdd:.6g} t_rise=15p t_fall=15p)",
+    text += [
         _clock_source("pclk", "pclk", vdd, 2.5e-9, 0.625e-9, edge=20e-12),
         f"vrst rst_n 0 pwl(0 0 1n 0 1.02n {vdd:.6g})",
         "actl [lclk pclk rst_n early q2 q3 q5 act] [d_lclk d_pclk d_rst d_early d_q2i d_q3i d_q5i d_act] clk_adc",
@@ -146,16 +190,7 @@ def deck(setup, fit, corner, vvp):
     ]
     for name in COSIM_OUTPUTS:
         text.append(f"R{name}_load {name} 0 1e6")
-    if "ldo" not in on and "dac" not in on:
-        text.append("vvbn vbn 0 0")
-
-    # The kit flip-flops and the switched capacitors leave the operating point singular, so the run
-    # starts from the regulator's loaded operating point, and reset covers the rest settling.
-    if setup.presets:
-        text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in setup.presets.items()))
-    # stage 0 and the stand-in for stage 1 at rest, low on p, at the preset vreg on n
-    rest = setup.presets.get("vreg", 0.6)
-    text.append(".ic " + " ".join(f"v({node}p)=0 v({node}n)={rest:.5g}" for node in ("t0", "s1")))
+    text += _start_lines(setup)
 
     # run and record
     saved = ["v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)", *(f"v({name})" for name in COSIM_OUTPUTS)]
@@ -167,6 +202,198 @@ def deck(setup, fit, corner, vvp):
              f"wrdata settling.txt {' '.join(saved)}",
              "quit", ".endc", ".end"]
     return "\n".join(text), saved
+
+
+# front end at fixed codes
+
+# The regulator starts from its operating point at fine 32 with the line at rest, and vreg dips by
+# up to 0.1 V before it settles within a few mV after about 3.5 ns (tt and ss), so the first code
+# waits that out. A fine step then moves vreg by a few mV for a few hundred ps.
+FIRST_SEGMENT = 5.0e-9
+SEGMENT = 1.25e-9
+SKIP = 0.4e-9
+FIRST_SKIP = 3.5e-9
+
+
+def schedule(count, first=FIRST_SEGMENT, each=SEGMENT):
+    """Start time of each code segment and the end of the run."""
+    starts = [0.0] + [first + each * k for k in range(count - 1)]
+    return starts, first + each * (count - 1)
+
+
+def _code_sources(prefix, bits, codes, times, vdd, edge=15e-12):
+    lines = []
+    for j in range(bits):
+        levels = [vdd * (code >> j & 1) for code in codes]
+        points = [f"0 {levels[0]:.6g}"]
+        for before, after, time in zip(levels, levels[1:], times[1:]):
+            points += [f"{time:.6g} {before:.6g}", f"{time + edge:.6g} {after:.6g}"]
+        lines.append(f"v{prefix}{j} {prefix}{j} 0 pwl({' '.join(points)})")
+    return lines
+
+
+FRONT_SAVED = ["v(t0p)", "v(t0n)", "v(t7p)", "v(t7n)", "v(t8p)", "v(t8n)", "v(vreg)", "v(early)"]
+
+
+def front_end_deck(setup, fit, corner, fines):
+    """The settling deck's front end with the codes held by sources, stepping through fines in the
+    lock band: no controller, enables high."""
+    vdd, period = corner.vdd, 1 / setup.frequency
+    starts, stop = schedule(len(fines))
+    text = ["* settling deck's front end at fixed codes", *ngspice.header_lines(), f".param period={period:.9g}",
+            "vdd vdd 0 {vdd}", *_front_end(setup, fit, corner)]
+    text += _code_sources("c", 5, [setup.preset_coarse] * len(fines), starts, vdd)
+    text += _code_sources("f", 6, fines, starts, vdd)
+    text += ["vldo_en ldo_en 0 {vdd}", "vdac_en dac_en 0 {vdd}"]
+    for name in ("early", "q2", "q3", "q5", "act", "lclk"):
+        text.append(f"R{name}_load {name} 0 1e6")
+    text += _start_lines(setup)
+    text += [".options method=trap abstol=1e-9 xtrtol=7", f".save {' '.join(FRONT_SAVED)}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+             f"tran {setup.step / 2:.3g} {stop:.6g} 0 {setup.step:.3g} uic",
+             f"wrdata front.txt {' '.join(FRONT_SAVED)}", "quit", ".endc", ".end"]
+    return "\n".join(text), starts, stop
+
+
+@dataclass
+class Segment:
+    fine: int
+    behavioural_ps: float
+    stage8_ps: float
+    phase_error_ps: float
+    early_share: float
+    votes: int
+
+
+def _after_last(ref, edges):
+    """Each edge's delay after the last reference edge before it; edges before the first reference are dropped."""
+    edges = edges[edges > ref[0]]
+    index = np.searchsorted(ref, edges) - 1
+    return edges, edges - ref[index]
+
+
+def analyse_front_end(data, vdd, period, fines, starts, stop):
+    """Per code segment, after the code change has settled: the behavioural part's delay (tap 0 to
+    tap 7), stage 8's delay (tap 7 to tap 8), tap 8's error from one period and the BBPD's votes,
+    read half a period after each tap-0 edge (1 is early)."""
+    t = data["time"]
+    tap0 = measure.diff_crossings(t, data["v(t0p)"], data["v(t0n)"], "rise")
+    tap7 = measure.diff_crossings(t, data["v(t7p)"], data["v(t7n)"], "rise")
+    tap8 = measure.diff_crossings(t, data["v(t8p)"], data["v(t8n)"], "rise")
+    if tap0.size < 2 or tap7.size < 2 or tap8.size < 2:
+        raise measure.MeasureError(f"too few tap edges: {tap0.size} on tap 0, {tap7.size} on tap 7, {tap8.size} on tap 8")
+    at7, behavioural = _after_last(tap0, tap7)
+    at8, stage8 = _after_last(tap7, tap8)
+    errors = np.asarray(measure.phase_errors(tap0, tap8, period))
+    arrivals = tap8[-len(errors):]
+    sampled_at = tap0[tap0 + period / 2 <= t[-1]]
+    votes = np.interp(sampled_at + period / 2, t, data["v(early)"]) > vdd / 2
+
+    segments = {}
+    for fine, begin, end in zip(fines, starts, list(starts[1:]) + [stop]):
+        begin = begin + (SKIP if begin > 0 else FIRST_SKIP)
+        pick = [(edges >= begin) & (edges <= end) for edges in (at7, at8, arrivals)]
+        chosen = votes[(sampled_at >= begin) & (sampled_at + period / 2 <= end)]
+        counts = [int(np.count_nonzero(mask)) for mask in pick]
+        if min(counts) < 3 or chosen.size < 3:
+            raise measure.MeasureError(f"fine {fine}: only {min(counts)} tap edges and {chosen.size} votes")
+        segments[fine] = Segment(fine, float(np.mean(behavioural[pick[0]])) * 1e12, float(np.mean(stage8[pick[1]])) * 1e12,
+                                 float(np.mean(errors[pick[2]])) * 1e12, float(np.mean(chosen)), int(chosen.size))
+    return segments
+
+
+def run_front_end(setup, fit, corner, folder, fines):
+    folder = Path(folder)
+    text, starts, stop = front_end_deck(setup, fit, corner, fines)
+    ngspice.run_deck(text, "front", folder)
+    data = ngspice.read_wrdata(folder / "front.txt", FRONT_SAVED)
+    return analyse_front_end(data, corner.vdd, 1 / setup.frequency, fines, starts, stop)
+
+
+def scale_for(fit, fine, segment):
+    """The line's scale that puts tap 0 to tap 8 at the fitted delay, from one front-end segment.
+    The behavioural part's delay goes with the scale, stage 8's is its own."""
+    target = fit.delay_ps(fit.coarse0, fine) / fit.scale
+    if segment.behavioural_ps <= 0 or segment.stage8_ps <= 0 or target <= segment.stage8_ps:
+        raise measure.MeasureError(f"fine {fine}: behavioural part {segment.behavioural_ps:.2f} ps and stage 8 "
+                                   f"{segment.stage8_ps:.2f} ps can't make {target:.2f} ps")
+    return fit.scale * (target - segment.stage8_ps) / segment.behavioural_ps
+
+
+CALIBRATION_PASSES = 3
+CALIBRATION_TOLERANCE_PS = 0.1
+
+# The behavioural stages run about a third fast against D/8 (scales of 1.342 at tt and 1.311 at ss
+# with stage 8 in), so the first pass starts there and the second usually lands.
+FIRST_SCALE = 1.33
+
+
+def calibrate(setup, fit, corner, folder, fine):
+    """Scale of the behavioural part so the line from tap 0 to the transistor tap 8 keeps the fitted
+    delay at fine in the lock band, in the settling deck's front end. Returns the scale; fit is left as it was."""
+    trial = replace(fit, scale=FIRST_SCALE)
+    target = replace(fit, scale=1.0).delay_ps(fit.coarse0, fine)
+    tried = []
+    for attempt in range(CALIBRATION_PASSES):
+        segment = run_front_end(setup, trial, corner, Path(folder) / f"calibrate_{attempt}", [fine])[fine]
+        delay = segment.behavioural_ps + segment.stage8_ps
+        if abs(delay - target) <= CALIBRATION_TOLERANCE_PS:
+            return trial.scale
+        tried.append((trial.scale, delay))
+
+        # The first pass takes the behavioural part as proportional to the scale, later ones
+        # interpolate between the last two passes, which also covers the line's fixed part.
+        (before, early), (now, late) = tried[-2:] if len(tried) > 1 else (tried[-1], tried[-1])
+        if len(tried) > 1 and late != early:
+            trial.scale = now + (target - late) * (now - before) / (late - early)
+        else:
+            trial.scale = scale_for(replace(trial, scale=now), fine, segment)
+        if not trial.scale > 0:
+            raise measure.MeasureError(f"line scale came out at {trial.scale:.4g}")
+    raise ngspice.SimulationError(f"line scale not within {CALIBRATION_TOLERANCE_PS} ps of the fit after "
+                                  f"{CALIBRATION_PASSES} passes: {delay:.2f} ps against {target:.2f} ps")
+
+
+THRESHOLD_BELOW = 2
+THRESHOLD_ABOVE = 6
+
+
+def vote_turn(segments):
+    """The two adjacent codes between which the votes turn from early to late, or None unless every
+    code below votes early and every code above votes late."""
+    codes = sorted(segments)
+    votes = [segments[code].early_share > 0.5 for code in codes]
+    flips = [k for k in range(len(codes) - 1) if votes[k] != votes[k + 1]]
+    if len(flips) != 1 or not votes[flips[0]] or codes[flips[0] + 1] - codes[flips[0]] != 1:
+        return None
+    return codes[flips[0]], codes[flips[0] + 1]
+
+
+def front_end_threshold(setup, fit, corner, folder, below=THRESHOLD_BELOW, above=THRESHOLD_ABOVE):
+    """The pair of fine codes (early, late) where the front end's BBPD turns, from one transient at the
+    codes from below under to above over the code whose fitted delay is nearest one period. Returns
+    the pair and the segments. The fit's scale belongs to the behavioural part alone, so the fitted
+    delay is taken without it."""
+    period_ps = 1e12 / setup.frequency
+    centre = min(range(64), key=lambda fine: abs(fit.delay_ps(fit.coarse0, fine) / fit.scale - period_ps))
+    fines = [fine for fine in range(centre - below, centre + above + 1) if 0 <= fine <= 63]
+    segments = run_front_end(setup, fit, corner, Path(folder) / "threshold", fines)
+    pair = vote_turn(segments)
+    if pair is None:
+        shares = ", ".join(f"{fine}: {segments[fine].early_share:.2f}" for fine in fines)
+        raise ngspice.SimulationError(f"the front end's votes do not turn once from early to late in fine {fines[0]} "
+                                      f"to {fines[-1]} (early shares {shares})")
+    return pair, segments
+
+
+def threshold_ps(segments, pair):
+    """Tap 8's error from one period where the votes turn: the mean of the pair's errors."""
+    return 0.5 * (segments[pair[0]].phase_error_ps + segments[pair[1]].phase_error_ps)
+
+
+def warm_start(pair, offset=WARM_OFFSET):
+    """Preset fine code offset LSB above the first code that votes late, so the walk is offset codes."""
+    return min(pair[1] + offset, 63)
 
 
 @dataclass
@@ -187,25 +414,62 @@ def _code(data, names, vdd):
     return sum((data[f"v({name})"] > vdd / 2).astype(int) << k for k, name in enumerate(reversed(names)))
 
 
+def read_trace(path):
+    """The harness's record, one row an lclk cycle, as arrays with the time in seconds. A last row cut
+    short by a stopped run is dropped; any other garbled row fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"no controller trace at {path}")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines or lines[0] != TRACE_COLUMNS:
+        raise ngspice.SimulationError(f"{path}: header is not {' '.join(TRACE_COLUMNS)}")
+    rows = lines[1:]
+    if rows and len(rows[-1]) != len(TRACE_COLUMNS):
+        rows = rows[:-1]
+    try:
+        if any(len(row) != len(TRACE_COLUMNS) for row in rows):
+            raise ValueError("a row has the wrong number of fields")
+        values = np.array([[int(word) for word in row] for row in rows], dtype=np.int64).reshape(-1, len(TRACE_COLUMNS))
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{path}: garbled row ({error})") from None
+    if values.shape[0] < 2:
+        raise ngspice.SimulationError(f"{path}: fewer than two cycles recorded")
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise ngspice.SimulationError(f"{path}: times must increase")
+    columns = dict(zip(TRACE_COLUMNS, values.T))
+    return {"time": columns["time_ps"] * 1e-12, "state": columns["state"], "coarse": columns["coarse"],
+            "fine": columns["fine"], "locked": columns["locked"].astype(bool), "early": columns["early"]}
+
+
 def run(setup, fit, corner, folder):
     folder = Path(folder)
     vvp = build_harness(setup, folder)
+    (folder / TRACE_FILE).unlink(missing_ok=True)
     text, saved = deck(setup, fit, corner, vvp.name)
     log = ngspice.run_deck(text, "settling", folder, stop_when=f"v(held) > {corner.vdd / 2:.6g}")
     if "mismatched XSPICE/co-simulator" in log.read_text(errors="replace"):
         raise ngspice.SimulationError("d_cosim port counts differ from the harness")
     data = ngspice.read_wrdata(folder / "settling.txt", saved)
-    result = analyse(data, corner.vdd, 1 / setup.frequency, float(data["time"][-1]))
+    trace = read_trace(folder / TRACE_FILE)
+    result = analyse(data, corner.vdd, 1 / setup.frequency, float(data["time"][-1]), trace)
     result.final = {"vreg": float(data["v(vreg)"][-1]), "vbn": float(data["v(vbn)"][-1])}
     return result
 
 
-def analyse(data, vdd, period, stop):
-    t = data["time"]
-    fine = _code(data, ["f5", "f4", "f3", "f2", "f1", "f0"], vdd)
-    coarse = _code(data, ["c4", "c3", "c2", "c1", "c0"], vdd)
-    state = _code(data, ["s2", "s1", "s0"], vdd)
-    locked = data["v(locked)"] > vdd / 2
+def analyse(data, vdd, period, stop, trace=None):
+    """Lock, held codes and dither from the controller's trace (or, without one, from the recorded
+    code bits), and tap 8's error per cycle from the recorded taps."""
+    if trace is None:
+        t = data["time"]
+        fine = _code(data, ["f5", "f4", "f3", "f2", "f1", "f0"], vdd)
+        coarse = _code(data, ["c4", "c3", "c2", "c1", "c0"], vdd)
+        state = _code(data, ["s2", "s1", "s0"], vdd)
+        locked = data["v(locked)"] > vdd / 2
+    else:
+        t, fine, coarse, state, locked = (np.asarray(trace[key]) for key in ("time", "fine", "coarse", "state", "locked"))
+        locked = locked.astype(bool)
+        if t.size < 2:
+            raise measure.MeasureError("controller trace shorter than two cycles")
 
     # locked from its first rise to the end
     rises = np.flatnonzero(locked)
@@ -229,8 +493,9 @@ def analyse(data, vdd, period, stop):
         span = measure.dither_span(np.concatenate([[trace_codes[trace_times <= locked_at][-1]], inside]))
 
     # tap 8 against tap 0 plus one period, per cycle
-    tap0 = measure.diff_crossings(t, data["v(t0p)"], data["v(t0n)"], "rise")
-    tap8 = measure.diff_crossings(t, data["v(t8p)"], data["v(t8n)"], "rise")
+    time = data["time"]
+    tap0 = measure.diff_crossings(time, data["v(t0p)"], data["v(t0n)"], "rise")
+    tap8 = measure.diff_crossings(time, data["v(t8p)"], data["v(t8n)"], "rise")
     errors = measure.phase_errors(tap0, tap8, period)
     phase_times = tap8[-len(errors):] if len(errors) else np.array([])
     return Settling(held, locked_at, codes, span, update_times, phase_times, np.asarray(errors),

@@ -225,6 +225,7 @@ def test_settling_deck_starts_stage0_and_its_load_at_rest(tmp_path, monkeypatch)
                 node, value = item.split("=")
                 assert node not in values, f"{node} preset twice"
                 values[node] = float(value)
-    assert values["v(t0p)"] == 0 and values["v(s1p)"] == 0
-    assert values["v(t0n)"] == pytest.approx(0.605) and values["v(s1n)"] == pytest.approx(0.605)
-    assert values["v(vbn)"] == pytest.approx(0.35) and values["v(bl_x8)"] == 0
+    for stage in ("t0", "s1", "t8", "t9"):
+        assert values[f"v({stage}p)"] == 0
+        assert values[f"v({stage}n)"] == pytest.approx(0.605)
+    assert values["v(vbn)"] == pytest.approx(0.35) and values["v(bl_x7)"] == 0

@@ -2,12 +2,15 @@
 
 // Controller wrapper for d_cosim: the ports are plain scalars and buses in the
 // order the demo deck wires them, and a small APB sequencer starts the loop
-// warm from the preset codes once rst_n rises.
+// warm from the preset codes once rst_n rises. Every lclk cycle it appends the
+// state, codes, locked and the detector's vote to TRACE_FILE and flushes it, so
+// a run stopped early still leaves its trace.
 module loop_harness #(
     parameter int PRESET_COARSE = 16,
     parameter int PRESET_FINE   = 32,
     parameter int WAIT_CYCLES   = 4,
-    parameter int BAND_OFFSET   = 24
+    parameter int BAND_OFFSET   = 24,
+    parameter     TRACE_FILE    = "loop_trace.txt"
 ) (
     input  logic       lclk,
     input  logic       pclk,
@@ -42,6 +45,23 @@ module loop_harness #(
     );
 
     assign state = ctrl.state;
+
+    // trace
+    // The row is written 1 ps after the lclk edge, once the edge's register updates are in.
+    integer trace;
+
+    initial begin
+        trace = $fopen(TRACE_FILE, "w");
+        if (trace == 0) $fatal(1, "loop_harness: can't open %s", TRACE_FILE);
+        $fwrite(trace, "time_ps state coarse fine locked early\n");
+        $fflush(trace);
+    end
+
+    always @(posedge lclk) begin
+        #1;
+        $fwrite(trace, "%0d %0d %0d %0d %0d %0d\n", $time, state, coarse, fine, locked, bbpd);
+        $fflush(trace);
+    end
 
     // warm start writes
     localparam int WRITES = 4;
