@@ -291,3 +291,51 @@ def test_settling_from_the_trace_matches_the_recorded_bits():
     assert result.final_state == 4
     assert np.median(result.phase_errors) == pytest.approx(2e-12, abs=0.05e-12)
     assert set(result.trace) >= {"time", "fine", "coarse", "state", "locked"}
+
+
+# harness
+
+TESTBENCH = """
+`timescale 1ps/1ps
+module trace_tb;
+    logic lclk = 0, pclk = 0, rst_n = 0, bbpd = 0;
+    logic [4:0] coarse;
+    logic [5:0] fine;
+    logic ldo_en, dac_en, locked, lol, cal_fail;
+    logic [2:0] state;
+    loop_harness #(.PRESET_COARSE(9), .PRESET_FINE(29), .TRACE_FILE("trace_test.txt")) harness (
+        .lclk(lclk), .pclk(pclk), .rst_n(rst_n), .bbpd(bbpd), .fld2(1'b0), .fld3(1'b1), .fld5(1'b0), .act(lclk),
+        .coarse(coarse), .fine(fine), .ldo_en(ldo_en), .dac_en(dac_en), .locked(locked), .lol(lol),
+        .cal_fail(cal_fail), .state(state));
+    always #833 lclk = ~lclk;
+    always #1250 pclk = ~pclk;
+    // the detector votes early on every other lclk cycle
+    always @(negedge lclk) bbpd = ~bbpd;
+    initial begin
+        #1000 rst_n = 1;
+        #60000 $finish;
+    end
+endmodule
+"""
+
+
+def test_harness_writes_a_row_every_lclk_cycle(tmp_path):
+    import shutil
+    import subprocess
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed")
+    bench = tmp_path / "trace_tb.sv"
+    bench.write_text(TESTBENCH)
+    target = tmp_path / "trace_tb.vvp"
+    sources = [str(path) for path in settling.HARNESS]
+    subprocess.run(["iverilog", "-g2012", "-s", "trace_tb", "-o", str(target), str(bench), *sources], check=True)
+    subprocess.run(["vvp", str(target)], cwd=tmp_path, check=True, capture_output=True)
+    trace = settling.read_trace(tmp_path / "trace_test.txt")
+
+    # one row 1 ps after each lclk rising edge (833 ps, then every 1666 ps)
+    edges = 833 + 1666 * np.arange(trace["time"].size)
+    assert trace["time"] * 1e12 == pytest.approx(edges + 1)
+    assert trace["time"].size == (60000 + 1000 - 833) // 1666 + 1
+    # the vote alternates cycle by cycle, and the controller starts from its reset codes
+    assert set(np.diff(trace["early"])) == {-1, 1}
+    assert trace["state"][0] == 0 and trace["fine"][0] == 32 and trace["coarse"][0] == 16
