@@ -45,9 +45,20 @@ The first code of the front end now runs 5 ns and is read from 3.5 ns. Design ru
 | tt | 8, fine 14 | 1.336 (2) | 208.69 / 208.60 ps | 15 / 16 | +1.24 ps | +1.25 ps | 22 | 193 + 304 s |
 | ss | 9, fine 19 | 1.345 (3) | 208.62 / 208.33 ps | 22 / 23 | +1.80 ps | +1.80 ps | 29 | 277 + 306 s |
 
-With both detector inputs on line-stage edges, the deck's BBPD turns where the BBPD bench has it, against +2.3 and +6.2 ps with the behavioural tap 8. The deck's delay grows 0.60 ps a code at tt and 0.46 ps at ss around the threshold, against the fit's 0.54 and 0.46 ps, because stage 8's own delay grows with the code (21.1 to 22.0 ps from fine 12 to 20 at tt) on top of the share the scale gives the behavioural part. At tt that puts the threshold codes about 0.2 ps long against the fit.
+With both detector inputs on line-stage edges, the deck's BBPD turns where the BBPD bench has it, against +2.3 and +6.2 ps with the behavioural tap 8. The deck's delay grows 0.61 ps a code at tt and 0.47 ps at ss over the codes run, against the fit's 0.54 and 0.46 ps, because stage 8's own delay grows with the code (21.1 to 22.0 ps from fine 12 to 20 at tt) on top of the share the scale gives the behavioural part. At tt that puts the threshold codes about 0.2 ps long against the fit.
 
-SETTLING_RUNS
+The settling runs of attempt 3 used the same fits, scales and warm starts (design runs, schematic, Icarus through d_cosim). Their codes below are read from the controller's trace. Both runs were stopped a few nanoseconds after LOCKED, so the deck wrote no waveforms and the tap-8 errors of the dither are not read. The dither is the pair the loop held for the 8 reversals, and after the sign test it came back to the lower code of that pair:
+
+| corner | warm start | TRACK | on the late code | dither | LOCKED | simulated | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 8, fine 22 | 43.9 ns | 83.9 ns (fine 16) | 15/16 | 170.5 ns | 172.2 ns | 4,952 s |
+| ss | 9, fine 29 | 43.9 ns | 83.9 ns (fine 23) | 22/23 | 170.6 ns | 175.6 ns | 4,860 s |
+
+At both corners the walk took the 6 codes at one code an update (6.67 ns) and the loop dithered on exactly the pair where the front end's votes turn, so the settling deck's own threshold is where the run locks. At ss that pair (22/23) lies three codes above the fit's lock code, where the old deck locked ten codes from the transistors' threshold. The model on the same fit, with the front end's threshold as its BBPD offset and the same warm start through the same harness, also reaches the late code at 82.0 ns at both corners, but it then dithers over three codes (15 to 17 at tt, 22 to 24 at ss) and locks only at 248.6 ns.
 
 ## Cost
-A 5 ns piece of the settling deck took 84.4 CPU s at tt and 79.5 s at ss, both with 1,068 time points a ns. The points are set by the 1 ps maximum step (1,000 a ns), with a few more at the edges where the step control cuts in, so the CPU goes with the simulated time at about 16 to 17 s a ns. The front end costs about 500 s at tt and 580 s at ss (two or three scale passes of 5 ns and a 15 ns threshold run).
+A 5 ns piece of the settling deck from reset took 84.4 CPU s at tt and 79.5 s at ss, both with 1,068 time points a ns. The points are set by the 1 ps maximum step (1,000 a ns), with a few more where the step control cuts in at edges. That piece was a poor guide to the whole run. The controller holds ldo_en and dac_en low until its APB writes end and START begins, 37.2 ns after reset at 400 MHz pclk, so the regulator's loaded start is lost: in the first 5 ns vreg falls from 0.60 V to 0.19 V (tt) and 0.28 V (ss) and vbn to nothing. The regulator then starts from there under the controller, and TRACK begins at 43.9 ns. Over the settling runs of attempt 3 the deck cost 25 to 36 CPU s a simulated ns over spans of about 5 minutes (read from the trace's times and the process's CPU time), before and after the enables alike, and 28.8 s a ns (tt) and 27.7 s a ns (ss) on the whole. The CPU goes with the simulated time, but at about 1.7 times the rate of the first 5 ns.
+
+The front end costs about 500 s at tt and 580 s at ss (two or three scale passes of 5 ns and a 15 ns threshold run).
+
+So the settling run alone, from reset to 20 ns after LOCKED, needs about 5,300 CPU s at ss, against the 2,500 s the loop bench can spend on it, and the bench can't end within its time limit with this run in it. The length is now fixed by the controller (37 ns to START, 6.7 ns to TRACK, 6 walking updates, 8 reversals and the sign test at one update every 6.67 ns, 170.6 ns from reset to LOCKED) and the cost by the deck at about 27 s a ns. What would cut it most: the first 37 ns, where the line runs on a dying regulator (about 1,000 CPU s), the 20 ns held after LOCKED (a dither period is 13.3 ns), or a cheaper deck. None of these is done yet.
