@@ -54,7 +54,7 @@ The settling runs of attempt 3 used the same fits, scales and warm starts (desig
 | tt | 8, fine 22 | 43.9 ns | 83.9 ns (fine 16) | 15/16 | 170.5 ns | 172.2 ns | 4,952 s |
 | ss | 9, fine 29 | 43.9 ns | 83.9 ns (fine 23) | 22/23 | 170.6 ns | 175.6 ns | 4,860 s |
 
-At both corners the walk took the 6 codes at one code an update (6.67 ns) and the loop dithered on exactly the pair where the front end's votes turn, so the settling deck's own threshold is where the run locks. At ss that pair (22/23) lies three codes above the fit's lock code, where the old deck locked ten codes from the transistors' threshold. The model on the same fit, with the front end's threshold as its BBPD offset and the same warm start through the same harness, also reaches the late code at 82.0 ns at both corners, but it then dithers over three codes (15 to 17 at tt, 22 to 24 at ss) and locks only at 248.6 ns.
+At both corners the walk took the 6 codes at one code an update (6.67 ns) and the loop dithered on exactly the pair where the front end's votes turn, so the settling deck's own threshold is where the run locks. At ss that pair (22/23) lies three codes above the fit's lock code, where the old deck locked ten codes from the transistors' threshold. The model on the same fit, with the front end's threshold as its BBPD offset and the same warm start through the same harness, also reaches the late code at 82.0 ns at both corners, but it then dithers over three codes (15 to 17 at tt, 22 to 24 at ss) and locks only at 248.6 ns. With the bench's comparison (model.compare, records cut as long after LOCKED as the settling run's), the settling run's settling time is 126.7 ns and the model's 206.7 ns at both corners, an error of 63.2 %.
 
 ## Cost
 A 5 ns piece of the settling deck from reset took 84.4 CPU s at tt and 79.5 s at ss, both with 1,068 time points a ns. The points are set by the 1 ps maximum step (1,000 a ns), with a few more where the step control cuts in at edges. That piece was a poor guide to the whole run. The controller holds ldo_en and dac_en low until its APB writes end and START begins, 37.2 ns after reset at 400 MHz pclk, so the regulator's loaded start is lost: in the first 5 ns vreg falls from 0.60 V to 0.19 V (tt) and 0.28 V (ss) and vbn to nothing. The regulator then starts from there under the controller, and TRACK begins at 43.9 ns. Over the settling runs of attempt 3 the deck cost 25 to 36 CPU s a simulated ns over spans of about 5 minutes (read from the trace's times and the process's CPU time), before and after the enables alike, and 28.8 s a ns (tt) and 27.7 s a ns (ss) on the whole. The CPU goes with the simulated time, but at about 1.7 times the rate of the first 5 ns.
