@@ -207,7 +207,9 @@ def test_further_codes_follow_the_votes():
     assert loop.further_codes(_votes({1: 0.0, 2: 0.0})) == [0]
 
 
-def test_settling_deck_starts_stage0_and_its_load_at_rest(tmp_path, monkeypatch):
+@pytest.mark.parametrize("blocks, stages, last", [({"clkin", "dac", "ldo", "stage8"}, ("t0", "s1", "t8", "t9"), 7),
+                                                   ({"clkin", "dac", "ldo"}, ("t0", "s1"), 8)])
+def test_settling_deck_starts_stage0_and_its_load_at_rest(tmp_path, monkeypatch, blocks, stages, last):
     import types
     from dllbench.behaviour import LineFit
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
@@ -215,7 +217,7 @@ def test_settling_deck_starts_stage0_and_its_load_at_rest(tmp_path, monkeypatch)
         path.write_text("* empty\n")
         monkeypatch.setenv(key, str(path))
     fit = LineFit(coarse0=8, d0_ps=200.0, weights_ps=[0.5 * (1 << j) for j in range(6)], band_step_ps=8.0, vreg0=0.6)
-    setup = settling.Setup(frequency=4.8e9, preset_coarse=8, preset_fine=20, transistors={"clkin", "dac", "ldo"},
+    setup = settling.Setup(frequency=4.8e9, preset_coarse=8, preset_fine=20, transistors=blocks,
                            presets={"vreg": 0.605, "vbn": 0.35})
     text, _ = settling.deck(setup, fit, types.SimpleNamespace(vdd=0.7), "h.vvp")
     values = {}
@@ -225,6 +227,9 @@ def test_settling_deck_starts_stage0_and_its_load_at_rest(tmp_path, monkeypatch)
                 node, value = item.split("=")
                 assert node not in values, f"{node} preset twice"
                 values[node] = float(value)
-    assert values["v(t0p)"] == 0 and values["v(s1p)"] == 0
-    assert values["v(t0n)"] == pytest.approx(0.605) and values["v(s1n)"] == pytest.approx(0.605)
-    assert values["v(vbn)"] == pytest.approx(0.35) and values["v(bl_x8)"] == 0
+    for stage in stages:
+        assert values[f"v({stage}p)"] == 0
+        assert values[f"v({stage}n)"] == pytest.approx(0.605)
+    assert values["v(vbn)"] == pytest.approx(0.35) and values[f"v(bl_x{last})"] == 0
+    assert f"v(bl_x{last + 1})" not in values
+    assert ("v(t8p)" in values) == ("stage8" in blocks)
