@@ -88,11 +88,15 @@ def main():
     start = regulator.operating_point(corner, slowest, current_estimate(slowest, 1e12 / short), folder_weights,
                                       guess=previous_op.get("last"))
     weights = line.fine_weights(slowest, table[slowest], folder_weights, start, longest_ps=long * 1.1 + MARGIN_PS)
-    step, code = measure.largest_fine_step(weights["weights_ps"], weights["carries_ps"])
+    found, (step, edge, code) = measure.edge_fine_steps({"rise": weights["carries_rise_ps"], "fall": weights["carries_fall_ps"],
+                                                         "mean": weights["carries_ps"]})
     zeros = [delay for fine, delay in zip(weights["codes"], weights["delays_ps"]) if fine == 0]
     print(f"# band {slowest} carries ps: " + " ".join(f"{top - 1}-{top} {carry:.3f}" for top, carry in weights["carries_ps"].items())
           + ", bit weights ps: " + " ".join(f"{weight:.3f}" for weight in weights["weights_ps"])
-          + f", largest step {step:.3f} ps after fine {code}", file=sys.stderr)
+          + f", largest step {step:.3f} ps ({edge}) after fine {code}", file=sys.stderr)
+    for name in ("rise", "fall"):
+        print(f"# band {slowest} {name} carries ps: " + " ".join(f"{top - 1}-{top} {carry:.3f}" for top, carry in
+                                                                 weights[f"carries_{name}_ps"].items()), file=sys.stderr)
     print(f"# band {slowest} fine 0 from {zeros[0]:.2f} to {zeros[-1]:.2f} ps, vreg "
           f"{min(weights['vreg_v']):.4f} to {max(weights['vreg_v']):.4f} V over the settings", file=sys.stderr)
 
@@ -100,6 +104,8 @@ def main():
     ngspice.print_figure("f_high_ghz", f_high)
     ngspice.print_figure("band_overlap_pct", overlap)
     ngspice.print_figure("fine_step_ps", step)
+    for name in ("rise", "fall", "mean"):
+        ngspice.print_figure(f"fine_step_{name}_ps", found[name][0])
 
     # vreg and the line current near lock at both ends of the range
     for label, frequency in (("3g2", 3.2e9), ("4g8", 4.8e9)):

@@ -177,7 +177,9 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     return "\n".join(lines), times, stop
 
 
-def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None, first_settle=FIRST_SETTLE):
+def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None, first_settle=FIRST_SETTLE, edges=None):
+    """Mean delay of the rising and falling edges of tap 8 against tap 0 in each setting, ps. With
+    edges, a list, each setting's mean of each edge alone is appended to it as {"rise", "fall"}."""
     t = data["time"]
     # Edges of tap 0 before the clock starts are the clock input settling from the preset, and never reach the line.
     ref = {edge: measure.diff_crossings(t, data["v(t0p)"], data["v(t0n)"], edge) for edge in ("rise", "fall")}
@@ -214,6 +216,8 @@ def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None, fi
         if spread_limit_ps is not None and spread > spread_limit_ps * 1e-12:
             raise SimulationError(f"edge delays spread {spread * 1e12:.2f} ps in one setting, so the line had not settled")
         settings.append(0.5 * float(np.mean(found["rise"]) + np.mean(found["fall"])) * 1e12)
+        if edges is not None:
+            edges.append({edge: float(np.mean(found[edge])) * 1e12 for edge in ("rise", "fall")})
     return settings
 
 
@@ -450,12 +454,21 @@ def fine_weights(coarse, band_ps, folder, start, longest_ps, fine_top=2 ** FINE_
     times, stop = schedule([1.0 / frequency for frequency in frequencies], float(longest_ps) * 1e-12, settle)
     names = ["v(t0p)", "v(t0n)", f"v(t{TAPS}p)", f"v(t{TAPS}n)", "v(vreg)"]
     data = ngspice.read_wrdata(Path(folder) / f"line_c{coarse}.dat", names)
-    delays = _delays(data, times, stop, SPREAD_LIMIT_PS, None, settle)
+    each = []
+    delays = _delays(data, times, stop, SPREAD_LIMIT_PS, None, settle, each)
     last = dict(zip(codes, delays))
     for fine, delay in zip(codes, run["delays_ps"]):
         if abs(delay - last[fine]) > 1e-6:
             raise SimulationError(f"fine {fine}: the record gives {last[fine]:.3f} ps where the run gave {delay:.3f} ps")
 
-    steps = dict(zip(CARRIES, measure.bracketed_steps(codes, delays, [(top - 1, top) for top in CARRIES])))
-    return {"codes": codes, "delays_ps": delays, "vreg_v": setting_means(data, "v(vreg)", times, stop, settle),
-            "weights_ps": measure.weights_from_carries(steps), "carries_ps": steps, "supply": run["runs"][coarse]}
+    pairs = [(top - 1, top) for top in CARRIES]
+    steps = dict(zip(CARRIES, measure.bracketed_steps(codes, delays, pairs)))
+    result = {"codes": codes, "delays_ps": delays, "vreg_v": setting_means(data, "v(vreg)", times, stop, settle),
+              "weights_ps": measure.weights_from_carries(steps), "carries_ps": steps, "supply": run["runs"][coarse]}
+
+    # each edge of tap 8 against the same edge of tap 0
+    for edge in ("rise", "fall"):
+        alone = [setting[edge] for setting in each]
+        result[f"delays_{edge}_ps"] = alone
+        result[f"carries_{edge}_ps"] = dict(zip(CARRIES, measure.bracketed_steps(codes, alone, pairs)))
+    return result

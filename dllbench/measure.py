@@ -327,3 +327,31 @@ def largest_fine_step(weights, carries):
         if step > worst:
             worst, start = step, int(top) - 1
     return worst, start
+
+
+EDGES = ("rise", "fall", "mean")
+
+
+def edge_fine_steps(carries):
+    """Largest fine step of each edge of tap 8 and of their mean, from the carries measured on each
+    ({"rise": {code: step from code - 1}, "fall": ..., "mean": ...}), with the largest of the three.
+
+    Returns ({edge: (step, code it starts from)}, (step, edge, code) of the largest). Every edge
+    must hold the same carries."""
+    if not isinstance(carries, dict):
+        raise MeasureError(f"carries by edge must be a dict, not {type(carries).__name__}")
+    missing = [edge for edge in EDGES if edge not in carries]
+    if missing:
+        raise MeasureError(f"no carries for the {', '.join(missing)} edge")
+    tops = {edge: sorted(carries[edge]) if isinstance(carries[edge], dict) else None for edge in EDGES}
+    if any(found is None for found in tops.values()):
+        raise MeasureError("the carries of every edge must be a dict {code: step}")
+    if not tops["mean"] or tops["rise"] != tops["mean"] or tops["fall"] != tops["mean"]:
+        raise MeasureError(f"the edges hold different carries: {tops}")
+
+    found = {}
+    for edge in EDGES:
+        weights = weights_from_carries(carries[edge])
+        found[edge] = largest_fine_step(weights, carries[edge])
+    edge = max(EDGES, key=lambda name: found[name][0])
+    return found, (found[edge][0], edge, found[edge][1])

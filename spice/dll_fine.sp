@@ -1,6 +1,6 @@
 * fine delay bank of switched MOS capacitors
 .subckt dll_fine outp outn f0 f1 f2 f3 f4 f5 vss
-Nc0 f0 outp f0 f0 pmos_lvt l=20n nfin=1 ; LSB on one side only, half a fin per output is below the kit's smallest device
+Nc0 f0 outp f0 f0 pmos_lvt l=20n nfin=1 ; LSB on one side only, half a fin per output is below the kit's smallest device, so odd stages of the line swap the bank's outputs
 Nc1p f1 outp f1 f1 pmos_lvt l=20n nfin=1 ; weight 2 split over both outputs
 Nc1n f1 outn f1 f1 pmos_lvt l=20n nfin=1 ; weight 2
 Nc2p f2 outp f2 f2 pmos_lvt l=20n nfin=2 ; weight 4

@@ -29,7 +29,8 @@ Nrep vrep gate vdd vdd pmos_lvt l=20n nfin=480 ; 160 fins a stage, gate near 0.4
 Nmain vreg gate vdd vdd pmos_lvt l=20n nfin=1600 ; replica times 10/3: stages 0 to 9 of the line against the branch's three (the ratio measured 2.99 to 3.02 for nine stages)
 
 * Replica branch: a copy of the line's stage 0 on refp/refn, the replica stage with its
-* bank at the live code, and a live next stage. Every output carries a tap's load.
+* bank at the live code, and a live next stage. Every output carries a tap's load. The banks
+* alternate sides as in the line (the replica stage stands for stage 1, so its bank is swapped).
 xcopy refp refn copyp copyn vbn vrep vss dll_stage
 xcopyfine copyp copyn f0 f1 f2 f3 f4 f5 vss dll_fine
 xcopyspine copyp copyn copyspinep copyspinen vdd vss dll_spinebuf
@@ -37,7 +38,7 @@ xcopydp copyp vdd vss dll_tapload
 xcopydn copyn vdd vss dll_tapload
 
 xrep copyp copyn repp repn vbn vrep vss dll_stage
-xrepfine repp repn f0 f1 f2 f3 f4 f5 vss dll_fine
+xrepfine repn repp f0 f1 f2 f3 f4 f5 vss dll_fine
 xrepspine repp repn repspinep repspinen vdd vss dll_spinebuf
 xrepdp repp vdd vss dll_tapload
 xrepdn repn vdd vss dll_tapload

@@ -34,28 +34,29 @@ xs0 refp refn t0p t0n vbn vreg vss dll_stage
 xf0 t0p t0n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xspine0 t0p t0n spine0p spine0n vdd vss dll_spinebuf
 
-* stages and banks
+* Stages and banks. The bank's one-fin LSB sits on outp, so odd stages take their bank with
+* outp and outn swapped: the LSB then loads tap 8's rising and falling edges alike.
 xs1 t0p t0n t1p t1n vbn vreg vss dll_stage
-xf1 t1p t1n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xf1 t1n t1p fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs2 t1p t1n t2p t2n vbn vreg vss dll_stage
 xf2 t2p t2n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs3 t2p t2n t3p t3n vbn vreg vss dll_stage
-xf3 t3p t3n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xf3 t3n t3p fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs4 t3p t3n t4p t4n vbn vreg vss dll_stage
 xf4 t4p t4n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs5 t4p t4n t5p t5n vbn vreg vss dll_stage
-xf5 t5p t5n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xf5 t5n t5p fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs6 t5p t5n t6p t6n vbn vreg vss dll_stage
 xf6 t6p t6n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs7 t6p t6n t7p t7n vbn vreg vss dll_stage
-xf7 t7p t7n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xf7 t7n t7p fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xs8 t7p t7n t8p t8n vbn vreg vss dll_stage
 xf8 t8p t8n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 
 * Stage 9 is a live stage, so tap 8 sees the same input as every other tap. Its outputs
 * carry a tap's load, with a grounded input pair standing in for a tenth stage.
 xs9 t8p t8n t9p t9n vbn vreg vss dll_stage
-xf9 t9p t9n fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
+xf9 t9n t9p fd0 fd1 fd2 fd3 fd4 fd5 vss dll_fine
 xd9p t9p vdd vss dll_tapload
 xd9n t9n vdd vss dll_tapload
 xspine9 t9p t9n spine9p spine9n vdd vss dll_spinebuf
