@@ -4,6 +4,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from dllbench import line, measure, ngspice, regulator  # noqa: E402
@@ -14,91 +16,220 @@ LOCK_LONGEST_PS = 1e12 / 3.2e9
 MARGIN_PS = 25.0
 RERUN_PCT = 3.0
 PASSES = 3
-FIRST_GUESS_PS = (330.0, 400.0)
 LINE_CURRENT_GUESS_A = 0.75e-3
-LAST_GUESS_PS = (135.0, 165.0)
+SUPPLY_FINE = 32
+SUPPLY_CLOCKS = (("3g2", 3.2e9), ("4g8", 4.8e9))
+SETTLE_FROM = 1
+
+# First guesses of the band ends (fine 0, fine 63) in ps, from the line bench in CI at eb9df88. They
+# only set the clock of the first pass: every end is measured, and one that lands more than
+# RERUN_PCT from its clock is run again at its own delay. Codes between those listed are
+# interpolated, and a corner not listed takes tt's.
+GUESSES = {
+    "tt": {0: (336.0, 392.5), 1: (303.6, 360.5), 2: (280.2, 329.3), 3: (259.8, 305.2), 4: (242.7, 284.5),
+           5: (228.3, 267.1), 6: (216.0, 252.2), 7: (205.2, 239.5), 8: (195.9, 228.4), 9: (187.8, 218.8),
+           10: (180.8, 210.3), 11: (174.5, 203.0), 15: (156.0, 181.3), 31: (126.9, 147.5)},
+    "ss": {0: (351.4, 404.9), 1: (315.5, 362.9), 2: (287.7, 330.6), 3: (265.6, 304.8), 4: (247.6, 283.7),
+           5: (232.7, 266.3), 6: (220.4, 252.0), 7: (209.9, 239.9), 8: (201.1, 229.7), 9: (193.7, 221.2),
+           10: (187.2, 213.8), 11: (181.6, 207.1), 15: (165.6, 188.8), 31: (143.3, 163.3)},
+    "ff": {0: (289.9, 361.0), 1: (268.6, 333.0), 2: (251.7, 311.1), 3: (236.8, 291.4), 4: (223.7, 274.0),
+           5: (212.2, 258.8), 6: (202.0, 245.1), 7: (192.9, 233.8), 8: (184.9, 223.3), 9: (177.6, 214.9),
+           10: (171.2, 207.4), 11: (165.9, 199.7), 15: (147.6, 176.8), 31: (115.5, 138.3)},
+}
+
+
+def first_guesses(name):
+    known = GUESSES.get(name, GUESSES["tt"])
+    codes = sorted(known)
+    return {coarse: tuple(float(np.interp(coarse, codes, [known[code][end] for code in codes])) for end in (0, 1))
+            for coarse in range(32)}
+
+
+def near(measured, clocked):
+    return abs(measured - clocked) <= RERUN_PCT / 100 * measured
+
+
+def supply_code(lock, ends, frequency):
+    target = 1e12 / frequency
+    return min(lock, key=lambda code: abs(0.5 * sum(ends[code]) - target))
+
+
+class Bench:
+    def __init__(self):
+        self.corner = ngspice.corner()
+        self.folder = self.corner.folder / "line"
+        self.guesses = first_guesses(self.corner.name)
+        self.ends = {}          # accepted band ends
+        self.currents = {}      # line current at each coarse code and the clock it ran at
+        self.weights = None
+        self.supply = {}
+        self.op = None
+        self.runs = []
+
+    def known(self):
+        return self.guesses | self.ends
+
+    def current_estimate(self, coarse, frequency):
+        if not self.currents:
+            return LINE_CURRENT_GUESS_A * frequency / 4.8e9
+        nearest = min(self.currents, key=lambda code: abs(code - coarse))
+        current, at = self.currents[nearest]
+        return current * frequency / at
+
+    def plan(self):
+        """Settings of the next run: band ends not yet accepted, the carries of the slowest lock band
+        and the supply settings, with the coarse code rising through the run and band 31 last."""
+        ends = self.known()
+        bands, lock, _ = line.lock_plan(ends, LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
+        jobs = {coarse: [] for coarse in bands}
+        for coarse in bands:
+            if coarse not in self.ends:
+                short, long = ends[coarse]
+                jobs[coarse] += [("end", coarse, 63, 1e12 / long, long), ("end", coarse, 0, 1e12 / short, long)]
+
+        # The carries follow their band's fine-0 end, which is the lead setting they need anyway.
+        slowest = lock[0]
+        if self.weights is None or self.weights["coarse"] != slowest:
+            short, long = ends[slowest]
+            codes = line.weight_codes(settle_from=SETTLE_FROM)
+            if jobs[slowest]:
+                codes = codes[line.WEIGHT_LEAD:]
+            for fine in codes:
+                delay = short + fine / 63 * (long - short)
+                jobs[slowest].append(("weights", slowest, fine, 1e12 / delay, long))
+        for label, frequency in SUPPLY_CLOCKS:
+            coarse = supply_code(lock, ends, frequency)
+            if self.supply.get(label, {}).get("coarse") != coarse:
+                longest = max(ends[coarse][1], 1e12 / frequency)
+                jobs[coarse].append(("supply", coarse, SUPPLY_FINE, frequency, longest, label))
+        order = sorted(code for code in jobs if code != 31) + ([31] if 31 in jobs else [])
+        return [job for code in order for job in jobs[code]], lock
+
+    def run(self, jobs, attempt):
+        folder = self.folder / f"pass_{attempt}"
+        first = jobs[0][1]
+        before = ngspice.cpu_seconds()
+        self.op = regulator.operating_point(self.corner, first, self.current_estimate(first, jobs[0][3]), folder,
+                                            guess=self.op)
+        op_cpu = ngspice.cpu_seconds() - before
+        settings = [(coarse, fine, frequency, longest * 1.1 + MARGIN_PS) for _, coarse, fine, frequency, longest, *_
+                    in jobs]
+        stages = tuple(index for index, job in enumerate(jobs) if job[0] == "supply")
+        result = line.chained_run(settings, folder, self.op, name="line", stage_settings=stages)
+        simulated = result["stop"]
+        self.runs.append((f"pass {attempt}", len(jobs), op_cpu, result["cpu_s"], simulated, result["points"]))
+        print(f"# pass {attempt}: {len(jobs)} settings from coarse {first}, operating point {op_cpu:.0f} CPU s, "
+              f"transient {simulated * 1e9:.2f} ns, {result['points']} points, {result['cpu_s']:.0f} CPU s "
+              f"({result['cpu_s'] / (simulated * 1e9):.1f} s a ns)", file=sys.stderr)
+        return result
+
+    def take(self, jobs, result):
+        """Accept each band whose ends landed near their clocks with settled edges, take the carries
+        if their band's ends hold, and the supply settings."""
+        found = {}
+        guessed = dict(self.guesses)
+        for index, job in enumerate(jobs):
+            kind, coarse = job[0], job[1]
+            delay, spread = result["delays_ps"][index], result["spreads_ps"][index]
+            self.currents[coarse] = (result["supply_a"][index], job[3])
+            if kind == "end":
+                found.setdefault(coarse, {})[job[2]] = (delay, 1e12 / job[3], spread, result["supply_a"][index],
+                                                        result["vreg_v"][index])
+        for coarse, pair in found.items():
+            (short, short_clock, short_spread, _, _), (long, long_clock, long_spread, current, vreg) = pair[0], pair[63]
+            settled = max(short_spread, long_spread) <= line.SPREAD_LIMIT_PS
+            if near(short, short_clock) and near(long, long_clock) and settled:
+                self.ends[coarse] = (short, long)
+                print(f"# band {coarse:2d}: {short:7.2f} to {long:7.2f} ps, line {current * 1e3:.3f} mA and vreg "
+                      f"{vreg:.4f} V at fine 63", file=sys.stderr)
+            else:
+                self.guesses[coarse] = (short, long)
+                print(f"# band {coarse:2d}: {short:7.2f} to {long:7.2f} ps at clocks of {short_clock:.2f} and "
+                      f"{long_clock:.2f} ps, edges spread {max(short_spread, long_spread):.2f} ps: run again",
+                      file=sys.stderr)
+
+        # Bands not run yet take the ratio of measured to guessed ends at the nearest band run.
+        measured = {coarse: (pair[0][0], pair[63][0]) for coarse, pair in found.items()}
+        if measured:
+            for coarse in set(self.guesses) - set(measured) - set(self.ends):
+                nearest = min(measured, key=lambda code: abs(code - coarse))
+                self.guesses[coarse] = tuple(self.guesses[coarse][end] * measured[nearest][end] / guessed[nearest][end]
+                                             for end in (0, 1))
+
+        indices = [index for index, job in enumerate(jobs) if job[0] == "weights"]
+        if indices and indices[0] > 0 and jobs[indices[0] - 1][:3] == ("end", jobs[indices[0]][1], 0):
+            indices.insert(0, indices[0] - 1)
+        if indices:
+            coarse = jobs[indices[0]][1]
+            clocks = [1e12 / jobs[index][3] for index in indices]
+            codes = [jobs[index][2] for index in indices]
+            spread = max(result["spreads_ps"][index] for index in indices)
+            if spread > line.SPREAD_LIMIT_PS:
+                print(f"# carries of band {coarse}: edges spread {spread:.2f} ps, run again", file=sys.stderr)
+            else:
+                self.weights = {"coarse": coarse, "codes": codes, "clocks_ps": clocks,
+                                "vreg_v": [result["vreg_v"][index] for index in indices]}
+                for name, key in (("mean", "delays_ps"), ("rise", "rise_ps"), ("fall", "fall_ps")):
+                    self.weights[name] = [result[key][index] for index in indices]
+
+        for index, job in enumerate(jobs):
+            if job[0] == "supply":
+                self.supply[job[5]] = {"coarse": job[1], "delay_ps": result["delays_ps"][index],
+                                       "vreg_v": result["vreg_v"][index], "supply_a": result["supply_a"][index],
+                                       "stage_delays_ps": result["stage_delays_ps"][index],
+                                       "spread_ps": result["spreads_ps"][index]}
+
+    def weights_hold(self):
+        """The carries stand when their clocks lie within RERUN_PCT of the band's measured delays."""
+        if self.weights is None or self.weights["coarse"] not in self.ends:
+            return False
+        short, long = self.ends[self.weights["coarse"]]
+        clocks = self.weights["clocks_ps"]
+        return all(near(short + fine / 63 * (long - short), clock) for fine, clock in zip(self.weights["codes"], clocks))
+
+    def measure(self):
+        for attempt in range(PASSES):
+            jobs, lock = self.plan()
+            result = self.run(jobs, attempt)
+            self.take(jobs, result)
+            bands, lock, _ = line.lock_plan(self.known(), LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
+
+            # Carries whose band is run again are run again with it, at the band's new ends.
+            if not self.weights_hold():
+                self.weights = None
+            if all(coarse in self.ends for coarse in bands) and self.weights is not None and all(
+                    self.supply.get(label, {}).get("coarse") == supply_code(lock, self.ends, frequency)
+                    for label, frequency in SUPPLY_CLOCKS):
+                return lock
+        raise SimulationError(f"the bands, carries and supply settings did not settle in {PASSES} passes: "
+                              f"accepted bands {sorted(self.ends)}, carries {'taken' if self.weights else 'not taken'}")
 
 
 def main():
-    corner = ngspice.corner()
-    folder = corner.folder / "line"
+    bench = Bench()
+    lock = bench.measure()
+    ends = bench.ends
+    bands = sorted(ends)
 
-    # Both ends of the end bands and of every band that reaches the lock range, each with the
-    # clock period near its own delay as in lock. A band whose delay lands more than RERUN_PCT
-    # from the period it was run at, or whose edges disagree, is run again at the measured period.
-    runs = {}
-    table = {}
+    f_low, _ = measure.range_ghz([(0, ends[0][0] * 1e-12, ends[0][1] * 1e-12)])
+    _, f_high = measure.range_ghz([(31, ends[31][0] * 1e-12, ends[31][1] * 1e-12)])
+    overlap = measure.band_overlap_pct([(coarse, *ends[coarse]) for coarse in lock], LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
+    print(f"# bands run: {' '.join(str(code) for code in bands)}; lock bands {lock[0]} to {lock[-1]}", file=sys.stderr)
 
-    def estimate(coarse):
-        below = [code for code in table if code < coarse]
-        above = [code for code in table if code > coarse]
-        if below and above:
-            low, high = max(below), min(above)
-            share = (coarse - low) / (high - low)
-            return tuple(table[low][end] + share * (table[high][end] - table[low][end]) for end in (0, 1))
-        if below or above:
-            return LAST_GUESS_PS if coarse == 31 else (table[max(below)] if below else table[min(above)])
-        return FIRST_GUESS_PS
-
-    # The line's current at a code sets the regulator's operating point, so it is taken from the
-    # nearest band measured, scaled by the clock. An error in it only moves the start of the run,
-    # which the first setting waits out and the spread of the edges checks.
-    currents = {}
-    previous_op = {}
-
-    def current_estimate(coarse, frequency):
-        if not currents:
-            return LINE_CURRENT_GUESS_A * frequency / 4.8e9
-        nearest = min(currents, key=lambda code: abs(code - coarse))
-        current, at = currents[nearest]
-        return current * frequency / at
-
-    def operating_point(coarse, current, band):
-        start = regulator.operating_point(corner, coarse, current, band, guess=previous_op.get("last"))
-        previous_op["last"] = start
-        return start
-
-    def evaluate(coarse):
-        guess = estimate(coarse)
-        current = current_estimate(coarse, 1e12 / guess[1])
-        measured, run, frequency = line.band_ends(coarse, guess, current, folder, operating_point, PASSES, RERUN_PCT,
-                                                  MARGIN_PS)
-        currents[coarse] = (run["supply_a"], frequency)
-        table[coarse] = measured
-        runs[coarse] = run
-        return measured
-
-    found, lock = line.lock_bands(evaluate, LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
-    table = found
-    bands = [(coarse, *table[coarse]) for coarse in sorted(table)]
-    for coarse, short, long in bands:
-        supply = runs[coarse]
-        print(f"# band {coarse:2d}: {short:7.2f} to {long:7.2f} ps, tail {supply['tail_a'] * 1e6:.0f} uA at 0.3 V, "
-              f"line {supply['supply_a'] * 1e3:.3f} mA and vreg {supply['vreg_v']:.4f} V at fine 63", file=sys.stderr)
-
-    seconds = [(coarse, short * 1e-12, long * 1e-12) for coarse, short, long in bands]
-    f_low, _ = measure.range_ghz(seconds[:1])
-    _, f_high = measure.range_ghz(seconds[-1:])
-    overlap = measure.band_overlap_pct([(coarse, *table[coarse]) for coarse in lock], LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
-
-    # Carries and bit weights of the slowest lock band, whose steps are the largest
-    slowest = lock[0]
-    short, long = table[slowest]
-    folder_weights = folder / f"weights_{slowest}"
-    start = regulator.operating_point(corner, slowest, current_estimate(slowest, 1e12 / short), folder_weights,
-                                      guess=previous_op.get("last"))
-    weights = line.fine_weights(slowest, table[slowest], folder_weights, start, longest_ps=long * 1.1 + MARGIN_PS)
-    found, (step, edge, code) = measure.edge_fine_steps({"rise": weights["carries_rise_ps"], "fall": weights["carries_fall_ps"],
-                                                         "mean": weights["carries_ps"]})
-    zeros = [delay for fine, delay in zip(weights["codes"], weights["delays_ps"]) if fine == 0]
-    print(f"# band {slowest} carries ps: " + " ".join(f"{top - 1}-{top} {carry:.3f}" for top, carry in weights["carries_ps"].items())
-          + ", bit weights ps: " + " ".join(f"{weight:.3f}" for weight in weights["weights_ps"])
-          + f", largest step {step:.3f} ps ({edge}) after fine {code}", file=sys.stderr)
-    for name in ("rise", "fall"):
-        print(f"# band {slowest} {name} carries ps: " + " ".join(f"{top - 1}-{top} {carry:.3f}" for top, carry in
-                                                                 weights[f"carries_{name}_ps"].items()), file=sys.stderr)
-    print(f"# band {slowest} fine 0 from {zeros[0]:.2f} to {zeros[-1]:.2f} ps, vreg "
-          f"{min(weights['vreg_v']):.4f} to {max(weights['vreg_v']):.4f} V over the settings", file=sys.stderr)
+    # carries of the slowest lock band, on each edge of tap 8 and on their mean
+    weights = bench.weights
+    pairs = [(top - 1, top) for top in line.CARRIES]
+    carries = {name: dict(zip(line.CARRIES, measure.bracketed_steps(weights["codes"], weights[name], pairs)))
+               for name in ("rise", "fall", "mean")}
+    found, (step, edge, code) = measure.edge_fine_steps(carries)
+    slowest = weights["coarse"]
+    for name in ("mean", "rise", "fall"):
+        print(f"# band {slowest} carries ({name}) ps: "
+              + " ".join(f"{top - 1}-{top} {carry:.3f}" for top, carry in carries[name].items())
+              + ", bit weights ps: " + " ".join(f"{weight:.3f}" for weight in measure.weights_from_carries(carries[name])),
+              file=sys.stderr)
+    print(f"# largest step {step:.3f} ps ({edge}) after fine {code}; vreg {min(weights['vreg_v']):.4f} to "
+          f"{max(weights['vreg_v']):.4f} V over the carries", file=sys.stderr)
 
     ngspice.print_figure("f_low_ghz", f_low)
     ngspice.print_figure("f_high_ghz", f_high)
@@ -107,17 +238,11 @@ def main():
     for name in ("rise", "fall", "mean"):
         ngspice.print_figure(f"fine_step_{name}_ps", found[name][0])
 
-    # vreg and the line current near lock at both ends of the range
-    for label, frequency in (("3g2", 3.2e9), ("4g8", 4.8e9)):
-        target = 1e12 / frequency
-        coarse = min(lock, key=lambda code: abs(0.5 * sum(table[code]) - target))
-        start = regulator.operating_point(corner, coarse, current_estimate(coarse, frequency), folder / f"supply_{label}",
-                                          guess=previous_op.get("last"))
-        run = line.line_delays([(coarse, 32)], frequency, folder / f"supply_{label}",
-                               longest_ps=max(table[coarse][1], target) * 1.1 + MARGIN_PS, start={coarse: start})
-        supply = run["runs"][coarse]
-        print(f"# {label}: coarse {coarse} fine 32, {run['delays_ps'][0]:.2f} ps, line {supply['supply_a'] * 1e3:.3f} mA, "
-              f"vreg {supply['vreg_start_v']:.4f} V at the start and {supply['vreg_v']:.4f} V at the end", file=sys.stderr)
+    # vreg and the stage delays near lock at both ends of the range
+    for label, _ in SUPPLY_CLOCKS:
+        supply = bench.supply[label]
+        print(f"# {label}: coarse {supply['coarse']} fine {SUPPLY_FINE}, {supply['delay_ps']:.2f} ps, line "
+              f"{supply['supply_a'] * 1e3:.3f} mA, vreg {supply['vreg_v']:.4f} V", file=sys.stderr)
         ngspice.print_figure(f"vreg_{label}_v", supply["vreg_v"])
         print(f"# {label}: stage delays ps " + " ".join(f"{delay:.2f}" for delay in supply["stage_delays_ps"]),
               file=sys.stderr)

@@ -40,11 +40,18 @@ def hold_time(period, longest=LONGEST):
 
 
 def schedule(periods, longest=LONGEST, first_settle=FIRST_SETTLE):
-    """Start of each setting and the end of the run; the first setting also waits out the preset."""
+    """Start of each setting and the end of the run; the first setting also waits out the preset.
+    longest is one time for every setting or one for each."""
+    try:
+        longests = [float(time) for time in longest]
+    except TypeError:
+        longests = [float(longest)] * len(periods)
+    if len(longests) != len(periods):
+        raise SimulationError(f"{len(longests)} longest delays for {len(periods)} settings")
     times = [0.0]
-    for period in periods[:-1]:
-        times.append(times[-1] + (START + first_settle if len(times) == 1 else 0.0) + hold_time(period, longest))
-    stop = times[-1] + (START + first_settle if len(periods) == 1 else 0.0) + hold_time(periods[-1], longest)
+    for period, time in zip(periods[:-1], longests):
+        times.append(times[-1] + (START + first_settle if len(times) == 1 else 0.0) + hold_time(period, time))
+    stop = times[-1] + (START + first_settle if len(periods) == 1 else 0.0) + hold_time(periods[-1], longests[-1])
     return times, stop
 
 
@@ -101,8 +108,12 @@ def _vdd():
     return text
 
 
-def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vreg_v=0.6, start=None):
+def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vreg_v=0.6, start=None, coarses=None):
+    """Deck of the line stepped through fines, one setting each. coarses, one code a setting,
+    steps the coarse code too; coarse and bias are then those of the first setting."""
     vdd = float(_vdd())
+    if coarses is not None and (len(coarses) != len(fines) or int(coarses[0]) != int(coarse)):
+        raise SimulationError(f"coarse codes {coarses} do not start at {coarse} with one a setting")
 
     # The regulator starts from its operating point with the line at rest, and the line's first
     # wavefront kicks vreg by about 20 mV for 1.5 ns, so the first setting waits that out.
@@ -125,8 +136,13 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
 
     # bias and supply of the line
     lines += ["ii iref vss 20u", "ven en vss {vdd}"]
-    for bit, level in enumerate(_bits(coarse, COARSE_BITS)):
-        lines.append(f"vc{bit} c{bit} vss {level * vdd}")
+    if coarses is None:
+        for bit, level in enumerate(_bits(coarse, COARSE_BITS)):
+            lines.append(f"vc{bit} c{bit} vss {level * vdd}")
+    else:
+        steps = [_bits(code, COARSE_BITS) for code in coarses]
+        for bit in range(COARSE_BITS):
+            lines.append(f"vc{bit} c{bit} vss pwl({_pwl([code[bit] for code in steps], times, vdd)})")
     lines.append("xdac iref c0 c1 c2 c3 c4 en vbn vdd vss dll_dac")
     if with_ldo:
         lines += ["vref vref vss 0.6", "xldo vdd vref vbn refp refn fd0 fd1 fd2 fd3 fd4 fd5 en vreg vss dll_ldo"]
@@ -221,10 +237,10 @@ def _delays(data, times, stop, spread_limit_ps=SPREAD_LIMIT_PS, spreads=None, fi
     return settings
 
 
-def stage_delays(data, since):
+def stage_delays(data, since, until=None):
     """Delay of each stage from stage 0 (tap 0 after refp/refn) to stage 8 (tap 8 after tap 7), mean of the rising and
-    falling edges launched at tap 0 after since, in ps. The line starts at rest, so the n-th edge at
-    one tap is the n-th edge at the next."""
+    falling edges launched at tap 0 after since (and before until, where tap 8 must also have
+    crossed), in ps. The line starts at rest, so the n-th edge at one tap is the n-th edge at the next."""
     t = data["time"]
     found = []
     for edge in ("rise", "fall"):
@@ -233,6 +249,8 @@ def stage_delays(data, since):
         taps += [measure.diff_crossings(t, data[f"v(t{k}p)"], data[f"v(t{k}n)"], edge) for k in range(0, TAPS + 1)]
         count = min(times.size for times in taps)
         launched = taps[0][:count] >= since
+        if until is not None:
+            launched &= taps[-1][:count] <= until
         if count < 1 or not launched.any():
             raise SimulationError(f"no {edge} edge launched after {since * 1e9:.2f} ns reached tap {TAPS}")
         found.append([float(np.mean(measure.edge_delays(before[:count], after[:count], first=(0, 0))[launched]))
@@ -399,10 +417,11 @@ CARRIES = tuple(1 << bit for bit in range(FINE_BITS))
 HELD_TWICE_FROM = 8
 
 
-def weight_codes(lead=WEIGHT_LEAD, carries=CARRIES, bits=FINE_BITS, twice_from=HELD_TWICE_FROM):
+def weight_codes(lead=WEIGHT_LEAD, carries=CARRIES, bits=FINE_BITS, twice_from=HELD_TWICE_FROM, settle_from=1):
     """Fine codes of the weights run: lead settings of fine 0 while vreg settles, then for each
     carry the code below it twice, the carry and the code below it again. From twice_from up the
-    carry and the code after it are held twice."""
+    carry and the code after it are held twice. Carries below settle_from hold the code below
+    them once before the carry, without the setting that absorbs the jump to it."""
     codes = [0] * lead
 
     # A jump of many codes moves the line's delay for part of the next setting, so the first
@@ -413,7 +432,7 @@ def weight_codes(lead=WEIGHT_LEAD, carries=CARRIES, bits=FINE_BITS, twice_from=H
         if not 0 < top < 2 ** bits:
             raise SimulationError(f"carry to {top} is outside a {bits}-bit code")
         hold = 2 if top >= twice_from else 1
-        codes += [top - 1] * 2 + [top] * hold + [top - 1] * hold
+        codes += [top - 1] * (2 if top >= settle_from else 1) + [top] * hold + [top - 1] * hold
     return codes
 
 
@@ -472,3 +491,84 @@ def fine_weights(coarse, band_ps, folder, start, longest_ps, fine_top=2 ** FINE_
         result[f"delays_{edge}_ps"] = alone
         result[f"carries_{edge}_ps"] = dict(zip(CARRIES, measure.bracketed_steps(codes, alone, pairs)))
     return result
+
+
+# several bands in one regulated run
+
+def chained_run(settings, folder, start, name="chain", stage_settings=()):
+    """One regulated transient through settings, each (coarse, fine, frequency_hz, longest_ps), with
+    the coarse code stepped as well as the fine one. It starts from start, the regulator's loaded
+    operating point at the first setting's coarse code (regulator.operating_point), and waits out
+    the first wavefront once. Returns per setting the delay of tap 8 against tap 0 (mean of both
+    edges, and each edge alone), the spread of its edges, and the means of vreg and the line's
+    current, plus the stage delays of the settings listed in stage_settings and the run's CPU."""
+    if not settings:
+        raise SimulationError("no settings")
+    coarses, fines, periods, longests = [], [], [], []
+    for coarse, fine, frequency, longest_ps in settings:
+        _bits(coarse, COARSE_BITS)
+        _bits(fine, FINE_BITS)
+        if not 1e9 <= float(frequency) <= 10e9:
+            raise SimulationError(f"clock of {frequency} Hz is outside 1 to 10 GHz")
+        if not float(longest_ps) > 0:
+            raise SimulationError(f"longest delay {longest_ps!r} ps is not positive")
+        coarses.append(int(coarse))
+        fines.append(int(fine))
+        periods.append(1.0 / float(frequency))
+        longests.append(float(longest_ps) * 1e-12)
+    if start is None:
+        raise SimulationError("a run with the regulator needs its operating point")
+    _check_cells()
+
+    folder = Path(folder)
+    before = ngspice.cpu_seconds()
+    bias = dac_bias([coarses[0]], folder)[coarses[0]]
+    text, times, stop = line_deck(coarses[0], fines, periods, bias, True, longests, start=start, coarses=coarses)
+    log = ngspice.run_deck(text, name, folder)
+    currents = regulator.line_current_vectors(ngspice.netlist_text())
+    taps = [f"v(t{k}{side})" for k in range(0, TAPS + 1) for side in "pn"]
+    data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", *taps, "v(vreg)", *currents])
+    (folder / "line.dat").rename(folder / f"{name}.dat")
+
+    each, spreads = [], []
+    delays = _delays(data, times, stop, None, spreads, FIRST_SETTLE_REGULATED, each)
+    data["line_current"] = -sum(data[vector] for vector in currents)
+    bounds = list(times[1:]) + [stop]
+    stages = {index: stage_delays(data, times[index] + SWITCH_SETTLE, bounds[index]) for index in stage_settings}
+    return {"delays_ps": delays, "rise_ps": [setting["rise"] for setting in each],
+            "fall_ps": [setting["fall"] for setting in each], "spreads_ps": spreads,
+            "vreg_v": setting_means(data, "v(vreg)", times, stop), "supply_a": setting_means(data, "line_current", times, stop),
+            "stage_delays_ps": stages, "times": times, "stop": stop, "log": str(log),
+            "cpu_s": ngspice.cpu_seconds() - before, "points": int(data["time"].size)}
+
+
+def lock_plan(ends, lo_ps, hi_ps, count=32):
+    """Bands to run and the lock bands, from band ends {coarse: (fine 0, fine 63) in ps}, measured or
+    guessed. The lock bands are those that meet [lo_ps, hi_ps], and they must be contiguous. The bands
+    to run are every band from 0 to the first after the lock bands, whose ends show where the lock
+    range starts and ends, and band count - 1, the shortest. A band that ends lacks is returned as
+    missing, for a run before the plan can hold."""
+    top = count - 1
+    for coarse, pair in ends.items():
+        if not 0 <= int(coarse) <= top or len(pair) != 2 or not 0 < pair[0] < pair[1]:
+            raise SimulationError(f"band {coarse}: ends {pair} are not a short and a longer delay")
+    if not 0 < lo_ps < hi_ps:
+        raise SimulationError(f"lock range {lo_ps} to {hi_ps} ps is empty")
+
+    lock = []
+    runs = []
+    for coarse in range(count):
+        if coarse not in ends:
+            return sorted(set(runs) | {coarse, top}), lock, [coarse]
+        runs.append(coarse)
+        short, long = ends[coarse]
+        if short <= hi_ps and long >= lo_ps:
+            if lock and lock[-1] != coarse - 1:
+                raise SimulationError(f"band {coarse} meets the lock range but band {coarse - 1} does not")
+            lock.append(coarse)
+        elif long < lo_ps:
+            break
+    if not lock:
+        raise SimulationError("no band meets the lock range")
+    missing = [] if top in ends else [top]
+    return sorted(set(runs) | {top}), lock, missing

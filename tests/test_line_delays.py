@@ -198,3 +198,11 @@ def test_stage_delays_fail_without_late_edges():
     del data["v(t5n)"]
     with pytest.raises(KeyError):
         line.stage_delays(data, 0.5e-9)
+
+
+def test_stage_delays_within_a_window():
+    stages = [35.0, 21.0, 28.5, 29.0, 28.0, 29.5, 28.7, 28.9, 26.2]
+    data = _line_taps(stages)
+    assert line.stage_delays(data, 0.5e-9, 1.5e-9) == pytest.approx(stages, abs=0.05)
+    with pytest.raises(SimulationError, match="no rise edge"):
+        line.stage_delays(data, 0.5e-9, 0.6e-9)

@@ -1,0 +1,97 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from dllbench import line, ngspice, regulator
+from dllbench.ngspice import SimulationError
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "line.py"
+
+
+def load():
+    spec = importlib.util.spec_from_file_location("line_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def fake_line(scale, lsb_rise=0.4, spread=0.1):
+    """chained_run on a line whose band ends are tt's first guesses times scale, with bit weights
+    that add and an LSB that moves the rising edge more than the falling one."""
+    bench = load()
+    true = {coarse: (short * scale, long * scale) for coarse, (short, long) in bench.first_guesses("tt").items()}
+    calls = []
+
+    def chained_run(settings, folder, start, name="line", stage_settings=()):
+        calls.append(settings)
+        delays, rise, fall = [], [], []
+        for coarse, fine, frequency, longest in settings:
+            short, long = true[coarse]
+            delay = short + fine / 63 * (long - short)
+            delays.append(delay)
+            rise.append(delay + lsb_rise * (fine & 1))
+            fall.append(delay - lsb_rise * (fine & 1))
+        count = len(settings)
+        return {"delays_ps": delays, "rise_ps": rise, "fall_ps": fall, "spreads_ps": [spread] * count,
+                "vreg_v": [0.605] * count, "supply_a": [0.8e-3] * count,
+                "stage_delays_ps": {index: [20.0] + [26.0] * 8 for index in stage_settings},
+                "times": [], "stop": 40e-9, "log": "", "cpu_s": 1.0, "points": 40000}
+
+    return bench, true, calls, chained_run
+
+
+@pytest.fixture
+def patched(monkeypatch, tmp_path):
+    def apply(chained_run):
+        monkeypatch.setattr(line, "chained_run", chained_run)
+        monkeypatch.setattr(regulator, "operating_point", lambda *args, **kwargs: {"vreg": 0.6})
+        monkeypatch.setattr(ngspice, "corner", lambda: ngspice.Corner("tt", 0.7, 25.0, folder=tmp_path))
+    return apply
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in out.splitlines() if "=" in line}
+
+
+def test_one_pass_when_the_guesses_hold(patched, capsys):
+    bench, true, calls, chained_run = fake_line(1.0)
+    patched(chained_run)
+    bench.main()
+    found = figures(capsys)
+    assert len(calls) == 1
+    assert found["f_low_ghz"] == pytest.approx(1e3 / true[0][1], rel=1e-6)
+    assert found["f_high_ghz"] == pytest.approx(1e3 / true[31][0], rel=1e-6)
+
+    # The bank adds linearly here, so every carry of the mean is one LSB of band 1. The rising
+    # edge steps 0.4 ps more into an odd code and 0.4 ps less out of it, the falling edge the
+    # other way round.
+    lsb = (true[1][1] - true[1][0]) / 63
+    assert found["fine_step_mean_ps"] == pytest.approx(lsb, abs=1e-6)
+    assert found["fine_step_rise_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
+    assert found["fine_step_fall_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
+    assert found["fine_step_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
+    assert found["stage8_ps"] == 26.0
+
+
+def test_guesses_off_by_five_percent_take_a_second_pass(patched, capsys):
+    bench, true, calls, chained_run = fake_line(1.05)
+    patched(chained_run)
+    bench.main()
+    found = figures(capsys)
+    assert len(calls) == 2
+    assert found["f_low_ghz"] == pytest.approx(1e3 / true[0][1], rel=1e-6)
+
+    # the second pass clocks every band at its measured ends
+    for coarse, fine, frequency, _ in calls[1]:
+        if fine in (0, 63):
+            assert 1e12 / frequency == pytest.approx(true[coarse][0 if fine == 0 else 1], rel=1e-6)
+
+
+def test_unsettled_edges_fail_after_the_last_pass(patched):
+    bench, true, calls, chained_run = fake_line(1.0, spread=9.0)
+    patched(chained_run)
+    with pytest.raises(SimulationError):
+        bench.main()
+    assert len(calls) == bench.PASSES
