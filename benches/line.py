@@ -19,7 +19,9 @@ PASSES = 3
 LINE_CURRENT_GUESS_A = 0.75e-3
 SUPPLY_FINE = 32
 SUPPLY_CLOCKS = (("3g2", 3.2e9), ("4g8", 4.8e9))
-SETTLE_FROM = 1
+# The code below carries 1, 2 and 4 follows a jump of two codes at most, and its second setting read
+# within 0.11 ps of its first on either edge at tt, so it is held once.
+SETTLE_FROM = 8
 
 # First guesses of the band ends (fine 0, fine 63) in ps, from the line bench in CI at eb9df88. They
 # only set the clock of the first pass: every end is measured, and one that lands more than
@@ -85,16 +87,11 @@ class Bench:
         for coarse in bands:
             if coarse not in self.ends:
                 short, long = ends[coarse]
-                jobs[coarse] += [("end", coarse, 63, 1e12 / long, long), ("end", coarse, 0, 1e12 / short, long)]
-
-        # The carries follow their band's fine-0 end, which is the lead setting they need anyway.
+                jobs[coarse] += [("end", coarse, 0, 1e12 / short, long), ("end", coarse, 63, 1e12 / long, long)]
         slowest = lock[0]
         if self.weights is None or self.weights["coarse"] != slowest:
             short, long = ends[slowest]
-            codes = line.weight_codes(settle_from=SETTLE_FROM)
-            if jobs[slowest]:
-                codes = codes[line.WEIGHT_LEAD:]
-            for fine in codes:
+            for fine in line.weight_codes(settle_from=SETTLE_FROM):
                 delay = short + fine / 63 * (long - short)
                 jobs[slowest].append(("weights", slowest, fine, 1e12 / delay, long))
         for label, frequency in SUPPLY_CLOCKS:
@@ -112,10 +109,16 @@ class Bench:
         self.op = regulator.operating_point(self.corner, first, self.current_estimate(first, jobs[0][3]), folder,
                                             guess=self.op)
         op_cpu = ngspice.cpu_seconds() - before
+        # vreg still moves by several mV for about 2 ns after the first wavefront, so the first
+        # setting is held once more before it counts.
         settings = [(coarse, fine, frequency, longest * 1.1 + MARGIN_PS) for _, coarse, fine, frequency, longest, *_
                     in jobs]
-        stages = tuple(index for index, job in enumerate(jobs) if job[0] == "supply")
+        settings.insert(0, settings[0])
+        stages = tuple(index + 1 for index, job in enumerate(jobs) if job[0] == "supply")
         result = line.chained_run(settings, folder, self.op, name="line", stage_settings=stages)
+        result = {key: value[1:] if isinstance(value, list) and len(value) == len(settings) else value
+                  for key, value in result.items()}
+        result["stage_delays_ps"] = {index - 1: delays for index, delays in result["stage_delays_ps"].items()}
         simulated = result["stop"]
         self.runs.append((f"pass {attempt}", len(jobs), op_cpu, result["cpu_s"], simulated, result["points"]))
         print(f"# pass {attempt}: {len(jobs)} settings from coarse {first}, operating point {op_cpu:.0f} CPU s, "
@@ -157,8 +160,6 @@ class Bench:
                                              for end in (0, 1))
 
         indices = [index for index, job in enumerate(jobs) if job[0] == "weights"]
-        if indices and indices[0] > 0 and jobs[indices[0] - 1][:3] == ("end", jobs[indices[0]][1], 0):
-            indices.insert(0, indices[0] - 1)
         if indices:
             coarse = jobs[indices[0]][1]
             clocks = [1e12 / jobs[index][3] for index in indices]

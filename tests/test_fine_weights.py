@@ -228,3 +228,12 @@ def test_fine_weights_refuse_reversed_band_ends(tmp_path, monkeypatch):
     monkeypatch.setattr(line, "ldo_listed", lambda environ=None: True)
     with pytest.raises(SimulationError):
         line.fine_weights(1, (360.0, 300.0), tmp_path, {"vreg": 0.6}, longest_ps=420.0)
+
+
+def test_carries_below_settle_from_hold_their_base_once():
+    codes = line.weight_codes(settle_from=8)
+    assert codes[:10] == [0, 0, 1, 0, 1, 2, 1, 3, 4, 3]
+    assert codes[10:16] == [7, 7, 8, 8, 7, 7]
+    assert len(codes) == len(line.weight_codes()) - 3
+    steps = measure.bracketed_steps(codes, delays_of(codes, drift=0.8), PAIRS)
+    assert steps == pytest.approx(CARRIES, abs=1e-9)
