@@ -19,8 +19,8 @@ PASSES = 3
 LINE_CURRENT_GUESS_A = 0.75e-3
 SUPPLY_FINE = 32
 SUPPLY_CLOCKS = (("3g2", 3.2e9), ("4g8", 4.8e9))
-# The code below carries 1, 2 and 4 follows a jump of two codes at most, and its second setting read
-# within 0.11 ps of its first on either edge at tt, so it is held once.
+# The code below carries 1, 2 and 4 follows a jump of two codes at most, and its first setting read
+# within 0.08 ps of its second on either edge at tt, so it is held once.
 SETTLE_FROM = 8
 
 # First guesses of the band ends (fine 0, fine 63) in ps, from the line bench in CI at eb9df88. They
