@@ -32,3 +32,15 @@ Each means was checked on a short design run at tt before it was relied on:
 - In the carries, the code below carries 2 and 4 follows a jump of one or two codes, and its first setting read within 0.08 ps of its second on either edge, which moves the carry by under 0.05 ps. The code below carry 1 follows the lead setting at the same code. Those three carries now hold the code below once. The code below carries 8, 16 and 32 follows a jump of 4 to 16 codes, and its two settings differed by up to 0.18 ps on one edge, so it keeps both. So do the held-twice carries, whose first setting read up to 0.33 ps long on the mean.
 
 ## Results
+Whole line bench runs (signoff sim, schematic). The CPU is the bench's cpu_s, and the machine was shared by other runs throughout, which moved the cost of a simulated nanosecond between 34 and 41 CPU s.
+
+| corner | commit | passes | settings | simulated (ns) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 251e48a, before | 19 band runs, carries, 2 supply runs | 71 | 106.2 | 4,277 |
+| tt | d3b493e | 1 | 58 | 54.3 | 1,855 |
+| tt | 6a135b5 | 1 | 57 | 53.4 | 2,095 |
+| ff | 6a135b5 | 2 | 55 and 30 | 50.6 and 31.3 | 3,623 |
+
+At tt the bench now takes about half its former CPU, and misses the 1,200 s budget by about 900 s. The carries set most of the rest. They take 31 settings of about 1 ns each (28 of the 53 ns at tt, about 1,100 CPU s), because every setting must wait for one pass through the line before its edges count, and every carry is measured between two settings of the code below, with the large carries held twice. The band ends take 22 ns (26 settings), and the start, the supply settings and the first setting held twice take 5 ns more.
+
+At ff the first pass took the carries' first setting, straight after band 0's fine-63 end, with its edges spread by 5.41 ps, above the 5 ps limit. That setting only absorbs the jump of 63 codes and its delay is not used, but the limit applies to every setting of the carries as it did before, so the carries ran again in a second pass from the operating point.

@@ -20,7 +20,9 @@ The step of each edge, from the line bench at tt (schematic). Before the change 
 
 In the run of d3b493e the six carries of band 1 were 0.832, 0.804, 0.993, 0.925, 1.080 and 1.074 ps on the rising edge and 0.872, 0.915, 0.764, 0.863, 1.113 and 1.246 ps on the falling one. Both edges now step within 0.23 ps of each other at every carry, where before one edge took nearly the whole LSB.
 
-The two bench runs differ by 0.22 ps at the 31 to 32 carry, although the band, the clocks and the code sequence of that carry are the same. The settings sit at a different phase of the clock in the two runs, because the settings before them changed. In the run of 6a135b5 the first setting of 32 read 331.88 ps with its edges spread by 2.76 ps, the second 331.36 ps, and the code 31 after it read 329.66 and then 329.92 ps, while in the run of d3b493e the second setting of 32 read 331.18 ps and the 31 after it 330.30 and 330.07 ps. So the carry where all six code lines switch still settles by about 0.2 ps during its second setting, and the figure carries that much uncertainty. The row (at most 1.5 ps) was met in both runs.
+At ff (line bench, commit 6a135b5, band 0) the largest steps were 1.973 ps on the rising edge, 2.074 ps on the falling edge and 2.024 ps on the mean, all at the 31 to 32 carry, against 1.82 ps on the mean in CI. That carry misses the row at ff whichever edge is read, and the two edges stay within 0.1 ps of each other there.
+
+The two tt bench runs differ by 0.22 ps at the 31 to 32 carry, although the band, the clocks and the code sequence of that carry are the same. The settings sit at a different phase of the clock in the two runs, because the settings before them changed. In the run of 6a135b5 the first setting of 32 read 331.88 ps with its edges spread by 2.76 ps, the second 331.36 ps, and the code 31 after it read 329.66 and then 329.92 ps, while in the run of d3b493e the second setting of 32 read 331.18 ps and the 31 after it 330.30 and 330.07 ps. So the carry where all six code lines switch still settles by about 0.2 ps during its second setting, and the figure carries that much uncertainty. The row (at most 1.5 ps) was met in both runs.
 
 The replica branch's current per stage was compared with the line's in two short design runs at tt, one with the banks as before and one with the alternating banks (coarse 8, 4.8 GHz, fine 32 and then 33 twice, 3.5 ns from the regulator's loaded operating point, 158 and 211 CPU s). The line's current is the main pass device's over ten stages and the branch's is the replica device's over three.
 
