@@ -16,7 +16,7 @@ def load():
     return module
 
 
-def fake_line(scale, lsb_rise=0.4, spread=0.1):
+def fake_line(scale, lsb_rise=0.4, spread=0.1, lead_spread=None):
     """chained_run on a line whose band ends are tt's first guesses times scale, with bit weights
     that add and an LSB that moves the rising edge more than the falling one."""
     bench = load()
@@ -33,7 +33,13 @@ def fake_line(scale, lsb_rise=0.4, spread=0.1):
             rise.append(delay + lsb_rise * (fine & 1))
             fall.append(delay - lsb_rise * (fine & 1))
         count = len(settings)
-        return {"delays_ps": delays, "rise_ps": rise, "fall_ps": fall, "spreads_ps": [spread] * count,
+        spreads = [spread] * count
+        if lead_spread is not None:
+            # the first fine-0 setting after band 1's fine-63 end, the carries' lead
+            first = next(index for index in range(1, count)
+                         if settings[index][:2] == (1, 0) and settings[index - 1][:2] == (1, 63))
+            spreads[first] = lead_spread
+        return {"delays_ps": delays, "rise_ps": rise, "fall_ps": fall, "spreads_ps": spreads,
                 "vreg_v": [0.605] * count, "supply_a": [0.8e-3] * count,
                 "stage_delays_ps": {index: [20.0] + [26.0] * 8 for index in stage_settings},
                 "times": [], "stop": 40e-9, "log": "", "cpu_s": 1.0, "points": 40000}
@@ -91,6 +97,22 @@ def test_guesses_off_by_five_percent_take_a_second_pass(patched, capsys):
 
 def test_unsettled_edges_fail_after_the_last_pass(patched):
     bench, true, calls, chained_run = fake_line(1.0, spread=9.0)
+    patched(chained_run)
+    with pytest.raises(SimulationError):
+        bench.main()
+    assert len(calls) == bench.PASSES
+
+
+def test_a_spread_lead_setting_does_not_rerun_the_carries(patched, capsys):
+    bench, true, calls, chained_run = fake_line(1.0, lead_spread=5.4)
+    patched(chained_run)
+    bench.main()
+    assert len(calls) == 1
+    assert "fine_step_ps" in figures(capsys)
+
+
+def test_a_spread_carry_setting_reruns_them(patched, capsys):
+    bench, true, calls, chained_run = fake_line(1.0, spread=5.4)
     patched(chained_run)
     with pytest.raises(SimulationError):
         bench.main()
