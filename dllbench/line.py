@@ -9,7 +9,7 @@ from dllbench import measure, ngspice, regulator
 from dllbench.ngspice import SimulationError
 
 SPICE = Path(__file__).resolve().parents[1] / "spice"
-LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf", "dll_refbuf", "dll_bbpd", "dll_fld", "dll_act",
+LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf", "dll_refbuf", "dll_tapbuf", "dll_bbpd", "dll_fld", "dll_act",
               "dll_tapload", "INVxp33_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "NOR2xp67_ASAP7_75t_L",
               "DFFHQNx1_ASAP7_75t_L"]
 TAPS = 8
