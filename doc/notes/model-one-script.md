@@ -1,0 +1,17 @@
+# One script for the model and loop benches lost lock at tt
+
+## Seen
+We built benches/loop.py as both benches: as `model` it measured the band ends at 3.2, 4.0 and 4.8 GHz, the bit weights of the 4.8 GHz search band from the carries (fine_weights), the vreg slope, the BBPD's sweep and the regulator's vref step, fitted the model with the measured weights and ran the RTL's cold starts; as `loop` it measured the 4.8 GHz band and its weights, the slope and the BBPD once and built the behavioural line from them, with no secant search and no whole-IP runs for the fit. The whole-IP codes ran as one transient after one settle.
+
+Design runs at tt (schematic, before the FLD moved to tap 0):
+
+| run | result | CPU s |
+|---|---|---|
+| model | lock_time_us 0.838 (cold starts 0.838 / 0.635 / 0.526 µs at 3.2 / 4.0 / 4.8 GHz, model with the RTL); band 8 weights 0.513, 1.015, 2.048, 4.115, 8.299, 16.618 ps | 3,075 (bands 1,149, weights 928, BBPD 431, regulator 486) |
+| loop | fit's lock code fine 25, preset 31; settling run LOCKED at 130.6 ns on fine 30/31; whole IP +8.68 to +10.50 ps at fines 29 to 32, every vote late, so no threshold pair and locked 0 | about 6,891 (settling run 3,403, whole IP 1,888) |
+
+## Cause
+The line deck that the fit now came from loads the taps lighter than the IP. It hangs one dll_spinebuf with open outputs on each of taps 1 to 8 and no wire on them, where dll_analog hangs the trunk buffer with 24 fF of trunk, cwire and four lane buffers on each tap. A copy of the band-8 deck with the taps loaded as in dll_analog gave 200.85 / 233.08 ps against 196.04 / 228.44 ps as run (design run, tt, 300 CPU s). The whole IP sits about 4 ps, eight codes, slower than the line deck, so the settling run dithered far above the codes where the whole IP's detector turns. The old loop bench fits fine 0 and 63 on the whole IP itself, which hides the gap.
+
+## Fix
+Not landed. The line deck must hang dll_spine with the lanes' loads and put cwire on taps 1 to 8, as the whole IP does (line-deck-loads on the pending list); the one script can then take its fit from the model part's runs. Both benches were also over their CPU budgets (720 and 4,200 CPU s a corner): the weights run (31 settings, about 23 ns) and the settling run set the cost. The script stays on its branch, and CI runs the two scripts as before.
