@@ -185,13 +185,13 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B17
      - refc runs ahead of tap 0 by stage 0's delay, which is about three quarters of a line stage because stage 0 is driven at full swing, so the FLD's taps 1, 2 and 4 give a window of about 0.84 to 1.45 instead of 0.8 to 4/3. The FLD block bench at tt, 3.2 GHz, with the advance fixed at coarse 8's, read too short up to D/T 0.90 and the window up to 1.42.
      - serious
-     - Open. The rebuilt clkin and FLD benches put refc about one stage ahead of tap 0 (0.97 to 1.06), but the samplers read single-ended taps and sample 14 to 18 ps after refc, so at 4.8 GHz the upper edge lies at 1.49 (tt) and 1.61 (ss) with q5 dropping first, against the plan's 1.5. Proposed: clock the FLD from tap 0 through buffers matched like dll_refbuf's and sample taps 2, 3 and 5.
-     - FLD block bench (design runs at tt and ss); pending: fld-window-bench, model-fld-advance (doc/notes/fld-window-advance.md)
+     - The FLD is clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 through the same buffers (C3), so the table holds with no advance term.
+     - FLD bench at tt, ss and ff (doc/notes/fld-window-advance.md, doc/notes/fld-tap0-clock.md)
    * - B18
      - At ss the settling run locked on fine 35/36 (coarse 9) while the whole IP read tap 8 +6.2 to +8.0 ps late at fines 34 to 37 with every BBPD vote late, and the loop bench ran out of its 120 minutes (CI, loop bench at ss). Read against the whole IP at the same codes, the behavioural line put tap 8 within about 1 ps of the transistors; the settling deck's BBPD turned near +6.2 ps at ss and +2.3 ps at tt, against +1.80 and +1.25 ps in the BBPD bench, because tap 8 came from the behavioural line with edges unlike a DCVSL tap's.
      - serious
-     - Open. Attempt 1 (stage 8 of the settling deck on transistors, the behavioural line's scale set in the deck's own front end) ran out of the loop bench's 98 minutes at tt and ss in design runs and was taken back (doc/notes/loop-settling-tap8-edges.md).
-     - pending: dll:spec:lock_corners
+     - Open in CI. Attempt 3 (C2) puts the settling deck's threshold where the BBPD bench has it and locks at tt and ss in design runs, but costs about twice the settling run's budget (doc/notes/loop-settling-tap8-edges.md).
+     - tests/test_settling.py; pending: dll:spec:lock_corners, settling-stage8-cost
    * - B19
      - The model's BBPD offset is its default -0.75 ps where the BBPD bench measures +1.25 ps at tt, so the model locks near the fit's centre and walks the whole 6-code warm start (220 ns) while the settling run starts within a code of its lock (86.7 ns): model_error_pct 153.8% (CI, loop bench at tt).
      - serious
@@ -200,8 +200,8 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B20
      - The one-fin LSB of the fine bank sits on one output side, so each edge steps about twice as far as the line's mean delay: 2.36 ps on the falling edge at 31 to 32 (tt) against 1.19 ps for the mean (weights design runs).
      - moderate
-     - Open: a decision on which delay the fine-step row judges, and an LSB split across both sides.
-     - pending: fine-lsb-one-side
+     - The LSB sits on outp in even stages and on outn in odd ones, and the row judges the larger step of either edge and their mean (C4).
+     - line bench (fine_step_rise_ps, fine_step_fall_ps, fine_step_mean_ps); tests/test_fine_step_edges.py (doc/notes/line-fine-edges.md)
    * - B21
      - After the 31 to 32 switch at tt the first edge launched more than 80 ps after the switch still arrived 2.5 ps late (weights design run), so a code change settles slower than the line bench's 80 ps allows.
      - moderate
@@ -225,7 +225,7 @@ The first cut of every block and the loop bench were read as at a design review,
    * - V1
      - Tap 0 comes from full-swing drivers, so stage 1 takes 21.0 ps against 28.3 to 29.8 ps for stages 2 to 5 (ss, code 8, fine 50, 4.8 GHz), a spacing error of 6.6 ps before any mismatch.
      - serious
-     - Stage 0, a line stage on vreg with its fine bank, between the clock input and stage 1; tap 0 is its output and carries a spine buffer input for its missing lane. With it came dll_refbuf (A2), the FLD's taps 1, 2 and 4 (A4) and a pass device of 1600 fins for ten stages on vreg. Line bench in CI (coarse 8, fine 32, 4.8 GHz): stage 1 25.74 ps among 25.50 to 28.19 ps at tt, 25.63 ps among 25.61 to 26.99 ps at ss.
+     - Stage 0, a line stage on vreg with its fine bank, between the clock input and stage 1; tap 0 is its output and carries a spine buffer input for its missing lane. With it came dll_refbuf (A2), the FLD's move to tap 0 (C3) and a pass device of 1600 fins for ten stages on vreg. Line bench in CI (coarse 8, fine 32, 4.8 GHz): stage 1 25.74 ps among 25.50 to 28.19 ps at tt, 25.63 ps among 25.61 to 26.99 ps at ss.
      - line bench prints stage0_ps to stage8_ps; pending: dll:spec:phase_spacing (mismatch bench) (doc/notes/line-stage0-refbuf.md)
    * - V2
      - The tail-off dummy on tap 8 has a floating source that bootstraps its input, so stage 8 takes 26.22 ps against 28.49 ps with a live next stage.
@@ -303,8 +303,8 @@ Review of the changed plan
    * - A4
      - The FLD table ignored its sampling delay, so refc 26 ps behind tap 0 at ss put the window's lower edge at T.
      - serious
-     - refc runs ahead of tap 0 by stage 0's delay, so the FLD samples taps 1, 2 and 4, and the model uses those taps with an advance of one stage delay. Stage 0 takes 19.8 ps against 24.7 to 27.4 ps for a line stage at tt, so the advance is about three quarters of a stage and the window moves to about 0.84 to 1.45 (B17). Open.
-     - logic bench (model with taps 1, 2 and 4); FLD block bench; pending: fld-window-bench (doc/notes/fld-window-advance.md)
+     - The first fix (refc ahead of tap 0, taps 1, 2 and 4, an advance term in the model) left the window at about 0.84 to 1.45 (B17). The FLD is now clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 (C3, D2), so there is no sampling delay to write into the table.
+     - logic bench (model with no advance term); FLD bench at tt, ss and ff (doc/notes/fld-tap0-clock.md)
    * - A5
      - Two workers per bench oversubscribe the cores, the loop bench exceeded 30 minutes and CI's time was understated.
      - serious
@@ -320,3 +320,116 @@ Review of the changed plan
      - minor
      - The power figure is measured on the whole IP at tt in lock.
      - loop bench prints power_mw
+
+Review of the corners
+---------------------
+
+The landed design and its benches were read again as at a design review, with CI in a clean clone, the main job run as a new user would, and closed-loop logic scenarios that the project's own bench does not hold. Each case was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - CI took 68 minutes and 364 CPU minutes for three row families (loop 48 to 62 CPU minutes a corner, line 42 to 46, model 19 to 20), with four benches, the flow and the faults still to come.
+     - serious
+     - A CPU budget for every bench (loop 70, line 20, model 12 CPU minutes a corner). The line bench runs each pass as one regulated transient from one operating point, with the coarse code stepping inside it, and only the bands, carries and supply settings its rows read: 2,095 CPU s at tt against 4,277 s before (design runs, before the two-buffer tap loads of C3, which cost a line deck 64% more). The loop and model benches are still over their budgets (C9, D4). Open.
+     - every bench prints cpu_s; README CPU table
+   * - C2
+     - The settling deck's detector saw tap 8 from the behavioural line and turned at +6.2 ps at ss against +1.80 ps in the BBPD bench, so the settling run locked ten codes from the transistors' threshold.
+     - serious
+     - Stage 8 of the settling deck on transistors on behavioural tap 7, loaded as in the line ("stage8" in the settling setup); the behavioural part's scale and the deck's own threshold pair from its front end at fixed codes; the warm start 6 LSB above the first code that votes late; the controller's trace written every lclk cycle. Design runs: the deck's threshold at +1.24 ps (tt) and +1.80 ps (ss) against +1.25 and +1.80 ps in the BBPD bench, LOCKED at 170.5 and 170.6 ns on the pairs 15/16 and 22/23. The run costs about 4,900 CPU s a corner against about 2,500 s, so CI keeps the behavioural tap 8 for now.
+     - tests/test_settling.py; doc/notes/loop-settling-tap8-edges.md; pending: dll:spec:lock_corners, dll:spec:static_phase_error, dll:spec:model_agreement, settling-stage8-cost
+   * - C3
+     - The FLD, clocked by refc and sampling single-ended taps 1, 2 and 4, put its upper edge at D/T 1.46 to 1.61 and read "too short" above the window at ss and 4.8 GHz.
+     - serious
+     - The FLD is clocked by tap 0 through dll_tapbuf (one half of dll_refbuf) and samples taps 2, 3 and 5 through the same buffer, so the table holds with no advance term. refc clocks only the divider. The model's FLD has no advance term.
+     - FLD bench at tt, ss and ff: both edges within 0.1 of 0.8 and 4/3 at 3.2 and 4.8 GHz, every point inside the window read as window; tests/test_fld.py (doc/notes/fld-tap0-clock.md)
+   * - C4
+     - The one-fin LSB on outp alone made one edge of tap 8 step about twice the mean: 2.36 ps on the falling edge at the 31 to 32 carry at tt.
+     - serious
+     - The one-fin LSB sits on outp in even stages and on outn in odd ones (the odd stages' banks are connected with outp and outn swapped in dll_line), and the replica stage's bank follows stage 1's. The row takes the largest of the rising edge's step, the falling edge's and their mean. Design runs at tt: 1.399, 1.367 and 1.383 ps on the rising edge, the falling edge and the mean.
+     - line bench prints fine_step_rise_ps, fine_step_fall_ps and fine_step_mean_ps; fine_step_ps is the largest
+   * - C5
+     - At ff the slowest lock band is band 0, whose 31 to 32 carry is 1.82 ps.
+     - serious
+     - Open: a change of the coarse DAC (C11) that shrinks the fine range and its bank.
+     - pending: dll:spec:fine_step
+   * - C6
+     - A 20 mV vref step at tt overshoots by a third with a 2.5 ns tail from the doublet on vrep; vreg's settling after a code step is not measured.
+     - minor
+     - Open.
+     - pending: ldo-vref-step
+   * - C7
+     - The regulator starts singular from 0 V at -40 °C, and at ff a stopped line lets vreg rise toward 0.72 V, where the line stays stopped.
+     - serious
+     - Open.
+     - pending: ldo-dead-line
+   * - C8
+     - The stage delays repeat every four stages (25.50 to 28.19 ps at tt, 4.8 GHz), because stage 0 and the replica's copy stage kick vbn 13 mV twice a period.
+     - serious
+     - Open.
+     - pending: dll:spec:phase_spacing, vbn-ripple
+   * - C9
+     - The model and loop benches were two scripts, and the model's fit took the bit weights as binary.
+     - serious
+     - Attempted: one script whose model part measured the blocks once and whose loop part built its fit from them, with the weights in the model's fit. Its loop lost lock at tt in a design run, because the line deck loads the taps lighter than the IP and the fit came out about 4 ps fast. Not landed. Open.
+     - doc/notes/model-one-script.md; pending: model-bench, line-deck-loads
+   * - C10
+     - The controller reaches LOCKED only while a code change reaches the BBPD's output within about 0.8 of an lclk cycle; at 1.6 ns of latency the sign test fails every attempt. The IP's path is about 0.3 of a cycle.
+     - minor
+     - None needed. The settling run's harness keeps the IP's latency (code drivers, one pass of the line, one reference edge).
+     - this table; loop bench settling run
+   * - C11
+     - The coarse DAC adds 18 µA a code, so the band step falls from 33 ps at code 0 to 7 ps at code 10 and codes 11 to 31 never serve the lock range.
+     - serious
+     - Open.
+     - pending: dac-band-steps
+
+Review of the plan changed for the corners
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - At ff a 300 ns clock gap stops the line and the replica, the bleed lifts vreg toward vdd, and the search ends dead at code 31 with nothing dropping ldo_en.
+     - serious
+     - Open.
+     - pending: ldo-dead-line
+   * - D2
+     - A buffer's rising output lags its falling one, and the FLD clock buffer drives three clock pins where each data buffer drives one D pin, so the clock lags the data and the upper edge moves 0.0128 of D/T a ps.
+     - serious
+     - Each data input takes the buffer output that rises when its tap falls, so clock and data both arrive on a rising buffer output, and the sense is restored at QN. The clock net carries a D pin's dummy and each data net three clock pins' dummy, so all four buffers carry one load (14.16 and 14.01 ps for the clock and a data buffer at tt, 15.67 and 15.48 ps at ss, design runs).
+     - FLD bench (doc/notes/fld-tap0-clock.md)
+   * - D3
+     - The CPU table left out the faults' reruns and a whole-IP relock after a dead line.
+     - serious
+     - The faults are budgeted (about 70 CPU minutes); long closed-loop sequences go to the model.
+     - README CPU table; pending: fault rows
+   * - D4
+     - The loop bench's slowest corner took 92 of its 98 minutes, and its model part 25 to 33 minutes against 12.
+     - serious
+     - Attempted with the one script (C9), not landed. The settling deck's CPU was measured at tt and ss before relying on it (about 28 CPU s a ns over the run), which kept its stage 8 out of CI.
+     - every bench prints cpu_s; pending: bench-cpu, settling-stage8-cost
+   * - D5
+     - Tap 0 fed two detector buffers where every other tap fed one, and act loaded the bare tap 8.
+     - minor
+     - Every tap carries exactly two tap-buffer inputs (dll_detect holds the BBPD's, the FLD's, act's and the dummies in one place), and act divides tap 8 from a buffer output. Design run at tt (4.8 GHz, coarse 8, fine 32): stage 0 grew 1.13 ps and stage 1 1.28 ps against 0.38 to 1.39 ps for stages 2 to 8.
+     - tests/test_tap_loads.py; line bench stage delays
+   * - D6
+     - The line reaches D/T 4/3 at 3.2 GHz at no corner, so a bench that sets D with the line can't show that edge.
+     - minor
+     - The FLD bench shows that edge with taps driven from the sources through line stages at coarse 0, and states that it is out of the IP's reach.
+     - FLD bench (doc/notes/fld-tap0-clock.md)

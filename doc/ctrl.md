@@ -10,7 +10,7 @@ dll_ctrl (rtl/dll_ctrl.sv, with the synchroniser in rtl/dll_sync.sv) runs on lcl
 | pclk | in | 1 | APB clock, 50 to 400 MHz (the watchdog sets these bounds) |
 | rst_n | in | 1 | asynchronous reset, active low, released inside each clock domain by two flops |
 | bbpd | in | 1 | BBPD early output, 1 when the line is short |
-| fld | in | 3 | {q2, q3, q5}, the FLD samples of taps 1, 2 and 4 taken on refc, which runs ahead of tap 0 by stage 0's delay (the names are those of the table for taps 2, 3 and 5 with no advance, which they stand for) |
+| fld | in | 3 | {q2, q3, q5}, the FLD samples of taps 2, 3 and 5 taken on tap 0, each through a tap buffer |
 | act | in | 1 | tap 8 divided by 64, which changes every four lclk cycles on a live line |
 | psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | | APB slave |
 | prdata[31:0], pready | out | | APB slave, pready is always 1 |

@@ -18,13 +18,13 @@ The BBPD samples tap 8 at t(m) + offset, and early = 1 (line short) when it read
 
 which for D between T/2 and 3T/2 means D < T + offset, so the loop settles where tap 8 crosses offset after tap 0. Note that a line of 2T passes the same test, which is why the false-lock detector guards the loop.
 
-The FLD samples its taps (1, 2 and 4 by default, with delta 0.76 of a stage delay, the advance stage 0 gives refc at tt) at t(m) - delta, with delta = delta_ps + delta_stages * D / 8. In steady state tap k reads high when frac((k * D / 8 + delta) / T) lies in (1/2, 1), which gives the controller's table for taps 2, 3 and 5 with delta 0, and for taps 1, 2 and 4 with delta one stage delay:
+The FLD samples taps 2, 3 and 5 at tap 0's own edge t(m), because in the IP its clock and its data come through the same tap buffers. In steady state tap k reads high when frac(k * D / 8T) lies in (1/2, 1), which gives the controller's table:
 
 | D/T | q2 | q3 | q5 | decision |
 |---|---|---|---|---|
 | 0.7 | 0 | 0 | 0 | short |
 | 1.0 | 0 | 0 | 1 | window |
-| 1.5 | 0 | 1 | 0 | long |
+| 1.5 | 0 | 1 | 1 | long |
 
 The activity output toggles once every 32 edges that enter the line, and a dead line never toggles. The line passes edges only while dac_en is high and vreg is above line_alive_v.
 
@@ -45,7 +45,6 @@ stepped exactly from one edge to the next. The divider raises lclk on every eigh
 | bbpd_offset_ps | -0.75 ps | tap 8 crossing after tap 0 at the decision threshold | BBPD bench |
 | bbpd_window_ps | 0.6 ps | full width of the metastable window | BBPD bench |
 | fld_taps | 2, 3, 5 | taps on fld[2:0], MSB first | design |
-| fld_delta_ps, fld_delta_stages | 0, 0.76 | advance of the FLD sampling instant over tap 0 | line bench (stage 0 against stages 1 to 8); FLD bench |
 | ldo_tau_ns | 2.0 ns | regulator time constant | LDO step response |
 | ldo_dc_error_v | 0 | DC error of vreg | LDO bench |
 | ldo_rejection | 0.035 | vreg change per volt of vdd | LDO bench (0.70 mV pp of 20 mV pp at tt) |
