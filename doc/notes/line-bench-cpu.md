@@ -44,3 +44,5 @@ Whole line bench runs (signoff sim, schematic). The CPU is the bench's cpu_s, an
 At tt the bench now takes about half its former CPU, and misses the 1,200 s budget by about 900 s. The carries set most of the rest. They take 31 settings of about 1 ns each (28 of the 53 ns at tt, about 1,100 CPU s), because every setting must wait for one pass through the line before its edges count, and every carry is measured between two settings of the code below, with the large carries held twice. The band ends take 22 ns (26 settings), and the start, the supply settings and the first setting held twice take 5 ns more.
 
 At ff the first pass took the carries' first setting, straight after band 0's fine-63 end, with its edges spread by 5.41 ps, above the 5 ps limit. That setting only absorbs the jump of 63 codes and its delay is not used, but the limit applies to every setting of the carries as it did before, so the carries ran again in a second pass from the operating point.
+
+The lead setting of the carries (fine 0 straight after the band's fine-63 end) feeds no carry, so its edges are no longer held to the spread limit, and a spread there no longer sends the carries to a second pass (tests/test_line_bench.py holds both cases). The ff bench has not been run since.
