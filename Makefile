@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop line signoff plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line signoff plots clean
 
 all: rtl kitcells
 
@@ -61,6 +61,10 @@ $(BUILD)/logic/%.vvp: tests/logic/%_tb.sv $(RTL)
 # The main job: the closed loop at one corner
 loop: deps all
 	signoff sim signoff/dll.toml loop --corner $(CORNER)
+
+# The same with stage 8 of the settling deck on transistors, about twice the loop bench's CPU
+loop-stage8: deps all
+	signoff sim signoff/dll.toml loopstage8 --corner $(CORNER)
 
 line: deps all
 	signoff sim signoff/dll.toml line --corner $(CORNER)

@@ -137,7 +137,7 @@ def further_codes(runs, count=2):
     return []
 
 
-def main():
+def main(stage8=False):
     corner = ngspice.corner()
     folder = corner.folder
     period_ps = 1e12 / FREQUENCY
@@ -145,7 +145,27 @@ def main():
     # line fit at this corner
     fit, fit_runs, fit_start = fit_line(corner, folder)
     centre = lock_fine(fit, period_ps)
-    fit.scale = calibrate(fit, corner, folder, centre)
+    if not stage8:
+        fit.scale = calibrate(fit, corner, folder, centre)
+        preset_fine = min(centre + WARM_OFFSET, 63)
+
+    # settling run from the regulator's operating point at the preset code
+    start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "settling_op",
+                                      guess=fit_start)
+    transistors = {"clkin", "drivers", "dac", "ldo", "bbpd", "fld"} | ({"stage8"} if stage8 else set())
+    setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=centre,
+                           transistors=transistors, presets=dict(start))
+
+    # With stage 8 on transistors the deck's own front end sets the behavioural part's scale and finds
+    # the codes where its detector turns, and the warm start lies WARM_OFFSET codes above them.
+    if stage8:
+        fit.scale = settling.calibrate(setup, fit, corner, folder, centre)
+        pair, segments = settling.front_end_threshold(setup, fit, corner, folder)
+        preset_fine = settling.warm_start(pair, WARM_OFFSET)
+        print(f"settling_threshold_pair = {pair[0]}")
+        print(f"settling_threshold_ps = {settling.threshold_ps(segments, pair):.4g}")
+    setup.preset_fine = preset_fine
+    print(f"settling_stage8 = {int(stage8)}")
     print(f"lock_coarse = {fit.coarse0}")
     print(f"fit_lock_fine = {centre}")
     print(f"fit_lsb_ps = {fit.weights_ps[0]:.4g}")
@@ -153,13 +173,7 @@ def main():
     print(f"fit_kv_per_v = {fit.kv_per_v:.4g}")
     print(f"fit_line_current_ma = {fit.current_a * 1e3:.4g}")
     print(f"fit_scale = {fit.scale:.6f}")
-
-    # settling run, warm start WARM_OFFSET codes long, from the regulator's operating point at the preset code
-    preset_fine = min(centre + WARM_OFFSET, 63)
-    start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "settling_op",
-                                      guess=fit_start)
-    setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=preset_fine,
-                           transistors={"clkin", "drivers", "dac", "ldo", "bbpd", "fld"}, presets=dict(start))
+    print(f"preset_fine = {preset_fine}")
     settle = settling.run(setup, fit, corner, folder)
     print(f"settling_locked = {int(settle.locked)}")
     print(f"settling_locked_ns = {settle.locked_at * 1e9 if settle.locked else 0:.4g}")
@@ -235,4 +249,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(stage8="--stage8" in sys.argv[1:])
