@@ -61,16 +61,21 @@ def samples(t, clock, q, vdd, period, tap0):
     return found
 
 
+def _lags(rises, tap0, window, missing):
+    """Per tap-0 edge: the lag of the first rise within window after it (s); missing names what was not found."""
+    found = []
+    for edge in tap0:
+        after = rises[(rises > edge) & (rises < edge + window)]
+        if not after.size:
+            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: {missing}")
+        found.append(after[0] - edge)
+    return np.asarray(found)
+
+
 def clock_delays(t, clock, vdd, period, tap0):
     """Per cycle: how far the FLD's buffered clock lags tap 0's crossing (s)."""
     rises = measure.crossings(t, clock, vdd / 2, "rise")
-    found = []
-    for edge in tap0:
-        c = rises[(rises > edge) & (rises < edge + period / 2)]
-        if not c.size:
-            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no clock edge within half a period")
-        found.append(c[0] - edge)
-    return np.asarray(found)
+    return _lags(rises, tap0, period / 2, "no clock edge within half a period")
 
 
 def measured_dts(t, tp, tn, tap, period, tap0):
@@ -79,25 +84,13 @@ def measured_dts(t, tp, tn, tap, period, tap0):
     if tap not in TAPS:
         raise measure.MeasureError(f"tap {tap!r} is not one the FLD samples")
     rises = measure.diff_crossings(t, tp, tn, "rise")
-    found = []
-    for edge in tap0:
-        b = rises[(rises > edge) & (rises < edge + period)]
-        if not b.size:
-            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: no tap {tap} edge within a period")
-        found.append(8 * (b[0] - edge) / (tap * period))
-    return np.asarray(found)
+    return 8 * _lags(rises, tap0, period, f"no tap {tap} edge within a period") / (tap * period)
 
 
 def stage_delays(t, np_, nn, period, tap0):
     """Per cycle: delay of the line stage that tap 0 drives, from tap 0's rising crossing to its output's (s)."""
     rises = measure.diff_crossings(t, np_, nn, "rise")
-    found = []
-    for edge in tap0:
-        b = rises[(rises > edge) & (rises < edge + period / 2)]
-        if not b.size:
-            raise measure.MeasureError(f"tap 0 edge at {edge * 1e9:.3f} ns: the next stage has no edge")
-        found.append(b[0] - edge)
-    return np.asarray(found)
+    return _lags(rises, tap0, period / 2, "the next stage has no edge")
 
 
 def edge(dts, decisions, below, above):

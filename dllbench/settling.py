@@ -8,6 +8,7 @@ import numpy as np
 
 from . import measure, ngspice
 from .behaviour import divider_netlist, line_netlist
+from .wholeip import code_sources
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = [ROOT / "benches/cosim/loop_harness.sv", ROOT / "rtl/dll_sync.sv", ROOT / "rtl/dll_ctrl.sv"]
@@ -229,17 +230,6 @@ def schedule(count, first=FIRST_SEGMENT, each=SEGMENT):
     return starts, first + each * (count - 1)
 
 
-def _code_sources(prefix, bits, codes, times, vdd, edge=15e-12):
-    lines = []
-    for j in range(bits):
-        levels = [vdd * (code >> j & 1) for code in codes]
-        points = [f"0 {levels[0]:.6g}"]
-        for before, after, time in zip(levels, levels[1:], times[1:]):
-            points += [f"{time:.6g} {before:.6g}", f"{time + edge:.6g} {after:.6g}"]
-        lines.append(f"v{prefix}{j} {prefix}{j} 0 pwl({' '.join(points)})")
-    return lines
-
-
 FRONT_SAVED = ["v(t0p)", "v(t0n)", "v(t7p)", "v(t7n)", "v(t8p)", "v(t8n)", "v(vreg)", "v(early)"]
 
 
@@ -250,8 +240,8 @@ def front_end_deck(setup, fit, corner, fines):
     starts, stop = schedule(len(fines))
     text = ["* settling deck's front end at fixed codes", *ngspice.header_lines(), f".param period={period:.9g}",
             "vdd vdd 0 {vdd}", *_front_end(setup, fit, corner)]
-    text += _code_sources("c", 5, [setup.preset_coarse] * len(fines), starts, vdd)
-    text += _code_sources("f", 6, fines, starts, vdd)
+    text += code_sources("c", 5, [setup.preset_coarse] * len(fines), starts, vdd, edge=15e-12)
+    text += code_sources("f", 6, fines, starts, vdd, edge=15e-12)
     text += ["vldo_en ldo_en 0 {vdd}", "vdac_en dac_en 0 {vdd}"]
     for name in ("early", "q2", "q3", "q5", "act", "lclk"):
         text.append(f"R{name}_load {name} 0 1e6")

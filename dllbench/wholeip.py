@@ -23,7 +23,7 @@ def clock_inputs(vdd, period, start=0.2e-9, edge=15e-12):
             "xckn1 0 vdd ckn_src ckn_mid INVx2_ASAP7_75t_L", "xckn2 0 vdd ckn_mid ckn INVx4_ASAP7_75t_L"]
 
 
-def _code_sources(prefix, bits, codes, times, vdd, edge=10e-12):
+def code_sources(prefix, bits, codes, times, vdd, edge=10e-12):
     """Register outputs stepping through the codes, one source a bit."""
     lines = []
     for j in range(bits):
@@ -49,8 +49,8 @@ def deck(vdd, frequency, coarse, fines, presets, step=1e-12, saved=SAVED):
             "vdd vdd 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u", *clock_inputs(vdd, period)]
 
     # codes and enables, as register outputs
-    text += _code_sources("c", 5, [coarse] * len(fines), starts, vdd)
-    text += _code_sources("f", 6, fines, starts, vdd)
+    text += code_sources("c", 5, [coarse] * len(fines), starts, vdd)
+    text += code_sources("f", 6, fines, starts, vdd)
     text += ["ven_ldo ldo_en 0 {vdd}", "ven_dac dac_en 0 {vdd}"]
     text.append("xana ckp ckn vref iref c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 ldo_en dac_en early q2 q3 q5 act lclk")
     text.append("+ " + " ".join(LANES) + " vdd 0 dll_analog")
