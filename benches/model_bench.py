@@ -18,8 +18,10 @@ from model.fit import fit_params  # noqa: E402
 
 FREQUENCIES = (("4g8", 4.8e9), ("4g0", 4.0e9), ("3g2", 3.2e9))
 BBPD_FREQUENCIES = (("4g8", 4.8e9),)
-# The thresholds found by the BBPD bench lie at +0.9 to +2.2 ps, so a shorter sweep than its own does.
-BBPD_SWEEP_PS = (-2.0, 5.0)
+# The sources' skew reaches the taps about 2.6 ps lower, and the detector keeps its last decision over
+# a window of up to 0.8 ps, so the sweep runs well past the thresholds (+1.6 ps at tt and +2.0 ps at ss
+# with two tap buffers on every tap). Up to 5 ps it ended just short of the upper turn at ss.
+BBPD_SWEEP_PS = (-2.0, 8.0)
 COLD_CASES = {3.2: "cold_3g2", 4.0: "cold_4g0", 4.8: "cold_4g8"}
 
 # band search
