@@ -353,7 +353,7 @@ The landed design and its benches were read again as at a design review, with CI
    * - C4
      - The one-fin LSB on outp alone made one edge of tap 8 step about twice the mean: 2.36 ps on the falling edge at the 31 to 32 carry at tt.
      - serious
-     - The one-fin LSB sits on outp in even stages and on outn in odd ones (the odd stages' banks are connected with outp and outn swapped in dll_line), and the replica stage's bank follows stage 1's. The row takes the largest of the rising edge's step, the falling edge's and their mean. Design runs at tt: 1.399, 1.367 and 1.383 ps on the rising edge, the falling edge and the mean.
+     - The one-fin LSB sits on outp in even stages and on outn in odd ones (the odd stages' banks are connected with outp and outn swapped in dll_line), and the replica stage's bank follows stage 1's. The row takes the largest of the rising edge's step, the falling edge's and their mean. CI run of 89eda6c at tt: 1.296, 1.299 and 1.297 ps on the rising edge, the falling edge and the mean (band 1).
      - line bench prints fine_step_rise_ps, fine_step_fall_ps and fine_step_mean_ps; fine_step_ps is the largest
    * - C5
      - At ff the slowest lock band is band 0, whose 31 to 32 carry is 1.82 ps.
