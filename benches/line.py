@@ -164,7 +164,7 @@ class Bench:
             coarse = jobs[indices[0]][1]
             clocks = [1e12 / jobs[index][3] for index in indices]
             codes = [jobs[index][2] for index in indices]
-            # The lead settings only absorb the jump from the band's fine-63 end and feed no carry, so
+            # The leading settings only absorb the jump from the band's fine-63 end and feed no carry, so
             # their edges are not held to the limit (at ff the first one spread 5.41 ps).
             spread = max(result["spreads_ps"][index] for index in indices[line.WEIGHT_LEAD:])
             if spread > line.SPREAD_LIMIT_PS:

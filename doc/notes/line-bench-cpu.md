@@ -29,7 +29,7 @@ Each means was checked on a short design run at tt before it was relied on:
 - Coarse steps inside one transient (coarse 1, 2 and 3, each setting held twice, 9.6 ns, 414 CPU s). The first setting after a coarse step read within 0.42 ps of the second, with its edges spread by up to 2.7 ps. In the bench before, every band end was read within 4 ns of the operating point, where fine 0 reads up to 2.3 ps long (see the note "Fine LSB of the line and its measurement").
 - The first setting of a pass read band 0's fine 63 at 399.45 ps with vreg at 0.6133 V, against 0.606 to 0.609 V later in the run, so the first setting is held twice.
 - Running fine 63 before fine 0 in each band left the edges of fine 63 spread by 4.1 to 4.3 ps, near the 5 ps limit, against 1.2 ps or less with fine 0 first, so fine 0 runs first as before.
-- In the carries, the code below carries 2 and 4 follows a jump of one or two codes, and its first setting read within 0.08 ps of its second on either edge, which moves the carry by under 0.05 ps. The code below carry 1 follows the lead setting at the same code. Those three carries now hold the code below once. The code below carries 8, 16 and 32 follows a jump of 4 to 16 codes, and its two settings differed by up to 0.18 ps on one edge, so it keeps both. So do the held-twice carries, whose first setting read up to 0.33 ps long on the mean.
+- In the carries, the code below carries 2 and 4 follows a jump of one or two codes, and its first setting read within 0.08 ps of its second on either edge, which moves the carry by under 0.05 ps. The code below carry 1 follows the leading setting at the same code. Those three carries now hold the code below once. The code below carries 8, 16 and 32 follows a jump of 4 to 16 codes, and its two settings differed by up to 0.18 ps on one edge, so it keeps both. So do the held-twice carries, whose first setting read up to 0.33 ps long on the mean.
 
 ## Results
 Whole line bench runs (signoff sim, schematic). The CPU is the bench's cpu_s, and the machine was shared by other runs throughout, which moved the cost of a simulated nanosecond between 34 and 41 CPU s.
@@ -45,4 +45,4 @@ At tt the bench now takes about half its former CPU, and misses the 1,200 s budg
 
 At ff the first pass took the carries' first setting, straight after band 0's fine-63 end, with its edges spread by 5.41 ps, above the 5 ps limit. That setting only absorbs the jump of 63 codes and its delay is not used, but the limit applies to every setting of the carries as it did before, so the carries ran again in a second pass from the operating point.
 
-The lead setting of the carries (fine 0 straight after the band's fine-63 end) feeds no carry, so its edges are no longer held to the spread limit, and a spread there no longer sends the carries to a second pass (tests/test_line_bench.py holds both cases). The ff bench has not been run since.
+The leading setting of the carries (fine 0 straight after the band's fine-63 end) feeds no carry, so its edges are no longer held to the spread limit, and a spread there no longer sends the carries to a second pass (tests/test_line_bench.py holds both cases). The ff bench has not been run since.
