@@ -35,7 +35,7 @@ The settling deck can also hold stage 8 on transistors, driven by the behavioura
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 89eda6c (8 cores, 92 minutes), the first with the FLD on tap 0, the two-buffer tap loads and the fine bank's alternating LSB. It ended SIGNOFF FAIL, because the model bench failed at ss: its BBPD sweep ended just short of the detector's turn, which the heavier tap loads moved up (doc/notes/model-bbpd-sweep.md). The sweep was widened after it and the model bench rerun alone at ss (`signoff sim`, "rerun" below); every other row that the run failed stands on the pending list. The loop bench reached its 90-minute limit at every corner in that run: at tt and ff in its second whole-IP run, at ss after a settling run that never locked. Its figures at tt and ff below come from the same bench code replayed on the decks and outputs that run left, with ngspice run again only where a deck had not finished (the second whole-IP run and the regulator's quick operating point of the fit), marked "CI and replay". The bench needs about 99 minutes at tt, so its limit is now 110. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 89eda6c (8 cores, 92 minutes), the first with the FLD on tap 0, the two-buffer tap loads and the fine bank's alternating LSB. It ended SIGNOFF FAIL on three rows that are not on the pending list. lock_time had no figure at ss, because the model bench's BBPD sweep ended just short of the detector's turn, which the heavier tap loads moved up (doc/notes/model-bbpd-sweep.md); the sweep was widened after it and the model bench rerun alone at ss (`signoff sim`, "rerun" below). lock_typical and power had no figure, because the loop bench ran out of time. Every other row that the run failed stands on the pending list. The loop bench reached its 90-minute limit at every corner in that run: at tt and ff in its second whole-IP run, at ss after a settling run that never locked. Its figures at tt and ff below come from the same bench code replayed on the decks and outputs that run left, with ngspice run again only where a deck had not finished (the second whole-IP run and the regulator's quick operating point of the fit), marked "CI and replay". The bench needs about 99 minutes at tt, so its limit is now 110. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
