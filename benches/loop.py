@@ -249,4 +249,6 @@ def main(stage8=False):
 
 
 if __name__ == "__main__":
+    # Line buffering, so a run stopped by its time limit still shows the figures it had printed.
+    sys.stdout.reconfigure(line_buffering=True)
     main(stage8="--stage8" in sys.argv[1:])
