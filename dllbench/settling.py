@@ -67,8 +67,8 @@ def _clock_source(name, node, vdd, period, delay, invert=False, edge=15e-12):
 
 def _front_end(setup, fit, corner):
     """Everything but the controller: clock input, code drivers, bias and regulator, stage 0, the line
-    with stage 8 on transistors, detectors and dividers. The codes and enables come in on c0..c4,
-    f0..f5, ldo_en and dac_en at full swing."""
+    (stage 8 on transistors where "stage8" is set), detectors and dividers. The codes and enables come
+    in on c0..c4, f0..f5, ldo_en and dac_en at full swing."""
     vdd, period = corner.vdd, 1 / setup.frequency
     on = setup.transistors
     text = []
