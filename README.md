@@ -44,9 +44,9 @@ Every figure below is from the schematic; no block is drawn. "CI" is the run of 
 | band_overlap (%) | at least 10 | 51.0 | 42.3 | 63.9 | CI, line bench | met |
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.30 | 0.80 | 2.10 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
 | lock_typical | 1 | 1 | | | CI and replay, loop bench | met (CI stopped the bench at 90 minutes; see below) |
-| lock_corners | 1 | 1 | 0 | 0 | CI, loop bench | not met at ss and ff |
-| static_phase_error (ps) | at most 4 | 1.53 | no figure | no figure | CI, loop bench (whole IP at the threshold pair) | met at tt; open at ss and ff |
-| model_agreement (%) | at most 20 | 86.7 | no figure | 113.3 | CI, loop bench (settling run and model) | not met |
+| lock_corners | 1 | 1 | no figure (the trace shows no LOCKED) | 0 | CI and replay, loop bench | not met at ss and ff |
+| static_phase_error (ps) | at most 4 | 1.53 | no figure | no figure | CI and replay, loop bench (whole IP at the threshold pair) | met at tt; open at ss and ff |
+| model_agreement (%) | at most 20 | 86.7 | no figure | 113.3 | CI and replay, loop bench (settling run and model) | not met |
 | lock_time (µs) | at most 2 | 0.908 | 0.748 | 0.715 | CI, model bench (model fitted to block runs, with the RTL); ss from the rerun | met |
 | power (mW) | at most 20 | 4.34 | | | CI and replay, loop bench (whole IP at the first code) | met |
 | logic_bench (failures) | 0 | 0 of 18 | | | CI, logic bench | met |
@@ -57,8 +57,8 @@ Other figures of the same CI run (4.8 GHz unless named):
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| fit: lock band, fitted lock fine code, LSB (ps) | 9, 18, 0.509 | 11 (the trace's coarse code; the stopped bench printed no fit) | 8, 23, 0.591 | CI, loop bench |
-| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.599, 0.973, +0.12 | | 0.602, 1.245, +0.97 | CI, loop bench |
+| fit: lock band, fitted lock fine code, LSB (ps) | 9, 18, 0.509 | 11 (the trace's coarse code; the stopped bench printed no fit) | 8, 23, 0.591 | CI and replay, loop bench |
+| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.599, 0.973, +0.12 | | 0.602, 1.245, +0.97 | CI and replay, loop bench |
 | settling run: warm start, dither codes, LOCKED after reset (ns) | fine 24, 26/27, 143.9 | fine 34, 49/50 at 220 ns, no LOCKED (sign test failed at 204 ns) | fine 29, 26/27, 143.9 | CI, loop bench (controller's trace) |
 | whole IP, tap 8 from one period (ps) by fine code, BBPD vote | 23: +0.85, 24: +1.23 early; 25: +1.82 to 28: +3.73 late | not run | 25: -3.41 to 30: -0.19, all early | CI and replay, loop bench |
 | transistors' threshold pair, shift from the dither (codes) | 24/25, -2 | | not found | CI and replay, loop bench |
