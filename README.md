@@ -76,7 +76,7 @@ The fine bank's one-fin LSB now sits on outp in the even stages and on outn in t
 
 The FLD is now clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 through the same buffers. In design runs of the FLD bench both turns of each edge lie within 0.1 of the table's 0.8 and 4/3 at 3.2 and 4.8 GHz at every corner, and every point inside the window reads "window" in both directions. Both edges sit a little low, because the samplers need about 3 ps (tt) to 5 ps (ss) of setup on a rising D, and the tightest case is the upper turn at ss and 4.8 GHz on the way down, 1.235 against a bound of 1.233. The line reaches 4/3 T at 3.2 GHz at no corner, so that edge comes from source-driven taps at coarse 0 and shows the detector, not a state the IP can reach (doc/notes/fld-tap0-clock.md). Every tap now carries two buffer inputs, which lengthens each stage by about 1 ps: stage 0 and stage 1 grew 1.13 and 1.28 ps against 0.38 to 1.39 ps for stages 2 to 8 (line deck design run at tt, coarse 8, fine 32), so neither is slowed against the others. The four-stage pattern of the stage delays (C8) is unchanged: the worst of stages 1 to 8 sits 1.3 ps (tt), 0.8 ps (ss) and 1.8 ps (ff) from their mean.
 
-The settling deck's detector sees tap 8 from the behavioural line in CI, and turns late against the BBPD bench (B18). With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and the settling runs locked at 170.5 and 170.6 ns on the pairs where the deck's votes turn (15/16 at tt, 22/23 at ss; design runs before the FLD moved to tap 0). Each settling run cost about 4,900 CPU s against the 2,500 s the loop bench can give it, so that deck stays out of CI. The one script for the model and the loop (C9) was built and run at tt, but its loop fitted the line deck, whose taps are loaded lighter than the IP's (about 4 ps at band 8), and lost lock, so it was not landed (doc/notes/model-one-script.md).
+The settling deck's detector sees tap 8 from the behavioural line in CI, and turns late against the BBPD bench (B18). With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and the settling runs locked at 170.5 and 170.6 ns on the pairs where the deck's votes turn (15/16 at tt, 22/23 at ss; design runs before the FLD moved to tap 0). Each settling run cost about 4,900 CPU s against the 2,500 s the loop bench can give it, so that deck stays out of CI. A `make loop-stage8` run at tt with the tap buffers found the deck's threshold between fine 20 and 21 at +1.55 ps (the model bench's BBPD sweep in CI: +1.57 ps) and was stopped once its settling run had begun. The one script for the model and the loop (C9) was built and run at tt, but its loop fitted the line deck, whose taps are loaded lighter than the IP's (about 4 ps at band 8), and lost lock, so it was not landed (doc/notes/model-one-script.md).
 
 The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band measured at tt, ss and ff, with the band ends in bands.csv) are made by doc/plots/make_plots.py from the settling.txt and line bench logs of the CI run of eb9df88, before the tap buffers.
 

@@ -62,3 +62,7 @@ A 5 ns piece of the settling deck from reset took 84.4 CPU s at tt and 79.5 s at
 The front end costs about 500 s at tt and 580 s at ss (two or three scale passes of 5 ns and a 15 ns threshold run).
 
 So the settling run alone, from reset to 20 ns after LOCKED, needs about 5,300 CPU s at ss, against the 2,500 s the loop bench can spend on it, and the bench can't end within its time limit with this run in it. The length is now fixed by the controller (37 ns to START, 6.7 ns to TRACK, 6 walking updates, 8 reversals and the sign test at one update every 6.67 ns, 170.6 ns from reset to LOCKED) and the cost by the deck at about 27 s a ns. What would cut it most: the first 37 ns, where the line runs on a dying regulator (about 1,000 CPU s), the 20 ns held after LOCKED (a dither period is 13.3 ns), or a cheaper deck. None of these is done yet.
+
+### With the FLD on tap 0
+The bench loopstage8 (`make loop-stage8`) runs the loop bench with this deck. A run at tt after the FLD moved to tap 0 and every tap took two buffer inputs (signoff sim, schematic) fitted band 9 with its lock code at fine 18, set the scale to 1.337 in two passes, and found the deck's votes turning between fine 20 and 21, with tap 8 +1.55 ps from one period there, where the model bench's BBPD sweep of the CI run of 89eda6c gave +1.57 ps and the whole IP of that run turned between fine 24 and 25 at +1.23 and +1.82 ps. The warm start was fine 27. The run was stopped once its settling run had begun, so its lock was not shown.
+
