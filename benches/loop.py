@@ -14,7 +14,7 @@ from model.compare import CompareError, model_error_pct, run_warm_start, settlin
 from model.fit import params_from_lock_band  # noqa: E402
 
 FREQUENCY = 4.8e9
-WARM_OFFSET = 6
+WARM_OFFSET = settling.WARM_OFFSET
 FIRST_GUESS = 8
 NOMINAL_SLOPE = 1.5e-4
 SOURCE_VREG = 0.6
@@ -161,7 +161,7 @@ def main(stage8=False):
     if stage8:
         fit.scale = settling.calibrate(setup, fit, corner, folder, centre)
         pair, segments = settling.front_end_threshold(setup, fit, corner, folder)
-        preset_fine = settling.warm_start(pair, WARM_OFFSET)
+        preset_fine = settling.warm_start(pair)
         print(f"settling_threshold_pair = {pair[0]}")
         print(f"settling_threshold_ps = {settling.threshold_ps(segments, pair):.4g}")
     setup.preset_fine = preset_fine
