@@ -23,30 +23,6 @@ SUPPLY_CLOCKS = (("3g2", 3.2e9), ("4g8", 4.8e9))
 # within 0.08 ps of its second on either edge at tt, so it is held once.
 SETTLE_FROM = 8
 
-# First guesses of the band ends (fine 0, fine 63) in ps, from the line bench in CI at eb9df88. They
-# only set the clock of the first pass: every end is measured, and one that lands more than
-# RERUN_PCT from its clock is run again at its own delay. Codes between those listed are
-# interpolated, and a corner not listed takes tt's.
-GUESSES = {
-    "tt": {0: (336.0, 392.5), 1: (303.6, 360.5), 2: (280.2, 329.3), 3: (259.8, 305.2), 4: (242.7, 284.5),
-           5: (228.3, 267.1), 6: (216.0, 252.2), 7: (205.2, 239.5), 8: (195.9, 228.4), 9: (187.8, 218.8),
-           10: (180.8, 210.3), 11: (174.5, 203.0), 15: (156.0, 181.3), 31: (126.9, 147.5)},
-    "ss": {0: (351.4, 404.9), 1: (315.5, 362.9), 2: (287.7, 330.6), 3: (265.6, 304.8), 4: (247.6, 283.7),
-           5: (232.7, 266.3), 6: (220.4, 252.0), 7: (209.9, 239.9), 8: (201.1, 229.7), 9: (193.7, 221.2),
-           10: (187.2, 213.8), 11: (181.6, 207.1), 15: (165.6, 188.8), 31: (143.3, 163.3)},
-    "ff": {0: (289.9, 361.0), 1: (268.6, 333.0), 2: (251.7, 311.1), 3: (236.8, 291.4), 4: (223.7, 274.0),
-           5: (212.2, 258.8), 6: (202.0, 245.1), 7: (192.9, 233.8), 8: (184.9, 223.3), 9: (177.6, 214.9),
-           10: (171.2, 207.4), 11: (165.9, 199.7), 15: (147.6, 176.8), 31: (115.5, 138.3)},
-}
-
-
-def first_guesses(name):
-    known = GUESSES.get(name, GUESSES["tt"])
-    codes = sorted(known)
-    return {coarse: tuple(float(np.interp(coarse, codes, [known[code][end] for code in codes])) for end in (0, 1))
-            for coarse in range(32)}
-
-
 def near(measured, clocked):
     return abs(measured - clocked) <= RERUN_PCT / 100 * measured
 
@@ -60,7 +36,7 @@ class Bench:
     def __init__(self):
         self.corner = ngspice.corner()
         self.folder = self.corner.folder / "line"
-        self.guesses = first_guesses(self.corner.name)
+        self.guesses = line.first_guesses(self.corner.name)
         self.ends = {}          # accepted band ends
         self.currents = {}      # line current at each coarse code and the clock it ran at
         self.weights = None

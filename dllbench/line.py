@@ -27,6 +27,31 @@ LONGEST = 650e-12
 SPREAD_LIMIT_PS = 5.0
 
 
+# First guesses of the band ends (fine 0, fine 63) in ps: the line bench's ends in the CI run of
+# 89eda6c, 1.3% longer for the wire that the taps now carry (doc/notes/line-deck-tap-wire.md). They
+# only set the clock of the first pass: every end is measured, and one that lands more than
+# RERUN_PCT from its clock is run again at its own delay. Codes between those listed are
+# interpolated, and a corner not listed takes tt's.
+GUESSES = {
+    "tt": {0: (345.5, 409.4), 1: (315.2, 372.6), 2: (290.1, 341.3), 3: (269.8, 317.8), 4: (252.8, 295.6),
+           5: (238.2, 277.1), 6: (224.8, 262.0), 7: (214.2, 249.0), 8: (204.4, 237.3), 9: (195.9, 227.3),
+           10: (188.7, 218.9), 11: (182.5, 211.6), 12: (177.3, 205.1), 31: (136.4, 156.7)},
+    "ss": {0: (372.0, 424.8), 1: (332.4, 380.1), 2: (303.2, 346.2), 3: (280.6, 319.8), 4: (261.4, 297.7),
+           5: (245.7, 279.7), 6: (232.9, 264.9), 7: (222.1, 252.6), 8: (213.0, 242.2), 9: (205.3, 233.3),
+           10: (198.7, 225.6), 11: (193.1, 219.1), 12: (188.3, 213.6), 13: (184.1, 208.9), 31: (154.5, 175.4)},
+    "ff": {0: (293.1, 365.8), 1: (276.2, 339.1), 2: (255.5, 312.9), 3: (245.2, 293.5), 4: (230.0, 276.6),
+           5: (218.3, 262.1), 6: (207.9, 250.0), 7: (196.2, 238.6), 8: (189.6, 229.3), 9: (182.2, 219.5),
+           10: (176.7, 212.4), 11: (170.3, 204.5), 31: (121.7, 144.8)},
+}
+
+
+def first_guesses(name):
+    known = GUESSES.get(name, GUESSES["tt"])
+    codes = sorted(known)
+    return {coarse: tuple(float(np.interp(coarse, codes, [known[code][end] for code in codes])) for end in (0, 1))
+            for coarse in range(32)}
+
+
 def _bits(code, count):
     if not 0 <= int(code) < 2 ** count or int(code) != code:
         raise SimulationError(f"code {code!r} is not a {count}-bit code")
@@ -160,9 +185,12 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     taps = " ".join(f"t{k}p t{k}n" for k in range(0, TAPS + 1))
     lines.append(f"xline refp refn {taps} vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line")
 
-    # Every tap carries one spine buffer and two tap buffer inputs, as in dll_analog (tap 0's spine
-    # input is inside dll_line); dll_detect holds the detectors and the dummies.
+    # Every tap carries one spine buffer, two tap buffer inputs and its wire, as in dll_analog (tap
+    # 0's spine input and wire are inside dll_line); dll_detect holds the detectors and the dummies.
+    # The spine's trunk buffer stands in for dll_spine: its trunk and lanes do not reach back to
+    # the tap (doc/notes/line-deck-tap-wire.md), but the tap's wire does.
     lines += [f"xspine{k} t{k}p t{k}n sp{k}p sp{k}n vdd vss dll_spinebuf" for k in range(1, TAPS + 1)]
+    lines += [f"Cw_t{k}{side} t{k}{side} vss {{cwire}}" for k in range(1, TAPS + 1) for side in "pn"]
     lines += [f".include '{SPICE / 'dll_detect.sp'}'",
               "xdetect " + " ".join(f"t{k}p t{k}n" for k in range(TAPS + 1)) + " early q2 q3 q5 act vdd vss dll_detect"]
 

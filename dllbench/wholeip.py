@@ -8,10 +8,23 @@ import numpy as np
 from . import measure, ngspice, regulator
 
 ROOT = Path(__file__).resolve().parent.parent
-ASSEMBLIES = ["spice/dll_line.sp", "spice/dll_spine.sp", "spice/dll_analog.sp"]
+# dll_spine's lanes do not reach back to the taps, so the runs hang every trunk buffer but only
+# phase 1's lanes, on sources of their own, and count the lanes' power eight times
+# (doc/notes/loop-whole-ip-spine.md). SPINE_FULL puts dll_spine and every lane load back.
+SPINE_FULL = "spice/dll_spine.sp"
+SPINE_STAND_IN = "benches/loads/spine_phase1.sp"
+PHASES = 8
 LANES = [f"l{lane}p{phase}{side}" for lane in range(4) for phase in range(1, 9) for side in "pn"]
+LANES_KEPT = [net for net in LANES if net[3] == "1"]
+LANE_SUPPLY = "i(v.xana.xspine.vlanes)"
+LOAD_SUPPLY = "i(vloads)"
 SAVED = ["v(xana.t0p)", "v(xana.t0n)", "v(xana.refc)", "v(xana.t8p)", "v(xana.t8n)", "v(early)", "v(lclk)",
          "v(xana.vreg)", "i(vdd)"]
+SAVED_STAND_IN = SAVED + [LANE_SUPPLY, LOAD_SUPPLY]
+
+
+def assemblies(full_spine=False):
+    return ["spice/dll_line.sp", SPINE_FULL if full_spine else SPINE_STAND_IN, "spice/dll_analog.sp"]
 
 
 def clock_inputs(vdd, period, start=0.2e-9, edge=15e-12):
@@ -41,11 +54,11 @@ def schedule(count, first=4.2e-9, each=2.5e-9):
     return starts, first + each * (count - 1)
 
 
-def deck(vdd, frequency, coarse, fines, presets, step=1e-12, saved=SAVED):
+def deck(vdd, frequency, coarse, fines, presets, step=1e-12, saved=SAVED_STAND_IN, full_spine=False):
     period = 1 / frequency
     starts, stop = schedule(len(fines))
     text = ["* whole IP, started in lock, stepping the fine code", *ngspice.header_lines(),
-            *(f".include '{ROOT / name}'" for name in ASSEMBLIES),
+            *(f".include '{ROOT / name}'" for name in assemblies(full_spine)),
             "vdd vdd 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u", *clock_inputs(vdd, period)]
 
     # codes and enables, as register outputs
@@ -55,9 +68,13 @@ def deck(vdd, frequency, coarse, fines, presets, step=1e-12, saved=SAVED):
     text.append("xana ckp ckn vref iref c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 ldo_en dac_en early q2 q3 q5 act lclk")
     text.append("+ " + " ".join(LANES) + " vdd 0 dll_analog")
 
-    # lane loads: one kit inverter input and 2 fF on each phase net
-    for net in LANES:
-        text += [f"xlane_{net} 0 vdd {net} lane_{net} INVx2_ASAP7_75t_L", f"Clane_{net} {net} 0 {{2f*cfac}}"]
+    # lane loads: one kit inverter input and 2 fF on each phase net that has its lane buffer; with
+    # the stand-in, phase 1's load inverters have a supply source of their own
+    supply = "vdd" if full_spine else "vddloads"
+    if not full_spine:
+        text.append("vloads vddloads 0 {vdd}")
+    for net in LANES if full_spine else LANES_KEPT:
+        text += [f"xlane_{net} 0 {supply} {net} lane_{net} INVx2_ASAP7_75t_L", f"Clane_{net} {net} 0 {{2f*cfac}}"]
     for net in ("early", "q2", "q3", "q5", "act", "lclk"):
         text.append(f"Cload_{net} {net} 0 {{1f*cfac}}")
 
@@ -126,8 +143,19 @@ def analyse(data, vdd, period, coarse, fines, starts, stop, currents=()):
 
     # power over the first segment's measured part, in lock
     inside = (t >= FIRST_SKIP) & (t <= bounds[0])
-    current = -np.trapezoid(data["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    current = -np.trapezoid(supply_current(data)[inside], t[inside]) / (t[inside][-1] - t[inside][0])
     return Whole(runs, float(np.mean(counts)), current * vdd * 1e3, float(np.mean(data["v(xana.vreg)"][inside])))
+
+
+def supply_current(data):
+    """The whole IP's supply current as ngspice gives a source's (negative when it delivers). With
+    the stand-in spine, phase 1's lanes (a current into their source) and lane loads count eight
+    times: once inside i(vdd) and i(vloads), seven more for phases 2 to 8."""
+    if (LANE_SUPPLY in data) != (LOAD_SUPPLY in data):
+        raise measure.MeasureError(f"{LANE_SUPPLY} and {LOAD_SUPPLY} come together")
+    if LANE_SUPPLY not in data:
+        return data["i(vdd)"]
+    return data["i(vdd)"] - (PHASES - 1) * data[LANE_SUPPLY] + PHASES * data[LOAD_SUPPLY]
 
 
 def presets(start):
@@ -144,7 +172,7 @@ def run(corner, frequency, coarse, fines, start, folder, name="ip"):
     target = Path(folder) / name
     target.mkdir(parents=True, exist_ok=True)
     currents = regulator.line_current_vectors(ngspice.netlist_text(), "xana.xldo")
-    saved = SAVED + currents
+    saved = SAVED_STAND_IN + currents
     text, starts, stop = deck(corner.vdd, frequency, coarse, fines, start, saved=saved)
     ngspice.run_deck(text, "ip", target)
     data = ngspice.read_wrdata(target / "ip.txt", saved)

@@ -16,12 +16,18 @@ def load():
     return module
 
 
+def slowest_lock_band(ends):
+    """The slowest band whose ends meet one period of 3.2 to 4.8 GHz, whose carries the bench runs."""
+    return min(coarse for coarse, (short, long) in ends.items() if short <= 1e3 / 3.2 and long >= 1e3 / 4.8)
+
+
 def fake_line(scale, lsb_rise=0.4, spread=0.1, lead_spread=None):
     """chained_run on a line whose band ends are tt's first guesses times scale, with bit weights
     that add and an LSB that moves the rising edge more than the falling one."""
     bench = load()
-    true = {coarse: (short * scale, long * scale) for coarse, (short, long) in bench.first_guesses("tt").items()}
+    true = {coarse: (short * scale, long * scale) for coarse, (short, long) in line.first_guesses("tt").items()}
     calls = []
+    slow = slowest_lock_band(true)
 
     def chained_run(settings, folder, start, name="line", stage_settings=()):
         calls.append(settings)
@@ -35,9 +41,9 @@ def fake_line(scale, lsb_rise=0.4, spread=0.1, lead_spread=None):
         count = len(settings)
         spreads = [spread] * count
         if lead_spread is not None:
-            # the first fine-0 setting after band 1's fine-63 end, the carries' lead
+            # the first fine-0 setting after the slowest lock band's fine-63 end, the carries' lead
             first = next(index for index in range(1, count)
-                         if settings[index][:2] == (1, 0) and settings[index - 1][:2] == (1, 63))
+                         if settings[index][:2] == (slow, 0) and settings[index - 1][:2] == (slow, 63))
             spreads[first] = lead_spread
         return {"delays_ps": delays, "rise_ps": rise, "fall_ps": fall, "spreads_ps": spreads,
                 "vreg_v": [0.605] * count, "supply_a": [0.8e-3] * count,
@@ -70,10 +76,11 @@ def test_one_pass_when_the_guesses_hold(patched, capsys):
     assert found["f_low_ghz"] == pytest.approx(1e3 / true[0][1], rel=1e-6)
     assert found["f_high_ghz"] == pytest.approx(1e3 / true[31][0], rel=1e-6)
 
-    # The bank adds linearly here, so every carry of the mean is one LSB of band 1. The rising
+    # The bank adds linearly here, so every carry of the mean is one LSB of the slowest lock band. The rising
     # edge steps 0.4 ps more into an odd code and 0.4 ps less out of it, the falling edge the
     # other way round.
-    lsb = (true[1][1] - true[1][0]) / 63
+    slow = slowest_lock_band(true)
+    lsb = (true[slow][1] - true[slow][0]) / 63
     assert found["fine_step_mean_ps"] == pytest.approx(lsb, abs=1e-6)
     assert found["fine_step_rise_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
     assert found["fine_step_fall_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)

@@ -153,6 +153,22 @@ def test_whole_divide_ratio_and_power():
     assert whole.vreg == pytest.approx(0.6)
 
 
+def test_whole_power_counts_phase_one_lanes_and_loads_eight_times():
+    data, starts, stop = whole_trace([0.0, 0.0], [1, 0], current_a=4e-3)
+    # i(vdd) holds the IP with phase 1's lanes once; the lanes' source reads positive, the loads' negative
+    data[wholeip.LANE_SUPPLY] = np.full_like(data["time"], 0.1e-3)
+    data[wholeip.LOAD_SUPPLY] = np.full_like(data["time"], -0.01e-3)
+    whole = wholeip.analyse(data, VDD, PERIOD, 10, [30, 31], starts, stop)
+    assert whole.power_mw == pytest.approx((4e-3 + 7 * 0.1e-3 + 8 * 0.01e-3) * VDD * 1e3, rel=1e-3)
+
+
+def test_whole_power_with_one_stand_in_supply_missing_fails():
+    data, starts, stop = whole_trace([0.0, 0.0], [1, 0])
+    data[wholeip.LANE_SUPPLY] = np.full_like(data["time"], 0.1e-3)
+    with pytest.raises(measure.MeasureError):
+        wholeip.analyse(data, VDD, PERIOD, 10, [30, 31], starts, stop)
+
+
 def test_whole_missing_tap_edges_fail():
     data, starts, stop = whole_trace([0.0, 0.0], [1, 0])
     data["v(xana.t8p)"] = np.zeros_like(data["time"])

@@ -69,3 +69,66 @@ def test_act_takes_a_buffer_output():
     act = next(words for words in body if words[-1] == "dll_act")
     buffers = {words[3]: words for words in body if words[-1] == "dll_tapbuf"}
     assert act[1] in buffers and buffers[act[1]][1:3] == ["t8p", "t8n"]
+
+
+def _tap_loads(lines):
+    """Per tap net of taps 1 to 8: the spine buffer inputs and the wire capacitors hung on it."""
+    found = Counter()
+    for words in (line.split() for line in lines):
+        if not words:
+            continue
+        if words[0].lower().startswith("x") and words[-1] in ("dll_spinebuf", "dll_spine"):
+            nets = words[1:-1] if words[-1] == "dll_spinebuf" else words[1:17]
+            found.update(f"spine:{net}" for net in (nets[:2] if words[-1] == "dll_spinebuf" else nets))
+        elif words[0].lower().startswith("c") and words[3] == "{cwire}":
+            found[f"wire:{words[1]}"] += 1
+    return found
+
+
+def _line_deck_lines(monkeypatch, tmp_path, text_edit=None):
+    from dllbench import line
+    for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "0.7"}.items():
+        monkeypatch.setenv(key, value)
+    text, _, _ = line.line_deck(8, [0, 63], [208e-12, 208e-12], {"vbn": 0.35, "vddf": 0.68, "iref": 0.33})
+    return (text_edit(text) if text_edit else text).splitlines()
+
+
+TAP_NETS = [f"t{tap}{side}" for tap in range(1, 9) for side in "pn"]
+
+
+def test_line_deck_loads_taps_one_to_eight_as_dll_analog_does(monkeypatch, tmp_path):
+    analog = _tap_loads((SPICE / "dll_analog.sp").read_text().splitlines())
+    deck = _tap_loads(_line_deck_lines(monkeypatch, tmp_path))
+    expected = {net: (1, 1) for net in TAP_NETS}
+    assert {net: (analog[f"spine:{net}"], analog[f"wire:{net}"]) for net in TAP_NETS} == expected
+    assert {net: (deck[f"spine:{net}"], deck[f"wire:{net}"]) for net in TAP_NETS} == expected
+
+
+def test_a_line_deck_without_a_tap_wire_is_caught(monkeypatch, tmp_path):
+    lines = _line_deck_lines(monkeypatch, tmp_path, lambda text: text.replace("Cw_t5n t5n vss {cwire}\n", ""))
+    deck = _tap_loads(lines)
+    assert deck["wire:t5n"] == 0 and deck["wire:t5p"] == 1
+
+
+STAND_IN = Path(__file__).resolve().parents[1] / "benches/loads/spine_phase1.sp"
+
+
+def _spine_parts(text):
+    """The trunk buffers, trunk capacitors and lane buffers of a dll_spine, with the lanes' supply named vdd."""
+    lines = [line.split() for line in text.splitlines() if line.strip() and not line.startswith(("*", "+"))]
+    kept = [words for words in lines if words[0].startswith(("xtrunk", "Ctrunk", "xlane"))]
+    return {words[0]: [("vdd" if word == "vddlanes" else word) for word in words[1:]] for words in kept}
+
+
+def test_spine_stand_in_keeps_every_trunk_and_phase_one_lanes():
+    full = _spine_parts((SPICE / "dll_spine.sp").read_text())
+    stand_in = _spine_parts(STAND_IN.read_text())
+    expected = {name: words for name, words in full.items() if not name.startswith("xlane") or name.endswith("p1")}
+    assert len(expected) == 8 + 8 * 8 + 4
+    assert stand_in == expected
+    assert _subckt("dll_spine", {"dll_spine": STAND_IN.read_text()})[0] == _subckt("dll_spine", {})[0]
+
+
+def test_spine_stand_in_with_a_trunk_cap_left_out_is_caught():
+    text = STAND_IN.read_text().replace("Ctrunk5n_12 trunk5n vss {8f*cfac}\n", "")
+    assert "Ctrunk5n_12" not in _spine_parts(text)
