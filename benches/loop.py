@@ -15,42 +15,24 @@ from model.fit import params_from_lock_band  # noqa: E402
 
 FREQUENCY = 4.8e9
 WARM_OFFSET = settling.WARM_OFFSET
-FIRST_GUESS = 8
-NOMINAL_SLOPE = 1.5e-4
 SOURCE_VREG = 0.6
 SLOPE_STEP = 0.03
 
 
-def _delay(coarse, fine, folder, name):
-    """Line delay at one code with the clock at 4.8 GHz; far from one period the edges wander, which is fine for a direction."""
-    return line.line_delays([(coarse, fine)], FREQUENCY, Path(folder) / name, with_ldo=False, spread_limit_ps=None,
-                            longest_ps=450)["delays_ps"][0]
+def lock_band(ends, period_ps):
+    """The band whose fine-32 delay, between its ends {coarse: (fine 0, fine 63)} in ps, lies nearest one period."""
+    return min(ends, key=lambda code: abs(ends[code][0] + 32 / 63 * (ends[code][1] - ends[code][0]) - period_ps))
 
 
 def fit_line(corner, folder):
     """Lock band, fine bit weights, slope against vreg and supply current of the transistor line at 4.8 GHz.
 
-    The search and the current come from runs with vreg from a source. The delays are then measured
-    with the regulator in, started from its loaded operating point, so the behavioural line sits
-    where the transistors lock, at the vreg the regulator gives."""
+    The lock band comes from the line's guesses for the corner (the line bench's band ends in CI),
+    the band step, the slope and the current from runs with vreg from a source. The delays are then
+    measured with the regulator in, started from its loaded operating point, so the behavioural line
+    sits where the transistors lock, at the vreg the regulator gives."""
     period_ps = 1e12 / FREQUENCY
-
-    # The reciprocal delay is near linear in the code, so a secant search finds the band whose
-    # middle lies nearest one period in two or three runs.
-    seen = {}
-    first = FIRST_GUESS
-    seen[first] = _delay(first, 32, folder, f"search_{first}")
-    slope = NOMINAL_SLOPE
-    coarse = first
-    for attempt in range(4):
-        target = coarse + (1 / period_ps - 1 / seen[coarse]) / slope
-        following = int(min(max(round(target), 0), 31))
-        if following in seen:
-            break
-        seen[following] = _delay(following, 32, folder, f"search_{following}")
-        slope = (1 / seen[following] - 1 / seen[coarse]) / (following - coarse)
-        coarse = following
-    coarse = min(seen, key=lambda code: abs(seen[code] - period_ps))
+    coarse = lock_band(line.first_guesses(corner.name), period_ps)
 
     # band step, current and slope against vreg, with vreg from a source
     neighbour = coarse + 1 if coarse < 31 else coarse - 1

@@ -60,6 +60,15 @@ def test_lock_fine_picks_the_code_nearest_one_period():
 
 # settling trace
 
+def test_lock_band_picks_the_band_whose_middle_is_nearest_one_period():
+    ends = {8: (204.4, 237.3), 9: (195.9, 227.3), 10: (188.7, 218.9)}
+    # band 9's fine 32 lies at 211.85 ps, band 10's at 204.04 ps
+    assert loop.lock_band(ends, 208.33) == 9
+    assert loop.lock_band(ends, 205.0) == 10
+    assert loop.lock_band(dict(reversed(list(ends.items()))), 208.33) == 9
+    assert loop.lock_band(ends, 230.0) == 8
+
+
 def settling_trace(tap_error_ps=2.0, lock_at=80e-9, stop=120e-9):
     t = np.arange(0, stop, 1e-12)
     fine = np.where(t < 40e-9, 38, np.where(t < 60e-9, 32, np.where((t // 6.67e-9) % 2 == 0, 32, 33)))
