@@ -119,6 +119,39 @@ def further_codes(runs, count=2):
     return []
 
 
+# The whole IP's detector turns a few codes above the fit's lock code (its offset, and the fit's
+# bit weights taken as binary), so its first run holds IP_CODES codes from there up, the first of
+# them held while vreg settles and giving the power. Where every code votes the same way, up to
+# FURTHER_RUNS runs of FURTHER_COUNT codes more go on in the direction of the votes.
+IP_CODES = (4, 1, 2, 3, 5, 6, 7)
+FURTHER_RUNS = 2
+FURTHER_COUNT = 3
+
+
+def whole_ip_threshold(corner, fit, centre, start, folder):
+    """The whole IP on transistors round the fit's lock code until its detector's votes turn.
+    Returns the first run (power, divide ratio) and every code's run."""
+    codes = [min(max(centre + offset, 0), 63) for offset in IP_CODES]
+    codes = list(dict.fromkeys(codes))
+    first = wholeip.run(corner, FREQUENCY, fit.coarse0, codes, start, folder, "ip0")
+    runs = dict(first.runs)
+    for attempt in range(FURTHER_RUNS):
+        further = further_codes(runs, FURTHER_COUNT) if threshold_pair(runs) is None else []
+        if not further:
+            break
+        runs |= wholeip.run(corner, FREQUENCY, fit.coarse0, further, start, folder, f"ip{attempt + 1}").runs
+    return first, runs
+
+
+def match_deck(setup, fit, corner, folder, pair):
+    """Scale the settling deck's behavioural line so its detector turns at the whole IP's pair, from
+    one front-end run every other code round the pair. Returns the new scale and tap 8's error where
+    the deck's votes turn."""
+    period_ps = 1e12 / FREQUENCY
+    segments = settling.run_front_end(setup, fit, corner, Path(folder) / "match", settling.match_codes(pair))
+    return settling.scale_to_turn_at(segments, fit.scale, period_ps, pair), settling.deck_turn_ps(segments)
+
+
 def main(stage8=False):
     corner = ngspice.corner()
     folder = corner.folder
@@ -127,25 +160,36 @@ def main(stage8=False):
     # line fit at this corner
     fit, fit_runs, fit_start = fit_line(corner, folder)
     centre = lock_fine(fit, period_ps)
-    if not stage8:
-        fit.scale = calibrate(fit, corner, folder, centre)
-        preset_fine = min(centre + WARM_OFFSET, 63)
-
-    # settling run from the regulator's operating point at the preset code
     start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "settling_op",
                                       guess=fit_start)
     transistors = {"clkin", "drivers", "dac", "ldo", "bbpd", "fld"} | ({"stage8"} if stage8 else set())
     setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=centre,
                            transistors=transistors, presets=dict(start))
+    fit.scale = settling.calibrate(setup, fit, corner, folder, centre) if stage8 else calibrate(fit, corner, folder, centre)
 
-    # With stage 8 on transistors the deck's own front end sets the behavioural part's scale and finds
-    # the codes where its detector turns, and the warm start lies WARM_OFFSET codes above them.
+    # The whole IP first, where its detector turns: its pair is where the loop must dither.
+    ip_start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "ip_op",
+                                         guess=fit_start)
+    ip_presets = wholeip.presets(ip_start)
+    whole, runs = whole_ip_threshold(corner, fit, centre, ip_presets, folder)
+    ip_pair = threshold_pair(runs)
+
+    # The settling deck's detector. With stage 8 on transistors it turns where the whole IP's does,
+    # and the deck's own front end finds the pair; with the behavioural tap 8 the line is scaled
+    # until its votes turn at the whole IP's pair. The warm start lies WARM_OFFSET codes above.
     if stage8:
-        fit.scale = settling.calibrate(setup, fit, corner, folder, centre)
         pair, segments = settling.front_end_threshold(setup, fit, corner, folder)
         preset_fine = settling.warm_start(pair)
         print(f"settling_threshold_pair = {pair[0]}")
         print(f"settling_threshold_ps = {settling.threshold_ps(segments, pair):.4g}")
+    elif ip_pair is not None:
+        before = fit.scale
+        fit.scale, turn = match_deck(setup, fit, corner, folder, ip_pair)
+        preset_fine = settling.warm_start(ip_pair)
+        print(f"settling_turn_ps = {turn:.4g}")
+        print(f"settling_scale_moved_pct = {100 * (fit.scale / before - 1):.4g}")
+    else:
+        preset_fine = min(centre + WARM_OFFSET, 63)
     setup.preset_fine = preset_fine
     print(f"settling_stage8 = {int(stage8)}")
     print(f"lock_coarse = {fit.coarse0}")
@@ -155,6 +199,8 @@ def main(stage8=False):
     print(f"fit_kv_per_v = {fit.kv_per_v:.4g}")
     print(f"fit_line_current_ma = {fit.current_a * 1e3:.4g}")
     print(f"fit_scale = {fit.scale:.6f}")
+    if ip_pair is not None:
+        print(f"ip_threshold_pair = {ip_pair[0]}")
     print(f"preset_fine = {preset_fine}")
     settle = settling.run(setup, fit, corner, folder)
     print(f"settling_locked = {int(settle.locked)}")
@@ -162,27 +208,14 @@ def main(stage8=False):
     print(f"settling_vreg_v = {settle.final['vreg']:.4g}")
     print(f"dither_span = {settle.dither_span}")
 
-    # Whole IP at each dither code and at the codes either side. The fit's runs at fine 0 and 63 of
-    # the lock band are the preset errors of each sign: the detector must vote early at the one
-    # and late at the other. The LSB is near 0.6 ps, finer than the behavioural line's fit to the
-    # transistors, so the transistors' own threshold may lie a code or two beside the settling
-    # run's dither; the codes either side find it, and the static phase error is taken there.
+    # Whole IP at each code the settling run held after LOCKED: any not run yet runs now. The fit's
+    # runs at fine 0 and 63 of the lock band are the preset errors of each sign: the detector must
+    # vote early at the one and late at the other.
     held = {fine: duration for (coarse, fine), duration in settle.codes.items() if coarse == fit.coarse0}
     fines = sorted(held) if held else [centre]
-    middle = fines[len(fines) // 2]
-    neighbours = [code for code in (fines[0] - 1, fines[-1] + 1) if 0 <= code <= 63]
-
-    ip_start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "ip_op",
-                                         guess=fit_start)
-    start = wholeip.presets(ip_start)
-    whole = wholeip.run(corner, FREQUENCY, fit.coarse0, [middle] + [f for f in fines if f != middle] + neighbours,
-                        start, folder, "ip0")
-    runs = dict(whole.runs)
-
-    # One more run where the threshold lies beyond the codes run, in the direction of the votes.
-    further = further_codes(runs) if threshold_pair(runs) is None else []
-    if further:
-        runs |= wholeip.run(corner, FREQUENCY, fit.coarse0, further, start, folder, "ip1").runs
+    missing = [fine for fine in fines if fine not in runs]
+    if missing:
+        runs |= wholeip.run(corner, FREQUENCY, fit.coarse0, missing, ip_presets, folder, "ip_held").runs
     for fine in sorted(runs):
         print(f"# whole IP at fine {fine}: tap 8 {runs[fine].phase_error_ps:+.2f} ps from one period, "
               f"early share {runs[fine].early_share:.2f}", file=sys.stderr)

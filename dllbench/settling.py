@@ -389,6 +389,48 @@ def threshold_ps(segments, pair):
     return 0.5 * (segments[pair[0]].phase_error_ps + segments[pair[1]].phase_error_ps)
 
 
+# The settling deck's detector sees a behavioural tap 8 and turns at another tap-8 error than the
+# whole IP's (B18), so without stage 8 on transistors the behavioural line is scaled until the
+# deck's votes turn at the whole IP's threshold pair: one front-end run at every MATCH_STEP codes
+# over MATCH_SPAN codes each side of the pair finds the error where the deck's votes turn, and
+# the scale moves the pair's middle there.
+MATCH_SPAN = 10
+MATCH_STEP = 2
+
+
+def match_codes(pair, span=MATCH_SPAN, step=MATCH_STEP):
+    """Fine codes of the matching run, every step codes from span below the pair to span above it."""
+    return [fine for fine in range(pair[0] - span, pair[0] + span + 1, step) if 0 <= fine <= 63]
+
+
+def deck_turn_ps(segments):
+    """Tap 8's error (ps) where the deck's votes turn from early to late, the mean of the errors at
+    the two codes run either side of the turn. None unless the votes turn once, early below."""
+    codes = sorted(segments)
+    votes = [segments[code].early_share > 0.5 for code in codes]
+    flips = [k for k in range(len(codes) - 1) if votes[k] != votes[k + 1]]
+    if len(flips) != 1 or not votes[flips[0]]:
+        return None
+    below, above = segments[codes[flips[0]]], segments[codes[flips[0] + 1]]
+    return 0.5 * (below.phase_error_ps + above.phase_error_ps)
+
+
+def scale_to_turn_at(segments, scale, period_ps, pair):
+    """The behavioural line's scale that puts the deck's tap-8 error midway between pair's codes at
+    the error where its votes turn. Tap 0 to tap 8 is all behavioural here, so its delay goes with
+    the scale; the delay midway is interpolated between the codes run."""
+    turn = deck_turn_ps(segments)
+    if turn is None:
+        shares = ", ".join(f"{fine}: {segments[fine].early_share:.2f}" for fine in sorted(segments))
+        raise ngspice.SimulationError(f"the settling deck's votes do not turn once from early to late (early shares {shares})")
+    codes = sorted(segments)
+    middle = 0.5 * (pair[0] + pair[1])
+    if not codes[0] <= middle <= codes[-1]:
+        raise measure.MeasureError(f"pair {pair} lies outside the codes run, {codes[0]} to {codes[-1]}")
+    delay = float(np.interp(middle, codes, [period_ps + segments[code].phase_error_ps for code in codes]))
+    return scale * (period_ps + turn) / delay
+
+
 def warm_start(pair, offset=WARM_OFFSET):
     """Preset fine code offset LSB above the first code that votes late, so the walk is offset codes."""
     return min(pair[1] + offset, 63)

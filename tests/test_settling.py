@@ -339,3 +339,51 @@ def test_harness_writes_a_row_every_lclk_cycle(tmp_path):
     # the vote alternates cycle by cycle, and the controller starts from its reset codes
     assert set(np.diff(trace["early"])) == {-1, 1}
     assert trace["state"][0] == 0 and trace["fine"][0] == 32 and trace["coarse"][0] == 16
+
+
+# the deck's detector moved onto the whole IP's threshold pair
+
+def test_match_codes_run_every_other_code_round_the_pair():
+    assert settling.match_codes((24, 25)) == list(range(14, 35, 2))
+    assert settling.match_codes((3, 4)) == [1, 3, 5, 7, 9, 11, 13]
+    assert settling.match_codes((60, 61))[-1] == 62
+
+
+def deck_segments(turn_ps, lsb_ps=0.5, zero_code=20, codes=range(10, 31, 2)):
+    """Deck segments whose tap-8 error rises lsb_ps a code from zero at zero_code, early below turn_ps."""
+    found = {}
+    for fine in codes:
+        error = lsb_ps * (fine - zero_code)
+        found[fine] = settling.Segment(fine, 200.0, 8.0, error, 1.0 if error < turn_ps else 0.0, 6)
+    return found
+
+
+def test_deck_turn_is_the_mean_error_either_side_of_the_turn():
+    # errors 1.0 and 2.0 ps at codes 22 and 24 either side of a turn at 1.6 ps
+    assert settling.deck_turn_ps(deck_segments(1.6)) == pytest.approx(1.5)
+    # any order of the codes
+    shuffled = dict(reversed(list(deck_segments(1.6).items())))
+    assert settling.deck_turn_ps(shuffled) == pytest.approx(1.5)
+    assert settling.deck_turn_ps(deck_segments(99.0)) is None
+    late_first = {fine: settling.Segment(fine, 200.0, 8.0, 0.0, 1.0 - seg.early_share, 6)
+                  for fine, seg in deck_segments(1.6).items()}
+    assert settling.deck_turn_ps(late_first) is None
+
+
+def test_scale_puts_the_deck_turn_midway_between_the_pair():
+    period = 1e12 / 4.8e9
+    segments = deck_segments(3.0)            # the deck turns near +3.0 ps, code 26
+    scale = settling.scale_to_turn_at(segments, 1.3, period, (23, 24))
+    turn = settling.deck_turn_ps(segments)
+    # midway between 23 and 24 the deck's delay is period + 0.5 * 3.5 ps; scaled, it reads period + turn
+    assert scale == pytest.approx(1.3 * (period + turn) / (period + 0.5 * 3.5))
+    # a pair above the deck's turn speeds the line up (a smaller scale), one below it slows it down
+    assert settling.scale_to_turn_at(segments, 1.3, period, (29, 30)) < 1.3 < settling.scale_to_turn_at(segments, 1.3, period, (15, 16))
+
+
+def test_scale_with_no_turn_or_a_pair_outside_the_run_fails():
+    period = 1e12 / 4.8e9
+    with pytest.raises(ngspice.SimulationError):
+        settling.scale_to_turn_at(deck_segments(99.0), 1.3, period, (20, 21))
+    with pytest.raises(measure.MeasureError):
+        settling.scale_to_turn_at(deck_segments(1.6), 1.3, period, (40, 41))
