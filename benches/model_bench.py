@@ -25,9 +25,6 @@ BBPD_SWEEP_PS = (-2.0, 8.0)
 COLD_CASES = {3.2: "cold_3g2", 4.0: "cold_4g0", 4.8: "cold_4g8"}
 
 # band search
-FIRST_BAND = 8
-FIRST_GUESS_PS = (196.0, 229.0)
-MAX_BAND_RUNS = 9
 PASSES = 3
 RERUN_PCT = 3.0
 MARGIN_PS = 25.0
@@ -71,7 +68,10 @@ def _bbpd_bench():
 
 
 class Bands:
-    """Both ends of each band run, with the clock near each end's delay as in lock."""
+    """Both ends of each band run, with the clock near each end's delay as in lock. The bands that
+    the search needs run in one regulated transient a pass, clocked first at the line's guesses for
+    the corner (line.first_guesses); a band whose ends land more than RERUN_PCT from their clocks,
+    or whose edges spread, runs again at its measured ends."""
 
     def __init__(self, corner, folder):
         self.corner = corner
@@ -79,6 +79,8 @@ class Bands:
         self.table = {}
         self.runs = {}
         self.last_op = None
+        self.guesses = line.first_guesses(corner.name)
+        self.passes = []
 
     def current(self, coarse, frequency):
         if not self.runs:
@@ -92,26 +94,72 @@ class Bands:
         self.last_op = start
         return start
 
-    def measure(self, coarse, guess):
-        current = self.current(coarse, 1e12 / guess[1])
-        measured, run, frequency = line.band_ends(coarse, guess, current, self.folder, self.operating_point, PASSES,
-                                                  RERUN_PCT, MARGIN_PS)
-        self.table[coarse] = measured
-        self.runs[coarse] = dict(run, frequency=frequency)
-        print(f"# band {coarse:2d}: {measured[0]:.2f} to {measured[1]:.2f} ps, vreg {run['vreg_v']:.4f} V, "
-              f"line {run['supply_a'] * 1e3:.3f} mA", file=sys.stderr)
+    def needed(self):
+        """Each frequency's search band and the next shorter one, on the measured ends where there
+        are some and the guesses elsewhere, less those measured. Band 0 alone where even band 0
+        falls short of a period."""
+        known = self.guesses | self.table
+        wanted = set()
+        for _, frequency in FREQUENCIES:
+            found = modelfit.search_band(known, 1e12 / frequency)
+            wanted |= {0} if found is None else {code for code in (found, found + 1) if code < 32}
+        return sorted(wanted - set(self.table))
+
+    def run_pass(self, bands, attempt):
+        """Fine 0 and fine 63 of each band, coarse rising, in one regulated transient. Each band's
+        fine 0 is held once more first: after a coarse step vbn and the line's delay take a few
+        periods to settle (at ff, band 1's fine 0 fell 6 ps over its first three edges after the
+        step from band 0), and the first band's extra setting also waits while vreg settles from its
+        operating point."""
+        settings = []
+        for coarse in bands:
+            short, long = self.guesses[coarse]
+            longest = long * 1.1 + MARGIN_PS
+            settings += [(coarse, 0, 1e12 / short, longest)] * 2 + [(coarse, 63, 1e12 / long, longest)]
+        folder = self.folder / f"pass_{attempt}"
+        first = bands[0]
+        start = self.operating_point(first, self.current(first, settings[0][2]), folder)
+        result = line.chained_run(settings, folder, start, name="bands")
+        self.passes.append((len(settings), result["stop"], result["cpu_s"]))
+        print(f"# bands pass {attempt}: bands {' '.join(map(str, bands))}, transient {result['stop'] * 1e9:.2f} ns, "
+              f"{result['cpu_s']:.0f} CPU s", file=sys.stderr)
+        guessed = dict(self.guesses)
+        measured_all = {}
+        for index, coarse in enumerate(bands):
+            short_index, long_index = 1 + 3 * index, 2 + 3 * index
+            measured = (result["delays_ps"][short_index], result["delays_ps"][long_index])
+            clocks = self.guesses[coarse]
+            measured_all[coarse] = measured
+            spread = max(result["spreads_ps"][short_index], result["spreads_ps"][long_index])
+            near = all(abs(delay - clock) <= RERUN_PCT / 100 * delay for delay, clock in zip(measured, clocks))
+            if near and spread <= line.SPREAD_LIMIT_PS:
+                self.table[coarse] = measured
+                self.runs[coarse] = {"supply_a": result["supply_a"][long_index], "vreg_v": result["vreg_v"][long_index],
+                                     "frequency": settings[long_index][2]}
+                print(f"# band {coarse:2d}: {measured[0]:.2f} to {measured[1]:.2f} ps, vreg "
+                      f"{result['vreg_v'][long_index]:.4f} V, line {result['supply_a'][long_index] * 1e3:.3f} mA",
+                      file=sys.stderr)
+            else:
+                self.guesses[coarse] = measured
+                print(f"# band {coarse:2d}: {measured[0]:.2f} to {measured[1]:.2f} ps at clocks of {clocks[0]:.2f} and "
+                      f"{clocks[1]:.2f} ps, edges spread {spread:.2f} ps: run again", file=sys.stderr)
+
+        # Bands not run yet take the ratio of measured to guessed ends at the nearest band run, so
+        # the guesses stay in order with the measured ends.
+        for coarse in set(self.guesses) - set(measured_all) - set(self.table):
+            nearest = min(measured_all, key=lambda code: abs(code - coarse))
+            self.guesses[coarse] = tuple(guessed[coarse][end] * measured_all[nearest][end] / guessed[nearest][end]
+                                         for end in (0, 1))
 
     def search(self):
-        """Each frequency's search band and the next shorter one, found from 1/D linear in the code."""
-        self.measure(FIRST_BAND, FIRST_GUESS_PS)
-        while True:
-            needed = sorted({code for _, frequency in FREQUENCIES
-                             for code in modelfit.bands_to_measure(self.table, 1e12 / frequency)})
-            if not needed:
+        for attempt in range(PASSES):
+            bands = self.needed()
+            if not bands:
                 return
-            if len(self.table) >= MAX_BAND_RUNS:
-                raise SimulationError(f"bands {needed} still needed after {len(self.table)} band runs")
-            self.measure(needed[0], modelfit.guess_ends(self.table, needed[0]))
+            self.run_pass(bands, attempt)
+        bands = self.needed()
+        if bands:
+            raise SimulationError(f"bands {bands} still not measured after {PASSES} passes")
 
 
 def vreg_slope(bands, coarse, folder):
