@@ -149,6 +149,14 @@ def match_deck(setup, fit, corner, folder, pair):
     the deck's votes turn."""
     period_ps = 1e12 / FREQUENCY
     segments = settling.run_front_end(setup, fit, corner, Path(folder) / "match", settling.match_codes(pair))
+    for attempt in range(settling.MATCH_EXTENSIONS):
+        more = settling.match_extension(segments) if settling.deck_turn_ps(segments) is None else []
+        if not more:
+            break
+        segments |= settling.run_front_end(setup, fit, corner, Path(folder) / f"match_{attempt + 1}", more)
+    for fine in sorted(segments):
+        print(f"# settling deck's front end at fine {fine}: tap 8 {segments[fine].phase_error_ps:+.2f} ps from one "
+              f"period, early share {segments[fine].early_share:.2f}", file=sys.stderr)
     return settling.scale_to_turn_at(segments, fit.scale, period_ps, pair), settling.deck_turn_ps(segments)
 
 
@@ -182,14 +190,18 @@ def main(stage8=False):
         preset_fine = settling.warm_start(pair)
         print(f"settling_threshold_pair = {pair[0]}")
         print(f"settling_threshold_ps = {settling.threshold_ps(segments, pair):.4g}")
-    elif ip_pair is not None:
-        before = fit.scale
-        fit.scale, turn = match_deck(setup, fit, corner, folder, ip_pair)
-        preset_fine = settling.warm_start(ip_pair)
-        print(f"settling_turn_ps = {turn:.4g}")
-        print(f"settling_scale_moved_pct = {100 * (fit.scale / before - 1):.4g}")
     else:
+        # Without a pair, or where the deck's votes never turn, the warm start lies above the fit's lock code.
         preset_fine = min(centre + WARM_OFFSET, 63)
+        if ip_pair is not None:
+            before = fit.scale
+            try:
+                fit.scale, turn = match_deck(setup, fit, corner, folder, ip_pair)
+                preset_fine = settling.warm_start(ip_pair)
+                print(f"settling_turn_ps = {turn:.4g}")
+                print(f"settling_scale_moved_pct = {100 * (fit.scale / before - 1):.4g}")
+            except (ngspice.SimulationError, measure.MeasureError) as error:
+                print(f"# settling deck not matched to the whole IP's pair: {error}", file=sys.stderr)
     setup.preset_fine = preset_fine
     print(f"settling_stage8 = {int(stage8)}")
     print(f"lock_coarse = {fit.coarse0}")

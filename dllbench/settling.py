@@ -403,6 +403,22 @@ def match_codes(pair, span=MATCH_SPAN, step=MATCH_STEP):
     return [fine for fine in range(pair[0] - span, pair[0] + span + 1, step) if 0 <= fine <= 63]
 
 
+MATCH_EXTENSIONS = 2
+
+
+def match_extension(segments, step=MATCH_STEP, span=MATCH_SPAN):
+    """Where every code run votes the same way, the next codes to run: every step codes for 2 * span
+    codes beyond the codes run, up where all vote early (the deck's turn lies at a longer delay),
+    down where all vote late. Empty where the votes differ or the codes reach the end of the bank."""
+    codes = sorted(segments)
+    votes = {segments[code].early_share > 0.5 for code in codes}
+    if votes == {True}:
+        return [fine for fine in range(codes[-1] + step, codes[-1] + 2 * span + 1, step) if fine <= 63]
+    if votes == {False}:
+        return [fine for fine in range(codes[0] - 2 * span, codes[0], step) if fine >= 0]
+    return []
+
+
 def deck_turn_ps(segments):
     """Tap 8's error (ps) where the deck's votes turn from early to late, the mean of the errors at
     the two codes run either side of the turn. None unless the votes turn once, early below."""

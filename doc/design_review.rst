@@ -207,6 +207,26 @@ These cases came up while the first cut of each block was designed. Each has a n
      - moderate
      - Open: the weights run holds the major carries for two settings; the controller's update and the jitter benches must allow for the settling.
      - pending: code-switch-settle
+   * - B22
+     - The line deck read tap 0 to tap 8 2.5 to 3.4 ps shorter than the whole IP at tt (196.76 / 227.70 against 199.26 / 231.35 ps, band 9, fine 0 / 63), because it left out the wire that dll_analog puts on taps 1 to 8; the spine's trunk and lanes made no difference.
+     - serious
+     - The line deck puts cwire on taps 1 to 8 and keeps one trunk buffer a tap for dll_spine, which moved no tap edge by more than 0.002 ps against dll_spine with the lanes' loads at tt, ss and ff (design runs). The line bench's guesses of the band ends follow.
+     - tests/test_tap_loads.py; doc/notes/line-deck-tap-wire.md
+   * - B23
+     - The whole-IP runs spent about 40% of their CPU on the spine's lanes, which draw power but do not reach back to the taps.
+     - moderate
+     - The whole-IP runs hang every trunk buffer with its trunk and only phase 1's lanes and loads, on sources of their own, and count their power eight times: tap 8 within 0.001 ps of the full deck at four codes, power 4.323 against 4.341 mW, 553 against 918 CPU s (design runs at tt).
+     - tests/test_tap_loads.py, tests/test_loop_measure.py; doc/notes/loop-whole-ip-spine.md
+   * - B24
+     - With the model bench's bands in one transient, band 1's fine 0 at ff fell 6 ps over its first three edges after the coarse step from band 0, so its edges spread 6.5 to 7.1 ps and it ran again at every pass.
+     - moderate
+     - Each band's fine 0 is held once more first, so the setting that follows the coarse step is not measured.
+     - tests/test_model_bands.py; model bench
+   * - B25
+     - A 2 ps maximum step moved the line's delay by 0.3 ps, sent the settling run back from TRACK to SEARCH, and made the whole IP slower to run.
+     - minor
+     - Every deck keeps its 1 ps maximum step.
+     - doc/notes/loop-max-step-2ps.md
 
 Review of the first transistor cut
 ----------------------------------

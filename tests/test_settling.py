@@ -387,3 +387,13 @@ def test_scale_with_no_turn_or_a_pair_outside_the_run_fails():
         settling.scale_to_turn_at(deck_segments(99.0), 1.3, period, (20, 21))
     with pytest.raises(measure.MeasureError):
         settling.scale_to_turn_at(deck_segments(1.6), 1.3, period, (40, 41))
+
+
+def test_match_extends_in_the_direction_of_the_votes():
+    early = deck_segments(99.0, codes=range(26, 47, 2))
+    assert settling.match_extension(early) == list(range(48, 64, 2))
+    late = deck_segments(-99.0, codes=range(26, 47, 2))
+    assert settling.match_extension(late) == list(range(6, 26, 2))
+    assert settling.match_extension(deck_segments(1.6)) == []
+    # at the end of the bank there is nothing more to run
+    assert settling.match_extension(deck_segments(99.0, codes=range(44, 64, 2))) == []

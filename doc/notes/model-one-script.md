@@ -15,3 +15,6 @@ The line deck that the fit now came from loads the taps lighter than the IP. It 
 
 ## Fix
 Not landed. The line deck must hang dll_spine with the lanes' loads and put cwire on taps 1 to 8, as the whole IP does (line-deck-loads on the pending list); the one script can then take its fit from the model part's runs. Both benches were also over their CPU budgets (720 and 4,200 CPU s a corner): the weights run (31 settings, about 23 ns) and the settling run set the cost. The script stays on its branch, and CI runs the two scripts as before.
+
+## Since
+The taps' wire was the missing load (doc/notes/line-deck-tap-wire.md): with it the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, so the gap above is gone. The script is still not rebuilt on today's benches. Its loop part would add the weights run (about 930 CPU s a corner in the design run above) and the BBPD sweep (about 330 CPU s) to a loop bench that already runs over its 4,200 CPU s budget, so it waits until the settling run costs less.
