@@ -2,6 +2,7 @@
 """Closed loop at one corner: the line fit, the settling run and the whole IP on transistors."""
 
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -154,10 +155,25 @@ def match_deck(setup, fit, corner, folder, pair):
         if not more:
             break
         segments |= settling.run_front_end(setup, fit, corner, Path(folder) / f"match_{attempt + 1}", more)
+    show_front_end(segments)
+    scale, turn = settling.scale_to_turn_at(segments, fit.scale, period_ps, pair), settling.deck_turn_ps(segments)
+
+    # Codes two apart place the turn within a code, so one run at every code round the pair, on the
+    # new scale, checks it and moves the scale once more where the deck turns beside the pair.
+    checked = settling.run_front_end(setup, replace(fit, scale=scale), corner, Path(folder) / "match_check",
+                                     settling.check_codes(pair))
+    show_front_end(checked)
+    found = settling.vote_turn(checked)
+    print(f"settling_check_pair = {found[0] if found else -1}")
+    if found != tuple(pair) and settling.deck_turn_ps(checked) is not None:
+        scale, turn = settling.scale_to_turn_at(checked, scale, period_ps, pair), settling.deck_turn_ps(checked)
+    return scale, turn
+
+
+def show_front_end(segments):
     for fine in sorted(segments):
         print(f"# settling deck's front end at fine {fine}: tap 8 {segments[fine].phase_error_ps:+.2f} ps from one "
               f"period, early share {segments[fine].early_share:.2f}", file=sys.stderr)
-    return settling.scale_to_turn_at(segments, fit.scale, period_ps, pair), settling.deck_turn_ps(segments)
 
 
 def main(stage8=False):

@@ -419,6 +419,11 @@ def match_extension(segments, step=MATCH_STEP, span=MATCH_SPAN):
     return []
 
 
+def check_codes(pair, around=2):
+    """Every code from around below the pair's lower code to around above its upper one."""
+    return [fine for fine in range(pair[0] - around, pair[1] + around + 1) if 0 <= fine <= 63]
+
+
 def deck_turn_ps(segments):
     """Tap 8's error (ps) where the deck's votes turn from early to late, the mean of the errors at
     the two codes run either side of the turn. None unless the votes turn once, early below."""

@@ -397,3 +397,19 @@ def test_match_extends_in_the_direction_of_the_votes():
     assert settling.match_extension(deck_segments(1.6)) == []
     # at the end of the bank there is nothing more to run
     assert settling.match_extension(deck_segments(99.0, codes=range(44, 64, 2))) == []
+
+
+def test_check_codes_run_every_code_round_the_pair():
+    assert settling.check_codes((24, 25)) == [22, 23, 24, 25, 26, 27]
+    assert settling.check_codes((0, 1)) == [0, 1, 2, 3]
+
+
+def test_a_check_one_code_low_moves_the_scale_onto_the_pair():
+    period = 1e12 / 4.8e9
+    # every code: the deck turns between 23 and 24, one code below the whole IP's 24/25
+    checked = deck_segments(1.75, codes=range(22, 28))
+    assert settling.vote_turn(checked) == (23, 24)
+    scale = settling.scale_to_turn_at(checked, 1.3, period, (24, 25))
+    # a smaller scale: the line must run faster for the deck to turn one code higher
+    assert scale < 1.3
+    assert scale == pytest.approx(1.3 * (period + 1.75) / (period + 2.25))
