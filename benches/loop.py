@@ -120,11 +120,13 @@ def further_codes(runs, count=2):
     return []
 
 
-# The whole IP's detector turns a few codes above the fit's lock code (its offset, and the fit's
-# bit weights taken as binary), so its first run holds IP_CODES codes from there up, the first of
-# them held while vreg settles and giving the power. Where every code votes the same way, up to
-# FURTHER_RUNS runs of FURTHER_COUNT codes more go on in the direction of the votes.
-IP_CODES = (4, 1, 2, 3, 5, 6, 7)
+# The whole IP's detector turns several codes above the fit's lock code (its offset of 1 to 2 ps,
+# and the fit's bit weights taken as binary): 6 and 7 codes above at tt, 8 and 9 at ss in design
+# runs. So its first run holds the codes IP_CODES above the fit's lock code, the first of them held
+# while vreg settles and giving the power; its error reads about 0.3 ps high, so it is the lowest,
+# away from the pair. Where every code votes the same way, up to FURTHER_RUNS runs of
+# FURTHER_COUNT codes more go on in the direction of the votes.
+IP_CODES = (4, 5, 6, 7, 8, 9, 10)
 FURTHER_RUNS = 2
 FURTHER_COUNT = 3
 

@@ -66,3 +66,8 @@ So the settling run alone, from reset to 20 ns after LOCKED, needs about 5,300 C
 ### With the FLD on tap 0
 The bench loopstage8 (`make loop-stage8`) runs the loop bench with this deck. A run at tt after the FLD moved to tap 0 and every tap took two buffer inputs (signoff sim, schematic) fitted band 9 with its lock code at fine 18, set the scale to 1.337 in two passes, and found the deck's votes turning between fine 20 and 21, with tap 8 +1.55 ps from one period there, where the model bench's BBPD sweep of the CI run of 89eda6c gave +1.57 ps and the whole IP of that run turned between fine 24 and 25 at +1.23 and +1.82 ps. The warm start was fine 27. The run was stopped once its settling run had begun, so its lock was not shown.
 
+
+### Attempt 4: the behavioural line scaled to the whole IP's pair
+The deck that CI runs keeps the behavioural tap 8, whose detector turns at another tap-8 error than the whole IP's. The loop bench now runs the whole IP first, at seven codes from one above the fit's lock code up (more in the votes' direction where they all agree), which gives the transistors' threshold pair before the settling run. A run of the deck's front end at every other code for ten codes each side of that pair (going on beyond them where every vote agrees) finds the error where the deck's votes turn, and the behavioural line's scale moves so that the deck's error midway between the pair's codes is that error. A second run at every code round the pair checks it and moves the scale once more where the deck still turns beside the pair. The warm start is 6 codes above the whole IP's pair.
+
+Design run at tt (signoff sim, schematic, before the check run was added): the whole IP turned between fine 24 (+1.23 ps, early) and 25 (+1.83 ps, late) as in CI, the deck's votes turned at +3.82 ps (codes two apart), and the scale moved by +0.62%. From the warm start at fine 31 the settling run walked one code an update to 23 and dithered on 23/24, one code below the whole IP's pair. The same deck run again by hand at every code from 22 to 27 on that scale turned between 23 (+3.03 ps) and 24 (+3.56 ps), at +3.29 ps, 168 CPU s; the check run now added takes that step and would move the scale to 1.3067 (from 1.3100), which puts the deck's turn between 24 and 25.
