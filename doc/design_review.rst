@@ -190,8 +190,8 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B18
      - At ss the settling run locked on fine 35/36 (coarse 9) while the whole IP read tap 8 +6.2 to +8.0 ps late at fines 34 to 37 with every BBPD vote late, and the loop bench ran out of its 120 minutes (CI, loop bench at ss). Read against the whole IP at the same codes, the behavioural line put tap 8 within about 1 ps of the transistors; the settling deck's BBPD turned near +6.2 ps at ss and +2.3 ps at tt, against +1.80 and +1.25 ps in the BBPD bench, because tap 8 came from the behavioural line with edges unlike a DCVSL tap's.
      - serious
-     - Open in CI. Attempt 3 (C2) puts the settling deck's threshold where the BBPD bench has it and locks at tt and ss in design runs, but costs about twice the settling run's budget (doc/notes/loop-settling-tap8-edges.md).
-     - tests/test_settling.py; pending: dll:spec:lock_corners, settling-stage8-cost
+     - Attempt 3 (C2) puts the settling deck's threshold where the BBPD bench has it and locks at tt and ss in design runs, but costs about twice the settling run's budget. Attempt 4 (C2), in CI: the behavioural line is scaled until the deck's votes turn at the whole IP's threshold pair, found first; the loop locked at tt, ss and ff in the CI run of 0b5c82b (doc/notes/loop-settling-tap8-edges.md). The deck's own detector still differs from the IP's; the scale stands in for it.
+     - loop bench (lock_corners); tests/test_settling.py; pending: settling-stage8-cost, settling-stop
    * - B19
      - The model's BBPD offset is its default -0.75 ps where the BBPD bench measures +1.25 ps at tt, so the model locks near the fit's centre and walks the whole 6-code warm start (220 ns) while the settling run starts within a code of its lock (86.7 ns): model_error_pct 153.8% (CI, loop bench at tt).
      - serious
@@ -358,13 +358,13 @@ The landed design and its benches were read again as at a design review, with CI
    * - C1
      - CI took 68 minutes and 364 CPU minutes for three row families (loop 48 to 62 CPU minutes a corner, line 42 to 46, model 19 to 20), with four benches, the flow and the faults still to come.
      - serious
-     - A CPU budget for every bench (loop 70, line 20, model 12 CPU minutes a corner). The line bench runs each pass as one regulated transient from one operating point, with the coarse code stepping inside it, and only the bands, carries and supply settings its rows read: 2,095 CPU s at tt against 4,277 s before (design runs, before the two-buffer tap loads of C3, which cost a line deck 64% more). The loop and model benches are still over their budgets (C9, D4). Open.
+     - A CPU budget for every bench (loop 70, line 20, model 12 CPU minutes a corner). The line bench runs each pass as one regulated transient from one operating point, with the coarse code stepping inside it, and only the bands, carries and supply settings its rows read, clocked first at the band ends of the last CI run. The model bench runs the bands it needs in one transient a pass (B24). The whole-IP runs hang the spine's trunk and only phase 1's lanes, counted eight times for power (B23), and the loop bench takes its lock band from the line's guesses with no search runs. CI run of 0b5c82b: 89 minutes; loop 4,749 to 5,271, line 1,958 to 3,070, model 1,504 to 1,811 CPU s a corner, all still over their budgets, the loop bench's settling run about 51 to 56 minutes of it. A 2 ps maximum step was tried and rejected (B25). Open.
      - every bench prints cpu_s; README CPU table
    * - C2
      - The settling deck's detector saw tap 8 from the behavioural line and turned at +6.2 ps at ss against +1.80 ps in the BBPD bench, so the settling run locked ten codes from the transistors' threshold.
      - serious
-     - Stage 8 of the settling deck on transistors on behavioural tap 7, loaded as in the line ("stage8" in the settling setup); the behavioural part's scale and the deck's own threshold pair from its front end at fixed codes; the warm start 6 LSB above the first code that votes late; the controller's trace written every lclk cycle. Design runs: the deck's threshold at +1.24 ps (tt) and +1.80 ps (ss) against +1.25 and +1.80 ps in the BBPD bench, LOCKED at 170.5 and 170.6 ns on the pairs 15/16 and 22/23. The run costs about 4,900 CPU s a corner against about 2,500 s, so CI keeps the behavioural tap 8 for now.
-     - tests/test_settling.py; doc/notes/loop-settling-tap8-edges.md; pending: dll:spec:lock_corners, dll:spec:static_phase_error, dll:spec:model_agreement, settling-stage8-cost
+     - Attempt 3: stage 8 of the settling deck on transistors on behavioural tap 7, loaded as in the line ("stage8" in the settling setup); design runs put the deck's threshold at +1.24 ps (tt) and +1.80 ps (ss) against +1.25 and +1.80 ps in the BBPD bench, but the run costs about 4,900 CPU s a corner, so it runs only by make loop-stage8. Attempt 4, in CI: the whole IP runs first and gives its threshold pair; a front-end run of the settling deck finds the error where the deck's votes turn, the behavioural line is scaled so the deck turns at the whole IP's pair, a run at every code round the pair checks it, and the warm start lies 6 codes above the pair. CI run of 0b5c82b: LOCKED at 170.5, 217.2 and 177.2 ns at tt, ss and ff, dither on the pair at tt, round it at ss and one code below at ff; lock_corners and static_phase_error met at every corner (1.42, 2.61 and 1.05 ps).
+     - loop bench (lock_corners, static_phase_error); tests/test_settling.py; doc/notes/loop-settling-tap8-edges.md; pending: dll:spec:model_agreement, settling-stop, settling-stage8-cost
    * - C3
      - The FLD, clocked by refc and sampling single-ended taps 1, 2 and 4, put its upper edge at D/T 1.46 to 1.61 and read "too short" above the window at ss and 4.8 GHz.
      - serious
@@ -398,8 +398,8 @@ The landed design and its benches were read again as at a design review, with CI
    * - C9
      - The model and loop benches were two scripts, and the model's fit took the bit weights as binary.
      - serious
-     - Attempted: one script whose model part measured the blocks once and whose loop part built its fit from them, with the weights in the model's fit. Its loop lost lock at tt in a design run, because the line deck loads the taps lighter than the IP and the fit came out about 4 ps fast. Not landed. Open.
-     - doc/notes/model-one-script.md; pending: model-bench, line-deck-loads
+     - Attempted: one script whose model part measured the blocks once and whose loop part built its fit from them, with the weights in the model's fit. Its loop lost lock at tt in a design run, because the line deck lacked the taps' wire and the fit came out about 4 ps fast. The wire is now on the line deck (B22), but the script's loop part would add about 1,260 CPU s a corner to a loop bench over its budget, so it is not rebuilt yet. Open.
+     - doc/notes/model-one-script.md, doc/notes/line-deck-tap-wire.md; pending: model-bench
    * - C10
      - The controller reaches LOCKED only while a code change reaches the BBPD's output within about 0.8 of an lclk cycle; at 1.6 ns of latency the sign test fails every attempt. The IP's path is about 0.3 of a cycle.
      - minor

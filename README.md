@@ -35,20 +35,20 @@ The settling deck can also hold stage 8 on transistors, driven by the behavioura
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 89eda6c (8 cores, 92 minutes), the first with the FLD on tap 0, the two-buffer tap loads and the fine bank's alternating LSB. It ended SIGNOFF FAIL on three rows that are not on the pending list. lock_time had no figure at ss, because the model bench's BBPD sweep ended just short of the detector's turn, which the heavier tap loads moved up (doc/notes/model-bbpd-sweep.md); the sweep was widened after it and the model bench rerun alone at ss (`signoff sim`, "rerun" below). lock_typical and power had no figure, because the loop bench ran out of time. Every other row that the run failed stands on the pending list. The loop bench reached its 90-minute limit at every corner in that run: at tt and ff in its second whole-IP run, at ss after a settling run that never locked. Its figures at tt and ff below come from the same bench code replayed on the decks and outputs that run left, with ngspice run again only where a deck had not finished (the second whole-IP run and the regulator's quick operating point of the fit), marked "CI and replay". The bench needs about 99 minutes at tt, so its limit is now 110. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 0b5c82b (8 cores, 89 minutes), the first with the taps' wire on the line deck, the spine's stand-in in the whole-IP runs and the settling deck matched to the whole IP's detector. It ended SIGNOFF FAIL only because lock_corners and static_phase_error, met at every corner, still stood on the pending list; both rows left it after the run, and nothing else changed but this README, the notes, the review table and the pending list. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.2 | 2.47 | 2.38 | 2.77 | CI, line bench | met |
-| range_high (GHz) | at least 4.8 | 7.43 | 6.56 | 8.32 | CI, line bench | met |
-| band_overlap (%) | at least 10 | 51.0 | 42.3 | 63.9 | CI, line bench | met |
-| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.30 | 0.80 | 2.10 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
-| lock_typical | 1 | 1 | | | CI and replay, loop bench | met (CI stopped the bench at 90 minutes; see below) |
-| lock_corners | 1 | 1 | no figure (the trace shows no LOCKED) | 0 | CI and replay, loop bench | not met at ss and ff |
-| static_phase_error (ps) | at most 4 | 1.53 | no figure | no figure | CI and replay, loop bench (whole IP at the threshold pair) | met at tt; open at ss and ff |
-| model_agreement (%) | at most 20 | 86.7 | no figure | 113.3 | CI and replay, loop bench (settling run and model) | not met |
-| lock_time (µs) | at most 2 | 0.908 | 0.748 | 0.715 | CI, model bench (model fitted to block runs, with the RTL); ss from the rerun | met |
-| power (mW) | at most 20 | 4.34 | | | CI and replay, loop bench (whole IP at the first code) | met |
+| range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.76 | CI, line bench | met |
+| range_high (GHz) | at least 4.8 | 7.25 | 6.41 | 8.19 | CI, line bench | met |
+| band_overlap (%) | at least 10 | 56.1 | 41.0 | 63.6 | CI, line bench | met |
+| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 1.86 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
+| lock_typical | 1 | 1 | | | CI, loop bench | met |
+| lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
+| static_phase_error (ps) | at most 4 | 1.42 | 2.61 | 1.05 | CI, loop bench (whole IP at its threshold pair) | met |
+| model_agreement (%) | at most 20 | 84.2 | 30.8 | 90.0 | CI, loop bench (settling run and model) | not met |
+| lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.758 | CI, model bench (model fitted to block runs, with the RTL) | met |
+| power (mW) | at most 20 | 4.31 | | | CI, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
 | logic_bench (failures) | 0 | 0 of 18 | | | CI, logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
 | every other row | | | | | | not built yet, see signoff/pending |
@@ -57,28 +57,31 @@ Other figures of the same CI run (4.8 GHz unless named):
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| fit: lock band, fitted lock fine code, LSB (ps) | 9, 18, 0.509 | 11 (the trace's coarse code; the stopped bench printed no fit) | 8, 23, 0.591 | CI and replay, loop bench |
-| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.599, 0.973, +0.12 | | 0.602, 1.245, +0.97 | CI and replay, loop bench |
-| settling run: warm start, dither codes, LOCKED after reset (ns) | fine 24, 26/27, 143.9 | fine 34, 49/50 at 220 ns, no LOCKED (sign test failed at 204 ns) | fine 29, 26/27, 143.9 | CI, loop bench (controller's trace) |
-| whole IP, tap 8 from one period (ps) by fine code, BBPD vote | 23: +0.85, 24: +1.23 early; 25: +1.82 to 28: +3.73 late | not run | 25: -3.41 to 30: -0.19, all early | CI and replay, loop bench |
-| transistors' threshold pair, shift from the dither (codes) | 24/25, -2 | | not found | CI and replay, loop bench |
-| settling time of the 6-LSB step: settling run / model (ns) | 100 / 186.7 | | 100 / 213.3 | CI and replay, loop bench |
-| whole IP: divider count, vreg (V), power (mW) | 8, 0.600, 4.34 | | 8, 0.601, 5.17 | CI and replay, loop bench |
-| vreg under the line at 3.2 / 4.8 GHz (V) | 0.601 / 0.600 | 0.604 / 0.604 | 0.606 / 0.603 | CI, line bench |
-| stage delays at 4.8 GHz, fine 32, stages 0 to 8 (ps), at the band whose middle lies nearest 208 ps | band 9: 19.49; 25.59, 26.57, 27.48, 25.08, 25.53, 26.60, 27.48, 25.13 | band 10: 18.94; 25.91, 26.40, 27.01, 25.61, 25.75, 26.41, 27.01, 25.63 | band 8: 19.81; 25.26, 26.50, 27.47, 24.18, 25.05, 26.34, 27.39, 24.02 | CI, line bench |
-| fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps) | band 1: 1.296, 1.299, 1.297 | 0.799, 0.773, 0.786 | band 0: 1.983, 2.103, 2.043 | CI, line bench |
-| model fit: BBPD offset / window (ps), regulator time constant (ns), vreg slope (1/V) | +1.57 / 0.52, 0.33, +0.77 | +1.98 / 0.76, 0.93, +0.01 | +1.13 / 0.69, 0.14, +1.57 | CI, model bench; ss from the rerun |
-| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.908 / 0.611 / 0.566 | 0.748 / 0.707 / 0.572 | 0.688 / 0.715 / 0.552 | CI, model bench (model); ss from the rerun |
+| fit: lock band, fitted lock fine code, LSB (ps) | 9, 18, 0.509 | 11, 28, 0.423 | 8, 23, 0.591 | CI, loop bench |
+| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.599, 0.973, +0.15 | 0.604, 0.809, -0.89 | 0.602, 1.245, +1.06 | CI, loop bench |
+| whole IP, tap 8 from one period (ps) by fine code; BBPD | 22: +0.28 to 24: +1.22 early; 25: +1.83 to 28: +3.73 late | 32: -0.00 to 36: +2.38 early; 37: +2.83, 38: +3.29 late | 27: -1.90 to 31: +0.51 early; 32: +1.59, 33: +2.38 late | CI, loop bench |
+| whole IP's threshold pair | 24/25 | 36/37 | 31/32 | CI, loop bench |
+| settling deck: error where its votes turn (ps), scale moved (%), pair of the check run | +3.29, +0.36, 23/24 | +7.13, +2.23, 36/37 | +1.00, -1.54, 32/33 | CI, loop bench |
+| settling run: warm start, dither codes, LOCKED after reset (ns) | fine 31, 24/25, 170.5 | fine 43, 36 to 38, 217.2 | fine 38, 30/31, 177.2 | CI, loop bench (controller's trace) |
+| settling time of the 6-LSB step: settling run / model (ns) | 126.7 / 233.3 | 173.3 / 226.7 | 133.3 / 253.3 | CI, loop bench |
+| whole IP: divider count, vreg (V), power (mW) | 8, 0.600, 4.31 | 8, 0.607, 3.82 | 8, 0.601, 5.13 | CI, loop bench |
+| vreg under the line at 3.2 / 4.8 GHz (V) | 0.599 / 0.597 | 0.609 / 0.602 | 0.607 / 0.601 | CI, line bench |
+| stage delays at 4.8 GHz, fine 32, stages 0 to 8 (ps), at the band whose middle lies nearest 208 ps | band 9: 19.41; 25.86, 26.95, 27.93, 25.60, 26.02, 27.15, 27.98, 25.85 | band 11: 18.21; 25.62, 26.22, 26.72, 25.50, 25.62, 26.20, 26.70, 25.51 | band 8: 19.67; 25.36, 26.82, 27.78, 24.59, 25.41, 26.86, 27.81, 24.65 | CI, line bench |
+| fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps) | band 2: 0.973, 1.056, 1.015 | band 2: 0.781, 0.789, 0.785 | band 0: 1.788, 1.862, 1.825 | CI, line bench |
+| model fit: BBPD offset / window (ps), regulator time constant (ns), vreg slope (1/V) | +1.57 / 0.52, 0.33, +0.81 | +1.98 / 0.76, 0.94, -0.15 | +1.13 / 0.69, 0.09, +1.69 | CI, model bench |
+| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.608 / 0.547 / 0.519 | 0.868 / 0.779 / 0.546 | 0.758 / 0.483 / 0.572 | CI, model bench (model) |
 | FLD window, lower and upper turn at 3.2 GHz (up / down) | 0.782 / 0.784, 1.298 / 1.316 | 0.778 / 0.761, 1.301 / 1.285 | 0.785 / 0.790, 1.304 / 1.326 | design runs, FLD bench |
 | FLD window, lower and upper turn at 4.8 GHz (up / down) | 0.777 / 0.761, 1.277 / 1.264 | 0.765 / 0.746, 1.271 / 1.235 | 0.785 / 0.769, 1.283 / 1.300 | design runs, FLD bench |
 
-The fine bank's one-fin LSB now sits on outp in the even stages and on outn in the odd ones, so the two edges of tap 8 step within a few hundredths of a ps of each other at every carry (band 1 at tt: 0.91, 0.74, 0.90, 0.89, 1.01 and 1.30 ps on the rising edge, 0.83, 0.96, 0.81, 0.93, 1.06 and 1.30 ps on the falling edge), where one edge used to take nearly the whole LSB (2.36 ps on the falling edge at tt). The ff miss is band 0's 31 to 32 carry on both edges, the MSB running about 1.2 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11). The 31 to 32 carry settles by about 0.2 ps during its second setting, so that figure carries that much uncertainty (doc/notes/line-fine-edges.md).
+The loop now locks at every corner in CI. The whole IP runs first, at seven codes above the fit's lock code, and its votes turned inside those codes at all three corners. The settling deck's own detector, on a behavioural tap 8, turned where its tap 8 read +3.29 ps at tt, +7.13 ps at ss and +1.00 ps at ff, against about +1.5, +2.6 and +1.05 ps for the whole IP, and its behavioural line, fitted with binary bit weights, puts those errors at other codes than the whole IP, so the line was scaled (by +0.36, +2.23 and -1.54%) until the deck's votes turned at the whole IP's pair; the check run at every code found the deck on the pair at ss and one code beside it at tt and ff, where the scale moved once more. The settling runs then dithered on the whole IP's pair at tt, over 36 to 38 round the pair 36/37 at ss, and on 30/31, one code below the pair 31/32, at ff. At ss LOCKED came at 217.2 ns, 2.8 ns before the run's 220 ns bound, so that run shows no dither period after LOCKED (settling-stop on the pending list). The model still takes 1.3 to 1.9 times as long to settle as the settling run, because it dithers over more codes on the fit's binary bit weights (B19, model_agreement).
 
-The FLD is now clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 through the same buffers. In design runs of the FLD bench both turns of each edge lie within 0.1 of the table's 0.8 and 4/3 at 3.2 and 4.8 GHz at every corner, and every point inside the window reads "window" in both directions. Both edges sit a little low, because the samplers need about 3 ps (tt) to 5 ps (ss) of setup on a rising D, and the tightest case is the upper turn at ss and 4.8 GHz on the way down, 1.235 against a bound of 1.233. The line reaches 4/3 T at 3.2 GHz at no corner, so that edge comes from source-driven taps at coarse 0 and shows the detector, not a state the IP can reach (doc/notes/fld-tap0-clock.md). Every tap now carries two buffer inputs, which lengthens each stage by about 1 ps: stage 0 and stage 1 grew 1.13 and 1.28 ps against 0.38 to 1.39 ps for stages 2 to 8 (line deck design run at tt, coarse 8, fine 32), so neither is slowed against the others. The four-stage pattern of the stage delays (C8) is unchanged: the worst of stages 1 to 8 sits 1.3 ps (tt), 0.8 ps (ss) and 1.8 ps (ff) from their mean.
+The taps' wire was the load that the line deck lacked: with cwire on taps 1 to 8 as in dll_analog, the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, and one trunk buffer a tap stands in for dll_spine to within 0.002 ps on every tap edge at tt, ss and ff (design runs, doc/notes/line-deck-tap-wire.md). The line's delays now read about 1.3% longer, so the range ends moved down by about that much (7.43 to 7.25 GHz at tt) and band 1's fine 0 at tt lies just beyond 3.2 GHz, making band 2 the slowest lock band there, whose smaller steps bring fine_step at tt from 1.30 to 1.06 ps. The ff miss is still band 0's 31 to 32 carry, the MSB about 1 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11).
 
-The settling deck's detector sees tap 8 from the behavioural line in CI, and turns late against the BBPD bench (B18). With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and the settling runs locked at 170.5 and 170.6 ns on the pairs where the deck's votes turn (15/16 at tt, 22/23 at ss; design runs before the FLD moved to tap 0). Each settling run cost about 4,900 CPU s against the 2,500 s the loop bench can give it, so that deck stays out of CI. A `make loop-stage8` run at tt with the tap buffers found the deck's threshold between fine 20 and 21 at +1.55 ps (the model bench's BBPD sweep in CI: +1.57 ps) and was stopped once its settling run had begun. The one script for the model and the loop (C9) was built and run at tt, but its loop fitted the line deck, whose taps are loaded lighter than the IP's (about 4 ps at band 8), and lost lock, so it was not landed (doc/notes/model-one-script.md).
+The FLD is clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 through the same buffers. In design runs of the FLD bench (before the taps' wire) both turns of each edge lie within 0.1 of the table's 0.8 and 4/3 at 3.2 and 4.8 GHz at every corner, and every point inside the window reads "window" in both directions; the tightest case is the upper turn at ss and 4.8 GHz on the way down, 1.235 against a bound of 1.233. The line reaches 4/3 T at 3.2 GHz at no corner, so that edge comes from source-driven taps at coarse 0 (doc/notes/fld-tap0-clock.md). The four-stage pattern of the stage delays (C8) is unchanged: the worst of stages 1 to 8 sits 1.3 ps (tt), 0.7 ps (ss) and 1.7 ps (ff) from their mean (CI).
 
-The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band measured at tt, ss and ff, with the band ends in bands.csv) are made by doc/plots/make_plots.py from the settling.txt and line bench logs of the CI run of eb9df88, before the tap buffers.
+With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the settling deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and its settling runs locked at 170.5 and 170.6 ns (design runs before the FLD moved to tap 0), but each cost about 4,900 CPU s, so CI runs the matched behavioural deck. The one script for the model and the loop (C9) is not rebuilt: the line deck it fitted on now carries the taps' wire, but its loop part would add about 1,260 CPU s a corner to a loop bench over its budget (doc/notes/model-one-script.md).
+
+The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band measured at tt, ss and ff, with the band ends in bands.csv) are made by doc/plots/make_plots.py from the settling.txt and line bench logs of the CI run of eb9df88, before the tap buffers and the taps' wire.
 
 ## CPU
 
@@ -86,13 +89,13 @@ CPU seconds of each bench in the CI run, one core a bench-corner run, against th
 
 | bench | tt | ss | ff | budget (CPU s a corner) |
 |---|---|---|---|---|
-| loop | stopped at 90 minutes; about 99 minutes in all | stopped at 90 minutes | stopped at 90 minutes; about 99 minutes in all | 4,200 |
-| line | 2,595 | 4,240 | 2,297 | 1,200 |
-| model | 2,365 | 2,446 (rerun) | 2,631 | 720 |
-| logic | 28.4 | | | 120 |
-| fld (design runs) | 2,261 | 2,857 | 3,344 | |
+| loop | 4,749 | 5,271 | 5,096 | 4,200 |
+| line | 1,958 | 2,033 | 3,070 | 1,200 |
+| model | 1,504 | 1,616 | 1,811 | 720 |
+| logic | 17.6 | | | 120 |
+| fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | |
 
-CI took 92 minutes on 8 cores, against the plan's 75 for today's rows (bench-cpu on the pending list). The loop bench's cost is set by its settling run (about 60 CPU minutes at tt for 164 ns, the behavioural line and the transistor blocks at about 22 CPU s a simulated ns) and its whole-IP runs (about 20 CPU minutes). The line bench now runs one regulated transient a pass at about 40 CPU s a simulated ns; its carries (31 settings of about 1 ns) take about half, and at tt and ss a second pass re-ran the bands whose first clocks, guessed from the line before the tap buffers, landed more than 3% from their delays. The two-buffer tap loads cost a line deck 64% more CPU (143 against 87 s for one deck at tt). The model bench spends about half its time on the band ends.
+CI took 89 minutes on 8 cores (5,356 s from start to end), against the plan's 75 for today's rows (bench-cpu on the pending list); the loop bench at ss sets it. By the times of its runs' logs the loop bench spent 51 to 56 minutes a corner on its settling run, 17 to 19 on the fit and the first whole-IP run, and 8 to 12 on the settling deck's matching runs. The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its length by the controller: 37 ns of APB writes before START, one update every 6.7 ns through the 6-code walk, eight reversals and the sign test, and 20 ns after LOCKED, 190 to 220 ns in all. The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The line bench's single pass at tt and ss took about 33 CPU s a simulated ns; at ff bands 0 and 1 spread after their coarse steps and a second pass ran them and the carries again (1,207 s). The model bench now runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its regulator step and BBPD sweep take about 430 s each.
 
 ## Layout of the repository
 
@@ -113,7 +116,7 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 100 minutes at tt |
+| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 80 minutes at tt |
 | `make loop-stage8` | the same with stage 8 of the settling deck on transistors, about twice the CPU; it holds no row, so only this target runs it |
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |

@@ -71,3 +71,13 @@ The bench loopstage8 (`make loop-stage8`) runs the loop bench with this deck. A 
 The deck that CI runs keeps the behavioural tap 8, whose detector turns at another tap-8 error than the whole IP's. The loop bench now runs the whole IP first, at seven codes from one above the fit's lock code up (more in the votes' direction where they all agree), which gives the transistors' threshold pair before the settling run. A run of the deck's front end at every other code for ten codes each side of that pair (going on beyond them where every vote agrees) finds the error where the deck's votes turn, and the behavioural line's scale moves so that the deck's error midway between the pair's codes is that error. A second run at every code round the pair checks it and moves the scale once more where the deck still turns beside the pair. The warm start is 6 codes above the whole IP's pair.
 
 Design run at tt (signoff sim, schematic, before the check run was added): the whole IP turned between fine 24 (+1.23 ps, early) and 25 (+1.83 ps, late) as in CI, the deck's votes turned at +3.82 ps (codes two apart), and the scale moved by +0.62%. From the warm start at fine 31 the settling run walked one code an update to 23 and dithered on 23/24, one code below the whole IP's pair. The same deck run again by hand at every code from 22 to 27 on that scale turned between 23 (+3.03 ps) and 24 (+3.56 ps), at +3.29 ps, 168 CPU s; the check run now added takes that step and would move the scale to 1.3067 (from 1.3100), which puts the deck's turn between 24 and 25.
+
+CI run of 0b5c82b (loop bench with the check run, schematic, 4.8 GHz):
+
+| corner | whole IP's pair, tap 8 there (ps) | deck's turn (ps) | scale moved | check run's pair | warm start | dither | LOCKED | static phase error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 24/25, +1.22 / +1.83 | +3.29 | +0.36% | 23/24 | 31 | 24/25 | 170.5 ns | 1.42 ps |
+| ss | 36/37, +2.38 / +2.83 | +7.13 | +2.23% | 36/37 | 43 | 36 to 38 | 217.2 ns | 2.61 ps |
+| ff | 31/32, +0.51 / +1.59 | +1.00 | -1.54% | 32/33 | 38 | 30/31 | 177.2 ns | 1.05 ps |
+
+At ss the matching run's first codes (26 to 46) all voted early and it went on at 48 to 62, where the votes turned between 48 and 50. The loop locked at every corner, so lock_corners and static_phase_error left the pending list. The deck's own turn still lies 0 to 4.5 ps from the whole IP's, so the scale, not the deck's detector, puts the settling run on the IP's pair; the check run's one-code moves at tt and ff show how far the two-code steps of the first run place it. At ss the loop dithered over three codes before its eight reversals, and LOCKED came 2.8 ns before the run's 220 ns bound (settling-stop on the pending list). The matching runs took about 8 minutes at tt and ff and 12 at ss, where the extension ran.
