@@ -73,7 +73,7 @@ Other figures of the same CI run (4.8 GHz unless named):
 | FLD window, lower and upper turn at 3.2 GHz (up / down) | 0.782 / 0.784, 1.298 / 1.316 | 0.778 / 0.761, 1.301 / 1.285 | 0.785 / 0.790, 1.304 / 1.326 | design runs, FLD bench |
 | FLD window, lower and upper turn at 4.8 GHz (up / down) | 0.777 / 0.761, 1.277 / 1.264 | 0.765 / 0.746, 1.271 / 1.235 | 0.785 / 0.769, 1.283 / 1.300 | design runs, FLD bench |
 
-The loop now locks at every corner in CI. The whole IP runs first, at seven codes above the fit's lock code, and its votes turned inside those codes at all three corners. The settling deck's own detector, on a behavioural tap 8, turned where its tap 8 read +3.29 ps at tt, +7.13 ps at ss and +1.00 ps at ff, against about +1.5, +2.6 and +1.05 ps for the whole IP, and its behavioural line, fitted with binary bit weights, puts those errors at other codes than the whole IP, so the line was scaled (by +0.36, +2.23 and -1.54%) until the deck's votes turned at the whole IP's pair; the check run at every code found the deck on the pair at ss and one code beside it at tt and ff, where the scale moved once more. The settling runs then dithered on the whole IP's pair at tt, over 36 to 38 round the pair 36/37 at ss, and on 30/31, one code below the pair 31/32, at ff. At ss LOCKED came at 217.2 ns, 2.8 ns before the run's 220 ns bound, so that run shows no dither period after LOCKED (settling-stop on the pending list). The model still takes 1.3 to 1.9 times as long to settle as the settling run, because it dithers over more codes on the fit's binary bit weights (B19, model_agreement).
+The loop now locks at every corner in CI. The whole IP runs first, at seven codes above the fit's lock code, and its votes turned inside those codes at all three corners. The settling deck's own detector, on a behavioural tap 8, turned where its tap 8 read +3.29 ps at tt, +7.13 ps at ss and +1.00 ps at ff, against about +1.5, +2.6 and +1.05 ps for the whole IP, and its behavioural line, fitted with binary bit weights, puts those errors at other codes than the whole IP, so the line was scaled (by +0.36, +2.23 and -1.54%) until the deck's votes turned at the whole IP's pair; the check run at every code found the deck on the pair at ss and one code beside it at tt and ff, where the scale moved once more. The settling runs then dithered on the whole IP's pair at tt, over 36 to 38 round the pair 36/37 at ss, and on 30/31, one code below the pair 31/32, at ff. At ss LOCKED came at 217.2 ns, 2.8 ns before the run's 220 ns bound, so that run shows no dither period after LOCKED (settling-stop on the pending list). The model still takes 1.3 to 1.9 times as long to settle as the settling run: its line is the fit's straight line from the whole IP's fine 0 to fine 63, with the bit weights taken as binary, which puts its lock point 3, 2 to 3 and 6 to 7 codes below the whole IP's pair at tt, ss and ff, so from the same warm start it walks further and then dithers over three codes (the model's traces in that run; B19, C9, model_agreement).
 
 The taps' wire was the load that the line deck lacked: with cwire on taps 1 to 8 as in dll_analog, the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, and one trunk buffer a tap stands in for dll_spine to within 0.002 ps on every tap edge at tt, ss and ff (design runs, doc/notes/line-deck-tap-wire.md). The line's delays now read about 1.3% longer, so the range ends moved down by about that much (7.43 to 7.25 GHz at tt) and band 1's fine 0 at tt lies just beyond 3.2 GHz, making band 2 the slowest lock band there, whose smaller steps bring fine_step at tt from 1.30 to 1.06 ps. The ff miss is still band 0's 31 to 32 carry, the MSB about 1 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11).
 
