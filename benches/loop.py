@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from dllbench import line, measure, ngspice, regulator, settling, wholeip  # noqa: E402
+from dllbench import line, measure, modelfit, ngspice, regulator, settling, wholeip  # noqa: E402
 from dllbench.behaviour import LineFit, line_netlist  # noqa: E402
 from model.compare import CompareError, model_error_pct, run_warm_start, settling_time_ns, trace_from_settling  # noqa: E402
 from model.fit import params_from_lock_band  # noqa: E402
@@ -22,7 +22,7 @@ SLOPE_STEP = 0.03
 
 def lock_band(ends, period_ps):
     """The band whose fine-32 delay, between its ends {coarse: (fine 0, fine 63)} in ps, lies nearest one period."""
-    return min(ends, key=lambda code: abs(ends[code][0] + 32 / 63 * (ends[code][1] - ends[code][0]) - period_ps))
+    return min(ends, key=lambda code: abs(modelfit.middle_ps(ends[code]) - period_ps))
 
 
 def fit_line(corner, folder):
@@ -93,31 +93,14 @@ def bracket(runs, fines):
 
 
 def threshold_pair(runs):
-    """The two adjacent codes between which the transistors' detector turns from early to late.
-
-    None unless every code below the pair votes early and every code above it late, so a
-    detector that votes the same way everywhere, or flips more than once, gives no pair."""
-    codes = sorted(runs)
-    votes = [runs[code].early_share > 0.5 for code in codes]
-    flips = [k for k in range(len(codes) - 1) if votes[k] != votes[k + 1]]
-    if len(flips) != 1:
-        return None
-    k = flips[0]
-    if not votes[k] or codes[k + 1] - codes[k] != 1:
-        return None
-    return codes[k], codes[k + 1]
+    """The two adjacent codes between which the transistors' detector turns from early to late:
+    None unless every code below the pair votes early and every code above it late."""
+    return settling.vote_turn(runs)
 
 
 def further_codes(runs, count=2):
-    """Where every code run votes the same way, the next codes in the direction the loop would
-    move: up where all vote early (tap 8 early wants more delay), down where all vote late."""
-    codes = sorted(runs)
-    votes = {runs[code].early_share > 0.5 for code in codes}
-    if votes == {True}:
-        return [code for code in range(codes[-1] + 1, codes[-1] + 1 + count) if code <= 63]
-    if votes == {False}:
-        return [code for code in range(codes[0] - count, codes[0]) if code >= 0]
-    return []
+    """Where every code run votes the same way, the next count codes in the direction the loop would move."""
+    return settling.codes_beyond(runs, 1, count)
 
 
 # The whole IP's detector turns several codes above the fit's lock code (its offset of 1 to 2 ps,

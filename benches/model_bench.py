@@ -80,7 +80,6 @@ class Bands:
         self.runs = {}
         self.last_op = None
         self.guesses = line.first_guesses(corner.name)
-        self.passes = []
 
     def current(self, coarse, frequency):
         if not self.runs:
@@ -99,11 +98,8 @@ class Bands:
         are some and the guesses elsewhere, less those measured. Band 0 alone where even band 0
         falls short of a period."""
         known = self.guesses | self.table
-        wanted = set()
-        for _, frequency in FREQUENCIES:
-            found = modelfit.search_band(known, 1e12 / frequency)
-            wanted |= {0} if found is None else {code for code in (found, found + 1) if code < 32}
-        return sorted(wanted - set(self.table))
+        return sorted({code for _, frequency in FREQUENCIES
+                       for code in modelfit.bands_to_measure(known, 1e12 / frequency, measured=self.table)})
 
     def run_pass(self, bands, attempt):
         """Fine 0 and fine 63 of each band, coarse rising, in one regulated transient. Each band's
@@ -111,22 +107,23 @@ class Bands:
         periods to settle (at ff, band 1's fine 0 fell 6 ps over its first three edges after the
         step from band 0), and the first band's extra setting also waits while vreg settles from its
         operating point."""
-        settings = []
+        settings, ends = [], {}
         for coarse in bands:
             short, long = self.guesses[coarse]
             longest = long * 1.1 + MARGIN_PS
-            settings += [(coarse, 0, 1e12 / short, longest)] * 2 + [(coarse, 63, 1e12 / long, longest)]
+            settings += [(coarse, 0, 1e12 / short, longest)] * 2
+            ends[coarse] = (len(settings) - 1, len(settings))
+            settings.append((coarse, 63, 1e12 / long, longest))
         folder = self.folder / f"pass_{attempt}"
         first = bands[0]
         start = self.operating_point(first, self.current(first, settings[0][2]), folder)
         result = line.chained_run(settings, folder, start, name="bands")
-        self.passes.append((len(settings), result["stop"], result["cpu_s"]))
         print(f"# bands pass {attempt}: bands {' '.join(map(str, bands))}, transient {result['stop'] * 1e9:.2f} ns, "
               f"{result['cpu_s']:.0f} CPU s", file=sys.stderr)
         guessed = dict(self.guesses)
         measured_all = {}
-        for index, coarse in enumerate(bands):
-            short_index, long_index = 1 + 3 * index, 2 + 3 * index
+        for coarse in bands:
+            short_index, long_index = ends[coarse]
             measured = (result["delays_ps"][short_index], result["delays_ps"][long_index])
             clocks = self.guesses[coarse]
             measured_all[coarse] = measured

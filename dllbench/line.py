@@ -364,29 +364,6 @@ def line_delays(codes, frequency_hz, folder, with_ldo=None, spread_limit_ps=SPRE
             "runs": supply, "bias": bias}
 
 
-def band_ends(coarse, guess_ps, current_a, folder, operating_point, passes=3, rerun_pct=3.0, margin_ps=25.0):
-    """Fine 0 and fine 63 of one band with the regulator in, each with the clock at its own delay as in lock.
-
-    guess_ps is the pair of delays to clock the first pass at and current_a the line's current for
-    the regulator's operating point, which operating_point(coarse, current_a, folder) gives. A pass
-    whose delays land more than rerun_pct from the periods it ran at, or whose edges spread, runs
-    again at the measured delays and current. Returns the delays, the last pass's run record and
-    its clock at fine 63."""
-    for attempt in range(passes):
-        frequencies = [1e12 / delay for delay in guess_ps]
-        band = Path(folder) / f"band_{coarse}_{attempt}"
-        start = operating_point(coarse, current_a, band)
-        result = line_delays([(coarse, 0), (coarse, 2 ** FINE_BITS - 1)], frequencies, band,
-                             longest_ps=max(guess_ps) * 1.1 + margin_ps, spread_limit_ps=None, start={coarse: start})
-        measured = tuple(result["delays_ps"])
-        near = all(abs(delay - period) <= rerun_pct / 100 * delay for delay, period in zip(measured, guess_ps))
-        if near and max(result["spreads_ps"]) <= SPREAD_LIMIT_PS:
-            return measured, dict(result["runs"][coarse], tail_a=result["bias"][coarse]["tail_a"]), frequencies[-1]
-        guess_ps, current_a = measured, result["runs"][coarse]["supply_a"]
-    raise SimulationError(f"band {coarse} did not settle in {passes} passes: {measured} ps, "
-                          f"edges spread {max(result['spreads_ps']):.2f} ps")
-
-
 def lock_bands(evaluate, lo_ps, hi_ps, count=32):
     """Both ends of band 0, band count - 1 and every band that meets [lo_ps, hi_ps].
 

@@ -90,23 +90,15 @@ def search_band(table, period_ps):
     return max(reaching) if reaching else None
 
 
-def bands_to_measure(table, period_ps):
+def bands_to_measure(table, period_ps, measured=None):
     """Bands still to run for this period: the search's band and the next shorter one, or band 0
-    when even band 0 is predicted short of the period."""
+    when even band 0 is predicted short of the period, less those measured (by default the table's
+    own codes; a table of guesses names the measured ones apart)."""
+    measured = table if measured is None else measured
     found = search_band(table, period_ps)
     if found is None:
-        return [] if 0 in table else [0]
-    return [code for code in (found, found + 1) if code < COARSE_CODES and code not in table]
-
-
-def guess_ends(table, coarse):
-    """Fine 0 and fine 63 of an unmeasured band, for the clock of its first run."""
-    table = check_table(table)
-    _code(coarse)
-    guess = tuple(1.0 / _inverse(table, coarse, which) for which in (lambda ends: ends[0], lambda ends: ends[1]))
-    if not 0 < guess[0] < guess[1]:
-        raise measure.MeasureError(f"band {coarse}: guessed ends {guess} ps")
-    return guess
+        return [] if 0 in measured else [0]
+    return [code for code in (found, found + 1) if code < COARSE_CODES and code not in measured]
 
 
 def vreg_slope_per_v(nominal_ps, lowered_ps, step_v):

@@ -356,15 +356,25 @@ THRESHOLD_BELOW = 2
 THRESHOLD_ABOVE = 6
 
 
-def vote_turn(segments):
-    """The two adjacent codes between which the votes turn from early to late, or None unless every
-    code below votes early and every code above votes late."""
+def _turn(segments):
+    """The codes run in order and the index of the one turn from early to late after it, or None
+    unless the votes turn once, early below."""
     codes = sorted(segments)
     votes = [segments[code].early_share > 0.5 for code in codes]
     flips = [k for k in range(len(codes) - 1) if votes[k] != votes[k + 1]]
-    if len(flips) != 1 or not votes[flips[0]] or codes[flips[0] + 1] - codes[flips[0]] != 1:
+    if len(flips) != 1 or not votes[flips[0]]:
         return None
-    return codes[flips[0]], codes[flips[0] + 1]
+    return codes, flips[0]
+
+
+def vote_turn(segments):
+    """The two adjacent codes between which the votes turn from early to late, or None unless every
+    code below votes early and every code above votes late."""
+    found = _turn(segments)
+    if found is None or found[0][found[1] + 1] - found[0][found[1]] != 1:
+        return None
+    codes, k = found
+    return codes[k], codes[k + 1]
 
 
 def front_end_threshold(setup, fit, corner, folder, below=THRESHOLD_BELOW, above=THRESHOLD_ABOVE):
@@ -406,17 +416,23 @@ def match_codes(pair, span=MATCH_SPAN, step=MATCH_STEP):
 MATCH_EXTENSIONS = 2
 
 
-def match_extension(segments, step=MATCH_STEP, span=MATCH_SPAN):
-    """Where every code run votes the same way, the next codes to run: every step codes for 2 * span
-    codes beyond the codes run, up where all vote early (the deck's turn lies at a longer delay),
-    down where all vote late. Empty where the votes differ or the codes reach the end of the bank."""
+def codes_beyond(segments, step, count):
+    """Where every code run votes the same way, count codes step apart beyond the codes run in the
+    direction the loop would move: up where all vote early (tap 8 early wants more delay), down where
+    all vote late. Empty where the votes differ; codes past the bank's ends are left out."""
     codes = sorted(segments)
     votes = {segments[code].early_share > 0.5 for code in codes}
     if votes == {True}:
-        return [fine for fine in range(codes[-1] + step, codes[-1] + 2 * span + 1, step) if fine <= 63]
+        return [fine for fine in (codes[-1] + step * k for k in range(1, count + 1)) if fine <= 63]
     if votes == {False}:
-        return [fine for fine in range(codes[0] - 2 * span, codes[0], step) if fine >= 0]
+        return [fine for fine in (codes[0] - step * k for k in range(count, 0, -1)) if fine >= 0]
     return []
+
+
+def match_extension(segments, step=MATCH_STEP, span=MATCH_SPAN):
+    """The matching run's next codes where every vote agrees: every step codes for 2 * span codes
+    beyond those run."""
+    return codes_beyond(segments, step, 2 * span // step)
 
 
 def check_codes(pair, around=2):
@@ -427,13 +443,11 @@ def check_codes(pair, around=2):
 def deck_turn_ps(segments):
     """Tap 8's error (ps) where the deck's votes turn from early to late, the mean of the errors at
     the two codes run either side of the turn. None unless the votes turn once, early below."""
-    codes = sorted(segments)
-    votes = [segments[code].early_share > 0.5 for code in codes]
-    flips = [k for k in range(len(codes) - 1) if votes[k] != votes[k + 1]]
-    if len(flips) != 1 or not votes[flips[0]]:
+    found = _turn(segments)
+    if found is None:
         return None
-    below, above = segments[codes[flips[0]]], segments[codes[flips[0] + 1]]
-    return 0.5 * (below.phase_error_ps + above.phase_error_ps)
+    codes, k = found
+    return 0.5 * (segments[codes[k]].phase_error_ps + segments[codes[k + 1]].phase_error_ps)
 
 
 def scale_to_turn_at(segments, scale, period_ps, pair):

@@ -20,11 +20,15 @@ LANE_SUPPLY = "i(v.xana.xspine.vlanes)"
 LOAD_SUPPLY = "i(vloads)"
 SAVED = ["v(xana.t0p)", "v(xana.t0n)", "v(xana.refc)", "v(xana.t8p)", "v(xana.t8n)", "v(early)", "v(lclk)",
          "v(xana.vreg)", "i(vdd)"]
-SAVED_STAND_IN = SAVED + [LANE_SUPPLY, LOAD_SUPPLY]
 
 
 def assemblies(full_spine=False):
     return ["spice/dll_line.sp", SPINE_FULL if full_spine else SPINE_STAND_IN, "spice/dll_analog.sp"]
+
+
+def saved_vectors(full_spine=False):
+    """What a whole-IP deck writes: with the stand-in, the lanes' and lane loads' sources too."""
+    return SAVED if full_spine else SAVED + [LANE_SUPPLY, LOAD_SUPPLY]
 
 
 def clock_inputs(vdd, period, start=0.2e-9, edge=15e-12):
@@ -54,8 +58,9 @@ def schedule(count, first=4.2e-9, each=2.5e-9):
     return starts, first + each * (count - 1)
 
 
-def deck(vdd, frequency, coarse, fines, presets, step=1e-12, saved=SAVED_STAND_IN, full_spine=False):
+def deck(vdd, frequency, coarse, fines, presets, step=1e-12, saved=None, full_spine=False):
     period = 1 / frequency
+    saved = saved_vectors(full_spine) if saved is None else saved
     starts, stop = schedule(len(fines))
     text = ["* whole IP, started in lock, stepping the fine code", *ngspice.header_lines(),
             *(f".include '{ROOT / name}'" for name in assemblies(full_spine)),
@@ -172,7 +177,7 @@ def run(corner, frequency, coarse, fines, start, folder, name="ip"):
     target = Path(folder) / name
     target.mkdir(parents=True, exist_ok=True)
     currents = regulator.line_current_vectors(ngspice.netlist_text(), "xana.xldo")
-    saved = SAVED_STAND_IN + currents
+    saved = saved_vectors() + currents
     text, starts, stop = deck(corner.vdd, frequency, coarse, fines, start, saved=saved)
     ngspice.run_deck(text, "ip", target)
     data = ngspice.read_wrdata(target / "ip.txt", saved)

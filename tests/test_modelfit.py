@@ -61,12 +61,14 @@ def test_band_zero_short_of_the_period():
     assert modelfit.bands_to_measure(_table([4, 6]), 400.0) == [0]
 
 
-def test_guess_ends_follow_the_reciprocal():
+def test_bands_to_measure_leaves_out_the_measured_codes_of_a_table_of_guesses():
     table = _table([0, 8])
-    short, long = modelfit.guess_ends(table, 4)
-    full = _table([4])[4]
-    assert short == pytest.approx(full[0], rel=0.01)
-    assert long == pytest.approx(full[1], rel=0.01)
+    needed = modelfit.bands_to_measure(table, 250.0)
+    assert needed and modelfit.bands_to_measure(table, 250.0, measured={}) == needed
+    assert modelfit.bands_to_measure(table, 250.0, measured={needed[0]: table.get(needed[0])}) == needed[1:]
+    # band 0 falls short of 400 ps: it is needed until it is measured
+    assert modelfit.bands_to_measure(table, 400.0, measured={}) == [0]
+    assert modelfit.bands_to_measure(table, 400.0, measured={0: table[0]}) == []
 
 
 @pytest.mark.parametrize("table", [
