@@ -1,39 +1,383 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner: the line fit, the settling run and the whole IP on transistors."""
+"""The model and loop benches, one script: `loop.py model` and `loop.py loop [--stage8]`.
 
+As `model` it measures the blocks at one corner (the lock bands' ends at 3.2, 4.0 and 4.8 GHz, the
+bit weights of the 4.8 GHz search band, the vreg slope, the regulator's step and the BBPD's offset
+and window), fits the model and runs the RTL's cold starts on it: model.lock_time_us.
+
+As `loop` it measures only what the loop reads (the 4.8 GHz lock band's ends and bit weights with
+the same band run, the vreg slope and the line current), builds the settling run's behavioural line
+from them, takes the BBPD's offset where the whole IP's detector turns, and runs the settling run,
+the whole IP on transistors and the model on the same warm start: loop.*. No block is measured twice
+in one run."""
+
+import os
+import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
-from dllbench import line, measure, modelfit, ngspice, regulator, settling, wholeip  # noqa: E402
+import logic_bench  # noqa: E402
+from dllbench import bbpd, line, measure, modelfit, ngspice, regulator, settling, wholeip  # noqa: E402
 from dllbench.behaviour import LineFit, line_netlist  # noqa: E402
+from dllbench.ngspice import SimulationError  # noqa: E402
 from model.compare import CompareError, model_error_pct, run_warm_start, settling_time_ns, trace_from_settling  # noqa: E402
-from model.fit import params_from_lock_band  # noqa: E402
+from model.fit import fit_params, params_from_lock_band  # noqa: E402
 
 FREQUENCY = 4.8e9
 WARM_OFFSET = settling.WARM_OFFSET
+
+# ---------------------------------------------------------------- model part
+
+FREQUENCIES = (("4g8", 4.8e9), ("4g0", 4.0e9), ("3g2", 3.2e9))
+BBPD_FREQUENCIES = (("4g8", 4.8e9),)
+# The sources' skew reaches the taps about 2.6 ps lower, and the detector keeps its last decision over
+# a window of up to 0.8 ps, so the sweep runs well past the thresholds (+1.6 ps at tt and +2.0 ps at ss
+# with two tap buffers on every tap). Up to 5 ps it ended just short of the upper turn at ss.
+BBPD_SWEEP_PS = (-2.0, 8.0)
+COLD_CASES = {3.2: "cold_3g2", 4.0: "cold_4g0", 4.8: "cold_4g8"}
+
+# band search
+PASSES = 3
+RERUN_PCT = 3.0
+MARGIN_PS = 25.0
+LINE_CURRENT_GUESS_A = 0.75e-3
+
+# vreg slope, with vreg from a source (both parts)
 SOURCE_VREG = 0.6
 SLOPE_STEP = 0.03
 
+# Regulator step: vref steps by VREF_STEP after the line has run for STEP_SETTLE past the first
+# setting's wait. The line's first wavefront kicks vreg, which at ss was still recovering 2 ns in,
+# and the time constant at ss came to 0.93 ns, so the record runs 8 ns past the step.
+VREF_STEP = 0.02
+STEP_SETTLE = 2.5e-9
+STEP_RECORD = 8e-9
+
+
+class Parts:
+    """CPU seconds of each part of the bench, ngspice and Icarus included."""
+
+    def __init__(self):
+        self.spent = {}
+        self._mark = self.total()
+
+    @staticmethod
+    def total():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def close(self, name):
+        now = self.total()
+        self.spent[name] = self.spent.get(name, 0.0) + now - self._mark
+        self._mark = now
+
+
+def _bbpd_bench():
+    """The BBPD bench's deck, benches/bbpd.py."""
+    import bbpd as bench
+    return bench
+
+
+class Bands:
+    """Both ends of each band run, with the clock near each end's delay as in lock. The bands that
+    the search needs run in one regulated transient a pass, clocked first at the line's guesses for
+    the corner (line.first_guesses); a band whose ends land more than RERUN_PCT from their clocks,
+    or whose edges spread, runs again at its measured ends."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = folder
+        self.table = {}
+        self.runs = {}
+        self.last_op = None
+        self.guesses = line.first_guesses(corner.name)
+
+    def current(self, coarse, frequency):
+        if not self.runs:
+            return LINE_CURRENT_GUESS_A * frequency / 4.8e9
+        nearest = min(self.runs, key=lambda code: abs(code - coarse))
+        drawn, at = self.runs[nearest]["supply_a"], self.runs[nearest]["frequency"]
+        return drawn * frequency / at
+
+    def operating_point(self, coarse, current, folder):
+        start = regulator.operating_point(self.corner, coarse, current, folder, guess=self.last_op)
+        self.last_op = start
+        return start
+
+    def needed(self):
+        """Each frequency's search band and the next shorter one, on the measured ends where there
+        are some and the guesses elsewhere, less those measured. Band 0 alone where even band 0
+        falls short of a period."""
+        known = self.guesses | self.table
+        return sorted({code for _, frequency in FREQUENCIES
+                       for code in modelfit.bands_to_measure(known, 1e12 / frequency, measured=self.table)})
+
+    def run_pass(self, bands, attempt):
+        """Fine 0 and fine 63 of each band, coarse rising, in one regulated transient. Each band's
+        fine 0 is held once more first: after a coarse step vbn and the line's delay take a few
+        periods to settle (at ff, band 1's fine 0 fell 6 ps over its first three edges after the
+        step from band 0), and the first band's extra setting also waits while vreg settles from its
+        operating point."""
+        settings, ends = [], {}
+        for coarse in bands:
+            short, long = self.guesses[coarse]
+            longest = long * 1.1 + MARGIN_PS
+            settings += [(coarse, 0, 1e12 / short, longest)] * 2
+            ends[coarse] = (len(settings) - 1, len(settings))
+            settings.append((coarse, 63, 1e12 / long, longest))
+        folder = self.folder / f"pass_{attempt}"
+        first = bands[0]
+        start = self.operating_point(first, self.current(first, settings[0][2]), folder)
+        result = line.chained_run(settings, folder, start, name="bands")
+        print(f"# bands pass {attempt}: bands {' '.join(map(str, bands))}, transient {result['stop'] * 1e9:.2f} ns, "
+              f"{result['cpu_s']:.0f} CPU s", file=sys.stderr)
+        guessed = dict(self.guesses)
+        measured_all = {}
+        for coarse in bands:
+            short_index, long_index = ends[coarse]
+            measured = (result["delays_ps"][short_index], result["delays_ps"][long_index])
+            clocks = self.guesses[coarse]
+            measured_all[coarse] = measured
+            spread = max(result["spreads_ps"][short_index], result["spreads_ps"][long_index])
+            near = all(abs(delay - clock) <= RERUN_PCT / 100 * delay for delay, clock in zip(measured, clocks))
+            if near and spread <= line.SPREAD_LIMIT_PS:
+                self.table[coarse] = measured
+                self.runs[coarse] = {"supply_a": result["supply_a"][long_index], "vreg_v": result["vreg_v"][long_index],
+                                     "frequency": settings[long_index][2]}
+                print(f"# band {coarse:2d}: {measured[0]:.2f} to {measured[1]:.2f} ps, vreg "
+                      f"{result['vreg_v'][long_index]:.4f} V, line {result['supply_a'][long_index] * 1e3:.3f} mA",
+                      file=sys.stderr)
+            else:
+                self.guesses[coarse] = measured
+                print(f"# band {coarse:2d}: {measured[0]:.2f} to {measured[1]:.2f} ps at clocks of {clocks[0]:.2f} and "
+                      f"{clocks[1]:.2f} ps, edges spread {spread:.2f} ps: run again", file=sys.stderr)
+
+        # Bands not run yet take the ratio of measured to guessed ends at the nearest band run, so
+        # the guesses stay in order with the measured ends.
+        for coarse in set(self.guesses) - set(measured_all) - set(self.table):
+            nearest = min(measured_all, key=lambda code: abs(code - coarse))
+            self.guesses[coarse] = tuple(guessed[coarse][end] * measured_all[nearest][end] / guessed[nearest][end]
+                                         for end in (0, 1))
+
+    def search(self):
+        for attempt in range(PASSES):
+            bands = self.needed()
+            if not bands:
+                return
+            self.run_pass(bands, attempt)
+        bands = self.needed()
+        if bands:
+            raise SimulationError(f"bands {bands} still not measured after {PASSES} passes")
+
+
+def vreg_slope(bands, coarse, folder):
+    """Relative slope of the band's fine-32 delay against vreg, with vreg from a source."""
+    frequency = 1e12 / modelfit.middle_ps(bands.table[coarse])
+    longest = modelfit.middle_ps(bands.table[coarse]) * 1.2 + MARGIN_PS
+    delays = []
+    for name, vreg in (("slope_nominal", SOURCE_VREG), ("slope_lowered", SOURCE_VREG - SLOPE_STEP)):
+        run = line.line_delays([(coarse, modelfit.MIDDLE)], frequency, folder / name, with_ldo=False,
+                               longest_ps=longest, vreg_v=vreg)
+        delays.append(run["delays_ps"][0])
+    print(f"# band {coarse} fine {modelfit.MIDDLE} from a source: {delays[0]:.2f} ps at {SOURCE_VREG} V, "
+          f"{delays[1]:.2f} ps at {SOURCE_VREG - SLOPE_STEP:.2f} V", file=sys.stderr)
+    return modelfit.vreg_slope_per_v(delays[0], delays[1], SLOPE_STEP)
+
+
+def regulator_step(bands, coarse, folder):
+    """vreg's time constant after a step on vref, the line running at the band's fine 32.
+
+    A fine code step moves the line and the replica branch together and barely reaches the OTA,
+    so vreg hardly moves. A vref step moves the model's target itself, which is what ldo_tau_ns
+    delays, so the bench steps vref instead."""
+    period = 1e-12 * modelfit.middle_ps(bands.table[coarse])
+    start = bands.operating_point(coarse, bands.current(coarse, 1 / period), folder)
+    bias = line.dac_bias([coarse], folder)[coarse]
+    longest = STEP_SETTLE + STEP_RECORD - line.SWITCH_SETTLE - 1.6 * period
+    text, _, stop = line.line_deck(coarse, [modelfit.MIDDLE], [period], bias, True, longest, start=start)
+    step_at = line.START + line.FIRST_SETTLE_REGULATED + STEP_SETTLE
+    source = "vref vref vss 0.6"
+    if text.count(source) != 1:
+        raise SimulationError(f"the line deck has {text.count(source)} lines '{source}'")
+    stepped = f"vref vref vss pwl(0 0.6 {step_at:.5e} 0.6 {step_at + line.EDGE:.5e} {0.6 + VREF_STEP:.6g})"
+    ngspice.run_deck(text.replace(source, stepped), "vref_step", folder)
+    data = ngspice.read_wrdata(folder / "line.dat", ["v(t0p)", "v(t0n)", "v(vreg)"])
+    rises = measure.diff_crossings(data["time"], data["v(t0p)"], data["v(t0n)"], "rise")
+    rises = rises[rises >= line.START]
+    tau, change = modelfit.regulator_tau_ns(data["time"], data["v(vreg)"], rises, step_at, VREF_STEP)
+    print(f"# band {coarse} fine {modelfit.MIDDLE}: vreg moved {change * 1e3:+.2f} mV for {VREF_STEP * 1e3:+.0f} mV "
+          f"on vref, time constant {tau:.3f} ns, record {(stop - step_at) * 1e9:.2f} ns", file=sys.stderr)
+    return tau
+
+
+def bbpd_threshold(bands, coarse, label, frequency, folder):
+    """The BBPD bench's sweep with its taps on this band's stages at fine 32."""
+    bench = _bbpd_bench()
+    bench.COARSE, bench.FINE = coarse, modelfit.MIDDLE
+    period = 1 / frequency
+    skews = bbpd.sweep(*BBPD_SWEEP_PS)
+    start = bands.operating_point(coarse, bands.current(coarse, frequency), folder / "op")
+    text, saved, warm = bench.deck(bands.corner, period, skews, start)
+    ngspice.run_deck(text, "bbpd", folder)
+    data = bbpd.read(folder, saved)
+    skews_found, decisions = bbpd.votes(data["time"], data["v(t0p)"], data["v(t0n)"], data["v(t8p)"], data["v(t8n)"],
+                                        data["v(bbclk)"], data["v(early)"], bands.corner.vdd, period,
+                                        bbpd.cycle_starts(period, len(skews), warm))
+    offset, window = modelfit.bbpd_offset_window(skews_found * 1e12, decisions, bbpd.STEP_PS)
+    print(f"# bbpd at {label}, band {coarse}: threshold {offset:+.3f} ps, window {window:.3f} ps", file=sys.stderr)
+    return offset, window
+
+
+def cold_starts(params, folder):
+    """The logic bench's cold starts on the fit. The simulator's own output goes to a log, so that
+    none of its lines reads as a figure."""
+    folder.mkdir(parents=True, exist_ok=True)
+    log = folder / "logic.log"
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = os.dup(1), os.dup(2)
+    with open(log, "w") as sink:
+        os.dup2(sink.fileno(), 1)
+        os.dup2(sink.fileno(), 2)
+        try:
+            results = logic_bench.run(folder / "logic", list(COLD_CASES.values()), params)
+        finally:
+            sys.stdout.flush()
+            sys.stderr.flush()
+            os.dup2(saved[0], 1)
+            os.dup2(saved[1], 2)
+            os.close(saved[0])
+            os.close(saved[1])
+    return results
+
+
+def model_main():
+    corner = ngspice.corner()
+    folder = Path(corner.folder).resolve() / "model"
+    parts = Parts()
+
+    # lock bands on the regulator
+    bands = Bands(corner, folder / "bands")
+    bands.search()
+    searched = {label: modelfit.search_band(bands.table, 1e12 / frequency) for label, frequency in FREQUENCIES}
+    if None in searched.values():
+        raise SimulationError(f"no band reaches the period at {[label for label, code in searched.items() if code is None]}")
+    vreg = float(np.mean([run["vreg_v"] for run in bands.runs.values()]))
+    parts.close("bands")
+
+    slope = vreg_slope(bands, searched["4g0"], folder / "slope")
+    parts.close("slope")
+
+    tau = regulator_step(bands, searched["4g8"], folder / "vref_step")
+    parts.close("regulator")
+
+    found = {label: bbpd_threshold(bands, searched[label], label, frequency, folder / f"bbpd_{label}")
+             for label, frequency in BBPD_FREQUENCIES}
+    offset, window = found["4g8"]
+    parts.close("bbpd")
+
+    # bit weights of the 4.8 GHz search band; the other bands take their shape
+    weighed = searched["4g8"]
+    run = band_run(corner, weighed, bands.table[weighed], bands.current(weighed, FREQUENCY), folder / "weights",
+                   guess=bands.last_op)
+    parts.close("weights")
+
+    measured = modelfit.measurements(bands.table, vreg, {searched["4g0"]: slope}, offset, window, tau,
+                                     weights={weighed: run["weights_ps"]})
+    try:
+        params = fit_params(measured)
+    except ValueError as error:
+        raise measure.MeasureError(f"the fit failed: {error}") from None
+
+    for coarse in sorted(bands.table):
+        ngspice.print_figure(f"band{coarse}_fine0_ps", bands.table[coarse][0])
+        ngspice.print_figure(f"band{coarse}_fine63_ps", bands.table[coarse][1])
+    for label, code in searched.items():
+        ngspice.print_figure(f"search_band_{label}", code)
+    for bit, weight in enumerate(run["weights_ps"]):
+        ngspice.print_figure(f"band{weighed}_bit{bit}_ps", weight)
+    ngspice.print_figure("vreg_v", params.vreg0_v)
+    ngspice.print_figure("kv_per_v", slope)
+    ngspice.print_figure("ldo_tau_ns", params.ldo_tau_ns)
+    for label, (threshold, width) in found.items():
+        ngspice.print_figure(f"bbpd_threshold_{label}_ps", threshold)
+        ngspice.print_figure(f"bbpd_window_{label}_ps", width)
+    ngspice.print_figure("bbpd_offset_ps", params.bbpd_offset_ps)
+    ngspice.print_figure("bbpd_window_ps", params.bbpd_window_ps)
+
+    # cold starts of the RTL on the fit
+    results = cold_starts(params, folder)
+    parts.close("logic")
+    times = modelfit.lock_times(results.figures, logic_bench.COLD_STARTS_GHZ)
+    for ghz, name in COLD_CASES.items():
+        if ghz in times:
+            ngspice.print_figure(f"lock_time_{name[5:]}_us", times[ghz])
+        else:
+            print(f"# {name}: no lock on the fit ({'FAIL' if not results.passed[name] else 'no figure'})", file=sys.stderr)
+    failed = [name for name in COLD_CASES.values() if not results.passed[name]]
+    ngspice.print_figure("cold_failures", len(failed))
+    if len(times) == len(COLD_CASES):
+        ngspice.print_figure("lock_time_us", logic_bench.worst_lock_time(times))
+    else:
+        print("lock_time_us left out: a cold start did not lock on the fit", file=sys.stderr)
+
+    for name, seconds in parts.spent.items():
+        ngspice.print_figure(f"{name}_cpu_s", seconds)
+    ngspice.print_figure("cpu_s", Parts.total())
+
+
+
+# ---------------------------------------------------------------- loop part
 
 def lock_band(ends, period_ps):
     """The band whose fine-32 delay, between its ends {coarse: (fine 0, fine 63)} in ps, lies nearest one period."""
     return min(ends, key=lambda code: abs(modelfit.middle_ps(ends[code]) - period_ps))
 
 
+def band_run(corner, coarse, ends, current, folder, guess=None):
+    """Fine 0, each single bit and fine 63 of one band in one regulated transient, started from the
+    regulator's loaded operating point, each setting clocked near its own delay as in lock (between
+    the band's ends (fine 0, fine 63) in ps, measured or guessed). Returns the last delay of fine 0
+    and fine 63, the bit weights, the mean vreg and line current over the settings after the first,
+    and the operating point."""
+    short, long = (float(end) for end in ends)
+    codes = modelfit.BAND_RUN_CODES
+    longest = long * 1.1 + MARGIN_PS
+    settings = [(coarse, fine, 1e12 / (short + fine / modelfit.TOP * (long - short)), longest) for fine in codes]
+    folder = Path(folder)
+    start = regulator.operating_point(corner, coarse, current, folder / "op", guess=guess)
+    result = line.chained_run(settings, folder, start, name="band")
+    spread = max(result["spreads_ps"][1:])
+    if spread > line.SPREAD_LIMIT_PS:
+        raise SimulationError(f"band {coarse}: the edges of a setting spread {spread:.2f} ps")
+    last = dict(zip(codes, result["delays_ps"]))
+    weights = modelfit.bit_weights(codes, result["delays_ps"])
+    print(f"# band {coarse} run: fine 0 {last[0]:.2f} ps, fine 63 {last[modelfit.TOP]:.2f} ps, bits "
+          f"{' '.join(f'{weight:.3f}' for weight in weights)} ps (sum {sum(weights):.2f}), transient "
+          f"{result['stop'] * 1e9:.2f} ns, {result['cpu_s']:.0f} CPU s", file=sys.stderr)
+    return {"fine0_ps": last[0], "fine63_ps": last[modelfit.TOP], "weights_ps": weights,
+            "vreg_v": float(np.mean(result["vreg_v"][1:])), "supply_a": float(np.mean(result["supply_a"][1:])),
+            "start": start}
+
+
 def fit_line(corner, folder):
     """Lock band, fine bit weights, slope against vreg and supply current of the transistor line at 4.8 GHz.
 
     The lock band comes from the line's guesses for the corner (the line bench's band ends in CI),
-    the band step, the slope and the current from runs with vreg from a source. The delays are then
-    measured with the regulator in, started from its loaded operating point, so the behavioural line
-    sits where the transistors lock, at the vreg the regulator gives."""
+    the band step, the slope and a first current from runs with vreg from a source. Fine 0, each bit
+    and fine 63 are then measured with the regulator in, started from its loaded operating point
+    (band_run, the model part's measurement), so the behavioural line sits where the transistors
+    lock, at the vreg the regulator gives, with the bank's own bit weights."""
     period_ps = 1e12 / FREQUENCY
-    coarse = lock_band(line.first_guesses(corner.name), period_ps)
+    guesses = line.first_guesses(corner.name)
+    coarse = lock_band(guesses, period_ps)
 
     # band step, current and slope against vreg, with vreg from a source
     neighbour = coarse + 1 if coarse < 31 else coarse - 1
@@ -46,20 +390,14 @@ def fit_line(corner, folder):
                                vreg_v=SOURCE_VREG - SLOPE_STEP)["delays_ps"][0]
     kv = (lowered / middle_source - 1) / -SLOPE_STEP
 
-    # Fine 0 and 63 of the lock band on the whole IP, regulator in, so the fit sees the taps, the
-    # spine and the regulator exactly as the transistor runs will, and gives the line's current.
-    start = regulator.operating_point(corner, coarse, current, Path(folder) / "fit_op")
-    whole = wholeip.run(corner, FREQUENCY, coarse, [0, 63], wholeip.presets(start), folder, "fit_ip")
-    d0, d63 = (period_ps + whole.runs[fine].phase_error_ps for fine in (0, 63))
-    vreg0 = float(np.mean([whole.runs[fine].vreg_v for fine in (0, 63)]))
-    drawn = float(np.mean([whole.runs[fine].line_a for fine in (0, 63)]))
-    lsb = (d63 - d0) / 63
-    weights = [lsb * (1 << j) for j in range(6)]
-    fit = LineFit(coarse0=coarse, d0_ps=d0, weights_ps=weights, band_step_ps=band_step, vreg0=vreg0, kv_per_v=kv,
-                  current_a=drawn)
-    print(f"fit_fine0_early_share = {whole.runs[0].early_share:.3f}")
-    print(f"fit_fine63_early_share = {whole.runs[63].early_share:.3f}")
-    return fit, whole.runs, start
+    run = band_run(corner, coarse, guesses[coarse], current, Path(folder) / "fit_band")
+    fit = LineFit(coarse0=coarse, d0_ps=run["fine0_ps"], weights_ps=run["weights_ps"], band_step_ps=band_step,
+                  vreg0=run["vreg_v"], kv_per_v=kv, current_a=run["supply_a"])
+    print(f"fit_fine63_ps = {run['fine63_ps']:.5g}")
+    print(f"fit_weights_sum_ps = {sum(run['weights_ps']):.4g}")
+    for bit, weight in enumerate(run["weights_ps"]):
+        print(f"fit_bit{bit}_ps = {weight:.4g}")
+    return fit, run["start"]
 
 
 def lock_fine(fit, period_ps):
@@ -103,13 +441,14 @@ def further_codes(runs, count=2):
     return settling.codes_beyond(runs, 1, count)
 
 
-# The whole IP's detector turns several codes above the fit's lock code (its offset of 1 to 2 ps,
-# and the fit's bit weights taken as binary): 6 and 7 codes above at tt, 8 and 9 at ss in design
-# runs. So its first run holds the codes IP_CODES above the fit's lock code, the first of them held
-# while vreg settles and giving the power; its error reads about 0.3 ps high, so it is the lowest,
-# away from the pair. Where every code votes the same way, up to FURTHER_RUNS runs of
-# FURTHER_COUNT codes more go on in the direction of the votes.
-IP_CODES = (4, 5, 6, 7, 8, 9, 10)
+# The whole IP's detector turns above the fit's lock code by its offset: 1.4, 2.6 and 1.1 ps at tt,
+# ss and ff in CI (static_phase_error), 3, 6 and 2 codes of the fitted LSB. The fit now carries the
+# bank's own bit weights from the line deck, which reads within 0.3 ps of the whole IP (B22), so the
+# first run holds the codes IP_CODES above the fit's lock code, the first of them held while vreg
+# settles and giving the power; its error reads about 0.3 ps high, so it is the lowest, away from
+# the pair. Its lowest and highest codes are the preset errors of each sign. Where every code votes
+# the same way, up to FURTHER_RUNS runs of FURTHER_COUNT codes more go on in the direction of the votes.
+IP_CODES = (1, 2, 3, 4, 5, 6, 7, 8)
 FURTHER_RUNS = 2
 FURTHER_COUNT = 3
 
@@ -161,13 +500,13 @@ def show_front_end(segments):
               f"period, early share {segments[fine].early_share:.2f}", file=sys.stderr)
 
 
-def main(stage8=False):
+def loop_main(stage8=False):
     corner = ngspice.corner()
     folder = corner.folder
     period_ps = 1e12 / FREQUENCY
 
     # line fit at this corner
-    fit, fit_runs, fit_start = fit_line(corner, folder)
+    fit, fit_start = fit_line(corner, folder)
     centre = lock_fine(fit, period_ps)
     start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "settling_op",
                                       guess=fit_start)
@@ -221,9 +560,9 @@ def main(stage8=False):
     print(f"settling_vreg_v = {settle.final['vreg']:.4g}")
     print(f"dither_span = {settle.dither_span}")
 
-    # Whole IP at each code the settling run held after LOCKED: any not run yet runs now. The fit's
-    # runs at fine 0 and 63 of the lock band are the preset errors of each sign: the detector must
-    # vote early at the one and late at the other.
+    # Whole IP at each code the settling run held after LOCKED: any not run yet runs now. The lowest
+    # and the highest code of the whole IP's first run are the preset errors of each sign: the
+    # detector must vote early at the one and late at the other.
     held = {fine: duration for (coarse, fine), duration in settle.codes.items() if coarse == fit.coarse0}
     fines = sorted(held) if held else [centre]
     missing = [fine for fine in fines if fine not in runs]
@@ -233,7 +572,7 @@ def main(stage8=False):
         print(f"# whole IP at fine {fine}: tap 8 {runs[fine].phase_error_ps:+.2f} ps from one period, "
               f"early share {runs[fine].early_share:.2f}", file=sys.stderr)
 
-    short, long = fit_runs[0], fit_runs[63]
+    short, long = whole.runs[min(whole.runs)], whole.runs[max(whole.runs)]
     signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
     pair = threshold_pair(runs)
     static = None
@@ -276,7 +615,16 @@ def main(stage8=False):
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
+
+USAGE = "usage: loop.py model | loop [--stage8]"
+
 if __name__ == "__main__":
     # Line buffering, so a run stopped by its time limit still shows the figures it had printed.
     sys.stdout.reconfigure(line_buffering=True)
-    main(stage8="--stage8" in sys.argv[1:])
+    arguments = sys.argv[1:]
+    if arguments == ["model"]:
+        ngspice.run_bench(model_main, "model", (SimulationError, measure.MeasureError, logic_bench.BenchError))
+    elif arguments in (["loop"], ["loop", "--stage8"]):
+        loop_main(stage8="--stage8" in arguments)
+    else:
+        sys.exit(USAGE)

@@ -187,8 +187,35 @@ def regulator_tau_ns(t, vreg, rises, step_at, step_v):
     return tau, change
 
 
-def measurements(table, vreg_v, slopes, offset_ps, window_ps, tau_ns):
-    """The dict fit_params takes."""
+# Fine codes of a band run: fine 0 held twice (the first setting waits while vreg settles from its
+# operating point), each single bit, and fine 63.
+FINE_BITS = FINE_CODES.bit_length() - 1
+BAND_RUN_CODES = (0, 0) + tuple(1 << bit for bit in range(FINE_BITS)) + (TOP,)
+
+
+def bit_weights(codes, delays_ps):
+    """Bit weights (ps, from the LSB) of one band from a run through codes with a delay each: the
+    last setting of each single-bit code less the last setting of fine 0."""
+    codes = list(codes)
+    if len(codes) != len(delays_ps):
+        raise measure.MeasureError(f"{len(codes)} codes and {len(delays_ps)} delays")
+    last = {}
+    for code, delay in zip(codes, delays_ps):
+        last[code] = _number(f"delay at fine {code}", delay)
+    for code in (0,) + tuple(1 << bit for bit in range(FINE_BITS)):
+        if code not in last:
+            raise measure.MeasureError(f"no setting at fine {code}")
+    weights = [last[1 << bit] - last[0] for bit in range(FINE_BITS)]
+    for bit, weight in enumerate(weights):
+        if weight <= 0:
+            raise measure.MeasureError(f"bit {bit} adds {weight:+.3f} ps: the line does not lengthen with the code")
+    return weights
+
+
+def measurements(table, vreg_v, slopes, offset_ps, window_ps, tau_ns, weights=None):
+    """The dict fit_params takes. weights ({coarse: six bit weights in ps}) gives the bit shape of the
+    bands measured with a band run, scaled to each band's fine range in the table, so the ends come
+    from one run of every band."""
     table = check_table(table)
     if len(table) < 2:
         raise measure.MeasureError(f"{len(table)} measured bands, the fit needs 2 or more")
@@ -202,7 +229,16 @@ def measurements(table, vreg_v, slopes, offset_ps, window_ps, tau_ns):
     tau = _number("regulator time constant", tau_ns)
     if window < 0 or tau <= 0:
         raise measure.MeasureError(f"bbpd window {window} ps and time constant {tau} ns")
-    return {"bands": {code: {"fine0_ps": ends[0], "fine63_ps": ends[1]} for code, ends in table.items()},
+    bands = {code: {"fine0_ps": ends[0], "fine63_ps": ends[1]} for code, ends in table.items()}
+    for code, shape in (weights or {}).items():
+        if _code(code) not in table:
+            raise measure.MeasureError(f"bit weights of band {code}, which the table lacks")
+        shape = [_number(f"band {code} bit weight", weight) for weight in shape]
+        if len(shape) != FINE_BITS or min(shape) <= 0:
+            raise measure.MeasureError(f"band {code}: bit weights {shape} are not {FINE_BITS} positive weights")
+        short, long = table[code]
+        bands[code]["weights_ps"] = [weight * (long - short) / sum(shape) for weight in shape]
+    return {"bands": bands,
             "vreg_slopes": kv, "vreg_v": vreg,
             "bbpd": {"offset_ps": _number("bbpd offset", offset_ps), "window_ps": window},
             "ldo": {"tau_ns": tau}}

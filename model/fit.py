@@ -90,7 +90,7 @@ def fit_bands(measured, vreg_slopes=None):
     measured maps a coarse code to fine0_ps and fine63_ps or weights_ps (six bits from the LSB).
     Bands in between and beyond follow 1/D linear in the code, which is how a tail current that
     grows with the code sets the delay. An unmeasured band takes the bit shape of the nearest
-    measured one, scaled to its own fine range. vreg_slopes maps codes to 1/V, linear in between."""
+    measured one that has bit weights (binary where none has), scaled to its own fine range. vreg_slopes maps codes to 1/V, linear in between."""
     if len(measured) < 2:
         raise ValueError(f"{len(measured)} measured bands, need 2 or more")
     ends = {code: _band(code, entry) for code, entry in measured.items()}
@@ -104,9 +104,10 @@ def fit_bands(measured, vreg_slopes=None):
         top = _reciprocal(codes, tops, code)
         if not top > bottom:
             raise ValueError(f"band {code}: fitted fine 63 {top:.2f} ps is not above fine 0 {bottom:.2f} ps")
-        nearest = min(codes, key=lambda c: (abs(c - code), c))
-        shape = ends[nearest][2]
-        if shape is None:
+        shaped = [c for c in codes if ends[c][2] is not None]
+        if shaped:
+            shape = ends[min(shaped, key=lambda c: (abs(c - code), c))][2]
+        else:
             shape = [(1 << j) for j in range(FINE_BITS)]
         scale = (top - bottom) / sum(shape)
         fine0.append(bottom)

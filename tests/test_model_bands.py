@@ -14,7 +14,7 @@ BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 def load():
     sys.path.insert(0, str(BENCHES))
-    spec = importlib.util.spec_from_file_location("model_bench", BENCHES / "model_bench.py")
+    spec = importlib.util.spec_from_file_location("loop_bench", BENCHES / "loop.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -53,7 +53,16 @@ def test_fit_keeps_the_measured_bit_shape_of_the_nearest_band():
     assert bands.delay_ps(12, 63) == pytest.approx(300.0 + sum(shape))
     ratio = [w / bands.weights_ps[13][0] for w in bands.weights_ps[13]]
     assert ratio == pytest.approx([w / shape[0] for w in shape])
+    # band 19 lies nearer band 20, which has no weights, so it takes band 12's shape too
+    ratio = [w / bands.weights_ps[19][0] for w in bands.weights_ps[19]]
+    assert ratio == pytest.approx([w / shape[0] for w in shape])
+    assert sum(bands.weights_ps[20]) == pytest.approx(40.0)
+
+
+def test_fit_without_any_weights_is_binary():
+    bands = fit_bands({12: {"fine0_ps": 300.0, "fine63_ps": 350.0}, 20: {"fine0_ps": 240.0, "fine63_ps": 280.0}})
     assert bands.weights_ps[19] == pytest.approx([bands.lsb_ps(19) * (1 << j) for j in range(6)])
+    assert bands.weights_ps[12] == pytest.approx([50.0 / 63 * (1 << j) for j in range(6)])
 
 
 def test_fit_interpolates_vreg_slopes():

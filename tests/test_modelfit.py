@@ -235,3 +235,63 @@ def test_lock_times():
                 {"a": {"lock_time_us": 0.5, "ghz": 3.2}, "b": {"lock_time_us": 0.6, "ghz": 3.2}}):
         with pytest.raises(measure.MeasureError):
             modelfit.lock_times(bad, (3.2, 4.0, 4.8))
+
+
+# bit weights of a band run
+
+def _band_run(weights, d0=200.0, order=modelfit.BAND_RUN_CODES):
+    delays = [d0 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) for code in order]
+    return list(order), delays
+
+
+def test_bit_weights_known_answer():
+    weights = [0.42, 0.9, 1.7, 3.5, 6.6, 14.1]
+    assert modelfit.bit_weights(*_band_run(weights)) == pytest.approx(weights)
+
+
+def test_bit_weights_in_any_order_take_each_code_last_setting():
+    weights = [0.5, 1.1, 2.0, 4.2, 8.0, 17.0]
+    order = (32, 0, 63, 16, 1, 8, 2, 4)
+    codes, delays = _band_run(weights, order=order)
+    assert modelfit.bit_weights(codes, delays) == pytest.approx(weights)
+    # fine 0 held twice: only the last setting counts, so a first setting off by 3 ps changes nothing
+    codes, delays = _band_run(weights)
+    delays[0] += 3.0
+    assert modelfit.bit_weights(codes, delays) == pytest.approx(weights)
+    delays[1] += 0.2
+    assert modelfit.bit_weights(codes, delays) == pytest.approx([w - 0.2 for w in weights])
+
+
+@pytest.mark.parametrize("codes, delays, message", [
+    ((0, 1, 2, 4, 8, 16), (200, 201, 202, 204, 208, 216), "no setting at fine 32"),
+    ((0, 1, 2, 4, 8, 16, 32), (200, 201, 202, 204, 208, 216), "7 codes and 6 delays"),
+    ((0, 1, 2, 4, 8, 16, 32), (200, 201, float("nan"), 204, 208, 216, 232), "not finite"),
+    ((0, 1, 2, 4, 8, 16, 32), (200, 201, "x", 204, 208, 216, 232), "not a number"),
+    ((0, 1, 2, 4, 8, 16, 32), (200, 199, 202, 204, 208, 216, 232), "bit 0 adds"),
+])
+def test_bit_weights_fail_on_missing_or_garbled_settings(codes, delays, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        modelfit.bit_weights(codes, delays)
+
+
+def test_measurements_scale_the_bit_shape_to_the_band_range():
+    table = _table((4, 8, 12))
+    shape = [1.0, 2.2, 4.0, 8.4, 16.0, 33.0]
+    found = modelfit.measurements(table, 0.6, {8: 0.1}, 1.0, 0.3, 0.9, weights={8: shape})
+    short, long = table[8]
+    assert sum(found["bands"][8]["weights_ps"]) == pytest.approx(long - short)
+    assert found["bands"][8]["weights_ps"][1] / found["bands"][8]["weights_ps"][0] == pytest.approx(2.2)
+    assert "weights_ps" not in found["bands"][4]
+    params = fit_params(found)
+    assert params.bands.weights_ps[4][1] / params.bands.weights_ps[4][0] == pytest.approx(2.2)
+
+
+@pytest.mark.parametrize("weights, message", [
+    ({9: [1, 2, 4, 8, 16, 32]}, "which the table lacks"),
+    ({8: [1, 2, 4, 8, 16]}, "are not 6 positive"),
+    ({8: [1, 2, -4, 8, 16, 32]}, "are not 6 positive"),
+    ({8: [1, 2, "x", 8, 16, 32]}, "not a number"),
+])
+def test_measurements_refuse_bad_weights(weights, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        modelfit.measurements(_table((4, 8, 12)), 0.6, {8: 0.1}, 1.0, 0.3, 0.9, weights=weights)

@@ -78,10 +78,29 @@ module loop_harness #(
     assign write_addr[3] = 8'h00;
     assign write_data[3] = 32'h3;
 
+    // A write whose register already holds the value (BAND at its reset value,
+    // say) is left out: each write costs two pclk cycles, 5 ns of the settling
+    // run before START. The control write that starts the loop always goes.
+    function automatic logic needed(input logic [2:0] k);
+        case (k)
+            3'd0:    needed = {ctrl.preset_fine, ctrl.preset_coarse} != {6'(PRESET_FINE), 5'(PRESET_COARSE)};
+            3'd1:    needed = ctrl.wait_cycles != 10'(WAIT_CYCLES);
+            3'd2:    needed = ctrl.band_offset != 6'(BAND_OFFSET);
+            default: needed = 1'b1;
+        endcase
+    endfunction
+
     // The controller's own pclk reset synchroniser needs two edges, so the
     // sequencer idles for three before the first write.
     logic [1:0] idle;
     logic [2:0] index;
+
+    // the first write from k on that is needed, or WRITES
+    function automatic logic [2:0] first_needed(input logic [2:0] k);
+        first_needed = 3'(WRITES);
+        for (int j = WRITES - 1; j >= 0; j--)
+            if (j >= k && needed(3'(j))) first_needed = 3'(j);
+    endfunction
 
     always_ff @(posedge pclk or negedge rst_n) begin
         if (!rst_n) begin
@@ -97,12 +116,12 @@ module loop_harness #(
         end else if (!psel || penable) begin
             // setup phase of the next write, back to back
             penable <= 1'b0;
-            if (index != 3'(WRITES)) begin
+            if (first_needed(index) != 3'(WRITES)) begin
                 psel   <= 1'b1;
                 pwrite <= 1'b1;
-                paddr  <= write_addr[index];
-                pwdata <= write_data[index];
-                index  <= index + 3'd1;
+                paddr  <= write_addr[first_needed(index)];
+                pwdata <= write_data[first_needed(index)];
+                index  <= first_needed(index) + 3'd1;
             end else begin
                 psel   <= 1'b0;
                 pwrite <= 1'b0;
