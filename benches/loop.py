@@ -345,8 +345,8 @@ def band_run(corner, coarse, ends, current, folder, guess=None):
     """Fine 0, each single bit and fine 63 of one band in one regulated transient, started from the
     regulator's loaded operating point, each setting clocked near its own delay as in lock (between
     the band's ends (fine 0, fine 63) in ps, measured or guessed). Returns the last delay of fine 0
-    and fine 63, the bit weights, the mean vreg and line current over the settings after the first,
-    and the operating point."""
+    and fine 63, the bit weights, the mean vreg and line current over the last settings, where vreg
+    has settled, and the operating point."""
     short, long = (float(end) for end in ends)
     codes = modelfit.BAND_RUN_CODES
     longest = long * 1.1 + MARGIN_PS
@@ -363,7 +363,8 @@ def band_run(corner, coarse, ends, current, folder, guess=None):
           f"{' '.join(f'{weight:.3f}' for weight in weights)} ps (sum {sum(weights):.2f}), transient "
           f"{result['stop'] * 1e9:.2f} ns, {result['cpu_s']:.0f} CPU s", file=sys.stderr)
     return {"fine0_ps": last[0], "fine63_ps": last[modelfit.TOP], "weights_ps": weights,
-            "vreg_v": float(np.mean(result["vreg_v"][1:])), "supply_a": float(np.mean(result["supply_a"][1:])),
+            "vreg_v": float(np.mean(result["vreg_v"][-modelfit.BAND_RUN_SETTLED:])),
+            "supply_a": float(np.mean(result["supply_a"][-modelfit.BAND_RUN_SETTLED:])),
             "start": start}
 
 
@@ -441,14 +442,15 @@ def further_codes(runs, count=2):
     return settling.codes_beyond(runs, 1, count)
 
 
-# The whole IP's detector turns above the fit's lock code by its offset: 1.4, 2.6 and 1.1 ps at tt,
-# ss and ff in CI (static_phase_error), 3, 6 and 2 codes of the fitted LSB. The fit now carries the
-# bank's own bit weights from the line deck, which reads within 0.3 ps of the whole IP (B22), so the
-# first run holds the codes IP_CODES above the fit's lock code, the first of them held while vreg
-# settles and giving the power; its error reads about 0.3 ps high, so it is the lowest, away from
-# the pair. Its lowest and highest codes are the preset errors of each sign. Where every code votes
-# the same way, up to FURTHER_RUNS runs of FURTHER_COUNT codes more go on in the direction of the votes.
-IP_CODES = (1, 2, 3, 4, 5, 6, 7, 8)
+# The whole IP's detector turns above the fit's lock code by its offset (1.4, 2.6 and 1.1 ps at tt,
+# ss and ff in the CI run of 0b5c82b), less what the line deck's band run reads short of the whole IP
+# (about 0.7 ps at fine 22 at tt): design runs of this fit put the pair 1 to 5 codes above the fit's
+# lock code. So the first run holds the codes IP_CODES from the fit's lock code, the first of them
+# held while vreg settles and giving the power; its error reads about 0.3 ps high, so it is the
+# lowest, away from the pair. Its lowest and highest codes are the preset errors of each sign. Where
+# every code votes the same way, up to FURTHER_RUNS runs of FURTHER_COUNT codes more go on in the
+# direction of the votes.
+IP_CODES = tuple(range(-1, 8))
 FURTHER_RUNS = 2
 FURTHER_COUNT = 3
 

@@ -187,10 +187,15 @@ def regulator_tau_ns(t, vreg, rises, step_at, step_v):
     return tau, change
 
 
-# Fine codes of a band run: fine 0 held twice (the first setting waits while vreg settles from its
-# operating point), each single bit, and fine 63.
+# Fine codes of a band run. vreg drifts for some nanoseconds after the regulator's operating point
+# (at ss it fell from 0.6078 to 0.6020 V over the first five settings, 2.5 to 5 ns in, which put the
+# bit weights 0.2 to 3 ps high when fine 0 came first), so the run waits once at fine 0, goes to
+# fine 63 and down through the single bits, the large ones first, and ends on fine 0, against which
+# every bit is read once vreg has settled.
 FINE_BITS = FINE_CODES.bit_length() - 1
-BAND_RUN_CODES = (0, 0) + tuple(1 << bit for bit in range(FINE_BITS)) + (TOP,)
+BAND_RUN_CODES = (0, TOP) + tuple(1 << bit for bit in reversed(range(FINE_BITS))) + (0,)
+# settings at the end of a band run over which vreg and the line current are averaged
+BAND_RUN_SETTLED = 4
 
 
 def bit_weights(codes, delays_ps):

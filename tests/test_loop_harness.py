@@ -43,3 +43,13 @@ def test_preset_at_reset_values_is_left_out_and_start_still_comes(tmp_path):
     assert found["preset"] == [16, 32] and found["wait"] == [4]
     full = run(tmp_path, PRESET_COARSE=9, PRESET_FINE=31, WAIT_CYCLES=4, BAND_OFFSET=30)
     assert found["start_ps"][0] < full["start_ps"][0]
+
+
+def test_first_write_lands_after_the_controller_leaves_its_pclk_reset(tmp_path):
+    # every register written from its reset value: a write that landed during the controller's
+    # pclk reset would be lost, and the register would still hold its reset value
+    found = run(tmp_path, PRESET_COARSE=3, PRESET_FINE=5, WAIT_CYCLES=7, BAND_OFFSET=9)
+    assert found["preset"] == [3, 5] and found["wait"] == [7] and found["band"] == [9]
+    # rst_n rises at 1 ns, pclk rises every 2.5 ns from 1.25 ns: four writes of two cycles after one
+    # idle edge and the two-edge release end by about 23 ns, and START follows through lclk's sync
+    assert found["start_ps"][0] < 40000

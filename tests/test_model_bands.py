@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dllbench import line, modelfit, ngspice, regulator
+from dllbench import line, measure, modelfit, ngspice, regulator
 from dllbench.ngspice import SimulationError
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
@@ -100,3 +100,60 @@ def test_a_band_whose_coarse_step_setting_spreads_is_not_run_again(bands):
     found = bands(chained_run)
     found.search()
     assert len(calls) == 1 and 9 in found.table
+
+
+# the band run that gives both parts of the script their bit weights
+
+def fake_band(weights, d0=200.0, spread=0.1, drift=0.0):
+    """chained_run on one band whose delay is d0 plus the weights of the bits set, the first
+    setting drift ps off (vreg still settling)."""
+    calls = []
+
+    def chained_run(settings, folder, start, name="chain", stage_settings=()):
+        calls.append(settings)
+        delays = [d0 + sum(w for bit, w in enumerate(weights) if fine >> bit & 1) for _, fine, _, _ in settings]
+        count = len(settings)
+        delays[0] += drift
+        return {"delays_ps": delays, "spreads_ps": [spread] * count, "vreg_v": [0.6 + 0.001 * k for k in range(count)],
+                "supply_a": [0.8e-3 + 1e-6 * k for k in range(count)], "stop": 8e-9, "cpu_s": 1.0}
+    return calls, chained_run
+
+
+@pytest.fixture
+def band_run(monkeypatch, tmp_path):
+    bench = load()
+
+    def make(chained_run):
+        monkeypatch.setattr(line, "chained_run", chained_run)
+        monkeypatch.setattr(regulator, "operating_point", lambda *args, **kwargs: {"vreg": 0.6})
+        corner = ngspice.Corner("tt", 0.7, 25.0, folder=tmp_path)
+        return lambda ends: bench.band_run(corner, 9, ends, 0.8e-3, tmp_path / "band")
+    return make
+
+
+def test_band_run_gives_the_bank_weights_and_ends(band_run):
+    weights = [0.45, 0.95, 1.9, 3.7, 7.6, 16.4]
+    calls, chained_run = fake_band(weights, drift=2.0)
+    found = band_run(chained_run)((200.0, 231.0))
+    assert found["weights_ps"] == pytest.approx(weights)
+    assert found["fine0_ps"] == pytest.approx(200.0)
+    assert found["fine63_ps"] == pytest.approx(200.0 + sum(weights))
+    # fine 0 to wait, fine 63, the single bits falling, fine 0 again; each clocked at its place between the ends
+    assert [fine for _, fine, _, _ in calls[0]] == [0, 63, 32, 16, 8, 4, 2, 1, 0]
+    for _, fine, frequency, _ in calls[0]:
+        assert 1e12 / frequency == pytest.approx(200.0 + fine / 63 * 31.0)
+    # vreg and the current are the means over the last four settings
+    assert found["vreg_v"] == pytest.approx(0.6 + 0.001 * 6.5)
+    assert found["supply_a"] == pytest.approx(0.8e-3 + 1e-6 * 6.5)
+
+
+def test_band_run_with_spread_edges_fails(band_run):
+    calls, chained_run = fake_band([0.5, 1, 2, 4, 8, 16], spread=6.0)
+    with pytest.raises(SimulationError, match="spread"):
+        band_run(chained_run)((200.0, 231.0))
+
+
+def test_band_run_with_a_bit_that_shortens_the_line_fails(band_run):
+    calls, chained_run = fake_band([0.5, -1, 2, 4, 8, 16])
+    with pytest.raises(measure.MeasureError, match="bit 1"):
+        band_run(chained_run)((200.0, 231.0))

@@ -254,11 +254,12 @@ def test_bit_weights_in_any_order_take_each_code_last_setting():
     order = (32, 0, 63, 16, 1, 8, 2, 4)
     codes, delays = _band_run(weights, order=order)
     assert modelfit.bit_weights(codes, delays) == pytest.approx(weights)
-    # fine 0 held twice: only the last setting counts, so a first setting off by 3 ps changes nothing
+    # fine 0 first and last: only the last setting counts, so a first setting off by 3 ps changes nothing
     codes, delays = _band_run(weights)
+    assert codes[0] == codes[-1] == 0
     delays[0] += 3.0
     assert modelfit.bit_weights(codes, delays) == pytest.approx(weights)
-    delays[1] += 0.2
+    delays[-1] += 0.2
     assert modelfit.bit_weights(codes, delays) == pytest.approx([w - 0.2 for w in weights])
 
 

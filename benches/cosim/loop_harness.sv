@@ -90,8 +90,11 @@ module loop_harness #(
         endcase
     endfunction
 
-    // The controller's own pclk reset synchroniser needs two edges, so the
-    // sequencer idles for three before the first write.
+    // The controller's own pclk reset synchroniser releases on the second edge
+    // after rst_n. The sequencer idles for one edge, so its first setup phase
+    // follows the second edge and the first write lands on the fourth, two
+    // edges after the release.
+    localparam logic [1:0] IDLE_EDGES = 2'd1;
     logic [1:0] idle;
     logic [2:0] index;
 
@@ -111,7 +114,7 @@ module loop_harness #(
             pwrite  <= 1'b0;
             paddr   <= '0;
             pwdata  <= '0;
-        end else if (idle != 2'd3) begin
+        end else if (idle != IDLE_EDGES) begin
             idle <= idle + 2'd1;
         end else if (!psel || penable) begin
             // setup phase of the next write, back to back
