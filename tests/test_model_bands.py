@@ -39,13 +39,22 @@ def fake_line(scale, spread=0.1, unsettled=(), lead_unsettled=()):
 
 
 @pytest.fixture
-def bands(monkeypatch, tmp_path):
+def fake_runs(monkeypatch, tmp_path):
+    """The script and a typical corner, with chained_run replaced and an operating point that costs nothing."""
     bench = load()
 
-    def make(chained_run):
+    def patch(chained_run):
         monkeypatch.setattr(line, "chained_run", chained_run)
         monkeypatch.setattr(regulator, "operating_point", lambda *args, **kwargs: {"vreg": 0.6})
-        return bench.Bands(ngspice.Corner("tt", 0.7, 25.0, folder=tmp_path), tmp_path)
+        return bench, ngspice.Corner("tt", 0.7, 25.0, folder=tmp_path)
+    return patch
+
+
+@pytest.fixture
+def bands(fake_runs, tmp_path):
+    def make(chained_run):
+        bench, corner = fake_runs(chained_run)
+        return bench.Bands(corner, tmp_path)
     return make
 
 
@@ -120,13 +129,9 @@ def fake_band(weights, d0=200.0, spread=0.1, drift=0.0):
 
 
 @pytest.fixture
-def band_run(monkeypatch, tmp_path):
-    bench = load()
-
+def band_run(fake_runs, tmp_path):
     def make(chained_run):
-        monkeypatch.setattr(line, "chained_run", chained_run)
-        monkeypatch.setattr(regulator, "operating_point", lambda *args, **kwargs: {"vreg": 0.6})
-        corner = ngspice.Corner("tt", 0.7, 25.0, folder=tmp_path)
+        bench, corner = fake_runs(chained_run)
         return lambda ends: bench.band_run(corner, 9, ends, 0.8e-3, tmp_path / "band")
     return make
 
