@@ -402,15 +402,20 @@ def threshold_ps(segments, pair):
 # The settling deck's detector sees a behavioural tap 8 and turns at another tap-8 error than the
 # whole IP's (B18), so without stage 8 on transistors the behavioural line is scaled until the
 # deck's votes turn at the whole IP's threshold pair: one front-end run at every MATCH_STEP codes
-# over MATCH_SPAN codes each side of the pair finds the error where the deck's votes turn, and
-# the scale moves the pair's middle there.
-MATCH_SPAN = 10
-MATCH_STEP = 2
+# from MATCH_BELOW codes below the pair to MATCH_ABOVE above it finds the error where the deck's
+# votes turn, and the scale moves the pair's middle there. The window leans upward because the
+# deck on the fit's line has turned above the pair at every corner: 6 to 8 codes at tt, 18 to 20 at
+# ss and 0 to 2 at ff (design runs of the band-run fit), where a window of 10 codes each side
+# needed a second run at ss.
+MATCH_BELOW = 6
+MATCH_ABOVE = 24
+MATCH_STEP = 3
 
 
-def match_codes(pair, span=MATCH_SPAN, step=MATCH_STEP):
-    """Fine codes of the matching run, every step codes from span below the pair to span above it."""
-    return [fine for fine in range(pair[0] - span, pair[0] + span + 1, step) if 0 <= fine <= 63]
+def match_codes(pair, below=MATCH_BELOW, above=MATCH_ABOVE, step=MATCH_STEP):
+    """Fine codes of the matching run, every step codes from below codes under the pair's lower code
+    to above codes over it, within the bank."""
+    return [fine for fine in range(pair[0] - below, pair[0] + above + 1, step) if 0 <= fine <= 63]
 
 
 MATCH_EXTENSIONS = 2
@@ -429,10 +434,10 @@ def codes_beyond(segments, step, count):
     return []
 
 
-def match_extension(segments, step=MATCH_STEP, span=MATCH_SPAN):
-    """The matching run's next codes where every vote agrees: every step codes for 2 * span codes
-    beyond those run."""
-    return codes_beyond(segments, step, 2 * span // step)
+def match_extension(segments, step=MATCH_STEP, count=(MATCH_BELOW + MATCH_ABOVE) // MATCH_STEP):
+    """The matching run's next codes where every vote agrees: count codes, every step codes, beyond
+    those run."""
+    return codes_beyond(segments, step, count)
 
 
 def check_codes(pair, around=2):

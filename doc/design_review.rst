@@ -227,6 +227,11 @@ These cases came up while the first cut of each block was designed. Each has a n
      - minor
      - Every deck keeps its 1 ps maximum step.
      - doc/notes/loop-max-step-2ps.md
+   * - B26
+     - The one script's band run read fine 0 first, while vreg still fell from its operating point (0.6088 to 0.6020 V over 5 ns at ss), so the bit weights read against it came out high: an LSB of 0.74 ps at ss against 0.42 ps, and a lock code 9 codes below the whole IP's pair (design runs).
+     - serious
+     - The run waits once at fine 0, then reads fine 63 and the bits from the largest down, and ends on fine 0, against which every bit is read once vreg has settled.
+     - tests/test_modelfit.py, tests/test_model_bands.py; doc/notes/loop-band-run-vreg-drift.md
 
 Review of the first transistor cut
 ----------------------------------

@@ -343,10 +343,11 @@ def test_harness_writes_a_row_every_lclk_cycle(tmp_path):
 
 # the deck's detector moved onto the whole IP's threshold pair
 
-def test_match_codes_run_every_other_code_round_the_pair():
-    assert settling.match_codes((24, 25)) == list(range(14, 35, 2))
-    assert settling.match_codes((3, 4)) == [1, 3, 5, 7, 9, 11, 13]
-    assert settling.match_codes((60, 61))[-1] == 62
+def test_match_codes_run_every_third_code_from_6_below_to_24_above_the_pair():
+    assert settling.match_codes((24, 25)) == list(range(18, 49, 3))
+    assert len(settling.match_codes((24, 25))) == 11
+    assert settling.match_codes((3, 4)) == [0, 3, 6, 9, 12, 15, 18, 21, 24, 27]
+    assert settling.match_codes((50, 51)) == [44, 47, 50, 53, 56, 59, 62]
 
 
 def deck_segments(turn_ps, lsb_ps=0.5, zero_code=20, codes=range(10, 31, 2)):
@@ -390,13 +391,16 @@ def test_scale_with_no_turn_or_a_pair_outside_the_run_fails():
 
 
 def test_match_extends_in_the_direction_of_the_votes():
-    early = deck_segments(99.0, codes=range(26, 47, 2))
-    assert settling.match_extension(early) == list(range(48, 64, 2))
-    late = deck_segments(-99.0, codes=range(26, 47, 2))
-    assert settling.match_extension(late) == list(range(6, 26, 2))
+    # ten codes, every third, beyond the last code run, within the bank
+    early = deck_segments(99.0, codes=range(18, 49, 3))
+    assert settling.match_extension(early) == list(range(51, 64, 3))
+    early = deck_segments(99.0, codes=range(0, 20, 3))
+    assert settling.match_extension(early) == list(range(21, 49, 3))
+    late = deck_segments(-99.0, codes=range(36, 64, 3))
+    assert settling.match_extension(late) == list(range(6, 36, 3))
     assert settling.match_extension(deck_segments(1.6)) == []
     # at the end of the bank there is nothing more to run
-    assert settling.match_extension(deck_segments(99.0, codes=range(44, 64, 2))) == []
+    assert settling.match_extension(deck_segments(99.0, codes=range(44, 64, 3))) == []
 
 
 def test_check_codes_run_every_code_round_the_pair():
