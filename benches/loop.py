@@ -406,6 +406,18 @@ def lock_fine(fit, period_ps):
     return min(range(64), key=lambda fine: abs(fit.delay_ps(fit.coarse0, fine) - period_ps))
 
 
+def model_offset_ps(fit, pair, period_ps):
+    """The model's BBPD offset where the whole IP's detector turns, in the model's own delays: the
+    fit's error from one period, unscaled, midway between the pair's codes. The fit reads the line
+    deck, which runs short of the whole IP (0.7 ps at tt and 2.2 ps at ss near the pair in design
+    runs), so the whole IP's own errors there would put the model's turn several codes above the
+    pair, and the model would walk fewer codes than the settling run from the same warm start."""
+    if pair is None or len(pair) != 2 or abs(pair[1] - pair[0]) != 1:
+        raise ValueError(f"threshold pair {pair} is not two neighbouring codes")
+    unscaled = replace(fit, scale=1.0)
+    return 0.5 * sum(unscaled.delay_ps(fit.coarse0, fine) - period_ps for fine in pair)
+
+
 def calibrate(fit, corner, folder, fine):
     """Scale of the behavioural line against its own fit, at the lock code, with the settling run's step."""
     vdd, period = corner.vdd, 1 / FREQUENCY
@@ -591,20 +603,25 @@ def loop_main(stage8=False):
         print(f"static_phase_error_signed_ps = {static:.4g}")
 
     # The model on the same fit and the same warm start through the same harness, with the BBPD's
-    # offset where the whole IP's detector turns. Its record is cut as long after LOCKED as the
-    # settling run's, because the dither mean is taken over that part. A comparison that can't be
-    # made leaves model_error_pct out, which fails its row.
+    # offset where the whole IP's detector turns (model_offset_ps). The settling run is a transient
+    # with no noise, whose detector decides every sample by its input alone, so the model that stands
+    # for it has no metastable window (its random decisions there walked the model's dither over
+    # three codes at tt and ss in design runs); the model bench's lock times keep the BBPD's measured
+    # window. Its record is cut as long after LOCKED as the settling run's, because the dither mean is
+    # taken over that part. A comparison that can't be made leaves model_error_pct out, which fails its row.
     if settle.locked:
         try:
             times, codes, track_ns, locked_ns = trace_from_settling(settle.trace)
             settling_ns = settling_time_ns(times, codes, track_ns, locked_ns)
             params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
-                                           fit.vreg0, bbpd_offset_ps=static)
+                                           fit.vreg0, bbpd_offset_ps=model_offset_ps(fit, pair, period_ps),
+                                           bbpd_window_ps=0.0)
             modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
                                                           wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
                                                           build_dir=Path(folder) / "model"))
             model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + times[-1] - locked_ns)
             print(f"model_bbpd_offset_ps = {params.bbpd_offset_ps:.4g}")
+            print(f"model_bbpd_window_ps = {params.bbpd_window_ps:.4g}")
             print(f"settling_time_ns = {settling_ns:.4g}")
             print(f"model_settling_time_ns = {model_ns:.4g}")
             print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")

@@ -195,8 +195,8 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B19
      - The model's BBPD offset is its default -0.75 ps where the BBPD bench measures +1.25 ps at tt, so the model locks near the fit's centre and walks the whole 6-code warm start (220 ns) while the settling run starts within a code of its lock (86.7 ns): model_error_pct 153.8% (CI, loop bench at tt).
      - serious
-     - Open. The model bench now fits the offset and window at the corner for the lock time, and the loop's model comparison takes the offset where the whole IP's detector turns; CI of eb9df88 then gave 123.1% at tt, 30.4% at ss and 93.3% at ff, because the settling deck's detector turns later than the whole IP's (B18).
-     - model bench (CI); pending: dll:spec:model_agreement, model-bench
+     - The model bench fits the offset and window at the corner for the lock time. The loop's model comparison takes the offset where the whole IP's detector turns, in the model's own delays (the fit's error midway between the pair), and no window, on the fit with the bank's measured bit weights (C9). CI of eb9df88 gave 123.1% at tt, 30.4% at ss and 93.3% at ff, CI of 0b5c82b 84.2%, 30.8% and 90.0% with binary bits; see C9 for the design runs of the one script.
+     - loop bench (model_agreement); tests/test_loop_measure.py
    * - B20
      - The one-fin LSB of the fine bank sits on one output side, so each edge steps about twice as far as the line's mean delay: 2.36 ps on the falling edge at 31 to 32 (tt) against 1.19 ps for the mean (weights design runs).
      - moderate
@@ -363,7 +363,7 @@ The landed design and its benches were read again as at a design review, with CI
    * - C1
      - CI took 68 minutes and 364 CPU minutes for three row families (loop 48 to 62 CPU minutes a corner, line 42 to 46, model 19 to 20), with four benches, the flow and the faults still to come.
      - serious
-     - A CPU budget for every bench (loop 70, line 20, model 12 CPU minutes a corner). The line bench runs each pass as one regulated transient from one operating point, with the coarse code stepping inside it, and only the bands, carries and supply settings its rows read, clocked first at the band ends of the last CI run. The model bench runs the bands it needs in one transient a pass (B24). The whole-IP runs hang the spine's trunk and only phase 1's lanes, counted eight times for power (B23), and the loop bench takes its lock band from the line's guesses with no search runs. CI run of 0b5c82b: 89 minutes; loop 4,749 to 5,271, line 1,958 to 3,070, model 1,504 to 1,811 CPU s a corner, all still over their budgets, the loop bench's settling run about 51 to 56 minutes of it. A 2 ps maximum step was tried and rejected (B25). Open.
+     - A CPU budget for every bench (loop 70, line 20, model 12 CPU minutes a corner). The line bench runs each pass as one regulated transient from one operating point, with the coarse code stepping inside it, and only the bands, carries and supply settings its rows read, clocked first at the band ends of the last CI run. The model bench runs the bands it needs in one transient a pass (B24). The whole-IP runs hang the spine's trunk and only phase 1's lanes, counted eight times for power (B23), and the loop bench takes its lock band from the line's guesses with no search runs. CI run of 0b5c82b: 89 minutes; loop 4,749 to 5,271, line 1,958 to 3,070, model 1,504 to 1,811 CPU s a corner, all still over their budgets, the loop bench's settling run about 51 to 56 minutes of it. A 2 ps maximum step was tried and rejected (B25). The loop's fit now comes from a band run of the line deck in place of the whole IP's run at fine 0 and 63 (C9), the settling run's APB sequence leaves out writes the registers already hold and starts one edge after the controller's pclk reset (START 10 ns sooner), and the settling deck's matching window leans upward so that ss needs one matching run: design runs of 541f858, loop 4,483, 4,316 and 4,514 CPU s (before the window change). Open: see bench-cpu.
      - every bench prints cpu_s; README CPU table
    * - C2
      - The settling deck's detector saw tap 8 from the behavioural line and turned at +6.2 ps at ss against +1.80 ps in the BBPD bench, so the settling run locked ten codes from the transistors' threshold.
@@ -403,8 +403,8 @@ The landed design and its benches were read again as at a design review, with CI
    * - C9
      - The model and loop benches were two scripts, and the model's fit took the bit weights as binary.
      - serious
-     - Attempted: one script whose model part measured the blocks once and whose loop part built its fit from them, with the weights in the model's fit. Its loop lost lock at tt in a design run, because the line deck lacked the taps' wire and the fit came out about 4 ps fast. The wire is now on the line deck (B22), but the script's loop part would add about 1,260 CPU s a corner to a loop bench over its budget, so it is not rebuilt yet. Open.
-     - doc/notes/model-one-script.md, doc/notes/line-deck-tap-wire.md; pending: model-bench
+     - benches/loop.py is both benches (`loop.py model`, `loop.py loop`). A band run of the line deck with the regulator in (a wait at fine 0, fine 63, the single bits from 32 down, fine 0 again) gives the model part the 4.8 GHz search band's bit shape, which every band of the model's fit takes, and gives the loop part its lock band's fine 0, bit weights, vreg and line current in place of the whole IP's run at fine 0 and 63; the loop part takes the BBPD's offset from the whole IP's pair, so no block is measured twice. The model of the loop comparison takes that offset in its own delays, at the pair, and no metastable window, since the settling run has no noise. The first build lost lock at tt because the line deck lacked the taps' wire (B22); the first band run read its weights while vreg drifted (B26). Design runs of 541f858: the loop locked at every corner, and the model on the same warm start settled in the same 126.7 ns as the settling run at tt, ss and ff (offline on those runs' traces with the offset and window of the landed code; 52.6% at tt and ss with the measured window).
+     - tests/test_model_bands.py, tests/test_modelfit.py, tests/test_loop_measure.py; loop bench (model_agreement); doc/notes/model-one-script.md
    * - C10
      - The controller reaches LOCKED only while a code change reaches the BBPD's output within about 0.8 of an lclk cycle; at 1.6 ns of latency the sign test fails every attempt. The IP's path is about 0.3 of a cycle.
      - minor
@@ -446,7 +446,7 @@ Review of the plan changed for the corners
    * - D4
      - The loop bench's slowest corner took 92 of its 98 minutes, and its model part 25 to 33 minutes against 12.
      - serious
-     - Attempted with the one script (C9), not landed. The settling deck's CPU was measured at tt and ss before relying on it (about 28 CPU s a ns over the run), which kept its stage 8 out of CI.
+     - The one script (C9) is built; its loop part measures only its lock band's band run, the slope and the current, and no BBPD sweep. The settling deck's CPU was measured at tt and ss before relying on it (about 28 CPU s a ns over the run), which kept its stage 8 out of CI. The loop bench is still over 70 CPU minutes a corner (C1).
      - every bench prints cpu_s; pending: bench-cpu, settling-stage8-cost
    * - D5
      - Tap 0 fed two detector buffers where every other tap fed one, and act loaded the bare tap 8.
