@@ -363,12 +363,12 @@ The landed design and its benches were read again as at a design review, with CI
    * - C1
      - CI took 68 minutes and 364 CPU minutes for three row families (loop 48 to 62 CPU minutes a corner, line 42 to 46, model 19 to 20), with four benches, the flow and the faults still to come.
      - serious
-     - A CPU budget for every bench (loop 70, line 20, model 12 CPU minutes a corner). The line bench runs each pass as one regulated transient from one operating point, with the coarse code stepping inside it, and only the bands, carries and supply settings its rows read, clocked first at the band ends of the last CI run. The model bench runs the bands it needs in one transient a pass (B24). The whole-IP runs hang the spine's trunk and only phase 1's lanes, counted eight times for power (B23), and the loop bench takes its lock band from the line's guesses with no search runs. CI run of 0b5c82b: 89 minutes; loop 4,749 to 5,271, line 1,958 to 3,070, model 1,504 to 1,811 CPU s a corner, all still over their budgets, the loop bench's settling run about 51 to 56 minutes of it. A 2 ps maximum step was tried and rejected (B25). The loop's fit now comes from a band run of the line deck in place of the whole IP's run at fine 0 and 63 (C9), the settling run's APB sequence leaves out writes the registers already hold and starts one edge after the controller's pclk reset (START 10 ns sooner), and the settling deck's matching window leans upward so that ss needs one matching run: design runs of 541f858, loop 4,483, 4,316 and 4,514 CPU s (before the window change). Open: see bench-cpu.
+     - A CPU budget for every bench (loop 70, line 20, model 12 CPU minutes a corner). The line bench runs each pass as one regulated transient from one operating point, with the coarse code stepping inside it, and only the bands, carries and supply settings its rows read, clocked first at the band ends of the last CI run. The model bench runs the bands it needs in one transient a pass (B24). The whole-IP runs hang the spine's trunk and only phase 1's lanes, counted eight times for power (B23), and the loop bench takes its lock band from the line's guesses with no search runs. CI run of 0b5c82b: 89 minutes; loop 4,749 to 5,271, line 1,958 to 3,070, model 1,504 to 1,811 CPU s a corner, all still over their budgets, the loop bench's settling run about 51 to 56 minutes of it. A 2 ps maximum step was tried and rejected (B25). The loop's fit now comes from a band run of the line deck in place of the whole IP's run at fine 0 and 63 (C9), the settling run's APB sequence leaves out writes the registers already hold and starts one edge after the controller's pclk reset (START 10 ns sooner), and the settling deck's matching window leans upward so that ss needs one matching run: CI run of d0856e5: 77 minutes; loop 4,424, 4,242 and 4,554, line 1,797 to 2,744, model 1,613 to 1,842 CPU s a corner, still over their budgets. Open: see bench-cpu.
      - every bench prints cpu_s; README CPU table
    * - C2
      - The settling deck's detector saw tap 8 from the behavioural line and turned at +6.2 ps at ss against +1.80 ps in the BBPD bench, so the settling run locked ten codes from the transistors' threshold.
      - serious
-     - Attempt 3: stage 8 of the settling deck on transistors on behavioural tap 7, loaded as in the line ("stage8" in the settling setup); design runs put the deck's threshold at +1.24 ps (tt) and +1.80 ps (ss) against +1.25 and +1.80 ps in the BBPD bench, but the run costs about 4,900 CPU s a corner, so it runs only by make loop-stage8. Attempt 4, in CI: the whole IP runs first and gives its threshold pair; a front-end run of the settling deck finds the error where the deck's votes turn, the behavioural line is scaled so the deck turns at the whole IP's pair, a run at every code round the pair checks it, and the warm start lies 6 codes above the pair. CI run of 0b5c82b: LOCKED at 170.5, 217.2 and 177.2 ns at tt, ss and ff, dither on the pair at tt, round it at ss and one code below at ff; lock_corners and static_phase_error met at every corner (1.42, 2.61 and 1.05 ps).
+     - Attempt 3: stage 8 of the settling deck on transistors on behavioural tap 7, loaded as in the line ("stage8" in the settling setup); design runs put the deck's threshold at +1.24 ps (tt) and +1.80 ps (ss) against +1.25 and +1.80 ps in the BBPD bench, but the run costs about 4,900 CPU s a corner, so it runs only by make loop-stage8. Attempt 4, in CI: the whole IP runs first and gives its threshold pair; a front-end run of the settling deck finds the error where the deck's votes turn, the behavioural line is scaled so the deck turns at the whole IP's pair, a run at every code round the pair checks it, and the warm start lies 6 codes above the pair. CI run of 0b5c82b: LOCKED at 170.5, 217.2 and 177.2 ns at tt, ss and ff, dither on the pair at tt, round it at ss and one code below at ff; lock_corners and static_phase_error met at every corner (1.42, 2.61 and 1.05 ps). CI run of d0856e5, on the band-run fit with one matching run from 6 below to 24 above the pair: LOCKED at 167.2, 160.5 and 160.5 ns, dither one code below the pair at tt and on it at ss and ff; static phase error 1.53, 2.53 and 0.86 ps.
      - loop bench (lock_corners, static_phase_error); tests/test_settling.py; doc/notes/loop-settling-tap8-edges.md; pending: dll:spec:model_agreement, settling-stop, settling-stage8-cost
    * - C3
      - The FLD, clocked by refc and sampling single-ended taps 1, 2 and 4, put its upper edge at D/T 1.46 to 1.61 and read "too short" above the window at ss and 4.8 GHz.
@@ -403,7 +403,7 @@ The landed design and its benches were read again as at a design review, with CI
    * - C9
      - The model and loop benches were two scripts, and the model's fit took the bit weights as binary.
      - serious
-     - benches/loop.py is both benches (`loop.py model`, `loop.py loop`). A band run of the line deck with the regulator in (a wait at fine 0, fine 63, the single bits from 32 down, fine 0 again) gives the model part the 4.8 GHz search band's bit shape, which every band of the model's fit takes, and gives the loop part its lock band's fine 0, bit weights, vreg and line current in place of the whole IP's run at fine 0 and 63; the loop part takes the BBPD's offset from the whole IP's pair, so no block is measured twice. The model of the loop comparison takes that offset in its own delays, at the pair, and no metastable window, since the settling run has no noise. The first build lost lock at tt because the line deck lacked the taps' wire (B22); the first band run read its weights while vreg drifted (B26). Design runs of 541f858: the loop locked at every corner, and the model on the same warm start settled in the same 126.7 ns as the settling run at tt, ss and ff (offline on those runs' traces with the offset and window of the landed code; 52.6% at tt and ss with the measured window).
+     - benches/loop.py is both benches (`loop.py model`, `loop.py loop`). A band run of the line deck with the regulator in (a wait at fine 0, fine 63, the single bits from 32 down, fine 0 again) gives the model part the 4.8 GHz search band's bit shape, which every band of the model's fit takes, and gives the loop part its lock band's fine 0, bit weights, vreg and line current in place of the whole IP's run at fine 0 and 63; the loop part takes the BBPD's offset from the whole IP's pair, so no block is measured twice. The model of the loop comparison takes that offset in its own delays, at the pair, and no metastable window, since the settling run has no noise. The first build lost lock at tt because the line deck lacked the taps' wire (B22); the first band run read its weights while vreg drifted (B26). Design runs of 541f858: the loop locked at every corner, and the model on the same warm start settled in the same 126.7 ns as the settling run at tt, ss and ff (offline on those runs' traces with the offset and window of the landed code; 52.6% at tt and ss with the measured window). CI run of d0856e5: model_agreement 5.0%, 0.0% and 0.0% (settling run 133.3, 126.7 and 126.7 ns, the model 126.7 ns at each corner), met.
      - tests/test_model_bands.py, tests/test_modelfit.py, tests/test_loop_measure.py; loop bench (model_agreement); doc/notes/model-one-script.md
    * - C10
      - The controller reaches LOCKED only while a code change reaches the BBPD's output within about 0.8 of an lclk cycle; at 1.6 ns of latency the sign test fails every attempt. The IP's path is about 0.3 of a cycle.

@@ -39,7 +39,7 @@ The settling deck can also hold stage 8 on transistors, driven by the behavioura
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 0b5c82b (8 cores, 89 minutes), the first with the taps' wire on the line deck, the spine's stand-in in the whole-IP runs and the settling deck matched to the whole IP's detector. It ended SIGNOFF FAIL only because lock_corners and static_phase_error, met at every corner, still stood on the pending list; both rows left it after the run, and nothing else changed but this README, the notes, the review table and the pending list. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit d0856e5 (8 cores, 77 minutes, 4,636 s), the first with the one script for the model and the loop: the loop's fit from the line deck's band run with the bank's bit weights, and the model's comparison with its BBPD offset at the whole IP's pair and no metastable window. It ended SIGNOFF OPEN with 11 of the 21 rows met; only this README, the notes, the review table, the plots and the pending list changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -49,8 +49,8 @@ Every figure below is from the schematic; no block is drawn. "CI" is the run of 
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 1.86 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
 | lock_typical | 1 | 1 | | | CI, loop bench | met |
 | lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
-| static_phase_error (ps) | at most 4 | 1.42 | 2.61 | 1.05 | CI, loop bench (whole IP at its threshold pair) | met |
-| model_agreement (%) | at most 20 | 84.2 | 30.8 | 90.0 | CI, loop bench (settling run and model) | not met |
+| static_phase_error (ps) | at most 4 | 1.53 | 2.53 | 0.86 | CI, loop bench (whole IP at its threshold pair) | met |
+| model_agreement (%) | at most 20 | 5.0 | 0.0 | 0.0 | CI, loop bench (settling run and model on the same warm start) | met |
 | lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.758 | CI, model bench (model fitted to block runs, with the RTL) | met |
 | power (mW) | at most 20 | 4.31 | | | CI, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
 | logic_bench (failures) | 0 | 0 of 18 | | | CI, logic bench | met |
@@ -61,31 +61,33 @@ Other figures of the same CI run (4.8 GHz unless named):
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| fit: lock band, fitted lock fine code, LSB (ps) | 9, 18, 0.509 | 11, 28, 0.423 | 8, 23, 0.591 | CI, loop bench |
-| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.599, 0.973, +0.15 | 0.604, 0.809, -0.89 | 0.602, 1.245, +1.06 | CI, loop bench |
-| whole IP, tap 8 from one period (ps) by fine code; BBPD | 22: +0.28 to 24: +1.22 early; 25: +1.83 to 28: +3.73 late | 32: -0.00 to 36: +2.38 early; 37: +2.83, 38: +3.29 late | 27: -1.90 to 31: +0.51 early; 32: +1.59, 33: +2.38 late | CI, loop bench |
+| fit: lock band, fitted lock fine code, LSB (ps) | 9, 22, 0.480 | 11, 31, 0.416 | 8, 31, 0.583 | CI, loop bench (band run) |
+| fit: bit weights from the LSB (ps) | 0.480, 0.973, 1.961, 3.975, 7.981, 15.89 | 0.416, 0.836, 1.662, 3.250, 6.425, 12.73 | 0.583, 1.173, 2.415, 4.849, 9.737, 20.18 | CI, loop bench (band run) |
+| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.597, 0.953, +0.15 | 0.602, 0.814, -0.89 | 0.601, 1.228, +1.06 | CI, loop bench |
+| whole IP, tap 8 from one period (ps) by fine code; BBPD | 21: -0.27 to 24: +1.22 early; 25: +1.83 to 29: +4.40 late | 30: -0.83 to 36: +2.38 early; 37: +2.83, 38: +3.29 late | 30: +0.15, 31: +0.50 early; 32: +1.58 to 38: +6.63 late | CI, loop bench |
 | whole IP's threshold pair | 24/25 | 36/37 | 31/32 | CI, loop bench |
-| settling deck: error where its votes turn (ps), scale moved (%), pair of the check run | +3.29, +0.36, 23/24 | +7.13, +2.23, 36/37 | +1.00, -1.54, 32/33 | CI, loop bench |
-| settling run: warm start, dither codes, LOCKED after reset (ns) | fine 31, 24/25, 170.5 | fine 43, 36 to 38, 217.2 | fine 38, 30/31, 177.2 | CI, loop bench (controller's trace) |
-| settling time of the 6-LSB step: settling run / model (ns) | 126.7 / 233.3 | 173.3 / 226.7 | 133.3 / 253.3 | CI, loop bench |
-| whole IP: divider count, vreg (V), power (mW) | 8, 0.600, 4.31 | 8, 0.607, 3.82 | 8, 0.601, 5.13 | CI, loop bench |
+| settling deck: error where its votes turn (ps), scale moved (%), pair of the check run | +3.62, +1.42, 23/24 | +7.46, +3.35, 36/37 | +1.00, -0.10, 30/31 | CI, loop bench |
+| settling run: warm start, dither codes, LOCKED after reset (ns) | fine 31, 23/24, 167.2 | fine 43, 36/37, 160.5 | fine 38, 31/32, 160.5 | CI, loop bench (controller's trace) |
+| settling time of the 6-LSB step: settling run / model (ns); the model's BBPD offset in its own delays (ps) | 133.3 / 126.7; +1.33 | 126.7 / 126.7; +1.95 | 126.7 / 126.7; +0.74 | CI, loop bench |
+| whole IP: divider count, vreg (V), power (mW) | 8, 0.600, 4.31 | 8, 0.607, 3.81 | 8, 0.601, 5.15 | CI, loop bench |
 | vreg under the line at 3.2 / 4.8 GHz (V) | 0.599 / 0.597 | 0.609 / 0.602 | 0.607 / 0.601 | CI, line bench |
 | stage delays at 4.8 GHz, fine 32, stages 0 to 8 (ps), at the band whose middle lies nearest 208 ps | band 9: 19.41; 25.86, 26.95, 27.93, 25.60, 26.02, 27.15, 27.98, 25.85 | band 11: 18.21; 25.62, 26.22, 26.72, 25.50, 25.62, 26.20, 26.70, 25.51 | band 8: 19.67; 25.36, 26.82, 27.78, 24.59, 25.41, 26.86, 27.81, 24.65 | CI, line bench |
 | fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps) | band 2: 0.973, 1.056, 1.015 | band 2: 0.781, 0.789, 0.785 | band 0: 1.788, 1.862, 1.825 | CI, line bench |
 | model fit: BBPD offset / window (ps), regulator time constant (ns), vreg slope (1/V) | +1.57 / 0.52, 0.33, +0.81 | +1.98 / 0.76, 0.94, -0.15 | +1.13 / 0.69, 0.09, +1.69 | CI, model bench |
+| model fit: band run of the 4.8 GHz search band, bit weights from the LSB (ps) | band 9: 0.485, 0.974, 1.962, 3.972, 8.006, 15.88 | band 10: 0.422, 0.853, 1.711, 3.388, 6.709, 13.32 | band 7: 0.611, 1.247, 2.555, 5.053, 10.85, 21.67 | CI, model bench |
 | cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.608 / 0.547 / 0.519 | 0.868 / 0.779 / 0.546 | 0.758 / 0.483 / 0.572 | CI, model bench (model) |
 | FLD window, lower and upper turn at 3.2 GHz (up / down) | 0.782 / 0.784, 1.298 / 1.316 | 0.778 / 0.761, 1.301 / 1.285 | 0.785 / 0.790, 1.304 / 1.326 | design runs, FLD bench |
 | FLD window, lower and upper turn at 4.8 GHz (up / down) | 0.777 / 0.761, 1.277 / 1.264 | 0.765 / 0.746, 1.271 / 1.235 | 0.785 / 0.769, 1.283 / 1.300 | design runs, FLD bench |
 
-The loop now locks at every corner in CI. The whole IP runs first, at seven codes above the fit's lock code, and its votes turned inside those codes at all three corners. The settling deck's own detector, on a behavioural tap 8, turned where its tap 8 read +3.29 ps at tt, +7.13 ps at ss and +1.00 ps at ff, against about +1.5, +2.6 and +1.05 ps for the whole IP, and its behavioural line, fitted with binary bit weights, puts those errors at other codes than the whole IP, so the line was scaled (by +0.36, +2.23 and -1.54%) until the deck's votes turned at the whole IP's pair; the check run at every code found the deck on the pair at ss and one code beside it at tt and ff, where the scale moved once more. The settling runs then dithered on the whole IP's pair at tt, over 36 to 38 round the pair 36/37 at ss, and on 30/31, one code below the pair 31/32, at ff. At ss LOCKED came at 217.2 ns, 2.8 ns before the run's 220 ns bound, so that run shows no dither period after LOCKED (settling-stop on the pending list). The model still takes 1.3 to 1.9 times as long to settle as the settling run: its line is the fit's straight line from the whole IP's fine 0 to fine 63, with the bit weights taken as binary, which puts its lock point 3, 2 to 3 and 6 to 7 codes below the whole IP's pair at tt, ss and ff, so from the same warm start it walks further and then dithers over three codes (the model's traces in that run; B19, C9, model_agreement).
+The loop locks at every corner in CI, and the model now settles as the settling run does. The loop's fit comes from the line deck's band run, with the bank's own bit weights (their sum 0.1, 0.5 and 0.8 ps from fine 63 less fine 0, which is read first, while vreg still settles), and the whole IP's votes turned 2, 5 and 0 codes above the fit's lock code at tt, ss and ff, inside the nine codes its first run holds. The settling deck's detector, on a behavioural tap 8, turned where its tap 8 read +3.62, +7.46 and +1.00 ps, so the line was scaled (by +1.42, +3.35 and -0.10%) until the deck's votes turned at the whole IP's pair, with one matching run at every corner; the check run found the deck on the pair at ss and one code below it at tt and ff, where the scale moved once more. The settling runs then walked one code an update from TRACK at 33.9 ns (10 ns sooner than before, as the harness leaves out the BAND write, which held its reset value, and starts its writes one pclk edge after the controller's reset) and dithered on the whole IP's pair at ss and ff and one code below it at tt (23/24, eight codes from the warm start), so the static phase error at tt takes the pair's two errors with equal weights. The model on the same fit and warm start, with its BBPD offset where the whole IP's detector turns read in its own delays and no metastable window (the settling run has no noise), walked six codes and settled in 126.7 ns at every corner, against the settling run's 133.3, 126.7 and 126.7 ns; with the window that the model bench measures, its random decisions inside it walked its dither over three codes and it settled 52.6% later at tt and ss (design runs, doc/model.md). With the bits binary, the CI run of 0b5c82b gave 84.2%, 30.8% and 90.0%.
 
 The taps' wire was the load that the line deck lacked: with cwire on taps 1 to 8 as in dll_analog, the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, and one trunk buffer a tap stands in for dll_spine to within 0.002 ps on every tap edge at tt, ss and ff (design runs, doc/notes/line-deck-tap-wire.md). The line's delays now read about 1.3% longer, so the range ends moved down by about that much (7.43 to 7.25 GHz at tt) and band 1's fine 0 at tt lies just beyond 3.2 GHz, making band 2 the slowest lock band there, whose smaller steps bring fine_step at tt from 1.30 to 1.06 ps. The ff miss is still band 0's 31 to 32 carry, the MSB about 1 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11).
 
 The FLD is clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 through the same buffers. In design runs of the FLD bench (before the taps' wire) both turns of each edge lie within 0.1 of the table's 0.8 and 4/3 at 3.2 and 4.8 GHz at every corner, and every point inside the window reads "window" in both directions; the tightest case is the upper turn at ss and 4.8 GHz on the way down, 1.235 against a bound of 1.233. The line reaches 4/3 T at 3.2 GHz at no corner, so that edge comes from source-driven taps at coarse 0 (doc/notes/fld-tap0-clock.md). The four-stage pattern of the stage delays (C8) is unchanged: the worst of stages 1 to 8 sits 1.3 ps (tt), 0.7 ps (ss) and 1.7 ps (ff) from their mean (CI).
 
-With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the settling deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and its settling runs locked at 170.5 and 170.6 ns (design runs before the FLD moved to tap 0), but each cost about 4,900 CPU s, so CI runs the matched behavioural deck. The one script for the model and the loop (C9) is not rebuilt: the line deck it fitted on now carries the taps' wire, but its loop part would add about 1,260 CPU s a corner to a loop bench over its budget (doc/notes/model-one-script.md).
+With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the settling deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and its settling runs locked at 170.5 and 170.6 ns (design runs before the FLD moved to tap 0), but each cost about 4,900 CPU s, so CI runs the matched behavioural deck. The one script for the model and the loop (C9) is built (doc/notes/model-one-script.md): its band run of nine settings costs 250 to 300 CPU s a corner and takes the place of the whole IP's run at fine 0 and 63 in the loop part.
 
-The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band measured at tt, ss and ff, with the band ends in bands.csv) are made by doc/plots/make_plots.py from the settling.txt and line bench logs of the CI run of eb9df88, before the tap buffers and the taps' wire.
+The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band measured at tt, ss and ff, with the band ends in bands.csv) are made by doc/plots/make_plots.py from the settling.txt and line bench logs of the CI run of d0856e5.
 
 ## CPU
 
@@ -93,13 +95,13 @@ CPU seconds of each bench in the CI run, one core a bench-corner run, against th
 
 | bench | tt | ss | ff | budget (CPU s a corner) |
 |---|---|---|---|---|
-| loop | 4,749 | 5,271 | 5,096 | 4,200 |
-| line | 1,958 | 2,033 | 3,070 | 1,200 |
-| model | 1,504 | 1,616 | 1,811 | 720 |
-| logic | 17.6 | | | 120 |
+| loop | 4,424 | 4,242 | 4,554 | 4,200 |
+| line | 1,797 | 1,842 | 2,744 | 1,200 |
+| model | 1,613 | 1,729 | 1,842 | 720 |
+| logic | 46.6 | | | 120 |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | |
 
-CI took 89 minutes on 8 cores (5,356 s from start to end), against the plan's 75 for today's rows (bench-cpu on the pending list); the loop bench at ss sets it. By the times of its runs' logs the loop bench spent 51 to 56 minutes a corner on its settling run, 17 to 19 on the fit and the first whole-IP run, and 8 to 12 on the settling deck's matching runs. The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its length by the controller: 37 ns of APB writes before START, one update every 6.7 ns through the 6-code walk, eight reversals and the sign test, and 20 ns after LOCKED, 190 to 220 ns in all. The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The line bench's single pass at tt and ss took about 33 CPU s a simulated ns; at ff bands 0 and 1 spread after their coarse steps and a second pass ran them and the carries again (1,207 s). The model bench now runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its regulator step and BBPD sweep take about 430 s each.
+CI took 77 minutes on 8 cores (4,636 s from start to end), against the plan's 75 for today's rows (bench-cpu on the pending list); the loop bench at ff sets it, and the loop, line and model benches are all still over their budgets. By the times of its runs' files the loop bench spent 41 to 45 minutes a corner on its settling run, 16 to 17 on the whole IP's nine codes, 7 to 8 on the settling deck's matching and check runs and about 6 on the fit (the band run about 260 CPU s). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the 6-code walk, eight reversals and the sign test, and 20 ns after LOCKED, 180 to 190 ns in all. The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The line bench's single pass at tt and ss took about 33 CPU s a simulated ns; at ff bands 0 and 1 spread after their coarse steps and a second pass ran them and the carries again. The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 520 to 750 s, the regulator's step and the BBPD sweep about 350 to 400 s each, and the band run 260 to 300 s.
 
 ## Layout of the repository
 
@@ -120,7 +122,7 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 80 minutes at tt |
+| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 75 minutes at tt |
 | `make loop-stage8` | the same with stage 8 of the settling deck on transistors, about twice the CPU; it holds no row, so only this target runs it |
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |

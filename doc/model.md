@@ -93,6 +93,10 @@ The bench prints failures = 0, cases = 18 and lock_time_us = 0.651, and runs 30 
 
 The model is compared with the settling run on the same warm start. model/compare.py builds benches/cosim/loop_harness.sv, the settling run's wrapper with its APB sequencer, as the toplevel in Icarus and closes it around the model under cocotb (tests/logic/model_warm.py), so the register writes, the wait after reset and the preset codes are exactly those of the settling run. As in the settling deck, the reference starts at 0.5 ns, pclk at 0.125 ns and rst_n rises at 1.01 ns, and pclk runs at 400 MHz unless set. The settling run's behavioural line passes edges from reset with vreg preset at 0.6 V, so by default the model's line is alive and vreg sits at vreg0_v from reset as well.
 
+The sequencer leaves out a write whose register already holds the value (BAND at its reset value of 24) and starts its writes one pclk edge after the controller's pclk reset releases, so START comes about 10 ns sooner than with all four writes after three idle edges; tests/test_loop_harness.py holds the registers and the start times.
+
+The loop bench gives the model its BBPD offset where the whole IP's detector turns, read in the model's own delays: the fit's error from one period, unscaled, midway between the whole IP's threshold pair (model_offset_ps in benches/loop.py). It sets no metastable window there: the settling run is a transient with no noise, whose detector decides every sample by its input alone. With the model bench's window (about 0.5 ps, random decisions inside it) the model's dither wandered over three codes and its settling time came 52.6% over the settling run's at tt and ss; with none it settled in the same 126.7 ns at tt, ss and ff (design runs of 541f858, the model rerun offline on their traces and fits).
+
 params_from_lock_band() turns the line fit of the settling run into LoopParams. Band c has the lock band's bit weights and vreg slope and its fine-0 delay shortened by band_step * (c - coarse0), which is the behavioural line's formula over every code. The fit's scale is left out because it only corrects the behavioural netlist, whose delay after that correction is the formula with a scale of 1. A band step that would take band 31 to zero delay is refused.
 
 | function | result |

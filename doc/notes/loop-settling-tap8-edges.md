@@ -81,3 +81,14 @@ CI run of 0b5c82b (loop bench with the check run, schematic, 4.8 GHz):
 | ff | 31/32, +0.51 / +1.59 | +1.00 | -1.54% | 32/33 | 38 | 30/31 | 177.2 ns | 1.05 ps |
 
 At ss the matching run's first codes (26 to 46) all voted early and it went on at 48 to 62, where the votes turned between 48 and 50. The loop locked at every corner, so lock_corners and static_phase_error left the pending list. The deck's own turn still lies 0 to 4.5 ps from the whole IP's, so the scale, not the deck's detector, puts the settling run on the IP's pair; the check run's one-code moves at tt and ff show how far the two-code steps of the first run place it. At ss the loop dithered over three codes before its eight reversals, and LOCKED came 2.8 ns before the run's 220 ns bound (settling-stop on the pending list). The matching runs took about 8 minutes at tt and ff and 12 at ss, where the extension ran.
+
+### Attempt 4 on the band-run fit
+The one script's loop part (doc/notes/model-one-script.md) fits the behavioural line on the line deck's band run, with the bank's own bit weights, and the whole IP's first run holds the nine codes from 1 below to 7 above the fit's lock code. Design runs of 541f858 (signoff sim, schematic, 4.8 GHz, the matching run still every other code for ten codes each side of the pair):
+
+| corner | fit: band, lock code, LSB | whole IP's pair, tap 8 there (ps) | deck's turn (ps) | scale moved | check run's pair | warm start | dither | LOCKED | static phase error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9, 22, 0.480 ps | 24/25, +1.22 / +1.83 | +3.37 | +1.30% | 23/24 | 31 | 24/25 | 160.5 ns | 1.43 ps |
+| ss | 11, 31, 0.416 ps | 36/37, +2.38 / +2.83 | +7.25 | +3.27% | 36/37 | 43 | 36/37 | 160.5 ns | 2.53 ps |
+| ff | 8, 31, 0.583 ps | 31/32, +0.50 / +1.58 | +0.56 | -0.30% | 30/31 | 38 | 31/32 | 160.5 ns | 0.86 ps |
+
+Every run walked its six codes at one code an update and dithered on the whole IP's pair; TRACK came about 10 ns sooner than in CI because the harness now leaves out the BAND write, which held its reset value, and starts its writes one edge after the controller's pclk reset. The deck's votes turned 6 to 8 codes above the pair at tt, 18 to 20 at ss and 0 to 2 at ff on the fit's line, so ss needed a second matching run; the matching run now covers every third code from 6 below to 24 above the pair, and a design run of that window at ss (the fit, the matching and the check runs only) turned at +7.46 ps, moved the scale by +3.35% and found the check pair on 36/37 with one matching run.
