@@ -389,7 +389,7 @@ def fit_line(corner, folder):
     current = source["runs"][coarse]["supply_a"]
     lowered = line.line_delays([(coarse, 32)], FREQUENCY, Path(folder) / "fit_slope", with_ldo=False, longest_ps=450,
                                vreg_v=SOURCE_VREG - SLOPE_STEP)["delays_ps"][0]
-    kv = (lowered / middle_source - 1) / -SLOPE_STEP
+    kv = modelfit.vreg_slope_per_v(middle_source, lowered, SLOPE_STEP)
 
     run = band_run(corner, coarse, guesses[coarse], current, Path(folder) / "fit_band")
     fit = LineFit(coarse0=coarse, d0_ps=run["fine0_ps"], weights_ps=run["weights_ps"], band_step_ps=band_step,
@@ -522,6 +522,7 @@ def loop_main(stage8=False):
     # line fit at this corner
     fit, fit_start = fit_line(corner, folder)
     centre = lock_fine(fit, period_ps)
+    # one operating point, at the fit's current, starts both the settling deck and the whole IP
     start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "settling_op",
                                       guess=fit_start)
     transistors = {"clkin", "drivers", "dac", "ldo", "bbpd", "fld"} | ({"stage8"} if stage8 else set())
@@ -530,9 +531,7 @@ def loop_main(stage8=False):
     fit.scale = settling.calibrate(setup, fit, corner, folder, centre) if stage8 else calibrate(fit, corner, folder, centre)
 
     # The whole IP first, where its detector turns: its pair is where the loop must dither.
-    ip_start = regulator.operating_point(corner, fit.coarse0, fit.current_a, Path(folder) / "ip_op",
-                                         guess=fit_start)
-    ip_presets = wholeip.presets(ip_start)
+    ip_presets = wholeip.presets(start)
     whole, runs = whole_ip_threshold(corner, fit, centre, ip_presets, folder)
     ip_pair = threshold_pair(runs)
 

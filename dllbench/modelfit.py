@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from model.fit import step_time_constant_ns
-from model.params import COARSE_CODES, FINE_CODES
+from model.params import COARSE_CODES, FINE_BITS, FINE_CODES
 
 from . import bbpd, measure
 
@@ -192,7 +192,6 @@ def regulator_tau_ns(t, vreg, rises, step_at, step_v):
 # bit weights 0.2 to 3 ps high when fine 0 came first), so the run waits once at fine 0, goes to
 # fine 63 and down through the single bits, the large ones first, and ends on fine 0, against which
 # every bit is read once vreg has settled.
-FINE_BITS = FINE_CODES.bit_length() - 1
 BAND_RUN_CODES = (0, TOP) + tuple(1 << bit for bit in reversed(range(FINE_BITS))) + (0,)
 # settings at the end of a band run over which vreg and the line current are averaged
 BAND_RUN_SETTLED = 4

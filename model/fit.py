@@ -90,7 +90,8 @@ def fit_bands(measured, vreg_slopes=None):
     measured maps a coarse code to fine0_ps and fine63_ps or weights_ps (six bits from the LSB).
     Bands in between and beyond follow 1/D linear in the code, which is how a tail current that
     grows with the code sets the delay. An unmeasured band takes the bit shape of the nearest
-    measured one that has bit weights (binary where none has), scaled to its own fine range. vreg_slopes maps codes to 1/V, linear in between."""
+    measured one that has bit weights (binary where none has), scaled to its own fine range.
+    vreg_slopes maps codes to 1/V, linear in between."""
     if len(measured) < 2:
         raise ValueError(f"{len(measured)} measured bands, need 2 or more")
     ends = {code: _band(code, entry) for code, entry in measured.items()}

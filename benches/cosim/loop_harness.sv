@@ -116,15 +116,17 @@ module loop_harness #(
             pwdata  <= '0;
         end else if (idle != IDLE_EDGES) begin
             idle <= idle + 2'd1;
-        end else if (!psel || penable) begin
+        end else if (!psel || penable) begin : setup_phase
             // setup phase of the next write, back to back
+            logic [2:0] next;
+            next = first_needed(index);
             penable <= 1'b0;
-            if (first_needed(index) != 3'(WRITES)) begin
+            if (next != 3'(WRITES)) begin
                 psel   <= 1'b1;
                 pwrite <= 1'b1;
-                paddr  <= write_addr[first_needed(index)];
-                pwdata <= write_data[first_needed(index)];
-                index  <= first_needed(index) + 3'd1;
+                paddr  <= write_addr[next];
+                pwdata <= write_data[next];
+                index  <= next + 3'd1;
             end else begin
                 psel   <= 1'b0;
                 pwrite <= 1'b0;
