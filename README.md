@@ -39,7 +39,7 @@ The settling deck can also hold stage 8 on transistors, driven by the behavioura
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit d0856e5 (8 cores, 77 minutes, 4,636 s), the first with the one script for the model and the loop: the loop's fit from the line deck's band run with the bank's bit weights, and the model's comparison with its BBPD offset at the whole IP's pair and no metastable window. It ended SIGNOFF OPEN with 11 of the 21 rows met; only this README, the notes, the review table, the plots and the pending list changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 907ded8 (8 cores, 82 minutes, 4,917 s), which gave the same figures as the run of d0856e5 but CPU, the first with the one script for the model and the loop: the loop's fit from the line deck's band run with the bank's bit weights, and the model's comparison with its BBPD offset at the whole IP's pair and no metastable window. It ended SIGNOFF OPEN with 11 of the 21 rows met; only this README, the notes, the review table, the plots and the pending list changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -95,13 +95,13 @@ CPU seconds of each bench in the CI run, one core a bench-corner run, against th
 
 | bench | tt | ss | ff | budget (CPU s a corner) |
 |---|---|---|---|---|
-| loop | 4,424 | 4,242 | 4,554 | 4,200 |
-| line | 1,797 | 1,842 | 2,744 | 1,200 |
-| model | 1,613 | 1,729 | 1,842 | 720 |
-| logic | 46.6 | | | 120 |
+| loop | 4,715 | 4,463 | 4,829 | 4,200 |
+| line | 2,029 | 2,048 | 2,892 | 1,200 |
+| model | 1,897 | 1,919 | 1,845 | 720 |
+| logic | 26.4 | | | 120 |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | |
 
-CI took 77 minutes on 8 cores (4,636 s from start to end), against the plan's 75 for today's rows (bench-cpu on the pending list); the loop bench at ff sets it, and the loop, line and model benches are all still over their budgets. By the times of its runs' files the loop bench spent 41 to 45 minutes a corner on its settling run, 16 to 17 on the whole IP's nine codes, 7 to 8 on the settling deck's matching and check runs and about 6 on the fit (the band run about 260 CPU s). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the 6-code walk, eight reversals and the sign test, and 20 ns after LOCKED, 180 to 190 ns in all. The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The line bench's single pass at tt and ss took about 33 CPU s a simulated ns; at ff bands 0 and 1 spread after their coarse steps and a second pass ran them and the carries again. The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 520 to 750 s, the regulator's step and the BBPD sweep about 350 to 400 s each, and the band run 260 to 300 s.
+CI took 82 minutes on 8 cores (4,917 s from start to end), against the plan's 75 for today's rows (bench-cpu on the pending list; the same code took 77 minutes in the run of d0856e5, so the machine's load moves it by several minutes); the loop bench at ff sets it, and the loop, line and model benches are all still over their budgets. By the times of its runs' files the loop bench spent 41 to 45 minutes a corner on its settling run, 16 to 17 on the whole IP's nine codes, 7 to 8 on the settling deck's matching and check runs and about 6 on the fit (the band run about 260 CPU s). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the 6-code walk, eight reversals and the sign test, and 20 ns after LOCKED, 180 to 190 ns in all. The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The line bench's single pass at tt and ss took about 33 CPU s a simulated ns; at ff bands 0 and 1 spread after their coarse steps and a second pass ran them and the carries again. The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 520 to 750 s, the regulator's step and the BBPD sweep about 350 to 400 s each, and the band run 260 to 300 s.
 
 ## Layout of the repository
 
