@@ -24,15 +24,10 @@ MISSING_STAGES = 6 / 4
 LINE_CURRENT = 0.9e-3
 
 
-def deck(corner, period, skews, start):
+def circuit(corner, start):
+    """Everything but the forwarded clocks' sources (cka_src_p/n, ckb_src_p/n) and the analysis."""
     vdd = corner.vdd
-    warm = bbpd.warm_cycles(period)
-    clocked = [0.0] * warm + list(skews)
-    stop = bbpd.START + (len(clocked) + 1) * period
-    text = ["* BBPD threshold, tap 8 against tap 0", *ngspice.header_lines(),
-            "vdd vdd 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u", "ven en 0 {vdd}"]
-    text += bbpd.clock_source("cka", ("cka_src_p", "cka_src_n"), vdd, period, [0.0] * len(clocked))
-    text += bbpd.clock_source("ckb", ("ckb_src_p", "ckb_src_n"), vdd, period, clocked)
+    text = ["vdd vdd 0 {vdd}", "vref vref 0 0.6", "iref iref 0 20u", "ven en 0 {vdd}"]
     for side in ("a", "b"):
         text += [f"xck{side}p1 0 vdd ck{side}_src_p ck{side}_mid_p INVx2_ASAP7_75t_L",
                  f"xck{side}p2 0 vdd ck{side}_mid_p ck{side}p INVx4_ASAP7_75t_L",
@@ -62,11 +57,43 @@ def deck(corner, period, skews, start):
     presets = dict(start)
     presets |= {"t0p": 0.0, "t0n": start["vreg"], "t8p": 0.0, "t8n": start["vreg"], "vst": start["vreg"]}
     text.append(".ic " + " ".join(f"v({node})={value:.5g}" for node, value in presets.items()))
-    saved = ["v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(bbclk)", "v(early)", "v(vreg)"]
-    text += [".options method=trap abstol=1e-9", f".save {' '.join(saved)}", ".control", "set wr_singlescale",
-             "set wr_vecnames", "set numdgt=12", f"tran 0.5p {stop:.6g} 0 1p uic", f"wrdata bbpd.txt {' '.join(saved)}",
+    return text
+
+
+SAVED = ["v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(bbclk)", "v(early)", "v(vreg)"]
+
+
+def deck(corner, period, skews, start):
+    """The sweep: one skew a cycle, up and down again, after the warm cycles at zero skew."""
+    vdd = corner.vdd
+    warm = bbpd.warm_cycles(period)
+    clocked = [0.0] * warm + list(skews)
+    stop = bbpd.START + (len(clocked) + 1) * period
+    text = ["* BBPD threshold, tap 8 against tap 0", *ngspice.header_lines()]
+    text += bbpd.clock_source("cka", ("cka_src_p", "cka_src_n"), vdd, period, [0.0] * len(clocked))
+    text += bbpd.clock_source("ckb", ("ckb_src_p", "ckb_src_n"), vdd, period, clocked)
+    text += circuit(corner, start)
+    text += [".options method=trap abstol=1e-9", f".save {' '.join(SAVED)}", ".control", "set wr_singlescale",
+             "set wr_vecnames", "set numdgt=12", f"tran 0.5p {stop:.6g} 0 1p uic", f"wrdata bbpd.txt {' '.join(SAVED)}",
              "quit", ".endc", ".end"]
-    return "\n".join(text), saved, warm
+    return "\n".join(text), SAVED, warm
+
+
+def bisection_deck(corner, period, start, low_ps, high_ps, probes=bbpd.BISECTION_PROBES):
+    """The same detector, its threshold found by bisection from each side while the run goes on:
+    the control script pauses once a cycle, reads the last decision and sets the next cycle's skew."""
+    vdd = corner.vdd
+    warm = bbpd.warm_cycles(period)
+    script, stop, pauses = bbpd.bisection_script(period, warm, probes, low_ps, high_ps, vdd)
+    text = ["* BBPD threshold by bisection, tap 8 against tap 0", *ngspice.header_lines(),
+            "vskewa skewa 0 0", "vskewb skewb 0 0"]
+    text += bbpd.skewed_clock("cka", ("cka_src_p", "cka_src_n"), vdd, period, "skewa")
+    text += bbpd.skewed_clock("ckb", ("ckb_src_p", "ckb_src_n"), vdd, period, "skewb")
+    text += circuit(corner, start)
+    text += [".options method=trap abstol=1e-9", f".save {' '.join(SAVED)}", ".control", "set wr_singlescale",
+             "set wr_vecnames", "set numdgt=12", *script, f"wrdata bbpd.txt {' '.join(SAVED)}",
+             "quit", ".endc", ".end"]
+    return "\n".join(text), SAVED, warm, pauses
 
 
 def main():

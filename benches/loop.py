@@ -26,7 +26,8 @@ import logic_bench  # noqa: E402
 from dllbench import bbpd, line, measure, modelfit, ngspice, regulator, settling, wholeip  # noqa: E402
 from dllbench.behaviour import LineFit, line_netlist  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
-from model.compare import CompareError, model_error_pct, run_warm_start, settling_time_ns, trace_from_settling  # noqa: E402
+from model import Line  # noqa: E402
+from model.compare import CompareError, code_record, model_error_pct, model_pair, run_warm_start, step_response  # noqa: E402
 from model.fit import fit_params, params_from_lock_band  # noqa: E402
 
 FREQUENCY = 4.8e9
@@ -235,6 +236,31 @@ def bbpd_threshold(bands, coarse, label, frequency, folder):
     return offset, window
 
 
+def bbpd_bisection(corner, coarse, fine, start, folder):
+    """The BBPD's offset and window from the BBPD bench's deck with its taps on the lock band's stages
+    at this fine code, found by bisection from either side over the sweep's range in one transient."""
+    bench = _bbpd_bench()
+    bench.COARSE, bench.FINE = coarse, fine
+    period = 1 / FREQUENCY
+    low, high = BBPD_SWEEP_PS
+    text, saved, warm, pauses = bench.bisection_deck(corner, period, start, low, high)
+    log = ngspice.run_deck(text, "bbpd", folder, pauses=pauses)
+    probed = bbpd.read_bisection(log)
+    cycles = [cycle for cycle, _ in bbpd.bisection_cycles(warm)]
+    if sorted(probed) != cycles:
+        raise measure.MeasureError(f"the script probed cycles {sorted(probed)}, not {cycles}")
+    data = bbpd.read(folder, saved)
+    skews, _ = bbpd.votes(data["time"], data["v(t0p)"], data["v(t0n)"], data["v(t8p)"], data["v(t8n)"],
+                          data["v(bbclk)"], data["v(early)"], corner.vdd, period,
+                          [bbpd.START + cycle * period for cycle in cycles])
+    decisions = bbpd.latched(data["time"], data["v(early)"], [bbpd.read_time(cycle, period) for cycle in cycles],
+                             corner.vdd)
+    up, down, offset, window = bbpd.bisection_threshold(probed, skews * 1e12, decisions, low, high)
+    print(f"# bbpd by bisection at band {coarse} fine {fine}: {up:+.3f} ps going up, {down:+.3f} ps going down",
+          file=sys.stderr)
+    return offset, window
+
+
 def cold_starts(params, folder):
     """The logic bench's cold starts on the fit. The simulator's own output goes to a log, so that
     none of its lines reads as a figure."""
@@ -406,18 +432,6 @@ def lock_fine(fit, period_ps):
     return min(range(64), key=lambda fine: abs(fit.delay_ps(fit.coarse0, fine) - period_ps))
 
 
-def model_offset_ps(fit, pair, period_ps):
-    """The model's BBPD offset where the whole IP's detector turns, in the model's own delays: the
-    fit's error from one period, unscaled, midway between the pair's codes. The fit reads the line
-    deck, which runs short of the whole IP (0.7 ps at tt and 2.2 ps at ss near the pair in design
-    runs), so the whole IP's own errors there would put the model's turn several codes above the
-    pair, and the model would walk fewer codes than the settling run from the same warm start."""
-    if pair is None or len(pair) != 2 or abs(pair[1] - pair[0]) != 1:
-        raise ValueError(f"threshold pair {pair} is not two neighbouring codes")
-    unscaled = replace(fit, scale=1.0)
-    return 0.5 * sum(unscaled.delay_ps(fit.coarse0, fine) - period_ps for fine in pair)
-
-
 def calibrate(fit, corner, folder, fine):
     """Scale of the behavioural line against its own fit, at the lock code, with the settling run's step."""
     vdd, period = corner.vdd, 1 / FREQUENCY
@@ -508,10 +522,49 @@ def match_deck(setup, fit, corner, folder, pair):
     return scale, turn
 
 
+def show_response(name, response):
+    low, high = response.span_ps
+    print(f"{name}_walk_codes = {response.walk_codes}")
+    print(f"{name}_walk_per_us = {response.walk_per_us:.4g}")
+    print(f"{name}_dither_low = {response.dither_codes[0]}")
+    print(f"{name}_dither_codes = {len(response.dither_codes)}")
+    print(f"{name}_dither_span_ps = {high - low:.4g}")
+    print(f"{name}_settling_time_ns = {response.settling_ns:.4g}")
+
+
 def show_front_end(segments):
     for fine in sorted(segments):
         print(f"# settling deck's front end at fine {fine}: tap 8 {segments[fine].phase_error_ps:+.2f} ps from one "
               f"period, early share {segments[fine].early_share:.2f}", file=sys.stderr)
+
+
+def compare_with_model(settle, fit, setup, pair, offset_ps, folder):
+    """The response to the step in the settling run and in the model. Each starts WARM_OFFSET codes
+    above its own turning pair and is judged on tap 8's error at every reference cycle up to the
+    first sign test. The model takes every parameter from block runs, its BBPD offset from the
+    bisection, and no metastable window, since the settling run is a transient with no noise. A
+    comparison that can't be made leaves model_error_pct out, which fails its row."""
+    period_ps = 1e12 / setup.frequency
+    try:
+        measured = step_response(code_record(settle.trace), settle.phase_times * 1e9, settle.phase_errors * 1e12)
+        show_response("settle", measured)
+        params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
+                                       fit.vreg0, bbpd_offset_ps=offset_ps, bbpd_window_ps=0.0)
+        own = model_pair(params, period_ps, fit.coarse0)
+        modelled = run_warm_start(params, period_ps, fit.coarse0, settling.warm_start(own),
+                                  wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
+                                  build_dir=Path(folder) / "model")
+        model = step_response(code_record(modelled), modelled["cycle_time"] * 1e9, modelled["cycle_error_ps"])
+        show_response("model", model)
+        print(f"model_pair = {own[0]}")
+        if pair is not None:
+            line_delay = Line(params).delay_ps
+            middles = [0.5 * sum(line_delay(fit.coarse0, fine) for fine in codes) for codes in (own, pair)]
+            print(f"model_static_codes = {own[0] - pair[0]}")
+            print(f"model_static_ps = {middles[0] - middles[1]:.4g}")
+        print(f"model_error_pct = {model_error_pct(model.settling_ns, measured.settling_ns):.4g}")
+    except (ValueError, CompareError) as error:
+        print(f"# no model comparison: {error}", file=sys.stderr)
 
 
 def loop_main(stage8=False):
@@ -529,6 +582,11 @@ def loop_main(stage8=False):
     setup = settling.Setup(frequency=FREQUENCY, preset_coarse=fit.coarse0, preset_fine=centre,
                            transistors=transistors, presets=dict(start))
     fit.scale = settling.calibrate(setup, fit, corner, folder, centre) if stage8 else calibrate(fit, corner, folder, centre)
+
+    # the BBPD's offset for the model, from the detector as the BBPD bench drives it
+    block_offset, block_window = bbpd_bisection(corner, fit.coarse0, centre, start, Path(folder) / "bbpd")
+    print(f"bbpd_offset_ps = {block_offset:.4g}")
+    print(f"bbpd_window_ps = {block_window:.4g}")
 
     # The whole IP first, where its detector turns: its pair is where the loop must dither.
     ip_presets = wholeip.presets(start)
@@ -601,31 +659,8 @@ def loop_main(stage8=False):
         print(f"static_phase_error_ps = {abs(static):.4g}")
         print(f"static_phase_error_signed_ps = {static:.4g}")
 
-    # The model on the same fit and the same warm start through the same harness, with the BBPD's
-    # offset where the whole IP's detector turns (model_offset_ps). The settling run is a transient
-    # with no noise, whose detector decides every sample by its input alone, so the model that stands
-    # for it has no metastable window (its random decisions there walked the model's dither over
-    # three codes at tt and ss in design runs); the model bench's lock times keep the BBPD's measured
-    # window. Its record is cut as long after LOCKED as the settling run's, because the dither mean is
-    # taken over that part. A comparison that can't be made leaves model_error_pct out, which fails its row.
     if settle.locked:
-        try:
-            times, codes, track_ns, locked_ns = trace_from_settling(settle.trace)
-            settling_ns = settling_time_ns(times, codes, track_ns, locked_ns)
-            params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
-                                           fit.vreg0, bbpd_offset_ps=model_offset_ps(fit, pair, period_ps),
-                                           bbpd_window_ps=0.0)
-            modelled = trace_from_settling(run_warm_start(params, period_ps, fit.coarse0, preset_fine,
-                                                          wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
-                                                          build_dir=Path(folder) / "model"))
-            model_ns = settling_time_ns(*modelled, end_ns=modelled[3] + times[-1] - locked_ns)
-            print(f"model_bbpd_offset_ps = {params.bbpd_offset_ps:.4g}")
-            print(f"model_bbpd_window_ps = {params.bbpd_window_ps:.4g}")
-            print(f"settling_time_ns = {settling_ns:.4g}")
-            print(f"model_settling_time_ns = {model_ns:.4g}")
-            print(f"model_error_pct = {model_error_pct(model_ns, settling_ns):.4g}")
-        except (ValueError, CompareError) as error:
-            print(f"# no model comparison: {error}", file=sys.stderr)
+        compare_with_model(settle, fit, setup, pair, block_offset, folder)
 
     print(f"power_mw = {whole.power_mw:.4g}")
     print(f"vreg_v = {whole.vreg:.4g}")

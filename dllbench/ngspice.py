@@ -131,11 +131,15 @@ def _bad_lines(text):
     return bad
 
 
-def log_problems(text, stop_when=None):
+def log_problems(text, stop_when=None, pauses=0):
     """Problems in an ngspice log. With stop_when (the condition of a `stop when` line), a run that
-    paused on exactly that condition is a finished run, with its data up to the pause."""
+    paused on exactly that condition is a finished run, with its data up to the pause. A deck whose
+    own script pauses and resumes the run says how many times with pauses, and exactly that many
+    pauses are then no problem."""
     paused = bool(stop_when) and re.search(r"condition met: stop\s+when\s+" + re.escape(stop_when), text) is not None
-    problems = [line for line in _bad_lines(text) if not (paused and "pause requested" in line)]
+    problems = [line for line in _bad_lines(text) if not ((paused or pauses) and "pause requested" in line)]
+    if pauses and text.count("pause requested") != pauses:
+        problems.append(f"{text.count('pause requested')} pauses where the script makes {pauses}")
     rows = [int(count) for count in _DATA_ROWS.findall(text)]
     if not rows and not paused:
         problems.append("no analysis finished")
@@ -144,16 +148,16 @@ def log_problems(text, stop_when=None):
     return problems
 
 
-def check_log(log, stop_when=None):
+def check_log(log, stop_when=None, pauses=0):
     log = Path(log)
     if not log.is_file():
         raise SimulationError(f"no log at {log}")
-    problems = log_problems(log.read_text(errors="replace"), stop_when)
+    problems = log_problems(log.read_text(errors="replace"), stop_when, pauses)
     if problems:
         raise SimulationError(f"{log}: {problems[0]}" + (f" (and {len(problems) - 1} more)" if len(problems) > 1 else ""))
 
 
-def run_deck(text, name, folder, timeout=None, stop_when=None):
+def run_deck(text, name, folder, timeout=None, stop_when=None, pauses=0):
     global _cpu_seconds
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -180,10 +184,10 @@ def run_deck(text, name, folder, timeout=None, stop_when=None):
     if done.returncode != 0:
         found = log_problems(log.read_text(errors="replace")) if log.is_file() else [done.stdout.strip()[-200:]]
         raise SimulationError(f"{deck}: ngspice exited with {done.returncode}: {' | '.join(found[:2])}")
-    check_log(log, stop_when)
+    check_log(log, stop_when, pauses)
 
     # Some messages go to the terminal and never reach the log.
-    found = [line for line in _bad_lines(done.stdout) if not (stop_when and "pause requested" in line)]
+    found = [line for line in _bad_lines(done.stdout) if not ((stop_when or pauses) and "pause requested" in line)]
     if found:
         raise SimulationError(f"{deck}: {found[0]}")
     return log

@@ -16,7 +16,7 @@ COSIM_OUTPUTS = ["c4", "c3", "c2", "c1", "c0", "f5", "f4", "f3", "f2", "f1", "f0
                  "ldo_en", "dac_en", "locked", "lol", "cal_fail", "s2", "s1", "s0"]
 TRACK, LOCKED = 3, 4
 TRACE_FILE = "loop_trace.txt"
-TRACE_COLUMNS = ["time_ps", "state", "coarse", "fine", "locked", "early"]
+TRACE_COLUMNS = ["time_ps", "state", "coarse", "fine", "locked", "early", "testing"]
 
 # The behavioural line stands for stages 2 to 9 of the ten stages on vreg (0 to 9), whose current the
 # fit measured on the whole IP, or for stages 2 to 7 where stage 8 and stage 9 are transistors ("stage8"
@@ -26,6 +26,10 @@ STAGE8_LINE_SHARE = 6 / 10
 BEHAVIOURAL_STAGES = 7
 
 WARM_OFFSET = 6
+
+# After LOCKED the run goes on for one dither period (two updates of four lclk cycles, 64 reference
+# cycles) and one lclk cycle more, so the hold times after LOCKED take in both codes of the dither.
+HELD_AFTER_LOCK_CYCLES = 72
 
 
 @dataclass
@@ -38,10 +42,14 @@ class Setup:
     wait_cycles: int = 4
     band_offset: int = 24
     stop: float = 220e-9
-    held_after_lock: float = 20e-9
+    held_after_lock: float | None = None
     step: float = 1e-12
     transistors: set = field(default_factory=set)
     presets: dict = field(default_factory=dict)
+
+
+def held_after_lock(setup):
+    return setup.held_after_lock if setup.held_after_lock is not None else HELD_AFTER_LOCK_CYCLES / setup.frequency
 
 
 def build_harness(setup, folder):
@@ -190,10 +198,10 @@ def deck(setup, fit, corner, vvp):
         f'.model harness d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
         f"aout [{' '.join('d_' + name for name in COSIM_OUTPUTS)}] [{' '.join(COSIM_OUTPUTS)}] code_dac",
 
-        # The run ends once locked has been high for held_after_lock, a dither period or more, so a
-        # corner that locks early costs no more than it needs. setup.stop bounds it.
+        # The run ends once locked has been high for held_after_lock, so a corner that locks early
+        # costs no more than it needs. setup.stop bounds it.
         "aheld d_locked d_held held_delay",
-        f".model held_delay d_buffer(rise_delay={setup.held_after_lock:.6g} fall_delay=1e-12)",
+        f".model held_delay d_buffer(rise_delay={held_after_lock(setup):.6g} fall_delay=1e-12)",
         "aheld_out [d_held] [held] code_dac",
         "Rheld_load held 0 1e6",
     ]
@@ -518,7 +526,8 @@ def read_trace(path):
         raise ngspice.SimulationError(f"{path}: times must increase")
     columns = dict(zip(TRACE_COLUMNS, values.T))
     return {"time": columns["time_ps"] * 1e-12, "state": columns["state"], "coarse": columns["coarse"],
-            "fine": columns["fine"], "locked": columns["locked"].astype(bool), "early": columns["early"]}
+            "fine": columns["fine"], "locked": columns["locked"].astype(bool), "early": columns["early"],
+            "testing": columns["testing"].astype(bool)}
 
 
 def run(setup, fit, corner, folder):
@@ -578,5 +587,8 @@ def analyse(data, vdd, period, stop, trace=None):
     tap8 = measure.diff_crossings(time, data["v(t8p)"], data["v(t8n)"], "rise")
     errors = measure.phase_errors(tap0, tap8, period)
     phase_times = tap8[-len(errors):] if len(errors) else np.array([])
+    record = {"time": t, "fine": fine, "coarse": coarse, "state": state, "locked": locked}
+    if trace is not None and "testing" in trace:
+        record["testing"] = np.asarray(trace["testing"]).astype(bool)
     return Settling(held, locked_at, codes, span, update_times, phase_times, np.asarray(errors),
-                    int(state[-1]), {"time": t, "fine": fine, "coarse": coarse, "state": state, "locked": locked})
+                    int(state[-1]), record)

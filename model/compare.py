@@ -3,10 +3,13 @@
 import json
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from .clock import Reference
+from .loop import Loop
 from .params import FINE_CODES, params_to_dict
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,8 +18,14 @@ CASES = ROOT / "tests" / "logic"
 # loop_harness sets its own timescale, so it goes last to leave the runner's 1 fs precision on the rest
 HARNESS = [ROOT / "rtl" / "dll_sync.sv", ROOT / "rtl" / "dll_ctrl.sv", ROOT / "benches" / "cosim" / "loop_harness.sv"]
 TRACK = 3
-DITHER_CODES = 1
-TRACE_KEYS = ("time", "fine", "coarse", "state", "locked")
+TRACE_KEYS = ("time", "fine", "coarse", "state", "locked", "testing")
+CYCLE_KEYS = ("cycle_time", "cycle_error_ps")
+
+# The dither's span is read on the cycles from its first code on, less the first few, which can still
+# carry the code before it, and it must hold at least a vote's worth of cycles.
+DITHER_SKIP_CYCLES = 2
+DITHER_MIN_CYCLES = 8
+SPAN_TOLERANCE_PS = 1e-6
 
 
 class CompareError(RuntimeError):
@@ -29,89 +38,148 @@ def _finite(name, value):
     return float(value)
 
 
-def settling_time_ns(time_ns, fine, start_ns, locked_ns, end_ns=None):
-    """Time from start_ns to the update after which the fine code stays within one code of its
-    dither mean. fine[k] holds from time_ns[k] to time_ns[k + 1], and the trace ends at its last
-    time or at end_ns. The dither mean is the mean code weighted by the time each is held over
-    [locked_ns, end]."""
-    times = np.asarray(time_ns, dtype=float)
-    codes = np.asarray(fine, dtype=float)
-    if times.ndim != 1 or codes.shape != times.shape or times.size < 2:
-        raise ValueError(f"trace: {times.size} times and {codes.size} fine codes, need 2 or more of each")
-    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
-        raise ValueError("trace: times must be finite and increase")
-    if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)) or codes.min() < 0 \
-            or codes.max() >= FINE_CODES:
-        raise ValueError(f"trace: fine codes must be whole numbers 0 to {FINE_CODES - 1}")
-    if locked_ns is None or (isinstance(locked_ns, float) and math.isnan(locked_ns)):
-        raise ValueError("trace: never LOCKED, so there is no dither mean")
-    start = _finite("start_ns", start_ns)
-    locked = _finite("locked_ns", locked_ns)
-    if end_ns is not None:
-        end = _finite("end_ns", end_ns)
-        if not times[0] < end <= times[-1]:
-            raise ValueError(f"end {end:.3f} ns lies outside the trace, {times[0]:.3f} to {times[-1]:.3f} ns")
-        kept = times < end
-        times = np.append(times[kept], end)
-        codes = np.append(codes[kept], codes[kept][-1])
-    if not times[0] <= start <= locked < times[-1]:
-        raise ValueError(f"trace from {times[0]:.3f} to {times[-1]:.3f} ns: TRACK at {start:.3f} ns and LOCKED at "
-                         f"{locked:.3f} ns must come in that order within it")
+@dataclass
+class CodeRecord:
+    """The fine code at TRACK and after each change, up to the end of the step's response."""
 
-    # dither mean
-    held = np.clip(times[1:], locked, None) - np.clip(times[:-1], locked, None)
-    mean = float(np.sum(codes[:-1] * held) / np.sum(held))
-
-    # The code held at start_ns counts, so a trace already settled at TRACK gives zero.
-    first = int(np.searchsorted(times, start, side="right")) - 1
-    outside = first + np.flatnonzero(np.abs(codes[first:] - mean) > DITHER_CODES + 1e-9)
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == times.size - 1:
-        raise ValueError(f"fine code {codes[-1]:.0f} at the end of the trace is outside {mean:.2f} +- {DITHER_CODES}")
-    return float(times[outside[-1] + 1] - start)
+    times_ns: np.ndarray
+    codes: np.ndarray
+    track_ns: float
+    end_ns: float
+    tested: bool
 
 
-def trace_from_settling(trace):
-    """(time_ns of each fine code change, fine after it, start_ns, locked_ns) from a settling trace: arrays
-    time (s), fine, coarse, state and locked, one entry a sample. The first entry is the code at TRACK
-    entry (the first sample in state 3) and the last repeats the final code at the end of the record."""
+@dataclass
+class Response:
+    """The response to the warm start's step, judged on tap 8's error at every reference cycle."""
+
+    settling_ns: float
+    walk_codes: int
+    walk_ns: float
+    dither_codes: tuple
+    span_ps: tuple
+
+    @property
+    def walk_per_us(self):
+        return 1e3 * self.walk_codes / self.walk_ns if self.walk_ns > 0 else 0.0
+
+
+def code_record(trace):
+    """The fine codes from TRACK to the first sign test (the first sample with testing set), or to the
+    record's end where no test comes. trace holds arrays time (s), fine, coarse, state, locked and
+    testing, one entry a sample; the coarse code must stay in one band over that part."""
     missing = [key for key in TRACE_KEYS if key not in trace]
     if missing:
-        raise ValueError(f"settling trace: no {', '.join(missing)}")
-    time, fine, coarse, state, locked = (np.asarray(trace[key]) for key in TRACE_KEYS)
-    if time.ndim != 1 or time.size < 2 or any(a.shape != time.shape for a in (fine, coarse, state, locked)):
-        raise ValueError("settling trace: the arrays must be one sample each, 2 or more samples long")
+        raise ValueError(f"trace: no {', '.join(missing)}")
+    time, fine, coarse, state, _, testing = (np.asarray(trace[key]) for key in TRACE_KEYS)
+    if time.ndim != 1 or time.size < 2 or any(np.asarray(trace[key]).shape != time.shape for key in TRACE_KEYS):
+        raise ValueError("trace: the arrays must be one sample each, 2 or more samples long")
     time = time.astype(float) * 1e9
     if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
-        raise ValueError("settling trace: times must be finite and never decrease")
-    locked = locked.astype(bool)
+        raise ValueError("trace: times must be finite and never decrease")
+    if np.any(fine != np.round(fine)) or fine.min() < 0 or fine.max() >= FINE_CODES:
+        raise ValueError(f"trace: fine codes must be whole numbers 0 to {FINE_CODES - 1}")
 
     tracking = np.flatnonzero(state == TRACK)
     if tracking.size == 0:
-        raise ValueError("settling trace: the controller never entered TRACK")
+        raise ValueError("trace: the controller never entered TRACK")
     start = int(tracking[0])
-    rises = np.flatnonzero(locked)
-    if rises.size == 0:
-        raise ValueError("settling trace: never LOCKED")
-    if not np.all(locked[rises[0]:]):
-        raise ValueError(f"settling trace: LOCKED at {time[rises[0]]:.3f} ns but not held to the end")
-    bands = np.unique(coarse[start:])
+    tests = np.flatnonzero(testing.astype(bool))
+    tests = tests[tests > start]
+    stop = int(tests[0]) if tests.size else time.size - 1
+    if time[stop] <= time[start]:
+        raise ValueError(f"trace: nothing recorded between TRACK at {time[start]:.3f} ns and the sign test")
+    bands = np.unique(coarse[start:stop + 1])
     if bands.size != 1:
-        raise ValueError(f"settling trace: coarse took {bands.tolist()} after TRACK, so the fine codes are not in one band")
+        raise ValueError(f"trace: coarse took {bands.tolist()} before the sign test, so the fine codes are not in one band")
 
     # Samples at one time keep the last, so the changes stay in order.
     times, codes = [time[start]], [int(fine[start])]
-    for k in start + 1 + np.flatnonzero(np.diff(fine[start:]) != 0):
+    for k in start + 1 + np.flatnonzero(np.diff(fine[start:stop]) != 0):
         if time[k] == times[-1]:
             codes[-1] = int(fine[k])
         else:
             times.append(time[k])
             codes.append(int(fine[k]))
-    if time[-1] > times[-1]:
-        times.append(time[-1])
-        codes.append(codes[-1])
-    return np.array(times), np.array(codes), float(time[start]), float(time[rises[0]])
+    return CodeRecord(np.array(times), np.array(codes), float(time[start]), float(time[stop]), bool(tests.size))
+
+
+def step_response(record, cycle_ns, errors_ps):
+    """Settling of the warm start's step: the time from TRACK to the reference cycle after which tap 8's
+    error stays within the span of the dither that follows, up to the record's end.
+
+    The walk runs from the preset code one way until the code first turns back, or until it stops; the
+    dither is every code held from that turning code on, and its span the least and greatest error
+    over its cycles. A dither over three codes so counts from the cycle the error first enters it,
+    wherever the walk passes its outer code."""
+    cycles = np.asarray(cycle_ns, dtype=float)
+    errors = np.asarray(errors_ps, dtype=float)
+    if cycles.ndim != 1 or errors.shape != cycles.shape:
+        raise ValueError(f"cycles: {cycles.size} times and {errors.size} errors")
+    if not np.all(np.isfinite(cycles)) or not np.all(np.isfinite(errors)) or np.any(np.diff(cycles) <= 0):
+        raise ValueError("cycles: times and errors must be finite, the times increasing")
+    times, codes = np.asarray(record.times_ns, dtype=float), np.asarray(record.codes)
+    if times.size == 0 or times.size != codes.size or times[0] != record.track_ns or np.any(np.diff(times) <= 0) \
+            or times[-1] >= record.end_ns:
+        raise ValueError("code record: changes must rise from TRACK and end before the record's end")
+    if np.any(np.abs(np.diff(codes)) != 1):
+        raise ValueError(f"code record: the fine code moved by more than one code ({codes.tolist()})")
+
+    kept = (cycles >= record.track_ns) & (cycles < record.end_ns)
+    cycles, errors = cycles[kept], errors[kept]
+
+    # walk and turn
+    turn = codes.size - 1
+    if codes.size > 1:
+        way = np.sign(codes[1] - codes[0])
+        reversed_at = np.flatnonzero(np.sign(np.diff(codes)) != way)
+        if reversed_at.size:
+            turn = int(reversed_at[0])
+    dither = cycles >= times[turn]
+    dither[np.flatnonzero(dither)[:DITHER_SKIP_CYCLES]] = False
+    if np.count_nonzero(dither) < DITHER_MIN_CYCLES:
+        raise ValueError(f"the dither from {times[turn]:.3f} ns holds {np.count_nonzero(dither)} cycles before the "
+                         f"record ends at {record.end_ns:.3f} ns, fewer than {DITHER_MIN_CYCLES}")
+    low, high = float(errors[dither].min()), float(errors[dither].max())
+
+    outside = np.flatnonzero((errors < low - SPAN_TOLERANCE_PS) | (errors > high + SPAN_TOLERANCE_PS))
+    settled = cycles[outside[-1] + 1] if outside.size else record.track_ns
+    return Response(float(settled - record.track_ns), int(abs(codes[turn] - codes[0])), float(times[turn] - times[0]),
+                    tuple(sorted(set(codes[turn:].tolist()))), (low, high))
+
+
+def fixed_code_votes(params, period_ps, coarse, fines, edges=48, counted=16):
+    """The model's BBPD at each fine code held, the line alive and vreg at its target: the share of
+    the last counted of edges decisions that read early."""
+    if not 0 < counted <= edges:
+        raise ValueError(f"{counted} decisions counted of {edges} edges")
+    shares = {}
+    for fine in fines:
+        loop = Loop(params, Reference(period_ps), code=(coarse, fine), vreg_v=params.vreg0_v)
+        loop.set_enables(1, 1)
+        decisions = [loop.step().bbpd for _ in range(edges)][-counted:]
+        shares[int(fine)] = sum(decisions) / counted
+    return shares
+
+
+def turning_pair(shares):
+    """The two neighbouring codes between which the votes turn from early to late, every code below
+    voting early and every code above late; None otherwise."""
+    codes = sorted(shares)
+    votes = [shares[code] > 0.5 for code in codes]
+    flips = [k for k in range(len(codes) - 1) if votes[k] != votes[k + 1]]
+    if len(flips) != 1 or not votes[flips[0]] or codes[flips[0] + 1] - codes[flips[0]] != 1:
+        return None
+    return codes[flips[0]], codes[flips[0] + 1]
+
+
+def model_pair(params, period_ps, coarse):
+    """The model's own turning pair in the band, found at fixed codes as the settling deck's front end finds its own."""
+    shares = fixed_code_votes(params, period_ps, coarse, range(FINE_CODES))
+    pair = turning_pair(shares)
+    if pair is None:
+        raise ValueError(f"the model's votes in band {coarse} do not turn once from early to late")
+    return pair
 
 
 def model_error_pct(model_ns, settling_ns):
@@ -129,7 +197,8 @@ def run_warm_start(params, period_ps, preset_coarse, preset_fine, wait_cycles=4,
                    stop_ns=600.0, build_dir=ROOT / "build" / "model" / "warm", alive_from_reset=True):
     """The settling run's warm start on the model: loop_harness (the same APB writes after the same
     wait) around the model under cocotb in Icarus. Returns the trace as the settling run gives it,
-    with one sample at every change and one at stop_ns.
+    with one sample at every change and one at stop_ns, and tap 8's arrival (cycle_time, s) and error
+    from one period (cycle_error_ps) at every edge through the line.
 
     With alive_from_reset the line passes edges and vreg sits at vreg0_v from reset, as the settling
     run's behavioural line does. Without it both wait for the controller's enables, as in the IP."""
@@ -180,10 +249,13 @@ def run_warm_start(params, period_ps, preset_coarse, preset_fine, wait_cycles=4,
         values = json.loads(trace_path.read_text())
     except (OSError, ValueError) as error:
         raise CompareError(f"no trace from the warm start (simulator exit {status}): {error}") from error
-    if not isinstance(values, dict) or any(key not in values for key in TRACE_KEYS):
-        raise CompareError(f"the warm start's trace in {trace_path} lacks one of {', '.join(TRACE_KEYS)}")
-    trace = {key: np.asarray(values[key], dtype=bool if key == "locked" else float if key == "time" else int)
+    if not isinstance(values, dict) or any(key not in values for key in TRACE_KEYS + CYCLE_KEYS):
+        raise CompareError(f"the warm start's trace in {trace_path} lacks one of {', '.join(TRACE_KEYS + CYCLE_KEYS)}")
+    trace = {key: np.asarray(values[key], dtype=bool if key in ("locked", "testing") else float if key == "time" else int)
              for key in TRACE_KEYS}
     if trace["time"].size < 2 or any(trace[key].shape != trace["time"].shape for key in TRACE_KEYS):
         raise CompareError("the warm start's trace has fewer than 2 samples or arrays of unequal length")
+    trace |= {key: np.asarray(values[key], dtype=float) for key in CYCLE_KEYS}
+    if trace["cycle_time"].shape != trace["cycle_error_ps"].shape:
+        raise CompareError("the warm start's cycle times and errors differ in length")
     return trace

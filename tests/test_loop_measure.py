@@ -58,19 +58,6 @@ def test_lock_fine_picks_the_code_nearest_one_period():
     assert loop.lock_fine(fit, 200.0) == 0
 
 
-def test_model_offset_is_the_unscaled_fit_error_midway_between_the_pair():
-    fit = LineFit(coarse0=0, d0_ps=200.0, weights_ps=[0.5, 1.0, 2.0, 4.0, 8.0, 16.0], band_step_ps=10.0, vreg0=0.6,
-                  scale=1.3)
-    # fine 17 at 208.5 ps and 18 at 209.0 ps against a period of 208.0 ps
-    assert loop.model_offset_ps(fit, (17, 18), 208.0) == pytest.approx(0.75)
-    assert loop.model_offset_ps(fit, (18, 17), 208.0) == pytest.approx(0.75)
-    # a pair lower down reads a negative offset
-    assert loop.model_offset_ps(fit, (5, 6), 208.0) == pytest.approx(0.5 * (2.5 + 3.0) - 8.0)
-    for pair in ((17, 19), (17,), (17, 17), None):
-        with pytest.raises(ValueError):
-            loop.model_offset_ps(fit, pair, 208.0)
-
-
 # settling trace
 
 def test_lock_band_picks_the_band_whose_middle_is_nearest_one_period():

@@ -1,5 +1,6 @@
 """Loop model against the settling run: settling time of a warm start, and the line they share."""
 
+import dataclasses
 import resource
 
 import numpy as np
@@ -8,110 +9,195 @@ import pytest
 from dllbench.behaviour import LineFit
 from model import Line, LoopParams
 from model import compare
-from model.compare import CompareError, model_error_pct, run_warm_start, settling_time_ns, trace_from_settling
+from model.compare import CompareError, model_error_pct, run_warm_start
 from model.fit import params_from_lock_band
 
-# 38 down to 31, then a dither of 31 and 32 from LOCKED at 70 ns; the end marker repeats the last code
-TIMES = [0, 10, 20, 30, 40, 50, 60, 70, 80, 90, 100, 110, 120, 130]
-CODES = [38, 37, 36, 35, 34, 33, 32, 31, 32, 31, 32, 31, 32, 32]
+# step response
+
+# One lclk update every 10 ns from TRACK at 5 ns and one reference cycle a ns; the error follows the
+# code held one cycle earlier, at 0.5 ps a code from a threshold between 31 and 32.
+TRACK_NS = 5.0
+LSB_PS = 0.5
 
 
-# settling time
-
-def test_known_trace_settles_at_the_first_code_inside_the_band():
-    assert settling_time_ns(TIMES, CODES, 0.0, 70.0) == pytest.approx(60.0)
-    assert settling_time_ns(TIMES, CODES, 5.0, 70.0) == pytest.approx(55.0)
+def record(codes, end_ns=None, tested=True):
+    times = TRACK_NS + 10.0 * np.arange(len(codes))
+    return compare.CodeRecord(times, np.array(codes), TRACK_NS, end_ns or times[-1] + 10.0, tested)
 
 
-def test_an_excursion_after_the_candidate_moves_the_answer():
-    codes = CODES[:10] + [34, 32, 31, 31]
-    assert settling_time_ns(TIMES, codes, 0.0, 70.0) == pytest.approx(110.0)
-    late = CODES[:12] + [34, 34]
-    with pytest.raises(ValueError, match="end of the trace"):
-        settling_time_ns(TIMES, late, 0.0, 70.0)
-    assert settling_time_ns(TIMES, late, 0.0, 70.0, end_ns=120.0) == pytest.approx(60.0)
+def cycles(rec, lag_ns=1.0, stop_ns=None):
+    t = np.arange(0.0, stop_ns or rec.end_ns + 20.0, 1.0) + 0.5
+    held = rec.codes[np.clip(np.searchsorted(rec.times_ns, t - lag_ns, side="right") - 1, 0, None)]
+    return t, (held - 31.5) * LSB_PS
 
 
-def test_rising_trace_settles_the_same_way():
-    codes = [64 - 1 - code for code in CODES]
-    assert settling_time_ns(TIMES, codes, 0.0, 70.0) == pytest.approx(60.0)
+WALK = [38, 37, 36, 35, 34, 33, 32, 31, 32, 31, 32, 31, 32]
 
 
-def test_dither_mean_is_weighted_by_time_held():
-    # By time the mean is 31.1, so 33 is outside and 32 inside; by count it would be 32, all inside.
-    times = [0, 10, 20, 30, 40, 50, 100, 102, 104]
-    codes = [38, 36, 34, 33, 32, 31, 33, 32, 32]
-    assert settling_time_ns(times, codes, 0.0, 50.0) == pytest.approx(102.0)
+def test_step_settles_where_the_error_enters_the_dither():
+    rec = record(WALK)
+    response = compare.step_response(rec, *cycles(rec))
+    # 32 is held from 65 ns and reaches the error one cycle later, at the cycle of 66.5 ns
+    assert response.settling_ns == pytest.approx(66.5 - TRACK_NS)
+    assert response.walk_codes == 7 and response.walk_ns == pytest.approx(70.0)
+    assert response.walk_per_us == pytest.approx(100.0)
+    assert response.dither_codes == (31, 32)
+    assert response.span_ps == pytest.approx((-0.5 * LSB_PS, 0.5 * LSB_PS))
 
 
-def test_a_trace_settled_at_track_gives_zero():
-    assert settling_time_ns([0, 10, 20, 30], [31, 32, 31, 31], 0.0, 10.0) == 0.0
+def test_a_rising_step_settles_the_same_way():
+    rec = record([63 - code for code in WALK])
+    t, errors = cycles(rec)
+    response = compare.step_response(rec, t, (rec.codes[np.clip(np.searchsorted(rec.times_ns, t - 1.0, side="right") - 1,
+                                                                  0, None)] - 31.5) * LSB_PS)
+    assert response.settling_ns == pytest.approx(66.5 - TRACK_NS)
+    assert response.dither_codes == (31, 32)
 
 
-def test_bad_traces_raise():
-    with pytest.raises(ValueError, match="order"):
-        settling_time_ns(TIMES, CODES, 70.0, 0.0)
-    with pytest.raises(ValueError, match="never LOCKED"):
-        settling_time_ns(TIMES, CODES, 0.0, None)
-    with pytest.raises(ValueError, match="never LOCKED"):
-        settling_time_ns(TIMES, CODES, 0.0, float("nan"))
-    with pytest.raises(ValueError, match="increase"):
-        settling_time_ns(CODES, TIMES, 0.0, 70.0)
-    with pytest.raises(ValueError, match="increase"):
-        settling_time_ns([0, 10, 10, 30], [33, 32, 31, 31], 0.0, 10.0)
-    with pytest.raises(ValueError, match="2 or more"):
-        settling_time_ns([], [], 0.0, 0.0)
-    with pytest.raises(ValueError, match="2 or more"):
-        settling_time_ns(TIMES, CODES[:-1], 0.0, 70.0)
-    with pytest.raises(ValueError, match="whole numbers"):
-        settling_time_ns(TIMES, [code + 0.5 for code in CODES], 0.0, 70.0)
-    with pytest.raises(ValueError, match="outside the trace"):
-        settling_time_ns(TIMES, CODES, 0.0, 70.0, end_ns=140.0)
+def test_a_slower_response_counts_its_lag():
+    rec = record(WALK)
+    assert compare.step_response(rec, *cycles(rec, lag_ns=3.0)).settling_ns == pytest.approx(68.5 - TRACK_NS)
 
 
-# a sampled trace as the settling run's analysis leaves it
+def test_a_three_code_dither_counts_from_its_outer_code():
+    rec = record([38, 37, 36, 35, 34, 33, 32, 31, 32, 33, 32, 31, 32, 33])
+    response = compare.step_response(rec, *cycles(rec))
+    # 33 is held from 55 ns, so the error is in the span from the cycle of 56.5 ns
+    assert response.settling_ns == pytest.approx(56.5 - TRACK_NS)
+    assert response.dither_codes == (31, 32, 33)
 
-def sampled(fine_by_ns, start_ns=25.0, locked_ns=70.0, step_ns=0.5, stop_ns=130.0, coarse=24):
+
+def test_a_dither_that_never_reverses_is_the_code_it_stops_on():
+    rec = record([38, 37, 36, 35, 34, 33, 32], end_ns=TRACK_NS + 100.0)
+    response = compare.step_response(rec, *cycles(rec))
+    assert response.settling_ns == pytest.approx(66.5 - TRACK_NS)
+    assert response.dither_codes == (32,) and response.span_ps == pytest.approx((0.25, 0.25))
+
+
+def test_cycles_after_the_record_end_are_left_out():
+    rec = record(WALK)
+    t, errors = cycles(rec)
+    errors[t > rec.end_ns] += 10.0
+    assert compare.step_response(rec, t, errors).settling_ns == pytest.approx(66.5 - TRACK_NS)
+
+
+def test_an_excursion_inside_the_record_moves_the_answer():
+    rec = record(WALK)
+    t, errors = cycles(rec)
+    # between the first entry, at 32, and the turn at 31
+    errors[np.flatnonzero(t > 70.0)[0]] += 2 * LSB_PS
+    assert compare.step_response(rec, t, errors).settling_ns == pytest.approx(71.5 - TRACK_NS)
+
+
+def test_a_step_settled_at_track_gives_zero():
+    rec = record([32, 31, 32, 31, 32, 31])
+    assert compare.step_response(rec, *cycles(rec, lag_ns=0.0)).settling_ns == 0.0
+
+
+def test_bad_records_fail():
+    rec = record(WALK)
+    t, errors = cycles(rec)
+    with pytest.raises(ValueError, match="cycles"):
+        compare.step_response(rec, t, errors[:-1])
+    with pytest.raises(ValueError, match="finite"):
+        compare.step_response(rec, t, np.where(t > 50, np.nan, errors))
+    with pytest.raises(ValueError, match="finite"):
+        compare.step_response(rec, t[::-1], errors)
+    with pytest.raises(ValueError, match="more than one code"):
+        compare.step_response(record([38, 36, 35, 34, 33, 32, 31, 32, 31, 32]), t, errors)
+    with pytest.raises(ValueError, match="fewer than"):
+        compare.step_response(record(WALK[:8], end_ns=TRACK_NS + 75.0), t, errors)
+    late = compare.CodeRecord(rec.times_ns + 1.0, rec.codes, TRACK_NS, rec.end_ns, True)
+    with pytest.raises(ValueError, match="rise from TRACK"):
+        compare.step_response(late, t, errors)
+
+
+# the record of the controller's trace
+
+def sampled(codes, test_at=None, step_ns=1.0, stop_ns=140.0, coarse=24):
+    """A trace sampled every step_ns: START to 5 ns, TRACK on, each code of codes held 10 ns, the
+    sign test's flag from test_at, where its first step puts the code 4 above."""
     time_ns = np.arange(0.0, stop_ns + step_ns / 2, step_ns)
-    fine = np.array([fine_by_ns(t) for t in time_ns])
-    state = np.where(time_ns < start_ns, 1, np.where(time_ns < locked_ns, 3, 4))
-    return {"time": time_ns * 1e-9, "fine": fine, "coarse": np.full(time_ns.size, coarse), "state": state,
-            "locked": time_ns >= locked_ns}
+    index = np.clip(((time_ns - TRACK_NS) // 10).astype(int), 0, len(codes) - 1)
+    fine = np.array(codes)[index]
+    testing = np.zeros(time_ns.size, dtype=bool) if test_at is None else time_ns >= test_at
+    fine = np.where(testing, fine + 4, fine)
+    return {"time": time_ns * 1e-9, "fine": fine, "coarse": np.full(time_ns.size, coarse),
+            "state": np.where(time_ns < TRACK_NS, 1, 3), "locked": np.zeros(time_ns.size, dtype=bool),
+            "testing": testing}
 
 
-def staircase(t_ns):
-    return CODES[min(int(t_ns // 10), len(CODES) - 1)]
+def test_record_runs_from_track_to_the_first_sign_test():
+    rec = compare.code_record(sampled(WALK, test_at=122.0))
+    assert rec.track_ns == pytest.approx(TRACK_NS) and rec.end_ns == pytest.approx(122.0) and rec.tested
+    assert rec.codes.tolist() == WALK[:12]
+    assert rec.times_ns.tolist() == pytest.approx(TRACK_NS + 10.0 * np.arange(12))
 
 
-def test_trace_from_settling_keeps_the_changes_from_track():
-    times, codes, start, locked = trace_from_settling(sampled(staircase))
-    assert start == pytest.approx(25.0)
-    assert locked == pytest.approx(70.0)
-    assert times.tolist() == pytest.approx([25, 30, 40, 50, 60, 70, 80, 90, 100, 110, 120, 130])
-    assert codes.tolist() == [36, 35, 34, 33, 32, 31, 32, 31, 32, 31, 32, 32]
-    assert settling_time_ns(times, codes, start, locked) == pytest.approx(35.0)
+def test_record_without_a_sign_test_runs_to_the_end():
+    rec = compare.code_record(sampled(WALK))
+    assert rec.end_ns == pytest.approx(140.0) and not rec.tested
+    assert rec.codes.tolist() == WALK
 
 
-def test_bad_settling_traces_raise():
-    trace = sampled(staircase)
+def test_the_sign_test_leaves_the_settling_time_alone():
+    tested = compare.code_record(sampled(WALK, test_at=122.0))
+    plain = compare.code_record(sampled(WALK, stop_ns=122.0))
+    t, errors = cycles(plain, stop_ns=150.0)
+    assert compare.step_response(tested, t, errors).settling_ns == pytest.approx(
+        compare.step_response(plain, t, errors).settling_ns)
+
+
+def test_bad_traces_fail():
+    trace = sampled(WALK, test_at=122.0)
     with pytest.raises(ValueError, match="never entered TRACK"):
-        trace_from_settling(dict(trace, state=np.ones_like(trace["state"])))
-    with pytest.raises(ValueError, match="never LOCKED"):
-        trace_from_settling(dict(trace, locked=np.zeros_like(trace["locked"])))
-    dropped = trace["locked"].copy()
-    dropped[-5:] = False
-    with pytest.raises(ValueError, match="not held"):
-        trace_from_settling(dict(trace, locked=dropped))
+        compare.code_record(dict(trace, state=np.ones_like(trace["state"])))
     moved = trace["coarse"].copy()
-    moved[-5:] = 23
+    moved[60:70] = 23
     with pytest.raises(ValueError, match="one band"):
-        trace_from_settling(dict(trace, coarse=moved))
+        compare.code_record(dict(trace, coarse=moved))
+    moved = trace["coarse"].copy()
+    moved[130:] = 23
+    assert compare.code_record(dict(trace, coarse=moved)).codes.tolist() == WALK[:12]
     with pytest.raises(ValueError, match="never decrease"):
-        trace_from_settling(dict(trace, time=trace["time"][::-1]))
-    with pytest.raises(ValueError, match="no locked"):
-        trace_from_settling({key: trace[key] for key in ("time", "fine", "coarse", "state")})
+        compare.code_record(dict(trace, time=trace["time"][::-1]))
+    with pytest.raises(ValueError, match="no testing"):
+        compare.code_record({key: value for key, value in trace.items() if key != "testing"})
     with pytest.raises(ValueError, match="2 or more"):
-        trace_from_settling({key: value[:0] for key, value in trace.items()})
+        compare.code_record({key: value[:0] for key, value in trace.items()})
+    with pytest.raises(ValueError, match="whole numbers"):
+        compare.code_record(dict(trace, fine=trace["fine"] + 0.5))
+
+
+# the model's own turning pair
+
+def test_turning_pair_in_any_order():
+    shares = {20: 1.0, 21: 1.0, 22: 0.75, 23: 0.0, 24: 0.25}
+    assert compare.turning_pair(shares) == (22, 23)
+    assert compare.turning_pair(dict(reversed(list(shares.items())))) == (22, 23)
+    assert compare.turning_pair({20: 0.0, 21: 1.0}) is None
+    assert compare.turning_pair({20: 1.0, 22: 0.0}) is None
+    assert compare.turning_pair({20: 1.0, 21: 0.0, 22: 1.0, 23: 0.0}) is None
+
+
+def test_model_pair_straddles_the_offset():
+    params = dataclasses.replace(LoopParams(), bbpd_window_ps=0.0)
+    line = Line(params)
+    target = PERIOD_PS + params.bbpd_offset_ps
+    coarse = line.band_for(target)
+    low, high = compare.model_pair(params, PERIOD_PS, coarse)
+    assert high == low + 1
+    vreg = params.vreg0_v + params.ldo_dc_error_v
+    assert line.delay_ps(coarse, low, vreg) < target < line.delay_ps(coarse, high, vreg)
+
+    # a later sample time moves the pair up, by about 2 ps of the line
+    later = compare.model_pair(dataclasses.replace(params, bbpd_offset_ps=params.bbpd_offset_ps + 2.0), PERIOD_PS, coarse)
+    assert later[0] > low
+
+
+def test_fixed_code_votes_refuse_a_bad_count():
+    with pytest.raises(ValueError):
+        compare.fixed_code_votes(LoopParams(), PERIOD_PS, 20, [30], edges=8, counted=16)
 
 
 # model error
@@ -183,31 +269,34 @@ def cpu_seconds():
 
 @pytest.fixture(scope="module", params=[6, -6], ids=["plus6", "minus6"])
 def warm(request, tmp_path_factory):
-    params = LoopParams()
+    """A warm start 6 codes beyond the model's own pair, above or below, with no metastable window."""
+    params = dataclasses.replace(LoopParams(), bbpd_window_ps=0.0)
     line = Line(params)
-    target = PERIOD_PS + params.bbpd_offset_ps
-    coarse = line.band_for(target)
-    centre = line.lock_code(target, coarse)[1]
+    coarse = line.band_for(PERIOD_PS + params.bbpd_offset_ps)
+    pair = compare.model_pair(params, PERIOD_PS, coarse)
+    preset = pair[1] + request.param if request.param > 0 else pair[0] + request.param
     before = cpu_seconds()
-    trace = run_warm_start(params, PERIOD_PS, coarse, centre + request.param, stop_ns=400.0,
-                           build_dir=tmp_path_factory.mktemp("warm"))
-    return request.param, coarse, centre, trace, cpu_seconds() - before
+    trace = run_warm_start(params, PERIOD_PS, coarse, preset, stop_ns=400.0, build_dir=tmp_path_factory.mktemp("warm"))
+    return request.param, coarse, preset, trace, cpu_seconds() - before
 
 
 def test_warm_start_locks_and_settles(warm):
-    offset, coarse, centre, trace, cpu = warm
-    times, codes, start, locked = trace_from_settling(trace)
-    settling = settling_time_ns(times, codes, start, locked, end_ns=locked + SETTLING_AFTER_LOCKED_NS)
-    print(f"preset {offset:+d}: TRACK at {start:.1f} ns, LOCKED {locked - start:.1f} ns later, "
-          f"settling {settling:.1f} ns, {cpu:.1f} s CPU")
+    offset, coarse, preset, trace, cpu = warm
+    rec = compare.code_record(trace)
+    response = compare.step_response(rec, trace["cycle_time"] * 1e9, trace["cycle_error_ps"])
+    print(f"preset {offset:+d}: TRACK at {rec.track_ns:.1f} ns, sign test {rec.end_ns - rec.track_ns:.1f} ns later, "
+          f"settling {response.settling_ns:.1f} ns, {cpu:.1f} s CPU")
 
-    # six updates of four lclk cycles to reach lock at the least, and no later than LOCKED
+    # six updates of four lclk cycles to the dither's nearer code, and a sign test and LOCKED after it
     update_ns = 4 * 8 * PERIOD_PS / 1e3
-    assert 6 * update_ns <= settling <= locked - start + 1e-9
-    assert settling < 1000.0
+    assert 6 * update_ns <= response.settling_ns <= 7 * update_ns
+    assert response.walk_codes == 7
+    assert rec.tested and bool(np.any(trace["locked"]))
     assert set(trace["coarse"][trace["state"] >= 3].tolist()) == {coarse}
-    assert codes[0] == centre + offset
-    assert codes[1] - codes[0] == (-1 if offset > 0 else 1)
+    assert rec.codes[0] == preset
+    assert rec.codes[1] - rec.codes[0] == (-1 if offset > 0 else 1)
+    assert len(response.dither_codes) == 2
+    assert trace["cycle_time"].size == trace["cycle_error_ps"].size > 1000
 
 
 def test_warm_start_without_a_build_raises(tmp_path, monkeypatch):

@@ -254,3 +254,11 @@ def test_run_bench_exits_1_on_a_named_failure_and_passes_others(capsys):
     with pytest.raises(ZeroDivisionError):
         ngspice.run_bench(crashing, "demo")
     ngspice.run_bench(lambda: None, "demo")
+
+
+def test_a_run_paused_by_its_own_script_is_finished_with_that_many_pauses():
+    text = (CASES / "bisection_paused.log").read_text()
+    assert ngspice.log_problems(text, pauses=37) == []
+    assert ngspice.log_problems(text, pauses=36)
+    assert ngspice.log_problems(text, pauses=38)
+    assert ngspice.log_problems(text)

@@ -240,24 +240,31 @@ def write_trace(path, rows, header=" ".join(settling.TRACE_COLUMNS)):
 
 
 def test_trace_reads_times_in_seconds_and_the_fields(tmp_path):
-    path = write_trace(tmp_path / "t.txt", [(1667, 3, 8, 27, 0, 0), (3334, 3, 8, 26, 0, 1), (5001, 4, 8, 26, 1, 1)])
+    path = write_trace(tmp_path / "t.txt", [(1667, 3, 8, 27, 0, 0, 0), (3334, 3, 8, 31, 0, 1, 1),
+                                            (5001, 4, 8, 26, 1, 1, 0)])
     trace = settling.read_trace(path)
     assert trace["time"] == pytest.approx([1.667e-9, 3.334e-9, 5.001e-9])
-    assert list(trace["fine"]) == [27, 26, 26] and list(trace["coarse"]) == [8, 8, 8]
+    assert list(trace["fine"]) == [27, 31, 26] and list(trace["coarse"]) == [8, 8, 8]
     assert list(trace["state"]) == [3, 3, 4] and list(trace["locked"]) == [False, False, True]
     assert list(trace["early"]) == [0, 1, 1]
+    assert list(trace["testing"]) == [False, True, False]
 
 
 def test_trace_cut_short_keeps_its_whole_rows(tmp_path):
-    path = write_trace(tmp_path / "t.txt", [(1667, 3, 8, 27, 0, 0), (3334, 3, 8, 26, 0, 1)])
+    path = write_trace(tmp_path / "t.txt", [(1667, 3, 8, 27, 0, 0, 0), (3334, 3, 8, 26, 0, 1, 0)])
     path.write_text(path.read_text() + "5001 4 8")
     assert settling.read_trace(path)["time"].size == 2
 
 
-@pytest.mark.parametrize("text", ["", "time state coarse fine locked early\n1 3 8 27 0 0\n2 3 8 x 0 0\n3 3 8 26 0 0\n",
-                                  "time_ps state coarse fine locked\n1 3 8 27 0\n2 3 8 26 0\n",
-                                  "time_ps state coarse fine locked early\n1 3 8 27 0 0\n",
-                                  "time_ps state coarse fine locked early\n5 3 8 27 0 0\n2 3 8 26 0 0\n"])
+HEADER = " ".join(settling.TRACE_COLUMNS)
+
+
+@pytest.mark.parametrize("text", ["", f"time state coarse fine locked early testing\n1 3 8 27 0 0 0\n2 3 8 x 0 0 0\n"
+                                      f"3 3 8 26 0 0 0\n",
+                                  "time_ps state coarse fine locked early\n1 3 8 27 0 0\n2 3 8 26 0 0\n",
+                                  f"{HEADER}\n1 3 8 27 0 0 0\n",
+                                  f"{HEADER}\n1 3 8 27 0 0\n2 3 8 26 0 0 0\n3 3 8 26 0 0 0\n",
+                                  f"{HEADER}\n5 3 8 27 0 0 0\n2 3 8 26 0 0 0\n"])
 def test_garbled_trace_fails(tmp_path, text):
     path = tmp_path / "t.txt"
     path.write_text(text)

@@ -3,8 +3,8 @@
 // Controller wrapper for d_cosim: the ports are plain scalars and buses in the
 // order the demo deck wires them, and a small APB sequencer starts the loop
 // warm from the preset codes once rst_n rises. Every lclk cycle it appends the
-// state, codes, locked and the detector's vote to TRACE_FILE and flushes it, so
-// a run stopped early still leaves its trace.
+// state, codes, locked, the detector's vote and the sign test's flag to
+// TRACE_FILE and flushes it, so a run stopped early still leaves its trace.
 module loop_harness #(
     parameter int PRESET_COARSE = 16,
     parameter int PRESET_FINE   = 32,
@@ -53,13 +53,13 @@ module loop_harness #(
     initial begin
         trace = $fopen(TRACE_FILE, "w");
         if (trace == 0) $fatal(1, "loop_harness: can't open %s", TRACE_FILE);
-        $fwrite(trace, "time_ps state coarse fine locked early\n");
+        $fwrite(trace, "time_ps state coarse fine locked early testing\n");
         $fflush(trace);
     end
 
     always @(posedge lclk) begin
         #1;
-        $fwrite(trace, "%0d %0d %0d %0d %0d %0d\n", $time, state, coarse, fine, locked, bbpd);
+        $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d\n", $time, state, coarse, fine, locked, bbpd, ctrl.testing);
         $fflush(trace);
     end
 

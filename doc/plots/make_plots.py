@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots for the README: the line's tuning curve and the settling run's lock transient.
 
-Usage: make_plots.py [--bands LINE_FOLDER [--corners tt ss ff]] [--settling LOOP_FOLDER]
+Usage: make_plots.py [--bands LINE_FOLDER [--corners tt ss ff] | --curve] [--settling LOOP_FOLDER]
 LINE_FOLDER holds the line bench's run folders by corner (build/signoff/dll/spec/line of a signoff
 run); their command logs are read into bands.csv beside this script, from which the tuning curve is
 drawn. LOOP_FOLDER is one loop bench run folder holding settling.txt."""
@@ -45,22 +45,36 @@ def bands_from_logs(folder, corners):
         out.writelines(",".join(row) + "\n" for row in rows)
 
 
+def measured_runs(rows):
+    """{code: (fine 0, fine 63)} of one corner's rows, the last row of a code run twice kept, split
+    into runs of neighbouring codes, so that no line is drawn across codes that no run measured."""
+    ends = {int(row["coarse"]): (float(row["fine0_ps"]), float(row["fine63_ps"])) for row in rows}
+    runs = []
+    for code in sorted(ends):
+        if runs and code == runs[-1][-1] + 1:
+            runs[-1].append(code)
+        else:
+            runs.append([code])
+    return ends, runs
+
+
 def tuning_curve():
     lines = [line for line in (HERE / "bands.csv").open() if not line.startswith("#")]
     rows = list(csv.DictReader(lines))
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
     for corner, colour in (("tt", "C0"), ("ss", "C3"), ("ff", "C2")):
-        mine = [row for row in rows if row["corner"] == corner]
-        codes = np.array([int(row["coarse"]) for row in mine])
-        short = np.array([float(row["fine0_ps"]) for row in mine])
-        long = np.array([float(row["fine63_ps"]) for row in mine])
-        axes.vlines(codes, short, long, colors=colour, linewidth=4, alpha=0.6)
-        axes.plot(codes, short, "o-", color=colour, markersize=3, label=corner)
+        ends, runs = measured_runs([row for row in rows if row["corner"] == corner])
+        codes = sorted(ends)
+        axes.vlines(codes, [ends[code][0] for code in codes], [ends[code][1] for code in codes], colors=colour,
+                    linewidth=4, alpha=0.6)
+        for k, run in enumerate(runs):
+            axes.plot(run, [ends[code][0] for code in run], "o-", color=colour, markersize=3,
+                      label=corner if k == 0 else None)
     for period in (1e12 / 3.2e9, 1e12 / 4.8e9):
         axes.axhline(period, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("coarse code")
     axes.set_ylabel("line delay (ps), fine 0 to 63")
-    axes.set_title("Delay line bands (schematic, line bench)")
+    axes.set_title("Delay line bands measured (schematic, line bench)")
     axes.legend()
     figure.tight_layout()
     figure.savefig(HERE / "tuning_curve.png")
@@ -94,9 +108,11 @@ if __name__ == "__main__":
     parser.add_argument("--bands", type=Path)
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--settling", type=Path)
+    parser.add_argument("--curve", action="store_true", help="draw the tuning curve from bands.csv as it stands")
     args = parser.parse_args()
     if args.bands:
         bands_from_logs(args.bands, args.corners)
+    if args.bands or args.curve:
         tuning_curve()
     if args.settling:
         lock_transient(args.settling)

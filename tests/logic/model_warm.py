@@ -41,8 +41,24 @@ class Ports:
         return getattr(self.dut, name)
 
 
+class RecordedLoop(Loop):
+    """The model's loop, keeping tap 8's arrival and its error from one period at every edge through the line."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.arrivals_ps = []
+        self.errors_ps = []
+
+    def step(self):
+        edge = super().step()
+        if edge.alive:
+            self.arrivals_ps.append(edge.time_ps + edge.delay_ps)
+            self.errors_ps.append(edge.delay_ps - edge.period_ps)
+        return edge
+
+
 class Recorder(Harness):
-    """The logic bench's harness, keeping every change of the codes, the state and locked."""
+    """The logic bench's harness, keeping every change of the codes, the state, locked and the sign test's flag."""
 
     def __init__(self, dut, loop, alive_from_reset):
         super().__init__(dut, loop)
@@ -58,7 +74,7 @@ class Recorder(Harness):
         self.sample(self.lclk_rise_ps)
 
     def sample(self, t_ps):
-        signals = [self.dut.fine, self.dut.coarse, self.dut.state, self.dut.locked]
+        signals = [self.dut.fine, self.dut.coarse, self.dut.state, self.dut.locked, self.dut.ctrl.testing]
         if not all(signal.value.is_resolvable for signal in signals):
             return
         values = [int(signal.value) for signal in signals]
@@ -73,7 +89,8 @@ class Recorder(Harness):
             self.samples.append([stop_ps, *self.samples[-1][1:]])
         columns = list(zip(*self.samples))
         return {"time": [t * 1e-12 for t in columns[0]], "fine": columns[1], "coarse": columns[2],
-                "state": columns[3], "locked": [bool(v) for v in columns[4]]}
+                "state": columns[3], "locked": [bool(v) for v in columns[4]], "testing": [bool(v) for v in columns[5]],
+                "cycle_time": [t * 1e-12 for t in self.loop.arrivals_ps], "cycle_error_ps": self.loop.errors_ps}
 
 
 @cocotb.test()
@@ -86,8 +103,8 @@ async def warm_start(dut):
     for name in ("lclk", "bbpd", "fld2", "fld3", "fld5", "act"):
         getattr(dut, name).value = 0
     dut.rst_n.value = 0
-    loop = Loop(PARAMS, Reference(period_ps, start_ps=REFERENCE_START_PS),
-                vreg_v=PARAMS.vreg0_v if alive_from_reset else 0.0)
+    loop = RecordedLoop(PARAMS, Reference(period_ps, start_ps=REFERENCE_START_PS),
+                        vreg_v=PARAMS.vreg0_v if alive_from_reset else 0.0)
     harness = Recorder(Ports(dut), loop, alive_from_reset)
     cocotb.start_soon(harness.drive())
 
