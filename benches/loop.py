@@ -6,10 +6,9 @@ bit weights of the 4.8 GHz search band, the vreg slope, the regulator's step and
 and window), fits the model and runs the RTL's cold starts on it: model.lock_time_us.
 
 As `loop` it measures only what the loop reads (the 4.8 GHz lock band's ends and bit weights with
-the same band run, the vreg slope and the line current), builds the settling run's behavioural line
-from them, takes the BBPD's offset where the whole IP's detector turns, and runs the settling run,
-the whole IP on transistors and the model on the same warm start: loop.*. No block is measured twice
-in one run."""
+the same band run, the vreg slope, the line current, and the BBPD's offset by bisection), builds the
+settling run's behavioural line from them, and runs the whole IP on transistors, the settling run and
+the model on the same kind of step: loop.*. No block is measured twice in one run."""
 
 import os
 import resource

@@ -27,9 +27,9 @@ BEHAVIOURAL_STAGES = 7
 
 WARM_OFFSET = 6
 
-# After LOCKED the run goes on for one dither period (two updates of four lclk cycles, 64 reference
-# cycles) and one lclk cycle more, so the hold times after LOCKED take in both codes of the dither.
-HELD_AFTER_LOCK_CYCLES = 72
+# After LOCKED the run goes on for one dither period, two updates of four lclk cycles, so the hold
+# times after LOCKED take in both codes of the dither.
+HELD_AFTER_LOCK_CYCLES = 64
 
 
 @dataclass

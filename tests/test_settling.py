@@ -424,3 +424,13 @@ def test_a_check_one_code_low_moves_the_scale_onto_the_pair():
     # a smaller scale: the line must run faster for the deck to turn one code higher
     assert scale < 1.3
     assert scale == pytest.approx(1.3 * (period + 1.75) / (period + 2.25))
+
+
+def test_run_holds_one_dither_period_after_locked():
+    run = settling.Setup(frequency=4.8e9, preset_coarse=9, preset_fine=31)
+    # two updates of four lclk cycles of eight reference cycles
+    assert settling.held_after_lock(run) == pytest.approx(2 * 4 * 8 / 4.8e9)
+    assert settling.held_after_lock(settling.Setup(frequency=3.2e9, preset_coarse=9, preset_fine=31)) == \
+        pytest.approx(20e-9)
+    assert settling.held_after_lock(settling.Setup(frequency=4.8e9, preset_coarse=9, preset_fine=31,
+                                                   held_after_lock=5e-9)) == 5e-9

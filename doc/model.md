@@ -91,32 +91,28 @@ The bench prints failures = 0, cases = 18 and lock_time_us = 0.651, and runs 30 
 
 ## Comparison with the settling run
 
-The model is compared with the settling run on the same warm start. model/compare.py builds benches/cosim/loop_harness.sv, the settling run's wrapper with its APB sequencer, as the toplevel in Icarus and closes it around the model under cocotb (tests/logic/model_warm.py), so the register writes, the wait after reset and the preset codes are exactly those of the settling run. As in the settling deck, the reference starts at 0.5 ns, pclk at 0.125 ns and rst_n rises at 1.01 ns, and pclk runs at 400 MHz unless set. The settling run's behavioural line passes edges from reset with vreg preset at 0.6 V, so by default the model's line is alive and vreg sits at vreg0_v from reset as well.
+The model is compared with the settling run on the response to a 6-LSB step. model/compare.py builds benches/cosim/loop_harness.sv, the settling run's wrapper with its APB sequencer, as the toplevel in Icarus and closes it around the model under cocotb (tests/logic/model_warm.py), so the register writes and the wait after reset are exactly those of the settling run. As in the settling deck, the reference starts at 0.5 ns, pclk at 0.125 ns and rst_n rises at 1.01 ns, and pclk runs at 400 MHz unless set. The settling run's behavioural line passes edges from reset with vreg preset at 0.6 V, so by default the model's line is alive and vreg sits at vreg0_v from reset as well. The harness traces the controller's state, codes, locked and its sign-test flag at every lclk cycle, and the model also records tap 8's error from one period at every edge through the line, as the settling run does from its taps.
 
-The sequencer leaves out a write whose register already holds the value (BAND at its reset value of 24) and starts its writes one pclk edge after the controller's pclk reset releases, so START comes about 10 ns sooner than with all four writes after three idle edges; tests/test_loop_harness.py holds the registers and the start times.
+The sequencer leaves out a write whose register already holds the value (BAND at its reset value of 24) and starts its writes one pclk edge after the controller's pclk reset releases; tests/test_loop_harness.py holds the registers and the start times.
 
-The loop bench gives the model its BBPD offset where the whole IP's detector turns, read in the model's own delays: the fit's error from one period, unscaled, midway between the whole IP's threshold pair (model_offset_ps in benches/loop.py). It sets no metastable window there: the settling run is a transient with no noise, whose detector decides every sample by its input alone. With the model bench's window (about 0.5 ps, random decisions inside it) the model's dither wandered over three codes and its settling time came 52.6% over the settling run's at tt and ss; with none it settled in the same 126.7 ns at tt, ss and ff (design runs of 541f858, the model rerun offline on their traces and fits).
+Each run starts 6 LSB above its own turning pair. The settling deck's pair is the whole IP's, to which its behavioural line is scaled and checked at fixed codes (README, How the loop is checked). The model finds its own pair at fixed codes too (`model_pair`): every fine code of the band is held for 48 edges with vreg at its target, and the pair is where the last 16 decisions turn from early to late. The model takes every parameter from block runs at the corner: the line from the loop's band-run fit, and its BBPD offset from the BBPD bench's detector at the lock code, found by bisection in the loop bench. It has no metastable window, because the settling run is a transient with no noise, whose detector decides every sample by its input alone.
 
 params_from_lock_band() turns the line fit of the settling run into LoopParams. Band c has the lock band's bit weights and vreg slope and its fine-0 delay shortened by band_step * (c - coarse0), which is the behavioural line's formula over every code. The fit's scale is left out because it only corrects the behavioural netlist, whose delay after that correction is the formula with a scale of 1. A band step that would take band 31 to zero delay is refused.
 
+The step's response is judged on tap 8's error at every reference cycle from TRACK to the first sign test (or the end of the record where no test comes), because the sign test's 4-LSB steps are the controller's check of the detector and not part of the settling. The walk runs from the preset code one way until the code first turns back, or until it stops. The dither is every code held from that turning code on, and its span is the least and greatest error over its cycles, less the first two cycles after the turn, which can still carry the code before it. The settling time runs from TRACK to the cycle after the last one outside that span. A dither over three codes so counts from the cycle the error first enters it, wherever the walk passes its outer code. loop.model_error_pct is the difference of the two settling times in percent of the settling run's. Both runs walk one code an update of four lclk cycles (6.7 ns at 4.8 GHz), so the figure moves in steps of about 17%: it passes with the runs one update apart and fails at two.
+
 | function | result |
 |---|---|
-| `trace_from_settling(trace)` | the fine code at TRACK entry and at every change after it, the end of the record, the TRACK time and the LOCKED time, from the arrays of a settling trace (time in s, fine, coarse, state, locked) |
-| `settling_time_ns(time_ns, fine, start_ns, locked_ns, end_ns=None)` | time from TRACK entry to the update after which the fine code stays within ±1 code of its dither mean to the end of the record |
+| `code_record(trace)` | the fine code at TRACK and after each change up to the first sign test, with the TRACK time and the record's end, from a trace's arrays (time in s, fine, coarse, state, locked, testing) |
+| `step_response(record, cycle_ns, errors_ps)` | settling time, walk (codes and time), dither codes and span, from the record and tap 8's error at each reference cycle |
+| `model_pair(params, period_ps, coarse)` | the model's turning pair in the band, at fixed codes |
 | `model_error_pct(model_ns, settling_ns)` | 100 * abs(model - settling) / settling |
-| `run_warm_start(params, period_ps, preset_coarse, preset_fine, wait_cycles=4, band_offset=24, pclk_mhz=400, stop_ns=600, build_dir, alive_from_reset=True)` | the model's trace in the settling run's form, one sample at each change and one at stop_ns |
+| `run_warm_start(params, period_ps, preset_coarse, preset_fine, wait_cycles=4, band_offset=24, pclk_mhz=400, stop_ns=600, build_dir, alive_from_reset=True)` | the model's trace in the settling run's form, one sample at each change and one at stop_ns, with tap 8's arrival and error at every edge through the line |
 
-The dither mean is the mean fine code weighted by the time each code is held from LOCKED to the end of the record. A code exactly one away from the mean is inside the band. A code held at TRACK entry counts, so a trace already inside the band gives zero. A trace that never enters TRACK, never locks, leaves LOCKED, changes its coarse code after TRACK entry or ends outside the band raises ValueError, and run_warm_start raises CompareError when the harness does not build or the simulator leaves no trace.
+A trace that never enters TRACK or changes its coarse code before the sign test raises ValueError, as do a code that moves by more than one code, cycle times that do not rise, an error that is not finite and a dither that holds fewer than 8 cycles before the record ends. run_warm_start raises CompareError when the harness does not build or the simulator leaves no trace.
 
-Results on the typical parameters at 4.8 GHz (band 25, lock code 39, WAIT 4, BAND 24, record cut 30 ns after LOCKED):
+On the typical parameters at 4.8 GHz with no window (band 25, the model's pair 38/39, preset 45, WAIT 4, BAND 24), TRACK comes at 32.0 ns, the code walks seven codes to 38 in 46.7 ns and dithers on 38/39, and the error enters that dither's span at 41.2 ns after TRACK: six updates and the model's code delay of 1 ns (tests/test_model_compare.py runs the same start from 6 codes above and below the pair).
 
-| preset | TRACK | LOCKED after TRACK | settling time | CPU |
-|---|---|---|---|---|
-| fine 45 (+6) | 42.0 ns | 193.3 ns | 193.3 ns | 3.4 s |
-| fine 33 (-6) | 42.0 ns | 186.7 ns | 186.7 ns | 2.9 s |
-
-The code reaches the dither in six updates from +6 and five from -6 (40 and 33 ns), so most of the settling time is spent on the eight reversals and the sign test. The sign test steps the code 4 LSB either side of the dither centre, and the update that ends it also raises LOCKED, so the settling time equals the time from TRACK to LOCKED in both runs.
-
-Note that the model's dither wanders over four codes (37 to 40) within 100 ns of LOCKED, and no ±1 band holds four codes. With the record cut 100 ns after LOCKED, or left at 600 ns, the measurement raises. The model's record must therefore be cut (end_ns) as long after LOCKED as the settling run's record runs.
+Until the review of the one script the settling time ran to LOCKED: it ended at the last update outside ±1 code of the dither mean, and the sign test's 4-LSB steps fall outside that band just before LOCKED, so about 80 ns of the 127 to 133 ns were the eight reversals and the sign test that both runs share through one RTL. The model's BBPD offset was also set where the whole IP's detector turns, the pair to which the settling deck is scaled, so both runs dithered on one pair by construction (doc/notes/model-step-response.md).
 
 With alive_from_reset=False the line stays dead until the controller's enables, as in the IP. The dead-line detector then reads too long until 32 edges have passed the line and act has been retimed, which takes longer than a WAIT of 4, so TRACK sees four samples outside the window and the guard sends the loop to SEARCH. On the typical parameters at 4.8 GHz, +6, TRACK came at 42.0 ns, SEARCH at 48.6 ns and LOCKED at 428.6 ns in band 24, and the detector cleared in the very cycle the guard fired. A WAIT of 5 kept the band with one lclk cycle to spare. The settling run's behavioural line does not show this.
