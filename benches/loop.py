@@ -497,8 +497,8 @@ def whole_ip_threshold(corner, fit, centre, start, folder):
 
 def match_deck(setup, fit, corner, folder, pair):
     """Scale the settling deck's behavioural line so its detector turns at the whole IP's pair, from
-    one front-end run every other code round the pair. Returns the new scale and tap 8's error where
-    the deck's votes turn."""
+    one front-end run every third code round the pair. Returns the new scale, tap 8's error where
+    the deck's votes turn and the deck's own pair on that scale (None where its votes do not turn once)."""
     period_ps = 1e12 / FREQUENCY
     segments = settling.run_front_end(setup, fit, corner, Path(folder) / "match", settling.match_codes(pair))
     for attempt in range(settling.MATCH_EXTENSIONS):
@@ -509,16 +509,16 @@ def match_deck(setup, fit, corner, folder, pair):
     show_front_end(segments)
     scale, turn = settling.scale_to_turn_at(segments, fit.scale, period_ps, pair), settling.deck_turn_ps(segments)
 
-    # Codes two apart place the turn within a code, so one run at every code round the pair, on the
-    # new scale, checks it and moves the scale once more where the deck turns beside the pair.
+    # Codes three apart place the turn only within a code or so, so one run at every code round the
+    # pair, on the new scale, finds the deck's own pair, from which the warm start is set. A second
+    # move of the scale from that run's turn was tried and left the deck turning beside the pair all
+    # the same at tt, since the turn is known only to within the two codes round it.
     checked = settling.run_front_end(setup, replace(fit, scale=scale), corner, Path(folder) / "match_check",
                                      settling.check_codes(pair))
     show_front_end(checked)
     found = settling.vote_turn(checked)
     print(f"settling_check_pair = {found[0] if found else -1}")
-    if found != tuple(pair) and settling.deck_turn_ps(checked) is not None:
-        scale, turn = settling.scale_to_turn_at(checked, scale, period_ps, pair), settling.deck_turn_ps(checked)
-    return scale, turn
+    return scale, turn, found
 
 
 def show_response(name, response):
@@ -545,7 +545,8 @@ def compare_with_model(settle, fit, setup, pair, offset_ps, folder):
     comparison that can't be made leaves model_error_pct out, which fails its row."""
     period_ps = 1e12 / setup.frequency
     try:
-        measured = step_response(code_record(settle.trace), settle.phase_times * 1e9, settle.phase_errors * 1e12)
+        lsb = fit.weights_ps[0]
+        measured = step_response(code_record(settle.trace), settle.phase_times * 1e9, settle.phase_errors * 1e12, lsb)
         show_response("settle", measured)
         params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
                                        fit.vreg0, bbpd_offset_ps=offset_ps, bbpd_window_ps=0.0)
@@ -553,7 +554,7 @@ def compare_with_model(settle, fit, setup, pair, offset_ps, folder):
         modelled = run_warm_start(params, period_ps, fit.coarse0, settling.warm_start(own),
                                   wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
                                   build_dir=Path(folder) / "model")
-        model = step_response(code_record(modelled), modelled["cycle_time"] * 1e9, modelled["cycle_error_ps"])
+        model = step_response(code_record(modelled), modelled["cycle_time"] * 1e9, modelled["cycle_error_ps"], lsb)
         show_response("model", model)
         print(f"model_pair = {own[0]}")
         if pair is not None:
@@ -594,7 +595,8 @@ def loop_main(stage8=False):
 
     # The settling deck's detector. With stage 8 on transistors it turns where the whole IP's does,
     # and the deck's own front end finds the pair; with the behavioural tap 8 the line is scaled
-    # until its votes turn at the whole IP's pair. The warm start lies WARM_OFFSET codes above.
+    # until its votes turn at the whole IP's pair, within a code. The warm start lies WARM_OFFSET
+    # codes above the pair where the deck's own front end turns.
     if stage8:
         pair, segments = settling.front_end_threshold(setup, fit, corner, folder)
         preset_fine = settling.warm_start(pair)
@@ -606,8 +608,8 @@ def loop_main(stage8=False):
         if ip_pair is not None:
             before = fit.scale
             try:
-                fit.scale, turn = match_deck(setup, fit, corner, folder, ip_pair)
-                preset_fine = settling.warm_start(ip_pair)
+                fit.scale, turn, own = match_deck(setup, fit, corner, folder, ip_pair)
+                preset_fine = settling.warm_start(own or ip_pair)
                 print(f"settling_turn_ps = {turn:.4g}")
                 print(f"settling_scale_moved_pct = {100 * (fit.scale / before - 1):.4g}")
             except (ngspice.SimulationError, measure.MeasureError) as error:

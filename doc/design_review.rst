@@ -195,7 +195,7 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B19
      - The model's BBPD offset is its default -0.75 ps where the BBPD bench measures +1.25 ps at tt, so the model locks near the fit's centre and walks the whole 6-code warm start (220 ns) while the settling run starts within a code of its lock (86.7 ns): model_error_pct 153.8% (CI, loop bench at tt).
      - serious
-     - The model bench fits the offset and window at the corner for the lock time. The loop's model comparison takes the offset where the whole IP's detector turns, in the model's own delays (the fit's error midway between the pair), and no window, on the fit with the bank's measured bit weights (C9). CI of eb9df88 gave 123.1% at tt, 30.4% at ss and 93.3% at ff, CI of 0b5c82b 84.2%, 30.8% and 90.0% with binary bits; see C9 for the design runs of the one script.
+     - The model bench fits the offset and window at the corner for the lock time. The loop's model comparison took the offset where the whole IP's detector turns, in the model's own delays (the fit's error midway between the pair), and no window, on the fit with the bank's measured bit weights (C9); it now takes the offset from the BBPD bench's detector by bisection (E1, G4). CI of eb9df88 gave 123.1% at tt, 30.4% at ss and 93.3% at ff, CI of 0b5c82b 84.2%, 30.8% and 90.0% with binary bits; see C9 for the design runs of the one script.
      - loop bench (model_agreement); tests/test_loop_measure.py
    * - B20
      - The one-fin LSB of the fine bank sits on one output side, so each edge steps about twice as far as the line's mean delay: 2.36 ps on the falling edge at 31 to 32 (tt) against 1.19 ps for the mean (weights design runs).
@@ -403,7 +403,7 @@ The landed design and its benches were read again as at a design review, with CI
    * - C9
      - The model and loop benches were two scripts, and the model's fit took the bit weights as binary.
      - serious
-     - benches/loop.py is both benches (`loop.py model`, `loop.py loop`). A band run of the line deck with the regulator in (a wait at fine 0, fine 63, the single bits from 32 down, fine 0 again) gives the model part the 4.8 GHz search band's bit shape, which every band of the model's fit takes, and gives the loop part its lock band's fine 0, bit weights, vreg and line current in place of the whole IP's run at fine 0 and 63; the loop part takes the BBPD's offset from the whole IP's pair, so no block is measured twice. The model of the loop comparison takes that offset in its own delays, at the pair, and no metastable window, since the settling run has no noise. The first build lost lock at tt because the line deck lacked the taps' wire (B22); the first band run read its weights while vreg drifted (B26). Design runs of 541f858: the loop locked at every corner, and the model on the same warm start settled in the same 126.7 ns as the settling run at tt, ss and ff (offline on those runs' traces with the offset and window of the landed code; 52.6% at tt and ss with the measured window). CI run of d0856e5: model_agreement 5.0%, 0.0% and 0.0% (settling run 133.3, 126.7 and 126.7 ns, the model 126.7 ns at each corner), met.
+     - benches/loop.py is both benches (`loop.py model`, `loop.py loop`). A band run of the line deck with the regulator in (a wait at fine 0, fine 63, the single bits from 32 down, fine 0 again) gives the model part the 4.8 GHz search band's bit shape, which every band of the model's fit takes, and gives the loop part its lock band's fine 0, bit weights, vreg and line current in place of the whole IP's run at fine 0 and 63; the loop part takes the BBPD's offset from the whole IP's pair, so no block is measured twice. The model of the loop comparison took that offset in its own delays, at the pair, and no metastable window, since the settling run has no noise (replaced by the comparison of E1). The first build lost lock at tt because the line deck lacked the taps' wire (B22); the first band run read its weights while vreg drifted (B26). Design runs of 541f858: the loop locked at every corner, and the model on the same warm start settled in the same 126.7 ns as the settling run at tt, ss and ff (offline on those runs' traces with the offset and window of the landed code; 52.6% at tt and ss with the measured window). CI run of d0856e5: model_agreement 5.0%, 0.0% and 0.0% (settling run 133.3, 126.7 and 126.7 ns, the model 126.7 ns at each corner), met.
      - tests/test_model_bands.py, tests/test_modelfit.py, tests/test_loop_measure.py; loop bench (model_agreement); doc/notes/model-one-script.md
    * - C10
      - The controller reaches LOCKED only while a code change reaches the BBPD's output within about 0.8 of an lclk cycle; at 1.6 ns of latency the sign test fails every attempt. The IP's path is about 0.3 of a cycle.
@@ -458,3 +458,76 @@ Review of the plan changed for the corners
      - minor
      - The FLD bench shows that edge with taps driven from the sources through line stages at coarse 0, and states that it is out of the IP's reach.
      - FLD bench (doc/notes/fld-tap0-clock.md)
+
+Review of the one script
+------------------------
+
+The landed design was read again as at a design review: the changed netlists, the loop bench's script and its whole-IP deck, the settling trace and lock transient, the pending list, the notes, CI in a clean clone with an empty HOME, and closed-loop logic scenarios that the project's own bench does not hold. Each case was shown by a run, by the project's own recorded runs or by its code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - E1
+     - model_agreement read 5.0, 0.0 and 0.0% (CI of d0856e5), but it compared two runs that could hardly differ: the settling time ended at the last update outside ±1 code of the dither mean, the sign test's 4-code steps fall outside that band just before LOCKED, so both settling times ran to LOCKED, about 80 ns of them the reversals and the sign test that both runs share through one RTL. The model's BBPD offset was also set where the whole IP's votes turn, the pair to which the settling deck is scaled.
+     - serious
+     - The step's response is compared on its own. The model takes every parameter from block runs, its BBPD offset from the BBPD bench's detector by bisection, and finds its own pair at fixed codes; each run starts 6 codes above its own pair; the settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows, up to the first sign test, which the harness traces. The model's pair against the whole IP's is printed as its static error. {E1_RUNS}
+     - loop bench: model_agreement, model_static_codes and model_static_ps at tt, ss and ff; tests/test_model_compare.py (records with and without a sign test, a three-code dither, a dither that never reverses, garbled records); tests/test_bbpd.py (the bisection, with a run in ngspice); doc/notes/model-step-response.md
+   * - E2
+     - The static phase error took the whole IP's threshold pair (24/25 at tt, 1.53 ps) where the settling run dithered one code below it (23/24), while the row's text said the dither codes weighted by the settling run's hold times.
+     - minor
+     - The locked limits' text now says the whole IP's pair, weighted by the settling run's hold times where it dithers on that pair and equally otherwise, which is what the bench measures; the project copies the lock. No change to the figure.
+     - loop bench: static_phase_error
+   * - E3
+     - At the plan's first strike content the strike bench needs about 180 CPU minutes a corner, which with the other new benches would carry CI past its 120-minute limit.
+     - serious
+     - CI is planned as a schedule within 105 minutes: every bench's `minutes` is at most 95 (loop, line and loopstage8 were 110, 100 and 150), the loop chain does not grow (the bisection, about 100 CPU s, is paid by ending the settling run one dither period after LOCKED instead of 20 ns), and the strike and supply benches' CI content is the plan's, with the sweeps as make targets (pending rows). bench-cpu stays pending with its three recorded attempts.
+     - README CPU table and CI time; signoff/dll.toml; pending: bench-cpu, dll:spec:strike_recovery, dll:spec:supply_jitter
+   * - E4
+     - The tuning-curve plot drew a straight line from the last measured lock band to code 31.
+     - minor
+     - The plot joins only neighbouring codes that a run measured and marks the others alone.
+     - doc/plots/tuning_curve.png; tests/test_plots.py
+
+Review of the plan changed for the one script
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - Striking every bias node of line, regulator and DAC in CI needs about 67 CPU minutes a corner, not 40.
+     - serious
+     - Not built yet. CI strikes vbn, vreg and the outp and tail of stages 1, 4 and 8, both polarities at two phases; the regulator's and DAC's nodes are in the sweep, whose cases worse than CI's join CI.
+     - pending: dll:spec:strike_recovery
+   * - G2
+     - The planned table summed to about 860 CPU minutes, more than eight cores finish in 105 minutes, and a fault that reran the model bench after the benches would end at about 129 minutes.
+     - serious
+     - The loop chain runs first and does not grow, every bench's `minutes` is at most 95, and faults on long rows are to run as short commands at one corner (not built yet).
+     - signoff/dll.toml; README CPU table; pending: fault rows
+   * - G3
+     - With the model on its block-bench offset and the settling run's warm start, a static error of the line fit puts the model's pair about three codes from the deck's at ss, so it would walk three codes where the settling run walks six and fail on a static error rather than on the settling.
+     - serious
+     - Each run starts 6 codes above its own pair, the settling is judged on tap 8's error at every reference cycle, and the pairs' difference is printed in codes and ps. {G3_RUNS}
+     - loop bench: model_static_codes, model_static_ps, settle_walk_codes, model_walk_codes
+   * - G4
+     - The loop bench had no block-run BBPD offset to give the model, and a sweep there would add 350 to 400 CPU s to the chain that sets CI's length.
+     - serious
+     - The loop bench finds the offset by bisection of the BBPD bench's detector in one transient, a control script pausing once a cycle to set the next skew (design run at tt: +1.626 ps going up and +1.455 ps going down, offset +1.54 ps, about 95 CPU s with the regulator's operating point; the model bench's sweep gave +1.57 ps in CI).
+     - loop bench: bbpd_offset_ps, bbpd_window_ps; tests/test_bbpd.py
+   * - G5
+     - A three-code dither (36 to 38 at ss in an earlier CI) excludes its outer codes from a ±1 band round its mean, so one visit there restarts the settling.
+     - minor
+     - The settling ends when tap 8's error first enters the span of the dither that follows and stays in it; both runs print their dither codes and spans.
+     - tests/test_model_compare.py (three-code dither); loop bench: settle_dither_codes, model_dither_codes

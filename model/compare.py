@@ -22,10 +22,13 @@ TRACE_KEYS = ("time", "fine", "coarse", "state", "locked", "testing")
 CYCLE_KEYS = ("cycle_time", "cycle_error_ps")
 
 # The dither's span is read on the cycles from its first code on, less the first few, which can still
-# carry the code before it, and it must hold at least a vote's worth of cycles.
+# carry the code before it, and it must hold at least a vote's worth of cycles. The span is widened by
+# a quarter of an LSB each side: a cycle that close to it still holds one of the dither's codes, a
+# neighbouring code lying a whole LSB out, while on the transistors a code's error moves by a few
+# hundredths of a ps over a run as vreg settles and from cycle to cycle.
 DITHER_SKIP_CYCLES = 2
 DITHER_MIN_CYCLES = 8
-SPAN_TOLERANCE_PS = 1e-6
+SPAN_TOLERANCE_LSB = 0.25
 
 
 class CompareError(RuntimeError):
@@ -104,14 +107,18 @@ def code_record(trace):
     return CodeRecord(np.array(times), np.array(codes), float(time[start]), float(time[stop]), bool(tests.size))
 
 
-def step_response(record, cycle_ns, errors_ps):
+def step_response(record, cycle_ns, errors_ps, lsb_ps):
     """Settling of the warm start's step: the time from TRACK to the reference cycle after which tap 8's
     error stays within the span of the dither that follows, up to the record's end.
 
     The walk runs from the preset code one way until the code first turns back, or until it stops; the
     dither is every code held from that turning code on, and its span the least and greatest error
-    over its cycles. A dither over three codes so counts from the cycle the error first enters it,
-    wherever the walk passes its outer code."""
+    over its cycles, widened by SPAN_TOLERANCE_LSB of the line's LSB (lsb_ps) each side. A dither over
+    three codes so counts from the cycle the error first enters it, wherever the walk passes its outer
+    code."""
+    lsb = _finite("lsb_ps", lsb_ps)
+    if lsb <= 0:
+        raise ValueError(f"lsb_ps {lsb} must be positive")
     cycles = np.asarray(cycle_ns, dtype=float)
     errors = np.asarray(errors_ps, dtype=float)
     if cycles.ndim != 1 or errors.shape != cycles.shape:
@@ -142,7 +149,8 @@ def step_response(record, cycle_ns, errors_ps):
                          f"record ends at {record.end_ns:.3f} ns, fewer than {DITHER_MIN_CYCLES}")
     low, high = float(errors[dither].min()), float(errors[dither].max())
 
-    outside = np.flatnonzero((errors < low - SPAN_TOLERANCE_PS) | (errors > high + SPAN_TOLERANCE_PS))
+    tolerance = SPAN_TOLERANCE_LSB * lsb
+    outside = np.flatnonzero((errors < low - tolerance) | (errors > high + tolerance))
     settled = cycles[outside[-1] + 1] if outside.size else record.track_ns
     return Response(float(settled - record.track_ns), int(abs(codes[turn] - codes[0])), float(times[turn] - times[0]),
                     tuple(sorted(set(codes[turn:].tolist()))), (low, high))

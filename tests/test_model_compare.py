@@ -36,7 +36,7 @@ WALK = [38, 37, 36, 35, 34, 33, 32, 31, 32, 31, 32, 31, 32]
 
 def test_step_settles_where_the_error_enters_the_dither():
     rec = record(WALK)
-    response = compare.step_response(rec, *cycles(rec))
+    response = compare.step_response(rec, *cycles(rec), LSB_PS)
     # 32 is held from 65 ns and reaches the error one cycle later, at the cycle of 66.5 ns
     assert response.settling_ns == pytest.approx(66.5 - TRACK_NS)
     assert response.walk_codes == 7 and response.walk_ns == pytest.approx(70.0)
@@ -49,19 +49,19 @@ def test_a_rising_step_settles_the_same_way():
     rec = record([63 - code for code in WALK])
     t, errors = cycles(rec)
     response = compare.step_response(rec, t, (rec.codes[np.clip(np.searchsorted(rec.times_ns, t - 1.0, side="right") - 1,
-                                                                  0, None)] - 31.5) * LSB_PS)
+                                                                  0, None)] - 31.5) * LSB_PS, LSB_PS)
     assert response.settling_ns == pytest.approx(66.5 - TRACK_NS)
     assert response.dither_codes == (31, 32)
 
 
 def test_a_slower_response_counts_its_lag():
     rec = record(WALK)
-    assert compare.step_response(rec, *cycles(rec, lag_ns=3.0)).settling_ns == pytest.approx(68.5 - TRACK_NS)
+    assert compare.step_response(rec, *cycles(rec, lag_ns=3.0), LSB_PS).settling_ns == pytest.approx(68.5 - TRACK_NS)
 
 
 def test_a_three_code_dither_counts_from_its_outer_code():
     rec = record([38, 37, 36, 35, 34, 33, 32, 31, 32, 33, 32, 31, 32, 33])
-    response = compare.step_response(rec, *cycles(rec))
+    response = compare.step_response(rec, *cycles(rec), LSB_PS)
     # 33 is held from 55 ns, so the error is in the span from the cycle of 56.5 ns
     assert response.settling_ns == pytest.approx(56.5 - TRACK_NS)
     assert response.dither_codes == (31, 32, 33)
@@ -69,7 +69,7 @@ def test_a_three_code_dither_counts_from_its_outer_code():
 
 def test_a_dither_that_never_reverses_is_the_code_it_stops_on():
     rec = record([38, 37, 36, 35, 34, 33, 32], end_ns=TRACK_NS + 100.0)
-    response = compare.step_response(rec, *cycles(rec))
+    response = compare.step_response(rec, *cycles(rec), LSB_PS)
     assert response.settling_ns == pytest.approx(66.5 - TRACK_NS)
     assert response.dither_codes == (32,) and response.span_ps == pytest.approx((0.25, 0.25))
 
@@ -78,7 +78,7 @@ def test_cycles_after_the_record_end_are_left_out():
     rec = record(WALK)
     t, errors = cycles(rec)
     errors[t > rec.end_ns] += 10.0
-    assert compare.step_response(rec, t, errors).settling_ns == pytest.approx(66.5 - TRACK_NS)
+    assert compare.step_response(rec, t, errors, LSB_PS).settling_ns == pytest.approx(66.5 - TRACK_NS)
 
 
 def test_an_excursion_inside_the_record_moves_the_answer():
@@ -86,30 +86,51 @@ def test_an_excursion_inside_the_record_moves_the_answer():
     t, errors = cycles(rec)
     # between the first entry, at 32, and the turn at 31
     errors[np.flatnonzero(t > 70.0)[0]] += 2 * LSB_PS
-    assert compare.step_response(rec, t, errors).settling_ns == pytest.approx(71.5 - TRACK_NS)
+    assert compare.step_response(rec, t, errors, LSB_PS).settling_ns == pytest.approx(71.5 - TRACK_NS)
+
+
+def test_a_drift_well_inside_a_quarter_lsb_leaves_the_first_entry():
+    # The code's error drifts down by 0.05 LSB over the record, so the walk's visit to 32 lies above
+    # the dither's later visits by less than a quarter LSB and still counts as inside.
+    rec = record(WALK)
+    t, errors = cycles(rec)
+    errors = errors - 0.05 * LSB_PS * t / t[-1]
+    assert compare.step_response(rec, t, errors, LSB_PS).settling_ns == pytest.approx(66.5 - TRACK_NS)
+    # half an LSB is outside, and so is a cycle just over a quarter
+    errors[np.flatnonzero(t > 70.0)[0]] += 0.5 * LSB_PS
+    assert compare.step_response(rec, t, errors, LSB_PS).settling_ns == pytest.approx(71.5 - TRACK_NS)
+    rec = record(WALK)
+    t, errors = cycles(rec)
+    errors[np.flatnonzero(t > 70.0)[0]] += 0.26 * LSB_PS
+    assert compare.step_response(rec, t, errors, LSB_PS).settling_ns == pytest.approx(71.5 - TRACK_NS)
+    errors[np.flatnonzero(t > 70.0)[0]] -= 0.02 * LSB_PS
+    assert compare.step_response(rec, t, errors, LSB_PS).settling_ns == pytest.approx(66.5 - TRACK_NS)
 
 
 def test_a_step_settled_at_track_gives_zero():
     rec = record([32, 31, 32, 31, 32, 31])
-    assert compare.step_response(rec, *cycles(rec, lag_ns=0.0)).settling_ns == 0.0
+    assert compare.step_response(rec, *cycles(rec, lag_ns=0.0), LSB_PS).settling_ns == 0.0
 
 
 def test_bad_records_fail():
     rec = record(WALK)
     t, errors = cycles(rec)
     with pytest.raises(ValueError, match="cycles"):
-        compare.step_response(rec, t, errors[:-1])
+        compare.step_response(rec, t, errors[:-1], LSB_PS)
     with pytest.raises(ValueError, match="finite"):
-        compare.step_response(rec, t, np.where(t > 50, np.nan, errors))
+        compare.step_response(rec, t, np.where(t > 50, np.nan, errors), LSB_PS)
     with pytest.raises(ValueError, match="finite"):
-        compare.step_response(rec, t[::-1], errors)
+        compare.step_response(rec, t[::-1], errors, LSB_PS)
     with pytest.raises(ValueError, match="more than one code"):
-        compare.step_response(record([38, 36, 35, 34, 33, 32, 31, 32, 31, 32]), t, errors)
+        compare.step_response(record([38, 36, 35, 34, 33, 32, 31, 32, 31, 32]), t, errors, LSB_PS)
     with pytest.raises(ValueError, match="fewer than"):
-        compare.step_response(record(WALK[:8], end_ns=TRACK_NS + 75.0), t, errors)
+        compare.step_response(record(WALK[:8], end_ns=TRACK_NS + 75.0), t, errors, LSB_PS)
     late = compare.CodeRecord(rec.times_ns + 1.0, rec.codes, TRACK_NS, rec.end_ns, True)
     with pytest.raises(ValueError, match="rise from TRACK"):
-        compare.step_response(late, t, errors)
+        compare.step_response(late, t, errors, LSB_PS)
+    for lsb in (0.0, -0.5, float("nan")):
+        with pytest.raises(ValueError, match="lsb_ps"):
+            compare.step_response(rec, t, errors, lsb)
 
 
 # the record of the controller's trace
@@ -144,8 +165,8 @@ def test_the_sign_test_leaves_the_settling_time_alone():
     tested = compare.code_record(sampled(WALK, test_at=122.0))
     plain = compare.code_record(sampled(WALK, stop_ns=122.0))
     t, errors = cycles(plain, stop_ns=150.0)
-    assert compare.step_response(tested, t, errors).settling_ns == pytest.approx(
-        compare.step_response(plain, t, errors).settling_ns)
+    assert compare.step_response(tested, t, errors, LSB_PS).settling_ns == pytest.approx(
+        compare.step_response(plain, t, errors, LSB_PS).settling_ns)
 
 
 def test_bad_traces_fail():
@@ -283,7 +304,9 @@ def warm(request, tmp_path_factory):
 def test_warm_start_locks_and_settles(warm):
     offset, coarse, preset, trace, cpu = warm
     rec = compare.code_record(trace)
-    response = compare.step_response(rec, trace["cycle_time"] * 1e9, trace["cycle_error_ps"])
+    line = Line(LoopParams())
+    lsb = line.delay_ps(coarse, 1) - line.delay_ps(coarse, 0)
+    response = compare.step_response(rec, trace["cycle_time"] * 1e9, trace["cycle_error_ps"], lsb)
     print(f"preset {offset:+d}: TRACK at {rec.track_ns:.1f} ns, sign test {rec.end_ns - rec.track_ns:.1f} ns later, "
           f"settling {response.settling_ns:.1f} ns, {cpu:.1f} s CPU")
 
