@@ -41,7 +41,7 @@ class Setup:
     preset_fine: int
     wait_cycles: int = 4
     band_offset: int = 24
-    stop: float = 220e-9
+    stop: float = 250e-9
     held_after_lock: float | None = None
     step: float = 1e-12
     transistors: set = field(default_factory=set)

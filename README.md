@@ -31,7 +31,7 @@ As `loop` it makes three kinds of run at each corner, all at 4.8 GHz, as the pla
 
 1. Fit runs. The lock band is the band whose middle lies nearest one period on the line's guesses for the corner (the line bench's band ends from CI, in dllbench/line.py). Runs of the line deck with vreg from a source give the band step, a first line current and the slope against vreg (a second run at 0.57 V). The band run of the lock band gives fine 0, the bit weights, vreg and the line's current with the regulator in, so the behavioural line carries the bank's own weights and the vreg the regulator gives. The BBPD's offset comes from the BBPD bench's deck with its taps on the lock band's stages at the fit's lock code, found by bisection in one transient: a control script pauses the run once a cycle and sets the next cycle's skew, six probes going up (each after a cycle at the range's low end, so the latch comes to it holding early) and six going down, taking turns, over -2 to +8 ps of the sources' skew; each side's threshold lies midway between its latest early and earliest late probe on the taps' measured skews, and the offset is their mean (about 100 CPU s).
 2. The whole-IP run puts every analog block on transistors. In place of dll_spine it hangs every trunk buffer with its trunk and only phase 1's four lanes and their loads, on supply sources of their own, and counts their power eight times: the lanes do not reach back to the taps (every tap edge within 0.002 ps of the full spine at tt, ss and ff, doc/notes/line-deck-tap-wire.md), and the stand-in costs about 40% less CPU (doc/notes/loop-whole-ip-spine.md). It holds the nine codes from 1 below to 7 above the fit's lock code, for at least ten reference cycles each, the lowest first and also while vreg settles; where all of them vote the same way, up to two more runs hold three codes each in the direction of the votes. The transistors' threshold is the neighbouring pair of codes where the BBPD's votes turn from early to late, and the lowest and highest codes are the preset errors of each sign.
-3. The settling run has the behavioural line of the fit (delay, bit weights, slope against vreg and supply current) and behavioural dividers, with the clock input, stage 0, code drivers, DAC, regulator, tap buffers, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. Its detector sees a behavioural tap 8 and turns at another error than the whole IP's (B18), so a run of the deck's front end at fixed codes, every third code from 6 below to 24 above the whole IP's pair, finds the error where the deck's votes turn (going on beyond those codes where every vote agrees), and the behavioural line is scaled so that the deck turns at the whole IP's pair; a second run at every code round the pair checks it and moves the scale once more where the deck still turns beside the pair (attempt 4 in doc/notes/loop-settling-tap8-edges.md). The run starts from reset, goes through START with a warm start 6 fine codes above that pair, and ends one dither period (two updates, 13.3 ns) after LOCKED (220 ns at most). The controller's harness writes its state, codes, lock flag, the BBPD's vote and the sign test's flag to a trace file at every lclk cycle, which the bench reads, and leaves out an APB write whose register already holds the value. Any code the settling run held after LOCKED that the whole IP has not run yet runs then.
+3. The settling run has the behavioural line of the fit (delay, bit weights, slope against vreg and supply current) and behavioural dividers, with the clock input, stage 0, code drivers, DAC, regulator, tap buffers, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. Its detector sees a behavioural tap 8 and turns at another error than the whole IP's (B18), so a run of the deck's front end at fixed codes, every third code from 6 below to 24 above the whole IP's pair, finds the error where the deck's votes turn (going on beyond those codes where every vote agrees), and the behavioural line is scaled so that the deck turns at the whole IP's pair, within a code; a second run at every code round the pair finds the deck's own pair on that scale (attempt 4 in doc/notes/loop-settling-tap8-edges.md). The run starts from reset, goes through START with a warm start 6 fine codes above the deck's own pair, and ends one dither period (two updates, 13.3 ns) after LOCKED (250 ns at most). The controller's harness writes its state, codes, lock flag, the BBPD's vote and the sign test's flag to a trace file at every lclk cycle, which the bench reads, and leaves out an APB write whose register already holds the value. Any code the settling run held after LOCKED that the whole IP has not run yet runs then.
 
 The static phase error is the mean of tap 8 against tap 0 plus one period over the transistors' dither: the whole IP's threshold pair, each code weighted by the time the settling run holds it after LOCKED where the settling run dithers on that pair, and equally otherwise.
 

@@ -92,3 +92,6 @@ The one script's loop part (doc/notes/model-one-script.md) fits the behavioural 
 | ff | 8, 31, 0.583 ps | 31/32, +0.50 / +1.58 | +0.56 | -0.30% | 30/31 | 38 | 31/32 | 160.5 ns | 0.86 ps |
 
 Every run walked its six codes at one code an update and dithered on the whole IP's pair; TRACK came about 10 ns sooner than in CI because the harness now leaves out the BAND write, which held its reset value, and starts its writes one edge after the controller's pclk reset. The deck's votes turned 6 to 8 codes above the pair at tt, 18 to 20 at ss and 0 to 2 at ff on the fit's line, so ss needed a second matching run; the matching run now covers every third code from 6 below to 24 above the pair, and a design run of that window at ss (the fit, the matching and the check runs only) turned at +7.46 ps, moved the scale by +3.35% and found the check pair on 36/37 with one matching run.
+
+### The warm start from the deck's own pair
+Since the model is compared on the step's response with each run starting 6 codes above its own pair (doc/notes/model-step-response.md), the check run no longer moves the scale a second time: the deck's pair on the matched scale, as the check run finds it at fixed codes, sets the warm start. The second move had placed the deck on the whole IP's pair in some runs and not in others (23/24 at tt in the CI run of d0856e5 and the design run of de56152, 30/31 from a check pair of 32/33 at ff in the CI run of 0b5c82b), because the first run places the turn only within the two codes round it. The static phase error still takes the whole IP's pair.

@@ -8,3 +8,11 @@ The settling time ended at the last update outside ±1 code of the dither mean, 
 
 ## Fix
 The response to the step is compared on its own. Each run starts 6 codes above its own turning pair: the settling deck's is the whole IP's, to which it is scaled and checked at fixed codes, and the model finds its own at fixed codes. The settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows, judged on the record up to the first sign test, which the harness now traces (model/compare.py, step_response). The model takes every parameter from block runs: its BBPD offset comes from the BBPD bench's detector at the lock code, found by bisection in the loop bench (about 100 CPU s), and it has no metastable window. The loop bench prints both runs' walks, dither codes and spans and settling times, and the model's pair against the whole IP's in codes and ps.
+
+## Attempts
+Design run of de56152 at tt (signoff sim, schematic, 4.8 GHz, 2,898 CPU s): the whole IP turned between 24 and 25 and the BBPD's bisection gave +1.626 ps going up and +1.455 ps going down (offset +1.54 ps). The model found its own pair at 24/25 (static error 0 codes), walked seven codes from 31 to 24 and dithered on 24/25, and settled 41.24 ns after TRACK. The settling deck's check run found its own pair at 23/24, the scale moved once more, and the settling run walked eight codes from 31 to 23, dithered on 23/24 and settled 52.1 ns after TRACK, so model_agreement read 20.84%, missed. Two causes, read from the two records:
+
+- The settling run walked one code more than the model, because its warm start was set 6 codes above the whole IP's pair while its own pair lay one code below it.
+- Its error at the walk's first visit of 24 (80.8 to 84 ns) read 3.405 to 3.412 ps, up to 0.005 ps above the greatest error of its later dither on 23/24 (3.407 ps): the error at a code falls by about 0.03 ps over 100 ns as vreg settles and carries a 0.03 ps ripple every fourth cycle. With the span taken exactly, the settling was counted from 86 ns, 5.2 ns after the error first entered it.
+
+Attempt 1 (bba80a6): the settling deck's warm start is 6 codes above its own pair as the check run finds it at fixed codes, and the check run no longer moves the scale (doc/notes/loop-settling-tap8-edges.md); the dither's span is widened by a quarter LSB each side, which a neighbouring code, a whole LSB out, never reaches. On the record above the widened span alone gives 46.9 ns and 12.0%.
