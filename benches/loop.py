@@ -645,12 +645,13 @@ def loop_main(stage8=False):
               f"early share {runs[fine].early_share:.2f}", file=sys.stderr)
 
     short, long = whole.runs[min(whole.runs)], whole.runs[max(whole.runs)]
+    divide = wholeip.divide_ratio(whole)
     signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
     pair = threshold_pair(runs)
     static = None
     print(f"bracketed = {int(bracket(runs, fines))}")
     print(f"threshold_found = {int(pair is not None)}")
-    print(f"divide_ratio = {whole.divide:.4g}")
+    print(f"divide_ratio = {divide:.4g}")
     if pair is not None:
         shift = 0.5 * sum(pair) - 0.5 * (fines[0] + fines[-1])
         print(f"bracket_shift_codes = {shift:.3g}")
@@ -665,7 +666,7 @@ def loop_main(stage8=False):
 
     print(f"power_mw = {whole.power_mw:.4g}")
     print(f"vreg_v = {whole.vreg:.4g}")
-    print(f"locked = {int(settle.locked and pair is not None and signs and abs(whole.divide - 8) < 1e-9)}")
+    print(f"locked = {int(settle.locked and pair is not None and signs and abs(divide - 8) < 1e-9)}")
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

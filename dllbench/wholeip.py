@@ -106,7 +106,7 @@ class Run:
 @dataclass
 class Whole:
     runs: dict
-    divide: float
+    divide: float | None  # None where the run holds no whole logic clock period after start-up
     power_mw: float
     vreg: float
 
@@ -139,17 +139,24 @@ def analyse(data, vdd, period, coarse, fines, starts, stop, currents=()):
         runs[fine] = Run(coarse, fine, float(np.mean(kept)) * 1e12, float(np.mean(sampled)), int(kept.size),
                          float(np.mean(data["v(xana.vreg)"][inside])), float(np.mean(flow[inside])))
 
-    # reference edges between logic clock edges, after start-up
+    # reference edges between logic clock edges, after start-up; a run of one code (4.2 ns) may hold
+    # no whole logic clock period, and its caller must not read a ratio from it (divide_ratio)
     lclk = measure.crossings(t, data["v(lclk)"], vdd / 2, "rise")
     lclk = lclk[lclk >= FIRST_SKIP]
     counts = [np.count_nonzero((refc > a) & (refc <= b)) for a, b in zip(lclk[:-1], lclk[1:])]
-    if not counts:
-        raise measure.MeasureError("no whole logic clock period after start-up")
+    divide = float(np.mean(counts)) if counts else None
 
     # power over the first segment's measured part, in lock
     inside = (t >= FIRST_SKIP) & (t <= bounds[0])
     current = -np.trapezoid(supply_current(data)[inside], t[inside]) / (t[inside][-1] - t[inside][0])
-    return Whole(runs, float(np.mean(counts)), current * vdd * 1e3, float(np.mean(data["v(xana.vreg)"][inside])))
+    return Whole(runs, divide, current * vdd * 1e3, float(np.mean(data["v(xana.vreg)"][inside])))
+
+
+def divide_ratio(whole):
+    """Reference edges a logic clock period; a run with no whole period gives none, which fails."""
+    if whole.divide is None:
+        raise measure.MeasureError("no whole logic clock period after start-up")
+    return whole.divide
 
 
 def supply_current(data):

@@ -162,6 +162,24 @@ def test_whole_divide_ratio_and_power():
     assert whole.vreg == pytest.approx(0.6)
 
 
+def test_whole_run_of_one_code_reads_its_code_but_gives_no_divide_ratio():
+    # one code runs 4.2 ns: from 2 ns on it may hold one logic clock edge only (the CI run of c02d794
+    # at ff ran a held code alone); the code's error stands, the ratio is refused
+    data, starts, stop = whole_trace([1.5], [0])
+    data["v(lclk)"] = square(data["time"], 8 * PERIOD, 2.6e-9)
+    whole = wholeip.analyse(data, VDD, PERIOD, 10, [30], starts, stop)
+    assert whole.runs[30].phase_error_ps == pytest.approx(1.5, abs=0.05)
+    assert whole.divide is None
+    with pytest.raises(measure.MeasureError):
+        wholeip.divide_ratio(whole)
+
+
+def test_whole_divide_ratio_reads_seven_as_seven():
+    data, starts, stop = whole_trace([0.0, 0.0], [1, 0])
+    data["v(lclk)"] = square(data["time"], 7 * PERIOD, 0.25e-9)
+    assert wholeip.divide_ratio(wholeip.analyse(data, VDD, PERIOD, 10, [30, 31], starts, stop)) == pytest.approx(7.0)
+
+
 def test_whole_power_counts_phase_one_lanes_and_loads_eight_times():
     data, starts, stop = whole_trace([0.0, 0.0], [1, 0], current_a=4e-3)
     # i(vdd) holds the IP with phase 1's lanes once; the lanes' source reads positive, the loads' negative
