@@ -195,7 +195,7 @@ These cases came up while the first cut of each block was designed. Each has a n
    * - B19
      - The model's BBPD offset is its default -0.75 ps where the BBPD bench measures +1.25 ps at tt, so the model locks near the fit's centre and walks the whole 6-code warm start (220 ns) while the settling run starts within a code of its lock (86.7 ns): model_error_pct 153.8% (CI, loop bench at tt).
      - serious
-     - The model bench fits the offset and window at the corner for the lock time. The loop's model comparison took the offset where the whole IP's detector turns, in the model's own delays (the fit's error midway between the pair), and no window, on the fit with the bank's measured bit weights (C9); it now takes the offset from the BBPD bench's detector by bisection (E1, G4). CI of eb9df88 gave 123.1% at tt, 30.4% at ss and 93.3% at ff, CI of 0b5c82b 84.2%, 30.8% and 90.0% with binary bits; see C9 for the design runs of the one script.
+     - The model bench fits the offset and window at the corner for the lock time. The loop's model comparison took the offset where the whole IP's detector turns, in the model's own delays (the fit's error midway between the pair), and no window, on the fit with the bank's measured bit weights (C9); it now takes the offset from the BBPD bench's detector by bisection (E1, G4). CI of eb9df88 gave 123.1% at tt, 30.4% at ss and 93.3% at ff, CI of 0b5c82b 84.2%, 30.8% and 90.0% with binary bits; see C9 for the design runs of the one script. On the step's response alone, CI of 37fa225 gave 2.53, 2.52 and 12.0%, met (E1).
      - loop bench (model_agreement); tests/test_loop_measure.py
    * - B20
      - The one-fin LSB of the fine bank sits on one output side, so each edge steps about twice as far as the line's mean delay: 2.36 ps on the falling edge at 31 to 32 (tt) against 1.19 ps for the mean (weights design runs).
@@ -476,7 +476,7 @@ The landed design was read again as at a design review: the changed netlists, th
    * - E1
      - model_agreement read 5.0, 0.0 and 0.0% (CI of d0856e5), but it compared two runs that could hardly differ: the settling time ended at the last update outside ±1 code of the dither mean, the sign test's 4-code steps fall outside that band just before LOCKED, so both settling times ran to LOCKED, about 80 ns of them the reversals and the sign test that both runs share through one RTL. The model's BBPD offset was also set where the whole IP's votes turn, the pair to which the settling deck is scaled.
      - serious
-     - The step's response is compared on its own. The model takes every parameter from block runs, its BBPD offset from the BBPD bench's detector by bisection, and finds its own pair at fixed codes; each run starts 6 codes above its own pair; the settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows, up to the first sign test, which the harness traces. The model's pair against the whole IP's is printed as its static error. {E1_RUNS}
+     - The step's response is compared on its own. The model takes every parameter from block runs, its BBPD offset from the BBPD bench's detector by bisection, and finds its own pair at fixed codes; each run starts 6 codes above its own pair; the settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows, up to the first sign test, which the harness traces. The model's pair against the whole IP's is printed as its static error. CI run of 37fa225: model_agreement 2.53, 2.52 and 12.0% at tt, ss and ff, met (settling run 40.22, 40.23 and 46.89 ns, model 41.24 ns at each corner); the model's pair equals the whole IP's at every corner (static error 0 codes, 0 ps), with its BBPD offset from the bisection (+1.54, +2.15 and +1.13 ps). Before attempt 1 the design run of de56152 at tt read 20.84%, missed: the settling deck started 6 codes above the whole IP's pair while its own lay one code below, and its error at its first visit of the upper dither code sat 0.005 ps above the dither's span (doc/notes/model-step-response.md).
      - loop bench: model_agreement, model_static_codes and model_static_ps at tt, ss and ff; tests/test_model_compare.py (records with and without a sign test, a three-code dither, a dither that never reverses, garbled records); tests/test_bbpd.py (the bisection, with a run in ngspice); doc/notes/model-step-response.md
    * - E2
      - The static phase error took the whole IP's threshold pair (24/25 at tt, 1.53 ps) where the settling run dithered one code below it (23/24), while the row's text said the dither codes weighted by the settling run's hold times.
@@ -519,12 +519,12 @@ Review of the plan changed for the one script
    * - G3
      - With the model on its block-bench offset and the settling run's warm start, a static error of the line fit puts the model's pair about three codes from the deck's at ss, so it would walk three codes where the settling run walks six and fail on a static error rather than on the settling.
      - serious
-     - Each run starts 6 codes above its own pair, the settling is judged on tap 8's error at every reference cycle, and the pairs' difference is printed in codes and ps. {G3_RUNS}
+     - Each run starts 6 codes above its own pair, the settling is judged on tap 8's error at every reference cycle, and the pairs' difference is printed in codes and ps. CI run of 37fa225: the model's own pair at fixed codes equals the whole IP's at tt, ss and ff (24/25, 36/37, 31/32), so the model walked seven codes at every corner; the settling run walked eight at tt and ff, where its check run found its own pair one code below the whole IP's, and seven at ss, and the two settling times stayed within one update (12.0% at ff, the widest).
      - loop bench: model_static_codes, model_static_ps, settle_walk_codes, model_walk_codes
    * - G4
      - The loop bench had no block-run BBPD offset to give the model, and a sweep there would add 350 to 400 CPU s to the chain that sets CI's length.
      - serious
-     - The loop bench finds the offset by bisection of the BBPD bench's detector in one transient, a control script pausing once a cycle to set the next skew (design run at tt: +1.626 ps going up and +1.455 ps going down, offset +1.54 ps, about 95 CPU s with the regulator's operating point; the model bench's sweep gave +1.57 ps in CI).
+     - The loop bench finds the offset by bisection of the BBPD bench's detector in one transient, a control script pausing once a cycle to set the next skew (design run at tt: +1.626 ps going up and +1.455 ps going down, offset +1.54 ps, about 95 CPU s with the regulator's operating point; the model bench's sweep gave +1.57 ps in CI). CI run of 37fa225: +1.54, +2.15 and +1.13 ps at tt, ss and ff in about 92 CPU s a corner, against the model bench's sweep at +1.57, +1.98 and +1.13 ps; the loop bench stayed within its budget (3,817, 3,099 and 3,504 CPU s).
      - loop bench: bbpd_offset_ps, bbpd_window_ps; tests/test_bbpd.py
    * - G5
      - A three-code dither (36 to 38 at ss in an earlier CI) excludes its outer codes from a ±1 band round its mean, so one visit there restarts the settling.

@@ -23,7 +23,7 @@ Every detector input is a tap through one kind of buffer, dll_tapbuf: a pull-dow
 
 ## How the loop is checked
 
-The closed loop of the whole IP is about 1,900 devices and reaches LOCKED 130 to 200 ns after a warm start, so a transistor run through lock would take hours a corner. The model bench and the loop bench are one script, benches/loop.py: `loop.py model` and `loop.py loop`. Its two parts share the band run, which measures one band of the line deck (clock input, DAC, regulator, tap buffers, spine inputs and the taps' wire) in one regulated transient from the regulator's loaded operating point: a wait at fine 0, then fine 63, each single bit from 32 down to 1, and fine 0 again, against which every bit's weight is read once vreg has settled (B26). No block is measured twice in one run of the script.
+The closed loop of the whole IP is about 1,900 devices and reaches LOCKED 160 to 215 ns after reset with a warm start, so a transistor run through lock would take hours a corner. The model bench and the loop bench are one script, benches/loop.py: `loop.py model` and `loop.py loop`. Its two parts share the band run, which measures one band of the line deck (clock input, DAC, regulator, tap buffers, spine inputs and the taps' wire) in one regulated transient from the regulator's loaded operating point: a wait at fine 0, then fine 63, each single bit from 32 down to 1, and fine 0 again, against which every bit's weight is read once vreg has settled (B26). No block is measured twice in one run of the script.
 
 As `model` it measures the bands that the 3.2, 4.0 and 4.8 GHz searches need (fine 0 and 63 of each, in one transient a pass), the band run of the 4.8 GHz search band for the bits' shape (the other bands take it, scaled to their own fine range), the vreg slope, the regulator's step, and the BBPD's offset and window with the BBPD bench's sweep; it fits the model on them and runs the RTL's cold starts on the fit under cocotb: model.lock_time_us.
 
@@ -31,7 +31,7 @@ As `loop` it makes three kinds of run at each corner, all at 4.8 GHz, as the pla
 
 1. Fit runs. The lock band is the band whose middle lies nearest one period on the line's guesses for the corner (the line bench's band ends from CI, in dllbench/line.py). Runs of the line deck with vreg from a source give the band step, a first line current and the slope against vreg (a second run at 0.57 V). The band run of the lock band gives fine 0, the bit weights, vreg and the line's current with the regulator in, so the behavioural line carries the bank's own weights and the vreg the regulator gives. The BBPD's offset comes from the BBPD bench's deck with its taps on the lock band's stages at the fit's lock code, found by bisection in one transient: a control script pauses the run once a cycle and sets the next cycle's skew, six probes going up (each after a cycle at the range's low end, so the latch comes to it holding early) and six going down, taking turns, over -2 to +8 ps of the sources' skew; each side's threshold lies midway between its latest early and earliest late probe on the taps' measured skews, and the offset is their mean (about 100 CPU s).
 2. The whole-IP run puts every analog block on transistors. In place of dll_spine it hangs every trunk buffer with its trunk and only phase 1's four lanes and their loads, on supply sources of their own, and counts their power eight times: the lanes do not reach back to the taps (every tap edge within 0.002 ps of the full spine at tt, ss and ff, doc/notes/line-deck-tap-wire.md), and the stand-in costs about 40% less CPU (doc/notes/loop-whole-ip-spine.md). It holds the nine codes from 1 below to 7 above the fit's lock code, for at least ten reference cycles each, the lowest first and also while vreg settles; where all of them vote the same way, up to two more runs hold three codes each in the direction of the votes. The transistors' threshold is the neighbouring pair of codes where the BBPD's votes turn from early to late, and the lowest and highest codes are the preset errors of each sign.
-3. The settling run has the behavioural line of the fit (delay, bit weights, slope against vreg and supply current) and behavioural dividers, with the clock input, stage 0, code drivers, DAC, regulator, tap buffers, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. Its detector sees a behavioural tap 8 and turns at another error than the whole IP's (B18), so a run of the deck's front end at fixed codes, every third code from 6 below to 24 above the whole IP's pair, finds the error where the deck's votes turn (going on beyond those codes where every vote agrees), and the behavioural line is scaled so that the deck turns at the whole IP's pair, within a code; a second run at every code round the pair finds the deck's own pair on that scale (attempt 4 in doc/notes/loop-settling-tap8-edges.md). The run starts from reset, goes through START with a warm start 6 fine codes above the deck's own pair, and ends one dither period (two updates, 13.3 ns) after LOCKED (250 ns at most). The controller's harness writes its state, codes, lock flag, the BBPD's vote and the sign test's flag to a trace file at every lclk cycle, which the bench reads, and leaves out an APB write whose register already holds the value. Any code the settling run held after LOCKED that the whole IP has not run yet runs then.
+3. The settling run has the behavioural line of the fit (delay, bit weights, slope against vreg and supply current) and behavioural dividers, with the clock input, stage 0, code drivers, DAC, regulator, tap buffers, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. Its detector sees a behavioural tap 8 and turns at another error than the whole IP's (B18), so a run of the deck's front end at fixed codes, every third code from 6 below to 24 above the whole IP's pair, finds the error where the deck's votes turn (going on beyond those codes where every vote agrees), and the behavioural line is scaled so that the deck turns at the whole IP's pair, within a code; a second run at every code round the pair finds the deck's own pair on that scale (attempt 4 in doc/notes/loop-settling-tap8-edges.md). The run starts from reset, goes through START with a warm start 6 fine codes above the deck's own pair, and ends one dither period (two updates, 13.3 ns) after LOCKED (250 ns at most). The controller's harness writes its state, codes, lock flag, the BBPD's vote and the sign test's flag to a trace file at every lclk cycle, which the bench reads, and leaves out an APB write whose register already holds the value. Any code the settling run held after LOCKED that the whole IP has not run yet runs then; such a run of one code gives that code's error and votes, while the divider's count comes from the first run's nine codes, since one code's 4.2 ns may hold no whole logic clock period.
 
 The static phase error is the mean of tap 8 against tap 0 plus one period over the transistors' dither: the whole IP's threshold pair, each code weighted by the time the settling run holds it after LOCKED where the settling run dithers on that pair, and equally otherwise.
 
@@ -43,7 +43,7 @@ The settling deck can also hold stage 8 on transistors, driven by the behavioura
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 907ded8 (8 cores, 82 minutes, 4,917 s), which gave the same figures as the run of d0856e5 but CPU, the first with the one script for the model and the loop: the loop's fit from the line deck's band run with the bank's bit weights, and the model's comparison with its BBPD offset at the whole IP's pair and no metastable window. It ended SIGNOFF OPEN with 11 of the 21 rows met; only this README, the notes, the review table, the plots and the pending list changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 37fa225 (8 cores, 65 minutes, 3,874 s), which ended SIGNOFF OPEN with 11 of the 21 rows met; only this README, the notes, the review table, the plots and the pending list changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -53,13 +53,15 @@ Every figure below is from the schematic; no block is drawn. "CI" is the run of 
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 1.86 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
 | lock_typical | 1 | 1 | | | CI, loop bench | met |
 | lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
-| static_phase_error (ps) | at most 4 | 1.53 | 2.53 | 0.86 | CI, loop bench (whole IP at its threshold pair) | met |
-| model_agreement (%) | at most 20 | 5.0 | 0.0 | 0.0 | CI, loop bench (settling run and model on the same warm start) | met |
+| static_phase_error (ps) | at most 4 | 1.53 | 2.39 | 1.04 | CI, loop bench (the whole IP's threshold pair, each code weighted by the settling run's hold time where the settling run dithers on that pair, equally otherwise) | met |
+| model_agreement (%) | at most 20 | 2.53 | 2.52 | 12.0 | CI, loop bench (settling times of the step's response: settling run and model, each from 6 codes above its own pair) | met |
 | lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.758 | CI, model bench (model fitted to block runs, with the RTL) | met |
 | power (mW) | at most 20 | 4.31 | | | CI, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
 | logic_bench (failures) | 0 | 0 of 18 | | | CI, logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
 | every other row | | | | | | not built yet, see signoff/pending |
+
+The static phase error is the mean of tap 8 against tap 0 plus one period over the whole IP's threshold pair, each code weighted by the time the settling run holds it where the settling run dithers on that pair, and equally otherwise. In this run the settling run dithered on the pair at ss only (36/37), over 22 to 24 at tt and on 29/30 at ff, so tt and ff take the pair's two errors with equal weights.
 
 Other figures of the same CI run (4.8 GHz unless named):
 
@@ -68,44 +70,49 @@ Other figures of the same CI run (4.8 GHz unless named):
 | fit: lock band, fitted lock fine code, LSB (ps) | 9, 22, 0.480 | 11, 31, 0.416 | 8, 31, 0.583 | CI, loop bench (band run) |
 | fit: bit weights from the LSB (ps) | 0.480, 0.973, 1.961, 3.975, 7.981, 15.89 | 0.416, 0.836, 1.662, 3.250, 6.425, 12.73 | 0.583, 1.173, 2.415, 4.849, 9.737, 20.18 | CI, loop bench (band run) |
 | fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.597, 0.953, +0.15 | 0.602, 0.814, -0.89 | 0.601, 1.228, +1.06 | CI, loop bench |
-| whole IP, tap 8 from one period (ps) by fine code; BBPD | 21: -0.27 to 24: +1.22 early; 25: +1.83 to 29: +4.40 late | 30: -0.83 to 36: +2.38 early; 37: +2.83, 38: +3.29 late | 30: +0.15, 31: +0.50 early; 32: +1.58 to 38: +6.63 late | CI, loop bench |
+| BBPD by bisection at the lock code: threshold going up / going down, offset (ps) | +1.626 / +1.455, +1.54 | +2.151 / +2.154, +2.15 | +1.121 / +1.143, +1.13 | CI, loop bench (BBPD bench's deck) |
+| whole IP, tap 8 from one period (ps) by fine code; BBPD | 21: -0.27 to 24: +1.22 early; 25: +1.83 to 29: +4.40 late | 30: -0.83 to 36: +2.38 early; 37: +2.83, 38: +3.29 late | 29: -0.56 to 31: +0.50 early; 32: +1.58 to 38: +6.63 late | CI, loop bench |
 | whole IP's threshold pair | 24/25 | 36/37 | 31/32 | CI, loop bench |
-| settling deck: error where its votes turn (ps), scale moved (%), pair of the check run | +3.62, +1.42, 23/24 | +7.46, +3.35, 36/37 | +1.00, -0.10, 30/31 | CI, loop bench |
-| settling run: warm start, dither codes, LOCKED after reset (ns) | fine 31, 23/24, 167.2 | fine 43, 36/37, 160.5 | fine 38, 31/32, 160.5 | CI, loop bench (controller's trace) |
-| settling time of the 6-LSB step: settling run / model (ns); the model's BBPD offset in its own delays (ps) | 133.3 / 126.7; +1.33 | 126.7 / 126.7; +1.95 | 126.7 / 126.7; +0.74 | CI, loop bench |
+| settling deck: error where its votes turn (ps), scale moved (%), its own pair in the check run | +4.14, +1.68, 23/24 | +7.46, +3.35, 36/37 | +1.71, +0.50, 30/31 | CI, loop bench |
+| settling run: warm start, walk (codes), dither codes and span (ps), LOCKED after reset (ns) | fine 30, 8, 22 to 24 and 1.104, 213.9 | fine 43, 7, 36/37 and 0.444, 160.5 | fine 37, 8, 29/30 and 0.778, 167.2 | CI, loop bench (controller's trace) |
+| model: its own pair, walk (codes), dither codes and span (ps) | 24/25, 7, 24/25 and 0.480 | 36/37, 7, 36/37 and 0.416 | 31/32, 7, 31/32 and 1.425 | CI, loop bench (model) |
+| model's static error: its pair against the whole IP's (codes, ps) | 0, 0 | 0, 0 | 0, 0 | CI, loop bench (model) |
+| settling time of the step's response: settling run / model (ns); both walk 150 codes a µs | 40.22 / 41.24 | 40.23 / 41.24 | 46.89 / 41.24 | CI, loop bench |
 | whole IP: divider count, vreg (V), power (mW) | 8, 0.600, 4.31 | 8, 0.607, 3.81 | 8, 0.601, 5.15 | CI, loop bench |
 | vreg under the line at 3.2 / 4.8 GHz (V) | 0.599 / 0.597 | 0.609 / 0.602 | 0.607 / 0.601 | CI, line bench |
 | stage delays at 4.8 GHz, fine 32, stages 0 to 8 (ps), at the band whose middle lies nearest 208 ps | band 9: 19.41; 25.86, 26.95, 27.93, 25.60, 26.02, 27.15, 27.98, 25.85 | band 11: 18.21; 25.62, 26.22, 26.72, 25.50, 25.62, 26.20, 26.70, 25.51 | band 8: 19.67; 25.36, 26.82, 27.78, 24.59, 25.41, 26.86, 27.81, 24.65 | CI, line bench |
 | fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps) | band 2: 0.973, 1.056, 1.015 | band 2: 0.781, 0.789, 0.785 | band 0: 1.788, 1.862, 1.825 | CI, line bench |
 | model fit: BBPD offset / window (ps), regulator time constant (ns), vreg slope (1/V) | +1.57 / 0.52, 0.33, +0.81 | +1.98 / 0.76, 0.94, -0.15 | +1.13 / 0.69, 0.09, +1.69 | CI, model bench |
 | model fit: band run of the 4.8 GHz search band, bit weights from the LSB (ps) | band 9: 0.485, 0.974, 1.962, 3.972, 8.006, 15.88 | band 10: 0.422, 0.853, 1.711, 3.388, 6.709, 13.32 | band 7: 0.611, 1.247, 2.555, 5.053, 10.85, 21.67 | CI, model bench |
-| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.608 / 0.547 / 0.519 | 0.868 / 0.779 / 0.546 | 0.758 / 0.483 / 0.572 | CI, model bench (model) |
+| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.608 / 0.547 / 0.519 | 0.868 / 0.779 / 0.532 | 0.758 / 0.483 / 0.572 | CI, model bench (model) |
 | FLD window, lower and upper turn at 3.2 GHz (up / down) | 0.782 / 0.784, 1.298 / 1.316 | 0.778 / 0.761, 1.301 / 1.285 | 0.785 / 0.790, 1.304 / 1.326 | design runs, FLD bench |
 | FLD window, lower and upper turn at 4.8 GHz (up / down) | 0.777 / 0.761, 1.277 / 1.264 | 0.765 / 0.746, 1.271 / 1.235 | 0.785 / 0.769, 1.283 / 1.300 | design runs, FLD bench |
 
-The loop locks at every corner in CI, and the model now settles as the settling run does. The loop's fit comes from the line deck's band run, with the bank's own bit weights (their sum 0.1, 0.5 and 0.8 ps from fine 63 less fine 0, which is read first, while vreg still settles), and the whole IP's votes turned 2, 5 and 0 codes above the fit's lock code at tt, ss and ff, inside the nine codes its first run holds. The settling deck's detector, on a behavioural tap 8, turned where its tap 8 read +3.62, +7.46 and +1.00 ps, so the line was scaled (by +1.42, +3.35 and -0.10%) until the deck's votes turned at the whole IP's pair, with one matching run at every corner; the check run found the deck on the pair at ss and one code below it at tt and ff, where the scale moved once more. The settling runs then walked one code an update from TRACK at 33.9 ns (10 ns sooner than before, as the harness leaves out the BAND write, which held its reset value, and starts its writes one pclk edge after the controller's reset) and dithered on the whole IP's pair at ss and ff and one code below it at tt (23/24, eight codes from the warm start), so the static phase error at tt takes the pair's two errors with equal weights. The model on the same fit and warm start, with its BBPD offset where the whole IP's detector turns read in its own delays and no metastable window (the settling run has no noise), walked six codes and settled in 126.7 ns at every corner, against the settling run's 133.3, 126.7 and 126.7 ns; with the window that the model bench measures, its random decisions inside it walked its dither over three codes and it settled 52.6% later at tt and ss (design runs, doc/model.md). With the bits binary, the CI run of 0b5c82b gave 84.2%, 30.8% and 90.0%.
+The loop locks at every corner in CI, and the model settles within 2.5% of the settling run at tt and ss and 12.0% at ff. The model takes every parameter from block runs at the corner and nothing from the transistor runs it is compared with: the line from the loop's fit, its BBPD offset from the bisection of the BBPD bench's detector at the lock code, and no metastable window. At fixed codes it turned at the whole IP's pair at every corner (static error 0 codes), so the fit's line and the detector's offset from the block bench put the model's lock where the whole IP's transistors put theirs. Each run starts 6 codes above its own pair and walks one code an update (6.7 ns); the settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows (widened by a quarter LSB each side), judged up to the first sign test. The model walked seven codes at every corner. The settling run walked seven at ss and eight at tt and ff. Its behavioural tap 8 is scaled so that its votes turn at the whole IP's pair, but its check run at fixed codes found its own pair one code below the whole IP's at tt (23/24) and ff (30/31), and in the run it dithered over 22 to 24 at tt, round its own pair, so its settling counts from its first arrival at 24 (40.22 ns), and on 29/30 at ff, one code below its own pair, settling 5.65 ns after the model, less than one update (46.89 ns against 41.24 ns). One update is 14 to 17% of these settling times, so the runs pass one update apart and would fail two apart (doc/notes/model-step-response.md). At ss the BBPD bisection read +2.15 ps where the model bench's sweep read +1.98 ps, on another deck and band, and both put the model's pair at 36/37.
 
-The taps' wire was the load that the line deck lacked: with cwire on taps 1 to 8 as in dll_analog, the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, and one trunk buffer a tap stands in for dll_spine to within 0.002 ps on every tap edge at tt, ss and ff (design runs, doc/notes/line-deck-tap-wire.md). The line's delays now read about 1.3% longer, so the range ends moved down by about that much (7.43 to 7.25 GHz at tt) and band 1's fine 0 at tt lies just beyond 3.2 GHz, making band 2 the slowest lock band there, whose smaller steps bring fine_step at tt from 1.30 to 1.06 ps. The ff miss is still band 0's 31 to 32 carry, the MSB about 1 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11).
+The taps' wire was the load that the line deck lacked: with cwire on taps 1 to 8 as in dll_analog, the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, and one trunk buffer a tap stands in for dll_spine to within 0.002 ps on every tap edge at tt, ss and ff (design runs, doc/notes/line-deck-tap-wire.md). Band 1's fine 0 at tt lies just beyond 3.2 GHz, making band 2 the slowest lock band there. The ff miss of fine_step is still band 0's 31 to 32 carry, the MSB about 1 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11).
 
 The FLD is clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 through the same buffers. In design runs of the FLD bench (before the taps' wire) both turns of each edge lie within 0.1 of the table's 0.8 and 4/3 at 3.2 and 4.8 GHz at every corner, and every point inside the window reads "window" in both directions; the tightest case is the upper turn at ss and 4.8 GHz on the way down, 1.235 against a bound of 1.233. The line reaches 4/3 T at 3.2 GHz at no corner, so that edge comes from source-driven taps at coarse 0 (doc/notes/fld-tap0-clock.md). The four-stage pattern of the stage delays (C8) is unchanged: the worst of stages 1 to 8 sits 1.3 ps (tt), 0.7 ps (ss) and 1.7 ps (ff) from their mean (CI).
 
-With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the settling deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and its settling runs locked at 170.5 and 170.6 ns (design runs before the FLD moved to tap 0), but each cost about 4,900 CPU s, so CI runs the matched behavioural deck. The one script for the model and the loop (C9) is built (doc/notes/model-one-script.md): its band run of nine settings costs 250 to 300 CPU s a corner and takes the place of the whole IP's run at fine 0 and 63 in the loop part.
+With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the settling deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and its settling runs locked at 170.5 and 170.6 ns (design runs before the FLD moved to tap 0), but each cost about 4,900 CPU s, so CI runs the matched behavioural deck.
 
-The plots in doc/plots/ (lock transient of the settling run at tt, tuning curves of every band measured at tt, ss and ff, with the band ends in bands.csv) are made by doc/plots/make_plots.py from the settling.txt and line bench logs of the CI run of d0856e5.
+The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient from the settling.txt of the loop bench at tt in the CI run of 37fa225, the tuning curves of every band measured at tt, ss and ff from the line bench logs of the CI run of d0856e5 (band ends in bands.csv; the line bench's code has not changed since, and the CI run of 37fa225 gave the same range and overlap figures).
 
 ## CPU
 
-CPU seconds of each bench in the CI run, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the CI run of 37fa225, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
-| bench | tt | ss | ff | budget (CPU s a corner) |
-|---|---|---|---|---|
-| loop | 4,715 | 4,463 | 4,829 | 4,200 |
-| line | 2,029 | 2,048 | 2,892 | 1,200 |
-| model | 1,897 | 1,919 | 1,845 | 720 |
-| logic | 26.4 | | | 120 |
-| fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | |
+| bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
+|---|---|---|---|---|---|
+| loop | 3,817 | 3,099 | 3,504 | 4,200 | 95 |
+| line | 1,264 | 1,353 | 1,953 | 1,200 | 95 |
+| model | 1,156 | 1,221 | 1,390 | 720 | 80 |
+| logic | 12.0 | | | 120 | |
+| fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
 
-CI took 82 minutes on 8 cores (4,917 s from start to end), against the plan's 75 for today's rows (bench-cpu on the pending list; the same code took 77 minutes in the run of d0856e5, so the machine's load moves it by several minutes); the loop bench at ff sets it, and the loop, line and model benches are all still over their budgets. By the times of its runs' files the loop bench spent 41 to 45 minutes a corner on its settling run, 16 to 17 on the whole IP's nine codes, 7 to 8 on the settling deck's matching and check runs and about 6 on the fit (the band run about 260 CPU s). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the 6-code walk, eight reversals and the sign test, and 20 ns after LOCKED, 180 to 190 ns in all. The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The line bench's single pass at tt and ss took about 33 CPU s a simulated ns; at ff bands 0 and 1 spread after their coarse steps and a second pass ran them and the carries again. The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 520 to 750 s, the regulator's step and the BBPD sweep about 350 to 400 s each, and the band run 260 to 300 s.
+CI took 65 minutes on 8 cores (3,874 s from start to end: 40 s of installs, build and tests, then 3,836 s of `signoff run`), within the plan's 105 minutes. signoff starts the bench-corner jobs in the order of signoff/dll.toml (logic, loop, line and model, each at tt, ss and ff; loopstage8 and the block benches hold no row and are not run), eight at once. By the times of the run's files the jobs ended at 1,197 s (model tt), 1,268 (model ss), 1,280 (logic), 1,308 (line tt), 1,398 (line ss), 1,996 (line ff), 2,588 (model ff, the tenth job, started when a core came free), 3,150 (loop ss), 3,555 (loop ff) and 3,874 s (loop tt), so the loop bench at tt sets CI's time. The loop bench kept to its budget at every corner; the line and model benches are still over theirs (bench-cpu on the pending list). The line bench's code did not change since the CI run of 907ded8, where it took 2,029, 2,048 and 2,892 CPU s, so this machine ran about a third faster a CPU second than that run's; most of the loop bench's drop from 4,715, 4,463 and 4,829 s is that, and the rest is its settling run ending one dither period (13.3 ns) after LOCKED instead of 20 ns.
+
+By the times of its runs' files the loop bench at tt spent 250 s on the fit (the band run 186 s), 92 s on the BBPD bisection, 703 s on the whole IP's nine codes, 318 s on the settling deck's matching and check runs and 2,461 s on the settling run (227 simulated ns, about 10.8 CPU s a ns; 1,806 s for 174 ns at ss, 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 351 to 544 s, the regulator's step 282 to 326 s, the BBPD sweep 254 to 278 s and the band run 191 to 213 s.
 
 ## Layout of the repository
 
@@ -126,7 +133,7 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 75 minutes at tt |
+| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 65 minutes at tt (CI run of 37fa225) |
 | `make loop-stage8` | the same with stage 8 of the settling deck on transistors, about twice the CPU; it holds no row, so only this target runs it |
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |

@@ -99,12 +99,12 @@ Each run starts 6 LSB above its own turning pair. The settling deck's pair is th
 
 params_from_lock_band() turns the line fit of the settling run into LoopParams. Band c has the lock band's bit weights and vreg slope and its fine-0 delay shortened by band_step * (c - coarse0), which is the behavioural line's formula over every code. The fit's scale is left out because it only corrects the behavioural netlist, whose delay after that correction is the formula with a scale of 1. A band step that would take band 31 to zero delay is refused.
 
-The step's response is judged on tap 8's error at every reference cycle from TRACK to the first sign test (or the end of the record where no test comes), because the sign test's 4-LSB steps are the controller's check of the detector and not part of the settling. The walk runs from the preset code one way until the code first turns back, or until it stops. The dither is every code held from that turning code on, and its span is the least and greatest error over its cycles, less the first two cycles after the turn, which can still carry the code before it. The settling time runs from TRACK to the cycle after the last one outside that span. A dither over three codes so counts from the cycle the error first enters it, wherever the walk passes its outer code. loop.model_error_pct is the difference of the two settling times in percent of the settling run's. Both runs walk one code an update of four lclk cycles (6.7 ns at 4.8 GHz), so the figure moves in steps of about 17%: it passes with the runs one update apart and fails at two.
+The step's response is judged on tap 8's error at every reference cycle from TRACK to the first sign test (or the end of the record where no test comes), because the sign test's 4-LSB steps are the controller's check of the detector and not part of the settling. The walk runs from the preset code one way until the code first turns back, or until it stops. The dither is every code held from that turning code on, and its span is the least and greatest error over its cycles, less the first two cycles after the turn, which can still carry the code before it, widened by a quarter LSB each side (SPAN_TOLERANCE_LSB): the error at one code drifts by a few hundredths of a ps as vreg settles, while a neighbouring code lies a whole LSB out. The settling time runs from TRACK to the cycle after the last one outside that span. A dither over three codes so counts from the cycle the error first enters it, wherever the walk passes its outer code. loop.model_error_pct is the difference of the two settling times in percent of the settling run's. Both runs walk one code an update of four lclk cycles (6.7 ns at 4.8 GHz), so the figure moves in steps of about 17%: it passes with the runs one update apart and fails at two.
 
 | function | result |
 |---|---|
 | `code_record(trace)` | the fine code at TRACK and after each change up to the first sign test, with the TRACK time and the record's end, from a trace's arrays (time in s, fine, coarse, state, locked, testing) |
-| `step_response(record, cycle_ns, errors_ps)` | settling time, walk (codes and time), dither codes and span, from the record and tap 8's error at each reference cycle |
+| `step_response(record, cycle_ns, errors_ps, lsb_ps)` | settling time, walk (codes and time), dither codes and span, from the record and tap 8's error at each reference cycle |
 | `model_pair(params, period_ps, coarse)` | the model's turning pair in the band, at fixed codes |
 | `model_error_pct(model_ns, settling_ns)` | 100 * abs(model - settling) / settling |
 | `run_warm_start(params, period_ps, preset_coarse, preset_fine, wait_cycles=4, band_offset=24, pclk_mhz=400, stop_ns=600, build_dir, alive_from_reset=True)` | the model's trace in the settling run's form, one sample at each change and one at stop_ns, with tap 8's arrival and error at every edge through the line |
@@ -112,6 +112,8 @@ The step's response is judged on tap 8's error at every reference cycle from TRA
 A trace that never enters TRACK or changes its coarse code before the sign test raises ValueError, as do a code that moves by more than one code, cycle times that do not rise, an error that is not finite and a dither that holds fewer than 8 cycles before the record ends. run_warm_start raises CompareError when the harness does not build or the simulator leaves no trace.
 
 On the typical parameters at 4.8 GHz with no window (band 25, the model's pair 38/39, preset 45, WAIT 4, BAND 24), TRACK comes at 32.0 ns, the code walks seven codes to 38 in 46.7 ns and dithers on 38/39, and the error enters that dither's span at 41.2 ns after TRACK: six updates and the model's code delay of 1 ns (tests/test_model_compare.py runs the same start from 6 codes above and below the pair).
+
+In the CI run of 37fa225 (schematic, 4.8 GHz) the model's pair equalled the whole IP's at tt, ss and ff, the model settled 41.24 ns after TRACK at each corner and the settling run 40.22, 40.23 and 46.89 ns, so loop.model_error_pct read 2.53, 2.52 and 12.0% (README, Results).
 
 Until the review of the one script the settling time ran to LOCKED: it ended at the last update outside ±1 code of the dither mean, and the sign test's 4-LSB steps fall outside that band just before LOCKED, so about 80 ns of the 127 to 133 ns were the eight reversals and the sign test that both runs share through one RTL. The model's BBPD offset was also set where the whole IP's detector turns, the pair to which the settling deck is scaled, so both runs dithered on one pair by construction (doc/notes/model-step-response.md).
 

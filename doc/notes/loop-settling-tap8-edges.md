@@ -95,3 +95,5 @@ Every run walked its six codes at one code an update and dithered on the whole I
 
 ### The warm start from the deck's own pair
 Since the model is compared on the step's response with each run starting 6 codes above its own pair (doc/notes/model-step-response.md), the check run no longer moves the scale a second time: the deck's pair on the matched scale, as the check run finds it at fixed codes, sets the warm start. The second move had placed the deck on the whole IP's pair in some runs and not in others (23/24 at tt in the CI run of d0856e5 and the design run of de56152, 30/31 from a check pair of 32/33 at ff in the CI run of 0b5c82b), because the first run places the turn only within the two codes round it. The static phase error still takes the whole IP's pair.
+
+CI run of 37fa225, on this warm start: the check runs found the deck's own pair at 23/24, 36/37 and 30/31 at tt, ss and ff (the whole IP's at 24/25, 36/37, 31/32), the warm starts were fine 30, 43 and 37, and the runs reached LOCKED at 213.9, 160.5 and 167.2 ns after dithering over 22 to 24, on 36/37 and on 29/30. The deck's scaled line still turns up to one code from the whole IP's detector, and in the run up to one code below its own check pair, as the first matching run places the turn only within the two codes round it; lock_corners and static_phase_error (1.53, 2.39 and 1.04 ps) met at every corner.

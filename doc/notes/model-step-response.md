@@ -16,3 +16,5 @@ Design run of de56152 at tt (signoff sim, schematic, 4.8 GHz, 2,898 CPU s): the 
 - Its error at the walk's first visit of 24 (80.8 to 84 ns) read 3.405 to 3.412 ps, up to 0.005 ps above the greatest error of its later dither on 23/24 (3.407 ps): the error at a code falls by about 0.03 ps over 100 ns as vreg settles and carries a 0.03 ps ripple every fourth cycle. With the span taken exactly, the settling was counted from 86 ns, 5.2 ns after the error first entered it.
 
 Attempt 1 (bba80a6): the settling deck's warm start is 6 codes above its own pair as the check run finds it at fixed codes, and the check run no longer moves the scale (doc/notes/loop-settling-tap8-edges.md); the dither's span is widened by a quarter LSB each side, which a neighbouring code, a whole LSB out, never reaches. On the record above the widened span alone gives 46.9 ns and 12.0%.
+
+Result of attempt 1, CI run of 37fa225 (schematic, 4.8 GHz): model_agreement 2.53% at tt, 2.52% at ss and 12.0% at ff, met at every corner. The settling run settled 40.22, 40.23 and 46.89 ns after TRACK and the model 41.24 ns at each corner. The model's own pair equalled the whole IP's at every corner (24/25, 36/37, 31/32; static error 0 codes), on BBPD offsets of +1.54, +2.15 and +1.13 ps from the bisection. The model walked seven codes at every corner; the settling run walked seven at ss and eight at tt and ff, where its check run found its own pair one code below the whole IP's. At tt it dithered over 22 to 24 and its settling counts from its first arrival at 24; at ff it dithered on 29/30, one code below its own pair, and settled 5.65 ns after the model, less than one update (6.7 ns). One update is 14 to 17% of these settling times, so a second update's difference would miss the limit.
