@@ -591,6 +591,7 @@ def loop_main(stage8=False):
     # The whole IP first, where its detector turns: its pair is where the loop must dither.
     ip_presets = wholeip.presets(start)
     whole, runs = whole_ip_threshold(corner, fit, centre, ip_presets, folder)
+    divide = wholeip.divide_ratio(whole)  # from the first run's nine codes, before the long settling run
     ip_pair = threshold_pair(runs)
 
     # The settling deck's detector. With stage 8 on transistors it turns where the whole IP's does,
@@ -645,7 +646,6 @@ def loop_main(stage8=False):
               f"early share {runs[fine].early_share:.2f}", file=sys.stderr)
 
     short, long = whole.runs[min(whole.runs)], whole.runs[max(whole.runs)]
-    divide = wholeip.divide_ratio(whole)
     signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
     pair = threshold_pair(runs)
     static = None
