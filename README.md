@@ -61,7 +61,7 @@ Every figure below is from the schematic; no block is drawn. "CI" is the run of 
 | logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
 | every other row | | | | | | not built yet, see signoff/pending |
 
-The static phase error is the mean of tap 8 against tap 0 plus one period over the whole IP's threshold pair, each code weighted by the time the settling run holds it where the settling run dithers on that pair, and equally otherwise. In this run the settling run dithered on the pair at ss only (36/37), over 22 to 24 at tt and on 29/30 at ff, so tt and ff take the pair's two errors with equal weights.
+In this run (static phase error as in How the loop is checked) the settling run dithered on the pair at ss only (36/37), over 22 to 24 at tt and on 29/30 at ff, so tt and ff take the pair's two errors with equal weights.
 
 Other figures of the same CI run (4.8 GHz unless named):
 
