@@ -43,7 +43,7 @@ The settling deck can also hold stage 8 on transistors, driven by the behavioura
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 37fa225 (8 cores, 65 minutes, 3,874 s), which ended SIGNOFF OPEN with 11 of the 21 rows met; only this README, the notes, the review table, the plots and the pending list changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 892d482 (8 cores, 67 minutes, 3,994 s), which ended SIGNOFF OPEN with 11 of the 21 rows met and gave every figure below as the earlier CI run of 37fa225 did; only this README changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -100,19 +100,19 @@ The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient 
 
 ## CPU
 
-CPU seconds of each bench in the CI run of 37fa225, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the CI run of 892d482, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 3,817 | 3,099 | 3,504 | 4,200 | 95 |
-| line | 1,264 | 1,353 | 1,953 | 1,200 | 95 |
-| model | 1,156 | 1,221 | 1,390 | 720 | 80 |
-| logic | 12.0 | | | 120 | |
+| loop | 3,920 | 3,147 | 3,652 | 4,200 | 95 |
+| line | 1,293 | 1,351 | 2,024 | 1,200 | 95 |
+| model | 1,177 | 1,207 | 1,468 | 720 | 80 |
+| logic | 12.2 | | | 120 | |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
 
-CI took 65 minutes on 8 cores (3,874 s from start to end: 40 s of installs, build and tests, then 3,836 s of `signoff run`), within the plan's 105 minutes. signoff starts the bench-corner jobs in the order of signoff/dll.toml (logic, loop, line and model, each at tt, ss and ff; loopstage8 and the block benches hold no row and are not run), eight at once. By the times of the run's files the jobs ended at 1,197 s (model tt), 1,268 (model ss), 1,280 (logic), 1,308 (line tt), 1,398 (line ss), 1,996 (line ff), 2,588 (model ff, the tenth job, started when a core came free), 3,150 (loop ss), 3,555 (loop ff) and 3,874 s (loop tt), so the loop bench at tt sets CI's time. The loop bench kept to its budget at every corner; the line and model benches are still over theirs (bench-cpu on the pending list). The line bench's code did not change since the CI run of 907ded8, where it took 2,029, 2,048 and 2,892 CPU s, so this machine ran about a third faster a CPU second than that run's; most of the loop bench's drop from 4,715, 4,463 and 4,829 s is that, and the rest is its settling run ending one dither period (13.3 ns) after LOCKED instead of 20 ns.
+CI took 67 minutes on 8 cores (3,994 s from start to end: 56 s of installs, build and tests, then 3,938 s of `signoff run`), within the plan's 105 minutes; the CI run of 37fa225 took 65 minutes (3,874 s), with the loop bench at 3,817, 3,099 and 3,504 CPU s. signoff starts the bench-corner jobs in the order of signoff/dll.toml (logic, loop, line and model, each at tt, ss and ff; loopstage8 and the block benches hold no row and are not run), eight at once. By the times of the run's files the jobs ended at 1,237 s (model tt), 1,267 (model ss), 1,279 (logic), 1,354 (line tt), 1,414 (line ss), 2,088 (line ff), 2,706 (model ff, the tenth job, started when a core came free), 3,220 (loop ss), 3,723 (loop ff) and 3,993 s (loop tt), so the loop bench at tt sets CI's time. The loop bench kept to its budget at every corner; the line and model benches are still over theirs (bench-cpu on the pending list). The line bench's code did not change since the CI run of 907ded8, where it took 2,029, 2,048 and 2,892 CPU s, so this machine ran about a third faster a CPU second than that run's; most of the loop bench's drop from 4,715, 4,463 and 4,829 s is that, and the rest is its settling run ending one dither period (13.3 ns) after LOCKED instead of 20 ns.
 
-By the times of its runs' files the loop bench at tt spent 250 s on the fit (the band run 186 s), 92 s on the BBPD bisection, 703 s on the whole IP's nine codes, 318 s on the settling deck's matching and check runs and 2,461 s on the settling run (227 simulated ns, about 10.8 CPU s a ns; 1,806 s for 174 ns at ss, 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 351 to 544 s, the regulator's step 282 to 326 s, the BBPD sweep 254 to 278 s and the band run 191 to 213 s.
+By the times of its runs' files the loop bench at tt spent 316 s on the fit (the band run 217 s), 89 s on the BBPD bisection, 633 s on the whole IP's nine codes, 311 s on the settling deck's matching and check runs and 2,578 s on the settling run (227 simulated ns, about 11.3 CPU s a ns; in the CI run of 37fa225 1,806 s for 174 ns at ss and 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 417 to 565 s, the regulator's step 283 to 331 s, the BBPD sweep 215 to 312 s and the band run 178 to 210 s.
 
 ## Layout of the repository
 
@@ -133,7 +133,7 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 65 minutes at tt (CI run of 37fa225) |
+| `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 65 minutes at tt (CI run of 892d482) |
 | `make loop-stage8` | the same with stage 8 of the settling deck on transistors, about twice the CPU; it holds no row, so only this target runs it |
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |
