@@ -95,6 +95,7 @@ class Bench:
         result = {key: value[1:] if isinstance(value, list) and len(value) == len(settings) else value
                   for key, value in result.items()}
         result["stage_delays_ps"] = {index - 1: delays for index, delays in result["stage_delays_ps"].items()}
+        result["vbn_ripple_v"] = {index - 1: ripple for index, ripple in result["vbn_ripple_v"].items()}
         simulated = result["stop"]
         self.runs.append((f"pass {attempt}", len(jobs), op_cpu, result["cpu_s"], simulated, result["points"]))
         print(f"# pass {attempt}: {len(jobs)} settings from coarse {first}, operating point {op_cpu:.0f} CPU s, "
@@ -156,6 +157,7 @@ class Bench:
                 self.supply[job[5]] = {"coarse": job[1], "delay_ps": result["delays_ps"][index],
                                        "vreg_v": result["vreg_v"][index], "supply_a": result["supply_a"][index],
                                        "stage_delays_ps": result["stage_delays_ps"][index],
+                                       "vbn_ripple_v": result["vbn_ripple_v"][index],
                                        "spread_ps": result["spreads_ps"][index]}
 
     def weights_hold(self):
@@ -225,9 +227,15 @@ def main():
         ngspice.print_figure(f"vreg_{label}_v", supply["vreg_v"])
         print(f"# {label}: stage delays ps " + " ".join(f"{delay:.2f}" for delay in supply["stage_delays_ps"]),
               file=sys.stderr)
+        ngspice.print_figure(f"vbn_ripple_{label}_mv", supply["vbn_ripple_v"] * 1e3)
         if label == "4g8":
             for stage, delay in enumerate(supply["stage_delays_ps"]):
                 ngspice.print_figure(f"stage{stage}_ps", delay)
+
+            # Stage 0 turns the clock input's edges into the line's, so only stages 1 to 8 set the tap spacing.
+            spread, deviation = measure.stage_spread(supply["stage_delays_ps"][1:])
+            ngspice.print_figure("stage_spread_ps", spread)
+            ngspice.print_figure("stage_deviation_ps", deviation)
 
     ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
 

@@ -207,7 +207,7 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
 
     current = " ".join(regulator.line_current_vectors(ngspice.netlist_text())) if with_ldo else "i(vreg)"
     taps = " ".join(f"v(t{k}p) v(t{k}n)" for k in range(0, TAPS + 1))
-    saved = f"v(refp) v(refn) {taps} v(vreg) {current}"
+    saved = f"v(refp) v(refn) {taps} v(vreg) v(vbn) {current}"
     lines += [".options abstol=1e-9 method=trap", f".save {saved}",
               f".tran 0.5p {stop:.4e} 0 1p uic",
               ".control", "run",
@@ -528,7 +528,7 @@ def chained_run(settings, folder, start, name="chain", stage_settings=()):
     log = ngspice.run_deck(text, name, folder)
     currents = regulator.line_current_vectors(ngspice.netlist_text())
     taps = [f"v(t{k}{side})" for k in range(0, TAPS + 1) for side in "pn"]
-    data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", *taps, "v(vreg)", *currents])
+    data = ngspice.read_wrdata(folder / "line.dat", ["v(refp)", "v(refn)", *taps, "v(vreg)", "v(vbn)", *currents])
     (folder / "line.dat").rename(folder / f"{name}.dat")
 
     each, spreads = [], []
@@ -536,10 +536,12 @@ def chained_run(settings, folder, start, name="chain", stage_settings=()):
     data["line_current"] = -sum(data[vector] for vector in currents)
     bounds = list(times[1:]) + [stop]
     stages = {index: stage_delays(data, times[index] + SWITCH_SETTLE, bounds[index]) for index in stage_settings}
+    ripples = {index: measure.peak_to_peak(data["time"], data["v(vbn)"], times[index] + SWITCH_SETTLE, bounds[index])
+               for index in stage_settings}
     return {"delays_ps": delays, "rise_ps": [setting["rise"] for setting in each],
             "fall_ps": [setting["fall"] for setting in each], "spreads_ps": spreads,
             "vreg_v": setting_means(data, "v(vreg)", times, stop), "supply_a": setting_means(data, "line_current", times, stop),
-            "stage_delays_ps": stages, "times": times, "stop": stop, "log": str(log),
+            "stage_delays_ps": stages, "vbn_ripple_v": ripples, "times": times, "stop": stop, "log": str(log),
             "cpu_s": ngspice.cpu_seconds() - before, "points": int(data["time"].size)}
 
 

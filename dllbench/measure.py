@@ -355,3 +355,26 @@ def edge_fine_steps(carries):
         found[edge] = largest_fine_step(weights, carries[edge])
     edge = max(EDGES, key=lambda name: found[name][0])
     return found, (found[edge][0], edge, found[edge][1])
+
+
+# stage delays and bias ripple
+
+def stage_spread(delays):
+    """Spread (largest minus smallest) of the stage delays and the largest distance of one of them
+    from their mean, in the delays' unit."""
+    delays = _vector("stage delays", delays, least=2)
+    return float(np.ptp(delays)), float(np.max(np.abs(delays - np.mean(delays))))
+
+
+def peak_to_peak(t, v, start, stop):
+    """Largest minus smallest sample of v with start <= t <= stop."""
+    t = _vector("t", t, least=2)
+    v = _vector("v", v, least=2)
+    if t.shape != v.shape:
+        raise MeasureError(f"t has {t.size} samples and v has {v.size}")
+    _increasing("t", t)
+    start, stop = _finite("start", start), _finite("stop", stop)
+    inside = (t >= start) & (t <= stop)
+    if stop <= start or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples from {start} to {stop}")
+    return float(np.ptp(v[inside]))

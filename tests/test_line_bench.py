@@ -47,7 +47,8 @@ def fake_line(scale, lsb_rise=0.4, spread=0.1, lead_spread=None):
             spreads[first] = lead_spread
         return {"delays_ps": delays, "rise_ps": rise, "fall_ps": fall, "spreads_ps": spreads,
                 "vreg_v": [0.605] * count, "supply_a": [0.8e-3] * count,
-                "stage_delays_ps": {index: [20.0] + [26.0] * 8 for index in stage_settings},
+                "stage_delays_ps": {index: [20.0] + [26.0] * 7 + [27.0] for index in stage_settings},
+                "vbn_ripple_v": {index: 0.0012 for index in stage_settings},
                 "times": [], "stop": 40e-9, "log": "", "cpu_s": 1.0, "points": 40000}
 
     return bench, true, calls, chained_run
@@ -85,7 +86,12 @@ def test_one_pass_when_the_guesses_hold(patched, capsys):
     assert found["fine_step_rise_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
     assert found["fine_step_fall_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
     assert found["fine_step_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
-    assert found["stage8_ps"] == 26.0
+    assert found["stage8_ps"] == 27.0
+
+    # stage 0 is left out of the spread, and one stage 1 ps slow sits 7/8 ps from the mean
+    assert found["stage_spread_ps"] == pytest.approx(1.0)
+    assert found["stage_deviation_ps"] == pytest.approx(0.875)
+    assert found["vbn_ripple_4g8_mv"] == pytest.approx(1.2)
 
 
 def test_guesses_off_by_five_percent_take_a_second_pass(patched, capsys):

@@ -284,3 +284,41 @@ def test_fine_steps_from_weights_bad_input_raises():
         measure.fine_steps_from_weights(np.nan, [1 * PS])
     with pytest.raises(MeasureError):
         measure.fine_steps_from_weights(100 * PS, [1 * PS, "x"])
+
+
+def test_stage_spread_known_in_both_orders():
+    delays = [26.0, 27.0, 28.5, 26.5]
+    assert measure.stage_spread(delays) == pytest.approx((2.5, 1.5))
+    assert measure.stage_spread(delays[::-1]) == pytest.approx((2.5, 1.5))
+
+
+def test_stage_spread_deviation_is_from_the_mean():
+    # one slow stage among equal ones sits 7/8 of its excess from the mean
+    spread, deviation = measure.stage_spread([27.0] * 7 + [29.0])
+    assert spread == pytest.approx(2.0)
+    assert deviation == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("delays", [[27.0], [], [27.0, float("nan")], ["a", "b"]])
+def test_stage_spread_bad_input_raises(delays):
+    with pytest.raises(measure.MeasureError):
+        measure.stage_spread(delays)
+
+
+def test_peak_to_peak_of_a_sine_in_a_window():
+    t = np.linspace(0, 10e-9, 10001)
+    v = 0.35 + 0.005 * np.sin(2 * np.pi * 1e9 * t) + np.where(t < 2e-9, 0.1, 0.0)
+    assert measure.peak_to_peak(t, v, 2e-9, 10e-9) == pytest.approx(0.010, rel=1e-3)
+    assert measure.peak_to_peak(t, v, 0, 10e-9) == pytest.approx(0.110, rel=1e-3)
+
+
+@pytest.mark.parametrize("t, v, start, stop", [
+    ([0, 1, 2], [0, 1], 0, 2),
+    ([0, 2, 1], [0, 1, 2], 0, 2),
+    ([0, 1, 2], [0, 1, 2], 2, 1),
+    ([0, 1, 2], [0, 1, 2], 5, 6),
+    ([0, 1, 2], [0, float("inf"), 2], 0, 2),
+])
+def test_peak_to_peak_bad_input_raises(t, v, start, stop):
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(t, v, start, stop)
