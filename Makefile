@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line signoff plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line signoff wireload plots clean
 
 all: rtl kitcells
 
@@ -71,6 +71,18 @@ line: deps all
 
 signoff: deps all
 	signoff run signoff/dll.toml
+
+# Every analog bench at every corner with each local net's wire load doubled, against the last
+# `make signoff` (build/signoff/dll). signoff sim exits 1 when a row misses, which is a finding
+# here, so its status is kept and the table is made either way.
+WIRE_BENCHES := loop line model mismatch supply noise strike
+WIRE_DOUBLE := 0.30e-15
+
+wireload: deps all
+	signoff sim signoff/dll.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=$(WIRE_DOUBLE) --out build/wireload; \
+	echo "signoff sim exit status $$?"
+	$(PYTHON) -m dllbench.wireload build/signoff/dll/spec/values.csv build/wireload/spec/values.csv \
+		signoff/dll.limits.toml --title "make wireload: cwire 0.15 fF (make signoff) against $(WIRE_DOUBLE) F" > doc/wireload.md
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

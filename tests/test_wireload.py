@@ -1,0 +1,66 @@
+import pytest
+
+from dllbench import wireload
+
+LIMITS = """
+[[spec]]
+name = "fine_step"
+figure = "line.fine_step_ps"
+max = 1.5
+
+[[spec]]
+name = "range_high"
+figure = "line.f_high_ghz"
+min = 4.8
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_margins_and_change_known(tmp_path):
+    single = write(tmp_path, "one.csv", "row,where,value,unit,netlist\nfine_step,tt,1.0,ps,schematic\n"
+                                        "range_high,tt,7.0,GHz,schematic\n")
+    double = write(tmp_path, "two.csv", "row,where,value,unit,netlist\nrange_high,tt,6.5,GHz,schematic\n"
+                                        "fine_step,tt,1.6,ps,schematic\n")
+    rows = wireload.compare(wireload.read_values(single), wireload.read_values(double),
+                            wireload.read_limits(write(tmp_path, "limits.toml", LIMITS)))
+    step, high = rows
+    assert step["row"] == "fine_step" and step["margin_single"] == pytest.approx(0.5)
+    assert step["margin_double"] == pytest.approx(-0.1) and step["change"] == pytest.approx(0.6)
+    assert high["margin_single"] == pytest.approx(2.2) and high["margin_double"] == pytest.approx(1.7)
+    text = wireload.markdown(rows, "test")
+    assert "(missed)" in text.splitlines()[3] and "(missed)" not in text.splitlines()[4]
+
+
+def test_margin_sign_follows_the_limit_kind():
+    assert wireload.margin("max", 4.0, 3.0) == 1.0
+    assert wireload.margin("min", 4.0, 3.0) == -1.0
+    with pytest.raises(wireload.TableError):
+        wireload.margin("less", 4.0, 3.0)
+
+
+def test_a_row_missing_at_double_load_fails(tmp_path):
+    single = wireload.read_values(write(tmp_path, "one.csv", "row,where,value,unit\nfine_step,tt,1.0,ps\n"))
+    double = wireload.read_values(write(tmp_path, "two.csv", "row,where,value,unit\nfine_step,ss,1.0,ps\n"))
+    with pytest.raises(wireload.TableError, match="missing"):
+        wireload.compare(single, double, wireload.read_limits(write(tmp_path, "limits.toml", LIMITS)))
+
+
+@pytest.mark.parametrize("text", ["", "row,corner,value\nfine_step,tt,1\n", "row,where,value,unit\nfine_step,tt,abc,ps\n",
+                                  "row,where,value,unit\nfine_step,tt,nan,ps\n", "row,where,value,unit\n"])
+def test_garbled_value_table_fails(tmp_path, text):
+    with pytest.raises(wireload.TableError):
+        wireload.read_values(write(tmp_path, "bad.csv", text))
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(wireload.TableError):
+        wireload.read_values(tmp_path / "none.csv")
+    with pytest.raises(wireload.TableError):
+        wireload.read_limits(tmp_path / "none.toml")
+    with pytest.raises(wireload.TableError):
+        wireload.read_limits(write(tmp_path, "limits.toml", "[[spec]]\nname = 'x'\nfigure = 'a.b'\n"))
