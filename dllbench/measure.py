@@ -329,7 +329,7 @@ def largest_fine_step(weights, carries):
     return worst, start
 
 
-EDGES = ("rise", "fall", "mean")
+STEP_EDGES = ("rise", "fall", "mean")
 
 
 def edge_fine_steps(carries):
@@ -340,20 +340,20 @@ def edge_fine_steps(carries):
     must hold the same carries."""
     if not isinstance(carries, dict):
         raise MeasureError(f"carries by edge must be a dict, not {type(carries).__name__}")
-    missing = [edge for edge in EDGES if edge not in carries]
+    missing = [edge for edge in STEP_EDGES if edge not in carries]
     if missing:
         raise MeasureError(f"no carries for the {', '.join(missing)} edge")
-    tops = {edge: sorted(carries[edge]) if isinstance(carries[edge], dict) else None for edge in EDGES}
+    tops = {edge: sorted(carries[edge]) if isinstance(carries[edge], dict) else None for edge in STEP_EDGES}
     if any(found is None for found in tops.values()):
         raise MeasureError("the carries of every edge must be a dict {code: step}")
     if not tops["mean"] or tops["rise"] != tops["mean"] or tops["fall"] != tops["mean"]:
         raise MeasureError(f"the edges hold different carries: {tops}")
 
     found = {}
-    for edge in EDGES:
+    for edge in STEP_EDGES:
         weights = weights_from_carries(carries[edge])
         found[edge] = largest_fine_step(weights, carries[edge])
-    edge = max(EDGES, key=lambda name: found[name][0])
+    edge = max(STEP_EDGES, key=lambda name: found[name][0])
     return found, (found[edge][0], edge, found[edge][1])
 
 

@@ -322,3 +322,9 @@ def test_peak_to_peak_of_a_sine_in_a_window():
 def test_peak_to_peak_bad_input_raises(t, v, start, stop):
     with pytest.raises(measure.MeasureError):
         measure.peak_to_peak(t, v, start, stop)
+
+
+def test_crossings_refuse_the_mean_of_both_edges():
+    # "mean" names a fine step of both edges, never a crossing direction
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0, 1, 2], [0, 1, 0], 0.5, "mean")
