@@ -32,10 +32,14 @@ class Loop:
     everything else follows from the reference edges."""
 
     def __init__(self, params, reference, seed=1, dead=False, random_bbpd=False, vdd=None,
-                 code=(16, 32), vreg_v=0.0):
+                 code=(16, 32), vreg_v=0.0, stuck=False):
         self.params = params
         self.reference = reference
         self.dead = dead
+        # A stuck line (vreg lifted by the replica while the line stopped) runs again only after the
+        # regulator has been switched off once.
+        self.stuck = stuck
+        self.ldo_was_on = False
         self.vdd = vdd if callable(vdd) else (lambda t, v=params.vdd0_v if vdd is None else vdd: v)
         self.line = Line(params)
         self.taps = Taps(self.line)
@@ -53,6 +57,10 @@ class Loop:
         self.codes.write(t_ps, (coarse, fine))
 
     def set_enables(self, ldo_en, dac_en):
+        if ldo_en:
+            self.ldo_was_on = True
+        elif self.ldo_was_on:
+            self.stuck = False
         self.ldo_en = int(ldo_en)
         self.dac_en = int(dac_en)
 
@@ -69,7 +77,7 @@ class Loop:
         early = self.bbpd.decide(self.taps, t)
         fld = self.fld.sample(self.taps, t)
 
-        alive = bool(self.dac_en) and vreg >= self.params.line_alive_v and not self.dead
+        alive = bool(self.dac_en) and vreg >= self.params.line_alive_v and not self.dead and not self.stuck
         if alive:
             self.taps.launch(t, delay, period / 2)
             self.activity.edge()

@@ -1,5 +1,6 @@
 // DLL controller. START powers the LDO and the DAC, then a cold start searches
-// the coarse code in five binary steps while a warm start keeps the preset codes.
+// the coarse code in five binary steps while a warm start keeps the preset codes. A search
+// that ends on a dead line switches the LDO and the DAC off and starts once more.
 // TRACK steps the fine code from the bang-bang detector and carries into the
 // coarse code at the fine rails. After eight reversals inside the false-lock
 // window a sign test steps the code 4 LSB either side of the dither and LOCKED
@@ -64,6 +65,7 @@ module dll_ctrl (
     localparam int WINDOW_MISSES  = 4;
     localparam int DEAD_SAMPLES   = 8;
     localparam int SIGN_STEP      = 4;
+    localparam int DISCHARGE      = 16;
 
     // A request through lclk must come back within this many pclk cycles,
     // 320 ns at 50 MHz and 40 ns at 400 MHz, where the round trip takes at
@@ -330,13 +332,14 @@ module dll_ctrl (
 
     // controller registers
     logic       warm, enable_seen;
-    logic [9:0] start_count;
+    logic [10:0] start_count;
+    logic       restarted;
     logic [5:0] band;
     logic [3:0] phase_count;
     logic [2:0] search_step;
     logic       search_check;
     logic [4:0] search_code;
-    logic [3:0] long_votes, too_long_votes, too_short_votes;
+    logic [3:0] long_votes, too_long_votes, too_short_votes, dead_votes;
     logic [1:0] update_count;
     logic [1:0] up_votes, down_votes;
     logic       last_up, have_dir;
@@ -347,15 +350,17 @@ module dll_ctrl (
     logic [5:0] centre;
 
     // search step decision, including the sample at hand
-    logic [3:0] long_total, too_long_total, too_short_total;
-    logic       keep_bit, check_fail;
+    logic [3:0] long_total, too_long_total, too_short_total, dead_total;
+    logic       keep_bit, check_fail, check_dead;
 
     assign long_total      = long_votes + 4'(line_long);
     assign too_long_total  = too_long_votes + 4'(too_long);
     assign too_short_total = too_short_votes + 4'(too_short);
+    assign dead_total      = dead_votes + 4'(dead);
     assign keep_bit        = long_total > 4'(SEARCH_SAMPLES / 2);
     assign check_fail      = (search_code == COARSE_MAX && too_long_total > 4'(SEARCH_SAMPLES / 2))
                           || (search_code == 5'd0 && too_short_total > 4'(SEARCH_SAMPLES / 2));
+    assign check_dead      = search_code == COARSE_MAX && dead_total > 4'(SEARCH_SAMPLES / 2);
 
     // tracking vote, including the sample at hand
     logic       counting, sample_up, sample_down, vote_up, vote_down;
@@ -417,6 +422,8 @@ module dll_ctrl (
             long_votes      <= '0;
             too_long_votes  <= '0;
             too_short_votes <= '0;
+            dead_votes      <= '0;
+            restarted       <= 1'b0;
             update_count    <= '0;
             up_votes        <= '0;
             down_votes      <= '0;
@@ -434,6 +441,7 @@ module dll_ctrl (
             state       <= ST_RESET;
             enable_seen <= 1'b0;
             testing     <= 1'b0;
+            restarted   <= 1'b0;
             coarse   <= PRESET_COARSE_RESET;
             fine     <= FINE_MID;
             ldo_en   <= 1'b0;
@@ -451,7 +459,7 @@ module dll_ctrl (
                         ldo_en      <= 1'b1;
                         dac_en      <= 1'b1;
                         warm        <= warm_l;
-                        start_count <= wait_l;
+                        start_count <= 11'(wait_l);
                         band        <= band_l;
                         if (warm_l) begin
                             coarse <= preset_coarse_l;
@@ -462,8 +470,12 @@ module dll_ctrl (
 
                 // a WAIT of 0 still spends one cycle here
                 ST_START: begin
-                    start_count <= start_count - 10'd1;
-                    if (start_count <= 10'd1) begin
+                    start_count <= start_count - 11'd1;
+                    if (start_count <= 11'(wait_l)) begin
+                        ldo_en <= 1'b1;
+                        dac_en <= 1'b1;
+                    end
+                    if (start_count <= 11'd1) begin
                         if (warm) begin
                             state <= ST_TRACK;
                         end else begin
@@ -478,6 +490,7 @@ module dll_ctrl (
                         long_votes      <= '0;
                         too_long_votes  <= '0;
                         too_short_votes <= '0;
+                        dead_votes      <= '0;
                         update_count    <= '0;
                         up_votes        <= '0;
                         down_votes      <= '0;
@@ -496,6 +509,7 @@ module dll_ctrl (
                         long_votes      <= long_total;
                         too_long_votes  <= too_long_total;
                         too_short_votes <= too_short_total;
+                        dead_votes      <= dead_total;
                     end
 
                     if (phase_count == 4'(SEARCH_SETTLE + SEARCH_SAMPLES - 1)) begin
@@ -503,16 +517,26 @@ module dll_ctrl (
                         long_votes      <= '0;
                         too_long_votes  <= '0;
                         too_short_votes <= '0;
+                        dead_votes      <= '0;
 
                         if (search_check) begin
                             search_check <= 1'b0;
-                            if (check_fail) begin
+                            if (check_dead && !restarted) begin
+                                // A line stopped with vreg high stays stopped, so the regulator and
+                                // DAC are switched off to discharge and started again once.
+                                state       <= ST_START;
+                                ldo_en      <= 1'b0;
+                                dac_en      <= 1'b0;
+                                restarted   <= 1'b1;
+                                start_count <= 11'(wait_l) + 11'(DISCHARGE);
+                            end else if (check_fail) begin
                                 cal_fail    <= 1'b1;
                                 coarse      <= COARSE_MID;
                                 search_code <= '0;
                                 search_step <= 3'd4;
                             end else begin
                                 state         <= ST_TRACK;
+                                restarted     <= 1'b0;
                                 update_count  <= '0;
                                 up_votes      <= '0;
                                 down_votes    <= '0;

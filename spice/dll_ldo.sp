@@ -23,6 +23,14 @@ Ndown gate nmir vss vss nmos_lvt l=20n nfin=8 ; can take the gate within 40 mV o
 
 * disable
 Noff gate en vdd vdd pmos_lvt l=20n nfin=4 ; holds the pass gates at vdd while en is low
+Nen_p enb en vdd vdd pmos_lvt l=20n nfin=1 ; local inverter for en
+Nen_n enb en vss vss nmos_lvt l=20n nfin=1 ; local inverter for en
+Npull_main vreg enb vss vss nmos_lvt l=20n nfin=8 ; empties vreg while en is low, so a restart begins from a discharged line supply
+Npull_rep vrep enb vss vss nmos_lvt l=20n nfin=4 ; and vrep with it
+
+* bleeds in the pass ratio
+Rbleed_rep vrep vss {120k*rfac} ; 5 uA, gives vrep a DC path from the first instant and lets the OTA hold it with the branch stopped
+Rbleed_main vreg vss {36k*rfac} ; the same bleed times 10/3, so with line and branch both stopped vreg stays at vrep
 
 * pass devices
 Nrep vrep gate vdd vdd pmos_lvt l=20n nfin=480 ; 160 fins a stage, gate near 0.45 V at ss leaves room for twice the present current
@@ -63,6 +71,7 @@ Cvreg vreg vss {4p*cfac} ; line supply decap
 
 * wire loads
 Cw_tail_en tail_en vss {cwire}
+Cw_enb enb vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_dfb dfb vss {cwire}
 Cw_dref dref vss {cwire}

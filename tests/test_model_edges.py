@@ -85,6 +85,24 @@ def test_dead_line_never_toggles():
     assert {edge.fld for edge in edges} == {(0, 0, 0)}
 
 
+def test_stuck_line_runs_again_only_after_the_regulator_was_off():
+    loop = running(stuck=True)
+    assert not any(loop.step().alive for _ in range(400))
+
+    # enables dropped and raised again: the regulator restarts from 0 V and the line with it
+    loop.set_enables(0, 0)
+    assert not any(loop.step().alive for _ in range(50))
+    loop.set_enables(1, 1)
+    assert any(loop.step().alive for _ in range(400))
+
+
+def test_stuck_line_stays_dead_while_the_enables_never_fall():
+    loop = Loop(LoopParams(), Reference(PERIOD), code=(24, 32), stuck=True)
+    loop.set_enables(0, 0)
+    loop.set_enables(1, 1)
+    assert not any(loop.step().alive for _ in range(400))
+
+
 def test_live_line_toggles_act_every_32_edges():
     loop = running()
     edges = [loop.step() for _ in range(400)]

@@ -1,24 +1,25 @@
 * The analog part at fixed codes, as dll_analog connects it, with each block's supply on its own net
 * Nets from the bench: ckp ckn (clock input), vdd_ck vdd_dac vdd_ldo vdd_line vdd_dig, vref, iref.
-* Params: coarse, fine, the regulator's starting state ic_* (0 starts it from rest).
+* Params: coarse, fine, the regulator's starting state ic_* (0 starts it from rest), and en_at, the time
+* the enables rise (at 0 they are high from the start).
 .include ../../spice/dll_line.sp
 .include ../../spice/dll_detect.sp
 
-.param coarse=9 fine=32
+.param coarse=9 fine=32 en_at=0
 
-* register outputs
-vc0 c0 0 {vdd*(floor(coarse/1)-2*floor(coarse/2))}
-vc1 c1 0 {vdd*(floor(coarse/2)-2*floor(coarse/4))}
-vc2 c2 0 {vdd*(floor(coarse/4)-2*floor(coarse/8))}
-vc3 c3 0 {vdd*(floor(coarse/8)-2*floor(coarse/16))}
-vc4 c4 0 {vdd*(floor(coarse/16)-2*floor(coarse/32))}
-vf0 f0 0 {vdd*(floor(fine/1)-2*floor(fine/2))}
-vf1 f1 0 {vdd*(floor(fine/2)-2*floor(fine/4))}
-vf2 f2 0 {vdd*(floor(fine/4)-2*floor(fine/8))}
-vf3 f3 0 {vdd*(floor(fine/8)-2*floor(fine/16))}
-vf4 f4 0 {vdd*(floor(fine/16)-2*floor(fine/32))}
-vf5 f5 0 {vdd*(floor(fine/32)-2*floor(fine/64))}
-ven en 0 {vdd}
+* register outputs, on the logic's supply
+Ec0 c0 0 vdd_dig 0 {(floor(coarse/1)-2*floor(coarse/2))}
+Ec1 c1 0 vdd_dig 0 {(floor(coarse/2)-2*floor(coarse/4))}
+Ec2 c2 0 vdd_dig 0 {(floor(coarse/4)-2*floor(coarse/8))}
+Ec3 c3 0 vdd_dig 0 {(floor(coarse/8)-2*floor(coarse/16))}
+Ec4 c4 0 vdd_dig 0 {(floor(coarse/16)-2*floor(coarse/32))}
+Ef0 f0 0 vdd_dig 0 {(floor(fine/1)-2*floor(fine/2))}
+Ef1 f1 0 vdd_dig 0 {(floor(fine/2)-2*floor(fine/4))}
+Ef2 f2 0 vdd_dig 0 {(floor(fine/4)-2*floor(fine/8))}
+Ef3 f3 0 vdd_dig 0 {(floor(fine/8)-2*floor(fine/16))}
+Ef4 f4 0 vdd_dig 0 {(floor(fine/16)-2*floor(fine/32))}
+Ef5 f5 0 vdd_dig 0 {(floor(fine/32)-2*floor(fine/64))}
+ven en 0 pwl(0 {en_at > 0 ? 0 : vdd} {max(en_at, 1p)} {en_at > 0 ? 0 : vdd} {max(en_at, 1p) + 20p} {vdd})
 
 * clock input
 xclkin ckp ckn refp refn refc vdd_ck 0 dll_clkin

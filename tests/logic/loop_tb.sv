@@ -39,6 +39,8 @@ module loop_tb;
     real ldo_start_ps = 100000.0;
     bit  clock_on    = 1'b1;
     bit  line_broken = 1'b0;
+    bit  stuck_until_off = 1'b0;
+    bit  ldo_was_on = 1'b0;
     real metastable_ps = 0.0;
     real noise_ps    = 0.0;
     bit  bbpd_random = 1'b0;
@@ -88,6 +90,9 @@ module loop_tb;
             if (ref_count % 8 == 0)      lclk <= #10 1'b1;
             else if (ref_count % 8 == 4) lclk <= #10 1'b0;
 
+            // a line stopped with vreg high runs again once the regulator has been off
+            if (ldo_en) ldo_was_on = 1'b1;
+            else if (stuck_until_off && ldo_was_on) line_broken = 1'b0;
             line_alive = ldo_en && dac_en && !line_broken
                          && ($realtime - ldo_rise_ps >= ldo_start_ps);
             for (int i = CODE_DELAY; i > 0; i--) code_delay_line[i] = code_delay_line[i - 1];
@@ -296,6 +301,8 @@ module loop_tb;
         rst_n = 1'b0;
         clock_on = 1'b1;
         line_broken = 1'b0;
+        stuck_until_off = 1'b0;
+        ldo_was_on = 1'b0;
         period_ps = period;
         d0_ps = d0;
         band_ps = 9.0;
@@ -429,6 +436,26 @@ module loop_tb;
         end_case();
     endtask
 
+    // a dead line that the restart through START brings back
+    task automatic stuck_line_case(input string name, input real period, input real d0, input int expected_coarse);
+        begin_case(name);
+        restart(period, d0);
+        line_broken = 1'b1;
+        stuck_until_off = 1'b1;
+        apb_write(ADDR_CTRL, 32'h1);
+        enabled_at_ps = $realtime;
+        wait_locked(4.0e6);
+
+        expect_true(locked_at_ps > 0.0, "never locked after the restart");
+        expect_true(visits[ST_START] == 2, $sformatf("START entered %0d times", visits[ST_START]));
+        expect_true(visits[ST_SEARCH] == 2, $sformatf("SEARCH entered %0d times", visits[ST_SEARCH]));
+        expect_true(!cal_fail, "cal_fail raised");
+        hold_lock(400000.0);
+        expect_lock_at(expected_coarse, "after the restart");
+        $display("  %s: lock %.1f ns from enable after one restart", name, (locked_at_ps - enabled_at_ps) / 1000.0);
+        end_case();
+    endtask
+
     // calibration that can't succeed
     task automatic fail_case(input string name, input real period, input bit broken,
                              input int expected_coarse, input bit through_track);
@@ -450,6 +477,8 @@ module loop_tb;
         expect_true(through_track ? visits[ST_TRACK] > 0 : visits[ST_TRACK] == 0,
                     $sformatf("TRACK entered %0d times", visits[ST_TRACK]));
         expect_true(through_track == lol, $sformatf("lol %b", lol));
+        expect_true(visits[ST_START] == (broken ? 2 : 1),
+                    $sformatf("START entered %0d times, a dead line restarts once", visits[ST_START]));
 
         // it stays failed
         #2.0e6;
@@ -836,6 +865,9 @@ module loop_tb;
         // band ends, lock near either fine rail after a long one-way run in TRACK
         cold_start_case("end_slow_4g8_code31", 208.333, 486.43, 31, 25);
         cold_start_case("end_fast_3g2_code0", 312.5, 289.475, 0, 25);
+
+        // a line stuck dead until the regulator is switched off, as after a clock gap at ff
+        stuck_line_case("stuck_line_4g8", 208.333, 438.0, 26);
 
         // calibration failures
         fail_case("dead_line", 250.0, 1'b1, 31, 1'b0);

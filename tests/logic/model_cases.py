@@ -84,7 +84,7 @@ class Harness:
         self.lclk_rise_ps = 0.0
         self.codes = []
         self.locked_codes = Counter()
-        self.events = {"locked": [], "lol": [], "cal_fail": []}
+        self.events = {"locked": [], "lol": [], "cal_fail": [], "ldo_en": []}
         self.reset_ps = None
 
     async def drive(self):
@@ -258,6 +258,20 @@ async def cold_start(dut, name, ghz):
     case.finish()
 
 
+async def stuck_line(dut, name, ghz):
+    """A line held dead until the regulator has been off once: the search ends dead, the
+    controller switches the regulator and the DAC off, starts again and locks."""
+    case = Case(name)
+    harness = await start(dut, period_of(ghz), stuck=True)
+    await apb(dut, CTRL, 0x1)
+    locked = await wait_high(dut.locked, 4000)
+    if case.check(locked, "no lock within 4 us of enable"):
+        case.note(f"locked {(locked - harness.reset_ps) / 1e3:.1f} ns after reset")
+    case.check(len(harness.fell("ldo_en", harness.reset_ps)) == 1, "ldo_en did not fall exactly once")
+    case.check(not int(dut.cal_fail.value), "cal_fail raised")
+    case.finish()
+
+
 async def calibration_fails(dut, name, ghz, dead=False):
     case = Case(name)
     if not dead:
@@ -408,6 +422,7 @@ CASES = {
     "cal_fail_2g0": (calibration_fails, 2.0),
     "cal_fail_8g0": (calibration_fails, 8.0),
     "dead_line": (calibration_fails, 4.0, True),
+    "stuck_line_4g8": (stuck_line, 4.8),
     "step_4g8_to_4g0": (frequency_step,),
     "stop_pclk50": (reference_stop, 20.0),
     "stop_pclk100": (reference_stop, 10.0),
