@@ -1,0 +1,173 @@
+"""Threshold mismatch of the line's devices and the tap-to-tap spacing it leaves."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from dllbench import measure
+from dllbench.ngspice import SimulationError
+
+SPICE = Path(__file__).resolve().parents[1] / "spice"
+TAPS = 8
+
+
+# devices of the line
+
+def _subckts(text):
+    """{name: body lines} of every .subckt in a netlist, names in lower case."""
+    found = {}
+    for match in re.finditer(r"^\s*\.subckt\s+(\S+)[^\n]*\n(.*?)^\s*\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        found[match[1].lower()] = match[2].splitlines()
+    return found
+
+
+def _logical_lines(lines):
+    """Netlist lines with continuations joined and comments dropped."""
+    joined = []
+    for line in lines:
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def devices(top, netlist_text, prefix):
+    """Every MOS device (an N instance) below subckt top, as (instance path, fins) in netlist
+    order. The path starts with prefix, the instance of top in the deck, and is lower case, as
+    ngspice names the flattened device after its leading n."""
+    cells = _subckts(netlist_text)
+    found = []
+
+    def walk(name, path, seen):
+        if name not in cells:
+            raise SimulationError(f"subckt {name} is not in the netlist")
+        if name in seen:
+            raise SimulationError(f"subckt {name} instantiates itself")
+        for line in _logical_lines(cells[name]):
+            words = line.split()
+            first = words[0].lower()
+            if first.startswith("n"):
+                fins = re.search(r"\bnfin\s*=\s*(\d+)\b", line, re.IGNORECASE)
+                if not fins or int(fins[1]) < 1:
+                    raise SimulationError(f"device {words[0]} in {name} has no fin count")
+                found.append((f"{path}.{first}", int(fins[1])))
+            elif first.startswith("x"):
+                names = [word.lower() for word in words[1:] if "=" not in word]
+                names = names[:names.index("params:")] if "params:" in names else names
+                cell = names[-1] if names else None
+                if cell is None:
+                    raise SimulationError(f"instance {words[0]} in {name} names no subckt")
+                walk(cell, f"{path}.{first}", seen | {name})
+
+    walk(top.lower(), prefix.lower(), frozenset())
+    if not found:
+        raise SimulationError(f"no MOS device below {top}")
+    return found
+
+
+def line_devices(netlist_text, prefix="xline"):
+    """The devices of dll_line, with its leaf cells from the bench's netlist."""
+    own = (SPICE / "dll_line.sp").read_text(errors="replace")
+    return devices("dll_line", own + "\n" + netlist_text, prefix)
+
+
+# mismatch draw
+
+def draw(devices, seed, vt_sigma):
+    """delvtrand of every device for one seed: normal, sigma vt_sigma/sqrt(nfin). Seed 0 is the
+    nominal line, with every device at zero."""
+    if isinstance(seed, bool) or not isinstance(seed, (int, np.integer)) or seed < 0:
+        raise SimulationError(f"seed {seed!r} is not a whole number of at least 0")
+    sigma = float(vt_sigma)
+    if not math.isfinite(sigma) or sigma <= 0:
+        raise SimulationError(f"vt_sigma {vt_sigma!r} is not a positive number")
+    if not devices:
+        raise SimulationError("no devices to draw for")
+    fins = np.array([count for _, count in devices], dtype=float)
+    if np.any(fins < 1):
+        raise SimulationError("a device has fewer than one fin")
+    if seed == 0:
+        shifts = np.zeros(fins.size)
+    else:
+        shifts = np.random.default_rng(int(seed)).standard_normal(fins.size) * sigma / np.sqrt(fins)
+    return {path: float(shift) for (path, _), shift in zip(devices, shifts)}
+
+
+def alter_lines(shifts):
+    return [f"alter @n.{path}[delvtrand] = {shift:.6e}" for path, shift in shifts.items()]
+
+
+# spacings
+
+def follow(edges, period, since, until):
+    """Each wavefront launched at tap 0 between since and until, followed down the taps: the time
+    of every tap's crossing after the previous tap's, one row a wavefront. edges holds one array of
+    crossing times (one polarity) a tap. A stage takes well under half a period, so the next
+    crossing of a tap within half a period is the same wavefront, and one that lacks it fails."""
+    if len(edges) != TAPS + 1:
+        raise measure.MeasureError(f"{len(edges)} taps of edges, {TAPS + 1} needed")
+    period = measure._positive("period", period)
+    taps = [measure._vector(f"tap {k} edges", times) for k, times in enumerate(edges)]
+    for k, times in enumerate(taps):
+        measure._increasing(f"tap {k} edges", times)
+    launched = taps[0][(taps[0] >= since) & (taps[0] <= until)]
+    if launched.size == 0:
+        raise measure.MeasureError(f"no tap 0 edge between {since:.4g} and {until:.4g} s")
+
+    rows = [launched]
+    for k in range(1, TAPS + 1):
+        index = np.searchsorted(taps[k], rows[-1], side="right")
+        if np.any(index >= taps[k].size):
+            raise measure.MeasureError(f"tap {k} has no crossing after the wavefront at tap {k - 1}")
+        after = taps[k][index]
+        if np.any(after - rows[-1] >= period / 2):
+            raise measure.MeasureError(f"tap {k} crosses over half a period after tap {k - 1}")
+        if np.unique(index).size != index.size:
+            raise measure.MeasureError(f"two wavefronts at tap {k - 1} meet one crossing at tap {k}")
+        rows.append(after)
+    return np.array(rows).T
+
+
+def spacings_ps(wave, period, since, until):
+    """Mean spacing of each tap from the one before it (taps 1 to 8), ps: the mean over the
+    wavefronts of each polarity, then of the two polarities. wave maps tap k to (time, vp, vn)."""
+    means = []
+    for edge in ("rise", "fall"):
+        found = []
+        for k in range(TAPS + 1):
+            if k not in wave:
+                raise measure.MeasureError(f"no waveform of tap {k}")
+            time, vp, vn = wave[k]
+            found.append(measure.diff_crossings(time, vp, vn, edge))
+        means.append(np.mean(np.diff(follow(found, period, since, until), axis=1), axis=0))
+    return [float(value) * 1e12 for value in 0.5 * (means[0] + means[1])]
+
+
+def spacing_errors_ps(spacings, period):
+    """Each spacing less an eighth of the period, ps."""
+    spacings = measure._vector("spacings", spacings)
+    if spacings.size != TAPS:
+        raise measure.MeasureError(f"{spacings.size} spacings, {TAPS} needed")
+    return [float(value) for value in spacings - measure._positive("period", period) * 1e12 / TAPS]
+
+
+def worst(errors):
+    """The error of largest magnitude over {seed: errors}, as (magnitude, seed, tap). Spacing k runs
+    from tap k - 1 to tap k, so the first is tap 1. The first seed listed wins a tie."""
+    if not errors:
+        raise measure.MeasureError("no seeds")
+    best = None
+    for seed, values in errors.items():
+        values = measure._vector(f"errors of seed {seed}", values)
+        if values.size != TAPS:
+            raise measure.MeasureError(f"seed {seed} has {values.size} spacing errors, {TAPS} needed")
+        index = int(np.argmax(np.abs(values)))
+        if best is None or abs(values[index]) > best[0]:
+            best = (float(abs(values[index])), seed, index + 1)
+    return best
