@@ -25,8 +25,9 @@ SEEDS = tuple(range(1, 21))
 CLOCK_DELAY = 0.1e-9
 SETTLE_PERIODS = 24
 RECORD_PERIODS = 4
-SKIP_PERIODS = 0.25
-MEASURE_PERIODS = 2
+# Each seed counts the first WAVEFRONTS edges of each polarity launched at tap 0 after SKIP_PERIODS.
+SKIP_PERIODS = 0.5
+WAVEFRONTS = 2
 TAIL_PERIODS = 1.25
 
 TAP_VECTORS = [f"v(t{k}{side})" for k in range(mismatch.TAPS + 1) for side in "pn"]
@@ -79,7 +80,7 @@ def seed_deck(coarse, fine, state, draws):
     """Every seed from the settled state, one transient each. ngspice takes up an altered
     delvtrand of an OSDI device at the next analysis only (not on resuming a paused transient),
     so each seed runs its own transient."""
-    stop = (SKIP_PERIODS + MEASURE_PERIODS + TAIL_PERIODS) * PERIOD
+    stop = (SKIP_PERIODS + WAVEFRONTS + TAIL_PERIODS) * PERIOD
     lines = deck_head(f"line with mismatch at coarse {coarse}, fine {fine}", coarse, fine, {})
 
     # The clock restarts at the edge where the settling run stopped. The transient starts from an
@@ -127,10 +128,10 @@ def main():
     settle_cpu = ngspice.cpu_seconds() - before
     state = regulator.read_raw_end(folder / "settle.raw", state_time)
     settled = ngspice.read_wrdata(folder / "settle.dat", SAVED)
-    record = settled["time"][0]
-    nominal_settled = mismatch.spacings_ps(tap_waves(settled), PERIOD, record + SKIP_PERIODS * PERIOD,
-                                           state_time - TAIL_PERIODS * PERIOD)
-    print(f"# settling run: {state_time * 1e9:.3f} ns, {settle_cpu:.0f} CPU s, {settled['time'].size} points kept, "
+    nominal_settled = mismatch.spacings_ps(mismatch.wavefront_spacings(tap_waves(settled), PERIOD, settled["time"][0],
+                                                                       WAVEFRONTS))
+    print(f"# settling run: {state_time * 1e9:.3f} ns, {settle_cpu:.0f} CPU s ({settle_cpu / (state_time * 1e9):.1f} s a ns), "
+          f"{settled['time'].size} points kept, "
           f"vreg {np.mean(settled['v(vreg)']) * 1e3:.1f} mV, state of {len(state)} nodes", file=sys.stderr)
 
     # seeds
@@ -149,28 +150,25 @@ def main():
                                   f"{expected:.4g} was set")
         data = ngspice.read_wrdata(folder / f"seed_{seed}.dat", SAVED)
         points += data["time"].size
-        since, until = SKIP_PERIODS * PERIOD, stop - TAIL_PERIODS * PERIOD
-        spacings[seed] = mismatch.spacings_ps(tap_waves(data), PERIOD, since, until)
+        rows = mismatch.wavefront_spacings(tap_waves(data), PERIOD, SKIP_PERIODS * PERIOD, WAVEFRONTS)
+        spacings[seed] = mismatch.spacings_ps(rows)
         errors[seed] = mismatch.spacing_errors_ps(spacings[seed], PERIOD)
-
-        # first measured period against the last
-        early = mismatch.spacings_ps(tap_waves(data), PERIOD, since, since + PERIOD * 0.99)
-        late = mismatch.spacings_ps(tap_waves(data), PERIOD, until - PERIOD * 0.99, until)
-        drifts[seed] = max(abs(a - b) for a, b in zip(early, late))
+        drifts[seed] = mismatch.drift_ps(rows)
 
     # results
     nominal = spacings[0]
     restart = max(abs(a - b) for a, b in zip(nominal, nominal_settled))
     value, worst_seed, tap = mismatch.worst({seed: errors[seed] for seed in SEEDS})
-    print(f"# seed runs: {len(draws)} of {stop * 1e12:.0f} ps, measured over periods {SKIP_PERIODS} to "
-          f"{SKIP_PERIODS + MEASURE_PERIODS}, {seeds_cpu:.0f} CPU s, {points / (len(draws) * stop * 1e9):.0f} points a ns",
-          file=sys.stderr)
+    simulated = len(draws) * stop * 1e9
+    print(f"# seed runs: {len(draws)} of {stop * 1e12:.0f} ps, {WAVEFRONTS} wavefronts of each polarity from "
+          f"{SKIP_PERIODS * PERIOD * 1e12:.0f} ps, {seeds_cpu:.0f} CPU s ({seeds_cpu / simulated:.1f} s a ns), "
+          f"{points / simulated:.0f} points a ns", file=sys.stderr)
     for k, (spacing, error) in enumerate(zip(nominal, errors[0]), start=1):
         print(f"# nominal spacing from tap {k - 1} to tap {k}: {spacing:.2f} ps, error {error:+.2f} ps", file=sys.stderr)
     print(f"# nominal line: tap 8 lags tap 0 by {sum(nominal):.2f} ps, period {PERIOD * 1e12:.2f} ps", file=sys.stderr)
     print(f"# restart check: seed 0 against the settling run's last periods, largest difference {restart:.3f} ps",
           file=sys.stderr)
-    print(f"# largest drift of a spacing from the first to the last measured period: {max(drifts.values()):.3f} ps "
+    print(f"# largest drift of a spacing from the first wavefront to the last: {max(drifts.values()):.3f} ps "
           f"(seed {max(drifts, key=drifts.get)})", file=sys.stderr)
     for seed in SEEDS:
         print(f"# seed {seed:2d}: errors {' '.join(f'{error:+.2f}' for error in errors[seed])} ps", file=sys.stderr)

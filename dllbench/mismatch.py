@@ -105,8 +105,8 @@ def alter_lines(shifts):
 
 # spacings
 
-def follow(edges, period, since, until):
-    """Each wavefront launched at tap 0 between since and until, followed down the taps: the time
+def follow(edges, period, since, count):
+    """The first count wavefronts launched at tap 0 after since, followed down the taps: the time
     of every tap's crossing after the previous tap's, one row a wavefront. edges holds one array of
     crossing times (one polarity) a tap. A stage takes well under half a period, so the next
     crossing of a tap within half a period is the same wavefront, and one that lacks it fails."""
@@ -116,9 +116,9 @@ def follow(edges, period, since, until):
     taps = [measure._vector(f"tap {k} edges", times) for k, times in enumerate(edges)]
     for k, times in enumerate(taps):
         measure._increasing(f"tap {k} edges", times)
-    launched = taps[0][(taps[0] >= since) & (taps[0] <= until)]
-    if launched.size == 0:
-        raise measure.MeasureError(f"no tap 0 edge between {since:.4g} and {until:.4g} s")
+    launched = taps[0][taps[0] >= since][:count]
+    if launched.size < count:
+        raise measure.MeasureError(f"{launched.size} tap 0 edges after {since:.4g} s, {count} needed")
 
     rows = [launched]
     for k in range(1, TAPS + 1):
@@ -134,21 +134,32 @@ def follow(edges, period, since, until):
     return np.array(rows).T
 
 
-def spacings_ps(wave, period, since, until):
-    """Mean spacing of each tap from the one before it (taps 1 to 8), ps: the mean over the
-    wavefronts of each polarity, then of the two polarities. wave maps tap k to (time, vp, vn)."""
-    means = []
+def wavefront_spacings(wave, period, since, count):
+    """Spacings of taps 1 to 8 (s) for each of the first count wavefronts of each polarity after
+    since, as {edge: rows}. wave maps tap k to (time, vp, vn)."""
+    found = {}
     for edge in ("rise", "fall"):
-        found = []
+        crossings = []
         for k in range(TAPS + 1):
             if k not in wave:
                 raise measure.MeasureError(f"no waveform of tap {k}")
             time, vp, vn = wave[k]
-            found.append(measure.diff_crossings(time, vp, vn, edge))
-        means.append(np.mean(np.diff(follow(found, period, since, until), axis=1), axis=0))
-    return [float(value) * 1e12 for value in 0.5 * (means[0] + means[1])]
+            crossings.append(measure.diff_crossings(time, vp, vn, edge))
+        found[edge] = np.diff(follow(crossings, period, since, count), axis=1)
+    return found
 
 
+def spacings_ps(rows):
+    """Mean spacing of each tap from the one before it, ps: the mean over the wavefronts of each
+    polarity, then of the two polarities."""
+    return [float(value) * 1e12 for value in 0.5 * (np.mean(rows["rise"], axis=0) + np.mean(rows["fall"], axis=0))]
+
+
+def drift_ps(rows):
+    """Largest change of a spacing from the first wavefront of a polarity to its last, ps."""
+    if min(len(rows["rise"]), len(rows["fall"])) < 2:
+        raise measure.MeasureError("a drift needs two wavefronts of each polarity")
+    return float(max(np.max(np.abs(found[-1] - found[0])) for found in rows.values())) * 1e12
 def spacing_errors_ps(spacings, period):
     """Each spacing less an eighth of the period, ps."""
     spacings = measure._vector("spacings", spacings)

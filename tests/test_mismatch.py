@@ -47,7 +47,7 @@ def test_one_long_spacing_is_found_with_its_sign():
     spacings = [STEP] * 8
     spacings[2] += 3e-12
     spacings[5] -= 1e-12
-    found = mismatch.spacings_ps(wave(spacings), PERIOD, PERIOD, 5 * PERIOD)
+    found = mismatch.spacings_ps(mismatch.wavefront_spacings(wave(spacings), PERIOD, PERIOD, 3))
     errors = mismatch.spacing_errors_ps(found, PERIOD)
     assert errors == pytest.approx([0, 0, 3, 0, 0, -1, 0, 0], abs=0.01)
 
@@ -57,21 +57,22 @@ def test_spacing_is_the_mean_of_both_edges():
     fall = [STEP] * 8
     rise[0] += 2e-12
     fall[7] -= 4e-12
-    found = mismatch.spacings_ps(wave(rise, fall), PERIOD, PERIOD, 5 * PERIOD)
+    found = mismatch.spacings_ps(mismatch.wavefront_spacings(wave(rise, fall), PERIOD, PERIOD, 3))
     assert mismatch.spacing_errors_ps(found, PERIOD) == pytest.approx([1, 0, 0, 0, 0, 0, 0, -2], abs=0.01)
 
 
 def test_spacing_follows_a_wavefront_across_a_late_tap():
     # Tap 8 crosses more than a period after tap 0, so the edges must be paired down the line.
     spacings = [STEP + 4e-12] * 8
-    found = mismatch.spacings_ps(wave(spacings), PERIOD, PERIOD, 4 * PERIOD)
+    found = mismatch.spacings_ps(mismatch.wavefront_spacings(wave(spacings), PERIOD, PERIOD, 3))
     assert found == pytest.approx([STEP * 1e12 + 4] * 8, abs=0.01)
 
 
 def test_follow_pairs_each_tap_with_the_next_crossing():
     edges = [np.array([10.0, 20.0]) + 0.5 * k for k in range(9)]
-    rows = mismatch.follow(edges, 10.0, 0.0, 25.0)
+    rows = mismatch.follow(edges, 10.0, 0.0, 2)
     assert rows.shape == (2, 9)
+    assert mismatch.follow(edges, 10.0, 15.0, 1)[0, 0] == 20.0
     assert np.diff(rows, axis=1) == pytest.approx(np.full((2, 8), 0.5))
 
 
@@ -79,34 +80,43 @@ def test_follow_fails_on_a_missing_crossing():
     edges = [np.array([10.0, 20.0]) + 0.5 * k for k in range(9)]
     edges[4] = np.array([12.0])
     with pytest.raises(MeasureError):
-        mismatch.follow(edges, 10.0, 0.0, 25.0)
+        mismatch.follow(edges, 10.0, 0.0, 2)
 
 
 def test_follow_fails_on_a_stage_longer_than_half_a_period():
     edges = [np.array([10.0, 20.0]) + 0.5 * k for k in range(9)]
     edges[8] = edges[7] + 6.0
     with pytest.raises(MeasureError):
-        mismatch.follow(edges, 10.0, 0.0, 25.0)
+        mismatch.follow(edges, 10.0, 0.0, 2)
 
 
 def test_follow_fails_without_a_launch_in_the_window():
     edges = [np.array([10.0, 20.0]) + 0.5 * k for k in range(9)]
     with pytest.raises(MeasureError):
-        mismatch.follow(edges, 10.0, 30.0, 40.0)
+        mismatch.follow(edges, 10.0, 15.0, 2)
 
 
 def test_spacings_fail_on_missing_or_garbled_taps():
     taps = wave([STEP] * 8)
     del taps[3]
     with pytest.raises(MeasureError):
-        mismatch.spacings_ps(taps, PERIOD, PERIOD, 5 * PERIOD)
+        mismatch.wavefront_spacings(taps, PERIOD, PERIOD, 3)
     taps = wave([STEP] * 8)
     time, vp, vn = taps[6]
     vp = vp.copy()
     vp[100] = np.nan
     taps[6] = (time, vp, vn)
     with pytest.raises(MeasureError):
-        mismatch.spacings_ps(taps, PERIOD, PERIOD, 5 * PERIOD)
+        mismatch.wavefront_spacings(taps, PERIOD, PERIOD, 3)
+
+
+def test_drift_is_the_change_from_the_first_wavefront_to_the_last():
+    rows = {"rise": np.full((3, 8), STEP), "fall": np.full((3, 8), STEP)}
+    rows["fall"][2, 4] += 0.3e-12
+    rows["rise"][0, 1] -= 0.1e-12
+    assert mismatch.drift_ps(rows) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        mismatch.drift_ps({"rise": rows["rise"][:1], "fall": rows["fall"]})
 
 
 def test_spacing_errors_need_eight_spacings_and_a_period():
@@ -264,4 +274,4 @@ def test_seed_deck_runs_each_seed_from_the_held_state(monkeypatch):
     assert sum(line.startswith("alter @n.") for line in lines) == 2 * len(FINS)
     assert f"alter @n.xline.xf1.nc0[delvtrand] = {draws[5]['xline.xf1.nc0']:.6e}" in lines
     assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["seed_0.dat", "seed_5.dat"]
-    assert stop == pytest.approx((bench.SKIP_PERIODS + bench.MEASURE_PERIODS + bench.TAIL_PERIODS) / 4.8e9)
+    assert stop == pytest.approx((bench.SKIP_PERIODS + bench.WAVEFRONTS + bench.TAIL_PERIODS) / 4.8e9)
