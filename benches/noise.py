@@ -37,8 +37,8 @@ VBN_STEP = 1e-6
 VREG_STEP = 30e-6
 STEP_SPAN = 1.6e-9
 
-# The doubled kicks land this far into the cycle from the source edge, where stage 4's rising edge
-# sits in lock at every corner, so that they meet a sizeable sensitivity.
+# The doubled kicks land this far into the cycle from the source edge, a little before stage 4's
+# rising edge in lock. The bench says when they meet too small a sensitivity to check much.
 CHECK_PHASES = (0.55, 0.6)
 
 # stage .noise: points of the cycle, sense resistance, and the two frequencies that split
