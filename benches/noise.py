@@ -273,11 +273,11 @@ class Frequency:
         print(f"# {self.label}: stage .noise at {POINTS} points of the cycle, {ngspice.cpu_seconds() - before:.0f} CPU s",
               file=sys.stderr)
 
-    def bias_noise(self):
-        """Noise of the DAC and regulator at their operating point, seen as tap 8's delay."""
+    def bias_deck(self, option):
         corner = self.bench.corner
         text = regulator.op_deck(corner.vdd, self.coarse, regulator.OP_FINE, self.line_current, self.replica_current,
-                                 guess={node: value for node, value in self.op.items() if node != "vdd"})
+                                 guess={node: value for node, value in self.op.items() if node != "vdd"},
+                                 option=option)
         lines = []
         for line in text.splitlines():
             words = line.split()
@@ -293,7 +293,19 @@ class Frequency:
                   ".control", "set filetype=ascii", "op", "print v(vreg) v(vbn)",
                   f"noise v(jitter) vprobe dec 10 {BAND[0]:g} {BAND[1]:g} 1", "setplot noise1", "write bias.raw",
                   ".endc", ".end"]
-        ngspice.run_deck("\n".join(lines), "bias_noise", self.folder)
+        return "\n".join(lines)
+
+    def bias_noise(self):
+        """Noise of the DAC and regulator at their operating point, seen as tap 8's delay."""
+        # At ff and 4.8 GHz the plain Newton solve of this deck failed, and skipping its first
+        # iteration (noopiter) converged, so that is the second try. KLU is never tried, because it breaks .noise.
+        for option in (None, "noopiter"):
+            try:
+                ngspice.run_deck(self.bias_deck(option), "bias_noise", self.folder)
+                break
+            except SimulationError:
+                if option:
+                    raise
         vectors = noise.read_ascii_raw(self.folder / "bias.raw")
         frequencies = vectors["frequency"]
         return {f"bias {device.removeprefix('n.')}": noise.band_variance(frequencies, density, BAND)
