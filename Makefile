@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line signoff plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep signoff plots clean
 
 all: rtl kitcells
 
@@ -68,6 +68,11 @@ loop-stage8: deps all
 
 line: deps all
 	signoff sim signoff/dll.toml line --corner $(CORNER)
+
+# Strikes on every node of line, regulator and DAC at 20 phases and both clocks; the whole sweep runs far
+# past the bench's 95 minutes, so SWEEP picks a part, for example SWEEP="--families regulator --phases 4 --ghz 4.8"
+strike-sweep: deps all
+	STRIKE_SWEEP="$(SWEEP)" signoff sim signoff/dll.toml strikesweep --corner $(CORNER)
 
 signoff: deps all
 	signoff run signoff/dll.toml

@@ -1,0 +1,182 @@
+"""Single-event strikes on the analog part at fixed codes: decks, edge records and recovery."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from dllbench import measure, ngspice
+from dllbench.measure import MeasureError
+from dllbench.ngspice import SimulationError
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "strike.sp"
+TAPS = 9
+TOLERANCE_PS = 2.0
+CYCLES = 9
+
+def _stage_nodes(stage):
+    prefix = "xline." if stage == 9 else ""
+    return [(f"t{stage}p", f"{prefix}t{stage}p"), (f"t{stage}n", f"{prefix}t{stage}n"),
+            (f"tail{stage}", f"xline.xs{stage}.tail")]
+
+
+# struck nodes by family: deck label, node
+CI_NODES = {
+    "vbn": [("vbn", "vbn")],
+    "vreg": [("vreg", "vreg")],
+    "signal": [pair for stage in (1, 4, 8) for pair in (_stage_nodes(stage)[0], _stage_nodes(stage)[2])],
+}
+
+
+SWEEP_NODES = {
+    "vbn": [("vbn", "vbn")],
+    "vreg": [("vreg", "vreg")],
+    "signal": [pair for stage in range(10) for pair in _stage_nodes(stage)],
+    "regulator": [(f"ldo_{name}", f"xldo.{name}")
+                  for name in ("gate", "vrep", "vrep_zero", "dfb", "dref", "nmir", "tail", "tail_en")],
+    "dac": [("dac_vddf", "xdac.vddf"), ("iref", "iref"), ("dac_pm", "xdac.pm"), ("dac_t1", "xdac.t1")]
+    + [(f"dac_{kind}{bit}", f"xdac.{kind}{bit}") for bit in range(5) for kind in "ms"],
+}
+
+
+def stage_of(label):
+    """The line stage whose rising output times a strike on label: its own for a stage's nodes
+    (stage 8's for stage 9, whose output is no tap), else tap 0."""
+    found = re.fullmatch(r"t(\d)[pn]|tail(\d)", label)
+    return min(int(found[1] or found[2]), TAPS - 1) if found else 0
+
+
+# the pulse
+
+def amplitude(charge, rise, fall):
+    """Peak scale of ngspice's exp source whose double exponential carries charge (C)."""
+    for name, value in (("charge", charge), ("rise", rise), ("fall", fall)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasureError(f"{name} is not a finite number: {value!r}")
+    if rise <= 0 or fall <= rise:
+        raise MeasureError(f"the pulse needs 0 < rise < fall, has rise {rise} and fall {fall}")
+    return charge / (fall - rise)
+
+
+def exp_source(t, v1, v2, td1, tau1, td2, tau2):
+    """ngspice's exp source at the times t."""
+    t = np.asarray(t, dtype=float)
+    value = np.full(t.shape, float(v1))
+    rising = t >= td1
+    value[rising] += (v2 - v1) * (1 - np.exp(-(t[rising] - td1) / tau1))
+    falling = t >= td2
+    value[falling] += (v1 - v2) * (1 - np.exp(-(t[falling] - td2) / tau2))
+    return value
+
+
+# decks
+
+def start_params(op):
+    """The deck's ic_* parameters from the regulator's operating point (regulator.operating_point)."""
+    params = {}
+    for node, value in op.items():
+        if node.startswith("xldo.") and "." not in node[5:]:
+            params[f"ic_ldo_{node[5:]}"] = value
+        elif node.startswith("xdac.") and "." not in node[5:]:
+            params[f"ic_dac_{node[5:]}"] = value
+    for net in ("vreg", "vbn", "iref"):
+        if net not in op:
+            raise SimulationError(f"the operating point has no {net}")
+        params[f"ic_{net}"] = op[net]
+    known = set(re.findall(r"\b(ic_\w+)=", (DECK.parent / "loads" / "analog_fixed.sp").read_text()))
+    return {name: value for name, value in params.items() if name in known}
+
+
+TAP_VECTORS = [f"v(t{k}{side})" for k in range(TAPS) for side in "pn"]
+
+
+def deck(params, saved, stop, start=None, keep_from=0.0, state_file=None):
+    """Run deck of benches/strike.sp with params set, from the .ic file start (uic) or from the
+    deck's own starting state, writing saved to strike.dat. With state_file, every node is kept
+    from keep_from and the last point is written there as an ASCII raw file."""
+    lines = ["* strike run", *ngspice.header_lines(), f".include '{DECK}'"]
+    lines += [f".param {name}={value:.9g}" for name, value in params.items()]
+    if start is not None:
+        lines.append(f".include '{start}'")
+    lines += [".options method=trap", f".save {' '.join(saved)}" if state_file is None else ".save all",
+              ".control", f"tran 0.5p {stop:.6e} {keep_from:.6e} 1p uic",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"wrdata strike.dat {' '.join(saved)}"]
+    if state_file is not None:
+        lines += ["set filetype=ascii", f"write {state_file}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def state_ic(nodes):
+    """.ic lines holding every node voltage of a state, internal device nodes left out."""
+    kept = {node: value for node, value in sorted(nodes.items()) if "#" not in node and node != "0"}
+    if not kept:
+        raise SimulationError("the state holds no node")
+    return "\n".join(f".ic v({node})={value:.9g}" for node, value in kept.items()) + "\n"
+
+
+# edge records
+
+def tap_edges(data, since=0.0):
+    """Rising and falling crossings of every tap's differential pair after since (s)."""
+    edges = {}
+    for tap in range(TAPS):
+        p, n = data[f"v(t{tap}p)"], data[f"v(t{tap}n)"]
+        for edge in measure.EDGES[:2]:
+            times = measure.diff_crossings(data["time"], p, n, edge)
+            edges[(tap, edge)] = times[times > since]
+    return edges
+
+
+def deviations(reference, struck, period, begin, end):
+    """Per tap and edge, the struck run's edges against the reference run's same edges in
+    [begin, end]. Returns a list of (reference edge time, deviation s) where a reference edge with
+    no struck edge, or more than one, within half a period reads as inf (a lost or added edge)."""
+    if set(reference) != set(struck) or not reference:
+        raise MeasureError("the two runs hold different taps or none")
+    period = float(period)
+    if not period > 0 or not end > begin:
+        raise MeasureError(f"bad window {begin} to {end} or period {period}")
+    found = []
+    for key in sorted(reference):
+        ref = np.asarray(reference[key], dtype=float)
+        hit = np.asarray(struck[key], dtype=float)
+        ref = ref[(ref >= begin) & (ref <= end)]
+        if ref.size == 0:
+            raise MeasureError(f"tap {key[0]} has no {key[1]} edge between {begin:.4g} and {end:.4g} s")
+        for time in ref:
+            near = hit[np.abs(hit - time) < period / 2]
+            found.append((float(time), float(near[0] - time) if near.size == 1 else math.inf))
+        # A struck edge in the window that is nearest to no reference edge is an added edge.
+        every = np.asarray(reference[key], dtype=float)
+        for time in hit[(hit >= begin) & (hit <= end)]:
+            if np.min(np.abs(every - time)) >= period / 2:
+                found.append((float(time), math.inf))
+    return found
+
+
+def recovery(found, strike, period, cycles, tolerance=TOLERANCE_PS * 1e-12):
+    """Reference cycles from the strike until every deviation stays within tolerance to the end of
+    the cycles followed, and the largest finite excursion (s). A run whose last followed cycle
+    still holds an edge outside reads cycles + 1."""
+    if not found:
+        raise MeasureError("no edges to judge")
+    if not period > 0 or cycles < 1:
+        raise MeasureError(f"bad period {period} or cycles {cycles}")
+    late = [time for time, deviation in found if not abs(deviation) <= tolerance]
+    finite = [abs(deviation) for _, deviation in found if math.isfinite(deviation)]
+    excursion = max(finite) if finite else math.inf
+    if not late:
+        return 0, excursion
+    count = math.ceil((max(late) - strike) / period)
+    if count < 1:
+        count = 1
+    return (cycles + 1 if count >= cycles else count), excursion
+
+
+def worst(results):
+    """The worst of {case: (cycles, excursion)}: most cycles, then the largest excursion."""
+    if not results:
+        raise MeasureError("no strikes")
+    return max(results, key=lambda case: (results[case][0], results[case][1]))

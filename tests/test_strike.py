@@ -1,0 +1,230 @@
+import math
+import re
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from dllbench import strike
+from dllbench.measure import MeasureError
+from dllbench.ngspice import SimulationError
+
+PERIOD = 1 / 4.8e9
+CYCLES = 9
+STRIKE = 0.3e-9
+
+
+# synthetic edge records
+
+def reference_edges(taps=strike.TAPS, cycles=14):
+    """Rising edges every period and falling edges half a period later, tap k 26 ps after tap k - 1."""
+    edges = {}
+    for tap in range(taps):
+        rise = 0.05e-9 + tap * 26e-12 + PERIOD * np.arange(cycles)
+        edges[(tap, "rise")] = rise
+        edges[(tap, "fall")] = rise + PERIOD / 2
+    return edges
+
+
+def moved(edges, shift):
+    """A copy of edges with shift(tap, edge, time) added to every edge."""
+    return {key: np.array([time + shift(key[0], key[1], time) for time in times]) for key, times in edges.items()}
+
+
+def judge(struck, reference):
+    found = strike.deviations(reference, struck, PERIOD, STRIKE, STRIKE + CYCLES * PERIOD)
+    return strike.recovery(found, STRIKE, PERIOD, CYCLES)
+
+
+def test_untouched_run_recovers_at_once():
+    reference = reference_edges()
+    assert judge(moved(reference, lambda *_: 0.0), reference) == (0, 0.0)
+
+
+def test_recovers_at_cycle_three():
+    reference = reference_edges()
+
+    # tap 4 late by 10 ps for two and a half cycles, then 1 ps
+    def shift(tap, edge, time):
+        if tap != 4 or time < STRIKE:
+            return 0.0
+        return 10e-12 if time < STRIKE + 2.5 * PERIOD else 1e-12
+
+    cycles, excursion = judge(moved(reference, shift), reference)
+    assert cycles == 3
+    assert excursion == pytest.approx(10e-12)
+
+
+def test_early_edges_count_as_well_as_late_ones():
+    reference = reference_edges()
+    shift = lambda tap, edge, time: -69e-12 if tap == 8 and STRIKE < time < STRIKE + 1.6 * PERIOD else 0.0
+    cycles, excursion = judge(moved(reference, shift), reference)
+    assert cycles == 2
+    assert excursion == pytest.approx(69e-12)
+
+
+def test_never_recovers_reads_more_than_cycles():
+    reference = reference_edges()
+    shift = lambda tap, edge, time: 5e-12 if time > STRIKE else 0.0
+    cycles, excursion = judge(moved(reference, shift), reference)
+    assert cycles == CYCLES + 1
+    assert excursion == pytest.approx(5e-12)
+
+
+def test_late_excursion_after_recovery_resets_the_count():
+    reference = reference_edges()
+
+    def shift(tap, edge, time):
+        if STRIKE < time < STRIKE + PERIOD:
+            return 20e-12
+        if tap == 2 and edge == "fall" and STRIKE + 5.2 * PERIOD < time < STRIKE + 5.8 * PERIOD:
+            return 3e-12
+        return 0.0
+
+    assert judge(moved(reference, shift), reference)[0] == 6
+
+
+def test_just_within_tolerance_counts_as_recovered():
+    reference = reference_edges()
+    shift = lambda tap, edge, time: 1.9e-12 if time > STRIKE else 0.0
+    assert judge(moved(reference, shift), reference)[0] == 0
+
+
+def test_lost_edge_is_out_of_tolerance():
+    reference = reference_edges()
+    struck = dict(reference)
+    rise = reference[(5, "rise")]
+    struck[(5, "rise")] = np.delete(rise, np.flatnonzero(rise > STRIKE + 3.1 * PERIOD)[0])
+    found = strike.deviations(reference, struck, PERIOD, STRIKE, STRIKE + CYCLES * PERIOD)
+    assert sum(math.isinf(deviation) for _, deviation in found) == 1
+    assert strike.recovery(found, STRIKE, PERIOD, CYCLES)[0] == 4
+
+
+def test_added_edge_is_out_of_tolerance():
+    reference = reference_edges()
+    struck = dict(reference)
+
+    # a glitch of tap 1: an extra rise and fall a quarter period after its edges in cycle 1
+    for edge in ("rise", "fall"):
+        times = reference[(1, edge)]
+        first = times[times > STRIKE][0]
+        struck[(1, edge)] = np.sort(np.append(times, first + 0.3 * PERIOD))
+    cycles, _ = judge(struck, reference)
+    assert cycles == 1
+
+
+def test_deviations_need_the_same_taps_and_edges_in_the_window():
+    reference = reference_edges()
+    struck = dict(reference)
+    del struck[(3, "fall")]
+    with pytest.raises(MeasureError):
+        strike.deviations(reference, struck, PERIOD, STRIKE, STRIKE + CYCLES * PERIOD)
+    with pytest.raises(MeasureError):
+        strike.deviations(reference, reference, PERIOD, 10e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        strike.deviations({}, {}, PERIOD, STRIKE, STRIKE + 1e-9)
+
+
+def test_recovery_needs_edges():
+    with pytest.raises(MeasureError):
+        strike.recovery([], STRIKE, PERIOD, CYCLES)
+    with pytest.raises(MeasureError):
+        strike.recovery([(STRIKE, 0.0)], STRIKE, 0.0, CYCLES)
+
+
+# worst case
+
+def test_worst_in_both_orders():
+    first = {("vbn", -1, 0.25): (3, 69e-12), ("vreg", 1, 0.75): (1, 1.1e-12)}
+    second = dict(reversed(list(first.items())))
+    assert strike.worst(first) == strike.worst(second) == ("vbn", -1, 0.25)
+
+
+def test_worst_breaks_a_tie_on_the_excursion_in_both_orders():
+    first = {"t1p": (2, 30e-12), "tail1": (2, 45e-12)}
+    second = dict(reversed(list(first.items())))
+    assert strike.worst(first) == strike.worst(second) == "tail1"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        strike.worst({})
+
+
+# the pulse
+
+def test_pulse_carries_the_charge():
+    amplitude = strike.amplitude(5e-15, 2e-12, 20e-12)
+    time = np.linspace(0, 1e-9, 200001)
+    current = strike.exp_source(time, 0, amplitude, 0.1e-9, 2e-12, 0.1e-9, 20e-12)
+    charge = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(time))
+    assert charge == pytest.approx(5e-15, rel=1e-3)
+
+    # peak about 0.19 mA, 5 ps after the start
+    assert np.max(current) == pytest.approx(0.194e-3, rel=0.02)
+    assert time[np.argmax(current)] - 0.1e-9 == pytest.approx(5.1e-12, abs=0.2e-12)
+
+
+def test_pulse_sign_follows_the_charge():
+    assert strike.amplitude(-5e-15, 2e-12, 20e-12) == pytest.approx(-5e-15 / 18e-12)
+
+
+@pytest.mark.parametrize("rise, fall", [(20e-12, 2e-12), (0.0, 20e-12), (2e-12, 2e-12), (2e-12, math.nan)])
+def test_pulse_needs_rise_before_fall(rise, fall):
+    with pytest.raises(MeasureError):
+        strike.amplitude(5e-15, rise, fall)
+
+
+def deck_sources():
+    sources = {}
+    for line in strike.DECK.read_text().splitlines():
+        words = line.split(None, 3)
+        if words and words[0].lower().startswith("is_"):
+            sources[words[0].lower()[3:]] = (words[1], words[2], words[3])
+    return sources
+
+
+def test_every_struck_node_has_its_source_in_the_deck():
+    sources = deck_sources()
+    for table in (strike.CI_NODES, strike.SWEEP_NODES):
+        for nodes in table.values():
+            for label, node in nodes:
+                assert label in sources, label
+                plus, minus, value = sources[label]
+                assert (plus, minus) == ("0", node)
+                assert value == (f"exp(0 {{a_{label}}} {{strike_at}} {{strike_rise}} {{strike_at}} {{strike_fall}})")
+
+
+def test_deck_source_puts_the_charge_on_a_capacitor(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    _, _, value = deck_sources()["vbn"]
+    amplitude = strike.amplitude(-5e-15, 2e-12, 20e-12)
+    (tmp_path / "pulse.sp").write_text("\n".join([
+        "* pulse on a capacitor",
+        f".param strike_rise=2p strike_fall=20p strike_at=50p a_vbn={amplitude:.9g}",
+        f"is_vbn 0 vbn {value}", "c1 vbn 0 1p", ".ic v(vbn)=0",
+        ".control", "tran 0.5p 500p 0 1p uic", "meas tran vend find v(vbn) at=500p", ".endc", ".end"]))
+    done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"^vend\s*=\s*(\S+)", done.stdout, re.MULTILINE)
+    assert found, done.stdout[-500:]
+    assert float(found[1]) == pytest.approx(-5e-3, rel=0.01)
+
+
+# state and starting values
+
+def test_start_params_need_the_bias_nets():
+    op = {"vreg": 0.6, "vbn": 0.36, "iref": 0.34, "xldo.gate": 0.45, "xdac.vddf": 0.69, "xldo.xrep.tail": 0.1}
+    params = strike.start_params(op)
+    assert params["ic_ldo_gate"] == 0.45 and params["ic_dac_vddf"] == 0.69 and params["ic_vbn"] == 0.36
+    assert not any("xrep" in name for name in params)
+    with pytest.raises(SimulationError):
+        strike.start_params({"vreg": 0.6, "vbn": 0.36})
+
+
+def test_state_leaves_out_internal_nodes():
+    text = strike.state_ic({"vbn": 0.36, "xline.xs1.nin_p#dint": 0.2, "0": 0.0})
+    assert text == ".ic v(vbn)=0.36\n"
+    with pytest.raises(SimulationError):
+        strike.state_ic({})
