@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import measure, ngspice, regulator, strike  # noqa: E402
+from dllbench import ngspice, regulator, strike  # noqa: E402
 from dllbench.measure import MeasureError  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
 
@@ -30,10 +30,10 @@ SETTLE = 12e-9
 CHECK_CYCLES = 4
 SETTLED_MV = 1.0
 
-# strike timing
-LEAD = 30e-12
+# strike timing: a slot of strike.CYCLES judged cycles and one quiet cycle
+SLOT = 10
 TAIL = 5e-12
-CI_PHASES = (0.25, 0.75)
+CI_PHASES = (0.25, 0.75)  # of a period after the clock source's rising edge
 SWEEP_PHASES = 20
 SAVED = ["v(refp)", "v(refn)", *strike.TAP_VECTORS, "v(vreg)", "v(vbn)"]
 
@@ -54,7 +54,8 @@ def cycle_means(time, values, begin, period, count):
 
 
 class Clock:
-    """One clock: settled state, reference run and the strikes at it."""
+    """One clock: a run that settles, then strikes one node after another, each in its own slot of
+    SLOT cycles, judged against the settled edges repeated at the period."""
 
     def __init__(self, corner, frequency, folder):
         self.corner = corner
@@ -63,116 +64,97 @@ class Clock:
         self.coarse, self.fine = codes(corner, frequency)
         self.label = f"{frequency / 1e9:.1f}".replace(".", "g")
         self.folder = folder / self.label
-        self.params = {"coarse": self.coarse, "fine": self.fine, "per": self.period}
-        self.runs = []
 
-    def run(self, name, params, stop, start=None, keep_from=0.0, state_file=None):
-        before = ngspice.cpu_seconds()
-        text = strike.deck(self.params | params, SAVED, stop, start, keep_from, state_file)
-        ngspice.run_deck(text, name, self.folder)
-        data = ngspice.read_wrdata(self.folder / "strike.dat", SAVED)
-        (self.folder / "strike.dat").rename(self.folder / f"{name}.dat")
-        cpu = ngspice.cpu_seconds() - before
-        self.runs.append((name, stop, cpu, int(data["time"].size) / ((stop - keep_from) * 1e9)))
-        return data
-
-    def settle(self):
-        """Run from the regulator's loaded operating point to a whole number of clock periods past
-        SETTLE, check the last cycles, and write the state there as .ic."""
+    def run(self, cases):
+        """Strike every case (family, label, node, sign, phase) in turn; returns {case: (cycles,
+        excursion s, edges lost or added, strike time s)}."""
         current = LINE_CURRENT_A * self.frequency / 4.8e9
         op = regulator.operating_point(self.corner, self.coarse, current, self.folder)
-        self.start_params = strike.start_params(op)
-        cycles = math.ceil((SETTLE - CLOCK_DELAY) / self.period)
-        stop = CLOCK_DELAY + cycles * self.period
-        begin = stop - CHECK_CYCLES * self.period
-        data = self.run("settle", self.start_params | {"clock_delay": CLOCK_DELAY}, stop, keep_from=begin,
-                        state_file="state.raw")
+        settled = CLOCK_DELAY + math.ceil((SETTLE - CLOCK_DELAY) / self.period) * self.period
+        rise, fall = self.corner.params["strike_rise"], self.corner.params["strike_fall"]
 
+        # Slot k opens at a clock edge, holds one quiet cycle, and strikes phase periods into the
+        # next; its judged cycles end before the next slot's strike.
+        strikes, times = [], []
+        for index, (family, label, node, sign, phase) in enumerate(cases):
+            opening = settled + index * SLOT * self.period
+            at = opening + (1 + phase) * self.period
+            amp = strike.amplitude(sign * self.corner.params["strike_charge"], rise, fall)
+            strikes.append((opening + 0.5 * self.period, label, at, amp))
+            times.append(at)
+        stop = (times[-1] if times else settled) + strike.CYCLES * self.period + TAIL
+
+        params = {"coarse": self.coarse, "fine": self.fine, "per": self.period, "clock_delay": CLOCK_DELAY}
+        params |= strike.start_params(op)
+        before = ngspice.cpu_seconds()
+        ngspice.run_deck(strike.deck(params, SAVED, strikes, stop, rise, fall), "strike", self.folder,
+                         pauses=len(strikes))
+        data = ngspice.read_wrdata(self.folder / "strike.dat", SAVED)
+        self.cpu = ngspice.cpu_seconds() - before
+        self.stop = stop
+        self.points = int(data["time"].size)
+
+        # settled state
+        begin = settled - CHECK_CYCLES * self.period
         vreg = cycle_means(data["time"], data["v(vreg)"], begin, self.period, CHECK_CYCLES)
         vbn = cycle_means(data["time"], data["v(vbn)"], begin, self.period, CHECK_CYCLES)
         drift = max(np.ptp(vreg), np.ptp(vbn)) * 1e3
-        print(f"# {self.label}: coarse {self.coarse} fine {self.fine}, settled {stop * 1e9:.3f} ns from the "
+        edges = strike.tap_edges(data)
+        locked = strike.locked_edges(edges, self.period, begin, settled, stop)
+        tap0, tap8 = locked[(0, "rise")], locked[(8, "rise")]
+        error = (tap8[tap8 > settled][0] - tap0[tap0 > settled][0] - self.period) * 1e12
+        print(f"# {self.label}: coarse {self.coarse} fine {self.fine}, settled {settled * 1e9:.3f} ns from the "
               f"regulator's loaded operating point ({current * 1e3:.3f} mA); vreg {vreg[-1]:.4f} V, vbn "
-              f"{vbn[-1]:.4f} V, moving {drift:.3f} mV over the last {CHECK_CYCLES} cycles", file=sys.stderr)
+              f"{vbn[-1]:.4f} V, moving {drift:.3f} mV over the last {CHECK_CYCLES} cycles; tap 8 lags tap 0 by "
+              f"the period {error:+.2f} ps", file=sys.stderr)
         if drift > SETTLED_MV:
-            raise SimulationError(f"{self.label}: vreg or vbn still moves {drift:.2f} mV a cycle at {stop * 1e9:.2f} ns")
+            raise SimulationError(f"{self.label}: vreg or vbn still moves {drift:.2f} mV a cycle at {settled * 1e9:.2f} ns")
 
-        state = regulator.read_raw_end(self.folder / "state.raw", stop)
-        (self.folder / "state.raw").unlink()
-        self.state = self.folder / "state.ic"
-        self.state.write_text(strike.state_ic(state))
-        self.state_params = {name: state[node] for name, node in self.ic_nodes().items() if node in state}
+        results = {}
+        for index, case in enumerate(cases):
+            family, label, node, sign, phase = case
+            at = times[index]
+            found = strike.deviations(locked, edges, self.period, at, at + strike.CYCLES * self.period)
+            cycles, excursion = strike.recovery(found, at, self.period, strike.CYCLES)
 
-    def ic_nodes(self):
-        """The deck's ic_* parameters and their nodes, so the deck's own .ic lines agree with the state."""
-        nodes = {}
-        for name in self.start_params:
-            rest = name[3:]
-            for prefix, instance in (("ldo_", "xldo."), ("dac_", "xdac.")):
-                if rest.startswith(prefix):
-                    nodes[name] = instance + rest[len(prefix):]
-                    break
-            else:
-                nodes[name] = rest
-        return nodes
-
-    def reference(self):
-        """The unstruck run from the state, long enough for every strike's cycles."""
-        self.stop = LEAD + 2 * self.period + strike.CYCLES * self.period + TAIL
-        data = self.run("reference", self.start_params | self.state_params | {"clock_delay": 0}, self.stop,
-                        start=self.state)
-        self.edges = strike.tap_edges(data)
-        tap0 = self.edges[(0, "rise")]
-        tap8 = self.edges[(8, "rise")]
-        errors = measure.phase_errors(tap0, tap8, self.period) * 1e12
-        print(f"# {self.label}: reference run {self.stop * 1e9:.3f} ns, tap 8 against tap 0 a period earlier "
-              f"{errors.min():+.2f} to {errors.max():+.2f} ps", file=sys.stderr)
-
-    def strike_time(self, label, phase):
-        """Phase periods after the struck stage's first rising output past LEAD."""
-        stage = strike.stage_of(label)
-        rises = self.edges[(stage, "rise")]
-        rises = rises[rises > LEAD]
-        if rises.size == 0:
-            raise MeasureError(f"tap {stage} has no rising edge in the reference run")
-        return float(rises[0] + phase * self.period)
-
-    def hit(self, family, label, node, sign, phase):
-        at = self.strike_time(label, phase)
-        charge = sign * self.corner.params["strike_charge"]
-        amplitude = strike.amplitude(charge, self.corner.params["strike_rise"], self.corner.params["strike_fall"])
-        polarity = "+" if sign > 0 else "-"
-        name = f"strike_{label}_{'p' if sign > 0 else 'n'}{round(phase * 100):02d}"
-        end = at + strike.CYCLES * self.period
-        data = self.run(name, self.start_params | self.state_params | {"clock_delay": 0, "strike_at": at,
-                                                                        f"a_{label}": amplitude},
-                        end + TAIL, start=self.state)
-        found = strike.deviations(self.edges, strike.tap_edges(data), self.period, at, end)
-        cycles, excursion = strike.recovery(found, at, self.period, strike.CYCLES)
-        lost = sum(math.isinf(deviation) for _, deviation in found)
-        vreg = data["v(vreg)"][data["time"] >= at]
-        vbn = data["v(vbn)"][data["time"] >= at]
-        note = f"did not recover within {strike.CYCLES} cycles" if cycles > strike.CYCLES else f"{cycles} cycles"
-        print(f"# {self.label} {family} {node} {polarity}{abs(charge) * 1e15:g} fC at phase {phase:.2f} "
-              f"({at * 1e12:.1f} ps): {note}, largest excursion {excursion * 1e12:.2f} ps, "
-              f"{lost} edges lost or added, vreg {vreg.min():.4f} to {vreg.max():.4f} V, vbn {vbn.min():.4f} to "
-              f"{vbn.max():.4f} V", file=sys.stderr)
-        return cycles, excursion, lost, at
+            # The quiet cycle after the judged ones must hold every tap too, or this strike's own
+            # run was too short to show its recovery and the next strike starts disturbed.
+            after = at + strike.CYCLES * self.period
+            until = times[index + 1] if index + 1 < len(times) else stop - TAIL
+            quiet = strike.deviations(locked, edges, self.period, after, until) if until - after > self.period / 4 else []
+            if any(not abs(deviation) <= strike.TOLERANCE_PS * 1e-12 for _, deviation in quiet):
+                cycles = strike.CYCLES + 1
+            lost = sum(math.isinf(deviation) for _, deviation in found)
+            window = (data["time"] >= at) & (data["time"] <= after)
+            note = f"did not recover within {strike.CYCLES} cycles" if cycles > strike.CYCLES else f"{cycles} cycles"
+            print(f"# {self.label} {family} {node} {'+' if sign > 0 else '-'}"
+                  f"{self.corner.params['strike_charge'] * 1e15:g} fC at phase {phase:.2f} ({at * 1e9:.4f} ns): "
+                  f"{note}, largest excursion {excursion * 1e12:.2f} ps, {lost} edges lost or added, vreg "
+                  f"{data['v(vreg)'][window].min():.4f} to {data['v(vreg)'][window].max():.4f} V, vbn "
+                  f"{data['v(vbn)'][window].min():.4f} to {data['v(vbn)'][window].max():.4f} V", file=sys.stderr)
+            results[case] = (cycles, excursion, lost, at)
+        return results
 
 
-def select(table, families):
-    if not families:
-        return table
+def select(table, families, labels):
     unknown = set(families) - set(table)
     if unknown:
         raise SimulationError(f"no node family {', '.join(sorted(unknown))}; there are {', '.join(table)}")
-    return {family: table[family] for family in families}
+    chosen = {family: nodes for family, nodes in table.items() if not families or family in families}
+    if labels:
+        missing = set(labels) - {label for nodes in chosen.values() for label, _ in nodes}
+        if missing:
+            raise SimulationError(f"no struck node {', '.join(sorted(missing))} in the families chosen")
+        chosen = {family: [pair for pair in nodes if pair[0] in labels] for family, nodes in chosen.items()}
+        chosen = {family: nodes for family, nodes in chosen.items() if nodes}
+    return chosen
 
 
 def arguments():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", action="store_true", help="every node of line, regulator and DAC")
     parser.add_argument("--families", default="", help="comma-separated node families to strike")
+    parser.add_argument("--nodes", default="", help="comma-separated node labels of the deck (ldo_gate, t4p)")
     parser.add_argument("--phases", type=int, default=0, help="phases of the cycle, evenly spaced")
     parser.add_argument("--ghz", default="", help="comma-separated clocks in GHz")
     # STRIKE_SWEEP passes a part of the sweep through signoff sim, for example "--families regulator --phases 4".
@@ -189,7 +171,8 @@ def main():
     folder = corner.folder / ("strikesweep" if options.sweep else "strike")
 
     table = select(strike.SWEEP_NODES if options.sweep else strike.CI_NODES,
-                   [word for word in options.families.split(",") if word])
+                   [word for word in options.families.split(",") if word],
+                   [word for word in options.nodes.split(",") if word])
     count = options.phases or (SWEEP_PHASES if options.sweep else 0)
     phases = tuple(index / count for index in range(count)) if count else CI_PHASES
     clocks = (3.2e9, 4.8e9) if options.sweep else (4.8e9,)
@@ -201,22 +184,19 @@ def main():
           f"{corner.params['strike_rise'] * 1e12:g} ps, fall {corner.params['strike_fall'] * 1e12:g} ps, "
           f"phases {', '.join(f'{phase:.2f}' for phase in phases)}, {strike.CYCLES} cycles followed", file=sys.stderr)
 
+    cases = [(family, label, node, sign, phase) for family, nodes in table.items() for label, node in nodes
+             for sign in (1, -1) for phase in phases]
     results, rows = {}, []
     for frequency in clocks:
         clock = Clock(corner, frequency, folder)
-        clock.settle()
-        clock.reference()
-        for family, nodes in table.items():
-            for label, node in nodes:
-                for sign in (1, -1):
-                    for phase in phases:
-                        cycles, excursion, lost, at = clock.hit(family, label, node, sign, phase)
-                        results[(frequency, family, node, sign, phase)] = (cycles, excursion)
-                        rows.append([f"{frequency / 1e9:.1f}", family, node, "+" if sign > 0 else "-",
-                                     f"{phase:.2f}", f"{at * 1e12:.1f}", cycles, f"{excursion * 1e12:.3f}", lost])
-        for name, simulated, cpu, density in clock.runs:
-            print(f"# {clock.label} {name}: {simulated * 1e9:.3f} ns, {cpu:.0f} CPU s, {density:.0f} points a ns, "
-                  f"{cpu / (simulated * 1e9):.1f} CPU s a ns", file=sys.stderr)
+        for case, (cycles, excursion, lost, at) in clock.run(cases).items():
+            family, label, node, sign, phase = case
+            results[(frequency, family, node, sign, phase)] = (cycles, excursion)
+            rows.append([f"{frequency / 1e9:.1f}", family, node, "+" if sign > 0 else "-", f"{phase:.2f}",
+                         f"{at * 1e12:.1f}", cycles, f"{excursion * 1e12:.3f}", lost])
+        print(f"# {clock.label} run: {clock.stop * 1e9:.3f} ns, {clock.cpu:.0f} CPU s, "
+              f"{clock.points / (clock.stop * 1e9):.0f} points a ns, {clock.cpu / (clock.stop * 1e9):.1f} CPU s a ns",
+              file=sys.stderr)
 
     if options.sweep:
         with open(folder / "sweep.csv", "w", newline="") as handle:

@@ -24,10 +24,9 @@ xckn2 0 vdd ckn_mid ckn INVx4_ASAP7_75t_L
 Cw_ckp_mid ckp_mid 0 {cwire}
 Cw_ckn_mid ckn_mid 0 {cwire}
 
-* Strike sources, one a node, each idle at zero amplitude. With both delays equal the exp source
-* gives amp*(exp(-t/fall) - exp(-t/rise)) after strike_at, whose charge is amp*(fall - rise), so
-* the bench sets amp to the signed charge over (strike_fall - strike_rise). A positive amp
-* drives charge into the node.
+* Strike sources, one a node, idle at zero amplitude. The bench arms one at a time with alter.
+* With both delays equal the exp source gives amp*(exp(-t/fall) - exp(-t/rise)) after its delay,
+* whose charge is amp*(fall - rise). A positive amp drives charge into the node.
 .param a_vbn=0 a_vreg=0 a_iref=0
 .param a_t0p=0 a_t0n=0 a_tail0=0 a_t1p=0 a_t1n=0 a_tail1=0 a_t2p=0 a_t2n=0 a_tail2=0
 .param a_t3p=0 a_t3n=0 a_tail3=0 a_t4p=0 a_t4n=0 a_tail4=0 a_t5p=0 a_t5n=0 a_tail5=0

@@ -40,13 +40,6 @@ SWEEP_NODES = {
 }
 
 
-def stage_of(label):
-    """The line stage whose rising output times a strike on label: its own for a stage's nodes
-    (stage 8's for stage 9, whose output is no tap), else tap 0."""
-    found = re.fullmatch(r"t(\d)[pn]|tail(\d)", label)
-    return min(int(found[1] or found[2]), TAPS - 1) if found else 0
-
-
 # the pulse
 
 def amplitude(charge, rise, fall):
@@ -91,29 +84,51 @@ def start_params(op):
 TAP_VECTORS = [f"v(t{k}{side})" for k in range(TAPS) for side in "pn"]
 
 
-def deck(params, saved, stop, start=None, keep_from=0.0, state_file=None):
-    """Run deck of benches/strike.sp with params set, from the .ic file start (uic) or from the
-    deck's own starting state, writing saved to strike.dat. With state_file, every node is kept
-    from keep_from and the last point is written there as an ASCII raw file."""
+def control(strikes, stop, rise, fall):
+    """Control lines of one run that pauses before every strike, (pause, label, time, amplitude)
+    in time order, arms that strike's source and idles the one before."""
+    lines = []
+    previous = None
+    for index, (pause, label, at, amp) in enumerate(strikes):
+        if not pause < at or (previous and not previous[1] < pause):
+            raise SimulationError(f"strike {index} on {label}: pause {pause:.4g} s out of order")
+        lines.append(f"stop when time > {pause:.6e}")
+        lines.append(f"tran 0.5p {stop:.6e} 0 1p uic" if index == 0 else "resume")
+        lines.append("delete all")
+        if previous:
+            lines.append(f"alter @is_{previous[0]}[exp] = [ 0 0 {previous[1]:.6e} {rise:.4e} {previous[1]:.6e} {fall:.4e} ]")
+        lines.append(f"alter @is_{label}[exp] = [ 0 {amp:.6e} {at:.6e} {rise:.4e} {at:.6e} {fall:.4e} ]")
+        previous = (label, at)
+    lines.append("resume" if strikes else f"tran 0.5p {stop:.6e} 0 1p uic")
+    return lines
+
+
+def deck(params, saved, strikes, stop, rise, fall):
+    """Run deck of benches/strike.sp with params set, from the deck's own starting state, striking
+    as control() does and writing saved to strike.dat."""
     lines = ["* strike run", *ngspice.header_lines(), f".include '{DECK}'"]
     lines += [f".param {name}={value:.9g}" for name, value in params.items()]
-    if start is not None:
-        lines.append(f".include '{start}'")
-    lines += [".options method=trap", f".save {' '.join(saved)}" if state_file is None else ".save all",
-              ".control", f"tran 0.5p {stop:.6e} {keep_from:.6e} 1p uic",
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"wrdata strike.dat {' '.join(saved)}"]
-    if state_file is not None:
-        lines += ["set filetype=ascii", f"write {state_file}"]
-    lines += [".endc", ".end"]
+    lines += [".options method=trap", f".save {' '.join(saved)}", ".control", *control(strikes, stop, rise, fall),
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"wrdata strike.dat {' '.join(saved)}",
+              ".endc", ".end"]
     return "\n".join(lines)
 
 
-def state_ic(nodes):
-    """.ic lines holding every node voltage of a state, internal device nodes left out."""
-    kept = {node: value for node, value in sorted(nodes.items()) if "#" not in node and node != "0"}
-    if not kept:
-        raise SimulationError("the state holds no node")
-    return "\n".join(f".ic v({node})={value:.9g}" for node, value in kept.items()) + "\n"
+def locked_edges(edges, period, begin, end, stop):
+    """Every tap's edges in the settled state, from its edges in [begin, end] repeated at the
+    period up to stop."""
+    locked = {}
+    for key, times in edges.items():
+        times = np.asarray(times, dtype=float)
+        settled = times[(times >= begin) & (times <= end)]
+        if settled.size < 2:
+            raise MeasureError(f"tap {key[0]} has {settled.size} {key[1]} edges in the settled cycles")
+        spacing = np.diff(settled)
+        if np.max(np.abs(spacing - period)) > 0.1 * period:
+            raise MeasureError(f"tap {key[0]} {key[1]} edges are not a period apart in the settled cycles")
+        first = float(np.mean(settled - period * np.arange(settled.size)))
+        locked[key] = first + period * np.arange(math.ceil((stop - first) / period) + 1)
+    return locked
 
 
 # edge records

@@ -196,23 +196,32 @@ def test_every_struck_node_has_its_source_in_the_deck():
                 assert value == (f"exp(0 {{a_{label}}} {{strike_at}} {{strike_rise}} {{strike_at}} {{strike_fall}})")
 
 
-def test_deck_source_puts_the_charge_on_a_capacitor(tmp_path):
+def test_deck_sources_put_the_charge_on_capacitors_when_armed_in_turn(tmp_path):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
-    _, _, value = deck_sources()["vbn"]
-    amplitude = strike.amplitude(-5e-15, 2e-12, 20e-12)
-    (tmp_path / "pulse.sp").write_text("\n".join([
-        "* pulse on a capacitor",
-        f".param strike_rise=2p strike_fall=20p strike_at=50p a_vbn={amplitude:.9g}",
-        f"is_vbn 0 vbn {value}", "c1 vbn 0 1p", ".ic v(vbn)=0",
-        ".control", "tran 0.5p 500p 0 1p uic", "meas tran vend find v(vbn) at=500p", ".endc", ".end"]))
+    sources = deck_sources()
+    charge = 5e-15
+    strikes = [(40e-12, "vbn", 50e-12, strike.amplitude(-charge, 2e-12, 20e-12)),
+               (400e-12, "vreg", 450e-12, strike.amplitude(charge, 2e-12, 20e-12))]
+    lines = ["* pulses on capacitors", ".param strike_rise=2p strike_fall=20p strike_at=0 a_vbn=0 a_vreg=0"]
+    for label in ("vbn", "vreg"):
+        plus, minus, value = sources[label]
+        lines += [f"is_{label} {plus} {minus} {value}", f"c_{label} {minus} 0 1p"]
+    lines += [".ic v(vbn)=0 v(vreg)=0", ".control", *strike.control(strikes, 900e-12, 2e-12, 20e-12),
+              "meas tran vbn_end find v(vbn) at=900p", "meas tran vreg_mid find v(vreg) at=400p",
+              "meas tran vreg_end find v(vreg) at=900p", ".endc", ".end"]
+    (tmp_path / "pulse.sp").write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = re.search(r"^vend\s*=\s*(\S+)", done.stdout, re.MULTILINE)
-    assert found, done.stdout[-500:]
-    assert float(found[1]) == pytest.approx(-5e-3, rel=0.01)
+    found = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.MULTILINE))
+    assert {"vbn_end", "vreg_mid", "vreg_end"} <= set(found), done.stdout[-500:]
+
+    # 5 fC on 1 pF is 5 mV, and vbn's source is idle by the time vreg's strikes
+    assert float(found["vbn_end"]) == pytest.approx(-5e-3, rel=0.01)
+    assert abs(float(found["vreg_mid"])) < 1e-5
+    assert float(found["vreg_end"]) == pytest.approx(5e-3, rel=0.01)
 
 
-# state and starting values
+# run deck and locked phase
 
 def test_start_params_need_the_bias_nets():
     op = {"vreg": 0.6, "vbn": 0.36, "iref": 0.34, "xldo.gate": 0.45, "xdac.vddf": 0.69, "xldo.xrep.tail": 0.1}
@@ -223,8 +232,24 @@ def test_start_params_need_the_bias_nets():
         strike.start_params({"vreg": 0.6, "vbn": 0.36})
 
 
-def test_state_leaves_out_internal_nodes():
-    text = strike.state_ic({"vbn": 0.36, "xline.xs1.nin_p#dint": 0.2, "0": 0.0})
-    assert text == ".ic v(vbn)=0.36\n"
+def test_control_arms_each_strike_and_idles_the_one_before():
+    lines = strike.control([(1e-9, "vbn", 1.2e-9, -2.7e-4), (3e-9, "t4p", 3.1e-9, 2.7e-4)], 5e-9, 2e-12, 20e-12)
+    assert lines[:3] == ["stop when time > 1.000000e-09", "tran 0.5p 5.000000e-09 0 1p uic", "delete all"]
+    assert lines[3] == "alter @is_vbn[exp] = [ 0 -2.700000e-04 1.200000e-09 2.0000e-12 1.200000e-09 2.0000e-11 ]"
+    assert "alter @is_vbn[exp] = [ 0 0 1.200000e-09 2.0000e-12 1.200000e-09 2.0000e-11 ]" in lines[4:]
+    assert lines[-1] == "resume" and lines.count("resume") == 2
     with pytest.raises(SimulationError):
-        strike.state_ic({})
+        strike.control([(1e-9, "vbn", 0.9e-9, 1e-4)], 5e-9, 2e-12, 20e-12)
+
+
+def test_locked_edges_repeat_the_settled_cycles():
+    reference = reference_edges(cycles=6)
+    locked = strike.locked_edges(reference, PERIOD, 0, 1.3e-9, 3e-9)
+    assert np.allclose(locked[(4, "fall")][:6], reference[(4, "fall")])
+    assert locked[(4, "fall")][-1] >= 3e-9 - PERIOD
+    with pytest.raises(MeasureError):
+        strike.locked_edges(reference, PERIOD, 2e-9, 3e-9, 4e-9)
+    garbled = dict(reference)
+    garbled[(2, "rise")] = reference[(2, "rise")] * 1.5
+    with pytest.raises(MeasureError):
+        strike.locked_edges(garbled, PERIOD, 0, 1.3e-9, 3e-9)
