@@ -13,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import ngspice, regulator, strike  # noqa: E402
+from dllbench import measure, ngspice, regulator, strike  # noqa: E402
 from dllbench.measure import MeasureError  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
 
@@ -89,6 +89,7 @@ class Clock:
         before = ngspice.cpu_seconds()
         ngspice.run_deck(strike.deck(params, SAVED, strikes, stop, rise, fall), "strike", self.folder,
                          pauses=len(strikes))
+        strike.drop_repeats(self.folder / "strike.dat")
         data = ngspice.read_wrdata(self.folder / "strike.dat", SAVED)
         self.cpu = ngspice.cpu_seconds() - before
         self.stop = stop
@@ -101,8 +102,7 @@ class Clock:
         drift = max(np.ptp(vreg), np.ptp(vbn)) * 1e3
         edges = strike.tap_edges(data)
         locked = strike.locked_edges(edges, self.period, begin, settled, stop)
-        tap0, tap8 = locked[(0, "rise")], locked[(8, "rise")]
-        error = (tap8[tap8 > settled][0] - tap0[tap0 > settled][0] - self.period) * 1e12
+        error = float(np.mean(measure.phase_errors(locked[(0, "rise")], locked[(8, "rise")], self.period))) * 1e12
         print(f"# {self.label}: coarse {self.coarse} fine {self.fine}, settled {settled * 1e9:.3f} ns from the "
               f"regulator's loaded operating point ({current * 1e3:.3f} mA); vreg {vreg[-1]:.4f} V, vbn "
               f"{vbn[-1]:.4f} V, moving {drift:.3f} mV over the last {CHECK_CYCLES} cycles; tap 8 lags tap 0 by "
@@ -117,11 +117,11 @@ class Clock:
             found = strike.deviations(locked, edges, self.period, at, at + strike.CYCLES * self.period)
             cycles, excursion = strike.recovery(found, at, self.period, strike.CYCLES)
 
-            # The quiet cycle after the judged ones must hold every tap too, or this strike's own
-            # run was too short to show its recovery and the next strike starts disturbed.
+            # The cycle before the next strike must hold every tap too, or this strike's own
+            # cycles were too few to show its recovery and the next strike starts disturbed.
             after = at + strike.CYCLES * self.period
-            until = times[index + 1] if index + 1 < len(times) else stop - TAIL
-            quiet = strike.deviations(locked, edges, self.period, after, until) if until - after > self.period / 4 else []
+            until = times[index + 1] if index + 1 < len(times) else after
+            quiet = strike.deviations(locked, edges, self.period, until - self.period, until)
             if any(not abs(deviation) <= strike.TOLERANCE_PS * 1e-12 for _, deviation in quiet):
                 cycles = strike.CYCLES + 1
             lost = sum(math.isinf(deviation) for _, deviation in found)

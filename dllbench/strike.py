@@ -114,6 +114,27 @@ def deck(params, saved, strikes, stop, rise, fall):
     return "\n".join(lines)
 
 
+def drop_repeats(path):
+    """Rewrite a wrdata file without the rows that repeat the time before them, which ngspice
+    writes where a run pauses and resumes. A time that goes back fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no wrdata file at {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    kept, last = lines[:1], -math.inf
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            time = float(line.split()[0])
+        except (IndexError, ValueError):
+            raise SimulationError(f"{path}:{number}: not a row of numbers") from None
+        if time < last:
+            raise SimulationError(f"{path}:{number}: time goes back")
+        if time > last:
+            kept.append(line)
+            last = time
+    path.write_text("\n".join(kept) + "\n")
+
+
 def locked_edges(edges, period, begin, end, stop):
     """Every tap's edges in the settled state, from its edges in [begin, end] repeated at the
     period up to stop."""
