@@ -77,3 +77,9 @@ plots:
 
 clean:
 	rm -rf $(BUILD)
+
+# Supply jitter with the ripple on one supply group at a time; like the other sim targets it ends in
+# make's error when a row misses at that corner
+.PHONY: supply-sources
+supply-sources: deps all
+	signoff sim signoff/dll.toml supplysources --corner $(CORNER)
