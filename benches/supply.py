@@ -33,7 +33,7 @@ LINE_CURRENT_AT_HZ = 4.8e9
 
 # schedule, seconds
 SEARCH_SETTLE = 3.0e-9
-SETTLE = 3.0e-9
+SETTLE = 3.5e-9
 SWITCH_SETTLE = 0.3e-9
 READ = 0.8e-9
 CLEAN = 2.0e-9
@@ -63,15 +63,16 @@ def start_params(nodes):
     return params
 
 
-def deck(title, coarse, fine, period, start, ripple_start, stop, groups, control):
+def deck(title, coarse, fine, period, start, ripple_start, stop, groups, control, saved=SAVED):
     params = {"coarse": coarse, "fine": fine, "per": period, "ripple_start": ripple_start, "stop_time": stop}
     params |= {name: int(group in groups) for group, name in SOURCES.items()}
     lines = [f"* {title}", *ngspice.header_lines(), f".include '{DECK}'",
              ".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()),
              ".param " + " ".join(f"{name}={value:.6g}" for name, value in start_params(start).items()),
+             *[f".save {vector}" for vector in saved if vector not in SAVED],
              ".control", "set num_threads=1", *control,
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-             f"wrdata supply.dat {' '.join(SAVED)}", ".endc", ".end"]
+             f"wrdata supply.dat {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -79,8 +80,8 @@ def bits(code, count=6):
     return [(code >> bit) & 1 for bit in range(count)]
 
 
-def read_run(folder, name):
-    data = ngspice.read_wrdata(folder / "supply.dat", SAVED)
+def read_run(folder, name, saved=SAVED):
+    data = ngspice.read_wrdata(folder / "supply.dat", saved)
     (folder / "supply.dat").rename(folder / f"{name}.dat")
     return data
 
@@ -108,13 +109,15 @@ class Bench:
         self.corner = ngspice.corner()
         self.folder = self.corner.folder / "supply"
         self.starts = {}
+        self.guess = None
         self.runs = []
 
-    def start(self, label, frequency, coarse):
-        key = (label, coarse)
+    def start(self, label, coarse, current):
+        key = (label, coarse, current)
         if key not in self.starts:
-            current = LINE_CURRENT_A * frequency / LINE_CURRENT_AT_HZ
-            self.starts[key] = regulator.operating_point(self.corner, coarse, current, self.folder / label)
+            self.starts[key] = regulator.operating_point(self.corner, coarse, current, self.folder / label,
+                                                         name=f"regulator_op_{len(self.starts)}", guess=self.guess)
+            self.guess = self.starts[key]
         return self.starts[key]
 
     def note(self, name, data, before):
@@ -142,11 +145,21 @@ class Bench:
         before = ngspice.cpu_seconds()
         name = f"search_{label}"
         folder = self.folder / label
+        currents = regulator.line_current_vectors(ngspice.netlist_text())
+        saved = SAVED + currents
+        guess = LINE_CURRENT_A * frequency / LINE_CURRENT_AT_HZ
         text = deck(f"supply bench code search at {frequency / 1e9:g} GHz, coarse {coarse}", coarse, first, period,
-                    self.start(label, frequency, coarse), 1.0, stop, (), control)
+                    self.start(label, coarse, guess), 1.0, stop, (), control, saved)
         ngspice.run_deck(text, name, folder, pauses=len(switches))
-        data = read_run(folder, name)
+        data = read_run(folder, name, saved)
         self.note(name, data, before)
+
+        # The drain currents read negative, out of the pass devices into vreg.
+        t = data["time"]
+        late = (t >= SEARCH_SETTLE) & (t < SEARCH_SETTLE + READ)
+        current = float(-np.mean(sum(data[vector] for vector in currents)[late]))
+        print(f"# {label} line current {current * 1e3:.3f} mA at fine {first} (operating point taken at "
+              f"{guess * 1e3:.3f} mA)", file=sys.stderr)
 
         ends = switches + [stop - period]
         errors = [phase_error_ps(data, period, end - READ, end) for end in ends]
@@ -158,9 +171,9 @@ class Bench:
               + f"; {slope:.3f} ps a code, fine {fine} nearest lock", file=sys.stderr)
         if not min(codes) - SEARCH_STEP <= fine <= max(codes) + SEARCH_STEP:
             raise SimulationError(f"{label}: lock lies at fine {fine}, far outside the codes searched ({codes})")
-        return coarse, fine
+        return coarse, fine, current
 
-    def jitter(self, label, frequency, coarse, fine, groups):
+    def jitter(self, label, frequency, coarse, fine, current, groups):
         """Settle at the codes, read the clean part, then one ripple period with the ripple on groups."""
         period = 1.0 / frequency
         ripple_period = 1.0 / self.corner.params["ripple_freq"]
@@ -170,7 +183,7 @@ class Bench:
         name = f"ripple_{label}_{tag}"
         before = ngspice.cpu_seconds()
         text = deck(f"supply bench at {frequency / 1e9:g} GHz, coarse {coarse} fine {fine}, ripple on {tag}", coarse, fine,
-                    period, self.start(label, frequency, coarse), ripple_start, stop, groups,
+                    period, self.start(label, coarse, current), ripple_start, stop, groups,
                     [f"tran 0.5p {stop:.6g} 0 1p uic"])
         folder = self.folder / label
         ngspice.run_deck(text, name, folder)
@@ -205,12 +218,12 @@ def main(by_source=False):
           file=sys.stderr)
     found = {}
     for label, frequency in CLOCKS:
-        coarse, fine = bench.search(label, frequency)
+        coarse, fine, current = bench.search(label, frequency)
         if by_source:
             for group in SOURCES:
-                found[(label, group)] = bench.jitter(label, frequency, coarse, fine, (group,))
+                found[(label, group)] = bench.jitter(label, frequency, coarse, fine, current, (group,))
         else:
-            found[label] = bench.jitter(label, frequency, coarse, fine, tuple(SOURCES))
+            found[label] = bench.jitter(label, frequency, coarse, fine, current, tuple(SOURCES))
         found[label, "codes"] = (coarse, fine)
 
     for label, _ in CLOCKS:
