@@ -63,8 +63,8 @@ def start_params(nodes):
     return params
 
 
-def deck(title, coarse, fine, period, start, ripple_start, stop, groups, control, saved=SAVED):
-    params = {"coarse": coarse, "fine": fine, "per": period, "ripple_start": ripple_start, "stop_time": stop}
+def deck(title, coarse, fine, period, start, ripple_start, groups, control, saved=SAVED):
+    params = {"coarse": coarse, "fine": fine, "per": period, "ripple_start": ripple_start}
     params |= {name: int(group in groups) for group, name in SOURCES.items()}
     lines = [f"* {title}", *ngspice.header_lines(), f".include '{DECK}'",
              ".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()),
@@ -149,7 +149,7 @@ class Bench:
         saved = SAVED + currents
         guess = LINE_CURRENT_A * frequency / LINE_CURRENT_AT_HZ
         text = deck(f"supply bench code search at {frequency / 1e9:g} GHz, coarse {coarse}", coarse, first, period,
-                    self.start(label, coarse, guess), 1.0, stop, (), control, saved)
+                    self.start(label, coarse, guess), 1.0, (), control, saved)
         ngspice.run_deck(text, name, folder, pauses=len(switches))
         data = read_run(folder, name, saved)
         self.note(name, data, before)
@@ -183,7 +183,7 @@ class Bench:
         name = f"ripple_{label}_{tag}"
         before = ngspice.cpu_seconds()
         text = deck(f"supply bench at {frequency / 1e9:g} GHz, coarse {coarse} fine {fine}, ripple on {tag}", coarse, fine,
-                    period, self.start(label, coarse, current), ripple_start, stop, groups,
+                    period, self.start(label, coarse, current), ripple_start, groups,
                     [f"tran 0.5p {stop:.6g} 0 1p uic"])
         folder = self.folder / label
         ngspice.run_deck(text, name, folder)
