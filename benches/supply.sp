@@ -2,7 +2,7 @@
 .include loads/analog_fixed.sp
 
 .param per=208.333p edge=15p
-.param ripple_start=1 stop_time=1n
+.param ripple_start=1
 .param ripple_ck=1 ripple_line=1 ripple_dac=1 ripple_dig=1
 
 * Rail models
