@@ -18,7 +18,7 @@ At tt (in the bench's first run, which settled 3 ns rather than 3.5 ns and gave 
 
 At ff vbn carries 1.03 mV pp at 3.2 GHz and 0.95 mV pp at 4.8 GHz, and the line's part (10.7 and 4.2 ps pp) is in antiphase with vbn within 2 degrees, while vreg moves only 2.0 and 0.34 mV pp. So ff confirms vbn as the main path. At ss the regulator rejects less (vreg 4.9 mV pp for 20.5 mV on the rail). There vbn (0.58 mV pp) and vreg act in the same direction, so the line moves 3.8 ps pp. At 4.8 GHz at ss the two nearly cancel and the line moves only 0.25 ps pp. The 3.2 GHz codes sit low in the coarse range (bands 2 and 3), where the delay per unit of tail current is largest, which is why 3.2 GHz is the worse clock at every corner.
 
-The run by source (`make supply-sources`) splits the jitter between the clock input, the line with its regulator, the DAC and the rest, and is the check of this reading.
+The run by source (`make supply-sources`) splits the jitter between the clock input, the line with its regulator, the DAC and the rest. It was run at tt only in part, at 3.2 GHz: the clock input alone gave 0.74 ps pp and the line with its regulator alone 0.71 ps pp, against 7.35 ps with every pin rippled. The DAC and the rest were stopped for time, so the DAC's share is inferred from vbn and not yet measured.
 
 ## Fix
 Not made here, because the bench does not change the circuits. Two ways are open to the designer. The DAC's reference and branches could get a filter corner near 2 MHz or a supply from a regulated node, so that vbn carries under 0.1 mV at 100 MHz. Alternatively the regulator's rejection at 100 MHz could be raised at ss. Either must keep the DAC's code settling and vbn's strike recovery within their rows.
