@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep signoff wireload plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep ldo-start ldo-gap signoff wireload plots clean
 
 all: rtl kitcells
 
@@ -73,6 +73,14 @@ line: deps all
 # past the bench's 95 minutes, so SWEEP picks a part, for example SWEEP="--families regulator --phases 4 --ghz 4.8"
 strike-sweep: deps all
 	STRIKE_SWEEP="$(SWEEP)" signoff sim signoff/dll.toml strikesweep --corner $(CORNER)
+
+# The regulator and line from 0 V (every corner), and through a 300 ns clock gap (ff); block decks
+# that hold no row, each about an hour of CPU
+ldo-start: deps all
+	signoff sim signoff/dll.toml ldostart --corner $(CORNER)
+
+ldo-gap: deps all
+	signoff sim signoff/dll.toml ldogap --corner ff
 
 signoff: deps all
 	signoff run signoff/dll.toml

@@ -1,10 +1,10 @@
-* dll_ldo through a 300 ns clock gap: started from 0 V as in the start-up bench, the clock held from 160 ns, then restarted
+* dll_ldo through a 300 ns clock gap: started from 0 V on a 20 ns ramp, the clock held 45 ns after the enables, then restarted
 .options method=trap
 .include ../loads/analog_fixed.sp
 
-.param per=208.333p edge=15p ramp=100n
-.param coarse=8 fine=31 en_at=110n
-.param stop_at={ramp + 0.1n + 288.75*per} gap=300n
+.param per=208.333p edge=15p ramp=20n
+.param coarse=8 fine=31 en_at=25n
+.param stop_at={ramp + 0.1n + 240.75*per} gap=300n
 
 * one rail for every block and the clock drivers, from 0 V
 vrail vdd 0 pwl(0 0 {ramp} {vdd})
@@ -49,17 +49,17 @@ alterparam coarse=$coarse
 alterparam fine=$fine
 reset
 
-tran 1p 500n 0 1p
-let stop_at = 100e-9 + 0.1e-9 + 288.75 * 208.333e-12
+tran 1p 410n 0 1p
+let stop_at = 20e-9 + 0.1e-9 + 240.75 * 208.333e-12
 let restart = stop_at + 300e-9
-meas tran vreg_locked avg v(vreg) from=145n to=160n
+meas tran vreg_locked avg v(vreg) from=60n to=70n
 meas tran vreg_gap_max max v(vreg) from=$&stop_at to=$&restart
 meas tran vreg_gap_min min v(vreg) from=$&stop_at to=$&restart
-meas tran vreg_end avg v(vreg) from=490n to=500n
-meas tran delay_before when v(t8p)=v(t8n) rise=1 from=155n
-meas tran ref_before when v(t0p)=v(t0n) rise=1 from=154.9n
-meas tran delay_after when v(t8p)=v(t8n) rise=1 from=495n
-meas tran ref_after when v(t0p)=v(t0n) rise=1 from=494.9n
+meas tran vreg_end avg v(vreg) from=400n to=410n
+meas tran delay_before when v(t8p)=v(t8n) rise=1 from=65n
+meas tran ref_before when v(t0p)=v(t0n) rise=1 from=64.9n
+meas tran delay_after when v(t8p)=v(t8n) rise=1 from=405n
+meas tran ref_after when v(t0p)=v(t0n) rise=1 from=404.9n
 let after = time gt restart
 let outside = (abs(v(vreg) - vreg_locked) gt 3m) * after
 let last = vecmax(outside * vector(length(time)))
