@@ -251,12 +251,12 @@ The first cut of every block and the loop bench were read as at a design review,
      - Tap 0 comes from full-swing drivers, so stage 1 takes 21.0 ps against 28.3 to 29.8 ps for stages 2 to 5 (ss, code 8, fine 50, 4.8 GHz), a spacing error of 6.6 ps before any mismatch.
      - serious
      - Stage 0, a line stage on vreg with its fine bank, between the clock input and stage 1; tap 0 is its output and carries a spine buffer input for its missing lane. With it came dll_refbuf (A2), the FLD's move to tap 0 (C3) and a pass device of 1600 fins for ten stages on vreg. Line bench in CI (coarse 8, fine 32, 4.8 GHz): stage 1 25.74 ps among 25.50 to 28.19 ps at tt, 25.63 ps among 25.61 to 26.99 ps at ss.
-     - line bench prints stage0_ps to stage8_ps; pending: dll:spec:phase_spacing (mismatch bench) (doc/notes/line-stage0-refbuf.md)
+     - line bench prints stage0_ps to stage8_ps; mismatch bench's nominal run (seed 0) prints the eight tap spacings, in a design run at tt 25.64 ps from tap 0 to 1 and 25.14 ps from tap 7 to 8 among 25.08 to 27.45 ps (doc/notes/line-stage0-refbuf.md)
    * - V2
      - The tail-off dummy on tap 8 has a floating source that bootstraps its input, so stage 8 takes 26.22 ps against 28.49 ps with a live next stage.
      - serious
      - Stage 9, a live line stage with its fine bank and a tap's load on its outputs, sits inside dll_line. The dummy is gone from dll_analog.
-     - ldo bench (line current per stage); line bench prints every stage's delay at 4.8 GHz
+     - ldo bench (line current per stage); line bench prints every stage's delay at 4.8 GHz; mismatch bench's nominal spacing from tap 7 to 8
    * - V3
      - The replica stage is driven by kit inverters and loaded by a tail-off stage, so it draws 67.8 µA against 82 µA for a line stage (ss) and vreg settles at 0.586 V, 0.531 V in a loop run at tt.
      - serious
@@ -388,18 +388,18 @@ The landed design and its benches were read again as at a design review, with CI
    * - C6
      - A 20 mV vref step at tt overshoots by a third with a 2.5 ns tail from the doublet on vrep; vreg's settling after a code step is not measured.
      - minor
-     - Open.
+     - Open. The strike bench strikes vreg in CI (0.12 ps at most at tt, design run); the regulator's own nodes are in the sweep (make strike-sweep), not run yet.
      - pending: ldo-vref-step
    * - C7
      - The regulator starts singular from 0 V at -40 °C, and at ff a stopped line lets vreg rise toward 0.72 V, where the line stays stopped.
      - serious
-     - Open.
-     - pending: ldo-dead-line
+     - dll_ldo bleeds 5 µA from vrep and the same times the pass ratio from vreg, so vrep has a DC path from the first instant, and pulls vreg and vrep down while en is low. A search that ends dead at code 31 drops ldo_en and dac_en for 16 lclk cycles and starts once more through START; a line still dead then raises cal_fail. Start from 0 V, rail ramped in 100 ns, enables 10 ns later: the operating point at 0 V converged at every corner, and vreg settled within 3 mV of 0.5971, 0.6022 and 0.5997 V 5.2, 5.6 and 4.4 ns after the enables at tt, ss and ff, inside the WAIT register's 133 ns (design runs, doc/notes/ldo-start-from-zero.md).
+     - make ldo-start (every corner), make ldo-gap (ff); logic benches: stuck_line_4g8, dead_line (one restart); tests/test_model_edges.py; pending: ldo-dead-line (the clock gap to be recorded)
    * - C8
      - The stage delays repeat every four stages (25.50 to 28.19 ps at tt, 4.8 GHz), because stage 0 and the replica's copy stage kick vbn 13 mV twice a period.
      - serious
-     - Open.
-     - pending: dll:spec:phase_spacing, vbn-ripple
+     - Open after one attempt. A capacitor on vbn took the spread of stages 1 to 8 at tt from 2.35 to 0.47 ps (0.25 pF) and 0.21 ps (1 pF), but slowed vbn's answer to a coarse step so that the line bench read its bands long and failed (doc/notes/line-vbn-decap.md). The line bench now prints the spread and vbn's ripple.
+     - line bench: stage_spread_ps, stage_deviation_ps, vbn_ripple_4g8_mv; mismatch bench: systematic_ps, stage_spread_ps; pending: dll:spec:phase_spacing, vbn-ripple
    * - C9
      - The model and loop benches were two scripts, and the model's fit took the bit weights as binary.
      - serious
@@ -431,8 +431,8 @@ Review of the plan changed for the corners
    * - D1
      - At ff a 300 ns clock gap stops the line and the replica, the bleed lifts vreg toward vdd, and the search ends dead at code 31 with nothing dropping ldo_en.
      - serious
-     - Open.
-     - pending: ldo-dead-line
+     - vreg's bleed matches vrep's in the pass ratio, both are pulled down while en is low, and a search that ends dead restarts once through START (as C7). The relock after the restart is the logic benches' stuck_line_4g8 case on the model.
+     - make ldo-gap (ff, 300 ns gap); logic benches: stuck_line_4g8; pending: ldo-dead-line
    * - D2
      - A buffer's rising output lags its falling one, and the FLD clock buffer drives three clock pins where each data buffer drives one D pin, so the clock lags the data and the upper edge moves 0.0128 of D/T a ps.
      - serious
@@ -531,3 +531,41 @@ Review of the plan changed for the one script
      - minor
      - The settling ends when tap 8's error first enters the span of the dither that follows and stays in it; both runs print their dither codes and spans.
      - tests/test_model_compare.py (three-code dither); loop bench: settle_dither_codes, model_dither_codes
+
+Found while building the spacing, supply, noise and strike benches
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - H1
+     - A run started with uic from .ic of a settled state is not settled: ngspice can't set the BSIM-CMG devices' internal nodes (#di, #t), which start at 0 V, and vreg fell 56 mV (mismatch) or tap 8 wandered up to 39 ps (strike).
+     - serious
+     - The strike bench settles one transient and pauses it before each strike; the mismatch bench starts each seed from an operating point with every circuit node held.
+     - tests/test_strike.py, tests/test_mismatch.py; doc/notes/strike-state-start.md, doc/notes/mismatch-restart.md; pending: plan-ic-restart
+   * - H2
+     - 20 mV of 100 MHz ripple on the rail puts 0.8 to 1.0 mV on vbn through the DAC's filtered supply, and tap 8 moves 7.35, 4.25 and 11.38 ps pp at 3.2 GHz at tt, ss and ff (design runs).
+     - serious
+     - Open: a lower corner for the DAC's supply filter or a regulated supply for it (doc/notes/supply-jitter-3g2.md).
+     - supply bench; pending: dll:spec:supply_jitter
+   * - H3
+     - At ff the worst spacing over 20 seeds is 4.17 ps: 1.66 ps of the four-stage pattern (C8) and 0.84 ps rms of mismatch (design run).
+     - serious
+     - Open, with C8 (doc/notes/mismatch-ff-spacing.md).
+     - mismatch bench; pending: dll:spec:phase_spacing
+   * - H4
+     - measure.py defined EDGES twice, so crossings accepted "mean" and returned falling edges.
+     - minor
+     - The fine-step edges have a name of their own (STEP_EDGES).
+     - tests/test_measure.py
+   * - H5
+     - The start-up deck at ff stopped on a time step too small in the clock input's first latch with a 2 ps maximum step.
+     - minor
+     - Both regulator decks step at 1 ps at most, as every other deck (doc/notes/ldo-start-from-zero.md).
+     - make ldo-start

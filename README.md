@@ -41,6 +41,23 @@ Every run with the regulator starts from its loaded operating point, a DC soluti
 
 The settling deck can also hold stage 8 on transistors, driven by the behavioural tap 7 and loaded as in the line (`"stage8"` in the settling setup, dllbench/settling.py). The BBPD then sees line-stage edges on both inputs, and the deck's own front end, run at fixed codes before the settling run, sets the behavioural part's scale and finds the pair of codes where the deck's detector turns, so the warm start is 6 LSB above it. That deck costs about twice what the loop bench can spend on its settling run, so CI still runs the behavioural tap 8 (see Results).
 
+## The spacing, supply, noise and strike benches
+
+These four benches hold the analog part at fixed codes near lock, as dll_analog connects it, from benches/loads/analog_fixed.sp, where each block's supply has a net of its own (clock input, DAC, regulator, the line's drivers, and the logic, detectors and spine). Each bench's circuit is a deck in benches/ that runs by hand after signoff's header and cell netlist; its Python fills in the codes and the regulator's loaded operating point and reads the results. The clock comes from a source through kit inverters.
+
+| bench | what it runs | figure |
+|---|---|---|
+| mismatch | the line at 4.8 GHz at the corner's lock codes, 20 seeds (1 to 20) of delvtrand with sigma vt_sigma/sqrt(nfin) on every device of dll_line, each seed from an operating point of the settled nominal line; seed 0 is the line with no mismatch | worst adjacent spacing error of taps 0 to 8 (mismatch.spacing_error_ps), the nominal run's (systematic_ps) |
+| supply | the IP in lock at 3.2 and 4.8 GHz (fine code from a short search at the corner), every supply pin on one rail through 0.2 ohm and 0.3 nH to 200 pF of decoupling, 20 mV pp at 100 MHz on the rail for one ripple period after vreg has settled | peak-to-peak of tap 8 against the clean source edges, the worse clock (supply.dj_pp_ps) |
+| noise | charge kicks of 0.5 fC at 20 phases of the cycle on one stage's outp and tail, and small steps on vbn and vreg, give tap 8's impulse sensitivity; .noise of one stage at 20 points of the cycle and of the DAC and regulator at their operating point give each device's noise, integrated from 10 kHz to 100 MHz | an estimate of tap 8's rms jitter (noise.rj_rms_ps) with its five largest contributors |
+| strike | in lock at 4.8 GHz, 5 fC double-exponential pulses (2 ps rise, 20 ps fall) of each sign at two phases on vbn, vreg and the outp and tail of stages 1, 4 and 8, 32 strikes in one settled transient paused before each | reference cycles until every tap is back within 2 ps of its locked phase, the worst (strike.recovery_cycles) |
+
+The runs by source of the supply bench (`make supply-sources`) and the strike sweep over every node of the line, regulator and DAC (`make strike-sweep`) are make targets. The strike and mismatch benches do not restart from .ic of a settled state, because ngspice can't set the BSIM-CMG devices' internal nodes, which then start at 0 V and kick vreg (H1 in doc/design_review.rst).
+
+The regulator's start from 0 V and a 300 ns clock gap are block decks, benches/blocks/ldo_start.sp and ldo_gap.sp (`make ldo-start CORNER=...`, `make ldo-gap`). The start runs the whole analog part from an operating point with every source at 0 V, ramps the rail in 100 ns, starts the clock at the end of the ramp and raises the enables 10 ns later.
+
+The wire-load study is `make wireload`: every analog bench at every corner with cwire doubled to 0.30 fF, and doc/wireload.md, made by dllbench/wireload.py, with each row's figure and margin at 1x (the last `make signoff`) and 2x.
+
 ## Results
 
 Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 892d482 (8 cores, 67 minutes, 3,994 s), which ended SIGNOFF OPEN with 11 of the 21 rows met and gave every figure below as the earlier CI run of 37fa225 did; only this README changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
