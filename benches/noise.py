@@ -273,11 +273,11 @@ class Frequency:
         print(f"# {self.label}: stage .noise at {POINTS} points of the cycle, {ngspice.cpu_seconds() - before:.0f} CPU s",
               file=sys.stderr)
 
-    def bias_deck(self, option):
+    def bias_deck(self, option, guess=None, quick=False):
         corner = self.bench.corner
+        guess = guess or {node: value for node, value in self.op.items() if node != "vdd"}
         text = regulator.op_deck(corner.vdd, self.coarse, regulator.OP_FINE, self.line_current, self.replica_current,
-                                 guess={node: value for node, value in self.op.items() if node != "vdd"},
-                                 option=option)
+                                 guess=guess, option=option, quick=quick)
         lines = []
         for line in text.splitlines():
             words = line.split()
@@ -290,21 +290,42 @@ class Frequency:
             lines.append(line)
         lines += [f"ejitter jitter 0 poly(2) vbn 0 vreg 0 0 {self.kb:.6g} {self.kr:.6g}",
                   "vprobe probe 0 dc 0 ac 1", "rprobe probe 0 1k noisy=0",
-                  ".control", "set filetype=ascii", "op", "print v(vreg) v(vbn)",
+                  ".control", "set filetype=ascii", *([regulator.QUICK_OP] if quick else []), "op",
+                  "print v(vreg) v(vbn)",
                   f"noise v(jitter) vprobe dec 10 {BAND[0]:g} {BAND[1]:g} 1", "setplot noise1", "write bias.raw",
                   ".endc", ".end"]
         return "\n".join(lines)
+
+    def full_guess(self):
+        """Every node of the regulator's last operating point in this folder, less those a source holds."""
+        for name in ("regulator_op_settled", "regulator_op_quick"):
+            log = self.folder / f"{name}.log"
+            if log.is_file():
+                try:
+                    nodes = regulator.read_op(log)
+                except SimulationError:
+                    continue
+                deck = (self.folder / f"{name}.sp").read_text()
+                held = regulator.held_levels(deck, self.bench.corner.vdd)
+                return {node: value for node, value in nodes.items() if node not in held}
+        raise SimulationError(f"{self.folder}: no operating point of the regulator to start the bias noise from")
 
     def bias_noise(self):
         """Noise of the DAC and regulator at their operating point, seen as tap 8's delay."""
         # At ff and 4.8 GHz the plain Newton solve of this deck failed, and skipping its first
         # iteration (noopiter) converged, so that is the second try. KLU is never tried, because it breaks .noise.
-        for option in (None, "noopiter"):
+        for attempt in range(3):
             try:
-                ngspice.run_deck(self.bias_deck(option), "bias_noise", self.folder)
+                if attempt < 2:
+                    text = self.bias_deck((None, "noopiter")[attempt])
+                else:
+                    # At ff and 3.2 GHz both failed, and the regulator's own operating point, every
+                    # node of it as the first guess with no transient fallback, converged.
+                    text = self.bias_deck(None, self.full_guess(), quick=True)
+                ngspice.run_deck(text, "bias_noise", self.folder)
                 break
             except SimulationError:
-                if option:
+                if attempt == 2:
                     raise
         vectors = noise.read_ascii_raw(self.folder / "bias.raw")
         frequencies = vectors["frequency"]
