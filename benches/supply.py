@@ -139,7 +139,7 @@ class Bench:
         control = [f"stop when time={switch:.6g}" for switch in switches]
         control.append(f"tran 0.5p {stop:.6g} 0 1p uic")
         for code in codes[1:]:
-            control += [f"alter vf{bit} dc={self.corner.vdd * level:.6g}" for bit, level in enumerate(bits(code))]
+            control += [f"alter ef{bit} gain={level}" for bit, level in enumerate(bits(code))]
             control.append("resume")
 
         before = ngspice.cpu_seconds()
