@@ -555,7 +555,7 @@ Found while building the spacing, supply, noise and strike benches
      - Open: a lower corner for the DAC's supply filter or a regulated supply for it (doc/notes/supply-jitter-3g2.md).
      - supply bench; pending: dll:spec:supply_jitter
    * - H3
-     - At ff the worst spacing over 20 seeds is 4.17 ps: 1.66 ps of the four-stage pattern (C8) and 0.84 ps rms of mismatch (design run).
+     - At ff the worst spacing over 20 seeds is 4.17 ps: 1.66 ps of the four-stage pattern (C8) and 0.84 ps rms of mismatch (design run; CI run of 9c92c17 the same).
      - serious
      - Open, with C8 (doc/notes/mismatch-ff-spacing.md).
      - mismatch bench; pending: dll:spec:phase_spacing

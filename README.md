@@ -60,25 +60,29 @@ The wire-load study is `make wireload`: every analog bench at every corner with 
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 892d482 (8 cores, 67 minutes, 3,994 s), which ended SIGNOFF OPEN with 11 of the 21 rows met and gave every figure below as the earlier CI run of 37fa225 did; only this README changed after that commit. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 9c92c17 (8 cores, 79 minutes, 4,742 s), which ended SIGNOFF OPEN with 13 of the 21 rows met. After it, only the supply bench (a renamed source, see below), the time limits of three benches and the docs changed. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.76 | CI, line bench | met |
 | range_high (GHz) | at least 4.8 | 7.25 | 6.41 | 8.19 | CI, line bench | met |
 | band_overlap (%) | at least 10 | 56.1 | 41.0 | 63.6 | CI, line bench | met |
-| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 1.86 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
+| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 2.21 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
+| phase_spacing (ps) | at most 4 | 2.83 | 1.85 | 4.17 | CI, mismatch bench (20 seeds; the nominal line alone 1.41, 1.02 and 1.66) | met at tt and ss; not met at ff |
+| supply_jitter (ps pp) | at most 4 | 7.35 | 4.25 | 11.38 | design runs of the supply bench on the branch it was built on; the CI run's supply bench stopped on a renamed source, and after the fix a design run at tt gave 7.36 ps | not met |
+| random_jitter (ps rms), an estimate | at most 4 | 0.488 | 0.238 | 0.401 | CI, noise bench (3.2 GHz the worse at every corner) | met |
+| strike_recovery (cycles) | at most 8 | 3 | 3 | 4 | CI, strike bench (-5 fC on vbn the worst at every corner) | met |
 | lock_typical | 1 | 1 | | | CI, loop bench | met |
 | lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
-| static_phase_error (ps) | at most 4 | 1.53 | 2.39 | 1.04 | CI, loop bench (the whole IP's threshold pair, each code weighted by the settling run's hold time where the settling run dithers on that pair, equally otherwise) | met |
-| model_agreement (%) | at most 20 | 2.53 | 2.52 | 12.0 | CI, loop bench (settling times of the step's response: settling run and model, each from 6 codes above its own pair) | met |
-| lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.758 | CI, model bench (model fitted to block runs, with the RTL) | met |
-| power (mW) | at most 20 | 4.31 | | | CI, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
-| logic_bench (failures) | 0 | 0 of 18 | | | CI, logic bench | met |
+| static_phase_error (ps) | at most 4 | 1.53 | 2.61 | 1.04 | CI, loop bench (the whole IP's threshold pair, each code weighted by the settling run's hold time where the settling run dithers on that pair, equally otherwise) | met |
+| model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.54 | CI, loop bench (settling times of the step's response: settling run and model, each from 6 codes above its own pair) | met |
+| lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.708 | CI, model bench (model fitted to block runs, with the RTL) | met |
+| power (mW) | at most 20 | 4.33 | | | CI, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
+| logic_bench (failures) | 0 | 0 of 19 | | | CI, logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
-| every other row | | | | | | not built yet, see signoff/pending |
+| every other row | | | | | | not built yet (the flow's rows), see signoff/pending |
 
-In this run (static phase error as in How the loop is checked) the settling run dithered on the pair at ss only (36/37), over 22 to 24 at tt and on 29/30 at ff, so tt and ff take the pair's two errors with equal weights.
+The tables below this one keep the figures of the CI run of 892d482 for the loop, line and model benches where this run did not print them again. In that run (static phase error as in How the loop is checked) the settling run dithered on the pair at ss only (36/37), over 22 to 24 at tt and on 29/30 at ff, so tt and ff take the pair's two errors with equal weights.
 
 Other figures of the same CI run (4.8 GHz unless named):
 
@@ -107,6 +111,27 @@ Other figures of the same CI run (4.8 GHz unless named):
 
 The loop locks at every corner in CI, and the model settles within 2.5% of the settling run at tt and ss and 12.0% at ff. The model takes every parameter from block runs at the corner and nothing from the transistor runs it is compared with: the line from the loop's fit, its BBPD offset from the bisection of the BBPD bench's detector at the lock code, and no metastable window. At fixed codes it turned at the whole IP's pair at every corner (static error 0 codes), so the fit's line and the detector's offset from the block bench put the model's lock where the whole IP's transistors put theirs. Each run starts 6 codes above its own pair and walks one code an update (6.7 ns); the settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows (widened by a quarter LSB each side), judged up to the first sign test. The model walked seven codes at every corner. The settling run walked seven at ss and eight at tt and ff. Its behavioural tap 8 is scaled so that its votes turn at the whole IP's pair, but its check run at fixed codes found its own pair one code below the whole IP's at tt (23/24) and ff (30/31), and in the run it dithered over 22 to 24 at tt, round its own pair, so its settling counts from its first arrival at 24 (40.22 ns), and on 29/30 at ff, one code below its own pair, settling 5.65 ns after the model, less than one update (46.89 ns against 41.24 ns). One update is 14 to 17% of these settling times, so the runs pass one update apart and would fail two apart (doc/notes/model-step-response.md). At ss the BBPD bisection read +2.15 ps where the model bench's sweep read +1.98 ps, on another deck and band, and both put the model's pair at 36/37.
 
+The four new benches in the same CI run (4.8 GHz unless named):
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| nominal tap spacings, taps 0 to 8 (ps) | 25.64, 26.62, 27.45, 25.08, 25.55, 26.67, 27.43, 25.14 | | | CI, mismatch bench (seed 0) |
+| worst seed and spacing | seed 19, taps 6 to 7 | seed 3, taps 2 to 3 | seed 10, taps 5 to 6 | CI, mismatch bench |
+| spread of stages 1 to 8 (ps), vbn ripple (mV pp) | 2.38, 13.7 | 1.22, 13.6 | 3.22, 14.5 | CI, line bench |
+| tap 8 against vbn and vreg at 3.2 GHz (ps/mV) | -8.42, +0.67 | | | CI, noise bench |
+| largest noise contributors at 3.2 GHz (share of the variance) | DAC diode 39%, DAC tracking base 14%, stage latch devices 11%, stage tails 10% | | | CI, noise bench (estimate) |
+| strike: worst excursion (ps), cycles for vbn / vreg / signal nodes | 62.5, 3 / 0 / 2 | 49.0, 3 / 0 / 2 | 63.9, 4 / 0 / 2 | CI, strike bench |
+
+The stage-0 and stage-9 fixes show in the nominal spacings: taps 0 to 1 and 7 to 8 sit among the others. The four-stage pattern from vbn's ripple (C8) is the systematic part of every spacing figure; a capacitor on vbn removes it but slows vbn's answer to a coarse step past what the line and model benches allow (doc/notes/line-vbn-decap.md). The supply bench finds the ripple reaching vbn through the DAC's filtered supply (doc/notes/supply-jitter-3g2.md). In design runs by source at tt and 3.2 GHz the clock input alone gave 0.74 ps pp and the line with its regulator alone 0.71 ps pp, against 7.35 ps with every pin rippled (`make supply-sources`; the DAC's run was not finished).
+
+The regulator from 0 V (design runs of benches/blocks/ldo_start.sp, `make ldo-start`, 4.8 GHz at the corner's lock codes; the operating point at 0 V converged at every corner):
+
+| corner | vreg before the enables (mV) | final vreg, vrep (V) | vreg within 3 mV after the enables (ns) | WAIT's reset value (ns) |
+|---|---|---|---|---|
+| tt | 0.3 | 0.5971, 0.6032 | 5.2 | 133 |
+| ss | 9.1 | 0.6022, 0.6064 | 5.6 | 133 |
+| ff | 0.0 | 0.5997, 0.6024 | 4.4 | 133 |
+
 The taps' wire was the load that the line deck lacked: with cwire on taps 1 to 8 as in dll_analog, the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, and one trunk buffer a tap stands in for dll_spine to within 0.002 ps on every tap edge at tt, ss and ff (design runs, doc/notes/line-deck-tap-wire.md). Band 1's fine 0 at tt lies just beyond 3.2 GHz, making band 2 the slowest lock band there. The ff miss of fine_step is still band 0's 31 to 32 carry, the MSB about 1 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11).
 
 The FLD is clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 through the same buffers. In design runs of the FLD bench (before the taps' wire) both turns of each edge lie within 0.1 of the table's 0.8 and 4/3 at 3.2 and 4.8 GHz at every corner, and every point inside the window reads "window" in both directions; the tightest case is the upper turn at ss and 4.8 GHz on the way down, 1.235 against a bound of 1.233. The line reaches 4/3 T at 3.2 GHz at no corner, so that edge comes from source-driven taps at coarse 0 (doc/notes/fld-tap0-clock.md). The four-stage pattern of the stage delays (C8) is unchanged: the worst of stages 1 to 8 sits 1.3 ps (tt), 0.7 ps (ss) and 1.7 ps (ff) from their mean (CI).
@@ -117,17 +142,21 @@ The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient 
 
 ## CPU
 
-CPU seconds of each bench in the CI run of 892d482, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the CI run of 9c92c17, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 3,920 | 3,147 | 3,652 | 4,200 | 95 |
-| line | 1,293 | 1,351 | 2,024 | 1,200 | 95 |
-| model | 1,177 | 1,207 | 1,468 | 720 | 80 |
-| logic | 12.2 | | | 120 | |
+| loop | 3,261 | 3,135 | 3,566 | 4,200 | 95 |
+| strike | 1,851 | 1,797 | 1,879 | 2,400 | 75 |
+| line | 1,399 | 1,440 | 1,427 | 1,200 | 95 |
+| supply | stopped at its first run in CI; design runs 940, 917 and 1,282 | | | 1,200 | 60 |
+| model | 1,108 | 1,057 | 1,148 | 720 | 80 |
+| noise | 822 | 786 | 1,099 | 900 | 45 |
+| mismatch | 626 | 589 | 649 | 720 | 45 |
+| logic | 13 | | | 120 | |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
 
-CI took 67 minutes on 8 cores (3,994 s from start to end: 56 s of installs, build and tests, then 3,938 s of `signoff run`), within the plan's 105 minutes; the CI run of 37fa225 took 65 minutes (3,874 s), with the loop bench at 3,817, 3,099 and 3,504 CPU s. signoff starts the bench-corner jobs in the order of signoff/dll.toml (logic, loop, line and model, each at tt, ss and ff; loopstage8 and the block benches hold no row and are not run), eight at once. By the times of the run's files the jobs ended at 1,237 s (model tt), 1,267 (model ss), 1,279 (logic), 1,354 (line tt), 1,414 (line ss), 2,088 (line ff), 2,706 (model ff, the tenth job, started when a core came free), 3,220 (loop ss), 3,723 (loop ff) and 3,993 s (loop tt), so the loop bench at tt sets CI's time. The loop bench kept to its budget at every corner; the line and model benches are still over theirs (bench-cpu on the pending list). The line bench's code did not change since the CI run of 907ded8, where it took 2,029, 2,048 and 2,892 CPU s, so this machine ran about a third faster a CPU second than that run's; most of the loop bench's drop from 4,715, 4,463 and 4,829 s is that, and the rest is its settling run ending one dither period (13.3 ns) after LOCKED instead of 20 ns.
+CI took 79 minutes on 8 cores (4,742 s from start to end), within the plan's 105 minutes. By the times of the run's files the jobs ended at 721 to 793 s (mismatch), 974 to 1,182 s (supply, stopped at once), 1,637 to 1,676 s (line), 1,929 to 2,845 s (noise), 3,300 (model tt), 3,668 to 3,964 s (strike), 3,681 s (logic), 3,802 and 3,918 s (loop ss and tt), 3,989 and 4,501 s (model ss and ff) and 4,742 s (loop ff), so signoff did not start the jobs in the file's order, and the loop bench at ff, started late, set CI's time. The line bench at ff ran once (1,427 s) where the run of 892d482 ran its bands twice (2,024 s). The breakdown below is from the CI run of 892d482.
 
 By the times of its runs' files the loop bench at tt spent 316 s on the fit (the band run 217 s), 89 s on the BBPD bisection, 633 s on the whole IP's nine codes, 311 s on the settling deck's matching and check runs and 2,578 s on the settling run (227 simulated ns, about 11.3 CPU s a ns; in the CI run of 37fa225 1,806 s for 174 ns at ss and 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 417 to 565 s, the regulator's step 283 to 331 s, the BBPD sweep 215 to 312 s and the band run 178 to 210 s.
 
@@ -153,6 +182,10 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 | `make loop` | the main job: the closed-loop bench at the typical corner (`CORNER=ss` or `ff` for the others), about 65 minutes at tt (CI run of 892d482) |
 | `make loop-stage8` | the same with stage 8 of the settling deck on transistors, about twice the CPU; it holds no row, so only this target runs it |
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
+| `make supply-sources CORNER=C` | the supply bench with the ripple on one supply group at a time (clock input, regulator and line, DAC, the rest) |
+| `make strike-sweep CORNER=C SWEEP="..."` | the strike bench over the nodes of line, regulator and DAC at 20 phases, or the part SWEEP names (the whole sweep is about 4,300 strikes) |
+| `make ldo-start CORNER=C`, `make ldo-gap` | the regulator and line from 0 V, and through a 300 ns clock gap at ff, about an hour of CPU each |
+| `make wireload` | every analog bench at every corner with cwire doubled, and doc/wireload.md against the last `make signoff` (about as long as CI) |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |
 | `signoff run signoff/dll.toml` | the whole sign-off, every bench that a row needs at every corner |
 | `signoff sim signoff/dll.toml NAME --corner C` | one bench at one corner, including the block benches bbpd, fld, clkin, spinebuf (command benches in benches/), div8 and ldo (decks in benches/blocks/) |
