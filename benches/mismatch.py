@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Mismatch bench: tap-to-tap spacing of the line at 4.8 GHz over fixed seeds of threshold mismatch."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import measure, mismatch, ngspice, regulator  # noqa: E402
+from dllbench import fixed, measure, mismatch, ngspice, regulator  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
 
 DECK = Path(__file__).resolve().with_suffix(".sp")
@@ -17,7 +16,6 @@ SHARED = DECK.parent / "loads" / "analog_fixed.sp"
 
 FREQUENCY = 4.8e9
 PERIOD = 1 / FREQUENCY
-CODES = {"tt": (9, 24), "ss": (11, 36), "ff": (8, 31)}
 LINE_CURRENT_A = 0.75e-3
 SEEDS = tuple(range(1, 21))
 
@@ -37,19 +35,9 @@ SAVED = TAP_VECTORS + ["v(vreg)", "v(vbn)"]
 def start_params(op):
     """The regulator's operating point as the shared deck's ic_* parameters, and as .ic values for
     the nodes that it has no parameter for."""
-    match = re.search(r"^\.param\s+(ic_\S+.*)$", SHARED.read_text(), re.MULTILINE)
-    if not match:
-        raise SimulationError(f"{SHARED.name} has no .param line of ic_ values")
-    nodes = {}
-    for word in match[1].split():
-        name = word.split("=")[0]
-        key = name[3:]
-        nodes[name] = f"x{key[:3]}.{key[4:]}" if key.startswith(("ldo_", "dac_")) else key
-    missing = [node for node in nodes.values() if node not in op]
-    if missing:
-        raise SimulationError(f"the operating point has no {', '.join(missing)}")
-    rest = {node: value for node, value in op.items() if node not in nodes.values() and node != "vdd"}
-    return {name: op[node] for name, node in nodes.items()}, rest
+    params = fixed.state_params(op, SHARED)
+    preset = set(fixed.state_names(SHARED).values())
+    return params, {node: value for node, value in op.items() if node not in preset and node != "vdd"}
 
 
 def deck_head(title, coarse, fine, params):
@@ -108,7 +96,7 @@ def tap_waves(data):
 def main():
     corner = ngspice.corner()
     folder = corner.folder / "mismatch"
-    coarse, fine = CODES.get(corner.name, CODES["tt"])
+    coarse, fine = fixed.lock_codes(corner.name, FREQUENCY)
     sigma = corner.params.get("vt_sigma")
     if sigma is None:
         raise SimulationError("the corner gives no vt_sigma")

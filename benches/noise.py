@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import measure, ngspice, noise, regulator  # noqa: E402
+from dllbench import fixed, measure, ngspice, noise, regulator  # noqa: E402
 from dllbench.measure import MeasureError  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
 
@@ -98,7 +98,7 @@ class Frequency:
         self.label = label
         self.frequency = frequency
         self.period = 1 / frequency
-        self.coarse, self.fine = noise.lock_codes(bench.corner.name, frequency)
+        self.coarse, self.fine = fixed.lock_codes(bench.corner.name, frequency)
         self.folder = bench.folder / label
 
     # transient with kicks and steps
@@ -113,7 +113,7 @@ class Frequency:
                       "v(vreg)", "v(xldo.vrep)", *main, "@n.xldo.nrep[ideff]"]
         self.main_vectors = main
         before = ngspice.cpu_seconds()
-        text = transient_deck(self.coarse, self.fine, self.period, self.times, noise.state_params(self.op),
+        text = transient_deck(self.coarse, self.fine, self.period, self.times, fixed.state_params(self.op),
                               self.saved, self.times["stop"])
         ngspice.run_deck(text, "kicks", self.folder)
         self.data = ngspice.read_wrdata(self.folder / "kicks.txt", self.saved)
@@ -160,7 +160,7 @@ class Frequency:
             found = found[found < time[-1] - 0.1 * period]
             edges["tap", edge] = found
             delays[edge] = noise.unwrapped_delays(found, SOURCE_START + SOURCE_EDGE / 2, period)
-            means[edge] = {node: noise.cycle_means(time, data[f"v({node})"], found, period) for node in ("vbn", "vreg")}
+            means[edge] = {node: measure.cycle_means(time, data[f"v({node})"], found, period) for node in ("vbn", "vreg")}
             kicked[edge] = set()
             for train in trains:
                 phases, indices = targets[train, edge]

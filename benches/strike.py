@@ -13,15 +13,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import measure, ngspice, regulator, strike  # noqa: E402
+from dllbench import fixed, measure, ngspice, regulator, strike  # noqa: E402
 from dllbench.measure import MeasureError  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
 
-# lock codes (coarse, fine) by corner and clock
-CODES = {
-    4.8e9: {"tt": (9, 24), "ss": (11, 36), "ff": (8, 31)},
-    3.2e9: {"tt": (2, 32), "ss": (3, 32), "ff": (1, 32)},
-}
 LINE_CURRENT_A = 0.75e-3  # at 4.8 GHz, scaled with the clock
 
 # settling run
@@ -38,21 +33,6 @@ SWEEP_PHASES = 20
 SAVED = ["v(refp)", "v(refn)", *strike.TAP_VECTORS, "v(vreg)", "v(vbn)"]
 
 
-def codes(corner, frequency):
-    table = CODES[frequency]
-    return table.get(corner.name, table["tt"])
-
-
-def cycle_means(time, values, begin, period, count):
-    means = []
-    for index in range(count):
-        inside = (time >= begin + index * period) & (time < begin + (index + 1) * period)
-        if inside.sum() < 3:
-            raise MeasureError(f"cycle {index} after {begin:.4g} s holds {inside.sum()} points")
-        means.append(float(np.mean(values[inside])))
-    return means
-
-
 class Clock:
     """One clock: a run that settles, then strikes one node after another, each in its own slot of
     SLOT cycles, judged against the settled edges repeated at the period."""
@@ -61,7 +41,7 @@ class Clock:
         self.corner = corner
         self.frequency = frequency
         self.period = 1.0 / frequency
-        self.coarse, self.fine = codes(corner, frequency)
+        self.coarse, self.fine = fixed.lock_codes(corner.name, frequency)
         self.label = f"{frequency / 1e9:.1f}".replace(".", "g")
         self.folder = folder / self.label
 
@@ -85,7 +65,7 @@ class Clock:
         stop = (times[-1] if times else settled) + strike.CYCLES * self.period + TAIL
 
         params = {"coarse": self.coarse, "fine": self.fine, "per": self.period, "clock_delay": CLOCK_DELAY}
-        params |= strike.start_params(op)
+        params |= fixed.state_params(op)
         before = ngspice.cpu_seconds()
         ngspice.run_deck(strike.deck(params, SAVED, strikes, stop, rise, fall), "strike", self.folder,
                          pauses=len(strikes))
@@ -97,8 +77,9 @@ class Clock:
 
         # settled state
         begin = settled - CHECK_CYCLES * self.period
-        vreg = cycle_means(data["time"], data["v(vreg)"], begin, self.period, CHECK_CYCLES)
-        vbn = cycle_means(data["time"], data["v(vbn)"], begin, self.period, CHECK_CYCLES)
+        ends = [begin + (index + 1) * self.period for index in range(CHECK_CYCLES)]
+        vreg = measure.cycle_means(data["time"], data["v(vreg)"], ends, self.period)
+        vbn = measure.cycle_means(data["time"], data["v(vbn)"], ends, self.period)
         drift = max(np.ptp(vreg), np.ptp(vbn)) * 1e3
         edges = strike.tap_edges(data)
         locked = strike.locked_edges(edges, self.period, begin, settled, stop)
@@ -178,7 +159,7 @@ def main():
     clocks = (3.2e9, 4.8e9) if options.sweep else (4.8e9,)
     if options.ghz:
         clocks = tuple(float(word) * 1e9 for word in options.ghz.split(","))
-        if any(clock not in CODES for clock in clocks):
+        if any(clock not in fixed.LOCK_CODES["tt"] for clock in clocks):
             raise SimulationError(f"clocks {options.ghz} GHz: only 3.2 and 4.8 have lock codes here")
     print(f"# corner {corner.name}, {corner.params['strike_charge'] * 1e15:g} fC, rise "
           f"{corner.params['strike_rise'] * 1e12:g} ps, fall {corner.params['strike_fall'] * 1e12:g} ps, "

@@ -2,7 +2,6 @@
 """Supply bench: jitter of tap 8 for a ripple on the 0.7 V rail, in lock at 3.2 and 4.8 GHz."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -10,20 +9,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import measure, ngspice, regulator, supply  # noqa: E402
+from dllbench import fixed, measure, ngspice, regulator, supply  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("supply.sp")
-FIXED = Path(__file__).resolve().parent / "loads" / "analog_fixed.sp"
 CLOCKS = (("3g2", 3.2e9), ("4g8", 4.8e9))
 
-# First codes of the search: at 4.8 GHz the whole IP's lock codes in the last CI, at 3.2 GHz the
-# line bench's codes moved by the fine LSB toward one period. A corner not listed takes tt's.
-START_CODES = {
-    "tt": {"3g2": (2, 28), "4g8": (9, 24)},
-    "ss": {"3g2": (3, 40), "4g8": (11, 36)},
-    "ff": {"3g2": (1, 40), "4g8": (8, 31)},
-}
+# First codes of the search: the shared lock codes, with fine moved at 3.2 GHz from the line bench's
+# fine 32 by its delay's distance from one period in fine LSBs.
+FINE_FROM_LOCK = {"tt": {"3g2": -4, "4g8": 0}, "ss": {"3g2": 8, "4g8": 0}, "ff": {"3g2": 8, "4g8": 0}}
+
+
+def start_codes(corner, label, frequency):
+    coarse, fine = fixed.lock_codes(corner, frequency)
+    return coarse, fine + FINE_FROM_LOCK[corner][label]
+
+
 SEARCH_STEP = 4
 
 # The regulator bench read 0.98 mA into vreg at 4.8 GHz (tt, coarse 9), and the line's current
@@ -44,31 +45,12 @@ SOURCES = {"ck": "ripple_ck", "line": "ripple_line", "dac": "ripple_dac", "dig":
 SAVED = ["v(ckp_src)", "v(ckn_src)", "v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(rail_pkg)"]
 
 
-def start_params(nodes):
-    """The regulator's operating point as the deck's ic_* parameters."""
-    text = FIXED.read_text()
-    names = [name for line in text.splitlines() if line.startswith(".param ic_")
-             for name in re.findall(r"\b(ic_\w+)=", line)]
-    if not names:
-        raise SimulationError(f"{FIXED.name} has no ic_ parameters")
-    params = {}
-    for name in names:
-        node = name[3:]
-        for prefix, instance in (("ldo_", "xldo."), ("dac_", "xdac.")):
-            if node.startswith(prefix):
-                node = instance + node[len(prefix):]
-        if node not in nodes:
-            raise SimulationError(f"the operating point has no {node} for {name}")
-        params[name] = nodes[node]
-    return params
-
-
 def deck(title, coarse, fine, period, start, ripple_start, groups, control, saved=SAVED):
     params = {"coarse": coarse, "fine": fine, "per": period, "ripple_start": ripple_start}
     params |= {name: int(group in groups) for group, name in SOURCES.items()}
     lines = [f"* {title}", *ngspice.header_lines(), f".include '{DECK}'",
              ".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()),
-             ".param " + " ".join(f"{name}={value:.6g}" for name, value in start_params(start).items()),
+             ".param " + " ".join(f"{name}={value:.6g}" for name, value in fixed.state_params(start).items()),
              *[f".save {vector}" for vector in saved if vector not in SAVED],
              ".control", "set num_threads=1", *control,
              "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -130,7 +112,7 @@ class Bench:
     def search(self, label, frequency):
         """Fine code nearest lock at the corner's coarse code, from one transient that settles at the
         first code and then steps SEARCH_STEP codes down and up."""
-        coarse, first = START_CODES.get(self.corner.name, START_CODES["tt"])[label]
+        coarse, first = start_codes(self.corner.name, label, frequency)
         period = 1.0 / frequency
         codes = [first, max(first - SEARCH_STEP, 0), min(first + SEARCH_STEP, 63)]
         switches = [SEARCH_SETTLE + READ]

@@ -378,3 +378,18 @@ def peak_to_peak(t, v, start, stop):
     if stop <= start or np.count_nonzero(inside) < 2:
         raise MeasureError(f"fewer than two samples from {start} to {stop}")
     return float(np.ptp(v[inside]))
+
+
+def cycle_means(t, v, ends, period):
+    """Mean of v over the period before each time in ends."""
+    t = _vector("t", t, least=2)
+    v = _vector("v", v, least=2)
+    if t.shape != v.shape:
+        raise MeasureError(f"t has {t.size} samples and v has {v.size}")
+    ends = _vector("ends", ends)
+    period = _positive("period", period)
+    _increasing("t", t)
+    if ends.min() - period < t[0] or ends.max() > t[-1]:
+        raise MeasureError("a cycle lies outside the waveform")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    return (np.interp(ends, t, area) - np.interp(ends - period, t, area)) / period

@@ -10,37 +10,6 @@ from .measure import MeasureError, _finite, _increasing, _positive, _vector
 
 BOLTZMANN = 1.380649e-23
 
-# lock codes at the corner: (coarse, fine) by frequency
-LOCK_CODES = {
-    "tt": {4.8e9: (9, 24), 3.2e9: (2, 32)},
-    "ss": {4.8e9: (11, 36), 3.2e9: (3, 32)},
-    "ff": {4.8e9: (8, 31), 3.2e9: (1, 32)},
-}
-
-# the regulator's and DAC's state as analog_fixed.sp takes it
-STATE_PARAMS = {
-    **{f"xldo.{node}": f"ic_ldo_{node}" for node in
-       ("gate", "vrep", "vrep_zero", "dfb", "dref", "nmir", "tail", "tail_en")},
-    **{f"xdac.{node}": f"ic_dac_{node}" for node in
-       ("vddf", "enb", "pm", "m0", "s0", "m1", "s1", "m2", "s2", "m3", "s3", "m4", "s4", "t1")},
-    "vreg": "ic_vreg", "vbn": "ic_vbn", "iref": "ic_iref",
-}
-
-
-def lock_codes(corner, frequency):
-    try:
-        return LOCK_CODES[corner][frequency]
-    except KeyError:
-        raise MeasureError(f"no lock codes for corner {corner!r} at {frequency / 1e9:g} GHz") from None
-
-
-def state_params(nodes):
-    missing = [node for node in STATE_PARAMS if node not in nodes]
-    if missing:
-        raise MeasureError(f"operating point lacks {', '.join(missing)}")
-    return {param: _finite(node, nodes[node]) for node, param in STATE_PARAMS.items()}
-
-
 # edges and bias
 
 def unwrapped_delays(crossings, source_start, period):
@@ -57,18 +26,6 @@ def _pair(names, first, second, least=2):
     if first.size != second.size:
         raise MeasureError(f"{names[0]} has {first.size} values and {names[1]} {second.size}")
     return first, second
-
-
-def cycle_means(t, v, ends, period):
-    """Mean of v over the period before each time in ends."""
-    t, v = _pair(("t", "v"), t, v)
-    ends = _vector("ends", ends)
-    period = _positive("period", period)
-    _increasing("t", t)
-    if ends.min() - period < t[0] or ends.max() > t[-1]:
-        raise MeasureError("a cycle lies outside the waveform")
-    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
-    return (np.interp(ends, t, area) - np.interp(ends - period, t, area)) / period
 
 
 def fit_bias(delays, groups, vbn, vreg):

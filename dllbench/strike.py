@@ -1,7 +1,6 @@
 """Single-event strikes on the analog part at fixed codes: decks, edge records and recovery."""
 
 import math
-import re
 from pathlib import Path
 
 import numpy as np
@@ -64,22 +63,6 @@ def exp_source(t, v1, v2, td1, tau1, td2, tau2):
 
 
 # decks
-
-def start_params(op):
-    """The deck's ic_* parameters from the regulator's operating point (regulator.operating_point)."""
-    params = {}
-    for node, value in op.items():
-        if node.startswith("xldo.") and "." not in node[5:]:
-            params[f"ic_ldo_{node[5:]}"] = value
-        elif node.startswith("xdac.") and "." not in node[5:]:
-            params[f"ic_dac_{node[5:]}"] = value
-    for net in ("vreg", "vbn", "iref"):
-        if net not in op:
-            raise SimulationError(f"the operating point has no {net}")
-        params[f"ic_{net}"] = op[net]
-    known = set(re.findall(r"\b(ic_\w+)=", (DECK.parent / "loads" / "analog_fixed.sp").read_text()))
-    return {name: value for name, value in params.items() if name in known}
-
 
 TAP_VECTORS = [f"v(t{k}{side})" for k in range(TAPS) for side in "pn"]
 

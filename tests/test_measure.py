@@ -328,3 +328,12 @@ def test_crossings_refuse_the_mean_of_both_edges():
     # "mean" names a fine step of both edges, never a crossing direction
     with pytest.raises(measure.MeasureError):
         measure.crossings([0, 1, 2], [0, 1, 0], 0.5, "mean")
+
+
+def test_cycle_means_of_a_ramp():
+    t = np.linspace(0, 10e-9, 1001)
+    v = 0.5 + 1e7 * t
+    found = measure.cycle_means(t, v, [2e-9, 5e-9], 1e-9)
+    assert found == pytest.approx([0.5 + 1e7 * 1.5e-9, 0.5 + 1e7 * 4.5e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_means(t, v, [0.5e-9], 1e-9)

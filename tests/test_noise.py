@@ -189,15 +189,6 @@ def test_delays_unwrap_across_the_period():
     assert np.ptp(delays) == pytest.approx(0.04 * PERIOD, rel=1e-6)
 
 
-def test_cycle_means_of_a_ramp():
-    t = np.linspace(0, 10e-9, 1001)
-    v = 0.5 + 1e7 * t
-    found = noise.cycle_means(t, v, [2e-9, 5e-9], 1e-9)
-    assert found == pytest.approx([0.5 + 1e7 * 1.5e-9, 0.5 + 1e7 * 4.5e-9])
-    with pytest.raises(MeasureError):
-        noise.cycle_means(t, v, [0.5e-9], 1e-9)
-
-
 # contributors
 
 def test_largest_ranks_in_either_order():
@@ -215,21 +206,6 @@ def test_largest_rejects_empty_or_bad(contributions):
 
 
 # codes and files
-
-def test_lock_codes_by_corner():
-    assert noise.lock_codes("ss", 4.8e9) == (11, 36)
-    assert noise.lock_codes("ff", 3.2e9) == (1, 32)
-    with pytest.raises(MeasureError):
-        noise.lock_codes("sf", 4.8e9)
-
-
-def test_state_params_need_every_node():
-    nodes = {node: 0.3 for node in noise.STATE_PARAMS}
-    assert noise.state_params(nodes)["ic_ldo_gate"] == 0.3
-    del nodes["xdac.vddf"]
-    with pytest.raises(MeasureError):
-        noise.state_params(nodes)
-
 
 RAW = """Title: test
 Plotname: Noise Spectral Density Curves

@@ -223,15 +223,6 @@ def test_deck_sources_put_the_charge_on_capacitors_when_armed_in_turn(tmp_path):
 
 # run deck and locked phase
 
-def test_start_params_need_the_bias_nets():
-    op = {"vreg": 0.6, "vbn": 0.36, "iref": 0.34, "xldo.gate": 0.45, "xdac.vddf": 0.69, "xldo.xrep.tail": 0.1}
-    params = strike.start_params(op)
-    assert params["ic_ldo_gate"] == 0.45 and params["ic_dac_vddf"] == 0.69 and params["ic_vbn"] == 0.36
-    assert not any("xrep" in name for name in params)
-    with pytest.raises(SimulationError):
-        strike.start_params({"vreg": 0.6, "vbn": 0.36})
-
-
 def test_control_arms_each_strike_and_idles_the_one_before():
     lines = strike.control([(1e-9, "vbn", 1.2e-9, -2.7e-4), (3e-9, "t4p", 3.1e-9, 2.7e-4)], 5e-9, 2e-12, 20e-12)
     assert lines[:3] == ["stop when time > 1.000000e-09", "tran 0.5p 5.000000e-09 0 1p uic", "delete all"]

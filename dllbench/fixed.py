@@ -1,0 +1,51 @@
+"""The shared analog part at fixed codes (benches/loads/analog_fixed.sp): lock codes and starting state."""
+
+import re
+from pathlib import Path
+
+from .ngspice import SimulationError
+
+DECK = Path(__file__).resolve().parents[1] / "benches" / "loads" / "analog_fixed.sp"
+
+# Codes near lock: at 4.8 GHz the whole IP's threshold pair in CI, at 3.2 GHz the line bench's fine 32
+# band nearest one period.
+LOCK_CODES = {
+    "tt": {4.8e9: (9, 24), 3.2e9: (2, 32)},
+    "ss": {4.8e9: (11, 36), 3.2e9: (3, 32)},
+    "ff": {4.8e9: (8, 31), 3.2e9: (1, 32)},
+}
+
+
+def lock_codes(corner, frequency):
+    """(coarse, fine) near lock at a corner and clock; a corner or clock not listed fails."""
+    try:
+        return LOCK_CODES[corner][frequency]
+    except KeyError:
+        raise SimulationError(f"no lock codes for corner {corner!r} at {frequency / 1e9:g} GHz") from None
+
+
+def state_names(deck=DECK):
+    """The ic_* parameters of the shared deck, each with the node it presets."""
+    text = Path(deck).read_text()
+    names = [name for line in text.splitlines() if line.startswith(".param ic_")
+             for name in re.findall(r"\b(ic_\w+)=", line)]
+    if not names:
+        raise SimulationError(f"{Path(deck).name} has no ic_ parameters")
+    nodes = {}
+    for name in names:
+        node = name[3:]
+        for prefix, instance in (("ldo_", "xldo."), ("dac_", "xdac.")):
+            if node.startswith(prefix):
+                node = instance + node[len(prefix):]
+        nodes[name] = node
+    return nodes
+
+
+def state_params(op, deck=DECK):
+    """The regulator's operating point (regulator.operating_point) as the shared deck's ic_* parameters.
+    Every node that a parameter presets must be in it."""
+    nodes = state_names(deck)
+    missing = [node for node in nodes.values() if node not in op]
+    if missing:
+        raise SimulationError(f"the operating point has no {', '.join(missing)}")
+    return {name: float(op[node]) for name, node in nodes.items()}
