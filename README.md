@@ -60,7 +60,7 @@ The wire-load study is `make wireload`: every analog bench at every corner with 
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 9c92c17 (8 cores, 79 minutes, 4,742 s), which ended SIGNOFF OPEN with 13 of the 21 rows met. After it, only the supply bench (a renamed source, see below), the time limits of three benches and the docs changed. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit f9aaae3 (8 cores, 69 minutes, 4,126 s), which ended SIGNOFF OPEN with 13 of the 21 rows met; only this README and the pending list changed after it. Every row figure of that run equals the one of the run of 9c92c17 before it (79 minutes), where the supply bench had stopped on a renamed source. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Every figure below is from the schematic; no block is drawn. "CI" is the run of 
 | band_overlap (%) | at least 10 | 56.1 | 41.0 | 63.6 | CI, line bench | met |
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 2.21 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
 | phase_spacing (ps) | at most 4 | 2.83 | 1.85 | 4.17 | CI, mismatch bench (20 seeds; the nominal line alone 1.41, 1.02 and 1.66) | met at tt and ss; not met at ff |
-| supply_jitter (ps pp) | at most 4 | 7.35 | 4.25 | 11.38 | design runs of the supply bench on the branch it was built on; the CI run's supply bench stopped on a renamed source, and after the fix a design run at tt gave 7.36 ps | not met |
+| supply_jitter (ps pp) | at most 4 | 7.36 | 4.25 | 11.40 | CI, supply bench (3.2 GHz the worse at every corner; 2.42, 0.83 and 4.72 ps at 4.8 GHz in the design runs) | not met |
 | random_jitter (ps rms), an estimate | at most 4 | 0.488 | 0.238 | 0.401 | CI, noise bench (3.2 GHz the worse at every corner) | met |
 | strike_recovery (cycles) | at most 8 | 3 | 3 | 4 | CI, strike bench (-5 fC on vbn the worst at every corner) | met |
 | lock_typical | 1 | 1 | | | CI, loop bench | met |
@@ -142,21 +142,21 @@ The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient 
 
 ## CPU
 
-CPU seconds of each bench in the CI run of 9c92c17, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the CI run of f9aaae3, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 3,261 | 3,135 | 3,566 | 4,200 | 95 |
-| strike | 1,851 | 1,797 | 1,879 | 2,400 | 75 |
-| line | 1,399 | 1,440 | 1,427 | 1,200 | 95 |
-| supply | stopped at its first run in CI; design runs 940, 917 and 1,282 | | | 1,200 | 60 |
-| model | 1,108 | 1,057 | 1,148 | 720 | 80 |
-| noise | 822 | 786 | 1,099 | 900 | 45 |
-| mismatch | 626 | 589 | 649 | 720 | 45 |
-| logic | 13 | | | 120 | |
+| loop | 2,962 | 2,809 | 3,417 | 4,200 | 95 |
+| strike | 1,839 | 1,802 | 1,924 | 2,400 | 75 |
+| line | 1,156 | 1,191 | 1,180 | 1,200 | 95 |
+| supply | 988 | 936 | 1,045 | 1,200 | 60 |
+| model | 1,073 | 1,177 | 1,261 | 720 | 80 |
+| noise | 761 | 714 | 1,070 | 900 | 45 |
+| mismatch | 507 | 496 | 545 | 720 | 45 |
+| logic | 12 | | | 120 | |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
 
-CI took 79 minutes on 8 cores (4,742 s from start to end), within the plan's 105 minutes. By the times of the run's files the jobs ended at 721 to 793 s (mismatch), 974 to 1,182 s (supply, stopped at once), 1,637 to 1,676 s (line), 1,929 to 2,845 s (noise), 3,300 (model tt), 3,668 to 3,964 s (strike), 3,681 s (logic), 3,802 and 3,918 s (loop ss and tt), 3,989 and 4,501 s (model ss and ff) and 4,742 s (loop ff), so signoff did not start the jobs in the file's order, and the loop bench at ff, started late, set CI's time. The line bench at ff ran once (1,427 s) where the run of 892d482 ran its bands twice (2,024 s). The breakdown below is from the CI run of 892d482.
+CI took 69 minutes on 8 cores (4,126 s from start to end), within the plan's 105 minutes. By the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
 
 By the times of its runs' files the loop bench at tt spent 316 s on the fit (the band run 217 s), 89 s on the BBPD bisection, 633 s on the whole IP's nine codes, 311 s on the settling deck's matching and check runs and 2,578 s on the settling run (227 simulated ns, about 11.3 CPU s a ns; in the CI run of 37fa225 1,806 s for 174 ns at ss and 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 417 to 565 s, the regulator's step 283 to 331 s, the BBPD sweep 215 to 312 s and the band run 178 to 210 s.
 
