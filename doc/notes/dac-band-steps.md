@@ -27,13 +27,13 @@ DAC: the reference diode at 14 fins (1.43 uA a fin), branches of 1, 2, 4, 8 and 
 |---|---|---|---|---|---|---|---|
 | ff | 3.08 to 6.18 | 83.7 | 1.05 / 1.43 / 1.13 | 3 to 4, fall | 2.4 to 7.8 | 0 to 23 | 1,433 |
 | tt | 2.84 to 5.73 | 79.1 | 0.99 / 0.97 / 0.92 | 0 to 1, rise | 2.6 to 9.7 | 0 to 27 | 1,942 |
-| ss | not finished | | | | | | |
+| ss | 2.75 to 5.37 | 76.8 | 0.72 / 0.70 / 0.70 | 7 to 8, rise | 2.6 to 9.3 | 1 to 31 | 1,641 |
 
 At ff the carries of band 0 (263.4 to 324.2 ps) were 0.86, 1.25, 1.44, 1.20, 0.22 and 0.41 ps on the falling edge and 1.01, 0.76, 0.82, 1.05, -0.01 and 0.57 ps on the rising edge (0-1 to 31-32). The carry to 16 on the rising edge is 0.011 ps the wrong way, so the trimmed bank is not strictly monotonic at ff. At tt the carries of band 0 (301.8 to 351.6 ps) were 0.92, 0.80, 0.84, 0.91, -0.14 and 0.01 ps on the mean of both edges: the trim of bit 4 overshoots there, and fine 16 is 0.14 ps shorter than fine 15 on both edges. A bank that goes the wrong way at a carry is a fault of its own, so the trim of bit 4 is wrong even though the row was met. The largest step is now a carry that adds one outn fin (3 to 4), the same unit as before, and it meets the limit by 0.07 ps, not by a wide margin.
 
-The line bench ran every band up to 25 at ff and every band at tt, because most codes now reach the lock range, and took 1,433 s at ff against 1,180 s in CI.
+The line bench ran every band up to 25 at ff and every band at tt and ss, because most codes now reach the lock range, and took 1,433, 1,942 and 1,641 CPU s at ff, tt and ss against 1,156 to 1,191 s in CI (tt needed a second pass for band 0).
 
-The run at ss was started after ff, once a core was free, and had not finished by the cutoff (see below). The attempt did not pass at all three corners by the cutoff, so it is not landed: spice/ and the line bench's guesses are as they were, and the controller's BAND reset, the lock codes and the FLD bench's guess were not moved. The netlists of the attempt are the diff below, against f9aaae3.
+At ss the carries of band 1 (309.8 to 351.5 ps) were 0.68, 0.70, 0.69, 0.70, -0.03 and 0.04 ps on the mean, so fine 16 is again shorter than fine 15. The run at ss was started after ff, once a core was free, and finished after the cutoff. Every row the line bench holds was met at all three corners, but the bank goes the wrong way at the carry to 16 at every corner and the ss figures came too late, so the attempt is not landed: spice/ and the line bench's guesses are as they were, and the controller's BAND reset, the lock codes and the FLD bench's guess were not moved. The netlists of the attempt are the diff below, against f9aaae3.
 
 | file | change |
 |---|---|
@@ -41,4 +41,4 @@ The run at ss was started after ff, once a core was free, and had not finished b
 | spice/dll_fine.sp | Nc4n 8 to 7 fins, Nc5n 16 to 14 fins |
 
 ## What is left
-Even band steps are in reach with a smaller step and a larger base: the steps over the lock range came to 2.4 to 9.7 ps against 9 to 31 ps, and every row the line bench holds was met at ff. The fine step is the harder part. A bank trimmed under binary fixes the carries only to the size of the unit, so the largest step stays one outn fin near the stall at ff, and codes 15 and 16 and 31 and 32 step by a few tenths of a ps or less at every corner. A real margin on fine_step needs a smaller unit than one fin on eight stages, which is a change of dll_stage or dll_line (a larger tap capacitance, or banks for the low bits on fewer stages), or a line that runs further from its stall at ff.
+Even band steps are in reach with a smaller step and a larger base: the steps over the lock range came to 2.4 to 9.7 ps against 9 to 31 ps, and every row the line bench holds was met at all three corners. The fine step is the harder part. A bank trimmed under binary fixes the carries only to the size of the unit, so the largest step stays one outn fin near the stall at ff, and codes 15 and 16 and 31 and 32 step by a few tenths of a ps or less at every corner, the first of them the wrong way. A next attempt would keep the DAC, leave bit 4 binary and take two fins off bit 5's outn side only, which the ff runs above suggest brings the 31 to 32 carry near zero while the 15 to 16 carry stays one unit plus its excess (1.82 ps on the falling edge of the old band 1 at ff, so that alone would still miss). A real margin on fine_step needs a smaller unit than one fin on eight stages, which is a change of dll_stage or dll_line (a larger tap capacitance, or banks for the low bits on fewer stages), or a line that runs further from its stall at ff.
