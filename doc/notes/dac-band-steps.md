@@ -41,4 +41,4 @@ At ss the carries of band 1 (309.8 to 351.5 ps) were 0.68, 0.70, 0.69, 0.70, -0.
 | spice/dll_fine.sp | Nc4n 8 to 7 fins, Nc5n 16 to 14 fins |
 
 ## What is left
-Even band steps are in reach with a smaller step and a larger base: the steps over the lock range came to 2.4 to 9.7 ps against 9 to 31 ps, and every row the line bench holds was met at all three corners. The fine step is the harder part. A bank trimmed under binary fixes the carries only to the size of the unit, so the largest step stays one outn fin near the stall at ff, and codes 15 and 16 and 31 and 32 step by a few tenths of a ps or less at every corner, the first of them the wrong way. A next attempt would keep the DAC, leave bit 4 binary and take two fins off bit 5's outn side only, which the ff runs above suggest brings the 31 to 32 carry near zero while the 15 to 16 carry stays one unit plus its excess (1.82 ps on the falling edge of the old band 1 at ff, so that alone would still miss). A real margin on fine_step needs a smaller unit than one fin on eight stages, which is a change of dll_stage or dll_line (a larger tap capacitance, or banks for the low bits on fewer stages), or a line that runs further from its stall at ff.
+Even band steps are in reach with a smaller step and a larger base: the steps over the lock range came to 2.4 to 9.7 ps against 9 to 31 ps, and every row the line bench holds was met at all three corners. The fine step is the harder part. A bank trimmed under binary fixes the carries only to the size of the unit, so the largest step stays one outn fin near the stall at ff, and codes 15 and 16 and 31 and 32 step by a few tenths of a ps or less at every corner, the first of them the wrong way. A next attempt would keep the DAC, leave bit 4 binary and take one fin off bit 5's outn side only, so the carry to 32 adds no capacitance and steps only by its excess (0.12 to 0.22 ps at ss and tt in CI, about 1 ps at ff) while the 15 to 16 carry stays one unit plus its excess (1.82 ps on the falling edge of the old band 1 at ff, so that alone would still miss). A real margin on fine_step needs a smaller unit than one fin on eight stages, which is a change of dll_stage or dll_line (a larger tap capacitance, or banks for the low bits on fewer stages), or a line that runs further from its stall at ff.
