@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep ldo-start ldo-gap signoff wireload plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep ldo-start ldo-gap ldo-steps signoff wireload plots clean
 
 all: rtl kitcells
 
@@ -74,13 +74,16 @@ line: deps all
 strike-sweep: deps all
 	STRIKE_SWEEP="$(SWEEP)" signoff sim signoff/dll.toml strikesweep --corner $(CORNER)
 
-# The regulator and line from 0 V (every corner), and through a 300 ns clock gap (ff); block decks
-# that hold no row, each about an hour of CPU
+# The regulator and line from 0 V (every corner), through a 300 ns clock gap (ff), and its code and
+# vref steps (every corner); block benches that hold no row
 ldo-start: deps all
 	signoff sim signoff/dll.toml ldostart --corner $(CORNER)
 
 ldo-gap: deps all
 	signoff sim signoff/dll.toml ldogap --corner ff
+
+ldo-steps: deps all
+	signoff sim signoff/dll.toml ldosteps --corner $(CORNER)
 
 signoff: deps all
 	signoff run signoff/dll.toml

@@ -393,3 +393,63 @@ def cycle_means(t, v, ends, period):
         raise MeasureError("a cycle lies outside the waveform")
     area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
     return (np.interp(ends, t, area) - np.interp(ends - period, t, area)) / period
+
+
+# regulator steps
+
+def step_response(t, v, step_at, stop, period, tolerance, final_cycles=5):
+    """vreg's response to a step at step_at, from its means over whole periods after it up to stop.
+
+    The final value is the mean of the last final_cycles periods before stop and the level before
+    the mean of as many periods before the step. settle is the time from the step to the end of the
+    last period whose mean lies more than tolerance from the final value (0 when none does). peak is
+    the period mean farthest from the final value, signed, and overshoot how far a period mean
+    went past the final value on the far side from the level before (0 when none did)."""
+    step_at, stop = _finite("step_at", step_at), _finite("stop", stop)
+    period, tolerance = _positive("period", period), _positive("tolerance", tolerance)
+    count = int(final_cycles)
+    if count < 1:
+        raise MeasureError(f"final_cycles must be at least 1, is {final_cycles}")
+    cycles = int(math.floor((stop - step_at) / period - 1e-6))
+    if cycles < 2 * count:
+        raise MeasureError(f"{cycles} periods from the step at {step_at} to {stop}, fewer than {2 * count}")
+
+    ends = step_at + period * np.arange(1, cycles + 1)
+    means = cycle_means(t, v, ends, period)
+    before = float(np.mean(cycle_means(t, v, step_at - period * np.arange(count), period)))
+    final = float(np.mean(means[-count:]))
+
+    away = means - final
+    outside = np.flatnonzero(np.abs(away) > tolerance)
+    settle = float(ends[outside[-1]] - step_at) if outside.size else 0.0
+    worst = int(np.argmax(np.abs(away)))
+    beyond = np.sign(final - before) * away
+    return {"before": before, "final": final, "settle": settle, "peak": float(away[worst]),
+            "peak_at": float(ends[worst] - step_at), "overshoot": max(float(np.max(beyond)), 0.0) if final != before else 0.0,
+            "means": means, "ends": ends}
+
+
+def slowest(settles):
+    """The step with the longest settling time, as (name, seconds), from {name: seconds}."""
+    if not settles:
+        raise MeasureError("no settling times")
+    values = {name: _finite(f"settling time of {name}", value) for name, value in settles.items()}
+    name = max(values, key=values.get)
+    return name, values[name]
+
+
+def excursion(t, v, begin, end, period, target, tolerance):
+    """Means of v over whole periods from begin to end, against target: the highest and lowest
+    (signed, from target) and the time from begin to the end of the last period whose mean lies
+    more than tolerance from target (0 when none does)."""
+    begin, end = _finite("begin", begin), _finite("end", end)
+    period, tolerance = _positive("period", period), _positive("tolerance", tolerance)
+    target = _finite("target", target)
+    cycles = int(math.floor((end - begin) / period - 1e-6))
+    if cycles < 1:
+        raise MeasureError(f"no whole period from {begin} to {end}")
+    ends = begin + period * np.arange(1, cycles + 1)
+    away = cycle_means(t, v, ends, period) - target
+    outside = np.flatnonzero(np.abs(away) > tolerance)
+    return {"high": float(np.max(away)), "low": float(np.min(away)),
+            "settle": float(ends[outside[-1]] - begin) if outside.size else 0.0}

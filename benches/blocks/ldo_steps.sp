@@ -1,0 +1,31 @@
+* dll_ldo code and reference steps at 4.8 GHz, started from the loaded operating point
+.options method=trap
+.include ../loads/analog_fixed.sp
+
+.param per=208.333p edge=15p
+
+vdd vdd 0 {vdd}
+vdd_ck vdd_ck 0 {vdd}
+vdd_dac vdd_dac 0 {vdd}
+vdd_ldo vdd_ldo 0 {vdd}
+vdd_line vdd_line 0 {vdd}
+vdd_dig vdd_dig 0 {vdd}
+iiref iref 0 20u
+
+* The script steps vref by alter, so it is a plain DC source.
+vvref vref 0 0.6
+
+* clock through kit inverters
+vckp ckp_src 0 pulse(0 {vdd} 0.1n {edge} {edge} {per/2-edge} {per})
+vckn ckn_src 0 pulse({vdd} 0 0.1n {edge} {edge} {per/2-edge} {per})
+xckp1 0 vdd ckp_src ckp_mid INVx2_ASAP7_75t_L
+xckp2 0 vdd ckp_mid ckp INVx4_ASAP7_75t_L
+xckn1 0 vdd ckn_src ckn_mid INVx2_ASAP7_75t_L
+xckn2 0 vdd ckn_mid ckn INVx4_ASAP7_75t_L
+Cw_ckp_mid ckp_mid 0 {cwire}
+Cw_ckn_mid ckn_mid 0 {cwire}
+
+* Under uic every supply starts at its level.
+.ic v(vdd)={vdd} v(vdd_ck)={vdd} v(vdd_dac)={vdd} v(vdd_ldo)={vdd} v(vdd_line)={vdd} v(vdd_dig)={vdd} v(vref)=0.6
+
+.save v(vreg) v(xldo.vrep) v(ckp_src) v(ckn_src)
