@@ -54,7 +54,7 @@ These four benches hold the analog part at fixed codes near lock, as dll_analog 
 
 The runs by source of the supply bench (`make supply-sources`) and the strike sweep over every node of the line, regulator and DAC (`make strike-sweep`) are make targets. The strike and mismatch benches do not restart from .ic of a settled state, because ngspice can't set the BSIM-CMG devices' internal nodes, which then start at 0 V and kick vreg (H1 in doc/design_review.rst).
 
-The regulator's start from 0 V and a 300 ns clock gap are block decks, benches/blocks/ldo_start.sp and ldo_gap.sp (`make ldo-start CORNER=...`, `make ldo-gap`). The start runs the whole analog part from an operating point with every source at 0 V, ramps the rail in 100 ns, starts the clock at the end of the ramp and raises the enables 10 ns later.
+The regulator's start from 0 V is a block deck, benches/blocks/ldo_start.sp (`make ldo-start CORNER=...`), and its code and vref steps and a 300 ns clock gap are block benches, benches/ldo_steps.py and ldo_gap.py on the decks of the same names in benches/blocks/ (`make ldo-steps CORNER=...`, `make ldo-gap`). Both start from the regulator's loaded operating point at the corner's lock codes. The gap bench takes steps of up to 20 ps while the clock is stopped and holds them near 1 ps with a breakpoint every 2 ps while it runs, because a larger maximum step stops the run at the clock input (doc/notes/ldo-dead-line.md). The start runs the whole analog part from an operating point with every source at 0 V, ramps the rail in 100 ns, starts the clock at the end of the ramp and raises the enables 10 ns later.
 
 The wire-load study is `make wireload`: every analog bench at every corner with cwire doubled to 0.30 fF, and doc/wireload.md, made by dllbench/wireload.py, with each row's figure and margin at 1x (the last `make signoff`) and 2x.
 
@@ -132,6 +132,15 @@ The regulator from 0 V (design runs of benches/blocks/ldo_start.sp, `make ldo-st
 | ss | 9.1 | 0.6022, 0.6064 | 5.6 | 133 |
 | ff | 0.0 | 0.5997, 0.6024 | 4.4 | 133 |
 
+The regulator's steps at 4.8 GHz (benches/ldo_steps.py, `make ldo-steps`; means over one reference period, settling to within 3 mV of the final value; ff not finished yet):
+
+| corner | largest move on a coarse or fine step (mV) | settling of code steps (ns) | vref +20 mV and back: overshoot, settling |
+|---|---|---|---|
+| tt | 0.56 | 0 | 32 %, 1.67 ns; 31 %, 1.88 ns |
+| ss | 0.33 | 0 | 1 %, 1.46 ns; 14 %, 2.71 ns |
+
+Through a 300 ns clock gap at ff (`make ldo-gap`, 1,782 CPU s) vreg sagged 30.5 mV and ended the gap 6.5 mV high, came back within 3 mV 1.9 ns after the restart, and tap 8 ran again 0.65 ps from one period (0.62 ps before the stop).
+
 The taps' wire was the load that the line deck lacked: with cwire on taps 1 to 8 as in dll_analog, the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, and one trunk buffer a tap stands in for dll_spine to within 0.002 ps on every tap edge at tt, ss and ff (design runs, doc/notes/line-deck-tap-wire.md). Band 1's fine 0 at tt lies just beyond 3.2 GHz, making band 2 the slowest lock band there. The ff miss of fine_step is still band 0's 31 to 32 carry, the MSB about 1 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11).
 
 The FLD is clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 through the same buffers. In design runs of the FLD bench (before the taps' wire) both turns of each edge lie within 0.1 of the table's 0.8 and 4/3 at 3.2 and 4.8 GHz at every corner, and every point inside the window reads "window" in both directions; the tightest case is the upper turn at ss and 4.8 GHz on the way down, 1.235 against a bound of 1.233. The line reaches 4/3 T at 3.2 GHz at no corner, so that edge comes from source-driven taps at coarse 0 (doc/notes/fld-tap0-clock.md). The four-stage pattern of the stage delays (C8) is unchanged: the worst of stages 1 to 8 sits 1.3 ps (tt), 0.7 ps (ss) and 1.7 ps (ff) from their mean (CI).
@@ -184,7 +193,8 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make supply-sources CORNER=C` | the supply bench with the ripple on one supply group at a time (clock input, regulator and line, DAC, the rest) |
 | `make strike-sweep CORNER=C SWEEP="..."` | the strike bench over the nodes of line, regulator and DAC at 20 phases, or the part SWEEP names (the whole sweep is about 4,300 strikes) |
-| `make ldo-start CORNER=C`, `make ldo-gap` | the regulator and line from 0 V, and through a 300 ns clock gap at ff, about an hour of CPU each |
+| `make ldo-start CORNER=C` | the regulator and line from 0 V, about an hour of CPU |
+| `make ldo-steps CORNER=C`, `make ldo-gap` | the regulator's coarse, fine and vref steps (about 1,300 CPU s), and the regulator and line through a 300 ns clock gap at ff (about 1,800 CPU s); block benches that hold no row, so signoff sim exits 0 when they ran |
 | `make wireload` | every analog bench at every corner with cwire doubled, and doc/wireload.md against the last `make signoff` (about as long as CI) |
 | `make all` | compiles and synthesises the RTL and makes the kit cells' netlists under build/ |
 | `signoff run signoff/dll.toml` | the whole sign-off, every bench that a row needs at every corner |

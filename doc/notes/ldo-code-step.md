@@ -1,5 +1,16 @@
 # Regulator: vreg after a code change
 
+The step bench (benches/ldo_steps.py, `make ldo-steps CORNER=...`) runs the shared analog part at the corner's coarse lock code at 4.8 GHz from the regulator's loaded operating point. It steps the register outputs (the Ec and Ef sources on vdd_dig, through the code drivers) and vref, each there and back, in three runs of 18.9 ns: coarse by one, fine from 31 to 32 (the MSB carry), and vref by +20 mV. Each step waits 26 periods after the start and 32 periods after the step before it. The figures are vreg's means over one reference period, the settling time runs to the end of the last period outside 3 mV of the final value (the mean of the last five periods), and the overshoot is how far a period mean passed the final value.
+
+| corner | coarse | vreg (V) | coarse up, down: largest (mV), settling | fine 31 to 32, back | vref +20 mV: overshoot, settling | vref back | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 9 to 10 | 0.5972 | -0.48, +0.56, 0 ns | -0.23, +0.33, 0 ns | 6.7 mV (32 %), 1.67 ns | 6.6 mV (31 %), 1.88 ns | 1,356 s |
+| ss | 11 to 12 | 0.6023 | -0.33, +0.25, 0 ns | -0.17, +0.11, 0 ns | 0.3 mV (1 %), 1.46 ns | 3.1 mV (14 %), 2.71 ns | 1,267 s |
+
+No code step moved vreg by 3 mV, so every one is within 3 mV in 5 ns with a wide margin. The vref step overshoots by about a third at tt as the model bench found (vreg 597.2 to a peak of 625.1 mV, then 618.4 mV 6.7 ns after the step and still falling about 0.1 mV a ns), and at ss it rises without overshoot and overshoots on the way back. The plan puts no limit on the vref step's overshoot. The tt figures come from the run's own data analysed again with the bench's code, because the run's analysis asked for one period past the end of its data (fixed, covered by the tests); its data were then overwritten by the ss run. A run of all six steps in one transient at tt stopped at 42.5 ns on a time step too small at the clock input's first latch (xclkin.firstp), so the bench runs the pairs apart. ff was started last and was not finished when this was written.
+
+## Design runs before the bench
+
 The plan asks for vreg within 3 mV of its final value 5 ns after a code change. We checked it with a copy of the regulator bench in which the coarse code steps by 4 at 5 ns (20 ps edges on the register outputs), at 4.8 GHz, and ran 8 ns past the step. The coarse code moves the tail current of all twelve stages, which is the largest supply-current step the controller makes in one update. The figures are means over one clock period.
 
 | corner | coarse | vreg before (V) | largest excursion from final | vreg 5 ns after (V) | final (V) | CPU |
