@@ -132,12 +132,13 @@ The regulator from 0 V (design runs of benches/blocks/ldo_start.sp, `make ldo-st
 | ss | 9.1 | 0.6022, 0.6064 | 5.6 | 133 |
 | ff | 0.0 | 0.5997, 0.6024 | 4.4 | 133 |
 
-The regulator's steps at 4.8 GHz (benches/ldo_steps.py, `make ldo-steps`; means over one reference period, settling to within 3 mV of the final value; ff not finished yet):
+The regulator's steps at 4.8 GHz (benches/ldo_steps.py, `make ldo-steps`; means over one reference period, settling to within 3 mV of the final value; the ff run was stopped for time after its code steps):
 
 | corner | largest move on a coarse or fine step (mV) | settling of code steps (ns) | vref +20 mV and back: overshoot, settling |
 |---|---|---|---|
 | tt | 0.56 | 0 | 32 %, 1.67 ns; 31 %, 1.88 ns |
 | ss | 0.33 | 0 | 1 %, 1.46 ns; 14 %, 2.71 ns |
+| ff | 1.80 | 0 | not run |
 
 Through a 300 ns clock gap at ff (`make ldo-gap`, 1,782 CPU s) vreg sagged 30.5 mV and ended the gap 6.5 mV high, came back within 3 mV 1.9 ns after the restart, and tap 8 ran again 0.65 ps from one period (0.62 ps before the stop).
 

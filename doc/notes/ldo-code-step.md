@@ -6,8 +6,9 @@ The step bench (benches/ldo_steps.py, `make ldo-steps CORNER=...`) runs the shar
 |---|---|---|---|---|---|---|---|
 | tt | 9 to 10 | 0.5972 | -0.48, +0.56, 0 ns | -0.23, +0.33, 0 ns | 6.7 mV (32 %), 1.67 ns | 6.6 mV (31 %), 1.88 ns | 1,356 s |
 | ss | 11 to 12 | 0.6023 | -0.33, +0.25, 0 ns | -0.17, +0.11, 0 ns | 0.3 mV (1 %), 1.46 ns | 3.1 mV (14 %), 2.71 ns | 1,267 s |
+| ff | 8 to 9 | 0.5997 | -1.71, +1.80, 0 ns | -0.47, +0.40, 0 ns | not run | not run | 1,056 s (two pairs) |
 
-No code step moved vreg by 3 mV, so every one is within 3 mV in 5 ns with a wide margin. The vref step overshoots by about a third at tt as the model bench found (vreg 597.2 to a peak of 625.1 mV, then 618.4 mV 6.7 ns after the step and still falling about 0.1 mV a ns), and at ss it rises without overshoot and overshoots on the way back. The plan puts no limit on the vref step's overshoot. The tt figures come from the run's own data analysed again with the bench's code, because the run's analysis asked for one period past the end of its data (fixed, covered by the tests); its data were then overwritten by the ss run. A run of all six steps in one transient at tt stopped at 42.5 ns on a time step too small at the clock input's first latch (xclkin.firstp), so the bench runs the pairs apart. ff was started last and was not finished when this was written.
+No code step moved vreg by 3 mV, so every one is within 3 mV in 5 ns with a wide margin. The vref step overshoots by about a third at tt as the model bench found (vreg 597.2 to a peak of 625.1 mV, then 618.4 mV 6.7 ns after the step and still falling about 0.1 mV a ns), and at ss it rises without overshoot and overshoots on the way back. The plan puts no limit on the vref step's overshoot. The tt figures come from the run's own data analysed again with the bench's code, because the run's analysis asked for one period past the end of its data (fixed, covered by the tests); its data were then overwritten by the ss run. A run of all six steps in one transient at tt stopped at 42.5 ns on a time step too small at the clock input's first latch (xclkin.firstp), so the bench runs the pairs apart. At ff the coarse step moves vreg by 1.5 mV to a new level (0.5997 to 0.6012 V) rather than returning, still inside 3 mV. The ff run was stopped for time after its coarse and fine pairs, so its figures come from their data analysed with the bench's code, and the vref step at ff was not run.
 
 ## Design runs before the bench
 
