@@ -383,22 +383,22 @@ The landed design and its benches were read again as at a design review, with CI
    * - C5
      - At ff the slowest lock band is band 0, whose 31 to 32 carry is 1.82 ps.
      - serious
-     - Open: a change of the coarse DAC (C11) that shrinks the fine range and its bank.
-     - pending: dll:spec:fine_step
+     - Open. The DAC's first attempt at even band steps (C11) came with bits 4 and 5 trimmed under binary and gave 1.43 ps at ff (line bench, design run), but the trimmed bank stepped the wrong way at the 15 to 16 carry, so it is not landed. The bank's unit is one fin on eight stages, so the range can't shrink far without a change of dll_stage or dll_line (doc/notes/dac-band-steps.md).
+     - line bench at ff; pending: dll:spec:fine_step, fine-bank-unit
    * - C6
      - A 20 mV vref step at tt overshoots by a third with a 2.5 ns tail from the doublet on vrep; vreg's settling after a code step is not measured.
      - minor
-     - Open. The strike bench strikes vreg in CI (0.12 ps at most at tt, design run); the regulator's own nodes are in the sweep (make strike-sweep), not run yet.
-     - pending: ldo-vref-step
+     - None needed for the code steps. The step bench (benches/ldo_steps.py) found every one-code coarse step and every 31 to 32 fine step within 3 mV in every reference period at tt, ss and ff (largest move 1.8 mV, coarse at ff). The vref step overshoots by 32% at tt and settles within 3 mV in 1.7 ns, where the plan sets no limit (doc/notes/ldo-code-step.md). The strike sweep over the regulator's nodes recovered within 4, 0 and 3 cycles at tt, ss and ff (design runs); the strike on dref at tt is one cycle worse than CI's worst there.
+     - make ldo-steps (every corner); make strike-sweep SWEEP="--families regulator"; pending: ldo-vref-step (the vref step at ff), strike-sweep-dref
    * - C7
      - The regulator starts singular from 0 V at -40 °C, and at ff a stopped line lets vreg rise toward 0.72 V, where the line stays stopped.
      - serious
      - dll_ldo bleeds 5 µA from vrep and the same times the pass ratio from vreg, so vrep has a DC path from the first instant, and pulls vreg and vrep down while en is low. A search that ends dead at code 31 drops ldo_en and dac_en for 16 lclk cycles and starts once more through START; a line still dead then raises cal_fail. Start from 0 V, rail ramped in 100 ns, enables 10 ns later: the operating point at 0 V converged at every corner, and vreg settled within 3 mV of 0.5971, 0.6022 and 0.5997 V 5.2, 5.6 and 4.4 ns after the enables at tt, ss and ff, inside the WAIT register's 133 ns (design runs, doc/notes/ldo-start-from-zero.md).
-     - make ldo-start (every corner), make ldo-gap (ff); logic benches: stuck_line_4g8, dead_line (one restart); tests/test_model_edges.py; pending: ldo-dead-line (the clock gap to be recorded)
+     - make ldo-start (every corner), make ldo-gap (ff, see D1); logic benches: stuck_line_4g8, dead_line (one restart); tests/test_model_edges.py
    * - C8
      - The stage delays repeat every four stages (25.50 to 28.19 ps at tt, 4.8 GHz), because stage 0 and the replica's copy stage kick vbn 13 mV twice a period.
      - serious
-     - Open after one attempt. A capacitor on vbn took the spread of stages 1 to 8 at tt from 2.35 to 0.47 ps (0.25 pF) and 0.21 ps (1 pF), but slowed vbn's answer to a coarse step so that the line bench read its bands long and failed (doc/notes/line-vbn-decap.md). The line bench now prints the spread and vbn's ripple.
+     - Open after three recorded attempts, none landed. The kick is the same at any input swing; the five stages beyond 1 to 8 on vbn kick only the first three quarters of a half period (I1). 1: a capacitor on vbn (0.47 ps at tt with 0.25 pF) slowed vbn's answer to a coarse step so that the line bench read its bands long (doc/notes/line-vbn-decap.md). 2: bias nodes of their own through 10 kOhm and 50 fF for stages 0, 9 and the copy stage left 1.57 to 2.65 ps and made stage 0 settle 2 ns after a coarse step. 3: three dummy stages on vdd that fill the empty quarters gave 0.33 ps at tt and 1.04 ps at ff in design runs, but the line bench saw the long bands scatter up to 24 ps from edge to edge (doc/notes/line-vbn-kicks.md). The line bench prints the spread and vbn's ripple.
      - line bench: stage_spread_ps, stage_deviation_ps, vbn_ripple_4g8_mv; mismatch bench: systematic_ps, stage_spread_ps; pending: dll:spec:phase_spacing, vbn-ripple
    * - C9
      - The model and loop benches were two scripts, and the model's fit took the bit weights as binary.
@@ -413,8 +413,8 @@ The landed design and its benches were read again as at a design review, with CI
    * - C11
      - The coarse DAC adds 18 µA a code, so the band step falls from 33 ps at code 0 to 7 ps at code 10 and codes 11 to 31 never serve the lock range.
      - serious
-     - Open.
-     - pending: dac-band-steps
+     - Open after one recorded attempt: a reference of 1.43 uA a fin, branches halved and a fixed 4-fin base from iref gave band steps of 2.4 to 9.7 ps over the lock range with range and overlap met at every corner (line bench, design runs), but not landed with its under-binary bank (C5) and without new lock codes, guesses or BAND reset (doc/notes/dac-band-steps.md).
+     - line bench (design runs of the attempt); pending: dac-band-steps
 
 Review of the plan changed for the corners
 ------------------------------------------
@@ -432,7 +432,7 @@ Review of the plan changed for the corners
      - At ff a 300 ns clock gap stops the line and the replica, the bleed lifts vreg toward vdd, and the search ends dead at code 31 with nothing dropping ldo_en.
      - serious
      - vreg's bleed matches vrep's in the pass ratio, both are pulled down while en is low, and a search that ends dead restarts once through START (as C7). The relock after the restart is the logic benches' stuck_line_4g8 case on the model.
-     - make ldo-gap (ff, 300 ns gap); logic benches: stuck_line_4g8; pending: ldo-dead-line
+     - make ldo-gap (ff, design run): with the bleeds, vreg sagged 30.5 mV in the gap (the replica stops, vrep jumps and the OTA shuts the pass gate) rather than rising, ended it 6.5 mV high, came back within 3 mV 1.9 ns after the restart, and tap 8 ran again 0.65 ps from one period; logic benches: stuck_line_4g8
    * - D2
      - A buffer's rising output lags its falling one, and the FLD clock buffer drives three clock pins where each data buffer drives one D pin, so the clock lags the data and the upper edge moves 0.0128 of D/T a ps.
      - serious
@@ -569,3 +569,36 @@ Found while building the spacing, supply, noise and strike benches
      - minor
      - Both regulator decks step at 1 ps at most, as every other deck (doc/notes/ldo-start-from-zero.md).
      - make ldo-start
+
+Found while repairing vbn, the band steps and the regulator
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - I1
+     - The review's reading of C8 was that stage 0 and the copy stage kick vbn hardest because their inputs swing the full 0.7 V. On bias nodes of their own, stage 0 moved its node 5.1 mV pp and stage 9, with a tap's swing, 4.8 mV pp: the kicks are alike, and the pattern comes from where the extra stages kick in the half period.
+     - serious
+     - Recorded with C8's attempts (doc/notes/line-vbn-kicks.md). The replica and next stages of dll_ldo carry most of what is left.
+     - pending: vbn-ripple
+   * - I2
+     - Even band steps alone make the fine step worse: the slowest lock band at each corner then starts just below 313 ps, nearest the stall, and the bank's unit (one fin on eight stages) fixes the fine range at about 16 to 20% of the line delay.
+     - serious
+     - Open: a smaller unit needs a larger tap capacitance in dll_stage or the low bits on fewer stages (doc/notes/dac-band-steps.md).
+     - pending: fine-bank-unit, dll:spec:fine_step
+   * - I3
+     - The clock input's first latch stops a transient on a time step too small at any maximum step of 2 ps or more, and once at tt at 1 ps, so the clock-gap run could not take long steps while nothing switched.
+     - minor
+     - The gap bench holds steps near 1 ps with a breakpoint every 2 ps while the clock runs and lets them grow to 20 ps in the gap (2,351 points a ns running, 65 in the gap, 1,782 CPU s for 330 ns at ff, against about 7,800 s before).
+     - make ldo-gap; pending: clkin-first-latch
+   * - I4
+     - Dummy stages that fill vbn's empty quarters follow tap 8 and feed its timing back into vbn: at ff on coarse 0 with a 330 ps clock, tap 8's period varied from 319 to 346 ps with them and held within 0.1 ps without.
+     - serious
+     - Not landed (C8 attempt 3).
+     - design runs in doc/notes/line-vbn-kicks.md

@@ -140,7 +140,23 @@ The regulator's steps at 4.8 GHz (benches/ldo_steps.py, `make ldo-steps`; means 
 | ss | 0.33 | 0 | 1 %, 1.46 ns; 14 %, 2.71 ns |
 | ff | 1.80 | 0 | not run |
 
-Through a 300 ns clock gap at ff (`make ldo-gap`, 1,782 CPU s) vreg sagged 30.5 mV and ended the gap 6.5 mV high, came back within 3 mV 1.9 ns after the restart, and tap 8 ran again 0.65 ps from one period (0.62 ps before the stop).
+Through a 300 ns clock gap at ff (design run of `make ldo-gap`, 1,782 CPU s, from the loaded operating point at coarse 8, fine 31) vreg sagged 30.5 mV about 9 ns after the clock stopped, because the replica stops at once, vrep jumps 56 mV and the OTA shuts the pass gate, and the bleeds then brought vreg and vrep together, 6.5 mV above the locked 0.5998 V at the end of the gap. vreg came back within 3 mV 1.9 ns after the restart, and tap 8 ran again 0.65 ps from one period (0.62 ps before the stop), so the restart needs no relock of its own; the relock after a search that ends dead is the logic benches' stuck_line_4g8 case on the model (doc/notes/ldo-dead-line.md).
+
+The strike sweep over the regulator's nodes (design runs of `make strike-sweep SWEEP="--families regulator --phases 2 --ghz 4.8"` at each corner on the circuits of this commit, 5 fC of each sign at phases 0 and 0.5 on the pass gate, vrep, vrep_zero, the OTA's dfb, dref, nmir, tail and tail_en, 32 strikes a corner):
+
+| corner | worst case | cycles until every tap is within 2 ps | largest excursion (ps) | CPU s |
+|---|---|---|---|---|
+| tt | -5 fC on dref at phase 0 | 4 | 2.44 | 1,608 |
+| ss | none leaves 2 ps | 0 | 1.71 | 1,553 |
+| ff | -5 fC on dref at phase 0 (9.79 ps, vreg up to 0.6315 V) | 3 | 9.79 | 1,712 |
+
+Every regulator node recovers within 4 cycles, inside the row's 8. At tt the strike on dref (4 cycles) is one cycle worse than CI's worst there (vbn, 3 cycles), so it belongs in CI's strike bench; it is not there yet (strike-sweep-dref in signoff/pending).
+
+### The vbn pattern and the band steps
+
+Three attempts at the four-stage pattern of the stage delays (C8) are recorded and none is landed (doc/notes/line-vbn-decap.md, doc/notes/line-vbn-kicks.md). The cause is not the full swing at stage 0: every tail kicks vbn by about the same charge, and stages 1 to 8 kick it evenly over a half period near lock, while the five stages beyond them on vbn (stage 0, stage 9 and the replica's copy, replica and next stages) kick only its first three quarters. A capacitor on vbn (0.25 pF: 0.47 ps at tt) slowed vbn's answer to a coarse step past what the line bench reads. Bias nodes of their own through 10 kOhm and 50 fF for stages 0, 9 and the copy stage left 1.57 to 2.65 ps and made stage 0 settle 2 ns after a coarse step. Three dummy stages on vdd that fill the empty quarters gave 0.33 ps at tt and 1.04 ps at ff in design runs, but in the line bench the long bands' delay then scattered up to 24 ps from edge to edge, and the run was stopped. What is left comes mostly from the replica and next stages of the regulator (0.55 ps at tt with all five extra stages filtered, a diagnostic run).
+
+One attempt at even band steps (C11) is recorded (doc/notes/dac-band-steps.md): a reference of 1.43 uA a fin, branches halved and a fixed 4-fin base from iref gave band steps of 2.4 to 9.7 ps over the lock range, against 9 to 31 ps, with range and overlap met at every corner and fine_step 1.43, 0.99 and 0.72 ps at ff, tt and ss (line bench, design runs). It is not landed, because its bank, trimmed under binary to keep the carries down, steps the wrong way at the 15 to 16 carry at every corner, and its lock codes, guesses and BAND reset were not moved. The bank's unit is one fin on eight stages, so the fine range can't shrink with the band steps unless dll_stage or dll_line change (fine-bank-unit in signoff/pending).
 
 The taps' wire was the load that the line deck lacked: with cwire on taps 1 to 8 as in dll_analog, the line deck reads band 9 at tt at 199.32 / 231.09 ps against the whole IP's 199.26 / 231.35 ps, and one trunk buffer a tap stands in for dll_spine to within 0.002 ps on every tap edge at tt, ss and ff (design runs, doc/notes/line-deck-tap-wire.md). Band 1's fine 0 at tt lies just beyond 3.2 GHz, making band 2 the slowest lock band there. The ff miss of fine_step is still band 0's 31 to 32 carry, the MSB about 1 ps over the sum of the lower bits; it waits for even coarse band steps (C5, C11).
 
