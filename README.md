@@ -60,13 +60,13 @@ The wire-load study is `make wireload`: every analog bench at every corner with 
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit f9aaae3 (8 cores, 69 minutes, 4,126 s), which ended SIGNOFF OPEN with 13 of the 21 rows met; only this README and the pending list changed after it. Every row figure of that run equals the one of the run of 9c92c17 before it (79 minutes), where the supply bench had stopped on a renamed source. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit f0467e0 (8 cores, 77 minutes, 4,647 s), which ended SIGNOFF OPEN with 13 of the 21 rows met; only this README, the review table and the pending list changed after it. That run shared the machine with the wire-load run (at the lowest priority) and two design runs, so its CPU figures read about 10 to 25% above those of the run of f9aaae3 (69 minutes) on the same circuits. Every row figure equals the one of f9aaae3's run but the line bench's at ff (range_low 2.78 against 2.76 GHz, band_overlap 67.2 against 63.6%), which reran its long bands there. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.76 | CI, line bench | met |
+| range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.78 | CI, line bench | met |
 | range_high (GHz) | at least 4.8 | 7.25 | 6.41 | 8.19 | CI, line bench | met |
-| band_overlap (%) | at least 10 | 56.1 | 41.0 | 63.6 | CI, line bench | met |
+| band_overlap (%) | at least 10 | 56.0 | 41.0 | 67.2 | CI, line bench | met |
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 2.21 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
 | phase_spacing (ps) | at most 4 | 2.83 | 1.85 | 4.17 | CI, mismatch bench (20 seeds; the nominal line alone 1.41, 1.02 and 1.66) | met at tt and ss; not met at ff |
 | supply_jitter (ps pp) | at most 4 | 7.36 | 4.25 | 11.40 | CI, supply bench (3.2 GHz the worse at every corner; 2.42, 0.83 and 4.72 ps at 4.8 GHz in the design runs) | not met |
@@ -168,21 +168,23 @@ The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient 
 
 ## CPU
 
-CPU seconds of each bench in the CI run of f9aaae3, one core a bench-corner run, against the plan's budget. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the CI run of f0467e0, one core a bench-corner run, against the plan's budget. That run shared the machine with the wire-load run and two design runs, so it reads about 10 to 25% above the run of f9aaae3 (given in brackets) on the same circuits. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 2,962 | 2,809 | 3,417 | 4,200 | 95 |
-| strike | 1,839 | 1,802 | 1,924 | 2,400 | 75 |
-| line | 1,156 | 1,191 | 1,180 | 1,200 | 95 |
-| supply | 988 | 936 | 1,045 | 1,200 | 60 |
-| model | 1,073 | 1,177 | 1,261 | 720 | 80 |
-| noise | 761 | 714 | 1,070 | 900 | 45 |
-| mismatch | 507 | 496 | 545 | 720 | 45 |
-| logic | 12 | | | 120 | |
+| loop | 3,356 (2,962) | 3,226 (2,809) | 3,706 (3,417) | 4,200 | 95 |
+| strike | 1,969 (1,839) | 1,778 (1,802) | 1,929 (1,924) | 2,400 | 75 |
+| line | 1,425 (1,156) | 1,453 (1,191) | 1,464 (1,180) | 1,200 | 95 |
+| supply | 1,203 (988) | 1,149 (936) | 1,163 (1,045) | 1,200 | 60 |
+| model | 1,123 (1,073) | 1,097 (1,177) | 1,189 (1,261) | 720 | 80 |
+| noise | 858 (761) | 824 (714) | 1,162 (1,070) | 900 | 45 |
+| mismatch | 612 (507) | 587 (496) | 661 (545) | 720 | 45 |
+| logic | 12 (12) | | | 120 | |
+| ldosteps (design runs, no row) | 1,356 | 1,267 | 1,056 (coarse and fine pairs) | | 40 |
+| ldogap (design run, no row) | | | 1,782 | | 50 |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
 
-CI took 69 minutes on 8 cores (4,126 s from start to end), within the plan's 105 minutes. By the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
+CI of f0467e0 took 77 minutes on 8 cores (4,647 s from start to end) beside the wire-load run, within the plan's 105 minutes and the issue's 90; the run of f9aaae3 alone took 69 minutes (4,126 s). In that run, by the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
 
 By the times of its runs' files the loop bench at tt spent 316 s on the fit (the band run 217 s), 89 s on the BBPD bisection, 633 s on the whole IP's nine codes, 311 s on the settling deck's matching and check runs and 2,578 s on the settling run (227 simulated ns, about 11.3 CPU s a ns; in the CI run of 37fa225 1,806 s for 174 ns at ss and 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 417 to 565 s, the regulator's step 283 to 331 s, the BBPD sweep 215 to 312 s and the band run 178 to 210 s.
 
