@@ -90,15 +90,19 @@ signoff: deps all
 
 # Every analog bench at every corner with each local net's wire load doubled, against the last
 # `make signoff` (build/signoff/dll). signoff sim exits 1 when a row misses, which is a finding
-# here, so its status is kept and the table is made either way.
+# here, so its status is kept and the table is made either way. The logic bench has no corner
+# and no wire, but its rows are in the table too, so it runs once with the same setting.
 WIRE_BENCHES := loop line model mismatch supply noise strike
 WIRE_DOUBLE := 0.30e-15
 
 wireload: deps all
 	signoff sim signoff/dll.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=$(WIRE_DOUBLE) --out build/wireload; \
 	echo "signoff sim exit status $$?"
-	$(PYTHON) -m dllbench.wireload build/signoff/dll/spec/values.csv build/wireload/spec/values.csv \
-		signoff/dll.limits.toml --title "make wireload: cwire 0.15 fF (make signoff) against $(WIRE_DOUBLE) F" > doc/wireload.md
+	signoff sim signoff/dll.toml logic --at cwire=$(WIRE_DOUBLE) --out build/wireload-logic; \
+	echo "signoff sim exit status $$?"
+	$(PYTHON) -m dllbench.wireload build/signoff/dll/spec/values.csv signoff/dll.limits.toml \
+		build/wireload/spec/values.csv build/wireload-logic/spec/values.csv \
+		--title "make wireload: cwire 0.15 fF (make signoff) against $(WIRE_DOUBLE) F" > doc/wireload.md
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

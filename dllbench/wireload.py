@@ -12,8 +12,10 @@ class TableError(ValueError):
     pass
 
 
-def read_values(path):
-    """{(row, corner): (value, unit)} from a values.csv that signoff writes."""
+def read_values(path, at=None):
+    """{(row, corner): (value, unit)} from a values.csv that signoff writes. signoff sim --at writes
+    its settings after the corner ("tt cwire=3e-16"): with at (a parameter name) every row must carry
+    that setting, without it no row may carry any."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no value table at {path}")
@@ -29,10 +31,28 @@ def read_values(path):
                 raise TableError(f"{path}:{number}: value {record['value']!r} is not a number") from None
             if not math.isfinite(value):
                 raise TableError(f"{path}:{number}: value is not finite")
-            values[(record["row"], record["where"])] = (value, record["unit"] or "")
+            corner, *settings = (record["where"] or "").split()
+            names = [setting.partition("=")[0] for setting in settings]
+            if any("=" not in setting for setting in settings) or names != ([at] if at else []):
+                raise TableError(f"{path}:{number}: where {record['where']!r} is not a corner"
+                                 + (f" with {at}=" if at else " alone"))
+            if (record["row"], corner) in values:
+                raise TableError(f"{path}:{number}: row {record['row']} at {corner} appears twice")
+            values[(record["row"], corner)] = (value, record["unit"] or "")
     if not values:
         raise TableError(f"{path}: no rows")
     return values
+
+
+def merge(tables):
+    """One table from several runs; a row and corner in two of them is an error."""
+    merged = {}
+    for table in tables:
+        for key, value in table.items():
+            if key in merged:
+                raise TableError(f"row {key[0]} at {key[1]} is in two value tables")
+            merged[key] = value
+    return merged
 
 
 def read_limits(path):
@@ -95,12 +115,13 @@ def markdown(rows, title):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("single")
-    parser.add_argument("double")
     parser.add_argument("limits")
+    parser.add_argument("double", nargs="+", help="value tables of signoff sim --at cwire=...")
     parser.add_argument("--title", default="sign-off values with cwire as specified and doubled")
     args = parser.parse_args(argv)
     try:
-        rows = compare(read_values(args.single), read_values(args.double), read_limits(args.limits))
+        double = merge(read_values(path, at="cwire") for path in args.double)
+        rows = compare(read_values(args.single), double, read_limits(args.limits))
     except TableError as error:
         print(f"wire-load table failed: {error}", file=sys.stderr)
         return 1

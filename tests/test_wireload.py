@@ -24,9 +24,9 @@ def write(tmp_path, name, text):
 def test_margins_and_change_known(tmp_path):
     single = write(tmp_path, "one.csv", "row,where,value,unit,netlist\nfine_step,tt,1.0,ps,schematic\n"
                                         "range_high,tt,7.0,GHz,schematic\n")
-    double = write(tmp_path, "two.csv", "row,where,value,unit,netlist\nrange_high,tt,6.5,GHz,schematic\n"
-                                        "fine_step,tt,1.6,ps,schematic\n")
-    rows = wireload.compare(wireload.read_values(single), wireload.read_values(double),
+    double = write(tmp_path, "two.csv", "row,where,value,unit,netlist\nrange_high,tt cwire=3e-16,6.5,GHz,schematic\n"
+                                        "fine_step,tt cwire=3e-16,1.6,ps,schematic\n")
+    rows = wireload.compare(wireload.read_values(single), wireload.read_values(double, at="cwire"),
                             wireload.read_limits(write(tmp_path, "limits.toml", LIMITS)))
     step, high = rows
     assert step["row"] == "fine_step" and step["margin_single"] == pytest.approx(0.5)
@@ -64,3 +64,40 @@ def test_missing_files_fail(tmp_path):
         wireload.read_limits(tmp_path / "none.toml")
     with pytest.raises(wireload.TableError):
         wireload.read_limits(write(tmp_path, "limits.toml", "[[spec]]\nname = 'x'\nfigure = 'a.b'\n"))
+
+
+def test_where_must_carry_the_setting_only_at_double_load(tmp_path):
+    plain = write(tmp_path, "one.csv", "row,where,value,unit\nfine_step,tt,1.0,ps\n")
+    doubled = write(tmp_path, "two.csv", "row,where,value,unit\nfine_step,ss cwire=3e-16,1.2,ps\n")
+    assert wireload.read_values(doubled, at="cwire") == {("fine_step", "ss"): (1.2, "ps")}
+    with pytest.raises(wireload.TableError, match="cwire"):
+        wireload.read_values(plain, at="cwire")
+    with pytest.raises(wireload.TableError, match="alone"):
+        wireload.read_values(doubled)
+    other = write(tmp_path, "three.csv", "row,where,value,unit\nfine_step,ss vdd=0.7,1.2,ps\n")
+    with pytest.raises(wireload.TableError):
+        wireload.read_values(other, at="cwire")
+    twice = write(tmp_path, "four.csv", "row,where,value,unit\nfine_step,tt,1.0,ps\nfine_step,tt,1.1,ps\n")
+    with pytest.raises(wireload.TableError, match="twice"):
+        wireload.read_values(twice)
+
+
+def test_tables_of_two_runs_merge_and_overlap_fails(tmp_path):
+    first = {("fine_step", "tt"): (1.0, "ps")}
+    second = {("logic_bench", "tt"): (0.0, "")}
+    assert wireload.merge([first, second]) == first | second
+    assert wireload.merge([second, first]) == first | second
+    with pytest.raises(wireload.TableError, match="two value tables"):
+        wireload.merge([first, {("fine_step", "tt"): (1.2, "ps")}])
+
+
+def test_main_writes_the_table_from_two_double_runs(tmp_path, capsys):
+    single = write(tmp_path, "one.csv", "row,where,value,unit\nfine_step,tt,1.0,ps\nrange_high,tt,7.0,GHz\n")
+    analog = write(tmp_path, "two.csv", "row,where,value,unit\nfine_step,tt cwire=3e-16,1.25,ps\n")
+    other = write(tmp_path, "three.csv", "row,where,value,unit\nrange_high,tt cwire=3e-16,6.0,GHz\n")
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    assert wireload.main([str(single), str(limits), str(analog), str(other)]) == 0
+    text = capsys.readouterr().out
+    assert "| fine_step | tt | at most 1.5 ps | 1 | 1.25 | +0.25 | 0.5 | 0.25 |" in text
+    assert "| range_high | tt | at least 4.8 GHz | 7 | 6 | -1 | 2.2 | 1.2 |" in text
+    assert wireload.main([str(single), str(limits), str(analog)]) == 1
