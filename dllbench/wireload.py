@@ -83,21 +83,26 @@ def margin(kind, limit, value):
 
 
 def compare(single, double, limits):
-    """One line per row and corner present at 1x: figures, change and margins. A row run at 1x
-    but missing at 2x is an error, because the study must cover every figure."""
+    """One line per row and corner present at 1x: figures, change and margins. A row run at 1x but
+    missing at 2x (its bench failed there) keeps its line with no 2x figure, and the caller fails."""
     rows = []
     for (row, corner), (value, unit) in single.items():
         if row not in limits:
             raise TableError(f"row {row} has no limit")
-        if (row, corner) not in double:
-            raise TableError(f"row {row} at {corner} is missing with the wire loads doubled")
-        doubled = double[(row, corner)][0]
         kind, limit = limits[row]
-        rows.append({"row": row, "corner": corner, "unit": unit, "kind": kind, "limit": limit,
-                     "single": value, "double": doubled, "change": doubled - value,
-                     "margin_single": margin(kind, limit, value), "margin_double": margin(kind, limit, doubled)})
+        line = {"row": row, "corner": corner, "unit": unit, "kind": kind, "limit": limit, "single": value,
+                "margin_single": margin(kind, limit, value), "double": None}
+        if (row, corner) in double:
+            doubled = double[(row, corner)][0]
+            line |= {"double": doubled, "change": doubled - value, "margin_double": margin(kind, limit, doubled)}
+        rows.append(line)
     order = list(limits)
     return sorted(rows, key=lambda line: (order.index(line["row"]), line["corner"]))
+
+
+def missing(rows):
+    """The rows and corners that have no figure with the wire loads doubled."""
+    return [f"{line['row']} at {line['corner']}" for line in rows if line["double"] is None]
 
 
 def markdown(rows, title):
@@ -106,6 +111,10 @@ def markdown(rows, title):
              "|---|---|---|---|---|---|---|---|"]
     for line in rows:
         bound = f"{'at most' if line['kind'] == 'max' else 'at least'} {line['limit']:g} {line['unit']}".strip()
+        if line["double"] is None:
+            lines.append(f"| {line['row']} | {line['corner']} | {bound} | {line['single']:.4g} | bench failed | | "
+                         f"{line['margin_single']:.4g} | |")
+            continue
         flag = " (missed)" if line["margin_double"] < 0 <= line["margin_single"] else ""
         lines.append(f"| {line['row']} | {line['corner']} | {bound} | {line['single']:.4g} | {line['double']:.4g} | "
                      f"{line['change']:+.3g} | {line['margin_single']:.4g} | {line['margin_double']:.4g}{flag} |")
@@ -126,6 +135,10 @@ def main(argv=None):
         print(f"wire-load table failed: {error}", file=sys.stderr)
         return 1
     sys.stdout.write(markdown(rows, args.title))
+    lost = missing(rows)
+    if lost:
+        print(f"wire-load table: no figure with the wire loads doubled for {', '.join(lost)}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -46,8 +46,9 @@ def test_margin_sign_follows_the_limit_kind():
 def test_a_row_missing_at_double_load_fails(tmp_path):
     single = wireload.read_values(write(tmp_path, "one.csv", "row,where,value,unit\nfine_step,tt,1.0,ps\n"))
     double = wireload.read_values(write(tmp_path, "two.csv", "row,where,value,unit\nfine_step,ss,1.0,ps\n"))
-    with pytest.raises(wireload.TableError, match="missing"):
-        wireload.compare(single, double, wireload.read_limits(write(tmp_path, "limits.toml", LIMITS)))
+    rows = wireload.compare(single, double, wireload.read_limits(write(tmp_path, "limits.toml", LIMITS)))
+    assert wireload.missing(rows) == ["fine_step at tt"]
+    assert "| fine_step | tt | at most 1.5 ps | 1 | bench failed | | 0.5 | |" in wireload.markdown(rows, "test")
 
 
 @pytest.mark.parametrize("text", ["", "row,corner,value\nfine_step,tt,1\n", "row,where,value,unit\nfine_step,tt,abc,ps\n",
@@ -101,3 +102,6 @@ def test_main_writes_the_table_from_two_double_runs(tmp_path, capsys):
     assert "| fine_step | tt | at most 1.5 ps | 1 | 1.25 | +0.25 | 0.5 | 0.25 |" in text
     assert "| range_high | tt | at least 4.8 GHz | 7 | 6 | -1 | 2.2 | 1.2 |" in text
     assert wireload.main([str(single), str(limits), str(analog)]) == 1
+    captured = capsys.readouterr()
+    assert "| range_high | tt | at least 4.8 GHz | 7 | bench failed |" in captured.out
+    assert "range_high at tt" in captured.err
