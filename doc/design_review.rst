@@ -602,3 +602,13 @@ Found while repairing vbn, the band steps and the regulator
      - serious
      - Not landed (C8 attempt 3).
      - design runs in doc/notes/line-vbn-kicks.md
+   * - I5
+     - With cwire doubled the loop bench at ss printed locked = 0 while its settling run locked, because its check of the preset errors' signs looks only at the first nine whole-IP codes and not at the codes it runs beyond them.
+     - minor
+     - Open; the bench's check must take every code it ran (doc/notes/wireload-doubled.md).
+     - make wireload (doc/wireload.md); pending: loop-signs-extension
+   * - I6
+     - With cwire doubled the supply bench failed at every corner: its three-code search does not reach a lock code that moved about 8 codes.
+     - minor
+     - Open; the search must widen until it brackets the lock (doc/notes/wireload-doubled.md).
+     - make wireload (doc/wireload.md); pending: supply-search-range
