@@ -49,11 +49,9 @@ def deck(coarse, fine, start, tmax):
     _, _, end = schedule()
     params = {"coarse": coarse, "fine": fine, "per": PERIOD, "cycles": LOCK_CYCLES, "gap": GAP_CYCLES * PERIOD}
     points = " ".join(f"{time:.6g} {0.001 * (index % 2):g}" for index, time in enumerate(pace_times()))
-    pace = [f"vpace pace 0 pwl({points})"]
     control = [f"tran 1p {end:.9g} 0 {tmax:.3g} uic"]
-    text = fixed.block_deck(f"regulator through a clock gap at coarse {coarse}, fine {fine}", DECK, params, start,
-                            control, SAVED, "gap.dat")
-    return text.replace("\n.control\n", "\n" + "\n".join(pace) + "\n.control\n", 1)
+    return fixed.block_deck(f"regulator through a clock gap at coarse {coarse}, fine {fine}", DECK, params, start,
+                            control, SAVED, "gap.dat", elements=[f"vpace pace 0 pwl({points})"])
 
 
 def phase_error_ps(data, begin, end):

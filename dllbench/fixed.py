@@ -52,13 +52,14 @@ def state_params(op, deck=DECK):
     return {name: float(op[node]) for name, node in nodes.items()}
 
 
-def block_deck(title, deck, params, start, control, saved, output):
+def block_deck(title, deck, params, start, control, saved, output, elements=()):
     """A block deck on the shared part (one that includes DECK) with its parameters, the regulator's
-    starting state from regulator.operating_point, and control lines, writing saved to output."""
+    starting state from regulator.operating_point, any further element lines, and control lines,
+    writing saved to output."""
     return "\n".join([
         f"* {title}", *ngspice.header_lines(), f".include '{deck}'",
         ".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()),
         ".param " + " ".join(f"{name}={value:.6g}" for name, value in state_params(start).items()),
-        ".control", "set num_threads=1", *control,
+        *elements, ".control", "set num_threads=1", *control,
         "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
         f"wrdata {output} {' '.join(saved)}", "rusage time", ".endc", ".end"])

@@ -397,6 +397,21 @@ def cycle_means(t, v, ends, period):
 
 # regulator steps
 
+def _whole_periods(t, v, begin, end, period, least):
+    """Ends of the whole periods from begin to end, and v's mean over each; fewer than least fails."""
+    cycles = int(math.floor((end - begin) / period - 1e-6))
+    if cycles < least:
+        raise MeasureError(f"{cycles} whole periods from {begin} to {end}, fewer than {least}")
+    ends = begin + period * np.arange(1, cycles + 1)
+    return ends, cycle_means(t, v, ends, period)
+
+
+def _settle(ends, away, begin, tolerance):
+    """Time from begin to the end of the last period more than tolerance away (0 when none is)."""
+    outside = np.flatnonzero(np.abs(away) > tolerance)
+    return float(ends[outside[-1]] - begin) if outside.size else 0.0
+
+
 def step_response(t, v, step_at, stop, period, tolerance, final_cycles=5):
     """vreg's response to a step at step_at, from its means over whole periods after it up to stop.
 
@@ -410,22 +425,16 @@ def step_response(t, v, step_at, stop, period, tolerance, final_cycles=5):
     count = int(final_cycles)
     if count < 1:
         raise MeasureError(f"final_cycles must be at least 1, is {final_cycles}")
-    cycles = int(math.floor((stop - step_at) / period - 1e-6))
-    if cycles < 2 * count:
-        raise MeasureError(f"{cycles} periods from the step at {step_at} to {stop}, fewer than {2 * count}")
-
-    ends = step_at + period * np.arange(1, cycles + 1)
-    means = cycle_means(t, v, ends, period)
+    ends, means = _whole_periods(t, v, step_at, stop, period, 2 * count)
     before = float(np.mean(cycle_means(t, v, step_at - period * np.arange(count), period)))
     final = float(np.mean(means[-count:]))
 
     away = means - final
-    outside = np.flatnonzero(np.abs(away) > tolerance)
-    settle = float(ends[outside[-1]] - step_at) if outside.size else 0.0
     worst = int(np.argmax(np.abs(away)))
     beyond = np.sign(final - before) * away
-    return {"before": before, "final": final, "settle": settle, "peak": float(away[worst]),
-            "peak_at": float(ends[worst] - step_at), "overshoot": max(float(np.max(beyond)), 0.0) if final != before else 0.0,
+    return {"before": before, "final": final, "settle": _settle(ends, away, step_at, tolerance),
+            "peak": float(away[worst]), "peak_at": float(ends[worst] - step_at),
+            "overshoot": max(float(np.max(beyond)), 0.0) if final != before else 0.0,
             "means": means, "ends": ends}
 
 
@@ -445,11 +454,6 @@ def excursion(t, v, begin, end, period, target, tolerance):
     begin, end = _finite("begin", begin), _finite("end", end)
     period, tolerance = _positive("period", period), _positive("tolerance", tolerance)
     target = _finite("target", target)
-    cycles = int(math.floor((end - begin) / period - 1e-6))
-    if cycles < 1:
-        raise MeasureError(f"no whole period from {begin} to {end}")
-    ends = begin + period * np.arange(1, cycles + 1)
-    away = cycle_means(t, v, ends, period) - target
-    outside = np.flatnonzero(np.abs(away) > tolerance)
-    return {"high": float(np.max(away)), "low": float(np.min(away)),
-            "settle": float(ends[outside[-1]] - begin) if outside.size else 0.0}
+    ends, means = _whole_periods(t, v, begin, end, period, 1)
+    away = means - target
+    return {"high": float(np.max(away)), "low": float(np.min(away)), "settle": _settle(ends, away, begin, tolerance)}
