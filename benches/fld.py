@@ -123,9 +123,7 @@ def main():
     tails = {code: bias["tail_a"] for code, bias in line.dac_bias(range(32), root / "bias").items()}
     measured = {}
 
-    # The plain operating point fails at some codes after minutes of stepping, while a start
-    # from the bias nodes' usual values converges at once, so that start is tried first.
-    guess = regulator._typical_guess(corner.vdd)
+    guess = None
     faults = []
     for label, frequency in FREQUENCIES:
         period = 1 / frequency

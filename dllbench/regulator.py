@@ -1,6 +1,7 @@
 """The regulator's loaded operating point, from which every run that holds it starts."""
 
 import re
+import sys
 from pathlib import Path
 
 from . import ngspice
@@ -70,21 +71,14 @@ def bias_lines(vdd, coarse, fine, refs, missing_stages):
 QUICK_OP = "optran 1 1 1 0 1n 0"
 
 
-def op_deck(vdd, coarse, fine, line_current, replica_current, shunt=None, guess=None, rails=False, option=None,
-            quick=False):
+def op_deck(vdd, coarse, fine, line_current, replica_current, guess=None, option=None, quick=False):
     """dll_ldo and dll_dac at one code with the line and the replica branch as DC loads, clock held low.
 
-    shunt is a resistance (ohm) from every node to ground, or None. rails holds refp and refn at
-    the levels the clock input gives them with its clock low, 0 and vdd, in place of the clock
-    input itself, whose alignment latches can leave the matrix singular. option is one more
-    simulator option for the attempt (noopiter or klu). quick leaves out the transient operating
-    point that ngspice tries last, so a failure costs seconds rather than minutes."""
+    guess goes in as .nodeset, option is one more simulator option (noopiter), and quick leaves out
+    the transient operating point that ngspice tries last, so a failure costs seconds, not minutes."""
     lines = ["* regulator operating point under the line's load", *ngspice.header_lines(),
-             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF}", f"iiref iref 0 {IREF}", "ven en 0 {vdd}"]
-    if rails:
-        lines += ["vrefp refp 0 0", "vrefn refn 0 {vdd}"]
-    else:
-        lines += ["vckp ckp 0 0", "vckn ckn 0 {vdd}", "xclkin ckp ckn refp refn refc vdd 0 dll_clkin"]
+             "vdd vdd 0 {vdd}", f"vref vref 0 {VREF}", f"iiref iref 0 {IREF}", "ven en 0 {vdd}",
+             "vckp ckp 0 0", "vckn ckn 0 {vdd}", "xclkin ckp ckn refp refn refc vdd 0 dll_clkin"]
     lines += [f"vc{j} c{j} 0 {vdd * (coarse >> j & 1):.6g}" for j in range(5)]
     lines += [f"vf{j} f{j} 0 {vdd * (fine >> j & 1):.6g}" for j in range(6)]
     lines += _code_drivers("cd", "c", 5) + _code_drivers("fl", "f", 6)
@@ -92,35 +86,12 @@ def op_deck(vdd, coarse, fine, line_current, replica_current, shunt=None, guess=
               "xldo vdd vref vbn refp refn fl0 fl1 fl2 fl3 fl4 fl5 en vreg 0 dll_ldo",
               f"iline vreg 0 {line_current:.6g}",
               f"ireplica xldo.vrep 0 {replica_current:.6g}"]
-    if shunt:
-        lines.append(f".options rshunt={shunt:.3g}")
     if option:
         lines.append(f".options {option}")
     if guess:
-        lines.append(".nodeset " + " ".join(f"v({node})={value:.5g}" for node, value in guess.items()))
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in guess.items()))
     lines += [".control", *([QUICK_OP] if quick else []), "op", "print all", ".endc", ".end"]
     return "\n".join(lines)
-
-
-# Where neither the quick operating point nor the start-up transient below converges, these are
-# tried in turn: 10 Gohm from every node to ground (60 pA at 0.6 V), and a first guess of the bias
-# nodes near where they settle at every corner.
-def _typical_guess(vdd):
-    return {"vreg": VREF, "xldo.vrep": VREF, "xldo.gate": 0.46, "vbn": 0.35, "iref": 0.34, "xdac.vddf": vdd - 0.015}
-
-
-LIGHT_SHUNT = 1e10
-ATTEMPTS = ((None, "none"), (LIGHT_SHUNT, "none"), (LIGHT_SHUNT, "typical"), (None, "typical"))
-
-# At ff, coarse 0, every attempt above failed ("trouble with node refc" or "iref"), and whether the
-# same deck converged turned on trifles such as two unconnected sources, so the matrix is near
-# singular there. Skipping the first Newton solve for gmin stepping (noopiter), or the KLU solver,
-# converged at once. Holding refp and refn at the levels the clock input gives them at rest, in
-# place of the clock input, is the last resort: they are all the regulator takes from it, and no
-# node of the clock input is kept. These come after the attempts above, so a corner that converged
-# before converges the same way.
-FALLBACK_ATTEMPTS = ((None, "none", False, "noopiter"), (None, "none", False, "klu"),
-                     (None, "none", True, None), (LIGHT_SHUNT, "typical", True, None))
 
 
 _NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?\d\.?\d*[eE][-+]?\d+)\s*$")
@@ -164,22 +135,74 @@ def held_levels(deck, vdd):
     return held
 
 
-# At ff and -40 C whether the Newton solve of this deck converges is down to chance. From the
-# all-zero start the replica's outputs float, because with vrep at 0 V every device around them is
-# off and conducts almost nothing at -40 C, so the matrix is singular and the outcome rests on where
-# gmin and source stepping happen to go. At six codes where the plain solve failed, KLU converged
-# at three, 1 Mohm shunts at two, and resistive loads, noopiter and refp/refn at rest at none. A
-# transient needs no such luck once every node starts from a state the circuit can hold, and any
-# converged operating point at the corner is one, whatever its code and current. So we keep the
-# last full state at each corner and start the next code from it with a short transient, in which
-# the codes switch and the line's current ramps to its new value, and then solve the operating
-# point from where it ends.
+# The Newton solve of this deck from the all-zero start is down to chance. With vrep at 0 V every
+# device round the replica's outputs is off, so those nodes float and the matrix is near singular;
+# at ss, -40 C and 0.665 V no coarse code converged by any means. A transient has no such problem,
+# because every node's capacitance holds it, and a DC solve seeded with every node of a settled
+# transient lands at once. So each corner starts once from rest, and later codes at the same corner
+# start from the last state there by a short transient in which the codes switch and the loads
+# ramp to their new values.
+REST_NS = 20.0
+REST_STEP_PS = 1.0
+LOAD_AT_NS = 5.0
+LOAD_RAMP_NS = 2.0
 STARTUP_NS = 10.0
 STARTUP_STEP_PS = 100.0
 CURRENT_RAMP_NS = 1.0
-SEED_CODES = (31, 16, 0, 8, 24)
+
+# written points of a transient's end
+END_WINDOW_NS = 2.0
+END_POINT_PS = 100.0
+
+# vreg's span over the end window, and the solve against the transient's end
+SETTLED_V = 1e-3
+LANDED_V = 3e-3
+
+# The DAC's supply filter starts charged, as it is once the rail is up before the enables rise.
+# From 0 V its 10 ns time constant would set the length of the run, and the reference's sink
+# drags iref below ground while it charges.
+REST_SUPPLIES = ("xdac.vddf",)
 
 _states = {}
+
+
+def _ramp_loads(lines, loads, at_ns, ramp_ns):
+    """lines with the line's and the replica's sinks as ramps, loads being {source: (before, after)}."""
+    ramped = []
+    for line in lines:
+        words = line.split()
+        if words and words[0] in loads:
+            before, after = loads[words[0]]
+            points = f"0 {before:.6g}" + (f" {at_ns:g}n {before:.6g}" if at_ns else "")
+            line = f"{words[0]} {words[1]} 0 pwl({points} {at_ns + ramp_ns:g}n {after:.6g})"
+        ramped.append(line)
+    return ramped
+
+
+def _transient(lines, vdd, start, stop_ns, max_step_ps, raw):
+    """The deck as a transient under uic from start, which writes its last END_WINDOW_NS to raw."""
+    # Every held node is set too, at its source's level: one left out starts at 0 V, and en at 0 V
+    # disables the DAC and the regulator for the first step, which throws iref above vdd.
+    held = held_levels("\n".join(lines), vdd)
+    start = {node: value for node, value in start.items() if node not in held} | held
+    control = lines.index(".control")
+    lines = lines[:control] + [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()),
+                               ".options interp"] + lines[control:]
+
+    control = lines.index(".control")
+    window = min(END_WINDOW_NS, stop_ns / 2)
+    run = [f"tran {END_POINT_PS:g}p {stop_ns:g}n {stop_ns - window:g}n {max_step_ps:g}p uic",
+           "set filetype=ascii", f"write {raw}"]
+    return "\n".join(lines[:control + 1] + run + lines[lines.index(".endc"):])
+
+
+def rest_deck(vdd, coarse, fine, line_current, replica_current, raw):
+    """op_deck as a transient from rest: every node at 0 V but the held ones and the DAC's filtered
+    supply, and the loads ramped in once vreg is up, so that no sink drags an unpowered vreg below ground."""
+    lines = op_deck(vdd, coarse, fine, line_current, replica_current).splitlines()
+    lines = _ramp_loads(lines, {"iline": (0.0, line_current), "ireplica": (0.0, replica_current)},
+                        LOAD_AT_NS, LOAD_RAMP_NS)
+    return _transient(lines, vdd, {node: vdd for node in REST_SUPPLIES}, REST_NS, REST_STEP_PS, raw)
 
 
 def startup_deck(vdd, coarse, fine, line_current, replica_current, state, raw):
@@ -187,28 +210,14 @@ def startup_deck(vdd, coarse, fine, line_current, replica_current, state, raw):
     last nodes to raw."""
     nodes, from_line, from_replica = state
     lines = op_deck(vdd, coarse, fine, line_current, replica_current).splitlines()
-    loads = {"iline": (from_line, line_current), "ireplica": (from_replica, replica_current)}
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0] in loads:
-            before, after = loads[words[0]]
-            lines[index] = f"{words[0]} {words[1]} 0 pwl(0 {before:.6g} {CURRENT_RAMP_NS:g}n {after:.6g})"
-
-    # Every held node is set too, at its source's level: one left out starts at 0 V, and en at 0 V
-    # disables the DAC and the regulator for the first step, which throws iref above vdd.
-    held = held_levels("\n".join(lines), vdd)
-    start = {node: value for node, value in nodes.items() if node not in held} | held
-    lines.insert(lines.index(".control"), ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in start.items()))
-
-    # Only the last step is kept.
-    stop = STARTUP_NS
-    run = [f"tran {STARTUP_STEP_PS:g}p {stop:g}n {stop - STARTUP_STEP_PS * 1e-3:g}n {STARTUP_STEP_PS:g}p uic",
-           "set filetype=ascii", f"write {raw}"]
-    return "\n".join(lines[:lines.index(".control") + 1] + run + lines[lines.index(".endc"):])
+    lines = _ramp_loads(lines, {"iline": (from_line, line_current), "ireplica": (from_replica, replica_current)},
+                        0.0, CURRENT_RAMP_NS)
+    return _transient(lines, vdd, nodes, STARTUP_NS, STARTUP_STEP_PS, raw)
 
 
-def read_raw_end(path, stop_s):
-    """Node voltages at the last point of an ASCII raw file, which must reach stop_s."""
+def read_raw_end(path, stop_s, settled_v=None):
+    """Node voltages at the last point of an ASCII raw file, which must reach stop_s. With
+    settled_v, vreg must also span no more than that over the file's points."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"no raw file at {path}")
@@ -222,11 +231,14 @@ def read_raw_end(path, stop_s):
     if count < 2 or names[0] != "time" or not values or len(values) % (count + 1):
         raise SimulationError(f"{path}: {len(values)} values for {count} variables")
     try:
-        last = [float(value) for value in values[-count:]]
+        points = [[float(value) for value in values[first + 1:first + count + 1]]
+                  for first in range(0, len(values), count + 1)]
     except ValueError:
-        raise SimulationError(f"{path}: the last point is not numbers") from None
+        raise SimulationError(f"{path}: a point is not numbers") from None
+    last = points[-1]
     if last[0] < stop_s * (1 - 1e-6):
         raise SimulationError(f"{path}: the transient ends at {last[0]:.4g} s, short of {stop_s:.4g} s")
+
     nodes = {}
     for name, value in zip(names[1:], last[1:]):
         match = re.fullmatch(r"v\(([^()#]+)\)", name.lower())
@@ -235,95 +247,71 @@ def read_raw_end(path, stop_s):
     for needed in ("vreg", "vbn", "vdd", "xldo.vrep"):
         if needed not in nodes:
             raise SimulationError(f"{path}: the transient has no {needed}")
+
+    if settled_v is not None:
+        column = [name.lower() for name in names].index("v(vreg)")
+        vreg = [point[column] for point in points]
+        if len(vreg) < 2:
+            raise SimulationError(f"{path}: one point is too few to judge the settling")
+        if max(vreg) - min(vreg) > settled_v:
+            raise SimulationError(f"{path}: vreg spans {1e3 * (max(vreg) - min(vreg)):.2f} mV over its last "
+                                  f"{1e9 * (last[0] - points[0][0]):.2f} ns, not settled")
     return nodes
-
-
-def _solve(vdd, coarse, fine, line_current, replica_current, folder, name, guess=None, option=None):
-    text = op_deck(vdd, coarse, fine, line_current, replica_current, guess=guess, option=option, quick=True)
-    return read_op(ngspice.run_deck(text, name, folder))
 
 
 def _state_key(corner):
     return (str(corner.header), str(corner.netlist), corner.vdd, corner.temp)
 
 
-def _seed(corner, coarse, fine, line_current, ratio, folder, name, failures):
-    """A converged operating point at this corner, at this code with KLU or else at one of SEED_CODES."""
-    for code in [coarse] + [code for code in SEED_CODES if code != coarse]:
-        for option in (None, "klu"):
-            if (code, option) == (coarse, None):
-                continue
-            try:
-                nodes = _solve(corner.vdd, code, fine, line_current, line_current / ratio, folder,
-                               f"{name}_seed_{code}_{option or 'plain'}", option=option)
-            except SimulationError as error:
-                failures.append(f"quick at coarse {code}, option {option}: {str(error)[-120:]}")
-                continue
-            return code, (nodes, line_current, line_current / ratio)
-    return None, None
-
-
-def _from_state(corner, coarse, fine, line_current, ratio, folder, name, failures):
-    """The operating point at this code, from the corner's last state or a seed, or None."""
-    key = _state_key(corner)
-    replica_current = line_current / ratio
-    try:
-        return _solve(corner.vdd, coarse, fine, line_current, replica_current, folder, f"{name}_quick")
-    except SimulationError as error:
-        failures.append(f"quick: {str(error)[-120:]}")
-    if key not in _states:
-        code, state = _seed(corner, coarse, fine, line_current, ratio, folder, name, failures)
-        if state is None:
-            return None
-        if code == coarse:
-            return state[0]
-        _states[key] = state
-    raw = f"{name}_startup.raw"
-    text = startup_deck(corner.vdd, coarse, fine, line_current, replica_current, _states[key], raw)
-    try:
-        ngspice.run_deck(text, f"{name}_startup", folder)
-        end = read_raw_end(Path(folder) / raw, STARTUP_NS * 1e-9)
-        held = held_levels(text, corner.vdd)
-        return _solve(corner.vdd, coarse, fine, line_current, replica_current, folder, f"{name}_settled",
-                      guess={node: value for node, value in end.items() if node not in held})
-    except SimulationError as error:
-        failures.append(f"start-up transient: {str(error)[-120:]}")
-        return None
-
-
 def operating_point(corner, coarse, line_current, folder, name="regulator_op", guess=None):
     """Start values for the regulator and the DAC at this coarse code with the line drawing line_current (A).
 
     The replica branch draws the line's current over the pass ratio, so vrep and vreg both sit
-    near vref as they will once the line runs. A quick operating point comes first, then a
-    start-up transient from the corner's last state, then the attempts below, where guess, the
-    nodes of an earlier operating point at this corner, leads. Returns the nodes of xldo and xdac
-    and the nets vreg, vbn, iref and vdd."""
+    near vref as they will once the line runs. The first call at a corner starts from rest and
+    later ones from the corner's last state, each by a transient whose last point seeds every node
+    of the DC solve. guess is not used, since the kept state serves. Returns the nodes of xldo
+    and xdac and the nets vreg, vbn, iref and vdd."""
     fine = OP_FINE
     if not 0 < line_current < 0.1:
         raise SimulationError(f"line current {line_current!r} A is not a running line's")
     ratio = pass_ratio(ngspice.netlist_text())
-    failures = []
-    nodes = _from_state(corner, coarse, fine, line_current, ratio, folder, name, failures)
-    log = Path(folder) / name
-    if nodes is None:
-        attempts = [(shunt, start, False, None) for shunt, start in ([(LIGHT_SHUNT, "given")] if guess else []) + list(ATTEMPTS)]
-        attempts += list(FALLBACK_ATTEMPTS)
-        for index, (shunt, start, rails, option) in enumerate(attempts):
-            first = {"given": guess, "typical": _typical_guess(corner.vdd), "none": None}[start]
-            text = op_deck(corner.vdd, coarse, fine, line_current, line_current / ratio, shunt, first, rails, option)
-            try:
-                log = ngspice.run_deck(text, f"{name}_{index}", folder)
-            except SimulationError as error:
-                failures.append(f"shunt {shunt}, guess {start}, rails {rails}, option {option}: {str(error)[-120:]}")
-                continue
-            nodes = read_op(log)
-            break
-        else:
-            raise SimulationError(f"no operating point of the regulator at coarse {coarse}, fine {fine}: " + "; ".join(failures))
+    replica_current = line_current / ratio
+    key = _state_key(corner)
+    before = ngspice.cpu_seconds()
+
+    # transient
+    if key in _states:
+        kind, stop_ns = "startup", STARTUP_NS
+        text = startup_deck(corner.vdd, coarse, fine, line_current, replica_current, _states[key], f"{name}_{kind}.raw")
+    else:
+        kind, stop_ns = "rest", REST_NS
+        text = rest_deck(corner.vdd, coarse, fine, line_current, replica_current, f"{name}_{kind}.raw")
+    try:
+        ngspice.run_deck(text, f"{name}_{kind}", folder)
+        end = read_raw_end(Path(folder) / f"{name}_{kind}.raw", stop_ns * 1e-9, SETTLED_V)
+    except SimulationError as error:
+        raise SimulationError(f"regulator start ({kind}) at coarse {coarse}: {error}") from None
+    middle = ngspice.cpu_seconds()
+
+    # seeded solve
+    held = held_levels(text, corner.vdd)
+    text = op_deck(corner.vdd, coarse, fine, line_current, replica_current, quick=True,
+                   guess={node: value for node, value in end.items() if node not in held})
+    try:
+        log = ngspice.run_deck(text, f"{name}_settled", folder)
+        nodes = read_op(log)
+    except SimulationError as error:
+        raise SimulationError(f"regulator operating point at coarse {coarse}, seeded by the {kind} transient: {error}") from None
+    for net in ("vreg", "xldo.vrep"):
+        if abs(nodes[net] - end[net]) > LANDED_V:
+            raise SimulationError(f"{log}: {net} solves to {nodes[net]:.4f} V where the transient ended at {end[net]:.4f} V")
     if not 0.4 < nodes["vreg"] < 0.7:
         raise SimulationError(f"{log}: the regulator's operating point has vreg at {nodes['vreg']:.3f} V")
-    _states[_state_key(corner)] = (nodes, line_current, line_current / ratio)
+    print(f"# regulator start at coarse {coarse}, {1e3 * line_current:.3f} mA: {kind} transient {middle - before:.1f} CPU s, "
+          f"solve {ngspice.cpu_seconds() - middle:.1f} CPU s, vreg {nodes['vreg']:.4f} V "
+          f"({1e3 * (nodes['vreg'] - end['vreg']):+.2f} mV from the transient's end)", file=sys.stderr)
+
+    _states[key] = (nodes, line_current, replica_current)
     kept = {node: value for node, value in nodes.items() if node.startswith(("xldo.", "xdac."))}
 
     # Under uic a node left out starts at 0 V, so vdd is set too: a capacitor from the pass gate to

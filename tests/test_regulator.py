@@ -49,18 +49,6 @@ def test_line_current_vectors_name_the_main_devices():
     assert regulator.line_current_vectors(LDO, "xana.xldo") == ["@n.xana.xldo.nmain[ideff]"]
 
 
-def test_op_deck_holds_refp_refn_at_rest_levels_in_place_of_the_clock_input(tmp_path, monkeypatch):
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / key.lower()
-        path.write_text("* empty\n")
-        monkeypatch.setenv(key, str(path))
-    plain = regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4)
-    rails = regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, rails=True)
-    assert "dll_clkin" in plain and "vrefp" not in plain
-    assert "dll_clkin" not in rails
-    assert "vrefp refp 0 0" in rails.splitlines() and "vrefn refn 0 {vdd}" in rails.splitlines()
-
-
 def test_bias_lines_drive_the_codes_and_draw_the_missing_stages():
     lines = regulator.bias_lines(0.7, 9, 33, "rap ran", 1.5)
     assert "vc0 c0 0 0.7" in lines and "vc1 c1 0 0" in lines and "vc3 c3 0 0.7" in lines
@@ -70,13 +58,11 @@ def test_bias_lines_drive_the_codes_and_draw_the_missing_stages():
     assert any(line.startswith("xfdd5 ") and line.split()[4] == "fd5" for line in lines)
 
 
-def test_op_deck_adds_the_attempts_option(tmp_path, monkeypatch):
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / key.lower()
-        path.write_text("* empty\n")
-        monkeypatch.setenv(key, str(path))
-    assert ".options noopiter" in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, option="noopiter").splitlines()
-    assert not any(line.startswith(".options") for line in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4).splitlines())
+def test_op_deck_adds_the_option_and_the_guess(tmp_path, monkeypatch):
+    _environment(tmp_path, monkeypatch)
+    lines = regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, guess={"vreg": 0.6012, "xldo.gate": 0.45}, option="noopiter").splitlines()
+    assert ".options noopiter" in lines and ".nodeset v(vreg)=0.6012 v(xldo.gate)=0.45" in lines
+    assert not any(line.startswith((".options", ".nodeset")) for line in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4).splitlines())
 
 
 def _environment(tmp_path, monkeypatch, netlist="* empty\n"):
@@ -101,12 +87,6 @@ def test_quick_op_deselects_only_the_transient_operating_point(tmp_path, monkeyp
     assert regulator.QUICK_OP not in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4).splitlines()
 
 
-def test_op_deck_shunt_is_the_given_resistance(tmp_path, monkeypatch):
-    _environment(tmp_path, monkeypatch)
-    assert ".options rshunt=1e+10" in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, shunt=regulator.LIGHT_SHUNT).splitlines()
-    assert ".options rshunt=1e+06" in regulator.op_deck(0.7, 8, 32, 1e-3, 3e-4, shunt=1e6).splitlines()
-
-
 def test_startup_deck_ramps_the_loads_and_starts_from_the_state(tmp_path, monkeypatch):
     _environment(tmp_path, monkeypatch)
     state = ({"vreg": 0.61, "xldo.gate": 0.47, "c0": 0.0, "vdd": 0.7, "cd0": 0.0}, 0.4e-3, 0.12e-3)
@@ -119,9 +99,28 @@ def test_startup_deck_ramps_the_loads_and_starts_from_the_state(tmp_path, monkey
     assert "v(c0)=0.735" in start and "v(c1)=0" in start and "v(en)=0.735" in start and "v(vref)=0.6" in start
     assert "vc0 c0 0 0.735" in lines
     control, end = lines.index(".control"), lines.index(".endc")
-    assert lines[control + 1] == "tran 100p 10n 9.9n 100p uic"
+    assert lines[control + 1] == "tran 100p 10n 8n 100p uic"
     assert lines[control + 2:end] == ["set filetype=ascii", "write up.raw"]
     assert "op" not in lines and lines.index(".ic " + " ".join(start)) < control
+
+
+def test_rest_deck_starts_at_zero_and_ramps_the_loads_in_after_vreg_is_up(tmp_path, monkeypatch):
+    _environment(tmp_path, monkeypatch)
+    lines = regulator.rest_deck(0.665, 9, 32, 1.6e-3, 0.48e-3, "rest.raw").splitlines()
+    assert "iline vreg 0 pwl(0 0 5n 0 7n 0.0016)" in lines
+    assert "ireplica xldo.vrep 0 pwl(0 0 5n 0 7n 0.00048)" in lines
+    assert f"iiref iref 0 {regulator.IREF:g}" in lines
+
+    # only the held nodes and the DAC's filtered supply are set, and the enable is high
+    start = dict(word.removeprefix("v(").replace(")", "").split("=")
+                 for word in next(line for line in lines if line.startswith(".ic ")).split()[1:])
+    assert start["en"] == "0.665" and start["vdd"] == "0.665" and start["xdac.vddf"] == "0.665"
+    assert start["c0"] == "0.665" and start["c1"] == "0" and start["ckn"] == "0.665" and start["vref"] == "0.6"
+    assert not {"vreg", "vbn", "iref", "xldo.vrep", "xldo.gate", "cd0"} & set(start)
+
+    control, end = lines.index(".control"), lines.index(".endc")
+    assert lines[control + 1:end] == ["tran 100p 20n 18n 1p uic", "set filetype=ascii", "write rest.raw"]
+    assert ".options interp" in lines[:control] and "op" not in lines
 
 
 RAW = """Title: * regulator operating point under the line's load
@@ -159,6 +158,18 @@ def _raw(tmp_path, text):
     return raw
 
 
+def _raw_text(points):
+    """An ASCII raw file of vdd, vreg, vrep, one internal node and vbn at (time, vreg) points."""
+    head = ["Title: * regulator", "Plotname: Transient Analysis", "Flags: real", "No. Variables: 6",
+            f"No. Points: {len(points)}", "Variables:", "\t0\ttime\ttime", "\t1\tv(vdd)\tvoltage",
+            "\t2\tv(vreg)\tvoltage", "\t3\tv(xldo.vrep)\tvoltage", "\t4\tv(n.xldo.xrepfine.nc1n#di)\tvoltage",
+            "\t5\tv(vbn)\tvoltage", "Values:"]
+    body = []
+    for index, (time, vreg) in enumerate(points):
+        body += [f" {index}\t{time:.15e}"] + [f"\t{value:.15e}" for value in (0.735, vreg, vreg - 1e-3, 2e-3, 0.35)]
+    return "\n".join(head + body) + "\n"
+
+
 def test_read_raw_end_takes_the_last_point_and_no_internal_node(tmp_path):
     nodes = regulator.read_raw_end(_raw(tmp_path, RAW), 10e-9)
     assert nodes == {"vdd": 0.735, "vreg": 0.603, "xldo.vrep": 0.602, "vbn": 0.35}
@@ -171,7 +182,7 @@ def test_read_raw_end_fails_on_short_garbled_or_missing_runs(tmp_path):
         regulator.read_raw_end(_raw(tmp_path, RAW.replace("Values:", "Binary:")), 10e-9)
     with pytest.raises(SimulationError, match="values for"):
         regulator.read_raw_end(_raw(tmp_path, RAW.rsplit("\t3.5", 1)[0]), 10e-9)
-    with pytest.raises(SimulationError, match="not numbers"):
+    with pytest.raises(SimulationError, match="a point is not numbers"):
         regulator.read_raw_end(_raw(tmp_path, RAW.replace("\t6.030000000000000e-01", "\tnan?")), 10e-9)
     with pytest.raises(SimulationError, match="no vreg"):
         regulator.read_raw_end(_raw(tmp_path, RAW.replace("v(vreg)", "v(vout)")), 10e-9)
@@ -179,13 +190,24 @@ def test_read_raw_end_fails_on_short_garbled_or_missing_runs(tmp_path):
         regulator.read_raw_end(tmp_path / "missing.raw", 10e-9)
 
 
+def test_read_raw_end_judges_the_settling_over_the_window(tmp_path):
+    settled = _raw(tmp_path, _raw_text([(18e-9, 0.6012), (19e-9, 0.6008), (20e-9, 0.6010)]))
+    assert regulator.read_raw_end(settled, 20e-9, 1e-3)["vreg"] == pytest.approx(0.601)
+    for points in ([(18e-9, 0.5950), (19e-9, 0.6008), (20e-9, 0.6010)], [(18e-9, 0.6010), (19e-9, 0.6080), (20e-9, 0.6010)]):
+        with pytest.raises(SimulationError, match="not settled"):
+            regulator.read_raw_end(_raw(tmp_path, _raw_text(points)), 20e-9, 1e-3)
+    with pytest.raises(SimulationError, match="one point"):
+        regulator.read_raw_end(_raw(tmp_path, _raw_text([(20e-9, 0.6010)])), 20e-9, 1e-3)
+
+
 def _op_log(vreg, vbn=0.35):
     return "\n".join(f"{node} = {value:.6e}" for node, value in
-                     (("vdd", 0.735), ("vreg", vreg), ("vbn", vbn), ("iref", 0.36), ("xldo.vrep", vreg), ("c0", 0.0))) + "\n"
+                     (("vdd", 0.735), ("vreg", vreg), ("vbn", vbn), ("iref", 0.36), ("xldo.vrep", vreg - 1e-3),
+                      ("xldo.gate", 0.45), ("c0", 0.0))) + "\n"
 
 
 class FakeSpice:
-    """Stands in for ngspice: ops whose name is in converge get an answer, the rest fail."""
+    """Stands in for ngspice: decks whose name is in converge end at that vreg, the rest fail."""
 
     def __init__(self, converge):
         self.converge, self.names, self.decks = converge, [], {}
@@ -198,7 +220,9 @@ class FakeSpice:
         log = folder / f"{name}.log"
         log.write_text(_op_log(self.converge[name]))
         if "write " in text:
-            (folder / text.split("write ")[1].split()[0]).write_text(RAW.replace("\t6.030000000000000e-01", f"\t{self.converge[name]:.6e}"))
+            stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2][:-1]) * 1e-9
+            points = [(stop - 1e-9, self.converge[name] + 2e-4), (stop, self.converge[name])]
+            (folder / text.split("write ")[1].split()[0]).write_text(_raw_text(points))
         return log
 
 
@@ -215,59 +239,71 @@ def fake(tmp_path, monkeypatch):
     return corner, install
 
 
-def test_quick_op_is_taken_where_it_converges(fake, tmp_path):
+def test_the_first_code_starts_from_rest_and_the_next_from_the_kept_state(fake, tmp_path):
     corner, install = fake
-    spice = install({"op_quick": 0.603})
-    assert regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")["vreg"] == pytest.approx(0.603)
-    assert spice.names == ["op_quick"]
+    spice = install({"op_rest": 0.6021, "op_settled": 0.6024})
+    nodes = regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+    assert nodes["vreg"] == pytest.approx(0.6024) and nodes["xldo.gate"] == pytest.approx(0.45)
+    assert spice.names == ["op_rest", "op_settled"]
+    assert "iline vreg 0 pwl(0 0 5n 0 7n 0.001)" in spice.decks["op_rest"].splitlines()
 
+    # The solve is seeded by every node of the transient's end that no source holds, with no optran.
+    solve = spice.decks["op_settled"].splitlines()
+    assert ".nodeset v(vreg)=0.6021 v(xldo.vrep)=0.6011 v(vbn)=0.35" in solve
+    assert regulator.QUICK_OP in solve and "iline vreg 0 0.001" in solve
 
-def test_start_up_from_a_seed_at_another_code_and_then_from_the_kept_state(fake, tmp_path):
-    corner, install = fake
-    spice = install({"op_seed_31_plain": 0.601, "op_startup": 0.6025, "op_settled": 0.604})
-    assert regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")["vreg"] == pytest.approx(0.604)
-    assert spice.names == ["op_quick", "op_seed_9_klu", "op_seed_31_plain", "op_startup", "op_settled"]
-    assert "vc0 c0 0 0.735" in spice.decks["op_seed_31_plain"] and "vc0 c0 0 0.735" in spice.decks["op_startup"]
-    assert "vc1 c1 0 0.735" in spice.decks["op_seed_31_plain"] and "vc1 c1 0 0" in spice.decks["op_startup"]
-    assert "v(vreg)=0.6025" in spice.decks["op_settled"] and "v(vreg)=0.601" in spice.decks["op_startup"]
-
-    # The next code starts from the state just found, with no seed.
-    spice = install({"next_startup": 0.6025, "next_settled": 0.6031})
+    spice = install({"next_startup": 0.6030, "next_settled": 0.6031})
     assert regulator.operating_point(corner, 10, 1.2e-3, tmp_path, "next")["vreg"] == pytest.approx(0.6031)
-    assert spice.names == ["next_quick", "next_startup", "next_settled"]
-    assert "v(vreg)=0.604" in spice.decks["next_startup"]
+    assert spice.names == ["next_startup", "next_settled"]
+    assert "v(vreg)=0.6024" in spice.decks["next_startup"] and "v(xldo.gate)=0.45" in spice.decks["next_startup"]
     assert "iline vreg 0 pwl(0 0.001 1n 0.0012)" in spice.decks["next_startup"].splitlines()
+    assert ".nodeset v(vreg)=0.603 v(xldo.vrep)=0.602 v(vbn)=0.35" in spice.decks["next_settled"].splitlines()
 
 
-def test_no_operating_point_anywhere_fails(fake, tmp_path):
+def test_a_failed_transient_or_solve_fails_with_no_other_attempt(fake, tmp_path):
     corner, install = fake
     spice = install({})
-    with pytest.raises(SimulationError, match="no operating point of the regulator at coarse 9"):
+    with pytest.raises(SimulationError, match=r"regulator start \(rest\) at coarse 9"):
         regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
-    assert spice.names[:3] == ["op_quick", "op_seed_9_klu", "op_seed_31_plain"]
-    assert spice.names[-1] == f"op_{len(regulator.ATTEMPTS) + len(regulator.FALLBACK_ATTEMPTS) - 1}"
+    assert spice.names == ["op_rest"]
+
+    spice = install({"op_rest": 0.6021})
+    with pytest.raises(SimulationError, match="seeded by the rest transient"):
+        regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+    assert spice.names == ["op_rest", "op_settled"] and regulator._states == {}
 
 
-def test_an_operating_point_off_the_regulated_level_fails(fake, tmp_path):
+def test_a_missing_or_short_transient_fails(fake, tmp_path, monkeypatch):
     corner, install = fake
-    install({"op_quick": 0.721})
-    with pytest.raises(SimulationError, match="vreg at 0.721"):
+    for damage, message in ((lambda raw: raw.unlink(), "no raw file"),
+                            (lambda raw: raw.write_text(_raw_text([(15e-9, 0.6), (16e-9, 0.6)])), "short of")):
+        spice = install({"op_rest": 0.6021, "op_settled": 0.6024})
+
+        def damaged(text, name, folder):
+            log = spice(text, name, folder)
+            if name == "op_rest":
+                damage(folder / "op_rest.raw")
+            return log
+        monkeypatch.setattr(ngspice, "run_deck", damaged)
+        with pytest.raises(SimulationError, match=message):
+            regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+        assert spice.names == ["op_rest"]
+
+
+def test_a_solve_that_lands_away_from_the_transient_fails(fake, tmp_path):
+    corner, install = fake
+    install({"op_rest": 0.6021, "op_settled": 0.6061})
+    with pytest.raises(SimulationError, match="vreg solves to 0.6061 V where the transient ended at 0.6021 V"):
+        regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+    install({"op_rest": 0.6021, "op_settled": 0.5986})
+    with pytest.raises(SimulationError, match="solves to 0.5986"):
         regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
     assert regulator._states == {}
 
 
-def test_a_garbled_start_up_falls_back_to_the_earlier_attempts(fake, tmp_path, monkeypatch):
+def test_an_operating_point_off_the_regulated_level_fails(fake, tmp_path):
     corner, install = fake
-    install({"op_quick": 0.603})
-    first = regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
-    spice = install({"next_startup": 0.6025, "next_settled": 0.6031, "next_0": 0.6029})
-
-    def garble(text, name, folder):
-        log = spice(text, name, folder)
-        if name == "next_startup":
-            (folder / "next_startup.raw").write_text(RAW.replace("Values:", "Binary:"))
-        return log
-    monkeypatch.setattr(ngspice, "run_deck", garble)
-    assert regulator.operating_point(corner, 10, 1.2e-3, tmp_path, "next", guess=first)["vreg"] == pytest.approx(0.6029)
-    assert spice.names == ["next_quick", "next_startup", "next_0"]
-    assert "v(xldo.vrep)=0.603" in spice.decks["next_0"] and ".options rshunt=1e+10" in spice.decks["next_0"]
+    install({"op_rest": 0.721, "op_settled": 0.721})
+    with pytest.raises(SimulationError, match="vreg at 0.721"):
+        regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+    assert regulator._states == {}
