@@ -142,9 +142,9 @@ def held_levels(deck, vdd):
 # transient lands at once. So each corner starts once from rest, and later codes at the same corner
 # start from the last state there by a short transient in which the codes switch and the loads
 # ramp to their new values.
-REST_NS = 20.0
+REST_NS = 30.0
 REST_STEP_PS = 1.0
-LOAD_AT_NS = 5.0
+LOAD_AT_NS = 2.0
 LOAD_RAMP_NS = 2.0
 STARTUP_NS = 10.0
 STARTUP_STEP_PS = 100.0

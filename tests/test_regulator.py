@@ -107,8 +107,8 @@ def test_startup_deck_ramps_the_loads_and_starts_from_the_state(tmp_path, monkey
 def test_rest_deck_starts_at_zero_and_ramps_the_loads_in_after_vreg_is_up(tmp_path, monkeypatch):
     _environment(tmp_path, monkeypatch)
     lines = regulator.rest_deck(0.665, 9, 32, 1.6e-3, 0.48e-3, "rest.raw").splitlines()
-    assert "iline vreg 0 pwl(0 0 5n 0 7n 0.0016)" in lines
-    assert "ireplica xldo.vrep 0 pwl(0 0 5n 0 7n 0.00048)" in lines
+    assert "iline vreg 0 pwl(0 0 2n 0 4n 0.0016)" in lines
+    assert "ireplica xldo.vrep 0 pwl(0 0 2n 0 4n 0.00048)" in lines
     assert f"iiref iref 0 {regulator.IREF:g}" in lines
 
     # only the held nodes and the DAC's filtered supply are set, and the enable is high
@@ -119,7 +119,7 @@ def test_rest_deck_starts_at_zero_and_ramps_the_loads_in_after_vreg_is_up(tmp_pa
     assert not {"vreg", "vbn", "iref", "xldo.vrep", "xldo.gate", "cd0"} & set(start)
 
     control, end = lines.index(".control"), lines.index(".endc")
-    assert lines[control + 1:end] == ["tran 100p 20n 18n 1p uic", "set filetype=ascii", "write rest.raw"]
+    assert lines[control + 1:end] == ["tran 100p 30n 28n 1p uic", "set filetype=ascii", "write rest.raw"]
     assert ".options interp" in lines[:control] and "op" not in lines
 
 
@@ -245,7 +245,7 @@ def test_the_first_code_starts_from_rest_and_the_next_from_the_kept_state(fake, 
     nodes = regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
     assert nodes["vreg"] == pytest.approx(0.6024) and nodes["xldo.gate"] == pytest.approx(0.45)
     assert spice.names == ["op_rest", "op_settled"]
-    assert "iline vreg 0 pwl(0 0 5n 0 7n 0.001)" in spice.decks["op_rest"].splitlines()
+    assert "iline vreg 0 pwl(0 0 2n 0 4n 0.001)" in spice.decks["op_rest"].splitlines()
 
     # The solve is seeded by every node of the transient's end that no source holds, with no optran.
     solve = spice.decks["op_settled"].splitlines()
