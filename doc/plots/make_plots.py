@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Plots for the README: the line's tuning curve and the settling run's lock transient.
 
-Usage: make_plots.py [--bands LINE_FOLDER [--corners tt ss ff] | --curve] [--settling LOOP_FOLDER]
+Usage: make_plots.py [--bands LINE_FOLDER [--corners tt ss ff] | --curve] [--settling LOOP_FOLDER [--corner C]]
 LINE_FOLDER holds the line bench's run folders by corner (build/signoff/dll/spec/line of a signoff
 run); their command logs are read into bands.csv beside this script, from which the tuning curve is
-drawn. LOOP_FOLDER is one loop bench run folder holding settling.txt."""
+drawn. LOOP_FOLDER is one loop bench run folder holding settling.txt and the bench's command.log,
+whose figures place the two detectors' turns."""
 
 import argparse
 import csv
@@ -26,6 +27,8 @@ HERE = Path(__file__).resolve().parent
 
 
 BAND = re.compile(r"^# band\s+(\d+): +([\d.]+) to +([\d.]+) ps")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+TURNS = ("settling_turn_ps", "static_phase_error_signed_ps")
 
 
 def bands_from_logs(folder, corners):
@@ -80,7 +83,25 @@ def tuning_curve():
     figure.savefig(HERE / "tuning_curve.png")
 
 
-def lock_transient(folder):
+def run_figures(text, names):
+    """The last value of each named figure in a bench's log; a missing or garbled one stops the plot."""
+    found = {match[1]: match[2] for match in map(FIGURE.match, text.splitlines()) if match and match[1] in names}
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name])
+        except (KeyError, ValueError):
+            raise SystemExit(f"the loop bench's log gives no figure {name}") from None
+        if not np.isfinite(values[name]):
+            raise SystemExit(f"the loop bench's log gives {name} = {found[name]}")
+    return values
+
+
+def lock_transient(folder, corner):
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"no loop bench log at {log}")
+    turn, whole = (run_figures(log.read_text(errors="replace"), TURNS)[name] for name in TURNS)
     saved = ["v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vreg)", "v(vbn)", "v(early)",
              *(f"v({name})" for name in settling.COSIM_OUTPUTS)]
     data = ngspice.read_wrdata(Path(folder) / "settling.txt", saved)
@@ -93,14 +114,25 @@ def lock_transient(folder):
     if result.locked:
         upper.axvline(result.locked_at * 1e9, color="C2", linestyle="--", label="LOCKED")
         upper.legend()
-    # before the warm start reaches the line the codes are still at reset, far off scale
-    shown = result.phase_times > 15e-9
-    lower.plot(result.phase_times[shown] * 1e9, result.phase_errors[shown] * 1e12, ".", markersize=2, color="C3")
+    # The error is drawn from TRACK on, because before the warm start reaches the line it lies tens of
+    # ps off and would hide the few ps between the two detectors' turns.
+    tracking = np.flatnonzero(result.trace["state"] == settling.TRACK)
+    if not tracking.size:
+        raise SystemExit(f"the settling run in {folder} never reached TRACK")
+    shown = result.phase_times >= result.trace["time"][tracking[0]]
+    lower.plot(result.phase_times[shown] * 1e9, result.phase_errors[shown] * 1e12, ".", markersize=2, color="C3",
+               label="settling run, behavioural tap 8")
+    lower.axhline(turn, color="C1", linestyle="--", linewidth=1,
+                  label=f"settling deck's detector turns ({turn:+.2f} ps)")
+    lower.axhline(whole, color="C0", linestyle=":", linewidth=1.5,
+                  label=f"whole IP's detector turns ({whole:+.2f} ps, its static error)")
+    lower.legend(fontsize=7, loc="best")
     lower.set_ylabel("tap 8 error (ps)")
     lower.set_xlabel("time (ns)")
-    upper.set_title("Settling run at tt, 4.8 GHz (behavioural line, RTL in d_cosim)")
+    upper.set_title(f"Settling run at {corner}, 4.8 GHz (behavioural line and tap 8, RTL in d_cosim)", fontsize=10)
     figure.tight_layout()
     figure.savefig(HERE / "lock_transient.png")
+    return figure
 
 
 if __name__ == "__main__":
@@ -108,6 +140,7 @@ if __name__ == "__main__":
     parser.add_argument("--bands", type=Path)
     parser.add_argument("--corners", nargs="+", default=["tt", "ss", "ff"])
     parser.add_argument("--settling", type=Path)
+    parser.add_argument("--corner", default="tt", help="the settling run's corner, for the title")
     parser.add_argument("--curve", action="store_true", help="draw the tuning curve from bands.csv as it stands")
     args = parser.parse_args()
     if args.bands:
@@ -115,4 +148,4 @@ if __name__ == "__main__":
     if args.bands or args.curve:
         tuning_curve()
     if args.settling:
-        lock_transient(args.settling)
+        lock_transient(args.settling, args.corner)
