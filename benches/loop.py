@@ -314,7 +314,7 @@ def model_main():
                    guess=bands.last_op)
     parts.close("weights")
 
-    measured = modelfit.measurements(bands.table, vreg, {searched["4g0"]: slope}, offset, window, tau,
+    measured = modelfit.measurements(bands.table, vreg, corner.vdd, {searched["4g0"]: slope}, offset, window, tau,
                                      weights={weighed: run["weights_ps"]})
     try:
         params = fit_params(measured)
@@ -537,7 +537,7 @@ def show_front_end(segments):
               f"period, early share {segments[fine].early_share:.2f}", file=sys.stderr)
 
 
-def compare_with_model(settle, fit, setup, pair, offset_ps, folder):
+def compare_with_model(settle, fit, setup, pair, offset_ps, vdd, folder):
     """The response to the step in the settling run and in the model. Each starts WARM_OFFSET codes
     above its own turning pair and is judged on tap 8's error at every reference cycle up to the
     first sign test. The model takes every parameter from block runs, its BBPD offset from the
@@ -549,7 +549,7 @@ def compare_with_model(settle, fit, setup, pair, offset_ps, folder):
         measured = step_response(code_record(settle.trace), settle.phase_times * 1e9, settle.phase_errors * 1e12, lsb)
         show_response("settle", measured)
         params = params_from_lock_band(fit.coarse0, fit.d0_ps, fit.weights_ps, fit.band_step_ps, fit.kv_per_v,
-                                       fit.vreg0, bbpd_offset_ps=offset_ps, bbpd_window_ps=0.0)
+                                       fit.vreg0, vdd_v=vdd, bbpd_offset_ps=offset_ps, bbpd_window_ps=0.0)
         own = model_pair(params, period_ps, fit.coarse0)
         modelled = run_warm_start(params, period_ps, fit.coarse0, settling.warm_start(own),
                                   wait_cycles=setup.wait_cycles, band_offset=setup.band_offset,
@@ -662,7 +662,7 @@ def loop_main(stage8=False):
         print(f"static_phase_error_signed_ps = {static:.4g}")
 
     if settle.locked:
-        compare_with_model(settle, fit, setup, pair, block_offset, folder)
+        compare_with_model(settle, fit, setup, pair, block_offset, corner.vdd, folder)
 
     print(f"power_mw = {whole.power_mw:.4g}")
     print(f"vreg_v = {whole.vreg:.4g}")

@@ -216,16 +216,19 @@ def bit_weights(codes, delays_ps):
     return weights
 
 
-def measurements(table, vreg_v, slopes, offset_ps, window_ps, tau_ns, weights=None):
-    """The dict fit_params takes. weights ({coarse: six bit weights in ps}) gives the bit shape of the
-    bands measured with a band run, scaled to each band's fine range in the table, so the ends come
-    from one run of every band."""
+def measurements(table, vreg_v, vdd_v, slopes, offset_ps, window_ps, tau_ns, weights=None):
+    """The dict fit_params takes, vdd_v being the corner's supply. weights ({coarse: six bit weights
+    in ps}) gives the bit shape of the bands measured with a band run, scaled to each band's fine
+    range in the table, so the ends come from one run of every band."""
     table = check_table(table)
     if len(table) < 2:
         raise measure.MeasureError(f"{len(table)} measured bands, the fit needs 2 or more")
     vreg = _number("vreg", vreg_v)
     if not 0.3 < vreg < 1.0:
         raise measure.MeasureError(f"vreg {vreg} V is not a regulated supply")
+    vdd = _number("vdd", vdd_v)
+    if not vreg < vdd < 1.5:
+        raise measure.MeasureError(f"supply {vdd} V is not above vreg {vreg} V")
     if not slopes:
         raise measure.MeasureError("no vreg slope")
     kv = {_code(code): _number(f"vreg slope of band {code}", value) for code, value in slopes.items()}
@@ -243,7 +246,7 @@ def measurements(table, vreg_v, slopes, offset_ps, window_ps, tau_ns, weights=No
         short, long = table[code]
         bands[code]["weights_ps"] = [weight * (long - short) / sum(shape) for weight in shape]
     return {"bands": bands,
-            "vreg_slopes": kv, "vreg_v": vreg,
+            "vreg_slopes": kv, "vreg_v": vreg, "vdd_v": vdd,
             "bbpd": {"offset_ps": _number("bbpd offset", offset_ps), "window_ps": window},
             "ldo": {"tau_ns": tau}}
 

@@ -119,6 +119,17 @@ def fit_bands(measured, vreg_slopes=None):
     return BandTable(tuple(fine0), tuple(weights), kv)
 
 
+def _supply(vdd_v):
+    """The corner's supply, the model's vdd0_v: the regulator's target is vreg0_v there."""
+    try:
+        vdd = float(vdd_v)
+    except (TypeError, ValueError):
+        vdd = math.nan
+    if not 0.3 < vdd < 1.5:
+        raise ValueError(f"supply of {vdd_v!r} V is not a corner's vdd")
+    return vdd
+
+
 def fit_params(measurements, base=None):
     """LoopParams from block measurements.
 
@@ -126,11 +137,12 @@ def fit_params(measurements, base=None):
       bands: {coarse: {fine0_ps, fine63_ps or weights_ps}} from the line bench, two bands or more
       vreg_slopes: {coarse: 1/V} (optional)
       vreg_v: the line's vreg during those runs (optional, 0.60 V)
+      vdd_v: the corner's supply, at which vreg_v was measured
       bbpd: {offset_ps, window_ps} from the detector bench
       ldo: {tau_ns} or {time_ns, vreg_v} of a step response, and optionally dc_error_v and rejection
     Anything else (taps, delta, code delay) comes from base."""
     base = base or LoopParams()
-    for key in ("bands", "bbpd", "ldo"):
+    for key in ("bands", "bbpd", "ldo", "vdd_v"):
         if key not in measurements:
             raise ValueError(f"measurements: no {key}")
 
@@ -153,6 +165,7 @@ def fit_params(measurements, base=None):
         base,
         bands=bands,
         vreg0_v=float(measurements.get("vreg_v", base.vreg0_v)),
+        vdd0_v=_supply(measurements["vdd_v"]),
         bbpd_offset_ps=float(bbpd["offset_ps"]),
         bbpd_window_ps=float(bbpd["window_ps"]),
         ldo_tau_ns=tau,
@@ -165,9 +178,10 @@ def fit_params(measurements, base=None):
 LINEAR_BANDS = 2
 
 
-def params_from_lock_band(coarse0, d0_ps, weights_ps, band_step_ps, kv_per_v, vreg0_v, bbpd_offset_ps=None,
+def params_from_lock_band(coarse0, d0_ps, weights_ps, band_step_ps, kv_per_v, vreg0_v, *, vdd_v, bbpd_offset_ps=None,
                           bbpd_window_ps=None, ldo_tau_ns=None, base=None):
-    """LoopParams whose line is the settling run's behavioural line, fitted on its lock band.
+    """LoopParams whose line is the settling run's behavioural line, fitted on its lock band at the
+    corner's supply vdd_v.
 
     Band coarse0 + k is band coarse0 shortened by k * band_step_ps, with the same bit weights and
     the same relative slope against vreg, for k up to LINEAR_BANDS either side, and geometric
@@ -199,7 +213,7 @@ def params_from_lock_band(coarse0, d0_ps, weights_ps, band_step_ps, kv_per_v, vr
                          f"of {band_step_ps} ps from band {coarse0}")
     bands = BandTable(fine0, (weights,) * COARSE_CODES, (float(kv_per_v),) * COARSE_CODES)
 
-    changes = {"bands": bands, "vreg0_v": float(vreg0_v)}
+    changes = {"bands": bands, "vreg0_v": float(vreg0_v), "vdd0_v": _supply(vdd_v)}
     for name, value in (("bbpd_offset_ps", bbpd_offset_ps), ("bbpd_window_ps", bbpd_window_ps),
                         ("ldo_tau_ns", ldo_tau_ns)):
         if value is not None:

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from dllbench.behaviour import LineFit
-from model import Line, LoopParams
+from model import Line, LoopParams, Regulator
 from model import compare
 from model.compare import CompareError, model_error_pct, run_warm_start
 from model.fit import params_from_lock_band
@@ -245,7 +245,7 @@ WEIGHTS = [0.61, 1.19, 2.43, 4.85, 9.62, 19.4]
 
 def test_lock_band_params_follow_the_behavioural_line():
     fit = LineFit(coarse0=24, d0_ps=188.3, weights_ps=WEIGHTS, band_step_ps=8.7, vreg0=0.598, kv_per_v=-0.42)
-    params = params_from_lock_band(24, 188.3, WEIGHTS, 8.7, -0.42, 0.598, bbpd_offset_ps=-0.9)
+    params = params_from_lock_band(24, 188.3, WEIGHTS, 8.7, -0.42, 0.598, vdd_v=0.665, bbpd_offset_ps=-0.9)
     line = Line(params)
     for coarse, fine, vreg in ((24, 0, None), (24, 63, None), (24, 37, 0.58), (23, 12, 0.61), (26, 50, 0.60),
                                (22, 5, 0.62)):
@@ -256,10 +256,13 @@ def test_lock_band_params_follow_the_behavioural_line():
     assert line.delay_ps(21, 0) == pytest.approx((188.3 + 2 * 8.7) * (1 + 8.7 / (188.3 + 2 * 8.7)), rel=1e-12)
     assert params.bbpd_offset_ps == -0.9
     assert params.bbpd_window_ps == LoopParams().bbpd_window_ps
+    # the regulator's target at the corner's own supply is the fitted vreg
+    assert params.vdd0_v == 0.665
+    assert Regulator(params).target_v(True, 0.665) == pytest.approx(0.598, abs=1e-12)
 
 
 def test_lock_band_params_stay_positive_far_from_the_lock_band():
-    line = Line(params_from_lock_band(4, 188.3, WEIGHTS, 8.7, 0.0, 0.6))
+    line = Line(params_from_lock_band(4, 188.3, WEIGHTS, 8.7, 0.0, 0.6, vdd_v=0.7))
     delays = [line.delay_ps(coarse, 0) for coarse in range(32)]
     assert min(delays) > 0
     assert all(longer > shorter for longer, shorter in zip(delays, delays[1:]))
@@ -267,13 +270,17 @@ def test_lock_band_params_stay_positive_far_from_the_lock_band():
 
 def test_lock_band_params_refuse_bad_fits():
     with pytest.raises(ValueError, match="lock band"):
-        params_from_lock_band(32, 188.3, WEIGHTS, 8.7, 0.0, 0.6)
+        params_from_lock_band(32, 188.3, WEIGHTS, 8.7, 0.0, 0.6, vdd_v=0.7)
     with pytest.raises(ValueError, match="bit weights"):
-        params_from_lock_band(24, 188.3, WEIGHTS[:5], 8.7, 0.0, 0.6)
+        params_from_lock_band(24, 188.3, WEIGHTS[:5], 8.7, 0.0, 0.6, vdd_v=0.7)
     with pytest.raises(ValueError, match="positive"):
-        params_from_lock_band(24, 188.3, WEIGHTS, -8.7, 0.0, 0.6)
+        params_from_lock_band(24, 188.3, WEIGHTS, -8.7, 0.0, 0.6, vdd_v=0.7)
     with pytest.raises(ValueError, match="at fine 0"):
-        params_from_lock_band(4, 10.0, WEIGHTS, 8.7, 0.0, 0.6)
+        params_from_lock_band(4, 10.0, WEIGHTS, 8.7, 0.0, 0.6, vdd_v=0.7)
+    with pytest.raises(ValueError, match="supply"):
+        params_from_lock_band(24, 188.3, WEIGHTS, 8.7, 0.0, 0.6, vdd_v=float("nan"))
+    with pytest.raises(TypeError):
+        params_from_lock_band(24, 188.3, WEIGHTS, 8.7, 0.0, 0.6)
 
 
 # the model's warm start

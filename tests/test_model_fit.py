@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import LoopParams, fit_bands, fit_params, params_from_dict, params_to_dict, step_time_constant_ns
+from model import LoopParams, Regulator, fit_bands, fit_params, params_from_dict, params_to_dict, step_time_constant_ns
 
 
 def reciprocal_line(code, a, b):
@@ -30,6 +30,7 @@ def measurements(**changes):
     base = {
         "bands": measured(),
         "vreg_v": 0.604,
+        "vdd_v": 0.665,
         "bbpd": {"offset_ps": -0.82, "window_ps": 0.69},
         "ldo": {"tau_ns": 1.7, "dc_error_v": 0.004},
     }
@@ -132,6 +133,7 @@ def test_fit_params_takes_every_measurement():
     assert params.ldo_dc_error_v == pytest.approx(0.004)
     assert params.vreg0_v == pytest.approx(0.604)
     assert params.bands.delay_ps(15, 0) == pytest.approx(bottom(15))
+    assert params.vdd0_v == pytest.approx(0.665)
     assert params.fld_taps == LoopParams().fld_taps
 
 
@@ -152,12 +154,23 @@ def test_fit_params_takes_a_step_response_and_keeps_the_base():
     ({"ldo": {"tau_ns": -1.0}}, "ldo_tau_ns"),
     ({"bbpd": {"offset_ps": -0.8, "window_ps": -0.2}}, "negative"),
     ({"bbpd": {"offset_ps": math.nan, "window_ps": 0.6}}, "finite"),
+    ({"vdd_v": None}, "no vdd_v"),
+    ({"vdd_v": "ss"}, "supply"),
+    ({"vdd_v": 0.0}, "supply"),
 ])
 def test_fit_params_refuses_missing_or_garbled_measurements(changes, message):
     values = measurements(**changes)
     values = {key: value for key, value in values.items() if value is not None}
     with pytest.raises(ValueError, match=message):
         fit_params(values)
+
+
+def test_fit_params_put_the_regulator_target_at_vreg_at_the_corner_supply():
+    # at ss the supply is 0.665 V; with vdd0 left at 0.70 V the target would sit 1.2 mV low
+    for vdd in (0.665, 0.7, 0.77):
+        params = fit_params(measurements(vdd_v=vdd))
+        assert params.vdd0_v == pytest.approx(vdd)
+        assert Regulator(params).target_v(True, vdd) == pytest.approx(0.604 + 0.004, abs=1e-12)
 
 
 # parameter files

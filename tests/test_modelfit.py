@@ -196,12 +196,13 @@ def test_regulator_fails_on_wrong_way_short_record_or_garbage():
 
 def test_measurements_fit():
     table = _table([2, 3, 8, 9])
-    measured = modelfit.measurements(table, 0.605, {5: -1.2}, 1.25, 0.36, 0.8)
+    measured = modelfit.measurements(table, 0.605, 0.665, {5: -1.2}, 1.25, 0.36, 0.8)
     params = fit_params(measured)
     assert params.bbpd_offset_ps == pytest.approx(1.25)
     assert params.bbpd_window_ps == pytest.approx(0.36)
     assert params.ldo_tau_ns == pytest.approx(0.8)
     assert params.vreg0_v == pytest.approx(0.605)
+    assert params.vdd0_v == pytest.approx(0.665)
     assert params.bands.kv_per_v[20] == pytest.approx(-1.2)
     assert params.bands.delay_ps(3, 0) == pytest.approx(table[3][0])
     assert params.bands.delay_ps(9, 63) == pytest.approx(table[9][1])
@@ -215,9 +216,11 @@ def test_measurements_fit():
     {"offset_ps": "late"},
     {"window_ps": -0.1},
     {"tau_ns": 0.0},
+    {"vdd_v": "ss"},
+    {"vdd_v": 0.55},
 ])
 def test_measurements_refuse_missing_or_garbled(change):
-    values = dict(table=_table([2, 8]), vreg_v=0.6, slopes={5: -1.0}, offset_ps=1.0, window_ps=0.3, tau_ns=1.0)
+    values = dict(table=_table([2, 8]), vreg_v=0.6, vdd_v=0.7, slopes={5: -1.0}, offset_ps=1.0, window_ps=0.3, tau_ns=1.0)
     values |= change
     with pytest.raises(measure.MeasureError):
         modelfit.measurements(**values)
@@ -278,7 +281,7 @@ def test_bit_weights_fail_on_missing_or_garbled_settings(codes, delays, message)
 def test_measurements_scale_the_bit_shape_to_the_band_range():
     table = _table((4, 8, 12))
     shape = [1.0, 2.2, 4.0, 8.4, 16.0, 33.0]
-    found = modelfit.measurements(table, 0.6, {8: 0.1}, 1.0, 0.3, 0.9, weights={8: shape})
+    found = modelfit.measurements(table, 0.6, 0.7, {8: 0.1}, 1.0, 0.3, 0.9, weights={8: shape})
     short, long = table[8]
     assert sum(found["bands"][8]["weights_ps"]) == pytest.approx(long - short)
     assert found["bands"][8]["weights_ps"][1] / found["bands"][8]["weights_ps"][0] == pytest.approx(2.2)
@@ -295,4 +298,4 @@ def test_measurements_scale_the_bit_shape_to_the_band_range():
 ])
 def test_measurements_refuse_bad_weights(weights, message):
     with pytest.raises(measure.MeasureError, match=message):
-        modelfit.measurements(_table((4, 8, 12)), 0.6, {8: 0.1}, 1.0, 0.3, 0.9, weights=weights)
+        modelfit.measurements(_table((4, 8, 12)), 0.6, 0.7, {8: 0.1}, 1.0, 0.3, 0.9, weights=weights)

@@ -48,6 +48,7 @@ stepped exactly from one edge to the next. The divider raises lclk on every eigh
 | ldo_tau_ns | 2.0 ns | regulator time constant | LDO step response |
 | ldo_dc_error_v | 0 | DC error of vreg | LDO bench |
 | ldo_rejection | 0.035 | vreg change per volt of vdd | LDO bench (0.70 mV pp of 20 mV pp at tt) |
+| vdd0_v | 0.70 V | supply at which vreg0_v holds | the corner's vdd |
 | line_alive_v | 0.45 V | vreg below which the line passes no edges | design |
 | code_delay_ps | 1000 ps | from an lclk edge to the new delay in the line | design |
 | divide, act_divide | 8, 64 | divider ratios | design |
@@ -56,7 +57,7 @@ The default bands are even steps of 9.03 ps at fine 32, with an LSB that grows l
 
 ## Fit
 
-fit_params() builds LoopParams from a dict of block measurements: the two ends (or fine 0 and the bit weights) of at least two measured bands, the BBPD offset and window, and either the regulator's time constant or its step response. Bands that were not measured follow 1/D linear in the code, which is how a tail current rising with the code sets the delay, and take the bit shape of the nearest measured band scaled to their own fine range. The time constant of a step response is the time to 63% of its change, with the last sample taken as the final value, so a record shorter than 7 time constants is refused. A missing band entry, a band that is longer at a higher code, a negative window and the like raise ValueError. params_to_dict() and params_from_dict() carry a fit to the logic bench as JSON.
+fit_params() builds LoopParams from a dict of block measurements: the two ends (or fine 0 and the bit weights) of at least two measured bands, the BBPD offset and window, either the regulator's time constant or its step response, and the corner's supply, which becomes vdd0_v so that the regulator's target at that supply is the measured vreg. Bands that were not measured follow 1/D linear in the code, which is how a tail current rising with the code sets the delay, and take the bit shape of the nearest measured band scaled to their own fine range. The time constant of a step response is the time to 63% of its change, with the last sample taken as the final value, so a record shorter than 7 time constants is refused. A missing band entry, a band that is longer at a higher code, a negative window and the like raise ValueError. params_to_dict() and params_from_dict() carry a fit to the logic bench as JSON.
 
 ## Logic bench
 
