@@ -10,6 +10,7 @@ the same band run, the vreg slope, the line current, and the BBPD's offset by bi
 settling run's behavioural line from them, and runs the whole IP on transistors, the settling run and
 the model on the same kind of step: loop.*. No block is measured twice in one run."""
 
+import math
 import os
 import resource
 import sys
@@ -393,32 +394,88 @@ def band_run(corner, coarse, ends, current, folder, guess=None):
             "start": start}
 
 
+# The line's table of old band ends gives the first band only. A band run that does not bracket
+# one period moves the coarse code by the measured band step, at most BAND_MOVES times.
+BAND_MOVES = 2
+COARSE_TOP = 2 ** line.COARSE_BITS - 1
+
+
+def band_move(fine0_ps, fine63_ps, period_ps, step_ps):
+    """Coarse codes from a band run's ends (fine 0, fine 63 in ps) to a band that reaches one period:
+    0 where fine 0 lies at or below the period and fine 63 at or above it. A larger coarse code is a
+    faster line, so a band too slow moves up and one too fast moves down, by as many band steps as
+    close the gap and by one at least."""
+    values = {"fine 0": fine0_ps, "fine 63": fine63_ps, "period": period_ps, "band step": step_ps}
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise measure.MeasureError(f"{name} of {value!r} ps is not a number")
+    if not 0 < fine0_ps < fine63_ps:
+        raise measure.MeasureError(f"fine 0 at {fine0_ps:.2f} ps and fine 63 at {fine63_ps:.2f} ps")
+    if not step_ps > 0:
+        raise measure.MeasureError(f"band step of {step_ps:.3f} ps: a larger coarse code must be a faster line")
+    if fine0_ps > period_ps:
+        return math.ceil((fine0_ps - period_ps) / step_ps)
+    if fine63_ps < period_ps:
+        return -math.ceil((period_ps - fine63_ps) / step_ps)
+    return 0
+
+
+def bracketing_band(coarse, ends, run_band, period_ps, moves=BAND_MOVES):
+    """The first band, from coarse on, whose run brackets one period. run_band(coarse, ends) runs a
+    band clocked near its expected ends (fine 0, fine 63 in ps) and returns fine0_ps, fine63_ps and
+    band_step_ps as measured. Returns the band, its run and the number of moves."""
+    tried = []
+    while True:
+        run = run_band(coarse, ends)
+        fine0, fine63, step = run["fine0_ps"], run["fine63_ps"], run["band_step_ps"]
+        tried.append(f"band {coarse} from {fine0:.2f} to {fine63:.2f} ps")
+        shift = band_move(fine0, fine63, period_ps, step)
+        if shift == 0:
+            return coarse, run, len(tried) - 1
+        target = min(max(coarse + shift, 0), COARSE_TOP)
+        if len(tried) > moves or target == coarse:
+            raise measure.MeasureError(f"no band run brackets one period of {period_ps:.2f} ps after "
+                                       f"{len(tried) - 1} moves: {', '.join(tried)}")
+        moved = (target - coarse) * step
+        ends = (fine0 - moved, fine63 - moved)
+        coarse = target
+
+
+def source_runs(coarse, folder):
+    """Band step, line current and slope against vreg at fine 32, with vreg from a source."""
+    neighbour = coarse + 1 if coarse < COARSE_TOP else coarse - 1
+    source = line.line_delays([(coarse, 32), (neighbour, 32)], FREQUENCY, folder / "fit_source", with_ldo=False,
+                              longest_ps=450)
+    middle, other = source["delays_ps"]
+    lowered = line.line_delays([(coarse, 32)], FREQUENCY, folder / "fit_slope", with_ldo=False, longest_ps=450,
+                               vreg_v=SOURCE_VREG - SLOPE_STEP)["delays_ps"][0]
+    return {"band_step_ps": middle - other if neighbour > coarse else other - middle,
+            "source_a": source["runs"][coarse]["supply_a"],
+            "kv_per_v": modelfit.vreg_slope_per_v(middle, lowered, SLOPE_STEP)}
+
+
 def fit_line(corner, folder):
     """Lock band, fine bit weights, slope against vreg and supply current of the transistor line at 4.8 GHz.
 
-    The lock band comes from the line's guesses for the corner (the line bench's band ends in CI),
-    the band step, the slope and a first current from runs with vreg from a source. Fine 0, each bit
-    and fine 63 are then measured with the regulator in, started from its loaded operating point
+    The first band comes from the line's guesses for the corner (the line bench's band ends in CI).
+    Runs with vreg from a source give its band step, slope and a first current. Fine 0, each bit and
+    fine 63 are then measured with the regulator in, started from its loaded operating point
     (band_run, the model part's measurement), so the behavioural line sits where the transistors
-    lock, at the vreg the regulator gives, with the bank's own bit weights."""
+    lock, at the vreg the regulator gives, with the bank's own bit weights. Where that run does not
+    bracket one period the coarse code moves and both runs repeat at the new band."""
     period_ps = 1e12 / FREQUENCY
     guesses = line.first_guesses(corner.name)
-    coarse = lock_band(guesses, period_ps)
+    first = lock_band(guesses, period_ps)
 
-    # band step, current and slope against vreg, with vreg from a source
-    neighbour = coarse + 1 if coarse < 31 else coarse - 1
-    source = line.line_delays([(coarse, 32), (neighbour, 32)], FREQUENCY, Path(folder) / "fit_source", with_ldo=False,
-                              longest_ps=450)
-    middle_source, other = source["delays_ps"]
-    band_step = middle_source - other if neighbour > coarse else other - middle_source
-    current = source["runs"][coarse]["supply_a"]
-    lowered = line.line_delays([(coarse, 32)], FREQUENCY, Path(folder) / "fit_slope", with_ldo=False, longest_ps=450,
-                               vreg_v=SOURCE_VREG - SLOPE_STEP)["delays_ps"][0]
-    kv = modelfit.vreg_slope_per_v(middle_source, lowered, SLOPE_STEP)
+    def run_band(coarse, ends):
+        place = Path(folder) if coarse == first else Path(folder) / f"band_{coarse}"
+        source = source_runs(coarse, place)
+        return source | band_run(corner, coarse, ends, source["source_a"], place / "fit_band")
 
-    run = band_run(corner, coarse, guesses[coarse], current, Path(folder) / "fit_band")
-    fit = LineFit(coarse0=coarse, d0_ps=run["fine0_ps"], weights_ps=run["weights_ps"], band_step_ps=band_step,
-                  vreg0=run["vreg_v"], kv_per_v=kv, current_a=run["supply_a"])
+    coarse, run, moves = bracketing_band(first, guesses[first], run_band, period_ps)
+    fit = LineFit(coarse0=coarse, d0_ps=run["fine0_ps"], weights_ps=run["weights_ps"], band_step_ps=run["band_step_ps"],
+                  vreg0=run["vreg_v"], kv_per_v=run["kv_per_v"], current_a=run["supply_a"])
+    print(f"fit_band_moves = {moves}")
     print(f"fit_fine63_ps = {run['fine63_ps']:.5g}")
     print(f"fit_weights_sum_ps = {sum(run['weights_ps']):.4g}")
     for bit, weight in enumerate(run["weights_ps"]):
@@ -462,6 +519,16 @@ def threshold_pair(runs):
     return settling.vote_turn(runs)
 
 
+def preset_signs(runs):
+    """Whether the lowest and highest whole-IP codes run, the extensions and held codes included,
+    are preset errors of each sign: the detector votes early at the lowest and late at the highest,
+    and tap 8's error grows between them."""
+    if not runs:
+        raise measure.MeasureError("no whole-IP code was run")
+    short, long = runs[min(runs)], runs[max(runs)]
+    return short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
+
+
 def further_codes(runs, count=2):
     """Where every code run votes the same way, the next count codes in the direction the loop would move."""
     return settling.codes_beyond(runs, 1, count)
@@ -472,9 +539,9 @@ def further_codes(runs, count=2):
 # (about 0.7 ps at fine 22 at tt): design runs of this fit put the pair 1 to 5 codes above the fit's
 # lock code. So the first run holds the codes IP_CODES from the fit's lock code, the first of them
 # held while vreg settles and giving the power; its error reads about 0.3 ps high, so it is the
-# lowest, away from the pair. Its lowest and highest codes are the preset errors of each sign. Where
-# every code votes the same way, up to FURTHER_RUNS runs of FURTHER_COUNT codes more go on in the
-# direction of the votes.
+# lowest, away from the pair. Where every code votes the same way, up to FURTHER_RUNS runs of
+# FURTHER_COUNT codes more go on in the direction of the votes. The lowest and highest of all the
+# codes run are the preset errors of each sign.
 IP_CODES = tuple(range(-1, 8))
 FURTHER_RUNS = 2
 FURTHER_COUNT = 3
@@ -633,9 +700,7 @@ def loop_main(stage8=False):
     print(f"settling_vreg_v = {settle.final['vreg']:.4g}")
     print(f"dither_span = {settle.dither_span}")
 
-    # Whole IP at each code the settling run held after LOCKED: any not run yet runs now. The lowest
-    # and the highest code of the whole IP's first run are the preset errors of each sign: the
-    # detector must vote early at the one and late at the other.
+    # whole IP at each code the settling run held after LOCKED, any not run yet
     held = {fine: duration for (coarse, fine), duration in settle.codes.items() if coarse == fit.coarse0}
     fines = sorted(held) if held else [centre]
     missing = [fine for fine in fines if fine not in runs]
@@ -645,8 +710,7 @@ def loop_main(stage8=False):
         print(f"# whole IP at fine {fine}: tap 8 {runs[fine].phase_error_ps:+.2f} ps from one period, "
               f"early share {runs[fine].early_share:.2f}", file=sys.stderr)
 
-    short, long = whole.runs[min(whole.runs)], whole.runs[max(whole.runs)]
-    signs = short.early_share > 0.5 and long.early_share < 0.5 and short.phase_error_ps < long.phase_error_ps
+    signs = preset_signs(runs)
     pair = threshold_pair(runs)
     static = None
     print(f"bracketed = {int(bracket(runs, fines))}")
@@ -680,6 +744,7 @@ if __name__ == "__main__":
     if arguments == ["model"]:
         ngspice.run_bench(model_main, "model", (SimulationError, measure.MeasureError, logic_bench.BenchError))
     elif arguments in (["loop"], ["loop", "--stage8"]):
-        loop_main(stage8="--stage8" in arguments)
+        ngspice.run_bench(lambda: loop_main(stage8="--stage8" in arguments), "loop",
+                          (SimulationError, measure.MeasureError))
     else:
         sys.exit(USAGE)

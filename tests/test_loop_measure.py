@@ -1,6 +1,8 @@
 """Measurement code of the loop bench: fitted line, settling trace and whole-IP segments."""
 
+import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -276,3 +278,167 @@ def test_settling_deck_starts_stage0_and_its_load_at_rest(tmp_path, monkeypatch,
     assert values["v(vbn)"] == pytest.approx(0.35) and values[f"v(bl_x{last})"] == 0
     assert f"v(bl_x{last + 1})" not in values
     assert ("v(t8p)" in values) == ("stage8" in blocks)
+
+
+# lock band of the fit
+
+PERIOD_PS = 1e12 / 4.8e9
+
+
+def test_band_move_keeps_a_band_that_brackets_one_period():
+    assert loop.band_move(195.9, 227.3, PERIOD_PS, 8.0) == 0
+    # the ends themselves still bracket
+    assert loop.band_move(PERIOD_PS, 240.0, PERIOD_PS, 8.0) == 0
+    assert loop.band_move(180.0, PERIOD_PS, PERIOD_PS, 8.0) == 0
+
+
+def test_band_move_goes_up_from_a_slow_band_and_down_from_a_fast_one():
+    # fine 0 above the period: a larger coarse code is a faster line
+    assert loop.band_move(213.0, 245.0, PERIOD_PS, 8.0) == 1
+    # fine 63 below the period
+    assert loop.band_move(176.0, 203.0, PERIOD_PS, 8.0) == -1
+
+
+def test_band_move_takes_as_many_steps_as_close_the_gap():
+    # 21.7 ps over a step of 8 ps takes three codes, over 4 ps six
+    assert loop.band_move(230.0, 262.0, PERIOD_PS, 8.0) == 3
+    assert loop.band_move(230.0, 262.0, PERIOD_PS, 4.0) == 6
+    assert loop.band_move(160.0, 190.0, PERIOD_PS, 9.0) == -3
+    # a gap far below one step still moves one code
+    assert loop.band_move(208.4, 240.0, PERIOD_PS, 8.0) == 1
+
+
+@pytest.mark.parametrize("fine0, fine63, step", [(math.nan, 240.0, 8.0), (240.0, 210.0, 8.0), (200.0, 230.0, -8.0),
+                                                 (200.0, 230.0, 0.0), (None, 230.0, 8.0)])
+def test_band_move_refuses_garbled_runs(fine0, fine63, step):
+    with pytest.raises(measure.MeasureError):
+        loop.band_move(fine0, fine63, PERIOD_PS, step)
+
+
+class Bands:
+    """Band runs of a line whose bands are given {coarse: (fine 0, fine 63)}, with a band step of
+    step ps, recording the bands run and the ends each was clocked at."""
+
+    def __init__(self, ends, step=8.0):
+        self.ends, self.step, self.calls = ends, step, []
+
+    def __call__(self, coarse, clocked):
+        self.calls.append((coarse, clocked))
+        fine0, fine63 = self.ends[coarse]
+        return {"fine0_ps": fine0, "fine63_ps": fine63, "band_step_ps": self.step, "weights_ps": [coarse]}
+
+
+def test_bracketing_band_runs_once_where_the_first_band_brackets():
+    line = Bands({9: (195.9, 227.3), 10: (188.7, 218.9)})
+    coarse, run, moves = loop.bracketing_band(9, (195.9, 227.3), line, PERIOD_PS)
+    assert (coarse, moves, run["weights_ps"]) == (9, 0, [9])
+    assert [code for code, _ in line.calls] == [9]
+
+
+def test_bracketing_band_moves_from_a_guess_that_misses_to_the_next_band():
+    line = Bands({9: (213.0, 245.0), 10: (205.0, 236.0), 11: (198.0, 228.0)})
+    coarse, run, moves = loop.bracketing_band(9, (195.9, 227.3), line, PERIOD_PS)
+    assert (coarse, moves, run["weights_ps"]) == (10, 1, [10])
+    # the next band is clocked at the measured ends less one step
+    assert line.calls[1] == (10, (205.0, 237.0))
+
+
+def test_bracketing_band_moves_down_from_a_fast_band():
+    line = Bands({8: (204.4, 237.3), 9: (180.0, 205.0)})
+    coarse, _, moves = loop.bracketing_band(9, (195.9, 227.3), line, PERIOD_PS)
+    assert (coarse, moves) == (8, 1)
+    assert [code for code, _ in line.calls] == [9, 8]
+
+
+def test_bracketing_band_moves_several_codes_from_the_measured_step():
+    line = Bands({7: (232.0, 264.0), 10: (205.0, 236.0)})
+    coarse, _, moves = loop.bracketing_band(7, (214.2, 249.0), line, PERIOD_PS)
+    assert (coarse, moves) == (10, 1)
+
+
+def test_bracketing_band_fails_after_two_moves_and_names_the_delays():
+    # each band 3 ps faster than the last, while the step measured says 8 ps
+    line = Bands({code: (240.0 - 3.0 * (code - 5), 272.0 - 3.0 * (code - 5)) for code in range(32)})
+    named = r"after 2 moves.*band 5 from 240.00 to 272.00 ps.*band 12 from 219.00 to 251.00 ps"
+    with pytest.raises(measure.MeasureError, match=named):
+        loop.bracketing_band(5, (200.0, 230.0), line, PERIOD_PS)
+    assert [code for code, _ in line.calls] == [5, 9, 12]
+
+
+def test_bracketing_band_fails_at_the_end_of_the_range_without_another_run():
+    line = Bands({31: (213.0, 245.0)})
+    with pytest.raises(measure.MeasureError, match="after 0 moves"):
+        loop.bracketing_band(31, (136.4, 156.7), line, PERIOD_PS)
+    assert len(line.calls) == 1
+
+
+# preset errors of each sign
+
+def _whole(codes, turn, lsb=0.45):
+    """Whole-IP runs whose votes turn late at code turn, tap 8's error growing lsb a code."""
+    return {code: wholeip.Run(27, code, 2.0 + lsb * (code - turn), 1.0 if code < turn else 0.0, 10) for code in codes}
+
+
+def test_preset_signs_read_the_extension_codes():
+    # cwire doubled at ss: codes 18 to 26 all early, the votes turning at 27/28 in the extension
+    first = _whole(range(18, 27), 28)
+    assert not loop.preset_signs(first)
+    runs = first | _whole(range(27, 30), 28)
+    assert loop.preset_signs(runs)
+    assert loop.preset_signs(dict(reversed(list(runs.items()))))
+
+
+def test_preset_signs_without_a_turn_stay_unlocked():
+    assert not loop.preset_signs(_whole(range(18, 33), 40))
+    assert not loop.preset_signs(_whole(range(18, 33), 10))
+
+
+def test_preset_signs_need_the_error_to_grow():
+    runs = _whole(range(24, 30), 27)
+    runs[24] = replace(runs[24], phase_error_ps=runs[29].phase_error_ps + 0.5)
+    assert not loop.preset_signs(runs)
+    with pytest.raises(measure.MeasureError):
+        loop.preset_signs({})
+
+
+class FittedLine:
+    """A line of delay (base - step * coarse + 0.5 * fine) * (1 + 0.8 * (vreg - 0.6)) ps, standing in
+    for the line deck's runs, with the band runs it was asked for."""
+
+    def __init__(self, base, step=6.0):
+        self.base, self.step, self.bands = base, step, []
+
+    def delay(self, coarse, fine, vreg=0.6):
+        return (self.base - self.step * coarse + 0.5 * fine) * (1 + 0.8 * (vreg - 0.6))
+
+    def line_delays(self, codes, frequency, folder, with_ldo=None, longest_ps=None, vreg_v=0.6):
+        return {"delays_ps": [self.delay(coarse, fine, vreg_v) for coarse, fine in codes],
+                "runs": {coarse: {"supply_a": 1e-5 * coarse} for coarse, _ in codes}}
+
+    def band_run(self, corner, coarse, ends, current, folder, guess=None):
+        self.bands.append((coarse, tuple(ends), current, Path(folder)))
+        return {"fine0_ps": self.delay(coarse, 0), "fine63_ps": self.delay(coarse, 63),
+                "weights_ps": [0.5 * 2 ** j for j in range(6)], "vreg_v": 0.6, "supply_a": 1e-3, "start": {"vreg": 0.6}}
+
+
+@pytest.mark.parametrize("base, lock, moved", [(250.0, 9, False), (270.0, 11, True)])
+def test_fit_line_moves_to_a_band_that_reaches_one_period(monkeypatch, tmp_path, base, lock, moved):
+    import types
+    fake = FittedLine(base)
+    monkeypatch.setattr(loop.line, "line_delays", fake.line_delays)
+    monkeypatch.setattr(loop, "band_run", fake.band_run)
+    fit, _ = loop.fit_line(types.SimpleNamespace(name="tt"), tmp_path)
+    assert fit.coarse0 == lock
+    # band step, slope and current come from the source runs of the band that reaches
+    assert fit.band_step_ps == pytest.approx(6.0)
+    assert fit.kv_per_v == pytest.approx(0.8, rel=0.05)
+    assert fake.bands[-1][2] == pytest.approx(1e-5 * lock)
+    assert fit.d0_ps <= PERIOD_PS <= fit.d0_ps + sum(fit.weights_ps)
+    if moved:
+        # band 9, the table's guess, starts at 216 ps: two steps of 6 ps close the gap
+        assert [band[0] for band in fake.bands] == [9, 11]
+        assert fake.bands[1][1] == pytest.approx((204.0, 235.5))
+        assert fake.bands[1][3] == tmp_path / "band_11" / "fit_band"
+    else:
+        assert [band[0] for band in fake.bands] == [9]
+        assert fake.bands[0][3] == tmp_path / "fit_band"

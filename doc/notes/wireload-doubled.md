@@ -12,4 +12,6 @@ Two benches did not give a figure that the circuit earned:
 Both benches assume that the lock sits within a few codes of where the 1x line puts it. The doubled wire load moves it by about 8 codes, which is inside the line's range but outside those benches' first guesses.
 
 ## Fix
-Not made in this run. The loop bench's sign check must take the lowest and highest of every whole-IP code it ran, and the supply bench's search must widen until it brackets the lock (or start from the line's own measurement at the corner). Both are on the pending list (loop-signs-extension, supply-search-range). The specification's wire load is the 0.15 fF of CI, where both benches run, so no row of the specification is in question.
+The loop bench's sign check now takes the lowest and highest of every whole-IP code it ran, the extensions and the codes held after LOCKED included (preset_signs in benches/loop.py). tests/test_loop_measure.py holds the ss case (codes 18 to 26 early, the votes turning at 27/28 in the extension), which passes only with the extension read, and a run where no code turns, which stays unlocked. The bench has not been run again with cwire doubled since.
+
+The supply bench's search must still widen until it brackets the lock (or start from the line's own measurement at the corner), which stays on the pending list (supply-search-range). The specification's wire load is the 0.15 fF of CI, where both benches run, so no row of the specification is in question.
