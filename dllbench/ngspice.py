@@ -120,6 +120,12 @@ def cpu_seconds():
     return _cpu_seconds
 
 
+def charge_cpu(before, after):
+    """Add the CPU time of child processes between two getrusage(RUSAGE_CHILDREN) readings."""
+    global _cpu_seconds
+    _cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
 def _bad_lines(text):
     bad = []
     for line in text.splitlines():
@@ -158,7 +164,6 @@ def check_log(log, stop_when=None, pauses=0):
 
 
 def run_deck(text, name, folder, timeout=None, stop_when=None, pauses=0):
-    global _cpu_seconds
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -178,8 +183,7 @@ def run_deck(text, name, folder, timeout=None, stop_when=None, pauses=0):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{deck}: ngspice ran over {timeout} s") from None
     finally:
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        _cpu_seconds += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        charge_cpu(before, resource.getrusage(resource.RUSAGE_CHILDREN))
 
     if done.returncode != 0:
         found = log_problems(log.read_text(errors="replace")) if log.is_file() else [done.stdout.strip()[-200:]]
