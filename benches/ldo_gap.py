@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Regulator through a 300 ns clock gap at 4.8 GHz, at fixed codes, and the line after the restart."""
+"""Regulator through a 300 ns clock gap at 4.8 GHz, at the lock found on the bench's deck, and the line after the restart."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -9,8 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from dllbench import fixed, measure, ngspice, regulator  # noqa: E402
+from dllbench import fixed, lockfind, measure, ngspice, regulator  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
+from dllbench.session import Session  # noqa: E402
 from ldo_steps import CLOCK_START, FREQUENCY, LINE_CURRENT, PERIOD, TOLERANCE  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "blocks" / "ldo_gap.sp"
@@ -31,6 +33,12 @@ PACE = 2e-12
 QUIET_AFTER = 2e-9
 
 SAVED = ["v(vreg)", "v(xldo.vrep)", "v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)"]
+
+# The lock is found in a run of its own on this deck with the clock running throughout and a 1 ps
+# maximum step. A source's breakpoints follow on from the start of the run, so an alter that moves
+# the restart later in the same run leaves the restart's edges without breakpoints.
+FIRST_LSB = 0.45e-12
+FIRST_SETTLE = 3.0e-9
 
 
 def schedule():
@@ -81,10 +89,24 @@ def analyse(data):
             "phase_error_before_ps": before, "phase_error_after_ps": again, "tap8_edges_after": edges}
 
 
+def find_codes(corner, folder):
+    """The lock at the corner from the first guess, in a session on the gap deck that never stops the
+    clock; returns the lock and the finder's CPU."""
+    coarse, fine = fixed.first_guess(corner.name, FREQUENCY)
+    start = regulator.operating_point(corner, coarse, LINE_CURRENT, folder / "op", name="regulator_op_find")
+    stop = lockfind.longest_search(PERIOD, FIRST_SETTLE) + 2 * PERIOD
+    params = {"coarse": coarse, "fine": fine, "per": PERIOD, "cycles": math.ceil(stop / PERIOD) + 1, "gap": 1.0}
+    text = fixed.session_deck(f"gap bench lock finder from coarse {coarse}, fine {fine}", DECK, params, start)
+    with Session(text, "find", folder, stop) as session:
+        reader = lockfind.LineReader(session, PERIOD, coarse, fine, FIRST_SETTLE, ngspice.note)
+        return reader.find(coarse, fine, FIRST_LSB)
+
+
 def main(tmax=TMAX_GAP):
     corner = ngspice.corner()
     folder = corner.folder / "gap"
-    coarse, fine = fixed.lock_codes(corner.name, FREQUENCY)
+    lock, cost = find_codes(corner, folder)
+    coarse, fine = lock.coarse, lock.fine
     start = regulator.operating_point(corner, coarse, LINE_CURRENT, folder / "op")
     before = ngspice.cpu_seconds()
     ngspice.run_deck(deck(coarse, fine, start, tmax), "gap", folder)
@@ -103,6 +125,7 @@ def main(tmax=TMAX_GAP):
 
     ngspice.print_figure("coarse", coarse)
     ngspice.print_figure("fine", fine)
+    ngspice.print_figure("find_cpu_s", cost["cpu"])
     for name, value in analyse(data).items():
         ngspice.print_figure(name, value)
     ngspice.print_figure("cpu_s", ngspice.cpu_seconds())

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Regulator steps: vreg after coarse, fine and vref steps at 4.8 GHz, at fixed codes."""
+"""Regulator steps: vreg after coarse, fine and vref steps at 4.8 GHz, at the lock's coarse code found in the run."""
 
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import fixed, measure, ngspice, regulator  # noqa: E402
+from dllbench import fixed, lockfind, measure, ngspice, regulator  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
+from dllbench.session import Session  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "blocks" / "ldo_steps.sp"
 FREQUENCY = 4.8e9
@@ -21,12 +23,16 @@ VREF = 0.6
 VREF_STEP = 0.02
 FINE_LOW = 31
 
-# Each pair of steps (there and back) runs from the operating point, whose start kicks the pass gate
-# for about 4 ns, and every step gets WINDOW_CYCLES periods (6.7 ns) before the next. One run of all
-# six steps at tt stopped at 42.5 ns on a time step too small in the clock input, so a pair that
-# fails that way costs a third of the run. A step on one of the clock source's breakpoints stopped
-# the run at tt with a time step of 0, so the steps come a quarter period after the rising edge.
-SETTLE_CYCLES = 26
+# The finder's first prediction only, from the LSB measured at ss.
+FIRST_LSB = 0.45e-12
+
+# Each pair of steps (there and back) is a run of its own: the first finds the lock's coarse code
+# and the others start there. Every step gets WINDOW_CYCLES periods (6.7 ns) before the next. One
+# run of all six steps at tt stopped at 42.5 ns on a time step too small in the clock input, so a
+# pair that fails that way costs only its own run. A step on one of the clock source's breakpoints
+# stopped the run at tt with a time step of 0, so the steps come a quarter period after the rising
+# edge.
+FIRST_SETTLE = 3.0e-9
 WINDOW_CYCLES = 32
 CLOCK_START = 0.1e-9
 STEP_PHASE = 0.25
@@ -41,10 +47,18 @@ def steps(coarse):
             "vref": [("vref_up", coarse, FINE_LOW, VREF + VREF_STEP), ("vref_down", coarse, FINE_LOW, VREF)]}
 
 
-def step_times(count):
-    """Step times on the clock source's period boundaries, and the end of the run."""
-    times = [CLOCK_START + PERIOD * (SETTLE_CYCLES + STEP_PHASE + WINDOW_CYCLES * index) for index in range(count + 1)]
+def step_times(begin, count):
+    """Times of count steps from begin on, each STEP_PHASE of a period after the clock source's rising
+    edge and WINDOW_CYCLES periods apart, and the end of the run."""
+    first = CLOCK_START + PERIOD * (math.ceil((begin - CLOCK_START) / PERIOD - STEP_PHASE) + STEP_PHASE)
+    times = [first + PERIOD * WINDOW_CYCLES * index for index in range(count + 1)]
     return times[:-1], times[-1]
+
+
+def run_length(count, search):
+    """Upper bound of one pair's session."""
+    first = lockfind.longest_search(PERIOD, FIRST_SETTLE) if search else FIRST_SETTLE + lockfind.longest_settle(PERIOD)
+    return first + lockfind.longest_settle(PERIOD) + PERIOD * (WINDOW_CYCLES * count + 2)
 
 
 def alters(before, after):
@@ -62,15 +76,9 @@ def alters(before, after):
     return lines
 
 
-def deck(coarse, start, sequence, times, stop):
-    control = [f"stop when time={time:.9g}" for time in times]
-    control.append(f"tran 0.5p {stop:.9g} 0 1p uic")
-    state = ("start", coarse, FINE_LOW, VREF)
-    for step in sequence:
-        control += alters(state, step) + ["resume"]
-        state = step
-    params = {"coarse": coarse, "fine": FINE_LOW, "per": PERIOD}
-    return fixed.block_deck(f"regulator steps at coarse {coarse}", DECK, params, start, control, SAVED, "steps.dat")
+def deck(coarse, fine, start):
+    params = {"coarse": coarse, "fine": fine, "per": PERIOD}
+    return fixed.session_deck(f"regulator steps from coarse {coarse}, fine {fine}", DECK, params, start)
 
 
 def analyse(data, sequence, times, stop):
@@ -82,40 +90,71 @@ def analyse(data, sequence, times, stop):
     return found
 
 
-def run_pair(corner, coarse, start, name, sequence):
-    folder = corner.folder / "steps"
-    times, stop = step_times(len(sequence))
-    before = ngspice.cpu_seconds()
-    ngspice.run_deck(deck(coarse, start, sequence, times, stop), name, folder, pauses=len(times))
-    data = ngspice.read_wrdata(folder / "steps.dat", SAVED)
-    (folder / "steps.dat").rename(folder / f"{name}.dat")
-    cpu = ngspice.cpu_seconds() - before
-    simulated = data["time"][-1] * 1e9
-    print(f"# {name} steps at {corner.name}: {simulated:.2f} ns, {data['time'].size / simulated:.0f} points a ns, "
-          f"{cpu:.0f} CPU s ({cpu / simulated:.1f} s a ns)", file=sys.stderr)
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise SimulationError(f"the run ends at {simulated:.3f} ns, short of {stop * 1e9:.3f} ns")
-    return analyse(data, sequence, times, stop)
+class Bench:
+    def __init__(self):
+        self.corner = ngspice.corner()
+        self.folder = self.corner.folder / "steps"
+        self.starts = {}
+        self.lock = None
+        self.find_cpu = None
+
+    def start(self, coarse):
+        if coarse not in self.starts:
+            self.starts[coarse] = regulator.operating_point(self.corner, coarse, LINE_CURRENT, self.folder / "op",
+                                                            name=f"regulator_op_{coarse}")
+        return self.starts[coarse]
+
+    def run_pair(self, name):
+        """One pair of steps in a session: the first pair finds the lock, the others settle at its coarse
+        code; then fine goes to FINE_LOW and the steps follow once vbn and vreg have settled."""
+        search = self.lock is None
+        coarse, fine = fixed.first_guess(self.corner.name, FREQUENCY) if search else self.lock
+        before = ngspice.cpu_seconds()
+        with Session(deck(coarse, fine, self.start(coarse)), name, self.folder, run_length(2, search)) as session:
+            reader = lockfind.LineReader(session, PERIOD, coarse, fine, FIRST_SETTLE, ngspice.note)
+            if search:
+                lock, cost = reader.find(coarse, fine, FIRST_LSB)
+                self.lock, self.find_cpu = (lock.coarse, lock.fine), cost["cpu"]
+                coarse = lock.coarse
+            reader.hold(coarse, FINE_LOW)
+
+            sequence = steps(coarse)[name]
+            times, stop = step_times(session.time, len(sequence))
+            state = ("start", coarse, FINE_LOW, VREF)
+            for step, time in zip(sequence, times):
+                session.run_to(time)
+                for line in alters(state, step):
+                    session.command(line)
+                state = step
+            session.run_to(stop)
+            data = session.read(SAVED, name)
+        cpu = ngspice.cpu_seconds() - before
+        simulated = data["time"][-1] * 1e9
+        ngspice.note(f"# {name} steps at {self.corner.name}: {simulated:.2f} ns, {data['time'].size / simulated:.0f} points a ns, "
+            f"{cpu:.0f} CPU s ({cpu / simulated:.1f} s a ns)")
+        return analyse(data, sequence, times, stop)
 
 
 def main():
-    corner = ngspice.corner()
-    coarse, _ = fixed.lock_codes(corner.name, FREQUENCY)
-    start = regulator.operating_point(corner, coarse, LINE_CURRENT, corner.folder / "steps" / "op")
+    bench = Bench()
 
-    # A pair that fails leaves the others' figures, and the bench still fails.
+    # A pair that fails leaves the others' figures, and the bench still fails; without a lock none can run.
     found, failures = {}, []
-    for name, sequence in steps(coarse).items():
+    for name in steps(0):
         try:
-            found |= run_pair(corner, coarse, start, name, sequence)
+            found |= bench.run_pair(name)
         except (SimulationError, measure.MeasureError) as error:
-            print(f"# {name} steps failed: {error}", file=sys.stderr)
+            if bench.lock is None:
+                raise
+            ngspice.note(f"# {name} steps failed: {error}")
             failures.append(f"{name}: {error}")
     for name, result in found.items():
         means = " ".join(f"{mean * 1e3:.1f}" for mean in result["means"][:12])
-        print(f"# {name}: period means after the step (mV) {means} ...", file=sys.stderr)
+        ngspice.note(f"# {name}: period means after the step (mV) {means} ...")
 
-    ngspice.print_figure("coarse", coarse)
+    ngspice.print_figure("coarse", bench.lock[0])
+    ngspice.print_figure("fine", bench.lock[1])
+    ngspice.print_figure("find_cpu_s", bench.find_cpu)
     ngspice.print_figure("fine_low", FINE_LOW)
     for name, result in found.items():
         ngspice.print_figure(f"{name}_before_v", result["before"])

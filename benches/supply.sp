@@ -70,5 +70,4 @@ Cw_ckn_mid ckn_mid 0 {cwire}
 .ic v(vref)=0.6
 
 .options method=trap
-.save v(ckp_src) v(ckn_src) v(t0p) v(t0n) v(t8p) v(t8n) v(vreg) v(vbn) v(rail_pkg) v(quiet_pkg)
-.save i(vpin_ck) i(vpin_ldo) i(vpin_line) i(vpin_dac) i(vpin_dig)
+.save v(ckp_src) v(ckn_src) v(t0p) v(t0n) v(t8p) v(t8n) v(vreg) v(vbn) v(rail_pkg)

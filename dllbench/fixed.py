@@ -25,6 +25,13 @@ def lock_codes(corner, frequency):
         raise SimulationError(f"no lock codes for corner {corner!r} at {frequency / 1e9:g} GHz") from None
 
 
+def first_guess(corner, frequency):
+    """(coarse, fine) to start a lock search from: the corner's lock codes at the nearest clock listed,
+    or tt's at a corner not listed (a crossing or a changed load), which the search corrects."""
+    codes = LOCK_CODES.get(corner, LOCK_CODES["tt"])
+    return codes[min(codes, key=lambda listed: abs(listed - frequency))]
+
+
 def state_names(deck=DECK):
     """The ic_* parameters of the shared deck, each with the node it presets."""
     text = Path(deck).read_text()
@@ -50,6 +57,16 @@ def state_params(op, deck=DECK):
     if missing:
         raise SimulationError(f"the operating point has no {', '.join(missing)}")
     return {name: float(op[node]) for name, node in nodes.items()}
+
+
+def session_deck(title, deck, params, start, elements=()):
+    """A deck on the shared part for a Session (no control section): deck with its parameters, the
+    regulator's starting state and any further element lines."""
+    return "\n".join([
+        f"* {title}", *ngspice.header_lines(), f".include '{deck}'",
+        ".param " + " ".join(f"{name}={value:.9g}" for name, value in params.items()),
+        ".param " + " ".join(f"{name}={value:.6g}" for name, value in state_params(start).items()),
+        *elements, ".end"])
 
 
 def block_deck(title, deck, params, start, control, saved, output, elements=()):

@@ -184,6 +184,18 @@ MARGIN = 40e-12
 VECTORS = ("v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vbn)", "v(vreg)")
 
 
+def longest_search(period, first_settle=0.0, moves=MOVES, tries=TRIES):
+    """Simulated time (s) that find_lock on a LineReader can take at most: every band held for its
+    longest settle and read as often as the search allows."""
+    reading = FINE_SETTLE + (READ_CYCLES + 1) * period + MARGIN
+    band = MOST_HOLDS * SETTLE_CYCLES * period + (1 + 2 * tries) * reading
+    return first_settle + (moves + 1) * band
+
+
+def longest_settle(period):
+    return MOST_HOLDS * SETTLE_CYCLES * period
+
+
 def code_lines(coarse, fine):
     """alter lines for the register outputs of the shared analog part (Ec*, Ef*)."""
     return ([f"ec{bit} gain={coarse >> bit & 1}" for bit in range(5)]
@@ -201,6 +213,7 @@ class LineReader:
         self.first_settle = float(first_settle)
         self.log = log
         self.settle_times = []
+        self.settle_cpu = []
 
     def set_codes(self, coarse, fine):
         if (coarse, fine) == self.codes:
@@ -219,6 +232,7 @@ class LineReader:
     def settle(self):
         """Hold until vbn's and vreg's cycle means move less than SETTLED_V over SETTLE_CYCLES cycles."""
         begin = self.session.time
+        cpu = self.session.cpu()
         if self.first_settle and not self.session.started:
             self.session.run_to(self.first_settle)
         for _ in range(MOST_HOLDS):
@@ -226,9 +240,31 @@ class LineReader:
             drift = self._drift(self.session.read(["v(vbn)", "v(vreg)"], "lockfind_bias"))
             if drift < SETTLED_V:
                 self.settle_times.append(self.session.time - begin)
+                self.settle_cpu.append(self.session.cpu() - cpu)
                 return drift
         raise LockError(f"vbn or vreg still moves {drift * 1e3:.2f} mV over {SETTLE_CYCLES} cycles after "
                         f"{(self.session.time - begin) * 1e9:.2f} ns at codes {self.codes}")
+
+    def hold(self, coarse, fine):
+        """Set the codes and wait out vbn and vreg, unless the run already stands settled at them."""
+        if self.session.started and (coarse, fine) == self.codes:
+            return
+        self.set_codes(coarse, fine)
+        self.settle()
+
+    def find(self, coarse, fine, lsb):
+        """find_lock from these codes, and the session's CPU (s) until the lock: in all, in the first
+        settle, in the holds after coarse moves and in the readings."""
+        lock = find_lock(self, coarse, fine, lsb)
+        total = self.session.cpu()
+        cost = {"cpu": total, "first_settle": self.settle_cpu[0], "moves": sum(self.settle_cpu[1:]),
+                "readings": total - sum(self.settle_cpu)}
+        if self.log:
+            self.log(f"# lock finder: {lock.describe()}")
+            self.log(f"# lock finder: {total:.0f} CPU s, of which {cost['first_settle']:.0f} in the first settle "
+                     f"({self.settle_times[0] * 1e9:.2f} ns), {cost['moves']:.0f} in the holds after coarse moves "
+                     f"and {cost['readings']:.0f} in the readings; {self.session.time * 1e9:.2f} ns simulated")
+        return lock, cost
 
     def __call__(self, coarse, fine, hold):
         self.set_codes(coarse, fine)

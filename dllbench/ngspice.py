@@ -197,6 +197,11 @@ def run_deck(text, name, folder, timeout=None, stop_when=None, pauses=0):
     return log
 
 
+def note(line):
+    """A comment line of the bench's log, on stderr."""
+    print(line, file=sys.stderr, flush=True)
+
+
 def print_figure(name, value):
     if not re.fullmatch(r"[A-Za-z_]\w*", name):
         raise SimulationError(f"figure name {name!r} is not a plain word")

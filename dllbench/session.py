@@ -1,5 +1,6 @@
 """One transient run forward in pieces by ngspice in pipe mode, with settings changed between pieces."""
 
+import os
 import re
 import resource
 import subprocess
@@ -105,6 +106,16 @@ class Session:
         self.time = time
         self.pieces += 1
         return text
+
+    def cpu(self):
+        """CPU seconds of the running ngspice so far, from /proc."""
+        if self.closed:
+            raise SimulationError(f"{self.name}: the session is closed")
+        try:
+            fields = Path(f"/proc/{self._process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            raise SimulationError(f"{self.name}: no CPU count for ngspice (pid {self._process.pid})") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def alter(self, line):
         self.command(f"alter {line}")

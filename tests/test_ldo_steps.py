@@ -129,10 +129,19 @@ def test_steps_come_back_and_miss_the_clock_edges():
     pairs = ldo_steps.steps(8)
     assert [pair[1][1:] for pair in pairs.values()] == [(8, 31, 0.6)] * 3
     assert [pair[0][1:] for pair in pairs.values()] == [(9, 31, 0.6), (8, 32, 0.6), (8, 31, 0.62)]
-    times, stop = ldo_steps.step_times(2)
-    phase = np.mod(np.array(times) - ldo_steps.CLOCK_START, ldo_steps.PERIOD) / ldo_steps.PERIOD
-    assert phase == pytest.approx([0.25] * len(times), abs=1e-6)
-    assert stop - times[-1] == pytest.approx(ldo_steps.WINDOW_CYCLES * ldo_steps.PERIOD)
+    for begin in (7.3e-9, 7.3e-9 + 0.2 * ldo_steps.PERIOD):
+        times, stop = ldo_steps.step_times(begin, 2)
+        phase = np.mod(np.array(times) - ldo_steps.CLOCK_START, ldo_steps.PERIOD) / ldo_steps.PERIOD
+        assert phase == pytest.approx([0.25] * len(times), abs=1e-6)
+        assert begin <= times[0] < begin + ldo_steps.PERIOD
+        assert times[1] - times[0] == pytest.approx(ldo_steps.WINDOW_CYCLES * ldo_steps.PERIOD)
+        assert stop - times[-1] == pytest.approx(ldo_steps.WINDOW_CYCLES * ldo_steps.PERIOD)
+
+
+def test_step_run_bound_covers_search_settle_and_windows():
+    searched, given = ldo_steps.run_length(2, True), ldo_steps.run_length(2, False)
+    assert given < searched
+    assert given > ldo_steps.FIRST_SETTLE + 2 * ldo_steps.WINDOW_CYCLES * ldo_steps.PERIOD
 
 
 # clock-gap bench

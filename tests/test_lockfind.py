@@ -198,3 +198,82 @@ def test_kinked_bank_converges_on_its_local_step():
     lock = find_lock(reader, 3, 10, 0.45e-12)
     assert lock.fine == nearest_code(error, 3) == 45
     assert len(reader.calls) <= 6
+
+
+# LineReader on a session stand-in
+
+class FakeSession:
+    """Pauses and reads like Session, with taps from table's error at the codes last altered in and
+    vreg ramping by drift volts a second."""
+
+    def __init__(self, error, coarse, fine, drift=0.0):
+        self.error = error
+        self.bits = {f"ec{bit}": coarse >> bit & 1 for bit in range(5)} | {f"ef{bit}": fine >> bit & 1 for bit in range(6)}
+        self.drift = drift
+        self.time = 0.0
+        self.started = False
+        self.runs = 0
+
+    def codes(self):
+        coarse = sum(self.bits[f"ec{bit}"] << bit for bit in range(5))
+        return coarse, sum(self.bits[f"ef{bit}"] << bit for bit in range(6))
+
+    def alter(self, line):
+        name, level = line.split(" gain=")
+        self.bits[name] = int(level)
+
+    def run_to(self, time):
+        assert time > self.time
+        self.time, self.started = time, True
+        self.runs += 1
+
+    def cpu(self):
+        return 10.0 * self.runs
+
+    def read(self, vectors, name=None):
+        data = waves(PERIOD + self.error(*self.codes()), cycles=int(self.time / PERIOD) + 2)
+        keep = data["time"] <= self.time + 1e-12
+        data = {key: value[keep] for key, value in data.items()}
+        data["v(vbn)"] = np.full_like(data["time"], 0.33)
+        data["v(vreg)"] = 0.6 + self.drift * data["time"]
+        return data
+
+
+def test_line_reader_finds_the_lock_and_counts_its_cpu():
+    error = table(lock_coarse=10, lock_fine=26.3, lsb=0.5e-12)
+    session = FakeSession(error, 10, 20)
+    reader = lockfind.LineReader(session, PERIOD, 10, 20, first_settle=3e-9)
+    lock, cost = reader.find(10, 20, 0.45e-12)
+    assert (lock.coarse, lock.fine) == (10, nearest_code(error, 10))
+    assert reader.settle_times[0] == pytest.approx(3e-9 + lockfind.SETTLE_CYCLES * PERIOD)
+    assert cost["cpu"] == session.cpu()
+    assert cost["first_settle"] == 20.0 and cost["moves"] == 0
+    assert cost["readings"] == pytest.approx(10.0 * len(lock.probes))
+
+
+def test_hold_waits_only_after_a_change():
+    session = FakeSession(table(), 10, 26)
+    reader = lockfind.LineReader(session, PERIOD, 10, 26, first_settle=1e-9)
+    reader.hold(10, 26)
+    assert session.runs == 2
+    reader.hold(10, 26)
+    assert session.runs == 2
+    reader.hold(10, 31)
+    assert session.codes() == (10, 31) and session.runs == 3
+    assert len(reader.settle_times) == 2
+
+
+def test_settle_fails_when_vreg_keeps_moving():
+    # 1 mV over 4 cycles, twice the settled limit
+    session = FakeSession(table(), 10, 26, drift=1e-3 / (lockfind.SETTLE_CYCLES * PERIOD) * 4 / 3)
+    reader = lockfind.LineReader(session, PERIOD, 10, 26, first_settle=1e-9)
+    with pytest.raises(LockError, match="still moves"):
+        reader.hold(10, 26)
+    assert session.runs == 1 + lockfind.MOST_HOLDS
+
+
+def test_longest_search_bounds_every_band():
+    period = 1 / 4.8e9
+    one = lockfind.longest_search(period, 0.0, moves=0)
+    assert lockfind.longest_search(period, 2e-9) == pytest.approx(2e-9 + 3 * one)
+    assert one > lockfind.longest_settle(period) + (1 + 2 * lockfind.TRIES) * 3 * period

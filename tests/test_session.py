@@ -80,3 +80,12 @@ def test_broken_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         with Session(RC.replace("c1 out 0 100f", "c1 out 0 nomodel 100f"), "broken", tmp_path, stop=2e-9) as session:
             session.run_to(0.2e-9)
+
+
+def test_cpu_of_the_running_process_grows_and_ends_with_it(tmp_path):
+    with Session(RC, "running", tmp_path, stop=20e-9, step="1p", max_step="1p") as session:
+        first = session.cpu()
+        session.run_to(15e-9)
+        assert session.cpu() >= first >= 0
+    with pytest.raises(SimulationError):
+        session.cpu()

@@ -1,18 +1,84 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
+import pytest
+
+from dllbench import fixed, lockfind
+from dllbench.ngspice import SimulationError
+
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "supply.py"
 spec = importlib.util.spec_from_file_location("supply_bench", SCRIPT)
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 
-def test_bits_run_from_the_lowest():
-    assert bench.bits(21) == [1, 0, 1, 0, 1, 0]
-    assert bench.bits(32) == [0, 0, 0, 0, 0, 1]
+def test_first_guess_comes_from_the_table():
+    assert fixed.first_guess("ss", 4.8e9) == (11, 36)
+    assert fixed.first_guess("tt", 3.2e9) == (2, 32)
 
 
-def test_start_codes_follow_the_shared_lock_codes():
-    assert bench.start_codes("tt", "4g8", 4.8e9) == (9, 24)
-    assert bench.start_codes("ss", "3g2", 3.2e9) == (3, 40)
-    assert bench.start_codes("tt", "3g2", 3.2e9) == (2, 28)
+def test_corner_not_listed_starts_from_tt():
+    assert fixed.first_guess("nokit_cold", 4.8e9) == fixed.LOCK_CODES["tt"][4.8e9]
+    assert fixed.first_guess("nokit_cold", 3.2e9) == fixed.LOCK_CODES["tt"][3.2e9]
+
+
+def test_clock_not_listed_takes_the_nearest():
+    assert fixed.first_guess("ff", 4.5e9) == (8, 31)
+    assert fixed.first_guess("ff", 3.5e9) == (1, 32)
+
+
+def test_ripple_line_starts_the_sine_at_the_given_time():
+    line = bench.ripple_line(0.7, 0.02, 100e6, 23.456789e-9)
+    assert line == "@vrail[sin] = [ 0.7 0.01 100000000 2.3456789e-08 0 0 ]"
+
+
+def test_deck_holds_the_ripple_off_and_has_no_control(monkeypatch):
+    monkeypatch.setattr(bench.ngspice, "header_lines", lambda: [".include 'header.spice'"])
+    start = {node: 0.4 for node in fixed.state_names().values()}
+    text = bench.deck("title", 9, 17, 208e-12, start, ("ck", "dac"))
+    assert ".control" not in text
+    assert "ripple_start=1 " in text
+    assert "ripple_ck=1 ripple_line=0 ripple_dac=1 ripple_dig=0" in text
+    assert "coarse=9 fine=17 " in text
+
+
+def test_run_length_covers_the_search_and_one_ripple_period():
+    period, ripple = 1 / 3.2e9, 10e-9
+    searched = bench.run_length(period, ripple, True)
+    given = bench.run_length(period, ripple, False)
+    assert given < searched
+    assert given > bench.FIRST_SETTLE + bench.CLEAN + ripple + bench.TAIL
+    # three bands, each with its longest settle and thirteen readings
+    reading = lockfind.FINE_SETTLE + 3 * period + lockfind.MARGIN
+    expected = bench.FIRST_SETTLE + 3 * (48 * period + 13 * reading)
+    assert lockfind.longest_search(period, bench.FIRST_SETTLE) == pytest.approx(expected)
+
+
+def crossings_deck(period, delay, count=40):
+    """Clean differential taps: tap 8 a period plus delay after tap 0, sampled at 1 ps."""
+    t = np.arange(0, count * period, 1e-12)
+    tap0 = np.sin(2 * np.pi * t / period)
+    tap8 = np.sin(2 * np.pi * (t - period - delay) / period)
+    return {"time": t, "v(t0p)": tap0, "v(t0n)": -tap0, "v(t8p)": tap8, "v(t8n)": -tap8}
+
+
+@pytest.mark.parametrize("delay_ps", [-3.0, 1.5])
+def test_phase_error_known_answer(delay_ps):
+    period = 1 / 4.8e9
+    data = crossings_deck(period, delay_ps * 1e-12)
+    assert bench.phase_error_ps(data, period, 5e-9, 7e-9) == pytest.approx(delay_ps, abs=0.02)
+
+
+def test_phase_error_swapped_taps_flip_the_sign():
+    period = 1 / 4.8e9
+    data = crossings_deck(period, 2e-12)
+    data["v(t0p)"], data["v(t8p)"] = data["v(t8p)"], data["v(t0p)"]
+    data["v(t0n)"], data["v(t8n)"] = data["v(t8n)"], data["v(t0n)"]
+    assert bench.phase_error_ps(data, period, 5e-9, 7e-9) == pytest.approx(-2.0, abs=0.02)
+
+
+def test_phase_error_without_edges_in_the_window_fails():
+    period = 1 / 4.8e9
+    with pytest.raises(SimulationError):
+        bench.phase_error_ps(crossings_deck(period, 0.0), period, 50e-9, 60e-9)

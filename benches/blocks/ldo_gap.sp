@@ -37,4 +37,4 @@ Cw_ckn_mid ckn_mid 0 {cwire}
 .ic v(xclkin.firstp)={vdd} v(xclkin.firstn)=0 v(xclkin.secondp)=0 v(xclkin.secondn)={vdd}
 .ic v(xclkin.mirror)={vdd} v(xclkin.mirror_out)=0
 
-.save v(vreg) v(xldo.vrep) v(t0p) v(t0n) v(t8p) v(t8n)
+.save v(vreg) v(xldo.vrep) v(vbn) v(t0p) v(t0n) v(t8p) v(t8n)

@@ -28,4 +28,4 @@ Cw_ckn_mid ckn_mid 0 {cwire}
 * Under uic every supply starts at its level.
 .ic v(vdd)={vdd} v(vdd_ck)={vdd} v(vdd_dac)={vdd} v(vdd_ldo)={vdd} v(vdd_line)={vdd} v(vdd_dig)={vdd} v(vref)=0.6
 
-.save v(vreg) v(xldo.vrep) v(ckp_src) v(ckn_src)
+.save v(vreg) v(xldo.vrep) v(vbn) v(t0p) v(t0n) v(t8p) v(t8n)
