@@ -194,3 +194,18 @@ def test_gap_pacing_leaves_the_gap_free(monkeypatch):
     inside = (times > stop_at + ldo_gap.QUIET_AFTER) & (times < restart - ldo_gap.PACE)
     assert not np.any(inside)
     assert times[-1] >= end
+
+
+def test_step_deck_is_a_session_deck(monkeypatch):
+    monkeypatch.setattr(ldo_steps.ngspice, "header_lines", lambda: [".include 'header.spice'"])
+    start = {node: 0.4 for node in ldo_steps.fixed.state_names().values()}
+    text = ldo_steps.deck(9, 24, start)
+    assert ".control" not in text and "tran" not in text
+    assert f"coarse=9 fine=24 per={ldo_steps.PERIOD:.9g}" in text
+    saved = (Path(ldo_steps.DECK).read_text())
+    assert all(vector in saved for vector in ldo_steps.lockfind.VECTORS + tuple(ldo_steps.SAVED))
+
+
+def test_gap_deck_saves_what_the_finder_and_the_gap_run_read():
+    saved = Path(ldo_gap.DECK).read_text()
+    assert all(vector in saved for vector in ldo_gap.lockfind.VECTORS + tuple(ldo_gap.SAVED))

@@ -82,3 +82,9 @@ def test_phase_error_without_edges_in_the_window_fails():
     period = 1 / 4.8e9
     with pytest.raises(SimulationError):
         bench.phase_error_ps(crossings_deck(period, 0.0), period, 50e-9, 60e-9)
+
+
+def test_deck_saves_what_the_finder_and_the_bench_read():
+    saved = [line for line in bench.DECK.read_text().splitlines() if line.startswith(".save")]
+    assert len(saved) == 1
+    assert set(saved[0].split()[1:]) == set(lockfind.VECTORS) | set(bench.SAVED)
