@@ -17,7 +17,19 @@ Both runs are design runs (`signoff sim`) of the schematic.
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt, cwire 0.30 fF | 3.2 GHz | 2/18 | 6 | 243, 122 (6.75 ns), 122 | 7.337 | 0.026 | -0.97 | 0.5985 | 0.77 | 20.43 |
 | tt, cwire 0.30 fF | 4.8 GHz | 9/13 | 6 | 175, 90 (4.67 ns), 86 | 2.576 | 0.029 | +0.14 | 0.5970 | 1.34 | 20.42 |
+| ss | 3.2 GHz | 3/46 | 3 | 178, 122 (6.75 ns), 57 | 4.091 | 0.011 | +0.01 | 0.6030 | 5.06 | 20.47 |
+| ss | 4.8 GHz | 11/30 | 3 | 154, 116 (5.50 ns), 38 | 0.831 | 0.024 | -0.12 | 0.6019 | 5.37 | 20.46 |
 
-The tt run with cwire doubled printed dj_pp_ps = 7.34 (3.2 GHz the worse) and cpu_s = 931. It ran on the working tree that became d36d35e, which changed only the wording of the finder's log lines after it. signoff sim exits 1 because supply_jitter misses at tt, as it does at 1x (7.36 ps in CI).
+The tt run with cwire doubled printed dj_pp_ps = 7.34 (3.2 GHz the worse) and cpu_s = 931. It ran on the working tree that became d36d35e, which changed only the wording of the finder's log lines after it. The ss run (d36d35e) printed dj_pp_ps = 4.09 (3.2 GHz the worse) and cpu_s = 835, against 936 to 1,203 s for the old search and its separate jitter runs. Each clock's finder took less than the 3 CPU minutes planned for it at ss, and about two thirds of it was the first settle. signoff sim exits 1 in both runs because supply_jitter misses (at 1x in CI it read 7.36 ps at tt and 4.25 ps at ss).
 
 The readings come 80 ps after each fine step, which is too soon after a jump of many codes. At 3.2 GHz fine 18 read +0.07 ps just after the jump from fine 8, and -0.97 ps over the clean part once the hold had settled. That is about one LSB (1 ps there), so the code found at 3.2 GHz can be one code from the settled lock. The bench prints the settled error beside the codes. The jitter figures do not depend on an offset of this size.
+
+The step bench ran at tt on d36d35e (`signoff sim signoff/dll.toml ldosteps --corner tt`, design run, schematic). Its finder went from 9/24 to the lock at 9/22 in 3 readings (175 CPU s, 118 of them in the first settle of 4.67 ns), so the steps ran at coarse 9 as before. The step figures match the earlier run at the table's codes (doc/notes/ldo-code-step.md) to within 0.1 mV.
+
+| step | largest move (mV) | settling (ns) | overshoot |
+|---|---|---|---|
+| coarse 9 to 10, back | -0.47, +0.56 | 0, 0 | |
+| fine 31 to 32, back | -0.13, +0.32 | 0, 0 | |
+| vref +20 mV, back | -18.8, +19.2 | 1.67, 1.88 | 6.75 mV (33 %), 6.62 mV (31 %) |
+
+The whole run took 1,445 CPU s (the earlier one 1,356 s). The gap bench has not been run since it changed.
