@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep ldo-start ldo-gap ldo-steps signoff wireload plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep strike-sweep-dac ldo-start ldo-gap ldo-steps signoff wireload plots clean
 
 all: rtl kitcells
 
@@ -69,10 +69,26 @@ loop-stage8: deps all
 line: deps all
 	signoff sim signoff/dll.toml line --corner $(CORNER)
 
-# Strikes on every node of line, regulator and DAC at 20 phases and both clocks; the whole sweep runs far
-# past the bench's 95 minutes, so SWEEP picks a part, for example SWEEP="--families regulator --phases 4 --ghz 4.8"
+# Strikes on every node of line, regulator and DAC at 20 phases and both clocks. The whole sweep runs far
+# past the bench's 30 minutes, so SWEEP picks a part, for example SWEEP="--families regulator --phases 2
+# --ghz 4.8", and --nodes, --polarity narrow it further. Each part writes to its own STRIKE_OUT, because
+# signoff sim empties its folder first and two parts may run side by side.
+STRIKE_OUT ?= build/strikesweep-$(CORNER)
+
 strike-sweep: deps all
-	STRIKE_SWEEP="$(SWEEP)" signoff sim signoff/dll.toml strikesweep --corner $(CORNER)
+	STRIKE_SWEEP="$(SWEEP)" signoff sim signoff/dll.toml strikesweep --corner $(CORNER) --out $(STRIKE_OUT)
+
+# The DAC's nodes at two phases of both signs, four jobs of 12 to 16 strikes at the clock GHZ. The 56
+# strikes in one job ran past the time limit, and these parts end well inside it at 3.2 GHz, the longer
+# slot. make -j2 strike-sweep-dac runs two jobs at a time.
+DAC_JOBS := dac_vddf,iref,dac_pm,dac_t1 dac_m0,dac_s0,dac_m1,dac_s1 dac_m2,dac_s2,dac_m3 dac_s3,dac_m4,dac_s4
+GHZ ?= 4.8
+
+strike-sweep-dac: $(addprefix strike-dac-,$(shell seq $(words $(DAC_JOBS))))
+
+strike-dac-%: deps all
+	STRIKE_SWEEP="--families dac --nodes $(word $*,$(DAC_JOBS)) --ghz $(GHZ) --phases 2" \
+	signoff sim signoff/dll.toml strikesweep --corner $(CORNER) --out build/strikesweep-dac-$(CORNER)-$(GHZ)-$*
 
 # The regulator and line from 0 V (every corner), through a 300 ns clock gap (ff), and its code and
 # vref steps (every corner); block benches that hold no row

@@ -20,11 +20,16 @@ def _stage_nodes(stage):
             (f"tail{stage}", f"xline.xs{stage}.tail")]
 
 
+def _regulator_nodes(*names):
+    return [(f"ldo_{name}", f"xldo.{name}") for name in names]
+
+
 # struck nodes by family: deck label, node
 CI_NODES = {
     "vbn": [("vbn", "vbn")],
     "vreg": [("vreg", "vreg")],
     "signal": [pair for stage in (1, 4, 8) for pair in (_stage_nodes(stage)[0], _stage_nodes(stage)[2])],
+    "regulator": _regulator_nodes("dref"),
 }
 
 
@@ -32,11 +37,19 @@ SWEEP_NODES = {
     "vbn": [("vbn", "vbn")],
     "vreg": [("vreg", "vreg")],
     "signal": [pair for stage in range(10) for pair in _stage_nodes(stage)],
-    "regulator": [(f"ldo_{name}", f"xldo.{name}")
-                  for name in ("gate", "vrep", "vrep_zero", "dfb", "dref", "nmir", "tail", "tail_en")],
+    "regulator": _regulator_nodes("gate", "vrep", "vrep_zero", "dfb", "dref", "nmir", "tail", "tail_en"),
     "dac": [("dac_vddf", "xdac.vddf"), ("iref", "iref"), ("dac_pm", "xdac.pm"), ("dac_t1", "xdac.t1")]
     + [(f"dac_{kind}{bit}", f"xdac.{kind}{bit}") for bit in range(5) for kind in "ms"],
 }
+
+
+def polarities(text):
+    """Signs of the charge from a comma-separated list of + and -, both when the list is empty."""
+    words = [word.strip() for word in text.split(",")] if text.strip() else ["+", "-"]
+    signs = {"+": 1, "-": -1}
+    if any(word not in signs for word in words) or len(set(words)) != len(words):
+        raise SimulationError(f"polarities {text!r}: give +, - or +,-")
+    return tuple(signs[word] for word in words)
 
 
 # the pulse

@@ -244,3 +244,33 @@ def test_locked_edges_repeat_the_settled_cycles():
     garbled[(2, "rise")] = reference[(2, "rise")] * 1.5
     with pytest.raises(MeasureError):
         strike.locked_edges(garbled, PERIOD, 0, 1.3e-9, 3e-9)
+
+
+# node tables and sweep jobs
+
+def test_ci_strikes_the_regulator_node_that_the_sweep_found():
+    assert strike.CI_NODES["regulator"] == [("ldo_dref", "xldo.dref")]
+    assert set(strike.CI_NODES["regulator"]) <= set(strike.SWEEP_NODES["regulator"])
+
+
+def test_polarities():
+    assert strike.polarities("") == (1, -1)
+    assert strike.polarities("-") == (-1,)
+    assert strike.polarities("+") == (1,)
+    assert strike.polarities("-,+") == (-1, 1)
+
+
+@pytest.mark.parametrize("text", ["x", "+,+", "++", "+,", "1"])
+def test_garbled_polarities_fail(text):
+    with pytest.raises(SimulationError):
+        strike.polarities(text)
+
+
+def test_makefile_dac_jobs_cover_every_dac_node_once():
+    makefile = strike.DECK.parents[1] / "Makefile"
+    lines = [line for line in makefile.read_text().splitlines() if line.startswith("DAC_JOBS :=")]
+    assert len(lines) == 1
+    jobs = [word.split(",") for word in lines[0].split(":=", 1)[1].split()]
+    labels = [label for job in jobs for label in job]
+    assert sorted(labels) == sorted(label for label, _ in strike.SWEEP_NODES["dac"])
+    assert max(len(job) for job in jobs) <= 4
