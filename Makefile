@@ -71,16 +71,16 @@ line: deps all
 
 # Strikes on every node of line, regulator and DAC at 20 phases and both clocks. The whole sweep runs far
 # past the bench's 30 minutes, so SWEEP picks a part, for example SWEEP="--families regulator --phases 2
-# --ghz 4.8", and --nodes, --polarity narrow it further. Each part writes to its own STRIKE_OUT, because
-# signoff sim empties its folder first and two parts may run side by side.
+# --ghz 4.8", and --nodes or --part K/N (every Nth strike from the Kth) narrow it further. Each part writes
+# to its own STRIKE_OUT, because signoff sim empties its folder first and two parts may run side by side.
 STRIKE_OUT ?= build/strikesweep-$(CORNER)
 
 strike-sweep: deps all
 	STRIKE_SWEEP="$(SWEEP)" signoff sim signoff/dll.toml strikesweep --corner $(CORNER) --out $(STRIKE_OUT)
 
-# The DAC's nodes at two phases of both signs, four jobs of 12 to 16 strikes at the clock GHZ. The 56
-# strikes in one job ran past the time limit, and these parts end well inside it at 3.2 GHz, the longer
-# slot. make -j2 strike-sweep-dac runs two jobs at a time.
+# The DAC's nodes at two phases of both signs in four jobs of 12 to 16 strikes at the clock GHZ. All 56
+# strikes in one job ran past the time limit, while 16 strikes at 3.2 GHz, the longer slot, take about
+# 1,150 CPU s. make -j2 strike-sweep-dac runs two jobs at a time.
 DAC_JOBS := dac_vddf,iref,dac_pm,dac_t1 dac_m0,dac_s0,dac_m1,dac_s1 dac_m2,dac_s2,dac_m3 dac_s3,dac_m4,dac_s4
 GHZ ?= 4.8
 

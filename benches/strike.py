@@ -138,7 +138,7 @@ def arguments():
     parser.add_argument("--nodes", default="", help="comma-separated node labels of the deck (ldo_gate, t4p)")
     parser.add_argument("--phases", type=int, default=0, help="phases of the cycle, evenly spaced")
     parser.add_argument("--ghz", default="", help="comma-separated clocks in GHz")
-    parser.add_argument("--polarity", default="", help="charge signs to strike, + or - (both when left out)")
+    parser.add_argument("--part", default="", help="K/N, every Nth strike from the Kth")
     # STRIKE_SWEEP passes a part of the sweep through signoff sim, for example "--families regulator --phases 4".
     extra = shlex.split(os.environ.get("STRIKE_SWEEP", "")) if "--sweep" in sys.argv else []
     return parser.parse_args(sys.argv[1:] + extra)
@@ -167,7 +167,8 @@ def main():
           f"phases {', '.join(f'{phase:.2f}' for phase in phases)}, {strike.CYCLES} cycles followed", file=sys.stderr)
 
     cases = [(family, label, node, sign, phase) for family, nodes in table.items() for label, node in nodes
-             for sign in strike.polarities(options.polarity) for phase in phases]
+             for sign in (1, -1) for phase in phases]
+    cases = strike.share(cases, options.part)
     results, rows = {}, []
     for frequency in clocks:
         clock = Clock(corner, frequency, folder)

@@ -43,13 +43,21 @@ SWEEP_NODES = {
 }
 
 
-def polarities(text):
-    """Signs of the charge from a comma-separated list of + and -, both when the list is empty."""
-    words = [word.strip() for word in text.split(",")] if text.strip() else ["+", "-"]
-    signs = {"+": 1, "-": -1}
-    if any(word not in signs for word in words) or len(set(words)) != len(words):
-        raise SimulationError(f"polarities {text!r}: give +, - or +,-")
-    return tuple(signs[word] for word in words)
+def share(cases, part):
+    """Part "K/N" of the cases, every Nth from the Kth, so that a long sweep runs as N jobs that each hold
+    every node and sign; all of them when part is empty."""
+    if not part.strip():
+        return list(cases)
+    try:
+        index, count = (int(word) for word in part.split("/"))
+    except ValueError:
+        raise SimulationError(f"part {part!r}: give K/N") from None
+    if not 1 <= index <= count:
+        raise SimulationError(f"part {part!r}: K must be 1 to N")
+    chosen = list(cases)[index - 1::count]
+    if not chosen:
+        raise SimulationError(f"part {part!r} of {len(cases)} strikes holds none")
+    return chosen
 
 
 # the pulse

@@ -253,17 +253,26 @@ def test_ci_strikes_the_regulator_node_that_the_sweep_found():
     assert set(strike.CI_NODES["regulator"]) <= set(strike.SWEEP_NODES["regulator"])
 
 
-def test_polarities():
-    assert strike.polarities("") == (1, -1)
-    assert strike.polarities("-") == (-1,)
-    assert strike.polarities("+") == (1,)
-    assert strike.polarities("-,+") == (-1, 1)
+def test_parts_interleave_the_cases_and_cover_them_once():
+    cases = [(sign, phase / 20) for sign in (1, -1) for phase in range(20)]
+    parts = [strike.share(cases, f"{index}/4") for index in range(1, 5)]
+    assert [len(part) for part in parts] == [10] * 4
+    assert sorted(case for part in parts for case in part) == sorted(cases)
+    assert parts[1][:3] == [(1, 0.05), (1, 0.25), (1, 0.45)]
+    assert {sign for sign, _ in parts[3]} == {1, -1}
+    assert strike.share(cases, "") == cases
+    assert strike.share(cases, "1/1") == cases
 
 
-@pytest.mark.parametrize("text", ["x", "+,+", "++", "+,", "1"])
-def test_garbled_polarities_fail(text):
+@pytest.mark.parametrize("part", ["x", "2", "0/4", "5/4", "1/0", "1/2/3", "a/b"])
+def test_garbled_parts_fail(part):
     with pytest.raises(SimulationError):
-        strike.polarities(text)
+        strike.share([(1, 0.0), (-1, 0.0)], part)
+
+
+def test_part_with_no_case_fails():
+    with pytest.raises(SimulationError):
+        strike.share([(1, 0.0)], "2/2")
 
 
 def test_makefile_dac_jobs_cover_every_dac_node_once():
