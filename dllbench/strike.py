@@ -20,11 +20,16 @@ def _stage_nodes(stage):
             (f"tail{stage}", f"xline.xs{stage}.tail")]
 
 
+def _regulator_nodes(*names):
+    return [(f"ldo_{name}", f"xldo.{name}") for name in names]
+
+
 # struck nodes by family: deck label, node
 CI_NODES = {
     "vbn": [("vbn", "vbn")],
     "vreg": [("vreg", "vreg")],
     "signal": [pair for stage in (1, 4, 8) for pair in (_stage_nodes(stage)[0], _stage_nodes(stage)[2])],
+    "regulator": _regulator_nodes("dref"),
 }
 
 
@@ -32,11 +37,27 @@ SWEEP_NODES = {
     "vbn": [("vbn", "vbn")],
     "vreg": [("vreg", "vreg")],
     "signal": [pair for stage in range(10) for pair in _stage_nodes(stage)],
-    "regulator": [(f"ldo_{name}", f"xldo.{name}")
-                  for name in ("gate", "vrep", "vrep_zero", "dfb", "dref", "nmir", "tail", "tail_en")],
+    "regulator": _regulator_nodes("gate", "vrep", "vrep_zero", "dfb", "dref", "nmir", "tail", "tail_en"),
     "dac": [("dac_vddf", "xdac.vddf"), ("iref", "iref"), ("dac_pm", "xdac.pm"), ("dac_t1", "xdac.t1")]
     + [(f"dac_{kind}{bit}", f"xdac.{kind}{bit}") for bit in range(5) for kind in "ms"],
 }
+
+
+def share(cases, part):
+    """Part "K/N" of the cases, every Nth from the Kth, so that a long sweep runs as N jobs that each hold
+    every node and sign; all of them when part is empty."""
+    if not part.strip():
+        return list(cases)
+    try:
+        index, count = (int(word) for word in part.split("/"))
+    except ValueError:
+        raise SimulationError(f"part {part!r}: give K/N") from None
+    if not 1 <= index <= count:
+        raise SimulationError(f"part {part!r}: K must be 1 to N")
+    chosen = list(cases)[index - 1::count]
+    if not chosen:
+        raise SimulationError(f"part {part!r} of {len(cases)} strikes holds none")
+    return chosen
 
 
 # the pulse

@@ -244,3 +244,42 @@ def test_locked_edges_repeat_the_settled_cycles():
     garbled[(2, "rise")] = reference[(2, "rise")] * 1.5
     with pytest.raises(MeasureError):
         strike.locked_edges(garbled, PERIOD, 0, 1.3e-9, 3e-9)
+
+
+# node tables and sweep jobs
+
+def test_ci_strikes_the_regulator_node_that_the_sweep_found():
+    assert strike.CI_NODES["regulator"] == [("ldo_dref", "xldo.dref")]
+    assert set(strike.CI_NODES["regulator"]) <= set(strike.SWEEP_NODES["regulator"])
+
+
+def test_parts_interleave_the_cases_and_cover_them_once():
+    cases = [(sign, phase / 20) for sign in (1, -1) for phase in range(20)]
+    parts = [strike.share(cases, f"{index}/4") for index in range(1, 5)]
+    assert [len(part) for part in parts] == [10] * 4
+    assert sorted(case for part in parts for case in part) == sorted(cases)
+    assert parts[1][:3] == [(1, 0.05), (1, 0.25), (1, 0.45)]
+    assert {sign for sign, _ in parts[3]} == {1, -1}
+    assert strike.share(cases, "") == cases
+    assert strike.share(cases, "1/1") == cases
+
+
+@pytest.mark.parametrize("part", ["x", "2", "0/4", "5/4", "1/0", "1/2/3", "a/b"])
+def test_garbled_parts_fail(part):
+    with pytest.raises(SimulationError):
+        strike.share([(1, 0.0), (-1, 0.0)], part)
+
+
+def test_part_with_no_case_fails():
+    with pytest.raises(SimulationError):
+        strike.share([(1, 0.0)], "2/2")
+
+
+def test_makefile_dac_jobs_cover_every_dac_node_once():
+    makefile = strike.DECK.parents[1] / "Makefile"
+    lines = [line for line in makefile.read_text().splitlines() if line.startswith("DAC_JOBS :=")]
+    assert len(lines) == 1
+    jobs = [word.split(",") for word in lines[0].split(":=", 1)[1].split()]
+    labels = [label for job in jobs for label in job]
+    assert sorted(labels) == sorted(label for label, _ in strike.SWEEP_NODES["dac"])
+    assert max(len(job) for job in jobs) <= 4
