@@ -13,15 +13,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import fixed, measure, ngspice, regulator, strike  # noqa: E402
+from dllbench import fixed, lockfind, measure, ngspice, regulator, strike  # noqa: E402
 from dllbench.measure import MeasureError  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
+from dllbench.session import Session  # noqa: E402
 
 LINE_CURRENT_A = 0.75e-3  # at 4.8 GHz, scaled with the clock
 
-# settling run
+# settling run and lock finder: the readings a band can take are the first, two a try and both ends
 CLOCK_DELAY = 0.1e-9
-SETTLE = 12e-9
+FIRST_SETTLE = 3e-9
+READINGS = 1 + 2 * lockfind.TRIES + 2
 CHECK_CYCLES = 4
 SETTLED_MV = 1.0
 
@@ -34,46 +36,72 @@ SAVED = ["v(refp)", "v(refn)", *strike.TAP_VECTORS, "v(vreg)", "v(vbn)"]
 
 
 class Clock:
-    """One clock: a run that settles, then strikes one node after another, each in its own slot of
-    SLOT cycles, judged against the settled edges repeated at the period."""
+    """One clock: a run that settles, finds the lock, then strikes one node after another, each in
+    its own slot of SLOT cycles, judged against the settled edges repeated at the period."""
 
     def __init__(self, corner, frequency, folder):
         self.corner = corner
         self.frequency = frequency
         self.period = 1.0 / frequency
-        self.coarse, self.fine = fixed.lock_codes(corner.name, frequency)
+        self.coarse, self.fine, self.lsb = fixed.first_guess(corner.name, frequency)
         self.label = f"{frequency / 1e9:.1f}".replace(".", "g")
         self.folder = folder / self.label
+
+    def bound(self, cases):
+        """An upper bound on the run's end: the finder's most holds and readings, and the strikes."""
+        hold = lockfind.MOST_HOLDS * lockfind.SETTLE_CYCLES * self.period
+        reading = lockfind.FINE_SETTLE + (lockfind.READ_CYCLES + 1) * self.period + lockfind.MARGIN
+        bands = lockfind.MOVES + 1
+        finder = FIRST_SETTLE + bands * (hold + READINGS * reading) + lockfind.FINE_SETTLE + hold
+        return finder + (len(cases) * SLOT + 2) * self.period + TAIL
+
+    def find(self, session):
+        """Find the lock in the session and hold it until vbn and vreg settle. Returns the first clock
+        edge after the hold, where the strikes' slots begin."""
+        log = lambda message: print(f"{message}, {session.cpu():.0f} CPU s", file=sys.stderr)
+        self.reader = lockfind.LineReader(session, self.period, self.coarse, self.fine, FIRST_SETTLE, log)
+        self.lock = lockfind.find_lock(self.reader, self.coarse, self.fine, self.lsb)
+        self.finder_time = session.time
+        self.finder_cpu = session.cpu()
+        print(f"# {self.label}: first guess {self.coarse}/{self.fine}, {self.lock.describe()}; settle holds "
+              f"{', '.join(f'{hold * 1e9:.2f}' for hold in self.reader.settle_times)} ns, finder done at "
+              f"{session.time * 1e9:.3f} ns after {self.finder_cpu:.0f} CPU s", file=sys.stderr)
+        self.reader.hold(self.lock.coarse, self.lock.fine)
+        return CLOCK_DELAY + math.ceil((session.time - CLOCK_DELAY) / self.period) * self.period
 
     def run(self, cases):
         """Strike every case (family, label, node, sign, phase) in turn; returns {case: (cycles,
         excursion s, edges lost or added, strike time s)}."""
         current = LINE_CURRENT_A * self.frequency / 4.8e9
+        self.started = ngspice.cpu_seconds()
         op = regulator.operating_point(self.corner, self.coarse, current, self.folder)
-        settled = CLOCK_DELAY + math.ceil((SETTLE - CLOCK_DELAY) / self.period) * self.period
         rise, fall = self.corner.params["strike_rise"], self.corner.params["strike_fall"]
-
-        # Slot k opens at a clock edge, holds one quiet cycle, and strikes phase periods into the
-        # next; its judged cycles end before the next slot's strike.
-        strikes, times = [], []
-        for index, (family, label, node, sign, phase) in enumerate(cases):
-            opening = settled + index * SLOT * self.period
-            at = opening + (1 + phase) * self.period
-            amp = strike.amplitude(sign * self.corner.params["strike_charge"], rise, fall)
-            strikes.append((opening + 0.5 * self.period, label, at, amp))
-            times.append(at)
-        stop = (times[-1] if times else settled) + strike.CYCLES * self.period + TAIL
-
         params = {"coarse": self.coarse, "fine": self.fine, "per": self.period, "clock_delay": CLOCK_DELAY}
         params |= fixed.state_params(op)
-        before = ngspice.cpu_seconds()
-        ngspice.run_deck(strike.deck(params, SAVED, strikes, stop, rise, fall), "strike", self.folder,
-                         pauses=len(strikes))
-        strike.drop_repeats(self.folder / "strike.dat")
-        data = ngspice.read_wrdata(self.folder / "strike.dat", SAVED)
-        self.cpu = ngspice.cpu_seconds() - before
+
+        with Session(strike.session_deck(params, SAVED), "strike", self.folder, self.bound(cases)) as session:
+            settled = self.find(session)
+
+            # Slot k opens at a clock edge, holds one quiet cycle, and strikes phase periods into the
+            # next; its judged cycles end before the next slot's strike.
+            strikes, times = [], []
+            for index, (family, label, node, sign, phase) in enumerate(cases):
+                opening = settled + index * SLOT * self.period
+                at = opening + (1 + phase) * self.period
+                amp = strike.amplitude(sign * self.corner.params["strike_charge"], rise, fall)
+                strikes.append((opening + 0.5 * self.period, label, at, amp))
+                times.append(at)
+            stop = (times[-1] if times else settled) + strike.CYCLES * self.period + TAIL
+            for pause, alters in strike.arming(strikes, rise, fall):
+                session.run_to(pause)
+                for line in alters:
+                    session.alter(line)
+            session.run_to(stop)
+            data = session.read(SAVED)
+        self.cpu = ngspice.cpu_seconds() - self.started
         self.stop = stop
         self.points = int(data["time"].size)
+        self.coarse, self.fine = self.lock.coarse, self.lock.fine
 
         # settled state
         begin = settled - CHECK_CYCLES * self.period
@@ -84,7 +112,7 @@ class Clock:
         edges = strike.tap_edges(data)
         locked = strike.locked_edges(edges, self.period, begin, settled, stop)
         error = float(np.mean(measure.phase_errors(locked[(0, "rise")], locked[(8, "rise")], self.period))) * 1e12
-        print(f"# {self.label}: coarse {self.coarse} fine {self.fine}, settled {settled * 1e9:.3f} ns from the "
+        print(f"# {self.label}: coarse {self.coarse} fine {self.fine} held, settled {settled * 1e9:.3f} ns from the "
               f"regulator's loaded operating point ({current * 1e3:.3f} mA); vreg {vreg[-1]:.4f} V, vbn "
               f"{vbn[-1]:.4f} V, moving {drift:.3f} mV over the last {CHECK_CYCLES} cycles; tap 8 lags tap 0 by "
               f"the period {error:+.2f} ps", file=sys.stderr)
@@ -159,8 +187,6 @@ def main():
     clocks = (3.2e9, 4.8e9) if options.sweep else (4.8e9,)
     if options.ghz:
         clocks = tuple(float(word) * 1e9 for word in options.ghz.split(","))
-        if any(clock not in fixed.LOCK_CODES["tt"] for clock in clocks):
-            raise SimulationError(f"clocks {options.ghz} GHz: only 3.2 and 4.8 have lock codes here")
     print(f"# corner {corner.name}, {corner.params['strike_charge'] * 1e15:g} fC, rise "
           f"{corner.params['strike_rise'] * 1e12:g} ps, fall {corner.params['strike_fall'] * 1e12:g} ps, "
           f"phases {', '.join(f'{phase:.2f}' for phase in phases)}, {strike.CYCLES} cycles followed", file=sys.stderr)
@@ -175,6 +201,9 @@ def main():
             results[(frequency, family, node, sign, phase)] = (cycles, excursion)
             rows.append([f"{frequency / 1e9:.1f}", family, node, "+" if sign > 0 else "-", f"{phase:.2f}",
                          f"{at * 1e12:.1f}", cycles, f"{excursion * 1e12:.3f}", lost])
+        ngspice.print_figure(f"coarse_{clock.label}", clock.coarse)
+        ngspice.print_figure(f"fine_{clock.label}", clock.fine)
+        ngspice.print_figure(f"finder_cpu_{clock.label}_s", clock.finder_cpu)
         print(f"# {clock.label} run: {clock.stop * 1e9:.3f} ns, {clock.cpu:.0f} CPU s, "
               f"{clock.points / (clock.stop * 1e9):.0f} points a ns, {clock.cpu / (clock.stop * 1e9):.1f} CPU s a ns",
               file=sys.stderr)

@@ -25,6 +25,20 @@ def lock_codes(corner, frequency):
         raise SimulationError(f"no lock codes for corner {corner!r} at {frequency / 1e9:g} GHz") from None
 
 
+# the fine LSB near lock at ss, the finder's first prediction
+LSB_GUESS = {4.8e9: 0.45e-12, 3.2e9: 0.6e-12}
+
+
+def first_guess(corner, frequency):
+    """(coarse, fine, lsb s) to start the lock finder from. A corner not listed takes tt's codes and a
+    clock not listed those of the nearest clock that is, because the finder corrects them."""
+    if not frequency > 0:
+        raise SimulationError(f"no clock at {frequency!r} Hz")
+    codes = LOCK_CODES.get(corner, LOCK_CODES["tt"])
+    nearest = min(codes, key=lambda listed: abs(listed - frequency))
+    return (*codes[nearest], LSB_GUESS[min(LSB_GUESS, key=lambda listed: abs(listed - frequency))])
+
+
 def state_names(deck=DECK):
     """The ic_* parameters of the shared deck, each with the node it presets."""
     text = Path(deck).read_text()

@@ -243,3 +243,11 @@ class LineReader:
             self.log(f"# lock finder: coarse {coarse} fine {fine} ({hold}) tap 8 {error * 1e12:+.2f} ps from one "
                      f"period at {self.session.time * 1e9:.3f} ns")
         return error
+
+    def hold(self, coarse, fine):
+        """Set codes that a reading has found, wait out the fine step and hold until vbn and vreg
+        have settled; returns their drift (V)."""
+        if (coarse, fine) != self.codes:
+            self.set_codes(coarse, fine)
+            self.session.run_to(self.session.time + FINE_SETTLE)
+        return self.settle()

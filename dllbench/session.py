@@ -1,5 +1,6 @@
 """One transient run forward in pieces by ngspice in pipe mode, with settings changed between pieces."""
 
+import os
 import re
 import resource
 import subprocess
@@ -118,6 +119,14 @@ class Session:
         self.command(f"wrdata {path.name} {' '.join(vectors)}")
         drop_repeats(path)
         return ngspice.read_wrdata(path, vectors)
+
+    def cpu(self):
+        """CPU seconds that the running ngspice has used so far."""
+        try:
+            fields = Path(f"/proc/{self._process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except (OSError, IndexError):
+            raise SimulationError(f"{self.name}: no CPU count for ngspice") from None
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
     def close(self, failed=False):
         """End ngspice and count its CPU time."""

@@ -67,33 +67,48 @@ def exp_source(t, v1, v2, td1, tau1, td2, tau2):
 TAP_VECTORS = [f"v(t{k}{side})" for k in range(TAPS) for side in "pn"]
 
 
-def control(strikes, stop, rise, fall):
-    """Control lines of one run that pauses before every strike, (pause, label, time, amplitude)
-    in time order, arms that strike's source and idles the one before."""
-    lines = []
+def arming(strikes, rise, fall):
+    """The pauses of one run that strikes in turn, (pause, label, time, amplitude) in time order, each
+    with the alter lines that arm its source and idle the one before."""
+    steps = []
     previous = None
     for index, (pause, label, at, amp) in enumerate(strikes):
         if not pause < at or (previous and not previous[1] < pause):
             raise SimulationError(f"strike {index} on {label}: pause {pause:.4g} s out of order")
+        lines = []
+        if previous:
+            lines.append(f"@is_{previous[0]}[exp] = [ 0 0 {previous[1]:.6e} {rise:.4e} {previous[1]:.6e} {fall:.4e} ]")
+        lines.append(f"@is_{label}[exp] = [ 0 {amp:.6e} {at:.6e} {rise:.4e} {at:.6e} {fall:.4e} ]")
+        steps.append((pause, lines))
+        previous = (label, at)
+    return steps
+
+
+def control(strikes, stop, rise, fall):
+    """Control lines of one run that pauses before every strike and arms it as arming() does."""
+    lines = []
+    for index, (pause, alters) in enumerate(arming(strikes, rise, fall)):
         lines.append(f"stop when time > {pause:.6e}")
         lines.append(f"tran 0.5p {stop:.6e} 0 1p uic" if index == 0 else "resume")
         lines.append("delete all")
-        if previous:
-            lines.append(f"alter @is_{previous[0]}[exp] = [ 0 0 {previous[1]:.6e} {rise:.4e} {previous[1]:.6e} {fall:.4e} ]")
-        lines.append(f"alter @is_{label}[exp] = [ 0 {amp:.6e} {at:.6e} {rise:.4e} {at:.6e} {fall:.4e} ]")
-        previous = (label, at)
+        lines += [f"alter {line}" for line in alters]
     lines.append("resume" if strikes else f"tran 0.5p {stop:.6e} 0 1p uic")
     return lines
+
+
+def session_deck(params, saved):
+    """benches/strike.py's deck with params set and no control section, for a Session."""
+    lines = ["* strike run", *ngspice.header_lines(), f".include '{DECK}'"]
+    lines += [f".param {name}={value:.9g}" for name, value in params.items()]
+    lines += [".options method=trap", f".save {' '.join(saved)}"]
+    return "\n".join(lines)
 
 
 def deck(params, saved, strikes, stop, rise, fall):
     """Run deck of benches/strike.sp with params set, from the deck's own starting state, striking
     as control() does and writing saved to strike.dat."""
-    lines = ["* strike run", *ngspice.header_lines(), f".include '{DECK}'"]
-    lines += [f".param {name}={value:.9g}" for name, value in params.items()]
-    lines += [".options method=trap", f".save {' '.join(saved)}", ".control", *control(strikes, stop, rise, fall),
-              "set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"wrdata strike.dat {' '.join(saved)}",
-              ".endc", ".end"]
+    lines = [session_deck(params, saved), ".control", *control(strikes, stop, rise, fall), "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=9", f"wrdata strike.dat {' '.join(saved)}", ".endc", ".end"]
     return "\n".join(lines)
 
 
