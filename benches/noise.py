@@ -10,9 +10,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dllbench import fixed, measure, ngspice, noise, regulator  # noqa: E402
+from dllbench import fixed, lockfind, measure, ngspice, noise, regulator  # noqa: E402
 from dllbench.measure import MeasureError  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
+from dllbench.session import Session  # noqa: E402
 
 DECK = Path(__file__).resolve().with_name("noise.sp")
 FREQUENCIES = (("3g2", 3.2e9), ("4g8", 4.8e9))
@@ -21,8 +22,9 @@ LINE_CURRENT_4G8 = 0.75e-3
 STAGES = 9
 EDGES = ("rise", "fall")
 
-# clock source and settling
+# clock source, first settle and the most readings the lock finder can take in a band
 SETTLE = 3e-9
+READINGS = 1 + 2 * lockfind.TRIES + 2
 SOURCE_START = 0.1e-9
 SOURCE_EDGE = 15e-12
 
@@ -51,32 +53,33 @@ SENSED = ("outp", "outn", "tail")
 RESISTOR_OHM = 1e3
 
 
-def schedule(period):
-    """Start times of the kick trains, the doubled kicks and the steps, and the run's end."""
+def schedule(period, settled=SETTLE):
+    """Start times of the kick trains, the doubled kicks and the steps, and the run's end, once the
+    line has settled at its codes."""
     stretch = period * (1 + 1 / KICK_COUNT)
-    first = SOURCE_START + math.ceil((SETTLE - SOURCE_START) / period) * period + CLEAN_CYCLES * period
+    settled = SOURCE_START + math.ceil((settled - SOURCE_START) / period) * period
+    first = settled + CLEAN_CYCLES * period
     outp_at = first
     tail_at = SOURCE_START + math.ceil((outp_at + KICK_COUNT * stretch - SOURCE_START) / period + 2) * period
     check_base = SOURCE_START + math.ceil((tail_at + KICK_COUNT // 2 * stretch - SOURCE_START) / period + 2) * period
     check_at = check_base + CHECK_PHASES[0] * period
     check_second = check_base + CHECK_GAP * period + CHECK_PHASES[1] * period
     step_at = check_second + 3 * period
-    return {"outp_at": outp_at, "tail_at": tail_at, "check_at": check_at, "check_second": check_second,
-            "step_at": step_at, "stop": step_at + STEP_SPAN}
+    return {"settled": settled, "outp_at": outp_at, "tail_at": tail_at, "check_at": check_at,
+            "check_second": check_second, "step_at": step_at, "stop": step_at + STEP_SPAN}
 
 
-def transient_deck(coarse, fine, period, times, state, saved, stop):
-    gap = (times["check_second"] - times["check_at"]) / period
+def session_deck(coarse, fine, period, state, saved):
+    """The bench's deck for a session, its kicks and steps idle until kick_alters places them."""
+    idle = 1.0
     params = {"coarse": coarse, "fine": fine, "per": f"{period:.9g}", "edge": f"{SOURCE_EDGE:.3g}",
-              "kick_q": f"{KICK_Q:.3g}", "kick_count": KICK_COUNT, "outp_at": f"{times['outp_at']:.9g}",
-              "tail_at": f"{times['tail_at']:.9g}", "check_at": f"{times['check_at']:.9g}",
-              "check_gap": f"{gap:.9g}", "step_at": f"{times['step_at']:.9g}", "vbn_step": f"{VBN_STEP:.3g}",
+              "kick_q": f"{KICK_Q:.3g}", "kick_count": KICK_COUNT, "outp_at": idle, "tail_at": idle,
+              "check_at": idle, "check_gap": 2, "step_at": idle, "vbn_step": f"{VBN_STEP:.3g}",
               "vreg_step": f"{VREG_STEP:.3g}"}
     params |= {name: f"{value:.6g}" for name, value in state.items()}
     lines = ["* noise bench run", *ngspice.header_lines(), f".include '{DECK}'"]
     lines += [f".param {name}={value}" for name, value in params.items()]
-    lines += [f".save {' '.join(saved)}", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-              f"tran 0.5p {stop:.6g} 0 1p uic", f"wrdata kicks.txt {' '.join(saved)}", "quit", ".endc", ".end"]
+    lines += [f".save {' '.join(saved)}"]
     return "\n".join(lines)
 
 
@@ -98,30 +101,53 @@ class Frequency:
         self.label = label
         self.frequency = frequency
         self.period = 1 / frequency
-        self.coarse, self.fine = fixed.lock_codes(bench.corner.name, frequency)
+        self.coarse, self.fine, self.lsb = fixed.first_guess(bench.corner.name, frequency)
         self.folder = bench.folder / label
 
     # transient with kicks and steps
 
+    def bound(self):
+        """An upper bound on the run's end: the finder's most holds and readings, and the kicks."""
+        hold = lockfind.MOST_HOLDS * lockfind.SETTLE_CYCLES * self.period
+        reading = lockfind.FINE_SETTLE + (lockfind.READ_CYCLES + 1) * self.period + lockfind.MARGIN
+        finder = SETTLE + (lockfind.MOVES + 1) * (hold + READINGS * reading) + lockfind.FINE_SETTLE + hold
+        return finder + schedule(self.period, 0)["stop"] + self.period
+
     def transient(self):
+        """One run: the lock finder from the regulator's operating point at the first guess, the
+        found codes held until vbn and vreg settle, then the kicks and steps."""
         corner = self.bench.corner
         line_current = LINE_CURRENT_4G8 * self.frequency / 4.8e9
+        guess = self.coarse, self.fine
+        before = ngspice.cpu_seconds()
         self.op = regulator.operating_point(corner, self.coarse, line_current, self.folder)
-        self.times = schedule(self.period)
         main = regulator.line_current_vectors(self.bench.netlist)
         self.saved = ["v(t8p)", "v(t8n)", "v(t4p)", "v(t4n)", "v(xline.xs4.tail)", "v(t3p)", "v(t3n)", "v(vbn)",
-                      "v(vreg)", "v(xldo.vrep)", *main, "@n.xldo.nrep[ideff]"]
+                      "v(vreg)", "v(xldo.vrep)", *main, "@n.xldo.nrep[ideff]", "v(t0p)", "v(t0n)"]
         self.main_vectors = main
-        before = ngspice.cpu_seconds()
-        text = transient_deck(self.coarse, self.fine, self.period, self.times, fixed.state_params(self.op),
-                              self.saved, self.times["stop"])
-        ngspice.run_deck(text, "kicks", self.folder)
-        self.data = ngspice.read_wrdata(self.folder / "kicks.txt", self.saved)
+        text = session_deck(self.coarse, self.fine, self.period, fixed.state_params(self.op), self.saved)
+        with Session(text, "kicks", self.folder, self.bound()) as session:
+            log = lambda message: print(f"{message}, {session.cpu():.0f} CPU s", file=sys.stderr)
+            reader = lockfind.LineReader(session, self.period, self.coarse, self.fine, SETTLE, log)
+            lock = lockfind.find_lock(reader, self.coarse, self.fine, self.lsb)
+            self.finder_cpu = session.cpu()
+            print(f"# {self.label}: first guess {guess[0]}/{guess[1]}, {lock.describe()}; settle holds "
+                  f"{', '.join(f'{hold * 1e9:.2f}' for hold in reader.settle_times)} ns, finder done at "
+                  f"{session.time * 1e9:.3f} ns after {self.finder_cpu:.0f} CPU s", file=sys.stderr)
+            self.coarse, self.fine = lock.coarse, lock.fine
+            drift = reader.hold(self.coarse, self.fine)
+            self.times = schedule(self.period, session.time)
+            for line in noise.kick_alters(self.times, self.period, KICK_Q, KICK_COUNT, VBN_STEP, VREG_STEP):
+                session.alter(line)
+            session.run_to(self.times["stop"])
+            self.data = session.read(self.saved)
         cpu = ngspice.cpu_seconds() - before
         points = self.data["time"].size
         simulated = self.times["stop"] * 1e9
-        print(f"# {self.label}: coarse {self.coarse} fine {self.fine}, transient {simulated:.2f} ns, {points} points "
-              f"({points / simulated:.0f} a ns), {cpu:.0f} CPU s ({cpu / simulated:.1f} s a ns)", file=sys.stderr)
+        print(f"# {self.label}: coarse {self.coarse} fine {self.fine} held from {self.times['settled'] * 1e9:.3f} ns "
+              f"(vbn and vreg moving {drift * 1e3:.3f} mV over {lockfind.SETTLE_CYCLES} cycles), transient "
+              f"{simulated:.2f} ns, {points} points ({points / simulated:.0f} a ns), {cpu:.0f} CPU s with the "
+              f"operating point ({cpu / simulated:.1f} s a ns)", file=sys.stderr)
 
     def sensitivities(self):
         data, period = self.data, self.period
@@ -130,7 +156,7 @@ class Frequency:
         for name, (plus, minus) in (("tap", ("v(t8p)", "v(t8n)")), ("stage", ("v(t4p)", "v(t4n)"))):
             for edge in EDGES:
                 found = measure.diff_crossings(time, data[plus], data[minus], edge)
-                edges[name, edge] = found[found > SETTLE]
+                edges[name, edge] = found[found > self.times["settled"]]
         for key, found in edges.items():
             if found.size < 10:
                 raise MeasureError(f"{self.label}: only {found.size} {key[1]} edges at {key[0]}")
@@ -210,7 +236,7 @@ class Frequency:
 
         # stage 4's nodes over one unkicked cycle, for the device noise
         rising = edges["stage", "rise"]
-        quiet = rising[(rising + period / 2 < self.times["outp_at"]) & (rising - period / 2 > SETTLE)]
+        quiet = rising[(rising + period / 2 < self.times["outp_at"]) & (rising - period / 2 > self.times["settled"])]
         if quiet.size == 0:
             raise MeasureError(f"{self.label}: no unkicked cycle of stage 4 before the kicks")
         instants = quiet[-1] + self.grid
@@ -276,7 +302,7 @@ class Frequency:
     def bias_deck(self, option, guess=None, quick=False):
         corner = self.bench.corner
         guess = guess or {node: value for node, value in self.op.items() if node != "vdd"}
-        text = regulator.op_deck(corner.vdd, self.coarse, regulator.OP_FINE, self.line_current, self.replica_current,
+        text = regulator.op_deck(corner.vdd, self.coarse, self.fine, self.line_current, self.replica_current,
                                  guess=guess, option=option, quick=quick)
         lines = []
         for line in text.splitlines():
@@ -374,6 +400,9 @@ class Bench:
                              "jitter_rms_ps": math.sqrt(variance) * 1e12, "share": variance / total})
             ngspice.print_figure(f"rj_rms_{label}_ps", math.sqrt(total) * 1e12)
             ngspice.print_figure(f"kick_linearity_{label}", run.linearity)
+            ngspice.print_figure(f"coarse_{label}", run.coarse)
+            ngspice.print_figure(f"fine_{label}", run.fine)
+            ngspice.print_figure(f"finder_cpu_{label}_s", run.finder_cpu)
             print(f"# {label}: estimate {math.sqrt(total) * 1e12:.4f} ps rms from {BAND[0]:g} to {BAND[1]:g} Hz",
                   file=sys.stderr)
 

@@ -84,6 +84,26 @@ def kick_targets(kicks, stage_edges, tap_edges, period):
     return np.array(phases), np.array(indices)
 
 
+def kick_alters(times, period, kick_q, kick_count, vbn_step, vreg_step):
+    """alter lines that place benches/noise.sp's kick trains and bias steps at times (outp_at,
+    tail_at, check_at, check_second, step_at), as the deck's own parameters would place them."""
+    for name in ("outp_at", "tail_at", "check_at", "check_second", "step_at"):
+        if not math.isfinite(times.get(name, math.nan)):
+            raise MeasureError(f"no time {name} for the kicks")
+    if not times["outp_at"] < times["tail_at"] < times["check_at"] < times["check_second"] < times["step_at"]:
+        raise MeasureError(f"kick times out of order: {times}")
+    peak = kick_q / 1.01e-12
+    stretch = period * (1 + 1 / kick_count)
+    gap = times["check_second"] - times["check_at"]
+    vreg_at = times["step_at"] + 0.8e-9
+    return [f"@ikick_outp[pulse] = [ 0 {peak:.9g} {times['outp_at']:.12g} 1e-12 1e-12 1e-14 {stretch:.12g} {kick_count} ]",
+            f"@ikick_tail[pulse] = [ 0 {peak:.9g} {times['tail_at']:.12g} 1e-12 1e-12 1e-14 {stretch:.12g} "
+            f"{kick_count // 2} ]",
+            f"@ikick_check[pulse] = [ 0 {2 * peak:.9g} {times['check_at']:.12g} 1e-12 1e-12 1e-14 {gap:.12g} 2 ]",
+            f"@istep_vbn[pwl] = [ 0 0 {times['step_at']:.12g} 0 {times['step_at'] + 20e-12:.12g} {vbn_step:.9g} ]",
+            f"@istep_vreg[pwl] = [ 0 0 {vreg_at:.12g} 0 {vreg_at + 20e-12:.12g} {vreg_step:.9g} ]"]
+
+
 def periodic_resample(phases, values, grid, period):
     """Linear interpolation of samples of a periodic function onto grid."""
     phases, values = _pair(("phases", "values"), phases, values)
