@@ -22,9 +22,8 @@ LINE_CURRENT_4G8 = 0.75e-3
 STAGES = 9
 EDGES = ("rise", "fall")
 
-# clock source, first settle and the most readings the lock finder can take in a band
+# clock source and the lock finder's first settle
 SETTLE = 3e-9
-READINGS = 1 + 2 * lockfind.TRIES + 2
 SOURCE_START = 0.1e-9
 SOURCE_EDGE = 15e-12
 
@@ -107,11 +106,8 @@ class Frequency:
     # transient with kicks and steps
 
     def bound(self):
-        """An upper bound on the run's end: the finder's most holds and readings, and the kicks."""
-        hold = lockfind.MOST_HOLDS * lockfind.SETTLE_CYCLES * self.period
-        reading = lockfind.FINE_SETTLE + (lockfind.READ_CYCLES + 1) * self.period + lockfind.MARGIN
-        finder = SETTLE + (lockfind.MOVES + 1) * (hold + READINGS * reading) + lockfind.FINE_SETTLE + hold
-        return finder + schedule(self.period, 0)["stop"] + self.period
+        """An upper bound on the run's end: the finder's longest search, and the kicks."""
+        return lockfind.most_time(self.period, SETTLE) + schedule(self.period, 0)["stop"] + self.period
 
     def transient(self):
         """One run: the lock finder from the regulator's operating point at the first guess, the

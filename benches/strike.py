@@ -20,10 +20,9 @@ from dllbench.session import Session  # noqa: E402
 
 LINE_CURRENT_A = 0.75e-3  # at 4.8 GHz, scaled with the clock
 
-# settling run and lock finder: the readings a band can take are the first, two a try and both ends
+# settling run and lock finder
 CLOCK_DELAY = 0.1e-9
 FIRST_SETTLE = 3e-9
-READINGS = 1 + 2 * lockfind.TRIES + 2
 CHECK_CYCLES = 4
 SETTLED_MV = 1.0
 
@@ -48,12 +47,8 @@ class Clock:
         self.folder = folder / self.label
 
     def bound(self, cases):
-        """An upper bound on the run's end: the finder's most holds and readings, and the strikes."""
-        hold = lockfind.MOST_HOLDS * lockfind.SETTLE_CYCLES * self.period
-        reading = lockfind.FINE_SETTLE + (lockfind.READ_CYCLES + 1) * self.period + lockfind.MARGIN
-        bands = lockfind.MOVES + 1
-        finder = FIRST_SETTLE + bands * (hold + READINGS * reading) + lockfind.FINE_SETTLE + hold
-        return finder + (len(cases) * SLOT + 2) * self.period + TAIL
+        """An upper bound on the run's end: the finder's longest search, and the strikes."""
+        return lockfind.most_time(self.period, FIRST_SETTLE) + (len(cases) * SLOT + 2) * self.period + TAIL
 
     def find(self, session):
         """Find the lock in the session and hold it until vbn and vreg settle. Returns the first clock
@@ -92,11 +87,7 @@ class Clock:
                 strikes.append((opening + 0.5 * self.period, label, at, amp))
                 times.append(at)
             stop = (times[-1] if times else settled) + strike.CYCLES * self.period + TAIL
-            for pause, alters in strike.arming(strikes, rise, fall):
-                session.run_to(pause)
-                for line in alters:
-                    session.alter(line)
-            session.run_to(stop)
+            strike.strike_in(session, strikes, stop, rise, fall)
             data = session.read(SAVED)
         self.cpu = ngspice.cpu_seconds() - self.started
         self.stop = stop

@@ -184,6 +184,15 @@ MARGIN = 40e-12
 VECTORS = ("v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vbn)", "v(vreg)")
 
 
+def most_time(period, first_settle, tries=TRIES, moves=MOVES):
+    """The longest a LineReader's search can run (s), a bound for a session's stop: the first settle,
+    and in every band the most holds and readings (the first, two a try and both ends), then the
+    hold at the codes found."""
+    hold = MOST_HOLDS * SETTLE_CYCLES * period
+    reading = FINE_SETTLE + (READ_CYCLES + 1) * period + MARGIN
+    return first_settle + (moves + 1) * (hold + (3 + 2 * tries) * reading) + FINE_SETTLE + hold
+
+
 def code_lines(coarse, fine):
     """alter lines for the register outputs of the shared analog part (Ec*, Ef*)."""
     return ([f"ec{bit} gain={coarse >> bit & 1}" for bit in range(5)]

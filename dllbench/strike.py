@@ -84,6 +84,16 @@ def arming(strikes, rise, fall):
     return steps
 
 
+def strike_in(session, strikes, stop, rise, fall):
+    """Run a session through the strikes, pausing before each to arm it as arming() does, and on
+    to stop."""
+    for pause, alters in arming(strikes, rise, fall):
+        session.run_to(pause)
+        for line in alters:
+            session.alter(line)
+    session.run_to(stop)
+
+
 def control(strikes, stop, rise, fall):
     """Control lines of one run that pauses before every strike and arms it as arming() does."""
     lines = []

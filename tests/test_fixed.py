@@ -45,3 +45,13 @@ def test_state_names_fail_without_ic_parameters(tmp_path):
     deck.write_text("* no state\n.param coarse=9\n")
     with pytest.raises(SimulationError):
         fixed.state_names(deck)
+
+
+def test_first_guess_takes_tt_for_a_corner_not_listed_and_the_nearest_clock():
+    assert fixed.first_guess("ss", 4.8e9) == (11, 36, 0.45e-12)
+    assert fixed.first_guess("ss", 3.2e9) == (3, 32, 0.6e-12)
+    assert fixed.first_guess("nokit_cold", 3.2e9) == (2, 32, 0.6e-12)
+    assert fixed.first_guess("ff", 4.5e9) == (8, 31, 0.45e-12)
+    assert fixed.first_guess("ff", 3.5e9) == (1, 32, 0.6e-12)
+    with pytest.raises(SimulationError):
+        fixed.first_guess("tt", 0.0)

@@ -198,3 +198,12 @@ def test_kinked_bank_converges_on_its_local_step():
     lock = find_lock(reader, 3, 10, 0.45e-12)
     assert lock.fine == nearest_code(error, 3) == 45
     assert len(reader.calls) <= 6
+
+
+def test_most_time_covers_every_hold_and_reading():
+    period = 1 / 4.8e9
+    hold = lockfind.MOST_HOLDS * lockfind.SETTLE_CYCLES * period
+    reading = lockfind.FINE_SETTLE + (lockfind.READ_CYCLES + 1) * period + lockfind.MARGIN
+    bound = lockfind.most_time(period, 3e-9)
+    assert bound == pytest.approx(3e-9 + 3 * (hold + 15 * reading) + lockfind.FINE_SETTLE + hold)
+    assert lockfind.most_time(2 * period, 3e-9) > bound

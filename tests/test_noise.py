@@ -1,10 +1,15 @@
+import importlib.util
 import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from dllbench import noise
+from dllbench import lockfind, noise
 from dllbench.measure import MeasureError
+from sessionfake import FakeSession
 
 BAND = (1e4, 1e8)
 PERIOD = 1 / 4.8e9
@@ -262,3 +267,160 @@ Cx out vss 1f
     assert noise.channel_terminals(text, "cell") == {"nn": ("out", "mid"), "np": ("out", "vdd")}
     with pytest.raises(MeasureError):
         noise.channel_terminals(text, "other")
+
+
+# kicks placed after the lock finder
+
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "noise.py"
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("noise_bench", BENCH)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def spice_value(word, params):
+    if word.startswith("{"):
+        expression = re.sub(r"(\d+(?:\.\d*)?)([fpnum])\b", lambda found: f"({found[1]}*{SUFFIX[found[2]]})", word[1:-1])
+        return float(eval(expression, {}, dict(params)))
+    found = re.fullmatch(r"([-+.\deE]+)([fpnum]?)", word)
+    return float(found[1]) * SUFFIX.get(found[2], 1.0)
+
+
+def deck_sources(params):
+    """Each kick and step source of benches/noise.sp as its function and numbers at params."""
+    sources = {}
+    for line in BENCH.with_name("noise.sp").read_text().splitlines():
+        found = re.match(r"^(ikick_\w+|istep_\w+) \S+ \S+ (pulse|pwl)\((.*)\)\s*$", line)
+        if found:
+            sources[found[1]] = (found[2], [spice_value(word, params) for word in found[3].split()])
+    return sources
+
+
+def alter_vectors(lines):
+    vectors = {}
+    for line in lines:
+        found = re.fullmatch(r"@(\w+)\[(pulse|pwl)\] = \[ (.*) \]", line)
+        assert found, line
+        vectors[found[1]] = (found[2], [float(word) for word in found[3].split()])
+    return vectors
+
+
+def test_kick_alters_place_the_sources_as_the_deck_does():
+    bench = load_bench()
+    period = 1 / 3.2e9
+    times = bench.schedule(period, 13.7e-9)
+    params = {"per": period, "kick_q": bench.KICK_Q, "kick_count": bench.KICK_COUNT, "outp_at": times["outp_at"],
+              "tail_at": times["tail_at"], "check_at": times["check_at"],
+              "check_gap": (times["check_second"] - times["check_at"]) / period, "step_at": times["step_at"],
+              "vbn_step": bench.VBN_STEP, "vreg_step": bench.VREG_STEP}
+    params["kick_peak"] = params["kick_q"] / 1.01e-12
+    expected = deck_sources(params)
+    assert set(expected) == {"ikick_outp", "ikick_tail", "ikick_check", "istep_vbn", "istep_vreg"}
+    found = alter_vectors(noise.kick_alters(times, period, bench.KICK_Q, bench.KICK_COUNT, bench.VBN_STEP,
+                                            bench.VREG_STEP))
+    assert set(found) == set(expected)
+    for name, (kind, values) in expected.items():
+        assert found[name][0] == kind
+        assert found[name][1] == pytest.approx(values, rel=1e-9, abs=1e-21), name
+
+
+def test_kick_alters_need_every_time_in_order():
+    times = {"outp_at": 14e-9, "tail_at": 20e-9, "check_at": 25e-9, "check_second": 26e-9, "step_at": 27e-9}
+    assert len(noise.kick_alters(times, 1 / 4.8e9, 0.5e-15, 20, 1e-6, 30e-6)) == 5
+    with pytest.raises(MeasureError):
+        noise.kick_alters({**times, "check_second": 24e-9}, 1 / 4.8e9, 0.5e-15, 20, 1e-6, 30e-6)
+    missing = dict(times)
+    del missing["step_at"]
+    with pytest.raises(MeasureError):
+        noise.kick_alters(missing, 1 / 4.8e9, 0.5e-15, 20, 1e-6, 30e-6)
+
+
+def test_schedule_starts_the_kicks_clean_cycles_after_the_settled_edge():
+    bench = load_bench()
+    period = 1 / 4.8e9
+    times = bench.schedule(period, 10.3e-9)
+    edges = (times["settled"] - bench.SOURCE_START) / period
+    assert edges == pytest.approx(round(edges), abs=1e-6)
+    assert 10.3e-9 <= times["settled"] < 10.3e-9 + period
+    assert times["outp_at"] == pytest.approx(times["settled"] + bench.CLEAN_CYCLES * period)
+    assert times["outp_at"] < times["tail_at"] < times["check_at"] < times["check_second"] < times["step_at"]
+
+
+class Corner:
+    name = "ss"
+    vdd = 0.665
+
+
+def patched_run(monkeypatch, tmp_path, found):
+    bench = load_bench()
+    sessions = []
+
+    def session(*args):
+        sessions.append(FakeSession(*args))
+        return sessions[-1]
+
+    def finder(reader, coarse, fine, lsb):
+        reader.session.run_to(12.4e-9)
+        if isinstance(found, Exception):
+            raise found
+        return lockfind.Lock(*found, 0.3e-12, [(coarse, fine, -8.7e-12), (*found, 0.3e-12)], 0)
+
+    monkeypatch.setattr(bench, "Session", session)
+    monkeypatch.setattr(bench.regulator, "operating_point", lambda *args: {})
+    monkeypatch.setattr(bench.regulator, "line_current_vectors", lambda netlist: ["@n.main[id]"])
+    monkeypatch.setattr(bench.fixed, "state_params", lambda op: {})
+    monkeypatch.setattr(bench.ngspice, "header_lines", lambda: ["* header"])
+    monkeypatch.setattr(bench.lockfind, "find_lock", finder)
+    monkeypatch.setattr(bench.lockfind.LineReader, "settle",
+                        lambda reader: reader.session.run_to(reader.session.time + 4 * reader.period) or 0.0)
+    owner = SimpleNamespace(corner=Corner(), folder=tmp_path, netlist="")
+    return bench, bench.Frequency(owner, "3g2", 3.2e9), sessions
+
+
+def test_transient_places_the_kicks_after_the_found_codes_settle(monkeypatch, tmp_path):
+    bench, run, sessions = patched_run(monkeypatch, tmp_path, (3, 47))
+    assert (run.coarse, run.fine) == (3, 32)
+    run.transient()
+    assert (run.coarse, run.fine) == (3, 47)
+    session = sessions[0]
+    assert ".control" not in session.text
+    assert set(lockfind.VECTORS) <= set(run.saved)
+    assert session.stop > run.times["stop"]
+
+    # fine 32 to 47: bits 0 to 3 set, then the step's wait and the settle, then the kicks
+    kinds = [entry for entry in session.sent if entry[0] == "alter"]
+    assert kinds[:4] == [("alter", f"ef{bit} gain=1") for bit in range(4)]
+    kicks = [index for index, entry in enumerate(session.sent) if entry[0] == "alter" and entry[1].startswith("@")]
+    assert len(kicks) == 5
+    held = session.sent[kicks[0] - 1]
+    assert held[0] == "run_to" and held[1] <= run.times["settled"] < run.times["outp_at"]
+    assert session.sent[kicks[-1] + 1] == ("run_to", run.times["stop"])
+    assert session.sent[-1][0] == "read"
+
+
+def test_bias_run_takes_the_found_codes(monkeypatch, tmp_path):
+    bench, run, _ = patched_run(monkeypatch, tmp_path, (3, 47))
+    run.transient()
+    taken = {}
+
+    def op_deck(vdd, coarse, fine, *args, **kwargs):
+        taken["codes"] = coarse, fine
+        return "* bias\n.control\n.endc\n"
+
+    monkeypatch.setattr(bench.regulator, "op_deck", op_deck)
+    run.op = {"vreg": 0.6}
+    run.line_current, run.replica_current, run.vreg, run.vrep = 0.5e-3, 0.1e-3, 0.6, 0.6
+    run.kb, run.kr = -4e-9, 1e-10
+    run.bias_deck(None)
+    assert taken["codes"] == (3, 47)
+
+
+def test_transient_fails_when_the_finder_fails(monkeypatch, tmp_path):
+    bench, run, sessions = patched_run(monkeypatch, tmp_path, lockfind.LockError("the line misses one period"))
+    with pytest.raises(lockfind.LockError):
+        run.transient()
+    assert not any(kind == "alter" for kind, _ in sessions[0].sent)

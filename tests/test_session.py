@@ -80,3 +80,13 @@ def test_broken_deck_fails(tmp_path):
     with pytest.raises(SimulationError):
         with Session(RC.replace("c1 out 0 100f", "c1 out 0 nomodel 100f"), "broken", tmp_path, stop=2e-9) as session:
             session.run_to(0.2e-9)
+
+
+def test_cpu_counts_the_running_ngspice_and_fails_once_it_is_gone(tmp_path):
+    session = Session(RC, "cpu", tmp_path, stop=2e-9, step="1p", max_step="5p")
+    session.run_to(1e-9)
+    used = session.cpu()
+    assert 0 <= used < 60
+    session.close()
+    with pytest.raises(SimulationError):
+        session.cpu()

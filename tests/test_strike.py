@@ -1,14 +1,17 @@
+import importlib.util
 import math
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from dllbench import strike
+from dllbench import lockfind, strike
 from dllbench.measure import MeasureError
 from dllbench.ngspice import SimulationError
+from sessionfake import FakeSession
 
 PERIOD = 1 / 4.8e9
 CYCLES = 9
@@ -244,3 +247,131 @@ def test_locked_edges_repeat_the_settled_cycles():
     garbled[(2, "rise")] = reference[(2, "rise")] * 1.5
     with pytest.raises(MeasureError):
         strike.locked_edges(garbled, PERIOD, 0, 1.3e-9, 3e-9)
+
+
+# the bench's one session: lock finder, hold, strikes
+
+class StrikeSession(FakeSession):
+    """Stops the bench at its one read, before it judges the run."""
+
+    def read(self, vectors, name=None):
+        super().read(vectors, name)
+        raise Stopped
+
+
+class Stopped(Exception):
+    pass
+
+
+def load_bench():
+    path = Path(__file__).resolve().parents[1] / "benches" / "strike.py"
+    spec = importlib.util.spec_from_file_location("strike_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_strike_in_pauses_before_each_strike_and_arms_it_in_turn():
+    session = FakeSession(stop=1.0)
+    strikes = [(1e-9, "vbn", 1.2e-9, -2.7e-4), (3e-9, "t4p", 3.1e-9, 2.7e-4)]
+    strike.strike_in(session, strikes, 5e-9, 2e-12, 20e-12)
+    assert session.sent == [
+        ("run_to", 1e-9),
+        ("alter", "@is_vbn[exp] = [ 0 -2.700000e-04 1.200000e-09 2.0000e-12 1.200000e-09 2.0000e-11 ]"),
+        ("run_to", 3e-9),
+        ("alter", "@is_vbn[exp] = [ 0 0 1.200000e-09 2.0000e-12 1.200000e-09 2.0000e-11 ]"),
+        ("alter", "@is_t4p[exp] = [ 0 2.700000e-04 3.100000e-09 2.0000e-12 3.100000e-09 2.0000e-11 ]"),
+        ("run_to", 5e-9)]
+    with pytest.raises(SimulationError):
+        strike.strike_in(FakeSession(), strikes[::-1], 5e-9, 2e-12, 20e-12)
+
+
+def test_session_deck_has_no_control_and_the_run_deck_adds_it(monkeypatch):
+    monkeypatch.setattr(strike.ngspice, "header_lines", lambda: ["* header"])
+    saved = ["v(t0p)", "v(vbn)"]
+    text = strike.session_deck({"coarse": 11, "fine": 31}, saved)
+    assert ".control" not in text
+    assert ".param coarse=11" in text and ".param fine=31" in text
+    assert text.splitlines()[-1] == ".save v(t0p) v(vbn)"
+    full = strike.deck({"coarse": 11, "fine": 31}, saved, [(1e-9, "vbn", 1.2e-9, 1e-4)], 2e-9, 2e-12, 20e-12)
+    assert full.startswith(text + "\n.control\n")
+
+
+class Corner:
+    name = "ss"
+    params = {"strike_charge": 5e-15, "strike_rise": 2e-12, "strike_fall": 20e-12}
+
+
+def patched_clock(monkeypatch, tmp_path, found):
+    bench = load_bench()
+    sessions = []
+
+    def session(*args, **kwargs):
+        sessions.append(StrikeSession(*args, **kwargs))
+        return sessions[-1]
+
+    def finder(reader, coarse, fine, lsb):
+        reader.session.run_to(9.3e-9)
+        if isinstance(found, Exception):
+            raise found
+        return lockfind.Lock(*found, 0.2e-12, [(coarse, fine, 3e-12), (*found, 0.2e-12)], 0)
+
+    monkeypatch.setattr(bench, "Session", session)
+    monkeypatch.setattr(bench.regulator, "operating_point", lambda *args: {})
+    monkeypatch.setattr(bench.fixed, "state_params", lambda op: {})
+    monkeypatch.setattr(bench.ngspice, "header_lines", lambda: ["* header"])
+    monkeypatch.setattr(bench.lockfind, "find_lock", finder)
+    monkeypatch.setattr(bench.lockfind.LineReader, "settle",
+                        lambda reader: reader.session.run_to(reader.session.time + 4 * reader.period) or 0.0)
+    return bench.Clock(Corner(), 4.8e9, tmp_path), sessions
+
+
+def test_clock_holds_the_found_codes_and_then_strikes(monkeypatch, tmp_path):
+    clock, sessions = patched_clock(monkeypatch, tmp_path, (11, 31))
+    assert (clock.coarse, clock.fine) == (11, 36)
+    cases = [("vbn", "vbn", "vbn", 1, 0.25), ("signal", "t4p", "t4p", -1, 0.75)]
+    with pytest.raises(Stopped):
+        clock.run(cases)
+    sent = sessions[0].sent
+    assert ".control" not in sessions[0].text
+
+    # fine 36 to 31 changes every bit but bit 2, then the hold waits out the step and settles
+    assert sent[1:6] == [("alter", "ef0 gain=1"), ("alter", "ef1 gain=1"), ("alter", "ef3 gain=1"),
+                         ("alter", "ef4 gain=1"), ("alter", "ef5 gain=0")]
+    assert sent[6] == ("run_to", pytest.approx(9.3e-9 + lockfind.FINE_SETTLE))
+    settled_at = sent[7][1]
+    period = 1 / 4.8e9
+
+    # the first slot opens on the first clock edge after the hold, its strike a quarter period into the next cycle
+    pause = sent[8][1]
+    assert pause >= settled_at
+    edges = (pause - 0.5 * period - bench_clock_delay()) / period
+    assert edges == pytest.approx(round(edges), abs=1e-6)
+    assert sent[9][0] == "alter" and sent[9][1].startswith("@is_vbn[exp] = [ 0 ")
+    assert sent[10][0] == "run_to" and sent[10][1] == pytest.approx(pause + strike_slot() * period)
+    assert [kind for kind, _ in sent[11:]] == ["alter", "alter", "run_to", "read"]
+    assert sent[11][1].startswith("@is_vbn[exp] = [ 0 0 ") and sent[12][1].startswith("@is_t4p[exp] = [ 0 -")
+
+
+def bench_clock_delay():
+    return load_bench().CLOCK_DELAY
+
+
+def strike_slot():
+    return load_bench().SLOT
+
+
+def test_clock_fails_when_the_finder_fails(monkeypatch, tmp_path):
+    clock, sessions = patched_clock(monkeypatch, tmp_path, lockfind.LockError("the line misses one period"))
+    with pytest.raises(lockfind.LockError):
+        clock.run([("vbn", "vbn", "vbn", 1, 0.25)])
+    assert not any(kind == "alter" for kind, _ in sessions[0].sent)
+
+
+def test_bound_covers_the_finder_and_every_slot(tmp_path):
+    bench = load_bench()
+    clock = bench.Clock(Corner(), 4.8e9, tmp_path)
+    cases = [("vbn", "vbn", "vbn", 1, 0.25)] * 32
+    slots = 32 * bench.SLOT / 4.8e9
+    finder = (bench.FIRST_SETTLE + 3 * lockfind.MOST_HOLDS * lockfind.SETTLE_CYCLES / 4.8e9)
+    assert clock.bound(cases) > slots + finder
