@@ -56,7 +56,6 @@ class Clock:
         log = lambda message: print(f"{message}, {session.cpu():.0f} CPU s", file=sys.stderr)
         self.reader = lockfind.LineReader(session, self.period, self.coarse, self.fine, FIRST_SETTLE, log)
         self.lock = lockfind.find_lock(self.reader, self.coarse, self.fine, self.lsb)
-        self.finder_time = session.time
         self.finder_cpu = session.cpu()
         print(f"# {self.label}: first guess {self.coarse}/{self.fine}, {self.lock.describe()}; settle holds "
               f"{', '.join(f'{hold * 1e9:.2f}' for hold in self.reader.settle_times)} ns, finder done at "
