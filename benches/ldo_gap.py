@@ -92,9 +92,9 @@ def analyse(data):
 def find_codes(corner, folder):
     """The lock at the corner from the first guess, in a session on the gap deck that never stops the
     clock; returns the lock and the finder's CPU."""
-    coarse, fine = fixed.first_guess(corner.name, FREQUENCY)
+    coarse, fine = fixed.first_guess(corner.name, FREQUENCY)[:2]
     start = regulator.operating_point(corner, coarse, LINE_CURRENT, folder / "op", name="regulator_op_find")
-    stop = lockfind.longest_search(PERIOD, FIRST_SETTLE) + 2 * PERIOD
+    stop = lockfind.most_time(PERIOD, FIRST_SETTLE) + 2 * PERIOD
     params = {"coarse": coarse, "fine": fine, "per": PERIOD, "cycles": math.ceil(stop / PERIOD) + 1, "gap": 1.0}
     text = fixed.session_deck(f"gap bench lock finder from coarse {coarse}, fine {fine}", DECK, params, start)
     with Session(text, "find", folder, stop) as session:

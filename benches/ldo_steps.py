@@ -57,7 +57,7 @@ def step_times(begin, count):
 
 def run_length(count, search):
     """Upper bound of one pair's session."""
-    first = lockfind.longest_search(PERIOD, FIRST_SETTLE) if search else FIRST_SETTLE + lockfind.longest_settle(PERIOD)
+    first = lockfind.most_time(PERIOD, FIRST_SETTLE) if search else FIRST_SETTLE + lockfind.longest_settle(PERIOD)
     return first + lockfind.longest_settle(PERIOD) + PERIOD * (WINDOW_CYCLES * count + 2)
 
 
@@ -108,7 +108,7 @@ class Bench:
         """One pair of steps in a session: the first pair finds the lock, the others settle at its coarse
         code; then fine goes to FINE_LOW and the steps follow once vbn and vreg have settled."""
         search = self.lock is None
-        coarse, fine = fixed.first_guess(self.corner.name, FREQUENCY) if search else self.lock
+        coarse, fine = fixed.first_guess(self.corner.name, FREQUENCY)[:2] if search else self.lock
         before = ngspice.cpu_seconds()
         with Session(deck(coarse, fine, self.start(coarse)), name, self.folder, run_length(2, search)) as session:
             reader = lockfind.LineReader(session, PERIOD, coarse, fine, FIRST_SETTLE, ngspice.note)

@@ -49,7 +49,7 @@ def ripple_line(vdd, ripple_pp, ripple_freq, start):
 def run_length(period, ripple_period, search):
     """Upper bound of one session: the finder (or the settle at given codes), a settle at the lock,
     the clean part and one ripple period."""
-    first = lockfind.longest_search(period, FIRST_SETTLE) if search else FIRST_SETTLE + lockfind.longest_settle(period)
+    first = lockfind.most_time(period, FIRST_SETTLE) if search else FIRST_SETTLE + lockfind.longest_settle(period)
     return first + lockfind.longest_settle(period) + CLEAN + ripple_period + TAIL + 2 * period
 
 
@@ -92,7 +92,7 @@ class Bench:
         corner = self.corner
         period = 1.0 / frequency
         ripple_period = 1.0 / corner.params["ripple_freq"]
-        coarse, fine = codes or fixed.first_guess(corner.name, frequency)
+        coarse, fine = codes or fixed.first_guess(corner.name, frequency)[:2]
         tag = "all" if len(groups) == len(SOURCES) else "_".join(groups)
         name = f"ripple_{label}_{tag}"
         start = self.start(label, coarse, LINE_CURRENT_A * frequency / LINE_CURRENT_AT_HZ)

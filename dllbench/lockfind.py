@@ -180,16 +180,21 @@ READ_CYCLES = 2
 SETTLE_CYCLES = 4
 SETTLED_V = 0.5e-3
 MOST_HOLDS = 12
+# A fine jump of more than JUMP_CODES also loads the replica's bank enough to move vreg for a few
+# ns: at tt 3.2 GHz fine 18 read +0.07 ps 80 ps after a jump from fine 8 and -0.97 ps once settled.
+# Such a jump is held like a coarse move.
+JUMP_CODES = 4
 MARGIN = 40e-12
 VECTORS = ("v(t0p)", "v(t0n)", "v(t8p)", "v(t8n)", "v(vbn)", "v(vreg)")
 
 
-def longest_search(period, first_settle=0.0, moves=MOVES, tries=TRIES):
-    """Simulated time (s) that find_lock on a LineReader can take at most: every band held for its
-    longest settle and read as often as the search allows."""
+def most_time(period, first_settle, tries=TRIES, moves=MOVES):
+    """The longest a LineReader's search can run (s), a bound for a session's stop: the first settle,
+    and in every band the most holds and readings (the first, two a try and both ends), then the
+    hold at the codes found."""
+    hold = MOST_HOLDS * SETTLE_CYCLES * period
     reading = FINE_SETTLE + (READ_CYCLES + 1) * period + MARGIN
-    band = MOST_HOLDS * SETTLE_CYCLES * period + (1 + 2 * tries) * reading
-    return first_settle + (moves + 1) * band
+    return first_settle + (moves + 1) * (hold + (3 + 2 * tries) * reading) + FINE_SETTLE + hold
 
 
 def longest_settle(period):
@@ -245,13 +250,6 @@ class LineReader:
         raise LockError(f"vbn or vreg still moves {drift * 1e3:.2f} mV over {SETTLE_CYCLES} cycles after "
                         f"{(self.session.time - begin) * 1e9:.2f} ns at codes {self.codes}")
 
-    def hold(self, coarse, fine):
-        """Set the codes and wait out vbn and vreg, unless the run already stands settled at them."""
-        if self.session.started and (coarse, fine) == self.codes:
-            return
-        self.set_codes(coarse, fine)
-        self.settle()
-
     def find(self, coarse, fine, lsb):
         """find_lock from these codes, and the session's CPU (s) until the lock: in all, in the first
         settle, in the holds after coarse moves and in the readings."""
@@ -267,8 +265,9 @@ class LineReader:
         return lock, cost
 
     def __call__(self, coarse, fine, hold):
+        jump = abs(fine - self.codes[1]) > JUMP_CODES
         self.set_codes(coarse, fine)
-        if hold == "move":
+        if hold == "move" or jump:
             self.settle()
         start = self.session.time + FINE_SETTLE
         stop = start + READ_CYCLES * self.period
@@ -279,3 +278,11 @@ class LineReader:
             self.log(f"# lock finder: coarse {coarse} fine {fine} ({hold}) tap 8 {error * 1e12:+.2f} ps from one "
                      f"period at {self.session.time * 1e9:.3f} ns")
         return error
+
+    def hold(self, coarse, fine):
+        """Set codes that a reading has found, wait out the fine step and hold until vbn and vreg
+        have settled; returns their drift (V)."""
+        if (coarse, fine) != self.codes:
+            self.set_codes(coarse, fine)
+            self.session.run_to(self.session.time + FINE_SETTLE)
+        return self.settle()

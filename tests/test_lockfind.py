@@ -247,19 +247,28 @@ def test_line_reader_finds_the_lock_and_counts_its_cpu():
     assert (lock.coarse, lock.fine) == (10, nearest_code(error, 10))
     assert reader.settle_times[0] == pytest.approx(3e-9 + lockfind.SETTLE_CYCLES * PERIOD)
     assert cost["cpu"] == session.cpu()
-    assert cost["first_settle"] == 20.0 and cost["moves"] == 0
+    assert cost["first_settle"] == 20.0
+    assert cost["cpu"] == pytest.approx(cost["first_settle"] + cost["moves"] + cost["readings"])
     assert cost["readings"] == pytest.approx(10.0 * len(lock.probes))
 
 
-def test_hold_waits_only_after_a_change():
+def test_large_fine_jump_is_held_like_a_move():
+    error = table(lock_coarse=10, lock_fine=40.3, lsb=0.5e-12)
+    session = FakeSession(error, 10, 10)
+    reader = lockfind.LineReader(session, PERIOD, 10, 10, first_settle=1e-9)
+    lock, _ = reader.find(10, 10, 0.5e-12)
+    assert lock.fine == nearest_code(error, 10)
+    # the first settle, then one for the jump from 10 to about 40; the steps of one code are read at once
+    assert len(reader.settle_times) == 2
+
+
+def test_hold_settles_at_the_codes_and_returns_the_drift():
     session = FakeSession(table(), 10, 26)
     reader = lockfind.LineReader(session, PERIOD, 10, 26, first_settle=1e-9)
-    reader.hold(10, 26)
-    assert session.runs == 2
-    reader.hold(10, 26)
+    assert reader.hold(10, 26) == pytest.approx(0.0, abs=1e-9)
     assert session.runs == 2
     reader.hold(10, 31)
-    assert session.codes() == (10, 31) and session.runs == 3
+    assert session.codes() == (10, 31) and session.runs == 4
     assert len(reader.settle_times) == 2
 
 
@@ -272,8 +281,10 @@ def test_settle_fails_when_vreg_keeps_moving():
     assert session.runs == 1 + lockfind.MOST_HOLDS
 
 
-def test_longest_search_bounds_every_band():
+def test_most_time_covers_every_hold_and_reading():
     period = 1 / 4.8e9
-    one = lockfind.longest_search(period, 0.0, moves=0)
-    assert lockfind.longest_search(period, 2e-9) == pytest.approx(2e-9 + 3 * one)
-    assert one > lockfind.longest_settle(period) + (1 + 2 * lockfind.TRIES) * 3 * period
+    hold = lockfind.MOST_HOLDS * lockfind.SETTLE_CYCLES * period
+    reading = lockfind.FINE_SETTLE + (lockfind.READ_CYCLES + 1) * period + lockfind.MARGIN
+    bound = lockfind.most_time(period, 3e-9)
+    assert bound == pytest.approx(3e-9 + 3 * (hold + 15 * reading) + lockfind.FINE_SETTLE + hold)
+    assert lockfind.most_time(2 * period, 3e-9) > bound

@@ -87,5 +87,13 @@ def test_cpu_of_the_running_process_grows_and_ends_with_it(tmp_path):
         first = session.cpu()
         session.run_to(15e-9)
         assert session.cpu() >= first >= 0
+
+
+def test_cpu_counts_the_running_ngspice_and_fails_once_it_is_gone(tmp_path):
+    session = Session(RC, "cpu", tmp_path, stop=2e-9, step="1p", max_step="5p")
+    session.run_to(1e-9)
+    used = session.cpu()
+    assert 0 <= used < 60
+    session.close()
     with pytest.raises(SimulationError):
         session.cpu()

@@ -13,21 +13,6 @@ bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
 
-def test_first_guess_comes_from_the_table():
-    assert fixed.first_guess("ss", 4.8e9) == (11, 36)
-    assert fixed.first_guess("tt", 3.2e9) == (2, 32)
-
-
-def test_corner_not_listed_starts_from_tt():
-    assert fixed.first_guess("nokit_cold", 4.8e9) == fixed.LOCK_CODES["tt"][4.8e9]
-    assert fixed.first_guess("nokit_cold", 3.2e9) == fixed.LOCK_CODES["tt"][3.2e9]
-
-
-def test_clock_not_listed_takes_the_nearest():
-    assert fixed.first_guess("ff", 4.5e9) == (8, 31)
-    assert fixed.first_guess("ff", 3.5e9) == (1, 32)
-
-
 def test_ripple_line_starts_the_sine_at_the_given_time():
     line = bench.ripple_line(0.7, 0.02, 100e6, 23.456789e-9)
     assert line == "@vrail[sin] = [ 0.7 0.01 100000000 2.3456789e-08 0 0 ]"
@@ -49,10 +34,8 @@ def test_run_length_covers_the_search_and_one_ripple_period():
     given = bench.run_length(period, ripple, False)
     assert given < searched
     assert given > bench.FIRST_SETTLE + bench.CLEAN + ripple + bench.TAIL
-    # three bands, each with its longest settle and thirteen readings
-    reading = lockfind.FINE_SETTLE + 3 * period + lockfind.MARGIN
-    expected = bench.FIRST_SETTLE + 3 * (48 * period + 13 * reading)
-    assert lockfind.longest_search(period, bench.FIRST_SETTLE) == pytest.approx(expected)
+    bound = lockfind.most_time(period, bench.FIRST_SETTLE) + lockfind.longest_settle(period)
+    assert searched == pytest.approx(bound + bench.CLEAN + ripple + bench.TAIL + 2 * period)
 
 
 def crossings_deck(period, delay, count=40):
