@@ -25,6 +25,12 @@ def lock_codes(corner, frequency):
         raise SimulationError(f"no lock codes for corner {corner!r} at {frequency / 1e9:g} GHz") from None
 
 
+def first_guess(corner, frequency):
+    """Codes for a lock finder to start from: the corner's lock codes, or tt's for a corner not
+    listed, since the finder moves off any guess."""
+    return lock_codes(corner if corner in LOCK_CODES else "tt", frequency)
+
+
 def state_names(deck=DECK):
     """The ic_* parameters of the shared deck, each with the node it presets."""
     text = Path(deck).read_text()

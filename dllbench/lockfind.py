@@ -26,6 +26,17 @@ class Lock:
     probes: list = field(default_factory=list)
     moves: int = 0
 
+    def lsb(self):
+        """Change of tap 8's error a fine code (s) between the lock code and the neighbour read on
+        the other side of one period."""
+        read = {fine: error for coarse, fine, error in self.probes if coarse == self.coarse}
+        if self.fine not in read:
+            raise LockError(f"the lock code {self.coarse}/{self.fine} was never read")
+        for other in (self.fine + 1, self.fine - 1):
+            if other in read and read[other] * read[self.fine] <= 0 and read[other] != read[self.fine]:
+                return (read[other] - read[self.fine]) / (other - self.fine)
+        raise LockError(f"no reading next to {self.coarse}/{self.fine} on the other side of one period")
+
     def describe(self):
         read = ", ".join(f"{coarse}/{fine} {error * 1e12:+.2f} ps" for coarse, fine, error in self.probes)
         return (f"lock at coarse {self.coarse}, fine {self.fine} ({self.error * 1e12:+.2f} ps from one period) "

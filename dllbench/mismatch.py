@@ -162,9 +162,7 @@ def drift_ps(rows):
     return float(max(np.max(np.abs(found[-1] - found[0])) for found in rows.values())) * 1e12
 def spacing_errors_ps(spacings, period):
     """Each spacing less an eighth of the period, ps."""
-    spacings = measure._vector("spacings", spacings)
-    if spacings.size != TAPS:
-        raise measure.MeasureError(f"{spacings.size} spacings, {TAPS} needed")
+    spacings = _eight("spacings", spacings)
     return [float(value) for value in spacings - measure._positive("period", period) * 1e12 / TAPS]
 
 
@@ -175,10 +173,64 @@ def worst(errors):
         raise measure.MeasureError("no seeds")
     best = None
     for seed, values in errors.items():
-        values = measure._vector(f"errors of seed {seed}", values)
-        if values.size != TAPS:
-            raise measure.MeasureError(f"seed {seed} has {values.size} spacing errors, {TAPS} needed")
+        values = _eight(f"spacing errors of seed {seed}", values)
         index = int(np.argmax(np.abs(values)))
         if best is None or abs(values[index]) > best[0]:
             best = (float(abs(values[index])), seed, index + 1)
     return best
+
+
+# errors at each seed's own lock
+
+def line_error_ps(spacings, period):
+    """Tap 8 less tap 0 less one period, ps, from the eight spacings (ps)."""
+    spacings = _eight("spacings", spacings)
+    return float(np.sum(spacings) - measure._positive("period", period) * 1e12)
+
+
+def own_lock_errors_ps(spacings, period):
+    """Each spacing's error as the loop would hold the seed, at the code that trims its line to one
+    period: the error against an eighth of the period, less an eighth of the line's own error."""
+    correction = line_error_ps(spacings, period) / TAPS
+    return [error - correction for error in spacing_errors_ps(spacings, period)]
+
+
+def worst_seeds(errors, seeds, count=2):
+    """The count seeds of seeds with the largest error magnitude in {seed: errors}, worst first, each
+    as (magnitude, seed, tap) as worst gives it. Every seed must have its errors."""
+    missing = [seed for seed in seeds if seed not in errors]
+    if missing:
+        raise measure.MeasureError(f"no errors for seed {', '.join(str(seed) for seed in missing)}")
+    if len(seeds) < count:
+        raise measure.MeasureError(f"{len(seeds)} seeds, {count} needed")
+    ranked = sorted((worst({seed: errors[seed]}) for seed in seeds), key=lambda found: -found[0])
+    return ranked[:count]
+
+
+def longest_line(line_errors, seeds):
+    """The seed of seeds whose line is furthest from one period, the first listed on a tie."""
+    missing = [seed for seed in seeds if seed not in line_errors]
+    if missing or not seeds:
+        raise measure.MeasureError(f"no line error for seed {', '.join(str(seed) for seed in missing) or 'any'}")
+    found = {seed: abs(measure._finite(f"line error of seed {seed}", line_errors[seed])) for seed in seeds}
+    return max(seeds, key=lambda seed: found[seed])
+
+
+def own_fine(fine, line_error, lsb, fine_codes=64):
+    """The fine code nearest one period for a line that is line_error (s) long at fine, with lsb the
+    change of tap 8's error a fine code (s, its sign the bank's direction)."""
+    line_error = measure._finite("line error", line_error)
+    lsb = measure._finite("LSB", lsb)
+    if lsb == 0:
+        raise measure.MeasureError("an LSB of zero")
+    code = int(fine) - round(line_error / lsb)
+    if not 0 <= code < fine_codes:
+        raise measure.MeasureError(f"the seed's lock at fine {code} is outside the bank")
+    return code
+
+
+def _eight(name, values):
+    values = measure._vector(name, values)
+    if values.size != TAPS:
+        raise measure.MeasureError(f"{values.size} {name}, {TAPS} needed")
+    return values

@@ -19,6 +19,13 @@ def test_lock_codes_by_corner():
         fixed.lock_codes("tt", 4.0e9)
 
 
+def test_first_guess_falls_back_to_tt():
+    assert fixed.first_guess("ff", 4.8e9) == (8, 31)
+    assert fixed.first_guess("ss_cold", 4.8e9) == (9, 24)
+    with pytest.raises(SimulationError):
+        fixed.first_guess("ff", 4.0e9)
+
+
 def test_state_params_take_each_node_by_its_instance():
     nodes = operating_point()
     nodes["xldo.gate"] = 0.463

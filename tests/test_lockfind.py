@@ -143,6 +143,21 @@ def test_describe_names_every_reading():
     assert f"coarse {lock.coarse}, fine {lock.fine}" in text and text.count(" ps") == len(lock.probes) + 1
 
 
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lsb_is_the_step_across_one_period(sign):
+    lock = find_lock(Reader(table(lock_fine=26.3, lsb=0.47e-12, sign=sign)), 10, 40, 0.4e-12)
+    assert lock.lsb() == pytest.approx(sign * 0.47e-12, rel=1e-9)
+
+
+def test_lsb_needs_the_bracketing_reading():
+    lock = lockfind.Lock(10, 26, 0.1e-12, [(10, 26, 0.1e-12), (10, 28, 1.0e-12), (9, 25, -0.3e-12)])
+    with pytest.raises(LockError):
+        lock.lsb()
+    with pytest.raises(LockError):
+        lockfind.Lock(10, 26, 0.1e-12, []).lsb()
+
+
 # tap 8's error from its waveforms
 
 def waves(delay, period=PERIOD, cycles=12, step=0.5e-12, edge=15e-12):

@@ -137,6 +137,79 @@ def test_worst_is_the_largest_magnitude_in_either_order():
     assert mismatch.worst({3: [0.2] * 8, 4: [0] * 7 + [-0.7]}) == pytest.approx((0.7, 4, 8))
 
 
+
+# own lock
+
+def test_eight_ps_long_line_moves_every_spacing_by_one_ps():
+    spacings = [STEP * 1e12 + 1.0] * 8
+    spacings[3] += 2.0
+    spacings[6] -= 2.0
+    assert mismatch.line_error_ps(spacings, PERIOD) == pytest.approx(8.0)
+    found = mismatch.own_lock_errors_ps(spacings, PERIOD)
+    fixed = mismatch.spacing_errors_ps(spacings, PERIOD)
+    assert [before - after for before, after in zip(fixed, found)] == pytest.approx([1.0] * 8)
+    assert found == pytest.approx([0, 0, 0, 2, 0, 0, -2, 0], abs=1e-9)
+
+
+def test_short_line_lengthens_every_spacing():
+    spacings = [STEP * 1e12 - 0.5] * 8
+    spacings[1] -= 1.2
+    assert mismatch.line_error_ps(spacings, PERIOD) == pytest.approx(-5.2)
+    found = mismatch.own_lock_errors_ps(spacings, PERIOD)
+    assert found[0] == pytest.approx(0.15) and found[1] == pytest.approx(-1.05)
+    assert sum(found) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [(3, 7, 11), (11, 7, 3)])
+def test_worst_two_seeds_in_either_order(order):
+    rows = {3: [0.2, -3.1, 0, 0, 0, 0, 0, 0], 7: [0, 0, 0, 0, 0, 0, 2.5, 0], 11: [0, 0, 0, 1, 0, -0.4, 0, 0]}
+    errors = {seed: rows[seed] for seed in order}
+    found = mismatch.worst_seeds(errors, list(order))
+    assert found == [pytest.approx((3.1, 3, 2)), pytest.approx((2.5, 7, 7))]
+
+
+@pytest.mark.parametrize("record", [None, [0.1] * 7, [0.1] * 7 + [float("nan")], "garbled"])
+def test_worst_seeds_fail_on_a_garbled_record(record):
+    errors = {1: [0.5] * 8, 2: record, 3: [0.2] * 8}
+    with pytest.raises(MeasureError):
+        mismatch.worst_seeds(errors, [1, 2, 3])
+
+
+def test_worst_seeds_fail_on_a_missing_seed():
+    with pytest.raises(MeasureError):
+        mismatch.worst_seeds({1: [0.5] * 8, 3: [0.2] * 8}, [1, 2, 3])
+    with pytest.raises(MeasureError):
+        mismatch.worst_seeds({1: [0.5] * 8}, [1])
+
+
+@pytest.mark.parametrize("order", [(2, 5, 9), (9, 5, 2)])
+def test_longest_line_in_either_order(order):
+    lines = {2: 4.1, 5: -6.3, 9: 0.2}
+    assert mismatch.longest_line({seed: lines[seed] for seed in order}, list(order)) == 5
+
+
+@pytest.mark.parametrize("lines", [{2: 4.1, 9: 0.2}, {2: 4.1, 5: float("nan"), 9: 0.2}, {2: 4.1, 5: None, 9: 0.2}])
+def test_longest_line_fails_on_a_missing_or_garbled_seed(lines):
+    with pytest.raises(MeasureError):
+        mismatch.longest_line(lines, [2, 5, 9])
+
+
+def test_own_fine_trims_the_line_by_the_measured_lsb():
+    assert mismatch.own_fine(31, 4.6e-12, 0.45e-12) == 21
+    assert mismatch.own_fine(31, -2.0e-12, 0.45e-12) == 35
+    assert mismatch.own_fine(31, 4.6e-12, -0.45e-12) == 41
+    with pytest.raises(MeasureError):
+        mismatch.own_fine(5, 4.6e-12, 0.45e-12)
+    with pytest.raises(MeasureError):
+        mismatch.own_fine(31, 1e-12, 0.0)
+
+
+def test_own_lock_errors_fail_on_a_garbled_seed():
+    with pytest.raises(MeasureError):
+        mismatch.own_lock_errors_ps([26.0] * 7, PERIOD)
+    with pytest.raises(MeasureError):
+        mismatch.own_lock_errors_ps([26.0] * 7 + [float("nan")], PERIOD)
+
 def test_worst_fails_on_no_seeds_or_short_rows():
     with pytest.raises(MeasureError):
         mismatch.worst({})
@@ -265,13 +338,92 @@ def test_seed_deck_runs_each_seed_from_the_held_state(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     bench = load()
     draws = {0: mismatch.draw(FINS, 0, 0.015), 5: mismatch.draw(FINS, 5, 0.015)}
-    text, stop = bench.seed_deck(9, 24, {"vreg": 0.597, "t0p": 0.0}, draws)
+    text, stop = bench.seed_deck(9, 24, {"vreg": 0.597, "t0p": 0.0}, draws, 52e-12, bench.SKIP_PERIODS)
     lines = text.splitlines()
     runs = [line for line in lines if line.startswith("tran ")]
     assert len(runs) == 2 and not any("uic" in line for line in runs)
     assert ".ic v(vreg)=0.597 v(t0p)=0" in lines
-    assert lines.index(".param delay=0") > lines.index(f".include '{bench.DECK}'")
+    assert lines.index(".param delay=5.200000000e-11") > lines.index(f".include '{bench.DECK}'")
     assert sum(line.startswith("alter @n.") for line in lines) == 2 * len(FINS)
+    assert not any(line.startswith("alter ef") for line in lines)
     assert f"alter @n.xline.xf1.nc0[delvtrand] = {draws[5]['xline.xf1.nc0']:.6e}" in lines
     assert [line.split()[1] for line in lines if line.startswith("wrdata")] == ["seed_0.dat", "seed_5.dat"]
-    assert stop == pytest.approx((bench.SKIP_PERIODS + bench.WAVEFRONTS + bench.TAIL_PERIODS) / 4.8e9)
+    assert stop == pytest.approx(52e-12 + (bench.SKIP_PERIODS + bench.WAVEFRONTS + bench.TAIL_PERIODS) / 4.8e9)
+
+
+def test_check_deck_sets_each_seed_at_its_own_fine_code(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    bench = load()
+    draws = {3: mismatch.draw(FINS, 3, 0.015), 8: mismatch.draw(FINS, 8, 0.015)}
+    text, _ = bench.seed_deck(8, 31, {"vreg": 0.6}, draws, 52e-12, bench.CHECK_SKIP_PERIODS, {3: 21, 8: 40})
+    lines = text.splitlines()
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    first = lines[:runs[0]]
+    second = lines[runs[0]:runs[1]]
+    # 21 is 010101 and 40 is 101000
+    assert [line for line in first if line.startswith("alter ef")] == [
+        f"alter ef{bit} gain={21 >> bit & 1}" for bit in range(6)]
+    assert [line for line in second if line.startswith("alter ef")] == [
+        f"alter ef{bit} gain={40 >> bit & 1}" for bit in range(6)]
+    assert [line for line in second if line.startswith("alter ec")] == [
+        f"alter ec{bit} gain={8 >> bit & 1}" for bit in range(5)]
+
+
+def test_pause_falls_where_the_clock_is_flat():
+    bench = load()
+    for now in (3.0e-9, 3.05e-9, 7.7123e-9, bench.CLOCK_DELAY + 20 * PERIOD):
+        pause = bench.pause_time(now)
+        assert now < pause <= now + PERIOD
+        assert ((pause - bench.CLOCK_DELAY) / PERIOD) % 1 == pytest.approx(bench.PAUSE_PHASE)
+        # a step of 0.6 ps past the pause still restarts on the next rising edge
+        delay = bench.restart_delay(pause + 0.6e-12)
+        assert delay == pytest.approx(PERIOD / 4 - 0.6e-12, abs=1e-15)
+        assert ((pause + 0.6e-12 + delay - bench.CLOCK_DELAY) / PERIOD) % 1 == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.1, 0.5, 0.52])
+def test_restart_on_a_clock_edge_fails(phase):
+    bench = load()
+    with pytest.raises(SimulationError):
+        bench.restart_delay(bench.CLOCK_DELAY + (12 + phase) * PERIOD)
+
+
+def test_session_stop_covers_every_hold_and_reading():
+    bench = load()
+    from dllbench import lockfind
+    holds = 4 * lockfind.MOST_HOLDS * lockfind.SETTLE_CYCLES * PERIOD
+    assert bench.session_stop() > bench.FIRST_SETTLE + holds + 40 * 3 * PERIOD
+
+
+class Printing:
+    """A session whose print answers as ngspice does, from a table of values."""
+
+    def __init__(self, values):
+        self.values = values
+        self.log_path = "lock.log"
+        self.sent = []
+
+    def command(self, line):
+        self.sent.append(line)
+        if not line.startswith("print "):
+            return ""
+        found = []
+        for word in line.split()[1:]:
+            name = word.removesuffix("[statepoint]")
+            if name in self.values:
+                found.append(f"{name}[statepoint] = {self.values[name]:.12e}")
+        return "\n".join(found) + "\n"
+
+
+def test_state_is_read_at_the_pause():
+    bench = load()
+    nodes = [f"xline.n{k}" for k in range(90)] + ["vreg"]
+    values = {"time": 7.8123e-9, "v(vreg)": 0.5973} | {f"v(xline.n{k})": 0.01 * k for k in range(90)}
+    time, state = bench.read_state(Printing(values), nodes)
+    assert time == pytest.approx(7.8123e-9)
+    assert state["vreg"] == pytest.approx(0.5973) and state["xline.n42"] == pytest.approx(0.42)
+    assert list(state) == nodes
+    del values["v(xline.n57)"]
+    with pytest.raises(SimulationError):
+        bench.read_state(Printing(values), nodes)
