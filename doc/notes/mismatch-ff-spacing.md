@@ -15,6 +15,8 @@ Taking the nominal error away from each seed's error leaves the part due to mism
 Both parts are over their shares of the 4 ps. The systematic part is the vbn ripple that the line bench also sees: the tails of stage 0 and of the regulator's copy stage kick vbn twice a period. At ff it puts 1.66 ps on the spacings from tap 2 to 3 and from tap 6 to 7, where the systematic share is 1 ps. The random part is above the 0.6 ps rms share for a stage.
 
 ## Fix
-None yet. Taking out the vbn ripple (the vbn-ripple open item) removes the systematic part, which would leave a worst of about 3.4 ps on these seeds. The random share would need larger devices in the stage. No design change was tried with this bench, and which devices set the random part was not measured.
+The bench now judges each seed at its own lock (mismatch-own-lock.md). Part of the miss was the seed's line error, which the loop would trim: at ff the same seeds give 3.98 ps at the nominal lock codes (8/30) and 3.47 ps at each seed's own lock (seed 3, taps 2 to 3), within the limit. The vbn-ripple pattern of the nominal line is unchanged (1.62 ps), so the margin is still small.
+
+Taking out the vbn ripple (the vbn-ripple open item) removes the systematic part, which would leave a worst of about 3.4 ps on these seeds. The random share would need larger devices in the stage. No design change was tried with this bench, and which devices set the random part was not measured.
 
 Note that within a seed's run vreg still follows the mismatched line's current, because the replica branch carries no mismatch. At ff it moved by about 2 mV over the 0.78 ns of a run, and a spacing moved by up to 0.29 ps from the first counted wavefront to the last (seed 1). The figure uses the mean of the counted wavefronts.
