@@ -42,4 +42,6 @@ The seeds' line errors at 8/30 ran from -3.20 ps (seed 17) to +7.18 ps (seed 1).
 
 For seed 1 the LSB measured at the lock predicted 10 codes for its 7.18 ps, but over those 10 codes the line moved 8.19 ps (0.82 ps a code), so the re-run ended 1.01 ps short and most of the 0.205 ps difference is that residual over eight. The bound was not met with much margin there. A seed with a longer line, or a band whose steps vary more, could fail the check, in which case the measured LSB should be taken from the check run itself.
 
-An earlier run on the same code with only the worst two seeds checked gave the same figures (555 CPU s). tt and ss were not run with this bench.
+At tt (same bench and commit) the bench started from 9/24 and found 9/22 (+0.03 ps, LSB 0.518 ps) after 3 readings. spacing_error_ps was 2.58 ps (seed 3, taps 2 to 3) against 2.64 ps at the nominal lock codes (seed 19, taps 6 to 7), in 623 CPU s. The check runs differed by 0.012 ps (seed 3), 0.017 ps (seed 14) and 0.137 ps (seed 1 at fine 13, whose re-run line ended 0.86 ps short).
+
+An earlier ff run on the same code with only the worst two seeds checked gave the same figures (555 CPU s). ss was not run with this bench.
