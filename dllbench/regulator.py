@@ -142,6 +142,8 @@ def held_levels(deck, vdd):
 # transient lands at once. So each corner starts once from rest, and later codes at the same corner
 # start from the last state there by a short transient in which the codes switch and the loads
 # ramp to their new values.
+# At a 5 ps step the run from rest stopped at iref within 50 ps at tt and ff, so it steps at 1 ps.
+# After the loads ramp in, vreg returns with a 5.6 ns time constant at ff, which sets the 30 ns.
 REST_NS = 30.0
 REST_STEP_PS = 1.0
 LOAD_AT_NS = 2.0
