@@ -30,6 +30,7 @@ CI_NODES = {
     "vreg": [("vreg", "vreg")],
     "signal": [pair for stage in (1, 4, 8) for pair in (_stage_nodes(stage)[0], _stage_nodes(stage)[2])],
     "regulator": _regulator_nodes("dref"),
+    "dac": [("iref", "iref")],
 }
 
 

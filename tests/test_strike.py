@@ -248,9 +248,11 @@ def test_locked_edges_repeat_the_settled_cycles():
 
 # node tables and sweep jobs
 
-def test_ci_strikes_the_regulator_node_that_the_sweep_found():
+def test_ci_strikes_the_regulator_and_dac_nodes_that_the_sweep_found():
     assert strike.CI_NODES["regulator"] == [("ldo_dref", "xldo.dref")]
-    assert set(strike.CI_NODES["regulator"]) <= set(strike.SWEEP_NODES["regulator"])
+    assert strike.CI_NODES["dac"] == [("iref", "iref")]
+    for family in ("regulator", "dac"):
+        assert set(strike.CI_NODES[family]) <= set(strike.SWEEP_NODES[family])
 
 
 def test_parts_interleave_the_cases_and_cover_them_once():
