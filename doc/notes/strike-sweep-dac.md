@@ -62,7 +62,38 @@ At both clocks the worst strikes take 3 cycles, the same as CI's worst at tt (vb
 
 iref was then struck at 20 phases of both signs at 4.8 GHz. The 40 strikes run as two jobs of 20 (`--part 1/2` and `--part 2/2`, every other strike), each well inside the time limit.
 
-SS_AND_FF_PLACEHOLDER
+<!-- iref -->
+Each cell gives the cycles and the largest excursion (ps). At ss and ff the same node ran after tt, and a phase marked not run is one whose job did not end before the runs were stopped.
+
+| phase | tt, +5 fC | tt, -5 fC | ss, +5 fC | ss, -5 fC |
+|---|---|---|---|---|
+| 0.00 | 3, 67.5 | 2, 40.5 | 3, 65.0 | 2, 24.1 |
+| 0.05 | 4, 66.2 | 2, 42.9 | not run | not run |
+| 0.10 | 4, 62.8 | 2, 44.3 | 3, 63.7 | 3, 26.7 |
+| 0.15 | 4, 62.3 | 2, 44.5 | not run | not run |
+| 0.20 | 4, 62.7 | 3, 43.4 | 4, 62.8 | 3, 26.9 |
+| 0.25 | 4, 63.1 | 3, 42.8 | not run | not run |
+| 0.30 | 3, 62.8 | 2, 41.3 | 4, 62.2 | 3, 26.0 |
+| 0.35 | 3, 63.2 | 2, 39.8 | not run | not run |
+| 0.40 | 3, 65.1 | 2, 38.7 | 3, 62.4 | 2, 24.8 |
+| 0.45 | 3, 66.4 | 2, 37.3 | not run | not run |
+| 0.50 | 3, 67.0 | 2, 40.3 | 3, 64.7 | 2, 23.8 |
+| 0.55 | 3, 65.7 | 2, 42.8 | not run | not run |
+| 0.60 | 4, 62.5 | 2, 44.2 | 3, 63.4 | 3, 26.6 |
+| 0.65 | 4, 62.0 | 2, 44.3 | not run | not run |
+| 0.70 | 4, 62.5 | 3, 43.2 | 3, 62.7 | 3, 26.8 |
+| 0.75 | 4, 62.8 | 3, 42.7 | not run | not run |
+| 0.80 | 3, 62.7 | 2, 41.2 | 4, 62.0 | 3, 25.9 |
+| 0.85 | 3, 63.0 | 2, 39.7 | not run | not run |
+| 0.90 | 3, 64.9 | 2, 38.6 | 3, 62.3 | 2, 24.7 |
+| 0.95 | 3, 66.3 | 2, 37.2 | not run | not run |
+
+| job | strikes | CPU s |
+|---|---|---|
+| build/strikesweep-iref-tt-4.8-20-1 | 20 | 1,126 |
+| build/strikesweep-iref-tt-4.8-20-2 | 20 | 1,141 |
+| build/strikesweep-iref-ss-4.8-20-1 | 20 | 1,097 |
+<!-- /iref -->
 
 At tt, +5 fC on iref takes 4 cycles at phases 0.05 to 0.25 and 0.60 to 0.75, a pattern that repeats every half period. This is one cycle more than CI's worst at tt (vbn, 3 cycles). CI's own phases 0.25 and 0.75 both read 4 cycles, so iref has joined CI's strike table (dllbench/strike.py CI_NODES) at CI's two phases of both signs. The excursion stays near 63 to 67 ps at every phase; only the time to settle within 2 ps changes.
 
