@@ -612,3 +612,134 @@ Found while repairing vbn, the band steps and the regulator
      - minor
      - Open; the search must widen until it brackets the lock (doc/notes/wireload-doubled.md).
      - make wireload (doc/wireload.md); pending: supply-search-range
+
+Review of the jitter, spacing and strike benches
+------------------------------------------------
+
+The landed design and its four new benches were read again as at a design review, with the CI runs, AC and DC runs of dll_dac alone and line runs at the crossings of the specification's ranges. Each case was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - J1
+     - supply_jitter misses at every corner (7.36 / 4.25 / 11.40 ps pp in CI, 3.2 GHz the worse): the DAC's tracking base has its gate on enb, at 0 V while enabled, so the filtered supply's whole ripple sits on its Vgs, and it carries about 47 of vbn's 55 µA at the 3.2 GHz codes (vbn/vdd 0.038 at 100 MHz at tt, 0.00014 with the base an ideal source).
+     - serious
+     - Open. The base is redesigned with J7 and L2 as one change, in the work that follows this one.
+     - supply bench (now at its own lock: 4.09 ps at ss, design run); pending: dll:spec:supply_jitter
+   * - J2
+     - A capacitor on vbn was not landed because the line and model benches read a band 80 ps after a coarse step, while the controller waits 8 lclk cycles after a search step.
+     - serious (after the specification is built)
+     - Later work: benches that read a setting once their own check shows the bias settled, and the capacitor weighed again at those holds (K1). The lock finder already holds every coarse move until vbn and vreg settle.
+     - pending: vbn-ripple
+   * - J3
+     - The benches at fixed codes took their codes from tables of earlier CI runs, so with cwire doubled the supply bench failed at every corner, and a crossing took its corner's codes.
+     - serious
+     - One lock finder (dllbench/lockfind.py) runs inside each bench's own paused transient (dllbench/session.py, ngspice in pipe mode): it predicts from one settled delay and the measured LSB, brackets one period between two adjacent fine codes, moves the coarse code by the measured band step at most twice, and fails if the line misses one period after both moves. The table gives the first guess only, tt's at a corner not listed. The supply, strike, noise and mismatch benches and the regulator's step and gap benches use it and print the codes.
+     - tests/test_lockfind.py; design run of the supply bench at tt with cwire 0.30 fF (locked at 2/18 and 9/13); every bench's printed codes in CI
+   * - J4
+     - The lock transient plot showed the settling deck's tap 8 dithering near +4 ps beside a static phase error of 1.53 ps, with no word that that deck's detector turns at +4.14 ps.
+     - minor
+     - The plot names the settling run's behavioural tap 8 and draws where the settling deck's and the whole IP's detectors turn.
+     - doc/plots/make_plots.py, tests/test_plots.py
+   * - J5
+     - The README's table of results started about 110 lines down.
+     - minor
+     - The README opens with what the IP is, its block diagram and its table of results; the methods follow.
+     - README
+   * - J6
+     - At ss, −40 °C and 0.665 V the regulator's DC operating point converged at no coarse code with any of eight fallbacks, so no bench could start there.
+     - serious
+     - One start, no fallback: a 30 ns transient of the operating-point deck from rest at 1 ps, once a corner, carried to later codes by a 10 ns transient, then a DC solve seeded by every node of its end (doc/notes/ldo-one-start.md). It starts at tt, ss, ff, ss −40 °C and ff 125 °C 0.665 V in 62 to 71 CPU s. A DC path for every floating node in dll_ldo, the plan's final form, is later work.
+     - tests/test_regulator.py; design runs of the start at five conditions and of the line and noise benches at both crossings
+   * - J7
+     - At ff, 125 °C and 0.665 V the line misses range_low (3.232 GHz, band 0 reaching 309.4 ps against 312.5 ps), because the line is faster hot than cold at these voltages.
+     - serious
+     - Open, with J1 and L2. The case is a row of the project's configuration, range_low_fast_crossing. At ss, −40 °C and 0.665 V the line now starts but drops stage 1's edges at coarse 0 (near its stall current), so range_high_slow_crossing has no figure yet.
+     - line bench at both crossings (CI rows); pending: dll:spec:range_low_fast_crossing, dll:spec:range_high_slow_crossing
+
+Review of the plan changed for the jitter benches
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - K1
+     - Holding every setting 8 lclk cycles after a coarse step would stretch the line, model and loop benches past their time limits.
+     - serious
+     - Later work, with J2: a capacitor on vbn lands only with the line, model and loop benches' CPU counted at settling-aware holds.
+     - pending: vbn-ripple
+   * - K2
+     - A lock finder run as separate transients would cost about 4,000 CPU s a corner over four benches.
+     - serious
+     - The finder runs inside each bench's own settling transient, paused. At ss it took 154 to 183 CPU s at 4.8 GHz and 178 to 228 CPU s at 3.2 GHz, most of it the first settle from the operating point that the benches paid before; the noise bench's 228 s is over the 180 s planned.
+     - design runs of the supply, strike and noise benches at ss; pending: bench-cpu
+   * - K3
+     - The loop bench picked its lock band from the line's guesses and nothing checked that its band run brackets one period.
+     - serious
+     - The fit checks that its band run brackets one period, moves the coarse code by the measured band step if not and fails after two moves.
+     - tests/test_loop_measure.py; loop bench in CI
+   * - K4
+     - The mismatch bench ran every seed at one code, so each spacing carried (D_seed − T)/8, about 0.3 ps rms at ff.
+     - serious
+     - Each seed is judged at its own lock: its spacings are corrected by (D_seed − T)/8 and the worst two seeds and the longest line run again at their own fine codes as a check (bound 0.25 ps). The fixed-code figure is printed beside it. At ff 3.47 ps against 3.98 ps at one code (design run).
+     - tests/test_mismatch.py; mismatch bench in CI
+   * - K5
+     - The planned strike sweep of the DAC's nodes would take 17 to 19 CPU hours a corner, and a 56-strike run was stopped by the time limit.
+     - serious
+     - The sweep runs in jobs of one block and one clock (make strike-sweep-dac, --part for a node at 20 phases). The OTA's dref node is in CI's strike bench.
+     - strike bench in CI; doc/notes/strike-sweep-dac.md
+   * - K6
+     - vbn/vdd of at most 0.003 was set from tt's sensitivity and lets 0.70 ps through at ff.
+     - minor
+     - The ratio is set at each corner from its own sensitivity (about 0.0022 at ff), with the DAC's block deck in the work that follows.
+     - pending: dll:spec:supply_jitter
+   * - K7
+     - At a fine rail the RTL jumps by BAND's reset value, which does not follow the line's measured band step, so a slow drift across a rail in LOCKED can raise lol.
+     - minor
+     - Later work: BAND's reset value follows the measured band step, or the controller measures it after the search, with a logic case that drifts across a rail. The DAC's repair moves every band step first.
+     - none yet
+
+Review of the fixes for the crossings
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - A start that carries a state by a transient leaves no DC operating point, but the noise bench's .noise needs one.
+     - serious
+     - The start ends in a DC solve seeded by every node of the transient. The noise bench's bias run converged at ss −40 °C (on its third try, with that solve's nodes as the guess; random_jitter 1.114 ps) and at ff on its first try (0.401 ps).
+     - design runs of the noise bench at ss −40 °C and ff
+   * - L2
+     - J7's gap was measured on a base that follows vdd at DC, so a base that stops following vdd moves band 0 at the fast crossing further.
+     - serious
+     - Open: J1 and J7 are one change, sized on band 0 at that crossing with the new base in.
+     - pending: dll:spec:range_low_fast_crossing
+   * - L3
+     - A finder that probes only the guessed band fails where the lock crosses a band edge.
+     - serious
+     - The finder moves the coarse code by the measured band step, at most twice, each move held until vbn and vreg settle. No design run so far needed a move.
+     - tests/test_lockfind.py (a guessed band that misses while the next reaches, a move of several codes, a line that never reaches one period)
+   * - L4
+     - Nothing in the CPU table covered the finder, the second mismatch runs, the crossing rows or the dref strike.
+     - minor
+     - Each is measured and entered in the README's CPU table. The mismatch bench reruns only its check seeds (about 66 CPU s at ff).
+     - README, CPU

@@ -13,97 +13,6 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
                          └─► refc ─► dll_div8 ─► lclk ─► dll_ctrl (RTL) ─► coarse[4:0], fine[5:0], ldo_en, dac_en
  vref, iref ─► dll_ldo (replica branch on refp/refn at the live fine code) ─► vreg 0.60 V for stages 0 to 9
 ```
-The delay cell is the SET-hardened cell of "A Single-Event-Hardened Scheme for Ring Oscillator Applied to Radiation-Resistant PLL Microsystems" (Section 3): a DCVSL pair with cross-coupled PMOS loads, two added cross-coupled NMOS latch devices and an NMOS tail on vbn. Stage 0 turns the clock input's full-swing edges into the line's own edges, so stage 1 sees the same input as the stages after it, and tap 0 is its output. Stage 9 is a live line stage that loads tap 8 as every stage loads the tap before it. The fine bank's one-fin LSB sits on outp in the even stages and on outn in the odd ones, so both edges of tap 8 step alike.
-
-Every detector input is a tap through one kind of buffer, dll_tapbuf: a pull-down pair on the tap's p and n sides with cross-coupled PMOS loads, which switches where the pair crosses, and an inverter to full swing on vdd from each side. dll_detect holds all of them, so every tap from 0 to 8 carries exactly two buffer inputs (a buffer with open outputs where a tap has fewer detectors). The BBPD compares tap 8 with tap 0 through dll_refbuf, two such buffers with identical loads. The FLD is clocked by tap 0 through a third and samples taps 2, 3 and 5, each data input taking the buffer output that rises when its tap falls, so clock and data arrive on the same kind of edge and the plan's table holds with no advance term. act divides tap 8 from a buffer output. refc stays at the clock input and clocks only the divider, so lclk runs from reset whatever vreg and vbn do. The regulator's replica branch repeats the line on its own supply node: a copy of stage 0 on the clock input's outputs, a replica stage with its fine bank at the live code and a live next stage, so the main pass device carries the line's current at the replica's voltage.
-
-## Sign-off
-
-`signoff` is the project's sign-off command and a tool the project needs on the machine (`signoff help`). Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, with its reason. The configuration is signoff/dll.toml, which includes the locked limits in signoff/dll.limits.toml.
-
-## How the loop is checked
-
-The closed loop of the whole IP is about 1,900 devices and reaches LOCKED 160 to 215 ns after reset with a warm start, so a transistor run through lock would take hours a corner. The model bench and the loop bench are one script, benches/loop.py: `loop.py model` and `loop.py loop`. Its two parts share the band run, which measures one band of the line deck (clock input, DAC, regulator, tap buffers, spine inputs and the taps' wire) in one regulated transient from the regulator's loaded operating point: a wait at fine 0, then fine 63, each single bit from 32 down to 1, and fine 0 again, against which every bit's weight is read once vreg has settled (B26). No block is measured twice in one run of the script.
-
-As `model` it measures the bands that the 3.2, 4.0 and 4.8 GHz searches need (fine 0 and 63 of each, in one transient a pass), the band run of the 4.8 GHz search band for the bits' shape (the other bands take it, scaled to their own fine range), the vreg slope, the regulator's step, and the BBPD's offset and window with the BBPD bench's sweep; it fits the model on them and runs the RTL's cold starts on the fit under cocotb: model.lock_time_us.
-
-As `loop` it makes three kinds of run at each corner, all at 4.8 GHz, as the plan's two-run form asks, and then runs the model on the same kind of step.
-
-1. Fit runs. The lock band is the band whose middle lies nearest one period on the line's guesses for the corner (the line bench's band ends from CI, in dllbench/line.py). Runs of the line deck with vreg from a source give the band step, a first line current and the slope against vreg (a second run at 0.57 V). The band run of the lock band gives fine 0, the bit weights, vreg and the line's current with the regulator in, so the behavioural line carries the bank's own weights and the vreg the regulator gives. The BBPD's offset comes from the BBPD bench's deck with its taps on the lock band's stages at the fit's lock code, found by bisection in one transient: a control script pauses the run once a cycle and sets the next cycle's skew, six probes going up (each after a cycle at the range's low end, so the latch comes to it holding early) and six going down, taking turns, over -2 to +8 ps of the sources' skew; each side's threshold lies midway between its latest early and earliest late probe on the taps' measured skews, and the offset is their mean (about 100 CPU s).
-2. The whole-IP run puts every analog block on transistors. In place of dll_spine it hangs every trunk buffer with its trunk and only phase 1's four lanes and their loads, on supply sources of their own, and counts their power eight times: the lanes do not reach back to the taps (every tap edge within 0.002 ps of the full spine at tt, ss and ff, doc/notes/line-deck-tap-wire.md), and the stand-in costs about 40% less CPU (doc/notes/loop-whole-ip-spine.md). It holds the nine codes from 1 below to 7 above the fit's lock code, for at least ten reference cycles each, the lowest first and also while vreg settles; where all of them vote the same way, up to two more runs hold three codes each in the direction of the votes. The transistors' threshold is the neighbouring pair of codes where the BBPD's votes turn from early to late, and the lowest and highest codes are the preset errors of each sign.
-3. The settling run has the behavioural line of the fit (delay, bit weights, slope against vreg and supply current) and behavioural dividers, with the clock input, stage 0, code drivers, DAC, regulator, tap buffers, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. Its detector sees a behavioural tap 8 and turns at another error than the whole IP's (B18), so a run of the deck's front end at fixed codes, every third code from 6 below to 24 above the whole IP's pair, finds the error where the deck's votes turn (going on beyond those codes where every vote agrees), and the behavioural line is scaled so that the deck turns at the whole IP's pair, within a code; a second run at every code round the pair finds the deck's own pair on that scale (attempt 4 in doc/notes/loop-settling-tap8-edges.md). The run starts from reset, goes through START with a warm start 6 fine codes above the deck's own pair, and ends one dither period (two updates, 13.3 ns) after LOCKED (250 ns at most). The controller's harness writes its state, codes, lock flag, the BBPD's vote and the sign test's flag to a trace file at every lclk cycle, which the bench reads, and leaves out an APB write whose register already holds the value. Any code the settling run held after LOCKED that the whole IP has not run yet runs then; such a run of one code gives that code's error and votes, while the divider's count comes from the first run's nine codes, since one code's 4.2 ns may hold no whole logic clock period.
-
-The static phase error is the mean of tap 8 against tap 0 plus one period over the transistors' dither: the whole IP's threshold pair, each code weighted by the time the settling run holds it after LOCKED where the settling run dithers on that pair, and equally otherwise.
-
-The model is compared with the settling run on the response to the step alone (doc/model.md). It takes every parameter from block runs at the corner: the line from the fit, its BBPD offset from the bisection and no metastable window, since the settling run has no noise. It finds its own turning pair at fixed codes, as the settling deck's front end finds the deck's, and starts 6 codes above it through the same harness. Each run's settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows, judged on the record up to the first sign test, and loop.model_error_pct is their difference in percent of the settling run's. The bench prints both runs' walks, dither codes and spans and settling times, and the model's pair against the whole IP's in codes and ps (the model's static error).
-
-Every run with the regulator starts from its loaded operating point, a DC solution of dll_ldo and dll_dac with the line's current on vreg and the replica branch's share on vrep, taken at fine 32 (dllbench/regulator.py). loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, the whole IP shows a threshold pair, the preset errors of each sign give the right BBPD decision, and the divider counts 8 reference edges a logic clock.
-
-The settling deck can also hold stage 8 on transistors, driven by the behavioural tap 7 and loaded as in the line (`"stage8"` in the settling setup, dllbench/settling.py). The BBPD then sees line-stage edges on both inputs, and the deck's own front end, run at fixed codes before the settling run, sets the behavioural part's scale and finds the pair of codes where the deck's detector turns, so the warm start is 6 LSB above it. That deck costs about twice what the loop bench can spend on its settling run, so CI still runs the behavioural tap 8 (see Results).
-
-## The spacing, supply, noise and strike benches
-
-These four benches hold the analog part at fixed codes near lock, as dll_analog connects it, from benches/loads/analog_fixed.sp, where each block's supply has a net of its own (clock input, DAC, regulator, the line's drivers, and the logic, detectors and spine). Each bench's circuit is a deck in benches/ that runs by hand after signoff's header and cell netlist; its Python fills in the codes and the regulator's loaded operating point and reads the results. The clock comes from a source through kit inverters.
-
-| bench | what it runs | figure |
-|---|---|---|
-| mismatch | the line at 4.8 GHz at the corner's lock codes, 20 seeds (1 to 20) of delvtrand with sigma vt_sigma/sqrt(nfin) on every device of dll_line, each seed from an operating point of the settled nominal line; seed 0 is the line with no mismatch | worst adjacent spacing error of taps 0 to 8 (mismatch.spacing_error_ps), the nominal run's (systematic_ps) |
-| supply | the IP in lock at 3.2 and 4.8 GHz (fine code from a short search at the corner), every supply pin on one rail through 0.2 ohm and 0.3 nH to 200 pF of decoupling, 20 mV pp at 100 MHz on the rail for one ripple period after vreg has settled | peak-to-peak of tap 8 against the clean source edges, the worse clock (supply.dj_pp_ps) |
-| noise | charge kicks of 0.5 fC at 20 phases of the cycle on one stage's outp and tail, and small steps on vbn and vreg, give tap 8's impulse sensitivity; .noise of one stage at 20 points of the cycle and of the DAC and regulator at their operating point give each device's noise, integrated from 10 kHz to 100 MHz | an estimate of tap 8's rms jitter (noise.rj_rms_ps) with its five largest contributors |
-| strike | in lock at 4.8 GHz, 5 fC double-exponential pulses (2 ps rise, 20 ps fall) of each sign at two phases on vbn, vreg and the outp and tail of stages 1, 4 and 8, 32 strikes in one settled transient paused before each | reference cycles until every tap is back within 2 ps of its locked phase, the worst (strike.recovery_cycles) |
-
-The runs by source of the supply bench (`make supply-sources`) and the strike sweep over every node of the line, regulator and DAC (`make strike-sweep`) are make targets. The strike and mismatch benches do not restart from .ic of a settled state, because ngspice can't set the BSIM-CMG devices' internal nodes, which then start at 0 V and kick vreg (H1 in doc/design_review.rst).
-
-The regulator's start from 0 V is a block deck, benches/blocks/ldo_start.sp (`make ldo-start CORNER=...`), and its code and vref steps and a 300 ns clock gap are block benches, benches/ldo_steps.py and ldo_gap.py on the decks of the same names in benches/blocks/ (`make ldo-steps CORNER=...`, `make ldo-gap`). Both start from the regulator's loaded operating point at the corner's lock codes. The gap bench takes steps of up to 20 ps while the clock is stopped and holds them near 1 ps with a breakpoint every 2 ps while it runs, because a larger maximum step stops the run at the clock input (doc/notes/ldo-dead-line.md). The start runs the whole analog part from an operating point with every source at 0 V, ramps the rail in 100 ns, starts the clock at the end of the ramp and raises the enables 10 ns later.
-
-The wire-load study is `make wireload`: every analog bench at every corner with cwire doubled to 0.30 fF, and doc/wireload.md, made by dllbench/wireload.py, with each row's figure and margin at 1x (the last `make signoff`) and 2x.
-
-The run behind doc/wireload.md is the signoff sim of `make wireload` on f0467e0 (cwire 0.30 fF, every analog bench at tt, ss and ff, started beside CI at the lowest priority and in a clone of its own with patience 3, so that its time limits allowed for that), with the logic bench once with the same setting, against the CI run of f0467e0 at 0.15 fF. All figures are from the schematic. The table, generated by dllbench/wireload.py:
-
-| row | corner | limit | 1x | 2x | change | margin 1x | margin 2x |
-|---|---|---|---|---|---|---|---|
-| range_low | ff | at most 3.2 GHz | 2.777 | 2.718 | -0.0598 | 0.4226 | 0.4824 |
-| range_low | ss | at most 3.2 GHz | 2.33 | 2.296 | -0.0343 | 0.8699 | 0.9042 |
-| range_low | tt | at most 3.2 GHz | 2.47 | 2.406 | -0.0647 | 0.7295 | 0.7942 |
-| range_high | ff | at least 4.8 GHz | 8.191 | 8.042 | -0.149 | 3.391 | 3.242 |
-| range_high | ss | at least 4.8 GHz | 6.406 | 6.258 | -0.148 | 1.606 | 1.458 |
-| range_high | tt | at least 4.8 GHz | 7.253 | 7.098 | -0.156 | 2.453 | 2.298 |
-| band_overlap | ff | at least 10 % | 67.23 | 63.11 | -4.12 | 57.23 | 53.11 |
-| band_overlap | ss | at least 10 % | 41.02 | 37.86 | -3.16 | 31.02 | 27.86 |
-| band_overlap | tt | at least 10 % | 56.04 | 54.24 | -1.8 | 46.04 | 44.24 |
-| fine_step | ff | at most 1.5 ps | 2.21 | 2.558 | +0.348 | -0.7102 | -1.058 |
-| fine_step | ss | at most 1.5 ps | 0.7891 | 0.7089 | -0.0802 | 0.7109 | 0.7911 |
-| fine_step | tt | at most 1.5 ps | 1.058 | 0.9315 | -0.126 | 0.4424 | 0.5685 |
-| phase_spacing | ff | at most 4 ps | 4.169 | 5.176 | +1.01 | -0.1687 | -1.176 |
-| phase_spacing | ss | at most 4 ps | 1.845 | 2.492 | +0.646 | 2.155 | 1.508 |
-| phase_spacing | tt | at most 4 ps | 2.831 | 3.615 | +0.784 | 1.169 | 0.3845 |
-| static_phase_error | ff | at most 4 ps | 1.041 | 1.945 | +0.904 | 2.959 | 2.055 |
-| static_phase_error | ss | at most 4 ps | 2.608 | 3.207 | +0.599 | 1.392 | 0.793 |
-| static_phase_error | tt | at most 4 ps | 1.53 | 1.983 | +0.453 | 2.47 | 2.017 |
-| supply_jitter | ff | at most 4 ps | 11.4 | bench failed | | -7.4 | |
-| supply_jitter | ss | at most 4 ps | 4.249 | bench failed | | -0.249 | |
-| supply_jitter | tt | at most 4 ps | 7.362 | bench failed | | -3.362 | |
-| random_jitter | ff | at most 4 ps | 0.4013 | 0.5428 | +0.141 | 3.599 | 3.457 |
-| random_jitter | ss | at most 4 ps | 0.2376 | 0.3017 | +0.064 | 3.762 | 3.698 |
-| random_jitter | tt | at most 4 ps | 0.4875 | 0.5022 | +0.0147 | 3.512 | 3.498 |
-| strike_recovery | ff | at most 8 cycles | 4 | 4 | +0 | 4 | 4 |
-| strike_recovery | ss | at most 8 cycles | 3 | 3 | +0 | 5 | 5 |
-| strike_recovery | tt | at most 8 cycles | 3 | 3 | +0 | 5 | 5 |
-| lock_time | ff | at most 2 us | 0.7082 | 0.8282 | +0.12 | 1.292 | 1.172 |
-| lock_time | ss | at most 2 us | 0.8682 | 0.9382 | +0.07 | 1.132 | 1.062 |
-| lock_time | tt | at most 2 us | 0.6082 | 0.7308 | +0.123 | 1.392 | 1.269 |
-| lock_typical | tt | at least 1 | 1 | 1 | +0 | 0 | 0 |
-| lock_corners | ff | at least 1 | 1 | 1 | +0 | 0 | 0 |
-| lock_corners | ss | at least 1 | 1 | 0 | -1 | 0 | -1 (missed) |
-| lock_corners | tt | at least 1 | 1 | 1 | +0 | 0 | 0 |
-| model_agreement | ff | at most 20 % | 2.54 | 2.011 | -0.529 | 17.46 | 17.99 |
-| model_agreement | ss | at most 20 % | 2.521 | 2.519 | -0.002 | 17.48 | 17.48 |
-| model_agreement | tt | at most 20 % | 2.533 | 2.533 | +0 | 17.47 | 17.47 |
-| power | tt | at most 20 mW | 4.325 | 4.445 | +0.12 | 15.68 | 15.55 |
-| logic_bench | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
-| logic_reset | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
-
-With the wire doubled the loop's threshold pair moves down about 8 fine codes, the spacing and static error grow by 0.5 to 1 ps, and every row that meets at 1x still meets, with phase_spacing at tt left 0.38 ps of margin. lock_corners at ss reads 0 only because the loop bench's check of the preset errors' signs ignores the codes it ran beyond its first nine (the settling run locked), and the supply bench failed at every corner because its short search did not reach the moved lock code; both are bench findings (doc/notes/wireload-doubled.md, loop-signs-extension and supply-search-range in signoff/pending).
 
 ## Results
 
@@ -213,6 +122,102 @@ With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-set
 
 The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient from the settling.txt of the loop bench at tt in the CI run of 37fa225, the tuning curves of every band measured at tt, ss and ff from the line bench logs of the CI run of d0856e5 (band ends in bands.csv; the line bench's code has not changed since, and the CI run of 37fa225 gave the same range and overlap figures).
 
+## Design
+
+The delay cell is the SET-hardened cell of "A Single-Event-Hardened Scheme for Ring Oscillator Applied to Radiation-Resistant PLL Microsystems" (Section 3): a DCVSL pair with cross-coupled PMOS loads, two added cross-coupled NMOS latch devices and an NMOS tail on vbn. Stage 0 turns the clock input's full-swing edges into the line's own edges, so stage 1 sees the same input as the stages after it, and tap 0 is its output. Stage 9 is a live line stage that loads tap 8 as every stage loads the tap before it. The fine bank's one-fin LSB sits on outp in the even stages and on outn in the odd ones, so both edges of tap 8 step alike.
+
+Every detector input is a tap through one kind of buffer, dll_tapbuf: a pull-down pair on the tap's p and n sides with cross-coupled PMOS loads, which switches where the pair crosses, and an inverter to full swing on vdd from each side. dll_detect holds all of them, so every tap from 0 to 8 carries exactly two buffer inputs (a buffer with open outputs where a tap has fewer detectors). The BBPD compares tap 8 with tap 0 through dll_refbuf, two such buffers with identical loads. The FLD is clocked by tap 0 through a third and samples taps 2, 3 and 5, each data input taking the buffer output that rises when its tap falls, so clock and data arrive on the same kind of edge and the plan's table holds with no advance term. act divides tap 8 from a buffer output. refc stays at the clock input and clocks only the divider, so lclk runs from reset whatever vreg and vbn do. The regulator's replica branch repeats the line on its own supply node: a copy of stage 0 on the clock input's outputs, a replica stage with its fine bank at the live code and a live next stage, so the main pass device carries the line's current at the replica's voltage.
+
+## Sign-off
+
+`signoff` is the project's sign-off command and a tool the project needs on the machine (`signoff help`). Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, with its reason. The configuration is signoff/dll.toml, which includes the locked limits in signoff/dll.limits.toml.
+
+## How the loop is checked
+
+The closed loop of the whole IP is about 1,900 devices and reaches LOCKED 160 to 215 ns after reset with a warm start, so a transistor run through lock would take hours a corner. The model bench and the loop bench are one script, benches/loop.py: `loop.py model` and `loop.py loop`. Its two parts share the band run, which measures one band of the line deck (clock input, DAC, regulator, tap buffers, spine inputs and the taps' wire) in one regulated transient from the regulator's loaded operating point: a wait at fine 0, then fine 63, each single bit from 32 down to 1, and fine 0 again, against which every bit's weight is read once vreg has settled (B26). No block is measured twice in one run of the script.
+
+As `model` it measures the bands that the 3.2, 4.0 and 4.8 GHz searches need (fine 0 and 63 of each, in one transient a pass), the band run of the 4.8 GHz search band for the bits' shape (the other bands take it, scaled to their own fine range), the vreg slope, the regulator's step, and the BBPD's offset and window with the BBPD bench's sweep; it fits the model on them and runs the RTL's cold starts on the fit under cocotb: model.lock_time_us.
+
+As `loop` it makes three kinds of run at each corner, all at 4.8 GHz, as the plan's two-run form asks, and then runs the model on the same kind of step.
+
+1. Fit runs. The lock band is first guessed as the band whose middle lies nearest one period on the line's guesses for the corner (the line bench's band ends from CI, in dllbench/line.py). Its band run must bracket one period in its own delays (fine 0 at or below, fine 63 at or above); otherwise the coarse code moves by the measured band step and the band runs again, and the bench fails after two moves. Runs of the line deck with vreg from a source give the band step, a first line current and the slope against vreg (a second run at 0.57 V). The band run of the lock band gives fine 0, the bit weights, vreg and the line's current with the regulator in, so the behavioural line carries the bank's own weights and the vreg the regulator gives. The BBPD's offset comes from the BBPD bench's deck with its taps on the lock band's stages at the fit's lock code, found by bisection in one transient: a control script pauses the run once a cycle and sets the next cycle's skew, six probes going up (each after a cycle at the range's low end, so the latch comes to it holding early) and six going down, taking turns, over -2 to +8 ps of the sources' skew; each side's threshold lies midway between its latest early and earliest late probe on the taps' measured skews, and the offset is their mean (about 100 CPU s).
+2. The whole-IP run puts every analog block on transistors. In place of dll_spine it hangs every trunk buffer with its trunk and only phase 1's four lanes and their loads, on supply sources of their own, and counts their power eight times: the lanes do not reach back to the taps (every tap edge within 0.002 ps of the full spine at tt, ss and ff, doc/notes/line-deck-tap-wire.md), and the stand-in costs about 40% less CPU (doc/notes/loop-whole-ip-spine.md). It holds the nine codes from 1 below to 7 above the fit's lock code, for at least ten reference cycles each, the lowest first and also while vreg settles; where all of them vote the same way, up to two more runs hold three codes each in the direction of the votes. The transistors' threshold is the neighbouring pair of codes where the BBPD's votes turn from early to late, and the lowest and highest codes are the preset errors of each sign.
+3. The settling run has the behavioural line of the fit (delay, bit weights, slope against vreg and supply current) and behavioural dividers, with the clock input, stage 0, code drivers, DAC, regulator, tap buffers, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. Its detector sees a behavioural tap 8 and turns at another error than the whole IP's (B18), so a run of the deck's front end at fixed codes, every third code from 6 below to 24 above the whole IP's pair, finds the error where the deck's votes turn (going on beyond those codes where every vote agrees), and the behavioural line is scaled so that the deck turns at the whole IP's pair, within a code; a second run at every code round the pair finds the deck's own pair on that scale (attempt 4 in doc/notes/loop-settling-tap8-edges.md). The run starts from reset, goes through START with a warm start 6 fine codes above the deck's own pair, and ends one dither period (two updates, 13.3 ns) after LOCKED (250 ns at most). The controller's harness writes its state, codes, lock flag, the BBPD's vote and the sign test's flag to a trace file at every lclk cycle, which the bench reads, and leaves out an APB write whose register already holds the value. Any code the settling run held after LOCKED that the whole IP has not run yet runs then; such a run of one code gives that code's error and votes, while the divider's count comes from the first run's nine codes, since one code's 4.2 ns may hold no whole logic clock period.
+
+The static phase error is the mean of tap 8 against tap 0 plus one period over the transistors' dither: the whole IP's threshold pair, each code weighted by the time the settling run holds it after LOCKED where the settling run dithers on that pair, and equally otherwise.
+
+The model is compared with the settling run on the response to the step alone (doc/model.md). It takes every parameter from block runs at the corner: the line from the fit, its BBPD offset from the bisection and no metastable window, since the settling run has no noise. It finds its own turning pair at fixed codes, as the settling deck's front end finds the deck's, and starts 6 codes above it through the same harness. Each run's settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows, judged on the record up to the first sign test, and loop.model_error_pct is their difference in percent of the settling run's. The bench prints both runs' walks, dither codes and spans and settling times, and the model's pair against the whole IP's in codes and ps (the model's static error).
+
+Every run with the regulator starts from its loaded operating point, a DC solution of dll_ldo and dll_dac with the line's current on vreg and the replica branch's share on vrep, taken at fine 32, by one start with no fallback (dllbench/regulator.py, doc/notes/ldo-one-start.md). A transient of that deck from rest, 30 ns at 1 ps with the line's and replica's sinks ramped in at 2 ns, runs once a corner (62 to 73 CPU s), a 10 ns transient carries it to each later code, and a DC solve seeded by every node of the transient's end gives the operating point, which must land within 3 mV of the transient on vreg and vrep. The old start tried a quick solve, seed codes and eight fallbacks, and at ss, −40 °C and 0.665 V none of them converged, because with vrep at 0 V the replica branch's outputs float. loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, the whole IP shows a threshold pair, the preset errors of each sign give the right BBPD decision over every whole-IP code it ran, the extension runs included, and the divider counts 8 reference edges a logic clock.
+
+The settling deck can also hold stage 8 on transistors, driven by the behavioural tap 7 and loaded as in the line (`"stage8"` in the settling setup, dllbench/settling.py). The BBPD then sees line-stage edges on both inputs, and the deck's own front end, run at fixed codes before the settling run, sets the behavioural part's scale and finds the pair of codes where the deck's detector turns, so the warm start is 6 LSB above it. That deck costs about twice what the loop bench can spend on its settling run, so CI still runs the behavioural tap 8 (see Results).
+
+## The spacing, supply, noise and strike benches
+
+These four benches hold the analog part at fixed codes in lock, as dll_analog connects it, from benches/loads/analog_fixed.sp, where each block's supply has a net of its own (clock input, DAC, regulator, the line's drivers, and the logic, detectors and spine). Each bench's circuit is a deck in benches/ that runs by hand after signoff's header and cell netlist; its Python fills in the codes and the regulator's loaded operating point and reads the results. The clock comes from a source through kit inverters.
+
+Each of them finds its own lock at the corner it is given, inside its own settling transient. The deck runs in ngspice's pipe mode (dllbench/session.py), paused and resumed from Python, and the lock finder (dllbench/lockfind.py) sets the codes through the register outputs. It settles at a first guess (a table of earlier codes gives only that, and tt's codes serve at a corner not listed), reads tap 8 against tap 0 over two cycles 80 ps after each code change, predicts the fine code from the measured LSB, and widens until two adjacent fine codes bracket one period. The nearer of the two is the lock. A band that can't reach one period moves the coarse code by the measured band step, at most twice, and every coarse move or fine jump of more than 4 codes is held until the cycle means of vbn and vreg move less than 0.5 mV over 4 cycles. The bench fails if the line misses one period after both moves, and it prints the codes it found. The regulator's step and gap benches use the same finder.
+
+| bench | what it runs | figure |
+|---|---|---|
+| mismatch | the line at 4.8 GHz at the lock that the bench finds in its nominal settling run, 20 seeds (1 to 20) of delvtrand with sigma vt_sigma/sqrt(nfin) on every device of dll_line, each seed from an operating point of the settled nominal line; seed 0 is the line with no mismatch. Each seed is judged at its own lock, as the loop would hold it: its spacings are corrected by its own line error over eight, (D_seed − T)/8, and the worst two seeds and the longest line run again at their own fine codes as a check (the bench fails if a check differs by more than 0.25 ps) | worst adjacent spacing error of taps 0 to 8 at each seed's own lock (mismatch.spacing_error_ps), the same at the one lock code (spacing_error_fixed_ps), the nominal run's (systematic_ps) |
+| supply | the IP in lock at 3.2 and 4.8 GHz at the codes its finder brackets in each clock's run, every supply pin on one rail through 0.2 ohm and 0.3 nH to 200 pF of decoupling, 20 mV pp at 100 MHz on the rail for one ripple period, started by altering the rail's source at a pause once vreg has settled | peak-to-peak of tap 8 against the clean source edges, the worse clock (supply.dj_pp_ps) |
+| noise | in lock at the codes its finder brackets in the kick transient, charge kicks of 0.5 fC at 20 phases of the cycle on one stage's outp and tail, and small steps on vbn and vreg, give tap 8's impulse sensitivity; .noise of one stage at 20 points of the cycle and of the DAC and regulator at their operating point at the found codes give each device's noise, integrated from 10 kHz to 100 MHz | an estimate of tap 8's rms jitter (noise.rj_rms_ps) with its five largest contributors |
+| strike | in lock at 4.8 GHz at the codes its finder brackets, 5 fC double-exponential pulses (2 ps rise, 20 ps fall) of each sign at two phases on vbn, vreg, the outp and tail of stages 1, 4 and 8 and the regulator OTA's dref, 36 strikes in the same transient, paused before each | reference cycles until every tap is back within 2 ps of its locked phase, the worst (strike.recovery_cycles) |
+
+The runs by source of the supply bench (`make supply-sources`) and the strike sweep over every node of the line, regulator and DAC (`make strike-sweep`) are make targets. The strike and mismatch benches do not restart from .ic of a settled state, because ngspice can't set the BSIM-CMG devices' internal nodes, which then start at 0 V and kick vreg (H1 in doc/design_review.rst).
+
+The regulator's start from 0 V is a block deck, benches/blocks/ldo_start.sp (`make ldo-start CORNER=...`), and its code and vref steps and a 300 ns clock gap are block benches, benches/ldo_steps.py and ldo_gap.py on the decks of the same names in benches/blocks/ (`make ldo-steps CORNER=...`, `make ldo-gap`). Both start from the regulator's loaded operating point and find their lock first: the step bench in its first pair's run, the gap bench in a run of its own on the gap deck, because a pulse source's restart moved by alter would set no breakpoints on its edges. The gap bench takes steps of up to 20 ps while the clock is stopped and holds them near 1 ps with a breakpoint every 2 ps while it runs, because a larger maximum step stops the run at the clock input (doc/notes/ldo-dead-line.md). The start runs the whole analog part from an operating point with every source at 0 V, ramps the rail in 100 ns, starts the clock at the end of the ramp and raises the enables 10 ns later.
+
+The wire-load study is `make wireload`: every analog bench at every corner with cwire doubled to 0.30 fF, and doc/wireload.md, made by dllbench/wireload.py, with each row's figure and margin at 1x (the last `make signoff`) and 2x.
+
+The run behind doc/wireload.md is the signoff sim of `make wireload` on f0467e0 (cwire 0.30 fF, every analog bench at tt, ss and ff, started beside CI at the lowest priority and in a clone of its own with patience 3, so that its time limits allowed for that), with the logic bench once with the same setting, against the CI run of f0467e0 at 0.15 fF. All figures are from the schematic. The table, generated by dllbench/wireload.py:
+
+| row | corner | limit | 1x | 2x | change | margin 1x | margin 2x |
+|---|---|---|---|---|---|---|---|
+| range_low | ff | at most 3.2 GHz | 2.777 | 2.718 | -0.0598 | 0.4226 | 0.4824 |
+| range_low | ss | at most 3.2 GHz | 2.33 | 2.296 | -0.0343 | 0.8699 | 0.9042 |
+| range_low | tt | at most 3.2 GHz | 2.47 | 2.406 | -0.0647 | 0.7295 | 0.7942 |
+| range_high | ff | at least 4.8 GHz | 8.191 | 8.042 | -0.149 | 3.391 | 3.242 |
+| range_high | ss | at least 4.8 GHz | 6.406 | 6.258 | -0.148 | 1.606 | 1.458 |
+| range_high | tt | at least 4.8 GHz | 7.253 | 7.098 | -0.156 | 2.453 | 2.298 |
+| band_overlap | ff | at least 10 % | 67.23 | 63.11 | -4.12 | 57.23 | 53.11 |
+| band_overlap | ss | at least 10 % | 41.02 | 37.86 | -3.16 | 31.02 | 27.86 |
+| band_overlap | tt | at least 10 % | 56.04 | 54.24 | -1.8 | 46.04 | 44.24 |
+| fine_step | ff | at most 1.5 ps | 2.21 | 2.558 | +0.348 | -0.7102 | -1.058 |
+| fine_step | ss | at most 1.5 ps | 0.7891 | 0.7089 | -0.0802 | 0.7109 | 0.7911 |
+| fine_step | tt | at most 1.5 ps | 1.058 | 0.9315 | -0.126 | 0.4424 | 0.5685 |
+| phase_spacing | ff | at most 4 ps | 4.169 | 5.176 | +1.01 | -0.1687 | -1.176 |
+| phase_spacing | ss | at most 4 ps | 1.845 | 2.492 | +0.646 | 2.155 | 1.508 |
+| phase_spacing | tt | at most 4 ps | 2.831 | 3.615 | +0.784 | 1.169 | 0.3845 |
+| static_phase_error | ff | at most 4 ps | 1.041 | 1.945 | +0.904 | 2.959 | 2.055 |
+| static_phase_error | ss | at most 4 ps | 2.608 | 3.207 | +0.599 | 1.392 | 0.793 |
+| static_phase_error | tt | at most 4 ps | 1.53 | 1.983 | +0.453 | 2.47 | 2.017 |
+| supply_jitter | ff | at most 4 ps | 11.4 | bench failed | | -7.4 | |
+| supply_jitter | ss | at most 4 ps | 4.249 | bench failed | | -0.249 | |
+| supply_jitter | tt | at most 4 ps | 7.362 | bench failed | | -3.362 | |
+| random_jitter | ff | at most 4 ps | 0.4013 | 0.5428 | +0.141 | 3.599 | 3.457 |
+| random_jitter | ss | at most 4 ps | 0.2376 | 0.3017 | +0.064 | 3.762 | 3.698 |
+| random_jitter | tt | at most 4 ps | 0.4875 | 0.5022 | +0.0147 | 3.512 | 3.498 |
+| strike_recovery | ff | at most 8 cycles | 4 | 4 | +0 | 4 | 4 |
+| strike_recovery | ss | at most 8 cycles | 3 | 3 | +0 | 5 | 5 |
+| strike_recovery | tt | at most 8 cycles | 3 | 3 | +0 | 5 | 5 |
+| lock_time | ff | at most 2 us | 0.7082 | 0.8282 | +0.12 | 1.292 | 1.172 |
+| lock_time | ss | at most 2 us | 0.8682 | 0.9382 | +0.07 | 1.132 | 1.062 |
+| lock_time | tt | at most 2 us | 0.6082 | 0.7308 | +0.123 | 1.392 | 1.269 |
+| lock_typical | tt | at least 1 | 1 | 1 | +0 | 0 | 0 |
+| lock_corners | ff | at least 1 | 1 | 1 | +0 | 0 | 0 |
+| lock_corners | ss | at least 1 | 1 | 0 | -1 | 0 | -1 (missed) |
+| lock_corners | tt | at least 1 | 1 | 1 | +0 | 0 | 0 |
+| model_agreement | ff | at most 20 % | 2.54 | 2.011 | -0.529 | 17.46 | 17.99 |
+| model_agreement | ss | at most 20 % | 2.521 | 2.519 | -0.002 | 17.48 | 17.48 |
+| model_agreement | tt | at most 20 % | 2.533 | 2.533 | +0 | 17.47 | 17.47 |
+| power | tt | at most 20 mW | 4.325 | 4.445 | +0.12 | 15.68 | 15.55 |
+| logic_bench | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
+| logic_reset | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
+
+With the wire doubled the loop's threshold pair moves down about 8 fine codes, the spacing and static error grow by 0.5 to 1 ps, and every row that meets at 1x still meets, with phase_spacing at tt left 0.38 ps of margin. lock_corners at ss reads 0 only because the loop bench's check of the preset errors' signs ignores the codes it ran beyond its first nine (the settling run locked), and the supply bench failed at every corner because its short search did not reach the moved lock code; both were bench findings (doc/notes/wireload-doubled.md). Both benches are mended since: the loop bench's sign check reads every whole-IP code it ran, and the supply bench finds its own lock, which at tt with cwire 0.30 fF it found at 2/18 (3.2 GHz) and 9/13 (4.8 GHz), giving 7.34 and 2.58 ps pp (design run). The table above is still that of f0467e0 and is remade with the DAC's repair.
+
 ## CPU
 
 CPU seconds of each bench in the CI run of f0467e0, one core a bench-corner run, against the plan's budget. That run shared the machine with the wire-load run and two design runs, so it reads about 10 to 25% above the run of f9aaae3 (given in brackets) on the same circuits. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
@@ -230,6 +235,21 @@ CPU seconds of each bench in the CI run of f0467e0, one core a bench-corner run,
 | ldosteps (design runs, no row) | 1,356 | 1,267 | 1,056 (coarse and fine pairs) | | 40 |
 | ldogap (design run, no row) | | | 1,782 | | 50 |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
+
+The pieces added with the lock finder and the crossings were measured on design runs before CI relied on them (schematic, one core each):
+
+| piece | run | CPU s |
+|---|---|---|
+| regulator start from rest, once a corner | tt, ss, ff and both crossings | 62 to 73 |
+| lock finder at 4.8 GHz (first settle and readings) | supply, strike and noise benches at ss | 154 to 183 |
+| lock finder at 3.2 GHz | supply and noise benches at ss | 178 to 228 |
+| supply bench with its finder | ss | 835 |
+| strike bench with its finder (before the dref strikes) | ss | 1,522 |
+| noise bench with its finder | ss | 1,003 |
+| mismatch bench at each seed's own lock | ff, tt | 615, 623 |
+| line bench at ff, 125 °C, 0.665 V (range_low_fast_crossing) | design run | 1,809 |
+| line bench at ss, −40 °C, 0.665 V (range_high_slow_crossing), runs its first pass and then stops at band 0 | design run | about 1,050 (the pass's wall time) |
+| loop bench with the new start and band check | tt | 2,731 |
 
 CI of f0467e0 took 77 minutes on 8 cores (4,647 s from start to end) beside the wire-load run, within the plan's 105 minutes and the issue's 90; the run of f9aaae3 alone took 69 minutes (4,126 s). In that run, by the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
 
