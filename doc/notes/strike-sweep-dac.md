@@ -1,6 +1,6 @@
 # Strike sweep over the DAC's nodes
 
-The coarse DAC's nodes were struck at fixed codes near lock with the sweep bench (benches/strike.py --sweep, `make strike-sweep`). Every strike is a 5 fC double-exponential pulse (2 ps rise, 20 ps fall) and is followed for 9 cycles. A result gives the reference cycles until every tap is back within 2 ps of its locked phase, and the largest excursion of any tap edge in those cycles. The struck nodes are the filtered supply (vddf), the reference (iref and the self-cascode's pm), the tracking base (t1) and the m and s nodes of the five branches. The codes come from dllbench/fixed.py: coarse 9, fine 24 at 4.8 GHz and coarse 2, fine 32 at 3.2 GHz at tt. At 3.2 GHz these codes leave tap 8 4.28 ps from one period, so that clock runs a little off lock.
+The coarse DAC's nodes were struck at fixed codes near lock with the sweep bench (benches/strike.py --sweep, `make strike-sweep`). Every strike is a 5 fC double-exponential pulse (2 ps rise, 20 ps fall) and is followed for 9 cycles. A result gives the reference cycles until every tap is back within 2 ps of its locked phase, and the largest excursion of any tap edge in those cycles. The struck nodes are the filtered supply (vddf), the reference (iref and the self-cascode's pm), the tracking base (t1) and the m and s nodes of the five branches. The codes come from dllbench/fixed.py: coarse 9, fine 24 at 4.8 GHz and coarse 2, fine 32 at 3.2 GHz at tt. At 3.2 GHz these codes leave tap 8 4.28 ps from one period, so that clock runs a little off lock. At ss and ff the codes at 4.8 GHz are coarse 11, fine 36 and coarse 8, fine 31.
 
 All runs are design runs of the schematic on the circuits of c233101, which the commits of this work leave unchanged.
 
@@ -60,42 +60,43 @@ At both clocks the worst strikes take 3 cycles, the same as CI's worst at tt (vb
 
 ## iref at 20 phases
 
-iref was then struck at 20 phases of both signs at 4.8 GHz. The 40 strikes run as two jobs of 20 (`--part 1/2` and `--part 2/2`, every other strike), each well inside the time limit.
+iref was then struck at 20 phases of both signs at 4.8 GHz. The 40 strikes run as two jobs of 20 (`--part 1/2` and `--part 2/2`, every other strike). They took 18 to 23 minutes each, the longest (ff, 1,438 CPU s) while the machine ran at a load of about 9, so 20 strikes at 4.8 GHz are about as many as one job should hold.
 
-<!-- iref -->
-Each cell gives the cycles and the largest excursion (ps). At ss and ff the same node ran after tt, and a phase marked not run is one whose job did not end before the runs were stopped.
+Each cell gives the cycles and the largest excursion (ps).
 
-| phase | tt, +5 fC | tt, -5 fC | ss, +5 fC | ss, -5 fC |
-|---|---|---|---|---|
-| 0.00 | 3, 67.5 | 2, 40.5 | 3, 65.0 | 2, 24.1 |
-| 0.05 | 4, 66.2 | 2, 42.9 | not run | not run |
-| 0.10 | 4, 62.8 | 2, 44.3 | 3, 63.7 | 3, 26.7 |
-| 0.15 | 4, 62.3 | 2, 44.5 | not run | not run |
-| 0.20 | 4, 62.7 | 3, 43.4 | 4, 62.8 | 3, 26.9 |
-| 0.25 | 4, 63.1 | 3, 42.8 | not run | not run |
-| 0.30 | 3, 62.8 | 2, 41.3 | 4, 62.2 | 3, 26.0 |
-| 0.35 | 3, 63.2 | 2, 39.8 | not run | not run |
-| 0.40 | 3, 65.1 | 2, 38.7 | 3, 62.4 | 2, 24.8 |
-| 0.45 | 3, 66.4 | 2, 37.3 | not run | not run |
-| 0.50 | 3, 67.0 | 2, 40.3 | 3, 64.7 | 2, 23.8 |
-| 0.55 | 3, 65.7 | 2, 42.8 | not run | not run |
-| 0.60 | 4, 62.5 | 2, 44.2 | 3, 63.4 | 3, 26.6 |
-| 0.65 | 4, 62.0 | 2, 44.3 | not run | not run |
-| 0.70 | 4, 62.5 | 3, 43.2 | 3, 62.7 | 3, 26.8 |
-| 0.75 | 4, 62.8 | 3, 42.7 | not run | not run |
-| 0.80 | 3, 62.7 | 2, 41.2 | 4, 62.0 | 3, 25.9 |
-| 0.85 | 3, 63.0 | 2, 39.7 | not run | not run |
-| 0.90 | 3, 64.9 | 2, 38.6 | 3, 62.3 | 2, 24.7 |
-| 0.95 | 3, 66.3 | 2, 37.2 | not run | not run |
+| phase | tt, +5 fC | tt, -5 fC | ss, +5 fC | ss, -5 fC | ff, +5 fC | ff, -5 fC |
+|---|---|---|---|---|---|---|
+| 0.00 | 3, 67.5 | 2, 40.5 | 3, 65.0 | 2, 24.1 | 4, 56.2 | 2, 47.3 |
+| 0.05 | 4, 66.2 | 2, 42.9 | 3, 64.9 | 3, 25.6 | 4, 53.3 | 2, 50.8 |
+| 0.10 | 4, 62.8 | 2, 44.3 | 3, 63.7 | 3, 26.7 | 4, 52.9 | 2, 51.9 |
+| 0.15 | 4, 62.3 | 2, 44.5 | 3, 63.0 | 3, 27.3 | 4, 53.9 | 2, 50.8 |
+| 0.20 | 4, 62.7 | 3, 43.4 | 4, 62.8 | 3, 26.9 | 4, 54.9 | 2, 50.1 |
+| 0.25 | 4, 63.1 | 3, 42.8 | 4, 62.7 | 3, 26.3 | 4, 55.8 | 3, 50.5 |
+| 0.30 | 3, 62.8 | 2, 41.3 | 4, 62.2 | 3, 26.0 | 4, 56.4 | 2, 49.0 |
+| 0.35 | 3, 63.2 | 2, 39.8 | 3, 61.5 | 2, 25.4 | 4, 56.5 | 2, 47.6 |
+| 0.40 | 3, 65.1 | 2, 38.7 | 3, 62.4 | 2, 24.8 | 4, 56.3 | 2, 45.0 |
+| 0.45 | 3, 66.4 | 2, 37.3 | 3, 64.0 | 2, 24.0 | 4, 55.4 | 2, 43.2 |
+| 0.50 | 3, 67.0 | 2, 40.3 | 3, 64.7 | 2, 23.8 | 4, 55.4 | 2, 47.0 |
+| 0.55 | 3, 65.7 | 2, 42.8 | 3, 64.5 | 2, 25.4 | 4, 52.7 | 2, 50.5 |
+| 0.60 | 4, 62.5 | 2, 44.2 | 3, 63.4 | 3, 26.6 | 4, 52.7 | 2, 51.7 |
+| 0.65 | 4, 62.0 | 2, 44.3 | 3, 62.7 | 3, 27.1 | 4, 53.7 | 2, 50.6 |
+| 0.70 | 4, 62.5 | 3, 43.2 | 3, 62.7 | 3, 26.8 | 4, 54.8 | 2, 49.9 |
+| 0.75 | 4, 62.8 | 3, 42.7 | 4, 62.5 | 3, 26.2 | 4, 55.7 | 3, 50.4 |
+| 0.80 | 3, 62.7 | 2, 41.2 | 4, 62.0 | 3, 25.9 | 4, 56.3 | 2, 48.8 |
+| 0.85 | 3, 63.0 | 2, 39.7 | 3, 61.4 | 2, 25.3 | 4, 56.5 | 2, 47.5 |
+| 0.90 | 3, 64.9 | 2, 38.6 | 3, 62.3 | 2, 24.7 | 4, 56.2 | 2, 44.9 |
+| 0.95 | 3, 66.3 | 2, 37.2 | 3, 63.8 | 2, 23.9 | 4, 55.5 | 2, 43.1 |
 
 | job | strikes | CPU s |
 |---|---|---|
 | build/strikesweep-iref-tt-4.8-20-1 | 20 | 1,126 |
 | build/strikesweep-iref-tt-4.8-20-2 | 20 | 1,141 |
 | build/strikesweep-iref-ss-4.8-20-1 | 20 | 1,097 |
-<!-- /iref -->
+| build/strikesweep-iref-ss-4.8-20-2 | 20 | 1,103 |
+| build/strikesweep-iref-ff-4.8-20-1 | 20 | 1,142 |
+| build/strikesweep-iref-ff-4.8-20-2 | 20 | 1,438 |
 
-At tt, +5 fC on iref takes 4 cycles at phases 0.05 to 0.25 and 0.60 to 0.75, a pattern that repeats every half period. This is one cycle more than CI's worst at tt (vbn, 3 cycles). CI's own phases 0.25 and 0.75 both read 4 cycles, so iref has joined CI's strike table (dllbench/strike.py CI_NODES) at CI's two phases of both signs. The excursion stays near 63 to 67 ps at every phase; only the time to settle within 2 ps changes.
+At tt, +5 fC on iref takes 4 cycles at phases 0.05 to 0.25 and 0.60 to 0.75, a pattern that repeats every half period, and at ss it takes 4 cycles at 0.20 to 0.30 and 0.75 to 0.80. That is one cycle more than CI's worst at both corners (vbn, 3 cycles). At ff it takes 4 cycles at every phase, the same as CI's worst there. CI's own phases 0.25 and 0.75 read 4 cycles at tt and ss, so iref has joined CI's strike table (dllbench/strike.py CI_NODES) at CI's two phases of both signs. The excursion stays between 52 and 68 ps at every phase and corner, and only the time to settle within 2 ps changes. Every strike recovers well inside the row's 8 cycles.
 
 ## The regulator's dref in CI
 
