@@ -106,7 +106,9 @@ The strike sweep over the regulator's nodes (design runs of `make strike-sweep S
 | ss | none leaves 2 ps | 0 | 1.71 | 1,553 |
 | ff | -5 fC on dref at phase 0 (9.79 ps, vreg up to 0.6315 V) | 3 | 9.79 | 1,712 |
 
-Every regulator node recovers within 4 cycles, inside the row's 8. At tt the strike on dref (4 cycles) is one cycle worse than CI's worst there (vbn, 3 cycles), so it belongs in CI's strike bench; it is not there yet (strike-sweep-dref in signoff/pending).
+Every regulator node recovers within 4 cycles, inside the row's 8. At tt the strike on dref (4 cycles) is one cycle worse than CI's worst there (vbn, 3 cycles), so it is in CI's strike bench now.
+
+The DAC's 14 nodes at tt (design runs of `make -j2 strike-sweep-dac GHZ=3.2` and `GHZ=4.8` on the circuits of c233101, four jobs a clock of 12 to 16 strikes, 5 fC of each sign at phases 0 and 0.5, 732 to 1,156 CPU s a job) recovered within 3 cycles, with no edge lost or added. The worst was +5 fC on iref at 4.8 GHz (3 cycles, 67.6 ps), and vddf moved no tap by more than 0.3 ps. iref at 20 phases at 4.8 GHz (two jobs of 20 strikes a corner, 1,097 to 1,438 CPU s) took 4 cycles after +5 fC at tt and ss (at CI's phases 0.25 and 0.75 among others) and at every phase at ff, one more than CI's worst at tt and ss, so iref is in CI's strike bench with dref. −5 fC took at most 3 cycles. Every result is in doc/notes/strike-sweep-dac.md.
 
 ### The vbn pattern and the band steps
 
@@ -140,8 +142,8 @@ As `model` it measures the bands that the 3.2, 4.0 and 4.8 GHz searches need (fi
 
 As `loop` it makes three kinds of run at each corner, all at 4.8 GHz, as the plan's two-run form asks, and then runs the model on the same kind of step.
 
-1. Fit runs. The lock band is first guessed as the band whose middle lies nearest one period on the line's guesses for the corner (the line bench's band ends from CI, in dllbench/line.py). Its band run must bracket one period in its own delays (fine 0 at or below, fine 63 at or above); otherwise the coarse code moves by the measured band step and the band runs again, and the bench fails after two moves. Runs of the line deck with vreg from a source give the band step, a first line current and the slope against vreg (a second run at 0.57 V). The band run of the lock band gives fine 0, the bit weights, vreg and the line's current with the regulator in, so the behavioural line carries the bank's own weights and the vreg the regulator gives. The BBPD's offset comes from the BBPD bench's deck with its taps on the lock band's stages at the fit's lock code, found by bisection in one transient: a control script pauses the run once a cycle and sets the next cycle's skew, six probes going up (each after a cycle at the range's low end, so the latch comes to it holding early) and six going down, taking turns, over -2 to +8 ps of the sources' skew; each side's threshold lies midway between its latest early and earliest late probe on the taps' measured skews, and the offset is their mean (about 100 CPU s).
-2. The whole-IP run puts every analog block on transistors. In place of dll_spine it hangs every trunk buffer with its trunk and only phase 1's four lanes and their loads, on supply sources of their own, and counts their power eight times: the lanes do not reach back to the taps (every tap edge within 0.002 ps of the full spine at tt, ss and ff, doc/notes/line-deck-tap-wire.md), and the stand-in costs about 40% less CPU (doc/notes/loop-whole-ip-spine.md). It holds the nine codes from 1 below to 7 above the fit's lock code, for at least ten reference cycles each, the lowest first and also while vreg settles; where all of them vote the same way, up to two more runs hold three codes each in the direction of the votes. The transistors' threshold is the neighbouring pair of codes where the BBPD's votes turn from early to late, and the lowest and highest codes are the preset errors of each sign.
+1. Fit runs. The lock band is first guessed as the band whose middle lies nearest one period on the line's guesses for the corner (the line bench's band ends from CI, in dllbench/line.py). Its band run must bracket one period in its own delays (fine 0 at or below, fine 63 at or above); otherwise the coarse code moves by as many measured band steps as close the gap, the source runs and the band run repeat at the new band, and the bench fails after two moves (it prints fit_band_moves). Runs of the line deck with vreg from a source give the band step, a first line current and the slope against vreg (a second run at 0.57 V). The band run of the lock band gives fine 0, the bit weights, vreg and the line's current with the regulator in, so the behavioural line carries the bank's own weights and the vreg the regulator gives. The BBPD's offset comes from the BBPD bench's deck with its taps on the lock band's stages at the fit's lock code, found by bisection in one transient: a control script pauses the run once a cycle and sets the next cycle's skew, six probes going up (each after a cycle at the range's low end, so the latch comes to it holding early) and six going down, taking turns, over -2 to +8 ps of the sources' skew; each side's threshold lies midway between its latest early and earliest late probe on the taps' measured skews, and the offset is their mean (about 100 CPU s).
+2. The whole-IP run puts every analog block on transistors. In place of dll_spine it hangs every trunk buffer with its trunk and only phase 1's four lanes and their loads, on supply sources of their own, and counts their power eight times: the lanes do not reach back to the taps (every tap edge within 0.002 ps of the full spine at tt, ss and ff, doc/notes/line-deck-tap-wire.md), and the stand-in costs about 40% less CPU (doc/notes/loop-whole-ip-spine.md). It holds the nine codes from 1 below to 7 above the fit's lock code, for at least ten reference cycles each, the lowest first and also while vreg settles; where all of them vote the same way, up to two more runs hold three codes each in the direction of the votes. The transistors' threshold is the neighbouring pair of codes where the BBPD's votes turn from early to late, and the lowest and highest of every whole-IP code run, extensions and held codes included, are the preset errors of each sign.
 3. The settling run has the behavioural line of the fit (delay, bit weights, slope against vreg and supply current) and behavioural dividers, with the clock input, stage 0, code drivers, DAC, regulator, tap buffers, BBPD and false-lock samplers on transistors, and the RTL inside ngspice through d_cosim and Icarus. Its detector sees a behavioural tap 8 and turns at another error than the whole IP's (B18), so a run of the deck's front end at fixed codes, every third code from 6 below to 24 above the whole IP's pair, finds the error where the deck's votes turn (going on beyond those codes where every vote agrees), and the behavioural line is scaled so that the deck turns at the whole IP's pair, within a code; a second run at every code round the pair finds the deck's own pair on that scale (attempt 4 in doc/notes/loop-settling-tap8-edges.md). The run starts from reset, goes through START with a warm start 6 fine codes above the deck's own pair, and ends one dither period (two updates, 13.3 ns) after LOCKED (250 ns at most). The controller's harness writes its state, codes, lock flag, the BBPD's vote and the sign test's flag to a trace file at every lclk cycle, which the bench reads, and leaves out an APB write whose register already holds the value. Any code the settling run held after LOCKED that the whole IP has not run yet runs then; such a run of one code gives that code's error and votes, while the divider's count comes from the first run's nine codes, since one code's 4.2 ns may hold no whole logic clock period.
 
 The static phase error is the mean of tap 8 against tap 0 plus one period over the transistors' dither: the whole IP's threshold pair, each code weighted by the time the settling run holds it after LOCKED where the settling run dithers on that pair, and equally otherwise.
@@ -163,7 +165,7 @@ Each of them finds its own lock at the corner it is given, inside its own settli
 | mismatch | the line at 4.8 GHz at the lock that the bench finds in its nominal settling run, 20 seeds (1 to 20) of delvtrand with sigma vt_sigma/sqrt(nfin) on every device of dll_line, each seed from an operating point of the settled nominal line; seed 0 is the line with no mismatch. Each seed is judged at its own lock, as the loop would hold it: its spacings are corrected by its own line error over eight, (D_seed − T)/8, and the worst two seeds and the longest line run again at their own fine codes as a check (the bench fails if a check differs by more than 0.25 ps) | worst adjacent spacing error of taps 0 to 8 at each seed's own lock (mismatch.spacing_error_ps), the same at the one lock code (spacing_error_fixed_ps), the nominal run's (systematic_ps) |
 | supply | the IP in lock at 3.2 and 4.8 GHz at the codes its finder brackets in each clock's run, every supply pin on one rail through 0.2 ohm and 0.3 nH to 200 pF of decoupling, 20 mV pp at 100 MHz on the rail for one ripple period, started by altering the rail's source at a pause once vreg has settled | peak-to-peak of tap 8 against the clean source edges, the worse clock (supply.dj_pp_ps) |
 | noise | in lock at the codes its finder brackets in the kick transient, charge kicks of 0.5 fC at 20 phases of the cycle on one stage's outp and tail, and small steps on vbn and vreg, give tap 8's impulse sensitivity; .noise of one stage at 20 points of the cycle and of the DAC and regulator at their operating point at the found codes give each device's noise, integrated from 10 kHz to 100 MHz | an estimate of tap 8's rms jitter (noise.rj_rms_ps) with its five largest contributors |
-| strike | in lock at 4.8 GHz at the codes its finder brackets, 5 fC double-exponential pulses (2 ps rise, 20 ps fall) of each sign at two phases on vbn, vreg, the outp and tail of stages 1, 4 and 8 and the regulator OTA's dref, 36 strikes in the same transient, paused before each | reference cycles until every tap is back within 2 ps of its locked phase, the worst (strike.recovery_cycles) |
+| strike | in lock at 4.8 GHz at the codes its finder brackets, 5 fC double-exponential pulses (2 ps rise, 20 ps fall) of each sign at two phases on vbn, vreg, the outp and tail of stages 1, 4 and 8, the regulator OTA's dref and the DAC's iref, 40 strikes in the same transient, paused before each | reference cycles until every tap is back within 2 ps of its locked phase, the worst (strike.recovery_cycles) |
 
 The runs by source of the supply bench (`make supply-sources`) and the strike sweep over every node of the line, regulator and DAC (`make strike-sweep`) are make targets. The strike and mismatch benches do not restart from .ic of a settled state, because ngspice can't set the BSIM-CMG devices' internal nodes, which then start at 0 V and kick vreg (H1 in doc/design_review.rst).
 
@@ -278,7 +280,8 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 | `make loop-stage8` | the same with stage 8 of the settling deck on transistors, about twice the CPU; it holds no row, so only this target runs it |
 | `make test` | the pytest tests, the cocotb cases and the SystemVerilog logic benches |
 | `make supply-sources CORNER=C` | the supply bench with the ripple on one supply group at a time (clock input, regulator and line, DAC, the rest) |
-| `make strike-sweep CORNER=C SWEEP="..."` | the strike bench over the nodes of line, regulator and DAC at 20 phases, or the part SWEEP names (the whole sweep is about 4,300 strikes) |
+| `make strike-sweep CORNER=C SWEEP="..."` | the strike bench over the nodes of line, regulator and DAC at 20 phases, or the part SWEEP names (the whole sweep is about 4,300 strikes) ; it writes to STRIKE_OUT (build/strikesweep-C by default), and `--part K/N` in SWEEP runs every Nth strike from the Kth, so a long node runs as jobs inside the time limit |
+| `make -j2 strike-sweep-dac CORNER=C GHZ=3.2` | the DAC's 14 nodes at one clock in four jobs of 12 to 16 strikes, two at a time |
 | `make ldo-start CORNER=C` | the regulator and line from 0 V, about an hour of CPU |
 | `make ldo-steps CORNER=C`, `make ldo-gap` | the regulator's coarse, fine and vref steps (about 1,300 CPU s), and the regulator and line through a 300 ns clock gap at ff (about 1,800 CPU s); block benches that hold no row, so signoff sim exits 0 when they ran |
 | `make wireload` | every analog bench at every corner with cwire doubled, and doc/wireload.md against the last `make signoff` (about as long as CI) |
