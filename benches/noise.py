@@ -298,7 +298,9 @@ class Frequency:
     def bias_deck(self, option, guess=None, quick=False):
         corner = self.bench.corner
         guess = guess or {node: value for node, value in self.op.items() if node != "vdd"}
-        text = regulator.op_deck(corner.vdd, self.coarse, self.fine, self.line_current, self.replica_current,
+        # The found coarse code, and fine at regulator.OP_FINE: the replica's bank carries no DC
+        # current, and at ff the solve at the found fine 39 (3.2 GHz) failed where fine 32 converges.
+        text = regulator.op_deck(corner.vdd, self.coarse, regulator.OP_FINE, self.line_current, self.replica_current,
                                  guess=guess, option=option, quick=quick)
         lines = []
         for line in text.splitlines():

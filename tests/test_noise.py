@@ -402,7 +402,7 @@ def test_transient_places_the_kicks_after_the_found_codes_settle(monkeypatch, tm
     assert session.sent[-1][0] == "read"
 
 
-def test_bias_run_takes_the_found_codes(monkeypatch, tmp_path):
+def test_bias_run_takes_the_found_coarse_code_at_the_operating_point_fine(monkeypatch, tmp_path):
     bench, run, _ = patched_run(monkeypatch, tmp_path, (3, 47))
     run.transient()
     taken = {}
@@ -416,7 +416,7 @@ def test_bias_run_takes_the_found_codes(monkeypatch, tmp_path):
     run.line_current, run.replica_current, run.vreg, run.vrep = 0.5e-3, 0.1e-3, 0.6, 0.6
     run.kb, run.kr = -4e-9, 1e-10
     run.bias_deck(None)
-    assert taken["codes"] == (3, 47)
+    assert taken["codes"] == (3, bench.regulator.OP_FINE) != (3, 47)
 
 
 def test_transient_fails_when_the_finder_fails(monkeypatch, tmp_path):

@@ -16,27 +16,41 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit f0467e0 (8 cores, 77 minutes, 4,647 s), which ended SIGNOFF OPEN with 13 of the 21 rows met; only this README, the review table and the pending list changed after it. That run shared the machine with the wire-load run (at the lowest priority) and two design runs, so its CPU figures read about 10 to 25% above those of the run of f9aaae3 (69 minutes) on the same circuits. Every row figure equals the one of f9aaae3's run but the line bench's at ff (range_low 2.78 against 2.76 GHz, band_overlap 67.2 against 63.6%), which reran its long bands there. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 191176a (8 cores), which shared the machine with helpers' design runs for its first 25 minutes; the commits after it change only the README, notes and a comment. The two crossing rows were still running when this table was written, so their figures come from design runs of the line bench on the same circuits. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.78 | CI, line bench | met |
+| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.232 | design run, line bench | not met (J7) |
 | range_high (GHz) | at least 4.8 | 7.25 | 6.41 | 8.19 | CI, line bench | met |
+| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | design run, line bench (stage 1 drops edges at coarse 0) | not met |
 | band_overlap (%) | at least 10 | 56.0 | 41.0 | 67.2 | CI, line bench | met |
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 2.21 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
-| phase_spacing (ps) | at most 4 | 2.83 | 1.85 | 4.17 | CI, mismatch bench (20 seeds; the nominal line alone 1.41, 1.02 and 1.66) | met at tt and ss; not met at ff |
-| supply_jitter (ps pp) | at most 4 | 7.36 | 4.25 | 11.40 | CI, supply bench (3.2 GHz the worse at every corner; 2.42, 0.83 and 4.72 ps at 4.8 GHz in the design runs) | not met |
-| random_jitter (ps rms), an estimate | at most 4 | 0.488 | 0.238 | 0.401 | CI, noise bench (3.2 GHz the worse at every corner) | met |
-| strike_recovery (cycles) | at most 8 | 3 | 3 | 4 | CI, strike bench (-5 fC on vbn the worst at every corner) | met |
+| phase_spacing (ps) | at most 4 | 2.58 | 1.48 | 3.47 | CI, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.64, 1.54 and 3.98) | met |
+| supply_jitter (ps pp) | at most 4 | 7.28 | 4.06 | 11.39 | CI, supply bench at its own lock (3.2 GHz the worse at every corner) | not met |
+| random_jitter (ps rms), an estimate | at most 4 | 0.417 | 0.318 | see CI | CI, noise bench at its own lock (3.2 GHz the worse); ff 0.401 in the design run of the one start | met at tt and ss |
+| strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | CI, strike bench (+5 fC on the DAC's iref is now the worst at tt and ss) | met |
 | lock_typical | 1 | 1 | | | CI, loop bench | met |
 | lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
 | static_phase_error (ps) | at most 4 | 1.53 | 2.61 | 1.04 | CI, loop bench (the whole IP's threshold pair, each code weighted by the settling run's hold time where the settling run dithers on that pair, equally otherwise) | met |
 | model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.54 | CI, loop bench (settling times of the step's response: settling run and model, each from 6 codes above its own pair) | met |
 | lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.708 | CI, model bench (model fitted to block runs, with the RTL) | met |
 | power (mW) | at most 20 | 4.33 | | | CI, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
-| logic_bench (failures) | 0 | 0 of 19 | | | CI, logic bench | met |
+| logic_bench (failures) | 0 | 0 | | | CI, logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
 | every other row | | | | | | not built yet (the flow's rows), see signoff/pending |
+
+The benches at fixed codes found their own lock in CI (coarse/fine, from the table's first guess, every one without a coarse move):
+
+| bench | clock | tt | ss | ff |
+|---|---|---|---|---|
+| supply | 3.2 GHz | 2/27 | 3/46 | 1/39 |
+| supply | 4.8 GHz | 9/22 | 11/30 | 8/30 |
+| noise | 3.2 GHz | 2/28 | 3/46 | |
+| noise | 4.8 GHz | 9/22 | 11/31 | |
+| strike | 4.8 GHz | 9/22 | 11/31 | 8/30 |
+
+The old table's 3.2 GHz codes (fine 32 at every corner) left tap 8 up to 8.7 ps from one period at ss, and its 4.8 GHz codes were the whole IP's BBPD pair, about one BBPD offset long. Taken at the found lock, phase_spacing at ff moved from 4.17 to 3.47 ps (3.98 ps at the one lock code, the rest is each seed's own line error, K4), and strike_recovery reads 4 cycles at every corner because the DAC's iref joined CI's strikes.
 
 The tables below this one keep the figures of the CI run of 892d482 for the loop, line and model benches where this run did not print them again. In that run (static phase error as in How the loop is checked) the settling run dithered on the pair at ss only (36/37), over 22 to 24 at tt and on 29/30 at ff, so tt and ff take the pair's two errors with equal weights.
 
@@ -222,17 +236,17 @@ With the wire doubled the loop's threshold pair moves down about 8 fine codes, t
 
 ## CPU
 
-CPU seconds of each bench in the CI run of f0467e0, one core a bench-corner run, against the plan's budget. That run shared the machine with the wire-load run and two design runs, so it reads about 10 to 25% above the run of f9aaae3 (given in brackets) on the same circuits. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the CI run of 191176a, one core a bench-corner run, against the plan's budget, with the run of f0467e0 in brackets. The first 25 minutes of this run shared the machine with helpers' design runs (a load of about 9 on 8 cores), so the benches started then (mismatch, line, loop) read high: the mismatch bench took 615 and 623 CPU s in design runs at ff and tt on the same code. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 3,356 (2,962) | 3,226 (2,809) | 3,706 (3,417) | 4,200 | 95 |
-| strike | 1,969 (1,839) | 1,778 (1,802) | 1,929 (1,924) | 2,400 | 75 |
-| line | 1,425 (1,156) | 1,453 (1,191) | 1,464 (1,180) | 1,200 | 95 |
-| supply | 1,203 (988) | 1,149 (936) | 1,163 (1,045) | 1,200 | 60 |
-| model | 1,123 (1,073) | 1,097 (1,177) | 1,189 (1,261) | 720 | 80 |
-| noise | 858 (761) | 824 (714) | 1,162 (1,070) | 900 | 45 |
-| mismatch | 612 (507) | 587 (496) | 661 (545) | 720 | 45 |
+| loop | 3,448 (3,356) | 3,366 (3,226) | 3,727 (3,706) | 4,200 | 95 |
+| strike | 2,339 (1,969) | 2,222 (1,778) | 2,376 (1,929) | 2,400 | 75 |
+| line | 1,734 (1,425) | 1,787 (1,453) | 1,718 (1,464) | 1,200 | 95 |
+| supply | 1,301 (1,203) | 1,248 (1,149) | 1,217 (1,163) | 1,200 | 60 |
+| model | 1,293 (1,123) | 1,294 (1,097) | 1,384 (1,189) | 720 | 80 |
+| noise | 1,376 (858) | 1,239 (824) | see CI (1,162) | 900 | 45 |
+| mismatch | 1,087 (612) | 1,140 (587) | 1,097 (661) | 720 | 45 |
 | logic | 12 (12) | | | 120 | |
 | ldosteps (design runs, no row) | 1,356 | 1,267 | 1,056 (coarse and fine pairs) | | 40 |
 | ldogap (design run, no row) | | | 1,782 | | 50 |
