@@ -16,19 +16,19 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 191176a (8 cores), which shared the machine with helpers' design runs for its first 25 minutes; the commits after it change only the README, notes and a comment. The two crossing rows were still running when this table was written, so their figures come from design runs of the line bench on the same circuits. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 191176a (8 cores), which shared the machine with helpers' design runs for its first 25 minutes. It took 97 minutes and ended SIGNOFF FAIL: every failed row was on the pending list except random_jitter at ff, where the noise bench's bias .noise failed to solve the regulator at the found fine code 39 (3.2 GHz). Commit 888bda3 solves it at fine 32 again, as the operating point is taken (the replica's bank carries no DC current); the other commits after 191176a change only the README, notes and a comment. The crossing rows in CI read 3.232 GHz at ff, 125 °C, 0.665 V (range_low_fast_crossing, missed, pending) and no figure at ss, −40 °C, 0.665 V (the line bench stops at band 0, pending). "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
 | range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.78 | CI, line bench | met |
-| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.232 | design run, line bench | not met (J7) |
+| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.232 | CI, line bench | not met (J7) |
 | range_high (GHz) | at least 4.8 | 7.25 | 6.41 | 8.19 | CI, line bench | met |
-| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | design run, line bench (stage 1 drops edges at coarse 0) | not met |
+| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | CI, line bench (stage 1 drops edges at coarse 0) | not met |
 | band_overlap (%) | at least 10 | 56.0 | 41.0 | 67.2 | CI, line bench | met |
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 2.21 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
 | phase_spacing (ps) | at most 4 | 2.58 | 1.48 | 3.47 | CI, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.64, 1.54 and 3.98) | met |
 | supply_jitter (ps pp) | at most 4 | 7.28 | 4.06 | 11.39 | CI, supply bench at its own lock (3.2 GHz the worse at every corner) | not met |
-| random_jitter (ps rms), an estimate | at most 4 | 0.417 | 0.318 | see CI | CI, noise bench at its own lock (3.2 GHz the worse); ff 0.401 in the design run of the one start | met at tt and ss |
+| random_jitter (ps rms), an estimate | at most 4 | 0.417 | 0.318 | 0.401 | CI, noise bench at its own lock (3.2 GHz the worse); ff from the design run of the one start at fine 32 (CI's ff run failed, see above) | met |
 | strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | CI, strike bench (+5 fC on the DAC's iref is now the worst at tt and ss) | met |
 | lock_typical | 1 | 1 | | | CI, loop bench | met |
 | lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
@@ -245,7 +245,7 @@ CPU seconds of each bench in the CI run of 191176a, one core a bench-corner run,
 | line | 1,734 (1,425) | 1,787 (1,453) | 1,718 (1,464) | 1,200 | 95 |
 | supply | 1,301 (1,203) | 1,248 (1,149) | 1,217 (1,163) | 1,200 | 60 |
 | model | 1,293 (1,123) | 1,294 (1,097) | 1,384 (1,189) | 720 | 80 |
-| noise | 1,376 (858) | 1,239 (824) | see CI (1,162) | 900 | 45 |
+| noise | 1,376 (858) | 1,239 (824) | failed (1,162) | 900 | 45 |
 | mismatch | 1,087 (612) | 1,140 (587) | 1,097 (661) | 720 | 45 |
 | logic | 12 (12) | | | 120 | |
 | ldosteps (design runs, no row) | 1,356 | 1,267 | 1,056 (coarse and fine pairs) | | 40 |
