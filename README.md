@@ -136,7 +136,7 @@ The FLD is clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 thr
 
 With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the settling deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and its settling runs locked at 170.5 and 170.6 ns (design runs before the FLD moved to tap 0), but each cost about 4,900 CPU s, so CI runs the matched behavioural deck.
 
-The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient from the settling.txt of the loop bench at tt in the CI run of 37fa225, the tuning curves of every band measured at tt, ss and ff from the line bench logs of the CI run of d0856e5 (band ends in bands.csv; the line bench's code has not changed since, and the CI run of 37fa225 gave the same range and overlap figures).
+The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient from the settling.txt and command.log of the loop bench at tt in the CI run of 191176a (the settling run's behavioural tap 8, with the lines where the settling deck's detector turns, +4.01 ps, and where the whole IP's turns, +1.53 ps), the tuning curves of every band measured at tt, ss and ff from the line bench logs of the CI run of d0856e5 (band ends in bands.csv; the line bench's code has not changed since, and the CI run of 37fa225 gave the same range and overlap figures).
 
 ## Design
 
