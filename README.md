@@ -28,7 +28,7 @@ Every figure below is from the schematic; no block is drawn. "CI" is the run of 
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 2.21 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
 | phase_spacing (ps) | at most 4 | 2.58 | 1.48 | 3.47 | CI, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.64, 1.54 and 3.98) | met |
 | supply_jitter (ps pp) | at most 4 | 7.28 | 4.06 | 11.39 | CI, supply bench at its own lock (3.2 GHz the worse at every corner) | not met |
-| random_jitter (ps rms), an estimate | at most 4 | 0.417 | 0.318 | 0.401 | CI, noise bench at its own lock (3.2 GHz the worse); ff from the design run of the one start at fine 32 (CI's ff run failed, see above) | met |
+| random_jitter (ps rms), an estimate | at most 4 | 0.417 | 0.318 | 0.557 | CI, noise bench at its own lock (3.2 GHz the worse); ff is the 3.2 GHz estimate of a design run on 888bda3 at the found 1/39, whose 4.8 GHz part had not ended when this was written (CI's ff run failed, see above) | met at tt and ss; ff by the design run |
 | strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | CI, strike bench (+5 fC on the DAC's iref is now the worst at tt and ss) | met |
 | lock_typical | 1 | 1 | | | CI, loop bench | met |
 | lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
