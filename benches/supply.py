@@ -58,19 +58,6 @@ def edges(data, positive, negative):
             for edge in supply.EDGES}
 
 
-def phase_error_ps(data, period, start, stop):
-    """Mean of tap 8 against tap 0 plus one period over both edges launched in [start, stop)."""
-    tap0 = edges(data, "v(t0p)", "v(t0n)")
-    tap8 = edges(data, "v(t8p)", "v(t8n)")
-    found = []
-    for edge in supply.EDGES:
-        late = tap8[edge][(tap8[edge] - period >= start) & (tap8[edge] - period < stop)]
-        if late.size < 2:
-            raise SimulationError(f"fewer than two {edge} edges at tap 8 between {start * 1e9:.2f} and {stop * 1e9:.2f} ns")
-        found.append(np.mean(measure.phase_errors(tap0[edge], late, period)))
-    return float(np.mean(found)) * 1e12
-
-
 class Bench:
     def __init__(self):
         self.corner = ngspice.corner()
@@ -132,7 +119,7 @@ class Bench:
         t = data["time"]
         halves = [np.mean(data["v(vreg)"][(t >= begin) & (t < begin + CLEAN / 2)])
                   for begin in (clean_start, clean_start + CLEAN / 2)]
-        error = phase_error_ps(data, period, clean_start, ripple_start)
+        error = lockfind.tap8_error(data, period, clean_start, ripple_start, least=2) * 1e12
         ngspice.note(f"# {name}: tap 8 pp {rippled['rise'] * 1e12:.3f} ps rising, {rippled['fall'] * 1e12:.3f} ps falling "
             f"(worse {edge}); clean {clean[clean_edge] * 1e12:.3f} ps; phase error before the ripple {error:+.2f} ps; "
             f"vreg {vreg_mean:.4f} V moved {(halves[1] - halves[0]) * 1e3:+.2f} mV over the clean part, "

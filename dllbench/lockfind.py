@@ -170,16 +170,17 @@ def find_lock(reader, coarse, fine, lsb, fine_codes=FINE_CODES, coarse_codes=COA
                     + ", ".join(f"{code}/{fine_code} {error * 1e12:+.2f} ps" for code, fine_code, error in probes))
 
 
-def tap8_error(data, period, start, stop):
-    """Mean error of tap 8 from tap 0 plus one period over both edges launched at tap 0 in [start, stop)."""
+def tap8_error(data, period, start, stop, least=1):
+    """Mean error of tap 8 from tap 0 plus one period over both edges launched at tap 0 in [start, stop),
+    with at least least edges of each polarity."""
     found = []
     for edge in measure.EDGES:
         tap0 = measure.diff_crossings(data["time"], data["v(t0p)"], data["v(t0n)"], edge)
         tap8 = measure.diff_crossings(data["time"], data["v(t8p)"], data["v(t8n)"], edge)
         late = tap8[(tap8 - period >= start) & (tap8 - period < stop)]
-        if late.size == 0:
-            raise measure.MeasureError(f"no {edge} edge at tap 8 launched between {start * 1e9:.3f} and "
-                                       f"{stop * 1e9:.3f} ns")
+        if late.size < least:
+            raise measure.MeasureError(f"{late.size} {edge} edges at tap 8 launched between {start * 1e9:.3f} and "
+                                       f"{stop * 1e9:.3f} ns, fewer than {least}")
         found.append(measure.phase_errors(tap0, late, period))
     return float(np.mean(np.concatenate(found)))
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from dllbench import fixed, lockfind
-from dllbench.ngspice import SimulationError
+from dllbench.measure import MeasureError
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "supply.py"
 spec = importlib.util.spec_from_file_location("supply_bench", SCRIPT)
@@ -50,7 +50,7 @@ def crossings_deck(period, delay, count=40):
 def test_phase_error_known_answer(delay_ps):
     period = 1 / 4.8e9
     data = crossings_deck(period, delay_ps * 1e-12)
-    assert bench.phase_error_ps(data, period, 5e-9, 7e-9) == pytest.approx(delay_ps, abs=0.02)
+    assert lockfind.tap8_error(data, period, 5e-9, 7e-9, least=2) * 1e12 == pytest.approx(delay_ps, abs=0.02)
 
 
 def test_phase_error_swapped_taps_flip_the_sign():
@@ -58,13 +58,22 @@ def test_phase_error_swapped_taps_flip_the_sign():
     data = crossings_deck(period, 2e-12)
     data["v(t0p)"], data["v(t8p)"] = data["v(t8p)"], data["v(t0p)"]
     data["v(t0n)"], data["v(t8n)"] = data["v(t8n)"], data["v(t0n)"]
-    assert bench.phase_error_ps(data, period, 5e-9, 7e-9) == pytest.approx(-2.0, abs=0.02)
+    assert lockfind.tap8_error(data, period, 5e-9, 7e-9, least=2) * 1e12 == pytest.approx(-2.0, abs=0.02)
 
 
 def test_phase_error_without_edges_in_the_window_fails():
     period = 1 / 4.8e9
-    with pytest.raises(SimulationError):
-        bench.phase_error_ps(crossings_deck(period, 0.0), period, 50e-9, 60e-9)
+    with pytest.raises(MeasureError):
+        lockfind.tap8_error(crossings_deck(period, 0.0), period, 50e-9, 60e-9, least=2)
+
+
+def test_phase_error_with_one_edge_of_a_polarity_fails():
+    period = 1 / 4.8e9
+    data = crossings_deck(period, 0.0, count=12)
+    # the window [9.5, 10.5) periods launches one edge of each polarity
+    with pytest.raises(MeasureError):
+        lockfind.tap8_error(data, period, 9.5 * period, 10.5 * period, least=2)
+    assert lockfind.tap8_error(data, period, 9.5 * period, 10.5 * period) == pytest.approx(0.0, abs=0.02e-12)
 
 
 def test_deck_saves_what_the_finder_and_the_bench_read():
