@@ -22,6 +22,9 @@ SUPPLY_CLOCKS = (("3g2", 3.2e9), ("4g8", 4.8e9))
 # The code below carries 1, 2 and 4 follows a jump of two codes at most, and its first setting read
 # within 0.08 ps of its second on either edge at tt, so it is held once.
 SETTLE_FROM = 8
+# A crossing row reads only the range's two ends, so its run (range_only = 1 in the row's "at") holds
+# bands 0 and 31 and nothing else.
+RANGE_BANDS = (0, 31)
 
 def near(measured, clocked):
     return abs(measured - clocked) <= RERUN_PCT / 100 * measured
@@ -43,6 +46,7 @@ class Bench:
         self.supply = {}
         self.op = None
         self.runs = []
+        self.range_only = bool(self.corner.params.get("range_only", 0))
 
     def known(self):
         return self.guesses | self.ends
@@ -53,6 +57,16 @@ class Bench:
         nearest = min(self.currents, key=lambda code: abs(code - coarse))
         current, at = self.currents[nearest]
         return current * frequency / at
+
+    def range_plan(self):
+        """Both ends of bands 0 and 31 that are not accepted yet."""
+        ends = self.known()
+        jobs = []
+        for coarse in RANGE_BANDS:
+            if coarse not in self.ends:
+                short, long = ends[coarse]
+                jobs += [("end", coarse, 0, 1e12 / short, long), ("end", coarse, 63, 1e12 / long, long)]
+        return jobs
 
     def plan(self):
         """Settings of the next run: band ends not yet accepted, the carries of the slowest lock band
@@ -168,6 +182,14 @@ class Bench:
         clocks = self.weights["clocks_ps"]
         return all(near(short + fine / 63 * (long - short), clock) for fine, clock in zip(self.weights["codes"], clocks))
 
+    def measure_range(self):
+        for attempt in range(PASSES):
+            jobs = self.range_plan()
+            self.take(jobs, self.run(jobs, attempt))
+            if all(coarse in self.ends for coarse in RANGE_BANDS):
+                return
+        raise SimulationError(f"the range's ends did not settle in {PASSES} passes: accepted bands {sorted(self.ends)}")
+
     def measure(self):
         for attempt in range(PASSES):
             jobs, lock = self.plan()
@@ -186,14 +208,27 @@ class Bench:
                               f"accepted bands {sorted(self.ends)}, carries {'taken' if self.weights else 'not taken'}")
 
 
+def range_ends(ends):
+    f_low, _ = measure.range_ghz([(0, ends[0][0] * 1e-12, ends[0][1] * 1e-12)])
+    _, f_high = measure.range_ghz([(31, ends[31][0] * 1e-12, ends[31][1] * 1e-12)])
+    return f_low, f_high
+
+
 def main():
     bench = Bench()
+    if bench.range_only:
+        bench.measure_range()
+        f_low, f_high = range_ends(bench.ends)
+        ngspice.print_figure("f_low_ghz", f_low)
+        ngspice.print_figure("f_high_ghz", f_high)
+        ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
+        return
+
     lock = bench.measure()
     ends = bench.ends
     bands = sorted(ends)
 
-    f_low, _ = measure.range_ghz([(0, ends[0][0] * 1e-12, ends[0][1] * 1e-12)])
-    _, f_high = measure.range_ghz([(31, ends[31][0] * 1e-12, ends[31][1] * 1e-12)])
+    f_low, f_high = range_ends(ends)
     overlap = measure.band_overlap_pct([(coarse, *ends[coarse]) for coarse in lock], LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
     print(f"# bands run: {' '.join(str(code) for code in bands)}; lock bands {lock[0]} to {lock[-1]}", file=sys.stderr)
 

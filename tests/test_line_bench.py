@@ -56,10 +56,11 @@ def fake_line(scale, lsb_rise=0.4, spread=0.1, lead_spread=None):
 
 @pytest.fixture
 def patched(monkeypatch, tmp_path):
-    def apply(chained_run):
+    def apply(chained_run, params=None):
         monkeypatch.setattr(line, "chained_run", chained_run)
         monkeypatch.setattr(regulator, "operating_point", lambda *args, **kwargs: {"vreg": 0.6})
-        monkeypatch.setattr(ngspice, "corner", lambda: ngspice.Corner("tt", 0.7, 25.0, folder=tmp_path))
+        monkeypatch.setattr(ngspice, "corner", lambda: ngspice.Corner("tt", 0.7, 25.0, params=params or {},
+                                                                      folder=tmp_path))
     return apply
 
 
@@ -127,6 +128,39 @@ def test_a_spread_lead_setting_does_not_rerun_the_carries(patched, capsys):
 def test_a_spread_carry_setting_reruns_them(patched, capsys):
     bench, true, calls, chained_run = fake_line(1.0, spread=5.4)
     patched(chained_run)
+    with pytest.raises(SimulationError):
+        bench.main()
+    assert len(calls) == bench.PASSES
+
+
+# a crossing row's run: the range's two ends only
+
+def test_range_only_runs_bands_0_and_31_and_prints_the_range(patched, capsys):
+    bench, true, calls, chained_run = fake_line(1.0)
+    patched(chained_run, {"range_only": 1.0})
+    bench.main()
+    found = figures(capsys)
+    assert len(calls) == 1
+    assert {coarse for coarse, *_ in calls[0]} == {0, 31}
+    assert [(coarse, fine) for coarse, fine, *_ in calls[0][1:]] == [(0, 0), (0, 63), (31, 0), (31, 63)]
+    assert set(found) == {"f_low_ghz", "f_high_ghz", "cpu_s"}
+    assert found["f_low_ghz"] == pytest.approx(1e3 / true[0][1], rel=1e-6)
+    assert found["f_high_ghz"] == pytest.approx(1e3 / true[31][0], rel=1e-6)
+
+
+def test_range_only_reruns_a_band_off_its_clocks(patched, capsys):
+    bench, true, calls, chained_run = fake_line(1.05)
+    patched(chained_run, {"range_only": 1.0})
+    bench.main()
+    found = figures(capsys)
+    assert len(calls) == 2
+    assert found["f_low_ghz"] == pytest.approx(1e3 / true[0][1], rel=1e-6)
+    assert found["f_high_ghz"] == pytest.approx(1e3 / true[31][0], rel=1e-6)
+
+
+def test_range_only_fails_on_unsettled_edges(patched):
+    bench, true, calls, chained_run = fake_line(1.0, spread=9.0)
+    patched(chained_run, {"range_only": 1.0})
     with pytest.raises(SimulationError):
         bench.main()
     assert len(calls) == bench.PASSES
