@@ -3,6 +3,38 @@
 ## Fault
 The tracking base of dll_dac (Ntrk_a, Ntrk_b) has its gates on enb, at 0 V while enabled, and its source on the filtered supply, so the whole ripple of vddf sits on its Vgs. At the 3.2 GHz codes it carries most of vbn's current, and in CI it set the supply jitter at every corner (finding J1). The same base sets the low end of the line at ff, 125 °C and 0.665 V (J7, L2).
 
+## Design
+The base keeps its PMOS pair with the gates on enb, but its source now sits on a filter of its own (Rtrk 1 kOhm, Ctrk 40 pF, corner near 4 MHz) behind vddf, so the 100 MHz ripple on its Vsg is about 25 times smaller than through vddf alone. Ntrk_a grew from 6 to 16 fins so that, with the 46 mV drop across Rtrk, the base carries close to the old current at every corner, and the band ends and lock codes barely move. The local inverters of the codes and of en, and the disable pull-up Noff_g, now run from vddf (Noff_g through a second inverter, enh), because an off PMOS with its gate on vdd and its source on vddf leaks in step with the ripple, and at 125 °C that leakage set vbn's ripple at code 0.
+
+The regulator's start presets the new node vddt to vdd, as it does vddf, and the shared fixed-code deck presets vddt and enh from the operating point.
+
+## Results
+DAC block deck (benches/blocks/dac.sp, design runs of the deck committed with this note on the dll_dac of 4d64c3b, schematic), vbn over vdd at 100 MHz:
+
+| corner | code 0 | code 2 | code 9 | code 11 | code 31 | budget |
+|---|---|---|---|---|---|---|
+| tt | 0.00169 | 0.00170 | 0.00264 | 0.00304 | 0.00891 | 0.003 |
+| ss | 0.00084 | 0.00126 | 0.00426 | 0.00535 | 0.0255 | from ss's sensitivity |
+| ff | 0.00302 | 0.00297 | 0.00347 | 0.00374 | 0.00708 | 0.0022 |
+
+The ratio meets 0.003 at tt up to code 10 and misses above it. At ff it misses at every code. The part that grows with the code comes from the binary branches, whose drains see vbn while their sources follow vddf, and it is largest hot (0.0255 at ss, code 31). Base current at code 0 (the summing diode's current, µA):
+
+| process | vdd | −40 °C | 25 °C | 125 °C |
+|---|---|---|---|---|
+| tt | 0.665 V | 44.0 | 41.3 | 39.5 |
+| tt | 0.700 V | 49.6 | 46.4 | 44.1 |
+| tt | 0.735 V | 55.4 | 51.6 | 48.7 |
+| ss | 0.665 V | 34.7 | 32.3 | 30.7 |
+| ss | 0.700 V | 39.2 | 36.4 | 34.3 |
+| ss | 0.735 V | 43.8 | 40.5 | 38.0 |
+| ff | 0.665 V | 56.1 | 53.0 | 51.1 |
+| ff | 0.700 V | 63.2 | 59.5 | 56.9 |
+| ff | 0.735 V | 70.4 | 66.1 | 62.9 |
+
+Supply bench (design runs of 4d64c3b, schematic), supply.dj_pp_ps: 0.89 ps at tt (3.2 GHz, coarse 2 fine 15; 4.8 GHz coarse 9 fine 15, 0.53 ps), 1.06 ps at ss (coarse 3 fine 47 and coarse 11 fine 31, 0.95 ps at 4.8 GHz, vreg 5.2 mV pp) and 1.22 ps at ff (coarse 1 fine 16 and coarse 8 fine 16, 0.53 ps at 4.8 GHz). CI read 7.36, 4.25 and 11.40 ps. The lock finder made no coarse move at any corner, so the lock tables were left as they are.
+
+Line bench at ff, 125 °C, 0.665 V (design run of 4d64c3b, schematic): band 0 reaches 310.84 ps, so line.f_low_ghz is 3.217 GHz and range_low_fast_crossing still misses. Band overlap 63.3%, fine step 0.90 ps, f_high 7.98 GHz. At ss, −40 °C, 0.665 V the line bench stopped at coarse 0 on too few edges, as before, since the base there (34.7 µA) is no larger than the old one (36.2 µA).
+
 ## Attempts
 
 ### 1. A PMOS base on vreg, gate on enb
@@ -17,3 +49,9 @@ Short line runs (one setting, coarse 0, fine 63, 3.2 GHz clock, from the regulat
 | vreg base, 4 + 4 fins (61 uA there) | ff, −40 °C, 0.735 V | no settled edges in 600 ps, edges dropped after the start |
 
 So the line's stall current falls with temperature much faster than a load's saturation current does, and a base that tracks the load makes the hot crossing faster and the cold corner slower, which is the wrong way for J7. The base also draws its current from vreg with no share on the replica, and the regulator's start under the line's DC load put vreg at 0.543 V at ff, −40 °C. It was dropped.
+
+### 2. The old pair with its gate AC-coupled to vddf
+With the gates on a node held at 0 V through 25 kOhm and coupled to vddf through 2 pF, the gate followed vddf to within 0.1% at 100 MHz, yet vbn/vdd stayed at 0.019 to 0.023 at tt (hand AC deck of dll_dac alone, iref an ideal 20 µA sink, 20 fF on vbn). With 0 V on the gates the pair is in triode, so it conducts like a resistor from vddf to vbn, and stacks of 4 to 8 devices changed nothing (0.033 to 0.036). It was dropped for the filtered source of the design above.
+
+## What is left
+The J7 target (band 0 at 325 ps at the fast, hot, low-supply crossing) and coarse 0 above the stall at ss, −40 °C are not met. Both want a base that is higher at ss cold than a PMOS allows while lower at ff hot. The measured stall falls far faster with temperature than a load's saturation current does, so neither today's base nor one that copies the load can serve both crossings. The branches' share of vbn's ripple misses the 0.003 and 0.0022 budgets at the high codes and at ff, although the supply bench meets 4 ps at every corner.
