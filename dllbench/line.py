@@ -28,7 +28,8 @@ SPREAD_LIMIT_PS = 5.0
 
 
 # First guesses of the band ends (fine 0, fine 63) in ps: the line bench's ends in the CI run of
-# 89eda6c, 1.3% longer for the wire that the taps now carry (doc/notes/line-deck-tap-wire.md). They
+# 89eda6c, 1.3% longer for the wire that the taps now carry (doc/notes/line-deck-tap-wire.md), and
+# at ff those of the design run on the filtered DAC base of 4d64c3b, whose bands lie 6 to 8% longer. They
 # only set the clock of the first pass: every end is measured, and one that lands more than
 # RERUN_PCT from its clock is run again at its own delay. Codes between those listed are
 # interpolated, and a corner not listed takes tt's.
@@ -39,9 +40,9 @@ GUESSES = {
     "ss": {0: (372.0, 424.8), 1: (332.4, 380.1), 2: (303.2, 346.2), 3: (280.6, 319.8), 4: (261.4, 297.7),
            5: (245.7, 279.7), 6: (232.9, 264.9), 7: (222.1, 252.6), 8: (213.0, 242.2), 9: (205.3, 233.3),
            10: (198.7, 225.6), 11: (193.1, 219.1), 12: (188.3, 213.6), 13: (184.1, 208.9), 31: (154.5, 175.4)},
-    "ff": {0: (293.1, 365.8), 1: (276.2, 339.1), 2: (255.5, 312.9), 3: (245.2, 293.5), 4: (230.0, 276.6),
-           5: (218.3, 262.1), 6: (207.9, 250.0), 7: (196.2, 238.6), 8: (189.6, 229.3), 9: (182.2, 219.5),
-           10: (176.7, 212.4), 11: (170.3, 204.5), 31: (121.7, 144.8)},
+    "ff": {0: (316.5, 394.2), 1: (295.1, 363.4), 2: (271.4, 336.8), 3: (257.3, 315.1), 4: (242.8, 293.7),
+           5: (228.2, 276.4), 6: (219.2, 262.0), 7: (206.4, 248.9), 8: (197.2, 237.6), 9: (190.2, 227.8),
+           10: (181.7, 218.4), 11: (175.2, 211.0), 12: (170.5, 204.0), 31: (123.0, 145.9)},
 }
 
 
