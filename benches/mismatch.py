@@ -45,6 +45,10 @@ TAIL_PERIODS = 1.25
 # runs again too.
 CHECKED_SEEDS = 2
 CHECK_BOUND_PS = 0.25
+# Where the check misses, the correction does not hold at this corner (a lock next to a carry moves
+# each stage's delay by its own share), so every seed runs at its own fine code instead, found by
+# the secant over its runs in at most OWN_ROUNDS rounds.
+OWN_ROUNDS = 3
 
 TAP_VECTORS = [f"v(t{k}{side})" for k in range(mismatch.TAPS + 1) for side in "pn"]
 SAVED = TAP_VECTORS + ["v(vreg)", "v(vbn)"]
@@ -300,6 +304,42 @@ def main():
              f"bound {CHECK_BOUND_PS} ps")
     value = max(own_worst[0], *(mismatch.worst({seed: rerun[seed]})[0] for seed in rerun))
 
+    over = [seed for seed, gap in gaps.items() if gap > CHECK_BOUND_PS]
+    if over:
+        note(f"# the correction misses the run at its own code by over {CHECK_BOUND_PS} ps for seed "
+             f"{', '.join(str(seed) for seed in over)}, so every seed runs at its own fine code")
+        check_lines = {seed: mismatch.line_error_ps(check_spacings[seed], PERIOD) for seed in fines}
+        runs = {seed: {lock.fine: line_errors[seed] * 1e-12} for seed in SEEDS}
+        judged = {seed: {lock.fine: fixed_errors[seed]} for seed in SEEDS}
+        for seed in fines:
+            runs[seed][fines[seed]] = check_lines[seed] * 1e-12
+            judged[seed][fines[seed]] = rerun[seed]
+        for round_ in range(OWN_ROUNDS + 1):
+            wanted = {seed: code for seed in SEEDS
+                      if (code := mismatch.next_own_fine(runs[seed], lsb)) is not None}
+            if not wanted:
+                break
+            if round_ == OWN_ROUNDS:
+                raise SimulationError(f"seed {', '.join(str(seed) for seed in wanted)} not at its own lock after "
+                                      f"{OWN_ROUNDS} rounds of own-code runs")
+            own_spacings, _, _, own_simulated, own_cpu = run_seeds(
+                f"own_{round_}", lock.coarse, lock.fine, state, {seed: draws[seed] for seed in wanted}, delay,
+                CHECK_SKIP_PERIODS, folder, wanted)
+            note(f"# own-code round {round_}: {len(wanted)} seeds, {own_cpu:.0f} CPU s")
+            for seed, code in wanted.items():
+                runs[seed][code] = mismatch.line_error_ps(own_spacings[seed], PERIOD) * 1e-12
+                judged[seed][code] = mismatch.spacing_errors_ps(own_spacings[seed], PERIOD)
+        own_codes = {seed: mismatch.nearest_run(runs[seed]) for seed in SEEDS}
+        for seed in SEEDS:
+            code = own_codes[seed]
+            note(f"# seed {seed:2d} at its own fine {code}: line {runs[seed][code] * 1e12:+.2f} ps, errors "
+                 f"{errors_text(judged[seed][code])} ps")
+        own_run_worst = mismatch.worst({seed: judged[seed][own_codes[seed]] for seed in SEEDS})
+        note(f"# worst at each seed's own code: seed {own_run_worst[1]}, spacing from tap {own_run_worst[2] - 1} "
+             f"to tap {own_run_worst[2]}, {own_run_worst[0]:.2f} ps")
+        value = own_run_worst[0]
+    ngspice.print_figure("own_code_runs", 1 if over else 0)
+
     ngspice.print_figure("spacing_error_ps", value)
     ngspice.print_figure("spacing_error_fixed_ps", fixed_worst[0])
     ngspice.print_figure("systematic_ps", mismatch.worst({0: own_errors[0]})[0])
@@ -308,10 +348,6 @@ def main():
     ngspice.print_figure("fine", lock.fine)
     ngspice.print_figure("check_difference_ps", max(gaps.values()))
     ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
-    over = [seed for seed, gap in gaps.items() if gap > CHECK_BOUND_PS]
-    if over:
-        raise SimulationError(f"the correction misses the run at its own code by over {CHECK_BOUND_PS} ps "
-                              f"for seed {', '.join(str(seed) for seed in over)}")
 
 
 if __name__ == "__main__":

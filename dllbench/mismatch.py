@@ -229,6 +229,41 @@ def own_fine(fine, line_error, lsb, fine_codes=64):
     return code
 
 
+def next_own_fine(runs, lsb, fine_codes=64):
+    """The next fine code to run for a seed whose runs {fine: line error (s)} have not yet reached its
+    own lock, or None when one of them has. A run is at the lock when its error is within half a step
+    of the bank there, the step taken from the two runs nearest one period (lsb, the measured LSB
+    with the bank's sign, until there are two). The next code is the secant's through those two runs,
+    or the LSB's from the nearest, and a code already run ends the search at the nearest run."""
+    if not runs:
+        raise measure.MeasureError("no run of the seed")
+    lsb = measure._finite("LSB", lsb)
+    if lsb == 0:
+        raise measure.MeasureError("an LSB of zero")
+    errors = {int(fine): measure._finite(f"line error at fine {fine}", error) for fine, error in runs.items()}
+    nearest = sorted(errors, key=lambda fine: abs(errors[fine]))
+    step = lsb
+    if len(nearest) > 1:
+        first, second = nearest[:2]
+        step = (errors[first] - errors[second]) / (first - second)
+        if step * lsb <= 0:
+            raise measure.MeasureError(f"fine {first} and {second} move the line against the bank's direction")
+    best = nearest[0]
+    if abs(errors[best]) <= abs(step) / 2:
+        return None
+    code = best - round(errors[best] / step)
+    if not 0 <= code < fine_codes:
+        raise measure.MeasureError(f"the seed's lock at fine {code} is outside the bank")
+    return None if code in errors else code
+
+
+def nearest_run(runs):
+    """The fine code of runs {fine: line error} nearest one period."""
+    if not runs:
+        raise measure.MeasureError("no run of the seed")
+    return min(runs, key=lambda fine: abs(runs[fine]))
+
+
 def _eight(name, values):
     values = measure._vector(name, values)
     if values.size != TAPS:

@@ -427,3 +427,60 @@ def test_state_is_read_at_the_pause():
     del values["v(xline.n57)"]
     with pytest.raises(SimulationError):
         bench.read_state(Printing(values), nodes)
+
+
+# own-code runs of every seed, once the correction's check misses
+
+def bank(fine, lock=9.0, lsb=0.92e-12):
+    """A seed's line error (s) at fine on a bank of lsb a code that trims it to one period at lock."""
+    return (fine - lock) * lsb
+
+
+def search(start, lock, lsb, first_lsb, rounds=4):
+    runs = {start: bank(start, lock, lsb)}
+    for _ in range(rounds):
+        code = mismatch.next_own_fine(runs, first_lsb)
+        if code is None:
+            return runs
+        runs[code] = bank(code, lock, lsb)
+    raise AssertionError(f"no lock after {rounds} rounds: {runs}")
+
+
+def test_next_own_fine_uses_the_secant_once_the_first_guess_misses():
+    # the measured LSB (1.163 ps, across a carry) overshoots a bank of 0.923 ps a code
+    runs = search(16, 7.0, 0.923e-12, 1.163e-12)
+    assert mismatch.nearest_run(runs) == 7
+    assert len(runs) == 3
+
+
+def test_next_own_fine_stops_at_once_within_half_a_step():
+    assert mismatch.next_own_fine({20: 0.4e-12}, 1.0e-12) is None
+    assert mismatch.next_own_fine({20: 0.6e-12}, 1.0e-12) == 19
+
+
+def test_next_own_fine_moves_either_way():
+    assert mismatch.nearest_run(search(30, 38.0, 0.5e-12, 0.45e-12)) == 38
+    assert mismatch.nearest_run(search(30, 22.0, 0.5e-12, 0.45e-12)) == 22
+
+
+def test_next_own_fine_judges_half_a_step_on_the_local_step():
+    # a carry of 2 ps between fine 15 and 16: fine 15, 0.7 ps short, is the nearest the bank gets
+    runs = {15: -0.7e-12, 16: 1.3e-12}
+    assert mismatch.next_own_fine(runs, 0.5e-12) is None
+    assert mismatch.nearest_run(runs) == 15
+
+
+def test_next_own_fine_refuses_a_bank_that_moves_the_wrong_way():
+    with pytest.raises(MeasureError):
+        mismatch.next_own_fine({10: 1.0e-12, 12: 3.0e-12}, -1.0e-12)
+
+
+def test_next_own_fine_refuses_a_lock_outside_the_bank_and_garbled_runs():
+    with pytest.raises(MeasureError):
+        mismatch.next_own_fine({60: 10e-12}, -1.0e-12)
+    with pytest.raises(MeasureError):
+        mismatch.next_own_fine({}, 1.0e-12)
+    with pytest.raises(MeasureError):
+        mismatch.next_own_fine({10: float("nan")}, 1.0e-12)
+    with pytest.raises(MeasureError):
+        mismatch.nearest_run({})

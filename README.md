@@ -124,6 +124,14 @@ Every regulator node recovers within 4 cycles, inside the row's 8. At tt the str
 
 The DAC's 14 nodes at tt (design runs of `make -j2 strike-sweep-dac GHZ=3.2` and `GHZ=4.8` on the circuits of c233101, four jobs a clock of 12 to 16 strikes, 5 fC of each sign at phases 0 and 0.5, 732 to 1,156 CPU s a job) recovered within 3 cycles, with no edge lost or added. The worst was +5 fC on iref at 4.8 GHz (3 cycles, 67.6 ps), and vddf moved no tap by more than 0.3 ps. iref at 20 phases at 4.8 GHz (two jobs of 20 strikes a corner, 1,097 to 1,438 CPU s) took 4 cycles after +5 fC at tt and ss (at CI's phases 0.25 and 0.75 among others) and at every phase at ff, one more than CI's worst at tt and ss, so iref is in CI's strike bench with dref. −5 fC took at most 3 cycles. Every result is in doc/notes/strike-sweep-dac.md.
 
+### The DAC's base
+
+The DAC's tracking base sets most of vbn's current at the 3.2 GHz codes. Its gates sit on enb, at 0 V while the DAC is enabled, so until now the filtered supply's whole ripple stood on its Vgs and set the supply jitter at every corner (J1). The base now takes its source from a filter of its own behind vddf (1 kOhm and 40 pF, a corner near 4 MHz), with Ntrk_a raised from 6 to 16 fins so that it carries close to the old current, and the DAC's local inverters and disable pull-up run from vddf, because an off PMOS with its gate on vdd leaked in step with the ripple at 125 °C (doc/notes/dac-base.md). In design runs of the supply bench on 4d64c3b this gave 0.89, 1.06 and 1.22 ps pp at tt, ss and ff, against 7.36, 4.25 and 11.40 ps in CI before.
+
+The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_analog does and prints vbn/vdd at 100 MHz at every code, and the base current over vdd and temperature at the corner's process. In its design runs on 4d64c3b vbn/vdd is 0.0017 at code 0 and 0.0089 at code 31 at tt, 0.0030 to 0.0071 at ff and 0.0008 to 0.0255 at ss (schematic), so the binary branches' share is over the plan's 0.003 (tt) from code 11 up and over 0.0022 at ff at every code, while the supply bench still meets 4 ps (dac-branch-ripple in signoff/pending). The base current at code 0 at tt runs from 49.6 µA at −40 °C to 44.1 µA at 125 °C at 0.70 V, and from 41.3 to 51.6 µA from 0.665 to 0.735 V at 25 °C, so it still follows vdd at DC (L2).
+
+A base that copies the loads at their own bias (a PMOS sourced from vreg) was tried first and dropped: band 0 at ff, 125 °C and 0.665 V fell to 293.5 ps and the line dropped edges at ff, −40 °C, because the line's stall current falls with temperature much faster than a load's current. With the filtered base band 0 there reaches 310.84 ps (range_low_fast_crossing 3.217 GHz, design run of the line bench on 4d64c3b), still short of one period at 3.2 GHz (312.5 ps), and at ss, −40 °C and 0.665 V stage 1 still drops edges at coarse 0. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives, which is the third attempt (J7, L2). The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`), 304 CPU s at ff 125 °C against 1,809 s for the whole bench, with the same band 0.
+
 ### The vbn pattern and the band steps
 
 Three attempts at the four-stage pattern of the stage delays (C8) are recorded and none is landed (doc/notes/line-vbn-decap.md, doc/notes/line-vbn-kicks.md). The cause is not the full swing at stage 0: every tail kicks vbn by about the same charge, and stages 1 to 8 kick it evenly over a half period near lock, while the five stages beyond them on vbn (stage 0, stage 9 and the replica's copy, replica and next stages) kick only its first three quarters. A capacitor on vbn (0.25 pF: 0.47 ps at tt) slowed vbn's answer to a coarse step past what the line bench reads. Bias nodes of their own through 10 kOhm and 50 fF for stages 0, 9 and the copy stage left 1.57 to 2.65 ps and made stage 0 settle 2 ns after a coarse step. Three dummy stages on vdd that fill the empty quarters gave 0.33 ps at tt and 1.04 ps at ff in design runs, but in the line bench the long bands' delay then scattered up to 24 ps from edge to edge, and the run was stopped. What is left comes mostly from the replica and next stages of the regulator (0.55 ps at tt with all five extra stages filtered, a diagnostic run).
@@ -296,6 +304,7 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 | `make supply-sources CORNER=C` | the supply bench with the ripple on one supply group at a time (clock input, regulator and line, DAC, the rest) |
 | `make strike-sweep CORNER=C SWEEP="..."` | the strike bench over the nodes of line, regulator and DAC at 20 phases, or the part SWEEP names (the whole sweep is about 4,300 strikes) ; it writes to STRIKE_OUT (build/strikesweep-C by default), and `--part K/N` in SWEEP runs every Nth strike from the Kth, so a long node runs as jobs inside the time limit |
 | `make -j2 strike-sweep-dac CORNER=C GHZ=3.2` | the DAC's 14 nodes at one clock in four jobs of 12 to 16 strikes, two at a time |
+| `make dac CORNER=C` | the DAC's block deck: vbn/vdd at 100 MHz at every code, and the base current at 0.665, 0.700 and 0.735 V and at −40, 25 and 125 °C at the corner's process (a few CPU seconds) |
 | `make ldo-start CORNER=C` | the regulator and line from 0 V, about an hour of CPU |
 | `make ldo-steps CORNER=C`, `make ldo-gap` | the regulator's coarse, fine and vref steps (about 1,300 CPU s), and the regulator and line through a 300 ns clock gap at ff (about 1,800 CPU s); block benches that hold no row, so signoff sim exits 0 when they ran |
 | `make wireload` | every analog bench at every corner with cwire doubled, and doc/wireload.md against the last `make signoff` (about as long as CI) |

@@ -31,7 +31,7 @@ The ratio meets 0.003 at tt up to code 10 and misses above it. At ff it misses a
 | ff | 0.700 V | 63.2 | 59.5 | 56.9 |
 | ff | 0.735 V | 70.4 | 66.1 | 62.9 |
 
-Supply bench (design runs of 4d64c3b, schematic), supply.dj_pp_ps: 0.89 ps at tt (3.2 GHz, coarse 2 fine 15; 4.8 GHz coarse 9 fine 15, 0.53 ps), 1.06 ps at ss (coarse 3 fine 47 and coarse 11 fine 31, 0.95 ps at 4.8 GHz, vreg 5.2 mV pp) and 1.22 ps at ff (coarse 1 fine 16 and coarse 8 fine 16, 0.53 ps at 4.8 GHz). CI read 7.36, 4.25 and 11.40 ps. The lock finder made no coarse move at any corner, so the lock tables were left as they are.
+Supply bench (design runs of 4d64c3b, schematic), supply.dj_pp_ps: 0.89 ps at tt (3.2 GHz, coarse 2 fine 15; 4.8 GHz coarse 9 fine 15, 0.53 ps), 1.06 ps at ss (coarse 3 fine 47 and coarse 11 fine 31, 0.95 ps at 4.8 GHz, vreg 5.2 mV pp) and 1.22 ps at ff (coarse 1 fine 16 and coarse 8 fine 16, 0.53 ps at 4.8 GHz). CI read 7.36, 4.25 and 11.40 ps. The lock finder made no coarse move at any corner, and the first-guess table (dllbench/fixed.py) now holds these codes.
 
 Line bench at ff, 125 °C, 0.665 V (design run of 4d64c3b, schematic): band 0 reaches 310.84 ps, so line.f_low_ghz is 3.217 GHz and range_low_fast_crossing still misses. Band overlap 63.3%, fine step 0.90 ps, f_high 7.98 GHz. The line bench at ff (−40 °C, 0.735 V, 3,070 CPU s over three passes) gave band 0 from 316.48 to 394.16 ps, f_low 2.537 GHz, f_high 8.13 GHz, overlap 63.7% and a fine step of 2.30 ps, which misses as fine_step did before. At ss, −40 °C, 0.665 V the line bench stopped at coarse 0 on too few edges, as before, since the base there (34.7 µA) is no larger than the old one (36.2 µA).
 
