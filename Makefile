@@ -78,10 +78,10 @@ STRIKE_OUT ?= build/strikesweep-$(CORNER)
 strike-sweep: deps all
 	STRIKE_SWEEP="$(SWEEP)" signoff sim signoff/dll.toml strikesweep --corner $(CORNER) --out $(STRIKE_OUT)
 
-# The DAC's nodes at two phases of both signs in four jobs of 12 to 16 strikes at the clock GHZ. All 60
+# The DAC's nodes at two phases of both signs in four jobs of 12 to 16 strikes at the clock GHZ. All 56
 # strikes in one job ran past the time limit, while 16 strikes at 3.2 GHz, the longer slot, take about
 # 1,150 CPU s. make -j2 strike-sweep-dac runs two jobs at a time.
-DAC_JOBS := dac_vddf,iref,dac_pm,dac_t1 dac_m0,dac_s0,dac_m1,dac_s1 dac_m2,dac_s2,dac_m3 dac_s3,dac_m4,dac_s4,dac_vddt
+DAC_JOBS := dac_vddf,iref,dac_pm,dac_t1 dac_m0,dac_s0,dac_m1,dac_s1 dac_m2,dac_s2,dac_m3 dac_s3,dac_m4,dac_s4
 GHZ ?= 4.8
 
 strike-sweep-dac: $(addprefix strike-dac-,$(shell seq $(words $(DAC_JOBS))))

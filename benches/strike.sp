@@ -34,7 +34,7 @@ Cw_ckn_mid ckn_mid 0 {cwire}
 .param a_t9p=0 a_t9n=0 a_tail9=0
 .param a_ldo_gate=0 a_ldo_vrep=0 a_ldo_vrep_zero=0 a_ldo_dfb=0 a_ldo_dref=0 a_ldo_nmir=0 a_ldo_tail=0 a_ldo_tail_en=0
 .param a_dac_vddf=0 a_dac_pm=0 a_dac_t1=0 a_dac_m0=0 a_dac_s0=0 a_dac_m1=0 a_dac_s1=0 a_dac_m2=0 a_dac_s2=0
-.param a_dac_m3=0 a_dac_s3=0 a_dac_m4=0 a_dac_s4=0 a_dac_vddt=0
+.param a_dac_m3=0 a_dac_s3=0 a_dac_m4=0 a_dac_s4=0
 
 * line bias
 is_vbn 0 vbn exp(0 {a_vbn} {strike_at} {strike_rise} {strike_at} {strike_fall})
@@ -87,7 +87,6 @@ is_dac_vddf 0 xdac.vddf exp(0 {a_dac_vddf} {strike_at} {strike_rise} {strike_at}
 is_iref 0 iref exp(0 {a_iref} {strike_at} {strike_rise} {strike_at} {strike_fall})
 is_dac_pm 0 xdac.pm exp(0 {a_dac_pm} {strike_at} {strike_rise} {strike_at} {strike_fall})
 is_dac_t1 0 xdac.t1 exp(0 {a_dac_t1} {strike_at} {strike_rise} {strike_at} {strike_fall})
-is_dac_vddt 0 xdac.vddt exp(0 {a_dac_vddt} {strike_at} {strike_rise} {strike_at} {strike_fall})
 is_dac_m0 0 xdac.m0 exp(0 {a_dac_m0} {strike_at} {strike_rise} {strike_at} {strike_fall})
 is_dac_s0 0 xdac.s0 exp(0 {a_dac_s0} {strike_at} {strike_rise} {strike_at} {strike_fall})
 is_dac_m1 0 xdac.m1 exp(0 {a_dac_m1} {strike_at} {strike_rise} {strike_at} {strike_fall})

@@ -8,12 +8,12 @@ from .ngspice import SimulationError
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "loads" / "analog_fixed.sp"
 
-# Codes near lock: those that the supply bench's lock finder found in its design runs on the filtered
-# DAC base of 4d64c3b. They are first guesses only, because every bench finds its own lock.
+# Codes near lock: at 4.8 GHz the whole IP's threshold pair in CI, at 3.2 GHz the line bench's fine 32
+# band nearest one period.
 LOCK_CODES = {
-    "tt": {4.8e9: (9, 15), 3.2e9: (2, 15)},
-    "ss": {4.8e9: (11, 31), 3.2e9: (3, 47)},
-    "ff": {4.8e9: (8, 16), 3.2e9: (1, 16)},
+    "tt": {4.8e9: (9, 24), 3.2e9: (2, 32)},
+    "ss": {4.8e9: (11, 36), 3.2e9: (3, 32)},
+    "ff": {4.8e9: (8, 31), 3.2e9: (1, 32)},
 }
 
 

@@ -28,8 +28,7 @@ SPREAD_LIMIT_PS = 5.0
 
 
 # First guesses of the band ends (fine 0, fine 63) in ps: the line bench's ends in the CI run of
-# 89eda6c, 1.3% longer for the wire that the taps now carry (doc/notes/line-deck-tap-wire.md), and
-# at ff those of the design run on the filtered DAC base of 4d64c3b, whose bands lie 6 to 8% longer. They
+# 89eda6c, 1.3% longer for the wire that the taps now carry (doc/notes/line-deck-tap-wire.md). They
 # only set the clock of the first pass: every end is measured, and one that lands more than
 # RERUN_PCT from its clock is run again at its own delay. Codes between those listed are
 # interpolated, and a corner not listed takes tt's.
@@ -40,9 +39,9 @@ GUESSES = {
     "ss": {0: (372.0, 424.8), 1: (332.4, 380.1), 2: (303.2, 346.2), 3: (280.6, 319.8), 4: (261.4, 297.7),
            5: (245.7, 279.7), 6: (232.9, 264.9), 7: (222.1, 252.6), 8: (213.0, 242.2), 9: (205.3, 233.3),
            10: (198.7, 225.6), 11: (193.1, 219.1), 12: (188.3, 213.6), 13: (184.1, 208.9), 31: (154.5, 175.4)},
-    "ff": {0: (316.5, 394.2), 1: (295.1, 363.4), 2: (271.4, 336.8), 3: (257.3, 315.1), 4: (242.8, 293.7),
-           5: (228.2, 276.4), 6: (219.2, 262.0), 7: (206.4, 248.9), 8: (197.2, 237.6), 9: (190.2, 227.8),
-           10: (181.7, 218.4), 11: (175.2, 211.0), 12: (170.5, 204.0), 31: (123.0, 145.9)},
+    "ff": {0: (293.1, 365.8), 1: (276.2, 339.1), 2: (255.5, 312.9), 3: (245.2, 293.5), 4: (230.0, 276.6),
+           5: (218.3, 262.1), 6: (207.9, 250.0), 7: (196.2, 238.6), 8: (189.6, 229.3), 9: (182.2, 219.5),
+           10: (176.7, 212.4), 11: (170.3, 204.5), 31: (121.7, 144.8)},
 }
 
 
@@ -111,7 +110,7 @@ def _vbn_deck(codes):
     for code in codes:
         for bit, level in enumerate(_bits(code, COARSE_BITS)):
             lines.append(f"alter vc{bit} dc = {level * float(_vdd())}")
-        lines += ["op", f"echo \"vbn_{code} = $&v(vbn)\"", f"echo \"vddf_{code} = $&v(xdac.vddf)\"", f"echo \"vddt_{code} = $&v(xdac.vddt)\"",
+        lines += ["op", f"echo \"vbn_{code} = $&v(vbn)\"", f"echo \"vddf_{code} = $&v(xdac.vddf)\"",
                   f"echo \"iref_{code} = $&v(iref)\"", f"echo \"tail_{code} = $&i(vtail)\""]
     lines += [".endc", ".end"]
     return "\n".join(lines)
@@ -122,7 +121,7 @@ def dac_bias(codes, folder):
     codes = sorted(set(int(code) for code in codes))
     log = ngspice.run_deck(_vbn_deck(codes), "dac_bias", folder)
     values = ngspice.read_measures(log, [f"vbn_{code}" for code in codes])
-    return {code: {"vbn": values[f"vbn_{code}"], "vddf": values[f"vddf_{code}"], "vddt": values[f"vddt_{code}"],
+    return {code: {"vbn": values[f"vbn_{code}"], "vddf": values[f"vddf_{code}"],
                    "iref": values[f"iref_{code}"], "tail_a": -values[f"tail_{code}"]} for code in codes}
 
 
@@ -200,7 +199,7 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     # With the regulator in, the run starts from its loaded operating point for this code.
     if with_ldo and start is None:
         raise SimulationError("a run with the regulator needs its operating point")
-    preset = [f"v(vbn)={bias['vbn']:.5f}", f"v(xdac.vddf)={bias['vddf']:.5f}", f"v(xdac.vddt)={bias['vddt']:.5f}", f"v(iref)={bias['iref']:.5f}"]
+    preset = [f"v(vbn)={bias['vbn']:.5f}", f"v(xdac.vddf)={bias['vddf']:.5f}", f"v(iref)={bias['iref']:.5f}"]
     if with_ldo:
         preset = [f"v({node})={value:.5f}" for node, value in start.items()]
     preset += [f"v(t{k}p)=0 v(t{k}n)={0.6 if with_ldo else vreg_v:.5g}" for k in range(0, TAPS + 1)]

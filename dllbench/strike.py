@@ -39,8 +39,7 @@ SWEEP_NODES = {
     "vreg": [("vreg", "vreg")],
     "signal": [pair for stage in range(10) for pair in _stage_nodes(stage)],
     "regulator": _regulator_nodes("gate", "vrep", "vrep_zero", "dfb", "dref", "nmir", "tail", "tail_en"),
-    "dac": [("dac_vddf", "xdac.vddf"), ("iref", "iref"), ("dac_pm", "xdac.pm"), ("dac_t1", "xdac.t1"),
-            ("dac_vddt", "xdac.vddt")]
+    "dac": [("dac_vddf", "xdac.vddf"), ("iref", "iref"), ("dac_pm", "xdac.pm"), ("dac_t1", "xdac.t1")]
     + [(f"dac_{kind}{bit}", f"xdac.{kind}{bit}") for bit in range(5) for kind in "ms"],
 }
 

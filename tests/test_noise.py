@@ -382,18 +382,18 @@ def patched_run(monkeypatch, tmp_path, found):
 
 
 def test_transient_places_the_kicks_after_the_found_codes_settle(monkeypatch, tmp_path):
-    bench, run, sessions = patched_run(monkeypatch, tmp_path, (3, 32))
-    assert (run.coarse, run.fine) == (3, 47)
-    run.transient()
+    bench, run, sessions = patched_run(monkeypatch, tmp_path, (3, 47))
     assert (run.coarse, run.fine) == (3, 32)
+    run.transient()
+    assert (run.coarse, run.fine) == (3, 47)
     session = sessions[0]
     assert ".control" not in session.text
     assert set(lockfind.VECTORS) <= set(run.saved)
     assert session.stop > run.times["stop"]
 
-    # fine 47 to 32: bits 0 to 3 cleared, then the step's wait and the settle, then the kicks
+    # fine 32 to 47: bits 0 to 3 set, then the step's wait and the settle, then the kicks
     kinds = [entry for entry in session.sent if entry[0] == "alter"]
-    assert kinds[:4] == [("alter", f"ef{bit} gain=0") for bit in range(4)]
+    assert kinds[:4] == [("alter", f"ef{bit} gain=1") for bit in range(4)]
     kicks = [index for index, entry in enumerate(session.sent) if entry[0] == "alter" and entry[1].startswith("@")]
     assert len(kicks) == 5
     held = session.sent[kicks[0] - 1]

@@ -368,17 +368,17 @@ def patched_clock(monkeypatch, tmp_path, found):
 
 
 def test_clock_holds_the_found_codes_and_then_strikes(monkeypatch, tmp_path):
-    clock, sessions = patched_clock(monkeypatch, tmp_path, (11, 36))
-    assert (clock.coarse, clock.fine) == (11, 31)
+    clock, sessions = patched_clock(monkeypatch, tmp_path, (11, 31))
+    assert (clock.coarse, clock.fine) == (11, 36)
     cases = [("vbn", "vbn", "vbn", 1, 0.25), ("signal", "t4p", "t4p", -1, 0.75)]
     with pytest.raises(Stopped):
         clock.run(cases)
     sent = sessions[0].sent
     assert ".control" not in sessions[0].text
 
-    # fine 31 to 36 changes every bit but bit 2, then the hold waits out the step and settles
-    assert sent[1:6] == [("alter", "ef0 gain=0"), ("alter", "ef1 gain=0"), ("alter", "ef3 gain=0"),
-                         ("alter", "ef4 gain=0"), ("alter", "ef5 gain=1")]
+    # fine 36 to 31 changes every bit but bit 2, then the hold waits out the step and settles
+    assert sent[1:6] == [("alter", "ef0 gain=1"), ("alter", "ef1 gain=1"), ("alter", "ef3 gain=1"),
+                         ("alter", "ef4 gain=1"), ("alter", "ef5 gain=0")]
     assert sent[6] == ("run_to", pytest.approx(9.3e-9 + lockfind.FINE_SETTLE))
     settled_at = sent[7][1]
     period = 1 / 4.8e9

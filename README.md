@@ -16,7 +16,7 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 191176a (8 cores), which shared the machine with helpers' design runs for its first 25 minutes. It took 97 minutes and ended SIGNOFF FAIL: every failed row was on the pending list except random_jitter at ff, where the noise bench's bias .noise failed to solve the regulator at the found fine code 39 (3.2 GHz). Commit 888bda3 solves it at fine 32 again, as the operating point is taken (the replica's bank carries no DC current); the other commits after 191176a change only the README, notes and a comment. The crossing rows in CI read 3.232 GHz at ff, 125 °C, 0.665 V (range_low_fast_crossing, missed, pending) and no figure at ss, −40 °C, 0.665 V (the line bench stops at band 0, pending). "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. The landed circuits are those of 2a69605, whose CI at landing passed in 6,855 s (114 minutes). The CI run of a36085e in a fresh clone ran the benches on a DAC base that is not landed (The DAC's base, below), so its figures are given there and not in this table. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 191176a (8 cores), which shared the machine with helpers' design runs for its first 25 minutes. It took 97 minutes and ended SIGNOFF FAIL: every failed row was on the pending list except random_jitter at ff, where the noise bench's bias .noise failed to solve the regulator at the found fine code 39 (3.2 GHz). Commit 888bda3 solves it at fine 32 again, as the operating point is taken (the replica's bank carries no DC current); the other commits after 191176a change only the README, notes and a comment. The crossing rows in CI read 3.232 GHz at ff, 125 °C, 0.665 V (range_low_fast_crossing, missed, pending) and no figure at ss, −40 °C, 0.665 V (the line bench stops at band 0, pending). "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -126,11 +126,11 @@ The DAC's 14 nodes at tt (design runs of `make -j2 strike-sweep-dac GHZ=3.2` and
 
 ### The DAC's base
 
-The DAC's tracking base sets most of vbn's current at the 3.2 GHz codes. Its gates sit on enb, at 0 V while the DAC is enabled, so until now the filtered supply's whole ripple stood on its Vgs and set the supply jitter at every corner (J1). The base now takes its source from a filter of its own behind vddf (1 kOhm and 40 pF, a corner near 4 MHz), with Ntrk_a raised from 6 to 16 fins so that it carries close to the old current, and the DAC's local inverters and disable pull-up run from vddf, because an off PMOS with its gate on vdd leaked in step with the ripple at 125 °C (doc/notes/dac-base.md). In design runs of the supply bench on 4d64c3b this gave 0.89, 1.06 and 1.22 ps pp at tt, ss and ff, against 7.36, 4.25 and 11.40 ps in CI before.
+The DAC's tracking base sets most of vbn's current at the 3.2 GHz codes. Its gates sit on enb, at 0 V while the DAC is enabled, so the filtered supply's whole ripple stands on its Vgs and sets the supply jitter at every corner (J1). Two attempts at a new base are recorded in doc/notes/dac-base.md, and neither is landed. A base that copies the loads at their own bias (a PMOS sourced from vreg) made band 0 at ff, 125 °C and 0.665 V faster (293.5 ps) and dropped edges at ff, −40 °C, because the line's stall current falls with temperature much faster than a load's current. The old base behind a filter of its own (1 kOhm and 40 pF, a corner near 4 MHz, Ntrk_a at 16 fins, commit 4d64c3b) met supply_jitter at every corner (0.86, 1.05 and 1.25 ps pp at tt, ss and ff in the CI run of a36085e, schematic), but in the same run the line bench failed at tt and ff: band 0's edges spread 5.05 to 6.44 ps within a setting against the bench's 5 ps, with every band 5 to 8% longer because the filter's drop took 3 to 5% of the base's current. That base was reverted on main. The next attempt keeps the filter and restores the old current.
 
-The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_analog does and prints vbn/vdd at 100 MHz at every code, and the base current over vdd and temperature at the corner's process. In its design runs on 4d64c3b vbn/vdd is 0.0017 at code 0 and 0.0089 at code 31 at tt, 0.0030 to 0.0071 at ff and 0.0008 to 0.0255 at ss (schematic), so the binary branches' share is over the plan's 0.003 (tt) from code 11 up and over 0.0022 at ff at every code, while the supply bench still meets 4 ps (dac-branch-ripple in signoff/pending). The base current at code 0 at tt runs from 49.6 µA at −40 °C to 44.1 µA at 125 °C at 0.70 V, and from 41.3 to 51.6 µA from 0.665 to 0.735 V at 25 °C, so it still follows vdd at DC (L2).
+The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_analog does and prints vbn/vdd at 100 MHz at every code, and the base current over vdd and temperature at the corner's process. On the filtered base (design runs on 4d64c3b) vbn/vdd was 0.0017 at code 0 and 0.0089 at code 31 at tt, 0.0030 to 0.0071 at ff and 0.0008 to 0.0255 at ss, the binary branches' share over the plan's 0.003 (tt) from code 11 up and over 0.0022 at ff at every code (dac-branch-ripple in signoff/pending). Its base current at code 0 at tt ran from 49.6 µA at −40 °C to 44.1 µA at 125 °C at 0.70 V, and from 41.3 to 51.6 µA from 0.665 to 0.735 V at 25 °C, so it still followed vdd at DC (L2). The deck has not been run on the landed base in this form.
 
-A base that copies the loads at their own bias (a PMOS sourced from vreg) was tried first and dropped: band 0 at ff, 125 °C and 0.665 V fell to 293.5 ps and the line dropped edges at ff, −40 °C, because the line's stall current falls with temperature much faster than a load's current. With the filtered base band 0 there reaches 310.84 ps (range_low_fast_crossing 3.217 GHz, design run of the line bench on 4d64c3b), still short of one period at 3.2 GHz (312.5 ps), and at ss, −40 °C and 0.665 V stage 1 still drops edges at coarse 0. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives, which is the third attempt (J7, L2). The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`), 304 CPU s at ff 125 °C against 1,809 s for the whole bench, with the same band 0.
+At the fast crossing band 0 reaches 309.4 ps on the landed base and 310.84 ps on the filtered one (range_low_fast_crossing 3.232 and 3.217 GHz), and at ss, −40 °C and 0.665 V stage 1 drops edges at coarse 0 on both. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives (J7, L2). The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`), 304 CPU s at ff 125 °C against 1,809 s for the whole bench, with the same band 0.
 
 ### The vbn pattern and the band steps
 
@@ -184,7 +184,7 @@ Each of them finds its own lock at the corner it is given, inside its own settli
 
 | bench | what it runs | figure |
 |---|---|---|
-| mismatch | the line at 4.8 GHz at the lock that the bench finds in its nominal settling run, 20 seeds (1 to 20) of delvtrand with sigma vt_sigma/sqrt(nfin) on every device of dll_line, each seed from an operating point of the settled nominal line; seed 0 is the line with no mismatch. Each seed is judged at its own lock, as the loop would hold it: its spacings are corrected by its own line error over eight, (D_seed − T)/8, and the worst two seeds and the longest line run again at their own fine codes as a check (the bench fails if a check differs by more than 0.25 ps) | worst adjacent spacing error of taps 0 to 8 at each seed's own lock (mismatch.spacing_error_ps), the same at the one lock code (spacing_error_fixed_ps), the nominal run's (systematic_ps) |
+| mismatch | the line at 4.8 GHz at the lock that the bench finds in its nominal settling run, 20 seeds (1 to 20) of delvtrand with sigma vt_sigma/sqrt(nfin) on every device of dll_line, each seed from an operating point of the settled nominal line; seed 0 is the line with no mismatch. Each seed is judged at its own lock, as the loop would hold it: its spacings are corrected by its own line error over eight, (D_seed − T)/8, and the worst two seeds and the longest line run again at their own fine codes as a check. Where a check differs by more than 0.25 ps, the correction does not hold at that corner, and every seed runs at its own fine code, found by the secant over its runs in at most three rounds, and is judged there (own_code_runs = 1, doc/notes/mismatch-own-code-runs.md) | worst adjacent spacing error of taps 0 to 8 at each seed's own lock (mismatch.spacing_error_ps), the same at the one lock code (spacing_error_fixed_ps), the nominal run's (systematic_ps) |
 | supply | the IP in lock at 3.2 and 4.8 GHz at the codes its finder brackets in each clock's run, every supply pin on one rail through 0.2 ohm and 0.3 nH to 200 pF of decoupling, 20 mV pp at 100 MHz on the rail for one ripple period, started by altering the rail's source at a pause once vreg has settled | peak-to-peak of tap 8 against the clean source edges, the worse clock (supply.dj_pp_ps) |
 | noise | in lock at the codes its finder brackets in the kick transient, charge kicks of 0.5 fC at 20 phases of the cycle on one stage's outp and tail, and small steps on vbn and vreg, give tap 8's impulse sensitivity; .noise of one stage at 20 points of the cycle and of the DAC and regulator at their operating point at the found codes give each device's noise, integrated from 10 kHz to 100 MHz | an estimate of tap 8's rms jitter (noise.rj_rms_ps) with its five largest contributors |
 | strike | in lock at 4.8 GHz at the codes its finder brackets, 5 fC double-exponential pulses (2 ps rise, 20 ps fall) of each sign at two phases on vbn, vreg, the outp and tail of stages 1, 4 and 8, the regulator OTA's dref and the DAC's iref, 40 strikes in the same transient, paused before each | reference cycles until every tap is back within 2 ps of its locked phase, the worst (strike.recovery_cycles) |
@@ -275,7 +275,7 @@ The pieces added with the lock finder and the crossings were measured on design 
 | line bench at ss, −40 °C, 0.665 V (range_high_slow_crossing), runs its first pass and then stops at band 0 | design run | about 1,050 (the pass's wall time) |
 | loop bench with the new start and band check | tt | 2,731 |
 
-CI of f0467e0 took 77 minutes on 8 cores (4,647 s from start to end) beside the wire-load run, within the plan's 105 minutes and the issue's 90; the run of f9aaae3 alone took 69 minutes (4,126 s). In that run, by the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
+The landing's CI of 2a69605 passed in 6,855 s (114 minutes), past the plan's 105, so the crossing rows' line runs now hold only bands 0 and 31 (about 300 CPU s each against about 1,800 s). In the CI run of a36085e (the filtered DAC base, not landed) the mismatch bench took 759, 741 and 1,543 CPU s at tt, ss and ff (ff with its own-code runs, 775 s of them) and the supply bench 1,061, 1,037 and 1,052 s. CI of f0467e0 took 77 minutes on 8 cores (4,647 s from start to end) beside the wire-load run, within the plan's 105 minutes and the issue's 90; the run of f9aaae3 alone took 69 minutes (4,126 s). In that run, by the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
 
 By the times of its runs' files the loop bench at tt spent 316 s on the fit (the band run 217 s), 89 s on the BBPD bisection, 633 s on the whole IP's nine codes, 311 s on the settling deck's matching and check runs and 2,578 s on the settling run (227 simulated ns, about 11.3 CPU s a ns; in the CI run of 37fa225 1,806 s for 174 ns at ss and 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 417 to 565 s, the regulator's step 283 to 331 s, the BBPD sweep 215 to 312 s and the band run 178 to 210 s.
 

@@ -3,7 +3,7 @@
 ## Fault
 The tracking base of dll_dac (Ntrk_a, Ntrk_b) has its gates on enb, at 0 V while enabled, and its source on the filtered supply, so the whole ripple of vddf sits on its Vgs. At the 3.2 GHz codes it carries most of vbn's current, and in CI it set the supply jitter at every corner (finding J1). The same base sets the low end of the line at ff, 125 °C and 0.665 V (J7, L2).
 
-## Design
+## Design (attempt 2, not landed)
 The base keeps its PMOS pair with the gates on enb, but its source now sits on a filter of its own (Rtrk 1 kOhm, Ctrk 40 pF, corner near 4 MHz) behind vddf, so the 100 MHz ripple on its Vsg is about 25 times smaller than through vddf alone. Ntrk_a grew from 6 to 16 fins so that, with the 46 mV drop across Rtrk, the base carries close to the old current at every corner, and the band ends and lock codes barely move. The local inverters of the codes and of en, and the disable pull-up Noff_g, now run from vddf (Noff_g through a second inverter, enh), because an off PMOS with its gate on vdd and its source on vddf leaks in step with the ripple, and at 125 °C that leakage set vbn's ripple at code 0.
 
 The regulator's start presets the new node vddt to vdd, as it does vddf, and the shared fixed-code deck presets vddt and enh from the operating point.
@@ -55,3 +55,6 @@ With the gates on a node held at 0 V through 25 kOhm and coupled to vddf through
 
 ## What is left
 The J7 target (band 0 at 325 ps at the fast, hot, low-supply crossing) and coarse 0 above the stall at ss, −40 °C are not met. Both want a base that is higher at ss cold than a PMOS allows while lower at ff hot. The measured stall falls far faster with temperature than a load's saturation current does, so neither today's base nor one that copies the load can serve both crossings. The branches' share of vbn's ripple misses the 0.003 and 0.0022 budgets at the high codes and at ff, although the supply bench meets 4 ps at every corner.
+
+## The filtered base in CI, and why it is reverted
+The CI run of a36085e (a clean clone, the filtered base with the first guesses of its design runs) was the first run of every bench on this base. The supply bench there met at tt and ss, and the mismatch bench met at every corner (3.63 ps at ff, at each seed's own code, see mismatch-own-code-runs.md). The line bench failed at tt and at ff: band 0 was read three times and every time its edges spread more than the bench's 5 ps within one setting (5.84 and 6.44 ps at tt, 5.05 to 5.54 ps at ff), once its clocks matched its own delay, while its delay repeated within 0.3 ps from pass to pass. With the filter's 46 mV drop the base carries 3 to 5% less current than before (46.4 against 48.0 µA at tt, code 0, DAC deck), so every band is 5 to 8% longer (band 0 at tt 359.9 to 427.7 ps against 345.5 to 409.4 ps) and band 0 runs closer to the stage's stall current, where the stages answer vbn's kicks most. The base was reverted on main, so the landed DAC is the one before this work and supply_jitter is still pending. The next attempt keeps the filter and restores the old current at every corner (Ntrk_a wider, or Rtrk smaller with Ctrk larger), then reruns the line bench at tt, ss and ff before the supply bench.
