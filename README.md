@@ -128,7 +128,7 @@ The DAC's 14 nodes at tt (design runs of `make -j2 strike-sweep-dac GHZ=3.2` and
 
 The DAC's tracking base sets most of vbn's current at the 3.2 GHz codes. Its gates sit on enb, at 0 V while the DAC is enabled, so the filtered supply's whole ripple stands on its Vgs and sets the supply jitter at every corner (J1). Two attempts at a new base are recorded in doc/notes/dac-base.md, and neither is landed. A base that copies the loads at their own bias (a PMOS sourced from vreg) made band 0 at ff, 125 °C and 0.665 V faster (293.5 ps) and dropped edges at ff, −40 °C, because the line's stall current falls with temperature much faster than a load's current. The old base behind a filter of its own (1 kOhm and 40 pF, a corner near 4 MHz, Ntrk_a at 16 fins, commit 4d64c3b) met supply_jitter at every corner (0.86, 1.05 and 1.25 ps pp at tt, ss and ff in the CI run of a36085e, schematic), but in the same run the line bench failed at tt and ff: band 0's edges spread 5.05 to 6.44 ps within a setting against the bench's 5 ps, with every band 5 to 8% longer because the filter's drop took 3 to 5% of the base's current. That base was reverted on main. The next attempt keeps the filter and restores the old current.
 
-The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_analog does and prints vbn/vdd at 100 MHz at every code, and the base current over vdd and temperature at the corner's process. On the filtered base (design runs on 4d64c3b) vbn/vdd was 0.0017 at code 0 and 0.0089 at code 31 at tt, 0.0030 to 0.0071 at ff and 0.0008 to 0.0255 at ss, the binary branches' share over the plan's 0.003 (tt) from code 11 up and over 0.0022 at ff at every code (dac-branch-ripple in signoff/pending). Its base current at code 0 at tt ran from 49.6 µA at −40 °C to 44.1 µA at 125 °C at 0.70 V, and from 41.3 to 51.6 µA from 0.665 to 0.735 V at 25 °C, so it still followed vdd at DC (L2). The deck has not been run on the landed base in this form.
+The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_analog does and prints vbn/vdd at 100 MHz at every code, and the base current over vdd and temperature at the corner's process. On the filtered base (design runs on 4d64c3b) vbn/vdd was 0.0017 at code 0 and 0.0089 at code 31 at tt, 0.0030 to 0.0071 at ff and 0.0008 to 0.0255 at ss, the binary branches' share over the plan's 0.003 (tt) from code 11 up and over 0.0022 at ff at every code (dac-branch-ripple in signoff/pending). Its base current at code 0 at tt ran from 49.6 µA at −40 °C to 44.1 µA at 125 °C at 0.70 V, and from 41.3 to 51.6 µA from 0.665 to 0.735 V at 25 °C, so it still followed vdd at DC (L2). On the landed base at tt (design run of the deck on 815d05a) it reads vbn/vdd of 0.041 at code 0, 0.038 at code 2 and 0.034 at codes 9 and 31, and a base current of 48.0 µA at 25 °C and 0.70 V (52.3 µA at −40 °C, 44.5 µA at 125 °C, 42.4 and 53.6 µA at 0.665 and 0.735 V), as J1 and J7 found.
 
 At the fast crossing band 0 reaches 309.4 ps on the landed base and 310.84 ps on the filtered one (range_low_fast_crossing 3.232 and 3.217 GHz), and at ss, −40 °C and 0.665 V stage 1 drops edges at coarse 0 on both. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives (J7, L2). The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`), 304 CPU s at ff 125 °C against 1,809 s for the whole bench, with the same band 0.
 
