@@ -16,7 +16,7 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. The landed circuits are those of 2a69605, whose CI at landing passed in 6,855 s (114 minutes). The CI run of a36085e in a fresh clone ran the benches on a DAC base that is not landed (The DAC's base, below), so its figures are given there and not in this table. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 191176a (8 cores), which shared the machine with helpers' design runs for its first 25 minutes. It took 97 minutes and ended SIGNOFF FAIL: every failed row was on the pending list except random_jitter at ff, where the noise bench's bias .noise failed to solve the regulator at the found fine code 39 (3.2 GHz). Commit 888bda3 solves it at fine 32 again, as the operating point is taken (the replica's bank carries no DC current); the other commits after 191176a change only the README, notes and a comment. The crossing rows in CI read 3.232 GHz at ff, 125 °C, 0.665 V (range_low_fast_crossing, missed, pending) and no figure at ss, −40 °C, 0.665 V (the line bench stops at band 0, pending). "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. The landed circuits are those of 2a69605, whose CI at landing passed in 6,855 s (114 minutes). The CI run of a36085e in a fresh clone ran the benches on a DAC base that is not landed (The DAC's base, below), so its figures are given there and not in this table. On the landed circuits with this stop's bench changes (815d05a), design runs gave phase_spacing 3.47 ps at ff (756 CPU s, the correction's check within 0.21 ps, so no own-code runs), supply_jitter 7.28 ps pp at tt (1,160 CPU s) and, at ss, −40 °C and 0.665 V, the range-only line run stopping at band 0 as before; `make test` passed. No full CI of the final commit was run in a clean clone in this stop. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 191176a (8 cores), which shared the machine with helpers' design runs for its first 25 minutes. It took 97 minutes and ended SIGNOFF FAIL: every failed row was on the pending list except random_jitter at ff, where the noise bench's bias .noise failed to solve the regulator at the found fine code 39 (3.2 GHz). Commit 888bda3 solves it at fine 32 again, as the operating point is taken (the replica's bank carries no DC current); the other commits after 191176a change only the README, notes and a comment. The crossing rows in CI read 3.232 GHz at ff, 125 °C, 0.665 V (range_low_fast_crossing, missed, pending) and no figure at ss, −40 °C, 0.665 V (the line bench stops at band 0, pending). "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
