@@ -322,7 +322,7 @@ def main():
             if round_ == OWN_ROUNDS:
                 raise SimulationError(f"seed {', '.join(str(seed) for seed in wanted)} not at its own lock after "
                                       f"{OWN_ROUNDS} rounds of own-code runs")
-            own_spacings, _, _, own_simulated, own_cpu = run_seeds(
+            own_spacings, _, _, _, own_cpu = run_seeds(
                 f"own_{round_}", lock.coarse, lock.fine, state, {seed: draws[seed] for seed in wanted}, delay,
                 CHECK_SKIP_PERIODS, folder, wanted)
             note(f"# own-code round {round_}: {len(wanted)} seeds, {own_cpu:.0f} CPU s")

@@ -219,14 +219,8 @@ def longest_line(line_errors, seeds):
 def own_fine(fine, line_error, lsb, fine_codes=64):
     """The fine code nearest one period for a line that is line_error (s) long at fine, with lsb the
     change of tap 8's error a fine code (s, its sign the bank's direction)."""
-    line_error = measure._finite("line error", line_error)
-    lsb = measure._finite("LSB", lsb)
-    if lsb == 0:
-        raise measure.MeasureError("an LSB of zero")
-    code = int(fine) - round(line_error / lsb)
-    if not 0 <= code < fine_codes:
-        raise measure.MeasureError(f"the seed's lock at fine {code} is outside the bank")
-    return code
+    code = next_own_fine({fine: line_error}, lsb, fine_codes)
+    return int(fine) if code is None else code
 
 
 def next_own_fine(runs, lsb, fine_codes=64):

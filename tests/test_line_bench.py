@@ -135,25 +135,17 @@ def test_a_spread_carry_setting_reruns_them(patched, capsys):
 
 # a crossing row's run: the range's two ends only
 
-def test_range_only_runs_bands_0_and_31_and_prints_the_range(patched, capsys):
-    bench, true, calls, chained_run = fake_line(1.0)
+@pytest.mark.parametrize("scale, passes", [(1.0, 1), (1.05, 2)])
+def test_range_only_runs_bands_0_and_31_and_prints_the_range(patched, capsys, scale, passes):
+    # guesses 5% off their bands take a second pass at the measured ends
+    bench, true, calls, chained_run = fake_line(scale)
     patched(chained_run, {"range_only": 1.0})
     bench.main()
     found = figures(capsys)
-    assert len(calls) == 1
+    assert len(calls) == passes
     assert {coarse for coarse, *_ in calls[0]} == {0, 31}
     assert [(coarse, fine) for coarse, fine, *_ in calls[0][1:]] == [(0, 0), (0, 63), (31, 0), (31, 63)]
     assert set(found) == {"f_low_ghz", "f_high_ghz", "cpu_s"}
-    assert found["f_low_ghz"] == pytest.approx(1e3 / true[0][1], rel=1e-6)
-    assert found["f_high_ghz"] == pytest.approx(1e3 / true[31][0], rel=1e-6)
-
-
-def test_range_only_reruns_a_band_off_its_clocks(patched, capsys):
-    bench, true, calls, chained_run = fake_line(1.05)
-    patched(chained_run, {"range_only": 1.0})
-    bench.main()
-    found = figures(capsys)
-    assert len(calls) == 2
     assert found["f_low_ghz"] == pytest.approx(1e3 / true[0][1], rel=1e-6)
     assert found["f_high_ghz"] == pytest.approx(1e3 / true[31][0], rel=1e-6)
 
