@@ -16,7 +16,7 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. The landed circuits are those of 2a69605, whose CI at landing passed in 6,855 s (114 minutes). The CI run of a36085e in a fresh clone ran the benches on a DAC base that is not landed (The DAC's base, below), so its figures are given there and not in this table. On the landed circuits with this stop's bench changes (815d05a), design runs gave phase_spacing 3.47 ps at ff (756 CPU s, the correction's check within 0.21 ps, so no own-code runs), supply_jitter 7.28 ps pp at tt (1,160 CPU s) and, at ss, −40 °C and 0.665 V, the range-only line run stopping at band 0 as before; `make test` passed. No full CI of the final commit was run in a clean clone in this stop. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 191176a (8 cores), which shared the machine with helpers' design runs for its first 25 minutes. It took 97 minutes and ended SIGNOFF FAIL: every failed row was on the pending list except random_jitter at ff, where the noise bench's bias .noise failed to solve the regulator at the found fine code 39 (3.2 GHz). Commit 888bda3 solves it at fine 32 again, as the operating point is taken (the replica's bank carries no DC current); the other commits after 191176a change only the README, notes and a comment. The crossing rows in CI read 3.232 GHz at ff, 125 °C, 0.665 V (range_low_fast_crossing, missed, pending) and no figure at ss, −40 °C, 0.665 V (the line bench stops at band 0, pending). "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 2229c24 (8 cores, no other work on the machine), which took 77 minutes (4,615 s) and ended SIGNOFF OPEN, every failed item on the pending list; it reproduced every figure of the CI run of 191176a, the circuits being those of 2a69605, and gave random_jitter at ff, which that run had missed. The CI run of a36085e ran the benches on a DAC base that is not landed (The DAC's base, below), so its figures are given there. The crossing rows read 3.232 GHz at ff, 125 °C, 0.665 V (range_low_fast_crossing, missed, pending) and no figure at ss, −40 °C, 0.665 V (the line bench stops at band 0, pending). "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ Every figure below is from the schematic; no block is drawn. The landed circuits
 | fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 2.21 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
 | phase_spacing (ps) | at most 4 | 2.58 | 1.48 | 3.47 | CI, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.64, 1.54 and 3.98) | met |
 | supply_jitter (ps pp) | at most 4 | 7.28 | 4.06 | 11.39 | CI, supply bench at its own lock (3.2 GHz the worse at every corner) | not met |
-| random_jitter (ps rms), an estimate | at most 4 | 0.417 | 0.318 | 0.557 | CI, noise bench at its own lock (3.2 GHz the worse); ff is the 3.2 GHz estimate of a design run on 888bda3 at the found 1/39, whose 4.8 GHz part had not ended when this was written (CI's ff run failed, see above) | met at tt and ss; ff by the design run |
+| random_jitter (ps rms), an estimate | at most 4 | 0.417 | 0.318 | 0.556 | CI, noise bench at its own lock (3.2 GHz the worse) | met |
 | strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | CI, strike bench (+5 fC on the DAC's iref is now the worst at tt and ss) | met |
 | lock_typical | 1 | 1 | | | CI, loop bench | met |
 | lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
@@ -244,18 +244,19 @@ With the wire doubled the loop's threshold pair moves down about 8 fine codes, t
 
 ## CPU
 
-CPU seconds of each bench in the CI run of 191176a, one core a bench-corner run, against the plan's budget, with the run of f0467e0 in brackets. The first 25 minutes of this run shared the machine with helpers' design runs (a load of about 9 on 8 cores), so the benches started then (mismatch, line, loop) read high: the mismatch bench took 615 and 623 CPU s in design runs at ff and tt on the same code. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the CI run of 2229c24, one core a bench-corner run, against the plan's budget, with the run of 191176a in brackets (its first 25 minutes shared the machine with design runs). Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 3,448 (3,356) | 3,366 (3,226) | 3,727 (3,706) | 4,200 | 95 |
-| strike | 2,339 (1,969) | 2,222 (1,778) | 2,376 (1,929) | 2,400 | 75 |
-| line | 1,734 (1,425) | 1,787 (1,453) | 1,718 (1,464) | 1,200 | 95 |
-| supply | 1,301 (1,203) | 1,248 (1,149) | 1,217 (1,163) | 1,200 | 60 |
-| model | 1,293 (1,123) | 1,294 (1,097) | 1,384 (1,189) | 720 | 80 |
-| noise | 1,376 (858) | 1,239 (824) | failed (1,162) | 900 | 45 |
-| mismatch | 1,087 (612) | 1,140 (587) | 1,097 (661) | 720 | 45 |
-| logic | 12 (12) | | | 120 | |
+| loop | 2,993 (3,448) | 2,794 (3,366) | 3,269 (3,727) | 4,200 | 95 |
+| strike | 2,054 (2,339) | 1,953 (2,222) | 2,083 (2,376) | 2,400 | 75 |
+| line | 1,228 (1,734) | 1,283 (1,787) | 1,236 (1,718) | 1,200 | 95 |
+| line, crossing rows (range only) | | ss −40 °C 0.665 V: failed at band 0 (pending) | ff 125 °C 0.665 V: 275 | | 95 |
+| supply | 1,184 (1,301) | 1,147 (1,248) | 1,184 (1,217) | 1,200 | 60 |
+| model | 1,034 (1,293) | 1,085 (1,294) | 1,161 (1,384) | 720 | 80 |
+| noise | 1,273 (1,376) | 1,186 (1,239) | 1,365 (failed) | 900 | 45 |
+| mismatch | 758 (1,087) | 767 (1,140) | 768 (1,097) | 720 | 45 |
+| logic | 11 (12) | | | 120 | |
 | ldosteps (design runs, no row) | 1,356 | 1,267 | 1,056 (coarse and fine pairs) | | 40 |
 | ldogap (design run, no row) | | | 1,782 | | 50 |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
@@ -275,7 +276,7 @@ The pieces added with the lock finder and the crossings were measured on design 
 | line bench at ss, −40 °C, 0.665 V (range_high_slow_crossing), runs its first pass and then stops at band 0 | design run | about 1,050 (the pass's wall time) |
 | loop bench with the new start and band check | tt | 2,731 |
 
-The landing's CI of 2a69605 passed in 6,855 s (114 minutes), past the plan's 105, so the crossing rows' line runs now hold only bands 0 and 31 (about 300 CPU s each against about 1,800 s). In the CI run of a36085e (the filtered DAC base, not landed) the mismatch bench took 759, 741 and 1,543 CPU s at tt, ss and ff (ff with its own-code runs, 775 s of them) and the supply bench 1,061, 1,037 and 1,052 s. CI of f0467e0 took 77 minutes on 8 cores (4,647 s from start to end) beside the wire-load run, within the plan's 105 minutes and the issue's 90; the run of f9aaae3 alone took 69 minutes (4,126 s). In that run, by the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
+The CI run of 2229c24 took 77 minutes (4,615 s from start to end) on a quiet machine, within the plan's 105. The landing's CI of 2a69605 had passed in 6,855 s (114 minutes), past the 105, so the crossing rows' line runs now hold only bands 0 and 31 (275 CPU s at ff 125 °C in CI against 1,809 s for the whole bench in a design run). In the CI run of a36085e (the filtered DAC base, not landed) the mismatch bench took 759, 741 and 1,543 CPU s at tt, ss and ff (ff with its own-code runs, 775 s of them) and the supply bench 1,061, 1,037 and 1,052 s. CI of f0467e0 took 77 minutes on 8 cores (4,647 s from start to end) beside the wire-load run, within the plan's 105 minutes and the issue's 90; the run of f9aaae3 alone took 69 minutes (4,126 s). In that run, by the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
 
 By the times of its runs' files the loop bench at tt spent 316 s on the fit (the band run 217 s), 89 s on the BBPD bisection, 633 s on the whole IP's nine codes, 311 s on the settling deck's matching and check runs and 2,578 s on the settling run (227 simulated ns, about 11.3 CPU s a ns; in the CI run of 37fa225 1,806 s for 174 ns at ss and 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 417 to 565 s, the regulator's step 283 to 331 s, the BBPD sweep 215 to 312 s and the band run 178 to 210 s.
 
