@@ -4,7 +4,7 @@ CORNER ?= tt
 BUILD := build
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep strike-sweep-dac ldo-start ldo-gap ldo-steps dac signoff wireload plots clean
+.PHONY: all deps rtl kitcells test pytest logic logic-reset logic-model loop loop-stage8 line strike-sweep strike-sweep-dac ldo-start ldo-gap ldo-steps dac flow ctrl-layout signoff wireload plots clean
 
 all: rtl kitcells
 
@@ -104,6 +104,14 @@ ldo-gap: deps all
 
 ldo-steps: deps all
 	signoff sim signoff/dll.toml ldosteps --corner $(CORNER)
+
+# The controller through the stock OpenROAD flow (asap7 L cells), its route and slack figures, and a
+# picture of the routed layout from that run
+flow:
+	$(PYTHON) benches/flow.py --work $(BUILD)/flow/bench
+
+ctrl-layout:
+	$(PYTHON) flow/layout_png.py $(BUILD)/flow/bench/results/asap7/dll_ctrl/base/6_final.odb doc/plots/ctrl_layout.png
 
 signoff: deps all
 	signoff run signoff/dll.toml

@@ -4,7 +4,6 @@
 import argparse
 import json
 import os
-import resource
 import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
@@ -18,6 +17,7 @@ for path in (str(ROOT), str(CASES)):
     if path not in sys.path:
         sys.path.insert(0, path)
 
+from dllbench import process_cpu_seconds  # noqa: E402
 from model import params_from_dict, params_to_dict  # noqa: E402
 SOURCES = [ROOT / "rtl" / "dll_sync.sv", ROOT / "rtl" / "dll_ctrl.sv"]
 COLD_STARTS_GHZ = (3.2, 4.0, 4.8)
@@ -114,12 +114,6 @@ def run(build_dir, names=None, params=None):
     return Results(passed, case_figures(figures_path))
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", help="run folder (default: $SIGNOFF_DIR/logic_model, else build/logic/model)")
@@ -134,7 +128,7 @@ def main(argv=None):
         results = run(build, args.cases, params)
     except (BenchError, OSError, ValueError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.1f}")
+        print(f"cpu_s = {process_cpu_seconds():.1f}")
         return 1
 
     print()
@@ -152,7 +146,7 @@ def main(argv=None):
     except ValueError as error:
         if not args.cases:
             print(f"lock_time_us not measured: {error}", file=sys.stderr)
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {process_cpu_seconds():.1f}")
     return 0
 
 
