@@ -124,8 +124,11 @@ wireload: deps all
 		build/wireload/spec/values.csv build/wireload-logic/spec/values.csv \
 		--title "make wireload: cwire 0.15 fF (make signoff) against $(WIRE_DOUBLE) F" > doc/wireload.md
 
+# The plots from the data beside them, or with RUN=COMMIT from a CI run of that commit in SIGNOFF_SPEC
+SIGNOFF_SPEC ?= $(BUILD)/signoff/dll/spec
+
 plots:
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py $(if $(RUN),--signoff $(SIGNOFF_SPEC) --run $(RUN))
 
 clean:
 	rm -rf $(BUILD)
