@@ -1,0 +1,244 @@
+# geolanephase receive-clock DLL datasheet
+
+geolanephase is the receive-clock DLL of a four-lane forwarded-clock receiver for a radiation-tolerant payload chip, designed at transistor level on the ASAP7 LVT models. It locks an eight-stage line of SET-hardened DCVSL cells to one period of the forwarded clock (3.2 to 4.8 GHz), so its taps give eight phases 45° apart, and a spine of cross-coupled buffers carries them to the four lanes. The line runs from its own replica-biased LDO at 0.60 V. A bang-bang phase detector, a false-lock detector and a divide-by-8 feed the SystemVerilog controller, which searches the coarse code (a 5-bit tail-current DAC) and then tracks with the fine code (a 6-bit switched-capacitor bank on every stage).
+
+```
+ ck_p/ck_n ─► dll_clkin ─┬─► stage0 ─► stage1 ─► … ─► stage8 ─┬─► stage9 (load only)
+                         │   │ tap 0   ▲ vbn (dll_dac) ▲ fine  ├─► dll_spine ─► lanes 0..3 (8 phases each)
+                         │   ▼                                 ▼ tap 8
+                         │  dll_detect: two tap buffers (dll_tapbuf) on every tap 0 to 8
+                         │   ├─► tap 0, tap 8 (dll_refbuf) ─► dll_bbpd ─► early
+                         │   ├─► tap 0 clocks, taps 2, 3, 5 data ─► dll_fld ─► q2 q3 q5
+                         │   └─► tap 8 ─► dll_act (÷ 64) ─► act
+                         └─► refc ─► dll_div8 ─► lclk ─► dll_ctrl (RTL) ─► coarse[4:0], fine[5:0], ldo_en, dac_en
+ vref, iref ─► dll_ldo (replica branch on refp/refn at the live fine code) ─► vreg 0.60 V for stages 0 to 9
+```
+
+Every analog figure here comes from simulation of the schematic or from the loop's model, and the logic's from the RTL. No analog block is drawn, so no figure is from an extracted layout.
+
+## Pins
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| ck_p, ck_n | in | vdd | forwarded clock, 3.2 to 4.8 GHz, differential at CMOS levels |
+| vref | in | analog | regulator reference, 0.60 V |
+| iref | in | analog | DAC reference current, 20 µA drawn from the pin by the chip's bias |
+| rst_n | in | asynchronous | reset, active low, released inside each clock domain by two flops |
+| pclk | in | pclk | APB clock, 50 to 400 MHz |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | pclk | APB slave |
+| prdata[31:0], pready | out | pclk | APB slave read data, and pready, which is always 1 |
+| lNpKp, lNpKn (N 0 to 3, K 1 to 8) | out | vdd | phase K of lane N, tap K through two spine buffers. Phase 8 is tap 8, one period after tap 0 |
+| lclk | out | lclk | logic clock, the forwarded clock divided by 8 (400 to 600 MHz) |
+| locked | out | lclk | high while the controller is in LOCKED |
+| lol | out | pclk | loss of lock, sticky until written 1 in STATUS |
+| cal_fail | out | lclk | calibration failure, sticky until reset or enable is cleared |
+| vdd, vss | supply | | 0.7 V ±5% |
+
+The benches load every lane output with one kit INVx2 input and 2 fF, as a lane will. The spine's trunk carries 8 fF of wire a net for each of the three gaps between lanes.
+
+## Operating conditions
+
+| quantity | least | typical | most | unit |
+|---|---|---|---|---|
+| vdd | 0.665 | 0.70 | 0.735 | V |
+| temperature | −40 | 25 | 125 | °C |
+| forwarded clock | 3.2 | | 4.8 | GHz |
+| vref | | 0.60 | | V |
+| iref | | 20 | | µA |
+| pclk | 50 | | 400 | MHz |
+
+The process is ASAP7 LVT (predictive FinFET models, corners tt, ss and ff). Resistors spread ±20% and capacitors ±10%, every local net carries 0.15 fF of wire, and mismatch is a threshold offset of 15 mV σ for one fin, scaling with the inverse root of the fin count. ASAP7 has no resistor or capacitor devices, so passives are scaled by rfac and cfac at each corner.
+
+The sign-off corners are those of the locked limits:
+
+| corner | process | vdd (V) | temperature (°C) | rfac | cfac |
+|---|---|---|---|---|---|
+| tt | tt | 0.70 | 25 | 1.0 | 1.0 |
+| ss | ss | 0.665 | 125 | 1.2 | 1.1 |
+| ff | ff | 0.735 | −40 | 0.8 | 0.9 |
+
+Every corner also takes a strike of 5 fC with a 2 ps rise and a 20 ps fall, and a supply ripple of 20 mV pp at 100 MHz. At these voltages the line is faster hot than cold, so two crossings of the ranges are rows of their own: ff at 125 °C and 0.665 V for the low end of the range, and ss at −40 °C and 0.665 V for the high end.
+
+## Operation
+
+After reset the controller waits in RESET until CTRL.enable is set. START raises ldo_en and dac_en and waits WAIT lclk cycles for vreg. A cold start then goes to SEARCH, which holds fine at 32 and decides the five coarse bits from the MSB down, each from 8 samples of the false-lock detector and the BBPD after 8 cycles of settling. The result is the highest code whose line at fine 32 is still one period or longer. TRACK moves fine by one code every 4 lclk cycles toward the majority of the BBPD votes, and carries into the coarse code by BAND fine codes at a fine rail. After 8 reversals inside the false-lock window the controller runs a sign test (fine stepped 4 codes above and then 4 below the dither centre, where the detector must point back twice each) and enters LOCKED. Tracking goes on in LOCKED in the same way.
+
+A warm start (CTRL.warm_start with enable) loads the PRESET codes at the entry to START and goes straight to TRACK when the wait ends. CTRL.hold freezes both codes in TRACK and LOCKED, and a sign test under way ends at its centre code. PRESET, WAIT and BAND are copied into the lclk domain at the entry to START, so a write takes effect at the next start.
+
+The guard sends TRACK and LOCKED back to SEARCH, clears locked and toggles a loss-of-lock event when the false-lock detector reads outside its window for 4 samples in a row (a harmonic, also counted in STATUS), when a ninth fine update in LOCKED goes the same way as the eight before it, or when an update would carry past coarse 0 or 31. The rail case in TRACK also sets cal_fail. SEARCH sets cal_fail when its result still reads too long at code 31 or too short at code 0, and starts again. A search that ends at code 31 on a dead line (act unchanged for 8 samples) first switches the regulator and the DAC off for 16 lclk cycles and starts once more through START, because a line stopped with vreg high stays stopped.
+
+The watchdog runs on pclk. It sends a toggle through lclk and back, and when a toggle is not answered within 16 pclk cycles it sets lol, clears CTRL.warm_start and holds the lclk side in reset, which drops locked, ldo_en and dac_en at once. The first answer after lclk returns releases the hold and the loop starts again through START and SEARCH. In the logic bench of the CI run of 2229c24 (RTL around the model's line) locked fell 348.8, 158.8 and 43.8 ns after the forwarded clock stopped at pclk 50, 100 and 400 MHz, and the loop locked again 443.5 to 483.5 ns after the clock returned.
+
+## Registers
+
+Offsets are bytes on paddr[7:0]. Unlisted bits read 0 and ignore writes.
+
+| offset | register | bits | access | reset | field |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 | RW | 0 | enable |
+| | | 1 | RW | 0 | warm_start, cleared by the watchdog |
+| | | 2 | RW | 0 | hold |
+| 0x04 | PRESET | 4:0 | RW | 16 | coarse code for a warm start |
+| | | 13:8 | RW | 32 | fine code for a warm start |
+| 0x08 | WAIT | 9:0 | RW | 80 | START wait in lclk cycles |
+| 0x0C | BAND | 5:0 | RW | 24 | fine codes a coarse band, used at a rail carry |
+| 0x10 | STATUS | 2:0 | R | 0 | state (0 RESET, 1 START, 2 SEARCH, 3 TRACK, 4 LOCKED) |
+| | | 3 | R | 0 | locked |
+| | | 4 | R/W1C | 0 | lol |
+| | | 5 | R | 0 | cal_fail |
+| | | 11:8 | R | 0 | harmonic events, saturating at 15 |
+| 0x14 | CODES | 4:0 | R | 16 | live coarse code |
+| | | 13:8 | R | 32 | live fine code |
+
+STATUS and CODES cross into pclk bit by bit, so a value read while a code changes can be torn. WAIT's reset value is 0.2 µs at 400 MHz. A wait of 1023 cycles alone would take 2.56 µs at 3.2 GHz, past the specification's lock time.
+
+## Performance
+
+Every figure in this table is from the CI run of 2229c24, the project's CI script run in a clean clone of that commit, which ended SIGNOFF OPEN with every failed row on the pending list. The margin is the distance from the limit at the worst corner, negative where the row is missed.
+
+| row of the specification | limit | tt | ss | ff | margin | from | status |
+|---|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.78 | 0.42 (ff) | schematic, line bench | met |
+| range_high (GHz) | at least 4.8 | 7.25 | 6.41 | 8.19 | 1.61 (ss) | schematic, line bench | met |
+| band_overlap (%) | at least 10 | 56.0 | 41.0 | 67.2 | 31.0 (ss) | schematic, line bench | met |
+| fine_step (ps) | at most 1.5 | 1.06 | 0.79 | 2.21 | −0.71 (ff) | schematic, line bench | not met at ff |
+| phase_spacing (ps) | at most 4 | 2.58 | 1.48 | 3.47 | 0.53 (ff) | schematic, mismatch bench (20 seeds) | met |
+| static_phase_error (ps) | at most 4 | 1.53 | 2.61 | 1.04 | 1.39 (ss) | schematic, loop bench (whole IP) | met |
+| supply_jitter (ps pp) | at most 4 | 7.28 | 4.06 | 11.39 | −7.39 (ff) | schematic, supply bench | not met |
+| random_jitter (ps rms) | at most 4 | 0.417 | 0.318 | 0.556 | 3.44 (ff) | estimate from the schematic, noise bench | met |
+| strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | 4 (every corner) | schematic, strike bench | met |
+| lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.708 | 1.13 (ss) | model fitted at the corner, with the RTL | met |
+| lock_typical | at least 1 | 1 | | | | schematic, loop bench | met |
+| lock_corners | at least 1 | 1 | 1 | 1 | | schematic, loop bench | met |
+| model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.54 | 17.5 (ff) | settling run (schematic) and model | met |
+| power (mW) | at most 20 | 4.33 | | | 15.7 | schematic, loop bench (whole IP) | met |
+| logic_bench (failures) | 0 | 0 | | | | RTL, logic bench | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | | RTL, logic bench | met |
+| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.232 | −0.032 | schematic, line bench (bands 0 and 31) | not met |
+| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | | schematic, line bench | not met |
+| route_violations | 0 | see the flow section | | | | | |
+| setup_slack_slow (ns) | at least 0 | see the flow section | | | | | |
+| hold_slack_slow (ns) | at least 0 | see the flow section | | | | | |
+| setup_slack_fast (ns) | at least 0 | see the flow section | | | | | |
+| hold_slack_fast (ns) | at least 0 | see the flow section | | | | | |
+
+The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench weights each device's .noise at points of the cycle by tap 8's sensitivity from charge kicks, from 10 kHz to 100 MHz. The loop rows come from the specification's two-run form at 4.8 GHz. The settling run has a behavioural line and dividers fitted at the corner, with the rest on transistors and the RTL in d_cosim, and the whole IP on transistors runs at fixed codes around lock. Static phase error and power are read on the whole IP. Power counts the regulator and the spine, whose lanes are counted as eight times phase 1's.
+
+Four rows are not met, and each stands on the pending list with its attempts:
+
+- fine_step at ff is band 0's 31 to 32 carry, which steps 2.21 ps on the falling edge and 1.92 ps on the rising edge against an LSB of about 1.0 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line.
+- supply_jitter is worst at 3.2 GHz at every corner, and at ff it misses at 4.8 GHz too (4.72 ps pp). The ripple reaches vbn through the DAC's tracking base, whose gate sits at 0 V, so the filtered supply's whole ripple stands on its Vgs. A base behind its own filter met the row but made every band 5 to 8% longer and failed the line bench (CI run of a36085e), so it was reverted, and the next attempt keeps the filter and restores the base's current.
+- range_low_fast_crossing misses because band 0 reaches only 309.4 ps against the period of 312.5 ps. The line's stall current falls with temperature faster than the base's current, so the fix is the same base, higher at ss cold and lower at ff hot than a PMOS at full Vgs gives.
+- range_high_slow_crossing has no figure. At ss, −40 °C and 0.665 V the line bench stops at band 0, where stage 1 drops rising edges near its stall current, and it waits for that base too.
+
+The jitter benches run at both clocks at the lock codes they find themselves (coarse/fine). The row takes the worse clock.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| supply jitter at 3.2 / 4.8 GHz (ps pp) | 7.28 / 2.47 | 4.06 / 0.83 | 11.39 / 4.72 |
+| random jitter at 3.2 / 4.8 GHz (ps rms, an estimate) | 0.417 / 0.163 | 0.318 / 0.121 | 0.556 / 0.201 |
+| lock codes at 3.2 / 4.8 GHz (supply bench) | 2/27, 9/22 | 3/46, 11/30 | 1/39, 8/30 |
+| lock codes at 3.2 / 4.8 GHz (noise bench) | 2/28, 9/22 | 3/46, 11/31 | 1/39, 8/30 |
+| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs, model) | 0.608 / 0.547 / 0.439 | 0.868 / 0.779 / 0.532 | 0.708 / 0.483 / 0.579 |
+| whole IP at 4.8 GHz: power (mW), vreg (V) | 4.33, 0.6001 | 3.82, 0.6065 | 5.17, 0.6007 |
+| worst spacing at each seed's own lock / at the one lock code (ps) | 2.58 / 2.64 | 1.48 / 1.54 | 3.47 / 3.98 |
+| systematic spacing error with no mismatch (ps) | 1.24 | 0.69 | 1.62 |
+
+## Plots
+
+The plots are in doc/plots/ and `make plots` draws them again from the data beside them. `make plots RUN=2229c24` rereads a CI run in build/signoff/dll/spec, and SIGNOFF_SPEC names another folder.
+
+![tuning curves](plots/tuning_curve.png)
+
+The tuning curves give every band that the line bench runs at each corner, with its fine range from fine 0 (the dot) to fine 63 (the line bench at tt, ss and ff in the CI run of 2229c24, schematic). The bench runs bands 0 to 12 at tt, 0 to 14 at ss and 0 to 11 at ff, which hold every lock band, and band 31 for the high end of the range. The bands between the last of these and band 31 are not measured. The band ends are in bands.csv.
+
+![lock transient](plots/lock_transient.png)
+
+The lock transient is the loop bench's settling run at tt and 4.8 GHz in the CI run of 2229c24. Its tap 8 is behavioural, so its error sits near where the settling deck's detector turns (+4.01 ps) and not at the whole IP's static error (+1.53 ps). The run warm-starts 6 codes above its own pair, walks 7 codes, dithers on 23 and 24, runs the sign test (27, then 19) and locks at 160.5 ns.
+
+![noise by source](plots/noise_shares.png)
+
+The noise plot gives each source's share of tap 8's random jitter estimate at both clocks (noise bench at tt, ss and ff in the CI run of 2229c24, schematic). The DAC's diode (xdac.ndio) leads at every corner and clock with 26 to 40% of the variance. At 3.2 GHz, the worse clock, the stages' tails (12 to 23%) and the DAC's tracking base (11 to 13%) come next. Its data are the bench's own tables, copied as noise_contributors_2229c24_CORNER.csv.
+
+![strike recovery](plots/strike_recovery.png)
+
+The strike plot follows every tap edge after the worst strike at each corner, +5 fC on iref at 4.8 GHz, against the settled edges (strike bench in the CI run of 2229c24, schematic). Edges move up to 63 to 64 ps and are back within 2 ps 4 cycles after the strike. The edges are drawn from the bench's own record of that run (strike_recovery_2229c24.csv), which gives the bench's cycles and excursion again. By node family the same runs read:
+
+| family | tt | ss | ff |
+|---|---|---|---|
+| vbn | 3 | 3 | 3 |
+| vreg | 0 | 0 | 0 |
+| signal nodes of stages 1, 4 and 8 | 2 | 2 | 2 |
+| regulator (the OTA's dref) | 4 | 0 | 3 |
+| DAC (iref) | 4 | 4 | 4 |
+| largest excursion (ps) | 63.3 | 62.8 | 64.0 |
+
+## Strike sweep
+
+CI strikes the line's bias nodes, the signal nodes of stages 1, 4 and 8, dref and iref at two phases. `make strike-sweep` strikes every node of the line, the regulator and the DAC at 20 phases at 3.2 and 4.8 GHz, about 4,300 strikes in jobs of one block. Only the parts below were run, all as design runs of the schematic with 5 fC of each sign. The line's own nodes were not swept beyond CI's.
+
+| part | run | corners | worst | cycles |
+|---|---|---|---|---|
+| regulator: pass gate, vrep, vrep_zero, dfb, dref, nmir, tail and tail_en, phases 0 and 0.5, 4.8 GHz | design runs on 5b2fc1e, 32 strikes a corner | tt, ss, ff | −5 fC on dref at phase 0 (tt, ff), nothing outside 2 ps (ss) | 4, 0, 3 |
+| DAC: its 14 nodes, phases 0 and 0.5, 3.2 and 4.8 GHz | design runs on c233101, four jobs a clock | tt | +5 fC on iref at 4.8 GHz (67.6 ps) | 3 |
+| iref at 20 phases, 4.8 GHz | design runs on c233101, two jobs of 20 strikes a corner | tt, ss, ff | +5 fC at several phases | 4 |
+| dref at 4 phases, 4.8 GHz | design run on c233101, 8 strikes | tt | −5 fC at phases 0, 0.25 and 0.75 | 4 |
+
+No sweep found a strike past 4 cycles, and none lost or added an edge in the DAC's runs. The two nodes that took one cycle more than CI's worst at the time (dref at tt, iref at tt and ss) joined CI's strike bench, which is why strike_recovery now reads 4 at every corner.
+
+## Wire load
+
+`make wireload` runs every analog bench at every corner with cwire doubled to 0.30 fF. The table below is that of doc/wireload.md, the signoff sim of `make wireload` on f0467e0 against the CI run of f0467e0 at 0.15 fF, schematic. It is older than the CI run of 2229c24, so its 1x column differs from the performance table where the benches changed since (phase_spacing is now judged at each seed's own lock, and iref and dref joined the strikes). It is to be remade once the DAC's repair of the supply jitter lands.
+
+| row | corner | limit | 1x | 2x | change | margin 1x | margin 2x |
+|---|---|---|---|---|---|---|---|
+| range_low | ff | at most 3.2 GHz | 2.777 | 2.718 | -0.0598 | 0.4226 | 0.4824 |
+| range_low | ss | at most 3.2 GHz | 2.33 | 2.296 | -0.0343 | 0.8699 | 0.9042 |
+| range_low | tt | at most 3.2 GHz | 2.47 | 2.406 | -0.0647 | 0.7295 | 0.7942 |
+| range_high | ff | at least 4.8 GHz | 8.191 | 8.042 | -0.149 | 3.391 | 3.242 |
+| range_high | ss | at least 4.8 GHz | 6.406 | 6.258 | -0.148 | 1.606 | 1.458 |
+| range_high | tt | at least 4.8 GHz | 7.253 | 7.098 | -0.156 | 2.453 | 2.298 |
+| band_overlap | ff | at least 10 % | 67.23 | 63.11 | -4.12 | 57.23 | 53.11 |
+| band_overlap | ss | at least 10 % | 41.02 | 37.86 | -3.16 | 31.02 | 27.86 |
+| band_overlap | tt | at least 10 % | 56.04 | 54.24 | -1.8 | 46.04 | 44.24 |
+| fine_step | ff | at most 1.5 ps | 2.21 | 2.558 | +0.348 | -0.7102 | -1.058 |
+| fine_step | ss | at most 1.5 ps | 0.7891 | 0.7089 | -0.0802 | 0.7109 | 0.7911 |
+| fine_step | tt | at most 1.5 ps | 1.058 | 0.9315 | -0.126 | 0.4424 | 0.5685 |
+| phase_spacing | ff | at most 4 ps | 4.169 | 5.176 | +1.01 | -0.1687 | -1.176 |
+| phase_spacing | ss | at most 4 ps | 1.845 | 2.492 | +0.646 | 2.155 | 1.508 |
+| phase_spacing | tt | at most 4 ps | 2.831 | 3.615 | +0.784 | 1.169 | 0.3845 |
+| static_phase_error | ff | at most 4 ps | 1.041 | 1.945 | +0.904 | 2.959 | 2.055 |
+| static_phase_error | ss | at most 4 ps | 2.608 | 3.207 | +0.599 | 1.392 | 0.793 |
+| static_phase_error | tt | at most 4 ps | 1.53 | 1.983 | +0.453 | 2.47 | 2.017 |
+| supply_jitter | ff | at most 4 ps | 11.4 | bench failed | | -7.4 | |
+| supply_jitter | ss | at most 4 ps | 4.249 | bench failed | | -0.249 | |
+| supply_jitter | tt | at most 4 ps | 7.362 | bench failed | | -3.362 | |
+| random_jitter | ff | at most 4 ps | 0.4013 | 0.5428 | +0.141 | 3.599 | 3.457 |
+| random_jitter | ss | at most 4 ps | 0.2376 | 0.3017 | +0.064 | 3.762 | 3.698 |
+| random_jitter | tt | at most 4 ps | 0.4875 | 0.5022 | +0.0147 | 3.512 | 3.498 |
+| strike_recovery | ff | at most 8 cycles | 4 | 4 | +0 | 4 | 4 |
+| strike_recovery | ss | at most 8 cycles | 3 | 3 | +0 | 5 | 5 |
+| strike_recovery | tt | at most 8 cycles | 3 | 3 | +0 | 5 | 5 |
+| lock_time | ff | at most 2 us | 0.7082 | 0.8282 | +0.12 | 1.292 | 1.172 |
+| lock_time | ss | at most 2 us | 0.8682 | 0.9382 | +0.07 | 1.132 | 1.062 |
+| lock_time | tt | at most 2 us | 0.6082 | 0.7308 | +0.123 | 1.392 | 1.269 |
+| lock_typical | tt | at least 1 | 1 | 1 | +0 | 0 | 0 |
+| lock_corners | ff | at least 1 | 1 | 1 | +0 | 0 | 0 |
+| lock_corners | ss | at least 1 | 1 | 0 | -1 | 0 | -1 (missed) |
+| lock_corners | tt | at least 1 | 1 | 1 | +0 | 0 | 0 |
+| model_agreement | ff | at most 20 % | 2.54 | 2.011 | -0.529 | 17.46 | 17.99 |
+| model_agreement | ss | at most 20 % | 2.521 | 2.519 | -0.002 | 17.48 | 17.48 |
+| model_agreement | tt | at most 20 % | 2.533 | 2.533 | +0 | 17.47 | 17.47 |
+| power | tt | at most 20 mW | 4.325 | 4.445 | +0.12 | 15.68 | 15.55 |
+| logic_bench | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
+| logic_reset | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
+
+With the wire doubled every row that met at 1x still met, and the least margin left was phase_spacing at tt (0.38 ps). Two entries of the 2x column were bench findings, both mended since. lock_corners at ss read 0 because the loop bench's sign check ignored the codes it ran beyond its first nine, while the settling run locked. The supply bench failed at every corner because its short search missed the moved lock code, and with its own lock finder it read 7.34 ps pp at 3.2 GHz and 2.58 ps pp at 4.8 GHz at tt with cwire 0.30 fF (design run of the supply bench on the circuits of d36d35e).
+
+## Crossings
+
+Each block's shortest bench at the crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) is reported in doc/crossings.md with its runs. Of these only the line bench's two range rows are held in CI, as given in the performance table.
+
+## Controller layout
+
+The controller goes through the kit's stock OpenROAD flow, and its routed layout is shown in doc/plots/ctrl_layout.png. Its route violations and the setup and hold slack at the slow and fast corners with a 5% derate come from the flow bench.
