@@ -68,6 +68,15 @@ class Bench:
                 jobs += [("end", coarse, 0, 1e12 / short, long), ("end", coarse, 63, 1e12 / long, long)]
         return jobs
 
+    def end_jobs(self, coarse):
+        short, long = self.known()[coarse]
+        return [("end", coarse, 0, 1e12 / short, long), ("end", coarse, 63, 1e12 / long, long)]
+
+    def carry_jobs(self, coarse):
+        short, long = self.known()[coarse]
+        return [("weights", coarse, fine, 1e12 / (short + fine / 63 * (long - short)), long)
+                for fine in line.weight_codes(settle_from=SETTLE_FROM)]
+
     def plan(self):
         """Settings of the next run: band ends not yet accepted, the carries of the slowest lock band
         and the supply settings, with the coarse code rising through the run and band 31 last."""
@@ -76,14 +85,10 @@ class Bench:
         jobs = {coarse: [] for coarse in bands}
         for coarse in bands:
             if coarse not in self.ends:
-                short, long = ends[coarse]
-                jobs[coarse] += [("end", coarse, 0, 1e12 / short, long), ("end", coarse, 63, 1e12 / long, long)]
+                jobs[coarse] += self.end_jobs(coarse)
         slowest = lock[0]
         if self.weights is None or self.weights["coarse"] != slowest:
-            short, long = ends[slowest]
-            for fine in line.weight_codes(settle_from=SETTLE_FROM):
-                delay = short + fine / 63 * (long - short)
-                jobs[slowest].append(("weights", slowest, fine, 1e12 / delay, long))
+            jobs[slowest] += self.carry_jobs(slowest)
         for label, frequency in SUPPLY_CLOCKS:
             coarse = supply_code(lock, ends, frequency)
             if self.supply.get(label, {}).get("coarse") != coarse:
@@ -182,6 +187,16 @@ class Bench:
         clocks = self.weights["clocks_ps"]
         return all(near(short + fine / 63 * (long - short), clock) for fine, clock in zip(self.weights["codes"], clocks))
 
+    def measure_carries(self, coarse):
+        """The ends and carries of one band, run again until the carries' clocks match the ends."""
+        for attempt in range(PASSES):
+            jobs = ([] if coarse in self.ends else self.end_jobs(coarse)) + self.carry_jobs(coarse)
+            self.take(jobs, self.run(jobs, attempt))
+            if self.weights_hold():
+                return
+            self.weights = None
+        raise SimulationError(f"the carries of band {coarse} did not settle in {PASSES} passes")
+
     def measure_range(self):
         for attempt in range(PASSES):
             jobs = self.range_plan()
@@ -214,6 +229,23 @@ def range_ends(ends):
     return f_low, f_high
 
 
+def fine_steps(weights):
+    """Largest fine step of each edge of tap 8 and of their mean, and the largest of all, from the
+    carries of one band."""
+    pairs = [(top - 1, top) for top in line.CARRIES]
+    carries = {name: dict(zip(line.CARRIES, measure.bracketed_steps(weights["codes"], weights[name], pairs)))
+               for name in ("rise", "fall", "mean")}
+    found, (step, edge, code) = measure.edge_fine_steps(carries)
+    for name in ("mean", "rise", "fall"):
+        print(f"# band {weights['coarse']} carries ({name}) ps: "
+              + " ".join(f"{top - 1}-{top} {carry:.3f}" for top, carry in carries[name].items())
+              + ", bit weights ps: " + " ".join(f"{weight:.3f}" for weight in measure.weights_from_carries(carries[name])),
+              file=sys.stderr)
+    print(f"# largest step {step:.3f} ps ({edge}) after fine {code}; vreg {min(weights['vreg_v']):.4f} to "
+          f"{max(weights['vreg_v']):.4f} V over the carries", file=sys.stderr)
+    return found, step
+
+
 def main():
     bench = Bench()
     if bench.range_only:
@@ -232,20 +264,7 @@ def main():
     overlap = measure.band_overlap_pct([(coarse, *ends[coarse]) for coarse in lock], LOCK_SHORTEST_PS, LOCK_LONGEST_PS)
     print(f"# bands run: {' '.join(str(code) for code in bands)}; lock bands {lock[0]} to {lock[-1]}", file=sys.stderr)
 
-    # carries of the slowest lock band, on each edge of tap 8 and on their mean
-    weights = bench.weights
-    pairs = [(top - 1, top) for top in line.CARRIES]
-    carries = {name: dict(zip(line.CARRIES, measure.bracketed_steps(weights["codes"], weights[name], pairs)))
-               for name in ("rise", "fall", "mean")}
-    found, (step, edge, code) = measure.edge_fine_steps(carries)
-    slowest = weights["coarse"]
-    for name in ("mean", "rise", "fall"):
-        print(f"# band {slowest} carries ({name}) ps: "
-              + " ".join(f"{top - 1}-{top} {carry:.3f}" for top, carry in carries[name].items())
-              + ", bit weights ps: " + " ".join(f"{weight:.3f}" for weight in measure.weights_from_carries(carries[name])),
-              file=sys.stderr)
-    print(f"# largest step {step:.3f} ps ({edge}) after fine {code}; vreg {min(weights['vreg_v']):.4f} to "
-          f"{max(weights['vreg_v']):.4f} V over the carries", file=sys.stderr)
+    found, step = fine_steps(bench.weights)
 
     ngspice.print_figure("f_low_ghz", f_low)
     ngspice.print_figure("f_high_ghz", f_high)

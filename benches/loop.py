@@ -236,17 +236,17 @@ def bbpd_threshold(bands, coarse, label, frequency, folder):
     return offset, window
 
 
-def bbpd_bisection(corner, coarse, fine, start, folder):
+def bbpd_bisection(corner, coarse, fine, start, folder, span_ps=BBPD_SWEEP_PS, probes=bbpd.BISECTION_PROBES):
     """The BBPD's offset and window from the BBPD bench's deck with its taps on the lock band's stages
-    at this fine code, found by bisection from either side over the sweep's range in one transient."""
+    at this fine code, found by bisection from either side over span_ps (the sweep's range) in one transient."""
     bench = _bbpd_bench()
     bench.COARSE, bench.FINE = coarse, fine
     period = 1 / FREQUENCY
-    low, high = BBPD_SWEEP_PS
-    text, saved, warm, pauses = bench.bisection_deck(corner, period, start, low, high)
+    low, high = span_ps
+    text, saved, warm, pauses = bench.bisection_deck(corner, period, start, low, high, probes)
     log = ngspice.run_deck(text, "bbpd", folder, pauses=pauses)
     probed = bbpd.read_bisection(log)
-    cycles = [cycle for cycle, _ in bbpd.bisection_cycles(warm)]
+    cycles = [cycle for cycle, _ in bbpd.bisection_cycles(warm, probes)]
     if sorted(probed) != cycles:
         raise measure.MeasureError(f"the script probed cycles {sorted(probed)}, not {cycles}")
     data = bbpd.read(folder, saved)

@@ -9,8 +9,8 @@ from dllbench.ngspice import SimulationError
 BENCH = Path(__file__).resolve().parents[1] / "benches" / "line.py"
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("line_bench", BENCH)
+def load(path=BENCH, name="line_bench"):
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -156,3 +156,41 @@ def test_range_only_fails_on_unsettled_edges(patched):
     with pytest.raises(SimulationError):
         bench.main()
     assert len(calls) == bench.PASSES
+
+
+# the fine-step check: the slowest lock band's ends and carries alone
+
+FINESTEP = Path(__file__).resolve().parents[1] / "benches" / "finestep.py"
+
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0, 1), (1.05, 2)])
+def test_finestep_runs_the_slowest_lock_band_alone(patched, capsys, scale, passes):
+    _, true, calls, chained_run = fake_line(scale)
+    patched(chained_run)
+    load(FINESTEP, "finestep").main()
+    found = figures(capsys)
+    slow = slowest_lock_band(true)
+    assert len(calls) == passes
+    assert {coarse for coarse, *_ in calls[-1]} == {slow}
+    lsb = (true[slow][1] - true[slow][0]) / 63
+    assert found["coarse"] == slow
+    assert found["fine_step_mean_ps"] == pytest.approx(lsb, abs=1e-6)
+    assert found["fine_step_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
+
+
+def test_finestep_fails_a_step_over_the_row(patched, capsys):
+    _, true, calls, chained_run = fake_line(1.0, lsb_rise=1.0)
+    patched(chained_run)
+    with pytest.raises(SystemExit) as stopped:
+        load(FINESTEP, "finestep").main()
+    assert stopped.value.code == 1
+    out = capsys.readouterr().out
+    assert "fine_step missed on" in out and "against 1.5" in out
+
+
+def test_finestep_fails_on_unsettled_edges(patched):
+    _, true, calls, chained_run = fake_line(1.0, spread=9.0)
+    patched(chained_run)
+    with pytest.raises(SimulationError):
+        load(FINESTEP, "finestep").main()

@@ -1,0 +1,43 @@
+#!/usr/bin/env python3
+"""The line bench's fine step on the slowest lock band alone, at one corner: `finestep.py`."""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import detector  # noqa: E402
+from dllbench import line, measure, ngspice  # noqa: E402
+from dllbench.ngspice import SimulationError  # noqa: E402
+
+ROW = "fine_step"
+
+
+def line_bench():
+    """The line bench's script, benches/line.py."""
+    import line as bench
+    return bench
+
+
+def main():
+    bench_module = line_bench()
+    limit = detector.row_limit(ROW)
+    bench = bench_module.Bench()
+    _, lock, _ = line.lock_plan(bench.known(), bench_module.LOCK_SHORTEST_PS, bench_module.LOCK_LONGEST_PS)
+    bench.measure_carries(lock[0])
+    found, step = bench_module.fine_steps(bench.weights)
+
+    ngspice.print_figure("coarse", lock[0])
+    ngspice.print_figure("fine_step_ps", step)
+    for name in ("rise", "fall", "mean"):
+        ngspice.print_figure(f"fine_step_{name}_ps", found[name][0])
+    ngspice.print_figure("cpu_s", ngspice.cpu_seconds())
+    if step > limit:
+        sys.exit(detector.missed(ROW, f"{step:.3f} ps", limit))
+
+
+if __name__ == "__main__":
+    sys.stdout.reconfigure(line_buffering=True)
+    ngspice.run_bench(main, "finestep", (SimulationError, measure.MeasureError))

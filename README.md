@@ -287,9 +287,9 @@ By the times of its runs' files the loop bench at tt spent 316 s on the fit (the
 | spice/ | one block a file, each a hand-written subcircuit with the reason for each size beside the device; dll_line, dll_spine, dll_detect and dll_analog are assemblies |
 | rtl/ | the controller dll_ctrl and its synchroniser |
 | model/ | the loop's time-domain model, edge by edge, with its fit and the comparison with the settling run (doc/model.md) |
-| benches/ | the line, loop and model benches, the logic bench, and the BBPD, FLD, clkin and spinebuf block benches (command benches); the div8 and regulator decks in benches/blocks/; the d_cosim harness in benches/cosim/ |
+| benches/ | the line, loop and model benches, the logic bench, and the BBPD, FLD, clkin and spinebuf block benches (command benches); the detector and finestep checks that the circuit faults run (note "Planted faults"); the div8 and regulator decks in benches/blocks/; the d_cosim harness in benches/cosim/ |
 | dllbench/ | measurement and deck-building code shared by the benches, and the script that makes the kit cells' capacitance-only netlists |
-| tests/ | pytest tests of the measurement code and the model; tests/logic/ holds the Icarus reset test, the SystemVerilog loop bench and the cocotb cases |
+| tests/ | pytest tests of the measurement code and the model; tests/logic/ holds the Icarus reset test, the SystemVerilog loop bench and the cocotb cases; tests/faults/ holds the planted faults' patches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, the controller's and the model's descriptions, one note for each design failure met, and the plots |
 
