@@ -110,7 +110,7 @@ def _vbn_deck(codes):
     for code in codes:
         for bit, level in enumerate(_bits(code, COARSE_BITS)):
             lines.append(f"alter vc{bit} dc = {level * float(_vdd())}")
-        lines += ["op", f"echo \"vbn_{code} = $&v(vbn)\"", f"echo \"vddf_{code} = $&v(xdac.vddf)\"",
+        lines += ["op", f"echo \"vbn_{code} = $&v(vbn)\"", f"echo \"vddf_{code} = $&v(xdac.vddf)\"", f"echo \"vddt_{code} = $&v(xdac.vddt)\"",
                   f"echo \"iref_{code} = $&v(iref)\"", f"echo \"tail_{code} = $&i(vtail)\""]
     lines += [".endc", ".end"]
     return "\n".join(lines)
@@ -121,7 +121,7 @@ def dac_bias(codes, folder):
     codes = sorted(set(int(code) for code in codes))
     log = ngspice.run_deck(_vbn_deck(codes), "dac_bias", folder)
     values = ngspice.read_measures(log, [f"vbn_{code}" for code in codes])
-    return {code: {"vbn": values[f"vbn_{code}"], "vddf": values[f"vddf_{code}"],
+    return {code: {"vbn": values[f"vbn_{code}"], "vddf": values[f"vddf_{code}"], "vddt": values[f"vddt_{code}"],
                    "iref": values[f"iref_{code}"], "tail_a": -values[f"tail_{code}"]} for code in codes}
 
 
@@ -199,7 +199,7 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     # With the regulator in, the run starts from its loaded operating point for this code.
     if with_ldo and start is None:
         raise SimulationError("a run with the regulator needs its operating point")
-    preset = [f"v(vbn)={bias['vbn']:.5f}", f"v(xdac.vddf)={bias['vddf']:.5f}", f"v(iref)={bias['iref']:.5f}"]
+    preset = [f"v(vbn)={bias['vbn']:.5f}", f"v(xdac.vddf)={bias['vddf']:.5f}", f"v(xdac.vddt)={bias['vddt']:.5f}", f"v(iref)={bias['iref']:.5f}"]
     if with_ldo:
         preset = [f"v({node})={value:.5f}" for node, value in start.items()]
     preset += [f"v(t{k}p)=0 v(t{k}n)={0.6 if with_ldo else vreg_v:.5g}" for k in range(0, TAPS + 1)]

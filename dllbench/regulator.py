@@ -160,10 +160,10 @@ END_POINT_PS = 100.0
 SETTLED_V = 1e-3
 LANDED_V = 3e-3
 
-# The DAC's supply filter starts charged, as it is once the rail is up before the enables rise.
+# The DAC's supply filters start charged, as it is once the rail is up before the enables rise.
 # From 0 V its 10 ns time constant would set the length of the run, and the reference's sink
 # drags iref below ground while it charges.
-REST_SUPPLIES = ("xdac.vddf",)
+REST_SUPPLIES = ("xdac.vddf", "xdac.vddt")
 
 _states = {}
 

@@ -111,10 +111,11 @@ def test_rest_deck_starts_at_zero_and_ramps_the_loads_in_after_vreg_is_up(tmp_pa
     assert "ireplica xldo.vrep 0 pwl(0 0 2n 0 4n 0.00048)" in lines
     assert f"iiref iref 0 {regulator.IREF:g}" in lines
 
-    # only the held nodes and the DAC's filtered supply are set, and the enable is high
+    # only the held nodes and the DAC's filtered supplies are set, and the enable is high
     start = dict(word.removeprefix("v(").replace(")", "").split("=")
                  for word in next(line for line in lines if line.startswith(".ic ")).split()[1:])
     assert start["en"] == "0.665" and start["vdd"] == "0.665" and start["xdac.vddf"] == "0.665"
+    assert start["xdac.vddt"] == "0.665"
     assert start["c0"] == "0.665" and start["c1"] == "0" and start["ckn"] == "0.665" and start["vref"] == "0.6"
     assert not {"vreg", "vbn", "iref", "xldo.vrep", "xldo.gate", "cd0"} & set(start)
 

@@ -89,7 +89,7 @@ def _line_deck_lines(monkeypatch, tmp_path, text_edit=None):
     from dllbench import line
     for key, value in {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "c.spice", "SIGNOFF_VDD": "0.7"}.items():
         monkeypatch.setenv(key, value)
-    text, _, _ = line.line_deck(8, [0, 63], [208e-12, 208e-12], {"vbn": 0.35, "vddf": 0.68, "iref": 0.33})
+    text, _, _ = line.line_deck(8, [0, 63], [208e-12, 208e-12], {"vbn": 0.35, "vddf": 0.68, "vddt": 0.63, "iref": 0.33})
     return (text_edit(text) if text_edit else text).splitlines()
 
 

@@ -151,6 +151,10 @@ foreach ghz 4.8 3.2
   set ic_dac_s4 = "$&node"
   let node = v(xdac.t1)[last]
   set ic_dac_t1 = "$&node"
+  let node = v(xdac.vddt)[last]
+  set ic_dac_vddt = "$&node"
+  let node = v(xdac.enh)[last]
+  set ic_dac_enh = "$&node"
   let node = v(vreg)[last]
   set ic_vreg = "$&node"
   let node = v(vbn)[last]
@@ -182,6 +186,8 @@ foreach ghz 4.8 3.2
   alterparam ic_dac_m4=$ic_dac_m4
   alterparam ic_dac_s4=$ic_dac_s4
   alterparam ic_dac_t1=$ic_dac_t1
+  alterparam ic_dac_vddt=$ic_dac_vddt
+  alterparam ic_dac_enh=$ic_dac_enh
   alterparam ic_vreg=$ic_vreg
   alterparam ic_vbn=$ic_vbn
   alterparam ic_iref=$ic_iref

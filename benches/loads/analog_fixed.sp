@@ -135,7 +135,7 @@ Ctrunk8p trunk8p 0 {24f*cfac+cwire}
 Ctrunk8n trunk8n 0 {24f*cfac+cwire}
 
 * regulator and DAC state
-.param ic_ldo_gate=0 ic_ldo_vrep=0 ic_ldo_vrep_zero=0 ic_ldo_dfb=0 ic_ldo_dref=0 ic_ldo_nmir=0 ic_ldo_tail=0 ic_ldo_tail_en=0 ic_dac_vddf=0 ic_dac_enb=0 ic_dac_pm=0 ic_dac_m0=0 ic_dac_s0=0 ic_dac_m1=0 ic_dac_s1=0 ic_dac_m2=0 ic_dac_s2=0 ic_dac_m3=0 ic_dac_s3=0 ic_dac_m4=0 ic_dac_s4=0 ic_dac_t1=0 ic_vreg=0 ic_vbn=0 ic_iref=0
+.param ic_ldo_gate=0 ic_ldo_vrep=0 ic_ldo_vrep_zero=0 ic_ldo_dfb=0 ic_ldo_dref=0 ic_ldo_nmir=0 ic_ldo_tail=0 ic_ldo_tail_en=0 ic_dac_vddf=0 ic_dac_enb=0 ic_dac_pm=0 ic_dac_m0=0 ic_dac_s0=0 ic_dac_m1=0 ic_dac_s1=0 ic_dac_m2=0 ic_dac_s2=0 ic_dac_m3=0 ic_dac_s3=0 ic_dac_m4=0 ic_dac_s4=0 ic_dac_t1=0 ic_dac_vddt=0 ic_dac_enh=0 ic_vreg=0 ic_vbn=0 ic_iref=0
 .ic v(xldo.gate)={ic_ldo_gate}
 .ic v(xldo.vrep)={ic_ldo_vrep}
 .ic v(xldo.vrep_zero)={ic_ldo_vrep_zero}
@@ -158,6 +158,8 @@ Ctrunk8n trunk8n 0 {24f*cfac+cwire}
 .ic v(xdac.m4)={ic_dac_m4}
 .ic v(xdac.s4)={ic_dac_s4}
 .ic v(xdac.t1)={ic_dac_t1}
+.ic v(xdac.vddt)={ic_dac_vddt}
+.ic v(xdac.enh)={ic_dac_enh}
 .ic v(vreg)={ic_vreg} v(vbn)={ic_vbn} v(iref)={ic_iref}
 
 * The clock starts with refp low, so every tap starts with its true side low.
