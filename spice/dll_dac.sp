@@ -69,10 +69,10 @@ Cw_s4 s4 vss {cwire}
 * tracking base
 * Its gates sit at 0 V, so its source gets a filter of its own: through vddf alone the base put
 * 0.038 of the supply's 100 MHz ripple on vbn at code 2.
-Rtrk vddf vddt {1k*rfac} ; 46 mV drop at tt, corner near 4 MHz with Ctrk
-Ctrk vddt vss {40p*cfac} ; takes the base's ripple under 0.004 of vdd at code 0 at every corner
+Rtrk vddf vddt {500*rfac} ; 24 mV drop at tt, small enough that Ntrk_a restores the unfiltered base's current at every corner
+Ctrk vddt vss {40p*cfac} ; corner near 8 MHz with Rtrk, the base's share of vbn's ripple near 0.003 of vdd at code 0 at tt
 Cw_vddt vddt vss {cwire}
-Ntrk_a t1 enb vddt vddt pmos_lvt l=20n nfin=16 ; with Rtrk and Ntrk_b, the old base's current at every corner (46 uA at tt), because the least tail current that overpowers the loads moves 2.2x from ss to ff
+Ntrk_a t1 enb vddt vddt pmos_lvt l=20n nfin=11 ; with Rtrk and Ntrk_b, within 2% of the unfiltered base's current at tt, ss and ff (48 uA at tt), because the least tail current that overpowers the loads moves 2.2x from ss to ff
 Ntrk_b vbn enb t1 vddt pmos_lvt l=20n nfin=2 ; drain side, sets the base near 1.2x the stall current
 Cw_t1 t1 vss {cwire}
 
