@@ -630,8 +630,8 @@ The landed design and its four new benches were read again as at a design review
    * - J1
      - supply_jitter misses at every corner (7.36 / 4.25 / 11.40 ps pp in CI, 3.2 GHz the worse): the DAC's tracking base has its gate on enb, at 0 V while enabled, so the filtered supply's whole ripple sits on its Vgs, and it carries about 47 of vbn's 55 µA at the 3.2 GHz codes (vbn/vdd 0.038 at 100 MHz at tt, 0.00014 with the base an ideal source).
      - serious
-     - Open after two recorded attempts (doc/notes/dac-base.md). The old base behind a filter of its own (1 kOhm, 40 pF, Ntrk_a at 16 fins, commit 4d64c3b) met supply_jitter at every corner (0.86, 1.05 and 1.25 ps pp in the CI run of a36085e), but the line bench failed at tt and ff in that run (band 0's edges spread over 5 ps within a setting, every band 5 to 8% longer from the filter's drop), so it was reverted. A base sourced from vreg was dropped on J7. The next attempt keeps the filter and restores the old current.
-     - supply and line benches in CI; DAC block deck (make dac, benches/blocks/dac.sp); pending: dll:spec:supply_jitter
+     - Fixed at the third recorded attempt (doc/notes/dac-base.md). The old pair keeps its gates on enb and its source sits on a filter of its own (Rtrk 500 Ohm, Ctrk 40 pF, Ntrk_a at 11 fins, commit a495da6), which carries within 3% of the unfiltered base's current at the CI corners. Design runs of the supply bench read 1.20, 1.06 and 1.92 ps pp at tt, ss and ff, and the line bench passed at every corner. Attempt 2 (1 kOhm, 16 fins) lost 3 to 5% of the current to its drop and failed the line bench in CI on band 0's edge spread, and attempt 1, a base sourced from vreg, was dropped on J7.
+     - supply and line benches in CI; DAC block deck (make dac, benches/blocks/dac.sp)
    * - J2
      - A capacitor on vbn was not landed because the line and model benches read a band 80 ps after a coarse step, while the controller waits 8 lclk cycles after a search step.
      - serious (after the specification is built)
@@ -660,7 +660,7 @@ The landed design and its four new benches were read again as at a design review
    * - J7
      - At ff, 125 °C and 0.665 V the line misses range_low (3.232 GHz, band 0 reaching 309.4 ps against 312.5 ps), because the line is faster hot than cold at these voltages.
      - serious
-     - Open after two recorded attempts (doc/notes/dac-base.md). A base sourced from vreg, whose current tracks a load at its own bias, gave 293.5 ps there, the wrong way, because the line's stall current falls with temperature much faster than a load's current. The filtered base of J1 (not landed) gave 310.84 ps (3.217 GHz, design run of 4d64c3b). At ss, −40 °C and 0.665 V stage 1 still drops edges at coarse 0 (34.7 µA of base there). A third attempt needs a base that is higher at ss cold yet lower at ff hot than a PMOS at full Vgs gives. The crossing rows' line runs now hold only bands 0 and 31.
+     - Open after two recorded attempts aimed at it (doc/notes/dac-base.md). A base sourced from vreg, whose current tracks a load at its own bias, gave 293.5 ps there, the wrong way, because the line's stall current falls with temperature much faster than a load's current. The filtered base at 1 kOhm gave 310.84 ps (3.217 GHz, design run of 4d64c3b). The landed base of J1 carries 2.7% more there than the unfiltered one, and band 0 reaches 301.7 ps (3.314 GHz, design run of a495da6). At ss, −40 °C and 0.665 V stage 1 still drops edges at coarse 0. A third attempt needs a base that is higher at ss cold yet lower at ff hot than a PMOS at full Vgs gives. The crossing rows' line runs hold only bands 0 and 31.
      - line bench at both crossings (CI rows); pending: dll:spec:range_low_fast_crossing, dll:spec:range_high_slow_crossing
 
 Review of the plan changed for the jitter benches
@@ -703,8 +703,8 @@ Review of the plan changed for the jitter benches
    * - K6
      - vbn/vdd of at most 0.003 was set from tt's sensitivity and lets 0.70 ps through at ff.
      - minor
-     - The DAC's block deck prints vbn/vdd at 100 MHz at every code and corner. With the filtered base of J1 (not landed) it read 0.0017 to 0.0089 at tt (over 0.003 from code 11 up) and 0.0030 to 0.0071 at ff (over 0.0022 at every code), the rest coming from the binary branches, while the supply bench met 4 ps at every corner on that base. ss's own share is not worked out yet.
-     - DAC block deck (design runs on 4d64c3b); pending: dac-branch-ripple
+     - The DAC's block deck prints vbn/vdd at 100 MHz at every code and corner. With the landed base of J1 it reads 0.0032 to 0.0092 at tt (over 0.003 at every code) and 0.0055 to 0.0080 at ff (over 0.0022 at every code), 0.0019 to 0.0257 at ss, the part that grows with the code coming from the binary branches, while the supply bench meets 4 ps at every corner with at least 2 ps to spare. ss's own share is not worked out yet.
+     - DAC block deck (design runs on a495da6); pending: dac-branch-ripple
    * - K7
      - At a fine rail the RTL jumps by BAND's reset value, which does not follow the line's measured band step, so a slow drift across a rail in LOCKED can raise lol.
      - minor
@@ -731,7 +731,7 @@ Review of the fixes for the crossings
    * - L2
      - J7's gap was measured on a base that follows vdd at DC, so a base that stops following vdd moves band 0 at the fast crossing further.
      - serious
-     - Open. The filtered base of J1 (not landed) still followed vdd at DC (at tt 44.0, 49.6 and 55.4 µA at 0.665, 0.700 and 0.735 V, DAC block deck), and it was sized to keep the old base's current, with band 0 then measured at the crossing with it in (310.84 ps). A base that no longer follows vdd at DC is part of J7's third attempt.
+     - Open. The landed base of J1 still follows vdd at DC (at tt 43.0, 48.4 and 53.9 µA at 0.665, 0.700 and 0.735 V, DAC block deck on a495da6), and it was sized to keep the unfiltered base's current, with band 0 then measured at the crossing with it in (301.7 ps). A base that no longer follows vdd at DC is part of J7's third attempt.
      - DAC block deck; pending: dll:spec:range_low_fast_crossing
    * - L3
      - A finder that probes only the guessed band fails where the lock crosses a band edge.
