@@ -126,11 +126,11 @@ The DAC's 14 nodes at tt (design runs of `make -j2 strike-sweep-dac GHZ=3.2` and
 
 ### The DAC's base
 
-The DAC's tracking base sets most of vbn's current at the 3.2 GHz codes. Its gates sit on enb, at 0 V while the DAC is enabled, so the filtered supply's whole ripple stands on its Vgs and sets the supply jitter at every corner (J1). Two attempts at a new base are recorded in doc/notes/dac-base.md, and neither is landed. A base that copies the loads at their own bias (a PMOS sourced from vreg) made band 0 at ff, 125 °C and 0.665 V faster (293.5 ps) and dropped edges at ff, −40 °C, because the line's stall current falls with temperature much faster than a load's current. The old base behind a filter of its own (1 kOhm and 40 pF, a corner near 4 MHz, Ntrk_a at 16 fins, commit 4d64c3b) met supply_jitter at every corner (0.86, 1.05 and 1.25 ps pp at tt, ss and ff in the CI run of a36085e, schematic), but in the same run the line bench failed at tt and ff: band 0's edges spread 5.05 to 6.44 ps within a setting against the bench's 5 ps, with every band 5 to 8% longer because the filter's drop took 3 to 5% of the base's current. That base was reverted on main. The next attempt keeps the filter and restores the old current.
+The DAC's tracking base sets most of vbn's current at the 3.2 GHz codes. Its gates sit on enb, at 0 V while the DAC is enabled, so through vddf alone the filtered supply's whole ripple stood on its Vgs and set the supply jitter at every corner (J1). The landed base (commit a495da6, the third recorded attempt in doc/notes/dac-base.md) keeps the pair and puts its source on a filter of its own, 500 Ohm and 40 pF (a corner near 8 MHz), with Ntrk_a at 11 fins so that it carries within 3% of the unfiltered base's current at the three CI corners. The local code inverters and the disable pull-up run from vddf too. In design runs of a495da6 the supply bench read 1.20, 1.06 and 1.91 ps pp at tt, ss and ff (7.28, 4.06 and 11.39 ps pp before, CI run of 2229c24), and the line bench passed at every corner, at ff on its second pass as the unfiltered base did in the CI run of 0b5c82b. Attempt 2, the same filter at 1 kOhm with 16 fins, lost 3 to 5% of the current to its drop, and in the CI run of a36085e its longer bands failed the line bench on band 0's edge spread, so it was reverted. Attempt 1, a base sourced from vreg like the loads, made band 0 at the fast crossing faster.
 
-The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_analog does and prints vbn/vdd at 100 MHz at every code, and the base current over vdd and temperature at the corner's process. On the filtered base (design runs on 4d64c3b) vbn/vdd was 0.0017 at code 0 and 0.0089 at code 31 at tt, 0.0030 to 0.0071 at ff and 0.0008 to 0.0255 at ss, the binary branches' share over the plan's 0.003 (tt) from code 11 up and over 0.0022 at ff at every code (dac-branch-ripple in signoff/pending). Its base current at code 0 at tt ran from 49.6 µA at −40 °C to 44.1 µA at 125 °C at 0.70 V, and from 41.3 to 51.6 µA from 0.665 to 0.735 V at 25 °C, so it still followed vdd at DC (L2). On the landed base at tt (design run of the deck on 815d05a) it reads vbn/vdd of 0.041 at code 0, 0.038 at code 2 and 0.034 at codes 9 and 31, and a base current of 48.0 µA at 25 °C and 0.70 V (52.3 µA at −40 °C, 44.5 µA at 125 °C, 42.4 and 53.6 µA at 0.665 and 0.735 V), as J1 and J7 found.
+The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_analog does and prints vbn/vdd at 100 MHz at every code, and the base current over vdd and temperature at the corner's process. On the landed base (design runs on a495da6) vbn/vdd is 0.0033 at code 0 and 0.0092 at code 31 at tt (0.041 at code 0 before), 0.0055 to 0.0080 at ff and 0.0019 to 0.0257 at ss, the binary branches' share growing with the code (dac-branch-ripple in signoff/pending). The base current at code 0 at tt runs from 52.3 µA at −40 °C to 45.5 µA at 125 °C at 0.70 V, and from 43.0 to 53.9 µA from 0.665 to 0.735 V at 25 °C, so it still follows vdd at DC (L2).
 
-At the fast crossing band 0 reaches 309.4 ps on the landed base and 310.84 ps on the filtered one (range_low_fast_crossing 3.232 and 3.217 GHz), and at ss, −40 °C and 0.665 V stage 1 drops edges at coarse 0 on both. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives (J7, L2). The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`), 304 CPU s at ff 125 °C against 1,809 s for the whole bench, with the same band 0.
+At the fast crossing band 0 reaches 301.7 ps on the landed base (range_low_fast_crossing 3.314 GHz, design run), against 309.4 ps on the unfiltered one, because the base carries 2.7% more there. At ss, −40 °C and 0.665 V stage 1 drops edges at coarse 0 as before. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives (J7, L2), and both rows stay pending. The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`, 312 CPU s at ff 125 °C).
 
 ### The vbn pattern and the band steps
 
@@ -155,6 +155,23 @@ Every detector input is a tap through one kind of buffer, dll_tapbuf: a pull-dow
 ## Sign-off
 
 `signoff` is the project's sign-off command and a tool the project needs on the machine (`signoff help`). Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, with its reason. The configuration is signoff/dll.toml, which includes the locked limits in signoff/dll.limits.toml.
+
+## The controller's layout and the planted faults
+
+`make flow` takes dll_ctrl through the stock OpenROAD flow on the asap7 L cells (flow/config.mk, flow/dll_ctrl.sdc and flow/run.sh, about 6.5 CPU minutes on one core). Synthesis runs at the slow corner, the flow repairs and times its slow and fast corners with a 5% derate, lclk is 600 MHz and pclk 400 MHz, and every crossing between them is bounded by one destination period (set_max_delay -ignore_clock_latency, hold left free), as the two-flop synchronisers and the handshake require. A hook writes each corner's worst setup and hold slack to a report of its own, because the flow's reports give only the worst over both corners, and benches/flow.py reads that report and the router's count (dllbench/flow.py, tests/test_flow.py). `make ctrl-layout` draws the routed block to doc/plots/ctrl_layout.png (1,964 cells, 47% of a 495 µm² core). The flow's settings and the traps met are in doc/notes/ctrl-flow.md.
+
+Four faults are planted by signoff in a copy of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug (doc/notes/faults.md):
+
+| fault | slip | caught by | clean / patched (design runs) |
+|---|---|---|---|
+| vote_latency | the controller's vote counts samples from one lclk edge after its update (VOTE_LATENCY 1 in place of 3) | logic bench, logic_bench | 0 failures / 15 of 19 cases fail |
+| bbpd_tail | the BBPD's tail at one fin in place of 12 | benches/detector.py at ss: the BBPD's threshold by bisection and the model's cold starts on it, lock_time | offset +2.13 ps, window 0.03 ps, lock 0.748 µs / window 3.97 ps, no lock at 4.0 GHz |
+| fine_bit1 | the fine bank's weight-2 bit at two fins a side in place of one | benches/finestep.py at tt: the line bench's fine step on the slowest lock band, fine_step | 1.115 ps / 3.154 ps |
+| flow_crossing_ns | the pclk to lclk bound written in ns in the ps SDC | flow bench, setup_slack_slow | +0.792 ns / −0.109 ns |
+
+The circuit faults run a short check of their row at one corner, because a fault given by a row reruns its bench at every corner. The bbpd_tail catch rests on the cold start at 4.0 GHz alone (in model runs a 4 ps window still locked at tt), so it is run again whenever the sign test, the model's window or the ss first guesses change.
+
+The datasheet is doc/datasheet.md, with the plots in doc/plots/ (tuning curves, the settling run's lock transient, the noise by source, the worst strike's recovery and the controller's layout), each made by doc/plots/make_plots.py or, for the layout, by `make ctrl-layout`.
 
 ## How the loop is checked
 
@@ -286,6 +303,7 @@ By the times of its runs' files the loop bench at tt spent 316 s on the fit (the
 |---|---|
 | spice/ | one block a file, each a hand-written subcircuit with the reason for each size beside the device; dll_line, dll_spine, dll_detect and dll_analog are assemblies |
 | rtl/ | the controller dll_ctrl and its synchroniser |
+| flow/ | the controller's OpenROAD flow: config.mk, the SDC, the run script, the corner-slack hook and the layout picture's script |
 | model/ | the loop's time-domain model, edge by edge, with its fit and the comparison with the settling run (doc/model.md) |
 | benches/ | the line, loop and model benches, the logic bench, and the BBPD, FLD, clkin and spinebuf block benches (command benches); the detector and finestep checks that the circuit faults run (note "Planted faults"); the div8 and regulator decks in benches/blocks/; the d_cosim harness in benches/cosim/ |
 | dllbench/ | measurement and deck-building code shared by the benches, and the script that makes the kit cells' capacitance-only netlists |
@@ -305,6 +323,7 @@ The tools are on the machine: ngspice 45, Icarus Verilog, Yosys and `signoff`. P
 | `make supply-sources CORNER=C` | the supply bench with the ripple on one supply group at a time (clock input, regulator and line, DAC, the rest) |
 | `make strike-sweep CORNER=C SWEEP="..."` | the strike bench over the nodes of line, regulator and DAC at 20 phases, or the part SWEEP names (the whole sweep is about 4,300 strikes) ; it writes to STRIKE_OUT (build/strikesweep-C by default), and `--part K/N` in SWEEP runs every Nth strike from the Kth, so a long node runs as jobs inside the time limit |
 | `make -j2 strike-sweep-dac CORNER=C GHZ=3.2` | the DAC's 14 nodes at one clock in four jobs of 12 to 16 strikes, two at a time |
+| `make flow`, `make ctrl-layout` | the controller through the stock OpenROAD flow, printing the route and slack figures, and the routed picture in doc/plots/ |
 | `make dac CORNER=C` | the DAC's block deck: vbn/vdd at 100 MHz at every code, and the base current at 0.665, 0.700 and 0.735 V and at −40, 25 and 125 °C at the corner's process (a few CPU seconds) |
 | `make ldo-start CORNER=C` | the regulator and line from 0 V, about an hour of CPU |
 | `make ldo-steps CORNER=C`, `make ldo-gap` | the regulator's coarse, fine and vref steps (about 1,300 CPU s), and the regulator and line through a 300 ns clock gap at ff (about 1,800 CPU s); block benches that hold no row, so signoff sim exits 0 when they ran |
