@@ -34,6 +34,10 @@ CPU s is the user and system time of the whole `signoff sim` run, signoff's own 
 | dll_dac | dac | X3 | vbn/vdd at 100 MHz 0.0458 (code 0), 0.0388 (code 9), 0.0385 (code 31); base at -40 / 25 / 125 C and 0.665 V 46.4 / 42.7 / 39.9 uA (by hand) | 11 | 5711937 |
 | dll_dac | dac | X4 | vbn/vdd at 100 MHz 0.0377 (code 0), 0.0319 (code 9), 0.0322 (code 31); base at -40 / 25 / 125 C and 0.665 V 45.7 / 42.1 / 39.4 uA (by hand) | 14 | 5711937 |
 | dll_dac | dac | tt (reference) | vbn/vdd at 100 MHz 0.0406 (code 0), 0.0343 (code 9), 0.0344 (code 31); base at -40 / 25 / 125 C and 0.665 V 46.1 / 42.4 / 39.7 uA (by hand) | 12 | 5711937 |
+| dll_dac | dac | X1 | landed base: every code solved; vbn/vdd at 100 MHz 0.0019 (code 0), 0.0026 (code 9), 0.0123 (code 31); base at -40 / 25 / 125 C and 0.665 V 36.4 / 33.6 / 31.6 uA | 3 | a495da6 |
+| dll_dac | dac | X2 | landed base: vbn/vdd at 100 MHz 0.0069 (code 0), 0.0067 (code 9), 0.0147 (code 31); base at -40 / 25 / 125 C and 0.665 V 59.0 / 55.3 / 52.7 uA | 8 | a495da6 |
+| dll_dac | dac | X3 | landed base: vbn/vdd at 100 MHz 0.0042 (code 0), 0.0043 (code 9), 0.0101 (code 31); base at -40 / 25 / 125 C and 0.665 V 47.5 / 44.0 / 41.6 uA (by hand) | 7 | a495da6 |
+| dll_dac | dac | X4 | landed base: vbn/vdd at 100 MHz 0.0029 (code 0), 0.0032 (code 9), 0.0088 (code 31); base at -40 / 25 / 125 C and 0.665 V 45.1 / 42.1 / 40.0 uA (by hand) | 30 | a495da6 |
 | dll_ldo | ldo | X1 | failed: the measure m_next found nothing (3.2 GHz case: no rising crossing of tap 8, the line stopped at coarse 2, fine 32, line 34.1 uA a stage against the branch's 96.4 uA, vreg 0.6520 V). Before it, 4.8 GHz at 8/32: branch +0.97 % against a line stage, vreg 0.6019 V, vrep 0.6001 V, tap 8 late -80.5 ps | 316 | 5711937 |
 | dll_ldo | ldo | X2 | 4.8 GHz at 8/32: branch -3.46 % against a line stage, vreg 0.6062 V, vrep 0.6096 V, tap 8 late 8.0 ps; 3.2 GHz at 2/32: branch -4.10 % against a line stage, vreg 0.6077 V, vrep 0.6116 V, tap 8 late -30.0 ps | 295 | 5711937 |
 | dll_ldo | ldo | X3 | 4.8 GHz at 9/32: branch -0.92 % against a line stage, vreg 0.5994 V, vrep 0.6032 V, tap 8 late 30.1 ps; 3.2 GHz at 2/32: branch -0.59 % against a line stage, vreg 0.6011 V, vrep 0.6037 V, tap 8 late 47.1 ps (by hand) | 295 | 5711937 |
@@ -61,8 +65,11 @@ Codes are coarse/fine. The line runs judged only range_low and range_high, and s
 
 ## What failed or missed
 
+The DAC's rows of a495da6 are the base landed after these runs (a filter of its own, doc/notes/dac-base.md), run again at the four crossings with the same decks; the other blocks' runs are of 5711937, whose DAC differs only in that base. CPU s of the a495da6 rows is ngspice's analysis time.
+
+
 Three results are open, each on the pending list under its crossing:
-- The DAC deck at X1 found no operating point at six of its 32 codes, so signoff voids the run. At those codes every node of the last Newton iteration is NaN, and the codes that solved give smooth figures on both sides. It is a convergence failure of the deck, not a fault shown in dll_dac (note "DAC deck: no operating point at six codes at ss, -40 C").
+- On the unfiltered base of 5711937 the DAC deck at X1 found no operating point at six of its 32 codes (on the landed base every code solved), so signoff voids the run. At those codes every node of the last Newton iteration is NaN, and the codes that solved give smooth figures on both sides. It is a convergence failure of the deck, not a fault shown in dll_dac (note "DAC deck: no operating point at six codes at ss, -40 C").
 - The regulator deck at X1 stopped at its 3.2 GHz case. At coarse 2 the line stopped passing edges while the replica branch still ran, so vreg rose to 0.652 V. The FLD bench ran its stages at coarse 2 at the same crossing, so the run does not show whether the stall or the high vreg came first (note "Regulator deck: the line stops at coarse 2 at ss, -40 C").
 - The regulator deck at X2 ran, but the replica branch drew 3.46% (4.8 GHz) and 4.10% (3.2 GHz) less than a line stage, against the 2% the branch must hold. At the ff corner it matched within 0.3% (design run of the same deck, 305 CPU s), and at the crossing with the ff corner's codes it still drew 3.51 and 3.94% less (by hand, 349 CPU s), so the codes do not set it. vreg sat 3.4 to 3.9 mV below vrep (note "Regulator: the replica branch runs 3.5 to 4.1% low at ff, 125 C, 0.665 V").
 
