@@ -132,6 +132,10 @@ The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_a
 
 At the fast crossing band 0 reaches 301.7 ps on the landed base (range_low_fast_crossing 3.314 GHz, design run), against 309.4 ps on the unfiltered one, because the base carries 2.7% more there. At ss, −40 °C and 0.665 V stage 1 drops edges at coarse 0 as before. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives (J7, L2), and both rows stay pending. The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`, 312 CPU s at ff 125 °C).
 
+### The crossings
+
+Each block's shortest bench ran once, outside CI, at ss, −40 °C, 0.665 V (X1), ff, 125 °C, 0.665 V (X2) and tt with rfac and cfac crossed (X3: 0.8 and 1.1, X4: 1.2 and 0.9), in design runs of 5711937 on the schematic (doc/crossings.md). The line bench at X3 and X4 (bands 0 and 31) gave range_low 2.488 and 2.452 GHz and range_high 7.210 and 7.251 GHz, both met; at X1 and X2 the line's range is the rows range_high_slow_crossing and range_low_fast_crossing. The divider, clock input, spine, BBPD and FLD benches ran at all four. The divider divided by 8, the FLD's turns stayed within 0.1 of 0.8 and 4/3, and the BBPD's threshold stayed within +1.40 to +2.07 ps. The DAC deck ran again on the landed base at all four (design runs of a495da6): every code solved at X1, where the unfiltered base's deck had found no operating point at six codes, and vbn/vdd at code 0 read 0.0019, 0.0069, 0.0042 and 0.0029 at X1 to X4. Two results are open. At X1 the regulator deck's line stopped at coarse 2 at 3.2 GHz with vreg at 0.652 V, and at X2 the replica branch drew 3.5 to 4.1% less than a line stage, against 2%, on either corner's codes (crossing-ldo-X1 and crossing-ldo-X2 on the pending list). signoff refuses a condition that a deck's text never names, so the DAC and regulator decks ran at X3 and X4 by hand from signoff's own deck with the crossing's header (tool-at-deck-params). Each condition takes its own `--at`, because a comma makes a sweep.
+
 ### The vbn pattern and the band steps
 
 Three attempts at the four-stage pattern of the stage delays (C8) are recorded and none is landed (doc/notes/line-vbn-decap.md, doc/notes/line-vbn-kicks.md). The cause is not the full swing at stage 0: every tail kicks vbn by about the same charge, and stages 1 to 8 kick it evenly over a half period near lock, while the five stages beyond them on vbn (stage 0, stage 9 and the replica's copy, replica and next stages) kick only its first three quarters. A capacitor on vbn (0.25 pF: 0.47 ps at tt) slowed vbn's answer to a coarse step past what the line bench reads. Bias nodes of their own through 10 kOhm and 50 fF for stages 0, 9 and the copy stage left 1.57 to 2.65 ps and made stage 0 settle 2 ns after a coarse step. Three dummy stages on vdd that fill the empty quarters gave 0.33 ps at tt and 1.04 ps at ff in design runs, but in the line bench the long bands' delay then scattered up to 24 ps from edge to edge, and the run was stopped. What is left comes mostly from the replica and next stages of the regulator (0.55 ps at tt with all five extra stages filtered, a diagnostic run).

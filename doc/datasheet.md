@@ -237,7 +237,19 @@ With the wire doubled every row that met at 1x still met, and the least margin l
 
 ## Crossings
 
-Each block's shortest bench at the crossings that the specification's ranges allow (slow and cold, fast and hot at low supply, passives against transistors) is reported in doc/crossings.md with its runs. Of these only the line bench's two range rows are held in CI, as given in the performance table.
+Each block's shortest bench ran once, outside CI, at four crossings that the specification's ranges allow: X1 ss, −40 °C, 0.665 V; X2 ff, 125 °C, 0.665 V; X3 tt with rfac 0.8 and cfac 1.1; X4 tt with rfac 1.2 and cfac 0.9 (design runs, schematic, of 5711937, and of a495da6 for the DAC deck on the landed base). doc/crossings.md gives every run.
+
+| block | X1 | X2 | X3 | X4 |
+|---|---|---|---|---|
+| line, range (GHz) | row range_high_slow_crossing: no figure, stage 1 drops edges at coarse 0 | row range_low_fast_crossing: 3.314, not met | 2.488 to 7.210 | 2.452 to 7.251 |
+| DAC, vbn/vdd at code 0 / code 31 | 0.0019 / 0.0123 | 0.0069 / 0.0147 | 0.0042 / 0.0101 | 0.0029 / 0.0088 |
+| regulator, replica branch against a line stage (4.8 / 3.2 GHz) | +0.97% / line stopped at coarse 2, vreg 0.652 V | −3.46% / −4.10%, against 2% | −0.92% / −0.59% | −0.96% / −0.52% |
+| divider | divides by 8 | divides by 8 | divides by 8 | divides by 8 |
+| BBPD threshold (ps, 3.2 / 4.8 GHz) | +1.68 / +1.70 | +2.07 / +1.63 | +1.48 / +1.41 | +1.47 / +1.40 |
+| FLD turns (lower, upper) | 0.762 to 0.770, 1.283 to 1.286 | 0.770 to 0.776, 1.279 to 1.297 | 0.769 to 0.783, 1.271 to 1.290 | 0.769 to 0.783, 1.282 to 1.306 |
+| clock input, spine buffers | ran | ran | ran | ran |
+
+The regulator's two results at X1 and X2 are open items (crossing-ldo-X1, crossing-ldo-X2).
 
 ## Controller layout
 
