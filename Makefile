@@ -129,7 +129,7 @@ wireload: deps all
 	signoff sim signoff/dll.toml logic --at cwire=$(WIRE_DOUBLE) --out build/wireload-logic; \
 	echo "signoff sim exit status $$?"
 	$(PYTHON) -m dllbench.wireload build/signoff/dll/spec/values.csv signoff/dll.limits.toml \
-		build/wireload/spec/values.csv build/wireload-logic/spec/values.csv \
+		build/wireload/spec/values.csv build/wireload-logic/spec/values.csv --benches "$(WIRE_BENCHES) logic" \
 		--title "make wireload: cwire 0.15 fF (make signoff) against $(WIRE_DOUBLE) F" > doc/wireload.md
 
 # The plots from the data beside them, or with RUN=COMMIT from a CI run of that commit in SIGNOFF_SPEC

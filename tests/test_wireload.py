@@ -105,3 +105,35 @@ def test_main_writes_the_table_from_two_double_runs(tmp_path, capsys):
     captured = capsys.readouterr()
     assert "| range_high | tt | at least 4.8 GHz | 7 | bench failed |" in captured.out
     assert "range_high at tt" in captured.err
+
+
+def test_benches_not_run_doubled_and_crossing_rows_are_listed_not_compared(tmp_path, capsys):
+    limits = write(tmp_path, "limits.toml", LIMITS + '\n[[spec]]\nname = "route_violations"\n'
+                   'figure = "flow.route_violations"\nmax = 0\n')
+    single = write(tmp_path, "one.csv", "row,where,value,unit\nfine_step,tt,1.0,ps\nrange_high,tt,7.0,GHz\n"
+                   "route_violations,tt,0,\nrange_low_fast_crossing,ff temp=125 vdd=0.665,3.3,GHz\n")
+    double = write(tmp_path, "two.csv", "row,where,value,unit\nfine_step,tt cwire=3e-16,1.25,ps\n"
+                   "range_high,tt cwire=3e-16,6.0,GHz\n")
+    assert wireload.main([str(single), str(limits), str(double), "--benches", "line logic"]) == 0
+    text = capsys.readouterr().out
+    assert "| fine_step | tt | at most 1.5 ps | 1 | 1.25 |" in text
+    assert "| route_violations |" not in text
+    assert ("Not run with the wire doubled: range_low_fast_crossing at ff temp=125 vdd=0.665; "
+            "route_violations at tt.") in text
+    # without --benches the crossing row is no corner alone and fails, as before
+    assert wireload.main([str(single), str(limits), str(double)]) == 1
+    # a bench named as run doubled but with no 2x figure still fails
+    assert wireload.main([str(single), str(limits), str(double), "--benches", "line flow"]) == 1
+    assert "route_violations at tt" in capsys.readouterr().err
+    assert wireload.main([str(single), str(limits), str(double), "--benches", " "]) == 1
+
+
+def test_row_benches_known_and_garbled(tmp_path):
+    assert wireload.row_benches(write(tmp_path, "limits.toml", LIMITS)) == {"fine_step": "line", "range_high": "line"}
+    with pytest.raises(wireload.TableError, match="BENCH.NAME"):
+        wireload.row_benches(write(tmp_path, "bad.toml", "[[spec]]\nname = 'x'\nfigure = 'nodot'\nmax = 1\n"))
+    kept, left = wireload.split_benches({("fine_step", "tt"): (1.0, "ps"), ("range_high", "ss"): (7.0, "GHz")},
+                                        {"fine_step": "line", "range_high": "model"}, {"line"})
+    assert kept == {("fine_step", "tt"): (1.0, "ps")} and left == [("range_high", "ss")]
+    with pytest.raises(wireload.TableError, match="no limit"):
+        wireload.split_benches({("other", "tt"): (1.0, "")}, {"fine_step": "line"}, {"line"})
