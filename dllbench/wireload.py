@@ -62,15 +62,20 @@ def merge(tables):
     return merged
 
 
-def read_limits(path):
-    """{row: (kind, limit)} with kind "max" or "min", from the limits file."""
+def read_specs(path):
+    """The [[spec]] rows of a limits file."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no limits file at {path}")
     try:
-        specs = tomllib.loads(path.read_text())["spec"]
+        return tomllib.loads(path.read_text())["spec"]
     except (tomllib.TOMLDecodeError, KeyError) as error:
         raise TableError(f"{path}: {error}") from None
+
+
+def read_limits(path):
+    """{row: (kind, limit)} with kind "max" or "min", from the limits file."""
+    specs = read_specs(path)
     limits = {}
     for spec in specs:
         kinds = [kind for kind in ("max", "min") if kind in spec]
@@ -82,15 +87,8 @@ def read_limits(path):
 
 def row_benches(path):
     """{row: bench} from the limits file, the bench being the part of the row's figure before the dot."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"no limits file at {path}")
-    try:
-        specs = tomllib.loads(path.read_text())["spec"]
-    except (tomllib.TOMLDecodeError, KeyError) as error:
-        raise TableError(f"{path}: {error}") from None
     benches = {}
-    for spec in specs:
+    for spec in read_specs(path):
         bench, dot, _ = str(spec.get("figure", "")).partition(".")
         if not dot or not bench:
             raise TableError(f"{path}: row {spec.get('name')} has no figure of the form BENCH.NAME")
