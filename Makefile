@@ -133,10 +133,11 @@ wireload: deps all
 		--title "make wireload: cwire 0.15 fF (make signoff) against $(WIRE_DOUBLE) F" > doc/wireload.md
 
 # The plots from the data beside them, or with RUN=COMMIT from a CI run of that commit in SIGNOFF_SPEC
+# (KIND="release run" for a run of signoff run --release)
 SIGNOFF_SPEC ?= $(BUILD)/signoff/dll/spec
 
 plots:
-	$(PYTHON) doc/plots/make_plots.py $(if $(RUN),--signoff $(SIGNOFF_SPEC) --run $(RUN))
+	$(PYTHON) doc/plots/make_plots.py $(if $(RUN),--signoff $(SIGNOFF_SPEC) --run $(RUN) $(if $(KIND),--kind "$(KIND)"))
 
 clean:
 	rm -rf $(BUILD)

@@ -103,11 +103,18 @@ def test_a_data_file_must_name_its_run(tmp_path, monkeypatch):
     plots = load()
     monkeypatch.setattr(plots, "HERE", tmp_path)
     (tmp_path / "bands.csv").write_text("corner,coarse,fine0_ps,fine63_ps\ntt,0,300,360\n")
-    with pytest.raises(SystemExit, match="names no CI run"):
+    with pytest.raises(SystemExit, match="names no CI or release run"):
         plots.tuning_curve()
     (tmp_path / "bands.csv").write_text(f"{plots.GENERATED} from logs of the CI run of abc1234\n"
                                         "corner,coarse,fine0_ps,fine63_ps\ntt,0,300,360\nss,0,330,390\nff,0,280,340\n")
     assert "CI run of abc1234" in plots.tuning_curve().axes[0].get_title()
+    (tmp_path / "bands.csv").write_text(f"{plots.GENERATED} from logs of the release run of def5678\n"
+                                        "corner,coarse,fine0_ps,fine63_ps\ntt,0,300,360\nss,0,330,390\nff,0,280,340\n")
+    assert "release run of def5678" in plots.tuning_curve().axes[0].get_title()
+    (tmp_path / "bands.csv").write_text(f"{plots.GENERATED} from logs of the design run of def5678\n"
+                                        "corner,coarse,fine0_ps,fine63_ps\ntt,0,300,360\n")
+    with pytest.raises(SystemExit, match="names no CI or release run"):
+        plots.tuning_curve()
 
 
 # noise by source
