@@ -660,7 +660,7 @@ The landed design and its four new benches were read again as at a design review
    * - J7
      - At ff, 125 °C and 0.665 V the line misses range_low (3.232 GHz, band 0 reaching 309.4 ps against 312.5 ps), because the line is faster hot than cold at these voltages.
      - serious
-     - Open after three recorded attempts at the base, each measured at this crossing (doc/notes/dac-base.md), which stand as the row's out_of_reach in signoff/dll.toml. A base sourced from vreg, whose current tracks a load at its own bias, gave 293.5 ps there, the wrong way, because the line's stall current falls with temperature much faster than a load's current. The filtered base at 1 kOhm gave 310.84 ps (3.217 GHz, design run of 4d64c3b). The landed base of J1 carries 2.7% more there than the unfiltered one, and band 0 reaches 301.7 ps (3.314 GHz, design run of a495da6). At ss, −40 °C and 0.665 V stage 1 still drops edges at coarse 0. A fourth attempt needs a base that is higher at ss cold yet lower at ff hot than a PMOS at full Vgs gives. The crossing rows' line runs hold only bands 0 and 31.
+     - Open after three recorded attempts at the base, each measured at this crossing (doc/notes/dac-base-attempt-1.md, doc/notes/dac-base-attempt-2.md and doc/notes/dac-base.md), which stand as the row's out_of_reach in signoff/dll.toml. A base sourced from vreg, whose current tracks a load at its own bias, gave 293.5 ps there, the wrong way, because the line's stall current falls with temperature much faster than a load's current. The filtered base at 1 kOhm gave 310.84 ps (3.217 GHz, design run of 4d64c3b). The landed base of J1 carries 2.7% more there than the unfiltered one, and band 0 reaches 301.7 ps (3.314 GHz, design run of a495da6). At ss, −40 °C and 0.665 V stage 1 still drops edges at coarse 0. A fourth attempt needs a base that is higher at ss cold yet lower at ff hot than a PMOS at full Vgs gives. The crossing rows' line runs hold only bands 0 and 31.
      - line bench at both crossings (CI rows); pending: dll:spec:range_low_fast_crossing, dll:spec:range_high_slow_crossing
 
 Review of the plan changed for the jitter benches
