@@ -630,7 +630,7 @@ The landed design and its four new benches were read again as at a design review
    * - J1
      - supply_jitter misses at every corner (7.36 / 4.25 / 11.40 ps pp in CI, 3.2 GHz the worse): the DAC's tracking base has its gate on enb, at 0 V while enabled, so the filtered supply's whole ripple sits on its Vgs, and it carries about 47 of vbn's 55 µA at the 3.2 GHz codes (vbn/vdd 0.038 at 100 MHz at tt, 0.00014 with the base an ideal source).
      - serious
-     - Fixed at the third recorded attempt (doc/notes/dac-base.md). The old pair keeps its gates on enb and its source sits on a filter of its own (Rtrk 500 Ohm, Ctrk 40 pF, Ntrk_a at 11 fins, commit a495da6), which carries within 3% of the unfiltered base's current at the CI corners. Design runs of the supply bench read 1.20, 1.06 and 1.92 ps pp at tt, ss and ff, and the line bench passed at every corner. Attempt 2 (1 kOhm, 16 fins) lost 3 to 5% of the current to its drop and failed the line bench in CI on band 0's edge spread, and attempt 1, a base sourced from vreg, was dropped on J7.
+     - Fixed at the third recorded attempt (doc/notes/dac-base.md). The old pair keeps its gates on enb and its source sits on a filter of its own (Rtrk 500 Ohm, Ctrk 40 pF, Ntrk_a at 11 fins, commit a495da6), which carries within 3% of the unfiltered base's current at the CI corners. Design runs of the supply bench read 1.20, 1.06 and 1.92 ps pp at tt, ss and ff, and the line bench passed at every corner; the release run of 07c8ec8 read 1.20, 1.06 and 1.91 ps pp. Attempt 2 (1 kOhm, 16 fins) lost 3 to 5% of the current to its drop and failed the line bench in CI on band 0's edge spread, and attempt 1, a base sourced from vreg, was dropped on J7.
      - supply and line benches in CI; DAC block deck (make dac, benches/blocks/dac.sp)
    * - J2
      - A capacitor on vbn was not landed because the line and model benches read a band 80 ps after a coarse step, while the controller waits 8 lclk cycles after a search step.

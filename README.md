@@ -16,83 +16,82 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the run of .ci/run with CI=true and an empty HOME in a fresh clone of commit 2229c24 (8 cores, no other work on the machine), which took 77 minutes (4,615 s) and ended SIGNOFF OPEN, every failed item on the pending list; it reproduced every figure of the CI run of 191176a, the circuits being those of 2a69605, and gave random_jitter at ff, which that run had missed. The CI run of a36085e ran the benches on a DAC base that is not landed (The DAC's base, below), so its figures are given there. The crossing rows read 3.232 GHz at ff, 125 °C, 0.665 V (range_low_fast_crossing, missed, pending) and no figure at ss, −40 °C, 0.665 V (the line bench stops at band 0, pending). "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "Release" is the run of `signoff run signoff/dll.toml --release` in a fresh clone of commit 07c8ec8 with an empty HOME (8 cores; its last 20 minutes shared the machine with the wire-load run at the lowest priority), which ran every bench and check that CI runs, on the circuits of a495da6, in 103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes. Its verdict is in Sign-off below. The landed DAC base of J1 is in these circuits, so the CI run of 2229c24, which the earlier tables gave, was on the old base. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.78 | CI, line bench | met |
-| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.232 | CI, line bench | not met (J7) |
-| range_high (GHz) | at least 4.8 | 7.25 | 6.41 | 8.19 | CI, line bench | met |
-| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | CI, line bench (stage 1 drops edges at coarse 0) | not met |
-| band_overlap (%) | at least 10 | 56.0 | 41.0 | 67.2 | CI, line bench | met |
-| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.06 | 0.79 | 2.21 | CI, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
-| phase_spacing (ps) | at most 4 | 2.58 | 1.48 | 3.47 | CI, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.64, 1.54 and 3.98) | met |
-| supply_jitter (ps pp) | at most 4 | 7.28 | 4.06 | 11.39 | CI, supply bench at its own lock (3.2 GHz the worse at every corner) | not met |
-| random_jitter (ps rms), an estimate | at most 4 | 0.417 | 0.318 | 0.556 | CI, noise bench at its own lock (3.2 GHz the worse) | met |
-| strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | CI, strike bench (+5 fC on the DAC's iref is now the worst at tt and ss) | met |
-| lock_typical | 1 | 1 | | | CI, loop bench | met |
-| lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
-| static_phase_error (ps) | at most 4 | 1.53 | 2.61 | 1.04 | CI, loop bench (the whole IP's threshold pair, each code weighted by the settling run's hold time where the settling run dithers on that pair, equally otherwise) | met |
-| model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.54 | CI, loop bench (settling times of the step's response: settling run and model, each from 6 codes above its own pair) | met |
-| lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.708 | CI, model bench (model fitted to block runs, with the RTL) | met |
-| power (mW) | at most 20 | 4.33 | | | CI, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
-| logic_bench (failures) | 0 | 0 | | | CI, logic bench | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
-| every other row | | | | | | not built yet (the flow's rows), see signoff/pending |
+| range_low (GHz) | at most 3.2 | 2.510 | 2.414 | 2.757 | release, line bench | met |
+| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.314 | release, line bench (bands 0 and 31) | not met (J7), three recorded attempts |
+| range_high (GHz) | at least 4.8 | 7.258 | 6.412 | 8.188 | release, line bench | met |
+| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | release, line bench (stage 1 drops edges at coarse 0) | not met |
+| band_overlap (%) | at least 10 | 52.2 | 41.9 | 64.1 | release, line bench | met |
+| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.044 | 0.759 | 2.079 | release, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
+| phase_spacing (ps) | at most 4 | 2.55 | 1.45 | 3.47 | release, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.62, 1.49 and 4.03) | met |
+| supply_jitter (ps pp) | at most 4 | 1.20 | 1.06 | 1.91 | release, supply bench at its own lock (3.2 GHz the worse at every corner) | met |
+| random_jitter (ps rms), an estimate | at most 4 | 0.418 | 0.314 | 0.569 | release, noise bench at its own lock (3.2 GHz the worse) | met |
+| strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | release, strike bench (+5 fC on the DAC's iref the worst at every corner) | met |
+| lock_typical | 1 | 1 | | | release, loop bench | met |
+| lock_corners | 1 | 1 | 1 | 1 | release, loop bench | met |
+| static_phase_error (ps) | at most 4 | 2.07 | 2.43 | 1.30 | release, loop bench (the whole IP's threshold pair, each code weighted by the settling run's hold time where the settling run dithers on that pair, equally otherwise) | met |
+| model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.02 | release, loop bench (settling times of the step's response: settling run and model, each from 6 codes above its own pair) | met |
+| lock_time (µs) | at most 2 | 0.878 | 0.738 | 0.728 | release, model bench (model fitted to block runs, with the RTL) | met |
+| power (mW) | at most 20 | 4.33 | | | release, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
+| logic_bench (failures) | 0 | 0 | | | release, logic bench | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | release, logic bench | met |
+| route_violations | 0 | 0 | | | release, flow bench (the controller through the stock OpenROAD flow) | met |
+| setup_slack_slow (ns) | at least 0 | 0.792 | | | release, flow bench (slow corner, 5% derate) | met |
+| hold_slack_slow (ns) | at least 0 | 0.045 | | | release, flow bench | met |
+| setup_slack_fast (ns) | at least 0 | 1.161 | | | release, flow bench (fast corner) | met |
+| hold_slack_fast (ns) | at least 0 | 0.018 | | | release, flow bench | met |
 
-The benches at fixed codes found their own lock in CI (coarse/fine, from the table's first guess, every one without a coarse move):
+The flow's rows are one run at no corner; the flow times its own slow and fast corners, and the table gives them under tt. The three rows not met stand on the pending list with their attempts, and range_low_fast_crossing names its three attempts' records in its out_of_reach.
+
+The benches at fixed codes found their own lock in the release run (coarse/fine, from the table's first guess, every one without a coarse move):
 
 | bench | clock | tt | ss | ff |
 |---|---|---|---|---|
-| supply | 3.2 GHz | 2/27 | 3/46 | 1/39 |
-| supply | 4.8 GHz | 9/22 | 11/30 | 8/30 |
-| noise | 3.2 GHz | 2/28 | 3/46 | |
-| noise | 4.8 GHz | 9/22 | 11/31 | |
-| strike | 4.8 GHz | 9/22 | 11/31 | 8/30 |
+| supply | 3.2 GHz | 2/32 | 3/56 | 1/39 |
+| supply | 4.8 GHz | 9/24 | 11/34 | 8/30 |
+| noise | 3.2 GHz | 2/32 | 3/56 | 1/39 |
+| noise | 4.8 GHz | 9/24 | 11/34 | 8/30 |
+| strike | 4.8 GHz | 9/24 | 11/34 | 8/30 |
+| mismatch (one lock code) | 4.8 GHz | 9/24 | 11/34 | 8/30 |
 
-The old table's 3.2 GHz codes (fine 32 at every corner) left tap 8 up to 8.7 ps from one period at ss, and its 4.8 GHz codes were the whole IP's BBPD pair, about one BBPD offset long. Taken at the found lock, phase_spacing at ff moved from 4.17 to 3.47 ps (3.98 ps at the one lock code, the rest is each seed's own line error, K4), and strike_recovery reads 4 cycles at every corner because the DAC's iref joined CI's strikes.
-
-The tables below this one keep the figures of the CI run of 892d482 for the loop, line and model benches where this run did not print them again. In that run (static phase error as in How the loop is checked) the settling run dithered on the pair at ss only (36/37), over 22 to 24 at tt and on 29/30 at ff, so tt and ff take the pair's two errors with equal weights.
-
-Other figures of the same CI run (4.8 GHz unless named):
+Other figures of the same run (4.8 GHz unless named):
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| fit: lock band, fitted lock fine code, LSB (ps) | 9, 22, 0.480 | 11, 31, 0.416 | 8, 31, 0.583 | CI, loop bench (band run) |
-| fit: bit weights from the LSB (ps) | 0.480, 0.973, 1.961, 3.975, 7.981, 15.89 | 0.416, 0.836, 1.662, 3.250, 6.425, 12.73 | 0.583, 1.173, 2.415, 4.849, 9.737, 20.18 | CI, loop bench (band run) |
-| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.597, 0.953, +0.15 | 0.602, 0.814, -0.89 | 0.601, 1.228, +1.06 | CI, loop bench |
-| BBPD by bisection at the lock code: threshold going up / going down, offset (ps) | +1.626 / +1.455, +1.54 | +2.151 / +2.154, +2.15 | +1.121 / +1.143, +1.13 | CI, loop bench (BBPD bench's deck) |
-| whole IP, tap 8 from one period (ps) by fine code; BBPD | 21: -0.27 to 24: +1.22 early; 25: +1.83 to 29: +4.40 late | 30: -0.83 to 36: +2.38 early; 37: +2.83, 38: +3.29 late | 29: -0.56 to 31: +0.50 early; 32: +1.58 to 38: +6.63 late | CI, loop bench |
-| whole IP's threshold pair | 24/25 | 36/37 | 31/32 | CI, loop bench |
-| settling deck: error where its votes turn (ps), scale moved (%), its own pair in the check run | +4.14, +1.68, 23/24 | +7.46, +3.35, 36/37 | +1.71, +0.50, 30/31 | CI, loop bench |
-| settling run: warm start, walk (codes), dither codes and span (ps), LOCKED after reset (ns) | fine 30, 8, 22 to 24 and 1.104, 213.9 | fine 43, 7, 36/37 and 0.444, 160.5 | fine 37, 8, 29/30 and 0.778, 167.2 | CI, loop bench (controller's trace) |
-| model: its own pair, walk (codes), dither codes and span (ps) | 24/25, 7, 24/25 and 0.480 | 36/37, 7, 36/37 and 0.416 | 31/32, 7, 31/32 and 1.425 | CI, loop bench (model) |
-| model's static error: its pair against the whole IP's (codes, ps) | 0, 0 | 0, 0 | 0, 0 | CI, loop bench (model) |
-| settling time of the step's response: settling run / model (ns); both walk 150 codes a µs | 40.22 / 41.24 | 40.23 / 41.24 | 46.89 / 41.24 | CI, loop bench |
-| whole IP: divider count, vreg (V), power (mW) | 8, 0.600, 4.31 | 8, 0.607, 3.81 | 8, 0.601, 5.15 | CI, loop bench |
-| vreg under the line at 3.2 / 4.8 GHz (V) | 0.599 / 0.597 | 0.609 / 0.602 | 0.607 / 0.601 | CI, line bench |
-| stage delays at 4.8 GHz, fine 32, stages 0 to 8 (ps), at the band whose middle lies nearest 208 ps | band 9: 19.41; 25.86, 26.95, 27.93, 25.60, 26.02, 27.15, 27.98, 25.85 | band 11: 18.21; 25.62, 26.22, 26.72, 25.50, 25.62, 26.20, 26.70, 25.51 | band 8: 19.67; 25.36, 26.82, 27.78, 24.59, 25.41, 26.86, 27.81, 24.65 | CI, line bench |
-| fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps) | band 2: 0.973, 1.056, 1.015 | band 2: 0.781, 0.789, 0.785 | band 0: 1.788, 1.862, 1.825 | CI, line bench |
-| model fit: BBPD offset / window (ps), regulator time constant (ns), vreg slope (1/V) | +1.57 / 0.52, 0.33, +0.81 | +1.98 / 0.76, 0.94, -0.15 | +1.13 / 0.69, 0.09, +1.69 | CI, model bench |
-| model fit: band run of the 4.8 GHz search band, bit weights from the LSB (ps) | band 9: 0.485, 0.974, 1.962, 3.972, 8.006, 15.88 | band 10: 0.422, 0.853, 1.711, 3.388, 6.709, 13.32 | band 7: 0.611, 1.247, 2.555, 5.053, 10.85, 21.67 | CI, model bench |
-| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.608 / 0.547 / 0.519 | 0.868 / 0.779 / 0.532 | 0.758 / 0.483 / 0.572 | CI, model bench (model) |
+| fit: lock band, fitted lock fine code, LSB (ps) | 9, 24, 0.481 | 11, 35, 0.414 | 8, 30, 0.584 | release, loop bench (band run) |
+| fit: bit weights from the LSB (ps) | 0.481, 0.975, 1.960, 3.977, 7.977, 15.82 | 0.414, 0.833, 1.657, 3.248, 6.394, 12.66 | 0.584, 1.178, 2.420, 4.869, 9.771, 20.23 | release, loop bench (band run) |
+| fit: vreg (V), line current (mA), slope against vreg (1/V) | 0.597, 0.968, +0.12 | 0.602, 0.827, −0.91 | 0.601, 1.249, +1.08 | release, loop bench |
+| BBPD by bisection at the lock code: threshold going up / going down, offset (ps) | +1.625 / +1.454, +1.54 | +2.122 / +2.124, +2.12 | +1.112 / +1.129, +1.12 | release, loop bench (BBPD bench's deck) |
+| whole IP, tap 8 from one period (ps) by fine code; BBPD | 23: −0.31 to 27: +1.76 early; 28: +2.38 to 31: +4.29 late | 34: −0.56 to 39: +2.21 early; 40: +2.66 (early in 10%), 41: +3.11, 42: +3.55 late | 29: −0.32 to 31: +0.77 early; 32: +1.83 to 37: +6.06 late | release, loop bench |
+| whole IP's threshold pair | 27/28 | 39/40 | 31/32 | release, loop bench |
+| settling deck: error where its votes turn (ps), scale moved (%), its own pair in the check run | +4.29, +1.65, 25/26 | +7.36, +3.33, 39/40 | +1.06, +0.50, 30/31 | release, loop bench |
+| settling run: dither codes and span (ps), walk (codes), LOCKED after reset (ns) | 25/26 and 0.538, 7, 160.5 | 39/40 and 0.392, 7, 160.5 | 30/31 and 0.848, 7, 160.5 | release, loop bench (controller's trace) |
+| model: its own pair, walk (codes), dither codes and span (ps) | 27/28, 7, 27/28 and 0.504 | 40/41, 7, 40/41 and 0.414 | 31/32, 7, 31/32 and 1.407 | release, loop bench (model) |
+| model's static error: its pair against the whole IP's (codes, ps) | 0, 0 | 1, 0.379 | 0, 0 | release, loop bench (model) |
+| settling time of the step's response: settling run / model (ns); both walk 150 codes a µs | 40.22 / 41.24 | 40.23 / 41.24 | 40.43 / 41.24 | release, loop bench |
+| whole IP: vreg (V), power (mW) | 0.600, 4.33 | 0.607, 3.83 | 0.601, 5.16 | release, loop bench |
+| vreg under the line at 3.2 / 4.8 GHz (V) | 0.600 / 0.597 | 0.603 / 0.602 | 0.607 / 0.601 | release, line bench |
+| stage delays at 4.8 GHz, fine 32, stages 0 to 8 (ps), at the band whose middle lies nearest 208 ps | 19.19; 25.68, 26.78, 27.67, 25.38, 25.80, 26.90, 27.72, 25.52 | 18.04; 25.47, 26.02, 26.48, 25.34, 25.43, 25.98, 26.46, 25.37 | 19.63; 25.35, 26.78, 27.73, 24.55, 25.37, 26.80, 27.73, 24.58 | release, line bench |
+| fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps) | 0.996, 1.044, 1.020 | 0.759, 0.745, 0.752 | 1.707, 2.079, 1.893 | release, line bench |
+| model fit: BBPD offset / window (ps), regulator time constant (ns), vreg slope (1/V) | +1.56 / 0.52, 0.33, +0.80 | +2.09 / 0.50, 0.94, −0.03 | +1.14 / 0.69, 0.08, +1.69 | release, model bench |
+| model fit: band run of the 4.8 GHz search band, bit weights from the LSB (ps) | band 9: 0.482, 0.972, 1.957, 3.960, 7.953, 15.81 | band 10: 0.423, 0.850, 1.697, 3.355, 6.638, 13.19 | band 7: 0.591, 1.235, 2.477, 5.077, 10.74, 21.10 | release, model bench |
+| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.878 / 0.619 / 0.486 | 0.738 / 0.723 / 0.519 | 0.728 / 0.483 / 0.559 | release, model bench (model) |
+| spread of stages 1 to 8 (ps), vbn ripple at 3.2 / 4.8 GHz (mV pp) | 2.35, 16.0 / 14.0 | 1.14, 16.3 / 13.5 | 3.18, 15.6 / 14.5 | release, line bench |
+| supply bench: vreg ripple at 3.2 / 4.8 GHz (mV pp), jitter at 4.8 GHz (ps pp) | 1.13 / 1.38, 0.37 | 5.15 / 5.39, 0.94 | 0.57 / 0.48, 0.69 | release, supply bench |
+| random jitter at 4.8 GHz (ps rms, an estimate) | 0.161 | 0.119 | 0.204 | release, noise bench |
+| strike: worst excursion (ps), cycles for vbn / vreg / signal nodes / regulator / DAC | 61.8, 3 / 0 / 2 / 4 / 4 | 60.4, 3 / 0 / 2 / 0 / 4 | 63.6, 3 / 0 / 2 / 3 / 4 | release, strike bench |
+| systematic spacing error with no mismatch (ps), own-code reruns | 1.22, 0 | 0.67, 0 | 1.61, 1 | release, mismatch bench |
 | FLD window, lower and upper turn at 3.2 GHz (up / down) | 0.782 / 0.784, 1.298 / 1.316 | 0.778 / 0.761, 1.301 / 1.285 | 0.785 / 0.790, 1.304 / 1.326 | design runs, FLD bench |
 | FLD window, lower and upper turn at 4.8 GHz (up / down) | 0.777 / 0.761, 1.277 / 1.264 | 0.765 / 0.746, 1.271 / 1.235 | 0.785 / 0.769, 1.283 / 1.300 | design runs, FLD bench |
 
-The loop locks at every corner in CI, and the model settles within 2.5% of the settling run at tt and ss and 12.0% at ff. The model takes every parameter from block runs at the corner and nothing from the transistor runs it is compared with: the line from the loop's fit, its BBPD offset from the bisection of the BBPD bench's detector at the lock code, and no metastable window. At fixed codes it turned at the whole IP's pair at every corner (static error 0 codes), so the fit's line and the detector's offset from the block bench put the model's lock where the whole IP's transistors put theirs. Each run starts 6 codes above its own pair and walks one code an update (6.7 ns); the settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows (widened by a quarter LSB each side), judged up to the first sign test. The model walked seven codes at every corner. The settling run walked seven at ss and eight at tt and ff. Its behavioural tap 8 is scaled so that its votes turn at the whole IP's pair, but its check run at fixed codes found its own pair one code below the whole IP's at tt (23/24) and ff (30/31), and in the run it dithered over 22 to 24 at tt, round its own pair, so its settling counts from its first arrival at 24 (40.22 ns), and on 29/30 at ff, one code below its own pair, settling 5.65 ns after the model, less than one update (46.89 ns against 41.24 ns). One update is 14 to 17% of these settling times, so the runs pass one update apart and would fail two apart (doc/notes/model-step-response.md). At ss the BBPD bisection read +2.15 ps where the model bench's sweep read +1.98 ps, on another deck and band, and both put the model's pair at 36/37.
+The loop locks at every corner, and the model settles within 2.6% of the settling run at every corner (2.53, 2.52 and 2.02%). The model takes every parameter from block runs at the corner and nothing from the transistor runs it is compared with: the line from the loop's fit, its BBPD offset from the bisection of the BBPD bench's detector at the lock code, and no metastable window. At fixed codes it turned at the whole IP's pair at tt and ff and one code above it at ss (0.379 ps), so the fit's line and the detector's offset from the block bench put the model's lock where the whole IP's transistors put theirs, to within one code. Each run starts 6 codes above its own pair and walks one code an update (6.7 ns); the settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows (widened by a quarter LSB each side), judged up to the first sign test. Both walked seven codes at every corner. The settling run's behavioural tap 8 is scaled so that its votes turn at the whole IP's pair, but its check run at fixed codes found its own pair two codes below at tt (25/26 against 27/28) and one below at ff, and the settling run dithered on that pair; the two settling times still lie within one update (6.7 ns) of each other, 14 to 17% of them (doc/notes/model-step-response.md).
 
-The four new benches in the same CI run (4.8 GHz unless named):
+The whole IP's static error grew with the landed DAC base at tt (2.07 ps against 1.53 ps in the CI run of 2229c24): its detector now turns between +1.76 and +2.38 ps, and the threshold pair moved from 24/25 to 27/28 while the fit's lock code moved from 22 to 24. ss (2.43 against 2.61 ps) and ff (1.30 against 1.04 ps) moved less.
 
-| figure | tt | ss | ff | run |
-|---|---|---|---|---|
-| nominal tap spacings, taps 0 to 8 (ps) | 25.64, 26.62, 27.45, 25.08, 25.55, 26.67, 27.43, 25.14 | | | CI, mismatch bench (seed 0) |
-| worst seed and spacing | seed 19, taps 6 to 7 | seed 3, taps 2 to 3 | seed 10, taps 5 to 6 | CI, mismatch bench |
-| spread of stages 1 to 8 (ps), vbn ripple (mV pp) | 2.38, 13.7 | 1.22, 13.6 | 3.22, 14.5 | CI, line bench |
-| tap 8 against vbn and vreg at 3.2 GHz (ps/mV) | -8.42, +0.67 | | | CI, noise bench |
-| largest noise contributors at 3.2 GHz (share of the variance) | DAC diode 39%, DAC tracking base 14%, stage latch devices 11%, stage tails 10% | | | CI, noise bench (estimate) |
-| strike: worst excursion (ps), cycles for vbn / vreg / signal nodes | 62.5, 3 / 0 / 2 | 49.0, 3 / 0 / 2 | 63.9, 4 / 0 / 2 | CI, strike bench |
-
-The stage-0 and stage-9 fixes show in the nominal spacings: taps 0 to 1 and 7 to 8 sit among the others. The four-stage pattern from vbn's ripple (C8) is the systematic part of every spacing figure; a capacitor on vbn removes it but slows vbn's answer to a coarse step past what the line and model benches allow (doc/notes/line-vbn-decap.md). The supply bench finds the ripple reaching vbn through the DAC's filtered supply (doc/notes/supply-jitter-3g2.md). In design runs by source at tt and 3.2 GHz the clock input alone gave 0.74 ps pp and the line with its regulator alone 0.71 ps pp, against 7.35 ps with every pin rippled (`make supply-sources`; the DAC's run was not finished).
+In the CI run of 2229c24 the mismatch bench's seed 0 gave nominal spacings of 25.64, 26.62, 27.45, 25.08, 25.55, 26.67, 27.43 and 25.14 ps at tt, taps 0 to 1 and 7 to 8 among the others, which shows the stage-0 and stage-9 fixes. The four-stage pattern from vbn's ripple (C8) is the systematic part of every spacing figure; a capacitor on vbn removes it but slows vbn's answer to a coarse step past what the line and model benches allow (doc/notes/line-vbn-decap.md). On the old DAC base the supply bench found the ripple reaching vbn through the DAC's filtered supply (doc/notes/supply-jitter-3g2.md): in design runs by source at tt and 3.2 GHz the clock input alone gave 0.74 ps pp and the line with its regulator alone 0.71 ps pp, against 7.35 ps with every pin rippled (`make supply-sources`; the DAC's run was not finished). The landed base of J1 brings the whole to 1.20 ps at tt (release run).
 
 The regulator from 0 V (design runs of benches/blocks/ldo_start.sp, `make ldo-start`, 4.8 GHz at the corner's lock codes; the operating point at 0 V converged at every corner):
 
@@ -126,11 +125,11 @@ The DAC's 14 nodes at tt (design runs of `make -j2 strike-sweep-dac GHZ=3.2` and
 
 ### The DAC's base
 
-The DAC's tracking base sets most of vbn's current at the 3.2 GHz codes. Its gates sit on enb, at 0 V while the DAC is enabled, so through vddf alone the filtered supply's whole ripple stood on its Vgs and set the supply jitter at every corner (J1). The landed base (commit a495da6, the third recorded attempt in doc/notes/dac-base.md) keeps the pair and puts its source on a filter of its own, 500 Ohm and 40 pF (a corner near 8 MHz), with Ntrk_a at 11 fins so that it carries within 3% of the unfiltered base's current at the three CI corners. The local code inverters and the disable pull-up run from vddf too. In design runs of a495da6 the supply bench read 1.20, 1.06 and 1.91 ps pp at tt, ss and ff (7.28, 4.06 and 11.39 ps pp before, CI run of 2229c24), and the line bench passed at every corner, at ff on its second pass as the unfiltered base did in the CI run of 0b5c82b. Attempt 2, the same filter at 1 kOhm with 16 fins, lost 3 to 5% of the current to its drop, and in the CI run of a36085e its longer bands failed the line bench on band 0's edge spread, so it was reverted. Attempt 1, a base sourced from vreg like the loads, made band 0 at the fast crossing faster.
+The DAC's tracking base sets most of vbn's current at the 3.2 GHz codes. Its gates sit on enb, at 0 V while the DAC is enabled, so through vddf alone the filtered supply's whole ripple stood on its Vgs and set the supply jitter at every corner (J1). The landed base (commit a495da6, the third recorded attempt in doc/notes/dac-base.md) keeps the pair and puts its source on a filter of its own, 500 Ohm and 40 pF (a corner near 8 MHz), with Ntrk_a at 11 fins so that it carries within 3% of the unfiltered base's current at the three CI corners. The local code inverters and the disable pull-up run from vddf too. In design runs of a495da6 and again in the release run of 07c8ec8 the supply bench read 1.20, 1.06 and 1.91 ps pp at tt, ss and ff (7.28, 4.06 and 11.39 ps pp before, CI run of 2229c24), and the line bench passed at every corner, at ff on its second pass as the unfiltered base did in the CI run of 0b5c82b. Attempt 2, the same filter at 1 kOhm with 16 fins, lost 3 to 5% of the current to its drop, and in the CI run of a36085e its longer bands failed the line bench on band 0's edge spread, so it was reverted. Attempt 1, a base sourced from vreg like the loads, made band 0 at the fast crossing faster.
 
 The DAC's block deck (`make dac`, benches/blocks/dac.sp) drives dll_dac as dll_analog does and prints vbn/vdd at 100 MHz at every code, and the base current over vdd and temperature at the corner's process. On the landed base (design runs on a495da6) vbn/vdd is 0.0033 at code 0 and 0.0092 at code 31 at tt (0.041 at code 0 before), 0.0055 to 0.0080 at ff and 0.0019 to 0.0257 at ss, the binary branches' share growing with the code (dac-branch-ripple in signoff/pending). The base current at code 0 at tt runs from 52.3 µA at −40 °C to 45.5 µA at 125 °C at 0.70 V, and from 43.0 to 53.9 µA from 0.665 to 0.735 V at 25 °C, so it still follows vdd at DC (L2).
 
-At the fast crossing band 0 reaches 301.7 ps on the landed base (range_low_fast_crossing 3.314 GHz, design run), against 309.4 ps on the unfiltered one, because the base carries 2.7% more there. At ss, −40 °C and 0.665 V stage 1 drops edges at coarse 0 as before. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives (J7, L2), and both rows stay pending. The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`, 312 CPU s at ff 125 °C).
+At the fast crossing band 0 reaches 301.7 ps on the landed base (range_low_fast_crossing 3.314 GHz, design run and release run), against 309.4 ps on the unfiltered one, because the base carries 2.7% more there. At ss, −40 °C and 0.665 V stage 1 drops edges at coarse 0 as before. Both crossings want a base higher at ss cold and lower at ff hot than a PMOS at full Vgs gives (J7, L2), and both rows stay pending; range_low_fast_crossing names its three attempts' records (doc/notes/dac-base-attempt-1.md, doc/notes/dac-base-attempt-2.md, doc/notes/dac-base.md) in its out_of_reach. The crossing rows' line runs hold only bands 0 and 31 (range_only in the row's `at`, 312 CPU s at ff 125 °C).
 
 ### The crossings
 
@@ -148,7 +147,7 @@ The FLD is clocked by tap 0 through a tap buffer and samples taps 2, 3 and 5 thr
 
 With stage 8 on transistors (`make loop-stage8`, attempt 3 in doc/notes/loop-settling-tap8-edges.md) the settling deck's threshold came to +1.24 ps at tt and +1.80 ps at ss, where the BBPD bench had +1.25 and +1.80 ps, and its settling runs locked at 170.5 and 170.6 ns (design runs before the FLD moved to tap 0), but each cost about 4,900 CPU s, so CI runs the matched behavioural deck.
 
-The plots in doc/plots/ are made by doc/plots/make_plots.py: the lock transient from the settling.txt and command.log of the loop bench at tt in the CI run of 191176a (the settling run's behavioural tap 8, with the lines where the settling deck's detector turns, +4.01 ps, and where the whole IP's turns, +1.53 ps), the tuning curves of every band measured at tt, ss and ff from the line bench logs of the CI run of d0856e5 (band ends in bands.csv; the line bench's code has not changed since, and the CI run of 37fa225 gave the same range and overlap figures).
+The plots in doc/plots/ are made by doc/plots/make_plots.py from the release run of 07c8ec8 (`make plots RUN=07c8ec8 KIND="release run"`): the lock transient from the settling.txt and command.log of the loop bench at tt (the settling run's behavioural tap 8, with the lines where the settling deck's detector turns, +4.29 ps, and where the whole IP's turns, +2.07 ps), the tuning curves of every band measured at tt, ss and ff from the line bench logs (band ends in bands.csv), the noise by source from the noise bench's tables and the worst strike's recovery from the strike bench's record. The controller's layout is drawn by `make ctrl-layout`.
 
 ## Design
 
@@ -160,18 +159,20 @@ Every detector input is a tap through one kind of buffer, dll_tapbuf: a pull-dow
 
 `signoff` is the project's sign-off command and a tool the project needs on the machine (`signoff help`). Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, with its reason. The configuration is signoff/dll.toml, which includes the locked limits in signoff/dll.limits.toml.
 
+`signoff run signoff/dll.toml --release` was tried once, in a clean clone of 07c8ec8 (the release run of the tables above, 103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes). Its bars allow nothing open, so it cannot pass while signoff/pending holds rows. It failed the spec check with 20 of 23 items passed: fine_step at ff (2.079 ps), range_high_slow_crossing (no value) and range_low_fast_crossing, whose out_of_reach gave its three attempts in words where signoff reads each record as a file. The records are now one note each (doc/notes/dac-base-attempt-1.md, doc/notes/dac-base-attempt-2.md, doc/notes/dac-base.md); the release was not run again after that change. Its faults check passed, 4 of 4: each planted fault turned its row from met to missed (vote_latency: logic_bench 15 failures; bbpd_tail: a cold start at ss that did not lock; fine_bit1: fine step 2.789 ps at tt against 1.072 ps clean; flow_crossing_ns: setup_slack_slow −0.109 ns). Its last line was SIGNOFF FAIL. A release with `--only` is refused ("a release runs every check: drop --only").
+
 ## The controller's layout and the planted faults
 
 `make flow` takes dll_ctrl through the stock OpenROAD flow on the asap7 L cells (flow/config.mk, flow/dll_ctrl.sdc and flow/run.sh, about 6.5 CPU minutes on one core). Synthesis runs at the slow corner, the flow repairs and times its slow and fast corners with a 5% derate, lclk is 600 MHz and pclk 400 MHz, and every crossing between them is bounded by one destination period (set_max_delay -ignore_clock_latency, hold left free), as the two-flop synchronisers and the handshake require. A hook writes each corner's worst setup and hold slack to a report of its own, because the flow's reports give only the worst over both corners, and benches/flow.py reads that report and the router's count (dllbench/flow.py, tests/test_flow.py). `make ctrl-layout` draws the routed block to doc/plots/ctrl_layout.png (1,964 cells, 47% of a 495 µm² core). The flow's settings and the traps met are in doc/notes/ctrl-flow.md.
 
 Four faults are planted by signoff in a copy of the project, each a patch in tests/faults/ whose first lines say it is a deliberate test bug (doc/notes/faults.md):
 
-| fault | slip | caught by | clean / patched (design runs) |
+| fault | slip | caught by | clean / patched (design runs; the release run of 07c8ec8 in brackets) |
 |---|---|---|---|
-| vote_latency | the controller's vote counts samples from one lclk edge after its update (VOTE_LATENCY 1 in place of 3) | logic bench, logic_bench | 0 failures / 15 of 19 cases fail |
-| bbpd_tail | the BBPD's tail at one fin in place of 12 | benches/detector.py at ss: the BBPD's threshold by bisection and the model's cold starts on it, lock_time | offset +2.13 ps, window 0.03 ps, lock 0.748 µs / window 3.97 ps, no lock at 4.0 GHz |
-| fine_bit1 | the fine bank's weight-2 bit at two fins a side in place of one | benches/finestep.py at tt: the line bench's fine step on the slowest lock band, fine_step | 1.115 ps / 3.154 ps |
-| flow_crossing_ns | the pclk to lclk bound written in ns in the ps SDC | flow bench, setup_slack_slow | +0.792 ns / −0.109 ns |
+| vote_latency | the controller's vote counts samples from one lclk edge after its update (VOTE_LATENCY 1 in place of 3) | logic bench, logic_bench | 0 failures / 15 of 19 cases fail (the same) |
+| bbpd_tail | the BBPD's tail at one fin in place of 12 | benches/detector.py at ss: the BBPD's threshold by bisection and the model's cold starts on it, lock_time | offset +2.13 ps, window 0.03 ps, lock 0.748 µs / window 3.97 ps, no lock at 4.0 GHz (clean +2.11 ps, 0.02 ps, 0.748 µs / a cold start that did not lock) |
+| fine_bit1 | the fine bank's weight-2 bit at two fins a side in place of one | benches/finestep.py at tt: the line bench's fine step on the slowest lock band, fine_step | 1.115 ps / 3.154 ps (1.072 / 2.789 ps) |
+| flow_crossing_ns | the pclk to lclk bound written in ns in the ps SDC | flow bench, setup_slack_slow | +0.792 ns / −0.109 ns (the same) |
 
 The circuit faults run a short check of their row at one corner, because a fault given by a row reruns its bench at every corner. The bbpd_tail catch rests on the cold start at 4.0 GHz alone (in model runs a 4 ps window still locked at tt), so it is run again whenever the sign test, the model's window or the ss first guesses change.
 
@@ -265,22 +266,25 @@ With the wire doubled the loop's threshold pair moves down about 8 fine codes, t
 
 ## CPU
 
-CPU seconds of each bench in the CI run of 2229c24, one core a bench-corner run, against the plan's budget, with the run of 191176a in brackets (its first 25 minutes shared the machine with design runs). Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the release run of 07c8ec8 (the benches and checks that CI runs, one core a bench-corner run; its last 20 minutes, the model, strike and fault runs, shared the machine with the wire-load run at the lowest priority), against the plan's budget, with the CI run of 2229c24 (the old DAC base) in brackets. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 2,993 (3,448) | 2,794 (3,366) | 3,269 (3,727) | 4,200 | 95 |
-| strike | 2,054 (2,339) | 1,953 (2,222) | 2,083 (2,376) | 2,400 | 75 |
-| line | 1,228 (1,734) | 1,283 (1,787) | 1,236 (1,718) | 1,200 | 95 |
-| line, crossing rows (range only) | | ss −40 °C 0.665 V: failed at band 0 (pending) | ff 125 °C 0.665 V: 275 | | 95 |
-| supply | 1,184 (1,301) | 1,147 (1,248) | 1,184 (1,217) | 1,200 | 60 |
-| model | 1,034 (1,293) | 1,085 (1,294) | 1,161 (1,384) | 720 | 80 |
-| noise | 1,273 (1,376) | 1,186 (1,239) | 1,365 (failed) | 900 | 45 |
-| mismatch | 758 (1,087) | 767 (1,140) | 768 (1,097) | 720 | 45 |
-| logic | 11 (12) | | | 120 | |
+| loop | 2,967 (2,993) | 2,834 (2,794) | 3,041 (3,269) | 4,200 | 95 |
+| strike | 2,139 (2,054) | 2,039 (1,953) | 2,202 (2,083) | 2,400 | 75 |
+| line | 1,185 (1,228) | 1,216 (1,283) | 1,948 (1,236), bands 0 and 1 run twice | 1,200 | 95 |
+| line, crossing rows (range only) | | ss −40 °C 0.665 V: failed at band 0 (pending) | ff 125 °C 0.665 V: 307 (275) | | 95 |
+| supply | 1,042 (1,184) | 1,171 (1,147) | 1,193 (1,184) | 1,200 | 60 |
+| model | 1,170 (1,034) | 1,033 (1,085) | 1,309 (1,161) | 720 | 80 |
+| noise | 1,118 (1,273) | 1,255 (1,186) | 1,414 (1,365) | 900 | 45 |
+| mismatch | 685 (758) | 701 (767) | 1,357 (768), one own-code rerun | 720 | 45 |
+| logic | 7 (11) | | | 120 | |
+| flow (no corner) | 367 | | | | |
 | ldosteps (design runs, no row) | 1,356 | 1,267 | 1,056 (coarse and fine pairs) | | 40 |
 | ldogap (design run, no row) | | | 1,782 | | 50 |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
+
+The line bench at ff, the model and noise benches at every corner and the mismatch bench at ff are over their budgets (bench-cpu on the pending list).
 
 The pieces added with the lock finder and the crossings were measured on design runs before CI relied on them (schematic, one core each):
 
@@ -297,7 +301,7 @@ The pieces added with the lock finder and the crossings were measured on design 
 | line bench at ss, −40 °C, 0.665 V (range_high_slow_crossing), runs its first pass and then stops at band 0 | design run | about 1,050 (the pass's wall time) |
 | loop bench with the new start and band check | tt | 2,731 |
 
-The CI run of 2229c24 took 77 minutes (4,615 s from start to end) on a quiet machine, within the plan's 105. The landing's CI of 2a69605 had passed in 6,855 s (114 minutes), past the 105, so the crossing rows' line runs now hold only bands 0 and 31 (275 CPU s at ff 125 °C in CI against 1,809 s for the whole bench in a design run). In the CI run of a36085e (the filtered DAC base, not landed) the mismatch bench took 759, 741 and 1,543 CPU s at tt, ss and ff (ff with its own-code runs, 775 s of them) and the supply bench 1,061, 1,037 and 1,052 s. CI of f0467e0 took 77 minutes on 8 cores (4,647 s from start to end) beside the wire-load run, within the plan's 105 minutes and the issue's 90; the run of f9aaae3 alone took 69 minutes (4,126 s). In that run, by the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
+The release run of 07c8ec8 took 103 minutes (6,181 s) from start to end, of which the four planted faults took the last 24: the spec check took 79 minutes and the faults run after it, the longest (fine_bit1) running the finestep bench at tt twice in a row, 726 CPU s clean. CI runs the same and its build and tests besides. The CI run of 2229c24 took 77 minutes (4,615 s from start to end) on a quiet machine, within the plan's 105. The landing's CI of 2a69605 had passed in 6,855 s (114 minutes), past the 105, so the crossing rows' line runs now hold only bands 0 and 31 (275 CPU s at ff 125 °C in CI against 1,809 s for the whole bench in a design run). In the CI run of a36085e (the filtered DAC base, not landed) the mismatch bench took 759, 741 and 1,543 CPU s at tt, ss and ff (ff with its own-code runs, 775 s of them) and the supply bench 1,061, 1,037 and 1,052 s. CI of f0467e0 took 77 minutes on 8 cores (4,647 s from start to end) beside the wire-load run, within the plan's 105 minutes and the issue's 90; the run of f9aaae3 alone took 69 minutes (4,126 s). In that run, by the times of the run's files the jobs ended at 541 to 594 s (mismatch), 1,204 to 1,237 s (line), 1,532 to 2,256 s (supply), 1,954 to 2,605 s (noise), 2,865 and 3,016 s (loop ss and tt), 3,028 s (logic), 3,330 to 4,126 s (model), 3,388 to 3,918 s (strike) and 3,977 s (loop ff); signoff did not start the jobs in the file's order, and the model bench at ff, started when a core came free, ended last. The line bench now runs its bands once at every corner (1,156 to 1,191 s, within its budget); the run of 892d482 ran them twice at ff (2,024 s). The model and noise (at ff) benches are over their budgets. The breakdown below is from the CI run of 892d482.
 
 By the times of its runs' files the loop bench at tt spent 316 s on the fit (the band run 217 s), 89 s on the BBPD bisection, 633 s on the whole IP's nine codes, 311 s on the settling deck's matching and check runs and 2,578 s on the settling run (227 simulated ns, about 11.3 CPU s a ns; in the CI run of 37fa225 1,806 s for 174 ns at ss and 1,997 s for 181 ns at ff). The settling run's step count is set by the 1 ps maximum step (about 1,070 points a simulated ns; a 2 ps step moved the line's delay 0.3 ps and changed the controller's path, doc/notes/loop-max-step-2ps.md), and its CPU a point by the devices' model evaluations (a 3 ns piece of its front-end deck at tt from the CI run of 64d7c3a, run by hand with parts left out in turn: 92% of the time in loading the matrix, 3.4 Newton iterations a point, the regulator's 148 devices 37% of it, the false-lock detector 12%, the code drivers 12% and the clock input 9%). Its length is set by the controller: 27 ns of reset and APB writes before START (the harness leaves out writes the registers already hold), one update every 6.7 ns through the walk of 7 or 8 codes, eight reversals and the sign test, and one dither period after LOCKED, 174 to 227 ns in all (the tt run's three-code dither needed more reversals). The whole-IP runs hang the spine's trunk and only phase 1's lanes, which costs 40% less than the full spine (doc/notes/loop-whole-ip-spine.md). The model bench runs its bands in one transient a pass (doc/notes/model-bench-bands.md); its band ends take 417 to 565 s, the regulator's step 283 to 331 s, the BBPD sweep 215 to 312 s and the band run 178 to 210 s.
 

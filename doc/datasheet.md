@@ -94,75 +94,75 @@ STATUS and CODES cross into pclk bit by bit, so a value read while a code change
 
 ## Performance
 
-Every figure in this table is from the CI run of 2229c24, the project's CI script run in a clean clone of that commit, which ended SIGNOFF OPEN with every failed row on the pending list. The margin is the distance from the limit at the worst corner, negative where the row is missed.
+Every figure in this table is from the release run of 07c8ec8 (`signoff run signoff/dll.toml --release` in a clean clone of that commit, which runs every bench and check that CI runs; the circuits are those of a495da6). Its verdict is in the section Release check below. The margin is the distance from the limit at the worst corner, negative where the row is missed.
 
 | row of the specification | limit | tt | ss | ff | margin | from | status |
 |---|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.2 | 2.47 | 2.33 | 2.78 | 0.42 (ff) | schematic, line bench | met |
-| range_high (GHz) | at least 4.8 | 7.25 | 6.41 | 8.19 | 1.61 (ss) | schematic, line bench | met |
-| band_overlap (%) | at least 10 | 56.0 | 41.0 | 67.2 | 31.0 (ss) | schematic, line bench | met |
-| fine_step (ps) | at most 1.5 | 1.06 | 0.79 | 2.21 | −0.71 (ff) | schematic, line bench | not met at ff |
-| phase_spacing (ps) | at most 4 | 2.58 | 1.48 | 3.47 | 0.53 (ff) | schematic, mismatch bench (20 seeds) | met |
-| static_phase_error (ps) | at most 4 | 1.53 | 2.61 | 1.04 | 1.39 (ss) | schematic, loop bench (whole IP) | met |
-| supply_jitter (ps pp) | at most 4 | 7.28 | 4.06 | 11.39 | −7.39 (ff) | schematic, supply bench | not met |
-| random_jitter (ps rms) | at most 4 | 0.417 | 0.318 | 0.556 | 3.44 (ff) | estimate from the schematic, noise bench | met |
+| range_low (GHz) | at most 3.2 | 2.510 | 2.414 | 2.757 | 0.443 (ff) | schematic, line bench | met |
+| range_high (GHz) | at least 4.8 | 7.258 | 6.412 | 8.188 | 1.612 (ss) | schematic, line bench | met |
+| band_overlap (%) | at least 10 | 52.2 | 41.9 | 64.1 | 31.9 (ss) | schematic, line bench | met |
+| fine_step (ps) | at most 1.5 | 1.044 | 0.759 | 2.079 | −0.579 (ff) | schematic, line bench | not met at ff |
+| phase_spacing (ps) | at most 4 | 2.55 | 1.45 | 3.47 | 0.53 (ff) | schematic, mismatch bench (20 seeds) | met |
+| static_phase_error (ps) | at most 4 | 2.07 | 2.43 | 1.30 | 1.57 (ss) | schematic, loop bench (whole IP) | met |
+| supply_jitter (ps pp) | at most 4 | 1.20 | 1.06 | 1.91 | 2.09 (ff) | schematic, supply bench | met |
+| random_jitter (ps rms) | at most 4 | 0.418 | 0.314 | 0.569 | 3.43 (ff) | estimate from the schematic, noise bench | met |
 | strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | 4 (every corner) | schematic, strike bench | met |
-| lock_time (µs) | at most 2 | 0.608 | 0.868 | 0.708 | 1.13 (ss) | model fitted at the corner, with the RTL | met |
+| lock_time (µs) | at most 2 | 0.878 | 0.738 | 0.728 | 1.12 (tt) | model fitted at the corner, with the RTL | met |
 | lock_typical | at least 1 | 1 | | | | schematic, loop bench | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | | schematic, loop bench | met |
-| model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.54 | 17.5 (ff) | settling run (schematic) and model | met |
+| model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.02 | 17.5 (tt) | settling run (schematic) and model | met |
 | power (mW) | at most 20 | 4.33 | | | 15.7 | schematic, loop bench (whole IP) | met |
 | logic_bench (failures) | 0 | 0 | | | | RTL, logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | RTL, logic bench | met |
-| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.232 | −0.032 | schematic, line bench (bands 0 and 31) | not met |
+| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.314 | −0.114 | schematic, line bench (bands 0 and 31) | not met, three recorded attempts |
 | range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | | schematic, line bench | not met |
-| route_violations | 0 | see the flow section | | | | | |
-| setup_slack_slow (ns) | at least 0 | see the flow section | | | | | |
-| hold_slack_slow (ns) | at least 0 | see the flow section | | | | | |
-| setup_slack_fast (ns) | at least 0 | see the flow section | | | | | |
-| hold_slack_fast (ns) | at least 0 | see the flow section | | | | | |
+| route_violations | 0 | 0 | | | | controller's routed layout, flow bench | met |
+| setup_slack_slow (ns) | at least 0 | 0.792 | | | 0.792 | routed layout, flow bench (slow corner, 5% derate) | met |
+| hold_slack_slow (ns) | at least 0 | 0.045 | | | 0.045 | routed layout, flow bench | met |
+| setup_slack_fast (ns) | at least 0 | 1.161 | | | 1.161 | routed layout, flow bench (fast corner) | met |
+| hold_slack_fast (ns) | at least 0 | 0.018 | | | 0.018 | routed layout, flow bench | met |
 
-The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench weights each device's .noise at points of the cycle by tap 8's sensitivity from charge kicks, from 10 kHz to 100 MHz. The loop rows come from the specification's two-run form at 4.8 GHz. The settling run has a behavioural line and dividers fitted at the corner, with the rest on transistors and the RTL in d_cosim, and the whole IP on transistors runs at fixed codes around lock. Static phase error and power are read on the whole IP. Power counts the regulator and the spine, whose lanes are counted as eight times phase 1's.
+The random jitter is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so the noise bench weights each device's .noise at points of the cycle by tap 8's sensitivity from charge kicks, from 10 kHz to 100 MHz. The loop rows come from the specification's two-run form at 4.8 GHz. The settling run has a behavioural line and dividers fitted at the corner, with the rest on transistors and the RTL in d_cosim, and the whole IP on transistors runs at fixed codes around lock. Static phase error and power are read on the whole IP. Power counts the regulator and the spine, whose lanes are counted as eight times phase 1's. The flow's rows are one run at no corner that times its own slow and fast Liberty corners; they are given under tt.
 
-Four rows are not met, and each stands on the pending list with its attempts:
+Three rows are not met, and each stands on the pending list with its attempts:
 
-- fine_step at ff is band 0's 31 to 32 carry, which steps 2.21 ps on the falling edge and 1.92 ps on the rising edge against an LSB of about 1.0 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line.
-- supply_jitter is worst at 3.2 GHz at every corner, and at ff it misses at 4.8 GHz too (4.72 ps pp). The ripple reaches vbn through the DAC's tracking base, whose gate sits at 0 V, so the filtered supply's whole ripple stands on its Vgs. A base behind its own filter met the row but made every band 5 to 8% longer and failed the line bench (CI run of a36085e), so it was reverted, and the next attempt keeps the filter and restores the base's current.
-- range_low_fast_crossing misses because band 0 reaches only 309.4 ps against the period of 312.5 ps. The line's stall current falls with temperature faster than the base's current, so the fix is the same base, higher at ss cold and lower at ff hot than a PMOS at full Vgs gives.
-- range_high_slow_crossing has no figure. At ss, −40 °C and 0.665 V the line bench stops at band 0, where stage 1 drops rising edges near its stall current, and it waits for that base too.
+- fine_step at ff is band 0's 31 to 32 carry, which steps 2.08 ps on the falling edge and 1.71 ps on the rising edge against an LSB of about 1.0 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line.
+- range_low_fast_crossing misses because band 0 reaches only 301.7 ps against the period of 312.5 ps. The line's stall current falls with temperature faster than the DAC base's current. Three attempts at the base are recorded, and the row names them in its out_of_reach: a base from vreg (293.5 ps), a base behind a 1 kOhm filter (310.84 ps, reverted on the line bench), and the landed 500 Ohm filter (301.7 ps).
+- range_high_slow_crossing has no figure. At ss, −40 °C and 0.665 V the line bench stops at band 0, where stage 1 drops rising edges near its stall current. It waits for a base that is higher there yet lower at the fast crossing.
+
+supply_jitter, which missed at every corner on the old base (7.28, 4.06 and 11.39 ps pp in the CI run of 2229c24), is met with the DAC's filtered base (J1).
 
 The jitter benches run at both clocks at the lock codes they find themselves (coarse/fine). The row takes the worse clock.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| supply jitter at 3.2 / 4.8 GHz (ps pp) | 7.28 / 2.47 | 4.06 / 0.83 | 11.39 / 4.72 |
-| random jitter at 3.2 / 4.8 GHz (ps rms, an estimate) | 0.417 / 0.163 | 0.318 / 0.121 | 0.556 / 0.201 |
-| lock codes at 3.2 / 4.8 GHz (supply bench) | 2/27, 9/22 | 3/46, 11/30 | 1/39, 8/30 |
-| lock codes at 3.2 / 4.8 GHz (noise bench) | 2/28, 9/22 | 3/46, 11/31 | 1/39, 8/30 |
-| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs, model) | 0.608 / 0.547 / 0.439 | 0.868 / 0.779 / 0.532 | 0.708 / 0.483 / 0.579 |
-| whole IP at 4.8 GHz: power (mW), vreg (V) | 4.33, 0.6001 | 3.82, 0.6065 | 5.17, 0.6007 |
-| worst spacing at each seed's own lock / at the one lock code (ps) | 2.58 / 2.64 | 1.48 / 1.54 | 3.47 / 3.98 |
-| systematic spacing error with no mismatch (ps) | 1.24 | 0.69 | 1.62 |
+| supply jitter at 3.2 / 4.8 GHz (ps pp) | 1.20 / 0.37 | 1.06 / 0.94 | 1.91 / 0.69 |
+| random jitter at 3.2 / 4.8 GHz (ps rms, an estimate) | 0.418 / 0.161 | 0.314 / 0.119 | 0.569 / 0.204 |
+| lock codes at 3.2 / 4.8 GHz (supply and noise benches) | 2/32, 9/24 | 3/56, 11/34 | 1/39, 8/30 |
+| cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs, model) | 0.878 / 0.619 / 0.486 | 0.738 / 0.723 / 0.519 | 0.728 / 0.483 / 0.559 |
+| whole IP at 4.8 GHz: power (mW), vreg (V) | 4.33, 0.6001 | 3.83, 0.6065 | 5.16, 0.6009 |
+| worst spacing at each seed's own lock / at the one lock code (ps) | 2.55 / 2.62 | 1.45 / 1.49 | 3.47 / 4.03 |
+| systematic spacing error with no mismatch (ps) | 1.22 | 0.67 | 1.61 |
 
 ## Plots
 
-The plots are in doc/plots/ and `make plots` draws them again from the data beside them. `make plots RUN=2229c24` rereads a CI run in build/signoff/dll/spec, and SIGNOFF_SPEC names another folder.
+The plots are in doc/plots/ and `make plots` draws them again from the data beside them. `make plots RUN=COMMIT` rereads a CI run in build/signoff/dll/spec, SIGNOFF_SPEC names another folder, and KIND="release run" names a release run. The four below were drawn from the release run of 07c8ec8 (`make plots RUN=07c8ec8 KIND="release run"`).
 
 ![tuning curves](plots/tuning_curve.png)
 
-The tuning curves give every band that the line bench runs at each corner, with its fine range from fine 0 (the dot) to fine 63 (the line bench at tt, ss and ff in the CI run of 2229c24, schematic). The bench runs bands 0 to 12 at tt, 0 to 14 at ss and 0 to 11 at ff, which hold every lock band, and band 31 for the high end of the range. The bands between the last of these and band 31 are not measured. The band ends are in bands.csv.
+The tuning curves give every band that the line bench runs at each corner, with its fine range from fine 0 (the dot) to fine 63 (the line bench at tt, ss and ff in the release run of 07c8ec8, schematic). The bench runs bands 0 to 12 at tt, 0 to 14 at ss and 0 to 11 at ff, which hold every lock band, and band 31 for the high end of the range; at ff it ran bands 0 and 1 twice, after their edges spread on the first pass. The bands between the last of these and band 31 are not measured. The band ends are in bands.csv.
 
 ![lock transient](plots/lock_transient.png)
 
-The lock transient is the loop bench's settling run at tt and 4.8 GHz in the CI run of 2229c24. Its tap 8 is behavioural, so its error sits near where the settling deck's detector turns (+4.01 ps) and not at the whole IP's static error (+1.53 ps). The run warm-starts 6 codes above its own pair, walks 7 codes, dithers on 23 and 24, runs the sign test (27, then 19) and locks at 160.5 ns.
+The lock transient is the loop bench's settling run at tt and 4.8 GHz in the release run of 07c8ec8. Its tap 8 is behavioural, so its error sits near where the settling deck's detector turns (+4.29 ps) and not at the whole IP's static error (+2.07 ps). The run warm-starts at fine 32, 6 codes above its own pair, walks 7 codes, dithers on 25 and 26, runs the sign test (29, then 21) and locks at 160.5 ns.
 
 ![noise by source](plots/noise_shares.png)
 
-The noise plot gives each source's share of tap 8's random jitter estimate at both clocks (noise bench at tt, ss and ff in the CI run of 2229c24, schematic). The DAC's diode (xdac.ndio) leads at every corner and clock with 26 to 40% of the variance. At 3.2 GHz, the worse clock, the stages' tails (12 to 23%) and the DAC's tracking base (11 to 13%) come next. Its data are the bench's own tables, copied as noise_contributors_2229c24_CORNER.csv.
+The noise plot gives each source's share of tap 8's random jitter estimate at both clocks (noise bench at tt, ss and ff in the release run of 07c8ec8, schematic). The DAC's diode (xdac.ndio) leads at every corner and clock with 25 to 39% of the variance. At 3.2 GHz, the worse clock, the stages' tails (12 to 23%) and the DAC's tracking base (xdac.ntrk_b, 13 to 15%) come next. Its data are the bench's own tables, copied as noise_contributors_07c8ec8_CORNER.csv.
 
 ![strike recovery](plots/strike_recovery.png)
 
-The strike plot follows every tap edge after the worst strike at each corner, +5 fC on iref at 4.8 GHz, against the settled edges (strike bench in the CI run of 2229c24, schematic). Edges move up to 63 to 64 ps and are back within 2 ps 4 cycles after the strike. The edges are drawn from the bench's own record of that run (strike_recovery_2229c24.csv), which gives the bench's cycles and excursion again. By node family the same runs read:
+The strike plot follows every tap edge after the worst strike at each corner, +5 fC on iref at 4.8 GHz, against the settled edges (strike bench in the release run of 07c8ec8, schematic). Edges move up to 60 to 64 ps and are back within 2 ps 4 cycles after the strike. The edges are drawn from the bench's own record of that run (strike_recovery_07c8ec8.csv), which gives the bench's cycles and excursion again. By node family the same runs read:
 
 | family | tt | ss | ff |
 |---|---|---|---|
@@ -171,7 +171,7 @@ The strike plot follows every tap edge after the worst strike at each corner, +5
 | signal nodes of stages 1, 4 and 8 | 2 | 2 | 2 |
 | regulator (the OTA's dref) | 4 | 0 | 3 |
 | DAC (iref) | 4 | 4 | 4 |
-| largest excursion (ps) | 63.3 | 62.8 | 64.0 |
+| largest excursion (ps) | 61.8 | 60.4 | 63.6 |
 
 ## Strike sweep
 
@@ -253,4 +253,20 @@ The regulator's two results at X1 and X2 are open items (crossing-ldo-X1, crossi
 
 ## Controller layout
 
-The controller goes through the kit's stock OpenROAD flow, and its routed layout is shown in doc/plots/ctrl_layout.png. Its route violations and the setup and hold slack at the slow and fast corners with a 5% derate come from the flow bench.
+![controller layout](plots/ctrl_layout.png)
+
+dll_ctrl goes through the kit's stock OpenROAD flow on the asap7 L cells (`make flow`: flow/config.mk, flow/dll_ctrl.sdc, flow/run.sh): synthesis at the slow corner, the slow and fast corners repaired and timed with a 5% derate, lclk at 600 MHz and pclk at 400 MHz, and every crossing between them bounded by one destination period as the RTL's two-flop synchronisers and handshake require. The routed block holds 1,964 cells at 47% of a 495 µm² core (`make ctrl-layout` draws doc/plots/ctrl_layout.png from the routed database). The flow bench read, in the release run of 07c8ec8 (routed layout, 367 CPU s):
+
+| figure | limit | value |
+|---|---|---|
+| route violations | 0 | 0 |
+| setup slack, slow corner (ns) | at least 0 | 0.792 |
+| hold slack, slow corner (ns) | at least 0 | 0.045 |
+| setup slack, fast corner (ns) | at least 0 | 1.161 |
+| hold slack, fast corner (ns) | at least 0 | 0.018 |
+
+The flow's own `make lvs` fails as installed, and nothing here depends on it; the layout's figures are the router's and OpenSTA's on the routed database.
+
+## Release check
+
+`signoff run signoff/dll.toml --release` ran every bench and check in a clean clone of 07c8ec8 (103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes). Its bars allow no open item, so it cannot pass while the pending list holds rows. It failed the spec check with 20 of 23 items passed: fine_step at ff (2.079 ps, open), range_high_slow_crossing (no value, the line bench stops at band 0) and range_low_fast_crossing, whose out_of_reach then gave the three attempts in words, where signoff reads each record as a file. The records are now one note each (doc/notes/dac-base-attempt-1.md, doc/notes/dac-base-attempt-2.md and doc/notes/dac-base.md); the release was not run again after that change. Its faults check passed, 4 of 4: each planted fault turned its row from met to missed (vote_latency: logic_bench 15 failures; bbpd_tail: a cold start at ss that did not lock; fine_bit1: fine step 2.789 ps at tt against 1.072 ps clean; flow_crossing_ns: setup_slack_slow −0.109 ns). Its last line was SIGNOFF FAIL.
