@@ -113,9 +113,12 @@ def test_benches_not_run_doubled_and_crossing_rows_are_listed_not_compared(tmp_p
     single = write(tmp_path, "one.csv", "row,where,value,unit\nfine_step,tt,1.0,ps\nrange_high,tt,7.0,GHz\n"
                    "route_violations,tt,0,\nrange_low_fast_crossing,ff temp=125 vdd=0.665,3.3,GHz\n")
     double = write(tmp_path, "two.csv", "row,where,value,unit\nfine_step,tt cwire=3e-16,1.25,ps\n"
-                   "range_high,tt cwire=3e-16,6.0,GHz\n")
+                   "range_high,tt cwire=3e-16,6.0,GHz\n"
+                   "range_low_fast_crossing,ss cwire=3e-16 range_only=1 temp=125 vdd=0.665,3.1,GHz\n")
     assert wireload.main([str(single), str(limits), str(double), "--benches", "line logic"]) == 0
     text = capsys.readouterr().out
+    assert ("Run with the wire doubled at other settings too, and not compared: range_low_fast_crossing at "
+            "ss cwire=3e-16 range_only=1 temp=125 vdd=0.665.") in text
     assert "| fine_step | tt | at most 1.5 ps | 1 | 1.25 |" in text
     assert "| route_violations |" not in text
     assert ("Not run with the wire doubled: range_low_fast_crossing at ff temp=125 vdd=0.665; "
