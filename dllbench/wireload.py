@@ -121,7 +121,7 @@ def margin(kind, limit, value):
 
 def compare(single, double, limits):
     """One line per row and corner present at 1x: figures, change and margins. A row run at 1x but
-    missing at 2x (its bench failed there) keeps its line with no 2x figure, and the caller fails."""
+    missing at 2x (its bench failed there, or at another corner, which leaves the row out of signoff's table) keeps its line with no 2x figure, and the caller fails."""
     rows = []
     for (row, corner), (value, unit) in single.items():
         if row not in limits:
@@ -149,7 +149,7 @@ def markdown(rows, title, left=(), extra=()):
     for line in rows:
         bound = f"{'at most' if line['kind'] == 'max' else 'at least'} {line['limit']:g} {line['unit']}".strip()
         if line["double"] is None:
-            lines.append(f"| {line['row']} | {line['corner']} | {bound} | {line['single']:.4g} | bench failed | | "
+            lines.append(f"| {line['row']} | {line['corner']} | {bound} | {line['single']:.4g} | no value | | "
                          f"{line['margin_single']:.4g} | |")
             continue
         flag = " (missed)" if line["margin_double"] < 0 <= line["margin_single"] else ""

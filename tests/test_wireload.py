@@ -48,7 +48,7 @@ def test_a_row_missing_at_double_load_fails(tmp_path):
     double = wireload.read_values(write(tmp_path, "two.csv", "row,where,value,unit\nfine_step,ss,1.0,ps\n"))
     rows = wireload.compare(single, double, wireload.read_limits(write(tmp_path, "limits.toml", LIMITS)))
     assert wireload.missing(rows) == ["fine_step at tt"]
-    assert "| fine_step | tt | at most 1.5 ps | 1 | bench failed | | 0.5 | |" in wireload.markdown(rows, "test")
+    assert "| fine_step | tt | at most 1.5 ps | 1 | no value | | 0.5 | |" in wireload.markdown(rows, "test")
 
 
 @pytest.mark.parametrize("text", ["", "row,corner,value\nfine_step,tt,1\n", "row,where,value,unit\nfine_step,tt,abc,ps\n",
@@ -103,7 +103,7 @@ def test_main_writes_the_table_from_two_double_runs(tmp_path, capsys):
     assert "| range_high | tt | at least 4.8 GHz | 7 | 6 | -1 | 2.2 | 1.2 |" in text
     assert wireload.main([str(single), str(limits), str(analog)]) == 1
     captured = capsys.readouterr()
-    assert "| range_high | tt | at least 4.8 GHz | 7 | bench failed |" in captured.out
+    assert "| range_high | tt | at least 4.8 GHz | 7 | no value |" in captured.out
     assert "range_high at tt" in captured.err
 
 

@@ -188,52 +188,54 @@ No sweep found a strike past 4 cycles, and none lost or added an edge in the DAC
 
 ## Wire load
 
-`make wireload` runs every analog bench at every corner with cwire doubled to 0.30 fF. The table below is that of doc/wireload.md, the signoff sim of `make wireload` on f0467e0 against the CI run of f0467e0 at 0.15 fF, schematic. It is older than the CI run of 2229c24, so its 1x column differs from the performance table where the benches changed since (phase_spacing is now judged at each seed's own lock, and iref and dref joined the strikes). It is to be remade once the DAC's repair of the supply jitter lands.
+`make wireload` runs every analog bench at every corner with cwire doubled to 0.30 fF. The table below is that of doc/wireload.md (made by dllbench/wireload.py): the signoff sim of `make wireload` on the circuits of 07c8ec8 against the release run of 07c8ec8 at 0.15 fF, schematic.
 
 | row | corner | limit | 1x | 2x | change | margin 1x | margin 2x |
 |---|---|---|---|---|---|---|---|
-| range_low | ff | at most 3.2 GHz | 2.777 | 2.718 | -0.0598 | 0.4226 | 0.4824 |
-| range_low | ss | at most 3.2 GHz | 2.33 | 2.296 | -0.0343 | 0.8699 | 0.9042 |
-| range_low | tt | at most 3.2 GHz | 2.47 | 2.406 | -0.0647 | 0.7295 | 0.7942 |
-| range_high | ff | at least 4.8 GHz | 8.191 | 8.042 | -0.149 | 3.391 | 3.242 |
-| range_high | ss | at least 4.8 GHz | 6.406 | 6.258 | -0.148 | 1.606 | 1.458 |
-| range_high | tt | at least 4.8 GHz | 7.253 | 7.098 | -0.156 | 2.453 | 2.298 |
-| band_overlap | ff | at least 10 % | 67.23 | 63.11 | -4.12 | 57.23 | 53.11 |
-| band_overlap | ss | at least 10 % | 41.02 | 37.86 | -3.16 | 31.02 | 27.86 |
-| band_overlap | tt | at least 10 % | 56.04 | 54.24 | -1.8 | 46.04 | 44.24 |
-| fine_step | ff | at most 1.5 ps | 2.21 | 2.558 | +0.348 | -0.7102 | -1.058 |
-| fine_step | ss | at most 1.5 ps | 0.7891 | 0.7089 | -0.0802 | 0.7109 | 0.7911 |
-| fine_step | tt | at most 1.5 ps | 1.058 | 0.9315 | -0.126 | 0.4424 | 0.5685 |
-| phase_spacing | ff | at most 4 ps | 4.169 | 5.176 | +1.01 | -0.1687 | -1.176 |
-| phase_spacing | ss | at most 4 ps | 1.845 | 2.492 | +0.646 | 2.155 | 1.508 |
-| phase_spacing | tt | at most 4 ps | 2.831 | 3.615 | +0.784 | 1.169 | 0.3845 |
-| static_phase_error | ff | at most 4 ps | 1.041 | 1.945 | +0.904 | 2.959 | 2.055 |
-| static_phase_error | ss | at most 4 ps | 2.608 | 3.207 | +0.599 | 1.392 | 0.793 |
-| static_phase_error | tt | at most 4 ps | 1.53 | 1.983 | +0.453 | 2.47 | 2.017 |
-| supply_jitter | ff | at most 4 ps | 11.4 | bench failed | | -7.4 | |
-| supply_jitter | ss | at most 4 ps | 4.249 | bench failed | | -0.249 | |
-| supply_jitter | tt | at most 4 ps | 7.362 | bench failed | | -3.362 | |
-| random_jitter | ff | at most 4 ps | 0.4013 | 0.5428 | +0.141 | 3.599 | 3.457 |
-| random_jitter | ss | at most 4 ps | 0.2376 | 0.3017 | +0.064 | 3.762 | 3.698 |
-| random_jitter | tt | at most 4 ps | 0.4875 | 0.5022 | +0.0147 | 3.512 | 3.498 |
+| range_low | ff | at most 3.2 GHz | 2.757 | no value | | 0.4425 | |
+| range_low | ss | at most 3.2 GHz | 2.414 | no value | | 0.7859 | |
+| range_low | tt | at most 3.2 GHz | 2.51 | no value | | 0.6897 | |
+| range_high | ff | at least 4.8 GHz | 8.188 | no value | | 3.388 | |
+| range_high | ss | at least 4.8 GHz | 6.412 | no value | | 1.612 | |
+| range_high | tt | at least 4.8 GHz | 7.258 | no value | | 2.458 | |
+| band_overlap | ff | at least 10 % | 64.11 | no value | | 54.11 | |
+| band_overlap | ss | at least 10 % | 41.94 | no value | | 31.94 | |
+| band_overlap | tt | at least 10 % | 52.21 | no value | | 42.21 | |
+| fine_step | ff | at most 1.5 ps | 2.079 | no value | | -0.5789 | |
+| fine_step | ss | at most 1.5 ps | 0.7593 | no value | | 0.7407 | |
+| fine_step | tt | at most 1.5 ps | 1.044 | no value | | 0.4559 | |
+| phase_spacing | ff | at most 4 ps | 3.467 | 3.441 | -0.0264 | 0.5326 | 0.559 |
+| phase_spacing | ss | at most 4 ps | 1.452 | 1.397 | -0.0545 | 2.548 | 2.603 |
+| phase_spacing | tt | at most 4 ps | 2.555 | 2.51 | -0.0451 | 1.445 | 1.49 |
+| static_phase_error | ff | at most 4 ps | 1.296 | 1.432 | +0.136 | 2.704 | 2.568 |
+| static_phase_error | ss | at most 4 ps | 2.431 | 2.901 | +0.47 | 1.569 | 1.099 |
+| static_phase_error | tt | at most 4 ps | 2.071 | 2.531 | +0.46 | 1.929 | 1.469 |
+| supply_jitter | ff | at most 4 ps | 1.915 | 1.792 | -0.122 | 2.085 | 2.208 |
+| supply_jitter | ss | at most 4 ps | 1.056 | 1.086 | +0.0297 | 2.944 | 2.914 |
+| supply_jitter | tt | at most 4 ps | 1.199 | 1.145 | -0.0536 | 2.801 | 2.855 |
+| random_jitter | ff | at most 4 ps | 0.5686 | 0.5619 | -0.0067 | 3.431 | 3.438 |
+| random_jitter | ss | at most 4 ps | 0.3142 | 0.3234 | +0.00918 | 3.686 | 3.677 |
+| random_jitter | tt | at most 4 ps | 0.4181 | 0.4343 | +0.0162 | 3.582 | 3.566 |
 | strike_recovery | ff | at most 8 cycles | 4 | 4 | +0 | 4 | 4 |
-| strike_recovery | ss | at most 8 cycles | 3 | 3 | +0 | 5 | 5 |
-| strike_recovery | tt | at most 8 cycles | 3 | 3 | +0 | 5 | 5 |
-| lock_time | ff | at most 2 us | 0.7082 | 0.8282 | +0.12 | 1.292 | 1.172 |
-| lock_time | ss | at most 2 us | 0.8682 | 0.9382 | +0.07 | 1.132 | 1.062 |
-| lock_time | tt | at most 2 us | 0.6082 | 0.7308 | +0.123 | 1.392 | 1.269 |
+| strike_recovery | ss | at most 8 cycles | 4 | 4 | +0 | 4 | 4 |
+| strike_recovery | tt | at most 8 cycles | 4 | 4 | +0 | 4 | 4 |
+| lock_time | ff | at most 2 us | 0.7282 | no value | | 1.272 | |
+| lock_time | ss | at most 2 us | 0.7382 | no value | | 1.262 | |
+| lock_time | tt | at most 2 us | 0.8782 | no value | | 1.122 | |
 | lock_typical | tt | at least 1 | 1 | 1 | +0 | 0 | 0 |
 | lock_corners | ff | at least 1 | 1 | 1 | +0 | 0 | 0 |
-| lock_corners | ss | at least 1 | 1 | 0 | -1 | 0 | -1 (missed) |
+| lock_corners | ss | at least 1 | 1 | 1 | +0 | 0 | 0 |
 | lock_corners | tt | at least 1 | 1 | 1 | +0 | 0 | 0 |
-| model_agreement | ff | at most 20 % | 2.54 | 2.011 | -0.529 | 17.46 | 17.99 |
-| model_agreement | ss | at most 20 % | 2.521 | 2.519 | -0.002 | 17.48 | 17.48 |
-| model_agreement | tt | at most 20 % | 2.533 | 2.533 | +0 | 17.47 | 17.47 |
-| power | tt | at most 20 mW | 4.325 | 4.445 | +0.12 | 15.68 | 15.55 |
+| model_agreement | ff | at most 20 % | 2.016 | 2.542 | +0.526 | 17.98 | 17.46 |
+| model_agreement | ss | at most 20 % | 2.522 | 2.52 | -0.002 | 17.48 | 17.48 |
+| model_agreement | tt | at most 20 % | 2.534 | 2.532 | -0.002 | 17.47 | 17.47 |
+| power | tt | at most 20 mW | 4.328 | 4.45 | +0.122 | 15.67 | 15.55 |
 | logic_bench | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
 | logic_reset | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
 
-With the wire doubled every row that met at 1x still met, and the least margin left was phase_spacing at tt (0.38 ps). Two entries of the 2x column were bench findings, both mended since. lock_corners at ss read 0 because the loop bench's sign check ignored the codes it ran beyond its first nine, while the settling run locked. The supply bench failed at every corner because its short search missed the moved lock code, and with its own lock finder it read 7.34 ps pp at 3.2 GHz and 2.58 ps pp at 4.8 GHz at tt with cwire 0.30 fF (design run of the supply bench on the circuits of d36d35e).
+Not run with the wire doubled: range_low_fast_crossing at ff range_only=1 temp=125 vdd=0.665; route_violations at tt; setup_slack_slow at tt; hold_slack_slow at tt; setup_slack_fast at tt; hold_slack_fast at tt.
+
+With the wire doubled every row that produced a figure still met, and the least margin left is phase_spacing at ff (0.56 ps). Two benches failed at ff, both findings kept open (doc/notes/wireload-2x-ff.md): the line bench, whose band 0 edges spread past its 5 ps limit in three passes so that its carries were never taken, and the model bench, whose regulator start for the vref step stopped on a time step too small at node iref. signoff's value table leaves out a row whose bench failed at any corner, so the line's rows and lock_time show no 2x value at tt and ss either; those runs passed and read range_low 2.444 and 2.363 GHz, range_high 7.132 and 6.231 GHz, band_overlap 54.6 and 40.7%, fine_step 0.971 and 0.768 ps and lock_time 0.708 and 0.858 µs at tt and ss (their command logs).
 
 ## Crossings
 
