@@ -121,7 +121,8 @@ def margin(kind, limit, value):
 
 def compare(single, double, limits):
     """One line per row and corner present at 1x: figures, change and margins. A row run at 1x but
-    missing at 2x (its bench failed there, or at another corner, which leaves the row out of signoff's table) keeps its line with no 2x figure, and the caller fails."""
+    missing at 2x (its bench failed there, or at another corner, which leaves the row out of
+    signoff's table) keeps its line with no 2x figure, and the caller fails."""
     rows = []
     for (row, corner), (value, unit) in single.items():
         if row not in limits:
@@ -155,11 +156,10 @@ def markdown(rows, title, left=(), extra=()):
         flag = " (missed)" if line["margin_double"] < 0 <= line["margin_single"] else ""
         lines.append(f"| {line['row']} | {line['corner']} | {bound} | {line['single']:.4g} | {line['double']:.4g} | "
                      f"{line['change']:+.3g} | {line['margin_single']:.4g} | {line['margin_double']:.4g}{flag} |")
-    if left:
-        lines += ["", "Not run with the wire doubled: " + "; ".join(f"{row} at {where}" for row, where in left) + "."]
-    if extra:
-        lines += ["", "Run with the wire doubled at other settings too, and not compared: "
-                  + "; ".join(f"{row} at {where}" for row, where in extra) + "."]
+    for heading, found in (("Not run with the wire doubled", left),
+                           ("Run with the wire doubled at other settings too, and not compared", extra)):
+        if found:
+            lines += ["", f"{heading}: " + "; ".join(f"{row} at {where}" for row, where in found) + "."]
     return "\n".join(lines) + "\n"
 
 
@@ -175,12 +175,11 @@ def main(argv=None):
                         "without it every row must be a corner alone at 1x and carry cwire alone at 2x")
     args = parser.parse_args(argv)
     try:
-        extra = []
-        double = merge(read_values(path, at="cwire", elsewhere=extra if args.benches is not None else None)
-                       for path in args.double)
-        left = []
-        single = read_values(args.single, elsewhere=left if args.benches is not None else None)
-        if args.benches is not None:
+        listed = args.benches is not None
+        extra, left = [], []
+        double = merge(read_values(path, at="cwire", elsewhere=extra if listed else None) for path in args.double)
+        single = read_values(args.single, elsewhere=left if listed else None)
+        if listed:
             run = set(args.benches.split())
             if not run:
                 raise TableError("--benches names no bench")
