@@ -288,6 +288,8 @@ CPU seconds of each bench in the release run of 07c8ec8 (the benches and checks 
 
 The line bench at ff, the model and noise benches at every corner and the mismatch bench at ff are over their budgets (bench-cpu on the pending list).
 
+The last clean-clone CI, of df0c137 (`.ci/run` with CI=true and an empty HOME, 8 cores, a quiet machine), took 6,520 s (109 minutes): build and tests under a minute, the spec check 5,197 s and the faults 1,285 s. It ended SIGNOFF OPEN, past the plan's 105 minutes and inside the landing's 120. Its figures equal the release run's, and its benches took 5 to 12% more CPU a run: loop 3,243 / 3,119 / 3,399, strike 2,337 / 2,241 / 2,408, line 1,243 / 1,292 / 2,058 (crossing at ff 125 °C 322), supply 1,101 / 1,281 / 1,321, model 1,337 / 1,161 / 1,388, noise 1,236 / 1,416 / 1,612, mismatch 752 / 745 / 1,448, logic 7 and flow 400 CPU s at tt / ss / ff.
+
 The pieces added with the lock finder and the crossings were measured on design runs before CI relied on them (schematic, one core each):
 
 | piece | run | CPU s |
