@@ -122,6 +122,7 @@ signoff: deps all
 # and no wire, but its rows are in the table too, so it runs once with the same setting.
 WIRE_BENCHES := loop line model mismatch supply noise strike
 WIRE_DOUBLE := 0.30e-15
+FINE_STEP_READ := read with the clock period matched to each code's delay, not at a fixed clock as in lock
 
 wireload: deps all
 	signoff sim signoff/dll.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=$(WIRE_DOUBLE) --out build/wireload; \
@@ -130,7 +131,7 @@ wireload: deps all
 	echo "signoff sim exit status $$?"
 	$(PYTHON) -m dllbench.wireload build/signoff/dll/spec/values.csv signoff/dll.limits.toml \
 		build/wireload/spec/values.csv build/wireload-logic/spec/values.csv --benches "$(WIRE_BENCHES) logic" \
-		--title "make wireload: cwire 0.15 fF (make signoff) against $(WIRE_DOUBLE) F" > doc/wireload.md
+		--remark "fine_step=$(FINE_STEP_READ)" --title "make wireload: cwire 0.15 fF (make signoff) against $(WIRE_DOUBLE) F" > doc/wireload.md
 
 # The plots from the data beside them, or with RUN=COMMIT from a CI run of that commit in SIGNOFF_SPEC
 # (KIND="release run" for a run of signoff run --release)

@@ -140,3 +140,18 @@ def test_row_benches_known_and_garbled(tmp_path):
     assert kept == {("fine_step", "tt"): (1.0, "ps")} and left == [("range_high", "ss")]
     with pytest.raises(wireload.TableError, match="no limit"):
         wireload.split_benches({("other", "tt"): (1.0, "")}, {"fine_step": "line"}, {"line"})
+
+
+def test_a_remark_goes_under_the_table_and_a_bad_one_fails(tmp_path, capsys):
+    single = write(tmp_path, "one.csv", "row,where,value,unit\nfine_step,tt,1.0,ps\nrange_high,tt,7.0,GHz\n")
+    double = write(tmp_path, "two.csv", "row,where,value,unit\nfine_step,tt cwire=3e-16,1.25,ps\n"
+                   "range_high,tt cwire=3e-16,6.0,GHz\n")
+    limits = write(tmp_path, "limits.toml", LIMITS)
+    files = [str(single), str(limits), str(double)]
+    assert wireload.main(files + ["--remark", "fine_step=read at a matched clock"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-2:] == ["", "fine_step: read at a matched clock."]
+    assert lines[-3].startswith("| range_high | tt |")
+    for bad in ("fine_step", "fine_step=", "=read", "range_low=read"):
+        assert wireload.main(files + ["--remark", bad]) == 1
+        assert "remark" in capsys.readouterr().err

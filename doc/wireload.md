@@ -42,4 +42,6 @@
 | logic_bench | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
 | logic_reset | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
 
+fine_step: read with the clock period matched to each code's delay, not at a fixed clock as in lock.
+
 Not run with the wire doubled: range_low_fast_crossing at ff range_only=1 temp=125 vdd=0.665; route_violations at tt; setup_slack_slow at tt; hold_slack_slow at tt; setup_slack_fast at tt; hold_slack_fast at tt.
