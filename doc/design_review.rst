@@ -743,3 +743,8 @@ Review of the fixes for the crossings
      - minor
      - Each is measured and entered in the README's CPU table. The mismatch bench reruns only its check seeds (about 66 CPU s at ff).
      - README, CPU
+   * - L5
+     - The datasheet implied lock at ss −40 °C 0.665 V at the range's low end, and fine_step at a fixed clock.
+     - minor
+     - Datasheet and README state that neither crossing is shown to lock over the whole range, and fine_step's matched clock.
+     - datasheet, README

@@ -23,9 +23,9 @@ Every figure below is from the schematic; no block is drawn. "Release" is the ru
 | range_low (GHz) | at most 3.2 | 2.510 | 2.414 | 2.757 | release, line bench | met |
 | range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.314 | release, line bench (bands 0 and 31) | not met (J7), three recorded attempts |
 | range_high (GHz) | at least 4.8 | 7.258 | 6.412 | 8.188 | release, line bench | met |
-| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | release, line bench (stage 1 drops edges at coarse 0) | not met |
+| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | release, line bench (stage 1 drops edges at coarse 0); regulator deck at X1, design run of 5711937 (doc/crossings.md) | not met; the line stops at coarse 0, and at coarse 2 at 3.2 GHz |
 | band_overlap (%) | at least 10 | 52.2 | 41.9 | 64.1 | release, line bench | met |
-| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.044 | 0.759 | 2.079 | release, line bench (31 to 32 carry of the slowest lock band) | met at tt and ss; not met at ff (band 0) |
+| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.044 | 0.759 | 2.079 | release, line bench (31 to 32 carry of the slowest lock band, read with the clock period matched to each code's delay, not at a fixed clock as in lock) | met at tt and ss; not met at ff (band 0) |
 | phase_spacing (ps) | at most 4 | 2.55 | 1.45 | 3.47 | release, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.62, 1.49 and 4.03) | met |
 | supply_jitter (ps pp) | at most 4 | 1.20 | 1.06 | 1.91 | release, supply bench at its own lock (3.2 GHz the worse at every corner) | met |
 | random_jitter (ps rms), an estimate | at most 4 | 0.418 | 0.314 | 0.569 | release, noise bench at its own lock (3.2 GHz the worse) | met |
@@ -75,7 +75,7 @@ Other figures of the same run (4.8 GHz unless named):
 | whole IP: vreg (V), power (mW) | 0.600, 4.33 | 0.607, 3.83 | 0.601, 5.16 | release, loop bench |
 | vreg under the line at 3.2 / 4.8 GHz (V) | 0.600 / 0.597 | 0.603 / 0.602 | 0.607 / 0.601 | release, line bench |
 | stage delays at 4.8 GHz, fine 32, stages 0 to 8 (ps), at the band whose middle lies nearest 208 ps | 19.19; 25.68, 26.78, 27.67, 25.38, 25.80, 26.90, 27.72, 25.52 | 18.04; 25.47, 26.02, 26.48, 25.34, 25.43, 25.98, 26.46, 25.37 | 19.63; 25.35, 26.78, 27.73, 24.55, 25.37, 26.80, 27.73, 24.58 | release, line bench |
-| fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps) | 0.996, 1.044, 1.020 | 0.759, 0.745, 0.752 | 1.707, 2.079, 1.893 | release, line bench |
+| fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps), read with the clock period matched to each code's delay, not at a fixed clock as in lock | 0.996, 1.044, 1.020 | 0.759, 0.745, 0.752 | 1.707, 2.079, 1.893 | release, line bench |
 | model fit: BBPD offset / window (ps), regulator time constant (ns), vreg slope (1/V) | +1.56 / 0.52, 0.33, +0.80 | +2.09 / 0.50, 0.94, −0.03 | +1.14 / 0.69, 0.08, +1.69 | release, model bench |
 | model fit: band run of the 4.8 GHz search band, bit weights from the LSB (ps) | band 9: 0.482, 0.972, 1.957, 3.960, 7.953, 15.81 | band 10: 0.423, 0.850, 1.697, 3.355, 6.638, 13.19 | band 7: 0.591, 1.235, 2.477, 5.077, 10.74, 21.10 | release, model bench |
 | cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.878 / 0.619 / 0.486 | 0.738 / 0.723 / 0.519 | 0.728 / 0.483 / 0.559 | release, model bench (model) |
@@ -261,6 +261,8 @@ The run behind doc/wireload.md is the signoff sim of `make wireload` on the circ
 | power | tt | at most 20 mW | 4.328 | 4.45 | +0.122 | 15.67 | 15.55 |
 | logic_bench | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
 | logic_reset | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
+
+fine_step: read with the clock period matched to each code's delay, not at a fixed clock as in lock.
 
 Not run with the wire doubled: range_low_fast_crossing at ff range_only=1 temp=125 vdd=0.665; route_violations at tt; setup_slack_slow at tt; hold_slack_slow at tt; setup_slack_fast at tt; hold_slack_fast at tt.
 

@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-CI holds every row at the tt, ss and ff corners. The specification's ranges (0.7 V ±5%, -40 to 125 °C, resistors ±20%, capacitors ±10%) also allow corners that CI does not run, so each block's shortest bench was run once at four of these crossings, outside CI. The line's range at the fast and slow crossings is already held by the rows range_low_fast_crossing and range_high_slow_crossing, so the line bench ran here only at the two crossings of the passives.
+CI holds every row at the tt, ss and ff corners. The specification's ranges (0.7 V ±5%, -40 to 125 °C, resistors ±20%, capacitors ±10%) also allow corners that CI does not run, so each block's shortest bench was run once at four of these crossings, outside CI. The line's range at the fast and slow crossings is judged by the rows range_low_fast_crossing and range_high_slow_crossing, neither of which is met (the datasheet's Operating conditions), so the line bench ran here only at the two crossings of the passives.
 
 | crossing | process | temperature | vdd | rfac | cfac |
 |---|---|---|---|---|---|
@@ -67,12 +67,10 @@ Codes are coarse/fine. The line runs judged only range_low and range_high, and s
 
 The DAC's rows of a495da6 are the base landed after these runs (a filter of its own, doc/notes/dac-base.md), run again at the four crossings with the same decks; the other blocks' runs are of 5711937, whose DAC differs only in that base. CPU s of the a495da6 rows is ngspice's analysis time.
 
-
-Three results are open, each on the pending list under its crossing:
-- On the unfiltered base of 5711937 the DAC deck at X1 found no operating point at six of its 32 codes (on the landed base every code solved), so signoff voids the run. At those codes every node of the last Newton iteration is NaN, and the codes that solved give smooth figures on both sides. It is a convergence failure of the deck, not a fault shown in dll_dac (note "DAC deck: no operating point at six codes at ss, -40 C").
+Two results are open, each on the pending list under its crossing:
 - The regulator deck at X1 stopped at its 3.2 GHz case. At coarse 2 the line stopped passing edges while the replica branch still ran, so vreg rose to 0.652 V. The FLD bench ran its stages at coarse 2 at the same crossing, so the run does not show whether the stall or the high vreg came first (note "Regulator deck: the line stops at coarse 2 at ss, -40 C").
 - The regulator deck at X2 ran, but the replica branch drew 3.46% (4.8 GHz) and 4.10% (3.2 GHz) less than a line stage, against the 2% the branch must hold. At the ff corner it matched within 0.3% (design run of the same deck, 305 CPU s), and at the crossing with the ff corner's codes it still drew 3.51 and 3.94% less (by hand, 349 CPU s), so the codes do not set it. vreg sat 3.4 to 3.9 mV below vrep (note "Regulator: the replica branch runs 3.5 to 4.1% low at ff, 125 C, 0.665 V").
 
-The DAC deck's vbn/vdd at 100 MHz is far above the 0.003 budget at every crossing, as it is at tt on the landed base (0.0406 by hand), and supply_jitter is pending for it. It is largest at X2 (0.0645 at code 0). At X3 and X4 it moves inversely with the product of rfac and cfac (0.0458 at 0.88, 0.0377 at 1.08), because the DAC's supply filter (Rf, Cf) is scaled by both.
+The DAC deck's rows of 5711937 are those of the unfiltered base. At X1 that deck found no operating point at six of its 32 codes, so signoff voided the run; at those codes every node of the last Newton iteration is NaN, and the codes that solved give smooth figures on both sides (note "DAC deck: no operating point at six codes at ss, -40 C"). On the landed base every code solved. The unfiltered base's vbn/vdd at 100 MHz was far above the plan's 0.003 at every crossing, largest at X2 (0.0645 at code 0, against 0.0406 at tt), and at X3 and X4 it moved inversely with the product of rfac and cfac (0.0458 at 0.88, 0.0377 at 1.08), because the DAC's supply filter (Rf, Cf) is scaled by both. The landed base's rows give 0.0019 to 0.0069 at code 0, and what it still has over the plan's budget is the pending item dac-branch-ripple.
 
 The other benches ran through at all four crossings. The divider divided by 8 from every start state, the FLD's window edges stayed within 0.1 of the table's 0.8 and 4/3 (0.762 to 0.783 and 1.271 to 1.306), and the BBPD's threshold stayed within +1.40 to +2.07 ps.

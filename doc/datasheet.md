@@ -57,7 +57,7 @@ The sign-off corners are those of the locked limits:
 | ss | ss | 0.665 | 125 | 1.2 | 1.1 |
 | ff | ff | 0.735 | −40 | 0.8 | 0.9 |
 
-Every corner also takes a strike of 5 fC with a 2 ps rise and a 20 ps fall, and a supply ripple of 20 mV pp at 100 MHz. At these voltages the line is faster hot than cold, so two crossings of the ranges are rows of their own: ff at 125 °C and 0.665 V for the low end of the range, and ss at −40 °C and 0.665 V for the high end.
+Every corner also takes a strike of 5 fC with a 2 ps rise and a 20 ps fall, and a supply ripple of 20 mV pp at 100 MHz. At these voltages the line is faster hot than cold, so two crossings of the ranges are rows of their own: ff at 125 °C and 0.665 V for the low end of the range, and ss at −40 °C and 0.665 V for the high end. Neither is met. At ff, 125 °C and 0.665 V the line reaches no clock below 3.314 GHz. At ss, −40 °C and 0.665 V the line stopped at coarse 0 in the line bench and at coarse 2 with a 3.2 GHz clock in the regulator deck, so lock is shown there at neither end of the range.
 
 ## Operation
 
@@ -101,7 +101,7 @@ Every figure in this table is from the release run of 07c8ec8 (`signoff run sign
 | range_low (GHz) | at most 3.2 | 2.510 | 2.414 | 2.757 | 0.443 (ff) | schematic, line bench | met |
 | range_high (GHz) | at least 4.8 | 7.258 | 6.412 | 8.188 | 1.612 (ss) | schematic, line bench | met |
 | band_overlap (%) | at least 10 | 52.2 | 41.9 | 64.1 | 31.9 (ss) | schematic, line bench | met |
-| fine_step (ps) | at most 1.5 | 1.044 | 0.759 | 2.079 | −0.579 (ff) | schematic, line bench | not met at ff |
+| fine_step (ps) | at most 1.5 | 1.044 | 0.759 | 2.079 | −0.579 (ff) | schematic, line bench, read with the clock period matched to each code's delay, not at a fixed clock as in lock | not met at ff |
 | phase_spacing (ps) | at most 4 | 2.55 | 1.45 | 3.47 | 0.53 (ff) | schematic, mismatch bench (20 seeds) | met |
 | static_phase_error (ps) | at most 4 | 2.07 | 2.43 | 1.30 | 1.57 (ss) | schematic, loop bench (whole IP) | met |
 | supply_jitter (ps pp) | at most 4 | 1.20 | 1.06 | 1.91 | 2.09 (ff) | schematic, supply bench | met |
@@ -115,7 +115,7 @@ Every figure in this table is from the release run of 07c8ec8 (`signoff run sign
 | logic_bench (failures) | 0 | 0 | | | | RTL, logic bench | met |
 | logic_reset (unknown outputs) | 0 | 0 | | | | RTL, logic bench | met |
 | range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.314 | −0.114 | schematic, line bench (bands 0 and 31) | not met, three recorded attempts |
-| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | | schematic, line bench | not met |
+| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | | schematic, line bench | not met; the line stops at coarse 0, and at coarse 2 at 3.2 GHz |
 | route_violations | 0 | 0 | | | | controller's routed layout, flow bench | met |
 | setup_slack_slow (ns) | at least 0 | 0.792 | | | 0.792 | routed layout, flow bench (slow corner, 5% derate) | met |
 | hold_slack_slow (ns) | at least 0 | 0.045 | | | 0.045 | routed layout, flow bench | met |
@@ -126,7 +126,7 @@ The random jitter is an estimate. ngspice has no periodic noise analysis and its
 
 Three rows are not met, and each stands on the pending list with its attempts:
 
-- fine_step at ff is band 0's 31 to 32 carry, which steps 2.08 ps on the falling edge and 1.71 ps on the rising edge against an LSB of about 1.0 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line.
+- fine_step is read with the clock period matched to each code's delay, not at a fixed clock as in lock. At ff it is band 0's 31 to 32 carry, which steps 2.08 ps on the falling edge and 1.71 ps on the rising edge against an LSB of about 1.0 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line.
 - range_low_fast_crossing misses because band 0 reaches only 301.7 ps against the period of 312.5 ps. The line's stall current falls with temperature faster than the DAC base's current. Three attempts at the base are recorded, and the row names them in its out_of_reach: a base from vreg (293.5 ps), a base behind a 1 kOhm filter (310.84 ps, reverted on the line bench), and the landed 500 Ohm filter (301.7 ps).
 - range_high_slow_crossing has no figure. At ss, −40 °C and 0.665 V the line bench stops at band 0, where stage 1 drops rising edges near its stall current. It waits for a base that is higher there yet lower at the fast crossing.
 
@@ -232,6 +232,8 @@ No sweep found a strike past 4 cycles, and none lost or added an edge in the DAC
 | power | tt | at most 20 mW | 4.328 | 4.45 | +0.122 | 15.67 | 15.55 |
 | logic_bench | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
 | logic_reset | tt | at most 0 | 0 | 0 | +0 | 0 | 0 |
+
+fine_step: read with the clock period matched to each code's delay, not at a fixed clock as in lock.
 
 Not run with the wire doubled: range_low_fast_crossing at ff range_only=1 temp=125 vdd=0.665; route_violations at tt; setup_slack_slow at tt; hold_slack_slow at tt; setup_slack_fast at tt; hold_slack_fast at tt.
 
