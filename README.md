@@ -292,6 +292,8 @@ The line bench at ff, the model and noise benches at every corner and the mismat
 
 The last clean-clone CI, of df0c137 (`.ci/run` with CI=true and an empty HOME, 8 cores, a quiet machine), took 6,520 s (109 minutes): build and tests under a minute, the spec check 5,197 s and the faults 1,285 s. It ended SIGNOFF OPEN, past the plan's 105 minutes and inside the landing's 120. Its figures equal the release run's, and its benches took 5 to 12% more CPU a run: loop 3,243 / 3,119 / 3,399, strike 2,337 / 2,241 / 2,408, line 1,243 / 1,292 / 2,058 (crossing at ff 125 °C 322), supply 1,101 / 1,281 / 1,321, model 1,337 / 1,161 / 1,388, noise 1,236 / 1,416 / 1,612, mismatch 752 / 745 / 1,448, logic 7 and flow 400 CPU s at tt / ss / ff.
 
+The clean-clone CI of 0e10377 (`.ci/run` with CI=true and an empty HOME, 8 cores) ran on a machine that took 1.9 to 2.0 times the CPU seconds of the run of df0c137 for the same bench code (the line bench at tt 2,482 against 1,243 s). It took 11,748 s (196 minutes) and ended SIGNOFF FAIL with exit 1. The spec check took 9,321 s and ended ERROR at 13 of 23 items, because signoff stopped the loop bench at tt, ss and ff at its 95 minutes and the mismatch and noise benches at ff at their 45, so static_phase_error, lock_typical, lock_corners, model_agreement, power, and phase_spacing and random_jitter at ff gave no value. Every figure it did read equals the release run's. The faults passed, 4 of 4, in 2,321 s. Its benches took line 2,482 / 2,474 / 3,860 (crossing at ff 125 °C 678), supply 2,033 / 2,396 / 2,358, model 2,516 / 2,304 / 2,676, noise 2,195 / 2,638 / stopped, mismatch 1,510 / 1,520 / stopped, strike 4,423 / 4,192 / 4,377, loop stopped at every corner, logic 34 and flow 936 CPU s at tt / ss / ff.
+
 The pieces added with the lock finder and the crossings were measured on design runs before CI relied on them (schematic, one core each):
 
 | piece | run | CPU s |
