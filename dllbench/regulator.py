@@ -142,10 +142,13 @@ def held_levels(deck, vdd):
 # transient lands at once. So each corner starts once from rest, and later codes at the same corner
 # start from the last state there by a short transient in which the codes switch and the loads
 # ramp to their new values.
-# At a 5 ps step the run from rest stopped at iref within 50 ps at tt and ff, so it steps at 1 ps.
-# After the loads ramp in, vreg returns with a 5.6 ns time constant at ff, which sets the 30 ns.
-REST_NS = 30.0
+# At a 5 ps step the run from rest stopped at iref within 50 ps at tt and ff, so it steps at 1 ps
+# until the loads have ramped in and vreg is up (3.7 ns at tt, 8.3 ns at ss). After the loads ramp
+# in, vreg returns with a 5.6 ns time constant at ff, which sets the 30 ns in all; the last 20 ns
+# go on from the first 10 ns's end at the startup deck's step, as a later code's start does.
+REST_NS = 10.0
 REST_STEP_PS = 1.0
+REST_SETTLE_NS = 20.0
 LOAD_AT_NS = 2.0
 LOAD_RAMP_NS = 2.0
 STARTUP_NS = 10.0
@@ -207,14 +210,14 @@ def rest_deck(vdd, coarse, fine, line_current, replica_current, raw):
     return _transient(lines, vdd, {node: vdd for node in REST_SUPPLIES}, REST_NS, REST_STEP_PS, raw)
 
 
-def startup_deck(vdd, coarse, fine, line_current, replica_current, state, raw):
+def startup_deck(vdd, coarse, fine, line_current, replica_current, state, raw, stop_ns=STARTUP_NS):
     """op_deck as a transient from state (nodes, line current, replica current) that writes its
     last nodes to raw."""
     nodes, from_line, from_replica = state
     lines = op_deck(vdd, coarse, fine, line_current, replica_current).splitlines()
     lines = _ramp_loads(lines, {"iline": (from_line, line_current), "ireplica": (from_replica, replica_current)},
                         0.0, CURRENT_RAMP_NS)
-    return _transient(lines, vdd, nodes, STARTUP_NS, STARTUP_STEP_PS, raw)
+    return _transient(lines, vdd, nodes, stop_ns, STARTUP_STEP_PS, raw)
 
 
 def read_raw_end(path, stop_s, settled_v=None):
@@ -286,13 +289,21 @@ def operating_point(corner, coarse, line_current, folder, name="regulator_op", g
         kind, stop_ns = "startup", STARTUP_NS
         text = startup_deck(corner.vdd, coarse, fine, line_current, replica_current, _states[key], f"{name}_{kind}.raw")
     else:
-        kind, stop_ns = "rest", REST_NS
-        text = rest_deck(corner.vdd, coarse, fine, line_current, replica_current, f"{name}_{kind}.raw")
+        kind, stop_ns = "rest", REST_SETTLE_NS
+        first = rest_deck(corner.vdd, coarse, fine, line_current, replica_current, f"{name}_{kind}.raw")
+        try:
+            ngspice.run_deck(first, f"{name}_{kind}", folder)
+            up = read_raw_end(Path(folder) / f"{name}_{kind}.raw", REST_NS * 1e-9)
+        except SimulationError as error:
+            raise SimulationError(f"regulator start ({kind}) at coarse {coarse}: {error}") from None
+        kind = "rest_settle"  # the start's last 20 ns, at the startup deck's step
+        text = startup_deck(corner.vdd, coarse, fine, line_current, replica_current,
+                            (up, line_current, replica_current), f"{name}_{kind}.raw", REST_SETTLE_NS)
     try:
         ngspice.run_deck(text, f"{name}_{kind}", folder)
         end = read_raw_end(Path(folder) / f"{name}_{kind}.raw", stop_ns * 1e-9, SETTLED_V)
     except SimulationError as error:
-        raise SimulationError(f"regulator start ({kind}) at coarse {coarse}: {error}") from None
+        raise SimulationError(f"regulator start ({kind.replace('_', ' ')}) at coarse {coarse}: {error}") from None
     middle = ngspice.cpu_seconds()
 
     # seeded solve
@@ -303,13 +314,13 @@ def operating_point(corner, coarse, line_current, folder, name="regulator_op", g
         log = ngspice.run_deck(text, f"{name}_settled", folder)
         nodes = read_op(log)
     except SimulationError as error:
-        raise SimulationError(f"regulator operating point at coarse {coarse}, seeded by the {kind} transient: {error}") from None
+        raise SimulationError(f"regulator operating point at coarse {coarse}, seeded by the {kind.replace('_', ' ')} transient: {error}") from None
     for net in ("vreg", "xldo.vrep"):
         if abs(nodes[net] - end[net]) > LANDED_V:
             raise SimulationError(f"{log}: {net} solves to {nodes[net]:.4f} V where the transient ended at {end[net]:.4f} V")
     if not 0.4 < nodes["vreg"] < 0.7:
         raise SimulationError(f"{log}: the regulator's operating point has vreg at {nodes['vreg']:.3f} V")
-    print(f"# regulator start at coarse {coarse}, {1e3 * line_current:.3f} mA: {kind} transient {middle - before:.1f} CPU s, "
+    print(f"# regulator start at coarse {coarse}, {1e3 * line_current:.3f} mA: {kind.replace('_settle', '')} transient {middle - before:.1f} CPU s, "
           f"solve {ngspice.cpu_seconds() - middle:.1f} CPU s, vreg {nodes['vreg']:.4f} V "
           f"({1e3 * (nodes['vreg'] - end['vreg']):+.2f} mV from the transient's end)", file=sys.stderr)
 

@@ -655,7 +655,7 @@ The landed design and its four new benches were read again as at a design review
    * - J6
      - At ss, −40 °C and 0.665 V the regulator's DC operating point converged at no coarse code with any of eight fallbacks, so no bench could start there.
      - serious
-     - One start, no fallback: a 30 ns transient of the operating-point deck from rest at 1 ps, once a corner, carried to later codes by a 10 ns transient, then a DC solve seeded by every node of its end (doc/notes/ldo-one-start.md). It starts at tt, ss, ff, ss −40 °C and ff 125 °C 0.665 V in 62 to 71 CPU s. A DC path for every floating node in dll_ldo, the plan's final form, is later work.
+     - One start, no fallback: a transient of the operating-point deck from rest, 10 ns at 1 ps and 20 ns more at 100 ps from its end, once a corner, carried to later codes by a 10 ns transient, then a DC solve seeded by every node of its end (doc/notes/ldo-one-start.md). It starts at tt, ss, ff, ss −40 °C and ff 125 °C 0.665 V in 61 to 65 CPU s on the slower machine. A DC path for every floating node in dll_ldo, the plan's final form, is later work.
      - tests/test_regulator.py; design runs of the start at five conditions and of the line and noise benches at both crossings
    * - J7
      - At ff, 125 °C and 0.665 V the line misses range_low (3.232 GHz, band 0 reaching 309.4 ps against 312.5 ps), because the line is faster hot than cold at these voltages.

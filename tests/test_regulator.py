@@ -120,7 +120,7 @@ def test_rest_deck_starts_at_zero_and_ramps_the_loads_in_after_vreg_is_up(tmp_pa
     assert not {"vreg", "vbn", "iref", "xldo.vrep", "xldo.gate", "cd0"} & set(start)
 
     control, end = lines.index(".control"), lines.index(".endc")
-    assert lines[control + 1:end] == ["tran 100p 30n 28n 1p uic", "set filetype=ascii", "write rest.raw"]
+    assert lines[control + 1:end] == ["tran 100p 10n 8n 1p uic", "set filetype=ascii", "write rest.raw"]
     assert ".options interp" in lines[:control] and "op" not in lines
 
 
@@ -242,11 +242,16 @@ def fake(tmp_path, monkeypatch):
 
 def test_the_first_code_starts_from_rest_and_the_next_from_the_kept_state(fake, tmp_path):
     corner, install = fake
-    spice = install({"op_rest": 0.6021, "op_settled": 0.6024})
+    spice = install({"op_rest": 0.6035, "op_rest_settle": 0.6021, "op_settled": 0.6024})
     nodes = regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
     assert nodes["vreg"] == pytest.approx(0.6024) and nodes["xldo.gate"] == pytest.approx(0.45)
-    assert spice.names == ["op_rest", "op_settled"]
+    assert spice.names == ["op_rest", "op_rest_settle", "op_settled"]
     assert "iline vreg 0 pwl(0 0 2n 0 4n 0.001)" in spice.decks["op_rest"].splitlines()
+
+    # The start's last 20 ns go on from the first 10 ns's end at the startup step, the loads held.
+    settle = spice.decks["op_rest_settle"].splitlines()
+    assert "v(vreg)=0.6035" in spice.decks["op_rest_settle"] and "iline vreg 0 pwl(0 0.001 1n 0.001)" in settle
+    assert "tran 100p 20n 18n 100p uic" in settle and "tran 100p 10n 8n 1p uic" in spice.decks["op_rest"].splitlines()
 
     # The solve is seeded by every node of the transient's end that no source holds, with no optran.
     solve = spice.decks["op_settled"].splitlines()
@@ -269,34 +274,42 @@ def test_a_failed_transient_or_solve_fails_with_no_other_attempt(fake, tmp_path)
     assert spice.names == ["op_rest"]
 
     spice = install({"op_rest": 0.6021})
-    with pytest.raises(SimulationError, match="seeded by the rest transient"):
+    with pytest.raises(SimulationError, match=r"regulator start \(rest settle\) at coarse 9"):
         regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
-    assert spice.names == ["op_rest", "op_settled"] and regulator._states == {}
+    assert spice.names == ["op_rest", "op_rest_settle"]
+
+    spice = install({"op_rest": 0.6035, "op_rest_settle": 0.6021})
+    with pytest.raises(SimulationError, match="seeded by the rest settle transient"):
+        regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
+    assert spice.names == ["op_rest", "op_rest_settle", "op_settled"] and regulator._states == {}
 
 
 def test_a_missing_or_short_transient_fails(fake, tmp_path, monkeypatch):
     corner, install = fake
-    for damage, message in ((lambda raw: raw.unlink(), "no raw file"),
-                            (lambda raw: raw.write_text(_raw_text([(15e-9, 0.6), (16e-9, 0.6)])), "short of")):
-        spice = install({"op_rest": 0.6021, "op_settled": 0.6024})
+    for phase, damage, message in (
+            ("op_rest", lambda raw: raw.unlink(), "no raw file"),
+            ("op_rest", lambda raw: raw.write_text(_raw_text([(8e-9, 0.6), (9e-9, 0.6)])), "short of"),
+            ("op_rest_settle", lambda raw: raw.unlink(), "no raw file"),
+            ("op_rest_settle", lambda raw: raw.write_text(_raw_text([(15e-9, 0.6), (16e-9, 0.6)])), "short of")):
+        spice = install({"op_rest": 0.6035, "op_rest_settle": 0.6021, "op_settled": 0.6024})
 
         def damaged(text, name, folder):
             log = spice(text, name, folder)
-            if name == "op_rest":
-                damage(folder / "op_rest.raw")
+            if name == phase:
+                damage(folder / f"{phase}.raw")
             return log
         monkeypatch.setattr(ngspice, "run_deck", damaged)
         with pytest.raises(SimulationError, match=message):
             regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
-        assert spice.names == ["op_rest"]
+        assert spice.names[-1] == phase and "op_settled" not in spice.names
 
 
 def test_a_solve_that_lands_away_from_the_transient_fails(fake, tmp_path):
     corner, install = fake
-    install({"op_rest": 0.6021, "op_settled": 0.6061})
+    install({"op_rest": 0.6035, "op_rest_settle": 0.6021, "op_settled": 0.6061})
     with pytest.raises(SimulationError, match="vreg solves to 0.6061 V where the transient ended at 0.6021 V"):
         regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
-    install({"op_rest": 0.6021, "op_settled": 0.5986})
+    install({"op_rest": 0.6035, "op_rest_settle": 0.6021, "op_settled": 0.5986})
     with pytest.raises(SimulationError, match="solves to 0.5986"):
         regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
     assert regulator._states == {}
@@ -304,7 +317,7 @@ def test_a_solve_that_lands_away_from_the_transient_fails(fake, tmp_path):
 
 def test_an_operating_point_off_the_regulated_level_fails(fake, tmp_path):
     corner, install = fake
-    install({"op_rest": 0.721, "op_settled": 0.721})
+    install({"op_rest": 0.721, "op_rest_settle": 0.721, "op_settled": 0.721})
     with pytest.raises(SimulationError, match="vreg at 0.721"):
         regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
     assert regulator._states == {}

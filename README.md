@@ -194,7 +194,7 @@ The static phase error is the mean of tap 8 against tap 0 plus one period over t
 
 The model is compared with the settling run on the response to the step alone (doc/model.md). It takes every parameter from block runs at the corner: the line from the fit, its BBPD offset from the bisection and no metastable window, since the settling run has no noise. It finds its own turning pair at fixed codes, as the settling deck's front end finds the deck's, and starts 6 codes above it through the same harness. Each run's settling time runs from TRACK to the reference cycle after which tap 8's error stays within the span of the dither that follows, judged on the record up to the first sign test, and loop.model_error_pct is their difference in percent of the settling run's. The bench prints both runs' walks, dither codes and spans and settling times, and the model's pair against the whole IP's in codes and ps (the model's static error).
 
-Every run with the regulator starts from its loaded operating point, a DC solution of dll_ldo and dll_dac with the line's current on vreg and the replica branch's share on vrep, taken at fine 32, by one start with no fallback (dllbench/regulator.py, doc/notes/ldo-one-start.md). A transient of that deck from rest, 30 ns at 1 ps with the line's and replica's sinks ramped in at 2 ns, runs once a corner (62 to 73 CPU s), a 10 ns transient carries it to each later code, and a DC solve seeded by every node of the transient's end gives the operating point, which must land within 3 mV of the transient on vreg and vrep. The old start tried a quick solve, seed codes and eight fallbacks, and at ss, −40 °C and 0.665 V none of them converged, because with vrep at 0 V the replica branch's outputs float. loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, the whole IP shows a threshold pair, the preset errors of each sign give the right BBPD decision over every whole-IP code it ran, the extension runs included, and the divider counts 8 reference edges a logic clock.
+Every run with the regulator starts from its loaded operating point, a DC solution of dll_ldo and dll_dac with the line's current on vreg and the replica branch's share on vrep, taken at fine 32, by one start with no fallback (dllbench/regulator.py, doc/notes/ldo-one-start.md). A transient of that deck from rest, 10 ns at 1 ps with the line's and replica's sinks ramped in at 2 ns and then 20 ns from its end at the 100 ps step of the later starts, runs once a corner (61 to 65 CPU s, against 156 to 176 s for the former 30 ns at 1 ps, in design runs side by side on the slower machine of the CI run of 0e10377, with the same vreg and vbn to 0.01 mV at tt, ss, ff and both crossings; doc/notes/ldo-one-start.md), a 10 ns transient carries it to each later code, and a DC solve seeded by every node of the transient's end gives the operating point, which must land within 3 mV of the transient on vreg and vrep. The old start tried a quick solve, seed codes and eight fallbacks, and at ss, −40 °C and 0.665 V none of them converged, because with vrep at 0 V the replica branch's outputs float. loop.locked is 1 when the settling run reaches LOCKED and holds it to the end, the whole IP shows a threshold pair, the preset errors of each sign give the right BBPD decision over every whole-IP code it ran, the extension runs included, and the divider counts 8 reference edges a logic clock.
 
 The settling deck can also hold stage 8 on transistors, driven by the behavioural tap 7 and loaded as in the line (`"stage8"` in the settling setup, dllbench/settling.py). The BBPD then sees line-stage edges on both inputs, and the deck's own front end, run at fixed codes before the settling run, sets the behavioural part's scale and finds the pair of codes where the deck's detector turns, so the warm start is 6 LSB above it. That deck costs about twice what the loop bench can spend on its settling run, so CI still runs the behavioural tap 8 (see Results).
 
@@ -294,11 +294,13 @@ The last clean-clone CI, of df0c137 (`.ci/run` with CI=true and an empty HOME, 8
 
 The clean-clone CI of 0e10377 (`.ci/run` with CI=true and an empty HOME, 8 cores) ran on a machine that took 1.9 to 2.0 times the CPU seconds of the run of df0c137 for the same bench code (the line bench at tt 2,482 against 1,243 s). It took 11,748 s (196 minutes) and ended SIGNOFF FAIL with exit 1. The spec check took 9,321 s and ended ERROR at 13 of 23 items, because signoff stopped the loop bench at tt, ss and ff at its 95 minutes and the mismatch and noise benches at ff at their 45, so static_phase_error, lock_typical, lock_corners, model_agreement, power, and phase_spacing and random_jitter at ff gave no value. Every figure it did read equals the release run's. The faults passed, 4 of 4, in 2,321 s. Its benches took line 2,482 / 2,474 / 3,860 (crossing at ff 125 °C 678), supply 2,033 / 2,396 / 2,358, model 2,516 / 2,304 / 2,676, noise 2,195 / 2,638 / stopped, mismatch 1,510 / 1,520 / stopped, strike 4,423 / 4,192 / 4,377, loop stopped at every corner, logic 34 and flow 936 CPU s at tt / ss / ff.
 
+The landing's CI of f7cdbc5 did not finish within its 7,200 s. On a machine like the one of the run of 0e10377 the spec check's runs take about 67,000 CPU s, more than 8 cores run in 105 minutes, and the loop bench alone more than its 95 minutes; the CPU a point is about 80% the BSIM-CMG model's evaluation, and signoff starts the runs in the order of the rows, so the strike and model benches end last (doc/notes/ci-time-landing.md, pending item bench-cpu). The regulator's start from rest now runs 20 of its 30 ns at the 100 ps step, about 100 CPU s less a run there.
+
 The pieces added with the lock finder and the crossings were measured on design runs before CI relied on them (schematic, one core each):
 
 | piece | run | CPU s |
 |---|---|---|
-| regulator start from rest, once a corner | tt, ss, ff and both crossings | 62 to 73 |
+| regulator start from rest, once a corner | tt, ss, ff and both crossings, on the slower machine of the CI run of 0e10377 | 61 to 65 (30 ns at 1 ps: 156 to 176) |
 | lock finder at 4.8 GHz (first settle and readings) | supply, strike and noise benches at ss | 154 to 183 |
 | lock finder at 3.2 GHz | supply and noise benches at ss | 178 to 228 |
 | supply bench with its finder | ss | 835 |

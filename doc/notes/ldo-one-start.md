@@ -42,3 +42,20 @@ The line bench at ss, -40 C, 0.665 V (commit f031e7b) now starts, with vreg at 0
 The noise bench at ss, -40 C, 0.665 V (commit e2e5bc9) started from rest in 65.4 CPU s at coarse 3 and ran through, with random_jitter 1.114 ps (met). Its bias .noise converged at both clocks only on the third try, every node of regulator_op_settled as the guess, after the plain and noopiter solves failed.
 
 The noise bench at ff (commit e2e5bc9) started from rest in 72.9 CPU s at coarse 1 and gave random_jitter 0.4013 ps (met, the same as CI's figure) in 797 CPU s. Its bias .noise converged at both clocks on the first try, with the kept operating point as the guess.
+
+## The start's last 20 ns at the startup step
+Seen: the start from rest took 156 to 176 CPU s a bench-corner run on the slower machine of the CI run of 0e10377, one run in each of the 25 bench-corner runs of CI and in every fault run with the regulator, while its 1 ps step is needed only while the DAC's branches charge and vreg comes up.
+
+Cause: the 30 ns ran at the 1 ps maximum step throughout, though after the sinks have ramped in (4 ns) and vreg is up (3.7 ns at tt, 8.3 ns at ss) the deck only relaxes with the 5.6 ns time constant, which the 100 ps step of the carry to a later code already follows.
+
+Fix: the start from rest runs 10 ns at 1 ps (regulator_op_rest), and a second transient of 20 ns at the carry's 100 ps step goes on from every node of its last point with the sinks held (regulator_op_rest_settle); vreg must span no more than 1 mV over that run's last 2 ns and the solve must land within 3 mV of its end, as before. Design runs side by side on that machine, coarse 0, 0.45 mA, the committed circuits of 0e10377, eight at once:
+
+| corner | vreg (V), old and new | vbn (V), old and new | start from rest (CPU s), old and new |
+|---|---|---|---|
+| tt, 25 C, 0.70 V | 0.60442, 0.60442 | 0.32316, 0.32316 | 175.9, 61.2 |
+| ss, 125 C, 0.665 V | 0.60957, 0.60957 | 0.29374, 0.29374 | 162.2, 63.2 |
+| ff, -40 C, 0.735 V | 0.60329, 0.60329 | 0.34125, 0.34125 | 161.2, 61.9 |
+| ss, -40 C, 0.665 V | 0.60086, 0.60086 | 0.33821, 0.33821 | 167.8, 64.7 |
+| ff, 125 C, 0.665 V | 0.61583, 0.61583 | 0.28641, 0.28641 | 155.9, 64.6 |
+
+The new start's solve landed within 0.36 mV of its transient's end at ff and 0.01 mV elsewhere. It saves about 100 CPU s a bench-corner run on that machine, about 2,700 CPU s over CI's runs and its fault runs.

@@ -1,0 +1,16 @@
+# CI past the landing's 7,200 s
+
+## Seen
+The landing's CI of f7cdbc5 did not finish within its 7,200 s: it printed the build, the tests and signoff's first checks, and was stopped inside the spec check. The clean-clone CI of 0e10377 (the same circuits and benches) on the machine of this project's sessions, an AMD EPYC of family 23, model 1, with 8 cores, took 11,748 s and ended SIGNOFF FAIL, with the loop bench stopped at its 95 minutes at every corner. Its benches took 1.9 to 2.0 times the CPU seconds of the clean-clone CI of df0c137 (6,520 s in all), and the regulator's start from rest 2.4 times.
+
+## Cause
+- CPU in all: the spec check's 25 bench-corner runs took about 37,000 CPU s in the CI of df0c137 and about 67,000 CPU s on the slower machine, more than 8 cores can run in 105 minutes there (8,400 s at best). The loop bench alone needs more than its 95 minutes there (the settling run had reached 134 of its 190 to 250 ns at tt when it was stopped).
+- Order: signoff starts the runs in the order of the rows that need them, the locked rows first, so the strike and model benches start last and end last. A list schedule of df0c137's cpu_s in that order on 8 cores ends at 5,092 s, against 5,197 s measured.
+- Faults: they run after the spec check, 1,285 s in the CI of df0c137 and 2,321 s on the slower machine, the longest chain being the finestep bench at tt twice in a row (signoff runs a fault's command clean first, then planted).
+- CPU a point: on a 1 ns piece of the line bench's deck at tt (`perf record`, one run), 52% of the samples fell in the BSIM-CMG model's evaluation, 7% in its Jacobian load and 18% in libm's pow, log and exp that it calls, so about 80% is the model evaluation. The number of points is set by the 1 ps maximum step (a 2 ps step stops the clock input's first latch, clkin-first-latch). The kit's Verilog-A source compiled here with OpenVAF at -O3 ran the same piece 5% faster, which is not worth leaving the kit's compiled model for.
+
+## Fix so far
+The regulator's start from rest now runs 10 of its 30 ns at the 1 ps step and the rest at the 100 ps step of a later code's start, with the same operating point at every corner and crossing (doc/notes/ldo-one-start.md): about 100 CPU s less a bench-corner run on the slower machine, one run in each of the 25 runs and in the fault runs with the regulator. The comment in signoff/dll.toml that said the logic bench starts first now gives the order signoff uses.
+
+## Open
+On a machine like the slower one, CI ends within 105 minutes only with about half the CPU of the benches, the loop bench's settling run first (pending item bench-cpu).
