@@ -15,5 +15,19 @@ The regulator's start from rest now runs 10 of its 30 ns at the 1 ps step and th
 ## Results
 The clean-clone CI of f461bcc, which holds the shorter start, on the slower machine: 10,871 s against 11,748 s for 0e10377, the spec check 8,847 s against 9,321 s and the faults 1,923 s against 2,321 s. The 23 starts from rest took 1,397 CPU s in all against 3,978 s. The mismatch bench at ff now ended inside its 45 minutes (2,620 CPU s), but the loop bench was stopped at its 95 minutes at every corner as before (its settling run at tt had reached 139 ns) and the noise bench at ff at its 45, so CI still fails on time there.
 
+## Levers measured and not taken
+Design runs on the slower machine after that CI, each a 3 ns piece of the line bench's deck at tt from its run folder (the regulator from its operating point, bands' first setting), one ngspice run each, five to seven at once, against the deck as it stands (1 ps maximum step, default tolerances, 94 s, 3,125 points, 3.57 Newton iterations a point):
+
+| change | time (s) | points | iterations a point | tap 8's edges against the deck as it stands (ps) |
+|---|---|---|---|---|
+| reltol 2e-3 | 99 | 3,124 | 3.49 | not read |
+| reltol 5e-3 | 97 | 3,123 | 3.37 | -0.009 on average, 0.015 at most |
+| vntol 1e-5 | 103 | 3,125 | 3.52 | not read |
+| reltol 2e-3 and vntol 1e-5 | 91 | 3,124 | 3.44 | not read |
+| maximum step 1.25 ps | 71 | 2,519 | 3.71 | -0.20 on average, 0.28 at most |
+| maximum step 1.5 ps | 67 | 2,119 | 3.94 | -0.41 on average, 0.63 at most |
+
+The tolerances barely move the Newton iterations, so the points and the devices set the CPU. A longer step moves tap 8 by more than the 0.1 ps that the 1 ps step already costs against 0.5 ps, on top of the clock input's latch that stops at 2 ps (clkin-first-latch), so it is not taken; the times were read while other runs shared the machine.
+
 ## Open
 On a machine like the slower one, CI ends within 105 minutes only with about half the CPU of the benches, the loop bench's settling run first (pending item bench-cpu).
