@@ -284,26 +284,26 @@ def operating_point(corner, coarse, line_current, folder, name="regulator_op", g
     key = _state_key(corner)
     before = ngspice.cpu_seconds()
 
-    # transient
-    if key in _states:
-        kind, stop_ns = "startup", STARTUP_NS
-        text = startup_deck(corner.vdd, coarse, fine, line_current, replica_current, _states[key], f"{name}_{kind}.raw")
-    else:
-        kind, stop_ns = "rest", REST_SETTLE_NS
-        first = rest_deck(corner.vdd, coarse, fine, line_current, replica_current, f"{name}_{kind}.raw")
+    def transient(part, text, stop_ns, settled_v=None):
+        """Run one start transient, whose deck writes {name}_{part}.raw, and return its last point's nodes."""
         try:
-            ngspice.run_deck(first, f"{name}_{kind}", folder)
-            up = read_raw_end(Path(folder) / f"{name}_{kind}.raw", REST_NS * 1e-9)
+            ngspice.run_deck(text, f"{name}_{part}", folder)
+            return read_raw_end(Path(folder) / f"{name}_{part}.raw", stop_ns * 1e-9, settled_v)
         except SimulationError as error:
-            raise SimulationError(f"regulator start ({kind}) at coarse {coarse}: {error}") from None
-        kind = "rest_settle"  # the start's last 20 ns, at the startup deck's step
-        text = startup_deck(corner.vdd, coarse, fine, line_current, replica_current,
-                            (up, line_current, replica_current), f"{name}_{kind}.raw", REST_SETTLE_NS)
-    try:
-        ngspice.run_deck(text, f"{name}_{kind}", folder)
-        end = read_raw_end(Path(folder) / f"{name}_{kind}.raw", stop_ns * 1e-9, SETTLED_V)
-    except SimulationError as error:
-        raise SimulationError(f"regulator start ({kind.replace('_', ' ')}) at coarse {coarse}: {error}") from None
+            raise SimulationError(f"regulator start ({part.replace('_', ' ')}) at coarse {coarse}: {error}") from None
+
+    # transient: a later code from the corner's last state, the first from rest, whose last 20 ns
+    # go on at the startup deck's step
+    loads = (corner.vdd, coarse, fine, line_current, replica_current)
+    if key in _states:
+        kind = "startup"
+        text = startup_deck(*loads, _states[key], f"{name}_startup.raw")
+        end = transient("startup", text, STARTUP_NS, SETTLED_V)
+    else:
+        kind = "rest"
+        up = transient("rest", rest_deck(*loads, f"{name}_rest.raw"), REST_NS)
+        text = startup_deck(*loads, (up, line_current, replica_current), f"{name}_rest_settle.raw", REST_SETTLE_NS)
+        end = transient("rest_settle", text, REST_SETTLE_NS, SETTLED_V)
     middle = ngspice.cpu_seconds()
 
     # seeded solve
@@ -314,13 +314,13 @@ def operating_point(corner, coarse, line_current, folder, name="regulator_op", g
         log = ngspice.run_deck(text, f"{name}_settled", folder)
         nodes = read_op(log)
     except SimulationError as error:
-        raise SimulationError(f"regulator operating point at coarse {coarse}, seeded by the {kind.replace('_', ' ')} transient: {error}") from None
+        raise SimulationError(f"regulator operating point at coarse {coarse}, seeded by the {kind} transient: {error}") from None
     for net in ("vreg", "xldo.vrep"):
         if abs(nodes[net] - end[net]) > LANDED_V:
             raise SimulationError(f"{log}: {net} solves to {nodes[net]:.4f} V where the transient ended at {end[net]:.4f} V")
     if not 0.4 < nodes["vreg"] < 0.7:
         raise SimulationError(f"{log}: the regulator's operating point has vreg at {nodes['vreg']:.3f} V")
-    print(f"# regulator start at coarse {coarse}, {1e3 * line_current:.3f} mA: {kind.replace('_settle', '')} transient {middle - before:.1f} CPU s, "
+    print(f"# regulator start at coarse {coarse}, {1e3 * line_current:.3f} mA: {kind} transient {middle - before:.1f} CPU s, "
           f"solve {ngspice.cpu_seconds() - middle:.1f} CPU s, vreg {nodes['vreg']:.4f} V "
           f"({1e3 * (nodes['vreg'] - end['vreg']):+.2f} mV from the transient's end)", file=sys.stderr)
 

@@ -279,7 +279,7 @@ def test_a_failed_transient_or_solve_fails_with_no_other_attempt(fake, tmp_path)
     assert spice.names == ["op_rest", "op_rest_settle"]
 
     spice = install({"op_rest": 0.6035, "op_rest_settle": 0.6021})
-    with pytest.raises(SimulationError, match="seeded by the rest settle transient"):
+    with pytest.raises(SimulationError, match="seeded by the rest transient"):
         regulator.operating_point(corner, 9, 1e-3, tmp_path, "op")
     assert spice.names == ["op_rest", "op_rest_settle", "op_settled"] and regulator._states == {}
 
