@@ -296,6 +296,8 @@ The clean-clone CI of 0e10377 (`.ci/run` with CI=true and an empty HOME, 8 cores
 
 The clean-clone CI of f461bcc (`.ci/run` with CI=true and an empty HOME, 8 cores, on the slower machine of the run of 0e10377) took 10,871 s (181 minutes) and ended SIGNOFF FAIL with exit 1: build and tests 3 minutes (888 passed), the spec check 8,847 s, ERROR at 14 of 23 items, and the faults 4 of 4 in 1,923 s. signoff stopped the loop bench at its 95 minutes at tt, ss and ff and the noise bench at ff at its 45, so static_phase_error, lock_typical, lock_corners, model_agreement, power and random_jitter at ff gave no value; the mismatch bench at ff ended inside its 45 minutes this time (2,620 CPU s). Every figure it read equals the release run's. Its benches took line 2,227 / 2,377 / 3,594 (crossing at ff 125 °C 579), supply 1,779 / 2,125 / 2,199, model 2,358 / 2,146 / 2,507, noise 2,213 / 2,481 / stopped, mismatch 1,350 / 1,363 / 2,620, strike 4,048 / 3,792 / 3,981, loop stopped at every corner, logic 34 and flow 887 CPU s at tt / ss / ff; the faults' clean finestep run took 933 CPU s and the detector run 195. Its 23 starts from rest took 1,397 CPU s in all, against 3,978 s in the run of 0e10377.
 
+The clean-clone CI of 607f139 (the start's two transients run by one helper, the same circuits and benches as f461bcc) was started on the same machine and had not ended when this work stopped, 70 minutes in, inside the spec check: its benches that had ended took line 2,181 / 2,278 / 3,348, mismatch 1,431 / 1,399 / 2,383 and supply 1,570 / 1,852 CPU s at tt / ss (/ ff), and its loop bench's settling run at tt had reached 82 ns after 69 minutes, so it runs into the bench's 95 minutes again. The figures above are those of the CI of f461bcc.
+
 The landing's CI of f7cdbc5 did not finish within its 7,200 s. On a machine like the one of the run of 0e10377 the spec check's runs take about 67,000 CPU s, more than 8 cores run in 105 minutes, and the loop bench alone more than its 95 minutes; the CPU a point is about 80% the BSIM-CMG model's evaluation, and signoff starts the runs in the order of the rows, so the strike and model benches end last (doc/notes/ci-time-landing.md, pending item bench-cpu). The regulator's start from rest now runs 20 of its 30 ns at the 100 ps step, about 100 CPU s less a run there.
 
 The pieces added with the lock finder and the crossings were measured on design runs before CI relied on them (schematic, one core each):
