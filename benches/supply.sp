@@ -4,6 +4,9 @@
 .param per=208.333p edge=15p
 .param ripple_start=1
 .param ripple_ck=1 ripple_line=1 ripple_dac=1 ripple_dig=1
+* The IP's own switching current flows through the rail model beside the ripple, so the detectors,
+* the divider and the trunk buffers hang whole here (loads/analog_fixed.sp).
+.param whole_loads=1
 
 * Rail models
 * Each rail is a board source behind 0.2 ohm and 0.3 nH of bumps, package and grid, with 200 pF

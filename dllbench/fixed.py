@@ -8,12 +8,12 @@ from .ngspice import SimulationError
 
 DECK = Path(__file__).resolve().parents[1] / "benches" / "loads" / "analog_fixed.sp"
 
-# Codes near lock: at 4.8 GHz the whole IP's threshold pair in CI, at 3.2 GHz the line bench's fine 32
-# band nearest one period.
+# First guesses near lock: the codes that the lock finder found at each corner and clock in the clean-clone
+# CI of f461bcc. They only start the finder, which brackets one period in every bench's own run.
 LOCK_CODES = {
     "tt": {4.8e9: (9, 24), 3.2e9: (2, 32)},
-    "ss": {4.8e9: (11, 36), 3.2e9: (3, 32)},
-    "ff": {4.8e9: (8, 31), 3.2e9: (1, 32)},
+    "ss": {4.8e9: (11, 34), 3.2e9: (3, 56)},
+    "ff": {4.8e9: (8, 30), 3.2e9: (1, 39)},
 }
 
 

@@ -9,6 +9,7 @@ from dllbench import measure, ngspice, regulator
 from dllbench.ngspice import SimulationError
 
 SPICE = Path(__file__).resolve().parents[1] / "spice"
+TAP_PINS = SPICE.parent / "benches" / "loads" / "tap_pins.sp"
 LEAF_CELLS = ["dll_stage", "dll_fine", "dll_dac", "dll_clkin", "dll_spinebuf", "dll_refbuf", "dll_tapbuf", "dll_bbpd", "dll_fld", "dll_act",
               "dll_tapload", "INVxp33_ASAP7_75t_L", "INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L", "NOR2xp67_ASAP7_75t_L",
               "DFFHQNx1_ASAP7_75t_L"]
@@ -186,13 +187,15 @@ def line_deck(coarse, fines, periods, bias, with_ldo=False, longest=LONGEST, vre
     lines.append(f"xline refp refn {taps} vbn vreg f0 f1 f2 f3 f4 f5 vdd vss dll_line")
 
     # Every tap carries one spine buffer, two tap buffer inputs and its wire, as in dll_analog (tap
-    # 0's spine input and wire are inside dll_line); dll_detect holds the detectors and the dummies.
-    # The spine's trunk buffer stands in for dll_spine: its trunk and lanes do not reach back to
-    # the tap (doc/notes/line-deck-tap-wire.md), but the tap's wire does.
-    lines += [f"xspine{k} t{k}p t{k}n sp{k}p sp{k}n vdd vss dll_spinebuf" for k in range(1, TAPS + 1)]
+    # 0's spine input and wire are inside dll_line). The spine's trunk buffer stands in for
+    # dll_spine: its trunk and lanes do not reach back to the tap (doc/notes/line-deck-tap-wire.md),
+    # but the tap's wire does. Nothing here reads the detectors or the spine, so both hang as the
+    # stand-ins of benches/loads/tap_pins.sp: every device that a tap drives, and the gates behind
+    # them as capacitors (doc/notes/tap-pins.md).
+    lines += [f"xspine{k} t{k}p t{k}n sp{k}p sp{k}n vdd vss dll_spinebuf_pins" for k in range(1, TAPS + 1)]
     lines += [f"Cw_t{k}{side} t{k}{side} vss {{cwire}}" for k in range(1, TAPS + 1) for side in "pn"]
-    lines += [f".include '{SPICE / 'dll_detect.sp'}'",
-              "xdetect " + " ".join(f"t{k}p t{k}n" for k in range(TAPS + 1)) + " early q2 q3 q5 act vdd vss dll_detect"]
+    lines += [f".include '{TAP_PINS}'",
+              "xdetect " + " ".join(f"t{k}p t{k}n" for k in range(TAPS + 1)) + " early q2 q3 q5 act vdd vss dll_detect_pins"]
 
     # The kit flip-flops leave the operating point singular at ff, so the run starts from
     # a preset state instead: line at rest with tap 0 low, bias from the DAC's own op.

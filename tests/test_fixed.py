@@ -11,8 +11,8 @@ def operating_point():
 
 
 def test_lock_codes_by_corner():
-    assert fixed.lock_codes("ss", 4.8e9) == (11, 36)
-    assert fixed.lock_codes("ff", 3.2e9) == (1, 32)
+    assert fixed.lock_codes("ss", 4.8e9) == (11, 34)
+    assert fixed.lock_codes("ff", 3.2e9) == (1, 39)
     with pytest.raises(SimulationError):
         fixed.lock_codes("sf", 4.8e9)
     with pytest.raises(SimulationError):
@@ -48,10 +48,10 @@ def test_state_names_fail_without_ic_parameters(tmp_path):
 
 
 def test_first_guess_takes_tt_for_a_corner_not_listed_and_the_nearest_clock():
-    assert fixed.first_guess("ss", 4.8e9) == (11, 36, 0.45e-12)
-    assert fixed.first_guess("ss", 3.2e9) == (3, 32, 0.6e-12)
+    assert fixed.first_guess("ss", 4.8e9) == (11, 34, 0.45e-12)
+    assert fixed.first_guess("ss", 3.2e9) == (3, 56, 0.6e-12)
     assert fixed.first_guess("nokit_cold", 3.2e9) == (2, 32, 0.6e-12)
-    assert fixed.first_guess("ff", 4.5e9) == (8, 31, 0.45e-12)
-    assert fixed.first_guess("ff", 3.5e9) == (1, 32, 0.6e-12)
+    assert fixed.first_guess("ff", 4.5e9) == (8, 30, 0.45e-12)
+    assert fixed.first_guess("ff", 3.5e9) == (1, 39, 0.6e-12)
     with pytest.raises(SimulationError):
         fixed.first_guess("tt", 0.0)

@@ -362,6 +362,7 @@ def patched_clock(monkeypatch, tmp_path, found):
     monkeypatch.setattr(bench.fixed, "state_params", lambda op: {})
     monkeypatch.setattr(bench.ngspice, "header_lines", lambda: ["* header"])
     monkeypatch.setattr(bench.lockfind, "find_lock", finder)
+    monkeypatch.setattr(bench.fixed, "first_guess", lambda name, frequency: (11, 36, 0.45e-12))
     monkeypatch.setattr(bench.lockfind.LineReader, "settle",
                         lambda reader: reader.session.run_to(reader.session.time + 4 * reader.period) or 0.0)
     return bench.Clock(Corner(), 4.8e9, tmp_path), sessions

@@ -8,7 +8,7 @@ FLD_TAPS = ("t0p", "t0n", "t2p", "t2n", "t3p", "t3n", "t5p", "t5n")
 
 
 def _subckt(name, texts):
-    lines = texts.get(name, (SPICE / f"{name}.sp").read_text()).splitlines()
+    lines = (texts[name] if name in texts else (SPICE / f"{name}.sp").read_text()).splitlines()
     start = next(k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
     ports = lines[start].split()[2:]
     body = []
@@ -77,9 +77,9 @@ def _tap_loads(lines):
     for words in (line.split() for line in lines):
         if not words:
             continue
-        if words[0].lower().startswith("x") and words[-1] in ("dll_spinebuf", "dll_spine"):
-            nets = words[1:-1] if words[-1] == "dll_spinebuf" else words[1:17]
-            found.update(f"spine:{net}" for net in (nets[:2] if words[-1] == "dll_spinebuf" else nets))
+        if words[0].lower().startswith("x") and words[-1] in ("dll_spinebuf", "dll_spinebuf_pins", "dll_spine"):
+            nets = words[1:-1] if words[-1] != "dll_spine" else words[1:17]
+            found.update(f"spine:{net}" for net in (nets[:2] if words[-1] != "dll_spine" else nets))
         elif words[0].lower().startswith("c") and words[3] == "{cwire}":
             found[f"wire:{words[1]}"] += 1
     return found
@@ -132,3 +132,65 @@ def test_spine_stand_in_keeps_every_trunk_and_phase_one_lanes():
 def test_spine_stand_in_with_a_trunk_cap_left_out_is_caught():
     text = STAND_IN.read_text().replace("Ctrunk5n_12 trunk5n vss {8f*cfac}\n", "")
     assert "Ctrunk5n_12" not in _spine_parts(text)
+
+
+TAP_PINS = Path(__file__).resolve().parents[1] / "benches/loads/tap_pins.sp"
+FIXED = Path(__file__).resolve().parents[1] / "benches/loads/analog_fixed.sp"
+
+
+def _stand_in_texts(text=None):
+    text = TAP_PINS.read_text() if text is None else text
+    return {name: text for name in ("dll_detect_pins", "dll_spinebuf_pins", "dll_div8_pins")}
+
+
+def test_detector_stand_in_keeps_every_tap_buffer_input():
+    assert buffer_inputs("dll_detect_pins", _stand_in_texts()) == buffer_inputs("dll_detect")
+    assert _subckt("dll_detect_pins", _stand_in_texts())[0] == _subckt("dll_detect", {})[0]
+
+
+def test_a_detector_stand_in_without_a_dummy_is_caught():
+    text = "\n".join(line for line in TAP_PINS.read_text().splitlines() if not line.startswith("xdummy6a "))
+    found = buffer_inputs("dll_detect_pins", _stand_in_texts(text))
+    assert found["t6p"] == found["t6n"] == 1
+
+
+def _devices(body):
+    return sorted(" ".join(words) for words in body if words[0].startswith("N"))
+
+
+def test_spine_buffer_stand_in_keeps_the_stages_up_to_the_middle():
+    whole = _devices(_subckt("dll_spinebuf", {})[1])
+    stand_in = _devices(_subckt("dll_spinebuf_pins", _stand_in_texts())[1])
+    assert stand_in == [line for line in whole if not line.startswith(("Nout", "Nlatch_out"))]
+    assert len(stand_in) == 12 and len(whole) == 20
+    assert _subckt("dll_spinebuf_pins", _stand_in_texts())[0] == _subckt("dll_spinebuf", {})[0]
+
+
+def test_a_spine_stand_in_with_a_resized_input_is_caught():
+    text = TAP_PINS.read_text().replace("Nin_n_n midp inn vss vss nmos_lvt l=20n nfin=2", "Nin_n_n midp inn vss vss nmos_lvt l=20n nfin=1")
+    assert _devices(_subckt("dll_spinebuf_pins", _stand_in_texts(text))[1]) != \
+        [line for line in _devices(_subckt("dll_spinebuf", {})[1]) if not line.startswith(("Nout", "Nlatch_out"))]
+
+
+def _branches(text):
+    """The instance lines of analog_fixed.sp under whole_loads == 1 and under its .else, by cell."""
+    whole, pins, branch = Counter(), Counter(), None
+    for line in text.splitlines():
+        if line.startswith(".if (whole_loads == 1)"):
+            branch = whole
+        elif line.startswith(".else") and branch is whole:
+            branch = pins
+        elif line.startswith(".endif"):
+            branch = None
+        elif branch is not None and line.startswith("x"):
+            branch[line.split()[-1]] += 1
+    return whole, pins
+
+
+def test_fixed_deck_hangs_whole_blocks_only_where_asked():
+    whole, pins = _branches(FIXED.read_text())
+    assert whole == Counter({"dll_detect": 1, "dll_div8": 1, "dll_spinebuf": 8})
+    assert pins == Counter({"dll_detect_pins": 1, "dll_div8_pins": 1, "dll_spinebuf_pins": 8})
+    assert "whole_loads=0" in FIXED.read_text()
+    supply = (FIXED.parent.parent / "supply.sp").read_text()
+    assert supply.index(".param whole_loads=1") > supply.index(".include loads/analog_fixed.sp")

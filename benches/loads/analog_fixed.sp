@@ -1,11 +1,14 @@
 * The analog part at fixed codes, as dll_analog connects it, with each block's supply on its own net
 * Nets from the bench: ckp ckn (clock input), vdd_ck vdd_dac vdd_ldo vdd_line vdd_dig, vref, iref.
 * Params: coarse, fine, the regulator's starting state ic_* (0 starts it from rest), and en_at, the time
-* the enables rise (at 0 they are high from the start).
+* the enables rise (at 0 they are high from the start), and whole_loads: 1 hangs dll_detect, dll_div8
+* and whole trunk buffers on the taps, for a bench that reads the IP's own current on a shared rail;
+* 0 hangs their stand-ins of loads/tap_pins.sp, which keep every device that a tap drives.
 .include ../../spice/dll_line.sp
 .include ../../spice/dll_detect.sp
+.include tap_pins.sp
 
-.param coarse=9 fine=32 en_at=0
+.param coarse=9 fine=32 en_at=0 whole_loads=0
 
 * register outputs, on the logic's supply
 Ec0 c0 0 vdd_dig 0 {(floor(coarse/1)-2*floor(coarse/2))}
@@ -58,8 +61,13 @@ xfld5 0 vdd_dig flb5 fl5 INVx2_ASAP7_75t_L
 xline refp refn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n vbn vreg f0 f1 f2 f3 f4 f5 vdd_line 0 dll_line
 
 * detectors with their tap dummies, and the divider
+.if (whole_loads == 1)
 xdetect t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n early q2 q3 q5 act vdd_dig 0 dll_detect
 xdiv refc lclk vdd_dig 0 dll_div8
+.else
+xdetect t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n early q2 q3 q5 act vdd_dig 0 dll_detect_pins
+xdiv refc lclk vdd_dig 0 dll_div8_pins
+.endif
 
 * wire loads
 Cw_refp refp 0 {cwire}
@@ -109,28 +117,39 @@ Cw_flb5 flb5 0 {cwire}
 Cw_fl5 fl5 0 {cwire}
 
 * Spine trunk buffers on their 24 fF of trunk; the lane buffers run from vdd and load no tap.
+.if (whole_loads == 1)
 xtrunk1 t1p t1n trunk1p trunk1n vdd_dig 0 dll_spinebuf
+xtrunk2 t2p t2n trunk2p trunk2n vdd_dig 0 dll_spinebuf
+xtrunk3 t3p t3n trunk3p trunk3n vdd_dig 0 dll_spinebuf
+xtrunk4 t4p t4n trunk4p trunk4n vdd_dig 0 dll_spinebuf
+xtrunk5 t5p t5n trunk5p trunk5n vdd_dig 0 dll_spinebuf
+xtrunk6 t6p t6n trunk6p trunk6n vdd_dig 0 dll_spinebuf
+xtrunk7 t7p t7n trunk7p trunk7n vdd_dig 0 dll_spinebuf
+xtrunk8 t8p t8n trunk8p trunk8n vdd_dig 0 dll_spinebuf
+.else
+xtrunk1 t1p t1n trunk1p trunk1n vdd_dig 0 dll_spinebuf_pins
+xtrunk2 t2p t2n trunk2p trunk2n vdd_dig 0 dll_spinebuf_pins
+xtrunk3 t3p t3n trunk3p trunk3n vdd_dig 0 dll_spinebuf_pins
+xtrunk4 t4p t4n trunk4p trunk4n vdd_dig 0 dll_spinebuf_pins
+xtrunk5 t5p t5n trunk5p trunk5n vdd_dig 0 dll_spinebuf_pins
+xtrunk6 t6p t6n trunk6p trunk6n vdd_dig 0 dll_spinebuf_pins
+xtrunk7 t7p t7n trunk7p trunk7n vdd_dig 0 dll_spinebuf_pins
+xtrunk8 t8p t8n trunk8p trunk8n vdd_dig 0 dll_spinebuf_pins
+.endif
 Ctrunk1p trunk1p 0 {24f*cfac+cwire}
 Ctrunk1n trunk1n 0 {24f*cfac+cwire}
-xtrunk2 t2p t2n trunk2p trunk2n vdd_dig 0 dll_spinebuf
 Ctrunk2p trunk2p 0 {24f*cfac+cwire}
 Ctrunk2n trunk2n 0 {24f*cfac+cwire}
-xtrunk3 t3p t3n trunk3p trunk3n vdd_dig 0 dll_spinebuf
 Ctrunk3p trunk3p 0 {24f*cfac+cwire}
 Ctrunk3n trunk3n 0 {24f*cfac+cwire}
-xtrunk4 t4p t4n trunk4p trunk4n vdd_dig 0 dll_spinebuf
 Ctrunk4p trunk4p 0 {24f*cfac+cwire}
 Ctrunk4n trunk4n 0 {24f*cfac+cwire}
-xtrunk5 t5p t5n trunk5p trunk5n vdd_dig 0 dll_spinebuf
 Ctrunk5p trunk5p 0 {24f*cfac+cwire}
 Ctrunk5n trunk5n 0 {24f*cfac+cwire}
-xtrunk6 t6p t6n trunk6p trunk6n vdd_dig 0 dll_spinebuf
 Ctrunk6p trunk6p 0 {24f*cfac+cwire}
 Ctrunk6n trunk6n 0 {24f*cfac+cwire}
-xtrunk7 t7p t7n trunk7p trunk7n vdd_dig 0 dll_spinebuf
 Ctrunk7p trunk7p 0 {24f*cfac+cwire}
 Ctrunk7n trunk7n 0 {24f*cfac+cwire}
-xtrunk8 t8p t8n trunk8p trunk8n vdd_dig 0 dll_spinebuf
 Ctrunk8p trunk8p 0 {24f*cfac+cwire}
 Ctrunk8n trunk8n 0 {24f*cfac+cwire}
 

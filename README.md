@@ -200,7 +200,7 @@ The settling deck can also hold stage 8 on transistors, driven by the behavioura
 
 ## The spacing, supply, noise and strike benches
 
-These four benches hold the analog part at fixed codes in lock, as dll_analog connects it, from benches/loads/analog_fixed.sp, where each block's supply has a net of its own (clock input, DAC, regulator, the line's drivers, and the logic, detectors and spine). Each bench's circuit is a deck in benches/ that runs by hand after signoff's header and cell netlist; its Python fills in the codes and the regulator's loaded operating point and reads the results. The clock comes from a source through kit inverters.
+These four benches hold the analog part at fixed codes in lock, as dll_analog connects it, from benches/loads/analog_fixed.sp, where each block's supply has a net of its own (clock input, DAC, regulator, the line's drivers, and the logic, detectors and spine). Nothing at fixed codes reads the detectors, the divider or the spine, so the shared deck and the line bench's deck hang them as the stand-ins of benches/loads/tap_pins.sp: every device that a tap drives stays as the product cells hold it (dll_refbuf, every tap buffer and dummy, a trunk buffer's input, latch and middle stages), and the gates behind them are capacitors. Against the whole blocks no edge of any tap moved by more than 0.007 ps at tt, ss or ff, and the line deck ran in about a third less CPU (doc/notes/tap-pins.md). The supply bench keeps the whole blocks (whole_loads=1), because the IP's own switching current flows through its rail model beside the ripple. Each bench's circuit is a deck in benches/ that runs by hand after signoff's header and cell netlist; its Python fills in the codes and the regulator's loaded operating point and reads the results. The clock comes from a source through kit inverters.
 
 Each of them finds its own lock at the corner it is given, inside its own settling transient. The deck runs in ngspice's pipe mode (dllbench/session.py), paused and resumed from Python, and the lock finder (dllbench/lockfind.py) sets the codes through the register outputs. It settles at a first guess (a table of earlier codes gives only that, and tt's codes serve at a corner not listed), reads tap 8 against tap 0 over two cycles 80 ps after each code change, predicts the fine code from the measured LSB, and widens until two adjacent fine codes bracket one period. The nearer of the two is the lock. A band that can't reach one period moves the coarse code by the measured band step, at most twice, and every coarse move or fine jump of more than 4 codes is held until the cycle means of vbn and vreg move less than 0.5 mV over 4 cycles. The bench fails if the line misses one period after both moves, and it prints the codes it found. The regulator's step and gap benches use the same finder.
 
@@ -327,7 +327,7 @@ By the times of its runs' files the loop bench at tt spent 316 s on the fit (the
 | rtl/ | the controller dll_ctrl and its synchroniser |
 | flow/ | the controller's OpenROAD flow: config.mk, the SDC, the run script, the corner-slack hook and the layout picture's script |
 | model/ | the loop's time-domain model, edge by edge, with its fit and the comparison with the settling run (doc/model.md) |
-| benches/ | the line, loop and model benches, the logic bench, and the BBPD, FLD, clkin and spinebuf block benches (command benches); the detector and finestep checks that the circuit faults run (note "Planted faults"); the div8 and regulator decks in benches/blocks/; the d_cosim harness in benches/cosim/ |
+| benches/ | the line, loop and model benches, the logic bench, and the BBPD, FLD, clkin and spinebuf block benches (command benches); the detector and finestep checks that the circuit faults run (note "Planted faults"); the div8 and regulator decks in benches/blocks/; the shared fixed-code deck and the stand-ins of the spine and of the blocks behind the tap buffers in benches/loads/; the d_cosim harness in benches/cosim/ |
 | dllbench/ | measurement and deck-building code shared by the benches, and the script that makes the kit cells' capacitance-only netlists |
 | tests/ | pytest tests of the measurement code and the model; tests/logic/ holds the Icarus reset test, the SystemVerilog loop bench and the cocotb cases; tests/faults/ holds the planted faults' patches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
