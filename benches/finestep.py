@@ -13,6 +13,7 @@ from dllbench import line, measure, ngspice  # noqa: E402
 from dllbench.ngspice import SimulationError  # noqa: E402
 
 ROW = "fine_step"
+PLANS = 3
 
 
 def line_bench():
@@ -25,8 +26,16 @@ def main():
     bench_module = line_bench()
     limit = detector.row_limit(ROW)
     bench = bench_module.Bench()
-    _, lock, _ = line.lock_plan(bench.known(), bench_module.LOCK_SHORTEST_PS, bench_module.LOCK_LONGEST_PS)
-    bench.measure_carries(lock[0])
+    # A band's measured ends can show that it misses the lock range after all, and then the next
+    # band is the slowest that serves it.
+    for plan in range(PLANS + 1):
+        _, lock, _ = line.lock_plan(bench.known(), bench_module.LOCK_SHORTEST_PS, bench_module.LOCK_LONGEST_PS)
+        if bench.weights is not None and bench.weights["coarse"] == lock[0]:
+            break
+        if plan == PLANS:
+            raise SimulationError(f"the slowest lock band moved after each of {PLANS} bands' carries")
+        bench.weights = None
+        bench.measure_carries(lock[0])
     found, step = bench_module.fine_steps(bench.weights)
 
     ngspice.print_figure("coarse", lock[0])

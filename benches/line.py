@@ -215,7 +215,10 @@ class Bench:
             # Carries whose band is run again are run again with it, at the band's new ends.
             if not self.weights_hold():
                 self.weights = None
-            if all(coarse in self.ends for coarse in bands) and self.weights is not None and all(
+            # The carries count only on the slowest lock band that the measured ends give, which
+            # can differ from the one the guesses gave.
+            if all(coarse in self.ends for coarse in bands) and self.weights is not None and \
+                    self.weights["coarse"] == lock[0] and all(
                     self.supply.get(label, {}).get("coarse") == supply_code(lock, self.ends, frequency)
                     for label, frequency in SUPPLY_CLOCKS):
                 return lock

@@ -164,7 +164,9 @@ FINESTEP = Path(__file__).resolve().parents[1] / "benches" / "finestep.py"
 
 
 
-@pytest.mark.parametrize("scale, passes", [(1.0, 1), (1.05, 2)])
+# At 1.05 the guesses' slowest lock band, band 1, misses one period of 3.2 GHz once its ends are
+# measured, so band 1 runs twice (its clocks were 5% off) and then band 2's carries once.
+@pytest.mark.parametrize("scale, passes", [(1.0, 1), (1.05, 3)])
 def test_finestep_runs_the_slowest_lock_band_alone(patched, capsys, scale, passes):
     _, true, calls, chained_run = fake_line(scale)
     patched(chained_run)
@@ -177,6 +179,20 @@ def test_finestep_runs_the_slowest_lock_band_alone(patched, capsys, scale, passe
     assert found["coarse"] == slow
     assert found["fine_step_mean_ps"] == pytest.approx(lsb, abs=1e-6)
     assert found["fine_step_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
+
+
+def test_line_bench_takes_the_carries_of_the_measured_slowest_lock_band(patched, capsys):
+    # band 1 2% long: its ends land near their clocks and are taken in the first pass, but band 1
+    # then misses one period of 3.2 GHz, so its carries do not count
+    bench, true, calls, chained_run = fake_line(1.0)
+    true[1] = (true[1][0] * 1.02, true[1][1] * 1.02)
+    patched(chained_run)
+    bench.main()
+    err = capsys.readouterr().err
+    slow = slowest_lock_band(true)
+    assert slow == 2 and slowest_lock_band({coarse: line.first_guesses("tt")[coarse] for coarse in true}) == 1
+    assert f"# band {slow} carries (mean)" in err and "# band 1 carries" not in err
+    assert any(coarse == slow and fine not in (0, 63) for coarse, fine, *_ in calls[-1])
 
 
 def test_finestep_fails_a_step_over_the_row(patched, capsys):
