@@ -28,10 +28,13 @@ LONGEST = 650e-12
 SPREAD_LIMIT_PS = 5.0
 
 
-# First guesses of the band ends (fine 0, fine 63) in ps: the line bench's ends in the clean-clone CI
-# of f461bcc. They only set the clock of the first pass: every end is measured, and one that lands
-# more than RERUN_PCT from its clock is run again at its own delay. Codes between those listed are
-# interpolated, and a corner not listed takes tt's.
+# First guesses of the band ends (fine 0, fine 63) in ps. They only set the clock of the first pass:
+# every end is measured, and one that lands more than RERUN_PCT from its clock is run again at its
+# own delay. Codes between those listed are interpolated, and a corner not listed takes tt's. tt and
+# ss are the line bench's ends in the clean-clone CI of f461bcc. ff keeps the ends of the CI run of
+# 89eda6c, 1.3% longer for the taps' wire: with f461bcc's ff ends as clocks, band 0's fine-63 end
+# caught its falling edges still settling from the 63-code step and spread 5.45 to 5.66 ps in each of
+# three passes (CI of 064644b, doc/notes/line-carries-band.md).
 GUESSES = {
     "tt": {0: (339.1, 398.4), 1: (309.6, 362.9), 2: (285.9, 335.4), 3: (266.3, 310.8), 4: (249.4, 291.0),
            5: (234.7, 273.1), 6: (222.3, 258.4), 7: (212.2, 246.0), 8: (203.1, 235.2), 9: (195.2, 225.9),
@@ -40,9 +43,9 @@ GUESSES = {
            5: (244.5, 277.2), 6: (231.9, 263.1), 7: (221.6, 251.4), 8: (212.8, 240.9), 9: (205.4, 232.5),
            10: (199.1, 225.1), 11: (193.7, 219.1), 12: (188.8, 213.7), 13: (184.8, 208.9), 14: (181.2, 204.9),
            31: (155.9, 177.0)},
-    "ff": {0: (293.0, 362.6), 1: (276.6, 338.3), 2: (255.8, 313.7), 3: (238.7, 293.7), 4: (227.9, 277.3),
-           5: (215.3, 261.9), 6: (205.3, 248.6), 7: (198.6, 236.7), 8: (187.9, 227.1), 9: (181.9, 217.9),
-           10: (175.0, 210.6), 11: (169.9, 203.2), 31: (122.1, 144.6)},
+    "ff": {0: (293.1, 365.8), 1: (276.2, 339.1), 2: (255.5, 312.9), 3: (245.2, 293.5), 4: (230.0, 276.6),
+           5: (218.3, 262.1), 6: (207.9, 250.0), 7: (196.2, 238.6), 8: (189.6, 229.3), 9: (182.2, 219.5),
+           10: (176.7, 212.4), 11: (170.3, 204.5), 31: (121.7, 144.8)},
 }
 
 

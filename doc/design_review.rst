@@ -748,3 +748,26 @@ Review of the fixes for the crossings
      - minor
      - Datasheet and README state that neither crossing is shown to lock over the whole range, and fine_step's matched clock.
      - datasheet, README
+
+Found while cutting the benches' CPU
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - The benches at fixed codes evaluated 266 devices of the BBPD, the FLD's flip-flops, the activity and lclk dividers and the spine's output stages that no tap sees and nothing reads, about a quarter of each run's CPU.
+     - minor
+     - Stand-ins keep every device that a tap drives and put the gates behind them as capacitors; no tap edge moved by more than 0.007 ps at tt, ss or ff. The supply bench keeps the whole blocks for its rail current (doc/notes/tap-pins.md).
+     - tests/test_tap_loads.py; design runs in the note
+   * - M2
+     - The line bench judged fine_step at tt on band 2's carries while its measured ends made band 1 the slowest lock band, because it planned the carries from stale guesses.
+     - serious
+     - The bench and the finestep check take the carries of the measured slowest lock band, and the guesses are the last CI's ends (doc/notes/line-carries-band.md).
+     - tests/test_line_bench.py; line bench in CI

@@ -25,7 +25,7 @@ Every figure below is from the schematic; no block is drawn. "Release" is the ru
 | range_high (GHz) | at least 4.8 | 7.258 | 6.412 | 8.188 | release, line bench | met |
 | range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | release, line bench (stage 1 drops edges at coarse 0); regulator deck at X1, design run of 5711937 (doc/crossings.md) | not met; the line stops at coarse 0, and at coarse 2 at 3.2 GHz |
 | band_overlap (%) | at least 10 | 52.2 | 41.9 | 64.1 | release, line bench | met |
-| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.044 | 0.759 | 2.079 | release, line bench (31 to 32 carry of the slowest lock band, read with the clock period matched to each code's delay, not at a fixed clock as in lock) | met at tt and ss; not met at ff (band 0) |
+| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.163 | 0.759 | 2.079 | release, line bench (31 to 32 carry of the slowest lock band, read with the clock period matched to each code's delay, not at a fixed clock as in lock); tt from the clean-clone CI of 064644b, band 1, because the release run read band 2 at tt while band 1 was the slowest lock band (doc/notes/line-carries-band.md) | met at tt and ss; not met at ff (band 0) |
 | phase_spacing (ps) | at most 4 | 2.55 | 1.45 | 3.47 | release, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.62, 1.49 and 4.03) | met |
 | supply_jitter (ps pp) | at most 4 | 1.20 | 1.06 | 1.91 | release, supply bench at its own lock (3.2 GHz the worse at every corner) | met |
 | random_jitter (ps rms), an estimate | at most 4 | 0.418 | 0.314 | 0.569 | release, noise bench at its own lock (3.2 GHz the worse) | met |
@@ -75,7 +75,7 @@ Other figures of the same run (4.8 GHz unless named):
 | whole IP: vreg (V), power (mW) | 0.600, 4.33 | 0.607, 3.83 | 0.601, 5.16 | release, loop bench |
 | vreg under the line at 3.2 / 4.8 GHz (V) | 0.600 / 0.597 | 0.603 / 0.602 | 0.607 / 0.601 | release, line bench |
 | stage delays at 4.8 GHz, fine 32, stages 0 to 8 (ps), at the band whose middle lies nearest 208 ps | 19.19; 25.68, 26.78, 27.67, 25.38, 25.80, 26.90, 27.72, 25.52 | 18.04; 25.47, 26.02, 26.48, 25.34, 25.43, 25.98, 26.46, 25.37 | 19.63; 25.35, 26.78, 27.73, 24.55, 25.37, 26.80, 27.73, 24.58 | release, line bench |
-| fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps), read with the clock period matched to each code's delay, not at a fixed clock as in lock | 0.996, 1.044, 1.020 | 0.759, 0.745, 0.752 | 1.707, 2.079, 1.893 | release, line bench |
+| fine step of the slowest lock band: largest on the rising edge, the falling edge and their mean (ps), read with the clock period matched to each code's delay, not at a fixed clock as in lock | 1.163, 1.132, 1.143 | 0.759, 0.745, 0.752 | 1.707, 2.079, 1.893 | release, line bench; tt from the clean-clone CI of 064644b (band 1) |
 | model fit: BBPD offset / window (ps), regulator time constant (ns), vreg slope (1/V) | +1.56 / 0.52, 0.33, +0.80 | +2.09 / 0.50, 0.94, −0.03 | +1.14 / 0.69, 0.08, +1.69 | release, model bench |
 | model fit: band run of the 4.8 GHz search band, bit weights from the LSB (ps) | band 9: 0.482, 0.972, 1.957, 3.960, 7.953, 15.81 | band 10: 0.423, 0.850, 1.697, 3.355, 6.638, 13.19 | band 7: 0.591, 1.235, 2.477, 5.077, 10.74, 21.10 | release, model bench |
 | cold-start lock time at 3.2 / 4.0 / 4.8 GHz (µs) | 0.878 / 0.619 / 0.486 | 0.738 / 0.723 / 0.519 | 0.728 / 0.483 / 0.559 | release, model bench (model) |
@@ -296,9 +296,9 @@ The clean-clone CI of 0e10377 (`.ci/run` with CI=true and an empty HOME, 8 cores
 
 The clean-clone CI of f461bcc (`.ci/run` with CI=true and an empty HOME, 8 cores, on the slower machine of the run of 0e10377) took 10,871 s (181 minutes) and ended SIGNOFF FAIL with exit 1: build and tests 3 minutes (888 passed), the spec check 8,847 s, ERROR at 14 of 23 items, and the faults 4 of 4 in 1,923 s. signoff stopped the loop bench at its 95 minutes at tt, ss and ff and the noise bench at ff at its 45, so static_phase_error, lock_typical, lock_corners, model_agreement, power and random_jitter at ff gave no value; the mismatch bench at ff ended inside its 45 minutes this time (2,620 CPU s). Every figure it read equals the release run's. Its benches took line 2,227 / 2,377 / 3,594 (crossing at ff 125 °C 579), supply 1,779 / 2,125 / 2,199, model 2,358 / 2,146 / 2,507, noise 2,213 / 2,481 / stopped, mismatch 1,350 / 1,363 / 2,620, strike 4,048 / 3,792 / 3,981, loop stopped at every corner, logic 34 and flow 887 CPU s at tt / ss / ff; the faults' clean finestep run took 933 CPU s and the detector run 195. Its 23 starts from rest took 1,397 CPU s in all, against 3,978 s in the run of 0e10377.
 
-The clean-clone CI of 607f139 (the start's two transients run by one helper, the same circuits and benches as f461bcc) was started on the same machine and had not ended when this work stopped, 70 minutes in, inside the spec check: its benches that had ended took line 2,181 / 2,278 / 3,348, mismatch 1,431 / 1,399 / 2,383 and supply 1,570 / 1,852 CPU s at tt / ss (/ ff), and its loop bench's settling run at tt had reached 82 ns after 69 minutes, so it runs into the bench's 95 minutes again. The figures above are those of the CI of f461bcc.
+The clean-clone CI of 064644b (`.ci/run` with CI=true and an empty HOME, 8 cores, on the same slower machine) held the stand-ins of the blocks behind the tap buffers (doc/notes/tap-pins.md), the finder's first guesses at the found codes and the line bench's carries on the measured slowest lock band (doc/notes/line-carries-band.md). It took 9,520 s (159 minutes) and ended SIGNOFF FAIL with exit 1: the spec check 7,358 s, ERROR at 11 of 23 items, and the faults 4 of 4 in 2,085 s. signoff stopped the loop bench at its 95 minutes at tt, ss and ff again (the settling run had reached 106, 124 and 64 ns), and the line and model benches at ff failed on band 0's fine-63 end, whose falling edges were still settling at the clocks of that commit's ff guesses (doc/notes/line-ff-band0-clocks.md). The ff guesses are the older ones again since, and design runs of the line and model benches at ff on them took band 0 in their second pass and read range_low 2.757 GHz, range_high 8.188 GHz, band_overlap 64.0%, fine_step 2.196 ps and lock_time 0.728 µs; the line run shared the machine with that CI's last hour and the model run with its faults. Every other figure met as before; at tt the line bench read fine_step 1.163 ps on band 1, range_low 2.492 GHz and band_overlap 48.8%. Its benches took line 1,654 / 1,655 / failed (crossing at ff 125 °C 319), mismatch 922 / 989 / 1,994, supply 2,052 / 1,974 / 1,932, noise 1,712 / 1,631 / 1,533, strike 2,951 / 2,812 / 2,850, model 1,706 / 1,537 / failed, loop stopped at every corner, logic 31 and flow 816 CPU s at tt / ss / ff: against the CI of f461bcc, 23 to 34% less for the line, mismatch, strike and noise benches and 28% less for the model at tt and ss, while the supply bench, which keeps the whole blocks, took 15% more at tt on the same points, a measure of how much the machine's load moves a CPU second. The design runs at ff took line 2,373 and model 1,481 CPU s, against 3,594 and 2,507.
 
-The landing's CI of f7cdbc5 did not finish within its 7,200 s. On a machine like the one of the run of 0e10377 the spec check's runs take about 67,000 CPU s, more than 8 cores run in 105 minutes, and the loop bench alone more than its 95 minutes; the CPU a point is about 80% the BSIM-CMG model's evaluation, and signoff starts the runs in the order of the rows, so the strike and model benches end last (doc/notes/ci-time-landing.md, pending item bench-cpu). The regulator's start from rest now runs 20 of its 30 ns at the 100 ps step, about 100 CPU s less a run there.
+The landing's CI of f7cdbc5 did not finish within its 7,200 s. On a machine like the one of the run of 0e10377 the spec check's runs take about 67,000 CPU s, more than 8 cores run in 105 minutes, and the loop bench alone more than its 95 minutes; the CPU a point is about 80% the BSIM-CMG model's evaluation, and signoff starts the runs in the order of the rows, so the strike and model benches end last (doc/notes/ci-time-landing.md, pending item bench-cpu). The regulator's start from rest now runs 20 of its 30 ns at the 100 ps step, about 100 CPU s less a run there. The stand-ins of the blocks behind the tap buffers and the finder's first guesses took the spec check from 8,847 to 7,358 s there, but the loop bench, whose settling run holds the blocks the plan puts on transistors, still runs past its 95 minutes on that machine.
 
 The pieces added with the lock finder and the crossings were measured on design runs before CI relied on them (schematic, one core each):
 

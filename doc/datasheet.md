@@ -57,7 +57,7 @@ The sign-off corners are those of the locked limits:
 | ss | ss | 0.665 | 125 | 1.2 | 1.1 |
 | ff | ff | 0.735 | −40 | 0.8 | 0.9 |
 
-Every corner also takes a strike of 5 fC with a 2 ps rise and a 20 ps fall, and a supply ripple of 20 mV pp at 100 MHz. At these voltages the line is faster hot than cold, so two crossings of the ranges are rows of their own: ff at 125 °C and 0.665 V for the low end of the range, and ss at −40 °C and 0.665 V for the high end. Neither is met. At ff, 125 °C and 0.665 V the line reaches no clock below 3.314 GHz. At ss, −40 °C and 0.665 V the line stopped at coarse 0 in the line bench and at coarse 2 with a 3.2 GHz clock in the regulator deck, so lock is shown there at neither end of the range.
+Every corner also takes a strike of 5 fC with a 2 ps rise and a 20 ps fall, and a supply ripple of 20 mV pp at 100 MHz. At these voltages the line is faster hot than cold, so two crossings of the ranges are rows of their own: ff at 125 °C and 0.665 V for the low end of the range, and ss at −40 °C and 0.665 V for the high end. Neither is met. At ff, 125 °C and 0.665 V the line reaches no clock below 3.314 GHz. At ss, −40 °C and 0.665 V the line stopped at coarse 0 in the line bench and at coarse 2 with a 3.2 GHz clock in the regulator deck, so lock is shown there at neither end of the range. A range-only run of the line bench at tt, −40 °C and 0.665 V (a design run, not a row) stopped at coarse 0 in the same way, so the cold, low-supply corner of the ranges is not shown to lock at tt either.
 
 ## Operation
 
@@ -101,7 +101,7 @@ Every figure in this table is from the release run of 07c8ec8 (`signoff run sign
 | range_low (GHz) | at most 3.2 | 2.510 | 2.414 | 2.757 | 0.443 (ff) | schematic, line bench | met |
 | range_high (GHz) | at least 4.8 | 7.258 | 6.412 | 8.188 | 1.612 (ss) | schematic, line bench | met |
 | band_overlap (%) | at least 10 | 52.2 | 41.9 | 64.1 | 31.9 (ss) | schematic, line bench | met |
-| fine_step (ps) | at most 1.5 | 1.044 | 0.759 | 2.079 | −0.579 (ff) | schematic, line bench, read with the clock period matched to each code's delay, not at a fixed clock as in lock | not met at ff |
+| fine_step (ps) | at most 1.5 | 1.163 | 0.759 | 2.079 | −0.579 (ff) | schematic, line bench, read with the clock period matched to each code's delay, not at a fixed clock as in lock; tt on band 1 from the clean-clone CI of 064644b | not met at ff |
 | phase_spacing (ps) | at most 4 | 2.55 | 1.45 | 3.47 | 0.53 (ff) | schematic, mismatch bench (20 seeds) | met |
 | static_phase_error (ps) | at most 4 | 2.07 | 2.43 | 1.30 | 1.57 (ss) | schematic, loop bench (whole IP) | met |
 | supply_jitter (ps pp) | at most 4 | 1.20 | 1.06 | 1.91 | 2.09 (ff) | schematic, supply bench | met |

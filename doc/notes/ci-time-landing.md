@@ -17,6 +17,8 @@ The benches at fixed codes now hang the detectors, the divider and the spine's t
 ## Results
 The clean-clone CI of f461bcc, which holds the shorter start, on the slower machine: 10,871 s against 11,748 s for 0e10377, the spec check 8,847 s against 9,321 s and the faults 1,923 s against 2,321 s. The 23 starts from rest took 1,397 CPU s in all against 3,978 s. The mismatch bench at ff now ended inside its 45 minutes (2,620 CPU s), but the loop bench was stopped at its 95 minutes at every corner as before (its settling run at tt had reached 139 ns) and the noise bench at ff at its 45, so CI still fails on time there.
 
+The clean-clone CI of 064644b, with the stand-ins and the first guesses, on the same machine: 9,520 s, the spec check 7,358 s and the faults 2,085 s (the last hour beside design runs of the line and model benches at ff). The line, mismatch, strike, noise and model benches took 23 to 34% less CPU than in the CI of f461bcc, and the noise bench at ff ended within its 45 minutes (1,533 CPU s). The loop bench was stopped at its 95 minutes at every corner again: at tt its fit, BBPD bisection, whole-IP codes and matching runs took 44 minutes, and its settling run then ran at about 22 CPU s a simulated ns. Its line and model benches at ff failed on band 0's settling at that commit's ff guesses, since reverted (doc/notes/line-ff-band0-clocks.md).
+
 ## Levers measured and not taken
 Design runs on the slower machine after that CI, each a 3 ns piece of the line bench's deck at tt from its run folder (the regulator from its operating point, bands' first setting), one ngspice run each, five to seven at once, against the deck as it stands (1 ps maximum step, default tolerances, 94 s, 3,125 points, 3.57 Newton iterations a point):
 
@@ -32,4 +34,4 @@ Design runs on the slower machine after that CI, each a 3 ns piece of the line b
 The tolerances barely move the Newton iterations, so the points and the devices set the CPU. A longer step moves tap 8 by more than the 0.1 ps that the 1 ps step already costs against 0.5 ps, on top of the clock input's latch that stops at 2 ps (clkin-first-latch), so it is not taken; the times were read while other runs shared the machine.
 
 ## Open
-On a machine like the slower one, CI ends within 105 minutes only with about half the CPU of the benches, the loop bench's settling run first (pending item bench-cpu).
+On a machine like the slower one, CI ends within 105 minutes only with about half the CPU of the benches it had at f461bcc. The fixed-code benches have given a quarter of theirs; the loop bench's settling run, which holds the blocks the plan puts on transistors, is what is left (pending item bench-cpu).

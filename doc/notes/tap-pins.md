@@ -19,3 +19,5 @@ What reaches a tap from a buffer is the buffer's input gates and the Miller char
 
 ## Fix
 benches/loads/tap_pins.sp holds dll_detect_pins, dll_div8_pins and dll_spinebuf_pins. Each keeps every device that a tap drives, as the product cells hold it: dll_refbuf, the FLD's and the activity detector's tap buffers, the eleven dummies and a trunk buffer's input, latch and middle stages. The gates behind them are capacitors, 0.107 fF a fin (INVx1_ASAP7_75t_L's input over its six fins in the typical LVT Liberty of the flow's asap7 platform) and the flip-flop's pin capacitance from the same Liberty. The shared fixed deck takes them unless a bench sets whole_loads=1, and the line deck takes them always. The supply bench sets whole_loads=1, because the IP's own switching current flows through its rail model beside the ripple. The whole-IP runs and the settling deck are unchanged, because they read the detectors. tests/test_tap_loads.py holds the stand-ins to dll_detect's tap buffer inputs and ports, and to dll_spinebuf's devices up to the middle stage.
+
+In the clean-clone CI of 064644b on the slower machine the line, mismatch, strike and noise benches took 23 to 34% less CPU than in the CI of f461bcc, and the model bench 28% less at tt and ss, with every figure read still within its row (the line at ff aside, doc/notes/line-ff-band0-clocks.md); the supply bench, which keeps the whole blocks, took 15% more on the same points.
