@@ -181,6 +181,18 @@ def test_finestep_runs_the_slowest_lock_band_alone(patched, capsys, scale, passe
     assert found["fine_step_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
 
 
+def test_finestep_fails_when_every_measured_band_misses_the_lock_range(patched):
+    # bands 1 to 4 all start at 315 ps, past one period of 3.2 GHz, so each band's measured ends
+    # hand the carries on to the next one
+    _, true, calls, chained_run = fake_line(1.0)
+    for coarse in range(1, 5):
+        true[coarse] = (315.0, 365.0 - 5.0 * coarse)
+    patched(chained_run)
+    with pytest.raises(SimulationError, match="moved after each of 3"):
+        load(FINESTEP, "finestep").main()
+    assert [sorted({coarse for coarse, *_ in call}) for call in calls][-1] == [3]
+
+
 def test_line_bench_takes_the_carries_of_the_measured_slowest_lock_band(patched, capsys):
     # band 1 2% long: its ends land near their clocks and are taken in the first pass, but band 1
     # then misses one period of 3.2 GHz, so its carries do not count
