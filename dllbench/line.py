@@ -31,10 +31,9 @@ SPREAD_LIMIT_PS = 5.0
 # First guesses of the band ends (fine 0, fine 63) in ps. They only set the clock of the first pass:
 # every end is measured, and one that lands more than RERUN_PCT from its clock is run again at its
 # own delay. Codes between those listed are interpolated, and a corner not listed takes tt's. tt and
-# ss are the line bench's ends in the clean-clone CI of f461bcc. ff keeps the ends of the CI run of
-# 89eda6c, 1.3% longer for the taps' wire: with f461bcc's ff ends as clocks, band 0's fine-63 end
-# caught its falling edges still settling from the 63-code step and spread 5.45 to 5.66 ps in each of
-# three passes (CI of 064644b, doc/notes/line-carries-band.md).
+# ss are the line bench's ends in the clean-clone CI of f461bcc. ff keeps those of the CI run of
+# 89eda6c, 1.3% longer for the taps' wire, because f461bcc's ff ends clock band 0's fine-63 end while
+# its falling edges still settle from the 63-code step (doc/notes/line-ff-band0-clocks.md).
 GUESSES = {
     "tt": {0: (339.1, 398.4), 1: (309.6, 362.9), 2: (285.9, 335.4), 3: (266.3, 310.8), 4: (249.4, 291.0),
            5: (234.7, 273.1), 6: (222.3, 258.4), 7: (212.2, 246.0), 8: (203.1, 235.2), 9: (195.2, 225.9),
