@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
-"""The line bench's fine step on the slowest lock band alone, at one corner: `finestep.py`."""
+"""The line bench's fine step on the slowest lock band alone, at one corner: `finestep.py [--bits N]`.
 
+With --bits N it reads only the carries of the N lowest bits of the fine code (1, 2, 4 and so on up to
+2**(N-1)), so the largest step it prints is that among fine codes 0 to 2**N - 1, a shorter run that
+still holds a slip in those bits; without it, every carry, as the line bench reads them."""
+
+import argparse
 import sys
 from pathlib import Path
 
@@ -22,10 +27,22 @@ def line_bench():
     return bench
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--bits", type=int, default=line.FINE_BITS,
+                        help=f"the lowest bits whose carries are read (1 to {line.FINE_BITS})")
+    found = parser.parse_args(argv)
+    if not 1 <= found.bits <= line.FINE_BITS:
+        parser.error(f"--bits {found.bits} is outside 1 to {line.FINE_BITS}")
+    return found
+
+
+def main(argv=None):
+    bits = arguments(argv).bits
     bench_module = line_bench()
     limit = detector.row_limit(ROW)
     bench = bench_module.Bench()
+    bench.carries = line.CARRIES[:bits]
     # A band's measured ends can show that it misses the lock range after all, and then the next
     # band is the slowest that serves it.
     for plan in range(PLANS + 1):
@@ -36,9 +53,10 @@ def main():
             raise SimulationError(f"the slowest lock band moved after each of {PLANS} bands' carries")
         bench.weights = None
         bench.measure_carries(lock[0])
-    found, step = bench_module.fine_steps(bench.weights)
+    found, step = bench_module.fine_steps(bench.weights, bench.carries)
 
     ngspice.print_figure("coarse", lock[0])
+    ngspice.print_figure("bits", bits)
     ngspice.print_figure("fine_step_ps", step)
     for name in ("rise", "fall", "mean"):
         ngspice.print_figure(f"fine_step_{name}_ps", found[name][0])

@@ -47,6 +47,7 @@ class Bench:
         self.op = None
         self.runs = []
         self.range_only = bool(self.corner.params.get("range_only", 0))
+        self.carries = line.CARRIES  # the carries that the weights run reads, every bit's unless told
 
     def known(self):
         return self.guesses | self.ends
@@ -75,7 +76,7 @@ class Bench:
     def carry_jobs(self, coarse):
         short, long = self.known()[coarse]
         return [("weights", coarse, fine, 1e12 / (short + fine / 63 * (long - short)), long)
-                for fine in line.weight_codes(settle_from=SETTLE_FROM)]
+                for fine in line.weight_codes(carries=self.carries, settle_from=SETTLE_FROM)]
 
     def plan(self):
         """Settings of the next run: band ends not yet accepted, the carries of the slowest lock band
@@ -232,11 +233,12 @@ def range_ends(ends):
     return f_low, f_high
 
 
-def fine_steps(weights):
+def fine_steps(weights, tops=line.CARRIES):
     """Largest fine step of each edge of tap 8 and of their mean, and the largest of all, from the
-    carries of one band."""
-    pairs = [(top - 1, top) for top in line.CARRIES]
-    carries = {name: dict(zip(line.CARRIES, measure.bracketed_steps(weights["codes"], weights[name], pairs)))
+    carries of one band; tops are the codes of the carries that the run held, 1, 2, 4 and so on from
+    the lowest bit, so that the steps read are those among the codes below twice the highest."""
+    pairs = [(top - 1, top) for top in tops]
+    carries = {name: dict(zip(tops, measure.bracketed_steps(weights["codes"], weights[name], pairs)))
                for name in ("rise", "fall", "mean")}
     found, (step, edge, code) = measure.edge_fine_steps(carries)
     for name in ("mean", "rise", "fall"):

@@ -771,3 +771,8 @@ Found while cutting the benches' CPU
      - serious
      - The bench and the finestep check take the carries of the measured slowest lock band, and the guesses are the last CI's ends (doc/notes/line-carries-band.md).
      - tests/test_line_bench.py; line bench in CI
+   * - M3
+     - The finestep check with every carry read band 1's 31 to 32 carry at tt at 1.454 ps, where the line bench read 1.163 ps, so tt's fine_step moves 0.29 ps with what the run holds before the carries.
+     - serious
+     - None yet; the datasheet gives tt's margin from the larger reading (doc/notes/fine-step-tt-runs.md, pending item code-switch-settle).
+     - design run of the finestep check at tt; no test

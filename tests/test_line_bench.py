@@ -170,7 +170,7 @@ FINESTEP = Path(__file__).resolve().parents[1] / "benches" / "finestep.py"
 def test_finestep_runs_the_slowest_lock_band_alone(patched, capsys, scale, passes):
     _, true, calls, chained_run = fake_line(scale)
     patched(chained_run)
-    load(FINESTEP, "finestep").main()
+    load(FINESTEP, "finestep").main([])
     found = figures(capsys)
     slow = slowest_lock_band(true)
     assert len(calls) == passes
@@ -189,7 +189,7 @@ def test_finestep_fails_when_every_measured_band_misses_the_lock_range(patched):
         true[coarse] = (315.0, 365.0 - 5.0 * coarse)
     patched(chained_run)
     with pytest.raises(SimulationError, match="moved after each of 3"):
-        load(FINESTEP, "finestep").main()
+        load(FINESTEP, "finestep").main([])
     assert [sorted({coarse for coarse, *_ in call}) for call in calls][-1] == [3]
 
 
@@ -211,7 +211,7 @@ def test_finestep_fails_a_step_over_the_row(patched, capsys):
     _, true, calls, chained_run = fake_line(1.0, lsb_rise=1.0)
     patched(chained_run)
     with pytest.raises(SystemExit) as stopped:
-        load(FINESTEP, "finestep").main()
+        load(FINESTEP, "finestep").main([])
     assert stopped.value.code == 1
     out = capsys.readouterr().out
     assert "fine_step missed on" in out and "against 1.5" in out
@@ -221,4 +221,54 @@ def test_finestep_fails_on_unsettled_edges(patched):
     _, true, calls, chained_run = fake_line(1.0, spread=9.0)
     patched(chained_run)
     with pytest.raises(SimulationError):
-        load(FINESTEP, "finestep").main()
+        load(FINESTEP, "finestep").main([])
+
+
+def test_finestep_with_two_bits_runs_the_low_carries_alone(patched, capsys):
+    _, true, calls, chained_run = fake_line(1.0)
+    patched(chained_run)
+    load(FINESTEP, "finestep").main(["--bits", "2"])
+    found = figures(capsys)
+    slow = slowest_lock_band(true)
+    # the first setting held twice, the band's two ends, the lead and the carries 0-1 and 1-2
+    assert [fine for coarse, fine, *_ in calls[0]] == [0, 0, 63, 0, 0, 1, 0, 1, 2, 1]
+    assert found["bits"] == 2 and found["coarse"] == slow
+    lsb = (true[slow][1] - true[slow][0]) / 63
+    assert found["fine_step_mean_ps"] == pytest.approx(lsb, abs=1e-6)
+    assert found["fine_step_ps"] == pytest.approx(lsb + 0.4, abs=1e-6)
+
+
+def test_finestep_with_two_bits_fails_a_heavy_bit_1(patched, capsys):
+    # bit 1 weighs 2 ps more than twice the LSB, so the step from fine 1 to 2 is about 2.9 ps
+    _, true, calls, base = fake_line(1.0, lsb_rise=0.0)
+
+    def chained_run(settings, *args, **kwargs):
+        result = base(settings, *args, **kwargs)
+        for key in ("delays_ps", "rise_ps", "fall_ps"):
+            result[key] = [delay + 2.0 * (fine >> 1 & 1) for delay, (_, fine, *_) in zip(result[key], settings)]
+        return result
+
+    patched(chained_run)
+    with pytest.raises(SystemExit) as stopped:
+        load(FINESTEP, "finestep").main(["--bits", "2"])
+    assert stopped.value.code == 1
+    out = capsys.readouterr().out
+    slow = slowest_lock_band(true)
+    lsb = (true[slow][1] - true[slow][0]) / 63
+    assert "fine_step missed on" in out
+    assert figures_from(out)["fine_step_ps"] == pytest.approx(lsb + 2.0, abs=1e-6)
+
+
+def figures_from(out):
+    return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in out.splitlines()
+            if "=" in line and " " not in line.split("=")[0].strip()}
+
+
+@pytest.mark.parametrize("argv", [["--bits", "0"], ["--bits", "7"], ["--bits", "two"], ["--carries", "2"]])
+def test_finestep_refuses_a_bad_bit_count(patched, argv):
+    _, true, calls, chained_run = fake_line(1.0)
+    patched(chained_run)
+    with pytest.raises(SystemExit) as stopped:
+        load(FINESTEP, "finestep").main(argv)
+    assert stopped.value.code == 2
+    assert calls == []

@@ -171,10 +171,10 @@ Four faults are planted by signoff in a copy of the project, each a patch in tes
 |---|---|---|---|
 | vote_latency | the controller's vote counts samples from one lclk edge after its update (VOTE_LATENCY 1 in place of 3) | logic bench, logic_bench | 0 failures / 15 of 19 cases fail (the same) |
 | bbpd_tail | the BBPD's tail at one fin in place of 12 | benches/detector.py at ss: the BBPD's threshold by bisection and the model's cold starts on it, lock_time | offset +2.13 ps, window 0.03 ps, lock 0.748 µs / window 3.97 ps, no lock at 4.0 GHz (clean +2.11 ps, 0.02 ps, 0.748 µs / a cold start that did not lock) |
-| fine_bit1 | the fine bank's weight-2 bit at two fins a side in place of one | benches/finestep.py at tt: the line bench's fine step on the slowest lock band, fine_step | 1.115 ps / 3.154 ps (1.072 / 2.789 ps) |
+| fine_bit1 | the fine bank's weight-2 bit at two fins a side in place of one | benches/finestep.py --bits 2 at tt: the line bench's fine steps among fine 0 to 3 (the carries of bits 0 and 1) on the slowest lock band, against fine_step's limit | 0.982 ps / 2.810 ps, band 1 clean and band 2 patched, 351 / 654 CPU s (every carry, the release run: 1.072 / 2.789 ps) |
 | flow_crossing_ns | the pclk to lclk bound written in ns in the ps SDC | flow bench, setup_slack_slow | +0.792 ns / −0.109 ns (the same) |
 
-The circuit faults run a short check of their row at one corner, because a fault given by a row reruns its bench at every corner. The bbpd_tail catch rests on the cold start at 4.0 GHz alone (in model runs a 4 ps window still locked at tt), so it is run again whenever the sign test, the model's window or the ss first guesses change.
+The circuit faults run a short check of their row at one corner, because a fault given by a row reruns its bench at every corner. The finestep check reads only the carries of the two lowest bits, where a slip in bit 0 or 1 shows: the largest step it finds is one of the line bench's steps, so a miss there is a miss of fine_step, and its run holds 10 settings against 30 (351 against 844 CPU s clean at tt, design runs on the tree of 48b512c; doc/notes/faults.md). The bbpd_tail catch rests on the cold start at 4.0 GHz alone (in model runs a 4 ps window still locked at tt), so it is run again whenever the sign test, the model's window or the ss first guesses change.
 
 The datasheet is doc/datasheet.md, with the plots in doc/plots/ (tuning curves, the settling run's lock transient, the noise by source, the worst strike's recovery and the controller's layout), each made by doc/plots/make_plots.py or, for the layout, by `make ctrl-layout`.
 
@@ -298,7 +298,7 @@ The clean-clone CI of f461bcc (`.ci/run` with CI=true and an empty HOME, 8 cores
 
 The clean-clone CI of 064644b (`.ci/run` with CI=true and an empty HOME, 8 cores, on the same slower machine) held the stand-ins of the blocks behind the tap buffers (doc/notes/tap-pins.md), the finder's first guesses at the found codes and the line bench's carries on the measured slowest lock band (doc/notes/line-carries-band.md). It took 9,520 s (159 minutes) and ended SIGNOFF FAIL with exit 1: the spec check 7,358 s, ERROR at 11 of 23 items, and the faults 4 of 4 in 2,085 s. signoff stopped the loop bench at its 95 minutes at tt, ss and ff again (the settling run had reached 106, 124 and 64 ns), and the line and model benches at ff failed on band 0's fine-63 end, whose falling edges were still settling at the clocks of that commit's ff guesses (doc/notes/line-ff-band0-clocks.md). The ff guesses are the older ones again since, and design runs of the line and model benches at ff on them took band 0 in their second pass and read range_low 2.757 GHz, range_high 8.188 GHz, band_overlap 64.0%, fine_step 2.196 ps and lock_time 0.728 µs; the line run shared the machine with that CI's last hour and the model run with its faults. Every other figure met as before; at tt the line bench read fine_step 1.163 ps on band 1, range_low 2.492 GHz and band_overlap 48.8%. Its benches took line 1,654 / 1,655 / failed (crossing at ff 125 °C 319), mismatch 922 / 989 / 1,994, supply 2,052 / 1,974 / 1,932, noise 1,712 / 1,631 / 1,533, strike 2,951 / 2,812 / 2,850, model 1,706 / 1,537 / failed, loop stopped at every corner, logic 31 and flow 816 CPU s at tt / ss / ff: against the CI of f461bcc, 23 to 34% less for the line, mismatch, strike and noise benches and 28% less for the model at tt and ss, while the supply bench, which keeps the whole blocks, took 15% more at tt on the same points, a measure of how much the machine's load moves a CPU second. The design runs at ff took line 2,373 and model 1,481 CPU s, against 3,594 and 2,507. A clean-clone CI of 4cde864 (the ff guesses restored, the same benches otherwise) was started on the same machine at the end of this work and had not ended 53 minutes in, when the work stopped, so its verdict and time are not known. By then the benches that had ended took line 1,338 / 1,391 / 2,421, mismatch 846 / 863 / 1,618, supply 1,567 / 1,568 / 1,582 and noise at tt 1,309 CPU s at tt / ss / ff, the machine running about a fifth faster a CPU second than in the CI of 064644b (the supply bench, unchanged, 1,567 against 2,052 s at tt). Its line bench at ff took band 0 in its second pass and read range_low 2.757 GHz, range_high 8.188 GHz, band_overlap 64.0% and fine_step 2.196 ps, and the other figures it had read equal those of the CI of 064644b (supply_jitter 1.20, 1.05 and 1.84 ps pp, phase_spacing 2.56, 1.45 and 3.47 ps). Its loop bench's settling runs were at 66, 57 and 7 ns at tt, ss and ff.
 
-The landing's CI of f7cdbc5 did not finish within its 7,200 s. On a machine like the one of the run of 0e10377 the spec check's runs take about 67,000 CPU s, more than 8 cores run in 105 minutes, and the loop bench alone more than its 95 minutes; the CPU a point is about 80% the BSIM-CMG model's evaluation, and signoff starts the runs in the order of the rows, so the strike and model benches end last (doc/notes/ci-time-landing.md, pending item bench-cpu). The regulator's start from rest now runs 20 of its 30 ns at the 100 ps step, about 100 CPU s less a run there. The stand-ins of the blocks behind the tap buffers and the finder's first guesses took the spec check from 8,847 to 7,358 s there, but the loop bench, whose settling run holds the blocks the plan puts on transistors, still runs past its 95 minutes on that machine.
+The landing's CI of f7cdbc5 did not finish within its 7,200 s. On a machine like the one of the run of 0e10377 the spec check's runs take about 67,000 CPU s, more than 8 cores run in 105 minutes, and the loop bench alone more than its 95 minutes; the CPU a point is about 80% the BSIM-CMG model's evaluation, and signoff starts the runs in the order of the rows, so the strike and model benches end last (doc/notes/ci-time-landing.md, pending item bench-cpu). The regulator's start from rest now runs 20 of its 30 ns at the 100 ps step, about 100 CPU s less a run there. The fault fine_bit1 now runs the finestep check on the carries of bits 0 and 1 alone (351 against 844 CPU s clean at tt in design runs), so the faults' longest chain is about half as long. The stand-ins of the blocks behind the tap buffers and the finder's first guesses took the spec check from 8,847 to 7,358 s there, but the loop bench, whose settling run holds the blocks the plan puts on transistors, still runs past its 95 minutes on that machine.
 
 The pieces added with the lock finder and the crossings were measured on design runs before CI relied on them (schematic, one core each):
 

@@ -126,7 +126,7 @@ The random jitter is an estimate. ngspice has no periodic noise analysis and its
 
 Three rows are not met, and each stands on the pending list with its attempts:
 
-- fine_step is read with the clock period matched to each code's delay, not at a fixed clock as in lock. At ff it is band 0's 31 to 32 carry, which steps 2.08 ps on the falling edge and 1.71 ps on the rising edge against an LSB of about 1.0 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line.
+- fine_step is read with the clock period matched to each code's delay, not at a fixed clock as in lock. At ff it is band 0's 31 to 32 carry, which steps 2.08 ps on the falling edge and 1.71 ps on the rising edge against an LSB of about 1.0 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line. At tt the finestep check's full run, which holds band 1's ends and carries alone, read band 1's 31 to 32 carry at 1.454 ps on the falling edge (design run on the tree of 48b512c), against 1.163 ps in the line bench, so tt's margin is as small as 0.046 ps (doc/notes/fine-step-tt-runs.md).
 - range_low_fast_crossing misses because band 0 reaches only 301.7 ps against the period of 312.5 ps. The line's stall current falls with temperature faster than the DAC base's current. Three attempts at the base are recorded, and the row names them in its out_of_reach: a base from vreg (293.5 ps), a base behind a 1 kOhm filter (310.84 ps, reverted on the line bench), and the landed 500 Ohm filter (301.7 ps).
 - range_high_slow_crossing has no figure. At ss, −40 °C and 0.665 V the line bench stops at band 0, where stage 1 drops rising edges near its stall current. It waits for a base that is higher there yet lower at the fast crossing.
 

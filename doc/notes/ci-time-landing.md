@@ -14,6 +14,8 @@ The regulator's start from rest now runs 10 of its 30 ns at the 1 ps step and th
 
 The benches at fixed codes now hang the detectors, the divider and the spine's trunk buffers as stand-ins that keep every device a tap drives, with the gates behind them as capacitors (doc/notes/tap-pins.md). On the line deck that moved no tap edge by more than 0.007 ps and cut its CPU by about a third. The supply bench keeps the whole blocks. The lock finder's first guesses are now the codes it found in the CI of f461bcc, so the 3.2 GHz runs at ss and ff no longer jump by 13 to 21 fine codes and hold for the settle after each jump.
 
+The fault fine_bit1 runs the finestep check with --bits 2, the carries of bits 0 and 1 alone, where the planted slip shows (doc/notes/faults.md). In design runs at tt its clean run took 351 CPU s against 844 with every carry, and its patched run 654, so the faults' longest chain, the clean and patched runs in a row, drops from about 2,000 to about 1,000 CPU s; the flow's patched run (816 CPU s in the CI of 064644b) is about as long.
+
 ## Results
 The clean-clone CI of f461bcc, which holds the shorter start, on the slower machine: 10,871 s against 11,748 s for 0e10377, the spec check 8,847 s against 9,321 s and the faults 1,923 s against 2,321 s. The 23 starts from rest took 1,397 CPU s in all against 3,978 s. The mismatch bench at ff now ended inside its 45 minutes (2,620 CPU s), but the loop bench was stopped at its 95 minutes at every corner as before (its settling run at tt had reached 139 ns) and the noise bench at ff at its 45, so CI still fails on time there.
 
