@@ -16,33 +16,33 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "Release" is the run of `signoff run signoff/dll.toml --release` in a fresh clone of commit 07c8ec8 with an empty HOME (8 cores; its last 20 minutes shared the machine with the wire-load run at the lowest priority), which ran every bench and check that CI runs, on the circuits of a495da6, in 103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes. Its verdict is in Sign-off below. The landed DAC base of J1 is in these circuits, so the CI run of 2229c24, which the earlier tables gave, was on the old base. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the clean-clone CI of 0c3fe33 (`.ci/run` in a fresh clone with CI=true and an empty HOME, 8 cores, an AMD EPYC of family 25; 5,503 s, SIGNOFF OPEN with exit 0, spec 20 of 23 and faults 4 of 4), which ran every row's bench at every corner; the later commits change documents only. "Release" is the run of `signoff run signoff/dll.toml --release` in a fresh clone of commit 07c8ec8 with an empty HOME (8 cores; its last 20 minutes shared the machine with the wire-load run at the lowest priority), which ran every bench and check that CI runs, on the circuits of a495da6, in 103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes. Its verdict is in Sign-off below. The landed DAC base of J1 is in these circuits, so the CI run of 2229c24, which the earlier tables gave, was on the old base. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.2 | 2.510 | 2.414 | 2.757 | release, line bench | met |
-| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.314 | release, line bench (bands 0 and 31) | not met (J7), three recorded attempts |
-| range_high (GHz) | at least 4.8 | 7.258 | 6.412 | 8.188 | release, line bench | met |
-| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | release, line bench (stage 1 drops edges at coarse 0); regulator deck at X1, design run of 5711937 (doc/crossings.md) | not met; the line stops at coarse 0, and at coarse 2 at 3.2 GHz |
-| band_overlap (%) | at least 10 | 52.2 | 41.9 | 64.1 | release, line bench | met |
-| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.163 | 0.759 | 2.079 | release, line bench (31 to 32 carry of the slowest lock band, read with the clock period matched to each code's delay, not at a fixed clock as in lock); tt from the clean-clone CI of 064644b, band 1, because the release run read band 2 at tt while band 1 was the slowest lock band (doc/notes/line-carries-band.md) | met at tt and ss; not met at ff (band 0) |
-| phase_spacing (ps) | at most 4 | 2.55 | 1.45 | 3.47 | release, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.62, 1.49 and 4.03) | met |
-| supply_jitter (ps pp) | at most 4 | 1.20 | 1.06 | 1.91 | release, supply bench at its own lock (3.2 GHz the worse at every corner) | met |
-| random_jitter (ps rms), an estimate | at most 4 | 0.418 | 0.314 | 0.569 | release, noise bench at its own lock (3.2 GHz the worse) | met |
-| strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | release, strike bench (+5 fC on the DAC's iref the worst at every corner) | met |
-| lock_typical | 1 | 1 | | | release, loop bench | met |
-| lock_corners | 1 | 1 | 1 | 1 | release, loop bench | met |
-| static_phase_error (ps) | at most 4 | 2.07 | 2.43 | 1.30 | release, loop bench (the whole IP's threshold pair, each code weighted by the settling run's hold time where the settling run dithers on that pair, equally otherwise) | met |
-| model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.02 | release, loop bench (settling times of the step's response: settling run and model, each from 6 codes above its own pair) | met |
-| lock_time (µs) | at most 2 | 0.878 | 0.738 | 0.728 | release, model bench (model fitted to block runs, with the RTL) | met |
-| power (mW) | at most 20 | 4.33 | | | release, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
-| logic_bench (failures) | 0 | 0 | | | release, logic bench | met |
-| logic_reset (unknown outputs) | 0 | 0 | | | release, logic bench | met |
-| route_violations | 0 | 0 | | | release, flow bench (the controller through the stock OpenROAD flow) | met |
-| setup_slack_slow (ns) | at least 0 | 0.792 | | | release, flow bench (slow corner, 5% derate) | met |
-| hold_slack_slow (ns) | at least 0 | 0.045 | | | release, flow bench | met |
-| setup_slack_fast (ns) | at least 0 | 1.161 | | | release, flow bench (fast corner) | met |
-| hold_slack_fast (ns) | at least 0 | 0.018 | | | release, flow bench | met |
+| range_low (GHz) | at most 3.2 | 2.492 | 2.406 | 2.757 | CI, line bench | met |
+| range_low_fast_crossing (GHz), ff at 125 °C and 0.665 V | at most 3.2 | | | 3.314 | CI, line bench (bands 0 and 31) | not met (J7), three recorded attempts |
+| range_high (GHz) | at least 4.8 | 7.232 | 6.416 | 8.188 | CI, line bench | met |
+| range_high_slow_crossing (GHz), ss at −40 °C and 0.665 V | at least 4.8 | | no figure | | CI, line bench (stage 1 drops edges at coarse 0); regulator deck at X1, design run of 5711937 (doc/crossings.md) | not met; the line stops at coarse 0, and at coarse 2 at 3.2 GHz |
+| band_overlap (%) | at least 10 | 48.8 | 42.1 | 64.0 | CI, line bench | met |
+| fine_step (ps), largest of either edge and their mean | at most 1.5 | 1.163 | 0.772 | 2.196 | CI, line bench (31 to 32 carry of the slowest lock band, read with the clock period matched to each code's delay, not at a fixed clock as in lock; band 1 at tt, where the finestep check's run of the same band read 1.454 ps, doc/notes/fine-step-tt-runs.md) | met at tt and ss; not met at ff (band 0) |
+| phase_spacing (ps) | at most 4 | 2.56 | 1.45 | 3.47 | CI, mismatch bench (20 seeds, each at its own lock; at the one lock code 2.62, 1.49 and 4.04) | met |
+| supply_jitter (ps pp) | at most 4 | 1.20 | 1.05 | 1.84 | CI, supply bench at its own lock (3.2 GHz the worse at every corner) | met |
+| random_jitter (ps rms), an estimate | at most 4 | 0.418 | 0.314 | 0.568 | CI, noise bench at its own lock (3.2 GHz the worse) | met |
+| strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | CI, strike bench (+5 fC on the DAC's iref the worst at every corner, tied at tt by the regulator's dref) | met |
+| lock_typical | 1 | 1 | | | CI, loop bench | met |
+| lock_corners | 1 | 1 | 1 | 1 | CI, loop bench | met |
+| static_phase_error (ps) | at most 4 | 2.07 | 2.43 | 1.30 | CI, loop bench (the whole IP's threshold pair, each code weighted by the settling run's hold time where the settling run dithers on that pair, equally otherwise) | met |
+| model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.02 | CI, loop bench (settling times of the step's response: settling run and model, each from 6 codes above its own pair) | met |
+| lock_time (µs) | at most 2 | 0.928 | 0.748 | 0.728 | CI, model bench (model fitted to block runs, with the RTL) | met |
+| power (mW) | at most 20 | 4.33 | | | CI, loop bench (whole IP at its first code, the lanes counted eight times from phase 1's) | met |
+| logic_bench (failures) | 0 | 0 | | | CI, logic bench | met |
+| logic_reset (unknown outputs) | 0 | 0 | | | CI, logic bench | met |
+| route_violations | 0 | 0 | | | CI, flow bench (the controller through the stock OpenROAD flow) | met |
+| setup_slack_slow (ns) | at least 0 | 0.792 | | | CI, flow bench (slow corner, 5% derate) | met |
+| hold_slack_slow (ns) | at least 0 | 0.045 | | | CI, flow bench | met |
+| setup_slack_fast (ns) | at least 0 | 1.161 | | | CI, flow bench (fast corner) | met |
+| hold_slack_fast (ns) | at least 0 | 0.018 | | | CI, flow bench | met |
 
 The flow's rows are one run at no corner; the flow times its own slow and fast corners, and the table gives them under tt. The three rows not met stand on the pending list with their attempts, and range_low_fast_crossing names its three attempts' records in its out_of_reach.
 
@@ -270,25 +270,27 @@ With the wire doubled every row that produced a figure still met: the static err
 
 ## CPU
 
-CPU seconds of each bench in the release run of 07c8ec8 (the benches and checks that CI runs, one core a bench-corner run; its last 20 minutes, the model, strike and fault runs, shared the machine with the wire-load run at the lowest priority), against the plan's budget, with the CI run of 2229c24 (the old DAC base) in brackets. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the clean-clone CI of 0c3fe33 (`.ci/run` with CI=true and an empty HOME, 8 cores, an AMD EPYC of family 25, one core a bench-corner run), against the plan's budget, with the release run of 07c8ec8 in brackets. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 2,967 (2,993) | 2,834 (2,794) | 3,041 (3,269) | 4,200 | 95 |
-| strike | 2,139 (2,054) | 2,039 (1,953) | 2,202 (2,083) | 2,400 | 75 |
-| line | 1,185 (1,228) | 1,216 (1,283) | 1,948 (1,236), bands 0 and 1 run twice | 1,200 | 95 |
-| line, crossing rows (range only) | | ss −40 °C 0.665 V: failed at band 0 (pending) | ff 125 °C 0.665 V: 307 (275) | | 95 |
-| supply | 1,042 (1,184) | 1,171 (1,147) | 1,193 (1,184) | 1,200 | 60 |
-| model | 1,170 (1,034) | 1,033 (1,085) | 1,309 (1,161) | 720 | 80 |
-| noise | 1,118 (1,273) | 1,255 (1,186) | 1,414 (1,365) | 900 | 45 |
-| mismatch | 685 (758) | 701 (767) | 1,357 (768), one own-code rerun | 720 | 45 |
-| logic | 7 (11) | | | 120 | |
-| flow (no corner) | 367 | | | | |
+| loop | 3,865 (2,967) | 3,684 (2,834) | 3,794 (3,041) | 4,200 | 95 |
+| strike | 1,902 (2,139) | 1,821 (2,039) | 1,913 (2,202) | 2,400 | 75 |
+| line | 1,312 (1,185) | 1,274 (1,216) | 1,907 (1,948), a second pass of 32 settings for band 0 | 1,200 | 95 |
+| line, crossing rows (range only) | | ss −40 °C 0.665 V: failed at band 0 (pending) | ff 125 °C 0.665 V: 225 (307) | | 95 |
+| supply | 1,302 (1,042) | 1,121 (1,171) | 1,104 (1,193) | 1,200 | 60 |
+| model | 1,072 (1,170) | 1,003 (1,033) | 1,176 (1,309) | 720 | 80 |
+| noise | 879 (1,118) | 840 (1,255) | 804 (1,414) | 900 | 45 |
+| mismatch | 766 (685) | 743 (701) | 1,391 (1,357), two own-code reruns | 720 | 45 |
+| logic | 12 (7) | | | 120 | |
+| flow (no corner) | 434 (367) | | | | |
 | ldosteps (design runs, no row) | 1,356 | 1,267 | 1,056 (coarse and fine pairs) | | 40 |
 | ldogap (design run, no row) | | | 1,782 | | 50 |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
 
-The line bench at ff, the model and noise benches at every corner and the mismatch bench at ff are over their budgets (bench-cpu on the pending list).
+In that run the line, model and mismatch benches at every corner and the supply bench at tt are over their budgets (bench-cpu on the pending list); the loop, strike and noise benches kept to theirs. The faults' checks took 210 CPU s (finestep, clean) and 127 CPU s (detector, clean).
+
+The clean-clone CI of 0c3fe33 took 5,503 s (92 minutes), within the plan's 105: build and tests 3 minutes (901 passed), the spec check 4,880 s, OPEN at 20 of 23 items (fine_step at ff 2.196 ps, range_low_fast_crossing 3.314 GHz and range_high_slow_crossing with no value, all three on the pending list), and the faults 4 of 4 in 553 s, against 2,085 s in the CI of 064644b, because the fault fine_bit1 now reads only the carries of bits 0 and 1. It ended SIGNOFF OPEN with exit 0. The loop bench ended inside its 95 minutes at every corner, with LOCKED at 160.5 ns in each settling run. On the slower machine of the CIs of 0e10377 to 064644b (an AMD EPYC of family 23) the same bench code took 1.2 to 2.0 times these CPU seconds (the line bench at tt 1,654 against 1,312, the noise bench at tt 1,712 against 879, in the CI of 064644b), and there the loop bench ran past its 95 minutes at every corner (pending item bench-cpu).
 
 The last clean-clone CI, of df0c137 (`.ci/run` with CI=true and an empty HOME, 8 cores, a quiet machine), took 6,520 s (109 minutes): build and tests under a minute, the spec check 5,197 s and the faults 1,285 s. It ended SIGNOFF OPEN, past the plan's 105 minutes and inside the landing's 120. Its figures equal the release run's, and its benches took 5 to 12% more CPU a run: loop 3,243 / 3,119 / 3,399, strike 2,337 / 2,241 / 2,408, line 1,243 / 1,292 / 2,058 (crossing at ff 125 °C 322), supply 1,101 / 1,281 / 1,321, model 1,337 / 1,161 / 1,388, noise 1,236 / 1,416 / 1,612, mismatch 752 / 745 / 1,448, logic 7 and flow 400 CPU s at tt / ss / ff.
 

@@ -94,20 +94,20 @@ STATUS and CODES cross into pclk bit by bit, so a value read while a code change
 
 ## Performance
 
-Every figure in this table is from the release run of 07c8ec8 (`signoff run signoff/dll.toml --release` in a clean clone of that commit, which runs every bench and check that CI runs; the circuits are those of a495da6). Its verdict is in the section Release check below. The margin is the distance from the limit at the worst corner, negative where the row is missed.
+Every figure in this table is from the clean-clone CI of 0c3fe33 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, 5,503 s), which ran every row's bench at every corner and ended SIGNOFF OPEN: spec 20 of 23, faults 4 of 4. The release run of 07c8ec8 and its verdict are in the section Release check below. The margin is the distance from the limit at the worst corner, negative where the row is missed.
 
 | row of the specification | limit | tt | ss | ff | margin | from | status |
 |---|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.2 | 2.510 | 2.414 | 2.757 | 0.443 (ff) | schematic, line bench | met |
-| range_high (GHz) | at least 4.8 | 7.258 | 6.412 | 8.188 | 1.612 (ss) | schematic, line bench | met |
-| band_overlap (%) | at least 10 | 52.2 | 41.9 | 64.1 | 31.9 (ss) | schematic, line bench | met |
-| fine_step (ps) | at most 1.5 | 1.163 | 0.759 | 2.079 | −0.579 (ff) | schematic, line bench, read with the clock period matched to each code's delay, not at a fixed clock as in lock; tt on band 1 from the clean-clone CI of 064644b | not met at ff |
-| phase_spacing (ps) | at most 4 | 2.55 | 1.45 | 3.47 | 0.53 (ff) | schematic, mismatch bench (20 seeds) | met |
+| range_low (GHz) | at most 3.2 | 2.492 | 2.406 | 2.757 | 0.443 (ff) | schematic, line bench | met |
+| range_high (GHz) | at least 4.8 | 7.232 | 6.416 | 8.188 | 1.616 (ss) | schematic, line bench | met |
+| band_overlap (%) | at least 10 | 48.8 | 42.1 | 64.0 | 32.1 (ss) | schematic, line bench | met |
+| fine_step (ps) | at most 1.5 | 1.163 | 0.772 | 2.196 | −0.696 (ff) | schematic, line bench, read with the clock period matched to each code's delay, not at a fixed clock as in lock; tt on band 1, where the finestep check's run of the band alone read 1.454 ps | not met at ff |
+| phase_spacing (ps) | at most 4 | 2.56 | 1.45 | 3.47 | 0.53 (ff) | schematic, mismatch bench (20 seeds) | met |
 | static_phase_error (ps) | at most 4 | 2.07 | 2.43 | 1.30 | 1.57 (ss) | schematic, loop bench (whole IP) | met |
-| supply_jitter (ps pp) | at most 4 | 1.20 | 1.06 | 1.91 | 2.09 (ff) | schematic, supply bench | met |
-| random_jitter (ps rms) | at most 4 | 0.418 | 0.314 | 0.569 | 3.43 (ff) | estimate from the schematic, noise bench | met |
+| supply_jitter (ps pp) | at most 4 | 1.20 | 1.05 | 1.84 | 2.16 (ff) | schematic, supply bench | met |
+| random_jitter (ps rms) | at most 4 | 0.418 | 0.314 | 0.568 | 3.43 (ff) | estimate from the schematic, noise bench | met |
 | strike_recovery (cycles) | at most 8 | 4 | 4 | 4 | 4 (every corner) | schematic, strike bench | met |
-| lock_time (µs) | at most 2 | 0.878 | 0.738 | 0.728 | 1.12 (tt) | model fitted at the corner, with the RTL | met |
+| lock_time (µs) | at most 2 | 0.928 | 0.748 | 0.728 | 1.07 (tt) | model fitted at the corner, with the RTL | met |
 | lock_typical | at least 1 | 1 | | | | schematic, loop bench | met |
 | lock_corners | at least 1 | 1 | 1 | 1 | | schematic, loop bench | met |
 | model_agreement (%) | at most 20 | 2.53 | 2.52 | 2.02 | 17.5 (tt) | settling run (schematic) and model | met |
@@ -126,7 +126,7 @@ The random jitter is an estimate. ngspice has no periodic noise analysis and its
 
 Three rows are not met, and each stands on the pending list with its attempts:
 
-- fine_step is read with the clock period matched to each code's delay, not at a fixed clock as in lock. At ff it is band 0's 31 to 32 carry, which steps 2.08 ps on the falling edge and 1.71 ps on the rising edge against an LSB of about 1.0 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line. At tt the finestep check's full run, which holds band 1's ends and carries alone, read band 1's 31 to 32 carry at 1.454 ps on the falling edge (design run on the tree of 48b512c), against 1.163 ps in the line bench, so tt's margin is as small as 0.046 ps (doc/notes/fine-step-tt-runs.md).
+- fine_step is read with the clock period matched to each code's delay, not at a fixed clock as in lock. At ff it is band 0's 31 to 32 carry, which stepped 2.20 ps on the falling edge and 1.62 ps on the rising edge in the CI of 0c3fe33 (2.08 and 1.71 ps in the release run) against an LSB of about 1.1 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line. At tt the finestep check's full run, which holds band 1's ends and carries alone, read band 1's 31 to 32 carry at 1.454 ps on the falling edge (design run on the tree of 48b512c), against 1.163 ps in the line bench, so tt's margin is as small as 0.046 ps (doc/notes/fine-step-tt-runs.md).
 - range_low_fast_crossing misses because band 0 reaches only 301.7 ps against the period of 312.5 ps. The line's stall current falls with temperature faster than the DAC base's current. Three attempts at the base are recorded, and the row names them in its out_of_reach: a base from vreg (293.5 ps), a base behind a 1 kOhm filter (310.84 ps, reverted on the line bench), and the landed 500 Ohm filter (301.7 ps).
 - range_high_slow_crossing has no figure. At ss, −40 °C and 0.665 V the line bench stops at band 0, where stage 1 drops rising edges near its stall current. It waits for a base that is higher there yet lower at the fast crossing.
 
