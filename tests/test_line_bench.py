@@ -230,7 +230,7 @@ def test_finestep_with_two_bits_runs_the_low_carries_alone(patched, capsys):
     load(FINESTEP, "finestep").main(["--bits", "2"])
     found = figures(capsys)
     slow = slowest_lock_band(true)
-    # the first setting held twice, the band's two ends, the lead and the carries 0-1 and 1-2
+    # the first setting held twice, the band's two ends, the leading fine-0 setting and the carries 0-1 and 1-2
     assert [fine for coarse, fine, *_ in calls[0]] == [0, 0, 63, 0, 0, 1, 0, 1, 2, 1]
     assert found["bits"] == 2 and found["coarse"] == slow
     lsb = (true[slow][1] - true[slow][0]) / 63

@@ -174,7 +174,7 @@ Four faults are planted by signoff in a copy of the project, each a patch in tes
 | fine_bit1 | the fine bank's weight-2 bit at two fins a side in place of one | benches/finestep.py --bits 2 at tt: the line bench's fine steps among fine 0 to 3 (the carries of bits 0 and 1) on the slowest lock band, against fine_step's limit | 0.982 ps / 2.810 ps, band 1 clean and band 2 patched, 351 / 654 CPU s (every carry, the release run: 1.072 / 2.789 ps) |
 | flow_crossing_ns | the pclk to lclk bound written in ns in the ps SDC | flow bench, setup_slack_slow | +0.792 ns / −0.109 ns (the same) |
 
-The circuit faults run a short check of their row at one corner, because a fault given by a row reruns its bench at every corner. The finestep check reads only the carries of the two lowest bits, where a slip in bit 0 or 1 shows: the largest step it finds is one of the line bench's steps, so a miss there is a miss of fine_step, and its run holds 10 settings against 30 (351 against 844 CPU s clean at tt, design runs on the tree of 48b512c; doc/notes/faults.md). The bbpd_tail catch rests on the cold start at 4.0 GHz alone (in model runs a 4 ps window still locked at tt), so it is run again whenever the sign test, the model's window or the ss first guesses change.
+The circuit faults run a short check of their row at one corner, because a fault given by a row reruns its bench at every corner. The finestep check reads only the carries of the two lowest bits, where a slip in bit 0 or 1 shows: the largest step it finds is one of the line bench's steps, so a miss there is a miss of fine_step, and its run holds 9 settings against 30 (351 against 844 CPU s clean at tt, design runs on the tree of 48b512c; doc/notes/faults.md). The bbpd_tail catch rests on the cold start at 4.0 GHz alone (in model runs a 4 ps window still locked at tt), so it is run again whenever the sign test, the model's window or the ss first guesses change.
 
 The datasheet is doc/datasheet.md, with the plots in doc/plots/ (tuning curves, the settling run's lock transient, the noise by source, the worst strike's recovery and the controller's layout), each made by doc/plots/make_plots.py or, for the layout, by `make ctrl-layout`.
 
