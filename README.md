@@ -16,7 +16,7 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the clean-clone CI of 0c3fe33 (`.ci/run` in a fresh clone with CI=true and an empty HOME, 8 cores, an AMD EPYC of family 25; 5,503 s, SIGNOFF OPEN with exit 0, spec 20 of 23 and faults 4 of 4), which ran every row's bench at every corner; the later commits change documents only. "Release" is the run of `signoff run signoff/dll.toml --release` in a fresh clone of commit 07c8ec8 with an empty HOME (8 cores; its last 20 minutes shared the machine with the wire-load run at the lowest priority), which ran every bench and check that CI runs, on the circuits of a495da6, in 103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes. Its verdict is in Sign-off below. The landed DAC base of J1 is in these circuits, so the CI run of 2229c24, which the earlier tables gave, was on the old base. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the clean-clone CI of 0c3fe33 (`.ci/run` in a fresh clone with CI=true and an empty HOME, 8 cores, an AMD EPYC of family 25; 5,503 s, SIGNOFF OPEN with exit 0, spec 20 of 23 and faults 4 of 4), which ran every row's bench at every corner; the later commits change documents and comments only. "Release" is the run of `signoff run signoff/dll.toml --release` in a fresh clone of commit 07c8ec8 with an empty HOME (8 cores; its last 20 minutes shared the machine with the wire-load run at the lowest priority), which ran every bench and check that CI runs, on the circuits of a495da6, in 103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes. Its verdict is in Sign-off below. The landed DAC base of J1 is in these circuits, so the CI run of 2229c24, which the earlier tables gave, was on the old base. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
