@@ -41,8 +41,7 @@ def main(argv=None):
     bits = arguments(argv).bits
     bench_module = line_bench()
     limit = detector.row_limit(ROW)
-    bench = bench_module.Bench()
-    bench.carries = line.CARRIES[:bits]
+    bench = bench_module.Bench(carries=line.CARRIES[:bits])
     # A band's measured ends can show that it misses the lock range after all, and then the next
     # band is the slowest that serves it.
     for plan in range(PLANS + 1):
@@ -53,7 +52,7 @@ def main(argv=None):
             raise SimulationError(f"the slowest lock band moved after each of {PLANS} bands' carries")
         bench.weights = None
         bench.measure_carries(lock[0])
-    found, step = bench_module.fine_steps(bench.weights, bench.carries)
+    found, step = bench_module.fine_steps(bench.weights)
 
     ngspice.print_figure("coarse", lock[0])
     ngspice.print_figure("bits", bits)

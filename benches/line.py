@@ -36,7 +36,8 @@ def supply_code(lock, ends, frequency):
 
 
 class Bench:
-    def __init__(self):
+    def __init__(self, carries=line.CARRIES):
+        """carries: the carries that the weights run reads, 1, 2, 4 and so on from the lowest bit."""
         self.corner = ngspice.corner()
         self.folder = self.corner.folder / "line"
         self.guesses = line.first_guesses(self.corner.name)
@@ -47,7 +48,7 @@ class Bench:
         self.op = None
         self.runs = []
         self.range_only = bool(self.corner.params.get("range_only", 0))
-        self.carries = line.CARRIES  # the carries that the weights run reads, every bit's unless told
+        self.carries = tuple(carries)
 
     def known(self):
         return self.guesses | self.ends
@@ -167,7 +168,7 @@ class Bench:
             if spread > line.SPREAD_LIMIT_PS:
                 print(f"# carries of band {coarse}: edges spread {spread:.2f} ps, run again", file=sys.stderr)
             else:
-                self.weights = {"coarse": coarse, "codes": codes, "clocks_ps": clocks,
+                self.weights = {"coarse": coarse, "carries": self.carries, "codes": codes, "clocks_ps": clocks,
                                 "vreg_v": [result["vreg_v"][index] for index in indices]}
                 for name, key in (("mean", "delays_ps"), ("rise", "rise_ps"), ("fall", "fall_ps")):
                     self.weights[name] = [result[key][index] for index in indices]
@@ -233,10 +234,11 @@ def range_ends(ends):
     return f_low, f_high
 
 
-def fine_steps(weights, tops=line.CARRIES):
+def fine_steps(weights):
     """Largest fine step of each edge of tap 8 and of their mean, and the largest of all, from the
-    carries of one band; tops are the codes of the carries that the run held, 1, 2, 4 and so on from
-    the lowest bit, so that the steps read are those among the codes below twice the highest."""
+    carries of one band that the weights run held (1, 2, 4 and so on from the lowest bit), so the
+    steps read are those among the codes below twice the highest carry."""
+    tops = weights["carries"]
     pairs = [(top - 1, top) for top in tops]
     carries = {name: dict(zip(tops, measure.bracketed_steps(weights["codes"], weights[name], pairs)))
                for name in ("rise", "fall", "mean")}
