@@ -16,7 +16,7 @@ This is the receive-clock DLL of a four-lane forwarded-clock receiver for a radi
 
 ## Results
 
-Every figure below is from the schematic; no block is drawn. "CI" is the clean-clone CI of 0c3fe33 (`.ci/run` in a fresh clone with CI=true and an empty HOME, 8 cores, an AMD EPYC of family 25; 5,503 s, SIGNOFF OPEN with exit 0, spec 20 of 23 and faults 4 of 4), which ran every row's bench at every corner; the later commits change documents and comments only. "Release" is the run of `signoff run signoff/dll.toml --release` in a fresh clone of commit 07c8ec8 with an empty HOME (8 cores; its last 20 minutes shared the machine with the wire-load run at the lowest priority), which ran every bench and check that CI runs, on the circuits of a495da6, in 103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes. Its verdict is in Sign-off below. The landed DAC base of J1 is in these circuits, so the CI run of 2229c24, which the earlier tables gave, was on the old base. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
+Every figure below is from the schematic; no block is drawn. "CI" is the clean-clone CI of d989426 (`.ci/run` in a fresh clone with CI=true and an empty HOME, 8 cores, an AMD EPYC of family 25; 5,866 s, SIGNOFF OPEN with exit 0, spec 20 of 23 and faults 4 of 4), which ran every row's bench at every corner; every figure equals that of the clean-clone CI of 0c3fe33 on the same machine. "Release" is the run of `signoff run signoff/dll.toml --release` in a fresh clone of commit 07c8ec8 with an empty HOME (8 cores; its last 20 minutes shared the machine with the wire-load run at the lowest priority), which ran every bench and check that CI runs, on the circuits of a495da6, in 103 minutes, 6,181 s, of which the four planted faults took the last 24 minutes. Its verdict is in Sign-off below. The landed DAC base of J1 is in these circuits, so the CI run of 2229c24, which the earlier tables gave, was on the old base. "Design run" names a `signoff sim` of one bench at one corner or a deck run by hand.
 
 | row of the specification | limit | tt | ss | ff | run | status |
 |---|---|---|---|---|---|---|
@@ -270,25 +270,27 @@ With the wire doubled every row that produced a figure still met: the static err
 
 ## CPU
 
-CPU seconds of each bench in the clean-clone CI of 0c3fe33 (`.ci/run` with CI=true and an empty HOME, 8 cores, an AMD EPYC of family 25, one core a bench-corner run), against the plan's budget, with the release run of 07c8ec8 in brackets. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
+CPU seconds of each bench in the clean-clone CI of d989426 (`.ci/run` with CI=true and an empty HOME, 8 cores, an AMD EPYC of family 25, one core a bench-corner run), against the plan's budget, with the release run of 07c8ec8 in brackets. Block benches hold no row and are not run by `signoff run`; they are run with `signoff sim`.
 
 | bench | tt | ss | ff | budget (CPU s a corner) | minutes (time limit) |
 |---|---|---|---|---|---|
-| loop | 3,865 (2,967) | 3,684 (2,834) | 3,794 (3,041) | 4,200 | 95 |
-| strike | 1,902 (2,139) | 1,821 (2,039) | 1,913 (2,202) | 2,400 | 75 |
-| line | 1,312 (1,185) | 1,274 (1,216) | 1,907 (1,948), a second pass of 32 settings for band 0 | 1,200 | 95 |
-| line, crossing rows (range only) | | ss −40 °C 0.665 V: failed at band 0 (pending) | ff 125 °C 0.665 V: 225 (307) | | 95 |
-| supply | 1,302 (1,042) | 1,121 (1,171) | 1,104 (1,193) | 1,200 | 60 |
-| model | 1,072 (1,170) | 1,003 (1,033) | 1,176 (1,309) | 720 | 80 |
-| noise | 879 (1,118) | 840 (1,255) | 804 (1,414) | 900 | 45 |
-| mismatch | 766 (685) | 743 (701) | 1,391 (1,357), two own-code reruns | 720 | 45 |
-| logic | 12 (7) | | | 120 | |
-| flow (no corner) | 434 (367) | | | | |
+| loop | 3,912 (2,967) | 3,484 (2,834) | 3,922 (3,041) | 4,200 | 95 |
+| strike | 1,954 (2,139) | 1,951 (2,039) | 2,111 (2,202) | 2,400 | 75 |
+| line | 1,054 (1,185) | 1,082 (1,216) | 1,688 (1,948), a second pass of 32 settings for band 0 | 1,200 | 95 |
+| line, crossing rows (range only) | | ss −40 °C 0.665 V: failed at band 0 (pending) | ff 125 °C 0.665 V: 280 (307) | | 95 |
+| supply | 1,232 (1,042) | 1,194 (1,171) | 1,117 (1,193) | 1,200 | 60 |
+| model | 1,001 (1,170) | 1,077 (1,033) | 1,412 (1,309) | 720 | 80 |
+| noise | 881 (1,118) | 964 (1,255) | 901 (1,414) | 900 | 45 |
+| mismatch | 689 (685) | 664 (701) | 1,158 (1,357), own-code reruns | 720 | 45 |
+| logic | 13 (7) | | | 120 | |
+| flow (no corner) | 542 (367) | | | | |
 | ldosteps (design runs, no row) | 1,356 | 1,267 | 1,056 (coarse and fine pairs) | | 40 |
 | ldogap (design run, no row) | | | 1,782 | | 50 |
 | fld (design runs, before the taps' wire) | 2,261 | 2,857 | 3,344 | | 60 |
 
-In that run the line, model and mismatch benches at every corner and the supply bench at tt are over their budgets (bench-cpu on the pending list); the loop, strike and noise benches kept to theirs. The faults' checks took 210 CPU s (finestep, clean) and 127 CPU s (detector, clean).
+In that run the model bench at every corner, the line and mismatch benches at ff, the supply bench at tt and the noise bench at ss and ff are over their budgets (bench-cpu on the pending list); the loop and strike benches kept to theirs. The faults' clean checks took 328 CPU s (finestep) and 218 CPU s (detector).
+
+The clean-clone CI of d989426, the last before this work stopped, took 5,866 s (98 minutes), within the plan's 105: build and tests about 3 minutes (901 passed), the spec check 4,916 s, OPEN at 20 of 23 items (the three pending rows), and the faults 4 of 4 in 884 s. It ended SIGNOFF OPEN with exit 0, and every figure equals that of the CI of 0c3fe33. The loop bench ended inside its 95 minutes at every corner, each settling run reaching LOCKED at 160.5 ns. Between the two runs the same benches' CPU seconds moved by up to 20% either way (line at tt 1,054 against 1,312, model at ff 1,412 against 1,176), a measure of the machine's load.
 
 The clean-clone CI of 0c3fe33 took 5,503 s (92 minutes), within the plan's 105: build and tests 3 minutes (901 passed), the spec check 4,880 s, OPEN at 20 of 23 items (fine_step at ff 2.196 ps, range_low_fast_crossing 3.314 GHz and range_high_slow_crossing with no value, all three on the pending list), and the faults 4 of 4 in 553 s, against 2,085 s in the CI of 064644b, because the fault fine_bit1 now reads only the carries of bits 0 and 1. It ended SIGNOFF OPEN with exit 0. The loop bench ended inside its 95 minutes at every corner, with LOCKED at 160.5 ns in each settling run. On the slower machine of the CIs of 0e10377 to 064644b (an AMD EPYC of family 23) the same bench code took 1.2 to 2.0 times these CPU seconds (the line bench at tt 1,654 against 1,312, the noise bench at tt 1,712 against 879, in the CI of 064644b), and there the loop bench ran past its 95 minutes at every corner (pending item bench-cpu).
 

@@ -94,7 +94,7 @@ STATUS and CODES cross into pclk bit by bit, so a value read while a code change
 
 ## Performance
 
-Every figure in this table is from the clean-clone CI of 0c3fe33 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, 5,503 s), which ran every row's bench at every corner and ended SIGNOFF OPEN: spec 20 of 23, faults 4 of 4. The release run of 07c8ec8 and its verdict are in the section Release check below. The margin is the distance from the limit at the worst corner, negative where the row is missed.
+Every figure in this table is from the clean-clone CI of d989426 (`.ci/run` in a fresh clone with an empty HOME, 8 cores, 5,866 s), which ran every row's bench at every corner and ended SIGNOFF OPEN: spec 20 of 23, faults 4 of 4; the CI of 0c3fe33 read the same figures. The release run of 07c8ec8 and its verdict are in the section Release check below. The margin is the distance from the limit at the worst corner, negative where the row is missed.
 
 | row of the specification | limit | tt | ss | ff | margin | from | status |
 |---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The random jitter is an estimate. ngspice has no periodic noise analysis and its
 
 Three rows are not met, and each stands on the pending list with its attempts:
 
-- fine_step is read with the clock period matched to each code's delay, not at a fixed clock as in lock. At ff it is band 0's 31 to 32 carry, which stepped 2.20 ps on the falling edge and 1.62 ps on the rising edge in the CI of 0c3fe33 (2.08 and 1.71 ps in the release run) against an LSB of about 1.1 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line. At tt the finestep check's full run, which holds band 1's ends and carries alone, read band 1's 31 to 32 carry at 1.454 ps on the falling edge (design run on the tree of 48b512c), against 1.163 ps in the line bench, so tt's margin is as small as 0.046 ps (doc/notes/fine-step-tt-runs.md).
+- fine_step is read with the clock period matched to each code's delay, not at a fixed clock as in lock. At ff it is band 0's 31 to 32 carry, which stepped 2.20 ps on the falling edge and 1.62 ps on the rising edge in the CIs of 0c3fe33 and d989426 (2.08 and 1.71 ps in the release run) against an LSB of about 1.1 ps, because the MSB outweighs the five lower bits together. The bank's unit is one fin on eight stages, so a margin needs a change of dll_stage or dll_line. At tt the finestep check's full run, which holds band 1's ends and carries alone, read band 1's 31 to 32 carry at 1.454 ps on the falling edge (design run on the tree of 48b512c), against 1.163 ps in the line bench, so tt's margin is as small as 0.046 ps (doc/notes/fine-step-tt-runs.md).
 - range_low_fast_crossing misses because band 0 reaches only 301.7 ps against the period of 312.5 ps. The line's stall current falls with temperature faster than the DAC base's current. Three attempts at the base are recorded, and the row names them in its out_of_reach: a base from vreg (293.5 ps), a base behind a 1 kOhm filter (310.84 ps, reverted on the line bench), and the landed 500 Ohm filter (301.7 ps).
 - range_high_slow_crossing has no figure. At ss, −40 °C and 0.665 V the line bench stops at band 0, where stage 1 drops rising edges near its stall current. It waits for a base that is higher there yet lower at the fast crossing.
 

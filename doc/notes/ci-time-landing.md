@@ -21,7 +21,7 @@ The clean-clone CI of f461bcc, which holds the shorter start, on the slower mach
 
 The clean-clone CI of 064644b, with the stand-ins and the first guesses, on the same machine: 9,520 s, the spec check 7,358 s and the faults 2,085 s (the last hour beside design runs of the line and model benches at ff). The line, mismatch, strike, noise and model benches took 23 to 34% less CPU than in the CI of f461bcc, and the noise bench at ff ended within its 45 minutes (1,533 CPU s). The loop bench was stopped at its 95 minutes at every corner again: at tt its fit, BBPD bisection, whole-IP codes and matching runs took 44 minutes, and its settling run then ran at about 22 CPU s a simulated ns. Its line and model benches at ff failed on band 0's settling at that commit's ff guesses, since reverted (doc/notes/line-ff-band0-clocks.md).
 
-The clean-clone CI of 0c3fe33, with the fault fine_bit1 on the carries of bits 0 and 1, on an AMD EPYC of family 25: 5,503 s, SIGNOFF OPEN with exit 0, the spec check 4,880 s at 20 of 23 (the three pending rows) and the faults 553 s. The loop bench ended at every corner (3,684 to 3,865 CPU s, LOCKED at 160.5 ns in each settling run), and the fixed-code benches took 0.5 to 0.8 times their CPU seconds of the CI of 064644b (noise at tt 879 against 1,712, line at tt 1,312 against 1,654).
+The clean-clone CI of 0c3fe33, with the fault fine_bit1 on the carries of bits 0 and 1, on an AMD EPYC of family 25: 5,503 s, SIGNOFF OPEN with exit 0, the spec check 4,880 s at 20 of 23 (the three pending rows) and the faults 553 s. The loop bench ended at every corner (3,684 to 3,865 CPU s, LOCKED at 160.5 ns in each settling run), and the fixed-code benches took 0.5 to 0.8 times their CPU seconds of the CI of 064644b (noise at tt 879 against 1,712, line at tt 1,312 against 1,654). The clean-clone CI of d989426 on the same machine took 5,866 s (spec check 4,916 s, faults 884 s), SIGNOFF OPEN with exit 0 and the same figures.
 
 ## Levers measured and not taken
 Design runs on the slower machine after that CI, each a 3 ns piece of the line bench's deck at tt from its run folder (the regulator from its operating point, bands' first setting), one ngspice run each, five to seven at once, against the deck as it stands (1 ps maximum step, default tolerances, 94 s, 3,125 points, 3.57 Newton iterations a point):
